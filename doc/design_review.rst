@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was read against the specification by reviewers who had no part in it. They worked concrete cases
+through it and reported only faults they could show. The table keeps each failing case, its severity, the fix
+now in the plan, and the test or run that covers it. A run marked *not built yet* is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - Lock judged on the last 20 cycles of the loop deck, while the 0.2% reference step still settles (about
+       32 ps left at tt and 56 to 63 ps at ss_hot), so a sound loop fails a 50 ps mean.
+     - high
+     - ``locked`` is judged on the 20 cycles before the step (1.8 to 2.0 us): within 10 ps of their mean, mean
+       within 100 ps, no slip over the run. The part after the step serves the model comparison only.
+     - Loop bench (``samdip-measure lock``), and the measurement test of a record that locks in its window and
+       still settles after a step.
+   * - DR2
+     - The rising-edge PFD pairs edges across a cycle while the falling-edge PFD does not, so the OR of the two has
+       a stable zero at 180 degrees with the right count.
+     - high
+     - The falling-edge PFD is reset whenever UP of one detector and DN of the other are high together outside
+       their reset overlap. ``pump_en`` is released on a reference falling edge. ACQ has a timeout.
+     - Detector bench case released with the feedback 5 ns behind (``pull_180_sign``). The model and logic benches
+       from 8 phases are *not built yet*.
+   * - DR3
+     - Kit flip-flops give a 0.7 ns reset pulse at ss_hot, so pump mismatch alone costs 35 ps of static phase,
+       and a ``far`` window on UP or DN widths is high in every locked cycle.
+     - high
+     - Hand-sized fast flip-flops with a 150 to 300 ps reset pulse at every corner, pump mismatch at most 3%
+       systematic and 1% random, ``far`` taken from UP XOR DN.
+     - Detector cases in the pump bench (``reset_ps``, ``far_lock``, ``far_plus1ns``, ``far_minus1ns``) at every
+       corner, and the ``static_phase`` and ``static_phase_mismatch`` rows.
+   * - DR4
+     - The feedback buffer hangs on I alone, which slips I by 3.5 to 10 ps, and a 1% duty difference between the I
+       and Q buffers is 6.25 ps on the falling edges.
+     - high
+     - A fourth buffer on Q with a matched dummy load, matched routes, and the row measured at ``clk_i`` and
+       ``clk_q`` on rising and falling edges with the buffers in the mismatch run.
+     - ``divq`` bench and the ``quad_spacing`` row.
+   * - DR5
+     - The count difference of the calibration scales with the loop gain K, not with Ip times Kvco, and a 3-bit
+       linear trim cannot span the 1.58 ratio needed.
+     - medium
+     - K is the calibrated quantity, held within 6%, by a 4-bit geometric trim of about 6.5% steps.
+     - Pump bench prints Ip at trim 0, 8 and 15. The logic bench over Kvco and VDD is *not built yet*.
+   * - DR6
+     - The reference's equation (9) is the single-detector bound, so comparing the dual-edge Ktau of 5.658 with it
+       counts the doubling twice.
+     - medium
+     - The closed-form sampled-loop bound 2/[x(1 + x/2)] = 21.18 is used, and the exact-edge engine reports its
+       own bound with the reason.
+     - Model tests, *not built yet*.
+   * - DR7
+     - Leaving dual mode after 64 quiet cycles with 0.2 to 0.4 ns still to settle costs 0.6 us, which breaks the
+       5 us limit at the slow extreme. Measured from zero, 10 ps is never reached with a static error.
+     - medium
+     - ACQ stays in dual mode for 448 quiet cycles, and lock time is taken to within 10 ps of the settled value.
+     - ``lock_time`` row and the logic bench's lock cases, *not built yet*.
+   * - DR8
+     - At ss_hot the tank common mode is at most 0.85 V, which leaves a DC-coupled divider clock pair and the
+       oscillator's tail without headroom.
+     - medium
+     - The divider's clock pair is AC-coupled with its own bias, and the oscillator's tail keeps 0.2 V.
+     - ``divq`` bench driven at the tank's common mode and swing at each corner, and ``tail_vds_v`` printed by the
+       ``vco`` bench.
+   * - DR9
+     - Characterisation plus 560k time points of the loop deck overrun the 30 minute run limit.
+     - medium
+     - A lean PFD, ``minutes = 60`` on the loop bench, and the deck's CPU time recorded. Past 25 minutes the
+       two-run substitute applies.
+     - CPU time of the loop run at tt, recorded in the loop note.
+   * - DR10
+     - Feedback duty error moves the dual-mode lock point by half the error. The 1% duty allowance of the TSPC
+       divider is 100 ps, so the switch to tracking releases 50 ps after the loop has settled, and at the slow
+       extreme the phase comes within 10 ps only after about 5.2 us.
+     - medium
+     - The falling edge of ``fbclk`` must lie within 15 ps of the midpoint of its rising edges at every corner.
+       The lock-time row is to be run through the mode switch with the measured duty.
+     - ``div16`` bench and the ``fb_fall_offset`` row. The lock time through the switch with the measured duty is
+       *not built yet* (model).

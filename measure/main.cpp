@@ -1,0 +1,282 @@
+#include "measure.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <set>
+
+using namespace samdip;
+
+namespace {
+
+constexpr int feedback_ratio = 32;      // oscillator at 32 fref
+
+const char* const usage =
+    "usage: samdip-measure COMMAND --file F [options]\n"
+    "  freq    --signal S [--minus S2] [--threshold V] [--from T0] [--to T1] [--name N]\n"
+    "  duty    --signal S [--minus S2] [--threshold V] [--from T0] [--to T1] [--name N]\n"
+    "  delay   --start S1 --stop S2 [--edge rise|fall] [--threshold V] [--from T0] [--to T1] [--name N]\n"
+    "  quad    --i S [--i-minus S] --q S [--q-minus S] [--threshold V] [--from T0] [--to T1]\n"
+    "  pulse   --signal S [--threshold V] [--from T0] [--to T1] [--name N]\n"
+    "  phase   --ref S --fb S [--threshold V] [--out CSV]\n"
+    "  lock    --ref S --fb S [--threshold V] --window T0:T1 [--band 10e-12] [--mean-max 100e-12]\n"
+    "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
+    "  bands   --table CSV\n";
+
+// OPTIONS
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& allowed)
+    {
+        for (int k = 2; k < argc; k += 2) {
+            const std::string key = argv[k];
+            if (key.rfind("--", 0) != 0 || !allowed.count(key.substr(2)))
+                throw MeasureError("unknown option '" + key + "'");
+            if (k + 1 >= argc)
+                throw MeasureError("option '" + key + "' needs a value");
+            if (!values_.emplace(key.substr(2), argv[k + 1]).second)
+                throw MeasureError("option '" + key + "' given twice");
+        }
+    }
+
+    bool has(const std::string& key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string& key, const std::string& fallback = "") const
+    {
+        const auto found = values_.find(key);
+        if (found != values_.end())
+            return found->second;
+        if (fallback.empty())
+            throw MeasureError("option --" + key + " is required");
+        return fallback;
+    }
+
+    double number(const std::string& key) const
+    {
+        double value;
+        if (!parse_number(text(key), value))
+            throw MeasureError("option --" + key + " is not a number: '" + text(key) + "'");
+        return value;
+    }
+
+    double number(const std::string& key, double fallback) const { return has(key) ? number(key) : fallback; }
+
+    std::optional<double> threshold() const
+    {
+        if (!has("threshold"))
+            return std::nullopt;
+        return number("threshold");
+    }
+
+    Window window() const
+    {
+        Window window;
+        window.from = number("from", window.from);
+        window.to = number("to", window.to);
+        return window;
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+struct Figure {
+    std::string name;
+    double value;
+    bool integer = false;
+};
+
+using Figures = std::vector<Figure>;
+
+Waveform signal(const Record& record, const Options& options, const std::string& key, const std::string& minus_key)
+{
+    const std::string minus = options.has(minus_key) ? options.text(minus_key) : "";
+    return waveform(record, options.text(key), minus);
+}
+
+// SUBCOMMANDS
+
+Figures measure_freq(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges edges = find_edges(signal(record, options, "signal", "minus"), options.threshold(), options.window());
+    return {{options.text("name", "freq_hz"), frequency(edges)}};
+}
+
+Figures measure_duty(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges edges = find_edges(signal(record, options, "signal", "minus"), options.threshold(), options.window());
+    return {{options.text("name", "duty_pct"), 100.0 * duty_cycle(edges)}};
+}
+
+Figures measure_delay(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const std::string edge = options.text("edge", "rise");
+    if (edge != "rise" && edge != "fall")
+        throw MeasureError("--edge must be rise or fall");
+
+    const Edges start = find_edges(waveform(record, options.text("start")), options.threshold(), options.window());
+    const Edges stop = find_edges(waveform(record, options.text("stop")), options.threshold(), options.window());
+    const double delay = edge == "rise" ? mean_delay(start.rise, stop.rise) : mean_delay(start.fall, stop.fall);
+    return {{options.text("name", "delay_s"), delay}};
+}
+
+Figures measure_quad(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges i = find_edges(signal(record, options, "i", "i-minus"), options.threshold(), options.window());
+    const Edges q = find_edges(signal(record, options, "q", "q-minus"), options.threshold(), options.window());
+    const Quadrature result = quadrature(i, q);
+    return {
+        {"quad_error_ps", 1e12 * result.worst_error},
+        {"quad_rise_ps", 1e12 * result.rise_error},
+        {"quad_fall_ps", 1e12 * result.fall_error},
+        {"duty_i_pct", 100.0 * result.duty_i},
+        {"duty_q_pct", 100.0 * result.duty_q},
+        {"period_ps", 1e12 * result.period},
+    };
+}
+
+Figures measure_pulse(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges edges = find_edges(waveform(record, options.text("signal")), options.threshold(), options.window());
+    const Spread widths = pulse_widths(edges);
+    const std::string name = options.text("name", "pulse_s");
+    return {{name, widths.mean}, {name + "_max", widths.worst}};
+}
+
+// Without --out the table goes to stdout, so nothing else is printed there.
+Figures measure_phase(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges ref = find_edges(waveform(record, options.text("ref")), options.threshold(), Window{});
+    const Edges fb = find_edges(waveform(record, options.text("fb")), options.threshold(), Window{});
+    const std::vector<PhaseSample> samples = phase_errors(ref.rise, fb.rise);
+
+    std::ofstream file;
+    if (options.has("out")) {
+        file.open(options.text("out"));
+        if (!file)
+            throw MeasureError(options.text("out") + ": cannot write");
+    }
+    std::ostream& out = options.has("out") ? file : std::cout;
+    out << "time_s,error_s\n";
+    char line[64];
+    for (const PhaseSample& s : samples) {
+        std::snprintf(line, sizeof line, "%.12e,%.6e\n", s.time, s.error);
+        out << line;
+    }
+    out.flush();
+    if (!out)
+        throw MeasureError("phase table could not be written");
+    return {};
+}
+
+Figures measure_lock(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges ref = find_edges(waveform(record, options.text("ref")), options.threshold(), Window{});
+    const Edges fb = find_edges(waveform(record, options.text("fb")), options.threshold(), Window{});
+
+    // Window T0:T1
+    const std::string span = options.text("window");
+    const auto colon = span.find(':');
+    Window window;
+    if (colon == std::string::npos || !parse_number(span.substr(0, colon), window.from)
+        || !parse_number(span.substr(colon + 1), window.to))
+        throw MeasureError("--window must be T0:T1, not '" + span + "'");
+
+    LockLimits limits;
+    limits.band = options.number("band", limits.band);
+    limits.mean_max = options.number("mean-max", limits.mean_max);
+    const LockJudgement result = judge_lock(ref.rise, fb.rise, window, limits);
+    return {
+        {"locked", result.locked ? 1.0 : 0.0, true},
+        {"mean_ps", 1e12 * result.mean},
+        {"wander_ps", 1e12 * result.wander},
+        {"slips", static_cast<double>(result.slips), true},
+        {"settle_us", 1e6 * result.settle},
+        {"cycles", static_cast<double>(result.cycles), true},
+    };
+}
+
+// A clock divided from the oscillator carries its phase modulation scaled down by the divide ratio,
+// so --carrier quotes the spur at such a clock.
+Figures measure_spur(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const double fref = options.number("fref");
+    const double kvco = options.number("kvco");
+    const double oscillator = feedback_ratio * fref;
+    const double carrier = options.number("carrier", oscillator);
+    if (!(carrier > 0.0))
+        throw MeasureError("--carrier must be positive");
+
+    const double ripple = tone_amplitude(waveform(record, options.text("signal")), fref, options.window());
+    const double spur = fm_spur_dbc(kvco, ripple, fref) + 20.0 * std::log10(carrier / oscillator);
+    return {{"ripple_mv", 1e3 * ripple}, {"spur_dbc", spur}};
+}
+
+Figures measure_bands(const Options& options)
+{
+    const BandSummary summary = summarize_bands(read_band_table(options.text("table")));
+    Figures figures{
+        {"f_low_ghz", 1e-9 * summary.f_low},
+        {"f_high_ghz", 1e-9 * summary.f_high},
+        {"overlap_pct", summary.overlap_pct},
+    };
+    for (const auto& [band, kvco] : summary.kvco)
+        figures.push_back({"kvco_band" + std::to_string(band), 1e-6 * kvco});
+    return figures;
+}
+
+struct Command {
+    std::set<std::string> options;
+    std::function<Figures(const Options&)> run;
+};
+
+const std::map<std::string, Command> commands = {
+    {"freq", {{"file", "signal", "minus", "threshold", "from", "to", "name"}, measure_freq}},
+    {"duty", {{"file", "signal", "minus", "threshold", "from", "to", "name"}, measure_duty}},
+    {"delay", {{"file", "start", "stop", "edge", "threshold", "from", "to", "name"}, measure_delay}},
+    {"quad", {{"file", "i", "i-minus", "q", "q-minus", "threshold", "from", "to"}, measure_quad}},
+    {"pulse", {{"file", "signal", "threshold", "from", "to", "name"}, measure_pulse}},
+    {"phase", {{"file", "ref", "fb", "threshold", "out"}, measure_phase}},
+    {"lock", {{"file", "ref", "fb", "threshold", "window", "band", "mean-max"}, measure_lock}},
+    {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
+    {"bands", {{"table"}, measure_bands}},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2 || !commands.count(argv[1])) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+
+    // Every figure is computed before the first is printed, so a failure prints none.
+    Figures figures;
+    try {
+        const Command& command = commands.at(argv[1]);
+        figures = command.run(Options(argc, argv, command.options));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "samdip-measure %s: %s\n", argv[1], error.what());
+        return 2;
+    }
+
+    for (const Figure& figure : figures) {
+        if (figure.integer)
+            std::printf("%s = %d\n", figure.name.c_str(), static_cast<int>(figure.value));
+        else
+            std::printf("%s = %.9g\n", figure.name.c_str(), figure.value);
+    }
+    return 0;
+}

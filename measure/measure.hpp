@@ -1,0 +1,128 @@
+#pragma once
+
+#include <istream>
+#include <limits>
+#include <map>
+#include <optional>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace samdip {
+
+struct MeasureError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+bool parse_number(const std::string& token, double& value);     // whole token, finite
+
+// WRDATA RECORDS
+
+struct Record {
+    std::string source;
+    std::vector<std::string> names;             // names[0] is the time axis
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& time() const { return columns.front(); }
+    const std::vector<double>& column(const std::string& name) const;
+};
+
+Record read_wrdata(const std::string& path);
+Record parse_wrdata(std::istream& in, const std::string& source);
+
+// WAVEFORMS AND EDGES
+
+struct Waveform {
+    std::vector<double> time;
+    std::vector<double> value;
+};
+
+struct Window {
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+};
+
+struct Edges {
+    std::vector<double> rise;
+    std::vector<double> fall;
+};
+
+Waveform waveform(const Record& record, const std::string& signal, const std::string& minus = "");
+Waveform slice(const Waveform& wave, const Window& window);
+double midpoint_threshold(const Waveform& wave);
+Edges crossings(const Waveform& wave, double threshold, const Window& window);
+Edges find_edges(const Waveform& wave, std::optional<double> threshold, const Window& window);
+
+// CLOCK TIMING
+
+struct Spread {
+    double mean;
+    double worst;
+};
+
+struct Quadrature {
+    double period;
+    double rise_error;      // mean t(Q) - t(I) - T/4 over rising pairs
+    double fall_error;
+    double worst_error;     // largest |error| of any single pair
+    double duty_i;
+    double duty_q;
+};
+
+double frequency(const Edges& edges);
+double duty_cycle(const Edges& edges);
+Spread pulse_widths(const Edges& edges);
+double mean_delay(const std::vector<double>& start, const std::vector<double>& stop);
+Quadrature quadrature(const Edges& i, const Edges& q);
+
+// PHASE AND LOCK
+
+struct PhaseSample {
+    double time;
+    double error;           // t(fb) - t(ref), fb late is positive
+};
+
+struct LockLimits {
+    double band = 10e-12;
+    double mean_max = 100e-12;
+    double slip_check_from = 0.2e-6;
+};
+
+struct LockJudgement {
+    bool locked;
+    double mean;
+    double wander;
+    int slips;
+    double settle;          // from here on within band of the window mean
+    int cycles;
+};
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& ref_rise, const std::vector<double>& fb_rise);
+LockJudgement judge_lock(const std::vector<double>& ref_rise, const std::vector<double>& fb_rise,
+                         const Window& window, const LockLimits& limits);
+
+// REFERENCE SPUR
+
+double tone_amplitude(const Waveform& wave, double frequency, const Window& window);
+double fm_spur_dbc(double kvco, double amplitude, double fref);
+
+// BAND TABLE
+
+struct BandPoint {
+    int band;
+    double vctrl;
+    double freq;
+};
+
+struct BandSummary {
+    double f_low;
+    double f_high;
+    double overlap_pct;     // least over adjacent band codes
+    std::map<int, double> kvco;
+};
+
+std::vector<BandPoint> read_band_table(const std::string& path);
+std::vector<BandPoint> parse_band_table(std::istream& in, const std::string& source);
+BandSummary summarize_bands(const std::vector<BandPoint>& points);
+
+}  // namespace samdip
