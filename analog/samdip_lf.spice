@@ -1,0 +1,48 @@
+.subckt samdip_lf vdd vss vctrl preset plev0 plev1 pd
+
+* LOOP FILTER
+XR1 vctrl zero vss sky130_fd_pr__res_xhigh_po w=4 l=43.30 $ 22.0k, as wide as the pump's reference resistor
+XC1a zero vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.75 pF, one of four for C1
+XC1b zero vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.75 pF
+XC1c zero vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.75 pF
+XC1d zero vss sky130_fd_pr__cap_mim_m3_1 w=66 l=66 $ 8.75 pF
+XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.70 pF
+
+* PRESET LADDER
+* Taps at 0.39, 0.47 and 0.56 of VDD, 50 uA at 1.8 V. The top segment is short by
+* the switch's 200 Ohm.
+XMlad ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 200 Ohm, 0.6% of the ladder
+XRh ladder_top high vss sky130_fd_pr__res_high_po w=1 l=46.90 $ 15.6k
+XRm high mid vss sky130_fd_pr__res_high_po w=1 l=8.792 $ 3.24k
+XRl mid low vss sky130_fd_pr__res_high_po w=1 l=7.686 $ 2.88k
+XRb low vss vss sky130_fd_pr__res_high_po w=1 l=41.99 $ 14.0k
+
+* LEVEL SELECT
+XMi0p plev0b plev0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
+XMi0n plev0b plev0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMi1p plev1b plev1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
+XMi1n plev1b plev1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMipp presetb preset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum, static
+XMipn presetb preset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+XMmn mid plev0b low_or_mid vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1k with its PMOS, small beside the 9k tap
+XMmp mid plev0 low_or_mid vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt conducts at mid-rail at ss_hot
+XMln low plev0 low_or_mid vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMmn
+XMlp low plev0b low_or_mid vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMmp
+XMsn low_or_mid plev1b level vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMmn
+XMsp low_or_mid plev1 level vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMmp
+XMhn high plev1 level vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMmn
+XMhp high plev1b level vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMmp
+
+* PRESET SWITCHES
+* The second pair charges C1 directly, so the preset settles with the ladder's
+* 9k and C1 (about 0.35 us) rather than through R1 as well.
+XMvn level preset vctrl vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives C2 only, small for leakage
+XMvp level presetb vctrl vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+XMzn level preset zero vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of XMmn
+XMzp level presetb zero vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMmp
+
+* WIRE ESTIMATES
+Cwvctrl vctrl vss 5f $ wire estimate
+Cwzero zero vss 20f $ wire estimate
+Cwlevel level vss 5f $ wire estimate
+.ends samdip_lf
