@@ -1,0 +1,110 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?}
+measure=$root/build/bin/samdip-measure
+cells=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+vdd=${SIGNOFF_VDD:?}
+
+fail() {
+    echo "divq: $*" >&2
+    exit 1
+}
+
+[ -x "$measure" ] || fail "$measure is missing, run make measure"
+[ -f "$cells" ] || fail "$cells is missing"
+
+# DECKS
+deck() {
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" \
+        -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
+        -e "s|@CELLS@|$cells|" \
+        -e "s|@BENCH@|$root/benches/divq|" \
+        -e "s|@V20@|$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')|g" \
+        -e "s|@V80@|$(awk -v v="$vdd" 'BEGIN { print 0.8 * v }')|g" \
+        "benches/divq/$1.sp" > "$run/$1.sp"
+}
+
+# sign-off's own start-up options, one thread
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
+
+# ngspice may exit 0 after a failed analysis, so its log is read as well
+simulate() {
+    local TIMEFORMAT=%3U
+    { time (cd "$run" && SPICE_USERINIT_DIR="$run" ngspice -b "$1.sp" > "$1.log" 2>&1); } 2> "$run/$1.cpu" \
+        || fail "ngspice failed on $1.sp, see $run/$1.log"
+    if grep -qiE "error|fatal|too small|aborted" "$run/$1.log"; then
+        fail "ngspice reported a fault in $1.sp, see $run/$1.log"
+    fi
+}
+
+# value of a meas result in a log
+result() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$run/$2.log")
+    [ -n "$value" ] || fail "no $1 in $run/$2.log"
+    echo "$value"
+}
+
+deck quad
+deck range
+simulate quad
+simulate range
+
+# QUADRATURE AND DUTY AT CLK_I, CLK_Q
+"$measure" quad --file "$run/quad.dat" --i "v(clk_i)" --q "v(clk_q)" --from 16e-9 --to 30e-9 > "$run/quad.txt" \
+    || fail "samdip-measure quad failed on $run/quad.dat"
+grep -E "^(quad_error_ps|quad_rise_ps|quad_fall_ps|duty_i_pct|duty_q_pct) = " "$run/quad.txt"
+"$measure" quad --file "$run/quad.dat" --i di --q dq --threshold 0 --from 16e-9 --to 30e-9 > "$run/quad_divq.txt" \
+    || fail "samdip-measure quad failed on $run/quad.dat"
+awk '$1 == "quad_error_ps" { printf "quad_divq_ps = %s\n", $3 }' "$run/quad_divq.txt"
+
+# CLOCK, DIVIDER SWING AND CURRENTS
+# Swings are differential peaks, half the peak-to-peak of the difference
+awk -v per="$(awk '$1 == "period_ps" { print $3 }' "$run/quad.txt")" \
+    -v pc="$(result swing_ck quad)" -v cm="$(result cm_ck quad)" 'BEGIN {
+    printf "f_clock_ghz = %.4f\n", 2000 / per
+    printf "clock_swing_mv = %.1f\n", 500 * pc
+    printf "clock_cm_v = %.3f\n", cm
+}'
+awk -v pi="$(result swing_i quad)" -v pq="$(result swing_q quad)" \
+    -v id="$(result idiv quad)" -v ib="$(result ibuf quad)" 'BEGIN {
+    printf "swing_i_mv = %.1f\n", 500 * pi
+    printf "swing_q_mv = %.1f\n", 500 * pq
+    printf "divq_ma = %.3f\n", -1000 * id
+    printf "c2c_ma = %.3f\n", -250 * ib
+}'
+
+# BUFFER DELAY AND EDGES
+for edge in rise fall; do
+    "$measure" delay --file "$run/quad.dat" --start di --stop "v(clk_i)" --edge "$edge" \
+        --from 16e-9 --to 30e-9 --name "c2c_delay_${edge}_s" > "$run/delay_$edge.txt" \
+        || fail "samdip-measure delay failed on $run/quad.dat"
+    awk -v e="$edge" '$2 == "=" { printf "c2c_delay_%s_ps = %.2f\n", e, $3 * 1e12 }' "$run/delay_$edge.txt"
+done
+awk -v r="$(result clk_rise quad)" -v f="$(result clk_fall quad)" 'BEGIN {
+    printf "clk_rise_ps = %.2f\n", r * 1e12
+    printf "clk_fall_ps = %.2f\n", f * 1e12
+}'
+
+# INPUT RANGE
+# A stuck or wrong-ratio divider gives too few edges or the wrong frequency, and counts as not dividing
+divides() {
+    local file=$run/range_$1.dat freq
+    [ -s "$file" ] || fail "$file is missing"
+    if freq=$("$measure" freq --file "$file" --signal di --from 8e-9 --to 16e-9 2> "$run/range_$1.err"); then
+        awk -v line="$freq" -v fin="$2" -v pp="$3" -v name="divides_$1" 'BEGIN {
+            split(line, part, " = ")
+            ratio = part[2] / (fin / 2)
+            ok = (ratio > 0.998 && ratio < 1.002 && pp > 0.4)
+            printf "%s = %d\n", name, ok
+        }'
+    else
+        echo "divides_$1 = 0"
+    fi
+}
+divides 2p8 2.8e9 "$(result swing_low range)"
+divides 3p6 3.6e9 "$(result swing_high range)"
+
+awk -v a="$(cat "$run/quad.cpu")" -v b="$(cat "$run/range.cpu")" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'

@@ -1,0 +1,100 @@
+# Quadrature divider and clock buffers
+
+## Divider
+
+`samdip_divq` is a CML master-slave divide-by-two. The master latch tracks while ckp is high and drives I (ip, in). The slave tracks while ckn is high and drives Q (qp, qn), a quarter of the output period later. Each latch has a low-Vt clock pair on its own tail, a data pair, a cross-coupled hold pair and res_high_po loads. The master takes the slave's output inverted, which closes the divide-by-two.
+
+The clock pair is AC-coupled to the tank through 0.4 pF MIM capacitors, and its gates sit at vclk through 59 kOhm. Twelve equal res_xhigh_po units from vdd set vclk at 7/12 of vdd (1.04 V at tt, 0.99 V at ss_hot), so the tank's common mode (0.98 to 1.24 V over the corners) no longer decides the tail headroom. The tails mirror the 20 uA sourced into `ib` by 57.5 each, about 1.1 mA a latch. Setting `pd` opens the header of the bias string and pulls the mirror gate to vss. With `pd` set and `ib` off, the divider and one buffer draw 6 nA together at tt.
+
+| Port | Dir | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V |
+| `ckp`, `ckn` | in | tank nodes, AC-coupled inside |
+| `ib` | in | 20 uA sourced by `samdip_bias` |
+| `pd` | in | 1 turns the tails and the clock bias off |
+| `ip`, `in` | out | I, CML, about 0.65 V single-ended swing at tt |
+| `qp`, `qn` | out | Q, lags I by 90 degrees |
+
+| Device | Size | Reason |
+|---|---|---|
+| Coupling capacitors | MIM 14 x 14 um | 0.87 of the tank swing reaches the gates |
+| Clock pairs | nfet_01v8_lvt, L = 0.15, W = 24 | Vgs near 0.79 V at ss_hot, tail in saturation |
+| Data and hold pairs | nfet_01v8, L = 0.15, W = 8 | full steering at 0.25 V, hold loop gain near 2.5 |
+| Tails | nfet_01v8, L = 0.35, W = 230 from a W = 4 diode | 5 uA/um, Vdsat 0.14 V at ss_hot |
+| Loads | res_high_po, w = 2, l = 2.2 | 560 ohm, at least 0.4 V differential peak at every corner |
+
+The small-signal input capacitance of each clock input is 53 fF at tt (58 fF at ss_hot). The oscillator bench assumes 30 fF.
+
+## Buffer
+
+`samdip_c2c` turns the CML phase into a CMOS clock. Its input is AC-coupled into an NMOS pair biased near 1.3 V, so the preamplifier's 1.35 kOhm loads can swing 1.1 V on a 0.8 mA tail mirrored from `ib`. Each preamplifier output is AC-coupled into an inverter whose input sits on the trip point of a shorted replica. The A side drives three more inverters to `out`. The B side carries the same first two inverters as a load, so both preamplifier outputs see the same capacitance. Setting `pd` turns off the mirror, the input bias and the replica, and parks `out` low. The cell draws 1.5 mA at tt with its load.
+
+| Port | Dir | Description |
+|---|---|---|
+| `vdd`, `vss` | supply | 1.8 V |
+| `inp`, `inn` | in | CML phase from the divider |
+| `ib` | in | 20 uA sourced by `samdip_bias` |
+| `pd` | in | 1 powers the buffer down, `out` low |
+| `out` | out | CMOS clock in phase with `inp` |
+
+The reasons for each size are beside the devices. The notes on buffer duty and buffer matching tell how the buffer came to this form.
+
+## Testbench
+
+`benches/divq.sh` runs two decks and measures their waveforms with `samdip-measure`.
+
+- The quadrature deck drives the divider from `samdip_vco` at band 8, with vctrl held at 0.85 V through 10 kOhm. `samdip_bias` feeds the oscillator, the divider and the four buffers. Four buffers load the divider: I to `clk_i`, Q to `clk_q`, I to the feedback clock and Q to its dummy. `clk_i` and `clk_q` each drive a sky130_fd_sc_hd__clkinv_4 and 20 fF, and the feedback clock and the dummy each drive a TSPC-like gate of about 5 fF and 10 fF of wire. Each divider output carries 20 fF of wire. The run lasts 30 ns, and figures come from 16 to 30 ns.
+- The range deck drives the divider with a sine at 2.8 GHz and then 3.6 GHz, 0.8 V differential peak at a 0.9 V common mode, through 150 ohm a side. This is weaker than the tank.
+
+| Figure | Meaning |
+|---|---|
+| quad_error_ps | worst of rising and falling Q-after-I spacing error at `clk_i`, `clk_q` against a quarter period |
+| quad_divq_ps | the same at the divider outputs |
+| duty_i_pct, duty_q_pct | duty at `clk_i`, `clk_q` |
+| swing_i_mv, swing_q_mv | differential peak at the divider outputs |
+| f_clock_ghz, clock_swing_mv, clock_cm_v | oscillator frequency, differential peak and common mode |
+| divq_ma, c2c_ma | divider current and the mean buffer current |
+| c2c_delay_rise_ps, c2c_delay_fall_ps | from the I crossing to `clk_i` at half swing |
+| clk_rise_ps, clk_fall_ps | 20 to 80% edges at `clk_i` |
+| divides_2p8, divides_3p6 | 1 when the output runs at half the input frequency with at least 0.2 V differential peak |
+
+## Results
+
+Schematic, divq bench, `signoff sim signoff/samdip.toml divq --corner C --samples 0`.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| quad_error_ps | 0.23 | 0.16 | 0.22 |
+| quad_divq_ps | 0.11 | 0.07 | 0.18 |
+| duty_i_pct / duty_q_pct | 50.25 / 50.24 | 49.83 / 49.82 | 49.67 / 49.67 |
+| swing_i_mv | 646 | 765 | 523 |
+| f_clock_ghz | 3.132 | 3.043 | 3.222 |
+| clock_swing_mv, clock_cm_v | 1297, 1.11 | 1297, 0.98 | 1260, 1.24 |
+| divq_ma | 2.34 | 2.52 | 2.09 |
+| c2c_ma | 1.50 | 1.46 | 1.54 |
+| c2c_delay_rise_ps / fall | 178 / 179 | 211 / 210 | 147 / 145 |
+| clk_rise_ps / clk_fall_ps | 19.9 / 22.1 | 24.3 / 28.6 | 16.1 / 16.8 |
+| divides_2p8, divides_3p6 | 1, 1 | 1, 1 | 1, 1 |
+| bench CPU time (s) | 32 | 32 | 33 |
+
+The mismatch run at tt (`--samples 20`) gave quad_error_ps from 0.43 to 3.98, worst at sample 7, against the row's 5 ps. The rising-edge error has a sigma of 1.32 ps and the falling-edge error 1.61 ps. At the divider outputs the worst was 2.25 ps. Duty stayed within 49.4 to 51.1% and the divider swing was at least 521 mV.
+
+With the sine drive at ss_hot the divider also divided at 1.0, 4.2, 4.8 and 5.4 GHz (one run each, outside the bench).
+
+## Crossings
+
+We ran the bench once outside sign-off at four crossings, with the same bias schematic.
+
+| Crossing | quad_error_ps | duty_i_pct | swing_i_mv | divq_ma | divides 2.8 / 3.6 |
+|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, res and cap high | 0.99 | 51.29 | 517 | 1.63 | 1 / 1 |
+| ff, 1.71 V, 105 C, res and cap low | 0.08 | 48.71 | 751 | 3.26 | 1 / 1 |
+| ss, 1.71 V, 105 C, res and cap low | 0.10 | 50.37 | 748 | 3.37 | 1 / 1 |
+| ff, 1.89 V, -40 C, res and cap high | 0.62 | 48.76 | 422 | 1.21 | 1 / 1 |
+
+The bias current falls to about half at ff, -40 C with high resistors, which brings the divider swing close to its 0.4 V floor.
+
+## Open points
+
+- The buffer draws 1.5 mA, not the 1.1 mA of the plan, and the four of them 6 mA in all.
+- The quadrature margin depends on the match between the `ib` outputs of `samdip_bias` (2.1% rms between two outputs today). The buffer delay moves by 0.33 ps for each percent of `ib`.
