@@ -38,8 +38,8 @@ C2 vctrl 0 0.7p
 
 * OSCILLATOR
 XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
-Cloadp outp 0 30f $ divider input and wire, load estimate
-Cloadn outn 0 30f $ divider input and wire, load estimate
+Cloadp outp 0 55f $ divider input (53 fF in the divq bench) and wire, load estimate
+Cloadn outn 0 55f $ divider input (53 fF in the divq bench) and wire, load estimate
 
 * START-UP KICK
 Ikick 0 outp pwl(0 0 20p 1m 120p 1m 140p 0)

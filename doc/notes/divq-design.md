@@ -23,7 +23,7 @@ The clock pair is AC-coupled to the tank through 0.4 pF MIM capacitors, and its 
 | Tails | nfet_01v8, L = 0.35, W = 230 from a W = 4 diode | 5 uA/um, Vdsat 0.14 V at ss_hot |
 | Loads | res_high_po, w = 2, l = 2.2 | 560 ohm, at least 0.4 V differential peak at every corner |
 
-The small-signal input capacitance of each clock input is 53 fF at tt (58 fF at ss_hot). The oscillator bench assumes 30 fF.
+The small-signal input capacitance of each clock input is 53 fF at tt (58 fF at ss_hot). The oscillator bench now loads each tank node with 55 fF to match.
 
 ## Buffer
 

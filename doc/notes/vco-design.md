@@ -24,20 +24,20 @@ The gates of the varactor cells sit on the tank, and their sources, drains and n
 `benches/vco.sh` runs one ngspice deck (`benches/vco/bands.cir`) with 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage and supply current come from ngspice measurements over the same window.
 
 - The bias is the schematic of `samdip_bias`, with `ib_vco` into the oscillator and every other output into a diode like the one its block holds.
-- Each tank node carries 30 fF as an estimate of the divider input and its wire.
+- Each tank node carries 55 fF as an estimate of the divider input and its wire. The divq bench measures 53 fF at the divider's clock inputs at tt. The first version of this bench assumed 30 fF, which put every band about 10 MHz high.
 - vctrl sits on the loop filter (R1 with C1, and C2) and is set through 1 MOhm.
 - The band bits come through 1 kOhm.
 - Four AC runs at the balanced point (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain. It is the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
 
 ## Results
 
-Schematic, vco bench, `signoff sim signoff/samdip.toml vco` at each corner.
+Schematic, vco bench, `signoff sim signoff/samdip.toml vco` at each corner. The range and overlap rows come from the run with the 55 fF load. The other figures come from the earlier run with 30 fF, and the 55 fF run moved swing, tail voltage and current by under 1%.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz (row at most 3.12) | 2.900 | 2.806 | 3.004 |
-| f_high_ghz (row at least 3.28) | 3.501 | 3.399 | 3.586 |
-| overlap_pct (row at least 30) | 188.4 | 80.7 | 257.0 |
+| f_low_ghz (row at most 3.12) | 2.891 | 2.798 | 2.994 |
+| f_high_ghz (row at least 3.28) | 3.486 | 3.386 | 3.570 |
+| overlap_pct (row at least 30) | 189.4 | 81.2 | 258.0 |
 | swing_v, least differential peak | 1.197 | 1.183 | 1.186 |
 | largest differential peak (V) | 1.443 | 1.456 | 1.397 |
 | tank common mode (V) | 1.074 to 1.118 | 0.948 to 0.992 | 1.208 to 1.248 |
