@@ -86,3 +86,19 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        The lock-time row is to be run through the mode switch with the measured duty.
      - ``div16`` bench and the ``fb_fall_offset`` row. The lock time through the switch with the measured duty is
        *not built yet* (model).
+
+Changes to the plan
+-------------------
+
+The first transistor versions of the blocks departed from the plan in four places. None of them has had the
+independent review that the plan had, and that review is on the pending list.
+
+- The last stage of ``samdip_div16`` is a static master-slave flip-flop in place of a TSPC stage. Its two output
+  edges pass the same number of gates, which holds the falling edge of ``fbclk`` within 15 ps of centre (DR10).
+- Each ``samdip_c2c`` draws about 1.5 mA with its load, against 1.1 mA in the plan. Versions at 1.1 to 1.4 mA had a
+  delay sigma of 1.5 ps or more and missed the quadrature row in the mismatch run. Power at tt stays near 23 mW.
+- The pump trim follows 1.065 per step around 100 uA at trim 8, so it spans 60.5 to 155 uA at tt. That top is
+  1.55 times trim 8, short of the 1.58 that DR5 asks for at the slow corner. This is open until the calibration
+  bench exists.
+- The oscillator's Kvco at ss_hot falls to about 70 MHz/V above 0.85 V, below the 100 MHz/V that DR5 assumed for
+  the calibration range. This is open until the calibration bench exists.

@@ -119,6 +119,11 @@ void test_wrdata()
     check_fails([&] { record.column("v(c)"); }, "missing column");
     check_fails([&] { parse(" time v(a)\n 0 1\n 1e-9 1.2.3\n"); }, "non-numeric token");
     check_fails([&] { parse(" time v(a)\n 0 1\n 1e-9 nan\n"); }, "nan token");
+    check_fails([&] { parse(" time v(a)\n 0 1\n 1e-9 1e400\n"); }, "overflowing token");
+    std::istringstream tiny(" time v(a)\n 0 1\n 1e-9 1.3e-308\n 2e-9 -4.9e-324\n");
+    const Record decayed = parse_wrdata(tiny, "tiny");
+    check_near(decayed.column("v(a)")[1], 0, 1e-300, "subnormal value read as itself");
+    check_near(decayed.column("v(a)")[2], 0, 1e-300, "negative subnormal value read as itself");
     check_fails([&] { parse(" time v(a) v(b)\n 0 1 2\n 1e-9 3\n"); }, "short line");
     check_fails([&] { parse(" time v(a)\n 0 1\n 1e-9 3 4\n"); }, "long line");
     check_fails([&] { parse(" time v(a)\n 2e-9 1\n 1e-9 3\n"); }, "time running backwards");

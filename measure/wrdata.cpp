@@ -14,7 +14,11 @@ bool parse_number(const std::string& token, double& value)
     char* end = nullptr;
     errno = 0;
     value = std::strtod(begin, &end);
-    return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(value);
+
+    // ngspice writes subnormal values for nodes decaying to zero, and strtod
+    // flags them as ERANGE. Only an overflow is refused.
+    bool overflow = errno == ERANGE && std::fabs(value) > 1.0;
+    return end != begin && *end == '\0' && !overflow && std::isfinite(value);
 }
 
 namespace {

@@ -14,8 +14,16 @@ We closed the loop on behavioural stand-ins first (`bench/samdip_behavioural.spi
 | c2c (all four) | 1 | -13.4 | 1.5 | 0.92 | -18.9 | 21.35 | 446 |
 | divq | 1 | -14.3 | 2.5 | 0.89 | -18.5 | 22.69 | 643 |
 | vco | 0 | -118.7 | 16.8 | 1.80 | 84.7 | 22.49 | 626 |
+| all but cp and lf | 1 | -39.5 | 3.2 | 1.56 | -6.8 | 23.53 | 1466 |
+| all but cp | 1 | -40.6 | 3.3 | 1.55 | -6.2 | 23.99 | 1525 |
+| all (loop bench under signoff) | 1 | -22.5 | 3.0 | 1.54 | -11.3 | 23.54 | 1767 |
+| pfd, cp, lf, bias, fast variant | 1 | -3.3 | 1.5 | 0.83 | -17.0 | 21.40 | 416 |
 
 The stand-ins draw their block's budget current, so power in the mixed runs is the budget with the real blocks' own draw in place of theirs. The mean of about -15 ps in the locked runs is not a static error of the stand-ins. It is the tail of the 1 ns start, still decaying with the loop's slow pole (about 0.7 us).
+
+With the real oscillator the band search picks band 6 (3.2046 GHz at the mid preset), and in the full loop the pre-run put the oscillator at 3.2020 GHz. Every run from the all-but-pump row on started with the first compared edge 998 ps early, as planned. A first run of the all-but-pump case gave a start error of -3670 ps because two block files were edited between its pre-run and its loop run, so we discarded it (see the note on the pre-run split) and reran it on copies.
+
+In the transistor runs the window mean of -20 to -40 ps is partly still the tail of the start and partly the detector's own offset. In dual mode the phase settles near -27 ps and moves by about -18 ps when `dual` goes low at 1.5 us, so the rising-edge and falling-edge detectors lock at slightly different points. The static error is held by the pump bench's own row, so the loop bench only shows it.
 
 ## Oscillator swap
 

@@ -1,0 +1,68 @@
+# Samdip
+
+Samdip is a 3.2 GHz LC clock synthesizer for the PHY of a DRAM interface, on SKY130 at 1.8 V ±5% from −40 to 105 °C. From a 100 MHz reference it makes the 1.6 GHz memory clock (`clk_i`) and its quadrature phase (`clk_q`), which centres the write strobe. The loop is a charge-pump PLL with a dual phase-frequency detector. During acquisition one tristate PFD compares rising edges and a second compares falling edges, so the pump fires twice a reference cycle. In tracking the falling-edge detector is held in reset, and the switch is retimed on a reference rising edge so no pump pulse is cut or created. Reference duty error then cannot become a spur.
+
+```
+ ref ──►┌────────────┐ up ┌──────────┐     ┌─────────┐ vctrl ┌──────────┐ 3.2 GHz ┌─────────┐ I ─┬─► samdip_c2c ─► clk_i
+        │ samdip_pfd │───►│samdip_cp │────►│samdip_lf│──────►│samdip_vco│────────►│samdip_  │    └─► samdip_c2c ─┐
+  ┌────►│ rise + fall│ dn │ cascoded │     │ R1 C1 C2│       │ LC, 4-bit│  diff   │  divq   │ Q ─┬─► samdip_c2c ─► clk_q
+  │     │ OR, retime │───►│ steering │     │ preset  │       │ band,var │         │ CML ÷2  │    └─► samdip_c2c ─► dummy
+  │     └─────┬──────┘    └──────────┘     └─────────┘       └──────────┘         └─────────┘                    │
+  │           └─► far                    samdip_bias: beta multiplier, one reference current per block          │
+  │  fbclk 100 MHz                                                                                               │
+  └──────────────────────────────── samdip_div16 (÷16, 50% duty) ◄─────────────────────────────────────────────┘
+```
+
+Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's devices with the reason for each size beside the device. `analog/samdip_top.spice` wires them together with estimated wire loads, and loads `clk_i` and `clk_q` each with a `sky130_fd_sc_hd__clkinv_4` and 20 fF.
+
+## Results
+
+All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner, and the mismatch figures from 20 fixed-seed samples at tt.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.891 | 2.798 | 2.994 | vco bench |
+| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.486 | 3.386 | 3.570 | vco bench |
+| Least band overlap (band_overlap) | ≥ 30% of a step | 189 | 81 | 258 | vco bench |
+| Static phase error (static_phase) | ≤ 50 ps | 6.6 | 13.0 | 4.5 | pump bench |
+| Static phase error, worst of 20 samples | ≤ 50 ps | 27.9 | | | pump bench, mismatch run |
+| Reference spur (spur) | ≤ −40 dBc | −79.3 | −82.3 | −77.5 | pump bench, Kvco 150 MHz/V |
+| Quadrature error, worst of 20 samples | ≤ 5 ps | 3.98 | | | divq bench, mismatch run |
+| Quadrature error, nominal | | 0.23 | 0.16 | 0.22 | divq bench |
+| Falling edge of `fbclk` off centre | ≤ 15 ps | 1.5 | 0.4 | 5.2 | div16 bench |
+| Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole transistor deck |
+| Locked phase error, mean | ≤ 100 ps | −22.5 | 96.5 | −23.3 | loop bench, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 3.0 | 9.0 | 2.6 | loop bench, 1.8 to 2.0 µs |
+| Power (power) | ≤ 36 mW | 23.5 | | | loop bench, 1.8 to 2.0 µs |
+
+At ss_hot the loop is still settling from the 1 ns start in the judging window, because the bench starts every corner at trim 8 and the loop gain there is about 0.63 of nominal. The mean and wander limits are met with little margin. The loop bench runs at every corner in sign-off. The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+
+![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
+
+![Lock transient at tt](doc/img/lock_tt.png)
+
+## Use
+
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++ and make, and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+Two commands do all the set-up and the work on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make loop` | builds the measurement tool, runs the closed loop on transistors at tt (about 30 minutes on one thread), prints its lock figures and draws `doc/img/lock_tt.png` |
+| `make test` | builds and runs the tests of the measurement code; `.ci/run` calls it before `signoff run` |
+
+`.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `analog/` | one subcircuit a block, and `samdip_top` |
+| `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `loop`) and their decks |
+| `bench/` | the behavioural loop, a stand-in for the two-run substitute, not product |
+| `measure/` | C++17 measurement code behind `samdip-measure`, with its tests |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tools/` | gm/ID sweeps (`make gmid`) and plot generators |
+| `doc/` | design review, design notes, recorded runs and plots |
+| `tests/` | test inputs we wrote (`cases/`) and planted faults (`faults/`) |

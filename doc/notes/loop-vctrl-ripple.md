@@ -1,0 +1,15 @@
+# Second harmonic of the tank on vctrl
+
+The varactor cells of `samdip_vco` have their gates on the tank and their sources, drains and n-well on vctrl. Their capacitance follows the tank swing, so each half cycle they push charge into vctrl, and the two sides add at twice the oscillator frequency.
+
+## What we saw
+
+In the transistor loop at tt (loop bench under signoff, schematic) vctrl carries a 6.4 GHz ripple of 113 mV peak to peak, from 0.779 to 0.893 V around a mean of 0.837 V in lock. The same ripple is there while the preset holds vctrl, where its mean sits 4.6 mV above the ladder's nominal 0.846 V. C2 (0.7 pF) is the only low impedance the ripple meets, about 35 ohm at 6.4 GHz.
+
+The loop locks with it. The reference spur is untouched, because the ripple lies at 6.4 GHz and not at 100 MHz.
+
+## What we changed
+
+Our plot of the lock run first sampled vctrl every nanosecond, which folded the ripple into a 100 mV band. The bench now writes vctrl averaged over 1 ns bins for the plot. The full waveform stays in the run's record.
+
+The pump's output stage and its unity-gain buffer see this ripple at their output node in the loop, while the pump bench drives vctrl without it. Whether the pump's mismatch at the static offset moves with it is not checked here. A small RC between vctrl and the varactor cells inside the oscillator would keep most of it off the filter, if the pump bench shows a need.
