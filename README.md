@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner, and the mismatch figures from 20 fixed-seed samples at tt.
+All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner in a clean-clone run of `.ci/run`, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -29,7 +29,7 @@ All figures are from the schematic (no block is drawn yet). Each comes from a `s
 | Reference spur (spur) | ≤ −40 dBc | −79.3 | −82.3 | −77.5 | pump bench, Kvco 150 MHz/V |
 | Quadrature error, worst of 20 samples | ≤ 5 ps | 3.98 | | | divq bench, mismatch run |
 | Quadrature error, nominal | | 0.23 | 0.16 | 0.22 | divq bench |
-| Falling edge of `fbclk` off centre | ≤ 15 ps | 1.5 | 0.4 | 5.2 | div16 bench |
+| Falling edge of `fbclk` off centre | ≤ 15 ps | 1.9 | 1.2 | 5.3 | div16 bench |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole transistor deck |
 | Locked phase error, mean | ≤ 100 ps | −22.5 | 96.5 | −23.3 | loop bench, 1.8 to 2.0 µs |
 | Locked phase error, wander about the mean | ≤ 10 ps | 3.0 | 9.0 | 2.6 | loop bench, 1.8 to 2.0 µs |
@@ -49,7 +49,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement tool, runs the closed loop on transistors at tt (about 30 minutes on one thread), prints its lock figures and draws `doc/img/lock_tt.png` |
+| `make loop` | builds the measurement tool, runs the closed loop on transistors at tt (about 32 minutes on one thread), prints its lock figures and draws `doc/img/lock_tt.png` |
 | `make test` | builds and runs the tests of the measurement code; `.ci/run` calls it before `signoff run` |
 
 `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.

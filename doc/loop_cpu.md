@@ -20,7 +20,19 @@ The figure is ngspice's own "Total analysis time" of the 3.5 us run, on this mac
 
 The run takes 29.5 min, over the 25 min that the plan allows the deck. The step count is where the plan put it (560k points), but the deck holds 452 MOSFETs against the planned 250, mainly because the detector (107), the pump (75) and the four buffers (96) came out larger than the estimate, and each point costs about 3.1 ms rather than 2.5.
 
-At tt the whole run still fits the bench's 60 min, and `lock_typical` is judged on it. The closed-loop run itself stays just under the specification's 30 min a corner, while the bench as a whole takes 31.5 min. We have not run ss_hot or ff_cold. A corner whose run comes out slower than tt will pass 30 min, and there the specification's two-run substitute applies.
+At tt the whole run still fits the bench's 60 min, and `lock_typical` is judged on it.
+
+## Every corner in sign-off
+
+A clean-clone run of `.ci/run` ran the loop bench at all three corners side by side, with the other benches sharing the eight cores. The transient CPU times were:
+
+| Corner | CPU time, transient | Time points | locked |
+|---|---|---|---|
+| tt | 1877 s (31.3 min) | 564k | 1 |
+| ss_hot | 1813 s (30.2 min) | 564k | 1 |
+| ff_cold | 1989 s (33.1 min) | 564k | 1 |
+
+Every corner's whole transistor run finished inside the bench's 60 min, so `lock_corners` is judged on the whole deck and not on the two-run substitute. The runs are slightly over 30 min a corner, and the deck has no margin for a larger oscillator or pump, so the substitute below stays the fallback.
 
 ## Two-run substitute
 

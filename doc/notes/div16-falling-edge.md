@@ -25,3 +25,5 @@ From `benches/div16.sh` under `signoff sim`, schematic. At 1.6 GHz the clock com
 | ff_cold | 16 | 49.948 | -5.17 | 1 | 0.070 |
 
 The divider draws about 0.07 mA against its 0.6 mA budget. In separate runs at ss_hot with the 200 Ω CMOS drive it still divided by 16 at 2.5, 3.0 and 3.5 GHz, with offsets under 2 ps.
+
+The table above was taken with an earlier version of `samdip_c2c`. The clean-clone sign-off run with the final buffer gave fall offsets of 1.92, 1.22 and 5.29 ps at tt, ss_hot and ff_cold.
