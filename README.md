@@ -13,7 +13,7 @@ Samdip is a 3.2 GHz LC clock synthesizer for the PHY of a DRAM interface, on SKY
   └──────────────────────────────── samdip_div16 (÷16, 50% duty) ◄─────────────────────────────────────────────┘
 ```
 
-Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's devices with the reason for each size beside the device. `analog/samdip_top.spice` wires them together with estimated wire loads, and loads `clk_i` and `clk_q` each with a `sky130_fd_sc_hd__clkinv_4` and 20 fF.
+Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's devices with the reason for each size beside the device. `analog/samdip_top.spice` wires them together with estimated wire loads. The benches load `clk_i` and `clk_q` each with a `sky130_fd_sc_hd__clkinv_4` and 20 fF, which stand for the PHY's first clock buffer.
 
 ## Results
 
