@@ -63,6 +63,32 @@ if [ -z "$band" ]; then
                              if (best == "" || d < best) { best = d; b = $1 } }
                     END { print b }' "$dir/bands.csv")
     awk -F, -v b="$band" '$1 == b { printf "band_freq_ghz = %.4f\n", $2 / 1e9 }' "$dir/bands.csv"
+
+    # TRIM
+    # The chosen band at the low and the high preset, as KCAL counts it. The
+    # count difference scales with VDD times Kvco, and the trim steps by 1.065
+    # to bring the loop gain back to its value at 150 MHz/V and 1.8 V.
+    for level in 0.39 0.56; do
+        mkdir -p "$dir/kcal-$level"
+        sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$dir/kcal-$level|g" \
+            -e "s|@VDD@|$vdd|g; s|@BANDS@|$band|; s|{0.47\*vdd}|{$level*vdd}|" \
+            "$root/benches/loop/bands.sp" > "$dir/kcal-$level.sp"
+        grep -q "{$level\*vdd}" "$dir/kcal-$level.sp" || fail "no preset level in kcal-$level.sp"
+        simulate "kcal-$level" ""
+        [ -s "$dir/kcal-$level/band-$band.dat" ] || fail "kcal-$level wrote no record"
+        "$measure" freq --file "$dir/kcal-$level/band-$band.dat" --signal 'v(outp)' --minus 'v(outn)' \
+            --from 10e-9 --to 16e-9 | sed -n 's/^freq_hz = //p' > "$dir/kcal-$level.freq"
+        [ -s "$dir/kcal-$level.freq" ] || fail "no frequency at the preset $level"
+    done
+    trim=$(awk -v vdd="$vdd" -v low="$(cat "$dir/kcal-0.39.freq")" -v high="$(cat "$dir/kcal-0.56.freq")" 'BEGIN {
+        kvco = (high - low) / ((0.56 - 0.39) * vdd)
+        if (kvco <= 0) exit 1
+        code = 8 + log(150e6 * 1.8 / (kvco * vdd)) / log(1.065)
+        code = int(code + 0.5)
+        print (code < 0 ? 0 : code > 15 ? 15 : code)
+        printf "kcal_kvco_mhz_per_v = %.2f\n", kvco / 1e6 > "/dev/stderr" }' 2> "$dir/kcal.txt") \
+        || fail "Kvco from the presets is not positive"
+    cat "$dir/kcal.txt"
 fi
 
 deck() {
@@ -114,6 +140,7 @@ awk '/^Total analysis time/ { printf "cpu_s = %.1f\n", $NF; found = 1 }
      /^Transient timepoints/ { printf "time_points = %d\n", $NF }
      END { exit !found }' "$dir/loop.log" || fail "no analysis time in $dir/loop.log"
 echo "band_used = $band"
+echo "trim_used = $trim"
 
 # PLOT DATA
 # vctrl carries the tank's second harmonic, so it is averaged over 1 ns bins.

@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner in a clean-clone run of `.ci/run`, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only.
+All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner in a clean-clone run of `.ci/run`, unless the text below the table says otherwise, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -31,11 +31,13 @@ All figures are from the schematic (no block is drawn yet). Each comes from a `s
 | Quadrature error, nominal | | 0.23 | 0.16 | 0.22 | divq bench |
 | Falling edge of `fbclk` off centre | ≤ 15 ps | 1.9 | 1.2 | 5.3 | div16 bench |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole transistor deck |
-| Locked phase error, mean | ≤ 100 ps | −22.5 | 96.5 | −23.3 | loop bench, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 3.0 | 9.0 | 2.6 | loop bench, 1.8 to 2.0 µs |
+| Locked phase error, mean | ≤ 100 ps | −25.5 | 69.4 | −27.5 | loop bench, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 3.3 | 7.7 | 3.0 | loop bench, 1.8 to 2.0 µs |
 | Power (power) | ≤ 36 mW | 23.5 | | | loop bench, 1.8 to 2.0 µs |
 
-At ss_hot the loop is still settling from the 1 ns start in the judging window, because the bench starts every corner at trim 8 and the loop gain there is about 0.63 of nominal. The mean and wander limits are met with little margin. The loop bench runs at every corner in sign-off. The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The loop rows come from `signoff sim` runs of the loop bench at each corner, made after the bench began to set the pump trim from a preset measurement of Kvco, as the calibration will (trim 6, 12 and 5 at tt, ss_hot and ff_cold).
+
+At ss_hot the loop is still settling from its start in the judging window, because the nearest band there is 0.4% below 3.2 GHz. The loop bench runs at every corner in sign-off. The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 

@@ -34,6 +34,8 @@ A clean-clone run of `.ci/run` ran the loop bench at all three corners side by s
 
 Every corner's whole transistor run finished inside the bench's 60 min, so `lock_corners` is judged on the whole deck and not on the two-run substitute. The runs are slightly over 30 min a corner, and the deck has no margin for a larger oscillator or pump, so the substitute below stays the fallback.
 
+After the bench began to set the pump trim from the presets, `signoff sim` runs of the loop bench, three corners side by side, took 1835 s at tt, 1773 s at ss_hot and 1937 s at ff_cold.
+
 ## Two-run substitute
 
 Where a corner's whole run exceeds 30 min, two runs take its place, each named in its figures:
