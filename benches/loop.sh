@@ -44,6 +44,12 @@ simulate() {
     fi
 }
 
+# Frequency of the oscillator in one band record, after its start-up
+band_frequency() {
+    "$measure" freq --file "$1" --signal 'v(outp)' --minus 'v(outn)' --from 10e-9 --to 16e-9 \
+        | sed -n 's/^freq_hz = //p'
+}
+
 # BAND SEARCH
 # Every band at the mid preset, oscillator and divider alone
 if [ -z "$band" ]; then
@@ -54,8 +60,7 @@ if [ -z "$band" ]; then
     echo "band,freq_hz" > "$dir/bands.csv"
     for b in $(seq 0 15); do
         [ -s "$dir/band-$b.dat" ] || fail "band $b wrote no record, see $dir/bands.log"
-        freq=$("$measure" freq --file "$dir/band-$b.dat" --signal 'v(outp)' --minus 'v(outn)' \
-               --from 10e-9 --to 16e-9 | sed -n 's/^freq_hz = //p')
+        freq=$(band_frequency "$dir/band-$b.dat")
         [ -n "$freq" ] || fail "no frequency for band $b"
         echo "$b,$freq" >> "$dir/bands.csv"
     done
@@ -76,8 +81,7 @@ if [ -z "$band" ]; then
         grep -q "{$level\*vdd}" "$dir/kcal-$level.sp" || fail "no preset level in kcal-$level.sp"
         simulate "kcal-$level" ""
         [ -s "$dir/kcal-$level/band-$band.dat" ] || fail "kcal-$level wrote no record"
-        "$measure" freq --file "$dir/kcal-$level/band-$band.dat" --signal 'v(outp)' --minus 'v(outn)' \
-            --from 10e-9 --to 16e-9 | sed -n 's/^freq_hz = //p' > "$dir/kcal-$level.freq"
+        band_frequency "$dir/kcal-$level/band-$band.dat" > "$dir/kcal-$level.freq"
         [ -s "$dir/kcal-$level.freq" ] || fail "no frequency at the preset $level"
     done
     trim=$(awk -v vdd="$vdd" -v low="$(cat "$dir/kcal-0.39.freq")" -v high="$(cat "$dir/kcal-0.56.freq")" 'BEGIN {
