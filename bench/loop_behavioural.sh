@@ -11,7 +11,6 @@ fi
 # named blocks behavioural, the rest transistors
 [ $# -gt 0 ] || set -- all
 run=${run:-/tmp/samdip_loop_$(echo "$@" | tr ' ' '_')}
-[ "$*" != fast ] || set -- all fast
 mkdir -p "$run"
 
 # TT MODELS
@@ -35,13 +34,13 @@ for cell in bias vco divq c2c div16 pfd cp lf; do
 done > "$run/cells_real.spice"
 "$root/bench/make_top.sh" "$@" > "$run/top.spice"
 
-# The real oscillator needs the kick and the band search of the loop deck.
+# The real oscillator needs the band search of the loop deck.
+export LOOP_MODE=whole
 export LOOP_TOP=$run/top.spice
 export LOOP_EXTRA=$root/bench/samdip_behavioural.spice
 if grep -q 'samdip_vco$' "$run/top.spice"; then
-    unset LOOP_DECK LOOP_BAND
+    unset LOOP_BAND
 else
-    export LOOP_DECK=$root/bench/loop_behavioural.sp
     export LOOP_BAND=8
 fi
 

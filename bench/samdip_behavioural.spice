@@ -180,23 +180,3 @@ Bladder ladder 0 V = v(vss) + v(vdd,vss)*(v(plev0,vss) > 0.5*v(vdd,vss) ? 0.39
 Bpreset 0 vctrl I = 1m*(v(ladder) - v(vctrl))*0.5*(1 + tanh((v(preset,vss) - 0.5*v(vdd,vss))/0.05))
 Bbudget vdd vss I = 0.05m
 .ends samdip_lf_beh
-
-* OSCILLATOR WITH BOTH DIVIDERS
-* One phase integrator gives fbclk directly, with 50 ps edges. It serves the fast
-* settling run, where the 3.2 GHz waveform would set the time step.
-.subckt samdip_vcofb_beh vdd vss vctrl band0 band1 band2 band3 ib pd fbclk
-.param fcenter=3.2e9 bandstep=30e6 kvco=150e6 vcenter=0.85 ratio=32 edge=50p
-Rib ib vss 30k $ diode stand-in
-Bcode code 0 V = (v(band0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + (v(band1,vss) > 0.5*v(vdd,vss) ? 2 : 0)
-+ + (v(band2,vss) > 0.5*v(vdd,vss) ? 4 : 0) + (v(band3,vss) > 0.5*v(vdd,vss) ? 8 : 0)
-Boffset offset 0 V = 1e-6*({bandstep}*(8 - v(code)) + {kvco}*(v(vctrl,vss) - {vcenter}))
-Adrift offset drift driftmodel
-.model driftmodel int(gain=1e6 out_ic=0 out_lower_limit=-1e7 out_upper_limit=1e7 limit_range=1e-3)
-Bcycle cycle 0 V = ({fcenter}*time + v(drift))/{ratio}
-Bfraction fraction 0 V = v(cycle) - floor(v(cycle))
-Bramp ramp 0 V = v(fraction) < 0.5 ? min(v(fraction), 0.5 - v(fraction))
-+ : max(0.5 - v(fraction), v(fraction) - 1)
-Bout drive 0 V = v(vss) + v(vdd,vss)*max(0, min(1, 0.5 + v(ramp)*{ratio}/({fcenter}*{edge})))
-Rout drive fbclk 50
-Bbudget vdd vss I = 11.4m
-.ends samdip_vcofb_beh

@@ -8,12 +8,23 @@ vdd=$SIGNOFF_VDD
 trim=8
 pdk=${PDK_ROOT:-/opt/pdk}/sky130A
 
-# The behavioural and swap runs under bench/ put a partly behavioural top and
-# their own deck in place of the real ones, and may fix the band.
+# The whole transistor deck runs for 3.5 us, over 30 minutes a corner, so sign-off
+# takes the two runs that stand in for it: a settling run with the oscillator and
+# dividers fitted, and ten reference cycles on transistors alone, started in lock.
+# LOOP_MODE=whole runs the whole deck (make loop, and the behavioural runs under bench/).
+mode=${LOOP_MODE:-substitute}
+case "$mode" in
+    whole|substitute) ;;
+    *) echo "LOOP_MODE must be whole or substitute, not $mode" >&2; exit 1 ;;
+esac
+
+# The behavioural runs under bench/ put a partly behavioural top in place of the
+# real one and may fix the band.
 top=${LOOP_TOP:-$root/analog/samdip_top.spice}
 extra=${LOOP_EXTRA:-}
 band=${LOOP_BAND:-}
-template=${LOOP_DECK:-$root/benches/loop/loop.sp}
+template=$root/benches/loop/loop.sp
+levels="0.25 0.39 0.47 0.56 0.70"
 
 fail() {
     echo "$1" >&2
@@ -21,7 +32,7 @@ fail() {
 }
 
 [ -x "$measure" ] || fail "$measure is missing, build it with make measure"
-# a copy, so an edit during the run cannot split the pre-run from the loop run
+# a copy, so an edit during the run cannot split a pre-run from its loop run
 if ! [ "$top" -ef "$dir/top.spice" ]; then
     cp "$top" "$dir/top.spice" || fail "$top is missing"
 fi
@@ -44,112 +55,233 @@ simulate() {
     fi
 }
 
-# Frequency of the oscillator in one band record, after its start-up
+# Oscillator and divider alone, at the given bands and control levels (fractions of VDD)
+oscillator() {
+    local name=$1 bands=$2 levels=$3
+    mkdir -p "$dir/$name"
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$dir/$name|g" \
+        -e "s|@VDD@|$vdd|g; s|@BANDS@|$bands|; s|@LEVELS@|$levels|" \
+        "$root/benches/loop/bands.sp" > "$dir/$name.sp"
+    simulate "$name" ""
+}
+
+# Frequency of the oscillator in one record, after its start-up
 band_frequency() {
-    "$measure" freq --file "$1" --signal 'v(outp)' --minus 'v(outn)' --from 10e-9 --to 16e-9 \
-        | sed -n 's/^freq_hz = //p'
+    [ -s "$1" ] || fail "$1 is missing, see the oscillator runs' logs"
+    local freq
+    freq=$("$measure" freq --file "$1" --signal 'v(outp)' --minus 'v(outn)' --from 10e-9 --to 16e-9 \
+        | sed -n 's/^freq_hz = //p')
+    [ -n "$freq" ] || fail "no frequency in $1"
+    echo "$freq"
+}
+
+# Writes a loop deck: name, stop time, largest step, measure line, probes
+deck() {
+    local keep_extra="s|@EXTRA@|$extra|" kick=""
+    [ -n "$extra" ] || keep_extra="/@EXTRA@/d"
+    grep -q 'samdip_vco$' "$4" || kick="/^Ikick/d"
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; $keep_extra; $kick" \
+        -e "s|@TOP@|$4|; s|@DIR@|$dir|g; s|@NAME@|$1|g; s|@STOP@|$2|; s|@TMAX@|$3|" \
+        -e "s|@MEASURE@|$5|; s|@PROBES@|$6|g" \
+        "$template" > "$dir/$1.sp"
+}
+
+# Pre-run with the detector idle, to find where the feedback edges fall, then
+# the loop run, which repeats that stretch exactly before its first reference edge.
+# Arguments: name, top, largest step, pre-run stop, loop stop, measure line,
+# probes, then stimulus settings as awk assignments.
+closed_loop() {
+    local name=$1 deck_top=$2 tmax=$3 prerun_stop=$4 stop=$5 measure_line=$6 probes=$7
+    shift 7
+    local settings=(-v vdd="$vdd" -v band="$band" -v trim="$trim")
+    for setting in "$@"; do
+        settings+=(-v "$setting")
+    done
+
+    awk -v mode=prerun "${settings[@]}" -f "$root/benches/loop/stimulus.awk" \
+        /dev/null > "$dir/stimulus-$name-prerun.spice"
+    cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name-prerun.spice"
+    deck "$name-prerun" "$prerun_stop" "$tmax" "$deck_top" "" ""
+    simulate "$name-prerun" "$prerun_stop"
+    "$measure" phase --file "$dir/$name-prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' \
+        --out "$dir/$name-prerun_edges.csv"
+
+    awk -F, 'NR > 1 { print $1 }' "$dir/$name-prerun_edges.csv" \
+        | awk -v mode=loop "${settings[@]}" -v stop="$stop" -v out_plan="$dir/$name-plan.txt" \
+            -f "$root/benches/loop/stimulus.awk" > "$dir/stimulus-$name.spice"
+    cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name.spice"
+    deck "$name" "$stop" "$tmax" "$deck_top" "$measure_line" "$probes"
+    simulate "$name" "$stop"
+}
+
+# Lock on the 20 cycles before the period step, and what is left of the step at the end
+judge_settling() {
+    local name=$1 prefix=$2
+    "$measure" lock --file "$dir/$name.dat" --ref 'v(ref)' --fb 'v(fbclk)' --window 1.8e-6:2.0e-6 \
+        --band 10e-12 --mean-max 100e-12 > "$dir/$name-lock.txt"
+    "$measure" lock --file "$dir/$name.dat" --ref 'v(ref)' --fb 'v(fbclk)' --window 3.4e-6:3.5e-6 \
+        > "$dir/$name-lock_end.txt"
+    "$measure" phase --file "$dir/$name.dat" --ref 'v(ref)' --fb 'v(fbclk)' --out "$dir/$name-phase.csv"
+    grep -v '^cycles' "$dir/$name-lock.txt" | sed "s/^/$prefix/"
+
+    awk -v prefix="$prefix" '$1 == "mean_ps" { if (FILENAME == ARGV[2]) last = $3; else before = $3 }
+        END { printf "%sstep_residual_ps = %.2f\n", prefix, last - before }' \
+        "$dir/$name-lock.txt" "$dir/$name-lock_end.txt"
+
+    local compared
+    compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/$name-plan.txt")
+    awk -F, -v t="$compared" -v prefix="$prefix" \
+        'NR > 1 && $1 > t - 1e-9 { printf "%sstart_error_ps = %.1f\n", prefix, 1e12 * $2; exit }' \
+        "$dir/$name-phase.csv"
+}
+
+# ngspice's own count of one run
+cpu_time() {
+    awk -v name="$2" '/^Total analysis time/ { printf "%s_cpu_s = %.1f\n", name, $NF; found = 1 }
+        /^Transient timepoints/ { printf "%s_time_points = %d\n", name, $NF }
+        END { exit !found }' "$dir/$1.log" || fail "no analysis time in $dir/$1.log"
+}
+
+# Mean of vctrl over a window of a loop record, weighted by time
+mean_vctrl() {
+    awk -v from="$2" -v to="$3" 'NR > 1 && $1 >= from && $1 <= to {
+            if (then != "") { area += 0.5 * ($4 + last) * ($1 - then); span += $1 - then }
+            then = $1; last = $4 }
+        END { if (span <= 0) exit 1; printf "%.6f\n", area / span }' "$dir/$1.dat"
+}
+
+# Phase error per cycle and vctrl for tools/plot_lock.py. In the whole deck vctrl
+# carries the tank's second harmonic, so it is averaged over 1 ns bins.
+plot_data() {
+    cp "$dir/$1-phase.csv" "$dir/lock_phase.csv"
+    awk 'NR == 1 { print "time_s,vctrl_v"; next }
+         NR > 2 { area += 0.5 * ($4 + last) * ($1 - then); span += $1 - then }
+         { then = $1; last = $4 }
+         span >= 1e-9 { printf "%.6e,%.6f\n", $1 - span / 2, area / span; area = 0; span = 0 }' \
+        "$dir/$1.dat" > "$dir/lock_vctrl.csv"
 }
 
 # BAND SEARCH
 # Every band at the mid preset, oscillator and divider alone
 if [ -z "$band" ]; then
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$dir|g" \
-        -e "s|@VDD@|$vdd|g; s|@BANDS@|0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15|" \
-        "$root/benches/loop/bands.sp" > "$dir/bands.sp"
-    simulate bands ""
+    oscillator bands "$(seq -s ' ' 0 15)" 0.47
     echo "band,freq_hz" > "$dir/bands.csv"
     for b in $(seq 0 15); do
-        [ -s "$dir/band-$b.dat" ] || fail "band $b wrote no record, see $dir/bands.log"
-        freq=$(band_frequency "$dir/band-$b.dat")
-        [ -n "$freq" ] || fail "no frequency for band $b"
-        echo "$b,$freq" >> "$dir/bands.csv"
+        echo "$b,$(band_frequency "$dir/bands/band-$b-0.47.dat")" >> "$dir/bands.csv"
     done
     band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; if (d < 0) d = -d
                              if (best == "" || d < best) { best = d; b = $1 } }
                     END { print b }' "$dir/bands.csv")
     awk -F, -v b="$band" '$1 == b { printf "band_freq_ghz = %.4f\n", $2 / 1e9 }' "$dir/bands.csv"
 
-    # TRIM
-    # The chosen band at the low and the high preset, as KCAL counts it. The
-    # count difference scales with VDD times Kvco, and the trim steps by 1.065
-    # to bring the loop gain back to its value at 150 MHz/V and 1.8 V.
-    for level in 0.39 0.56; do
-        mkdir -p "$dir/kcal-$level"
-        sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$dir/kcal-$level|g" \
-            -e "s|@VDD@|$vdd|g; s|@BANDS@|$band|; s|{0.47\*vdd}|{$level*vdd}|" \
-            "$root/benches/loop/bands.sp" > "$dir/kcal-$level.sp"
-        grep -q "{$level\*vdd}" "$dir/kcal-$level.sp" || fail "no preset level in kcal-$level.sp"
-        simulate "kcal-$level" ""
-        [ -s "$dir/kcal-$level/band-$band.dat" ] || fail "kcal-$level wrote no record"
-        band_frequency "$dir/kcal-$level/band-$band.dat" > "$dir/kcal-$level.freq"
-        [ -s "$dir/kcal-$level.freq" ] || fail "no frequency at the preset $level"
+    # TUNING AND TRIM
+    # The chosen band at five control levels. The low and the high preset give Kvco
+    # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
+    # the loop gain back to its value at 150 MHz/V and 1.8 V.
+    oscillator tuning "$band" "$levels"
+    echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
+    for level in $levels; do
+        echo "$level,$(awk -v l="$level" -v vdd="$vdd" 'BEGIN { printf "%.6f", l * vdd }'),$(
+            band_frequency "$dir/tuning/band-$band-$level.dat")" >> "$dir/tuning.csv"
     done
-    trim=$(awk -v vdd="$vdd" -v low="$(cat "$dir/kcal-0.39.freq")" -v high="$(cat "$dir/kcal-0.56.freq")" 'BEGIN {
-        kvco = (high - low) / ((0.56 - 0.39) * vdd)
-        if (kvco <= 0) exit 1
-        code = 8 + log(150e6 * 1.8 / (kvco * vdd)) / log(1.065)
-        code = int(code + 0.5)
-        print (code < 0 ? 0 : code > 15 ? 15 : code)
-        printf "kcal_kvco_mhz_per_v = %.2f\n", kvco / 1e6 > "/dev/stderr" }' 2> "$dir/kcal.txt") \
-        || fail "Kvco from the presets is not positive"
+    trim=$(awk -F, -v vdd="$vdd" '$1 == "0.39" { low = $3 } $1 == "0.56" { high = $3 }
+        END {
+            kvco = (high - low) / ((0.56 - 0.39) * vdd)
+            if (!(kvco > 0)) exit 1
+            code = int(8 + log(150e6 * 1.8 / (kvco * vdd)) / log(1.065) + 0.5)
+            print (code < 0 ? 0 : code > 15 ? 15 : code)
+            printf "kcal_kvco_mhz_per_v = %.2f\n", kvco / 1e6 > "/dev/stderr" }' \
+        "$dir/tuning.csv" 2> "$dir/kcal.txt") || fail "Kvco from the presets is not positive"
     cat "$dir/kcal.txt"
+
+    # ACQ PRESET
+    # Of the three ladder levels, ACQ starts from the one whose frequency is nearest
+    # 3.2 GHz, since the filter's zero (R1 C1, 0.77 us) sets a slow tail that grows
+    # with the starting frequency error.
+    preset_level=$(awk -F, '$1 == "0.39" || $1 == "0.47" || $1 == "0.56" {
+            d = $3 - 3.2e9; if (d < 0) d = -d
+            if (best == "" || d < best) { best = d; level = $1 } }
+        END { if (level == "") exit 1
+              print (level == "0.39" ? "low" : level == "0.56" ? "high" : "mid") }' "$dir/tuning.csv") \
+        || fail "no preset level in the tuning runs"
 fi
-
-deck() {
-    local keep_extra="s|@EXTRA@|$extra|"
-    [ -n "$extra" ] || keep_extra="/@EXTRA@/d"
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; $keep_extra" \
-        -e "s|@TOP@|$top|; s|@DIR@|$dir|g; s|@NAME@|$1|g; s|@STOP@|$2|; s|@MEASURE@|$3|" \
-        "$template" > "$dir/$1.sp"
-}
-
-# PRE-RUN
-# Presets held and the detector idle, to find where the feedback edges fall. The
-# loop run repeats this stretch exactly, because its first reference edge comes later.
-awk -v mode=prerun -v vdd="$vdd" -v band="$band" -v trim=$trim -f "$root/benches/loop/stimulus.awk" \
-    /dev/null > "$dir/stimulus-prerun.spice"
-deck prerun 150n ""
-simulate prerun 150e-9
-"$measure" phase --file "$dir/prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' --out "$dir/prerun_edges.csv"
-
-# LOOP
-awk -F, 'NR > 1 { print $1 }' "$dir/prerun_edges.csv" \
-    | awk -v mode=loop -v vdd="$vdd" -v band="$band" -v trim=$trim -v out_plan="$dir/plan.txt" \
-        -f "$root/benches/loop/stimulus.awk" > "$dir/stimulus-loop.spice"
-deck loop 3.5u "meas tran supply_current avg i(vdd) from=1.8u to=2.0u"
-simulate loop 3.5e-6
-
-# LOCK
-"$measure" lock --file "$dir/loop.dat" --ref 'v(ref)' --fb 'v(fbclk)' --window 1.8e-6:2.0e-6 \
-    --band 10e-12 --mean-max 100e-12 > "$dir/lock.txt"
-"$measure" lock --file "$dir/loop.dat" --ref 'v(ref)' --fb 'v(fbclk)' --window 3.4e-6:3.5e-6 \
-    > "$dir/lock_end.txt"
-"$measure" phase --file "$dir/loop.dat" --ref 'v(ref)' --fb 'v(fbclk)' --out "$dir/lock_phase.csv"
-grep -v '^cycles' "$dir/lock.txt"
-
-# STEP RESPONSE
-# What is left of the 0.2% period step at the end, against the locked mean before it
-awk '$1 == "mean_ps" { if (FILENAME == ARGV[2]) last = $3; else before = $3 }
-     END { printf "step_residual_ps = %.2f\n", last - before }' "$dir/lock.txt" "$dir/lock_end.txt"
-
-# START
-compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/plan.txt")
-awk -F, -v t="$compared" 'NR > 1 && $1 > t - 1e-9 { printf "start_error_ps = %.1f\n", 1e12 * $2; exit }' \
-    "$dir/lock_phase.csv"
-
-# POWER AND CPU
-awk -v vdd="$vdd" '$1 == "supply_current" { printf "power_mw = %.3f\n", -1e3 * vdd * $3; found = 1 }
-                   END { exit !found }' "$dir/loop.log" || fail "no supply current in $dir/loop.log"
-awk '/^Total analysis time/ { printf "cpu_s = %.1f\n", $NF; found = 1 }
-     /^Transient timepoints/ { printf "time_points = %d\n", $NF }
-     END { exit !found }' "$dir/loop.log" || fail "no analysis time in $dir/loop.log"
+preset_level=${preset_level:-mid}
 echo "band_used = $band"
 echo "trim_used = $trim"
+echo "preset_used = $preset_level"
+: > "$dir/initial-loop.spice"
 
-# PLOT DATA
-# vctrl carries the tank's second harmonic, so it is averaged over 1 ns bins.
-awk 'NR == 1 { print "time_s,vctrl_v"; next }
-     NR > 2 { area += 0.5 * ($4 + last) * ($1 - then); span += $1 - then }
-     { then = $1; last = $4 }
-     span >= 1e-9 { printf "%.6e,%.6f\n", $1 - span / 2, area / span; area = 0; span = 0 }' \
-    "$dir/loop.dat" > "$dir/lock_vctrl.csv"
+# WHOLE DECK
+if [ "$mode" = whole ]; then
+    closed_loop loop "$top" 6.25p 150e-9 3.5e-6 "meas tran supply_current avg i(vdd) from=1.8u to=2.0u" "" \
+        preset_level="$preset_level"
+    judge_settling loop ""
+    awk -v vdd="$vdd" '$1 == "supply_current" { printf "power_mw = %.3f\n", -1e3 * vdd * $3; found = 1 }
+                       END { exit !found }' "$dir/loop.log" || fail "no supply current in $dir/loop.log"
+    cpu_time loop loop | sed 's/^loop_//'
+    plot_data loop
+    exit 0
+fi
+
+# SETTLING RUN
+# Detector, pump, filter and bias on transistors, the oscillator and both dividers
+# one phase integrator fitted to the tuning runs above, so the step can be 20 ps.
+# At 100 ps a step could take a whole 50 ps feedback edge at once, and Newton then
+# found a false solution with a detector reset node at -2 V (ff_cold).
+[ -s "$dir/tuning.csv" ] || fail "the settling run needs the tuning runs, not a fixed band"
+awk -f "$root/benches/loop/settling_top.awk" "$top" > "$dir/settling_top.spice"
+grep -q samdip_vcofb_fit "$dir/settling_top.spice" || fail "no oscillator to replace in $top"
+grep -q 'samdip_\(vco\|divq\|c2c\|div16\)$' "$dir/settling_top.spice" && fail "settling top still holds transistors"
+{
+    cat "$root/benches/loop/vcofb.spice"
+    awk -F, 'NR > 1 { printf ".param tune_v%d=%s tune_f%d=%s\n", NR - 2, $2, NR - 2, $3 }' "$dir/tuning.csv"
+    cat "$dir/settling_top.spice"
+} > "$dir/settling_cells.spice"
+: > "$dir/initial-settling.spice"
+closed_loop settling "$dir/settling_cells.spice" 20p 150e-9 3.5e-6 "" "" preset_level="$preset_level"
+judge_settling settling settling_
+plot_data settling
+cpu_time settling-prerun settling_prerun
+cpu_time settling settling
+
+# TEN CYCLES ON TRANSISTORS
+# The whole deck from the settled control voltage, in tracking, with the reference
+# 200 ps early. It must count 32 oscillator cycles in every feedback cycle and, within
+# ten reference cycles, pull the error toward zero by a fifth of it or more.
+settled=$(mean_vctrl settling 1.8e-6 2.0e-6) || fail "no vctrl in the settling run's window"
+echo "settled_vctrl_v = $settled"
+printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$settled" "$settled" > "$dir/initial-check.spice"
+# When the tank starts, the varactors lift vctrl by about 45 mV, which drains into C1
+# over some 60 ns. The pre-run outlasts that, and the tenth compared edge falls
+# before 236 ns.
+closed_loop check "$top" 6.25p 100e-9 240e-9 \
+    "meas tran supply_current avg i(vdd) from=125e-9 to=240e-9" "v(xtop.outp) v(xtop.outn)" \
+    start=track early=200e-12 release=115e-9 first_ref=101e-9 fit_from=40e-9
+compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/check-plan.txt")
+from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
+# The oscillator here runs up to 0.25% off the fitted curve, so the error drifts by
+# up to 25 ps a cycle before the loop acts. The pre-run's feedback period gives that
+# drift, and the correction is judged against it.
+drift=$(awk '$1 == "feedback_period_s" { printf "%.6e", $2 - 10e-9; found = 1 } END { exit !found }' \
+    "$dir/check-plan.txt") || fail "no feedback period in $dir/check-plan.txt"
+echo "check_drift_ps = $(awk -v d="$drift" 'BEGIN { printf "%.2f", 1e12 * d }')"
+"$measure" count --file "$dir/check.dat" --clock 'v(xtop.outp)' --minus 'v(xtop.outn)' --divided 'v(fbclk)' \
+    --from "$from" | sed 's/^/check_/' | tee "$dir/check-count.txt"
+"$measure" correct --file "$dir/check.dat" --ref 'v(ref)' --fb 'v(fbclk)' --from "$from" --cycles 10 --drift "$drift" \
+    | sed 's/^/check_/' | tee "$dir/check-correct.txt"
+awk -v vdd="$vdd" '$1 == "supply_current" { printf "power_mw = %.3f\n", -1e3 * vdd * $3; found = 1 }
+                   END { exit !found }' "$dir/check.log" || fail "no supply current in $dir/check.log"
+cpu_time check-prerun check_prerun
+cpu_time check check
+
+# LOCK
+# Both runs must pass for the loop to count as locked at this corner.
+cat "$dir/settling-lock.txt" "$dir/check-count.txt" "$dir/check-correct.txt" | awk '
+    $1 == "locked" { settled = $3 }
+    $1 == "check_count_least" { least = $3 }
+    $1 == "check_count_most" { most = $3 }
+    $1 == "check_correcting" { correcting = $3 }
+    END {
+        if (settled == "" || least == "" || most == "" || correcting == "") exit 1
+        printf "locked = %d\n", (settled == 1 && least == 32 && most == 32 && correcting == 1) }' \
+    || fail "a lock figure is missing"

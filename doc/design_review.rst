@@ -75,8 +75,11 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - Characterisation plus 560k time points of the loop deck overrun the 30 minute run limit.
      - medium
      - A lean PFD, ``minutes = 60`` on the loop bench, and the deck's CPU time recorded. Past 25 minutes the
-       two-run substitute applies.
-     - CPU time of the loop run at tt, recorded in the loop note.
+       two-run substitute applies. The whole deck took 29.5 to 33 minutes a corner on the first host and timed
+       out in CI on a slower one, so sign-off runs the substitute: a settling run with the oscillator and
+       dividers fitted at the corner, and ten reference cycles of the whole deck started in lock.
+     - CPU times of the whole deck and of both runs, recorded in the loop CPU note. The whole deck stays
+       available as ``make loop``.
    * - DR10
      - Feedback duty error moves the dual-mode lock point by half the error. The 1% duty allowance of the TSPC
        divider is 100 ps, so the switch to tracking releases 50 ps after the loop has settled, and at the slow
@@ -90,7 +93,7 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
 Changes to the plan
 -------------------
 
-The first transistor versions of the blocks departed from the plan in four places. None of them has had the
+The first transistor versions of the blocks and the loop bench departed from the plan in five places. None of them has had the
 independent review that the plan had, and that review is on the pending list.
 
 - The last stage of ``samdip_div16`` is a static master-slave flip-flop in place of a TSPC stage. Its two output
@@ -102,3 +105,6 @@ independent review that the plan had, and that review is on the pending list.
   bench exists.
 - The oscillator's Kvco at ss_hot falls to about 70 MHz/V above 0.85 V, below the 100 MHz/V that DR5 assumed for
   the calibration range. This is open until the calibration bench exists.
+- ACQ starts from the ladder level (low, mid or high) whose frequency, counted in BAND and KCAL, is nearest
+  3.2 GHz, and not always from the mid level. From the mid level the loop at ss_hot started 0.54% off and had
+  not settled 1.8 us later. The loop bench makes the same choice, and ``samdip_ctrl`` must.

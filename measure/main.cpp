@@ -22,6 +22,8 @@ const char* const usage =
     "  pulse   --signal S [--threshold V] [--from T0] [--to T1] [--name N]\n"
     "  phase   --ref S --fb S [--threshold V] [--out CSV]\n"
     "  lock    --ref S --fb S [--threshold V] --window T0:T1 [--band 10e-12] [--mean-max 100e-12]\n"
+    "  count   --clock S [--minus S2] --divided S [--from T0] [--to T1]\n"
+    "  correct --ref S --fb S --from T0 --cycles N --drift S [--least 0.2]\n"
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
     "  bands   --table CSV\n";
 
@@ -206,6 +208,39 @@ Figures measure_lock(const Options& options)
     };
 }
 
+// Each signal crosses its own midpoint, so a differential clock and a CMOS output can be mixed.
+Figures measure_count(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges clock = find_edges(signal(record, options, "clock", "minus"), std::nullopt, Window{});
+    const Edges divided = find_edges(waveform(record, options.text("divided")), std::nullopt, Window{});
+    const CycleCount result = count_cycles(clock.rise, divided.rise, options.window());
+    return {
+        {"count_least", static_cast<double>(result.least), true},
+        {"count_most", static_cast<double>(result.most), true},
+        {"count_periods", static_cast<double>(result.periods), true},
+    };
+}
+
+Figures measure_correct(const Options& options)
+{
+    const Record record = read_wrdata(options.text("file"));
+    const Edges ref = find_edges(waveform(record, options.text("ref")), options.threshold(), Window{});
+    const Edges fb = find_edges(waveform(record, options.text("fb")), options.threshold(), Window{});
+    const double cycles = options.number("cycles");
+    if (cycles != std::floor(cycles) || cycles < 1 || cycles > 1e6)
+        throw MeasureError("--cycles must be a whole number of cycles");
+    const Correction result = judge_correction(ref.rise, fb.rise, options.number("from"), static_cast<int>(cycles),
+                                               options.number("least", 0.2), options.number("drift"));
+    return {
+        {"first_ps", 1e12 * result.first},
+        {"last_ps", 1e12 * result.last},
+        {"free_ps", 1e12 * result.free},
+        {"pulled_ps", 1e12 * result.pulled},
+        {"correcting", result.toward_zero ? 1.0 : 0.0, true},
+    };
+}
+
 // A clock divided from the oscillator carries its phase modulation scaled down by the divide ratio,
 // so --carrier quotes the spur at such a clock.
 Figures measure_spur(const Options& options)
@@ -249,6 +284,8 @@ const std::map<std::string, Command> commands = {
     {"pulse", {{"file", "signal", "threshold", "from", "to", "name"}, measure_pulse}},
     {"phase", {{"file", "ref", "fb", "threshold", "out"}, measure_phase}},
     {"lock", {{"file", "ref", "fb", "threshold", "window", "band", "mean-max"}, measure_lock}},
+    {"count", {{"file", "clock", "minus", "divided", "from", "to"}, measure_count}},
+    {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
 };

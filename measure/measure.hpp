@@ -101,6 +101,27 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& ref_rise, const
 LockJudgement judge_lock(const std::vector<double>& ref_rise, const std::vector<double>& fb_rise,
                          const Window& window, const LockLimits& limits);
 
+// DIVISION AND CORRECTION
+
+struct CycleCount {
+    int least;              // clock rising edges in one divided period
+    int most;
+    int periods;
+};
+
+struct Correction {
+    double first;           // phase error at the first compared reference edge
+    double last;            // and the given number of reference cycles later
+    double free;            // where the free-running drift alone would have taken it
+    double pulled;          // last - free, what the loop did
+    bool toward_zero;       // pulled against the first error by at least the least fraction of it
+};
+
+CycleCount count_cycles(const std::vector<double>& clock_rise, const std::vector<double>& divided_rise,
+                        const Window& window);
+Correction judge_correction(const std::vector<double>& ref_rise, const std::vector<double>& fb_rise, double from,
+                            int cycles, double least_fraction, double drift);
+
 // REFERENCE SPUR
 
 double tone_amplitude(const Waveform& wave, double frequency, const Window& window);

@@ -324,6 +324,81 @@ void test_lock()
     check_fails([&] { judge_lock(ref, {}, {1.8e-6, 2.0e-6}, LockLimits{}); }, "lock without feedback edges");
 }
 
+// DIVISION AND CORRECTION
+
+void test_count()
+{
+    // 3.2 GHz clock, divided edges 0.3 of a clock period after every 32nd clock edge
+    const double clock_period = ref_period / 32;
+    const std::vector<double> clock = train(1e-9, clock_period, 32 * 12);
+    std::vector<double> divided;
+    for (int k = 0; k < 12; ++k)
+        divided.push_back(clock[32 * k] + 0.3 * clock_period);
+    const CycleCount steady = count_cycles(clock, divided, Window{});
+    check(steady.least == 32 && steady.most == 32 && steady.periods == 11, "32 clock edges each divided period");
+
+    // One period of 31 and one of 33, in both orders
+    for (bool short_first : {true, false}) {
+        std::vector<double> uneven = divided;
+        uneven[short_first ? 3 : 8] -= clock_period;
+        const CycleCount result = count_cycles(clock, uneven, Window{});
+        check(result.least == 31 && result.most == 33,
+              std::string("miscount of 31 and 33 found, ") + (short_first ? "short first" : "long first"));
+    }
+
+    const CycleCount windowed = count_cycles(clock, divided, {divided[2] - 1e-12, divided[5] + 1e-12});
+    check(windowed.periods == 3 && windowed.least == 32, "count inside the window only");
+    check_near(count_cycles(train(1e-9, 2 * clock_period, 16 * 12), divided, Window{}).most, 16, 0,
+               "half-rate clock reads 16");
+    check_fails([&] { count_cycles(clock, {divided[0]}, Window{}); }, "count over one divided edge");
+    check_fails([&] { count_cycles(clock, divided, {10e-6, 11e-6}); }, "count over an empty window");
+}
+
+void test_correction()
+{
+    // Error from a free-running drift plus what the loop pulls, linear over the ten
+    // cycles from the first compared edge at 55 ns to 155 ns
+    const std::vector<double> ref = train(5e-9, ref_period, 30);
+    const auto run = [](double first, double drift, double pulled) {
+        return [first, drift, pulled](double t) {
+            const double cycles = (t - 55e-9) / ref_period;
+            return first + drift * cycles + pulled * std::clamp(cycles / 10, 0.0, 1.0);
+        };
+    };
+
+    struct Case {
+        double first, drift, pulled;
+        bool correcting;
+        const char* what;
+    };
+    const std::vector<Case> cases = {
+        {200e-12, 0.0, -70e-12, true, "late feedback pulled in"},
+        {-200e-12, 0.0, 70e-12, true, "early feedback pushed out"},
+        {200e-12, -24e-12, -65e-12, true, "pulled in while drifting early"},
+        {-200e-12, 24e-12, 65e-12, true, "pushed out while drifting late"},
+        {200e-12, -24e-12, 0.0, false, "dead pump, drift alone crosses zero"},
+        {200e-12, -24e-12, 65e-12, false, "wrong sign hidden by the drift"},
+        {-200e-12, 24e-12, -65e-12, false, "wrong sign hidden by the drift, early"},
+        {200e-12, 0.0, -30e-12, false, "pulled less than the least fraction"},
+    };
+    for (const Case& c : cases) {
+        const Correction result =
+            judge_correction(ref, fb_from_errors(ref, run(c.first, c.drift, c.pulled)), 54e-9, 10, 0.2, c.drift);
+        check(result.toward_zero == c.correcting, std::string("correction, ") + c.what);
+        check_near(result.first, c.first, 1e-15, std::string("first error, ") + c.what);
+        check_near(result.last, c.first + 10 * c.drift + c.pulled, 1e-15, std::string("last error, ") + c.what);
+        check_near(result.pulled, c.pulled, 1e-15, std::string("pulled, ") + c.what);
+    }
+
+    // The drift given with the wrong sign turns a dead pump into a correction
+    const auto dead = fb_from_errors(ref, run(200e-12, -24e-12, 0.0));
+    check(judge_correction(ref, dead, 54e-9, 10, 0.2, 24e-12).toward_zero, "drift sign matters");
+    check(!judge_correction(ref, fb_from_errors(ref, [](double) { return 0.0; }), 54e-9, 10, 0.2, 0.0).toward_zero,
+          "no error, nothing corrected");
+    check_fails([&] { judge_correction(ref, ref, 54e-9, 40, 0.2, 0.0); }, "correction past the last edge");
+    check_fails([&] { judge_correction(ref, ref, 54e-9, 0, 0.2, 0.0); }, "correction over no cycle");
+}
+
 // SPUR
 
 void test_spur()
@@ -462,6 +537,22 @@ void test_command_line(const std::string& binary, const std::string& cases)
               && first_row == "5.000000000000e-09,2.000000e-11",
           "cli phase table");
 
+    const Run count = run(tool + "count" + file + "clocks.wrdata --clock 'v(ref)' --divided 'v(fb)'");
+    check(count.status == 0 && figure(count.out, "count_least") == 1 && figure(count.out, "count_most") == 1
+              && figure(count.out, "count_periods") > 2,
+          "cli count of a clock against itself");
+
+    const Run correct =
+        run(tool + "correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 3 --drift 0");
+    check(correct.status == 0 && figure(correct.out, "correcting") == 0, "cli steady 20 ps is not a correction");
+    check_near(figure(correct.out, "first_ps"), 20, 1e-6, "cli first_ps");
+    check_near(figure(correct.out, "last_ps"), 20, 1e-6, "cli last_ps");
+    const Run drifting =
+        run(tool + "correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 3 --drift 5e-12");
+    check(drifting.status == 0 && figure(drifting.out, "correcting") == 1, "cli steady 20 ps against a late drift");
+    check_near(figure(drifting.out, "free_ps"), 35, 1e-6, "cli free_ps");
+    check_near(figure(drifting.out, "pulled_ps"), -15, 1e-6, "cli pulled_ps");
+
     const Run spur = run(tool + "spur" + file + "ripple.wrdata --signal 'v(vctrl)' --fref 100e6 --kvco 150e6");
     check_near(figure(spur.out, "ripple_mv"), 5, 1e-3, "cli ripple_mv");
     check_near(figure(spur.out, "spur_dbc"), 20 * std::log10(150e6 * 5e-3 / 200e6), 0.01, "cli spur_dbc");
@@ -488,6 +579,12 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"freq" + file + "clocks.wrdata --signal 'v(ref)' --bogus 1", "unknown option"},
         {"spur" + file + "ripple.wrdata --signal 'v(vctrl)' --kvco 150e6", "missing --fref"},
         {"bands --table " + cases + "/clocks.wrdata", "wrdata as band table"},
+        {"count" + file + "clocks.wrdata --clock 'v(ref)' --divided 'v(nothing)'", "count without divided clock"},
+        {"correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 500 --drift 0",
+         "correct past the end"},
+        {"correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 2.5 --drift 0",
+         "fractional cycles"},
+        {"correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 3", "correct without drift"},
         {"transmogrify" + file + "clocks.wrdata", "unknown subcommand"},
     };
     for (const auto& [arguments, what] : failures) {
@@ -507,6 +604,8 @@ int main(int argc, char** argv)
         {"quadrature", test_quadrature},
         {"phase", test_phase},
         {"lock", test_lock},
+        {"count", test_count},
+        {"correction", test_correction},
         {"spur", test_spur},
         {"bands", test_bands},
     };

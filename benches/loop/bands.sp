@@ -15,8 +15,11 @@ XMc2c3 ib_c2c3 ib_c2c3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as
 XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * CONTROLS
+* vctrl carries the tank's second harmonic from the varactors, and what the filter's
+* C2 leaves of it moves the band frequency by about 0.2%, so the filter is attached.
 Vvctrl vctrl_source 0 {0.47*vdd}
 Rvctrl vctrl_source vctrl 1k
+xlf vdd 0 vctrl 0 0 0 pd samdip_lf
 Vband0 band0_source 0 0
 Vband1 band1_source 0 0
 Vband2 band2_source 0 0
@@ -49,8 +52,12 @@ foreach b @BANDS@
   alter vband1 dc = bit1
   alter vband2 dc = bit2
   alter vband3 dc = bit3
-  tran 1p 16n 8n 6.25p
-  wrdata @DIR@/band-{$b}.dat v(outp) v(outn)
+  foreach level @LEVELS@
+    let control = $level * @VDD@
+    alter vvctrl dc = control
+    tran 1p 16n 8n 6.25p
+    wrdata @DIR@/band-{$b}-{$level}.dat v(outp) v(outn)
+  end
 end
 .endc
 .end

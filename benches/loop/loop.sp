@@ -44,9 +44,9 @@ Ikick 0 xtop.outp PWL(0 0 20p 1m 120p 1m 140p 0)
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual)
-tran 1p @STOP@ 0 6.25p
-wrdata @DIR@/@NAME@.dat v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual)
+save v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual) @PROBES@
+tran 1p @STOP@ 0 @TMAX@
+wrdata @DIR@/@NAME@.dat v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual) @PROBES@
 @MEASURE@
 rusage time
 rusage tranpoints

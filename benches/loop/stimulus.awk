@@ -14,18 +14,36 @@ function bits(prefix, code,    i) {
 }
 
 # TIMING
+# The acquire start is the loop deck's: presets held, the reference 1 ns early,
+# dual mode until 1.5 us and a period step at 2.0 us. The track start, for runs
+# that begin in lock, keeps the detector in tracking, the preset switch open and
+# the reference steady; early, release, first_ref, fit_from, stop and the preset
+# level (low, mid or high) can be given.
 BEGIN {
     period = 10e-9
-    step_at = 2.0e-6
     step_ratio = 1.002
-    dual_low = 1.5e-6
-    stop = 3.5e-6
     edge = 50e-12
-    release = 0.2e-6
-    early = 1e-9
     logic_delay = 1e-9
-    first_ref = 0.16e-6
-    fit_from = 0.06e-6
+    if (start == "") start = "acquire"
+    if (start != "acquire" && start != "track") {
+        print "stimulus: start must be acquire or track" > "/dev/stderr"
+        bad = 1
+        exit 2
+    }
+    tracking = start == "track"
+    if (early == "") early = 1e-9
+    if (release == "") release = 0.2e-6
+    if (first_ref == "") first_ref = 0.16e-6
+    if (fit_from == "") fit_from = 0.06e-6
+    if (stop == "") stop = 3.5e-6
+    if (preset_level == "") preset_level = "mid"
+    if (preset_level != "low" && preset_level != "mid" && preset_level != "high") {
+        print "stimulus: preset_level must be low, mid or high" > "/dev/stderr"
+        bad = 1
+        exit 2
+    }
+    dual_low = 1.5e-6
+    step_at = tracking ? 1 : 2.0e-6
     out = "/dev/stdout"
     count = 0
 }
@@ -39,18 +57,20 @@ BEGIN {
 }
 
 END {
+    if (bad) exit 2
+
     # STATIC CONTROLS
     bits("band", band)
     bits("trim", trim)
-    level("plev0", 0)
-    level("plev1", 0)
+    level("plev0", preset_level == "low" ? vdd : 0)
+    level("plev1", preset_level == "high" ? vdd : 0)
     level("pd", 0)
 
     if (mode == "prerun") {
         level("ref", 0)
         level("pump_en", 0)
-        level("preset", vdd)
-        level("dual", vdd)
+        level("preset", tracking ? 0 : vdd)
+        level("dual", tracking ? 0 : vdd)
         exit 0
     }
 
@@ -93,12 +113,17 @@ END {
     printf "Vpump_en pump_en_source 0 PWL(0 0\n" > out
     ramp(control_at, 0, vdd)
     printf "+ )\n" > out
-    printf "Vpreset preset_source 0 PWL(0 %.4f\n", vdd > out
-    ramp(control_at, vdd, 0)
-    printf "+ )\n" > out
-    printf "Vdual dual_source 0 PWL(0 %.4f\n", vdd > out
-    ramp(dual_low, vdd, 0)
-    printf "+ )\n" > out
+    if (tracking) {
+        level("preset", 0)
+        level("dual", 0)
+    } else {
+        printf "Vpreset preset_source 0 PWL(0 %.4f\n", vdd > out
+        ramp(control_at, vdd, 0)
+        printf "+ )\n" > out
+        printf "Vdual dual_source 0 PWL(0 %.4f\n", vdd > out
+        ramp(dual_low, vdd, 0)
+        printf "+ )\n" > out
+    }
 
     if (out_plan != "") {
         printf "release_s %.6e\ncompared_s %.6e\nfeedback_predicted_s %.6e\nfeedback_period_s %.6e\n", \

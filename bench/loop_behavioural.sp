@@ -1,50 +1,0 @@
-Samdip loop on behavioural blocks
-.include "@HEADER@"
-.include "@NETLIST@"
-.include "@EXTRA@"
-.include "@TOP@"
-.include "@DIR@/phy_buffer.spice"
-.include "@DIR@/stimulus-@NAME@.spice"
-.options method=trap
-
-* SUPPLY
-Vdd vdd 0 {vdd}
-
-* SOURCE IMPEDANCE
-Rref ref_source ref 100
-Rdual dual_source dual 100
-Rpump_en pump_en_source pump_en 100
-Rpreset preset_source preset 100
-Rplev0 plev0_source plev0 100
-Rplev1 plev1_source plev1 100
-Rpd pd_source pd 100
-Rband0 band0_source band0 100
-Rband1 band1_source band1 100
-Rband2 band2_source band2 100
-Rband3 band3_source band3 100
-Rtrim0 trim0_source trim0 100
-Rtrim1 trim1_source trim1 100
-Rtrim2 trim2_source trim2 100
-Rtrim3 trim3_source trim3 100
-
-* SYNTHESIZER
-xtop vdd 0 ref clk_i clk_q fbclk far band0 band1 band2 band3 trim0 trim1 trim2 trim3 dual
-+ pump_en preset plev0 plev1 pd samdip_top
-
-* PHY CLOCK BUFFERS
-xphyi clk_i 0 0 vdd vdd phy_i sky130_fd_sc_hd__clkinv_4
-xphyq clk_q 0 0 vdd vdd phy_q sky130_fd_sc_hd__clkinv_4
-Cwphyi clk_i 0 20f $ wire estimate
-Cwphyq clk_q 0 20f $ wire estimate
-
-.control
-set wr_singlescale
-set wr_vecnames
-save v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual)
-tran 1p @STOP@ 0 6.25p
-wrdata @DIR@/@NAME@.dat v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual)
-@MEASURE@
-rusage time
-rusage tranpoints
-.endc
-.end

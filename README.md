@@ -30,18 +30,20 @@ All figures are from the schematic (no block is drawn yet). Each comes from a `s
 | Quadrature error, worst of 20 samples | ≤ 5 ps | 3.98 | | | divq bench, mismatch run |
 | Quadrature error, nominal | | 0.23 | 0.16 | 0.22 | divq bench |
 | Falling edge of `fbclk` off centre | ≤ 15 ps | 1.9 | 1.2 | 5.3 | div16 bench |
-| Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, whole transistor deck |
-| Locked phase error, mean | ≤ 100 ps | −25.5 | 69.4 | −27.5 | loop bench, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 3.3 | 7.7 | 3.0 | loop bench, 1.8 to 2.0 µs |
-| Power (power) | ≤ 36 mW | 23.5 | | | loop bench, 1.8 to 2.0 µs |
+| Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, settling run and ten-cycle run |
+| Locked phase error, mean | ≤ 100 ps | 2.7 | 1.6 | 4.2 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 0.8 | 0.8 | 0.5 | loop bench, settling run, 1.8 to 2.0 µs |
+| Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop bench, ten-cycle run |
+| Error pulled by the loop in ten cycles, from 200 ps | ≥ 40 ps | 68 | 104 | 65 | loop bench, ten-cycle run |
+| Power (power) | ≤ 36 mW | 23.5 | | | loop bench, ten-cycle run |
 
-The loop rows come from `signoff sim` runs of the loop bench at each corner, made after the bench began to set the pump trim from a preset measurement of Kvco, as the calibration will (trim 6, 12 and 5 at tt, ss_hot and ff_cold).
+The loop figures come from `signoff sim` runs of the loop bench at each corner (schematic), described with their CPU times in `doc/loop_cpu.md`. The whole transistor deck takes over 30 minutes a corner (29.5 to 33 minutes on one host and some hours on a slower one), so sign-off judges lock on the two runs that the specification allows in its place. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts near lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. Before each run the bench sets the pump trim from the oscillator's gain between the low and high presets, and starts ACQ from the preset level nearest 3.2 GHz, as the start-up sequence will.
 
-At ss_hot the loop is still settling from its start in the judging window, because the nearest band there is 0.4% below 3.2 GHz. The loop bench runs at every corner in sign-off. The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 
-![Lock transient at tt](doc/img/lock_tt.png)
+![Lock transient at tt, settling run of the loop bench](doc/img/lock_tt.png)
 
 ## Use
 
@@ -51,10 +53,10 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement tool, runs the closed loop on transistors at tt (about 32 minutes on one thread), prints its lock figures and draws `doc/img/lock_tt.png` |
+| `make loop` | builds the measurement tool, runs the loop bench at tt as sign-off runs it (about 40 minutes on a slow host), prints its lock figures and draws `doc/img/lock_tt.png` from the settling run |
 | `make test` | builds and runs the tests of the measurement code; `.ci/run` calls it before `signoff run` |
 
-`.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make loop-whole` runs the whole transistor deck at tt for 3.5 µs.
 
 ## Layout of the repository
 
@@ -62,7 +64,7 @@ Two commands do all the set-up and the work on a fresh machine:
 |---|---|
 | `analog/` | one subcircuit a block, and `samdip_top` |
 | `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `loop`) and their decks |
-| `bench/` | the behavioural loop, a stand-in for the two-run substitute, not product |
+| `bench/` | the behavioural loop, with stand-ins on the blocks' port lists, not product |
 | `measure/` | C++17 measurement code behind `samdip-measure`, with its tests |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tools/` | gm/ID sweeps (`make gmid`) and plot generators |

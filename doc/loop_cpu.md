@@ -1,46 +1,58 @@
 # CPU time of the loop run
 
-The loop bench (`benches/loop.sh`) first searches the band with short oscillator runs, then runs a 150 ns pre-run of the whole deck to place the reference, and then runs the whole transistor deck for 3.5 us. DR9 asks for the CPU time of that last run. ngspice runs on one thread (`num_threads=1`) with `method=trap` and a maximum step of 6.25 ps, 50 steps per 3.2 GHz cycle.
+The whole transistor deck of the closed loop (`benches/loop/loop.sp` with `analog/samdip_top.spice`, all eight leaf cells as schematics) runs for 3.5 us at a largest step of 6.25 ps, 50 steps per 3.2 GHz cycle. ngspice runs on one thread with `method=trap`. The deck holds 452 MOSFET instances (432 in `samdip_top`, 20 in the two PHY buffers) and 137 kit resistors and capacitors, and takes about 564,000 time points.
 
-## Recorded run
+## Whole deck
 
-| Item | Value |
-|---|---|
-| Command | `signoff sim signoff/samdip.toml loop --corner tt` |
-| Deck | `benches/loop/loop.sp` with `analog/samdip_top.spice` and all eight leaf cells as schematics |
-| Devices | 452 MOSFET instances (432 in `samdip_top`, 20 in the two PHY buffers) and 137 kit resistors and capacitors |
-| Simulated time | 3.5 us |
-| Time points | 564,162 |
-| CPU time, transient | 1767 s (29.5 min), about 3.1 ms a time point |
-| Bench in all | 31.5 min (band search 40 s, pre-run 75 s), inside the bench's 60 min |
-
-The figure is ngspice's own "Total analysis time" of the 3.5 us run, on this machine while other simulations shared its cores. An earlier run on older versions of `samdip_c2c` and `samdip_divq` took 1705 s for 564,152 points.
-
-## Over the 25 minute mark
-
-The run takes 29.5 min, over the 25 min that the plan allows the deck. The step count is where the plan put it (560k points), but the deck holds 452 MOSFETs against the planned 250, mainly because the detector (107), the pump (75) and the four buffers (96) came out larger than the estimate, and each point costs about 3.1 ms rather than 2.5.
-
-At tt the whole run still fits the bench's 60 min, and `lock_typical` is judged on it.
-
-## Every corner in sign-off
-
-A clean-clone run of `.ci/run` ran the loop bench at all three corners side by side, with the other benches sharing the eight cores. The transient CPU times were:
-
-| Corner | CPU time, transient | Time points | locked |
+| Run | Host | CPU time, transient | Time points |
 |---|---|---|---|
-| tt | 1877 s (31.3 min) | 564k | 1 |
-| ss_hot | 1813 s (30.2 min) | 564k | 1 |
-| ff_cold | 1989 s (33.1 min) | 564k | 1 |
+| `signoff sim ... loop --corner tt`, trim 8 | first host | 1767 s (29.5 min) | 564,162 |
+| clean-clone `.ci/run`, tt / ss_hot / ff_cold side by side | first host | 1877 / 1813 / 1989 s | 564k each |
+| `signoff sim` at each corner, trim from the presets | first host | 1835 / 1773 / 1937 s | 564k each |
+| 100 ns of the deck at tt, one run alone | second host | 291 s | 16,020 |
 
-Every corner's whole transistor run finished inside the bench's 60 min, so `lock_corners` is judged on the whole deck and not on the two-run substitute. The runs are slightly over 30 min a corner, and the deck has no margin for a larger oscillator or pump, so the substitute below stays the fallback.
+On the first host a time point cost about 3.1 ms. The second host is a 2.0 GHz Xeon on which the same deck costs 18 ms a point in its first 100 ns, so the 3.5 us run would take about 2.5 to 3 hours there. The plan allows the deck 25 minutes, and the specification's limit for the whole run is 30 minutes a corner. The deck is over both on the first host and far over them on the second.
 
-After the bench began to set the pump trim from the presets, `signoff sim` runs of the loop bench, three corners side by side, took 1835 s at tt, 1773 s at ss_hot and 1937 s at ff_cold.
+The deck is larger than planned (452 MOSFETs against 250) because the detector (107), the pump (75) and the four buffers (96) came out larger than estimated. The time points are where the plan put them.
 
-## Two-run substitute
+## Time-out in CI
 
-Where a corner's whole run exceeds 30 min, two runs take its place, each named in its figures:
+A CI run of `.ci/run` on the second host failed. The loop bench at tt had not finished after its 60 minutes, so `lock_typical`, `lock_corners` and `power` had no value. The same bench had finished in about 33 minutes on the first host. A time-out is a property of the host as much as of the deck, so sign-off no longer runs the whole deck.
 
-- Settling run: `bench/make_top.sh fast` replaces the oscillator, the quadrature divider, the four buffers and the divide-by-16 by one phase integrator (`samdip_vcofb_beh`) that gives `fbclk` directly. Its band frequency and Kvco are to be fitted to the band search and the vco bench at that corner. The detector, pump, filter and bias stay transistors, and the deck keeps the loop deck's timing, so `samdip-measure lock` judges it on the same window.
-- Transistor run: the whole transistor deck started in lock, with vctrl preset to the settled value of the settling run and the reference placed a small known phase ahead, for ten reference cycles. It must show one `fbclk` cycle per reference cycle (32 oscillator cycles) and a correction of the right sign (UP for a late feedback edge). Ten cycles are about 3% of the full run.
+## Two runs in sign-off
 
-We ran the settling run's deck once at tt with its stand-in at its default values (3.2 GHz at band 8 and 0.85 V, 150 MHz/V), not fitted, and the transistor detector, pump, filter and bias (`bench/loop_behavioural.sh vco divq c2c div16 fast`). It locked (mean -3.3 ps, wander 1.5 ps, no slip, settle 0.83 us) in 416 s of CPU time for 569,420 time points. The fitting of the stand-in per corner and the ten-cycle transistor run are not written yet.
+As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
+
+1. Oscillator runs. The band search (16 bands at 0.47 VDD) and five control levels of the chosen band (0.25, 0.39, 0.47, 0.56 and 0.70 VDD), oscillator and quadrature divider alone on transistors, with the loop filter on vctrl. The 0.39 and 0.56 runs give Kvco and the trim, as KCAL will (see the trim note), and ACQ starts from the ladder level nearest 3.2 GHz (see the note on the starting frequency error).
+2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
+3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the settling run's mean vctrl over 1.8 to 2.0 us, in tracking, with the reference placed 200 ps before the feedback edge predicted by a 100 ns pre-run. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
+
+`locked` is 1 only when the settling run locks and the ten-cycle run shows both the count and the correction.
+
+The fitted tuning curve does not match the whole deck exactly. At the settling run's vctrl the whole deck ran 0.18% (tt), 0.10% (ss_hot) and 0.24% (ff_cold) faster than the fit, so the error drifts by 10 to 24 ps a cycle in the ten-cycle run, and the correction is judged against that drift. The difference is on the pending list.
+
+## Recorded runs of the two-run bench
+
+Schematic, `signoff sim signoff/samdip.toml loop --corner C` on the second host, three corners side by side:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim, ACQ preset | 6, 7, mid | 3, 11, low | 9, 6, mid |
+| Kvco between the presets (MHz/V) | 157.6 | 132.6 | 158.4 |
+| settling run: locked, mean, wander (ps) | 1, 2.7, 0.8 | 1, 1.6, 0.8 | 1, 4.2, 0.5 |
+| settling run: settled after (us) | 0.51 | 0.45 | 0.58 |
+| settling run: step residual at 3.4 to 3.5 us (ps) | -21.9 | -32.9 | -9.6 |
+| settling run: CPU (s), time points | 1089, 201k | 1034, 196k | 1131, 206k |
+| ten-cycle run: oscillator cycles per feedback cycle | 32 to 32 | 32 to 32 | 32 to 32 |
+| ten-cycle run: open-loop drift (ps a cycle) | -17.7 | -10.3 | -24.4 |
+| ten-cycle run: first, last, pulled by the loop (ps) | 207, -38, -68 | 207, -1, -104 | 203, -106, -65 |
+| ten-cycle run: CPU (s), pre-run and run | 346 + 853 | 348 + 835 | 367 + 977 |
+| power (mW) | 23.5 | 23.2 | 23.7 |
+| locked | 1 | 1 | 1 |
+| bench in all (min) | 42 | 41 | about 46 |
+
+These runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. The runs were made before the bench wrote the plot data, which `make loop` draws, so `doc/img/lock_tt.png` was drawn from the tt run's records by the same steps.
+
+## Whole deck on demand
+
+`make loop-whole` runs the whole deck at tt (`LOOP_MODE=whole`) and draws its lock plot under `build/`. Its last recorded result is the one in the trim note (locked, mean -25.5 ps, wander 3.3 ps at trim 6, schematic), from the first host, before the band search carried the filter and before ACQ chose its preset level. It was not rerun after those changes, nor on the second host. The behavioural loop under `bench/` runs through the same code path of the bench, and it locked at tt (mean -13.8 ps, wander 0.9 ps, `bench/loop_behavioural.sh all`).
