@@ -37,7 +37,7 @@ All figures are from the schematic (no block is drawn yet). Each comes from a `s
 | Error pulled by the loop in ten cycles, from 200 ps | ≥ 40 ps | 68 | 104 | 65 | loop bench, ten-cycle run |
 | Power (power) | ≤ 36 mW | 23.5 | | | loop bench, ten-cycle run |
 
-The loop figures come from `signoff sim` runs of the loop bench at each corner (schematic), described with their CPU times in `doc/loop_cpu.md`. The whole transistor deck takes over 30 minutes a corner (29.5 to 33 minutes on one host and some hours on a slower one), so sign-off judges lock on the two runs that the specification allows in its place. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts near lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. Before each run the bench sets the pump trim from the oscillator's gain between the low and high presets, and starts ACQ from the preset level nearest 3.2 GHz, as the start-up sequence will.
+The loop figures come from the loop bench at each corner (schematic), in `signoff sim` runs and again in a clean-clone run of `.ci/run`, and are described with their CPU times in `doc/loop_cpu.md`. The whole transistor deck takes over 30 minutes a corner (29.5 to 33 minutes on one host and some hours on a slower one), so sign-off judges lock on the two runs that the specification allows in its place. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts near lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. Before each run the bench sets the pump trim from the oscillator's gain between the low and high presets, and starts ACQ from the preset level nearest 3.2 GHz, as the start-up sequence will.
 
 The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 

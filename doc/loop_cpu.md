@@ -51,7 +51,9 @@ Schematic, `signoff sim signoff/samdip.toml loop --corner C` on the second host,
 | locked | 1 | 1 | 1 |
 | bench in all (min) | 42 | 41 | about 46 |
 
-These runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. The runs were made before the bench wrote the plot data, which `make loop` draws, so `doc/img/lock_tt.png` was drawn from the tt run's records by the same steps.
+A clean-clone run of `.ci/run` at commit 55b26d8 on the second host (HOME empty) gave the same loop figures at every corner, including the pulled figures, and ended SIGNOFF OPEN with lock and faults passed. It took 76 minutes in all, of which the spec check took 73.
+
+The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. The runs were made before the bench wrote the plot data, which `make loop` draws, so `doc/img/lock_tt.png` was drawn from the tt run's records by the same steps.
 
 ## Whole deck on demand
 
