@@ -167,7 +167,8 @@ if [ -z "$band" ]; then
     oscillator bands "$(seq -s ' ' 0 15)" 0.47
     echo "band,freq_hz" > "$dir/bands.csv"
     for b in $(seq 0 15); do
-        echo "$b,$(band_frequency "$dir/bands/band-$b-0.47.dat")" >> "$dir/bands.csv"
+        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat")
+        echo "$b,$freq" >> "$dir/bands.csv"
     done
     band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; if (d < 0) d = -d
                              if (best == "" || d < best) { best = d; b = $1 } }
@@ -181,8 +182,9 @@ if [ -z "$band" ]; then
     oscillator tuning "$band" "$levels"
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
-        echo "$level,$(awk -v l="$level" -v vdd="$vdd" 'BEGIN { printf "%.6f", l * vdd }'),$(
-            band_frequency "$dir/tuning/band-$band-$level.dat")" >> "$dir/tuning.csv"
+        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat")
+        awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
+            >> "$dir/tuning.csv"
     done
     trim=$(awk -F, -v vdd="$vdd" '$1 == "0.39" { low = $3 } $1 == "0.56" { high = $3 }
         END {
