@@ -5,12 +5,13 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
 .PHONY: all measure test test-measure gmid loop loop-whole plots clean
 
-all: measure
+all: measure model
 
 include measure/measure.mk
+include model/model.mk
 include tools/gmid/gmid.mk
 
-test: test-measure
+test: test-measure test-model
 
 # Closed loop at tt as sign-off runs it: the settling run and ten cycles on transistors
 LOOP_RUN := $(BUILD)/loop_tt

@@ -1,0 +1,325 @@
+#include "model.hpp"
+
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <set>
+
+using namespace samdip;
+
+namespace {
+
+const char* const usage =
+    "usage: samdip-model COMMAND [options]\n"
+    "  linear    --params F\n"
+    "  lock      --params F\n"
+    "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
+    "            [--step-at S] [--step-ratio R] [--end S]\n"
+    "  jitter    --params F --sources CSV --out CSV\n"
+    "  bench     --params F [--runs N]\n"
+    "  reference\n";
+
+// OPTIONS
+
+class Options {
+public:
+    Options(int argc, char** argv, const std::set<std::string>& allowed)
+    {
+        for (int k = 2; k < argc; k += 2) {
+            const std::string key = argv[k];
+            if (key.rfind("--", 0) != 0 || !allowed.count(key.substr(2)))
+                throw ModelError("unknown option '" + key + "'");
+            if (k + 1 >= argc)
+                throw ModelError("option '" + key + "' needs a value");
+            if (!values_.emplace(key.substr(2), argv[k + 1]).second)
+                throw ModelError("option '" + key + "' given twice");
+        }
+    }
+
+    bool has(const std::string& key) const { return values_.count(key) != 0; }
+
+    std::string text(const std::string& key) const
+    {
+        const auto found = values_.find(key);
+        if (found == values_.end())
+            throw ModelError("option --" + key + " is required");
+        return found->second;
+    }
+
+    double number(const std::string& key) const
+    {
+        const std::string value = text(key);
+        char* end = nullptr;
+        const double result = std::strtod(value.c_str(), &end);
+        if (end == value.c_str() || *end != '\0' || !std::isfinite(result))
+            throw ModelError("option --" + key + " is not a number: '" + value + "'");
+        return result;
+    }
+
+private:
+    std::map<std::string, std::string> values_;
+};
+
+struct Figure {
+    std::string name;
+    double value;
+    bool integer = false;
+};
+
+struct Report {
+    std::vector<Figure> figures;
+    std::vector<std::string> notes;
+};
+
+std::ofstream open_output(const std::string& path)
+{
+    std::ofstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot write");
+    return file;
+}
+
+void close_output(std::ofstream& file, const std::string& path)
+{
+    file.flush();
+    if (!file)
+        throw ModelError(path + ": write failed");
+}
+
+std::vector<Figure> calibration_figures(const Calibration& cal)
+{
+    return {
+        {"band", static_cast<double>(cal.band), true},
+        {"trim", static_cast<double>(cal.trim), true},
+        {"ip_ua", 1e6 * cal.ip},
+        {"vctrl_lock_v", cal.vctrl_lock},
+        {"kvco_mhz_per_v", 1e-6 * cal.kvco},
+        {"loop_gain_per_us", 1e-6 * cal.loop_gain},
+    };
+}
+
+// SUBCOMMANDS
+
+Report command_linear(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const Calibration cal = calibrate(p);
+    const Response track = closed_loop_response(linear_loop(p, cal, 1));
+    const Response acquire = closed_loop_response(linear_loop(p, cal, 2));
+    Report report{calibration_figures(cal), {}};
+    report.figures.push_back({"bw_mhz", 1e-6 * track.bandwidth});
+    report.figures.push_back({"peaking_db", track.peaking_db});
+    report.figures.push_back({"acq_bw_mhz", 1e-6 * acquire.bandwidth});
+    report.figures.push_back({"acq_peaking_db", acquire.peaking_db});
+    return report;
+}
+
+Report command_lock(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const LockSummary summary = run_lock(p);
+    return {{
+                {"lock_time_us", 1e6 * summary.worst_dual},
+                {"lock_time_single_us", 1e6 * summary.worst_single},
+                {"dual_speedup_pct", summary.speedup_pct},
+                {"lock_cases", static_cast<double>(summary.cases.size()), true},
+            },
+            {}};
+}
+
+StepPlan step_plan(const Options& options, const Parameters& p, const Calibration& cal)
+{
+    StepPlan plan;
+    auto setting = [&options](const std::string& key, double& value) {
+        if (options.has(key))
+            value = options.number(key);
+    };
+    setting("early", plan.early);
+    setting("single-from", plan.single_from);
+    setting("step-at", plan.step_at);
+    setting("step-ratio", plan.step_ratio);
+    setting("end", plan.end);
+    if (!(plan.early >= 0 && plan.early < 0.5 / p.fref) || !(plan.step_ratio > 0)
+        || !(plan.end > plan.step_at && plan.step_at > 2.0e-6 - 1e-15 && plan.single_from > plan.release))
+        throw ModelError("step settings out of order: early under half a period, release < single-from, "
+                         "2 us <= step-at < end");
+    if (options.has("vctrl") && options.has("preset"))
+        throw ModelError("give --vctrl or --preset, not both");
+    if (options.has("vctrl")) {
+        plan.vctrl = options.number("vctrl");
+        return plan;
+    }
+
+    // By default the ladder level nearest 3.2 GHz in the chosen band
+    const TuningCurve curve = band_curve(p, cal.band);
+    int level = 0;
+    for (int k = 1; k < 3; ++k)
+        if (std::fabs(curve.at(p.preset[k]) - band_target_hz) < std::fabs(curve.at(p.preset[level]) - band_target_hz))
+            level = k;
+    if (options.has("preset")) {
+        const std::string name = options.text("preset");
+        if (name != "low" && name != "mid" && name != "high")
+            throw ModelError("--preset must be low, mid or high");
+        level = name == "low" ? 0 : name == "mid" ? 1 : 2;
+    }
+    plan.vctrl = p.preset[level];
+    return plan;
+}
+
+Report command_step(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const Calibration cal = calibrate(p);
+    const StepPlan plan = step_plan(options, p, cal);
+    const StepResult result = run_step(p, cal, plan);
+
+    const std::string path = options.text("out");
+    std::ofstream file = open_output(path);
+    file << "time_s,error_s,vctrl_v\n";
+    char line[96];
+    for (const PhaseRecord& r : result.phase) {
+        std::snprintf(line, sizeof line, "%.12e,%.6e,%.6f\n", r.time, r.error, r.vctrl);
+        file << line;
+    }
+    close_output(file, path);
+
+    return {{
+                {"start_vctrl_v", plan.vctrl},
+                {"start_error_ps", 1e12 * result.start_error},
+                {"mean_ps", 1e12 * result.mean_before},
+                {"wander_ps", 1e12 * result.wander_before},
+                {"step_residual_ps", 1e12 * (result.mean_end - result.mean_before)},
+            },
+            {}};
+}
+
+Report command_jitter(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const Calibration cal = calibrate(p);
+    const std::vector<NoiseSource> sources = read_noise_sources(options.text("sources"));
+    const JitterResult result = integrate_jitter(p, cal, sources);
+
+    const std::string path = options.text("out");
+    std::ofstream file = open_output(path);
+    file << "offset_hz";
+    for (const auto& [name, seconds] : result.by_source)
+        file << "," << name;
+    file << ",total\n";
+    char cell[32];
+    for (std::size_t j = 0; j < result.offset.size(); ++j) {
+        std::snprintf(cell, sizeof cell, "%.6e", result.offset[j]);
+        file << cell;
+        double total = 0.0;
+        for (const auto& spectrum : result.spectrum) {
+            std::snprintf(cell, sizeof cell, ",%.6e", spectrum[j]);
+            file << cell;
+            total += spectrum[j];
+        }
+        std::snprintf(cell, sizeof cell, ",%.6e\n", total);
+        file << cell;
+    }
+    close_output(file, path);
+
+    Report report{{{"jitter_ps", 1e12 * result.total}}, {}};
+    for (const auto& [name, seconds] : result.by_source)
+        report.figures.push_back({"jitter_" + name + "_ps", 1e12 * seconds});
+    report.notes.push_back("jitter is an estimate: the given noise sources through the linear tracking loop, "
+                           "10 kHz to 50 MHz, phase noise in rad^2/Hz at the oscillator");
+    return report;
+}
+
+Report command_bench(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const Calibration cal = calibrate(p);
+    int runs = 20;
+    if (options.has("runs")) {
+        const double value = options.number("runs");
+        if (value != std::floor(value) || value < 1 || value > 10000)
+            throw ModelError("--runs must be a whole number from 1 to 10000");
+        runs = static_cast<int>(value);
+    }
+    StepPlan plan;
+    plan.vctrl = p.preset[1];
+
+    const std::clock_t begin = std::clock();
+    long events = 0;
+    for (int k = 0; k < runs; ++k)
+        events += run_step(p, cal, plan).events;
+    const double cpu = static_cast<double>(std::clock() - begin) / CLOCKS_PER_SEC;
+    const double simulated_us = runs * plan.end * 1e6;
+    return {{
+                {"cpu_ms_per_us", 1e3 * cpu / simulated_us},
+                {"events_per_us", events / simulated_us},
+                {"runs", static_cast<double>(runs), true},
+            },
+            {}};
+}
+
+// The reference's 37 kHz loop
+Report command_reference(const Options&)
+{
+    const double fi = 37e3, ko = 9e3, ip = 0.309e-3, r = 6.8e3, c = 0.022e-6;
+    const SampledLoop dual{2 * pi * fi, 2 * pi * ko, ip, r, c, 2};
+    SampledLoop single = dual;
+    single.detectors = 1;
+    const ExactLimit limit = exact_limit(reference_loop(fi, ko, ip, r, c), 2);
+    return {{
+                {"k_tau_dual", k_tau(dual)},
+                {"bound_dual", sampled_bound_closed_form(dual)},
+                {"bound_dual_found", sampled_bound_found(dual)},
+                {"bound_single", sampled_bound_closed_form(single)},
+                {"bound_single_found", sampled_bound_found(single)},
+                {"exact_limit_ip_ma", 1e3 * limit.ip},
+                {"exact_limit_k_tau_dual", limit.k_tau},
+            },
+            {"exact engine limit: " + limit.reason}};
+}
+
+struct Command {
+    std::set<std::string> options;
+    std::function<Report(const Options&)> run;
+};
+
+const std::map<std::string, Command> commands = {
+    {"linear", {{"params"}, command_linear}},
+    {"lock", {{"params"}, command_lock}},
+    {"step", {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end"}, command_step}},
+    {"jitter", {{"params", "sources", "out"}, command_jitter}},
+    {"bench", {{"params", "runs"}, command_bench}},
+    {"reference", {{}, command_reference}},
+};
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc < 2 || !commands.count(argv[1])) {
+        std::fputs(usage, stderr);
+        return 2;
+    }
+
+    // Every figure is computed before the first is printed, so a failure prints none.
+    Report report;
+    try {
+        const Command& command = commands.at(argv[1]);
+        report = command.run(Options(argc, argv, command.options));
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "samdip-model %s: %s\n", argv[1], error.what());
+        return 2;
+    }
+
+    for (const Figure& figure : report.figures) {
+        if (figure.integer)
+            std::printf("%s = %d\n", figure.name.c_str(), static_cast<int>(figure.value));
+        else
+            std::printf("%s = %.9g\n", figure.name.c_str(), figure.value);
+    }
+    for (const std::string& note : report.notes)
+        std::printf("note: %s\n", note.c_str());
+    return 0;
+}

@@ -1,0 +1,362 @@
+#pragma once
+
+#include <array>
+#include <complex>
+#include <istream>
+#include <limits>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace samdip {
+
+struct ModelError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+constexpr double pi = 3.14159265358979323846;
+constexpr int band_count = 16;
+constexpr int trim_count = 16;
+constexpr int tuning_points = 3;
+
+// PARAMETERS
+
+struct Parameters {
+    std::string corner;
+    double vdd = 0, temp_c = 0;
+    double fref = 0;
+    int ratio = 0;
+    double r1 = 0, c1 = 0, c2 = 0, cvar = 0;
+    std::array<double, trim_count> ip_trim{};
+    double pump_gain = 0;           // g, net pulse charge per unit of phase over Ip T
+    double pump_mismatch = 0;       // (I_dn - I_up) / I_up
+    double reset_pulse = 0;
+    double leakage = 0;             // into vctrl
+    double static_offset = 0;       // reference path slower than feedback path
+    double divider_delay = 0;
+    double fb_fall_offset = 0;
+    double far_window = 0;
+    std::array<double, 3> preset{}; // low, mid, high
+    std::array<double, tuning_points> vco_v{};
+    std::array<std::array<double, tuning_points>, band_count> band_f{};
+
+    double c_vctrl() const { return c2 + cvar; }
+};
+
+Parameters read_parameters(const std::string& path);
+Parameters parse_parameters(std::istream& in, const std::string& source);
+
+enum class Preset { low = 0, mid = 1, high = 2 };
+
+// TUNING CURVE
+// Piecewise linear in vctrl, extended along the end segments.
+
+struct TuningCurve {
+    std::vector<double> v;
+    std::vector<double> f;
+
+    double at(double vctrl) const;
+    double slope(double vctrl) const;
+    double solve(double freq) const;    // vctrl where the curve reaches freq
+};
+
+TuningCurve band_curve(const Parameters& p, int band);
+
+// CALIBRATION AND LOOP GAIN
+
+struct Calibration {
+    int band;
+    int trim;
+    double count_difference;        // D, fbclk counts over 4096 reference cycles, high less low preset
+    double ip;
+    double vctrl_lock;
+    double kvco;                    // Hz/V at the lock point
+    double loop_gain;               // K = g Ip R1 Kvco / N, 1/s
+};
+
+constexpr double kcal_cycles = 4096;
+constexpr double kcal_target = 58.75;
+constexpr double trim_step = 1.065;
+constexpr double band_target_hz = 3.2e9;
+
+int pick_band(const Parameters& p);
+int pick_trim(double count_difference);
+Calibration calibrate(const Parameters& p);
+
+// LINEAR LOOP
+
+struct LinearLoop {
+    double gain;                    // g Ip Kvco / N, detector gain times 2 pi in Hz/V units
+    double r1, c1, c2;              // c2 includes the varactors
+
+    std::complex<double> impedance(double freq) const;
+    std::complex<double> open_loop(double freq) const;
+    std::complex<double> closed_loop(double freq) const;
+};
+
+struct Response {
+    double bandwidth;               // closed-loop -3 dB, Hz
+    double peaking_db;
+    double peak_freq;
+};
+
+LinearLoop linear_loop(const Parameters& p, const Calibration& cal, int detectors);
+Response closed_loop_response(const LinearLoop& loop);
+
+// REFERENCE CLOCK
+// A rising edge at each whole cycle of the reference's phase and a falling edge
+// at each whole cycle plus the duty.
+
+class Reference {
+public:
+    Reference(double first_rise, double period, double duty = 0.5);
+
+    void step_period(double at, double new_period);     // from the first rising edge at or after the time
+    void step_phase(double at, double cycles);          // positive is early
+
+    struct Edge {
+        double time;
+        bool rising;
+        double phase;                                   // cycles
+    };
+    std::vector<Edge> edges(double end) const;
+
+private:
+    double first_rise_;
+    double period_;
+    double duty_;
+    double step_at_ = std::numeric_limits<double>::infinity();
+    double step_period_ = 0;
+    double jump_at_ = std::numeric_limits<double>::infinity();
+    double jump_cycles_ = 0;
+};
+
+// CONTROLLER
+// The logic's view of the loop. The engine calls the clocks at the pins' edges and
+// reads the outputs after each call.
+
+struct ControlOutputs {
+    bool pd = false;
+    bool fast = false;
+    int band = 8;
+    int trim = 8;
+    bool dual = false;
+    bool pump_en = false;
+    bool preset = false;
+    int plev = 0;                   // 0 mid, 1 low, 2 high
+};
+
+class Controller {
+public:
+    virtual ~Controller() = default;
+    virtual void clock_ref(bool level, double time) = 0;
+    virtual void clock_fb(bool level, double time) = 0;
+    virtual void set_far(bool far) = 0;
+    virtual ControlOutputs outputs() const = 0;
+};
+
+enum class DetectorMode { automatic, dual, single };
+
+struct SequencerPlan {
+    int band = 8;
+    int trim = 8;
+    double release_at = 50e-9;          // pump_en and the preset switch change on the first reference rise after
+    DetectorMode mode = DetectorMode::automatic;
+    int lockcfg = 448;                  // quiet reference cycles of far before TRACK
+    double single_from = std::numeric_limits<double>::infinity();  // dual mode forced until here
+    double period = 10e-9;              // reference period, for the timed mode change
+    bool preset_first = false;          // hold the preset until the release
+    int plev = 0;
+};
+
+// ACQ in dual mode until LOCKCFG quiet cycles, then TRACK on rising edges alone
+class Sequencer : public Controller {
+public:
+    explicit Sequencer(const SequencerPlan& plan);
+
+    void clock_ref(bool level, double time) override;
+    void clock_fb(bool, double) override {}
+    void set_far(bool far) override { far_ = far; }
+    ControlOutputs outputs() const override { return out_; }
+
+    bool tracking() const { return tracking_; }
+    double track_time() const { return track_time_; }
+
+private:
+    SequencerPlan plan_;
+    ControlOutputs out_;
+    bool far_ = false;
+    bool released_ = false;
+    bool tracking_ = false;
+    int quiet_ = 0;
+    double track_time_ = std::numeric_limits<double>::quiet_NaN();
+};
+
+// EXACT EVENT-DRIVEN ENGINE
+
+struct EngineStart {
+    double vctrl = 0;
+    double vzero = 0;                   // C1's voltage
+    double osc_cycles = 0;              // oscillator phase at t = 0, cycles into the divider's period
+    bool enabled = false;               // both detectors already out of reset, in the controller's mode
+    bool cross_reset = true;
+    bool retime_dual = true;            // else both detectors follow pump_en and dual on the falling edge
+    bool stop_on_overload = true;       // else the oscillator stops while its frequency would be negative
+};
+
+struct PhaseRecord {
+    double time;                        // reference rising edge at the pin
+    double error;                       // nearest fbclk rise less reference rise, fb late is positive
+    double vctrl;
+    double unwrapped;                   // reference phase less oscillator phase over N, cycles
+};
+
+enum class StopReason { end, overload };
+
+struct EngineResult {
+    StopReason reason = StopReason::end;
+    double stop_time = 0;
+    double release_time = std::numeric_limits<double>::quiet_NaN();    // rising detector out of reset
+    double overload_time = std::numeric_limits<double>::quiet_NaN();   // first interval reaching zero frequency
+    std::vector<double> ref_rise;
+    std::vector<double> fb_rise;
+    std::vector<PhaseRecord> phase;
+    long events = 0;
+};
+
+class Engine {
+public:
+    Engine(const Parameters& p, Controller& controller, const Reference& reference, const EngineStart& start);
+    ~Engine();
+    Engine(const Engine&) = delete;
+    Engine& operator=(const Engine&) = delete;
+
+    EngineResult run(double end);
+
+private:
+    struct State;
+    State* state_;
+};
+
+// Fixed outputs, for runs without the logic
+class HoldController : public Controller {
+public:
+    explicit HoldController(const ControlOutputs& out) : out_(out) {}
+    void clock_ref(bool, double) override {}
+    void clock_fb(bool, double) override {}
+    void set_far(bool far) override { far_ = far; }
+    ControlOutputs outputs() const override { return out_; }
+    bool far() const { return far_; }
+
+private:
+    ControlOutputs out_;
+    bool far_ = false;
+};
+
+// SCENARIOS
+
+struct LockCase {
+    double error;                       // starting frequency error, fraction
+    int phase_index;                    // of 8 reference start phases
+    DetectorMode mode;
+    double lock_time;                   // from the release, s
+    double settled;                     // mean error over the last microsecond
+};
+
+struct LockSummary {
+    double worst_dual;
+    double worst_single;
+    double speedup_pct;
+    std::vector<LockCase> cases;
+};
+
+constexpr double lock_band = 10e-12;
+double lock_time(const std::vector<PhaseRecord>& phase, double release, double band, double& settled);
+LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode);
+LockSummary run_lock(const Parameters& p);
+
+struct StepPlan {
+    double vctrl;
+    double early = 1e-9;
+    double release = 0.2e-6;
+    double first_ref = 0.16e-6;
+    double logic_delay = 1e-9;
+    double single_from = 1.5e-6;
+    double step_at = 2.0e-6;
+    double step_ratio = 1.002;
+    double end = 3.5e-6;
+};
+
+struct StepResult {
+    std::vector<PhaseRecord> phase;
+    double compared;                    // first compared reference rise
+    double start_error;
+    double mean_before;                 // 1.8 to 2.0 us
+    double wander_before;
+    double mean_end;                    // 3.4 to 3.5 us
+    long events;
+};
+
+StepResult run_step(const Parameters& p, const Calibration& cal, const StepPlan& plan);
+
+// SAMPLED LOOP
+// The reference's difference equation: a pump pulse of |theta_e|/omega_i per
+// comparison, an R-C filter and a VCO of gain ko (rad/s/V).
+
+struct SampledLoop {
+    double omega_i;
+    double ko;
+    double ip;
+    double r;
+    double c;
+    int detectors;                      // 1 or 2 comparisons per input cycle
+};
+
+struct SampledRun {
+    std::vector<double> error;          // theta_e at each comparison, rad
+};
+
+SampledRun run_sampled(const SampledLoop& loop, double theta0, double delta_omega, int comparisons);
+double k_tau(const SampledLoop& loop);                  // loop gain times tau, K = detectors Ko Ip R / (2 pi)
+double sampled_bound_closed_form(const SampledLoop& loop);  // on K tau of that detector count
+double sampled_bound_found(SampledLoop loop);               // by raising Ip, on K tau
+
+struct ExactLimit {
+    double ip;
+    double k_tau;
+    std::string reason;
+};
+
+// Generic loop of the reference: VCO linear in vctrl, series R-C, no divider
+Parameters reference_loop(double fi, double ko_hz_per_v, double ip, double r, double c);
+ExactLimit exact_limit(const Parameters& p, int detectors);
+
+// JITTER
+
+enum class NoiseKind { oscillator_phase, pump_current, feedback_timing, output_timing };
+
+struct NoiseSource {
+    std::string name;
+    NoiseKind kind;
+    std::vector<double> offset;
+    std::vector<double> value;
+
+    double at(double freq) const;   // log-log between the given offsets
+};
+
+std::vector<NoiseSource> read_noise_sources(const std::string& path);
+std::vector<NoiseSource> parse_noise_sources(std::istream& in, const std::string& source);
+
+struct JitterResult {
+    double total;                                   // s rms
+    std::vector<std::pair<std::string, double>> by_source;
+    std::vector<double> offset;
+    std::vector<std::vector<double>> spectrum;      // output phase noise by source, rad^2/Hz at N fref
+};
+
+constexpr double jitter_from_hz = 10e3;
+constexpr double jitter_to_hz = 50e6;
+JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources);
+
+}  // namespace samdip

@@ -1,0 +1,260 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <set>
+#include <sstream>
+
+namespace samdip {
+
+namespace {
+
+std::string trim_blanks(const std::string& text)
+{
+    const auto first = text.find_first_not_of(" \t\r");
+    if (first == std::string::npos)
+        return "";
+    const auto last = text.find_last_not_of(" \t\r");
+    return text.substr(first, last - first + 1);
+}
+
+bool parse_double(const std::string& token, double& value)
+{
+    const char* begin = token.c_str();
+    char* end = nullptr;
+    errno = 0;
+    value = std::strtod(begin, &end);
+    return end != begin && *end == '\0' && errno != ERANGE && std::isfinite(value);
+}
+
+// KEY TABLE
+
+using Setter = std::function<void(Parameters&, double)>;
+
+std::map<std::string, Setter> numeric_keys()
+{
+    std::map<std::string, Setter> keys = {
+        {"vdd_v", [](Parameters& p, double x) { p.vdd = x; }},
+        {"temp_c", [](Parameters& p, double x) { p.temp_c = x; }},
+        {"fref_hz", [](Parameters& p, double x) { p.fref = x; }},
+        {"ratio", [](Parameters& p, double x) { p.ratio = static_cast<int>(x); }},
+        {"r1_ohm", [](Parameters& p, double x) { p.r1 = x; }},
+        {"c1_f", [](Parameters& p, double x) { p.c1 = x; }},
+        {"c2_f", [](Parameters& p, double x) { p.c2 = x; }},
+        {"cvar_f", [](Parameters& p, double x) { p.cvar = x; }},
+        {"pump_gain_g", [](Parameters& p, double x) { p.pump_gain = x; }},
+        {"pump_mismatch", [](Parameters& p, double x) { p.pump_mismatch = x; }},
+        {"reset_pulse_s", [](Parameters& p, double x) { p.reset_pulse = x; }},
+        {"leakage_a", [](Parameters& p, double x) { p.leakage = x; }},
+        {"static_offset_s", [](Parameters& p, double x) { p.static_offset = x; }},
+        {"divider_delay_s", [](Parameters& p, double x) { p.divider_delay = x; }},
+        {"fb_fall_offset_s", [](Parameters& p, double x) { p.fb_fall_offset = x; }},
+        {"far_window_s", [](Parameters& p, double x) { p.far_window = x; }},
+        {"preset_low_v", [](Parameters& p, double x) { p.preset[0] = x; }},
+        {"preset_mid_v", [](Parameters& p, double x) { p.preset[1] = x; }},
+        {"preset_high_v", [](Parameters& p, double x) { p.preset[2] = x; }},
+    };
+    for (int t = 0; t < trim_count; ++t)
+        keys["ip_trim" + std::to_string(t) + "_a"] = [t](Parameters& p, double x) { p.ip_trim[t] = x; };
+    for (int k = 0; k < tuning_points; ++k)
+        keys["vco_v" + std::to_string(k) + "_v"] = [k](Parameters& p, double x) { p.vco_v[k] = x; };
+    for (int b = 0; b < band_count; ++b)
+        for (int k = 0; k < tuning_points; ++k)
+            keys["band" + std::to_string(b) + "_f" + std::to_string(k) + "_hz"]
+                = [b, k](Parameters& p, double x) { p.band_f[b][k] = x; };
+    return keys;
+}
+
+// RANGE CHECKS
+
+void require(bool ok, const std::string& source, const std::string& what)
+{
+    if (!ok)
+        throw ModelError(source + ": " + what);
+}
+
+void check_parameters(const Parameters& p, const std::string& source)
+{
+    require(p.vdd > 0, source, "vdd_v must be positive");
+    require(p.fref > 0, source, "fref_hz must be positive");
+    require(p.ratio >= 1, source, "ratio must be a whole number of at least 1");
+    require(p.r1 > 0, source, "r1_ohm must be positive");
+    require(p.c1 > 0, source, "c1_f must be positive");
+    require(p.c2 >= 0 && p.cvar >= 0, source, "c2_f and cvar_f must not be negative");
+    require(p.pump_gain > 0, source, "pump_gain_g must be positive");
+    require(p.pump_mismatch > -1, source, "pump_mismatch must be above -1");
+    require(p.reset_pulse >= 0, source, "reset_pulse_s must not be negative");
+    require(p.divider_delay >= 0, source, "divider_delay_s must not be negative");
+    require(p.far_window > 0, source, "far_window_s must be positive");
+    require(std::fabs(p.fb_fall_offset) < 0.25 / p.fref, source, "fb_fall_offset_s must be under a quarter period");
+    for (int t = 0; t < trim_count; ++t)
+        require(p.ip_trim[t] > 0, source, "ip_trim" + std::to_string(t) + "_a must be positive");
+    require(p.preset[0] < p.preset[1] && p.preset[1] < p.preset[2], source,
+            "preset levels must rise from low to mid to high");
+    for (int k = 1; k < tuning_points; ++k)
+        require(p.vco_v[k] > p.vco_v[k - 1], source, "tuning points vco_v*_v must rise");
+    for (int b = 0; b < band_count; ++b)
+        for (int k = 0; k < tuning_points; ++k) {
+            const std::string name = "band" + std::to_string(b) + "_f" + std::to_string(k) + "_hz";
+            require(p.band_f[b][k] > 0, source, name + " must be positive");
+            if (k > 0)
+                require(p.band_f[b][k] > p.band_f[b][k - 1], source, name + " must rise with vctrl");
+        }
+}
+
+}  // namespace
+
+// PARSING
+
+Parameters parse_parameters(std::istream& in, const std::string& source)
+{
+    const std::map<std::string, Setter> keys = numeric_keys();
+    Parameters p;
+    std::set<std::string> seen;
+    std::string line;
+    int line_number = 0;
+
+    while (std::getline(in, line)) {
+        ++line_number;
+        const std::string where = source + ":" + std::to_string(line_number);
+        const std::string text = trim_blanks(line.substr(0, line.find('#')));
+        if (text.empty())
+            continue;
+
+        const auto equals = text.find('=');
+        if (equals == std::string::npos)
+            throw ModelError(where + ": expected 'name = value', got '" + text + "'");
+        const std::string name = trim_blanks(text.substr(0, equals));
+        const std::string value = trim_blanks(text.substr(equals + 1));
+        if (name.empty() || value.empty())
+            throw ModelError(where + ": expected 'name = value', got '" + text + "'");
+        if (name != "corner" && !keys.count(name))
+            throw ModelError(where + ": unknown parameter '" + name + "'");
+        if (!seen.insert(name).second)
+            throw ModelError(where + ": parameter '" + name + "' given twice");
+
+        if (name == "corner") {
+            if (value.find_first_of(" \t=") != std::string::npos)
+                throw ModelError(where + ": corner must be one word, got '" + value + "'");
+            p.corner = value;
+            continue;
+        }
+        double number;
+        if (!parse_double(value, number))
+            throw ModelError(where + ": parameter '" + name + "' is not a number: '" + value + "'");
+        if (name == "ratio" && number != std::floor(number))
+            throw ModelError(where + ": parameter 'ratio' must be a whole number");
+        keys.at(name)(p, number);
+    }
+    if (in.bad())
+        throw ModelError(source + ": read error");
+
+    // Missing keys, all named
+    std::string missing;
+    if (!seen.count("corner"))
+        missing += " corner";
+    for (const auto& [name, setter] : keys)
+        if (!seen.count(name))
+            missing += " " + name;
+    if (!missing.empty())
+        throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")
+                         + missing);
+
+    check_parameters(p, source);
+    return p;
+}
+
+Parameters read_parameters(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot open");
+    return parse_parameters(file, path);
+}
+
+// TUNING CURVE
+
+namespace {
+
+std::size_t segment_of(const std::vector<double>& knots, double x)
+{
+    std::size_t k = 0;
+    while (k + 2 < knots.size() && x >= knots[k + 1])
+        ++k;
+    return k;
+}
+
+}  // namespace
+
+double TuningCurve::slope(double vctrl) const
+{
+    const std::size_t k = segment_of(v, vctrl);
+    return (f[k + 1] - f[k]) / (v[k + 1] - v[k]);
+}
+
+double TuningCurve::at(double vctrl) const
+{
+    const std::size_t k = segment_of(v, vctrl);
+    return f[k] + slope(vctrl) * (vctrl - v[k]);
+}
+
+double TuningCurve::solve(double freq) const
+{
+    const std::size_t k = segment_of(f, freq);
+    return v[k] + (freq - f[k]) * (v[k + 1] - v[k]) / (f[k + 1] - f[k]);
+}
+
+TuningCurve band_curve(const Parameters& p, int band)
+{
+    if (band < 0 || band >= band_count)
+        throw ModelError("band " + std::to_string(band) + " out of range");
+    TuningCurve curve;
+    curve.v.assign(p.vco_v.begin(), p.vco_v.end());
+    curve.f.assign(p.band_f[band].begin(), p.band_f[band].end());
+    return curve;
+}
+
+// CALIBRATION
+// Ties go to the lower code, the first met.
+
+int pick_band(const Parameters& p)
+{
+    int best = 0;
+    double best_miss = std::numeric_limits<double>::infinity();
+    for (int b = 0; b < band_count; ++b) {
+        const double miss = std::fabs(band_curve(p, b).at(p.preset[1]) - band_target_hz);
+        if (miss < best_miss) {
+            best_miss = miss;
+            best = b;
+        }
+    }
+    return best;
+}
+
+int pick_trim(double count_difference)
+{
+    if (!(count_difference > 0))
+        throw ModelError("count difference between the presets is not positive");
+    const double code = 8 + std::round(std::log(kcal_target / count_difference) / std::log(trim_step));
+    return static_cast<int>(std::clamp(code, 0.0, trim_count - 1.0));
+}
+
+Calibration calibrate(const Parameters& p)
+{
+    Calibration cal{};
+    cal.band = pick_band(p);
+    const TuningCurve curve = band_curve(p, cal.band);
+    cal.count_difference = kcal_cycles * (curve.at(p.preset[2]) - curve.at(p.preset[0])) / band_target_hz;
+    cal.trim = pick_trim(cal.count_difference);
+    cal.ip = p.ip_trim[cal.trim];
+    cal.vctrl_lock = curve.solve(p.ratio * p.fref);
+    cal.kvco = curve.slope(cal.vctrl_lock);
+    cal.loop_gain = p.pump_gain * cal.ip * p.r1 * cal.kvco / p.ratio;
+    return cal;
+}
+
+}  // namespace samdip

@@ -1,0 +1,728 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <sys/wait.h>
+#include <unistd.h>
+
+using namespace samdip;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& what)
+{
+    if (ok) {
+        ++passed;
+    } else {
+        ++failed;
+        std::cout << "FAIL " << what << "\n";
+    }
+}
+
+void check_near(double got, double want, double tolerance, const std::string& what)
+{
+    const bool ok = std::fabs(got - want) <= tolerance;
+    if (!ok)
+        std::cout << "     got " << got << ", want " << want << " +- " << tolerance << "\n";
+    check(ok, what);
+}
+
+// The message must name the culprit
+void check_fails(const std::function<void()>& action, const std::string& naming, const std::string& what)
+{
+    std::string message;
+    try {
+        action();
+    } catch (const ModelError& error) {
+        message = error.what();
+    }
+    const bool ok = !message.empty() && message.find(naming) != std::string::npos;
+    if (!ok)
+        std::cout << "     message: '" << message << "'\n";
+    check(ok, what + " fails naming '" + naming + "'");
+}
+
+std::string cases_dir;
+
+std::string typical_text()
+{
+    std::ifstream file(cases_dir + "/typical.params");
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+Parameters parse_text(const std::string& text)
+{
+    std::istringstream in(text);
+    return parse_parameters(in, "case");
+}
+
+std::string replace_line(const std::string& text, const std::string& key, const std::string& line)
+{
+    std::istringstream in(text);
+    std::string out, row;
+    while (std::getline(in, row))
+        out += (row.rfind(key + " =", 0) == 0 ? line : row) + "\n";
+    return out;
+}
+
+// Second-order loop with its zero: closed-loop -3 dB and peak, known forms
+double second_order_bandwidth(double zeta, double omega_n)
+{
+    const double b = 1 + 2 * zeta * zeta;
+    return omega_n * std::sqrt(b + std::sqrt(b * b + 1)) / (2 * pi);
+}
+
+double second_order_peak_db(double zeta)
+{
+    double peak = 1.0;
+    for (double w = 0.01; w < 100; w *= 1.0005) {
+        const std::complex<double> s(0, w);
+        peak = std::max(peak, std::abs((2 * zeta * s + 1.0) / (s * s + 2 * zeta * s + 1.0)));
+    }
+    return 20 * std::log10(peak);
+}
+
+// PARAMETERS
+
+void test_parameters()
+{
+    const std::string text = typical_text();
+    const Parameters p = parse_text(text);
+    check(p.corner == "tt" && p.ratio == 32, "typical corner and ratio");
+    check_near(p.fref, 100e6, 0, "fref");
+    check_near(p.c_vctrl(), 1.5e-12, 1e-18, "C2' is C2 plus the varactors");
+    check_near(p.band_f[8][1], 3.212e9, 1, "band 8 at the middle point");
+    check_near(p.ip_trim[8], 100e-6, 1e-12, "trim 8 current");
+
+    check_fails([&] { parse_text(replace_line(text, "c1_f", "")); }, "c1_f", "missing key");
+    check_fails([&] { parse_text(replace_line(text, "band15_f2_hz", "")); }, "band15_f2_hz", "missing band point");
+    check_fails([&] { parse_text(text + "r1_ohm = 20e3\n"); }, "'r1_ohm' given twice", "duplicate key");
+    check_fails([&] { parse_text(text + "r2_ohm = 20e3\n"); }, "unknown parameter 'r2_ohm'", "unknown key");
+    check_fails([&] { parse_text(replace_line(text, "c2_f", "c2_f = 0.7p")); }, "'c2_f' is not a number", "garbled value");
+    check_fails([&] { parse_text(replace_line(text, "c2_f", "c2_f 0.7e-12")); }, "case:", "line without '='");
+    check_fails([&] { parse_text(replace_line(text, "ratio", "ratio = 32.5")); }, "ratio", "fractional ratio");
+    check_fails([&] { parse_text(replace_line(text, "band3_f1_hz", "band3_f1_hz = 1e9")); }, "band3_f1_hz",
+                "falling tuning curve");
+    check_fails([&] { read_parameters(cases_dir + "/no_such.params"); }, "no_such.params", "missing file");
+    check_fails([&] { read_parameters(cases_dir + "/garbled.params"); }, "garbled.params", "garbled file");
+}
+
+// TUNING AND CALIBRATION
+
+void test_calibration()
+{
+    Parameters p = parse_text(typical_text());
+    const TuningCurve curve = band_curve(p, 8);
+    check_near(curve.at(0.5), 3.163e9, 1, "curve at its first point");
+    check_near(curve.at(0.3), 3.163e9 - 0.2 * 140e6, 1, "curve extended below");
+    check_near(curve.at(1.4), 3.254e9 + 0.2 * 120e6, 1, "curve extended above");
+    check_near(curve.slope(0.7), 140e6, 1e-3, "slope below the middle");
+    check_near(curve.solve(3.2e9), 0.85 - 0.012e9 / 140e6, 1e-12, "solve on the lower segment");
+
+    // Band: nearest 3.2 GHz at the mid preset, misses of 10 and 11 MHz in both orders
+    for (int flip = 0; flip < 2; ++flip) {
+        Parameters q = p;
+        for (int b = 0; b < band_count; ++b)
+            q.band_f[b] = {2.0e9 + b, 2.1e9 + b, 2.2e9 + b};
+        const int above = flip ? 5 : 11, below = flip ? 11 : 5;
+        const double slope = 0.1e9 / 0.35;
+        q.band_f[above] = {3.210e9 - slope * 0.35, 3.210e9, 3.210e9 + slope * 0.35};
+        q.band_f[below] = {3.189e9 - slope * 0.35, 3.189e9, 3.189e9 + slope * 0.35};
+        for (auto& band : q.band_f)
+            for (double& f : band)
+                f += slope * (0.85 - q.preset[1]);
+        check(pick_band(q) == above, "band nearest 3.2 GHz, order " + std::to_string(flip));
+    }
+
+    check(pick_trim(kcal_target) == 8, "trim 8 at the target count");
+    check(pick_trim(kcal_target / 1.065) == 9, "one step up for a smaller count");
+    check(pick_trim(kcal_target * std::pow(1.065, 3)) == 5, "three steps down for a larger count");
+    check(pick_trim(1.0) == 15 && pick_trim(1e6) == 0, "trim clamped at both ends");
+    check_fails([] { pick_trim(0.0); }, "not positive", "zero count difference");
+
+    const Calibration cal = calibrate(p);
+    const double low = 3.212e9 - 0.148 * 140e6, high = 3.212e9 + 0.158 * 120e6;
+    check_near(cal.count_difference, 4096 * (high - low) / 3.2e9, 1e-9, "count difference from the presets");
+    check(cal.band == 8 && cal.trim == 10, "typical band 8, trim 10");
+    check_near(cal.kvco, 140e6, 1e-3, "Kvco at the lock point");
+    check_near(cal.loop_gain, 1.19 * p.ip_trim[10] * 22e3 * 140e6 / 32, 1e-3, "K = g Ip R1 Kvco / N");
+}
+
+// LINEAR LOOP
+
+void test_linear()
+{
+    // With no capacitance on vctrl the loop is the second-order loop with its zero.
+    Parameters p = parse_text(typical_text());
+    p.c2 = p.cvar = 0;
+    const Calibration cal = calibrate(p);
+    const double tau = p.r1 * p.c1;
+    for (int detectors : {1, 2}) {
+        const double k = detectors * cal.loop_gain;
+        const double omega_n = std::sqrt(k / tau), zeta = omega_n * tau / 2;
+        const Response r = closed_loop_response(linear_loop(p, cal, detectors));
+        const std::string mode = detectors == 1 ? "single" : "dual";
+        check_near(r.bandwidth, second_order_bandwidth(zeta, omega_n), 1e-4 * r.bandwidth, mode + " -3 dB, no C2");
+        check_near(r.peaking_db, second_order_peak_db(zeta), 1e-3, mode + " peaking, no C2");
+    }
+
+    // Tracking loop at K = 10.3e6/s, tau = 0.77 us and C2 = 0.7 pF
+    Parameters plan = p;
+    plan.c2 = 0.7e-12;
+    plan.pump_gain = 1;
+    plan.ip_trim[cal.trim] = 10.3e6 * 32 / (plan.r1 * cal.kvco);
+    const Calibration plan_cal = calibrate(plan);
+    const Response plan_track = closed_loop_response(linear_loop(plan, plan_cal, 1));
+    check_near(plan_track.bandwidth, 2.11e6, 0.01e6, "tracking -3 dB of 2.11 MHz");
+    check_near(plan_track.peaking_db, 0.80, 0.01, "tracking peaking of 0.80 dB");
+    check_near(closed_loop_response(linear_loop(plan, plan_cal, 2)).bandwidth, 4.5e6, 0.05e6, "dual -3 dB of 4.5 MHz");
+
+    // C2' adds a pole: the bandwidth moves and the peaking grows
+    const Parameters typical = parse_text(typical_text());
+    const Calibration typical_cal = calibrate(typical);
+    const Response with = closed_loop_response(linear_loop(typical, typical_cal, 1));
+    const Response without = closed_loop_response(linear_loop(p, cal, 1));
+    check(with.peaking_db > without.peaking_db, "C2' raises the peaking");
+    const Response dual = closed_loop_response(linear_loop(typical, typical_cal, 2));
+    check(dual.bandwidth > 1.5 * with.bandwidth && dual.bandwidth < 2.5 * with.bandwidth, "dual mode widens the loop");
+}
+
+// REFERENCE CLOCK
+
+void test_reference()
+{
+    Reference plain(1e-9, 10e-9);
+    const auto edges = plain.edges(30e-9);
+    check(edges.size() == 6 && edges[0].rising && !edges[1].rising, "plain edges alternate from a rise");
+    check_near(edges[1].time, 6e-9, 1e-18, "falling edge at half the period");
+
+    Reference stepped(0.0, 10e-9);
+    stepped.step_period(15e-9, 11e-9);
+    const auto longer = stepped.edges(60e-9);
+    check_near(longer[4].time, 20e-9, 1e-18, "rise before the step keeps its time");
+    check_near(longer[6].time - longer[4].time, 11e-9, 1e-18, "period after the first rise at the step");
+
+    // Early by 0.3 cycle at 13 ns: the fall at 15 ns is lost and the level drops at 13 ns
+    Reference early(0.0, 10e-9);
+    early.step_phase(13e-9, 0.3);
+    const auto jumped = early.edges(40e-9);
+    check(jumped[3].time == 13e-9 && !jumped[3].rising, "odd loss puts an edge at the jump");
+    check_near(jumped[4].time, 17e-9, 1e-18, "next rise 3 ns early");
+    check_near(jumped[4].phase, 2.0, 0, "phase of the moved rise");
+
+    // Late by 0.3 cycle at 12 ns: the level returns low there and the rise at 10 ns repeats at 13 ns
+    Reference late(0.0, 10e-9);
+    late.step_phase(12e-9, -0.3);
+    const auto delayed = late.edges(40e-9);
+    check(delayed[3].time == 12e-9 && !delayed[3].rising && delayed[4].rising, "late jump keeps the levels alternating");
+    check_near(delayed[4].time, 13e-9, 1e-18, "rise at 10 ns repeats at 13 ns");
+    check_near(delayed[5].time, 18e-9, 1e-18, "fall at 15 ns moves to 18 ns");
+}
+
+// EXACT ENGINE
+
+ControlOutputs running(bool dual)
+{
+    ControlOutputs out;
+    out.band = 8;
+    out.trim = 8;
+    out.pump_en = true;
+    out.dual = dual;
+    return out;
+}
+
+void test_engine_oscillator()
+{
+    // Preset held: vctrl fixed, the divider period is N over the curve's frequency
+    const Parameters p = parse_text(typical_text());
+    ControlOutputs out = running(false);
+    out.pump_en = false;
+    out.preset = true;
+    out.plev = 1;
+    HoldController hold(out);
+    EngineStart start;
+    start.vctrl = start.vzero = p.preset[0];
+    Engine engine(p, hold, Reference(1e-9, 10e-9), start);
+    const EngineResult run = engine.run(1e-6);
+    const double period = 32 / band_curve(p, 8).at(p.preset[0]);
+    check_near(run.fb_rise[1] - run.fb_rise[0], period, 1e-18, "divider period at the low preset");
+    check_near(run.fb_rise[0], period + p.divider_delay, 1e-18, "first rise after the divider delay");
+
+    // Leakage alone ramps vctrl across the curve's knot: fbclk edges against a
+    // fine trapezoid integration of the same filter and curve
+    Parameters leaky = p;
+    leaky.leakage = 2e-6;
+    HoldController idle(running(false));
+    EngineStart low;
+    low.vctrl = low.vzero = 0.80;
+    Engine ramp(leaky, idle, Reference(1.0, 10e-9), low);
+    const EngineResult ramped = ramp.run(2e-6);
+
+    const double total = leaky.c1 + leaky.c_vctrl();
+    const double tau2 = leaky.r1 * leaky.c1 * leaky.c_vctrl() / total;
+    const double u_final = leaky.leakage * leaky.r1 * leaky.c1 / total;
+    const TuningCurve curve = band_curve(leaky, 8);
+    auto vctrl = [&](double t) { return 0.80 + (leaky.leakage * t + leaky.c1 * u_final * (1 - std::exp(-t / tau2))) / total; };
+    double cycles = 0, t = 0;
+    const double dt = 1e-13;
+    int edge = 0;
+    double worst = 0;
+    while (t < 1.9e-6 && edge < static_cast<int>(ramped.fb_rise.size())) {
+        const double before = cycles;
+        cycles += 0.5 * dt * (curve.at(vctrl(t)) + curve.at(vctrl(t + dt)));
+        t += dt;
+        if (std::floor(before / 32) < std::floor(cycles / 32)) {
+            const double crossing = t - dt * (cycles - 32 * std::floor(cycles / 32)) / (cycles - before);
+            worst = std::max(worst, std::fabs(crossing + leaky.divider_delay - ramped.fb_rise[edge]));
+            ++edge;
+        }
+    }
+    check(vctrl(1.9e-6) > 0.85 && edge > 150, "leakage ramp crosses the knot");
+    check(worst < 0.05e-12, "fbclk edges within 0.05 ps of the trapezoid integration");
+}
+
+struct Settled {
+    double error;
+    bool tracking;
+    EngineResult run;
+};
+
+Settled settle(const Parameters& p, double error, int phase_index, DetectorMode mode, bool cross_reset = true,
+               double end = 12e-6)
+{
+    const Calibration cal = calibrate(p);
+    SequencerPlan plan;
+    plan.band = cal.band;
+    plan.trim = cal.trim;
+    plan.mode = mode;
+    Sequencer sequencer(plan);
+    EngineStart start;
+    start.vctrl = start.vzero = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
+    start.cross_reset = cross_reset;
+    Engine engine(p, sequencer, Reference(20e-9 + phase_index * 1.25e-9, 10e-9), start);
+    Settled result{0, false, engine.run(end)};
+    double sum = 0;
+    int count = 0;
+    for (const PhaseRecord& r : result.run.phase)
+        if (r.time > end - 1e-6) {
+            sum += r.error;
+            ++count;
+        }
+    result.error = count ? sum / count : std::nan("");
+    result.tracking = sequencer.tracking();
+    return result;
+}
+
+void test_engine_lock()
+{
+    Parameters p = parse_text(typical_text());
+    p.static_offset = 0;
+    p.leakage = 0;
+
+    // Static error from mismatch over the reset pulse, both signs
+    for (double mismatch : {0.05, -0.05}) {
+        Parameters q = p;
+        q.pump_mismatch = mismatch;
+        const double want = mismatch > 0 ? mismatch * q.reset_pulse : mismatch * q.reset_pulse / (1 + mismatch);
+        const Settled s = settle(q, 0.0, 0, DetectorMode::single);
+        check_near(s.error, want, 0.3e-12, "static error for mismatch " + std::to_string(mismatch));
+    }
+
+    // Reference path slower by the offset: fbclk settles that much late
+    for (double offset : {20e-12, -30e-12}) {
+        Parameters q = p;
+        q.pump_mismatch = 0;
+        q.static_offset = offset;
+        check_near(settle(q, 0.0, 0, DetectorMode::single).error, offset, 0.3e-12,
+                   "static offset " + std::to_string(offset));
+    }
+
+    // Leakage into vctrl needs net DN, so fbclk leads
+    Parameters leaky = p;
+    leaky.pump_mismatch = 0;
+    leaky.leakage = 2e-9;
+    const double gain = leaky.pump_gain * leaky.ip_trim[calibrate(leaky).trim];
+    check_near(settle(leaky, 0.0, 0, DetectorMode::single).error, -leaky.leakage / gain * 10e-9, 0.3e-12,
+               "leakage offset");
+
+    // Through the sequencer from +-1%: locked, tracking, settled near the static error
+    for (double error : {0.01, -0.01}) {
+        const Settled s = settle(p, error, 3, DetectorMode::automatic);
+        check(s.tracking && std::fabs(s.error - p.pump_mismatch * p.reset_pulse) < 1e-12,
+              "lock from " + std::to_string(error));
+    }
+}
+
+// DR2: in dual mode from every start phase the loop never ends at 180 degrees. With
+// neither the cross-reset nor the retimed release of the falling-edge detector,
+// some starts do.
+int half_cycle_ends(const Parameters& p, bool cross_reset, bool retime_dual)
+{
+    int count = 0;
+    for (double error : {0.0, 0.01, -0.01})
+        for (int phase = 0; phase < 8; ++phase) {
+            const Calibration cal = calibrate(p);
+            SequencerPlan plan;
+            plan.band = cal.band;
+            plan.trim = cal.trim;
+            plan.mode = DetectorMode::dual;
+            Sequencer sequencer(plan);
+            EngineStart start;
+            start.vctrl = start.vzero = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
+            start.cross_reset = cross_reset;
+            start.retime_dual = retime_dual;
+            Engine engine(p, sequencer, Reference(20e-9 + phase * 1.25e-9, 10e-9), start);
+            const EngineResult run = engine.run(6e-6);
+            double sum = 0;
+            int cycles = 0;
+            for (const PhaseRecord& r : run.phase)
+                if (r.time > 5e-6) {
+                    sum += r.error;
+                    ++cycles;
+                }
+            if (std::fabs(sum / cycles) > 2e-9)
+                ++count;
+        }
+    return count;
+}
+
+void test_false_lock()
+{
+    const Parameters p = parse_text(typical_text());
+    check(half_cycle_ends(p, true, true) == 0, "no 180 degree lock as built");
+    check(half_cycle_ends(p, true, false) == 0, "no 180 degree lock with the cross-reset alone");
+    check(half_cycle_ends(p, false, false) >= 6, "180 degree lock from many starts with neither fix");
+}
+
+void test_lock_time()
+{
+    // Error 100 ps decaying into the band: lock at the first cycle after the last one outside
+    std::vector<PhaseRecord> phase;
+    for (int k = 0; k < 600; ++k) {
+        const double t = k * 10e-9;
+        phase.push_back({t, 5e-12 + 100e-12 * std::exp(-t / 1e-6), 0, 0});
+    }
+    double settled;
+    const double lock = lock_time(phase, 0.5e-6, 10e-12, settled);
+    check_near(settled, 5e-12, 1e-12, "settled value from the last microsecond");
+    const double crossing = 1e-6 * std::log(100e-12 / (10e-12 + settled - 5e-12));
+    check_near(lock, std::ceil(crossing / 10e-9) * 10e-9 - 0.5e-6, 10.1e-9, "lock time from the release");
+
+    std::vector<PhaseRecord> ringing = phase;
+    ringing[550].error += 30e-12;
+    check_fails([&] { lock_time(ringing, 0.5e-6, 10e-12, settled); }, "did not settle", "unsettled run");
+
+    // Worst of the cases, dual then single faster than single alone
+    const LockSummary summary = run_lock(parse_text(typical_text()));
+    double worst_dual = 0, worst_single = 0;
+    for (const LockCase& c : summary.cases)
+        (c.mode == DetectorMode::single ? worst_single : worst_dual)
+            = std::max(c.mode == DetectorMode::single ? worst_single : worst_dual, c.lock_time);
+    check(summary.cases.size() == 32 && summary.worst_dual == worst_dual && summary.worst_single == worst_single,
+          "lock summary takes the worst of 32 cases");
+    check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
+}
+
+// REFERENCE CASES
+// omega_i/K = 10 with K tau = 1 for one detector (damping 0.5)
+
+SampledLoop normalised(int detectors)
+{
+    const double fi = 1e6, k = 2 * pi * fi / 10, r = 10e3, ip = 100e-6;
+    return {2 * pi * fi, 2 * pi * k / (ip * r), ip, r, 1 / (k * r), detectors};
+}
+
+double largest(const std::vector<double>& values, int from = 0)
+{
+    double peak = 0;
+    for (std::size_t n = from; n < values.size(); ++n)
+        if (std::fabs(values[n]) > std::fabs(peak))
+            peak = values[n];
+    return peak;
+}
+
+// Exact engine: the error at the start of each pulse, the nearest-edge error in cycles at the end
+struct ExactStep {
+    std::vector<double> theta;
+    double end_cycles;
+    bool overload;
+};
+
+ExactStep exact_step(int detectors, double step_over_k, double theta0)
+{
+    const SampledLoop loop = normalised(detectors);
+    const double fi = loop.omega_i / (2 * pi), k = fi * 2 * pi / 10;
+    const Parameters p = reference_loop(fi, loop.ko / (2 * pi), loop.ip, loop.r, loop.c);
+    ControlOutputs out = running(detectors == 2);
+    out.band = out.trim = 0;
+    HoldController hold(out);
+    const double shift = theta0 / (2 * pi);
+    EngineStart start;
+    start.enabled = true;
+    start.stop_on_overload = false;
+    start.vctrl = start.vzero = band_curve(p, 0).solve(fi - step_over_k * k / (2 * pi));
+    start.osc_cycles = theta0 >= 0 ? 1 - (shift > 0 ? shift : 1e-9) : -shift;
+    Engine engine(p, hold, Reference(theta0 >= 0 ? 0.0 : 1 / fi, 1 / fi), start);
+    const EngineResult run = engine.run(60 / fi);
+
+    ExactStep result{{}, run.phase.back().error * fi, !std::isnan(run.overload_time)};
+    const double offset = std::round(run.phase.front().unwrapped - shift);
+    for (const PhaseRecord& r : run.phase)
+        result.theta.push_back(r.error > 0 ? 2 * pi * (r.unwrapped - offset) : 2 * pi * fi * r.error);
+    return result;
+}
+
+void test_reference_cases()
+{
+    // Sampled loop against the linear second-order loop: peak error of a frequency step
+    // of 2 K is 2 K/omega_n times 0.546 (damping 0.5) or 0.456 (0.707)
+    for (int detectors : {1, 2}) {
+        const std::string mode = detectors == 1 ? "single" : "dual";
+        const double linear_peak = detectors == 1 ? 2 * 0.5463 : std::sqrt(2.0) * 0.4559;
+        for (double step : {2.0, -2.0}) {
+            const SampledLoop loop = normalised(detectors);
+            const double k = loop.omega_i / 10;
+            const SampledRun run = run_sampled(loop, 0.0, step * k, 60 * detectors);
+            check_near(largest(run.error), step / 2 * linear_peak, 0.2 * linear_peak,
+                       mode + " sampled peak for step " + std::to_string(step));
+            check(std::fabs(largest(run.error, 20 * detectors)) < 0.01, mode + " sampled loop settles");
+        }
+        for (double theta0 : {6.0, -6.0}) {
+            const SampledRun run = run_sampled(normalised(detectors), theta0, 0.0, 60 * detectors);
+            const double undershoot = *std::min_element(run.error.begin(), run.error.end(), [theta0](double a, double b) {
+                return a * theta0 < b * theta0;
+            });
+            check(undershoot * theta0 < 0 && std::fabs(undershoot) < std::fabs(theta0) / 2,
+                  mode + " sampled undershoot for phase step " + std::to_string(theta0));
+        }
+    }
+
+    // Settling: cycles until within 5% of the step, dual in about half the cycles
+    auto settle_cycles = [](int detectors, double step) {
+        const SampledLoop loop = normalised(detectors);
+        const SampledRun run = run_sampled(loop, 0.0, step * loop.omega_i / 10, 80 * detectors);
+        int last = 0;
+        for (std::size_t n = 0; n < run.error.size(); ++n)
+            if (std::fabs(run.error[n]) > 0.05 * std::fabs(step))
+                last = static_cast<int>(n) + 1;
+        return last / static_cast<double>(detectors);
+    };
+    check(settle_cycles(2, 2.0) < 0.7 * settle_cycles(1, 2.0), "dual settles in fewer cycles");
+
+    // Exact engine: DN pulses have the sampled widths, UP pulses shrink by 1 + a
+    const double a = 2 * pi / 10;
+    for (int detectors : {1, 2}) {
+        const std::string mode = detectors == 1 ? "single" : "dual";
+        const SampledLoop loop = normalised(detectors);
+        const double sampled = largest(run_sampled(loop, 0.0, -2 * loop.omega_i / 10, 60 * detectors).error);
+        const ExactStep down = exact_step(detectors, -2.0, 0.0);
+        check_near(largest(down.theta), sampled, 0.1 * std::fabs(sampled), mode + " exact peak, step -2");
+        const ExactStep up = exact_step(detectors, 2.0, 0.0);
+        check(largest(up.theta) > -sampled && largest(up.theta) < -sampled * (1 + a), mode + " exact peak, step +2");
+        check(std::fabs(largest(down.theta, 40)) < 1e-3 && std::fabs(largest(up.theta, 40)) < 1e-3,
+              mode + " exact frequency steps settle");
+    }
+
+    // Phase steps of +-6 rad end at zero phase, never half a cycle away
+    for (int detectors : {1, 2})
+        for (double theta0 : {6.0, -6.0}) {
+            const ExactStep run = exact_step(detectors, 0.0, theta0);
+            check(std::fabs(run.end_cycles) < 1e-3, std::string(detectors == 1 ? "single" : "dual")
+                                                          + " exact phase step " + std::to_string(theta0) + " ends at zero");
+        }
+
+    // The 37 kHz loop
+    const double fi = 37e3, ko = 9e3, ip = 0.309e-3, r = 6.8e3, c = 0.022e-6;
+    const SampledLoop dual{2 * pi * fi, 2 * pi * ko, ip, r, c, 2};
+    SampledLoop single = dual;
+    single.detectors = 1;
+    check_near(k_tau(dual), 5.658, 0.001, "(K tau) dual of the 37 kHz loop");
+    check_near(k_tau(single), 2.829, 0.001, "K tau single of the 37 kHz loop");
+    check_near(sampled_bound_closed_form(dual), 21.18, 0.01, "closed-form dual bound");
+    check_near(sampled_bound_closed_form(single), 10.153, 0.001, "reference's equation (10)");
+    const double found_dual = sampled_bound_found(dual), found_single = sampled_bound_found(single);
+    check(std::fabs(found_dual / 21.18 - 1) < 0.02, "sampled engine finds the dual bound within 2%");
+    check(std::fabs(found_single / 10.153 - 1) < 0.02, "sampled engine finds the single bound within 2%");
+
+    const ExactLimit limit = exact_limit(reference_loop(fi, ko, ip, r, c), 2);
+    check(std::fabs(limit.ip / 0.605e-3 - 1) < 0.02, "exact engine limit at Ip = 0.605 mA");
+    check_near(limit.k_tau, 11.07, 0.2, "exact engine limit at (K tau) dual 11.07");
+    check(limit.reason.find("VCO overload") == 0, "exact engine limit reason is VCO overload");
+}
+
+// JITTER
+
+std::vector<NoiseSource> sources_from(const std::string& text)
+{
+    std::istringstream in(text);
+    return parse_noise_sources(in, "sources");
+}
+
+void test_jitter()
+{
+    const Parameters p = parse_text(typical_text());
+    const Calibration cal = calibrate(p);
+
+    // Output timing passes untouched: flat S gives sqrt(S (f2 - f1)), and a/f^2 gives sqrt(a (1/f1 - 1/f2))
+    const auto sources = sources_from("offset_hz,source,kind,value\n"
+                                      "1e3,flat,output_timing,1e-32\n1e9,flat,output_timing,1e-32\n"
+                                      "1e3,falling,output_timing,1e-22\n1e9,falling,output_timing,1e-34\n");
+    const JitterResult result = integrate_jitter(p, cal, sources);
+    check(result.by_source.size() == 3 && result.by_source[2].first == "r1", "one figure a source, R1 last");
+    const double flat = std::sqrt(1e-32 * (50e6 - 10e3));
+    const double falling = std::sqrt(1e-16 * (1 / 10e3 - 1 / 50e6));
+    check_near(result.by_source[0].second, flat, 1e-4 * flat, "flat output timing");
+    check_near(result.by_source[1].second, falling, 1e-4 * falling, "1/f^2 output timing");
+    const double r1 = result.by_source[2].second;
+    check(r1 > 1e-15 && r1 < 2e-12, "R1 noise of a sensible size");
+    const double a = result.by_source[0].second, b = result.by_source[1].second;
+    check_near(result.total, std::sqrt(a * a + b * b + r1 * r1), 1e-9 * result.total, "RSS total");
+
+    // The loop passes feedback timing inside its band and stops it outside; the oscillator the other way
+    const auto shaped = sources_from("offset_hz,source,kind,value\n"
+                                     "1e3,fb,feedback_timing,1e-32\n1e9,fb,feedback_timing,1e-32\n"
+                                     "1e3,osc,oscillator_phase,1e-10\n1e9,osc,oscillator_phase,1e-10\n");
+    const JitterResult loop = integrate_jitter(p, cal, shaped);
+    const std::size_t low = 0, high = loop.offset.size() - 1;
+    const double carrier_squared = std::pow(2 * pi * 3.2e9, 2);
+    check_near(loop.spectrum[0][low], 1e-32 * carrier_squared, 0.01 * 1e-32 * carrier_squared, "feedback passes at 10 kHz");
+    check(loop.spectrum[0][high] < 0.1 * 1e-32 * carrier_squared, "feedback stopped at 50 MHz");
+    check(loop.spectrum[1][low] < 1e-4 * 1e-10 && std::fabs(loop.spectrum[1][high] / 1e-10 - 1) < 0.1,
+          "oscillator stopped at 10 kHz and passed at 50 MHz");
+
+    check_fails([] { sources_from("offset_hz,source,kind,value\n2e4,x,output_timing,1e-30\n1e9,x,output_timing,1e-30\n"); },
+                "does not cover", "source starting above 10 kHz");
+    check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,x,shot,1e-30\n1e9,x,shot,1e-30\n"); },
+                "unknown kind 'shot'", "unknown kind");
+    check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,x,output_timing,-1\n"); }, "value '-1'",
+                "negative density");
+    check_fails([] { sources_from("offset_hz,source,kind\n"); }, "header", "wrong header");
+    check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,x,output_timing\n"); }, "4 fields", "short row");
+    check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,r1,output_timing,1e-30\n"); }, "'r1'",
+                "source named r1");
+    check_fails([] { sources_from(""); }, "empty", "empty file");
+}
+
+// COMMAND LINE
+
+struct Run {
+    int status;
+    std::string out;
+};
+
+Run run(const std::string& arguments)
+{
+    Run result{-1, ""};
+    FILE* pipe = popen((arguments + " 2>/dev/null").c_str(), "r");
+    if (!pipe)
+        return result;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        result.out += buffer;
+    const int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+double figure(const std::string& out, const std::string& name)
+{
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            return std::stod(line.substr(name.size() + 3));
+    return std::nan("");
+}
+
+void test_command_line(const std::string& binary, const std::string& cases)
+{
+    const std::string tool = binary + " ";
+    const std::string params = " --params " + cases + "/typical.params";
+
+    const Run linear = run(tool + "linear" + params);
+    check(linear.status == 0 && figure(linear.out, "band") == 8 && figure(linear.out, "trim") == 10, "cli linear");
+    check(figure(linear.out, "bw_mhz") > 1 && figure(linear.out, "acq_bw_mhz") > figure(linear.out, "bw_mhz"),
+          "cli bandwidths");
+
+    const std::string table = "/tmp/samdip_model_step_" + std::to_string(getpid()) + ".csv";
+    const Run step = run(tool + "step" + params + " --out " + table);
+    std::ifstream written(table);
+    std::string header;
+    std::getline(written, header);
+    int rows = 0;
+    for (std::string line; std::getline(written, line);)
+        ++rows;
+    std::remove(table.c_str());
+    check(step.status == 0 && header == "time_s,error_s,vctrl_v" && rows > 300, "cli step table");
+    check_near(figure(step.out, "start_error_ps"), 1000, 5, "cli step starts 1 ns early");
+
+    const std::string spectrum = "/tmp/samdip_model_jitter_" + std::to_string(getpid()) + ".csv";
+    const Run jitter = run(tool + "jitter" + params + " --sources " + cases + "/sources.csv --out " + spectrum);
+    std::remove(spectrum.c_str());
+    check(jitter.status == 0 && figure(jitter.out, "jitter_ps") > 0 && figure(jitter.out, "jitter_r1_ps") > 0
+              && jitter.out.find("note: jitter is an estimate") != std::string::npos,
+          "cli jitter with its note");
+
+    const std::vector<std::pair<std::string, std::string>> failures = {
+        {"linear --params " + cases + "/garbled.params", "garbled parameters"},
+        {"linear --params " + cases + "/no_such.params", "missing parameters"},
+        {"linear", "missing --params"},
+        {"linear" + params + " --bogus 1", "unknown option"},
+        {"step" + params, "step without --out"},
+        {"step" + params + " --out /tmp/x.csv --preset middle", "bad preset"},
+        {"step" + params + " --out /tmp/x.csv --step-at 4e-6", "step after the end"},
+        {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
+        {"transmogrify" + params, "unknown subcommand"},
+    };
+    for (const auto& [arguments, what] : failures) {
+        const Run failure = run(tool + arguments);
+        check(failure.status == 2 && failure.out.empty(), "cli " + what + " exits 2 silently");
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cout << "usage: test-model SAMDIP_MODEL CASES_DIR\n0 passed, 1 failed\n";
+        return 1;
+    }
+    cases_dir = argv[2];
+
+    const std::vector<std::pair<std::string, std::function<void()>>> groups = {
+        {"parameters", test_parameters},
+        {"calibration", test_calibration},
+        {"linear", test_linear},
+        {"reference clock", test_reference},
+        {"oscillator", test_engine_oscillator},
+        {"lock", test_engine_lock},
+        {"false lock", test_false_lock},
+        {"lock time", test_lock_time},
+        {"reference cases", test_reference_cases},
+        {"jitter", test_jitter},
+    };
+
+    // An escaped exception ends its group as one failure
+    for (const auto& [name, group] : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            check(false, name + " stopped: " + error.what());
+        }
+    }
+    test_command_line(argv[1], argv[2]);
+
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}
