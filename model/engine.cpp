@@ -384,13 +384,13 @@ struct Engine::State {
             enable_rise = in.pump_en && !in.pd;
             if (!enable_rise)
                 up_rise = dn_rise = false;
+            else if (std::isnan(result.release_time))
+                result.release_time = t;
             if (!retime_dual) {
                 enable_fall = in.dual && enable_rise;
                 if (!enable_fall)
                     up_fall = dn_fall = false;
             }
-            else if (std::isnan(result.release_time))
-                result.release_time = t;
         }
         detectors_changed();
 
@@ -514,13 +514,13 @@ struct Engine::State {
     {
         result.phase.clear();
         const std::vector<double>& fb = result.fb_rise;
-        // A reference edge after the last feedback edge has no partner yet.
+        // A reference edge half a period past the last feedback edge has no partner yet.
         for (std::size_t k = 0; k < result.ref_rise.size(); ++k) {
             const double when = result.ref_rise[k];
-            if (fb.empty() || when > fb.back())
+            if (fb.empty() || when > fb.back() + 0.5 / p.fref)
                 break;
             auto nearest = std::lower_bound(fb.begin(), fb.end(), when);
-            if (nearest != fb.begin() && when - *(nearest - 1) < *nearest - when)
+            if (nearest == fb.end() || (nearest != fb.begin() && when - *(nearest - 1) < *nearest - when))
                 --nearest;
             const double error = *nearest - when;
             result.phase.push_back({when, error, vctrl_at_ref[k], unwrapped_at_ref[k]});
