@@ -1,0 +1,131 @@
+# Loop model
+
+The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command, `build/bin/samdip-model`, on top. It reads one corner's parameters, picks the band and the trim as the logic does, and then runs the loop in one of three ways. A linear analysis gives the bandwidth rows. An exact event-driven engine runs the two detectors, the pump, the filter, the oscillator and the dividers edge by edge under a controller, and gives lock time and the settling run that is compared with the transistors. A sampled-loop engine runs the difference equation of "A novel dual PFD charge-pump phase locked loop" for its stability cases. A fourth part integrates jitter from noise sources. The engines do not depend on Verilator. The Verilated `samdip_ctrl` is meant to plug in through the same controller interface as the built-in sequencer.
+
+## Parameters
+
+A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
+
+| Key | Unit | Meaning |
+|---|---|---|
+| `corner` | | corner name, one word |
+| `vdd_v`, `temp_c` | V, °C | supply and temperature (the temperature sets R1's noise) |
+| `fref_hz`, `ratio` | Hz, | reference frequency and the feedback divide ratio N |
+| `r1_ohm`, `c1_f`, `c2_f` | Ω, F | loop filter |
+| `cvar_f` | F | varactor capacitance on vctrl, added to C2 |
+| `ip_trim0_a` .. `ip_trim15_a` | A | pump current at each trim code |
+| `pump_gain_g` | | detector-pump gain g near lock, net charge per unit of phase over Ip·T |
+| `pump_mismatch` | | (I_DN − I_UP)/I_UP, signed |
+| `reset_pulse_s` | s | detector reset pulse, the UP/DN overlap in lock |
+| `leakage_a` | A | leakage into vctrl, signed |
+| `static_offset_s` | s | reference path slower than the feedback path inside the detector, signed |
+| `divider_delay_s` | s | oscillator edge to `fbclk` rising edge |
+| `fb_fall_offset_s` | s | extra delay of the `fbclk` falling edge, signed |
+| `far_window_s` | s | UP XOR DN interval above which `far` is set |
+| `preset_low_v`, `preset_mid_v`, `preset_high_v` | V | preset ladder levels |
+| `vco_v0_v` .. `vco_v2_v` | V | tuning points, 0.5, 0.85 and 1.2 V |
+| `band<b>_f<k>_hz` | Hz | oscillator frequency of band b (0 to 15) at tuning point k (0 to 2) |
+
+Each band's tuning curve is linear between its three points and extended along its end segments.
+
+## Calibration and loop gain
+
+The band is the one whose frequency at the mid preset is nearest 3.2 GHz, the lower code on a tie. KCAL's count difference is D = 4096·(f(high preset) − f(low preset))/3.2 GHz, and the trim is 8 + round(ln(D0/D)/ln 1.065), clamped to 0..15, with D0 = 58.75 (150 MHz/V at 1.8 V). The lock point is where the band's curve reaches N·fref, and Kvco is the slope of the curve there. The loop gain is K = g·Ip·R1·Kvco/N.
+
+## Linear analysis
+
+The open loop is
+
+    G(s) = g·Ip/(2π) · Z(s) · 2π·Kvco/(N·s),    Z = (R1 + 1/(s·C1)) ∥ 1/(s·C2'),    C2' = C2 + Cvar
+
+with Kvco in Hz/V. The closed loop is H = G/(1 + G). `bw_mhz` is the first frequency above the peak of |H| where |H| falls to 1/√2, and `peaking_db` is the peak of |H|. `acq_bw_mhz` is the same with the detector gain doubled, for dual-edge acquisition. With C2' = 0 the loop is the second-order loop with ωn² = K/τ and ζ = ωn·τ/2, and the tests check the model against that closed form.
+
+## Exact event-driven engine
+
+The engine advances from event to event. Between events the pump current is constant, so every quantity has a closed form and nothing is stepped.
+
+- Detectors. The rising-edge and falling-edge tristate PFDs are separate state machines. A flop sets on its edge unless it is already set or held. When UP and DN of the rising PFD are both high, both clear one reset pulse later. The falling PFD clears one reset pulse after (UP_rise OR UP_fall) AND (DN_rise OR DN_fall) goes high, which includes the cross-reset of a falling PFD that disagrees with the rising one. The pump sees UP_rise OR UP_fall and DN_rise OR DN_fall.
+- Release timing. `pump_en` is sampled on the reference falling edge and holds or releases the rising PFD. `dual AND enable` is sampled on the reference rising edge and holds or releases the falling PFD, so a change of `dual` takes effect at the next rising edge. `pd` holds both detectors and has no other effect in the model, and `fast` has none.
+- Far flag. When the rising PFD's two outputs meet, `far` is set if the UP XOR DN interval that just ended exceeds `far_window_s`, and the controller is told.
+- Pump. The current into vctrl is g·Ip(trim)·(UP − (1 + mismatch)·DN) + leakage. The gain g scales both switch currents, so every pulse carries g times its ideal charge, the detector-pump gain near lock is g·Ip, and the mismatch stays a fraction of the UP current. The reset overlap therefore leaves a static error of mismatch × reset pulse, and leakage one of −leakage·T/(g·Ip).
+- Filter. With a constant current i, the total charge C2'·v + C1·v1 rises linearly, and the voltage across R1, u = v − v1, relaxes as u(t) = u∞ + (u0 − u∞)·exp(−t/τ2), with u∞ = i·R1·C1/(C1 + C2') and τ2 = R1·C1·C2'/(C1 + C2'). So vctrl is a + b·t + c·exp(−t/τ2) over each interval. With C2' = 0, vctrl steps by i·R1 at each switching instant.
+- Preset. While the preset switch is closed, vctrl sits at the ladder level and C1 relaxes toward it through R1.
+- Oscillator. The phase is the integral of f(vctrl(t)) over the band's curve. Each interval is split where vctrl crosses a knot of the curve (found by bisection on each monotone piece of the trajectory), and each piece integrates in closed form. The time of the next divider toggle is found by a Newton iteration inside a bisection bracket, to within 1e-13 of a cycle.
+- Dividers. `fbclk` toggles every N/2 oscillator cycles. The rising edge reaches the pin after `divider_delay_s` and the falling edge after `divider_delay_s + fb_fall_offset_s`. The static offset delays the reference or the feedback path inside the detector.
+- Controller. The engine calls `clock_ref(level, time)` and `clock_fb(level, time)` at the pins' edges and `set_far(bool)` at each rising comparison, and reads `outputs()` (pd, fast, band, trim, dual, pump_en, preset, plev) after each call. Band, trim and preset act at once, `pump_en` and `dual` through the detector's retiming.
+
+The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then stays in dual mode (ACQ) until `far` has been low at LOCKCFG = 448 reference rising edges in a row, and drops `dual` (TRACK). It can also hold dual mode until a set time, or run single-edge throughout.
+
+The phase error of a cycle is the nearest `fbclk` rising edge less the reference rising edge, positive when `fbclk` is late, as `samdip-measure` takes it.
+
+## Scenarios
+
+`samdip-model lock` starts in the calibrated band and trim with vctrl (and C1) set so that the oscillator runs 1% fast or slow, from 8 reference start phases an eighth of a period apart. The sequencer releases at 50 ns and each run lasts 15 µs. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 dual-then-single runs, `lock_time_single_us` the worst of 16 single-edge runs, and `dual_speedup_pct` is 100·(single − dual)/single.
+
+`samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
+
+## Sampled-loop engine and the reference's cases
+
+Between two comparisons, T = π/ωi apart in dual mode and 2π/ωi with one detector, the pump runs for tp = |θe|/ωi at ±Ip into R in series with C. Following the reference's section "Analytical Studies",
+
+    θe(n+1) = θe(n) + Δω·T − Ko·[Vx(n)·T + ip·R·tp + ip·tp²/(2C) + ip·tp·(T − tp)/C]
+    Vx(n+1) = Vx(n) + ip·tp/C
+
+Linearised, this is (z − 1)² + a(1 + x)(z − 1) + a·x = 0 with a = Ko·Ip·R/ωi and x = T/τ, stable for a < 4/(2 + x). On Kτ that is 2/[x(1 + x/2)] in dual mode (x = π/(ωi·τ)) and 1/[x(1 + x)] with one detector, the reference's equation (10). The engine finds its bound by raising Ip until an error of 1 µrad no longer decays over 20,000 comparisons.
+
+For the reference's loop at 37 kHz (Ko = 9 kHz/V, Ip = 0.309 mA, R = 6.8 kΩ, C = 0.022 µF), from `samdip-model reference`:
+
+| Figure | Closed form | Model |
+|---|---|---|
+| (Kτ)dual | 5.658 | 5.658 |
+| Sampled bound on (Kτ)dual | 21.18 | 21.18 |
+| Sampled bound on Kτ, one detector | 10.153 | 10.153 |
+| Exact engine's limit | a = 1, Ip = 0.605 mA | Ip = 0.604 mA, (Kτ)dual = 11.07, VCO overload |
+
+The exact engine fails well before the sampled bound. While a DN pulse lasts, the oscillator runs at ωi − Ko·Ip·R, which reaches zero at a = 1. The engine stops there and reports the overload as its reason.
+
+The reference's normalised cases (ωi/K = 10, damping 0.5, frequency steps Δω/K = ±2, phase steps ±6 rad) are tests. The sampled engine's peak error for a frequency step lies within 20% of the linear second-order loop's (1.09 rad single, 0.64 rad dual), and dual mode settles in about half the cycles. In the exact engine, DN pulses last θe/ωi as in the difference equation, so the −2 step matches the sampled engine within 10%. UP pulses end early, at θe/(ωi + Ko·Ip·R), so the +2 step peaks higher, by up to 1 + a. At this normalisation a = 0.63, and the first DN pulse of a −6 rad step would take the oscillator just below zero frequency. The tests therefore let the oscillator stop there rather than end the run. Every ±6 rad case, single and dual, ends at zero phase and none at 180°.
+
+## Jitter estimate
+
+`samdip-model jitter` reads noise sources as `offset_hz,source,kind,value` rows, log-log interpolated between the given offsets, which must cover 10 kHz to 50 MHz. Each source reaches the output phase (rad²/Hz, one-sided, at N·fref) through its own transfer in tracking.
+
+| Kind | Input | Transfer to the output phase |
+|---|---|---|
+| `oscillator_phase` | rad²/Hz at 3.2 GHz, free running | 1/(1 + G) |
+| `pump_current` | A²/Hz into vctrl, cycle-averaged | 2π·Kvco·Z/(s·(1 + G)) |
+| `feedback_timing` | s²/Hz at the `fbclk` edge | 2π·N·fref·G/(1 + G) |
+| `output_timing` | s²/Hz, added after the loop | 2π·N·fref |
+
+R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C1)) into vctrl and is printed as `jitter_r1_ps`. The spectra are integrated over 10 kHz to 50 MHz, and the rms phase over 2π·N·fref gives `jitter_ps` and one `jitter_<source>_ps` each. The command writes the output phase noise by source for a plot. The figure is an estimate, as good as its sources and the linear loop, and the command says so.
+
+## Limits
+
+- The oscillator follows its tuning curve at once, with no amplitude or start-up dynamics, and the engine stops when the curve would need a negative frequency.
+- The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g stands for everything that makes the real pump's charge differ from Ip times the pulse width.
+- The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
+- The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five.
+
+## Results on the test parameters
+
+`tests/cases/model/typical.params` holds round values near the typical corner, made up for the tests and not taken from any characterisation run. The figures below come from the model on that file and stand for no corner.
+
+| Command | Figures |
+|---|---|
+| `samdip-model linear` | band 8, trim 10, K = 12.99e6/s, `bw_mhz` 2.94, `peaking_db` 0.80, `acq_bw_mhz` 5.43 |
+| `samdip-model lock` | `lock_time_us` 3.15, `lock_time_single_us` 3.58, `dual_speedup_pct` 12.0 |
+| `samdip-model step` | start error 999 ps, mean 14.9 ps and wander 1.7 ps over 1.8 to 2.0 µs |
+| `make model-bench` | about 0.2 to 0.4 ms of CPU a simulated microsecond, about 1000 events a microsecond |
+
+## Commands
+
+| Command | Prints |
+|---|---|
+| `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
+| `lock --params F` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases` |
+| `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S]` | `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
+| `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
+| `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
+| `reference` | the 37 kHz loop's figures above |
+
+A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark.
