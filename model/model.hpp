@@ -274,6 +274,7 @@ struct LockSummary {
 constexpr double lock_band = 10e-12;
 double lock_time(const std::vector<PhaseRecord>& phase, double release, double band, double& settled);
 LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode);
+LockSummary summarize_lock(const std::vector<LockCase>& cases);
 LockSummary run_lock(const Parameters& p);
 
 struct StepPlan {

@@ -71,20 +71,28 @@ LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error
     return lock;
 }
 
+LockSummary summarize_lock(const std::vector<LockCase>& cases)
+{
+    LockSummary summary{0.0, 0.0, 0.0, cases};
+    for (const LockCase& lock : cases) {
+        double& worst = lock.mode == DetectorMode::single ? summary.worst_single : summary.worst_dual;
+        worst = std::max(worst, lock.lock_time);
+    }
+    if (!(summary.worst_single > 0 && summary.worst_dual > 0))
+        throw ModelError("lock summary needs single-edge and dual-edge cases");
+    summary.speedup_pct = 100 * (summary.worst_single - summary.worst_dual) / summary.worst_single;
+    return summary;
+}
+
 LockSummary run_lock(const Parameters& p)
 {
     const Calibration cal = calibrate(p);
-    LockSummary summary{0.0, 0.0, 0.0, {}};
+    std::vector<LockCase> cases;
     for (DetectorMode mode : {DetectorMode::automatic, DetectorMode::single})
         for (double error : {0.01, -0.01})
-            for (int phase = 0; phase < 8; ++phase) {
-                const LockCase lock = run_lock_case(p, cal, error, phase, mode);
-                double& worst = mode == DetectorMode::single ? summary.worst_single : summary.worst_dual;
-                worst = std::max(worst, lock.lock_time);
-                summary.cases.push_back(lock);
-            }
-    summary.speedup_pct = 100 * (summary.worst_single - summary.worst_dual) / summary.worst_single;
-    return summary;
+            for (int phase = 0; phase < 8; ++phase)
+                cases.push_back(run_lock_case(p, cal, error, phase, mode));
+    return summarize_lock(cases);
 }
 
 // SETTLING STEP

@@ -400,9 +400,43 @@ int half_cycle_ends(const Parameters& p, bool cross_reset, bool retime_dual)
     return count;
 }
 
+// Dual mode raised at a set time, while single-edge acquisition leaves the rising
+// detector in either state
+class DualFrom : public Controller {
+public:
+    DualFrom(const Calibration& cal, double from) : from_(from)
+    {
+        out_.band = cal.band;
+        out_.trim = cal.trim;
+        out_.pump_en = true;
+    }
+    void clock_ref(bool, double time) override { out_.dual = time >= from_; }
+    void clock_fb(bool, double) override {}
+    void set_far(bool) override {}
+    ControlOutputs outputs() const override { return out_; }
+
+private:
+    ControlOutputs out_;
+    double from_;
+};
+
 void test_false_lock()
 {
     const Parameters p = parse_text(typical_text());
+    const Calibration cal = calibrate(p);
+    int half_cycle = 0;
+    for (double error : {0.01, -0.01})
+        for (int k = 0; k < 24; ++k) {
+            DualFrom controller(cal, 20e-9 + k * 10.3e-9);
+            EngineStart start;
+            start.vctrl = start.vzero = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
+            Engine engine(p, controller, Reference(20e-9, 10e-9), start);
+            const EngineResult run = engine.run(6e-6);
+            if (std::fabs(run.phase.back().error) > 2e-9)
+                ++half_cycle;
+        }
+    check(half_cycle == 0, "dual mode raised during acquisition never ends at 180 degrees");
+
     check(half_cycle_ends(p, true, true) == 0, "no 180 degree lock as built");
     check(half_cycle_ends(p, true, false) == 0, "no 180 degree lock with the cross-reset alone");
     check(half_cycle_ends(p, false, false) >= 6, "180 degree lock from many starts with neither fix");
@@ -426,14 +460,21 @@ void test_lock_time()
     ringing[550].error += 30e-12;
     check_fails([&] { lock_time(ringing, 0.5e-6, 10e-12, settled); }, "did not settle", "unsettled run");
 
-    // Worst of the cases, dual then single faster than single alone
+    // Worst of each mode, unequal values in both orders
+    const auto automatic = DetectorMode::automatic, single = DetectorMode::single;
+    for (int flip = 0; flip < 2; ++flip) {
+        std::vector<LockCase> cases = {{0.01, 0, automatic, 2e-6, 0}, {-0.01, 1, automatic, 3e-6, 0},
+                                       {0.01, 0, single, 4e-6, 0}, {-0.01, 1, single, 5e-6, 0}};
+        if (flip)
+            std::reverse(cases.begin(), cases.end());
+        const LockSummary summary = summarize_lock(cases);
+        check(summary.worst_dual == 3e-6 && summary.worst_single == 5e-6, "worst lock of each mode, order " + std::to_string(flip));
+        check_near(summary.speedup_pct, 40, 1e-9, "speedup from the worst cases, order " + std::to_string(flip));
+    }
+    check_fails([&] { summarize_lock({{0.01, 0, automatic, 2e-6, 0}}); }, "single-edge", "summary without single cases");
+
     const LockSummary summary = run_lock(parse_text(typical_text()));
-    double worst_dual = 0, worst_single = 0;
-    for (const LockCase& c : summary.cases)
-        (c.mode == DetectorMode::single ? worst_single : worst_dual)
-            = std::max(c.mode == DetectorMode::single ? worst_single : worst_dual, c.lock_time);
-    check(summary.cases.size() == 32 && summary.worst_dual == worst_dual && summary.worst_single == worst_single,
-          "lock summary takes the worst of 32 cases");
+    check(summary.cases.size() == 32, "lock runs 32 cases");
     check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
 }
 
