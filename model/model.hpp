@@ -161,7 +161,7 @@ enum class DetectorMode { automatic, dual, single };
 struct SequencerPlan {
     int band = 8;
     int trim = 8;
-    double release_at = 50e-9;          // pump_en and the preset switch change on the first reference rise after
+    double release_at = 45e-9;          // pump_en and the preset switch change on the first reference rise after
     DetectorMode mode = DetectorMode::automatic;
     int lockcfg = 448;                  // quiet reference cycles of far before TRACK
     double single_from = std::numeric_limits<double>::infinity();  // dual mode forced until here

@@ -127,7 +127,7 @@ StepResult run_step(const Parameters& p, const Calibration& cal, const StepPlan&
     SequencerPlan sequence;
     sequence.band = cal.band;
     sequence.trim = cal.trim;
-    sequence.release_at = compared - period;
+    sequence.release_at = compared - 1.5 * period;
     sequence.mode = DetectorMode::dual;
     sequence.single_from = plan.single_from;
     sequence.period = period;

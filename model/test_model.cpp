@@ -355,7 +355,7 @@ void test_engine_lock()
     check_near(settle(leaky, 0.0, 0, DetectorMode::single).error, -leaky.leakage / gain * 10e-9, 0.3e-12,
                "leakage offset");
 
-    // pump_en rises on the reference rise at 50 ns and releases the detector on the fall after it
+    // pump_en rises on the first reference rise after 45 ns and releases the detector on the fall after it
     check_near(settle(p, 0.0, 0, DetectorMode::single, true, 1e-6).run.release_time, 55e-9, 1e-15,
                "release on the reference falling edge");
 

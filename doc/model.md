@@ -60,7 +60,7 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 
 ## Scenarios
 
-`samdip-model lock` starts in the calibrated band and trim with vctrl (and C1) set so that the oscillator runs 1% fast or slow, from 8 reference start phases an eighth of a period apart. The sequencer releases at 50 ns and each run lasts 15 µs. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 dual-then-single runs, `lock_time_single_us` the worst of 16 single-edge runs, and `dual_speedup_pct` is 100·(single − dual)/single.
+`samdip-model lock` starts in the calibrated band and trim with vctrl (and C1) set so that the oscillator runs 1% fast or slow, from 8 reference start phases an eighth of a period apart. The sequencer raises `pump_en` on the first reference rising edge after 45 ns, and each run lasts 15 µs. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 dual-then-single runs, `lock_time_single_us` the worst of 16 single-edge runs, and `dual_speedup_pct` is 100·(single − dual)/single.
 
 `samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
 
