@@ -117,7 +117,9 @@ ControlOutputs closed(int detectors)
 
 // The loop starts in lock, with the first reference rise half a cycle in, where the
 // oscillator's divider rises too. The reference then steps 0.002 cycle late so that
-// DN pulses come first, and the error must decay.
+// DN pulses come first, and the error must decay. The step is kept small because C's
+// own ramp during a longer DN pulse adds to the drop through R (0.05 cycle found the
+// overload 1% below a = 1).
 ExactLimit exact_limit(const Parameters& loop, int detectors)
 {
     const double period = 1.0 / loop.fref;
