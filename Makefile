@@ -9,8 +9,9 @@ all: measure
 
 include measure/measure.mk
 include tools/gmid/gmid.mk
+include rtl/rtl.mk
 
-test: test-measure
+test: test-measure test-logic
 
 # Closed loop at tt as sign-off runs it: the settling run and ten cycles on transistors
 LOOP_RUN := $(BUILD)/loop_tt

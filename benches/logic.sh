@@ -1,0 +1,40 @@
+#!/bin/bash
+set -u
+
+out="${SIGNOFF_DIR:-build/logic}"
+mkdir -p "$out"
+
+fail() {
+    echo "logic: $*" >&2
+    exit 1
+}
+
+for tool in make verilator iverilog vvp g++ ar; do
+    command -v "$tool" > /dev/null || fail "$tool not found"
+done
+
+# BUILD
+# Everything is built under the output folder, so the run leaves the project's build alone.
+build="$out/build"
+make --no-print-directory BUILD="$build" "$build/bin/logic-bench" "$build/obj/logic/reset_tb.vvp" \
+    > "$out/build.log" 2>&1 || { tail -40 "$out/build.log" >&2; fail "build failed, see $out/build.log"; }
+
+# RESET TEST
+vvp -n "$build/obj/logic/reset_tb.vvp" > "$out/reset.log" 2>&1 \
+    || { tail -20 "$out/reset.log" >&2; fail "reset test could not run, see $out/reset.log"; }
+unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/reset.log")
+[ -n "$unknowns" ] || fail "reset test printed no reset_unknowns"
+
+# VERILATED BENCH
+# The bench exits 1 when a check fails; only a missing count means it did not run.
+"$build/bin/logic-bench" > "$out/bench.log" 2>&1
+status=$?
+failures=$(awk '/^failures = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")
+cases=$(awk '/^cases = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")
+[ -n "$failures" ] && [ -n "$cases" ] || { tail -20 "$out/bench.log" >&2; fail "bench crashed (status $status)"; }
+[ "$status" -eq 0 ] || [ "$failures" -gt 0 ] || fail "bench exited with status $status and no failure"
+grep '  FAIL' "$out/bench.log" >&2
+
+echo "failures = $failures"
+echo "cases = $cases"
+echo "reset_unknowns = $unknowns"

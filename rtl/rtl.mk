@@ -1,0 +1,70 @@
+# samdip_ctrl: lint, synthesis check, Verilated library, benches
+VERILATOR ?= verilator
+IVERILOG ?= iverilog
+VVP ?= vvp
+YOSYS ?= yosys
+VERILATOR_ROOT_DIR := $(shell $(VERILATOR) --getenv VERILATOR_ROOT 2>/dev/null)
+
+CTRL_SOURCES := $(wildcard rtl/*.sv)
+CTRL_VDIR := $(BUILD)/obj/ctrl
+CTRL_LIB := $(BUILD)/lib/libsamdip_ctrl.a
+CTRL_INCLUDE := -I$(CTRL_VDIR) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
+CTRL_DEFINES := -DVM_COVERAGE=0 -DVM_SC=0 -DVM_TIMING=0 -DVM_TRACE=0 -DVM_TRACE_FST=0 -DVM_TRACE_VCD=0 -DVM_TRACE_SAIF=0
+# Verilated and Verilator sources are compiled without warnings, since neither is ours
+CTRL_CXXFLAGS := -std=c++17 -O2 -faligned-new -w $(CTRL_DEFINES)
+
+LOGIC_BENCH_SOURCES := $(addprefix benches/logic/,ctrl_bench.cpp harness.cpp plant.cpp)
+LOGIC_BENCH := $(BUILD)/bin/logic-bench
+RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
+
+# Icarus names every always_comb with a constant part select; the notes are harmless
+ICARUS_NOISE := sorry: constant selects in always_\* processes
+
+.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-test test-logic
+
+ctrl-lib: $(CTRL_LIB)
+
+$(CTRL_LIB): $(CTRL_SOURCES)
+	rm -rf $(CTRL_VDIR)
+	@mkdir -p $(CTRL_VDIR)/objects $(dir $@)
+	$(VERILATOR) --cc -Wall --top-module samdip_ctrl -Mdir $(CTRL_VDIR) $(CTRL_SOURCES)
+	for source in $(CTRL_VDIR)/*.cpp $(VERILATOR_ROOT_DIR)/include/verilated.cpp \
+			$(VERILATOR_ROOT_DIR)/include/verilated_threads.cpp; do \
+		$(CXX) $(CTRL_CXXFLAGS) $(CTRL_INCLUDE) -c $$source \
+			-o $(CTRL_VDIR)/objects/$$(basename $$source .cpp).o || exit 1; \
+	done
+	rm -f $@
+	$(AR) rcs $@ $(CTRL_VDIR)/objects/*.o
+
+logic-lint:
+	$(VERILATOR) --lint-only -Wall --top-module samdip_ctrl $(CTRL_SOURCES)
+
+# Fails on any latch
+logic-synth:
+	@mkdir -p $(BUILD)/obj/logic
+	$(YOSYS) -q -l $(BUILD)/obj/logic/synth.log -p "read_slang $(CTRL_SOURCES) --top samdip_ctrl; synth -top samdip_ctrl; stat"
+	! grep -q -i -E '\$$_?dlatch' $(BUILD)/obj/logic/synth.log
+	grep -E '^ +[0-9]+ +cells$$' $(BUILD)/obj/logic/synth.log | tail -1
+
+$(RESET_TB): benches/logic/reset_tb.sv $(CTRL_SOURCES)
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s reset_tb benches/logic/reset_tb.sv $(CTRL_SOURCES) \
+		2> $(RESET_TB).log || { cat $(RESET_TB).log; exit 1; }
+	@grep -v "$(ICARUS_NOISE)" $(RESET_TB).log || true
+
+logic-reset: $(RESET_TB)
+	$(VVP) -n $(RESET_TB) | tee $(BUILD)/obj/logic/reset.log
+	grep -q "^reset_unknowns = 0$$" $(BUILD)/obj/logic/reset.log
+
+$(BUILD)/obj/logic/%.o: benches/logic/%.cpp benches/logic/harness.hpp benches/logic/plant.hpp $(CTRL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(CTRL_DEFINES) $(CTRL_INCLUDE) -c $< -o $@
+
+$(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o) $(CTRL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
+
+logic-test: $(LOGIC_BENCH)
+	$(LOGIC_BENCH)
+
+test-logic: logic-lint logic-synth logic-reset logic-test

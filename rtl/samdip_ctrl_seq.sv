@@ -1,0 +1,381 @@
+// Start-up sequencer, band search, gain calibration and lock watch.
+module samdip_ctrl_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic [1:0] mode,
+  input  logic       band_override,
+  input  logic       trim_override,
+  input  logic [3:0] band_code,
+  input  logic [3:0] trim_code,
+  input  logic [7:0] lockcfg,
+  input  logic [4:0] edges,        // feedback edges, both polarities, this cycle
+  input  logic       far_sync,
+  output logic [2:0] state,
+  output logic       pd,
+  output logic       fast,
+  output logic [3:0] band,
+  output logic [3:0] trim,
+  output logic       dual,
+  output logic       pump_en,
+  output logic       preset,
+  output logic [1:0] plev,
+  output logic       locked,
+  output logic       cal_fail,
+  output logic [7:0] kcal,
+  output logic       lol_event,
+  output logic       timeout_event
+);
+
+  // STATES
+  localparam logic [2:0] OFF   = 3'd0;
+  localparam logic [2:0] BIAS  = 3'd1;
+  localparam logic [2:0] BAND  = 3'd2;
+  localparam logic [2:0] KCAL  = 3'd3;
+  localparam logic [2:0] ACQ   = 3'd4;
+  localparam logic [2:0] TRACK = 3'd5;
+  localparam logic [2:0] FAIL  = 3'd6;
+
+  // LADDER LEVELS AND MODES
+  localparam logic [1:0] MID  = 2'd0;
+  localparam logic [1:0] LOW  = 2'd1;
+  localparam logic [1:0] HIGH = 2'd2;
+
+  localparam logic [1:0] MODE_DUAL   = 2'd1;
+  localparam logic [1:0] MODE_SINGLE = 2'd2;
+
+  // TIMES IN REFERENCE CYCLES, LESS ONE
+  localparam logic [12:0] BIAS_END         = 13'd199;
+  localparam logic [12:0] BAND_SETTLE_END  = 13'd49;
+  localparam logic [12:0] BAND_WINDOW_END  = 13'd255;
+  localparam logic [12:0] KCAL_SETTLE_END  = 13'd127;
+  localparam logic [12:0] KCAL_WINDOW_END  = 13'd4095;
+  localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
+  localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
+  localparam logic [12:0] TRACK_WINDOW_END = 13'd255;
+
+  // TARGETS IN FEEDBACK HALF CYCLES
+  // Both edges are counted, which halves the quantisation of every window.
+  localparam logic [14:0] BAND_TARGET = 15'd512;
+  localparam logic [14:0] KCAL_TARGET = 15'd8192;
+  localparam logic [9:0]  BAND_MISS   = 10'd5;   // one band step is about 4.8
+  localparam logic [14:0] LOL_MISS    = 15'd4;   // two feedback cycles
+  localparam logic [7:0]  KCAL_MIN    = 8'd72;
+  localparam logic [7:0]  KCAL_MAX    = 8'd206;
+
+  // TRIM TABLE
+  // trim = 8 + round(ln(D0/D) / ln(1.065)) with D0 = 117.5 half cycles (58.75 cycles),
+  // the difference at Kvco 150 MHz/V and 1.8 V. Each threshold is
+  // floor(117.5 * 1.065^(7.5 - k)), and the trim is the lowest k whose threshold D exceeds, or 15.
+  localparam logic [119:0] THRESHOLDS = {
+    8'd78,  8'd83,  8'd88,  8'd94,  8'd100, 8'd106, 8'd113, 8'd121,
+    8'd129, 8'd137, 8'd146, 8'd155, 8'd166, 8'd176, 8'd188
+  };
+
+  function automatic logic [3:0] trim_for(input logic [7:0] measured);
+    logic [3:0] result;
+    result = 4'd15;
+    for (int k = 14; k >= 0; k--)
+      if (measured > THRESHOLDS[8*k +: 8]) result = 4'(k);
+    return result;
+  endfunction
+
+  // STATE REGISTERS
+  logic        settling, settling_n;
+  logic [2:0]  state_n;
+  logic [12:0] timer, timer_n;
+  logic [13:0] count, count_n;
+  logic [2:0]  step, step_n;
+  logic [3:0]  band_cal, band_cal_n, best_band, best_band_n;
+  logic [9:0]  best_error, best_error_n;
+  logic [3:0]  trim_cal, trim_cal_n;
+  logic [13:0] count_low, count_low_n;
+  logic [7:0]  kcal_n;
+  logic [1:0]  near_level, near_level_n;
+  logic [1:0]  far_run, far_run_n;
+
+  // WINDOW ARITHMETIC
+  logic [12:0] timer_end;
+  logic        timer_done;
+  logic [14:0] count_wide, offset, error_wide, difference;
+  logic [13:0] count_sum;
+  logic [9:0]  band_error, kcal_error, error_now;
+  logic        better;
+  logic [7:0]  kcal_sat;
+  logic        too_fast;
+
+  always_comb begin
+    case (state)
+      BIAS:    timer_end = BIAS_END;
+      BAND:    timer_end = settling ? BAND_SETTLE_END : BAND_WINDOW_END;
+      KCAL:    timer_end = settling ? KCAL_SETTLE_END : KCAL_WINDOW_END;
+      ACQ:     timer_end = ACQ_TIMEOUT_END;
+      TRACK:   timer_end = TRACK_WINDOW_END;
+      default: timer_end = 13'd0;
+    endcase
+    timer_done = (timer == timer_end);
+
+    count_wide = {1'b0, count} + ((state == ACQ) ? 15'd1 : {10'd0, edges});
+    count_sum  = count_wide[14] ? 14'h3fff : count_wide[13:0];
+
+    offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET : BAND_TARGET);
+    error_wide = offset[14] ? -offset : offset;
+    too_fast   = !offset[14] && (offset != 15'd0);
+    band_error = (error_wide > 15'd1023) ? 10'h3ff : error_wide[9:0];
+    kcal_error = (error_wide[14:4] > 11'd1023) ? 10'h3ff : error_wide[13:4];
+    error_now  = (state == KCAL) ? kcal_error : band_error;
+    better     = (error_now < best_error);
+
+    difference = {1'b0, count_sum} - {1'b0, count_low};
+    kcal_sat   = difference[14] ? 8'd0 : (difference > 15'd255) ? 8'd255 : difference[7:0];
+  end
+
+  // NEXT STATE
+  logic enter, calibrate, from_track;
+  logic [3:0] final_band;
+  logic [9:0] final_error;
+
+  always_comb begin
+    state_n       = state;
+    settling_n    = settling;
+    timer_n       = timer + 13'd1;
+    count_n       = count;
+    step_n        = step;
+    band_cal_n    = band_cal;
+    best_band_n   = best_band;
+    best_error_n  = best_error;
+    trim_cal_n    = trim_cal;
+    count_low_n   = count_low;
+    kcal_n        = kcal;
+    near_level_n  = near_level;
+    far_run_n     = far_run;
+    lol_event     = 1'b0;
+    timeout_event = 1'b0;
+    enter         = 1'b0;
+    calibrate     = 1'b0;
+    from_track    = 1'b0;
+
+    final_band  = better ? band_cal : best_band;
+    final_error = better ? band_error : best_error;
+
+    if (restart || !enable) begin
+      state_n      = enable ? BIAS : OFF;
+      settling_n   = 1'b0;
+      timer_n      = 13'd0;
+      count_n      = 14'd0;
+      step_n       = 3'd0;
+      band_cal_n   = 4'd8;
+      best_band_n  = 4'd8;
+      best_error_n = 10'h3ff;
+      trim_cal_n   = 4'd8;
+      count_low_n  = 14'd0;
+      kcal_n       = 8'd0;
+      near_level_n = MID;
+      far_run_n    = 2'd0;
+    end else begin
+      case (state)
+        OFF: begin
+          state_n = BIAS;
+          enter   = 1'b1;
+        end
+
+        BIAS: if (timer_done) begin
+          calibrate = 1'b1;
+          enter     = 1'b1;
+          state_n   = band_override ? (trim_override ? ACQ : KCAL) : BAND;
+        end
+
+        // Successive approximation from the top bit, then the untried neighbour of
+        // the last trial, and the nearest count of all.
+        BAND: if (settling) begin
+          if (timer_done) begin
+            settling_n = 1'b0;
+            timer_n    = 13'd0;
+            count_n    = 14'd0;
+          end
+        end else begin
+          count_n = count_sum;
+          if (timer_done) begin
+            best_band_n  = final_band;
+            best_error_n = final_error;
+            settling_n   = 1'b1;
+            timer_n      = 13'd0;
+            step_n       = step + 3'd1;
+            case (step)
+              3'd0: band_cal_n = {too_fast, 3'b100};
+              3'd1: band_cal_n = {band_cal[3], too_fast, 2'b10};
+              3'd2: band_cal_n = {band_cal[3:2], too_fast, 1'b1};
+              3'd3: band_cal_n = too_fast ? band_cal + 4'd1 : band_cal - 4'd1;
+              default: ;
+            endcase
+            if (step == 3'd4 || (step == 3'd3 && too_fast && band_cal == 4'd15)) begin
+              band_cal_n   = final_band;
+              near_level_n = MID;
+              enter        = 1'b1;
+              state_n      = (final_error > BAND_MISS) ? FAIL : trim_override ? ACQ : KCAL;
+            end
+          end
+        end
+
+        // Low ladder level first, then high
+        KCAL: if (settling) begin
+          if (timer_done) begin
+            settling_n = 1'b0;
+            timer_n    = 13'd0;
+            count_n    = 14'd0;
+          end
+        end else begin
+          count_n = count_sum;
+          if (timer_done) begin
+            if (better) begin
+              near_level_n = step[0] ? HIGH : LOW;
+              best_error_n = kcal_error;
+            end
+            if (step == 3'd0) begin
+              count_low_n = count_sum;
+              step_n      = 3'd1;
+              settling_n  = 1'b1;
+              timer_n     = 13'd0;
+            end else begin
+              kcal_n     = kcal_sat;
+              trim_cal_n = trim_for(kcal_sat);
+              enter      = 1'b1;
+              state_n    = (kcal_sat < KCAL_MIN || kcal_sat > KCAL_MAX) ? FAIL : ACQ;
+            end
+          end
+        end
+
+        // Preset phase, then the pump runs until far stays low for the quiet count, which
+        // is kept in the window counter
+        ACQ: begin
+          if (settling) begin
+            if (timer == ACQ_PRESET_END) settling_n = 1'b0;
+          end else begin
+            count_n = far_sync ? 14'd0 : count_sum;
+          end
+          if (!settling && !far_sync && count_sum == {4'd0, lockcfg, 2'b00}) begin
+            state_n = TRACK;
+            enter   = 1'b1;
+          end else if (timer_done) begin
+            timeout_event = 1'b1;
+            calibrate     = 1'b1;
+            enter         = 1'b1;
+            state_n       = band_override ? (trim_override ? ACQ : KCAL) : BAND;
+          end
+        end
+
+        TRACK: begin
+          count_n   = count_sum;
+          far_run_n = far_sync ? ((far_run == 2'd3) ? 2'd3 : far_run + 2'd1) : 2'd0;
+          if (timer_done) begin
+            timer_n = 13'd0;
+            count_n = 14'd0;
+          end
+          if ((far_sync && far_run == 2'd3) || (timer_done && error_wide >= LOL_MISS)) begin
+            lol_event  = 1'b1;
+            from_track = 1'b1;
+            enter      = 1'b1;
+            state_n    = ACQ;
+          end
+        end
+
+        FAIL: ;
+
+        default: begin
+          state_n = OFF;
+          enter   = 1'b1;
+        end
+      endcase
+
+      // STATE ENTRY
+      if (enter) begin
+        timer_n    = 13'd0;
+        count_n    = 14'd0;
+        step_n     = 3'd0;
+        far_run_n  = 2'd0;
+        settling_n = (state_n == ACQ) ? !from_track : 1'b1;
+        if (state_n == BAND) begin
+          band_cal_n  = 4'd8;
+          best_band_n = 4'd8;
+        end
+        if (calibrate) begin
+          near_level_n = MID;
+          best_error_n = 10'h3ff;
+        end
+      end
+    end
+  end
+
+  // OUTPUTS
+  // Every output is a flop, so the analog blocks see no decode glitch.
+  logic pd_n, fast_n, dual_n, pump_en_n, preset_n;
+  logic [1:0] plev_n;
+
+  always_comb begin
+    pd_n      = (state_n == OFF);
+    fast_n    = (state_n == BIAS);
+    pump_en_n = (state_n == TRACK) || (state_n == ACQ && !settling_n);
+    preset_n  = !pump_en_n;
+    dual_n    = pump_en_n && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ));
+    case (state_n)
+      KCAL:    plev_n = step_n[0] ? HIGH : LOW;
+      ACQ:     plev_n = near_level_n;
+      default: plev_n = MID;
+    endcase
+  end
+
+  // REGISTERS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state      <= OFF;
+      settling   <= 1'b0;
+      timer      <= 13'd0;
+      count      <= 14'd0;
+      step       <= 3'd0;
+      band_cal   <= 4'd8;
+      best_band  <= 4'd8;
+      best_error <= 10'h3ff;
+      trim_cal   <= 4'd8;
+      count_low  <= 14'd0;
+      kcal       <= 8'd0;
+      near_level <= MID;
+      far_run    <= 2'd0;
+      pd         <= 1'b1;
+      fast       <= 1'b0;
+      band       <= 4'd8;
+      trim       <= 4'd8;
+      dual       <= 1'b0;
+      pump_en    <= 1'b0;
+      preset     <= 1'b1;
+      plev       <= MID;
+      locked     <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else begin
+      state      <= state_n;
+      settling   <= settling_n;
+      timer      <= timer_n;
+      count      <= count_n;
+      step       <= step_n;
+      band_cal   <= band_cal_n;
+      best_band  <= best_band_n;
+      best_error <= best_error_n;
+      trim_cal   <= trim_cal_n;
+      count_low  <= count_low_n;
+      kcal       <= kcal_n;
+      near_level <= near_level_n;
+      far_run    <= far_run_n;
+      pd         <= pd_n;
+      fast       <= fast_n;
+      band       <= band_override ? band_code : band_cal_n;
+      trim       <= trim_override ? trim_code : trim_cal_n;
+      dual       <= dual_n;
+      pump_en    <= pump_en_n;
+      preset     <= preset_n;
+      plev       <= plev_n;
+      locked     <= (state_n == TRACK);
+      cal_fail   <= (state_n == FAIL);
+    end
+  end
+
+endmodule

@@ -1,0 +1,45 @@
+// Feedback-clock edges seen in each reference cycle.
+module samdip_fb_edges (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic [3:0] rise_gray,
+  input  logic [3:0] fall_gray,
+  output logic [4:0] edges
+);
+
+  // SYNCHRONISE
+  logic [3:0] rise_sync, fall_sync;
+
+  samdip_sync #(.WIDTH(8)) gray_sync (
+    .clk   (clk),
+    .rst_n (rst_n),
+    .d     ({rise_gray, fall_gray}),
+    .q     ({rise_sync, fall_sync})
+  );
+
+  // TO BINARY
+  logic [3:0] rise_binary, fall_binary;
+
+  always_comb begin
+    rise_binary = {rise_sync[3], ^rise_sync[3:2], ^rise_sync[3:1], ^rise_sync};
+    fall_binary = {fall_sync[3], ^fall_sync[3:2], ^fall_sync[3:1], ^fall_sync};
+  end
+
+  // DIFFERENCE PER CYCLE
+  logic [3:0] rise_last, fall_last, rise_step, fall_step;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      rise_last <= '0;
+      fall_last <= '0;
+    end else begin
+      rise_last <= rise_binary;
+      fall_last <= fall_binary;
+    end
+  end
+
+  assign rise_step = rise_binary - rise_last;
+  assign fall_step = fall_binary - fall_last;
+  assign edges     = {1'b0, rise_step} + {1'b0, fall_step};
+
+endmodule
