@@ -1,4 +1,6 @@
 # samdip_ctrl: lint, synthesis check, Verilated library, benches
+$(if $(BUILD),,$(error BUILD must be set before rtl/rtl.mk is included))
+
 VERILATOR ?= verilator
 IVERILOG ?= iverilog
 VVP ?= vvp

@@ -216,6 +216,34 @@ void lol_jump()
     check(!harness.lol() && (harness.read(STATUS) & 0x03) == 0x01, "lol cleared by writing one, still locked");
 }
 
+// LOSS OF LOCK BY COUNT
+// With far held low and the pump open, only the feedback count can see the jump.
+void lol_count()
+{
+    ++cases;
+    std::printf("case lol_count: +1%% jump with far held low and the pump open\n");
+    SimplePlantParameters parameters;
+    parameters.offset = 12e6;
+    SimplePlant plant(parameters);
+    Harness harness(plant);
+    harness.reset();
+    harness.write(CTRL, 0x01);
+    if (!harness.run_until(TRACK, 20000)) {
+        check(false, "reaches TRACK before the jump");
+        return;
+    }
+    harness.cycles(300);
+    plant.hold_far_low();
+    plant.break_pump();
+    harness.cycles(600);
+    check(harness.state() == TRACK && !harness.lol(), "no lol while the frequency holds");
+    const long jump = harness.cycle_count();
+    plant.shift(32e6);
+    const bool lost = harness.run_until(ACQ, 520);
+    std::printf("  lol after %ld cycles\n", harness.cycle_count() - jump);
+    check(lost && harness.lol(), "lol and ACQ within two count windows");
+}
+
 // ACQ TIMEOUT
 void acq_timeout()
 {
@@ -406,6 +434,7 @@ int main()
     cal_fail_gain();
     cal_fail_band();
     lol_jump();
+    lol_count();
     acq_timeout();
     registers();
     start_phases();

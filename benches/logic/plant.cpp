@@ -58,7 +58,7 @@ void SimplePlant::settle_detectors(double now, std::vector<PlantEvent>& events)
     if (up_rise_ && down_rise_) {
         phase_error_ = down_time_ - up_time_;
         up_rise_ = down_rise_ = false;
-        const bool far = std::fabs(phase_error_) > parameters_.far_window;
+        const bool far = !far_held_low_ && std::fabs(phase_error_) > parameters_.far_window;
         if (far != far_) {
             far_ = far;
             events.push_back({now, PlantEvent::Kind::far, far_});

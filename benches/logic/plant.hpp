@@ -63,6 +63,8 @@ public:
     double phase_error() const { return phase_error_; }  // fb rise minus ref rise at the last rising-PFD reset
     double time() const { return time_; }
     void shift(double hertz) { parameters_.offset += hertz; }
+    void break_pump() { parameters_.pump_broken = true; }
+    void hold_far_low() { far_held_low_ = true; }
     const SimplePlantParameters& parameters() const { return parameters_; }
 
 private:
@@ -82,6 +84,7 @@ private:
     double up_time_ = 0.0, down_time_ = 0.0;
     double phase_error_ = 0.0;
     bool far_ = false;
+    bool far_held_low_ = false;
     bool fbclk_ = false;
 };
 
