@@ -22,7 +22,7 @@ RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 # Icarus names every always_comb with a constant part select; the notes are harmless
 ICARUS_NOISE := sorry: constant selects in always_\* processes
 
-.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-test test-logic
+.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-test logic-sweep test-logic
 
 ctrl-lib: $(CTRL_LIB)
 
@@ -68,5 +68,9 @@ $(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o
 
 logic-test: $(LOGIC_BENCH)
 	$(LOGIC_BENCH)
+
+# Calibration over 25 values of Kvco and 7 of VDD, about a minute
+logic-sweep: $(LOGIC_BENCH)
+	$(LOGIC_BENCH) --dense
 
 test-logic: logic-lint logic-synth logic-reset logic-test

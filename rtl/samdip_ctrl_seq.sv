@@ -49,7 +49,7 @@ module samdip_ctrl_seq (
   localparam logic [12:0] BIAS_END         = 13'd199;
   localparam logic [12:0] BAND_SETTLE_END  = 13'd49;
   localparam logic [12:0] BAND_WINDOW_END  = 13'd255;
-  localparam logic [12:0] KCAL_SETTLE_END  = 13'd127;
+  localparam logic [12:0] KCAL_SETTLE_END  = 13'd255;
   localparam logic [12:0] KCAL_WINDOW_END  = 13'd4095;
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;

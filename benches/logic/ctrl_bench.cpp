@@ -30,7 +30,7 @@ std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0
 // CONSTANTS OF THE SEQUENCE, IN REFERENCE CYCLES
 constexpr long bias_cycles = 200;
 constexpr long band_cycles = 5 * (50 + 256);
-constexpr long kcal_cycles = 2 * (128 + 4096);
+constexpr long kcal_cycles = 2 * (256 + 4096);
 constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
@@ -90,7 +90,7 @@ void cold_start(const char* name, double kvco, double vdd, double offset)
 
     check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles");
     check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles");
-    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 8448 cycles");
+    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 8704 cycles");
     check(harness.time_in(ACQ) >= acq_preset + quiet_default && harness.time_in(ACQ) < acq_limit,
           "ACQ lasts from 576 to 1999 cycles");
     check(std::fabs(band_error) <= 0.6, "band within 0.6 of a step of 3.2 GHz at mid");
@@ -102,12 +102,20 @@ void cold_start(const char* name, double kvco, double vdd, double offset)
 }
 
 // CALIBRATION SWEEP
-void kcal_sweep()
+void kcal_sweep(bool dense)
 {
     ++cases;
-    std::printf("case kcal_sweep: Kvco 100 to 220 MHz/V, VDD 1.71 to 1.89 V\n");
-    const double kvcos[] = {100e6, 120e6, 140e6, 150e6, 160e6, 180e6, 200e6, 220e6};
-    const double vdds[] = {1.71, 1.755, 1.80, 1.845, 1.89};
+    std::printf("case kcal_sweep: Kvco 100 to 220 MHz/V, VDD 1.71 to 1.89 V%s\n", dense ? ", dense" : "");
+    std::vector<double> kvcos = {100e6, 120e6, 140e6, 150e6, 160e6, 180e6, 200e6, 220e6};
+    std::vector<double> vdds = {1.71, 1.755, 1.80, 1.845, 1.89};
+    if (dense) {
+        kvcos.clear();
+        vdds.clear();
+        for (int i = 0; i <= 24; ++i)
+            kvcos.push_back(100e6 + 5e6 * i);
+        for (int i = 0; i <= 6; ++i)
+            vdds.push_back(1.71 + 0.03 * i);
+    }
     double worst = 0.0;
     int points = 0;
     int index = 0;
@@ -116,7 +124,7 @@ void kcal_sweep()
             SimplePlantParameters parameters;
             parameters.kvco = kvco;
             parameters.vdd = vdd;
-            parameters.offset = -40e6 + 7.3e6 * index;   // a different band and count phase at each point
+            parameters.offset = -40e6 + std::fmod(7.3e6 * index, 80e6);   // a different band and count phase at each point
             parameters.start_phase = 0.137 * index;
             ++index;
             SimplePlant plant(parameters);
@@ -425,12 +433,20 @@ void start_phases()
 
 }  // namespace
 
-int main()
+int main(int argc, char** argv)
 {
+    // The dense sweep alone, 175 points
+    if (argc > 1 && std::string(argv[1]) == "--dense") {
+        kcal_sweep(true);
+        std::printf("failures = %d\n", failures);
+        std::printf("cases = %d\n", cases);
+        return failures == 0 ? 0 : 1;
+    }
+
     cold_start("cold_nominal", 150e6, 1.80, 12e6);
     cold_start("cold_slow", 100e6, 1.71, -20e6);
     cold_start("cold_fast", 220e6, 1.89, 41e6);
-    kcal_sweep();
+    kcal_sweep(false);
     cal_fail_gain();
     cal_fail_band();
     lol_jump();

@@ -33,12 +33,12 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 | OFF | `pd` 1, `preset` 1 at mid, band 8, trim 8 | enable 1 | |
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | 200 |
 | BAND | `preset` 1 at mid, band under trial | five measurements | 1530 |
-| KCAL | `preset` 1 at low, then at high | two measurements | 8448 |
+| KCAL | `preset` 1 at low, then at high | two measurements | 8704 |
 | ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 | LOCKCFG quiet cycles, or a timeout 2000 cycles after entry | 576 and up |
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
 | FAIL | `preset` 1 at mid, `pump_en` 0, `dual` 0, `cal_fail` 1 | restart, enable 0 or reset | |
 
-Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 128 and counts for 4096.
+Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 256 and counts for 4096.
 
 BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, and the band with the count nearest 512 is kept. When that count misses 512 by more than 5 half cycles (about one band step), the sequence goes to FAIL.
 
