@@ -36,8 +36,8 @@ module samdip_ctrl (
   assign reset_n = reset_pipe[1];
 
   // FEEDBACK COUNT
-  logic [3:0] rise_gray, fall_gray;
-  logic [4:0] edges;
+  logic [2:0] rise_gray, fall_gray;
+  logic [3:0] edges;
 
   samdip_fb_counter fb_counter (
     .fbclk     (fbclk),

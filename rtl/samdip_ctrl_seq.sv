@@ -10,7 +10,7 @@ module samdip_ctrl_seq (
   input  logic [3:0] band_code,
   input  logic [3:0] trim_code,
   input  logic [7:0] lockcfg,
-  input  logic [4:0] edges,        // feedback edges, both polarities, this cycle
+  input  logic [3:0] edges,        // feedback edges, both polarities, this cycle
   input  logic       far_sync,
   output logic [2:0] state,
   output logic       pd,
@@ -59,7 +59,7 @@ module samdip_ctrl_seq (
   // Both edges are counted, which halves the quantisation of every window.
   localparam logic [14:0] BAND_TARGET = 15'd512;
   localparam logic [14:0] KCAL_TARGET = 15'd8192;
-  localparam logic [9:0]  BAND_MISS   = 10'd5;   // one band step is about 4.8
+  localparam logic [7:0]  BAND_MISS   = 8'd5;    // one band step is about 4.8
   localparam logic [14:0] LOL_MISS    = 15'd4;   // two feedback cycles
   localparam logic [7:0]  KCAL_MIN    = 8'd72;
   localparam logic [7:0]  KCAL_MAX    = 8'd206;
@@ -88,7 +88,7 @@ module samdip_ctrl_seq (
   logic [13:0] count, count_n;
   logic [2:0]  step, step_n;
   logic [3:0]  band_cal, band_cal_n, best_band, best_band_n;
-  logic [9:0]  best_error, best_error_n;
+  logic [7:0]  best_error, best_error_n;
   logic [3:0]  trim_cal, trim_cal_n;
   logic [13:0] count_low, count_low_n;
   logic [7:0]  kcal_n;
@@ -100,7 +100,7 @@ module samdip_ctrl_seq (
   logic        timer_done;
   logic [14:0] count_wide, offset, error_wide, difference;
   logic [13:0] count_sum;
-  logic [9:0]  band_error, kcal_error, error_now;
+  logic [7:0]  band_error, kcal_error, error_now;
   logic        better;
   logic [7:0]  kcal_sat;
   logic        too_fast;
@@ -116,14 +116,14 @@ module samdip_ctrl_seq (
     endcase
     timer_done = (timer == timer_end);
 
-    count_wide = {1'b0, count} + ((state == ACQ) ? 15'd1 : {10'd0, edges});
+    count_wide = {1'b0, count} + ((state == ACQ) ? 15'd1 : {11'd0, edges});
     count_sum  = count_wide[14] ? 14'h3fff : count_wide[13:0];
 
     offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET : BAND_TARGET);
     error_wide = offset[14] ? -offset : offset;
     too_fast   = !offset[14] && (offset != 15'd0);
-    band_error = (error_wide > 15'd1023) ? 10'h3ff : error_wide[9:0];
-    kcal_error = (error_wide[14:4] > 11'd1023) ? 10'h3ff : error_wide[13:4];
+    band_error = (error_wide > 15'd255) ? 8'hff : error_wide[7:0];
+    kcal_error = (error_wide[14:4] > 11'd255) ? 8'hff : error_wide[11:4];
     error_now  = (state == KCAL) ? kcal_error : band_error;
     better     = (error_now < best_error);
 
@@ -134,7 +134,7 @@ module samdip_ctrl_seq (
   // NEXT STATE
   logic enter, calibrate, from_track;
   logic [3:0] final_band;
-  logic [9:0] final_error;
+  logic [7:0] final_error;
 
   always_comb begin
     state_n       = state;
@@ -167,7 +167,7 @@ module samdip_ctrl_seq (
       step_n       = 3'd0;
       band_cal_n   = 4'd8;
       best_band_n  = 4'd8;
-      best_error_n = 10'h3ff;
+      best_error_n = 8'hff;
       trim_cal_n   = 4'd8;
       count_low_n  = 14'd0;
       kcal_n       = 8'd0;
@@ -301,7 +301,7 @@ module samdip_ctrl_seq (
         end
         if (calibrate) begin
           near_level_n = MID;
-          best_error_n = 10'h3ff;
+          best_error_n = 8'hff;
         end
       end
     end
@@ -335,7 +335,7 @@ module samdip_ctrl_seq (
       step       <= 3'd0;
       band_cal   <= 4'd8;
       best_band  <= 4'd8;
-      best_error <= 10'h3ff;
+      best_error <= 8'hff;
       trim_cal   <= 4'd8;
       count_low  <= 14'd0;
       kcal       <= 8'd0;

@@ -2,18 +2,18 @@
 module samdip_fb_counter (
   input  logic       fbclk,
   input  logic       rst_n,
-  output logic [3:0] rise_gray,
-  output logic [3:0] fall_gray
+  output logic [2:0] rise_gray,
+  output logic [2:0] fall_gray
 );
 
   // NEXT GRAY CODE
-  logic [3:0] rise_binary, fall_binary, rise_next, fall_next;
+  logic [2:0] rise_binary, fall_binary, rise_next, fall_next;
 
   always_comb begin
-    rise_binary = {rise_gray[3], ^rise_gray[3:2], ^rise_gray[3:1], ^rise_gray};
-    fall_binary = {fall_gray[3], ^fall_gray[3:2], ^fall_gray[3:1], ^fall_gray};
-    rise_next = (rise_binary + 4'd1) ^ ((rise_binary + 4'd1) >> 1);
-    fall_next = (fall_binary + 4'd1) ^ ((fall_binary + 4'd1) >> 1);
+    rise_binary = {rise_gray[2], ^rise_gray[2:1], ^rise_gray};
+    fall_binary = {fall_gray[2], ^fall_gray[2:1], ^fall_gray};
+    rise_next = (rise_binary + 3'd1) ^ ((rise_binary + 3'd1) >> 1);
+    fall_next = (fall_binary + 3'd1) ^ ((fall_binary + 3'd1) >> 1);
   end
 
   // COUNTERS

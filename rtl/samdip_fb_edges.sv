@@ -2,15 +2,15 @@
 module samdip_fb_edges (
   input  logic       clk,
   input  logic       rst_n,
-  input  logic [3:0] rise_gray,
-  input  logic [3:0] fall_gray,
-  output logic [4:0] edges
+  input  logic [2:0] rise_gray,
+  input  logic [2:0] fall_gray,
+  output logic [3:0] edges
 );
 
   // SYNCHRONISE
-  logic [3:0] rise_sync, fall_sync;
+  logic [2:0] rise_sync, fall_sync;
 
-  samdip_sync #(.WIDTH(8)) gray_sync (
+  samdip_sync #(.WIDTH(6)) gray_sync (
     .clk   (clk),
     .rst_n (rst_n),
     .d     ({rise_gray, fall_gray}),
@@ -18,15 +18,15 @@ module samdip_fb_edges (
   );
 
   // TO BINARY
-  logic [3:0] rise_binary, fall_binary;
+  logic [2:0] rise_binary, fall_binary;
 
   always_comb begin
-    rise_binary = {rise_sync[3], ^rise_sync[3:2], ^rise_sync[3:1], ^rise_sync};
-    fall_binary = {fall_sync[3], ^fall_sync[3:2], ^fall_sync[3:1], ^fall_sync};
+    rise_binary = {rise_sync[2], ^rise_sync[2:1], ^rise_sync};
+    fall_binary = {fall_sync[2], ^fall_sync[2:1], ^fall_sync};
   end
 
   // DIFFERENCE PER CYCLE
-  logic [3:0] rise_last, fall_last, rise_step, fall_step;
+  logic [2:0] rise_last, fall_last, rise_step, fall_step;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
