@@ -454,6 +454,9 @@ int main(int argc, char** argv)
     acq_timeout();
     registers();
     start_phases();
+    check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
+    if (Harness::violations != 0)
+        std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);
 
     std::printf("failures = %d\n", failures);
     std::printf("cases = %d\n", cases);

@@ -3,6 +3,8 @@
 #include "Vsamdip_ctrl.h"
 #include "verilated.h"
 
+long Harness::violations = 0;
+
 Harness::Harness(Plant& plant)
     : plant_(plant), context_(std::make_unique<VerilatedContext>()),
       top_(std::make_unique<Vsamdip_ctrl>(context_.get()))
@@ -61,6 +63,7 @@ void Harness::sample()
     controls_.plev = top_->plev;
 
     const int now = state();
+    check_outputs(now);
     if (now != last_state_) {
         transitions_.push_back({cycle_, last_state_, now});
         last_state_ = now;
@@ -111,6 +114,19 @@ int Harness::read(int address)
     top_->reg_addr = saved;
     top_->eval();
     return data;
+}
+
+void Harness::check_outputs(int now)
+{
+    const LoopControls& c = controls_;
+    const bool band_override = (read(CTRL) & 0x10) != 0;
+    bool good = c.pd == (now == OFF) && c.fast == (now == BIAS) && bool(top_->locked) == (now == TRACK)
+             && bool(top_->cal_fail) == (now == FAIL) && c.preset == !c.pump_en && c.plev != 3;
+    good = good && (!c.pump_en || now == ACQ || now == TRACK) && (!c.dual || c.pump_en);
+    good = good && (now == KCAL ? c.plev != 0 : (now == ACQ || c.plev == 0));
+    good = good && (now != BIAS || band_override || c.band == 8);
+    if (!good)
+        ++violations;
 }
 
 long Harness::entered(int target, int occurrence) const

@@ -45,9 +45,12 @@ public:
     bool lol() const;
     bool cal_fail() const;
 
+    static long violations;   // cycles whose outputs disagree with the state, over every harness
+
 private:
     void half_cycle();
     void sample();
+    void check_outputs(int state);
 
     Plant& plant_;
     std::unique_ptr<VerilatedContext> context_;
