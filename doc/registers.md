@@ -6,14 +6,14 @@ The control logic runs on the 100 MHz reference. A write is taken on the rising 
 
 | Address | Register | Field | Bits | Reset | Access | Side effects | Bad writes |
 |---|---|---|---|---|---|---|---|
-| 0 | CTRL | enable | 0 | 0 | RW | 0 returns to OFF and clears the calibration; 1 leaves OFF for BIAS | |
+| 0 | CTRL | enable | 0 | 0 | RW | 0 returns to OFF and clears the calibration, and 1 leaves OFF for BIAS | |
 | 0 | CTRL | restart | 1 | 0 | W, reads 0 | clean start one cycle after the write: BIAS when enable is 1, else OFF | |
 | 0 | CTRL | mode | 3:2 | 0 | RW | 0 auto, 1 dual only, 2 single only, applied at once | 3 is refused: nothing in CTRL changes and STATUS.refused is set |
 | 0 | CTRL | band override | 4 | 0 | RW | `band` follows BAND at once, and BAND is skipped | |
 | 0 | CTRL | trim override | 5 | 0 | RW | `trim` follows TRIM at once, and KCAL is skipped | |
 | 0 | CTRL | reserved | 7:6 | 0 | RO | | ignored |
-| 1 | BAND | band | 3:0 | 8 | RW | writes set the override code; reads return the `band` output in use | a value above 15 is refused and flagged |
-| 2 | TRIM | trim | 3:0 | 8 | RW | writes set the override code; reads return the `trim` output in use | a value above 15 is refused and flagged |
+| 1 | BAND | band | 3:0 | 8 | RW | writes set the override code, and reads return the `band` output in use | a value above 15 is refused and flagged |
+| 2 | TRIM | trim | 3:0 | 8 | RW | writes set the override code, and reads return the `trim` output in use | a value above 15 is refused and flagged |
 | 3 | STATUS | locked | 0 | 0 | RO | | ignored |
 | 3 | STATUS | lol | 1 | 0 | W1C | set on every loss of lock, sticky, drives `lol` | |
 | 3 | STATUS | cal_fail | 2 | 0 | RO | cleared by restart, reset or enable 0 | ignored |
