@@ -431,6 +431,52 @@ void start_phases()
     std::printf("  %d runs, worst settled phase error %.1f ps\n", runs, worst * 1e12);
 }
 
+// RE-ENTRY INTO DUAL MODE
+// A leakage current makes the feedback lead or lag at lock, so the rising-edge detector
+// holds DN or UP when the mode changes. Dual mode is entered from TRACK by the mode
+// register and by a loss of lock, and neither may move the lock point by more than 0.2 ns.
+void dual_reentry()
+{
+    ++cases;
+    std::printf("case dual_reentry: from TRACK with the feedback leading and lagging\n");
+    for (double leakage : {-1e-6, 1e-6}) {
+        SimplePlantParameters parameters;
+        parameters.offset = -15e6;
+        parameters.leakage = leakage;
+        SimplePlant plant(parameters);
+        Harness harness(plant);
+        harness.reset();
+        harness.write(CTRL, 0x31);
+        if (!harness.run_until(TRACK, 3000)) {
+            check(false, format("locks with %+.0f uA of leakage", leakage * 1e6));
+            continue;
+        }
+        harness.cycles(1500);
+        const double single = plant.phase_error();
+        harness.write(CTRL, 0x35);
+        double worst = 0.0;
+        for (int i = 0; i < 1500; ++i) {
+            harness.cycle();
+            worst = std::max(worst, std::fabs(plant.phase_error() - single));
+        }
+        const double dual = plant.phase_error();
+        check(harness.state() == TRACK && !harness.lol() && worst < 0.2e-9,
+              format("mode write to dual keeps lock with %+.0f uA of leakage", leakage * 1e6));
+
+        harness.write(CTRL, 0x31);
+        harness.cycles(1500);
+        plant.shift(32e6);
+        const bool relocked = harness.run_until(ACQ, 300) && harness.run_until(TRACK, 2000);
+        harness.cycles(1500);
+        const double again = plant.phase_error();
+        std::printf("  leakage %+.0f uA: phase error %.1f ps single, %.1f ps dual (worst move %.1f ps), "
+                    "%.1f ps after the jump\n",
+                    leakage * 1e6, single * 1e12, dual * 1e12, worst * 1e12, again * 1e12);
+        check(relocked && std::fabs(again - single) < 0.2e-9,
+              format("re-acquires at the same point after a jump with %+.0f uA of leakage", leakage * 1e6));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -454,6 +500,7 @@ int main(int argc, char** argv)
     acq_timeout();
     registers();
     start_phases();
+    dual_reentry();
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);

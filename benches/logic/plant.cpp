@@ -33,7 +33,7 @@ void SimplePlant::integrate(double duration, const LoopControls& controls)
         return;
 
     // FILTER
-    double current = 0.0;
+    double current = parameters_.leakage;
     if (!parameters_.pump_broken) {
         const double pump = parameters_.pump_current * std::pow(1.065, controls.trim - 8)
                           * (parameters_.vdd / 1.8) * (22e3 / parameters_.r1);

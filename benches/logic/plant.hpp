@@ -47,6 +47,7 @@ struct SimplePlantParameters {
     double reference_period = 10e-9;
     double start_phase = 0.0;      // feedback cycles at time 0
     bool pump_broken = false;
+    double leakage = 0.0;          // A into vctrl, which moves the lock point
 };
 
 // An oscillator with a band table and a linear tuning law, the loop filter with its
