@@ -38,7 +38,6 @@ public:
     int state() { return read(STATUS) >> 5; }
     long cycle_count() const { return cycle_; }
     const LoopControls& controls() const { return controls_; }
-    const std::vector<Transition>& transitions() const { return transitions_; }
     long time_in(int state, int occurrence = 0) const;   // cycles, -1 when never left
     long entered(int state, int occurrence = 0) const;   // cycle, -1 when never entered
     bool locked() const;

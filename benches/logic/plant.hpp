@@ -60,9 +60,7 @@ public:
     void advance(double end, const LoopControls& controls, std::vector<PlantEvent>& events) override;
 
     double frequency(int band, double vctrl) const;
-    double vctrl() const { return vctrl_; }
     double phase_error() const { return phase_error_; }  // fb rise minus ref rise at the last rising-PFD reset
-    double time() const { return time_; }
     void shift(double hertz) { parameters_.offset += hertz; }
     void break_pump() { parameters_.pump_broken = true; }
     void hold_far_low() { far_held_low_ = true; }

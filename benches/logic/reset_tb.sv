@@ -83,11 +83,6 @@ module reset_tb;
     reg_we    = 1'b0;
   endtask
 
-  function automatic logic [2:0] state_now();
-    reg_addr = 4'h3;
-    return reg_rdata[7:5];
-  endfunction
-
   task automatic wait_state(input logic [2:0] target, input string label);
     integer cycles;
     cycles = 0;
