@@ -10,8 +10,9 @@ all: measure model
 include measure/measure.mk
 include model/model.mk
 include tools/gmid/gmid.mk
+include rtl/rtl.mk
 
-test: test-measure test-model
+test: test-measure test-model test-logic
 
 # Closed loop at tt as sign-off runs it: the settling run and ten cycles on transistors
 LOOP_RUN := $(BUILD)/loop_tt
