@@ -1,5 +1,5 @@
 .subckt samdip_top vdd vss ref clk_i clk_q fbclk far band0 band1 band2 band3 trim0 trim1 trim2 trim3 dual
-+ pump_en preset plev0 plev1 pd
++ pump_en preset plev0 plev1 pd fast
 
 * BIAS
 xbias vdd vss pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdip_bias
@@ -12,13 +12,14 @@ Cwibc2c3 ib_c2c3 vss 15f $ wire estimate
 Cwibcp ib_cp vss 15f $ wire estimate
 
 * OSCILLATOR
-xvco vdd vss vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
+xvco vdd vss vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
 Cwband0 band0 vss 5f $ wire estimate
 Cwband1 band1 vss 5f $ wire estimate
 Cwband2 band2 vss 5f $ wire estimate
 Cwband3 band3 vss 5f $ wire estimate
+Cwfast fast vss 5f $ wire estimate
 
 * QUADRATURE DIVIDER
 xdivq vdd vss outp outn ib_divq pd ip in qp qn samdip_divq

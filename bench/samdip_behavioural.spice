@@ -14,7 +14,7 @@ Bbudget vdd vss I = 0.15m*v(on)
 * OSCILLATOR
 * The phase is kept as the drift from 3.2 GHz in cycles, so the integrator holds
 * hundreds of cycles rather than thousands and the sine keeps its resolution.
-.subckt samdip_vco_beh vdd vss vctrl band0 band1 band2 band3 ib pd outp outn
+.subckt samdip_vco_beh vdd vss vctrl band0 band1 band2 band3 ib pd fast outp outn
 .param fcenter=3.2e9 bandstep=30e6 kvco=150e6 vcenter=0.85 amplitude=0.5 common=0.85
 Rib ib vss 30k $ diode stand-in
 Bon on 0 V = 0.5*(1 - tanh((v(pd,vss) - 0.5*v(vdd,vss))/0.05))

@@ -26,7 +26,7 @@ Rband3 band3_drive band3 1k
 Vvctrl vctrl_set 0 0.85
 Rvctrl vctrl_set vctrl 10k
 Cvctrl vctrl 0 35p
-Xvco vddo vss vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
+Xvco vddo vss vctrl band0 band1 band2 band3 ib_vco pd vss outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
 

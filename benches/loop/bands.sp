@@ -30,7 +30,7 @@ Rband2 band2_source band2 100
 Rband3 band3_source band3 100
 
 * OSCILLATOR WITH ITS DIVIDER LOAD
-xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
+xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco pd 0 outp outn samdip_vco
 Cwoutp outp 0 10f $ wire estimate
 Cwoutn outn 0 10f $ wire estimate
 xdivq vdd 0 outp outn ib_divq pd ip in qp qn samdip_divq

@@ -18,6 +18,8 @@ Rpreset preset_source preset 100
 Rplev0 plev0_source plev0 100
 Rplev1 plev1_source plev1 100
 Rpd pd_source pd 100
+Vfast fast_source 0 0
+Rfast fast_source fast 100
 Rband0 band0_source band0 100
 Rband1 band1_source band1 100
 Rband2 band2_source band2 100
@@ -29,7 +31,7 @@ Rtrim3 trim3_source trim3 100
 
 * SYNTHESIZER
 xtop vdd 0 ref clk_i clk_q fbclk far band0 band1 band2 band3 trim0 trim1 trim2 trim3 dual
-+ pump_en preset plev0 plev1 pd samdip_top
++ pump_en preset plev0 plev1 pd fast samdip_top
 
 * PHY CLOCK BUFFERS
 xphyi clk_i 0 0 vdd vdd phy_i sky130_fd_sc_hd__clkinv_4
