@@ -3,46 +3,62 @@ samdip_vco band sweep
 .include "@NETLIST@"
 
 * SUPPLIES
+* The oscillator, the divider and the bias each have a source, so the oscillator's current reads apart
 Vvco vdd_vco 0 {vdd}
+Vdiv vdd_div 0 {vdd}
 Vbias vdd_bias 0 {vdd}
 Vpd pd 0 0
 
 * BIAS
 XBIAS vdd_bias 0 pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdip_bias
-* Each other output runs into a diode like the one its own block holds.
-XMdivq ib_divq ib_divq 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Each output without its block runs into a diode like the one its own block holds.
 XMc2c0 ib_c2c0 ib_c2c0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMc2c1 ib_c2c1 ib_c2c1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMc2c2 ib_c2c2 ib_c2c2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMc2c3 ib_c2c3 ib_c2c3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* BAND CODE
+* BAND CODE AND FILTER BYPASS
 * static levels through 1 kOhm of logic driver
 Vband0 band0_drive 0 0
 Vband1 band1_drive 0 0
 Vband2 band2_drive 0 0
 Vband3 band3_drive 0 0
+Vfast fast_drive 0 0
 Rband0 band0_drive band0 1k
 Rband1 band1_drive band1 1k
 Rband2 band2_drive band2 1k
 Rband3 band3_drive band3 1k
+Rfast fast_drive fast 1k
 
 * CONTROL VOLTAGE
-* The loop filter (R1 with C1, and C2) holds vctrl, set through 1 MOhm like a pump output.
+* The loop filter (R1 with C1, and C2) sits on vctrl, which is set through 1 kOhm. As the tank
+* starts, the varactors' mean charge moves and shifts vctrl, by 48 mV at band 6 and 0.85 V at tt
+* with a pump-like 1 MOhm. The loop would take that back, and 1 kOhm does it within 2 ns while
+* C2 still carries the ripple.
 Vvctrl vctrl_set 0 0.85
-Rset vctrl_set vctrl 1meg
+Rset vctrl_set vctrl 1k
 R1 vctrl filter 22k
 C1 filter 0 35p
 C2 vctrl 0 0.7p
+Cwvctrl vctrl 0 20f $ top's wire estimate
 
 * OSCILLATOR
-XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
-Cloadp outp 0 55f $ divider input (53 fF in the divq bench) and wire, load estimate
-Cloadn outn 0 55f $ divider input (53 fF in the divq bench) and wire, load estimate
+XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
+Cwoutp outp 0 10f $ top's wire estimate
+Cwoutn outn 0 10f $ top's wire estimate
 
-* START-UP KICK
+* QUADRATURE DIVIDER
+XDIV vdd_div 0 outp outn ib_divq pd ip in qp qn samdip_divq
+Cwip ip 0 20f $ top's wire estimate
+Cwin in 0 20f $ top's wire estimate
+Cwqp qp 0 20f $ top's wire estimate
+Cwqn qn 0 20f $ top's wire estimate
+
+* START-UP KICKS
+* A short pulse starts the tank and a smaller one decides the divider's latches.
 Ikick 0 outp pwl(0 0 20p 1m 120p 1m 140p 0)
+Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 
 * DIFFERENTIAL PROBE
 * zero in the transients, 1 A differential in the loop-gain AC runs
@@ -78,8 +94,31 @@ foreach vc 0.5 0.85 1.2
     meas tran common avg vcommon from=8n to=12n
     meas tran tail avg v(xvco.tail) from=8n to=12n
     meas tran current avg ivco from=8n to=12n
+    meas tran ripple pp v(vctrl) from=10n to=12n
+    meas tran vmean avg v(vctrl) from=8n to=12n
+    let shift = vmean - $vc
     let swing = (diff_max - diff_min) / 2
-    echo "RUN $b $vc $&swing $&common $&tail $&current"
+
+    * BAND-SWITCH OXIDE
+    * gate to either channel end and to the body, whole saved window
+    let oxide = 0
+    foreach k 0 1 2 3
+      let gate = v(xvco.swgate$k)
+      let across = vecmax(abs(gate - v(xvco.bp$k)))
+      let oxide = (across gt oxide) ? across : oxide
+      let across = vecmax(abs(gate - v(xvco.bn$k)))
+      let oxide = (across gt oxide) ? across : oxide
+      let across = vecmax(abs(gate))
+      let oxide = (across gt oxide) ? across : oxide
+      let bit = floor($b / 2^$k) % 2
+      if bit = 0
+        let offvgs = vecmax(gate - v(xvco.bp$k))
+        let across = vecmax(gate - v(xvco.bn$k))
+        let offvgs = (across gt offvgs) ? across : offvgs
+        echo "OFF $b $vc $k $&offvgs"
+      end
+    end
+    echo "RUN $b $vc $&swing $&common $&tail $&current $&ripple $&oxide $&shift"
   end
 end
 

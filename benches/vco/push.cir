@@ -1,0 +1,94 @@
+samdip_vco pushing and control capacitance at one band
+.include "@HEADER@"
+.include "@NETLIST@"
+
+* SUPPLIES
+* The oscillator, the divider and the bias each have a source, so the oscillator's current reads apart
+Vvco vdd_vco 0 {vdd}
+Vdiv vdd_div 0 {vdd}
+Vbias vdd_bias 0 {vdd}
+Vpd pd 0 0
+
+* BIAS
+* Istep adds to the reference current into the oscillator's diode.
+Istep 0 ib_vco dc 0
+XBIAS vdd_bias 0 pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdip_bias
+* Each output without its block runs into a diode like the one its own block holds.
+XMc2c0 ib_c2c0 ib_c2c0 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc2c1 ib_c2c1 ib_c2c1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc2c2 ib_c2c2 ib_c2c2 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMc2c3 ib_c2c3 ib_c2c3 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* BAND CODE AND FILTER BYPASS
+* static levels through 1 kOhm of logic driver
+Vband0 band0_drive 0 @BIT0@
+Vband1 band1_drive 0 @BIT1@
+Vband2 band2_drive 0 @BIT2@
+Vband3 band3_drive 0 @BIT3@
+Vfast fast_drive 0 0
+Rband0 band0_drive band0 1k
+Rband1 band1_drive band1 1k
+Rband2 band2_drive band2 1k
+Rband3 band3_drive band3 1k
+Rfast fast_drive fast 1k
+
+* CONTROL VOLTAGE
+* Driven directly: 0.85 V to 12 ns for the pushing runs, then 0.84 V and 0.86 V for the charge
+* the port draws. The port current is then the oscillator's alone.
+Vctl vctrl 0 pwl(0 0.85 12n 0.85 12.1n 0.84 24n 0.84 24.1n 0.86)
+
+* OSCILLATOR
+XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
+Cwoutp outp 0 10f $ top's wire estimate
+Cwoutn outn 0 10f $ top's wire estimate
+
+* QUADRATURE DIVIDER
+XDIV vdd_div 0 outp outn ib_divq pd ip in qp qn samdip_divq
+Cwip ip 0 20f $ top's wire estimate
+Cwin in 0 20f $ top's wire estimate
+Cwqp qp 0 20f $ top's wire estimate
+Cwqn qn 0 20f $ top's wire estimate
+
+* START-UP KICKS
+* A short pulse starts the tank and a smaller one decides the divider's latches.
+Ikick 0 outp pwl(0 0 20p 1m 120p 1m 140p 0)
+Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
+
+* DIFFERENTIAL PROBE
+* zero in the transients, 1 A differential in the loop-gain AC runs
+Iprobep 0 outp dc 0 ac 0.5
+Iproben 0 outn dc 0 ac -0.5
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+save all @m.xvco.xmtail.msky130_fd_pr__nfet_01v8_lvt[id]
+
+* PUSHING
+* the reference current 1 uA low and high, 50 steps per 3.2 GHz cycle, measured from 8 ns
+foreach step -1u 1u
+  alter istep dc = $step
+  tran 6.25p 12n 6n 6.25p
+  wrdata @DIR@/push{$step}.txt v(outp) v(outn)
+  meas tran tailcurrent avg @m.xvco.xmtail.msky130_fd_pr__nfet_01v8_lvt[id] from=8n to=12n
+  echo "PUSH $step $&tailcurrent"
+end
+
+* CONTROL CAPACITANCE
+* The charge into vctrl, averaged over whole windows so the ripple drops out, between 0.84 V and
+* 0.86 V. The same run gives the nominal pushing point and the local Kvco.
+alter istep dc = 0
+tran 6.25p 36n 6n 6.25p
+wrdata @DIR@/push0.txt v(outp) v(outn)
+meas tran tailcurrent avg @m.xvco.xmtail.msky130_fd_pr__nfet_01v8_lvt[id] from=8n to=12n
+echo "PUSH 0 $&tailcurrent"
+let charge = integ(-i(vctl))
+meas tran qlow avg charge from=20n to=24n
+meas tran qhigh avg charge from=32n to=36n
+let cvar = (qhigh - qlow) / 0.02
+echo "CVAR $&cvar"
+.endc
+.end
