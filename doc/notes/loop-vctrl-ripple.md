@@ -12,4 +12,14 @@ The loop locks with it. The reference spur is untouched, because the ripple lies
 
 Our plot of the lock run first sampled vctrl every nanosecond, which folded the ripple into a 100 mV band. The bench now writes vctrl averaged over 1 ns bins for the plot. The full waveform stays in the run's record.
 
-The pump's output stage and its unity-gain buffer see this ripple at their output node in the loop, while the pump bench drives vctrl without it. Whether the pump's mismatch at the static offset moves with it is not checked here. A small RC between vctrl and the varactor cells inside the oscillator would keep most of it off the filter, if the pump bench shows a need.
+The pump's output stage and its unity-gain buffer saw this ripple at their output node in the loop, while the pump bench drives vctrl without it.
+
+## Fix
+
+The varactor wells now sit on an internal node `tune` of `samdip_vco`, behind 1.23 kOhm of res_high_po from the `vctrl` port, with a 0.2 pF MIM from `tune` to vss. The charge stays on `tune`, and the pole of the pair lies near 105 to 125 MHz, well above the loop's 10.5 MHz ripple pole. The vco bench measures the ripple at the port with R1, C1 and C2 attached, at the band nearest 3.2 GHz and 0.85 V.
+
+| Oscillator | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| series resistor, `vctrl_ripple_mv` (mV) | 5.95 | 5.09 | 4.66 |
+
+The old oscillator gave 122 mV in the same deck at tt (band 6, one run outside sign-off). Both are schematic runs of the vco bench deck with the divider load. The loop bench has not been rerun with the new oscillator, so the 113 mV above still stands for the old one.

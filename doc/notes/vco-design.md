@@ -1,6 +1,18 @@
 # Oscillator design
 
-The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pair sits on a tail source of about 4 mA, and a low-Vt PMOS pair runs from vdd. The tail mirrors the 20 uA that `samdip_bias` sources into `ib` with a ratio of 200. The tank is the coil, a six-cell varactor on each side, a fixed MIM capacitor and a 4-bit binary band bank of MIM unit cells with NMOS switches. Setting `pd` grounds the mirror gate, so the tail and the pairs carry no current.
+The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pair sits on a tail source of about 4 mA, and a low-Vt PMOS pair runs from vdd. The tail mirrors the 20 uA that `samdip_bias` sources into `ib` with a ratio of 200, through an RC on the mirror gate with its corner near 7 kHz. The tank is the coil, a six-cell varactor on each side, a fixed MIM capacitor and a 4-bit binary band bank of MIM unit cells with NMOS switches. The varactor wells sit on `tune`, behind a 1.23 kOhm resistor from `vctrl`. Setting `pd` grounds the mirror gate on both sides of the filter, so the tail and the pairs carry no current. Setting `fast` shorts the filter resistor, and the logic holds it high while BIAS runs.
+
+## Ports
+
+| Port | Use |
+|---|---|
+| vdd, vss | supply |
+| vctrl | control voltage, about 1.0 pF at 0.85 V at tt while oscillating |
+| band0 to band3 | band code, binary, a set bit adds capacitance |
+| ib | 20 uA reference from `samdip_bias` |
+| pd | 1 stops the tail |
+| fast | 1 shorts the tail filter's resistor |
+| outp, outn | tank |
 
 ## Sizes
 
@@ -8,52 +20,64 @@ The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pai
 |---|---|---|
 | Tail | nfet_01v8_lvt, L = 0.5, W = 1000 (200 fingers) | 4 uA/um, Vdsat about 0.15 V at ss_hot |
 | Mirror diode | nfet_01v8_lvt, L = 0.5, W = 5 | one finger of the tail |
+| Tail filter | res_xhigh_po 1.03 MOhm, four 50 um MIMs (20 pF) | corner near 7 kHz with the tail's gate |
+| Filter bypass | nfet_01v8, L = 0.15, W = 2 | tail within 1% 1.1 us after `pd` falls |
 | NMOS pair | nfet_01v8_lvt, L = 0.15, W = 160 | Vgs about 0.73 V at ss_hot, start-up gain |
 | PMOS pair | pfet_01v8_lvt, L = 0.35, W = 200 | Vsg about 0.67 V at ss_hot, tank common mode near 1.0 V |
 | Varactor | 6 cells of pfet_01v8, L = 0.5, W = 24, per side | about 150 MHz/V at 0.85 V at tt |
+| Ripple filter | res_high_po 1.23 kOhm, 0.2 pF MIM on `tune` | pole 105 to 125 MHz, above the loop's ripple pole |
 | Band unit | 6.45 um MIM per side, nfet_01v8 switch W = 30 | a step of about 33 MHz near 3.2 GHz |
+| Bank references | res_xhigh_po ladder, 155, 214 and 19 kOhm | `midref` 0.6 and `lowref` 0.05 of vdd, 4.6 uA |
+| Switch gate divider | res_xhigh_po 87 kOhm and 1 MOhm | on gate at 0.92 of the band bit |
 | Fixed capacitor | two 11.38 um MIMs across the tank | centres the bands on 3.2 GHz at tt |
 | Coil | 1.5 nH with 3.016 ohm in series, 50 fF to vss at each end | Q = 10 at 3.2 GHz |
 
-We sized the devices from our own gm/ID sweeps at tt, ss_hot and ff_cold. At tt they agree with the project's gm/ID tables (nfet_01v8_lvt at L = 0.15 and 20 uA/um gives Vgs 0.72 V and gm/ID 12.3 in both). The bank is binary by repeated unit cells (1, 2, 4 and 8), so the MIM edge term does not disturb the weights. The nodes inside each cell are tied through 73 kOhm res_xhigh_po to the inverted band bit. An off switch then has vdd on both sides, so it stays off over the whole swing.
+We sized the devices from our own gm/ID sweeps at tt, ss_hot and ff_cold. At tt they agree with the project's gm/ID tables (nfet_01v8_lvt at L = 0.15 and 20 uA/um gives Vgs 0.72 V and gm/ID 12.3 in both). The bank is binary by repeated unit cells (1, 2, 4 and 8), so the MIM edge term does not disturb the weights. The nodes inside each cell are tied through 73 kOhm res_xhigh_po to an inverter that runs from `midref` to `lowref`. An off cell's nodes swing around `midref`, so the off switch stays off with Vgs of -0.3 V or less and no oxide sees more than vdd. The gate of an on switch is divided to 0.92 of its bit, because the tank's common mode reaches it through the channel.
 
-The gates of the varactor cells sit on the tank, and their sources, drains and n-well sit on vctrl. Raising vctrl moves the cells from accumulation toward depletion, so Kvco is positive.
+The gates of the varactor cells sit on the tank, and their sources, drains and n-well sit on `tune`, which follows vctrl below about 100 MHz. Raising vctrl moves the cells from accumulation toward depletion, so Kvco is positive.
 
 ## Testbench
 
-`benches/vco.sh` runs one ngspice deck (`benches/vco/bands.cir`) with 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage and supply current come from ngspice measurements over the same window.
+`benches/vco.sh` runs three ngspice decks at the corner.
 
-- The bias is the schematic of `samdip_bias`, with `ib_vco` into the oscillator and every other output into a diode like the one its block holds.
-- Each tank node carries 55 fF as an estimate of the divider input and its wire. The divq bench measures 53 fF at the divider's clock inputs at tt. The first version of this bench assumed 30 fF, which put every band about 10 MHz high.
-- vctrl sits on the loop filter (R1 with C1, and C2) and is set through 1 MOhm.
-- The band bits come through 1 kOhm.
-- Four AC runs at the balanced point (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain. It is the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
+- `bands.cir` has 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage, supply current, the ripple on vctrl and the band-switch voltages come from ngspice measurements. Four AC runs at the balanced point (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain, the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
+- `push.cir`, at the band nearest 3.2 GHz at 0.85 V, runs the reference 1 uA low and high for the pushing, and then steps vctrl from 0.84 to 0.86 V for the port capacitance and a local Kvco.
+- `noise.cir` gives the tail's noise current from `.noise` at the same band, with the filter in and bypassed, and writes `tail_noise.csv`.
+
+The load is the real next stage.
+
+- The bias is the schematic of `samdip_bias`. `ib_vco` feeds the oscillator, `ib_divq` the divider, and every other output runs into a diode like the one its block holds.
+- The tank drives a `samdip_divq` instance on its own supply, with the top's 10 fF on each tank node and 20 fF on each divider output. The four output buffers are left out. With them, band 6 at 0.85 V at tt moved by 0.2 MHz and the run took twice the CPU time.
+- vctrl sits on the loop filter (R1 with C1, and C2) and is set through 1 kOhm. With a pump-like 1 MOhm the node drifted by 48 mV as the tank started (see the note on the tail filter, band-switch bias and control ripple). The bench prints the largest drift as `vctrl_shift_mv`.
+- The band bits and `fast` come through 1 kOhm, `fast` low.
 
 ## Results
 
-Schematic, vco bench, `signoff sim signoff/samdip.toml vco` at each corner. The range and overlap rows come from the run with the 55 fF load. The other figures come from the earlier run with 30 fF, and the 55 fF run moved swing, tail voltage and current by under 1%.
+Schematic, vco bench, `signoff sim` at each corner with `samdip_divq` in the bench's cells. CPU time is ngspice's user time for the three decks on one thread of an AMD EPYC host (8 cores, shared).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz (row at most 3.12) | 2.891 | 2.798 | 2.994 |
-| f_high_ghz (row at least 3.28) | 3.486 | 3.386 | 3.570 |
-| overlap_pct (row at least 30) | 189.4 | 81.2 | 258.0 |
-| swing_v, least differential peak | 1.197 | 1.183 | 1.186 |
-| largest differential peak (V) | 1.443 | 1.456 | 1.397 |
-| tank common mode (V) | 1.074 to 1.118 | 0.948 to 0.992 | 1.208 to 1.248 |
-| tail_vds_v | 0.437 | 0.292 | 0.598 |
-| current_ma, oscillator supply | 4.32 | 4.70 | 3.97 |
-| loop_gain, least of four | 3.26 | 2.90 | 3.55 |
-| kvco, band 0 to band 15 (MHz/V) | 172 to 127 | 114 to 90 | 197 to 135 |
-| bench CPU time (s) | 39.4 | 38.1 | 39.3 |
+| f_low_ghz (row at most 3.12) | 2.893 | 2.798 | 3.001 |
+| f_high_ghz (row at least 3.28) | 3.471 | 3.367 | 3.555 |
+| overlap_pct (row at least 30) | 196.1 | 92.8 | 245.8 |
+| swing_v, least differential peak | 1.140 | 1.123 | 1.133 |
+| tank common mode (V) | 1.082 to 1.132 | 0.953 to 1.006 | 1.219 to 1.261 |
+| tail_vds_v | 0.453 | 0.302 | 0.620 |
+| current_ma, oscillator supply | 4.17 | 4.55 | 3.81 |
+| loop_gain, least of four | 3.22 | 2.84 | 3.51 |
+| kvco, band 0 to band 15 (MHz/V) | 167 to 128 | 114 to 96 | 182 to 125 |
+| centre band, kvco_local_mhz_per_v at 0.85 V | 6, 160 | 4, 119 | 9, 159 |
+| oxide_max_v | 1.683 | 1.623 | 1.765 |
+| vctrl_ripple_mv | 5.95 | 5.09 | 4.66 |
+| cvar_pf | 1.036 | 0.950 | 1.234 |
+| pushing_khz_per_ua | -36.3 | -36.3 | -40.3 |
+| ngspice_cpu_s | 212 | 216 | 189 |
 
-Kvco here is the mean slope over 0.5 to 1.2 V, as `samdip-measure bands` gives it. Around 0.85 V in the bands near 3.2 GHz at tt the local slope is about 150 MHz/V. At ss_hot the lower tank common mode leaves the upper half of the window in depletion, and the slope above 0.85 V falls to about 70 MHz/V. Band steps run from 42 MHz at band 0 to 27 MHz at band 15 at tt.
+Kvco here is the mean slope over 0.5 to 1.2 V, as `samdip-measure bands` gives it, and the local slope comes from the 0.84 to 0.86 V step. At ss_hot the lower tank common mode leaves the upper half of the window in depletion, so the slope there is lower. The `f_band<b>_<lo|mid|hi>_ghz` figures and `bands.csv` give every band at each vctrl for the model.
 
-The tank nodes reach about 1.92 V at ff_cold (band 0, vctrl 1.2 V), which is slightly above the 1.89 V supply.
+## Before the tail filter and the divider load
 
-## Crossings
-
-We ran the bench once outside sign-off at four crossings, with the same bias schematic.
+The crossings below were run once outside sign-off with the earlier oscillator and the 55 fF load estimate, and have not been repeated.
 
 | Crossing | f_low_ghz | f_high_ghz | overlap_pct | swing_v | tail_vds_v | current_ma | loop_gain |
 |---|---|---|---|---|---|---|---|
@@ -68,3 +92,4 @@ The range and overlap rows hold at every crossing. The oscillator current follow
 
 - Phase noise and the impulse sensitivity function have not been simulated yet.
 - No mismatch run was made. The band rows have no mismatch sample in the specification.
+- The crossings were not rerun with the tail filter, the bank references and the divider load.
