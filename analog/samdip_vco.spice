@@ -50,11 +50,10 @@ XMvarn3 tune outn tune tune sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5
 XMvarn4 tune outn tune tune sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 XMvarn5 tune outn tune tune sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
-* The varactors pump charge at twice the tank frequency. A series resistor and a local MIM keep
-* it on tune and off vctrl. Their pole is 105 to 125 MHz over the corners, well above the loop's
-* ripple pole.
-XRtune vctrl tune vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ 1.23 kOhm, the pole stays above 100 MHz with 1.23 pF behind it
-XCtune tune vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, low impedance for the ripple
+* The varactors pump charge at twice the tank frequency. A series resistor keeps it on tune and
+* off vctrl, with the varactors' own capacitance as the shunt. A MIM on tune would add to the
+* capacitance the loop sees and take little more ripple off vctrl, so there is none.
+XRtune vctrl tune vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ 1.23 kOhm, pole near 160 MHz with the varactors
 Cwvctrl vctrl vss 10f $ wire estimate
 Cwtune tune vss 10f $ wire estimate
 
