@@ -109,8 +109,8 @@ while read -r tag step value; do
 done < <(cat "$dir/push.txt" "$dir/cvar.txt" | sed 's/^CVAR /CVAR - /')
 low=$(frequency "$dir/push-1u.txt" 8e-9 12e-9)
 high=$(frequency "$dir/push1u.txt" 8e-9 12e-9)
-f084=$(frequency "$dir/push0.txt" 16e-9 24e-9)
-f086=$(frequency "$dir/push0.txt" 28e-9 36e-9)
+f084=$(frequency "$dir/steps.txt" 16e-9 24e-9)
+f086=$(frequency "$dir/steps.txt" 28e-9 36e-9)
 awk -v low="$low" -v high="$high" '
     $2 == "-1u" { ilow = $3 } $2 == "1u" { ihigh = $3 } $2 == 0 { inominal = $3 }
     END { if (ihigh <= ilow) { print "vco: the tail current did not rise with the reference" > "/dev/stderr"; exit 1 }

@@ -34,9 +34,11 @@ Rband3 band3_drive band3 1k
 Rfast fast_drive fast 1k
 
 * CONTROL VOLTAGE
-* Driven directly: 0.85 V to 12 ns for the pushing runs, then 0.84 V and 0.86 V for the charge
-* the port draws. The port current is then the oscillator's alone.
-Vctl vctrl 0 pwl(0 0.85 12n 0.85 12.1n 0.84 24n 0.84 24.1n 0.86)
+* Driven directly, so the port current is the oscillator's alone. Estep is off except in the last
+* run, where it takes vctrl to 0.84 V at 12 ns and 0.86 V at 24 ns.
+Vctl vctrl_set 0 0.85
+Vsteps steps 0 pwl(0 0 12n 0 12.1n -0.01 24n -0.01 24.1n 0.01)
+Estep vctrl vctrl_set steps 0 0
 
 * OSCILLATOR
 XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
@@ -79,7 +81,8 @@ end
 
 * CONTROL CAPACITANCE
 * The charge into vctrl, averaged over whole windows so the ripple drops out, between 0.84 V and
-* 0.86 V. The same run gives the nominal pushing point and the local Kvco.
+* 0.86 V. The same run without the steps is taken off, so the slow settling of the bias and the
+* divider's coupling does not count as charge. The stepped run also gives the local Kvco.
 alter istep dc = 0
 tran 6.25p 36n 6n 6.25p
 wrdata @DIR@/push0.txt v(outp) v(outn)
@@ -88,7 +91,15 @@ echo "PUSH 0 $&tailcurrent"
 let charge = integ(-i(vctl))
 meas tran qlow avg charge from=20n to=24n
 meas tran qhigh avg charge from=32n to=36n
-let cvar = (qhigh - qlow) / 0.02
+let qsteady = qhigh - qlow
+set qsteady = "$&qsteady"
+alter @estep[gain] = 1
+tran 6.25p 36n 6n 6.25p
+wrdata @DIR@/steps.txt v(outp) v(outn)
+let charge = integ(-i(vctl))
+meas tran qlow avg charge from=20n to=24n
+meas tran qhigh avg charge from=32n to=36n
+let cvar = (qhigh - qlow - $qsteady) / 0.02
 echo "CVAR $&cvar"
 .endc
 .end
