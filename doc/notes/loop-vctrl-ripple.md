@@ -16,10 +16,10 @@ The pump's output stage and its unity-gain buffer saw this ripple at their outpu
 
 ## Fix
 
-The varactor wells now sit on an internal node `tune` of `samdip_vco`, behind 1.23 kOhm of res_high_po from the `vctrl` port, with a 0.2 pF MIM from `tune` to vss. The charge stays on `tune`, and the pole of the pair lies near 105 to 125 MHz, well above the loop's 10.5 MHz ripple pole. The vco bench measures the ripple at the port with R1, C1 and C2 attached, at the band nearest 3.2 GHz and 0.85 V.
+The varactor wells now sit on an internal node `tune` of `samdip_vco`, behind 1.23 kOhm of res_high_po from the `vctrl` port. The charge stays on `tune`, held by the varactors' own capacitance, and the pole of the two lies near 165 MHz at tt, well above the loop's 10.5 MHz ripple pole. The capacitance the loop sees on vctrl is unchanged. The vco bench measures the ripple at the port with R1, C1 and C2 attached, at the band nearest 3.2 GHz and 0.85 V.
 
 | Oscillator | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| series resistor, `vctrl_ripple_mv` (mV) | 5.95 | 5.09 | 4.66 |
+| series resistor, `vctrl_ripple_mv` (mV) | 7.40 | 6.84 | 5.62 |
 
 The old oscillator gave 122 mV in the same deck at tt (band 6, one run outside sign-off). Both are schematic runs of the vco bench deck with the divider load. The loop bench has not been rerun with the new oscillator, so the 113 mV above still stands for the old one.

@@ -7,7 +7,7 @@ The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pai
 | Port | Use |
 |---|---|
 | vdd, vss | supply |
-| vctrl | control voltage, about 1.0 pF at 0.85 V at tt while oscillating |
+| vctrl | control voltage, 0.80 pF at 0.85 V at tt while oscillating |
 | band0 to band3 | band code, binary, a set bit adds capacitance |
 | ib | 20 uA reference from `samdip_bias` |
 | pd | 1 stops the tail |
@@ -25,7 +25,7 @@ The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pai
 | NMOS pair | nfet_01v8_lvt, L = 0.15, W = 160 | Vgs about 0.73 V at ss_hot, start-up gain |
 | PMOS pair | pfet_01v8_lvt, L = 0.35, W = 200 | Vsg about 0.67 V at ss_hot, tank common mode near 1.0 V |
 | Varactor | 6 cells of pfet_01v8, L = 0.5, W = 24, per side | about 150 MHz/V at 0.85 V at tt |
-| Ripple filter | res_high_po 1.23 kOhm, 0.2 pF MIM on `tune` | pole 105 to 125 MHz, above the loop's ripple pole |
+| Ripple resistor | res_high_po 1.23 kOhm from `vctrl` to `tune` | pole near 165 MHz with the varactors, above the loop's ripple pole |
 | Band unit | 6.45 um MIM per side, nfet_01v8 switch W = 30 | a step of about 33 MHz near 3.2 GHz |
 | Bank references | res_xhigh_po ladder, 155, 214 and 19 kOhm | `midref` 0.6 and `lowref` 0.05 of vdd, 4.6 uA |
 | Switch gate divider | res_xhigh_po 87 kOhm and 1 MOhm | on gate at 0.92 of the band bit |
@@ -57,21 +57,21 @@ Schematic, vco bench, `signoff sim` at each corner with `samdip_divq` in the ben
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz (row at most 3.12) | 2.893 | 2.798 | 3.001 |
-| f_high_ghz (row at least 3.28) | 3.471 | 3.367 | 3.555 |
-| overlap_pct (row at least 30) | 196.1 | 92.8 | 245.8 |
-| swing_v, least differential peak | 1.140 | 1.123 | 1.133 |
-| tank common mode (V) | 1.082 to 1.132 | 0.953 to 1.006 | 1.219 to 1.261 |
-| tail_vds_v | 0.453 | 0.302 | 0.620 |
-| current_ma, oscillator supply | 4.17 | 4.55 | 3.81 |
+| f_low_ghz (row at most 3.12) | 2.894 | 2.799 | 3.001 |
+| f_high_ghz (row at least 3.28) | 3.475 | 3.367 | 3.561 |
+| overlap_pct (row at least 30) | 200.6 | 81.9 | 259.9 |
+| swing_v, least differential peak | 1.138 | 1.119 | 1.132 |
+| tank common mode (V) | 1.083 to 1.133 | 0.954 to 1.006 | 1.221 to 1.262 |
+| tail_vds_v | 0.457 | 0.303 | 0.624 |
+| current_ma, oscillator supply | 4.17 | 4.56 | 3.81 |
 | loop_gain, least of four | 3.22 | 2.84 | 3.51 |
-| kvco, band 0 to band 15 (MHz/V) | 167 to 128 | 114 to 96 | 182 to 125 |
-| centre band, kvco_local_mhz_per_v at 0.85 V | 6, 160 | 4, 119 | 9, 159 |
-| oxide_max_v | 1.683 | 1.623 | 1.765 |
-| vctrl_ripple_mv | 5.95 | 5.09 | 4.66 |
-| cvar_pf | 1.036 | 0.950 | 1.234 |
-| pushing_khz_per_ua | -36.3 | -36.3 | -40.3 |
-| ngspice_cpu_s | 212 | 216 | 189 |
+| kvco, band 0 to band 15 (MHz/V) | 170 to 131 | 107 to 94 | 190 to 129 |
+| centre band, kvco_local_mhz_per_v at 0.85 V | 6, 167 | 4, 116 | 9, 167 |
+| oxide_max_v | 1.688 | 1.623 | 1.771 |
+| vctrl_ripple_mv | 7.40 | 6.84 | 5.62 |
+| cvar_pf | 0.800 | 0.729 | 0.921 |
+| pushing_khz_per_ua | -35.9 | -36.6 | -40.0 |
+| ngspice_cpu_s | 207 | 201 | 220 |
 
 Kvco here is the mean slope over 0.5 to 1.2 V, as `samdip-measure bands` gives it, and the local slope comes from the 0.84 to 0.86 V step. At ss_hot the lower tank common mode leaves the upper half of the window in depletion, so the slope there is lower. The `f_band<b>_<lo|mid|hi>_ghz` figures and `bands.csv` give every band at each vctrl for the model.
 
