@@ -3,7 +3,7 @@ BUILD := build
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
-.PHONY: all measure test test-measure gmid loop loop-whole plots clean
+.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots clean
 
 all: measure model
 
@@ -12,7 +12,11 @@ include model/model.mk
 include tools/gmid/gmid.mk
 include rtl/rtl.mk
 
-test: test-measure test-model test-logic
+test: test-measure test-model test-logic test-benches
+
+# Parsers inside the bench scripts
+test-benches:
+	bash benches/vco/test_tail_noise.sh
 
 # Closed loop at tt as sign-off runs it: the settling run and ten cycles on transistors
 LOOP_RUN := $(BUILD)/loop_tt

@@ -76,7 +76,8 @@ awk '{ if (NR == 1 || $4 < swing) swing = $4
        shift = ($10 < 0) ? -$10 : $10
        if (NR == 1 || shift > drift) drift = shift }
      END { printf "swing_v = %.4f\ntail_vds_v = %.4f\ntank_cm_min_v = %.4f\ntank_cm_max_v = %.4f\n", swing, tail, low, high
-           printf "current_ma = %.3f\noxide_max_v = %.4f\nvctrl_shift_mv = %.2f\n", 1e3 * current, oxide, 1e3 * drift }' "$dir/runs.txt"
+           printf "current_ma = %.3f\noxide_max_v = %.4f\nvctrl_shift_mv = %.2f\n", 1e3 * current, oxide, 1e3 * drift
+           printf "oxide_margin_v = %.4f\n", vdd - oxide }' vdd="$SIGNOFF_VDD" "$dir/runs.txt"
 awk '{ if (NR == 1 || $5 > vgs) vgs = $5 } END { printf "switch_off_vgs_max_v = %.4f\n", vgs }' "$dir/off.txt"
 awk '{ if (NR == 1 || $4 < gain) gain = $4 } END { printf "loop_gain = %.3f\n", gain }' "$dir/gain.txt"
 awk -F, '$2 == 0.85 { printf "f_band%d_ghz = %.4f\n", $1, $3 / 1e9 }' "$table"
