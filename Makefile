@@ -8,9 +8,9 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 all: measure model
 
 include measure/measure.mk
+include rtl/rtl.mk
 include model/model.mk
 include tools/gmid/gmid.mk
-include rtl/rtl.mk
 
 test: test-measure test-model test-logic
 

@@ -26,8 +26,11 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != ""
 [ -n "$unknowns" ] || fail "reset test printed no reset_unknowns"
 
 # VERILATED BENCH
-# The bench exits 1 when a check fails; only a missing count means it did not run.
-"$build/bin/logic-bench" > "$out/bench.log" 2>&1
+# The loop model runs at each corner's parameters, the nominal corner first. The bench
+# exits 1 when a check fails; only a missing count means it did not run.
+params=${LOGIC_PARAMS:-tests/cases/model/typical.params tests/cases/model/slow.params tests/cases/model/fast.params}
+# shellcheck disable=SC2086
+"$build/bin/logic-bench" $params > "$out/bench.log" 2>&1
 status=$?
 failures=$(awk '/^failures = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")
 cases=$(awk '/^cases = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")

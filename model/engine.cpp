@@ -120,12 +120,14 @@ struct Engine::State {
     std::vector<TuningCurve> curves;
     std::vector<Reference::Edge> ref_edges;
     std::size_t next_ref = 0;
+    double edges_until = 0;                 // ref_edges holds every edge up to here
     double ref_delay;                       // detector path delays from the static offset
     double fb_delay;
     double tau2;
     bool cross_reset;
     bool stop_on_overload;
     bool retime_dual;
+    bool pump_open = false;
 
     double t = 0;
 
@@ -144,6 +146,8 @@ struct Engine::State {
     bool reset_rise_pending = false, reset_fall_pending = false;
     bool xor_high = false;
     double xor_since = 0;
+    double up_time = 0, dn_time = 0;
+    double last_error = std::numeric_limits<double>::quiet_NaN();
 
     // Logic inputs
     ControlOutputs in;
@@ -170,6 +174,8 @@ struct Engine::State {
     // ideal charge and the mismatch stays a fraction of the UP current.
     double current() const
     {
+        if (pump_open)
+            return p.leakage;
         const double ip = p.pump_gain * p.ip_trim[in.trim];
         return p.leakage + ip * ((up() ? 1.0 : 0.0) - (dn() ? 1.0 + p.pump_mismatch : 0.0));
     }
@@ -340,6 +346,7 @@ struct Engine::State {
 
         if (up_rise && dn_rise && !reset_rise_pending) {
             reset_rise_pending = true;
+            last_error = dn_time - up_time;
             schedule(t + p.reset_pulse, EventKind::reset_rise);
             controller.set_far(interval > p.far_window);
         }
@@ -352,8 +359,10 @@ struct Engine::State {
 
     void detector_ref(bool rising)
     {
-        if (rising && enable_rise && !up_rise)
+        if (rising && enable_rise && !up_rise) {
             up_rise = true;
+            up_time = t;
+        }
         else if (!rising && enable_fall && !up_fall)
             up_fall = true;
         detectors_changed();
@@ -361,8 +370,10 @@ struct Engine::State {
 
     void detector_fb(bool rising)
     {
-        if (rising && enable_rise && !dn_rise)
+        if (rising && enable_rise && !dn_rise) {
             dn_rise = true;
+            dn_time = t;
+        }
         else if (!rising && enable_fall && !dn_fall)
             dn_fall = true;
         detectors_changed();
@@ -451,9 +462,18 @@ struct Engine::State {
 
     // MAIN LOOP
 
-    EngineResult run(double end)
+    // The edge list grows by doubling, so a run in many short steps stays linear.
+    void extend_edges(double end)
     {
-        ref_edges = reference.edges(end);
+        if (end <= edges_until)
+            return;
+        edges_until = std::max(end, 2 * edges_until);
+        ref_edges = reference.edges(edges_until);
+    }
+
+    StopReason advance(double end)
+    {
+        extend_edges(end);
         while (true) {
             int source = 0;
             double next = end;
@@ -475,7 +495,7 @@ struct Engine::State {
                     if (stop_on_overload) {
                         result.reason = StopReason::overload;
                         result.stop_time = t;
-                        return finish();
+                        return result.reason;
                     }
                 }
                 const std::vector<Stretch> parts = stretches(path, span);
@@ -507,7 +527,7 @@ struct Engine::State {
             ++result.events;
         }
         result.stop_time = t;
-        return finish();
+        return result.reason;
     }
 
     EngineResult finish()
@@ -560,7 +580,34 @@ Engine::~Engine() { delete state_; }
 
 EngineResult Engine::run(double end)
 {
-    return state_->run(end);
+    state_->advance(end);
+    return state_->finish();
 }
+
+StopReason Engine::advance(double end)
+{
+    if (state_->result.reason == StopReason::overload)
+        return StopReason::overload;
+    return state_->advance(end);
+}
+
+EngineResult Engine::result()
+{
+    return state_->finish();
+}
+
+double Engine::time() const { return state_->t; }
+double Engine::vctrl() const { return state_->v; }
+double Engine::last_error() const { return state_->last_error; }
+double Engine::release_time() const { return state_->result.release_time; }
+
+void Engine::shift_frequency(double hertz)
+{
+    for (TuningCurve& curve : state_->curves)
+        for (double& f : curve.f)
+            f += hertz;
+}
+
+void Engine::open_pump(bool open) { state_->pump_open = open; }
 
 }  // namespace samdip

@@ -1,5 +1,6 @@
-#include "model.hpp"
+#include "logic.hpp"
 
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
@@ -16,6 +17,7 @@ const char* const usage =
     "usage: samdip-model COMMAND [options]\n"
     "  linear    --params F\n"
     "  lock      --params F\n"
+    "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S]\n"
     "  jitter    --params F --sources CSV --out CSV\n"
@@ -120,7 +122,7 @@ Report command_linear(const Options& options)
 Report command_lock(const Options& options)
 {
     const Parameters p = read_parameters(options.text("params"));
-    const LockSummary summary = run_lock(p);
+    const LockSummary summary = run_logic_lock(p);
     return {{
                 {"lock_time_us", 1e6 * summary.worst_dual},
                 {"lock_time_single_us", 1e6 * summary.worst_single},
@@ -128,6 +130,39 @@ Report command_lock(const Options& options)
                 {"lock_cases", static_cast<double>(summary.cases.size()), true},
             },
             {}};
+}
+
+Report command_startup(const Options& options)
+{
+    const Parameters p = read_parameters(options.text("params"));
+    const StartupResult result = run_startup(p);
+
+    if (options.has("out")) {
+        const std::string path = options.text("out");
+        std::ofstream file = open_output(path);
+        file << "time_s,state,vctrl_v,error_s\n";
+        char line[96];
+        for (const StartupRecord& r : result.record) {
+            std::snprintf(line, sizeof line, "%.12e,%s,%.6f,%.6e\n", r.time, state_name(r.state), r.vctrl, r.error);
+            file << line;
+        }
+        close_output(file, path);
+    }
+
+    Report report;
+    for (int state : {state_bias, state_band, state_kcal, state_acq}) {
+        std::string name = state_name(state);
+        for (char& c : name)
+            c = static_cast<char>(std::tolower(c));
+        report.figures.push_back({name + "_us", 1e6 * result.time_in(state)});
+    }
+    report.figures.push_back({"time_to_locked_us", 1e6 * (result.locked - result.enabled)});
+    report.figures.push_back({"band", static_cast<double>(result.band), true});
+    report.figures.push_back({"trim", static_cast<double>(result.trim), true});
+    report.figures.push_back({"kcal", static_cast<double>(result.kcal), true});
+    report.figures.push_back({"kvco_mhz_per_v", 1e-6 * result.kvco});
+    report.figures.push_back({"gain_ratio", result.gain_ratio});
+    return report;
 }
 
 StepPlan step_plan(const Options& options, const Parameters& p, const Calibration& cal)
@@ -288,6 +323,7 @@ struct Command {
 const std::map<std::string, Command> commands = {
     {"linear", {{"params"}, command_linear}},
     {"lock", {{"params"}, command_lock}},
+    {"startup", {{"params", "out"}, command_startup}},
     {"step", {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end"}, command_step}},
     {"jitter", {{"params", "sources", "out"}, command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},

@@ -234,6 +234,18 @@ public:
 
     EngineResult run(double end);
 
+    // A run in steps: advance to each time in turn, then take the result
+    StopReason advance(double end);
+    EngineResult result();
+    double time() const;
+    double vctrl() const;
+    double last_error() const;          // fb less ref at the rising detector's last comparison, NaN before
+    double release_time() const;        // NaN until the rising detector leaves reset
+
+    // Faults for the logic bench
+    void shift_frequency(double hertz); // every band
+    void open_pump(bool open);          // no pump current, leakage alone
+
 private:
     struct State;
     State* state_;

@@ -1,28 +1,38 @@
-MODEL_LIBRARY_SOURCES := $(addprefix model/,parameters.cpp linear.cpp engine.cpp sequencer.cpp scenarios.cpp reference.cpp jitter.cpp)
+MODEL_LIBRARY_SOURCES := $(addprefix model/,parameters.cpp linear.cpp engine.cpp sequencer.cpp scenarios.cpp reference.cpp jitter.cpp logic.cpp logic_scenarios.cpp)
 MODEL_LIBRARY_OBJECTS := $(MODEL_LIBRARY_SOURCES:model/%.cpp=$(BUILD)/obj/model/%.o)
 MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
+MODEL_HEADERS := model/model.hpp model/logic.hpp
 MODEL_CLI := $(BUILD)/bin/samdip-model
 MODEL_TEST := $(BUILD)/bin/test-model
+
+# Users of the model link the Verilated logic after it
+MODEL_LINK := $(MODEL_LIBRARY) $(CTRL_LIB) -pthread
 
 .PHONY: model test-model model-bench
 
 model: $(MODEL_LIBRARY) $(MODEL_CLI)
 
-$(BUILD)/obj/model/%.o: model/%.cpp model/model.hpp
+$(BUILD)/obj/model/%.o: model/%.cpp $(MODEL_HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -c $< -o $@
 
+# The controller alone sees the Verilated headers, which come with the library
+$(BUILD)/obj/model/logic.o: model/logic.cpp $(MODEL_HEADERS) $(CTRL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(CTRL_DEFINES) $(CTRL_INCLUDE) -c $< -o $@
+
 $(MODEL_LIBRARY): $(MODEL_LIBRARY_OBJECTS)
 	@mkdir -p $(dir $@)
+	rm -f $@
 	$(AR) rcs $@ $^
 
-$(MODEL_CLI): $(BUILD)/obj/model/main.o $(MODEL_LIBRARY)
+$(MODEL_CLI): $(BUILD)/obj/model/main.o $(MODEL_LIBRARY) $(CTRL_LIB)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $^ -o $@
+	$(CXX) $(CXXFLAGS) $< $(MODEL_LINK) -o $@
 
-$(MODEL_TEST): $(BUILD)/obj/model/test_model.o $(MODEL_LIBRARY)
+$(MODEL_TEST): $(BUILD)/obj/model/test_model.o $(MODEL_LIBRARY) $(CTRL_LIB)
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $^ -o $@
+	$(CXX) $(CXXFLAGS) $< $(MODEL_LINK) -o $@
 
 # The test also runs the command line on the cases in tests/cases/model
 test-model: $(MODEL_TEST) $(MODEL_CLI)

@@ -1,4 +1,4 @@
-#include "model.hpp"
+#include "logic.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -478,6 +478,76 @@ void test_lock_time()
     check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
 }
 
+// THE VERILATED LOGIC
+
+void test_logic()
+{
+    const Parameters p = parse_text(typical_text());
+    const Calibration cal = calibrate(p);
+
+    // Reset values, then the overrides reach the outputs
+    LogicController logic;
+    logic.start({});
+    check(logic.read(reg_band) == 8 && logic.read(reg_lockcfg) == 112 && logic.state() == state_off,
+          "logic reset values");
+    check(logic.outputs().pd && logic.outputs().preset && !logic.outputs().pump_en, "logic outputs in OFF");
+    LogicController overridden;
+    overridden.start({{reg_band, 3}, {reg_trim, 12}, {reg_ctrl, 0x31}});
+    overridden.clock_ref(true, 1e-9);
+    overridden.clock_ref(false, 6e-9);
+    const ControlOutputs out = overridden.outputs();
+    check(out.band == 3 && out.trim == 12 && !out.pd && out.fast && overridden.state() == state_bias,
+          "overrides reach the outputs, BIAS on the first edge");
+    check(overridden.transitions().size() == 1 && overridden.transitions()[0].time == 1e-9,
+          "transition recorded at its edge");
+
+    // Start phase: the first fbclk rise after a reference rise lands the given fraction behind it
+    for (double offset : {0.125, 0.75}) {
+        ControlOutputs held = running(false);
+        held.pump_en = false;
+        held.preset = true;
+        HoldController hold(held);
+        EngineStart start;
+        start.vctrl = start.vzero = p.preset[1];
+        const double f = band_curve(p, 8).at(p.preset[1]);
+        const double rise = 0.4e-6 + 5e-9;
+        start.osc_cycles = aligned_start(p, f, rise, offset);
+        Engine engine(p, hold, Reference(5e-9, 10e-9), start);
+        const EngineResult run = engine.run(0.6e-6);
+        const auto next = std::lower_bound(run.fb_rise.begin(), run.fb_rise.end(), rise);
+        check(next != run.fb_rise.end(), "a feedback edge after the aligned rise");
+        if (next != run.fb_rise.end())
+            check_near(*next - rise, offset * 10e-9, 1e-15, "aligned start phase " + std::to_string(offset));
+    }
+
+    // Lock through the logic, both modes, with the release as in the dry run
+    const double release = logic_release(p, cal, DetectorMode::automatic);
+    check(release > 3e-6 && release < 3.5e-6, "release after BIAS and the ACQ preset");
+    const LockCase dual = run_logic_lock_case(p, cal, 0.01, 2, DetectorMode::automatic, release);
+    const LockCase single = run_logic_lock_case(p, cal, -0.01, 6, DetectorMode::single,
+                                                logic_release(p, cal, DetectorMode::single));
+    check(dual.lock_time > 1e-6 && dual.lock_time < 6e-6 && std::fabs(dual.settled) < 50e-12, "dual lock case");
+    check(single.lock_time > 1e-6 && single.lock_time < 6e-6 && std::fabs(single.settled) < 50e-12,
+          "single lock case");
+
+    // Cold start: the state times the sequence fixes, and the calibration's own picks
+    const StartupResult cold = run_startup(p);
+    check_near(cold.time_in(state_bias), 2e-6, 1e-12, "BIAS 200 cycles");
+    check_near(cold.time_in(state_band), 15.3e-6, 1e-12, "BAND 1530 cycles");
+    check_near(cold.time_in(state_kcal), 87.04e-6, 1e-12, "KCAL 8704 cycles");
+    check(cold.time_in(state_acq) >= 5.76e-6 && cold.time_in(state_acq) < 20e-6, "ACQ from 576 cycles to the timeout");
+    check_near(cold.locked - cold.enabled, 10e-9 + 2e-6 + 15.3e-6 + 87.04e-6 + cold.time_in(state_acq), 1e-12,
+               "time to lock is the sum of the states");
+    check(cold.band == cal.band && cold.trim == cal.trim, "cold start picks the model's band and trim");
+    check(!cold.record.empty() && cold.record.front().state == state_bias && cold.record.back().state == state_track,
+          "start-up record from BIAS to TRACK");
+    Parameters unreachable = p;
+    for (auto& band : unreachable.band_f)
+        for (double& f : band)
+            f += 300e6;
+    check_fails([&] { run_startup(unreachable); }, "FAIL", "start-up with no band near 3.2 GHz");
+}
+
 // REFERENCE CASES
 // omega_i/K = 10 with K tau = 1 for one detector (damping 0.5)
 
@@ -718,6 +788,25 @@ void test_command_line(const std::string& binary, const std::string& cases)
               && jitter.out.find("note: jitter is an estimate") != std::string::npos,
           "cli jitter with its note");
 
+    const Run lock = run(tool + "lock" + params);
+    check(lock.status == 0 && figure(lock.out, "lock_cases") == 32
+              && figure(lock.out, "lock_time_us") < figure(lock.out, "lock_time_single_us"),
+          "cli lock through the logic");
+
+    const std::string record = "/tmp/samdip_model_startup_" + std::to_string(getpid()) + ".csv";
+    const Run startup = run(tool + "startup" + params + " --out " + record);
+    std::ifstream started(record);
+    std::string first;
+    std::getline(started, first);
+    int track_rows = 0;
+    for (std::string line; std::getline(started, line);)
+        track_rows += line.find(",TRACK,") != std::string::npos;
+    std::remove(record.c_str());
+    check(startup.status == 0 && first == "time_s,state,vctrl_v,error_s" && track_rows > 100, "cli startup record");
+    check(figure(startup.out, "band") == 8 && figure(startup.out, "trim") == 10
+              && figure(startup.out, "time_to_locked_us") > 110 && figure(startup.out, "time_to_locked_us") < 125,
+          "cli startup figures");
+
     const std::vector<std::pair<std::string, std::string>> failures = {
         {"linear --params " + cases + "/garbled.params", "garbled parameters"},
         {"linear --params " + cases + "/no_such.params", "missing parameters"},
@@ -728,6 +817,8 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params + " --out /tmp/x.csv --step-at 4e-6", "step after the end"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
         {"transmogrify" + params, "unknown subcommand"},
+        {"startup --params " + cases + "/garbled.params", "startup on garbled parameters"},
+        {"startup" + params + " --out /no/such/folder/x.csv", "startup record unwritable"},
     };
     for (const auto& [arguments, what] : failures) {
         const Run failure = run(tool + arguments);
@@ -756,6 +847,7 @@ int main(int argc, char** argv)
         {"lock time", test_lock_time},
         {"reference cases", test_reference_cases},
         {"jitter", test_jitter},
+        {"logic", test_logic},
     };
 
     // An escaped exception ends its group as one failure

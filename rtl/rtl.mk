@@ -17,6 +17,9 @@ CTRL_CXXFLAGS := -std=c++17 -O2 -faligned-new -w $(CTRL_DEFINES)
 
 LOGIC_BENCH_SOURCES := $(addprefix benches/logic/,ctrl_bench.cpp harness.cpp plant.cpp)
 LOGIC_BENCH := $(BUILD)/bin/logic-bench
+# The bench closes its loops around the model, whose library model/model.mk builds
+LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
+LOGIC_PARAMS ?= $(addprefix tests/cases/model/,typical.params slow.params fast.params)
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 
 # Icarus names every always_comb with a constant part select; the notes are harmless
@@ -58,19 +61,19 @@ logic-reset: $(RESET_TB)
 	$(VVP) -n $(RESET_TB) | tee $(BUILD)/obj/logic/reset.log
 	grep -q "^reset_unknowns = 0$$" $(BUILD)/obj/logic/reset.log
 
-$(BUILD)/obj/logic/%.o: benches/logic/%.cpp benches/logic/harness.hpp benches/logic/plant.hpp $(CTRL_LIB)
+$(BUILD)/obj/logic/%.o: benches/logic/%.cpp benches/logic/harness.hpp benches/logic/plant.hpp model/model.hpp model/logic.hpp
 	@mkdir -p $(dir $@)
-	$(CXX) $(CXXFLAGS) $(CTRL_DEFINES) $(CTRL_INCLUDE) -c $< -o $@
+	$(CXX) $(CXXFLAGS) -Imodel -c $< -o $@
 
-$(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o) $(CTRL_LIB)
+$(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o) $(LOGIC_MODEL_LIBRARY) $(CTRL_LIB)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
 
 logic-test: $(LOGIC_BENCH)
-	$(LOGIC_BENCH)
+	$(LOGIC_BENCH) $(LOGIC_PARAMS)
 
-# Calibration over 25 values of Kvco and 7 of VDD, about a minute
+# Calibration over 25 values of Kvco and 7 of VDD on each parameter file
 logic-sweep: $(LOGIC_BENCH)
-	$(LOGIC_BENCH) --dense
+	$(LOGIC_BENCH) --dense $(LOGIC_PARAMS)
 
 test-logic: logic-lint logic-synth logic-reset logic-test

@@ -7,6 +7,8 @@
 #include "harness.hpp"
 #include "plant.hpp"
 
+using samdip::Parameters;
+
 namespace {
 
 int failures = 0;
@@ -35,77 +37,65 @@ constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
 
-// Band whose frequency at the mid ladder level is nearest 3.2 GHz
-int ideal_band(const SimplePlant& plant)
-{
-    const double mid = 0.47 * plant.parameters().vdd;
-    int best = 0;
-    for (int band = 1; band < 16; ++band)
-        if (std::fabs(plant.frequency(band, mid) - 3.2e9) < std::fabs(plant.frequency(best, mid) - 3.2e9))
-            best = band;
-    return best;
-}
-
-// Phase error over the last cycles of a run in TRACK, worst magnitude
-double track_phase_error(Harness& harness, const SimplePlant& plant, long count)
+// Phase error over the next cycles of a run in TRACK, worst magnitude
+double track_phase_error(Harness& harness, long count)
 {
     double worst = 0.0;
     for (long i = 0; i < count; ++i) {
         harness.cycle();
-        worst = std::max(worst, std::fabs(plant.phase_error()));
+        worst = std::max(worst, std::fabs(harness.phase_error()));
     }
     return worst;
 }
 
 // COLD START TO LOCK
-void cold_start(const char* name, double kvco, double vdd, double offset)
+void cold_start(const Parameters& p)
 {
     ++cases;
-    std::printf("case %s: Kvco %.0f MHz/V, VDD %.2f V, band offset %.0f MHz\n", name, kvco / 1e6, vdd,
-                offset / 1e6);
-    SimplePlantParameters parameters;
-    parameters.kvco = kvco;
-    parameters.vdd = vdd;
-    parameters.offset = offset;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    const int ideal = samdip::pick_band(p);
+    std::printf("case cold_%s: VDD %.2f V, ladder Kvco %.0f MHz/V in band %d\n", p.corner.c_str(), p.vdd,
+                ladder_kvco(p, ideal) / 1e6, ideal);
+    Harness harness(p);
     harness.reset();
     harness.write(CTRL, 0x01);
 
     const bool reached = harness.run_until(TRACK, 20000);
-    check(reached, "reaches TRACK within 200 us");
+    check(reached, "reaches TRACK within 200 us on " + p.corner);
     if (!reached)
         return;
-    const double worst = track_phase_error(harness, plant, 2000);
+    const double worst = track_phase_error(harness, 2000);
     const int band = harness.controls().band;
     const int trim = harness.controls().trim;
-    const double ratio = gain_ratio(trim, vdd, kvco);
-    const double mid = 0.47 * vdd;
-    const double band_error = (plant.frequency(band, mid) - 3.2e9) / parameters.band_step;
-    std::printf("  band %d (ideal %d, %+.2f steps at mid), trim %d, K ratio %.4f, KCAL %d\n", band,
-                ideal_band(plant), band_error, trim, ratio, harness.read(KCAL_REG));
+    const double ratio = gain_ratio(p, band, trim);
+    const double steps = band_error(p, band);
+    std::printf("  band %d (ideal %d, %+.2f steps at mid), trim %d, K ratio %.4f, KCAL %d\n", band, ideal, steps,
+                trim, ratio, harness.read(KCAL_REG));
     std::printf("  cycles: BIAS %ld, BAND %ld, KCAL %ld, ACQ %ld; worst phase error in TRACK %.1f ps\n",
                 harness.time_in(BIAS), harness.time_in(BAND), harness.time_in(KCAL), harness.time_in(ACQ),
                 worst * 1e12);
 
-    check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles");
-    check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles");
-    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 8704 cycles");
+    const std::string on = " on " + p.corner;
+    check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles" + on);
+    check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles" + on);
+    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 8704 cycles" + on);
     check(harness.time_in(ACQ) >= acq_preset + quiet_default && harness.time_in(ACQ) < acq_limit,
-          "ACQ lasts from 576 to 1999 cycles");
-    check(std::fabs(band_error) <= 0.6, "band within 0.6 of a step of 3.2 GHz at mid");
-    check(std::fabs(ratio - 1.0) <= 0.06, "K within 6% of its target");
-    check(worst < 0.1e-9, "phase error in TRACK under 100 ps");
-    check(harness.locked() && !harness.lol() && !harness.cal_fail(), "locked, no lol, no cal_fail");
+          "ACQ lasts from 576 to 1999 cycles" + on);
+    check(std::fabs(steps) <= 0.6, "band within 0.6 of a step of 3.2 GHz at mid" + on);
+    check(std::fabs(ratio - 1.0) <= 0.06, "K within 6% of its target" + on);
+    check(worst < 0.1e-9, "phase error in TRACK under 100 ps" + on);
+    check(harness.locked() && !harness.lol() && !harness.cal_fail(), "locked, no lol, no cal_fail" + on);
     check(!harness.controls().dual && harness.controls().pump_en && !harness.controls().preset,
-          "TRACK runs single-edge with the pump on and the preset off");
+          "TRACK runs single-edge with the pump on and the preset off" + on);
 }
 
 // CALIBRATION SWEEP
-void kcal_sweep(bool dense)
+// The file's curves are scaled to each ladder Kvco, and its supply, ladder and pump
+// current to each VDD.
+void kcal_sweep(const Parameters& base, bool dense)
 {
     ++cases;
-    std::printf("case kcal_sweep: Kvco 100 to 220 MHz/V, VDD 1.71 to 1.89 V%s\n", dense ? ", dense" : "");
+    std::printf("case kcal_sweep_%s: Kvco 100 to 220 MHz/V, VDD 1.71 to 1.89 V%s\n", base.corner.c_str(),
+                dense ? ", dense" : "");
     std::vector<double> kvcos = {100e6, 120e6, 140e6, 150e6, 160e6, 180e6, 200e6, 220e6};
     std::vector<double> vdds = {1.71, 1.755, 1.80, 1.845, 1.89};
     if (dense) {
@@ -121,26 +111,24 @@ void kcal_sweep(bool dense)
     int index = 0;
     for (double kvco : kvcos) {
         for (double vdd : vdds) {
-            SimplePlantParameters parameters;
-            parameters.kvco = kvco;
-            parameters.vdd = vdd;
-            parameters.offset = -40e6 + std::fmod(7.3e6 * index, 80e6);   // a different band and count phase at each point
-            parameters.start_phase = 0.137 * index;
+            // A different band and count phase at each point
+            const Parameters p = shifted(scaled(base, kvco, vdd), -40e6 + std::fmod(7.3e6 * index, 80e6));
+            Harness harness(p, 0.137 * index);
             ++index;
-            SimplePlant plant(parameters);
-            Harness harness(plant);
             harness.reset();
             harness.write(CTRL, 0x01);
             const bool reached = harness.run_until(ACQ, 12000);
+            const int band = harness.controls().band;
             const int trim = harness.controls().trim;
-            const double ratio = gain_ratio(trim, vdd, kvco);
+            const double ratio = gain_ratio(p, band, trim);
             ++points;
             worst = std::max(worst, std::fabs(ratio - 1.0));
             const bool good = reached && !harness.cal_fail() && std::fabs(ratio - 1.0) <= 0.06;
             if (!good || std::fabs(ratio - 1.0) > 0.045)
-                std::printf("  Kvco %.0f MHz/V, VDD %.3f V: KCAL %d, trim %d, K ratio %.4f%s\n", kvco / 1e6,
-                            vdd, harness.read(KCAL_REG), trim, ratio, good ? "" : "  <-");
-            check(good, format("K within 6%% at Kvco %.0f MHz/V, VDD %.3f V", kvco / 1e6, vdd));
+                std::printf("  Kvco %.0f MHz/V, VDD %.3f V: band %d, KCAL %d, trim %d, K ratio %.4f%s\n",
+                            kvco / 1e6, vdd, band, harness.read(KCAL_REG), trim, ratio, good ? "" : "  <-");
+            check(good, format("K within 6%% at Kvco %.0f MHz/V, VDD %.3f V", kvco / 1e6, vdd) + " on "
+                            + base.corner);
         }
     }
     std::printf("  %d points, worst K error %.2f%%\n", points, worst * 100.0);
@@ -150,7 +138,7 @@ void kcal_sweep(bool dense)
 void safe_state(Harness& harness)
 {
     harness.cycles(5000);
-    const LoopControls& controls = harness.controls();
+    const samdip::ControlOutputs& controls = harness.controls();
     check(harness.state() == FAIL && harness.cal_fail(), "stays in FAIL with cal_fail");
     check(!controls.pd && controls.preset && controls.plev == 0 && !controls.pump_en && !controls.dual
               && !harness.locked(),
@@ -158,15 +146,11 @@ void safe_state(Harness& harness)
     check((harness.read(STATUS) & 0x04) != 0, "STATUS shows cal_fail");
 }
 
-void cal_fail_gain()
+void cal_fail_gain(const Parameters& base)
 {
     ++cases;
-    std::printf("case cal_fail_gain: Kvco 60 MHz/V at 1.80 V, beyond the trim\n");
-    SimplePlantParameters parameters;
-    parameters.kvco = 60e6;
-    parameters.offset = 10e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    std::printf("case cal_fail_gain: ladder Kvco 60 MHz/V at 1.80 V, beyond the trim\n");
+    Harness harness(shifted(scaled(base, 60e6, 1.80), 10e6));
     harness.reset();
     harness.write(CTRL, 0x01);
     check(harness.run_until(FAIL, 12000), "KCAL ends in FAIL");
@@ -175,14 +159,11 @@ void cal_fail_gain()
     safe_state(harness);
 }
 
-void cal_fail_band()
+void cal_fail_band(const Parameters& base)
 {
     ++cases;
-    std::printf("case cal_fail_band: every band 300 MHz above 3.2 GHz\n");
-    SimplePlantParameters parameters;
-    parameters.offset = 300e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    std::printf("case cal_fail_band: every band 300 MHz above its place\n");
+    Harness harness(shifted(base, 300e6));
     harness.reset();
     harness.write(CTRL, 0x01);
     check(harness.run_until(FAIL, 4000), "BAND ends in FAIL");
@@ -192,14 +173,11 @@ void cal_fail_band()
 }
 
 // LOSS OF LOCK AND RE-ACQUISITION
-void lol_jump()
+void lol_jump(const Parameters& p)
 {
     ++cases;
     std::printf("case lol_jump: +1%% frequency jump in TRACK\n");
-    SimplePlantParameters parameters;
-    parameters.offset = 12e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    Harness harness(p);
     harness.reset();
     harness.write(CTRL, 0x01);
     if (!harness.run_until(TRACK, 20000)) {
@@ -208,7 +186,7 @@ void lol_jump()
     }
     harness.cycles(1000);
     const long jump = harness.cycle_count();
-    plant.shift(32e6);
+    harness.shift(0.01 * samdip::band_target_hz);
     const bool lost = harness.run_until(ACQ, 300);
     check(lost && harness.lol(), "lol and ACQ within 3 us of the jump");
     const long detect = harness.cycle_count() - jump;
@@ -219,21 +197,18 @@ void lol_jump()
     check((harness.read(STATUS) & 0x08) == 0, "no timeout");
     check(harness.controls().preset == false, "no preset on re-entry from TRACK");
     harness.cycles(1000);
-    check(track_phase_error(harness, plant, 500) < 0.1e-9, "settled again");
+    check(track_phase_error(harness, 500) < 0.1e-9, "settled again");
     harness.write(STATUS, 0x02);
     check(!harness.lol() && (harness.read(STATUS) & 0x03) == 0x01, "lol cleared by writing one, still locked");
 }
 
 // LOSS OF LOCK BY COUNT
 // With far held low and the pump open, only the feedback count can see the jump.
-void lol_count()
+void lol_count(const Parameters& p)
 {
     ++cases;
     std::printf("case lol_count: +1%% jump with far held low and the pump open\n");
-    SimplePlantParameters parameters;
-    parameters.offset = 12e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    Harness harness(p);
     harness.reset();
     harness.write(CTRL, 0x01);
     if (!harness.run_until(TRACK, 20000)) {
@@ -241,35 +216,38 @@ void lol_count()
         return;
     }
     harness.cycles(300);
-    plant.hold_far_low();
-    plant.break_pump();
+    harness.hold_far_low();
+    harness.break_pump();
     harness.cycles(600);
     check(harness.state() == TRACK && !harness.lol(), "no lol while the frequency holds");
     const long jump = harness.cycle_count();
-    plant.shift(32e6);
+    harness.shift(0.01 * samdip::band_target_hz);
     const bool lost = harness.run_until(ACQ, 520);
     std::printf("  lol after %ld cycles\n", harness.cycle_count() - jump);
     check(lost && harness.lol(), "lol and ACQ within two count windows");
 }
 
 // ACQ TIMEOUT
-void acq_timeout()
+// With no pump current the oscillator stays at the ACQ preset, far from 3.2 GHz.
+void acq_timeout(const Parameters& p)
 {
     ++cases;
-    std::printf("case acq_timeout: pump with no current, band 8 at 12 MHz from lock\n");
-    SimplePlantParameters parameters;
-    parameters.pump_broken = true;
-    parameters.offset = 27.6e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    std::printf("case acq_timeout: pump with no current\n");
+    Harness harness(p);
+    harness.break_pump();
     harness.reset();
     harness.write(CTRL, 0x01);
     if (!harness.run_until(ACQ, 12000)) {
         check(false, "reaches ACQ");
         return;
     }
+    const samdip::ControlOutputs preset = harness.controls();
+    const double level = p.preset[preset.plev == 1 ? 0 : preset.plev == 2 ? 2 : 1];
+    const double miss = samdip::band_curve(p, preset.band).at(level) - samdip::band_target_hz;
     const bool back = harness.run_until(BAND, 2100);
-    std::printf("  ACQ lasted %ld cycles\n", harness.time_in(ACQ));
+    std::printf("  band %d at the ACQ preset is %+.1f MHz from 3.2 GHz, ACQ lasted %ld cycles\n", preset.band,
+                miss / 1e6, harness.time_in(ACQ));
+    check(std::fabs(miss) > 2e6, "oscillator at least 2 MHz from lock at the ACQ preset");
     check(back, "returns to BAND");
     check(harness.time_in(ACQ) == acq_limit, "after exactly 2000 cycles");
     check((harness.read(STATUS) & 0x08) != 0, "timeout flag set");
@@ -297,14 +275,11 @@ void acq_timeout()
 }
 
 // REGISTERS
-void registers()
+void registers(const Parameters& p)
 {
     ++cases;
     std::printf("case registers: reset values, read-only, unmapped, reserved, out of range, restart\n");
-    SimplePlantParameters parameters;
-    parameters.offset = 12e6;
-    SimplePlant plant(parameters);
-    Harness harness(plant);
+    Harness harness(p);
     harness.reset();
 
     const int reset_values[16] = {0x00, 0x08, 0x08, 0x00, 0x00, 112};
@@ -400,30 +375,75 @@ void registers()
     check(harness.state() == OFF && harness.controls().pd && !harness.locked(), "enable 0 returns to OFF");
 }
 
+// OVERRIDE START
+// The calibrated band and trim as overrides, with the ladder held at the vctrl that puts
+// the oscillator at the given error. The logic alone sets the release, so a first run
+// finds it and the oscillator's start phase then places the first compared edge.
+struct OverrideStart {
+    Parameters held;
+    samdip::Calibration cal;
+    double release;
+    double frequency;
+};
+
+OverrideStart override_start(const Parameters& p, double error)
+{
+    OverrideStart start{p, samdip::calibrate(p), 0.0, 0.0};
+    const samdip::TuningCurve curve = samdip::band_curve(p, start.cal.band);
+    const double vctrl = curve.solve(samdip::band_target_hz * (1 + error));
+    start.held = held(p, vctrl);
+    start.frequency = curve.at(vctrl);
+
+    Harness dry(start.held);
+    dry.reset();
+    dry.write(BAND_REG, start.cal.band);
+    dry.write(TRIM_REG, start.cal.trim);
+    dry.write(CTRL, 0x31);
+    for (int i = 0; i < 1000 && std::isnan(dry.release_time()); ++i)
+        dry.cycle();
+    start.release = dry.release_time();
+    return start;
+}
+
+void start_overrides(Harness& harness, const OverrideStart& start)
+{
+    harness.reset();
+    harness.write(BAND_REG, start.cal.band);
+    harness.write(TRIM_REG, start.cal.trim);
+    harness.write(CTRL, 0x31);
+}
+
+double start_cycles(const OverrideStart& start, double offset)
+{
+    return samdip::aligned_start(start.held, start.frequency, start.release + 0.5 / start.held.fref, offset);
+}
+
 // START PHASES AND FREQUENCY ERRORS
 // ACQ is started from eight phases at 0 and +-1% error. None may settle at 180 degrees.
-void start_phases()
+void start_phases(const Parameters& p)
 {
     ++cases;
     std::printf("case start_phases: 8 phases at -1%%, 0 and +1%%\n");
     int runs = 0;
     double worst = 0.0;
     for (double error : {-0.01, 0.0, 0.01}) {
+        const OverrideStart start = override_start(p, error);
+        if (std::isnan(start.release)) {
+            check(false, format("pump released at %+.0f%%", error * 100));
+            continue;
+        }
         for (int phase = 0; phase < 8; ++phase) {
-            SimplePlantParameters parameters;
-            parameters.offset = -15e6 + error * 3.2e9;   // band 8 sits on 3.2 GHz at mid
-            parameters.start_phase = phase / 8.0;
-            SimplePlant plant(parameters);
-            Harness harness(plant);
-            harness.reset();
-            harness.write(CTRL, 0x31);
+            Harness harness(start.held, start_cycles(start, phase / 8.0));
+            start_overrides(harness, start);
             const bool locked = harness.run_until(TRACK, 3000);
-            const double settled = locked ? track_phase_error(harness, plant, 1000) : 1.0;
+            const bool same = std::fabs(harness.release_time() - start.release) < 1e-12;
+            const double settled = locked ? track_phase_error(harness, 1000) : 1.0;
             worst = std::max(worst, settled);
             ++runs;
-            if (!locked || settled > 0.1e-9)
+            if (!locked || !same || settled > 0.1e-9)
                 std::printf("  error %+.0f%%, phase %d/8: %s, phase error %.3f ns\n", error * 100, phase,
                             locked ? "locked" : "no lock", settled * 1e9);
+            check(same, format("released as in the first run at phase %.0f/8, %+.0f%%", phase, error * 100));
             check(locked && settled < 0.1e-9,
                   format("locks near 0 from phase %.0f/8 at %+.0f%%", phase, error * 100));
         }
@@ -435,40 +455,38 @@ void start_phases()
 // A leakage current makes the feedback lead or lag at lock, so the rising-edge detector
 // holds DN or UP when the mode changes. Dual mode is entered from TRACK by the mode
 // register and by a loss of lock, and neither may move the lock point by more than 0.2 ns.
-void dual_reentry()
+void dual_reentry(const Parameters& p)
 {
     ++cases;
     std::printf("case dual_reentry: from TRACK with the feedback leading and lagging\n");
     for (double leakage : {-1e-6, 1e-6}) {
-        SimplePlantParameters parameters;
-        parameters.offset = -15e6;
-        parameters.leakage = leakage;
-        SimplePlant plant(parameters);
-        Harness harness(plant);
-        harness.reset();
-        harness.write(CTRL, 0x31);
+        Parameters leaky = p;
+        leaky.leakage = leakage;
+        const OverrideStart start = override_start(leaky, 0.0);
+        Harness harness(start.held, start_cycles(start, 0.0));
+        start_overrides(harness, start);
         if (!harness.run_until(TRACK, 3000)) {
             check(false, format("locks with %+.0f uA of leakage", leakage * 1e6));
             continue;
         }
         harness.cycles(1500);
-        const double single = plant.phase_error();
+        const double single = harness.phase_error();
         harness.write(CTRL, 0x35);
         double worst = 0.0;
         for (int i = 0; i < 1500; ++i) {
             harness.cycle();
-            worst = std::max(worst, std::fabs(plant.phase_error() - single));
+            worst = std::max(worst, std::fabs(harness.phase_error() - single));
         }
-        const double dual = plant.phase_error();
+        const double dual = harness.phase_error();
         check(harness.state() == TRACK && !harness.lol() && worst < 0.2e-9,
               format("mode write to dual keeps lock with %+.0f uA of leakage", leakage * 1e6));
 
         harness.write(CTRL, 0x31);
         harness.cycles(1500);
-        plant.shift(32e6);
+        harness.shift(0.01 * samdip::band_target_hz);
         const bool relocked = harness.run_until(ACQ, 300) && harness.run_until(TRACK, 2000);
         harness.cycles(1500);
-        const double again = plant.phase_error();
+        const double again = harness.phase_error();
         std::printf("  leakage %+.0f uA: phase error %.1f ps single, %.1f ps dual (worst move %.1f ps), "
                     "%.1f ps after the jump\n",
                     leakage * 1e6, single * 1e12, dual * 1e12, worst * 1e12, again * 1e12);
@@ -479,28 +497,49 @@ void dual_reentry()
 
 }  // namespace
 
+// The first parameter file is the nominal corner, which the cases that need one corner use.
 int main(int argc, char** argv)
 {
-    // The dense sweep alone, 175 points
-    if (argc > 1 && std::string(argv[1]) == "--dense") {
-        kcal_sweep(true);
+    bool dense = false;
+    std::vector<Parameters> corners;
+    try {
+        for (int k = 1; k < argc; ++k) {
+            if (std::string(argv[k]) == "--dense")
+                dense = true;
+            else
+                corners.push_back(samdip::read_parameters(argv[k]));
+        }
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic-bench: %s\n", error.what());
+        return 2;
+    }
+    if (corners.empty()) {
+        std::fprintf(stderr, "usage: logic-bench [--dense] PARAMS...\n");
+        return 2;
+    }
+
+    // The dense sweep alone, 175 points a file
+    if (dense) {
+        for (const Parameters& p : corners)
+            kcal_sweep(p, true);
         std::printf("failures = %d\n", failures);
         std::printf("cases = %d\n", cases);
         return failures == 0 ? 0 : 1;
     }
 
-    cold_start("cold_nominal", 150e6, 1.80, 12e6);
-    cold_start("cold_slow", 100e6, 1.71, -20e6);
-    cold_start("cold_fast", 220e6, 1.89, 41e6);
-    kcal_sweep(false);
-    cal_fail_gain();
-    cal_fail_band();
-    lol_jump();
-    lol_count();
-    acq_timeout();
-    registers();
-    start_phases();
-    dual_reentry();
+    const Parameters& nominal = corners.front();
+    for (const Parameters& p : corners)
+        cold_start(p);
+    for (const Parameters& p : corners)
+        kcal_sweep(p, false);
+    cal_fail_gain(nominal);
+    cal_fail_band(nominal);
+    lol_jump(nominal);
+    lol_count(nominal);
+    acq_timeout(nominal);
+    registers(nominal);
+    start_phases(nominal);
+    dual_reentry(nominal);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);

@@ -1,81 +1,53 @@
 #include "harness.hpp"
 
-#include "Vsamdip_ctrl.h"
-#include "verilated.h"
+#include <cmath>
+
+using namespace samdip;
 
 long Harness::violations = 0;
 
-Harness::Harness(Plant& plant)
-    : plant_(plant), context_(std::make_unique<VerilatedContext>()),
-      top_(std::make_unique<Vsamdip_ctrl>(context_.get()))
+// The logic, with far held low on request, and the engine that runs it
+struct Harness::Bench : Controller {
+    LogicController logic;
+    bool far_low = false;
+    std::unique_ptr<Engine> engine;
+
+    void clock_ref(bool level, double time) override { logic.clock_ref(level, time); }
+    void clock_fb(bool level, double time) override { logic.clock_fb(level, time); }
+    void set_far(bool far) override { logic.set_far(far && !far_low); }
+    ControlOutputs outputs() const override { return logic.outputs(); }
+};
+
+Harness::Harness(const Parameters& parameters, double start_cycles)
+    : parameters_(parameters), bench_(std::make_unique<Bench>()), period_(1 / parameters.fref)
 {
-    top_->clk = 0;
-    top_->fbclk = 0;
-    top_->__SYM__far = 0;
-    top_->reg_we = 0;
-    top_->reg_addr = 0;
-    top_->reg_wdata = 0;
-    top_->rst_n = 1;
-    top_->eval();
+    EngineStart start;
+    start.vctrl = start.vzero = parameters_.preset[1];
+    start.osc_cycles = start_cycles;
+    start.stop_on_overload = false;
+    bench_->engine = std::make_unique<Engine>(parameters_, *bench_, Reference(0.25 * period_, period_), start);
+    controls_ = bench_->logic.outputs();
 }
 
-Harness::~Harness()
-{
-    top_->final();
-}
+Harness::~Harness() = default;
+
+const LogicController& Harness::logic() const { return bench_->logic; }
 
 void Harness::reset()
 {
-    top_->rst_n = 0;
-    top_->eval();
+    bench_->logic.hold_reset(true);
     cycles(4);
-    top_->rst_n = 1;
-    top_->eval();
+    bench_->logic.hold_reset(false);
     cycles(4);
-}
-
-void Harness::half_cycle()
-{
-    const double end = time_ + half_period_;
-    events_.clear();
-    plant_.advance(end, controls_, events_);
-    for (const PlantEvent& event : events_) {
-        if (event.kind == PlantEvent::Kind::fbclk)
-            top_->fbclk = event.level;
-        else
-            top_->__SYM__far = event.level;
-        top_->eval();
-    }
-    time_ = end;
-    top_->clk = !top_->clk;
-    top_->eval();
-}
-
-void Harness::sample()
-{
-    controls_.pd = top_->pd;
-    controls_.fast = top_->fast;
-    controls_.band = top_->band;
-    controls_.trim = top_->trim;
-    controls_.dual = top_->dual;
-    controls_.pump_en = top_->pump_en;
-    controls_.preset = top_->preset;
-    controls_.plev = top_->plev;
-
-    const int now = state();
-    check_outputs(now);
-    if (now != last_state_) {
-        transitions_.push_back({cycle_, last_state_, now});
-        last_state_ = now;
-    }
 }
 
 void Harness::cycle()
 {
-    half_cycle();
+    bench_->engine->advance(time_ + 0.5 * period_);
     ++cycle_;
     sample();
-    half_cycle();
+    bench_->engine->advance(time_ + period_);
+    time_ += period_;
 }
 
 void Harness::cycles(long count)
@@ -96,32 +68,38 @@ bool Harness::run_until(int target, long limit)
 
 void Harness::write(int address, int data)
 {
-    top_->reg_addr = address;
-    top_->reg_wdata = data;
-    top_->reg_we = 1;
-    top_->eval();
+    bench_->logic.post(address, data);
     cycle();
-    top_->reg_we = 0;
-    top_->eval();
 }
 
-int Harness::read(int address)
+void Harness::sample()
 {
-    const int saved = top_->reg_addr;
-    top_->reg_addr = address;
-    top_->eval();
-    const int data = top_->reg_rdata;
-    top_->reg_addr = saved;
-    top_->eval();
-    return data;
+    controls_ = bench_->logic.outputs();
+    const int now = state();
+    check_outputs(now);
+    if (now != last_state_) {
+        transitions_.push_back({cycle_, last_state_, now});
+        last_state_ = now;
+    }
+}
+
+double Harness::phase_error() const { return bench_->engine->last_error(); }
+double Harness::release_time() const { return bench_->engine->release_time(); }
+void Harness::shift(double hertz) { bench_->engine->shift_frequency(hertz); }
+void Harness::break_pump() { bench_->engine->open_pump(true); }
+
+void Harness::hold_far_low()
+{
+    bench_->far_low = true;
+    bench_->logic.set_far(false);
 }
 
 void Harness::check_outputs(int now)
 {
-    const LoopControls& c = controls_;
+    const ControlOutputs& c = controls_;
     const bool band_override = (read(CTRL) & 0x10) != 0;
-    bool good = c.pd == (now == OFF) && c.fast == (now == BIAS) && bool(top_->locked) == (now == TRACK)
-             && bool(top_->cal_fail) == (now == FAIL) && c.preset == !c.pump_en && c.plev != 3;
+    bool good = c.pd == (now == OFF) && c.fast == (now == BIAS) && locked() == (now == TRACK)
+             && cal_fail() == (now == FAIL) && c.preset == !c.pump_en && c.plev != 3;
     good = good && (!c.pump_en || now == ACQ || now == TRACK) && (!c.dual || c.pump_en);
     good = good && (now == KCAL ? c.plev != 0 : (now == ACQ || c.plev == 0));
     good = good && (now != BIAS || band_override || c.band == 8);
@@ -151,7 +129,3 @@ long Harness::time_in(int target, int occurrence) const
     }
     return -1;
 }
-
-bool Harness::locked() const { return top_->locked; }
-bool Harness::lol() const { return top_->lol; }
-bool Harness::cal_fail() const { return top_->cal_fail; }

@@ -1,13 +1,9 @@
 #pragma once
 
-#include <array>
 #include <memory>
 #include <vector>
 
-#include "plant.hpp"
-
-class VerilatedContext;
-class Vsamdip_ctrl;
+#include "logic.hpp"
 
 // STATE CODES IN STATUS
 enum State { OFF = 0, BIAS = 1, BAND = 2, KCAL = 3, ACQ = 4, TRACK = 5, FAIL = 6 };
@@ -21,11 +17,12 @@ struct Transition {
     int to;
 };
 
-// Runs the Verilated samdip_ctrl against a plant, half a reference period at a time.
-// Between calls the reference clock is low, just before a rising edge.
+// The model's engine runs the loop around the Verilated samdip_ctrl, one reference
+// period at a time. The reference rises a quarter period into each cycle, and between
+// calls the clock is low.
 class Harness {
 public:
-    explicit Harness(Plant& plant);
+    explicit Harness(const samdip::Parameters& parameters, double start_cycles = 0.0);
     ~Harness();
 
     void reset();
@@ -33,32 +30,39 @@ public:
     void cycles(long count);
     bool run_until(int state, long limit);       // true when the state was reached
     void write(int address, int data);
-    int read(int address);
+    int read(int address) const { return logic().read(address); }
 
-    int state() { return read(STATUS) >> 5; }
+    int state() const { return logic().state(); }
     long cycle_count() const { return cycle_; }
-    const LoopControls& controls() const { return controls_; }
+    const samdip::ControlOutputs& controls() const { return controls_; }
     long time_in(int state, int occurrence = 0) const;   // cycles, -1 when never left
     long entered(int state, int occurrence = 0) const;   // cycle, -1 when never entered
-    bool locked() const;
-    bool lol() const;
-    bool cal_fail() const;
+    bool locked() const { return logic().locked(); }
+    bool lol() const { return logic().lol(); }
+    bool cal_fail() const { return logic().cal_fail(); }
+
+    // The loop
+    double phase_error() const;                  // fb less ref at the last rising comparison
+    double release_time() const;                 // NaN until the pump first runs
+    double time() const { return time_; }
+    void shift(double hertz);                    // every band
+    void break_pump();
+    void hold_far_low();
 
     static long violations;   // cycles whose outputs disagree with the state, over every harness
 
 private:
-    void half_cycle();
+    struct Bench;
+    const samdip::LogicController& logic() const;
     void sample();
     void check_outputs(int state);
 
-    Plant& plant_;
-    std::unique_ptr<VerilatedContext> context_;
-    std::unique_ptr<Vsamdip_ctrl> top_;
-    LoopControls controls_;
-    std::vector<PlantEvent> events_;
+    samdip::Parameters parameters_;
+    std::unique_ptr<Bench> bench_;
+    samdip::ControlOutputs controls_;
     std::vector<Transition> transitions_;
     double time_ = 0.0;
-    double half_period_ = 5e-9;
+    double period_;
     long cycle_ = 0;
     int last_state_ = OFF;
 };

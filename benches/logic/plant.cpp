@@ -3,135 +3,60 @@
 #include <algorithm>
 #include <cmath>
 
-namespace {
-constexpr double step_limit = 25e-12;
-constexpr int divide_ratio = 32;
-const double ladder[3] = {0.47, 0.39, 0.56};
+#include "logic.hpp"
+
+using namespace samdip;
+
+double ladder_kvco(const Parameters& p, int band)
+{
+    const TuningCurve curve = band_curve(p, band);
+    return (curve.at(p.preset[2]) - curve.at(p.preset[0])) / (p.preset[2] - p.preset[0]);
 }
 
-double gain_ratio(int trim, double vdd, double kvco)
+double gain_ratio(const Parameters& p, int band, int trim)
 {
-    return std::pow(1.065, trim - 8) * (vdd / 1.8) * (kvco / 150e6);
+    return p.ip_trim[trim] * p.r1 * ladder_kvco(p, band) / p.ratio / gain_target;
 }
 
-SimplePlant::SimplePlant(const SimplePlantParameters& parameters)
-    : parameters_(parameters), phase_(parameters.start_phase)
+double band_error(const Parameters& p, int band)
 {
-    next_half_ = std::floor(phase_ * 2.0) / 2.0 + 0.5;
-    fbclk_ = phase_ - std::floor(phase_) < 0.5;
+    const double here = band_curve(p, band).at(p.preset[1]);
+    const int neighbour = band == band_count - 1 ? band - 1 : band + 1;
+    const double step = std::fabs(here - band_curve(p, neighbour).at(p.preset[1]));
+    return (here - band_target_hz) / step;
 }
 
-double SimplePlant::frequency(int band, double vctrl) const
+Parameters shifted(const Parameters& p, double hertz)
 {
-    return parameters_.center + (7.5 - band) * parameters_.band_step + parameters_.offset
-         + parameters_.kvco * (vctrl - 0.85);
+    Parameters result = p;
+    for (auto& band : result.band_f)
+        for (double& f : band)
+            f += hertz;
+    return result;
 }
 
-void SimplePlant::integrate(double duration, const LoopControls& controls)
+Parameters scaled(const Parameters& p, double kvco, double vdd)
 {
-    if (controls.pd || duration <= 0.0)
-        return;
-
-    // FILTER
-    double current = parameters_.leakage;
-    if (!parameters_.pump_broken) {
-        const double pump = parameters_.pump_current * std::pow(1.065, controls.trim - 8)
-                          * (parameters_.vdd / 1.8) * (22e3 / parameters_.r1);
-        current += pump * ((up_rise_ || up_fall_) ? 1.0 : 0.0);
-        current -= pump * ((down_rise_ || down_fall_) ? 1.0 : 0.0);
+    Parameters result = p;
+    const double ratio = vdd / p.vdd;
+    result.vdd = vdd;
+    for (double& level : result.preset)
+        level *= ratio;
+    for (double& current : result.ip_trim)
+        current *= ratio;
+    for (int b = 0; b < band_count; ++b) {
+        const double factor = kvco / ladder_kvco(result, b);
+        auto& f = result.band_f[b];
+        const double middle = f[1];
+        for (double& point : f)
+            point = middle + factor * (point - middle);
     }
-    if (controls.preset) {
-        const int level = std::clamp(controls.plev, 0, 2);
-        current += (ladder[level] * parameters_.vdd - vctrl_) / parameters_.tap_resistance;
-    }
-    const double resistor = (vctrl_ - vzero_) / parameters_.r1;
-    const double frequency_now = frequency(controls.band, vctrl_);
-    vctrl_ += (current - resistor) / parameters_.c2 * duration;
-    vzero_ += resistor / parameters_.c1 * duration;
-
-    // OSCILLATOR
-    phase_ += std::max(frequency_now, 0.0) / divide_ratio * duration;
+    return result;
 }
 
-void SimplePlant::settle_detectors(double now, std::vector<PlantEvent>& events)
+Parameters held(const Parameters& p, double vctrl)
 {
-    if (up_rise_ && down_rise_) {
-        phase_error_ = down_time_ - up_time_;
-        up_rise_ = down_rise_ = false;
-        const bool far = !far_held_low_ && std::fabs(phase_error_) > parameters_.far_window;
-        if (far != far_) {
-            far_ = far;
-            events.push_back({now, PlantEvent::Kind::far, far_});
-        }
-    }
-    if (up_fall_ && down_fall_)
-        up_fall_ = down_fall_ = false;
-
-    // Cross reset of the falling-edge detector
-    if ((up_rise_ && down_fall_) || (up_fall_ && down_rise_))
-        up_fall_ = down_fall_ = false;
-
-    if (!dual_)
-        up_fall_ = down_fall_ = false;
-    if (!enable_)
-        up_rise_ = down_rise_ = up_fall_ = down_fall_ = false;
-}
-
-void SimplePlant::advance(double end, const LoopControls& controls, std::vector<PlantEvent>& events)
-{
-    const double half = parameters_.reference_period / 2.0;
-    while (time_ < end) {
-        const double step_end = std::min(time_ + step_limit, end);
-
-        // NEXT EVENT IN THIS STEP
-        const double reference_time = next_reference_ * half;
-        double feedback_time = step_end + 1.0;
-        if (!controls.pd) {
-            const double rate = std::max(frequency(controls.band, vctrl_), 0.0) / divide_ratio;
-            if (rate > 0.0)
-                feedback_time = time_ + std::max(next_half_ - phase_, 0.0) / rate;
-        }
-        const double event_time = std::min(reference_time, feedback_time);
-        if (event_time > step_end) {
-            integrate(step_end - time_, controls);
-            time_ = step_end;
-            continue;
-        }
-
-        integrate(event_time - time_, controls);
-        time_ = event_time;
-
-        if (reference_time <= feedback_time) {
-            // REFERENCE EDGE
-            const bool rising = (next_reference_ % 2) == 0;
-            ++next_reference_;
-            if (rising) {
-                dual_ = controls.dual;
-                if (enable_ && !up_rise_) {
-                    up_rise_ = true;
-                    up_time_ = time_;
-                }
-            } else {
-                enable_ = controls.pump_en && !controls.pd;
-                if (enable_ && dual_)
-                    up_fall_ = true;
-            }
-        } else {
-            // FEEDBACK EDGE
-            // The edge is taken from its own count, so a crossing that rounding puts a
-            // hair early or late is never skipped.
-            phase_ = next_half_;
-            next_half_ += 0.5;
-            const bool rising = phase_ == std::floor(phase_);
-            fbclk_ = rising;
-            events.push_back({time_, PlantEvent::Kind::fbclk, fbclk_});
-            if (rising && enable_ && !down_rise_) {
-                down_rise_ = true;
-                down_time_ = time_;
-            }
-            if (!rising && enable_ && dual_)
-                down_fall_ = true;
-        }
-        settle_detectors(time_, events);
-    }
+    Parameters result = p;
+    result.preset = {vctrl, vctrl, vctrl};
+    return result;
 }

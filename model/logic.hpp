@@ -1,0 +1,108 @@
+#pragma once
+
+#include <memory>
+#include <vector>
+
+#include "model.hpp"
+
+namespace samdip {
+
+// REGISTERS AND STATES OF samdip_ctrl
+
+enum LogicRegister { reg_ctrl = 0, reg_band = 1, reg_trim = 2, reg_status = 3, reg_kcal = 4, reg_lockcfg = 5 };
+enum LogicState { state_off = 0, state_bias, state_band, state_kcal, state_acq, state_track, state_fail };
+
+constexpr int ctrl_enable = 0x01;
+constexpr int ctrl_band_override = 0x10;
+constexpr int ctrl_trim_override = 0x20;
+int ctrl_mode(DetectorMode mode);               // CTRL mode field, in place
+
+const char* state_name(int state);
+
+struct RegisterWrite {
+    int address;
+    int data;
+};
+
+struct LogicTransition {
+    double time;                                // reference rising edge that showed the new state
+    long cycle;
+    int from;
+    int to;
+};
+
+// VERILATED CONTROLLER
+// The reference drives clk, and every pin change is evaluated at once.
+class LogicController : public Controller {
+public:
+    LogicController();
+    ~LogicController() override;
+    LogicController(const LogicController&) = delete;
+    LogicController& operator=(const LogicController&) = delete;
+
+    // Reset and register writes on a clock of the controller's own, before the loop runs
+    void start(const std::vector<RegisterWrite>& writes);
+
+    void hold_reset(bool held);
+    void post(int address, int data);           // taken on the next reference rising edge
+    int read(int address) const;
+    int state() const { return read(reg_status) >> 5; }
+    bool locked() const;
+    bool lol() const;
+    bool cal_fail() const;
+    long cycles() const { return cycles_; }
+    const std::vector<LogicTransition>& transitions() const { return transitions_; }
+
+    void clock_ref(bool level, double time) override;
+    void clock_fb(bool level, double time) override;
+    void set_far(bool far) override;
+    ControlOutputs outputs() const override;
+
+private:
+    struct Top;
+    std::unique_ptr<Top> top_;
+    bool posted_ = false;
+    RegisterWrite write_{0, 0};
+    long cycles_ = 0;
+    int state_ = state_off;
+    std::vector<LogicTransition> transitions_;
+};
+
+// SCENARIOS THROUGH THE LOGIC
+
+// Ip R1 Kvco / N at trim 8, 1.8 V and 150 MHz/V, which the calibration holds
+constexpr double gain_target = 100e-6 * 22e3 * 150e6 / 32;
+
+// Oscillator phase at t = 0, in cycles, that puts the first fbclk rising edge after a
+// reference rise the given fraction of a period behind it, with vctrl held until then
+double aligned_start(const Parameters& p, double frequency, double ref_rise, double offset_cycles);
+
+double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode);
+LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index,
+                             DetectorMode mode, double release);
+LockSummary run_logic_lock(const Parameters& p);
+
+struct StartupRecord {
+    double time;
+    int state;
+    double vctrl;
+    double error;
+};
+
+struct StartupResult {
+    std::vector<LogicTransition> transitions;
+    double enabled;                             // the clock edge that took the enable write
+    double locked;
+    int band;
+    int trim;
+    int kcal;
+    double kvco;                                // at the lock point of the chosen band
+    double gain_ratio;                          // Ip R1 Kvco / N over its target
+    std::vector<StartupRecord> record;
+
+    double time_in(int state) const;            // first visit, s
+};
+
+StartupResult run_startup(const Parameters& p);
+
+}  // namespace samdip

@@ -1,0 +1,167 @@
+#include "logic.hpp"
+
+#include <cmath>
+
+namespace samdip {
+
+namespace {
+
+constexpr double first_rise = 5e-9;
+constexpr double lock_run = 15e-6;              // after the release
+constexpr double settled_max = 100e-12;
+constexpr double startup_limit = 400e-6;
+
+std::vector<RegisterWrite> override_writes(const Calibration& cal, DetectorMode mode)
+{
+    return {{reg_band, cal.band},
+            {reg_trim, cal.trim},
+            {reg_ctrl, ctrl_enable | ctrl_band_override | ctrl_trim_override | ctrl_mode(mode)}};
+}
+
+// Every ladder level at the start vctrl, so ACQ's preset holds the oscillator there
+Parameters held_at(const Parameters& p, double vctrl)
+{
+    Parameters held = p;
+    held.preset = {vctrl, vctrl, vctrl};
+    return held;
+}
+
+}  // namespace
+
+double aligned_start(const Parameters& p, double frequency, double ref_rise, double offset_cycles)
+{
+    const double at = ref_rise + offset_cycles / p.fref - p.divider_delay;
+    double start = std::fmod(-frequency * at, static_cast<double>(p.ratio));
+    if (start < 0)
+        start += p.ratio;
+    return start;
+}
+
+// LOCK THROUGH THE LOGIC
+// The overrides skip BAND and KCAL, so the release time depends on the logic alone.
+
+double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode)
+{
+    const Parameters held = held_at(p, cal.vctrl_lock);
+    LogicController logic;
+    logic.start(override_writes(cal, mode));
+    EngineStart start;
+    start.vctrl = start.vzero = cal.vctrl_lock;
+    Engine engine(held, logic, Reference(first_rise, 1 / p.fref), start);
+    engine.advance(8e-6);
+    const double release = engine.release_time();
+    if (std::isnan(release))
+        throw ModelError(std::string("logic did not release the pump within 8 us, state ") + state_name(logic.state()));
+    return release;
+}
+
+LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index,
+                             DetectorMode mode, double release)
+{
+    const double period = 1 / p.fref;
+    const double vctrl = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
+    const Parameters held = held_at(p, vctrl);
+
+    LogicController logic;
+    logic.start(override_writes(cal, mode));
+    EngineStart start;
+    start.vctrl = start.vzero = vctrl;
+    start.osc_cycles = aligned_start(p, band_curve(p, cal.band).at(vctrl), release + 0.5 * period, phase_index / 8.0);
+    Engine engine(held, logic, Reference(first_rise, period), start);
+    const EngineResult result = engine.run(release + lock_run);
+
+    const std::string name = "lock case " + std::to_string(error * 100) + "%, phase " + std::to_string(phase_index)
+                           + "/8: ";
+    if (result.reason == StopReason::overload)
+        throw ModelError(name + "VCO overload at " + std::to_string(result.stop_time * 1e6) + " us");
+    if (std::fabs(result.release_time - release) > 1e-12)
+        throw ModelError(name + "the pump was released at another time than in the dry run");
+    if (logic.state() != state_track || logic.lol() || (mode != DetectorMode::dual && logic.outputs().dual))
+        throw ModelError(name + "logic ended in " + state_name(logic.state()) + (logic.lol() ? " with lol" : "")
+                         + ", not in TRACK on the expected detector");
+
+    LockCase lock{error, phase_index, mode, 0.0, 0.0};
+    lock.lock_time = lock_time(result.phase, result.release_time, lock_band, lock.settled);
+    if (std::fabs(lock.settled) > settled_max)
+        throw ModelError(name + "settled at " + std::to_string(lock.settled * 1e12) + " ps, not at zero phase");
+    return lock;
+}
+
+LockSummary run_logic_lock(const Parameters& p)
+{
+    const Calibration cal = calibrate(p);
+    std::vector<LockCase> cases;
+    for (DetectorMode mode : {DetectorMode::automatic, DetectorMode::single}) {
+        const double release = logic_release(p, cal, mode);
+        for (double error : {0.01, -0.01})
+            for (int phase = 0; phase < 8; ++phase)
+                cases.push_back(run_logic_lock_case(p, cal, error, phase, mode, release));
+    }
+    return summarize_lock(cases);
+}
+
+// COLD START
+// From OFF with no overrides: the preset holds vctrl at mid while C1 charges from 0 V.
+
+double StartupResult::time_in(int state) const
+{
+    for (std::size_t k = 0; k < transitions.size(); ++k)
+        if (transitions[k].to == state) {
+            for (std::size_t j = k + 1; j < transitions.size(); ++j)
+                if (transitions[j].from == state)
+                    return transitions[j].time - transitions[k].time;
+            return std::numeric_limits<double>::quiet_NaN();
+        }
+    return std::numeric_limits<double>::quiet_NaN();
+}
+
+StartupResult run_startup(const Parameters& p)
+{
+    const double period = 1 / p.fref;
+    LogicController logic;
+    logic.start({{reg_ctrl, ctrl_enable}});
+    EngineStart start;
+    start.vctrl = p.preset[1];
+    start.vzero = 0.0;
+    Engine engine(p, logic, Reference(first_rise, period), start);
+
+    double locked = std::numeric_limits<double>::quiet_NaN();
+    for (double end = 1e-6; end <= startup_limit; end += 1e-6) {
+        if (engine.advance(end) == StopReason::overload)
+            throw ModelError("start-up stopped by VCO overload at " + std::to_string(engine.time() * 1e6) + " us");
+        if (std::isnan(locked) && logic.locked())
+            locked = logic.transitions().back().time;
+        if (logic.state() == state_fail)
+            throw ModelError("start-up ended in FAIL with cal_fail");
+        if (!std::isnan(locked) && end >= locked + 2e-6)
+            break;
+    }
+    if (std::isnan(locked))
+        throw ModelError(std::string("no lock within 400 us, state ") + state_name(logic.state()));
+    if (logic.state() != state_track)
+        throw ModelError(std::string("start-up left TRACK for ") + state_name(logic.state()));
+
+    StartupResult result{};
+    result.transitions = logic.transitions();
+    result.enabled = first_rise - period;
+    result.locked = locked;
+    const ControlOutputs out = logic.outputs();
+    result.band = out.band;
+    result.trim = out.trim;
+    result.kcal = logic.read(reg_kcal);
+    const TuningCurve curve = band_curve(p, result.band);
+    result.kvco = curve.slope(curve.solve(p.ratio * p.fref));
+    result.gain_ratio = p.ip_trim[result.trim] * p.r1 * result.kvco / p.ratio / gain_target;
+
+    const EngineResult run = engine.result();
+    std::size_t next = 0;
+    int state = state_off;
+    for (const PhaseRecord& r : run.phase) {
+        while (next < result.transitions.size() && result.transitions[next].time <= r.time)
+            state = result.transitions[next++].to;
+        result.record.push_back({r.time, state, r.vctrl, r.error});
+    }
+    return result;
+}
+
+}  // namespace samdip
