@@ -1,6 +1,6 @@
 # Loop model
 
-The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command, `build/bin/samdip-model`, on top. It reads one corner's parameters, picks the band and the trim as the logic does, and then runs the loop in one of three ways. A linear analysis gives the bandwidth rows. An exact event-driven engine runs the two detectors, the pump, the filter, the oscillator and the dividers edge by edge under a controller, and gives lock time and the settling run that is compared with the transistors. A sampled-loop engine runs the difference equation of "A novel dual PFD charge-pump phase locked loop" for its stability cases. A fourth part integrates jitter from noise sources. The engines do not depend on Verilator. The Verilated `samdip_ctrl` is meant to plug in through the same controller interface as the built-in sequencer.
+The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command, `build/bin/samdip-model`, on top. It reads one corner's parameters, picks the band and the trim as the logic does, and then runs the loop in one of three ways. A linear analysis gives the bandwidth rows. An exact event-driven engine runs the two detectors, the pump, the filter, the oscillator and the dividers edge by edge under a controller, and gives lock time and the settling run that is compared with the transistors. A sampled-loop engine runs the difference equation of "A novel dual PFD charge-pump phase locked loop" for its stability cases. A fourth part integrates jitter from noise sources. The exact engine runs under a controller, which is either the Verilated `samdip_ctrl` or a built-in sequencer that the reference's cases and the settling run use. The engines themselves do not depend on Verilator, and programs that link the library link `CTRL_LIB` after it, with `-pthread`.
 
 ## Parameters
 
@@ -54,13 +54,19 @@ The engine advances from event to event. Between events the pump current is cons
 - Dividers. `fbclk` toggles every N/2 oscillator cycles. The rising edge reaches the pin after `divider_delay_s` and the falling edge after `divider_delay_s + fb_fall_offset_s`. The static offset delays the reference or the feedback path inside the detector.
 - Controller. The engine calls `clock_ref(level, time)` and `clock_fb(level, time)` at the pins' edges and `set_far(bool)` at each rising comparison, and reads `outputs()` (pd, fast, band, trim, dual, pump_en, preset, plev) after each call. Band, trim and preset act at once, `pump_en` and `dual` through the detector's retiming.
 
+## Controllers
+
+`LogicController` (`model/logic.hpp`) drives the Verilated `samdip_ctrl`. The reference's edges drive `clk`, the `fbclk` pin's edges drive `fbclk`, and `far` follows the engine's flag, each evaluated at once. Its outputs are read after every call, and `locked`, `lol`, `cal_fail` and the register port are read through the controller. Before the engine runs, `start` holds `rst_n` low for one cycle of the controller's own clock, waits out the two-edge release, and makes the given register writes one cycle each. While the engine runs, a posted write is taken on the next reference rising edge. The controller records each change of STATUS.state with the time of the edge that showed it.
+
 The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then stays in dual mode (ACQ) until `far` has been low at LOCKCFG = 448 reference rising edges in a row, and drops `dual` (TRACK). It can also hold dual mode until a set time, or run single-edge throughout.
 
 The phase error of a cycle is the nearest `fbclk` rising edge less the reference rising edge, positive when `fbclk` is late, as `samdip-measure` takes it.
 
 ## Scenarios
 
-`samdip-model lock` starts in the calibrated band and trim with vctrl (and C1) set so that the oscillator runs 1% fast or slow, from 8 reference start phases an eighth of a period apart. The sequencer raises `pump_en` on the first reference rising edge after 45 ns, and each run lasts 15 µs. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 dual-then-single runs, `lock_time_single_us` the worst of 16 single-edge runs, and `dual_speedup_pct` is 100·(single − dual)/single.
+`samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
+
+`samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 10.31e6/s (100 µA, 22 kΩ, 150 MHz/V, N = 32). The ratio uses the Kvco at the lock point, while KCAL sees the secant over the ladder, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
 `samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
 
@@ -105,6 +111,7 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 - The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g stands for everything that makes the real pump's charge differ from Ip times the pulse width.
 - The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
 - The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five.
+- vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
 
 ## Results on the test parameters
 
@@ -113,9 +120,24 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 | Command | Figures |
 |---|---|
 | `samdip-model linear` | band 8, trim 10, K = 12.99e6/s, `bw_mhz` 2.94, `peaking_db` 0.80, `acq_bw_mhz` 5.43 |
-| `samdip-model lock` | `lock_time_us` 3.15, `lock_time_single_us` 3.58, `dual_speedup_pct` 12.0 |
+| `samdip-model lock` | `lock_time_us` 3.13, `lock_time_single_us` 3.54, `dual_speedup_pct` 11.6 |
+| `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 87.04 µs, ACQ 6.0 µs, `time_to_locked_us` 110.35, band 8, trim 10, `gain_ratio` 1.059 |
 | `samdip-model step` | start error 999 ps, mean 14.9 ps and wander 1.7 ps over 1.8 to 2.0 µs |
 | `make model-bench` | about 0.2 to 0.4 ms of CPU a simulated microsecond, about 1000 events a microsecond |
+
+## Logic bench
+
+The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%.
+
+Until the model bench writes `tt.params`, `ss_hot.params` and `ff_cold.params`, the bench runs on `typical.params` and two more made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script.
+
+| File | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | Cold start band, trim, ladder K ratio |
+|---|---|---|---|---|
+| `typical.params` | 3.13 | 3.54 | 11.6 | 8, 10, 0.981 |
+| `slow.params` | 5.14 | 4.90 | −4.9 | 8, 15, 1.000 |
+| `fast.params` | 2.30 | 2.34 | 1.7 | 8, 1, 0.975 |
+
+On `slow.params` the automatic mode is slower than the single-edge one, and over 5 µs. The logic leaves dual mode 4.6 to 4.8 µs after the release, when the mean error over the last 0.3 µs still lies up to 9 ps from the settled value of 12.3 ps, and the worst cases enter the ±10 ps band only after the switch. The dense sweep (`make logic-sweep`, 175 points a file) keeps K within 4.2% of its target on all three files.
 
 ## Commands
 
@@ -123,6 +145,7 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 |---|---|
 | `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
 | `lock --params F` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases` |
+| `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
 | `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S]` | `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
 | `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
