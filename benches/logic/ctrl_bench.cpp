@@ -48,6 +48,33 @@ double track_phase_error(Harness& harness, long count)
     return worst;
 }
 
+// BENCH ARITHMETIC
+// The plant variants and the K ratio against answers worked by hand from the file
+void bench_arithmetic(const Parameters& p)
+{
+    ++cases;
+    std::printf("case bench_arithmetic: scaled curves, supply, shift and K ratio on %s\n", p.corner.c_str());
+    const Parameters flat = scaled(p, 150e6, 1.71);
+    bool slopes = true;
+    for (int band = 0; band < samdip::band_count; ++band)
+        slopes = slopes && std::fabs(ladder_kvco(flat, band) / 150e6 - 1.0) < 1e-9;
+    check(slopes, "every band scaled to a ladder Kvco of 150 MHz/V");
+    check(std::fabs(flat.preset[1] - p.preset[1] * 1.71 / p.vdd) < 1e-12 && flat.vdd == 1.71,
+          "ladder scaled with the supply");
+    const double by_hand = p.ip_trim[11] * (1.71 / p.vdd) * p.r1 * 150e6 / p.ratio / (100e-6 * 22e3 * 150e6 / 32);
+    check(std::fabs(gain_ratio(flat, 4, 11) - by_hand) < 1e-12, "K ratio from Ip R1 Kvco / N");
+    check(std::fabs(gain_ratio(scaled(p, 300e6, 1.71), 4, 11) - 2 * by_hand) < 1e-9, "K ratio doubles with Kvco");
+
+    const samdip::TuningCurve before = samdip::band_curve(p, 6), after = samdip::band_curve(shifted(p, 7e6), 6);
+    check(std::fabs(after.at(0.9) - before.at(0.9) - 7e6) < 1e-3, "shift moves a band by its frequency");
+    const double step = before.at(p.preset[1]) - samdip::band_curve(p, 7).at(p.preset[1]);
+    check(std::fabs(band_error(p, 6) - (before.at(p.preset[1]) - 3.2e9) / step) < 1e-12, "band error in steps");
+    check(std::fabs(band_error(shifted(p, 0.5 * step), 6) - band_error(p, 6) - 0.5) < 1e-9,
+          "half a step of shift is half a step of error");
+    const Parameters hold = held(p, 0.77);
+    check(hold.preset[0] == 0.77 && hold.preset[1] == 0.77 && hold.preset[2] == 0.77, "held ladder");
+}
+
 // COLD START TO LOCK
 void cold_start(const Parameters& p)
 {
@@ -528,6 +555,7 @@ int main(int argc, char** argv)
     }
 
     const Parameters& nominal = corners.front();
+    bench_arithmetic(nominal);
     for (const Parameters& p : corners)
         cold_start(p);
     for (const Parameters& p : corners)
