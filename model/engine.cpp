@@ -362,8 +362,7 @@ struct Engine::State {
         if (rising && enable_rise && !up_rise) {
             up_rise = true;
             up_time = t;
-        }
-        else if (!rising && enable_fall && !up_fall)
+        } else if (!rising && enable_fall && !up_fall)
             up_fall = true;
         detectors_changed();
     }
@@ -373,8 +372,7 @@ struct Engine::State {
         if (rising && enable_rise && !dn_rise) {
             dn_rise = true;
             dn_time = t;
-        }
-        else if (!rising && enable_fall && !dn_fall)
+        } else if (!rising && enable_fall && !dn_fall)
             dn_fall = true;
         detectors_changed();
     }
@@ -597,7 +595,6 @@ EngineResult Engine::result()
 }
 
 double Engine::time() const { return state_->t; }
-double Engine::vctrl() const { return state_->v; }
 double Engine::last_error() const { return state_->last_error; }
 double Engine::release_time() const { return state_->result.release_time; }
 

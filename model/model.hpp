@@ -238,7 +238,6 @@ public:
     StopReason advance(double end);
     EngineResult result();
     double time() const;
-    double vctrl() const;
     double last_error() const;          // fb less ref at the rising detector's last comparison, NaN before
     double release_time() const;        // NaN until the rising detector leaves reset
 

@@ -478,6 +478,64 @@ void test_lock_time()
     check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
 }
 
+// ENGINE IN STEPS
+
+void test_engine_steps()
+{
+    const Parameters p = parse_text(typical_text());
+
+    // Many short steps give the edges of one long run
+    auto lock_run = [&p](bool stepped) {
+        HoldController hold(running(true));
+        EngineStart start;
+        start.enabled = true;
+        start.vctrl = start.vzero = band_curve(p, 8).solve(3.2e9 * 1.01);
+        Engine engine(p, hold, Reference(5e-9, 10e-9), start);
+        if (!stepped)
+            return engine.run(2e-6);
+        for (double end = 7e-9; end < 2e-6; end += 7e-9)
+            engine.advance(end);
+        engine.advance(2e-6);
+        return engine.result();
+    };
+    const EngineResult whole = lock_run(false), stepped = lock_run(true);
+    bool same = whole.fb_rise.size() == stepped.fb_rise.size() && whole.fb_rise.size() > 150;
+    for (std::size_t k = 0; same && k < whole.fb_rise.size(); ++k)
+        same = std::fabs(whole.fb_rise[k] - stepped.fb_rise[k]) < 1e-18;
+    check(same, "a run in 7 ns steps gives the edges of one run");
+
+    // With the pump open the phase holds, and the detector sees fb less ref less the static offset
+    for (double offset : {0.3, -0.1}) {
+        HoldController hold(running(false));
+        EngineStart start;
+        start.enabled = true;
+        start.vctrl = start.vzero = p.preset[1];
+        const double f = band_curve(p, 8).at(p.preset[1]);
+        start.osc_cycles = aligned_start(p, f, 5e-9, offset);
+        Engine engine(p, hold, Reference(5e-9, 10e-9), start);
+        engine.open_pump(true);
+        check(std::isnan(engine.last_error()), "no comparison before the run");
+        engine.advance(15e-9);
+        check_near(engine.last_error(), offset * 10e-9 - p.static_offset, 1e-15,
+                   "first comparison with fb " + std::to_string(offset) + " of a period late");
+    }
+
+    // A frequency shift moves the divider period
+    ControlOutputs out = running(false);
+    out.pump_en = false;
+    out.preset = true;
+    HoldController hold(out);
+    EngineStart start;
+    start.vctrl = start.vzero = p.preset[1];
+    Engine engine(p, hold, Reference(5e-9, 10e-9), start);
+    engine.advance(0.5e-6);
+    engine.shift_frequency(32e6);
+    const EngineResult run = engine.run(1e-6);
+    const double f = band_curve(p, 8).at(p.preset[1]) + 32e6;
+    const std::size_t last = run.fb_rise.size() - 1;
+    check_near(run.fb_rise[last] - run.fb_rise[last - 1], 32 / f, 1e-18, "divider period after a shift");
+}
+
 // THE VERILATED LOGIC
 
 void test_logic()
@@ -847,6 +905,7 @@ int main(int argc, char** argv)
         {"lock time", test_lock_time},
         {"reference cases", test_reference_cases},
         {"jitter", test_jitter},
+        {"engine steps", test_engine_steps},
         {"logic", test_logic},
     };
 
