@@ -58,6 +58,8 @@ The engine advances from event to event. Between events the pump current is cons
 
 `LogicController` (`model/logic.hpp`) drives the Verilated `samdip_ctrl`. The reference's edges drive `clk`, the `fbclk` pin's edges drive `fbclk`, and `far` follows the engine's flag, each evaluated at once. Its outputs are read after every call, and `locked`, `lol`, `cal_fail` and the register port are read through the controller. Before the engine runs, `start` holds `rst_n` low for one cycle of the controller's own clock, waits out the two-edge release, and makes the given register writes one cycle each. While the engine runs, a posted write is taken on the next reference rising edge. The controller records each change of STATUS.state with the time of the edge that showed it.
 
+The engine can also run in steps, advancing to one time after another and giving its result at the end, with the same edges as a single run. Between steps a program can read the rising detector's last comparison, move every band by a frequency or open the pump, which the logic bench uses for its loss-of-lock and timeout cases.
+
 The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then stays in dual mode (ACQ) until `far` has been low at LOCKCFG = 448 reference rising edges in a row, and drops `dual` (TRACK). It can also hold dual mode until a set time, or run single-edge throughout.
 
 The phase error of a cycle is the nearest `fbclk` rising edge less the reference rising edge, positive when `fbclk` is late, as `samdip-measure` takes it.
