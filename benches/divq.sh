@@ -22,6 +22,7 @@ deck() {
         -e "s|@CELLS@|$cells|" \
         -e "s|@BENCH@|$root/benches/divq|" \
         -e "s|@V20@|$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')|g" \
+        -e "s|@V50@|$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')|g" \
         -e "s|@V80@|$(awk -v v="$vdd" 'BEGIN { print 0.8 * v }')|g" \
         "benches/divq/$1.sp" > "$run/$1.sp"
 }
@@ -53,10 +54,10 @@ simulate quad
 simulate range
 
 # QUADRATURE AND DUTY AT CLK_I, CLK_Q
-"$measure" quad --file "$run/quad.dat" --i "v(clk_i)" --q "v(clk_q)" --from 16e-9 --to 30e-9 > "$run/quad.txt" \
+"$measure" quad --file "$run/quad.dat" --i "v(clk_i)" --q "v(clk_q)" --from 16e-9 --to 28e-9 > "$run/quad.txt" \
     || fail "samdip-measure quad failed on $run/quad.dat"
 grep -E "^(quad_error_ps|quad_rise_ps|quad_fall_ps|duty_i_pct|duty_q_pct) = " "$run/quad.txt"
-"$measure" quad --file "$run/quad.dat" --i di --q dq --threshold 0 --from 16e-9 --to 30e-9 > "$run/quad_divq.txt" \
+"$measure" quad --file "$run/quad.dat" --i di --q dq --threshold 0 --from 16e-9 --to 28e-9 > "$run/quad_divq.txt" \
     || fail "samdip-measure quad failed on $run/quad.dat"
 awk '$1 == "quad_error_ps" { printf "quad_divq_ps = %s\n", $3 }' "$run/quad_divq.txt"
 
@@ -79,13 +80,14 @@ awk -v pi="$(result swing_i quad)" -v pq="$(result swing_q quad)" \
 # BUFFER DELAY AND EDGES
 for edge in rise fall; do
     "$measure" delay --file "$run/quad.dat" --start di --stop "v(clk_i)" --edge "$edge" \
-        --from 16e-9 --to 30e-9 --name "c2c_delay_${edge}_s" > "$run/delay_$edge.txt" \
+        --from 16e-9 --to 28e-9 --name "c2c_delay_${edge}_s" > "$run/delay_$edge.txt" \
         || fail "samdip-measure delay failed on $run/quad.dat"
     awk -v e="$edge" '$2 == "=" { printf "c2c_delay_%s_ps = %.2f\n", e, $3 * 1e12 }' "$run/delay_$edge.txt"
 done
-awk -v r="$(result clk_rise quad)" -v f="$(result clk_fall quad)" 'BEGIN {
+awk -v r="$(result clk_rise quad)" -v f="$(result clk_fall quad)" -v d="$(result divq_delay quad)" 'BEGIN {
     printf "clk_rise_ps = %.2f\n", r * 1e12
     printf "clk_fall_ps = %.2f\n", f * 1e12
+    printf "divq_delay_ps = %.2f\n", d * 1e12
 }'
 
 # INPUT RANGE

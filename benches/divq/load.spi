@@ -17,10 +17,10 @@ Xphyq clk_q vss vss vdd vdd phy_q sky130_fd_sc_hd__clkinv_4
 Cwphyi phy_i vss 20f $ wire estimate
 Cwphyq phy_q vss 20f $ wire estimate
 
-* TSPC INPUT AND ITS MATCHED DUMMY
-Cwfb fbclk vss 10f $ wire estimate
-Cwdm dummy vss 10f $ wire estimate
-XMfbn vss fbclk vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMfbp vdd fbclk vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMdmn vss dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMdmp vdd dummy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* FEEDBACK DIVIDER AND THE DUMMY LOAD
+Cwclkfb fbclk vss 15f $ wire estimate
+Cwclkdummy dummy vss 15f $ wire estimate
+Xdiv16 vdd vss fbclk div16_out samdip_div16
+Cwdiv16 div16_out vss 20f $ wire estimate
+XMdummyn vss dummy vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMdummyp vdd dummy vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16

@@ -43,21 +43,27 @@ Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p 30n 10n 3p
+tran 3p 28n 10n 3p
 let di = v(ip) - v(in)
 let dq = v(qp) - v(qn)
 let dck = v(outp) - v(outn)
-meas tran swing_i pp di from=16n to=30n
-meas tran swing_q pp dq from=16n to=30n
-meas tran swing_ck pp dck from=16n to=30n
-meas tran cm_ck avg v(outp) from=16n to=30n
-meas tran idiv avg i(vddd) from=16n to=30n
-meas tran ibuf avg i(vddc) from=16n to=30n
+meas tran swing_i pp di from=16n to=28n
+meas tran swing_q pp dq from=16n to=28n
+meas tran swing_ck pp dck from=16n to=28n
+meas tran cm_ck avg v(outp) from=16n to=28n
+meas tran idiv avg i(vddd) from=16n to=28n
+meas tran ibuf avg i(vddc) from=16n to=28n
 * edges after a low and a high level, so each pair of crossings lies on one edge
 meas tran low_at when v(clk_i)=@V20@ fall=1 td=16n
 meas tran high_at when v(clk_i)=@V80@ rise=1 td=16n
 meas tran clk_rise trig v(clk_i) val=@V20@ rise=1 td=$&low_at targ v(clk_i) val=@V80@ rise=1 td=$&low_at
 meas tran clk_fall trig v(clk_i) val=@V80@ fall=1 td=$&high_at targ v(clk_i) val=@V20@ fall=1 td=$&high_at
+* tank crossing behind a rising edge of the feedback clock, traced back through I
+meas tran fb_at when v(fbclk)=@V50@ rise=1 td=20n
+meas tran di_at when di=0 rise=last from=18n to=$&fb_at
+meas tran ck_at when dck=0 rise=last from=18n to=$&di_at
+let divq_delay = fb_at - ck_at
+print divq_delay
 wrdata quad.dat v(clk_i) v(clk_q) di dq
 .endc
 .end

@@ -37,14 +37,15 @@ Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 .control
 set wr_singlescale
 set wr_vecnames
-tran 4p 16n 6n 4p
+* 50 steps a cycle of the input, enough to tell the division and the swing
+tran 7p 16n 6n 7p
 let di = v(ip) - v(in)
 let dq = v(qp) - v(qn)
 meas tran swing_low pp di from=8n to=16n
 wrdata range_2p8.dat di dq
 alterparam fck=3.6e9
 reset
-tran 3p 16n 6n 3p
+tran 5.5p 16n 6n 5.5p
 let di = v(ip) - v(in)
 let dq = v(qp) - v(qn)
 meas tran swing_high pp di from=8n to=16n
