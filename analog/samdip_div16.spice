@@ -11,7 +11,7 @@ XS4 vdd vss c4 q samdip_div16_static_flop
 * OUTPUT DRIVER
 XMP1 qb q vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ fanout 3 to the last inverter
 XMN1 qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.75 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
-XMP2 out qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ 15 fF of detector input and wire
+XMP2 out qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ detector pin and 20 fF of wire
 XMN2 out qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 
 * WIRES

@@ -43,8 +43,8 @@ The reasons for each size are beside the devices. The notes on buffer duty and b
 
 `benches/divq.sh` runs two decks and measures their waveforms with `samdip-measure`.
 
-- The quadrature deck drives the divider from `samdip_vco` at band 8, with vctrl held at 0.85 V through 10 kOhm. `samdip_bias` feeds the oscillator, the divider and the four buffers. Four buffers load the divider: I to `clk_i`, Q to `clk_q`, I to the feedback clock and Q to its dummy. `clk_i` and `clk_q` each drive a sky130_fd_sc_hd__clkinv_4 and 20 fF, and the feedback clock and the dummy each drive a TSPC-like gate of about 5 fF and 10 fF of wire. Each divider output carries 20 fF of wire. The run lasts 30 ns, and figures come from 16 to 30 ns.
-- The range deck drives the divider with a sine at 2.8 GHz and then 3.6 GHz, 0.8 V differential peak at a 0.9 V common mode, through 150 ohm a side. This is weaker than the tank.
+- The quadrature deck drives the divider from `samdip_vco` at band 8, with vctrl held at 0.85 V through 10 kOhm. `samdip_bias` feeds the oscillator, the divider and the four buffers. Four buffers load the divider: I to `clk_i`, Q to `clk_q`, I to the feedback clock and Q to its dummy. `clk_i` and `clk_q` each drive a sky130_fd_sc_hd__clkinv_4 and 20 fF. As in `samdip_top`, the feedback clock drives the clock input of a `samdip_div16` and 15 fF of wire, and the dummy drives a copy of that input's gates and 15 fF. Each divider output carries 20 fF of wire. The run lasts 28 ns, and figures come from 16 to 28 ns.
+- The range deck drives the divider with a sine at 2.8 GHz and then 3.6 GHz, 0.8 V differential peak at a 0.9 V common mode, through 150 ohm a side. This is weaker than the tank. The buffers carry the same loads as in the quadrature deck, and the step is 50 points a cycle of the input.
 
 | Figure | Meaning |
 |---|---|
@@ -56,34 +56,38 @@ The reasons for each size are beside the devices. The notes on buffer duty and b
 | divq_ma, c2c_ma | divider current and the mean buffer current |
 | c2c_delay_rise_ps, c2c_delay_fall_ps | from the I crossing to `clk_i` at half swing |
 | clk_rise_ps, clk_fall_ps | 20 to 80% edges at `clk_i` |
+| divq_delay_ps | from the rising zero crossing of the tank to the rising edge of the feedback clock at half the supply |
 | divides_2p8, divides_3p6 | 1 when the output runs at half the input frequency with at least 0.2 V differential peak |
 
 ## Results
 
-Schematic, divq bench, `signoff sim signoff/samdip.toml divq --corner C --samples 0`.
+Schematic, divq bench, `signoff sim signoff/samdip.toml divq --corner C --samples 0 -j 1`.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| quad_error_ps | 0.23 | 0.16 | 0.22 |
-| quad_divq_ps | 0.11 | 0.07 | 0.18 |
-| duty_i_pct / duty_q_pct | 50.25 / 50.24 | 49.83 / 49.82 | 49.67 / 49.67 |
+| quad_error_ps | 0.22 | 0.16 | 0.21 |
+| quad_divq_ps | 0.10 | 0.07 | 0.17 |
+| duty_i_pct / duty_q_pct | 50.25 / 50.23 | 49.82 / 49.80 | 49.67 / 49.67 |
 | swing_i_mv | 646 | 765 | 523 |
-| f_clock_ghz | 3.132 | 3.043 | 3.222 |
+| f_clock_ghz | 3.132 | 3.043 | 3.221 |
 | clock_swing_mv, clock_cm_v | 1297, 1.11 | 1297, 0.98 | 1260, 1.24 |
 | divq_ma | 2.34 | 2.52 | 2.09 |
-| c2c_ma | 1.50 | 1.46 | 1.54 |
+| c2c_ma | 1.51 | 1.47 | 1.55 |
 | c2c_delay_rise_ps / fall | 178 / 179 | 211 / 210 | 147 / 145 |
 | clk_rise_ps / clk_fall_ps | 19.9 / 22.1 | 24.3 / 28.6 | 16.1 / 16.8 |
+| divq_delay_ps | 213.5 | 253.9 | 176.0 |
 | divides_2p8, divides_3p6 | 1, 1 | 1, 1 | 1, 1 |
-| bench CPU time (s) | 32 | 32 | 33 |
+| bench CPU time (s) | 61.4 | 60.0 | 58.6 |
 
-The mismatch run at tt (`--samples 20`) gave quad_error_ps from 0.43 to 3.98, worst at sample 7, against the row's 5 ps. The rising-edge error has a sigma of 1.32 ps and the falling-edge error 1.61 ps. At the divider outputs the worst was 2.25 ps. Duty stayed within 49.4 to 51.1% and the divider swing was at least 521 mV.
+The CPU times are user seconds of both decks on an 8-core AMD EPYC host shared with other runs. Run back to back at tt, the decks took 54.8 s against 56.7 s for the earlier bench with its light feedback and dummy loads, which ran the quadrature deck to 30 ns and the range deck at a 4 and 3 ps step.
+
+The mismatch run at tt (`signoff sim signoff/samdip.toml divq --corner tt --samples 20 -j 1`) gave quad_error_ps from 0.43 to 3.63, worst at sample 18, against the row's 5 ps. The mean rising-edge error of a sample has a sigma of 1.29 ps and the falling-edge error 1.57 ps. At the divider outputs the worst was 1.85 ps. Duty stayed within 49.5 to 51.2%, the divider swing was at least 482 mV, and divq_delay_ps ran from 208 to 231. Each sample took 49 to 67 s of CPU. With the light feedback and dummy loads the worst had been 3.98 ps. The feedback divider's devices take mismatch draws of their own, so the samples are not the same draws as before, and the two worsts are not a like-for-like comparison.
 
 With the sine drive at ss_hot the divider also divided at 1.0, 4.2, 4.8 and 5.4 GHz (one run each, outside the bench).
 
 ## Crossings
 
-We ran the bench once outside sign-off at four crossings, with the same bias schematic.
+We ran the bench once outside sign-off at four crossings, with the same bias schematic and the earlier, lighter feedback and dummy loads.
 
 | Crossing | quad_error_ps | duty_i_pct | swing_i_mv | divq_ma | divides 2.8 / 3.6 |
 |---|---|---|---|---|---|

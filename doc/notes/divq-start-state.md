@@ -11,4 +11,4 @@ A balanced CML loop is a metastable state, and ngspice has no noise to leave it.
 
 ## Fix
 
-Both decks start from the balanced operating point, so every coupling capacitor starts at the mean of the waveform that follows. A 200 uA, 100 ps current pulse into `ip` decides the latches, and in the oscillator deck a 1 mA pulse into `outp` starts the tank. The quadrature figures are taken from 16 to 30 ns. In the final design the quadrature error at tt moves by about 0.1 ps between the windows 16 to 23 ns and 23 to 30 ns.
+Both decks start from the balanced operating point, so every coupling capacitor starts at the mean of the waveform that follows. A 200 uA, 100 ps current pulse into `ip` decides the latches, and in the oscillator deck a 1 mA pulse into `outp` starts the tank. The quadrature figures are taken from 16 to 28 ns. In the final design the quadrature error at tt moves by about 0.1 ps between the windows 16 to 23 ns and 23 to 30 ns.
