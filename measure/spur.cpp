@@ -19,15 +19,22 @@ double tone_amplitude(const Waveform& wave, double frequency, const Window& wind
         throw MeasureError("window is shorter than one period of the tone");
     const Waveform part = slice(wave, {end - periods / frequency, end});
 
-    // Single-bin DFT, trapezoidal on the simulator's own time steps
-    const double omega = 2.0 * pi * frequency;
+    // Single-bin DFT, trapezoidal on the simulator's own time points, of the signal less its mean.
+    // Uneven steps leak a DC level into the bin: at 1 ns steps 0.85 V of vctrl read as 4 mV of ripple.
     const double origin = part.time.front();
+    double area = 0.0;
+    for (std::size_t k = 0; k + 1 < part.time.size(); ++k)
+        area += 0.5 * (part.time[k + 1] - part.time[k]) * (part.value[k] + part.value[k + 1]);
+    const double mean = area / (part.time.back() - origin);
+
+    const double omega = 2.0 * pi * frequency;
     double in_phase = 0.0, quadrature = 0.0;
     for (std::size_t k = 0; k + 1 < part.time.size(); ++k) {
         const double dt = part.time[k + 1] - part.time[k];
         const double phase0 = omega * (part.time[k] - origin), phase1 = omega * (part.time[k + 1] - origin);
-        in_phase += 0.5 * dt * (part.value[k] * std::cos(phase0) + part.value[k + 1] * std::cos(phase1));
-        quadrature += 0.5 * dt * (part.value[k] * std::sin(phase0) + part.value[k + 1] * std::sin(phase1));
+        const double value0 = part.value[k] - mean, value1 = part.value[k + 1] - mean;
+        in_phase += 0.5 * dt * (value0 * std::cos(phase0) + value1 * std::cos(phase1));
+        quadrature += 0.5 * dt * (value0 * std::sin(phase0) + value1 * std::sin(phase1));
     }
     const double span = part.time.back() - origin;
     return 2.0 / span * std::hypot(in_phase, quadrature);

@@ -422,6 +422,13 @@ void test_spur()
     check_near(fm_spur_dbc(kvco, doubled, fref) - fm_spur_dbc(kvco, ripple, fref), 6.02, 0.01,
                "double ripple adds 6.02 dB");
 
+    // 0.1 mV on 0.85 V at 1 ns steps, where a trapezoidal sum read several millivolts
+    const std::vector<double> coarse = uneven_grid(203e-9, 1e-9);
+    const double small = tone_amplitude(sine(coarse, 100e6, 1e-4, 0.85, 0.4), fref, {1.3e-9, 203e-9});
+    check_near(small, 1e-4, 2e-6, "0.1 mV ripple on 0.85 V at coarse steps");
+    const double twice = tone_amplitude(sine(coarse, 100e6, 2e-4, 0.85, 0.4), fref, {1.3e-9, 203e-9});
+    check_near(twice / small, 2.0, 0.02, "coarse ripple scales with its amplitude");
+
     check_fails([&] { tone_amplitude(vctrl(5e-3), fref, {10e-9, 18e-9}); }, "window shorter than a period");
     check_fails([] { fm_spur_dbc(150e6, 0.0, 100e6); }, "spur of zero ripple");
 }
