@@ -3,8 +3,10 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
 measure=$root/build/bin/samdip-measure
-kvco=${SAMDIP_KVCO_HZ_PER_V:-150e6}
+target=3.2e9
+number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 
 fail() {
     echo "pump: $*" >&2
@@ -12,21 +14,8 @@ fail() {
 }
 
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
-number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
-[[ $kvco =~ $number ]] || fail "SAMDIP_KVCO_HZ_PER_V is not a number: $kvco"
-
-# DECK
-# Feedback edges follow the reference by the parameter o<k> in cycle k.
-fb=$(awk 'BEGIN {
-    printf "0 0"
-    for (k = 0; k < 14; k++)
-        printf " {%gn+o%d} 0 {%gn+o%d} {vdd} {%gn+o%d} {vdd} {%gn+o%d} 0", \
-            1002.5 + 10 * k, k, 1002.53 + 10 * k, k, 1007.5 + 10 * k, k, 1007.53 + 10 * k, k
-}')
-for deck in currents pump; do
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
-        -e "s|@DIR@|$run|" -e "s|@FB@|$fb|" "benches/pump/$deck.sp" > "$run/$deck.sp"
-done
+grep -qi "^\.subckt samdip_vco vdd vss vctrl band0 band1 band2 band3 ib pd fast outp outn" "$SIGNOFF_NETLIST" \
+    || fail "samdip_vco with its fast port is not in $SIGNOFF_NETLIST"
 printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
 
 # SIMULATION
@@ -35,65 +24,228 @@ simulate() {
     local TIMEFORMAT=%3U
     { time (SPICE_USERINIT_DIR=$run ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1); } 2> "$run/$1.cpu" \
         || fail "ngspice stopped on $1.sp, see $run/$1.log"
-    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such command|ignored|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters" "$run/$1.log"; then
+    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such command|ignored|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|not available or has zero length" "$run/$1.log"; then
         fail "ngspice reported a fault in $1.sp, see $run/$1.log"
     fi
 }
-simulate currents
-simulate pump
-cat "$run/currents.log" "$run/pump.log" > "$run/results.log"
 
+# deck NAME TEMPLATE [sed expressions]
+deck() {
+    local name=$1 template=$2
+    shift 2
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$run|g; s|@VDD@|$vdd|g" \
+        "$@" "benches/pump/$template.sp" > "$run/$name.sp"
+}
+
+# field LOG TAG [KEY...] COLUMN: the column of the first line of LOG that starts with TAG and the keys
 field() {
-    local value
-    value=$(awk -v tag="$1" -v a="$2" -v b="$3" -v n="$4" \
-        '$1 == tag && (a == "" || $2 == a) && (b == "" || $3 == b) { print $n; exit }' "$run/results.log")
-    [[ $value =~ $number ]] || fail "no $1 $2 $3 result in $run/results.log"
+    local log=$1 tag=$2 column=${!#} value
+    local keys=("${@:3:$#-3}")
+    value=$(awk -v tag="$tag" -v keys="${keys[*]}" -v n="$column" '
+        BEGIN { count = split(keys, key, " ") }
+        $1 == tag { for (k = 1; k <= count; k++) if ($(k + 1) != key[k]) next; print $n; exit }' "$run/$log")
+    [[ $value =~ $number ]] || fail "no $tag ${keys[*]} result in $run/$log"
     echo "$value"
 }
 
-# CURRENTS AND MISMATCH
-# Each CURRENT line holds UP alone and UP less DN with both steering into vctrl.
-up045=$(field CURRENT 8 0.45 4); net045=$(field CURRENT 8 0.45 5)
-up085=$(field CURRENT 8 0.85 4); net085=$(field CURRENT 8 0.85 5)
-up125=$(field CURRENT 8 1.25 4); net125=$(field CURRENT 8 1.25 5)
-up0=$(field CURRENT 0 0.85 4); net0=$(field CURRENT 0 0.85 5)
-up15=$(field CURRENT 15 0.85 4); net15=$(field CURRENT 15 0.85 5)
-awk -v u0="$up0" -v n0="$net0" -v u8="$up085" -v n8="$net085" -v u15="$up15" -v n15="$net15" \
-    -v ua="$up045" -v na="$net045" -v ub="$up125" -v nb="$net125" 'BEGIN {
-    printf "ip_ua_trim0 = %.2f\nip_ua_trim8 = %.2f\nip_ua_trim15 = %.2f\n", \
-        (u0 - n0 / 2) * 1e6, (u8 - n8 / 2) * 1e6, (u15 - n15 / 2) * 1e6
-    ma = 100 * na / (ua - na / 2)
-    mb = 100 * n8 / (u8 - n8 / 2)
-    mc = 100 * nb / (ub - nb / 2)
-    worst = ma
-    if (mb * mb > worst * worst) worst = mb
-    if (mc * mc > worst * worst) worst = mc
-    printf "mismatch_0v45_pct = %.3f\nmismatch_0v85_pct = %.3f\nmismatch_1v25_pct = %.3f\n", ma, mb, mc
-    printf "mismatch_pct = %.3f\n", (worst < 0 ? -worst : worst)
-}'
+# Code bits as control levels
+bit() {
+    echo $(( ($1 >> $2) & 1 )) | sed "s/1/{vdd}/"
+}
+
+# OSCILLATOR
+# oscillator NAME BANDS CONTROLS: the oscillator with its divider load, every band
+# at every control voltage
+oscillator() {
+    deck "osc-$1" oscillator -e "s|@BANDS@|$2|; s|@LEVELS@|$3|"
+    simulate "osc-$1"
+}
+
+osc_freq() {
+    local freq
+    [ -s "$run/osc-$1-$2.dat" ] || fail "no oscillator record for band $1 at $2 V"
+    freq=$("$measure" freq --file "$run/osc-$1-$2.dat" --signal 'v(outp)' --minus 'v(outn)' --from 10e-9 --to 16e-9 \
+        | sed -n 's/^freq_hz = //p')
+    [[ $freq =~ $number ]] || fail "no frequency for band $1 at $2 V"
+    echo "$freq"
+}
+
+# volts EXPRESSION
+volts() {
+    awk "BEGIN { printf \"%.4f\", $1 }"
+}
+
+# BAND
+# The band the calibration picks: its frequency at the mid preset is nearest 3.2 GHz.
+# The frequency falls with the code and 1/f^2 is nearly straight in it, so two bands
+# predict the crossing, and the pair either side of it is then measured and
+# confirmed, moving one band at a time where the prediction missed.
+mid=$(volts "0.47 * $vdd")
+: > "$run/bands.csv"
+measure_bands() {
+    local todo="" b
+    for b in "$@"; do
+        grep -q "^$b," "$run/bands.csv" || todo="$todo $b"
+    done
+    [ -n "$todo" ] || return 0
+    oscillator "band$(echo $todo | tr ' ' '-')" "$todo" "$mid"
+    for b in $todo; do
+        echo "$b,$(osc_freq "$b" "$mid")" >> "$run/bands.csv"
+    done
+}
+band_freq() {
+    awk -F, -v b="$1" '$1 == b { print $2 }' "$run/bands.csv"
+}
+
+measure_bands 3 12
+lower=$(awk -v a="$(band_freq 3)" -v b="$(band_freq 12)" -v f="$target" 'BEGIN {
+    x = 3 + 9 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2)
+    x = int(x >= 0 ? x : -1)
+    print (x < 0 ? 0 : x > 14 ? 14 : x) }')
+for step in $(seq 16); do
+    measure_bands "$lower" $((lower + 1))
+    verdict=$(awk -v high="$(band_freq "$lower")" -v low="$(band_freq $((lower + 1)))" -v f="$target" -v b="$lower" \
+        'BEGIN {
+            if (high < f) print (b == 0 ? "band 0" : "down")
+            else if (low >= f) print (b == 14 ? "band 15" : "up")
+            else print "band", (high - f <= f - low ? b : b + 1) }')
+    case "$verdict" in
+        down) lower=$((lower - 1)) ;;
+        up) lower=$((lower + 1)) ;;
+        band*) band=${verdict#band }; break ;;
+    esac
+done
+[ -n "${band:-}" ] || fail "no band brackets 3.2 GHz, see $run/bands.csv"
+echo "band_used = $band"
+echo "band_freq_ghz = $(awk -v f="$(band_freq "$band")" 'BEGIN { printf "%.4f", f / 1e9 }')"
+echo "band_runs = $(wc -l < "$run/bands.csv")"
+
+# TRIM
+# Kvco as KCAL counts it, from the low and the high preset, and the trim that brings
+# the loop gain back to its value at 150 MHz/V and 1.8 V, as the loop bench takes it.
+preset_low=$(volts "0.39 * $vdd")
+preset_high=$(volts "0.56 * $vdd")
+oscillator presets "$band" "$preset_low $preset_high"
+kcal=$(awk -v low="$(osc_freq "$band" "$preset_low")" -v high="$(osc_freq "$band" "$preset_high")" \
+    -v vl="$preset_low" -v vh="$preset_high" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+trim=$(awk -v k="$kcal" -v vdd="$vdd" 'BEGIN {
+    if (!(k > 0)) exit 1
+    code = int(8 + log(150e6 * 1.8 / (k * vdd)) / log(1.065) + 0.5)
+    print (code < 0 ? 0 : code > 15 ? 15 : code) }') || fail "Kvco from the presets is not positive ($kcal Hz/V)"
+echo "kcal_kvco_mhz_per_v = $(awk -v k="$kcal" 'BEGIN { printf "%.2f", k / 1e6 }')"
+echo "trim_used = $trim"
+trims=(-e "s|@TRIM0@|$(bit "$trim" 0)|; s|@TRIM1@|$(bit "$trim" 1)|; s|@TRIM2@|$(bit "$trim" 2)|; s|@TRIM3@|$(bit "$trim" 3)|")
+
+# CURRENTS
+# UP at every trim code and 0.85 V, then at the operating code UP and UP less DN over
+# the control window, and the pump idle
+awk -v trim="$trim" -v out_measures="$run/currents_measures.txt" -f benches/pump/currents.awk \
+    > "$run/currents.sed" || fail "no schedule for the current deck"
+deck currents currents -f "$run/currents.sed" -e "/@MEASURES@/{r $run/currents_measures.txt" -e "d}"
+simulate currents
+
+for code in $(seq 0 15); do
+    echo "ip_ua_trim$code = $(awk -v i="$(field currents.log UP "$code" 0.85 4)" 'BEGIN { printf "%.2f", i * 1e6 }')"
+done
+# DN less UP over UP, with DN from UP less the difference
+for control in 0.5 0.85 1.2; do
+    up=$(field currents.log UP "$trim" "$control" 4)
+    net=$(field currents.log NET "$trim" "$control" 4)
+    awk -v u="$up" -v n="$net" -v c="$control" 'BEGIN {
+        name = (c == 0.85 ? "mismatch_pct" : "mismatch_" c "_pct"); sub(/\./, "v", name)
+        printf "%s = %.3f\n", name, -100 * n / u }'
+done
+awk '$1 == "UP" || $1 == "NET" || $1 == "IDLE" {
+        if (NF != 5 || $4 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ || $5 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
+        if ($1 == "UP") { d = ($4 - $5) / $4; if (d < 0) d = -d; if (d > worst) worst = d }
+        n++ }
+    END { if (n != 23) exit 1; printf "current_settle_pct = %.3f\n", 100 * worst
+          if (worst > 0.01) exit 2 }' "$run/currents.log" \
+    || fail "the current deck did not settle or gave too few results, see $run/currents.log"
+pump_leak=$(field currents.log IDLE "$trim" 0.85 4)
+
+# FILTER
+deck filter filter
+simulate filter
+awk -v pump="$pump_leak" -v filter="$(field filter.log LEAK 2)" \
+    'BEGIN { printf "leak_na = %.3g\n", (pump + filter) * 1e9 }'
+echo "r1_kohm = $(awk -v r="$(field filter.log FILTER 2)" 'BEGIN { printf "%.3f", r / 1e3 }')"
+echo "c1_pf = $(awk -v c="$(field filter.log FILTER 3)" 'BEGIN { printf "%.3f", c * 1e12 }')"
+echo "c2_pf = $(awk -v c="$(field filter.log FILTER 4)" 'BEGIN { printf "%.4f", c * 1e12 }')"
+for level in low mid high; do
+    echo "preset_${level}_v = $(volts "$(field filter.log LEVEL "$level" 3)")"
+done
 
 # STATIC PHASE
-# The search fits a line through three offsets, and one step from the verifying run refines it.
-slope=$(field SEARCH "" "" 5)
-offset=$(field VERIFY "" "" 3)
-residual=$(field VERIFY "" "" 2)
-vstart=$(field SEARCH "" "" 7)
-awk -v s="$slope" 'BEGIN { exit !(s > 20e-18 / 1e-12) }' \
-    || fail "net charge does not rise with the offset (slope $slope C/s), see $run/pump.log"
-awk -v x="$offset" -v q="$residual" -v s="$slope" 'BEGIN {
-    printf "static_phase_ps = %.2f\nstatic_offset_ps = %.2f\n", (x < 0 ? -x : x) * 1e12, x * 1e12
-    printf "search_residual_ps = %.3f\n", q / s * 1e12
-}'
-echo "search_vctrl_v = $(awk -v v="$vstart" 'BEGIN { printf "%.4f", v }')"
+# The loop's operating points: the operating trim at the ends and middle of the
+# control window. Feedback edges follow the reference by the parameter o<k> in cycle k.
+fb=$(awk 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < 14; k++)
+        printf " {%gn+o%d} 0 {%gn+o%d} {vdd} {%gn+o%d} {vdd} {%gn+o%d} 0", \
+            1002.5 + 10 * k, k, 1002.53 + 10 * k, k, 1007.5 + 10 * k, k, 1007.53 + 10 * k, k
+}')
+bands=(-e "s|@BAND0@|$(bit "$band" 0)|; s|@BAND1@|$(bit "$band" 1)|; s|@BAND2@|$(bit "$band" 2)|; s|@BAND3@|$(bit "$band" 3)|")
+for control in 0.5 0.85 1.2; do
+    name=pump-${control/./v}
+    deck "$name" pump -e "s|@FB@|$fb|; s|@VCTRL@|$control|g; s|@NAME@|${control/./v}|" "${trims[@]}" "${bands[@]}"
+    simulate "$name"
+done
+
+# The detector-pump gain g is the slope of the net charge per cycle against the
+# feedback offset at the zero-charge point, over the UP current at the same trim
+# and control voltage.
+for control in 0.5 0.85 1.2; do
+    name=pump-${control/./v}
+    suffix=$([ "$control" = 0.85 ] && echo "" || echo "_${control/./v}")
+    slope=$(field "$name.log" SEARCH 5)
+    awk -v s="$slope" 'BEGIN { exit !(s > 20e-18 / 1e-12) }' \
+        || fail "net charge does not rise with the offset at $control V (slope $slope C/s), see $run/$name.log"
+    awk -v x="$(field "$name.log" VERIFY 3)" -v q="$(field "$name.log" VERIFY 2)" -v s="$slope" \
+        -v up="$(field currents.log UP "$trim" "$control" 4)" -v suffix="$suffix" 'BEGIN {
+        printf "static_offset_ps%s = %.2f\n", suffix, x * 1e12
+        printf "search_residual_ps%s = %.3f\n", suffix, q / s * 1e12
+        printf "pump_gain_g%s = %.4f\n", suffix, s / up }'
+done | tee "$run/static.txt"
+awk '$1 ~ /^static_offset_ps/ { x = $3 < 0 ? -$3 : $3; if (x > worst) worst = x; n++ }
+     END { if (n != 3) exit 1; printf "static_phase_ps = %.2f\n", worst }' "$run/static.txt" \
+    || fail "a static offset is missing"
+search=$(volts "$(field pump-0v85.log SEARCH 7)")
+echo "search_vctrl_v = $search"
 
 # SPUR
-"$measure" spur --file "$run/ripple.txt" --signal "v(vctrl)" --fref 100e6 --kvco "$kvco" \
-    --from 1.04e-6 --to 1.09e-6 > "$run/spur.txt" || fail "samdip-measure spur failed on $run/ripple.txt"
+# Kvco of the operating band over 0.1 V around the search's own control voltage
+below=$(volts "$search - 0.05")
+above=$(volts "$search + 0.05")
+oscillator kvco "$band" "$below $above"
+kvco=$(awk -v low="$(osc_freq "$band" "$below")" -v high="$(osc_freq "$band" "$above")" \
+    -v vl="$below" -v vh="$above" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "Kvco at $search V is not positive ($kvco Hz/V)"
+"$measure" spur --file "$run/ripple-0v85.txt" --signal "v(vctrl)" --fref 100e6 --kvco "$kvco" \
+    --from 1.04e-6 --to 1.09e-6 > "$run/spur.txt" || fail "samdip-measure spur failed on $run/ripple-0v85.txt"
 grep -E "^(ripple_mv|spur_dbc) = " "$run/spur.txt"
-echo "kvco_used = $kvco"
-awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }' "$run/currents.cpu" "$run/pump.cpu"
+echo "kvco_used = $(awk -v k="$kvco" 'BEGIN { printf "%.2f", k / 1e6 }')"
+
+# NOISE
+# Pump output current at lock, both sides on (the reset overlap) and idle
+deck noise noise -e "s|@VCTRL@|$search|" "${trims[@]}"
+simulate noise
+for state in on idle; do
+    awk -v state="$state" '$1 == "STATE" && $2 == state { found = 1; exit !($3 > 0.2 && $3 < 1.0) }
+        END { if (!found) exit 1 }' "$run/noise.log" \
+        || fail "the pump's reference taps are off their operating point in the noise deck ($state), see $run/noise.log"
+    [ "$(wc -l < "$run/noise_$state.txt")" -eq 41 ] || fail "noise record $state is not 41 points, see $run/noise.log"
+done
+paste "$run/noise_on.txt" "$run/noise_idle.txt" | awk 'BEGIN { print "offset_hz,on_a2_per_hz,idle_a2_per_hz" }
+    { if ($1 != $3 || !($2 > 0) || !($4 > 0)) exit 1; printf "%.6e,%.6e,%.6e\n", $1, $2, $4 }' \
+    > "$run/pump_noise.csv" || fail "the noise records do not line up, see $run/noise.log"
 
 # DETECTOR CASES
-if [ -f benches/pfd_cases.sh ]; then
-    bash benches/pfd_cases.sh || fail "benches/pfd_cases.sh failed"
-fi
+bash benches/pfd_cases.sh > "$run/pfd.txt" || fail "benches/pfd_cases.sh failed"
+cat "$run/pfd.txt"
+reset=$(awk '$1 == "reset_ps" { print $3 }' "$run/pfd.txt")
+[[ $reset =~ $number ]] || fail "no reset pulse from benches/pfd_cases.sh"
+echo "pump_on_fraction = $(awk -v r="$reset" 'BEGIN { printf "%.5f", r * 1e-12 / 10e-9 }')"
+
+awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }' "$run"/*.cpu
+cat "$run"/*.cpu "$run"/pfd/*.cpu | awk '{ total += $1 } END { printf "bench_cpu_s = %.1f\n", total }'
