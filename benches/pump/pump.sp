@@ -61,7 +61,7 @@ xpfd vdd 0 ref fb dual pump_en up upb dn dnb far samdip_pfd
 xlf vdd 0 vctrl preset plev0 plev1 pd samdip_lf
 * The oscillator's tank is tied into one node, so it holds its common mode and
 * cannot start. The varactors then load vctrl at their bias in the tank without a
-* 3.2 GHz run, which would take some 20 times the time points.
+* 3.2 GHz run, which would take about 60 times the time points.
 xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco pd fast tank tank samdip_vco
 
 * PUMP CURRENT

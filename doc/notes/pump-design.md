@@ -61,26 +61,58 @@ The trim follows 1.065^(code - 8), so trim 15 gives 1.55 times trim 8 rather tha
 
 ## Bench
 
-`benches/pump.sh` runs two decks on the same netlist order, so a mismatch sample draws the same pump in both.
+`benches/pump.sh` measures detector, pump and filter where the loop runs: in the band and at the trim that calibration picks at the corner, over the control window, with the oscillator's own gain and load.
 
-- `currents.sp` holds vctrl at 0.45, 0.85 and 1.25 V and reads UP alone and UP less DN with both sides steering into vctrl. DN is UP less the difference, since opening the UP side would move the shared PMOS gate.
-- `pump.sp` runs detector, pump, filter and bias from a power-up transient with the filter at 0.85 V, fits a line to the net charge per cycle at three offsets, and checks the zero on a second run, whose vctrl ripple gives the spur.
+- Oscillator runs (samdip_vco loaded by samdip_divq, vctrl through 1 kOhm with the filter on it) find the band whose frequency at the mid preset is nearest 3.2 GHz. The frequency falls with the code and 1/f² is nearly straight in it, so two bands predict the crossing and the pair around it is then measured, three or four runs in all. The low and high presets give Kvco as KCAL counts it, and the trim is 8 + round(ln(150 MHz/V · 1.8 V / (Kvco · VDD)) / ln 1.065), clamped to 0..15, as in the loop bench.
+- `currents.sp` holds vctrl and reads UP alone at all 16 codes at 0.85 V, then UP and UP less DN at the operating code at 0.5, 0.85 and 1.2 V, then the pump idle. DN is UP less the difference, since opening the UP side would move the shared PMOS gate.
+- `filter.sp` takes an operating point and two AC points of samdip_lf alone, for R1, C1, C2, the ladder levels and the filter's leakage.
+- `pump.sp` runs detector, pump, filter, bias and the oscillator's varactors from a power-up transient, once for each control voltage, fits a line to the net charge per cycle at three offsets, and checks the zero on a second run. The charge is read through a 0 V source at the pump's output (see the note on counting the charge).
+- The oscillator's tank is tied into one node in `pump.sp`, so it holds its common mode and cannot start, and the varactors load vctrl from their bias in the tank. A running tank would need about 60 times the time points. The tank's 6.4 GHz ripple is therefore left out, and was checked once on its own (below).
+- Two more oscillator runs, 50 mV either side of the search's starting vctrl, give the Kvco that the spur uses.
+- `noise.sp` takes `.noise` of the pump's output current into a held vctrl at lock, with both sides on (the reset overlap) and idle, and writes `pump_noise.csv`.
 
-The decks start from power-up transients (`uic`) rather than operating points, for the reason in the note on false operating points.
+The decks start from power-up transients (`uic`) rather than operating points, for the reason in the note on false operating points. The noise deck needs an operating point, and fails unless the reference taps sit between 0.2 and 1.0 V.
+
+| Figure | Meaning |
+|---|---|
+| `band_used`, `trim_used` | the calibration's band and trim at the corner |
+| `kcal_kvco_mhz_per_v` | Kvco from the low and high presets, as KCAL counts it |
+| `kvco_used` | Kvco over ±50 mV around `search_vctrl_v`, used for the spur (MHz/V) |
+| `ip_ua_trim0` .. `ip_ua_trim15` | UP current at 0.85 V |
+| `mismatch_pct` | (DN − UP) / UP at the operating trim and 0.85 V; `mismatch_0v5_pct` and `mismatch_1v2_pct` at the window's ends |
+| `static_phase_ps` | worst magnitude of the zero-charge offset at 0.5, 0.85 and 1.2 V (`static_offset_ps*`, signed, feedback late positive) |
+| `pump_gain_g` | slope of the net charge per cycle against the offset at the zero, over UP, at 0.85 V |
+| `leak_na` | current into vctrl with the pump idle, pump and filter |
+| `r1_kohm`, `c1_pf`, `c2_pf` | filter elements at the corner |
+| `preset_low_v`, `preset_mid_v`, `preset_high_v` | ladder levels |
+| `reset_ps`, `pump_on_fraction` | detector reset pulse, and the pulse over the 10 ns reference period |
+| `cpu_seconds`, `bench_cpu_s` | CPU of the pump decks, and of the whole bench with the detector cases |
 
 ## Results
 
-`signoff sim signoff/samdip.toml pump --samples 0`, schematic, final cells, real detector and bias:
+`signoff sim -j 1 --samples 0 signoff/samdip.toml pump --corner tt` and `--corner ss_hot,ff_cold`, schematic:
 
-| Corner | Ip trim 0 / 8 / 15 | Worst UP/DN mismatch | Static phase | Spur | CPU |
-|---|---|---|---|---|---|
-| tt | 60.5 / 100.0 / 155.4 uA | 0.24% | 6.6 ps | -79.3 dBc | 19.5 s |
-| ss_hot | 50.0 / 82.2 / 128.3 uA | 0.76% | 13.0 ps | -82.3 dBc | 20.0 s |
-| ff_cold | 74.6 / 123.5 / 191.0 uA | 0.53% | 4.5 ps | -77.5 dBc | 21.4 s |
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, trim | 6, 7 | 3, 11 | 9, 6 |
+| Kvco at the presets | 157.6 MHz/V | 132.6 MHz/V | 158.4 MHz/V |
+| Kvco used for the spur | 159.3 MHz/V | 129.4 MHz/V | 157.6 MHz/V |
+| Ip at trim 0 / 8 / 15 | 60.5 / 100.0 / 155.2 uA | 49.9 / 82.1 / 128.2 uA | 74.6 / 123.2 / 189.7 uA |
+| Ip at the operating trim | 93.9 uA | 99.8 uA | 108.7 uA |
+| Mismatch at 0.5 / 0.85 / 1.2 V | −0.01 / 0.09 / 0.15% | −0.14 / 0.17 / 0.70% | −0.05 / 0.21 / 0.31% |
+| Static offset at 0.5 / 0.85 / 1.2 V | −4.9 / 6.5 / 23.5 ps | −11.0 / 14.6 / 30.2 ps | −3.1 / 3.9 / 13.9 ps |
+| g at 0.5 / 0.85 / 1.2 V | 1.156 / 1.209 / 1.200 | 1.200 / 1.268 / 1.184 | 1.169 / 1.189 / 1.214 |
+| Ripple, spur | 0.057 mV, −86.9 dBc | 0.022 mV, −96.9 dBc | 0.063 mV, −86.1 dBc |
+| R1, C1, C2 | 21.99 k, 35.04 p, 0.716 p | 25.28 k, 39.18 p, 0.807 p | 18.69 k, 31.10 p, 0.631 p |
+| Presets low / mid / high | 0.702 / 0.846 / 1.008 V | 0.667 / 0.804 / 0.957 V | 0.737 / 0.888 / 1.059 V |
+| Leakage into vctrl | −0.04 pA | −13.7 pA | 0.6 pA |
+| Reset pulse, on fraction | 206 ps, 0.0206 | 267 ps, 0.0267 | 164 ps, 0.0164 |
+| CPU, pump decks / whole bench | 103 s / 190 s | 100 s / 184 s | 105 s / 200 s |
 
-CPU is that of the two pump decks. The detector's own cases add about 35 s a run.
+The static offset grows with vctrl at every corner, by 17 to 41 ps over the window. The current mismatch explains under 2 ps of that (0.7% of a 267 ps overlap at the worst), so it comes from the switching rather than from the currents. At 1.2 V and ss_hot it leaves 20 ps of margin before the mismatch run.
 
-The mismatch run (`--samples 20` at tt, same bench) gave a static phase of 1.5 to 27.9 ps (sigma 7.0 ps), worst in sample 20, and a worst UP/DN mismatch of 0.18% to 1.63% (sigma 0.55% at 0.85 V). Ip at trim 8 spread from 97.7 to 102.1 uA and the spur stayed below -75.7 dBc.
+The detector cases take 85 to 95 s of each run, the three zero-charge decks about 60 s and the seven or eight oscillator runs about 34 s.
 
-Most of the static phase comes from the detector. With ideal UP/DN pulses in place of samdip_pfd (pump, filter and bias unchanged), the same decks give -1.1 ps nominal at tt and 0.6 and 3.9 ps for samples 20 and 7, against 6.6, 27.9 and 22.5 ps with the detector. The net charge also rises 1.12 to 1.29 times faster than Ip with the offset near zero (ss_hot to ff_cold), against 0.97 times with ideal pulses, so the detector and pump have that much more gain near lock than Ip alone.
+The mismatch run, `signoff sim -j 2 signoff/samdip.toml pump --corner tt --samples 20` (schematic), met `static_phase_mismatch` with 12.5 to 45.8 ps (mean 25.0, sigma 8.7 ps), worst in sample 20 at 1.2 V. Each sample finds its own band (5 to 7) and trim (6 to 9). The offset at 0.85 V spread with a sigma of 8.3 ps, the signed mismatch at the operating trim from −1.52% to 0.79%, g from 1.158 to 1.238, Kvco from 147 to 175 MHz/V, and the spur stayed below −82.4 dBc. A run took 177 to 198 s of CPU.
 
+The margin left at 1.2 V is small. With the idle buffer replaced by an ideal follower in a scratch copy (tt, nominal), the offset at 0.5 and 1.2 V moved from −4.9 and 23.5 ps to 1.8 and 20.1 ps, so the buffer's own offset, 17 mV above vctrl at 0.5 V and 10 mV below it at 1.2 V, gives about a third of the slope over the window. The rest comes with the switching itself.
