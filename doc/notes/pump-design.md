@@ -115,4 +115,6 @@ The detector cases take 85 to 95 s of each run, the three zero-charge decks abou
 
 The mismatch run, `signoff sim -j 2 signoff/samdip.toml pump --corner tt --samples 20` (schematic), met `static_phase_mismatch` with 12.5 to 45.8 ps (mean 25.0, sigma 8.7 ps), worst in sample 20 at 1.2 V. Each sample finds its own band (5 to 7) and trim (6 to 9). The offset at 0.85 V spread with a sigma of 8.3 ps, the signed mismatch at the operating trim from −1.52% to 0.79%, g from 1.158 to 1.238, Kvco from 147 to 175 MHz/V, and the spur stayed below −82.4 dBc. A run took 177 to 198 s of CPU.
 
+The tank's 6.4 GHz ripple, with the series resistor between vctrl and the varactors, was checked by `bash benches/pump/harmonic.sh RUN_DIR` on the tt run of this bench (schematic, 0.85 V). It couples a tone through 100 fF onto vctrl, 5.05 mV peak to peak there, and reruns the zero-charge search with the step held to 6.5 ps, with and without the tone. The offset moved from 6.89 to 6.44 ps, by −0.45 ps.
+
 The margin left at 1.2 V is small. With the idle buffer replaced by an ideal follower in a scratch copy (tt, nominal), the offset at 0.5 and 1.2 V moved from −4.9 and 23.5 ps to 1.8 and 20.1 ps, so the buffer's own offset, 17 mV above vctrl at 0.5 V and 10 mV below it at 1.2 V, gives about a third of the slope over the window. The rest comes with the switching itself.
