@@ -1,5 +1,6 @@
 #include "measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -25,7 +26,8 @@ const char* const usage =
     "  count   --clock S [--minus S2] --divided S [--from T0] [--to T1]\n"
     "  correct --ref S --fb S --from T0 --cycles N --drift S [--least 0.2]\n"
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
-    "  bands   --table CSV\n";
+    "  bands   --table CSV\n"
+    "  compare --model CSV --transistor CSV --settled T0:T1 --phase T0:T1 --frequency T0:T1\n";
 
 // OPTIONS
 
@@ -97,6 +99,18 @@ Waveform signal(const Record& record, const Options& options, const std::string&
 {
     const std::string minus = options.has(minus_key) ? options.text(minus_key) : "";
     return waveform(record, options.text(key), minus);
+}
+
+// Window T0:T1
+Window span(const Options& options, const std::string& key)
+{
+    const std::string text = options.text(key);
+    const auto colon = text.find(':');
+    Window window;
+    if (colon == std::string::npos || !parse_number(text.substr(0, colon), window.from)
+        || !parse_number(text.substr(colon + 1), window.to) || !(window.to > window.from))
+        throw MeasureError("--" + key + " must be T0:T1 with T1 after T0, not '" + text + "'");
+    return window;
 }
 
 // SUBCOMMANDS
@@ -186,13 +200,7 @@ Figures measure_lock(const Options& options)
     const Edges ref = find_edges(waveform(record, options.text("ref")), options.threshold(), Window{});
     const Edges fb = find_edges(waveform(record, options.text("fb")), options.threshold(), Window{});
 
-    // Window T0:T1
-    const std::string span = options.text("window");
-    const auto colon = span.find(':');
-    Window window;
-    if (colon == std::string::npos || !parse_number(span.substr(0, colon), window.from)
-        || !parse_number(span.substr(colon + 1), window.to))
-        throw MeasureError("--window must be T0:T1, not '" + span + "'");
+    const Window window = span(options, "window");
 
     LockLimits limits;
     limits.band = options.number("band", limits.band);
@@ -271,6 +279,24 @@ Figures measure_bands(const Options& options)
     return figures;
 }
 
+// Model and transistor phase records are paired cycle by cycle, within half a reference period.
+// The figure is the worse of the phase-step and the frequency-step response.
+Figures measure_compare(const Options& options)
+{
+    const std::vector<PhaseSample> model = read_phase_table(options.text("model"));
+    const std::vector<PhaseSample> transistor = read_phase_table(options.text("transistor"));
+    const Window settled = span(options, "settled");
+    const ResponseError phase = response_error(model, transistor, settled, span(options, "phase"), 5e-9);
+    const ResponseError frequency = response_error(model, transistor, settled, span(options, "frequency"), 5e-9);
+    return {
+        {"phase_step_error_pct", phase.error_pct},
+        {"phase_step_peak_ps", 1e12 * phase.peak},
+        {"frequency_step_error_pct", frequency.error_pct},
+        {"frequency_step_peak_ps", 1e12 * frequency.peak},
+        {"model_error_pct", std::max(phase.error_pct, frequency.error_pct)},
+    };
+}
+
 struct Command {
     std::set<std::string> options;
     std::function<Figures(const Options&)> run;
@@ -288,6 +314,7 @@ const std::map<std::string, Command> commands = {
     {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
+    {"compare", {{"model", "transistor", "settled", "phase", "frequency"}, measure_compare}},
 };
 
 }  // namespace

@@ -101,6 +101,19 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& ref_rise, const
 LockJudgement judge_lock(const std::vector<double>& ref_rise, const std::vector<double>& fb_rise,
                          const Window& window, const LockLimits& limits);
 
+// MODEL AGAINST TRANSISTORS
+
+struct ResponseError {
+    double error_pct;       // largest difference over the largest transistor deviation
+    double peak;            // largest transistor deviation from its settled mean
+    int pairs;
+};
+
+std::vector<PhaseSample> read_phase_table(const std::string& path);
+std::vector<PhaseSample> parse_phase_table(std::istream& in, const std::string& source);
+ResponseError response_error(const std::vector<PhaseSample>& model, const std::vector<PhaseSample>& transistor,
+                             const Window& settled, const Window& response, double pairing);
+
 // DIVISION AND CORRECTION
 
 struct CycleCount {

@@ -499,6 +499,73 @@ double figure(const std::string& out, const std::string& name)
     return std::nan("");
 }
 
+// A loop's response: a step at 0.5 us that decays with a 0.4 us time constant and rings at 1 MHz,
+// sampled at 100 MHz from 0.2 us, about a settled error of offset
+std::vector<PhaseSample> step_response(double scale, double offset, double shift = 0.0)
+{
+    std::vector<PhaseSample> samples;
+    for (int k = 0; k < 300; ++k) {
+        const double t = 0.2e-6 + k * 10e-9 + shift;
+        const double since = t - 0.5e-6;
+        const double response = since < 0 ? 0.0 : 200e-12 * std::exp(-since / 0.4e-6) * std::cos(2 * pi * 1e6 * since);
+        samples.push_back({t, offset + scale * response});
+    }
+    return samples;
+}
+
+void test_compare()
+{
+    const Window settled{0.3e-6, 0.49e-6};
+    const Window response{0.495e-6, 3.095e-6};
+    const auto transistor = step_response(1.0, 20e-12);
+
+    // The same response about another static error, and 2 ps of time skew, agree
+    const ResponseError same = response_error(step_response(1.0, -7e-12, 2e-12), transistor, settled, response, 5e-9);
+    check_near(same.error_pct, 0.0, 0.01, "compare: same response, other static error");
+    check_near(same.peak, 200e-12, 0.5e-12, "compare: transistor peak");
+    check(same.pairs == 260, "compare: every transistor cycle of the window is paired");
+
+    check_near(response_error(step_response(2.0, 0.0), transistor, settled, response, 5e-9).error_pct, 100.0, 0.01,
+               "compare: model twice the transistors");
+    check_near(response_error(step_response(1.1, 0.0), transistor, settled, response, 5e-9).error_pct, 10.0, 0.01,
+               "compare: model 10% above");
+    check_near(response_error(step_response(-1.0, 0.0), transistor, settled, response, 5e-9).error_pct, 200.0, 0.01,
+               "compare: model with the sign swapped");
+
+    // One stray cycle counts wherever it falls
+    for (const int stray : {30, 200}) {
+        auto model = step_response(1.0, 0.0);
+        model[stray].error += 50e-12;
+        check_near(response_error(model, transistor, settled, response, 5e-9).error_pct, 25.0, 0.01,
+                   "compare: one stray cycle at " + std::to_string(stray));
+    }
+
+    // Records that cannot be paired or judged
+    auto short_model = step_response(1.0, 0.0);
+    short_model.resize(100);
+    check_fails([&] { response_error(short_model, transistor, settled, response, 5e-9); },
+                "compare: a model record that ends inside the window");
+    check_fails([&] { response_error(step_response(1.0, 0.0), step_response(0.0, 20e-12), settled, response, 5e-9); },
+                "compare: a transistor record without a response");
+    check_fails([&] { response_error(step_response(1.0, 0.0), transistor, Window{5e-6, 6e-6}, response, 5e-9); },
+                "compare: a settled window with no cycle");
+
+    // Tables
+    std::istringstream good("time_s,error_s,vctrl_v\n1e-7,2e-12,0.8\n2e-7,3e-12,0.8\n");
+    check(parse_phase_table(good, "good").size() == 2, "compare: table with an extra column");
+    for (const auto& [text, what] : std::vector<std::pair<std::string, std::string>>{
+             {"", "empty table"},
+             {"time,error\n1e-7,2e-12\n2e-7,3e-12\n", "wrong header"},
+             {"time_s,error_s\n1e-7,2e-12\n2e-7,x\n", "garbled error"},
+             {"time_s,error_s\n2e-7,2e-12\n1e-7,3e-12\n", "time running back"},
+             {"time_s,error_s\n1e-7,2e-12\n", "one cycle"},
+         }) {
+        std::istringstream in(text);
+        check_fails([&] { parse_phase_table(in, what); }, "compare: " + what);
+    }
+    check_fails([] { read_phase_table("/nonexistent/phase.csv"); }, "compare: missing table");
+}
+
 void test_command_line(const std::string& binary, const std::string& cases)
 {
     const std::string tool = binary + " ";
@@ -615,6 +682,7 @@ int main(int argc, char** argv)
         {"correction", test_correction},
         {"spur", test_spur},
         {"bands", test_bands},
+        {"compare", test_compare},
     };
 
     // An escaped exception ends its group as one failure
