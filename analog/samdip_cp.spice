@@ -40,11 +40,13 @@ XMf4 fine_low trim1b fine vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 XMf5 fine_high trim1 fine vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, no current
 
 * REFERENCE RESISTOR
-* Resistance below tap<k> is 56.5k / 1.065^(4k). As wide as R1 of the filter.
-XRs3 tap0 tap1 vss sky130_fd_pr__res_xhigh_po w=4 l=24.74 $ 12.6k
-XRs2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=4 l=19.22 $ 9.8k
-XRs1 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=4 l=14.92 $ 7.6k
-XRs0 tap3 vss vss sky130_fd_pr__res_xhigh_po w=4 l=52.27 $ 26.5k
+* Resistance below tap<k> is 68.4k / 1.065^(4k), which sets Ip near 83 uA at trim 8 so that
+* the detector-pump gain g of about 1.2 brings the loop gain to its target. As wide as R1
+* of the filter.
+XRs3 tap0 tap1 vss sky130_fd_pr__res_xhigh_po w=4 l=29.94 $ 15.2k
+XRs2 tap1 tap2 vss sky130_fd_pr__res_xhigh_po w=4 l=23.26 $ 11.9k
+XRs1 tap2 tap3 vss sky130_fd_pr__res_xhigh_po w=4 l=18.05 $ 9.2k
+XRs0 tap3 vss vss sky130_fd_pr__res_xhigh_po w=4 l=63.25 $ 32.1k
 
 * OPERATING-POINT GUARDS
 * The kit's res_xhigh_po turns into a negative resistance some tens of volts outside
@@ -75,13 +77,13 @@ XMa4 pgate amp_mirror amp_foot vss sky130_fd_pr__nfet_01v8 W=4 L=2 nf=1 ad=1.16 
 XMaf amp_foot pdb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 mV at 10 uA
 
 * V/R CURRENT
-XMref ref_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA, a tenth of XMup
+XMref ref_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=20 L=3 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 8.3 uA, a tenth of XMup
 XMrefc tap0 pcasc ref_drain vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same Vsd as the other PMOS sources
 
 * DN MIRROR
-XMn copy_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=3 nf=4 ad=7.25 as=10.87 pd=51.16 ps=76.74 $ 25 uA, area for 0.4% sigma
+XMn copy_drain pgate vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=3 nf=4 ad=7.25 as=10.87 pd=51.16 ps=76.74 $ 21 uA, area for 0.4% sigma
 XMnc ngate pcasc copy_drain vdd sky130_fd_pr__pfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of XMupc
-XMnr mirror_drain ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 25 uA, area for 0.35% sigma
+XMnr mirror_drain ngate vss vss sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 21 uA, area for 0.35% sigma
 XMnrc ngate ncasc mirror_drain vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ quarter of XMdnc
 
 * SWITCH DRIVERS
@@ -97,13 +99,13 @@ XMde dn_idle_gate dn vss vss sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 
 XMdep dn_idle_gate dn vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ copy of XMdup
 
 * UP SOURCE
-XMup up_source pgate vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=3 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 $ 100 uA at gm/Id 9, area for 0.2% sigma
+XMup up_source pgate vdd vdd sky130_fd_pr__pfet_01v8 W=200 L=3 nf=16 ad=29 as=32.62 pd=204.6 ps=230.2 $ 83 uA at gm/Id 9, area for 0.2% sigma
 XMupc up_node pcasc up_source vdd sky130_fd_pr__pfet_01v8 W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ wide and short for headroom at 1.25 V
 XMsu vctrl up_gate up_node vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 80 mV drop at 1.25 V, vctrl on the shared strip
 XMsui idle up_idle_gate up_node vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twin of XMsu
 
 * DN SOURCE
-XMdn dn_source ngate vss vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 100 uA at gm/Id 9, area for 0.2% sigma
+XMdn dn_source ngate vss vss sky130_fd_pr__nfet_01v8 W=80 L=4 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 83 uA at gm/Id 9, area for 0.2% sigma
 XMdnc dn_node ncasc dn_source vss sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ wide and short for headroom at 0.45 V
 XMsd vctrl dn_gate dn_node vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ overlap equal to XMsu, so the gate kicks cancel
 XMsdi idle dn_idle_gate dn_node vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twin of XMsd

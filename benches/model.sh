@@ -29,6 +29,33 @@ vco_job=$!
 characterise pump &
 pump_job=$!
 characterise div16
+
+# FAR THRESHOLD
+# The feedback falls 250 ps behind and 20 ps more each cycle; the threshold is the
+# offset halfway between the last cycle with far low and the first with far high.
+cycles=32
+fb=$(awk -v n="$cycles" 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < n; k++) {
+        offset = 250e-12 + 20e-12 * k
+        printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", 2e-9 + 1e-8 * k + offset, 2.05e-9 + 1e-8 * k + offset, \
+            7e-9 + 1e-8 * k + offset, 7.05e-9 + 1e-8 * k + offset
+    } }')
+mkdir -p "$run/far"
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@VDD@|$SIGNOFF_VDD|g" \
+    -e "s|@FB@|$fb|; s|@CYCLES@|$cycles|; s|@STOP@|$((cycles * 10 + 2))n|" "$root/benches/model/far.sp" > "$run/far/far.sp"
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/far/.spiceinit"
+(cd "$run/far" && SPICE_USERINIT_DIR=$run/far ngspice -b far.sp > far.log 2>&1) || fail "ngspice failed on $run/far/far.sp"
+far_window=$(awk -v vdd="$SIGNOFF_VDD" '$1 == "FAR" {
+        high = ($3 > vdd / 2); offset = 250e-12 + 20e-12 * $2
+        if (n == 0 && high) exit 1
+        if (high && !seen) { seen = 1; threshold = offset - 10e-12 }
+        if (seen && !high) exit 1
+        n++ }
+    END { if (!seen || n != '"$((cycles - 2))"') exit 1; printf "%.1f\n", threshold * 1e12 }' "$run/far/far.log") \
+    || fail "far did not rise once and stay high as the feedback fell behind, see $run/far/far.log"
+echo "far_window_ps = $far_window"
+
 wait "$vco_job" || fail "the vco bench failed"
 wait "$pump_job" || fail "the pump bench failed"
 
@@ -64,7 +91,7 @@ param pump_mismatch pump mismatch_pct 0.01
 param reset_pulse_s pump reset_ps 1e-12
 param leakage_a pump leak_na 1e-9
 param static_offset_s pump static_offset_ps 1e-12
-param far_window_s pump far_window_ps 1e-12
+echo "far_window_s = ${far_window}e-12" >> "$params"
 param preset_low_v pump preset_low_v 1
 param preset_mid_v pump preset_mid_v 1
 param preset_high_v pump preset_high_v 1

@@ -19,7 +19,7 @@ The idle buffer is two five-transistor followers sharing the output, an NMOS pai
 | Port | Use |
 |---|---|
 | up, upb, dn, dnb | detector outputs, one inverter each |
-| trim3..0 | geometric trim, 8 = 100 uA at tt |
+| trim3..0 | geometric trim, 8 = 83 uA at tt (100 uA before the loop-gain change) |
 | ib | 20 uA sourced by samdip_bias into `XMib` |
 | pd | 1 opens the ladder, lifts the PMOS gates, grounds the NMOS gates and opens the amplifier's footer |
 | vctrl | pump output |
