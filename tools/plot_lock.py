@@ -1,5 +1,7 @@
+#!/usr/bin/python3
 import argparse
 import csv
+import math
 import sys
 from pathlib import Path
 
@@ -12,19 +14,22 @@ import matplotlib.pyplot as plt  # noqa: E402
 def read_columns(path, names):
     with open(path, newline="") as handle:
         rows = list(csv.DictReader(handle))
-    if not rows:
-        raise ValueError(f"{path}: no rows")
+    if len(rows) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
     try:
-        return [[float(row[name]) for row in rows] for name in names]
-    except (KeyError, ValueError) as problem:
-        raise ValueError(f"{path}: {problem}") from problem
+        columns = [[float(row[name]) for row in rows] for name in names]
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"{path}: a row without a number in {', '.join(names)}") from None
+    if not all(math.isfinite(value) for column in columns for value in column):
+        raise ValueError(f"{path}: a value is not finite")
+    return columns
 
 
 def main():
     parser = argparse.ArgumentParser(description="Draws the phase error per reference cycle and vctrl of a loop bench run.")
     parser.add_argument("run", type=Path, help="loop bench run folder (lock_phase.csv, lock_vctrl.csv)")
-    parser.add_argument("--out", type=Path, default=Path("doc/img/lock_tt.png"))
-    parser.add_argument("--title", default="Closed loop, schematic, loop bench, tt")
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--title", required=True, help="names the run: bench, corner, schematic or layout")
     parser.add_argument("--limit-ps", type=float, default=1500.0, help="phase axis range")
     args = parser.parse_args()
 
@@ -55,7 +60,7 @@ def main():
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, linewidth=0.3)
 
-    figure.suptitle(args.title)
+    figure.suptitle(args.title, fontsize=10)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=120)

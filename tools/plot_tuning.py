@@ -1,54 +1,75 @@
-#!/usr/bin/env python3
+#!/usr/bin/python3
 import argparse
 import csv
+import math
 import sys
 from collections import defaultdict
+from pathlib import Path
 
 import matplotlib
 
 matplotlib.use("Agg")
-import matplotlib.pyplot as plt
+import matplotlib.pyplot as plt  # noqa: E402
+
+BANDS = 16
 
 
 def read_table(path):
     curves = defaultdict(list)
     with open(path, newline="") as handle:
-        for row in csv.DictReader(handle):
-            curves[int(row["band"])].append((float(row["vctrl"]), float(row["freq_hz"])))
-    if not curves:
-        raise ValueError(f"{path}: no band rows")
+        reader = csv.DictReader(handle)
+        missing = {"band", "vctrl", "freq_hz"} - set(reader.fieldnames or [])
+        if missing:
+            raise ValueError(f"{path}: no column {', '.join(sorted(missing))}")
+        for line, row in enumerate(reader, start=2):
+            try:
+                band, vctrl, freq = int(row["band"]), float(row["vctrl"]), float(row["freq_hz"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}:{line}: not a band, vctrl and frequency: {row}") from None
+            if not (0 <= band < BANDS and math.isfinite(vctrl) and math.isfinite(freq) and freq > 0):
+                raise ValueError(f"{path}:{line}: out of range: {row}")
+            curves[band].append((vctrl, freq))
+
+    # every band at the same control voltages
+    if sorted(curves) != list(range(BANDS)):
+        raise ValueError(f"{path}: bands {sorted(curves)}, not 0 to {BANDS - 1}")
+    levels = {tuple(sorted(v for v, _ in points)) for points in curves.values()}
+    shared = next(iter(levels))
+    if len(levels) != 1 or len(shared) < 2 or len(set(shared)) != len(shared):
+        raise ValueError(f"{path}: the bands were not all run once at the same two or more control voltages")
     return curves
 
 
 def main():
     parser = argparse.ArgumentParser(description="Plot the band tuning curves of the vco bench.")
-    parser.add_argument("table", help="bands.csv written by benches/vco.sh")
-    parser.add_argument("--output", default="doc/img/tuning_tt.png")
-    parser.add_argument("--corner", default="tt")
+    parser.add_argument("table", type=Path, help="bands.csv of the vco bench (band, vctrl, freq_hz)")
+    parser.add_argument("--output", type=Path, required=True)
+    parser.add_argument("--title", required=True, help="names the run: bench, corner, schematic or layout")
     args = parser.parse_args()
 
     try:
         curves = read_table(args.table)
-    except (OSError, KeyError, ValueError) as error:
+    except (OSError, ValueError) as error:
         print(f"plot_tuning: {error}", file=sys.stderr)
         return 2
 
-    figure, axes = plt.subplots(figsize=(6.0, 4.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     colours = plt.get_cmap("viridis")
     for band in sorted(curves):
         points = sorted(curves[band])
         axes.plot([v for v, _ in points], [f / 1e9 for _, f in points], marker="o", markersize=3,
-                  color=colours(band / 15), label=str(band))
+                  color=colours(band / (BANDS - 1)), label=str(band))
 
-    # specification range
+    # range every corner must cover
     axes.axhspan(3.12, 3.28, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"samdip_vco tuning, schematic, {args.corner} (vco bench)")
+    axes.set_title(args.title, fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(title="band", ncol=2, fontsize=6, title_fontsize=7, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
+    args.output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.output)
     return 0
 
