@@ -31,6 +31,11 @@ fail() {
     exit 1
 }
 
+# Progress on stderr, which signoff keeps in the run's command.log
+stage() {
+    echo "$(date +%T) loop: $*" >&2
+}
+
 [ -x "$measure" ] || fail "$measure is missing, build it with make measure"
 # a copy, so an edit during the run cannot split a pre-run from its loop run
 if ! [ "$top" -ef "$dir/top.spice" ]; then
@@ -55,35 +60,63 @@ simulate() {
     fi
 }
 
-# Oscillator and divider alone, at the given bands and control levels (fractions of VDD)
+# Oscillator, dividers and buffers alone, at the given bands and control levels
+# (fractions of VDD). Optional: stop time, and a step of the control voltage (V)
+# with its time.
 oscillator() {
-    local name=$1 bands=$2 levels=$3
+    local name=$1 bands=$2 levels=$3 stop=${4:-16e-9} step=${5:-0} step_at=${6:-14e-9}
+    local step_end
+    step_end=$(awk -v t="$step_at" 'BEGIN { printf "%.6e", t + 50e-12 }')
     mkdir -p "$dir/$name"
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@DIR@|$dir/$name|g" \
-        -e "s|@VDD@|$vdd|g; s|@BANDS@|$bands|; s|@LEVELS@|$levels|" \
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@PHY@|$dir/phy_buffer.spice|" \
+        -e "s|@DIR@|$dir/$name|g; s|@VDD@|$vdd|g; s|@BANDS@|$bands|; s|@LEVELS@|$levels|" \
+        -e "s|@STOP@|$stop|; s|@STEP@|$step|; s|@STEP_AT@|$step_at|; s|@STEP_END@|$step_end|" \
         "$root/benches/loop/bands.sp" > "$dir/$name.sp"
     simulate "$name" ""
 }
 
-# Frequency of the oscillator in one record, after its start-up
+# Frequency of the oscillator in one record, over a window after its start-up
 band_frequency() {
     [ -s "$1" ] || fail "$1 is missing, see the oscillator runs' logs"
     local freq
-    freq=$("$measure" freq --file "$1" --signal 'v(outp)' --minus 'v(outn)' --from 10e-9 --to 16e-9 \
+    freq=$("$measure" freq --file "$1" --signal 'v(outp)' --minus 'v(outn)' --from "$2" --to "$3" \
         | sed -n 's/^freq_hz = //p')
     [ -n "$freq" ] || fail "no frequency in $1"
     echo "$freq"
 }
 
-# Writes a loop deck: name, stop time, largest step, measure line, probes
+# Writes a loop deck: name, stop time, largest step, top, measure line, probes
 deck() {
-    local keep_extra="s|@EXTRA@|$extra|" kick=""
+    local keep_extra="s|@EXTRA@|$extra|" kick="" probes=$6
     [ -n "$extra" ] || keep_extra="/@EXTRA@/d"
     grep -q 'samdip_vco$' "$4" || kick="/^Ikick/d"
+    has_pump "$4" && probes="$probes $tap_probe"
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; $keep_extra; $kick" \
         -e "s|@TOP@|$4|; s|@DIR@|$dir|g; s|@NAME@|$1|g; s|@STOP@|$2|; s|@TMAX@|$3|" \
-        -e "s|@MEASURE@|$5|; s|@PROBES@|$6|g" \
+        -e "s|@MEASURE@|$5|; s|@PROBES@|$probes|g" \
         "$template" > "$dir/$1.sp"
+}
+
+# PUMP OPERATING POINT
+# The kit's resistor lets an operating point put the pump's reference taps far
+# outside the rails (see the pump's note on false operating points), and a loop
+# deck starts from one. Where the top holds the transistor pump, each run records
+# tap0 and fails unless it starts within 0.2 to 1.0 V.
+tap_probe="v(xtop.xcp.tap0)"
+
+has_pump() {
+    grep -q '^xcp .* samdip_cp$' "$1"
+}
+
+check_taps() {
+    local name=$1 deck_top=$2 tap
+    has_pump "$deck_top" || return 0
+    tap=$(awk -v probe="$tap_probe" 'NR == 1 { for (k = 1; k <= NF; k++) if ($k == probe) column = k; next }
+            column && $column ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { print $column + 0; exit }' "$dir/$name.dat")
+    [ -n "$tap" ] || fail "no $tap_probe in $dir/$name.dat"
+    awk -v tap="$tap" 'BEGIN { exit !(tap >= 0.2 && tap <= 1.0) }' \
+        || fail "$name started from a false pump operating point, tap0 at $tap V, see $dir/$name.log"
+    echo "$name tap0 at the operating point: $tap V" >&2
 }
 
 # Pre-run with the detector idle, to find where the feedback edges fall, then
@@ -102,7 +135,9 @@ closed_loop() {
         /dev/null > "$dir/stimulus-$name-prerun.spice"
     cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name-prerun.spice"
     deck "$name-prerun" "$prerun_stop" "$tmax" "$deck_top" "" ""
+    stage "$name pre-run to $prerun_stop s"
     simulate "$name-prerun" "$prerun_stop"
+    check_taps "$name-prerun" "$deck_top"
     "$measure" phase --file "$dir/$name-prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' \
         --out "$dir/$name-prerun_edges.csv"
 
@@ -111,7 +146,9 @@ closed_loop() {
             -f "$root/benches/loop/stimulus.awk" > "$dir/stimulus-$name.spice"
     cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name.spice"
     deck "$name" "$stop" "$tmax" "$deck_top" "$measure_line" "$probes"
+    stage "$name run to $stop s"
     simulate "$name" "$stop"
+    check_taps "$name" "$deck_top"
 }
 
 # Lock on the 20 cycles before the period step, and what is left of the step at the end
@@ -164,10 +201,11 @@ plot_data() {
 # BAND SEARCH
 # Every band at the mid preset, oscillator and divider alone
 if [ -z "$band" ]; then
+    stage "band search, 16 bands at 0.47 VDD"
     oscillator bands "$(seq -s ' ' 0 15)" 0.47
     echo "band,freq_hz" > "$dir/bands.csv"
     for b in $(seq 0 15); do
-        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat")
+        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9)
         echo "$b,$freq" >> "$dir/bands.csv"
     done
     band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; if (d < 0) d = -d
@@ -179,10 +217,14 @@ if [ -z "$band" ]; then
     # The chosen band at five control levels. The low and the high preset give Kvco
     # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
-    oscillator tuning "$band" "$levels"
+    # After start-up the frequency still rises by about 0.14% with a time constant
+    # near 16 ns (tt), so these runs, which the settling run's fit comes from, are
+    # measured over 60 to 70 ns. The band search keeps 10 to 16 ns.
+    stage "tuning runs, band $band at $levels of VDD"
+    oscillator tuning "$band" "$levels" 70e-9
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
-        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat")
+        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat" 60e-9 70e-9)
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done
@@ -206,6 +248,28 @@ if [ -z "$band" ]; then
         END { if (level == "") exit 1
               print (level == "0.39" ? "low" : level == "0.56" ? "high" : "mid") }' "$dir/tuning.csv") \
         || fail "no preset level in the tuning runs"
+
+    # VARACTOR CAPACITANCE
+    # The varactors hang on vctrl beside C2. The chosen band runs at the control
+    # voltage that gives 3.2 GHz on the tuning curve, once held and once with a 20 mV
+    # step at 14 ns, and the charge the step draws gives their capacitance as the loop
+    # sees it, for the settling run's fitted oscillator.
+    lock_level=$(awk -F, -v vdd="$vdd" 'NR > 1 { n++; v[n] = $2; f[n] = $3 }
+        END {
+            if (n < 2) exit 1
+            for (k = 2; k < n && f[k] < 3.2e9; k++) ;
+            if (!(f[k] > f[k - 1])) exit 1
+            level = (v[k - 1] + (3.2e9 - f[k - 1]) * (v[k] - v[k - 1]) / (f[k] - f[k - 1])) / vdd
+            printf "%.4f\n", (level < 0.25 ? 0.25 : (level > 0.70 ? 0.70 : level)) }' "$dir/tuning.csv") \
+        || fail "no control voltage for 3.2 GHz in the tuning runs"
+    stage "varactor run, band $band at $lock_level of VDD"
+    oscillator varactor "$band" "$lock_level" 26e-9 0.02 14e-9
+    oscillator varactor-held "$band" "$lock_level" 26e-9 0 14e-9
+    cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
+        "$dir/varactor/band-$band-$lock_level.dat" "$dir/varactor-held/band-$band-$lock_level.dat" \
+        | sed -n 's/^cvar_pf = //p') || cvar=""
+    [ -n "$cvar" ] || fail "no varactor capacitance in $dir/varactor"
+    echo "cvar_pf = $cvar"
 fi
 preset_level=${preset_level:-mid}
 echo "band_used = $band"
@@ -215,6 +279,7 @@ echo "preset_used = $preset_level"
 
 # WHOLE DECK
 if [ "$mode" = whole ]; then
+    stage "whole transistor deck, 3.5 us"
     closed_loop loop "$top" 6.25p 150e-9 3.5e-6 "meas tran supply_current avg i(vdd) from=1.8u to=2.0u" "" \
         preset_level="$preset_level"
     judge_settling loop ""
@@ -230,13 +295,14 @@ fi
 # one phase integrator fitted to the tuning runs above, so the step can be 20 ps.
 # At 100 ps a step could take a whole 50 ps feedback edge at once, and Newton then
 # found a false solution with a detector reset node at -2 V (ff_cold).
-[ -s "$dir/tuning.csv" ] || fail "the settling run needs the tuning runs, not a fixed band"
+[ -s "$dir/tuning.csv" ] && [ -n "${cvar:-}" ] || fail "the settling run needs the tuning and varactor runs, not a fixed band"
 awk -f "$root/benches/loop/settling_top.awk" "$top" > "$dir/settling_top.spice"
 grep -q samdip_vcofb_fit "$dir/settling_top.spice" || fail "no oscillator to replace in $top"
 grep -q 'samdip_\(vco\|divq\|c2c\|div16\)$' "$dir/settling_top.spice" && fail "settling top still holds transistors"
 {
     cat "$root/benches/loop/vcofb.spice"
     awk -F, 'NR > 1 { printf ".param tune_v%d=%s tune_f%d=%s\n", NR - 2, $2, NR - 2, $3 }' "$dir/tuning.csv"
+    echo ".param cvar=${cvar}e-12"
     cat "$dir/settling_top.spice"
 } > "$dir/settling_cells.spice"
 : > "$dir/initial-settling.spice"
@@ -253,20 +319,23 @@ cpu_time settling settling
 settled=$(mean_vctrl settling 1.8e-6 2.0e-6) || fail "no vctrl in the settling run's window"
 echo "settled_vctrl_v = $settled"
 printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$settled" "$settled" > "$dir/initial-check.spice"
-# When the tank starts, the varactors lift vctrl by about 45 mV, which drains into C1
-# over some 60 ns. The pre-run outlasts that, and the tenth compared edge falls
-# before 236 ns.
-closed_loop check "$top" 6.25p 100e-9 240e-9 \
-    "meas tran supply_current avg i(vdd) from=125e-9 to=240e-9" "v(xtop.outp) v(xtop.outn)" \
-    start=track early=200e-12 release=115e-9 first_ref=101e-9 fit_from=40e-9
+# When the tank starts, the varactors lift vctrl by about 50 mV, which drains into C1
+# with about 35 ns (tt). The pre-run's edge fit starts at 100 ns, when some 3 mV are
+# left, and the tenth compared edge falls before 296 ns.
+closed_loop check "$top" 6.25p 160e-9 300e-9 \
+    "meas tran supply_current avg i(vdd) from=185e-9 to=300e-9" "v(xtop.outp) v(xtop.outn)" \
+    start=track early=200e-12 release=175e-9 first_ref=161e-9 fit_from=100e-9
 compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/check-plan.txt")
 from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
-# The oscillator here runs up to 0.25% off the fitted curve, so the error drifts by
-# up to 25 ps a cycle before the loop acts. The pre-run's feedback period gives that
-# drift, and the correction is judged against it.
+# What is left of the lift, and any difference between the fitted curve and the
+# whole deck, makes the error drift before the loop acts. The pre-run's feedback
+# period gives that drift, and the correction is judged against it.
 drift=$(awk '$1 == "feedback_period_s" { printf "%.6e", $2 - 10e-9; found = 1 } END { exit !found }' \
     "$dir/check-plan.txt") || fail "no feedback period in $dir/check-plan.txt"
 echo "check_drift_ps = $(awk -v d="$drift" 'BEGIN { printf "%.2f", 1e12 * d }')"
+"$measure" phase --file "$dir/check.dat" --ref 'v(ref)' --fb 'v(fbclk)' --out "$dir/check-phase.csv"
+awk -F, -v t="$compared" 'NR > 1 && $1 > t - 1e-9 { printf "check_start_error_ps = %.1f\n", 1e12 * $2; found = 1; exit }
+    END { exit !found }' "$dir/check-phase.csv" || fail "no compared edge in $dir/check-phase.csv"
 "$measure" count --file "$dir/check.dat" --clock 'v(xtop.outp)' --minus 'v(xtop.outn)' --divided 'v(fbclk)' \
     --from "$from" | sed 's/^/check_/' | tee "$dir/check-count.txt"
 "$measure" correct --file "$dir/check.dat" --ref 'v(ref)' --fb 'v(fbclk)' --from "$from" --cycles 10 --drift "$drift" \

@@ -1,10 +1,12 @@
 * OSCILLATOR AND DIVIDERS, FITTED
 * One phase integrator gives fbclk directly. Its tuning curve is the chosen band's,
 * measured at five control voltages (tune_v0 to tune_v4, tune_f0 to tune_f4, set by
-* the bench), linear between them and extended along the end segments.
+* the bench), linear between them and extended along the end segments. cvar, also
+* set by the bench, is the varactors' capacitance on vctrl.
 .subckt samdip_vcofb_fit vdd vss vctrl band0 band1 band2 band3 ib pd fbclk
 .param fcenter=3.2e9 ratio=32 edge=50p
 Rib ib vss 30k $ diode stand-in
+Cvar vctrl vss {cvar} $ varactors on vctrl, measured at this corner by the bench
 
 * TUNING CURVE
 Bvin vin 0 V = v(vctrl,vss)
