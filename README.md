@@ -47,16 +47,16 @@ The model, the logic and the drawn divider come later, and the rows that wait fo
 
 ## Use
 
-The project needs the machine's sign-off command, `signoff`, together with ngspice, g++ and make, and the SKY130 kit under `$PDK_ROOT`. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Two commands do all the set-up and the work on a fresh machine:
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++ and make, the SKY130 kit under `$PDK_ROOT`, and Debian's `python3-matplotlib` for the plots. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement tool, runs the loop bench at tt as sign-off runs it (about 40 minutes on a slow host), prints its lock figures and draws `doc/img/lock_tt.png` from the settling run |
-| `make test` | builds and runs the tests of the measurement code; `.ci/run` calls it before `signoff run` |
+| `make loop` | builds the measurement tool, runs the loop bench at tt as sign-off runs it and shows the bench's log as it goes (about 28 minutes on one thread of an AMD EPYC host), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
+| `make test` | builds and runs the tests of the measurement code and of the loop bench's own measurements; `.ci/run` calls it before `signoff run` |
+| `make plots` | reruns the vco bench and the loop bench at tt under `build/plots/` and redraws `doc/img/tuning_tt.png` and `doc/img/lock_tt.png` from them |
+| `make loop-whole` | runs the whole transistor deck at tt for 3.5 µs (over 30 minutes) and draws its lock plot under `build/loop_tt_whole/` |
 
-`.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. `make loop-whole` runs the whole transistor deck at tt for 3.5 µs.
+`make loop` exits 0 whenever the bench ran to its end, even though `signoff sim` then reports `model_agreement` as not measured until the loop model exists. It fails when the bench stopped or printed no lock figure, and when matplotlib is missing. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 

@@ -23,17 +23,40 @@ A CI run of `.ci/run` on the second host failed. The loop bench at tt had not fi
 
 As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
 
-1. Oscillator runs. The band search (16 bands at 0.47 VDD) and five control levels of the chosen band (0.25, 0.39, 0.47, 0.56 and 0.70 VDD), oscillator and quadrature divider alone on transistors, with the loop filter on vctrl. The 0.39 and 0.56 runs give Kvco and the trim, as KCAL will (see the trim note), and ACQ starts from the ladder level nearest 3.2 GHz (see the note on the starting frequency error).
-2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
-3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the settling run's mean vctrl over 1.8 to 2.0 us, in tracking, with the reference placed 200 ps before the feedback edge predicted by a 100 ns pre-run. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
+1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.56 runs give Kvco and the trim, as KCAL will (see the trim note), and ACQ starts from the ladder level nearest 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
+2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
+3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the settling run's mean vctrl over 1.8 to 2.0 us, in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
-`locked` is 1 only when the settling run locks and the ten-cycle run shows both the count and the correction.
+`locked` is 1 only when the settling run locks and the ten-cycle run shows both the count and the correction. Every run on the transistor pump also records the pump's tap0 and stops the bench unless it starts within 0.2 to 1.0 V (see the note on the pump operating point in the loop decks).
 
-The fitted tuning curve does not match the whole deck exactly. At the settling run's vctrl the whole deck ran 0.18% (tt), 0.10% (ss_hot) and 0.24% (ff_cold) faster than the fit, so the error drifts by 10 to 24 ps a cycle in the ten-cycle run, and the correction is judged against that drift. The difference is on the pending list.
+The first version of the bench fitted its oscillator to tuning runs measured over 10 to 16 ns, and the whole deck then ran 0.10 to 0.24% faster than the fit, a drift of 10 to 24 ps a cycle in the ten-cycle run. With the runs measured after the frequency has settled and the pre-run fitted after the lift, the drift at tt is -1.5 ps a cycle and the run starts 199.9 ps early against the planned 200 ps.
 
 ## Recorded runs of the two-run bench
 
-Schematic, `signoff sim signoff/samdip.toml loop --corner C` on the second host, three corners side by side:
+Schematic, `make loop` at tt and `bash benches/loop/sim.sh build/sim/loop_C C` at the other corners (both `signoff sim` of the loop bench), on an AMD EPYC host with 8 cores, at most two runs side by side:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band, trim, ACQ preset | 6, 7, mid | 3, 11, low | 9, 6, mid |
+| Kvco between the presets (MHz/V) | 158.2 | 133.1 | 157.2 |
+| cvar_pf, at vctrl (V) | 0.787 at 0.837 | 0.759 at 0.669 | 0.882 at 0.868 |
+| settling run: locked, mean, wander (ps) | 1, -11.8, 2.7 | 1, -8.7, 2.0 | 1, -7.5, 2.7 |
+| settling run: settled after (us) | 0.97 | 0.72 | 1.14 |
+| settling run: step residual at 3.4 to 3.5 us (ps) | -9.3 | -24.4 | -1.8 |
+| settling run: CPU (s), time points | 485, 204k | 460, 198k | 459, 208k |
+| ten-cycle run: oscillator cycles per feedback cycle | 32 to 32 | 32 to 32 | 32 to 32 |
+| ten-cycle run: open-loop drift (ps a cycle) | -1.46 | -1.16 | -0.99 |
+| ten-cycle run: start error, planned 200 (ps) | 199.9 | 200.3 | 199.2 |
+| ten-cycle run: first, last, pulled by the loop (ps) | 200, 58, -127 | 200, 43, -145 | 199, 51, -138 |
+| ten-cycle run: CPU (s), pre-run and run | 235 + 381 | 202 + 408 | 260 + 439 |
+| power (mW) | 23.5 | 23.2 | 23.7 |
+| locked | 1 | 1 | 1 |
+| band search, tuning and varactor runs (min) | 4.0, 4.4, 0.7 | 3.5, 4.5, 0.8 | 3.7, 4.6, 0.7 |
+| bench in all (min) | 27.9 | 27.0 | 28.7 |
+
+The `make plots` run at tt repeated every figure of the tt column. The settling run is slower with the varactors' capacitance (0.97 us to settle at tt, against 0.51 us without), so its mean and wander in the judging window are larger than in the older runs below. The bench took 18 minutes at tt on this host before these changes (settling run 472 s, ten-cycle pre-run and run 163 + 332 s). The longer tuning runs add about 3 minutes, the longer ten-cycle runs about 2, and the buffers and divide-by-16 in the oscillator runs the rest.
+
+The runs below are of the first version of the two-run bench, whose fit ran slow, schematic, `signoff sim signoff/samdip.toml loop --corner C` on the second host, three corners side by side:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -53,7 +76,7 @@ Schematic, `signoff sim signoff/samdip.toml loop --corner C` on the second host,
 
 A clean-clone run of `.ci/run` at commit 55b26d8 on the second host (HOME empty) gave the same loop figures at every corner, including the pulled figures, and ended SIGNOFF OPEN with lock and faults passed. It took 76 minutes in all, of which the spec check took 73.
 
-The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. The runs were made before the bench wrote the plot data, which `make loop` draws, so `doc/img/lock_tt.png` was drawn from the tt run's records by the same steps.
+The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. `doc/img/lock_tt.png` is drawn by `make plots` from its own run of the loop bench at tt, and `make loop` draws the same plot under `build/loop_tt/`.
 
 ## Whole deck on demand
 
