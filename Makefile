@@ -17,12 +17,6 @@ test: test-measure test-model test-logic test-benches
 # Parsers inside the bench scripts
 test-benches:
 	bash benches/vco/test_tail_noise.sh
-
-# Loop bench measurements
-.PHONY: test-loop
-test: test-loop
-
-test-loop:
 	bash benches/loop/test_cvar.sh
 
 # PLOTS
