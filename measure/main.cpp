@@ -5,6 +5,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <set>
 
 using namespace samdip;
@@ -25,7 +26,9 @@ const char* const usage =
     "  count   --clock S [--minus S2] --divided S [--from T0] [--to T1]\n"
     "  correct --ref S --fb S --from T0 --cycles N --drift S [--least 0.2]\n"
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
-    "  bands   --table CSV\n";
+    "  bands   --table CSV\n"
+    "  isf     --kicked F --kicks CSV --charge Q --width T --signal S --minus S2 [--window T] [--out CSV]\n"
+    "          [--points N --points-out CSV] [--noise CSV --phase-noise CSV]\n";
 
 // OPTIONS
 
@@ -271,6 +274,83 @@ Figures measure_bands(const Options& options)
     return figures;
 }
 
+// The free run is --file and the kicked run --kicked, both differential across the tank.
+Figures measure_isf_command(const Options& options)
+{
+    const Record free = read_wrdata(options.text("file"));
+    const Record kicked = read_wrdata(options.text("kicked"));
+    const std::vector<double> kick_times = read_kick_times(options.text("kicks"));
+    IsfSettings settings;
+    settings.charge = options.number("charge");
+    settings.width = options.number("width");
+    settings.window = options.number("window", settings.window);
+    const Isf isf = measure_isf(signal(free, options, "signal", "minus"), signal(kicked, options, "signal", "minus"),
+                                kick_times, settings);
+
+    auto open = [](const std::string& path) {
+        auto file = std::make_unique<std::ofstream>(path);
+        if (!*file)
+            throw MeasureError(path + ": cannot write");
+        return file;
+    };
+    char line[160];
+
+    if (options.has("out")) {
+        auto out = open(options.text("out"));
+        *out << "kick_time_s,kick_phase_rad,phase_shift_rad,isf,step_v\n";
+        for (const KickResponse& r : isf.kicks) {
+            std::snprintf(line, sizeof line, "%.12e,%.6f,%.6e,%.6e,%.6e\n", r.time, r.phase, r.shift,
+                          r.shift / settings.charge * isf.qmax, r.step);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("kick table could not be written");
+    }
+
+    if (options.has("points") != options.has("points-out"))
+        throw MeasureError("--points and --points-out go together");
+    if (options.has("points")) {
+        const double count = options.number("points");
+        if (count != std::floor(count))
+            throw MeasureError("--points must be a whole number");
+        const auto points = tank_points(waveform(free, options.text("signal")), waveform(free, options.text("minus")),
+                                        isf.period, kick_times.front(), static_cast<int>(count));
+        auto out = open(options.text("points-out"));
+        *out << "phase_rad,plus_v,minus_v\n";
+        for (const TankPoint& p : points) {
+            std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("bias points could not be written");
+    }
+
+    Figures figures{
+        {"kicks", static_cast<double>(isf.kicks.size()), true},
+        {"isf_rms", isf.rms},
+        {"isf_dc", isf.dc},
+        {"qmax_c", isf.qmax},
+        {"tank_c_f", isf.capacitance},
+        {"tank_peak_v", isf.peak},
+        {"period_s", isf.period},
+    };
+
+    if (options.has("noise") != options.has("phase-noise"))
+        throw MeasureError("--noise and --phase-noise go together");
+    if (options.has("noise")) {
+        const auto spectrum = oscillator_phase_noise(isf, read_noise_table(options.text("noise")));
+        auto out = open(options.text("phase-noise"));
+        *out << "offset_hz,s_phi\n";
+        for (const auto& [offset, density] : spectrum) {
+            std::snprintf(line, sizeof line, "%.6e,%.6e\n", offset, density);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("phase noise could not be written");
+    }
+    return figures;
+}
+
 struct Command {
     std::set<std::string> options;
     std::function<Figures(const Options&)> run;
@@ -288,6 +368,9 @@ const std::map<std::string, Command> commands = {
     {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
+    {"isf", {{"file", "kicked", "kicks", "charge", "width", "window", "signal", "minus", "out", "points", "points-out",
+              "noise", "phase-noise"},
+             measure_isf_command}},
 };
 
 }  // namespace

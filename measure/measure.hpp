@@ -146,4 +146,57 @@ std::vector<BandPoint> read_band_table(const std::string& path);
 std::vector<BandPoint> parse_band_table(std::istream& in, const std::string& source);
 BandSummary summarize_bands(const std::vector<BandPoint>& points);
 
+// IMPULSE SENSITIVITY
+
+struct IsfSettings {
+    double charge = 0;          // differential charge of one kick
+    double width = 0;           // kick duration, the voltage step is read across it
+    double window = 1e-9;       // crossings averaged before each kick and before the next
+};
+
+struct KickResponse {
+    double time;            // kick centre
+    double phase;           // 0 to 2 pi from the free run's rising zero crossing
+    double shift;           // kicked run ahead of the free run, rad
+    double step;            // differential voltage step across the kick
+};
+
+struct Isf {
+    std::vector<KickResponse> kicks;
+    std::vector<std::pair<double, double>> curve;      // phase, rad per coulomb, by phase
+    double period = 0;
+    double peak = 0;            // differential amplitude
+    double capacitance = 0;     // differential, from the kicks' voltage steps
+    double qmax = 0;
+    double rms = 0;             // of the ISF normalised to qmax
+    double dc = 0;
+};
+
+struct NoiseSample {
+    double phase;
+    double offset;
+    double white;           // differential short-circuit current, A^2/Hz
+    double plus;            // outp alone, tank coil left out
+    double minus;
+    double plus_floor;      // the same far above any flicker corner
+    double minus_floor;
+};
+
+Isf measure_isf(const Waveform& free, const Waveform& kicked, const std::vector<double>& kick_times,
+                const IsfSettings& settings);
+double isf_at(const Isf& isf, double phase);                    // rad per coulomb
+std::vector<NoiseSample> read_noise_table(const std::string& path);
+std::vector<double> read_kick_times(const std::string& path);
+
+struct TankPoint {
+    double phase;
+    double plus;
+    double minus;
+};
+
+// Evenly spaced over the last whole cycle of the free run that ends before the given time
+std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, double period, double before,
+                                   int count);
+std::vector<std::pair<double, double>> oscillator_phase_noise(const Isf& isf, const std::vector<NoiseSample>& samples);
+
 }  // namespace samdip

@@ -1,4 +1,5 @@
 MEASURE_LIBRARY_SOURCES := $(addprefix measure/,wrdata.cpp edges.cpp timing.cpp lock.cpp spur.cpp bands.cpp)
+MEASURE_LIBRARY_SOURCES += measure/isf.cpp
 MEASURE_LIBRARY_OBJECTS := $(MEASURE_LIBRARY_SOURCES:measure/%.cpp=$(BUILD)/obj/measure/%.o)
 MEASURE_LIBRARY := $(BUILD)/lib/libsamdip_measure.a
 MEASURE_CLI := $(BUILD)/bin/samdip-measure

@@ -461,6 +461,116 @@ void test_bands()
     check_fails([] { read_band_table("tests/cases/measure/no_such_table.csv"); }, "missing band table");
 }
 
+// IMPULSE SENSITIVITY
+
+// A 1 GHz tank voltage of 1 V, kicked every 1.625 ns so the kicks fall on multiples of 45 degrees. Each kick
+// adds a short voltage bump of step volts and then moves the phase by lead(phase) over 0.3 ns.
+struct KickedPair {
+    Waveform free;
+    Waveform kicked;
+    std::vector<double> kicks;
+};
+
+KickedPair kicked_sine(std::vector<double> grid, double step, const std::function<double(double)>& lead)
+{
+    const double frequency = 1e9, width = 4e-12;
+    KickedPair pair;
+    for (int k = 0; k < 8; ++k)
+        pair.kicks.push_back(2e-9 + k * 1.625e-9);
+
+    // time points on the kick edges, as the simulator's breakpoints give
+    for (double kick : pair.kicks) {
+        grid.push_back(kick - width / 2);
+        grid.push_back(kick + width / 2);
+    }
+    std::sort(grid.begin(), grid.end());
+    pair.free = sine(grid, frequency, 1.0, 0.0);
+    pair.kicked = pair.free;
+    for (std::size_t n = 0; n < grid.size(); ++n) {
+        const double t = grid[n];
+        double theta = 0, bump = 0;
+        for (double kick : pair.kicks) {
+            const double phase = 2 * pi * std::fmod(kick * frequency, 1.0);
+            const double start = kick + width / 2;
+            theta += lead(phase) * std::clamp((t - start) / 0.3e-9, 0.0, 1.0);
+            if (t >= kick - width / 2 && t < start)
+                bump += step * (t - kick + width / 2) / width;
+            else if (t >= start)
+                bump += step * std::exp(-(t - start) / 20e-12);
+        }
+        pair.kicked.value[n] = std::sin(2 * pi * frequency * t + theta) + bump;
+    }
+    return pair;
+}
+
+void test_isf()
+{
+    const std::vector<double> grid = uneven_grid(16e-9, 5e-12);
+    IsfSettings settings;
+    settings.charge = 1e-14;
+    settings.width = 4e-12;
+    settings.window = 1.2e-9;
+    const double step = 0.01, mean = 0.005, swing = 0.02;
+
+    // Known curve, kicked run ahead
+    const KickedPair pair = kicked_sine(grid, step, [=](double phase) { return mean + swing * std::cos(phase); });
+    const Isf isf = measure_isf(pair.free, pair.kicked, pair.kicks, settings);
+    check(isf.kicks.size() == 8, "isf counts eight kicks");
+    check_near(isf.period, 1e-9, 1e-14, "isf period");
+    check_near(isf.kicks[2].phase, pi / 2, 1e-3, "isf kick phase from the rising crossing");
+    check_near(isf.kicks[0].shift, mean + swing, 2e-4, "isf shift at phase 0");
+    check_near(isf.kicks[4].shift, mean - swing, 2e-4, "isf shift at phase pi, sign kept");
+    check_near(isf.capacitance, 1e-12, 1e-14, "isf tank capacitance from the steps");
+    check_near(isf.qmax, 1e-12, 1e-14, "isf qmax");
+    check_near(isf.dc, mean / step, 0.01, "isf dc");
+    const double ideal = std::sqrt(mean * mean + swing * swing / 2) / step;
+    // straight lines between eight samples of the cosine keep 0.956 of its rms
+    check_near(isf.rms / ideal, 0.956, 0.01, "isf rms");
+    check_near(isf_at(isf, 0.0) * settings.charge, mean + swing, 2e-4, "isf at phase 0");
+    check_near(isf_at(isf, 2 * pi - 1e-9) * settings.charge, mean + swing, 2e-4, "isf wraps at 2 pi");
+
+    // Kicked run behind
+    const KickedPair late = kicked_sine(grid, step, [=](double) { return -mean; });
+    const Isf behind = measure_isf(late.free, late.kicked, late.kicks, settings);
+    check_near(behind.dc, -mean / step, 0.01, "isf dc of a lagging kick");
+    check_near(behind.rms, mean / step, 0.01, "isf rms of a constant lag");
+
+    // Tank points and phase noise
+    const auto points = tank_points(pair.free, sine(pair.free.time, 1e9, -0.5, 0.0), 1e-9, pair.kicks[1], 4);
+    check(points.size() == 4, "four tank points");
+    check_near(points[1].plus, 1.0, 1e-3, "tank point a quarter cycle on");
+    check_near(points[1].minus, -0.5, 1e-3, "tank point of the other signal");
+
+    Isf flat;
+    flat.curve = {{0.0, 2e12}, {3.0, 2e12}};
+    std::vector<NoiseSample> samples;
+    for (int j = 0; j < 4; ++j) {
+        samples.push_back({j * pi / 2, 1e5, 1e-22, 5e-22, 1e-23, 1e-22, 1e-23});
+        samples.push_back({j * pi / 2, 1e6, 1e-22, 1e-22, 1e-23, 1e-22, 1e-23});
+    }
+    const auto noise = oscillator_phase_noise(flat, samples);
+    check(noise.size() == 2, "phase noise at two offsets");
+    const double white = 4e24 * 1e-22;
+    check_near(noise[1].second * std::pow(2 * pi * 1e6, 2), white, white * 1e-9, "white phase noise");
+    check_near(noise[0].second * std::pow(2 * pi * 1e5, 2), white + 1e24 * 4e-22, white * 1e-9,
+               "flicker enters through half the ISF");
+    samples.pop_back();
+    check_fails([&] { oscillator_phase_noise(flat, samples); }, "phase noise with an offset short of a point");
+
+    // Bad inputs
+    std::vector<double> three(pair.kicks.begin(), pair.kicks.begin() + 3);
+    check_fails([&] { measure_isf(pair.free, pair.kicked, three, settings); }, "isf with three kicks");
+    KickedPair shifted = pair;
+    for (double& t : shifted.kicked.time)
+        t += 0.4e-9;
+    check_fails([&] { measure_isf(shifted.free, shifted.kicked, shifted.kicks, settings); }, "isf of unrelated runs");
+    IsfSettings negative = settings;
+    negative.charge = -1e-14;
+    check_fails([&] { measure_isf(pair.free, pair.kicked, pair.kicks, negative); }, "isf with negative charge");
+    const KickedPair reversed = kicked_sine(grid, -step, [=](double phase) { return mean + swing * std::cos(phase); });
+    check_fails([&] { measure_isf(reversed.free, reversed.kicked, reversed.kicks, settings); }, "isf with falling steps");
+}
+
 // COMMAND LINE
 
 struct Run {
@@ -566,6 +676,27 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check_near(figure(bands.out, "overlap_pct"), 100 * 0.02 / 0.065, 1e-6, "cli overlap_pct");
     check_near(figure(bands.out, "kvco_band2"), 80, 1e-6, "cli kvco_band2");
 
+    // Impulse sensitivity of the kicked 1.5 V sine, and the phase noise at 1 MHz from four bias points:
+    // white 1e-22 A^2/Hz and 2e-22 of flicker on outp give (225 + 12.5) / (2 pi 1e6)^2.
+    const std::string isf = tool + "isf" + file + "isf_free.wrdata --kicked " + cases + "/isf_kicked.wrdata --kicks "
+                            + cases + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --window 1.2e-9 "
+                              "--signal 'v(outp)' --minus 'v(outn)'";
+    const std::string spectrum = "/tmp/samdip-isf-" + std::to_string(getpid()) + ".csv";
+    const Run kicks = run(isf + " --noise " + cases + "/isf_noise.csv --phase-noise " + spectrum);
+    check(kicks.status == 0 && figure(kicks.out, "kicks") == 8, "cli isf kicks");
+    check_near(figure(kicks.out, "isf_dc"), 0.75, 0.01, "cli isf_dc");
+    check_near(figure(kicks.out, "isf_rms"), 2.15, 0.03, "cli isf_rms");
+    check_near(figure(kicks.out, "tank_c_f"), 1e-12, 1e-14, "cli isf tank_c_f");
+    std::ifstream noise_table(spectrum);
+    std::string noise_header, row;
+    std::getline(noise_table, noise_header);
+    std::getline(noise_table, row);
+    std::remove(spectrum.c_str());
+    const auto comma = row.find(',');
+    check(noise_header == "offset_hz,s_phi" && comma != std::string::npos, "cli isf phase-noise table");
+    if (comma != std::string::npos)
+        check_near(std::stod(row.substr(comma + 1)) / 6.0158e-12, 1.0, 0.01, "cli isf phase noise at 1 MHz");
+
     // Failures exit 2 and print no figure
     const std::vector<std::pair<std::string, std::string>> failures = {
         {"freq" + file + "garbled.wrdata --signal 'v(ref)'", "garbled file"},
@@ -586,6 +717,23 @@ void test_command_line(const std::string& binary, const std::string& cases)
          "fractional cycles"},
         {"correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 3", "correct without drift"},
         {"transmogrify" + file + "clocks.wrdata", "unknown subcommand"},
+        {"isf" + file + "isf_free.wrdata --kicked " + cases + "/no_such_file.wrdata --kicks " + cases
+             + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --signal 'v(outp)' --minus 'v(outn)'",
+         "isf without its kicked run"},
+        {"isf" + file + "isf_free.wrdata --kicked " + cases + "/isf_kicked.wrdata --kicks " + cases
+             + "/isf_kicks_garbled.csv --charge 1e-14 --width 4e-12 --signal 'v(outp)' --minus 'v(outn)'",
+         "isf with a garbled kick list"},
+        {"isf" + file + "isf_free.wrdata --kicked " + cases + "/isf_kicked.wrdata --kicks " + cases
+             + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --window 1.2e-9 --signal 'v(outp)' --minus 'v(outn)' "
+               "--noise " + cases + "/isf_noise_garbled.csv --phase-noise /dev/null",
+         "isf with a garbled noise table"},
+        {"isf" + file + "isf_free.wrdata --kicked " + cases + "/isf_kicked.wrdata --kicks " + cases
+             + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --window 1.2e-9 --signal 'v(outp)' --minus 'v(outn)' "
+               "--noise " + cases + "/isf_noise.csv",
+         "isf noise without its output"},
+        {"isf" + file + "clocks.wrdata --kicked " + cases + "/isf_kicked.wrdata --kicks " + cases
+             + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --signal 'v(outp)' --minus 'v(outn)'",
+         "isf on a record without the tank"},
     };
     for (const auto& [arguments, what] : failures) {
         const Run failure = run(tool + arguments);
@@ -608,6 +756,7 @@ int main(int argc, char** argv)
         {"correction", test_correction},
         {"spur", test_spur},
         {"bands", test_bands},
+        {"isf", test_isf},
     };
 
     // An escaped exception ends its group as one failure
