@@ -207,12 +207,12 @@ double isf_at(const Isf& isf, double phase)
     return periodic_value(isf.curve, phase);
 }
 
-std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, double period, double before,
-                                   int count)
+std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, const Waveform* extra, double period,
+                                   double before, int count)
 {
     if (count < 4 || count > 1000)
         throw MeasureError("bias points must number 4 to 1000");
-    if (plus.time != minus.time)
+    if (plus.time != minus.time || (extra && extra->time != plus.time))
         throw MeasureError("tank signals have different time axes");
     Waveform diff = plus;
     for (std::size_t n = 0; n < diff.value.size(); ++n)
@@ -224,7 +224,7 @@ std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, 
     std::vector<TankPoint> points;
     for (int j = 0; j < count; ++j) {
         const double t = edges.rise.back() + period * j / count;
-        points.push_back({two_pi * j / count, value_at(plus, t), value_at(minus, t)});
+        points.push_back({two_pi * j / count, value_at(plus, t), value_at(minus, t), extra ? value_at(*extra, t) : 0.0});
     }
     return points;
 }

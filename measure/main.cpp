@@ -28,7 +28,7 @@ const char* const usage =
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
     "  bands   --table CSV\n"
     "  isf     --kicked F --kicks CSV --charge Q --width T --signal S --minus S2 [--window T] [--out CSV]\n"
-    "          [--points N --points-out CSV] [--noise CSV --phase-noise CSV]\n";
+    "          [--points N --points-out CSV [--extra S3]] [--noise CSV --phase-noise CSV]\n";
 
 // OPTIONS
 
@@ -313,12 +313,19 @@ Figures measure_isf_command(const Options& options)
         const double count = options.number("points");
         if (count != std::floor(count))
             throw MeasureError("--points must be a whole number");
+        // a third signal read at the same instants, such as the tail node
+        const bool third = options.has("extra");
+        const Waveform extra = third ? waveform(free, options.text("extra")) : Waveform{};
         const auto points = tank_points(waveform(free, options.text("signal")), waveform(free, options.text("minus")),
-                                        isf.period, kick_times.front(), static_cast<int>(count));
+                                        third ? &extra : nullptr, isf.period, kick_times.front(),
+                                        static_cast<int>(count));
         auto out = open(options.text("points-out"));
-        *out << "phase_rad,plus_v,minus_v\n";
+        *out << (third ? "phase_rad,plus_v,minus_v,extra_v\n" : "phase_rad,plus_v,minus_v\n");
         for (const TankPoint& p : points) {
-            std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus);
+            if (third)
+                std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus, p.extra);
+            else
+                std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus);
             *out << line;
         }
         if (!*out)
@@ -369,7 +376,7 @@ const std::map<std::string, Command> commands = {
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
     {"isf", {{"file", "kicked", "kicks", "charge", "width", "window", "signal", "minus", "out", "points", "points-out",
-              "noise", "phase-noise"},
+              "extra", "noise", "phase-noise"},
              measure_isf_command}},
 };
 

@@ -192,11 +192,12 @@ struct TankPoint {
     double phase;
     double plus;
     double minus;
+    double extra;           // a third signal at the same instant, 0 without one
 };
 
 // Evenly spaced over the last whole cycle of the free run that ends before the given time
-std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, double period, double before,
-                                   int count);
+std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, const Waveform* extra, double period,
+                                   double before, int count);
 std::vector<std::pair<double, double>> oscillator_phase_noise(const Isf& isf, const std::vector<NoiseSample>& samples);
 
 }  // namespace samdip

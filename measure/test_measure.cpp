@@ -536,10 +536,13 @@ void test_isf()
     check_near(behind.rms, mean / step, 0.01, "isf rms of a constant lag");
 
     // Tank points and phase noise
-    const auto points = tank_points(pair.free, sine(pair.free.time, 1e9, -0.5, 0.0), 1e-9, pair.kicks[1], 4);
+    const Waveform tail = sine(pair.free.time, 2e9, 0.1, 0.4);
+    const auto points = tank_points(pair.free, sine(pair.free.time, 1e9, -0.5, 0.0), &tail, 1e-9, pair.kicks[1], 4);
     check(points.size() == 4, "four tank points");
     check_near(points[1].plus, 1.0, 1e-3, "tank point a quarter cycle on");
     check_near(points[1].minus, -0.5, 1e-3, "tank point of the other signal");
+    check_near(points[1].extra, 0.4, 1e-3, "tank point of a third signal at twice the frequency");
+    check_near(points[3].phase, 1.5 * pi, 1e-9, "tank point phase");
 
     Isf flat;
     flat.curve = {{0.0, 2e12}, {3.0, 2e12}};
