@@ -161,9 +161,15 @@ Isf measure_isf(const Waveform& free, const Waveform& kicked, const std::vector<
         KickResponse response;
         response.time = t;
         response.phase = wrap_phase(phase);
-        response.shift = settled(next) - settled(t);
+        const double lead_before = settled(t);
+        response.shift = settled(next) - lead_before;
+
+        // The free run is moved by the phase the kicked run already leads by, since the slope
+        // change across the kick would otherwise mix the earlier kicks into this step.
+        const double ahead = lead_before / two_pi * isf.period;
         const double before = t - settings.width / 2, after = t + settings.width / 2;
-        response.step = (value_at(kicked, after) - value_at(free, after)) - (value_at(kicked, before) - value_at(free, before));
+        response.step = (value_at(kicked, after) - value_at(free, after + ahead))
+                        - (value_at(kicked, before) - value_at(free, before + ahead));
         step_sum += response.step;
         isf.kicks.push_back(response);
     }

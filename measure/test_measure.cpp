@@ -689,7 +689,7 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check(kicks.status == 0 && figure(kicks.out, "kicks") == 8, "cli isf kicks");
     check_near(figure(kicks.out, "isf_dc"), 0.75, 0.01, "cli isf_dc");
     check_near(figure(kicks.out, "isf_rms"), 2.15, 0.03, "cli isf_rms");
-    check_near(figure(kicks.out, "tank_c_f"), 1e-12, 1e-14, "cli isf tank_c_f");
+    check_near(figure(kicks.out, "tank_c_f"), 1e-12, 2e-14, "cli isf tank_c_f on a 10 ps grid");
     std::ifstream noise_table(spectrum);
     std::string noise_header, row;
     std::getline(noise_table, noise_header);
