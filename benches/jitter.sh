@@ -1,0 +1,225 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+: "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+measure=$root/build/bin/samdip-measure
+cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+table=$run/jitter_sources.csv
+number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
+
+kicks=32
+charge=20e-15          # about 1% of the tank's charge swing
+width=3e-12
+spacing=2.5e-9         # the amplitude settles within about 1.5 ns
+points=16
+reference=100e6
+
+fail() {
+    echo "jitter: $*" >&2
+    exit 1
+}
+
+[ -x "$measure" ] || fail "$measure is missing, run make measure"
+[ -f "$cells" ] || fail "$cells is missing"
+rm -f "$table"
+
+# DECKS
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
+band=0
+deck() {
+    local name=$1
+    shift
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@CELLS@|$cells|" \
+        -e "s|@BENCH@|$root/benches/jitter|" -e "s|@ROOT@|$root|" -e "s|@DIR@|$run|g" -e "s|@VDD@|$vdd|g" \
+        -e "s|@B0@|$((band & 1))|" -e "s|@B1@|$(((band >> 1) & 1))|" \
+        -e "s|@B2@|$(((band >> 2) & 1))|" -e "s|@B3@|$(((band >> 3) & 1))|" \
+        "$@" "benches/jitter/$name.sp" > "$run/$name.sp"
+}
+
+# ngspice may exit 0 after a failed analysis, so its log is read as well
+simulate() {
+    local TIMEFORMAT=%3U
+    { time (SPICE_USERINIT_DIR=$run ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1); } 2> "$run/$1.cpu" \
+        || fail "ngspice stopped on $1.sp, see $run/$1.log"
+    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such (command|vector|variable)|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|failed" "$run/$1.log"; then
+        fail "ngspice reported a fault in $1.sp, see $run/$1.log"
+    fi
+}
+
+# lines of a log with a given tag, every field after the tag a number
+tagged() {
+    local log=$1 tag=$2 fields=$3 count
+    awk -v tag="$tag" '$1 == tag { $1 = ""; print substr($0, 2) }' "$log" > "$run/$tag.txt"
+    count=$(wc -l < "$run/$tag.txt")
+    [ "$count" -gt 0 ] || fail "no $tag lines in $log"
+    awk -v n="$fields" -v tag="$tag" -v pattern="$number" '{
+        if (NF != n) { print tag " line " NR " has " NF " fields"; exit 1 }
+        for (k = 1; k <= NF; k++) if ($k !~ pattern && $k !~ /^[a-z][a-z0-9._]*$/) { print tag " line " NR ": " $k; exit 1 }
+    }' "$run/$tag.txt" >&2 || fail "unparsed $tag line in $log"
+}
+
+# BAND NEAREST 3.2 GHZ
+deck bands
+simulate bands
+tagged "$run/bands.log" BAND 2
+[ "$(wc -l < "$run/BAND.txt")" -eq 16 ] || fail "expected 16 bands, see $run/bands.log"
+band=$(awk 'NR == 1 || (($2 - 3.2e9)^2 < best) { best = ($2 - 3.2e9)^2; b = $1 } END { print b }' "$run/BAND.txt")
+
+# PUSHING BY THE TAIL REFERENCE
+period=$(awk -v b="$band" '$1 == b { printf "%.6e", 1 / $2 }' "$run/BAND.txt")
+step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
+deck push -e "s|@STEP@|$step|g"
+simulate push
+tagged "$run/push.log" PUSH 4
+[ "$(wc -l < "$run/PUSH.txt")" -eq 3 ] || fail "expected 3 pushing runs, see $run/push.log"
+read -r f_low i_low < <(awk '$1 == -1e-6 { print $2, $3 }' "$run/PUSH.txt")
+read -r f_mid i_mid tail_mean < <(awk '$1 == 0 { print $2, $3, $4 }' "$run/PUSH.txt")
+read -r f_high i_high < <(awk '$1 == 1e-6 { print $2, $3 }' "$run/PUSH.txt")
+pushing=$(awk -v a="$f_low" -v b="$f_high" -v i="$i_low" -v j="$i_high" 'BEGIN { printf "%.6e", (b - a) / (j - i) }')
+
+# IMPULSE SENSITIVITY
+# Kicks fall 1/32 of a cycle later each time, the cycle taken from the unpushed run at 200 steps.
+period=$(awk -v f="$f_mid" 'BEGIN { printf "%.6e", 1 / f }')
+step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
+awk -v t="$period" -v n="$kicks" -v q="$charge" -v w="$width" -v space="$spacing" -v out="$run/kicks.csv" \
+    -v stopfile="$run/stop.txt" 'BEGIN {
+    spacing = (int(space / t + 0.5) + 1 / n) * t
+    amplitude = q / w
+    printf "0 0"
+    print "kick_time_s" > out
+    for (k = 0; k < n; k++) {
+        c = 8e-9 + k * spacing
+        printf " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0", c - w / 2 - 0.5e-12, c - w / 2 + 0.5e-12, amplitude, \
+            c + w / 2 - 0.5e-12, amplitude, c + w / 2 + 0.5e-12
+        printf "%.6e\n", c > out
+    }
+    printf "%.6e\n", 8e-9 + n * spacing > stopfile
+}' > "$run/kicks.pwl"
+deck isf -e "s|@KICKS@|$(cat "$run/kicks.pwl")|" -e "s|@STEP@|$step|g" -e "s|@STOP@|$(cat "$run/stop.txt")|g" \
+    -e "s|@SAVE@|7e-9|g"
+simulate isf
+tagged "$run/isf.log" SLEW 3
+"$measure" isf --file "$run/isf_free.txt" --kicked "$run/isf_kicked.txt" --kicks "$run/kicks.csv" \
+    --charge "$charge" --width "$width" --signal "v(outp)" --minus "v(outn)" --out "$run/isf.csv" \
+    --points "$points" --points-out "$run/points.csv" --extra "v(xvco.tail)" > "$run/isf.txt" \
+    || fail "samdip-measure isf failed on $run/isf_free.txt"
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2")
+    [[ $value =~ $number ]] || fail "no $1 in $2"
+    echo "$value"
+}
+f0=$(awk -v t="$(figure period_s "$run/isf.txt")" 'BEGIN { printf "%.6e", 1 / t }')
+
+# CORE NOISE AT THE BIAS POINTS
+list() { awk -F, -v c="$1" 'NR > 1 { printf "%s ", $c }' "$run/points.csv"; }
+deck core -e "s|@PLUS@|$(list 2)|" -e "s|@MINUS@|$(list 3)|" -e "s|@TAIL@|$(list 4)|" -e "s|@F0@|$f0|g"
+simulate core
+tagged "$run/core.log" WHITE 2
+tagged "$run/core.log" FLOOR 3
+tagged "$run/core.log" SIDE 4
+awk -F, 'FILENAME ~ /points/ { if (FNR > 1) phase[FNR - 2] = $1; next }
+    FILENAME ~ /WHITE/ { split($0, w, " "); white[w[1]] = w[2] }
+    FILENAME ~ /FLOOR/ { split($0, w, " "); floor[w[1], w[2]] = w[3] }
+    FILENAME ~ /SIDE/ {
+        split($0, w, " ")
+        if (w[2] == "plus") plus[w[1], w[3]] = w[4]; else minus[w[1], w[3]] = w[4]
+        offsets[w[3]] = 1
+    }
+    END {
+        print "phase_rad,offset_hz,white,plus,minus,plus_floor,minus_floor"
+        for (j in phase) for (f in offsets) {
+            if (!((j, f) in plus) || !((j, f) in minus) || !(j in white) || !((j, "plus") in floor)) {
+                print "missing point " j " at " f > "/dev/stderr"
+                exit 1
+            }
+            printf "%s,%s,%s,%s,%s,%s,%s\n", phase[j], f, white[j], plus[j, f], minus[j, f], floor[j, "plus"], floor[j, "minus"]
+        }
+    }' "$run/points.csv" "$run/WHITE.txt" "$run/FLOOR.txt" "$run/SIDE.txt" > "$run/core_noise.csv" \
+    || fail "core noise table is incomplete, see $run/core.log"
+"$measure" isf --file "$run/isf_free.txt" --kicked "$run/isf_kicked.txt" --kicks "$run/kicks.csv" \
+    --charge "$charge" --width "$width" --signal "v(outp)" --minus "v(outn)" \
+    --noise "$run/core_noise.csv" --phase-noise "$run/core_phase.csv" > /dev/null \
+    || fail "samdip-measure isf failed on $run/core_noise.csv"
+
+# TAIL CURRENT NOISE
+deck tail -e "s|@TAIL@|$tail_mean|"
+simulate tail
+tagged "$run/tail.log" TAIL 2
+
+# DETECTOR RESET AND PUMP NOISE
+deck reset
+simulate reset
+reset_up=$("$measure" pulse --file "$run/reset.txt" --signal "v(up)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --from 25e-9 --to 56e-9 | awk '$1 == "pulse_s" { print $3 }')
+reset_dn=$("$measure" pulse --file "$run/reset.txt" --signal "v(dn)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --from 25e-9 --to 56e-9 | awk '$1 == "pulse_s" { print $3 }')
+[[ $reset_up =~ $number && $reset_dn =~ $number ]] || fail "no reset pulse in $run/reset.txt"
+reset=$(awk -v a="$reset_up" -v b="$reset_dn" 'BEGIN { printf "%.6e", (a < b ? a : b) }')
+deck pump
+simulate pump
+tagged "$run/pump.log" PUMP 3
+
+# BUFFER AND DIVIDER TIMING NOISE
+tagged "$run/isf.log" INPUT 3
+read -r cm input_rise input_fall < "$run/INPUT.txt"
+deck buffers -e "s|@CM@|$cm|" -e "s|@FCLK@|$(awk -v f="$f0" 'BEGIN { printf "%.6e", f / 2 }')|"
+simulate buffers
+tagged "$run/buffers.log" GAIN 2
+tagged "$run/buffers.log" BUFFER 3
+deck div16 -e "s|@PERIOD@|$(awk -v t="$period" 'BEGIN { printf "%.6e", 2 * t }')|" -e "s|@VDD@|$vdd|g"
+simulate div16
+tagged "$run/div16.log" DIVSLEW 2
+tagged "$run/div16.log" DIVIDER 2
+
+# SOURCES TABLE
+# Timing noise is the node's voltage noise over its slew. Below half the edge rate it is taken as
+# it stands; above, it folds into a white floor over that band.
+echo "offset_hz,source,kind,value" > "$table"
+awk '{ printf "%s,core,oscillator_phase,%s\n", $1, $2 }' FS=, <(tail -n +2 "$run/core_phase.csv") >> "$table"
+awk -v k="$pushing" '{ printf "%s,tail,oscillator_phase,%.6e\n", $1, k * k * $2 / ($1 * $1) }' "$run/TAIL.txt" >> "$table"
+awk -v fraction="$(awk -v r="$reset" -v f="$reference" 'BEGIN { print r * f }')" '
+    $1 == "on" { on[$2] = $3 } $1 == "idle" { idle[$2] = $3 }
+    END { for (f in on) { if (!(f in idle)) exit 1; printf "%s,pump,pump_current,%.6e\n", f, fraction * on[f] + (1 - fraction) * idle[f] } }' \
+    "$run/PUMP.txt" >> "$table" || fail "pump noise is incomplete, see $run/pump.log"
+timing() {
+    local source=$1 kind=$2 slew=$3 rate=$4
+    awk -v source="$source" -v kind="$kind" -v slew="$slew" -v nyquist="$(awk -v r="$rate" 'BEGIN { print r / 2 }')" '
+        { f[NR] = $1; d[NR] = $2 }
+        END {
+            for (k = 2; k <= NR; k++) if (f[k - 1] >= nyquist) high += (f[k] - f[k - 1]) * (d[k] + d[k - 1]) / 2
+            floor = high / nyquist
+            for (k = 1; k <= NR; k++) if (f[k] <= 5.02e7) printf "%s,%s,%s,%.6e\n", f[k], source, kind, (d[k] + floor) / (slew * slew)
+        }' "$5" >> "$table"
+}
+# The first inverter's noise is referred back through its gain at the clock to the divider's slope.
+input_slope=$(awk -v a="$input_rise" -v b="$input_fall" 'BEGIN { a = a < 0 ? -a : a; b = b < 0 ? -b : b; printf "%.6e", (a < b ? a : b) }')
+read -r gain_i gain_f < "$run/GAIN.txt"
+awk '$1 == "xbuff.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/feedback_buffer.txt"
+awk '$1 == "xbufi.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/output_buffer.txt"
+awk '{ print $1, $2 }' "$run/DIVIDER.txt" > "$run/divider.txt"
+div_slew=$(awk '{ s = ($1 < 0 ? -$1 : $1); t = ($2 < 0 ? -$2 : $2); printf "%.6e", (s < t ? s : t) }' "$run/DIVSLEW.txt")
+timing feedback_buffer feedback_timing "$(awk -v g="$gain_f" -v s="$input_slope" 'BEGIN { print g * s }')" "$reference" "$run/feedback_buffer.txt"
+timing divider feedback_timing "$div_slew" "$reference" "$run/divider.txt"
+timing output_buffer output_timing "$(awk -v g="$gain_i" -v s="$input_slope" 'BEGIN { print g * s }')" "$(awk -v f="$f0" 'BEGIN { print f / 2 }')" "$run/output_buffer.txt"
+
+rows=$(($(wc -l < "$table") - 1))
+[ "$rows" -eq $((38 * 6)) ] || fail "$table has $rows rows, expected $((38 * 6))"
+awk -F, -v pattern="$number" 'NR > 1 && ($1 !~ pattern || $4 !~ pattern || $4 < 0) { exit 1 }' "$table" \
+    || fail "$table holds a value that is not a density"
+
+# FIGURES
+at_1mhz() { awk -F, -v s="$1" '$2 == s && $1 + 0 == 1e6 { print $4 }' "$table"; }
+grep -E "^(kicks|isf_rms|isf_dc|qmax_c|tank_c_f) = " "$run/isf.txt"
+echo "band = $band"
+awk -v f="$f0" 'BEGIN { printf "f0_ghz = %.4f\n", f / 1e9 }'
+awk -v c="$(at_1mhz core)" -v t="$(at_1mhz tail)" 'BEGIN {
+    printf "pn_1mhz_dbc_core = %.2f\npn_1mhz_dbc_tail = %.2f\n", 10 * log(c / 2) / log(10), 10 * log(t / 2) / log(10) }'
+awk -v k="$pushing" 'BEGIN { printf "pushing_khz_per_ua = %.2f\n", k * 1e-9 }'
+awk '$1 + 0 == 1e6 { printf "tail_noise_1mhz_na = %.3f\n", sqrt($2) * 1e9 }' "$run/TAIL.txt"
+awk -v r="$reset" 'BEGIN { printf "reset_ps = %.1f\n", r * 1e12 }'
+awk -F, '$2 == "pump" && $1 + 0 == 1e6 { printf "pump_noise_1mhz_pa = %.3f\n", sqrt($4) * 1e12 }' "$table"
+cat "$run"/*.cpu | awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }'
