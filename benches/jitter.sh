@@ -44,7 +44,9 @@ simulate() {
     local TIMEFORMAT=%3U
     { time (SPICE_USERINIT_DIR=$run ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1); } 2> "$run/$1.cpu" \
         || fail "ngspice stopped on $1.sp, see $run/$1.log"
-    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such (command|vector|variable)|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|failed" "$run/$1.log"; then
+    # deriv can report a failed fit at single time points, which is no fault of the run
+    if grep -v "^ft_polyfit @ [0-9]* failed$" "$run/$1.log" \
+        | grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such (command|vector|variable)|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|failed"; then
         fail "ngspice reported a fault in $1.sp, see $run/$1.log"
     fi
 }
@@ -173,17 +175,18 @@ tagged "$run/buffers.log" BUFFER 3
 deck div16 -e "s|@PERIOD@|$(awk -v t="$period" 'BEGIN { printf "%.6e", 2 * t }')|" -e "s|@VDD@|$vdd|g"
 simulate div16
 tagged "$run/div16.log" DIVSLEW 2
+tagged "$run/div16.log" DIVGAIN 1
 tagged "$run/div16.log" DIVIDER 2
 
 # SOURCES TABLE
-# Timing noise is the node's voltage noise over its slew. Below half the edge rate it is taken as
-# it stands; above, it folds into a white floor over that band.
+# Timing noise is a stage's output noise over its gain and its input's slope at the crossing. Below
+# half the edge rate it is taken as it stands; above, it folds into a white floor over that band.
 echo "offset_hz,source,kind,value" > "$table"
-awk '{ printf "%s,core,oscillator_phase,%s\n", $1, $2 }' FS=, <(tail -n +2 "$run/core_phase.csv") >> "$table"
-awk -v k="$pushing" '{ printf "%s,tail,oscillator_phase,%.6e\n", $1, k * k * $2 / ($1 * $1) }' "$run/TAIL.txt" >> "$table"
+awk -F, 'NR > 1 { printf "%.6e,core,oscillator_phase,%.6e\n", $1, $2 }' "$run/core_phase.csv" >> "$table"
+awk -v k="$pushing" '{ printf "%.6e,tail,oscillator_phase,%.6e\n", $1, k * k * $2 / ($1 * $1) }' "$run/TAIL.txt" >> "$table"
 awk -v fraction="$(awk -v r="$reset" -v f="$reference" 'BEGIN { print r * f }')" '
     $1 == "on" { on[$2] = $3 } $1 == "idle" { idle[$2] = $3 }
-    END { for (f in on) { if (!(f in idle)) exit 1; printf "%s,pump,pump_current,%.6e\n", f, fraction * on[f] + (1 - fraction) * idle[f] } }' \
+    END { for (f in on) { if (!(f in idle)) exit 1; printf "%.6e,pump,pump_current,%.6e\n", f, fraction * on[f] + (1 - fraction) * idle[f] } }' \
     "$run/PUMP.txt" >> "$table" || fail "pump noise is incomplete, see $run/pump.log"
 timing() {
     local source=$1 kind=$2 slew=$3 rate=$4
@@ -192,7 +195,7 @@ timing() {
         END {
             for (k = 2; k <= NR; k++) if (f[k - 1] >= nyquist) high += (f[k] - f[k - 1]) * (d[k] + d[k - 1]) / 2
             floor = high / nyquist
-            for (k = 1; k <= NR; k++) if (f[k] <= 5.02e7) printf "%s,%s,%s,%.6e\n", f[k], source, kind, (d[k] + floor) / (slew * slew)
+            for (k = 1; k <= NR; k++) if (f[k] <= 5.02e7) printf "%.6e,%s,%s,%.6e\n", f[k], source, kind, (d[k] + floor) / (slew * slew)
         }' "$5" >> "$table"
 }
 # The first inverter's noise is referred back through its gain at the clock to the divider's slope.
@@ -201,7 +204,7 @@ read -r gain_i gain_f < "$run/GAIN.txt"
 awk '$1 == "xbuff.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/feedback_buffer.txt"
 awk '$1 == "xbufi.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/output_buffer.txt"
 awk '{ print $1, $2 }' "$run/DIVIDER.txt" > "$run/divider.txt"
-div_slew=$(awk '{ s = ($1 < 0 ? -$1 : $1); t = ($2 < 0 ? -$2 : $2); printf "%.6e", (s < t ? s : t) }' "$run/DIVSLEW.txt")
+div_slew=$(awk -v g="$(cat "$run/DIVGAIN.txt")" '{ s = ($1 < 0 ? -$1 : $1); t = ($2 < 0 ? -$2 : $2); printf "%.6e", g * (s < t ? s : t) }' "$run/DIVSLEW.txt")
 timing feedback_buffer feedback_timing "$(awk -v g="$gain_f" -v s="$input_slope" 'BEGIN { print g * s }')" "$reference" "$run/feedback_buffer.txt"
 timing divider feedback_timing "$div_slew" "$reference" "$run/divider.txt"
 timing output_buffer output_timing "$(awk -v g="$gain_i" -v s="$input_slope" 'BEGIN { print g * s }')" "$(awk -v f="$f0" 'BEGIN { print f / 2 }')" "$run/output_buffer.txt"

@@ -35,7 +35,7 @@ while j < points
   alter vfn dc = minus_v[j]
   alter vtail dc = tail_v[j]
   noise v(diff) vfp lin 1 @F0@ @F0@
-  let density = onoise_spectrum[0] * onoise_spectrum[0]
+  let density = onoise_spectrum * onoise_spectrum
   echo "WHITE $&j $&density"
   destroy all
   setplot const
@@ -52,7 +52,7 @@ while j < points
   alter vtail dc = tail_v[j]
   foreach side plus minus
     noise v($side) vfp lin 1 @F0@ @F0@
-    let density = onoise_spectrum[0] * onoise_spectrum[0]
+    let density = onoise_spectrum * onoise_spectrum
     echo "FLOOR $&j $side $&density"
     destroy all
     setplot const

@@ -1,4 +1,4 @@
-* samdip_div16 output edge, driven at 1.6 GHz, then its output driver held where it switches
+* samdip_div16 edge into its output driver, driven at 1.6 GHz, then the driver held where it switches
 .include "@HEADER@"
 .include "@NETLIST@"
 .param period=@PERIOD@
@@ -34,9 +34,9 @@ Rhold hold xdiv.q 1e15
 set num_threads=1
 let half = @VDD@ / 2
 tran 1p 25n 0 2p uic
-let slope = deriv(v(out))
-meas tran rise_slew find slope when v(out)=$&half rise=2
-meas tran fall_slew find slope when v(out)=$&half fall=2
+let slope = deriv(v(xdiv.q))
+meas tran rise_slew find slope when v(xdiv.q)=$&half rise=2
+meas tran fall_slew find slope when v(xdiv.q)=$&half fall=2
 echo "DIVSLEW $&rise_slew $&fall_slew"
 
 alter rhold = 1m
@@ -44,6 +44,11 @@ dc vhold 0 @VDD@ 0.002
 meas dc level when v(out)=$&half
 echo "DIVHOLD $&level"
 alter vhold dc = level
+ac lin 1 1e5 1e5
+let gain = mag(v(out))
+echo "DIVGAIN $&gain"
+destroy all
+setplot const
 noise v(out) vhold dec 10 1e4 2e10
 setplot previous
 let density = onoise_spectrum * onoise_spectrum
