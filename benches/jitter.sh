@@ -179,35 +179,30 @@ tagged "$run/div16.log" DIVGAIN 1
 tagged "$run/div16.log" DIVIDER 2
 
 # SOURCES TABLE
-# Timing noise is a stage's output noise over its gain and its input's slope at the crossing. Below
-# half the edge rate it is taken as it stands; above, it folds into a white floor over that band.
 echo "offset_hz,source,kind,value" > "$table"
 awk -F, 'NR > 1 { printf "%.6e,core,oscillator_phase,%.6e\n", $1, $2 }' "$run/core_phase.csv" >> "$table"
-awk -v k="$pushing" '{ printf "%.6e,tail,oscillator_phase,%.6e\n", $1, k * k * $2 / ($1 * $1) }' "$run/TAIL.txt" >> "$table"
-awk -v fraction="$(awk -v r="$reset" -v f="$reference" 'BEGIN { print r * f }')" '
-    $1 == "on" { on[$2] = $3 } $1 == "idle" { idle[$2] = $3 }
-    END { for (f in on) { if (!(f in idle)) exit 1; printf "%.6e,pump,pump_current,%.6e\n", f, fraction * on[f] + (1 - fraction) * idle[f] } }' \
-    "$run/PUMP.txt" >> "$table" || fail "pump noise is incomplete, see $run/pump.log"
-timing() {
-    local source=$1 kind=$2 slew=$3 rate=$4
-    awk -v source="$source" -v kind="$kind" -v slew="$slew" -v nyquist="$(awk -v r="$rate" 'BEGIN { print r / 2 }')" '
-        { f[NR] = $1; d[NR] = $2 }
-        END {
-            for (k = 2; k <= NR; k++) if (f[k - 1] >= nyquist) high += (f[k] - f[k - 1]) * (d[k] + d[k - 1]) / 2
-            floor = high / nyquist
-            for (k = 1; k <= NR; k++) if (f[k] <= 5.02e7) printf "%.6e,%s,%s,%.6e\n", f[k], source, kind, (d[k] + floor) / (slew * slew)
-        }' "$5" >> "$table"
+source_rows() {
+    "$measure" source --out "$table" "$@" > /dev/null || fail "samdip-measure source failed on $*"
 }
-# The first inverter's noise is referred back through its gain at the clock to the divider's slope.
+source_rows --spectrum "$run/TAIL.txt" --name tail --kind oscillator_phase --pushing "$pushing"
+awk '$1 == "on" { print $2, $3 }' "$run/PUMP.txt" > "$run/pump_on.txt"
+awk '$1 == "idle" { print $2, $3 }' "$run/PUMP.txt" > "$run/pump_idle.txt"
+source_rows --spectrum "$run/pump_on.txt" --idle "$run/pump_idle.txt" --name pump --kind pump_current \
+    --fraction "$(awk -v r="$reset" -v f="$reference" 'BEGIN { print r * f }')"
+
+# Timing noise is a stage's output noise over its gain and its input's slope at the crossing, and
+# the edge rate sets where the noise above folds. The first inverter of a buffer is referred back
+# through its gain at the clock to the divider's slope.
 input_slope=$(awk -v a="$input_rise" -v b="$input_fall" 'BEGIN { a = a < 0 ? -a : a; b = b < 0 ? -b : b; printf "%.6e", (a < b ? a : b) }')
 read -r gain_i gain_f < "$run/GAIN.txt"
+div_slope=$(awk -v g="$(cat "$run/DIVGAIN.txt")" '{ s = ($1 < 0 ? -$1 : $1); t = ($2 < 0 ? -$2 : $2); printf "%.6e", g * (s < t ? s : t) }' "$run/DIVSLEW.txt")
 awk '$1 == "xbuff.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/feedback_buffer.txt"
 awk '$1 == "xbufi.xa" { print $2, $3 }' "$run/BUFFER.txt" > "$run/output_buffer.txt"
-awk '{ print $1, $2 }' "$run/DIVIDER.txt" > "$run/divider.txt"
-div_slew=$(awk -v g="$(cat "$run/DIVGAIN.txt")" '{ s = ($1 < 0 ? -$1 : $1); t = ($2 < 0 ? -$2 : $2); printf "%.6e", g * (s < t ? s : t) }' "$run/DIVSLEW.txt")
-timing feedback_buffer feedback_timing "$(awk -v g="$gain_f" -v s="$input_slope" 'BEGIN { print g * s }')" "$reference" "$run/feedback_buffer.txt"
-timing divider feedback_timing "$div_slew" "$reference" "$run/divider.txt"
-timing output_buffer output_timing "$(awk -v g="$gain_i" -v s="$input_slope" 'BEGIN { print g * s }')" "$(awk -v f="$f0" 'BEGIN { print f / 2 }')" "$run/output_buffer.txt"
+source_rows --spectrum "$run/feedback_buffer.txt" --name feedback_buffer --kind feedback_timing \
+    --slope "$(awk -v g="$gain_f" -v s="$input_slope" 'BEGIN { print g * s }')" --rate "$reference"
+source_rows --spectrum "$run/DIVIDER.txt" --name divider --kind feedback_timing --slope "$div_slope" --rate "$reference"
+source_rows --spectrum "$run/output_buffer.txt" --name output_buffer --kind output_timing \
+    --slope "$(awk -v g="$gain_i" -v s="$input_slope" 'BEGIN { print g * s }')" --rate "$(awk -v f="$f0" 'BEGIN { print f / 2 }')"
 
 rows=$(($(wc -l < "$table") - 1))
 [ "$rows" -eq $((38 * 6)) ] || fail "$table has $rows rows, expected $((38 * 6))"

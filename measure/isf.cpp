@@ -326,4 +326,90 @@ std::vector<std::pair<double, double>> oscillator_phase_noise(const Isf& isf, co
     return result;
 }
 
+// NOISE SOURCES
+
+std::vector<SpectrumPoint> read_spectrum(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw MeasureError(path + ": cannot open");
+    std::vector<SpectrumPoint> points;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream fields(line);
+        std::string offset, density, rest;
+        if (!(fields >> offset))
+            continue;
+        SpectrumPoint p;
+        if (!(fields >> density) || (fields >> rest) || !parse_number(offset, p.offset)
+            || !parse_number(density, p.density))
+            throw MeasureError(path + ":" + std::to_string(number) + ": expected an offset and a density");
+        if (p.offset <= 0 || p.density < 0 || (!points.empty() && p.offset <= points.back().offset))
+            throw MeasureError(path + ":" + std::to_string(number) + ": offsets must rise and densities be positive");
+        points.push_back(p);
+    }
+    if (points.size() < 2)
+        throw MeasureError(path + ": too few points");
+    return points;
+}
+
+// Noise below half the edge rate is kept as it stands, and what lies above folds into a white floor
+// over that band, as sampling at the edges would fold it.
+std::vector<SpectrumPoint> timing_noise(const std::vector<SpectrumPoint>& spectrum, double slope, double rate,
+                                        double top)
+{
+    if (!(slope > 0) || !(rate > 0))
+        throw MeasureError("slope and edge rate must be positive");
+    const double nyquist = rate / 2;
+    if (spectrum.back().offset <= nyquist || spectrum.front().offset >= nyquist)
+        throw MeasureError("the spectrum must span half the edge rate");
+
+    double high = 0;
+    for (std::size_t k = 1; k < spectrum.size(); ++k) {
+        const SpectrumPoint& a = spectrum[k - 1];
+        const SpectrumPoint& b = spectrum[k];
+        if (b.offset <= nyquist)
+            continue;
+        double from = a.offset, start = a.density;
+        if (from < nyquist) {
+            start = a.density + (b.density - a.density) * (nyquist - a.offset) / (b.offset - a.offset);
+            from = nyquist;
+        }
+        high += (b.offset - from) * (start + b.density) / 2;
+    }
+    const double floor = high / nyquist;
+
+    std::vector<SpectrumPoint> result;
+    for (const SpectrumPoint& p : spectrum)
+        if (p.offset <= top)
+            result.push_back({p.offset, (p.density + floor) / (slope * slope)});
+    return result;
+}
+
+std::vector<SpectrumPoint> pushed_phase_noise(const std::vector<SpectrumPoint>& current, double pushing)
+{
+    std::vector<SpectrumPoint> result;
+    for (const SpectrumPoint& p : current)
+        result.push_back({p.offset, pushing * pushing * p.density / (p.offset * p.offset)});
+    return result;
+}
+
+std::vector<SpectrumPoint> duty_weighted(const std::vector<SpectrumPoint>& on, const std::vector<SpectrumPoint>& idle,
+                                         double fraction)
+{
+    if (!(fraction >= 0 && fraction <= 1))
+        throw MeasureError("on-time fraction must lie between 0 and 1");
+    if (on.size() != idle.size())
+        throw MeasureError("on and idle spectra have different offsets");
+    std::vector<SpectrumPoint> result;
+    for (std::size_t k = 0; k < on.size(); ++k) {
+        if (std::fabs(on[k].offset - idle[k].offset) > 1e-6 * on[k].offset)
+            throw MeasureError("on and idle spectra have different offsets");
+        result.push_back({on[k].offset, fraction * on[k].density + (1 - fraction) * idle[k].density});
+    }
+    return result;
+}
+
 }  // namespace samdip

@@ -28,7 +28,9 @@ const char* const usage =
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
     "  bands   --table CSV\n"
     "  isf     --kicked F --kicks CSV --charge Q --width T --signal S --minus S2 [--window T] [--out CSV]\n"
-    "          [--points N --points-out CSV [--extra S3]] [--noise CSV --phase-noise CSV]\n";
+    "          [--points N --points-out CSV [--extra S3]] [--noise CSV --phase-noise CSV]\n"
+    "  source  --spectrum F --name N --kind K --out CSV [--to Hz]\n"
+    "          timing: --slope V/s --rate Hz; oscillator_phase: --pushing Hz/A; pump_current: --idle F --fraction X\n";
 
 // OPTIONS
 
@@ -358,6 +360,43 @@ Figures measure_isf_command(const Options& options)
     return figures;
 }
 
+// Rows go to the end of --out, which must already hold the header.
+Figures measure_source(const Options& options)
+{
+    const std::vector<SpectrumPoint> spectrum = read_spectrum(options.text("spectrum"));
+    const std::string kind = options.text("kind");
+    const double top = options.number("to", 5.02e7);
+    std::vector<SpectrumPoint> rows;
+    if (kind == "feedback_timing" || kind == "output_timing")
+        rows = timing_noise(spectrum, options.number("slope"), options.number("rate"), top);
+    else if (kind == "oscillator_phase")
+        rows = pushed_phase_noise(spectrum, options.number("pushing"));
+    else if (kind == "pump_current")
+        rows = duty_weighted(spectrum, read_spectrum(options.text("idle")), options.number("fraction"));
+    else
+        throw MeasureError("unknown kind '" + kind + "'");
+
+    const std::string path = options.text("out");
+    std::ifstream existing(path);
+    std::string header;
+    if (!std::getline(existing, header) || header != "offset_hz,source,kind,value")
+        throw MeasureError(path + ": header is not offset_hz,source,kind,value");
+    std::ofstream out(path, std::ios::app);
+    char line[160];
+    int count = 0;
+    for (const SpectrumPoint& p : rows) {
+        if (p.offset > top)
+            continue;
+        std::snprintf(line, sizeof line, "%.6e,%s,%s,%.6e\n", p.offset, options.text("name").c_str(), kind.c_str(),
+                      p.density);
+        out << line;
+        ++count;
+    }
+    if (!out)
+        throw MeasureError(path + ": cannot write");
+    return {{"rows", static_cast<double>(count), true}};
+}
+
 struct Command {
     std::set<std::string> options;
     std::function<Figures(const Options&)> run;
@@ -375,6 +414,7 @@ const std::map<std::string, Command> commands = {
     {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
+    {"source", {{"spectrum", "name", "kind", "out", "to", "slope", "rate", "pushing", "idle", "fraction"}, measure_source}},
     {"isf", {{"file", "kicked", "kicks", "charge", "width", "window", "signal", "minus", "out", "points", "points-out",
               "extra", "noise", "phase-noise"},
              measure_isf_command}},

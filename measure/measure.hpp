@@ -200,4 +200,18 @@ std::vector<TankPoint> tank_points(const Waveform& plus, const Waveform& minus, 
                                    double before, int count);
 std::vector<std::pair<double, double>> oscillator_phase_noise(const Isf& isf, const std::vector<NoiseSample>& samples);
 
+// NOISE SOURCES
+
+struct SpectrumPoint {
+    double offset;
+    double density;
+};
+
+std::vector<SpectrumPoint> read_spectrum(const std::string& path);            // offset and density a line
+std::vector<SpectrumPoint> timing_noise(const std::vector<SpectrumPoint>& voltage, double slope, double rate,
+                                        double top);
+std::vector<SpectrumPoint> pushed_phase_noise(const std::vector<SpectrumPoint>& current, double pushing);
+std::vector<SpectrumPoint> duty_weighted(const std::vector<SpectrumPoint>& on, const std::vector<SpectrumPoint>& idle,
+                                         double fraction);
+
 }  // namespace samdip

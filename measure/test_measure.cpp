@@ -574,6 +574,29 @@ void test_isf()
     check_fails([&] { measure_isf(reversed.free, reversed.kicked, reversed.kicks, settings); }, "isf with falling steps");
 }
 
+void test_noise_sources()
+{
+    // Flat 1e-16 V^2/Hz to 20 GHz, edges at 100 MHz: the 19.95 GHz above 50 MHz fold onto 50 MHz.
+    std::vector<SpectrumPoint> flat;
+    for (double f : {1e4, 1e6, 1e8, 1e10, 2e10})
+        flat.push_back({f, 1e-16});
+    const auto timing = timing_noise(flat, 1e10, 1e8, 5.02e7);
+    check(timing.size() == 2, "timing rows up to the top offset");
+    check_near(timing[0].density / (1e-16 * (1 + (2e10 - 5e7) / 5e7) / 1e20), 1.0, 1e-9, "timing floor from folding");
+    check_fails([&] { timing_noise(flat, 1e10, 1e11, 5.02e7); }, "timing with the edge rate above the spectrum");
+    check_fails([&] { timing_noise(flat, -1e10, 1e8, 5.02e7); }, "timing with a negative slope");
+
+    const auto tail = pushed_phase_noise({{1e6, 1e-17}, {1e7, 1e-17}}, -2.5e10);
+    check_near(tail[0].density / 6.25e-9, 1.0, 1e-9, "pushed phase noise at 1 MHz");
+    check_near(tail[1].density / 6.25e-11, 1.0, 1e-9, "pushed phase noise falls as 1/f^2");
+
+    const auto pump = duty_weighted({{1e6, 2e-22}, {1e7, 1e-22}}, {{1e6, 1e-24}, {1e7, 3e-24}}, 0.025);
+    check_near(pump[0].density, 0.025 * 2e-22 + 0.975 * 1e-24, 1e-30, "pump weighted by the on-time");
+    check_near(pump[1].density, 0.025 * 1e-22 + 0.975 * 3e-24, 1e-30, "pump idle weighted by the rest");
+    check_fails([&] { duty_weighted({{1e6, 2e-22}}, {{2e6, 1e-24}}, 0.025); }, "pump spectra at other offsets");
+    check_fails([&] { duty_weighted({{1e6, 2e-22}}, {{1e6, 1e-24}}, 1.5); }, "pump fraction above one");
+}
+
 // COMMAND LINE
 
 struct Run {
@@ -700,6 +723,23 @@ void test_command_line(const std::string& binary, const std::string& cases)
     if (comma != std::string::npos)
         check_near(std::stod(row.substr(comma + 1)) / 6.0158e-12, 1.0, 0.01, "cli isf phase noise at 1 MHz");
 
+    // Rows appended to a sources table
+    const std::string sources = "/tmp/samdip-sources-" + std::to_string(getpid()) + ".csv";
+    std::ofstream(sources) << "offset_hz,source,kind,value\n";
+    const Run pumped = run(tool + "source --spectrum " + cases + "/isf_source_flat.txt --idle " + cases
+                           + "/isf_source_idle.txt --fraction 0.1 --name pump --kind pump_current --out " + sources);
+    const Run timed = run(tool + "source --spectrum " + cases + "/isf_source_flat.txt --slope 1e10 --rate 1e8 "
+                          "--name divider --kind feedback_timing --out " + sources);
+    check(pumped.status == 0 && figure(pumped.out, "rows") == 2 && figure(timed.out, "rows") == 2,
+          "cli source rows up to 50 MHz");
+    std::ifstream appended(sources);
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(appended, line);)
+        lines.push_back(line);
+    std::remove(sources.c_str());
+    check(lines.size() == 5 && lines[1] == "1.000000e+04,pump,pump_current,1.090000e-17", "cli source pump row");
+    check(lines.size() == 5 && lines[3] == "1.000000e+04,divider,feedback_timing,4.000000e-34", "cli source timing row");
+
     // Failures exit 2 and print no figure
     const std::vector<std::pair<std::string, std::string>> failures = {
         {"freq" + file + "garbled.wrdata --signal 'v(ref)'", "garbled file"},
@@ -720,6 +760,14 @@ void test_command_line(const std::string& binary, const std::string& cases)
          "fractional cycles"},
         {"correct" + file + "clocks.wrdata --ref 'v(ref)' --fb 'v(fb)' --from 5e-9 --cycles 3", "correct without drift"},
         {"transmogrify" + file + "clocks.wrdata", "unknown subcommand"},
+        {"source --spectrum " + cases + "/isf_source_garbled.txt --pushing 1e10 --name tail --kind oscillator_phase "
+             "--out /dev/null",
+         "source with a garbled spectrum"},
+        {"source --spectrum " + cases + "/isf_source_flat.txt --pushing 1e10 --name tail --kind oscillator_phase "
+             "--out " + cases + "/isf_kicks.csv",
+         "source into a table without its header"},
+        {"source --spectrum " + cases + "/isf_source_flat.txt --name tail --kind oscillator_phase --out /dev/null",
+         "source without its pushing"},
         {"isf" + file + "isf_free.wrdata --kicked " + cases + "/no_such_file.wrdata --kicks " + cases
              + "/isf_kicks.csv --charge 1e-14 --width 4e-12 --signal 'v(outp)' --minus 'v(outn)'",
          "isf without its kicked run"},
@@ -760,6 +808,7 @@ int main(int argc, char** argv)
         {"spur", test_spur},
         {"bands", test_bands},
         {"isf", test_isf},
+        {"noise sources", test_noise_sources},
     };
 
     // An escaped exception ends its group as one failure
