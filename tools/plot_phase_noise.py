@@ -55,7 +55,7 @@ def main():
     for source, points in sorted(curves.items()):
         axes.semilogx([f for f, _ in points], [10 * math.log10(v / 2) if v > 0 else float("nan") for _, v in points],
                       label=source)
-    axes.semilogx(offsets, [10 * math.log10(v / 2) for v in total], "k", linewidth=2, label="sum")
+    axes.semilogx(offsets, [10 * math.log10(v / 2) for v in total], "k--", linewidth=1.5, label="sum")
     axes.set_xlabel("Offset (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.grid(True, which="both", alpha=0.3)
