@@ -74,7 +74,7 @@ Schematic, all blocks, from `bash benches/jitter.sh` run from the project root w
 | output buffer timing, 10 kHz to 50 MHz, unshaped | 35 fs rms | 57 fs rms |
 | CPU time of the bench | 518 s | 519 s |
 
-The ISF is close to a cosine of the tank phase with its peak about 0.4 rad before the rising zero crossing. An `isf_rms` above the 0.71 of a pure sine comes from amplitude kicks that the varactor and the pairs turn into phase before the amplitude settles.
+The ISF at tt is close to a cosine of the tank phase with its peak of 1.37 about 0.7 rad before the rising zero crossing. Its rms lies above the 0.71 of an ideal sinusoidal tank, which we have not traced further. The kicks' voltage steps vary by ±9% over the cycle with the varactors, and q_max uses their mean.
 
 The tail is the largest source by far. Its −81 dBc/Hz at 1 MHz lies 39 dB above the core, and the pushing agrees with the design review's 31 kHz/µA. This is the fault of the unfiltered mirror gate, and the bench will show the filter's effect once it is in.
 
