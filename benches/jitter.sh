@@ -12,7 +12,7 @@ number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 
 kicks=32
 charge=20e-15          # about 1% of the tank's charge swing
-width=3e-12
+width=4e-12            # base of the trapezoid, 1 ps edges, so 3 ps of full current
 spacing=2.5e-9         # the amplitude settles within about 1.5 ns
 points=16
 reference=100e6
@@ -89,13 +89,13 @@ step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
 awk -v t="$period" -v n="$kicks" -v q="$charge" -v w="$width" -v space="$spacing" -v out="$run/kicks.csv" \
     -v stopfile="$run/stop.txt" 'BEGIN {
     spacing = (int(space / t + 0.5) + 1 / n) * t
-    amplitude = q / w
+    amplitude = q / (w - 1e-12)
     printf "0 0"
     print "kick_time_s" > out
     for (k = 0; k < n; k++) {
         c = 8e-9 + k * spacing
-        printf " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0", c - w / 2 - 0.5e-12, c - w / 2 + 0.5e-12, amplitude, \
-            c + w / 2 - 0.5e-12, amplitude, c + w / 2 + 0.5e-12
+        printf " %.6e 0 %.6e %.6e %.6e %.6e %.6e 0", c - w / 2, c - w / 2 + 1e-12, amplitude, \
+            c + w / 2 - 1e-12, amplitude, c + w / 2
         printf "%.6e\n", c > out
     }
     printf "%.6e\n", 8e-9 + n * spacing > stopfile

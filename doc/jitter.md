@@ -20,7 +20,7 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 
 ## Oscillator core
 
-We measure the impulse sensitivity function (ISF) of `samdip_vco` in the band nearest 3.2 GHz at vctrl 0.85 V, with the quadrature divider, its four buffers and their loads on the tank. Two transients at 200 steps a cycle run from the same start. The second carries 32 differential charge kicks of 20 fC (3 ps pulses, about 1% of the tank's charge swing), 2.5 ns apart and each 1/32 of a cycle later in the cycle than the one before. `samdip-measure isf` pairs the zero crossings of the two runs and takes each kick's phase shift as the change in mean lead between the settled windows (1 ns) before it and before the next kick. A kicked run ahead of the free run is a positive shift. The voltage step across each kick, read against the free run moved by the lead already gained, gives the tank's differential capacitance, and with the differential peak it gives q_max, which normalises the ISF.
+We measure the impulse sensitivity function (ISF) of `samdip_vco` in the band nearest 3.2 GHz at vctrl 0.85 V, with the quadrature divider, its four buffers and their loads on the tank. Two transients at 200 steps a cycle run from the same start. The second carries 32 differential charge kicks of 20 fC (4 ps trapezoids with 1 ps edges, about 1% of the tank's charge swing), 2.5 ns apart and each 1/32 of a cycle later in the cycle than the one before. `samdip-measure isf` pairs the zero crossings of the two runs and takes each kick's phase shift as the change in mean lead between the settled windows (1 ns) before it and before the next kick. A kicked run ahead of the free run is a positive shift. The voltage step across each kick, read against the free run moved by the lead already gained, gives the tank's differential capacitance, and with the differential peak it gives q_max, which normalises the ISF.
 
 The device noise comes from `.noise` at 16 points of one cycle of the free run, with outp, outn and the tail node held at that instant's voltages. Three short-circuit currents are read at each point.
 
