@@ -62,8 +62,8 @@ Schematic, all blocks, from `bash benches/jitter.sh` run from the project root w
 |---|---|---|
 | band nearest 3.2 GHz at vctrl 0.85 V, frequency at 200 steps a cycle | 6, 3.2083 GHz | 4, 3.1927 GHz |
 | kicks | 32 | 32 |
-| `isf_rms`, `isf_dc` | 0.906, −0.042 | 0.912, −0.030 |
-| tank differential capacitance, q_max | 1.68 pF, 2.25 pC | 1.71 pF, 2.35 pC |
+| `isf_rms`, `isf_dc` | 0.836, −0.039 | 0.839, −0.028 |
+| tank differential capacitance, q_max | 1.55 pF, 2.07 pC | 1.57 pF, 2.16 pC |
 | `pn_1mhz_dbc_core` | −119.7 dBc/Hz | −119.3 dBc/Hz |
 | pushing by tail current | −33.3 kHz/µA | −35.0 kHz/µA |
 | tail current noise at 1 MHz | 3.84 nA/√Hz | 4.10 nA/√Hz |
@@ -72,9 +72,9 @@ Schematic, all blocks, from `bash benches/jitter.sh` run from the project root w
 | pump current noise at 1 MHz, cycle average | 2.57 pA/√Hz | 2.96 pA/√Hz |
 | feedback buffer, divider, output buffer at 1 MHz | 8.5, 1.5, 2.7 × 10⁻³⁵ s²/Hz | 30, 2.3, 10 × 10⁻³⁵ s²/Hz |
 | output buffer timing, 10 kHz to 50 MHz, unshaped | 35 fs rms | 57 fs rms |
-| CPU time of the bench | 518 s | 519 s |
+| CPU time of the bench | 523 s | 536 s |
 
-The ISF at tt is close to a cosine of the tank phase with its peak of 1.37 about 0.7 rad before the rising zero crossing. Its rms lies above the 0.71 of an ideal sinusoidal tank, which we have not traced further. The kicks' voltage steps vary by ±9% over the cycle with the varactors, and q_max uses their mean.
+The ISF at tt is close to a cosine of the tank phase with its peak about 0.7 rad before the rising zero crossing. Its rms lies above the 0.71 of an ideal sinusoidal tank, which we have not traced further. The kicks' voltage steps vary by about ±9% over the cycle with the varactors, and q_max uses their mean. The capacitance the steps give is within 6% of the 1.64 pF that resonates the 1.5 nH coil at 3.21 GHz.
 
 The tail is the largest source by far. Its −81 dBc/Hz at 1 MHz lies 39 dB above the core, and the pushing agrees with the design review's 31 kHz/µA. This is the fault of the unfiltered mirror gate, and the bench will show the filter's effect once it is in.
 
@@ -83,6 +83,7 @@ The buffers' timing noise is larger at ss_hot because the divider's common mode 
 ## Limits of the estimate
 
 - The core's flicker treatment lumps each side's devices, as noted above.
+- The kicks are not quite small. A copy of the tt ISF deck with 10 fC kicks, run by hand with ngspice, gave `isf_rms` 0.837 and `isf_dc` −0.022, against 0.836 and −0.039 at 20 fC, and the shifts differ smoothly over the cycle by up to 4% of the peak, a second-order effect of the kick. The core's phase noise moved by at most 0.2 dB between the two (10 kHz to 10 MHz), since the flicker term follows the ISF weighted by each bias point's noise rather than its mean alone. `isf_dc` itself is known only to within about 0.03.
 - The pushing figure is a DC sensitivity, and the tail noise is taken at the tail's mean drain voltage.
 - The buffers' and divider's timing noise is a small-signal figure at a frozen switching point, and the TSPC stages of the divide-by-16 and the quadrature divider are left out.
 - The bench's CPU time is set by the two ISF transients, about 55,000 time points each.
