@@ -15,7 +15,7 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 |---|---|---|
 | `oscillator_phase` | rad²/Hz | phase of the free-running 3.2 GHz oscillator |
 | `pump_current` | A²/Hz | current into vctrl, averaged over the 10 ns reference cycle |
-| `feedback_timing` | s²/Hz | timing of the fbclk edge at the detector |
+| `feedback_timing` | s²/Hz | timing of the divided feedback edge at the detector, from the fbclk buffer and the divide-by-16 |
 | `output_timing` | s²/Hz | timing of the clk_i edge, added after the loop |
 
 ## Oscillator core
@@ -52,7 +52,7 @@ Each stage is held at its switching point and its output noise is referred to it
 - `samdip_c2c` (output buffer on I, feedback buffer on I). The inputs are held at the divider's output common mode. The buffer couples through capacitors and biases its first inverter near its trip point, so that inverter's output is the switching node. Its `.noise` is divided by the gain from the input pair to that node at the buffer's clock (1.6 GHz, from `.ac`) times the slope of the divider's differential output at its crossing, taken from the ISF run.
 - `samdip_div16`. The divider runs at 1.6 GHz from a CMOS source, and the slope of its last flop's output `q` at mid-rail is read. The output driver's input is then held where `out` sits at mid-rail, and the noise at `out` is divided by the driver's DC gain times that slope. The three TSPC stages and the flop itself are not covered.
 
-Below half the edge rate (100 MHz for fbclk's divided edge, 1.6 GHz for clk_i) the timing density is used as it stands. Noise above it folds into a white floor spread over that band.
+Below half the edge rate (edges at 100 MHz for the divided feedback and at 1.6 GHz for clk_i) the timing density is used as it stands. Noise above it folds into a white floor spread over that band.
 
 ## Results
 
