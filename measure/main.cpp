@@ -6,6 +6,7 @@
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <memory>
 #include <set>
 
 using namespace samdip;
@@ -27,7 +28,14 @@ const char* const usage =
     "  correct --ref S --fb S --from T0 --cycles N --drift S [--least 0.2]\n"
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
     "  bands   --table CSV\n"
+<<<<<<< HEAD
     "  compare --model CSV --transistor CSV --settled T0:T1 --phase T0:T1 --frequency T0:T1\n";
+=======
+    "  isf     --kicked F --kicks CSV --charge Q --width T --signal S --minus S2 [--window T] [--out CSV]\n"
+    "          [--points N --points-out CSV [--extra S3]] [--noise CSV --phase-noise CSV]\n"
+    "  source  --spectrum F --name N --kind K --out CSV [--to Hz]\n"
+    "          timing: --slope V/s --rate Hz; oscillator_phase: --pushing Hz/A; pump_current: --idle F --fraction X\n";
+>>>>>>> wip-jitter
 
 // OPTIONS
 
@@ -279,6 +287,7 @@ Figures measure_bands(const Options& options)
     return figures;
 }
 
+<<<<<<< HEAD
 // Model and transistor phase records are paired cycle by cycle, within half a reference period.
 // The figure is the worse of the phase-step and the frequency-step response.
 Figures measure_compare(const Options& options)
@@ -295,6 +304,127 @@ Figures measure_compare(const Options& options)
         {"frequency_step_peak_ps", 1e12 * frequency.peak},
         {"model_error_pct", std::max(phase.error_pct, frequency.error_pct)},
     };
+=======
+// The free run is --file and the kicked run --kicked, both differential across the tank.
+Figures measure_isf_command(const Options& options)
+{
+    const Record free = read_wrdata(options.text("file"));
+    const Record kicked = read_wrdata(options.text("kicked"));
+    const std::vector<double> kick_times = read_kick_times(options.text("kicks"));
+    IsfSettings settings;
+    settings.charge = options.number("charge");
+    settings.width = options.number("width");
+    settings.window = options.number("window", settings.window);
+    const Isf isf = measure_isf(signal(free, options, "signal", "minus"), signal(kicked, options, "signal", "minus"),
+                                kick_times, settings);
+
+    auto open = [](const std::string& path) {
+        auto file = std::make_unique<std::ofstream>(path);
+        if (!*file)
+            throw MeasureError(path + ": cannot write");
+        return file;
+    };
+    char line[160];
+
+    if (options.has("out")) {
+        auto out = open(options.text("out"));
+        *out << "kick_time_s,kick_phase_rad,phase_shift_rad,isf,step_v\n";
+        for (const KickResponse& r : isf.kicks) {
+            std::snprintf(line, sizeof line, "%.12e,%.6f,%.6e,%.6e,%.6e\n", r.time, r.phase, r.shift,
+                          r.shift / settings.charge * isf.qmax, r.step);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("kick table could not be written");
+    }
+
+    if (options.has("points") != options.has("points-out"))
+        throw MeasureError("--points and --points-out go together");
+    if (options.has("points")) {
+        const double count = options.number("points");
+        if (count != std::floor(count))
+            throw MeasureError("--points must be a whole number");
+        // a third signal read at the same instants, such as the tail node
+        const bool third = options.has("extra");
+        const Waveform extra = third ? waveform(free, options.text("extra")) : Waveform{};
+        const auto points = tank_points(waveform(free, options.text("signal")), waveform(free, options.text("minus")),
+                                        third ? &extra : nullptr, isf.period, kick_times.front(),
+                                        static_cast<int>(count));
+        auto out = open(options.text("points-out"));
+        *out << (third ? "phase_rad,plus_v,minus_v,extra_v\n" : "phase_rad,plus_v,minus_v\n");
+        for (const TankPoint& p : points) {
+            if (third)
+                std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus, p.extra);
+            else
+                std::snprintf(line, sizeof line, "%.6f,%.6f,%.6f\n", p.phase, p.plus, p.minus);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("bias points could not be written");
+    }
+
+    Figures figures{
+        {"kicks", static_cast<double>(isf.kicks.size()), true},
+        {"isf_rms", isf.rms},
+        {"isf_dc", isf.dc},
+        {"qmax_c", isf.qmax},
+        {"tank_c_f", isf.capacitance},
+        {"tank_peak_v", isf.peak},
+        {"period_s", isf.period},
+    };
+
+    if (options.has("noise") != options.has("phase-noise"))
+        throw MeasureError("--noise and --phase-noise go together");
+    if (options.has("noise")) {
+        const auto spectrum = oscillator_phase_noise(isf, read_noise_table(options.text("noise")));
+        auto out = open(options.text("phase-noise"));
+        *out << "offset_hz,s_phi\n";
+        for (const auto& [offset, density] : spectrum) {
+            std::snprintf(line, sizeof line, "%.6e,%.6e\n", offset, density);
+            *out << line;
+        }
+        if (!*out)
+            throw MeasureError("phase noise could not be written");
+    }
+    return figures;
+}
+
+// Rows go to the end of --out, which must already hold the header.
+Figures measure_source(const Options& options)
+{
+    const std::vector<SpectrumPoint> spectrum = read_spectrum(options.text("spectrum"));
+    const std::string kind = options.text("kind");
+    const double top = options.number("to", 5.02e7);
+    std::vector<SpectrumPoint> rows;
+    if (kind == "feedback_timing" || kind == "output_timing")
+        rows = timing_noise(spectrum, options.number("slope"), options.number("rate"), top);
+    else if (kind == "oscillator_phase")
+        rows = pushed_phase_noise(spectrum, options.number("pushing"));
+    else if (kind == "pump_current")
+        rows = duty_weighted(spectrum, read_spectrum(options.text("idle")), options.number("fraction"));
+    else
+        throw MeasureError("unknown kind '" + kind + "'");
+
+    const std::string path = options.text("out");
+    std::ifstream existing(path);
+    std::string header;
+    if (!std::getline(existing, header) || header != "offset_hz,source,kind,value")
+        throw MeasureError(path + ": header is not offset_hz,source,kind,value");
+    std::ofstream out(path, std::ios::app);
+    char line[160];
+    int count = 0;
+    for (const SpectrumPoint& p : rows) {
+        if (p.offset > top)
+            continue;
+        std::snprintf(line, sizeof line, "%.6e,%s,%s,%.6e\n", p.offset, options.text("name").c_str(), kind.c_str(),
+                      p.density);
+        out << line;
+        ++count;
+    }
+    if (!out)
+        throw MeasureError(path + ": cannot write");
+    return {{"rows", static_cast<double>(count), true}};
+>>>>>>> wip-jitter
 }
 
 struct Command {
@@ -314,7 +444,14 @@ const std::map<std::string, Command> commands = {
     {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
+<<<<<<< HEAD
     {"compare", {{"model", "transistor", "settled", "phase", "frequency"}, measure_compare}},
+=======
+    {"source", {{"spectrum", "name", "kind", "out", "to", "slope", "rate", "pushing", "idle", "fraction"}, measure_source}},
+    {"isf", {{"file", "kicked", "kicks", "charge", "width", "window", "signal", "minus", "out", "points", "points-out",
+              "extra", "noise", "phase-noise"},
+             measure_isf_command}},
+>>>>>>> wip-jitter
 };
 
 }  // namespace
