@@ -28,14 +28,11 @@ const char* const usage =
     "  correct --ref S --fb S --from T0 --cycles N --drift S [--least 0.2]\n"
     "  spur    --signal S --fref Hz --kvco HzPerV [--from T0] [--to T1] [--carrier Hz]\n"
     "  bands   --table CSV\n"
-<<<<<<< HEAD
-    "  compare --model CSV --transistor CSV --settled T0:T1 --phase T0:T1 --frequency T0:T1\n";
-=======
+    "  compare --model CSV --transistor CSV --settled T0:T1 --phase T0:T1 --frequency T0:T1\n"
     "  isf     --kicked F --kicks CSV --charge Q --width T --signal S --minus S2 [--window T] [--out CSV]\n"
     "          [--points N --points-out CSV [--extra S3]] [--noise CSV --phase-noise CSV]\n"
     "  source  --spectrum F --name N --kind K --out CSV [--to Hz]\n"
     "          timing: --slope V/s --rate Hz; oscillator_phase: --pushing Hz/A; pump_current: --idle F --fraction X\n";
->>>>>>> wip-jitter
 
 // OPTIONS
 
@@ -287,7 +284,6 @@ Figures measure_bands(const Options& options)
     return figures;
 }
 
-<<<<<<< HEAD
 // Model and transistor phase records are paired cycle by cycle, within half a reference period.
 // The figure is the worse of the phase-step and the frequency-step response.
 Figures measure_compare(const Options& options)
@@ -304,7 +300,8 @@ Figures measure_compare(const Options& options)
         {"frequency_step_peak_ps", 1e12 * frequency.peak},
         {"model_error_pct", std::max(phase.error_pct, frequency.error_pct)},
     };
-=======
+}
+
 // The free run is --file and the kicked run --kicked, both differential across the tank.
 Figures measure_isf_command(const Options& options)
 {
@@ -424,7 +421,6 @@ Figures measure_source(const Options& options)
     if (!out)
         throw MeasureError(path + ": cannot write");
     return {{"rows", static_cast<double>(count), true}};
->>>>>>> wip-jitter
 }
 
 struct Command {
@@ -444,14 +440,11 @@ const std::map<std::string, Command> commands = {
     {"correct", {{"file", "ref", "fb", "threshold", "from", "cycles", "drift", "least"}, measure_correct}},
     {"spur", {{"file", "signal", "fref", "kvco", "from", "to", "carrier"}, measure_spur}},
     {"bands", {{"table"}, measure_bands}},
-<<<<<<< HEAD
     {"compare", {{"model", "transistor", "settled", "phase", "frequency"}, measure_compare}},
-=======
     {"source", {{"spectrum", "name", "kind", "out", "to", "slope", "rate", "pushing", "idle", "fraction"}, measure_source}},
     {"isf", {{"file", "kicked", "kicks", "charge", "width", "window", "signal", "minus", "out", "points", "points-out",
               "extra", "noise", "phase-noise"},
              measure_isf_command}},
->>>>>>> wip-jitter
 };
 
 }  // namespace
