@@ -28,7 +28,7 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != ""
 # VERILATED BENCH
 # The loop model runs at each corner's parameters, the nominal corner first. The bench
 # exits 1 when a check fails; only a missing count means it did not run.
-params=${LOGIC_PARAMS:-tests/cases/model/typical.params tests/cases/model/slow.params tests/cases/model/fast.params}
+params=${LOGIC_PARAMS:-tests/cases/model/tt.params tests/cases/model/ss_hot.params tests/cases/model/ff_cold.params tests/cases/model/slow.params tests/cases/model/fast.params}
 # shellcheck disable=SC2086
 "$build/bin/logic-bench" $params > "$out/bench.log" 2>&1
 status=$?

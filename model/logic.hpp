@@ -70,8 +70,10 @@ private:
 
 // SCENARIOS THROUGH THE LOGIC
 
-// Ip R1 Kvco / N at trim 8, 1.8 V and 150 MHz/V, which the calibration holds
-constexpr double gain_target = 100e-6 * 22e3 * 150e6 / 32;
+// Ip R1 Kvco / N that the calibration holds. The loop gain g Ip R1 Kvco / N is the plan's
+// 10.3e6/s at the nominal detector-pump gain g, which the logic cannot measure.
+constexpr double nominal_pump_gain = 1.21;
+constexpr double gain_target = 100e-6 * 22e3 * 150e6 / 32 / nominal_pump_gain;
 
 // Oscillator phase at t = 0, in cycles, that puts the first fbclk rising edge after a
 // reference rise the given fraction of a period behind it, with vctrl held until then

@@ -19,7 +19,7 @@ LOGIC_BENCH_SOURCES := $(addprefix benches/logic/,ctrl_bench.cpp harness.cpp pla
 LOGIC_BENCH := $(BUILD)/bin/logic-bench
 # The bench closes its loops around the model, whose library model/model.mk builds
 LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
-LOGIC_PARAMS ?= $(addprefix tests/cases/model/,typical.params slow.params fast.params)
+LOGIC_PARAMS ?= $(addprefix tests/cases/model/,tt.params ss_hot.params ff_cold.params slow.params fast.params)
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 
 # Icarus names every always_comb with a constant part select; the notes are harmless

@@ -61,7 +61,7 @@ void bench_arithmetic(const Parameters& p)
     check(slopes, "every band scaled to a ladder Kvco of 150 MHz/V");
     check(std::fabs(flat.preset[1] - p.preset[1] * 1.71 / p.vdd) < 1e-12 && flat.vdd == 1.71,
           "ladder scaled with the supply");
-    const double by_hand = p.ip_trim[11] * (1.71 / p.vdd) * p.r1 * 150e6 / p.ratio / (100e-6 * 22e3 * 150e6 / 32);
+    const double by_hand = p.ip_trim[11] * (1.71 / p.vdd) * p.r1 * 150e6 / p.ratio / (100e-6 * 22e3 * 150e6 / 32 / 1.21);
     check(std::fabs(gain_ratio(flat, 4, 11) - by_hand) < 1e-12, "K ratio from Ip R1 Kvco / N");
     check(std::fabs(gain_ratio(scaled(p, 300e6, 1.71), 4, 11) - 2 * by_hand) < 1e-9, "K ratio doubles with Kvco");
 
