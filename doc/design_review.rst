@@ -28,8 +28,10 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - high
      - The falling-edge PFD is reset whenever UP of one detector and DN of the other are high together outside
        their reset overlap. ``pump_en`` is released on a reference falling edge. ACQ has a timeout.
-     - Detector bench case released with the feedback 5 ns behind (``pull_180_sign``). The model and logic benches
-       from 8 phases are *not built yet*.
+     - Detector bench case released with the feedback 5 ns behind (``pull_180_sign``). Model tests (``make
+       test-model``): 8 phases at 0 and +-1%, and dual mode raised at 24 moments of single-edge acquisition, none
+       ending at 180 degrees. Logic bench cases ``start_phases`` (8 phases at 0 and +-1%) and ``dual_reentry``
+       (both states of the rising-edge PFD), closed around the model and the Verilated logic.
    * - DR3
      - Kit flip-flops give a 0.7 ns reset pulse at ss_hot, so pump mismatch alone costs 35 ps of static phase,
        and a ``far`` window on UP or DN widths is high in every locked cycle.
@@ -50,20 +52,23 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        linear trim cannot span the 1.58 ratio needed.
      - medium
      - K is the calibrated quantity, held within 6%, by a 4-bit geometric trim of about 6.5% steps.
-     - Pump bench prints Ip at trim 0, 8 and 15. The logic bench over Kvco and VDD is *not built yet*.
+     - Pump bench prints Ip at every trim. Logic bench cases ``kcal_sweep_*`` (Kvco 100 to 220 MHz/V, VDD 1.71 to
+       1.89 V, on each corner's parameters, worst K error 3.8%), ``cal_fail_gain`` and ``cal_fail_band``.
    * - DR6
      - The reference's equation (9) is the single-detector bound, so comparing the dual-edge Ktau of 5.658 with it
        counts the doubling twice.
      - medium
      - The closed-form sampled-loop bound 2/[x(1 + x/2)] = 21.18 is used, and the exact-edge engine reports its
        own bound with the reason.
-     - Model tests, *not built yet*.
+     - Model tests (``samdip-model reference`` and ``make test-model``): (Ktau)dual 5.658, sampled-loop bounds
+       21.18 dual and 10.153 single found within 2%, exact engine stopped by VCO overload at Ip = 0.604 mA.
    * - DR7
      - Leaving dual mode after 64 quiet cycles with 0.2 to 0.4 ns still to settle costs 0.6 us, which breaks the
        5 us limit at the slow extreme. Measured from zero, 10 ps is never reached with a static error.
      - medium
      - ACQ stays in dual mode for 448 quiet cycles, and lock time is taken to within 10 ps of the settled value.
-     - ``lock_time`` row and the logic bench's lock cases, *not built yet*.
+     - ``lock_time`` row (model bench through the Verilated logic with LOCKCFG 448, both signs of 1%, 8 phases)
+       and the logic bench's cold-start cases.
    * - DR8
      - At ss_hot the tank common mode is at most 0.85 V, which leaves a DC-coupled divider clock pair and the
        oscillator's tail without headroom.
@@ -87,24 +92,65 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - medium
      - The falling edge of ``fbclk`` must lie within 15 ps of the midpoint of its rising edges at every corner.
        The lock-time row is to be run through the mode switch with the measured duty.
-     - ``div16`` bench and the ``fb_fall_offset`` row. The lock time through the switch with the measured duty is
-       *not built yet* (model).
+     - ``div16`` bench and the ``fb_fall_offset`` row. The ``lock_time`` row runs through the mode switch with the
+       measured ``fb_fall_offset_s`` in the model's falling edges.
+   * - DR11
+     - The oscillator's tail mirrors its reference 200:1 with no filter, so the bias generator's noise moves the
+       tank frequency (about 31 kHz per uA of tail current), about 5.3 ps rms against a 0.1 ps budget.
+     - high
+     - An RC of 1.03 MOhm and 20 pF on the tail mirror gate (corner near 7 kHz), bypassed by ``fast`` during BIAS.
+     - ``vco`` bench: ``pushing_khz_per_ua`` and the tail-current noise with and without the filter at every
+       corner. The jitter estimate (``jitter`` row) carries tail and bias noise as a source.
+   * - DR12
+     - Off band cells sit at VDD while the switch gate is at 0 V, so the tank swing puts 2.37 V across the switch
+       oxide at tt.
+     - high
+     - Off cells biased from a tap near 0.6 VDD, on cells near 0.05 VDD, switch gates divided to 0.92 of their bit.
+     - ``vco`` bench prints ``oxide_max_v`` over every band and the control window; own row
+       ``band_switch_oxide`` holds VDD less it at or above 0 at every corner.
+   * - DR13
+     - The loop gain is g Ip R1 Kvco / N with g of 1.19 to 1.27, and the varactors add 0.7 to 0.9 pF on vctrl,
+       which neither KCAL nor the fitted oscillator saw. Tracking bandwidth reached 3.04 MHz at tt.
+     - high
+     - The pump bench prints ``pump_gain_g`` at each corner. The pump current at trim 8 falls to 83 uA, so the
+       trim target holds for the nominal g. The model uses each corner's g and varactor capacitance, and the
+       settling run's fitted oscillator carries ``cvar_pf`` from its own tuning runs.
+     - ``tracking_bw`` and ``peaking`` from the model bench at every corner, and ``model_agreement``. The
+       bandwidth at ss_hot is still missed (1.32 MHz), see the pending list.
+   * - DR14
+     - The spur row used a fixed 150 MHz/V.
+     - medium
+     - The pump bench finds the calibration's band and measures Kvco around its own search vctrl, with the
+       oscillator's varactors loading vctrl in the ripple run.
+     - ``spur`` with ``kvco_used`` printed beside it at every corner.
+   * - DR15
+     - The divide-by-16 bench loaded ``fbclk`` with an inverter and 10 fF, lighter than the detector and wire of
+       the top. With the real load the falling edge reached -11.0 ps at ff_cold.
+     - medium
+     - The ``div16`` bench loads ``fbclk`` with ``samdip_pfd`` in tracking and 20 fF, the last stage's inverter
+       PMOS is wider, the ``vco`` bench loads the tank with ``samdip_divq``, and the ``divq`` bench loads the
+       feedback and dummy buffers as the top does.
+     - ``fb_fall_offset`` at every corner, and the ``divq`` and ``vco`` benches with their real next stages.
 
 Changes to the plan
 -------------------
 
-The first transistor versions of the blocks and the loop bench departed from the plan in five places. None of them has had the
-independent review that the plan had, and that review is on the pending list.
+The transistor versions of the blocks, the logic and the benches departed from the plan in the places below. None of
+them has had the independent review that the plan had, and that review is on the pending list.
 
 - The last stage of ``samdip_div16`` is a static master-slave flip-flop in place of a TSPC stage. Its two output
   edges pass the same number of gates, which holds the falling edge of ``fbclk`` within 15 ps of centre (DR10).
 - Each ``samdip_c2c`` draws about 1.5 mA with its load, against 1.1 mA in the plan. Versions at 1.1 to 1.4 mA had a
   delay sigma of 1.5 ps or more and missed the quadrature row in the mismatch run. Power at tt stays near 23 mW.
-- The pump trim follows 1.065 per step around 100 uA at trim 8, so it spans 60.5 to 155 uA at tt. That top is
-  1.55 times trim 8, short of the 1.58 that DR5 asks for at the slow corner. This is open until the calibration
-  bench exists.
-- The oscillator's Kvco at ss_hot falls to about 70 MHz/V above 0.85 V, below the 100 MHz/V that DR5 assumed for
-  the calibration range. This is open until the calibration bench exists.
+- The pump trim follows 1.065 per step around 83 uA at trim 8 (100 uA in the plan, lowered for the detector-pump
+  gain of DR13). Its top is 1.55 times trim 8, short of the 1.58 that DR5 asks for at the slow corner. The logic
+  bench's calibration sweeps hold K within 3.8% at 100 MHz/V and 1.71 V with trim 15.
+- The oscillator's Kvco at ss_hot falls to about 64 MHz/V above 0.85 V, below the 100 MHz/V that DR5 assumed for
+  the calibration range. KCAL's secant across the ladder then overstates the gain at a lock point above 0.85 V,
+  and the tracking bandwidth at ss_hot is 1.32 MHz. This is open (pending list).
+- ``samdip_ctrl`` counts both edges of ``fbclk`` (targets 512 and 8192 half cycles), and KCAL settles 256 cycles at
+  each level, so KCAL takes 87 us against the plan's 84 us.
+- The varactor wells sit behind 1.23 kOhm from vctrl, which keeps the tank's second harmonic off the pump.
 - ACQ starts from the ladder level (low, mid or high) whose frequency, counted in BAND and KCAL, is nearest
   3.2 GHz, and not always from the mid level. From the mid level the loop at ss_hot started 0.54% off and had
   not settled 1.8 us later. The loop bench makes the same choice, and ``samdip_ctrl`` must.
