@@ -3,7 +3,7 @@ BUILD := build
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
-.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params clean
+.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean
 
 all: measure model
 
@@ -77,6 +77,10 @@ model-params: all
 		  grep -v '^#' $$file; } > tests/cases/model/$$corner.params; \
 		echo "tests/cases/model/$$corner.params"; \
 	done
+
+# Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off
+crossings: measure
+	bash tools/crossings.sh $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
