@@ -208,4 +208,22 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
     return result;
 }
 
+// Log-log between the integration points either side
+double output_phase_noise(const JitterResult& result, double freq)
+{
+    const std::vector<double>& offset = result.offset;
+    if (offset.size() < 2 || freq < offset.front() || freq > offset.back())
+        throw ModelError("output phase noise asked at " + std::to_string(freq) + " Hz, outside the integration");
+    std::size_t k = 0;
+    while (k + 2 < offset.size() && freq > offset[k + 1])
+        ++k;
+    double below = 0.0, above = 0.0;
+    for (const auto& spectrum : result.spectrum) {
+        below += spectrum[k];
+        above += spectrum[k + 1];
+    }
+    const double x = std::log(freq / offset[k]) / std::log(offset[k + 1] / offset[k]);
+    return std::exp(std::log(below) + x * (std::log(above) - std::log(below)));
+}
+
 }  // namespace samdip

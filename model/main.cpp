@@ -262,6 +262,7 @@ Report command_jitter(const Options& options)
     Report report{{{"jitter_ps", 1e12 * result.total}}, {}};
     for (const auto& [name, seconds] : result.by_source)
         report.figures.push_back({"jitter_" + name + "_ps", 1e12 * seconds});
+    report.figures.push_back({"pn_1mhz_dbc", 10 * std::log10(output_phase_noise(result, 1e6) / 2)});
     report.notes.push_back("jitter is an estimate: the given noise sources through the linear tracking loop, "
                            "10 kHz to 50 MHz, phase noise in rad^2/Hz at the oscillator");
     return report;

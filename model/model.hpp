@@ -370,5 +370,6 @@ struct JitterResult {
 constexpr double jitter_from_hz = 10e3;
 constexpr double jitter_to_hz = 50e6;
 JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources);
+double output_phase_noise(const JitterResult& result, double freq);  // all sources, rad^2/Hz
 
 }  // namespace samdip

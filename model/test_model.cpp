@@ -773,7 +773,18 @@ void test_jitter()
     check(loop.spectrum[1][low] < 1e-4 * 1e-10 && std::fabs(loop.spectrum[1][high] / 1e-10 - 1) < 0.1,
           "oscillator stopped at 10 kHz and passed at 50 MHz");
 
-    check_fails([] { sources_from("offset_hz,source,kind,value\n2e4,x,output_timing,1e-30\n1e9,x,output_timing,1e-30\n"); },
+    // Locked output at 1 MHz: 1e-26 s^2/Hz of output timing there, L = S (2 pi 3.2 GHz)^2 / 2
+    const JitterResult single = integrate_jitter(p, cal, sources_from("offset_hz,source,kind,value\n"
+                                                                      "1e3,edge,output_timing,1e-20\n"
+                                                                      "1e9,edge,output_timing,1e-32\n"));
+    const double locked = 10 * std::log10(1e-26 * carrier_squared / 2);
+    check_near(10 * std::log10(output_phase_noise(single, 1e6) / 2), locked, 0.01, "output phase noise at 1 MHz");
+    check(std::fabs(output_phase_noise(loop, 10e3) / (1e-32 * carrier_squared) - 1) < 0.02
+              && std::fabs(output_phase_noise(loop, 50e6) / 1e-10 - 1) < 0.1,
+          "output phase noise read at both ends");
+    check_fails([&] { output_phase_noise(single, 60e6); }, "outside the integration", "phase noise beyond 50 MHz");
+
+check_fails([] { sources_from("offset_hz,source,kind,value\n2e4,x,output_timing,1e-30\n1e9,x,output_timing,1e-30\n"); },
                 "does not cover", "source starting above 10 kHz");
     check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,x,shot,1e-30\n1e9,x,shot,1e-30\n"); },
                 "unknown kind 'shot'", "unknown kind");
@@ -843,6 +854,7 @@ void test_command_line(const std::string& binary, const std::string& cases)
     const Run jitter = run(tool + "jitter" + params + " --sources " + cases + "/sources.csv --out " + spectrum);
     std::remove(spectrum.c_str());
     check(jitter.status == 0 && figure(jitter.out, "jitter_ps") > 0 && figure(jitter.out, "jitter_r1_ps") > 0
+              && figure(jitter.out, "pn_1mhz_dbc") < 0
               && jitter.out.find("note: jitter is an estimate") != std::string::npos,
           "cli jitter with its note");
 
