@@ -12,7 +12,8 @@ XBIAS vdd_bias vss pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdi
 XMcp ib_cp ib_cp vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stands for the pump's diode
 Ipush 0 ib_vco dc 0
 
-* BAND CODE
+* BAND CODE AND FILTER BYPASS
+* fast stays low in tracking, so the tail mirror's gate sits behind its filter.
 Vband0 band0_drive 0 {b0 * vdd}
 Vband1 band1_drive 0 {b1 * vdd}
 Vband2 band2_drive 0 {b2 * vdd}
@@ -21,6 +22,8 @@ Rband0 band0_drive band0 1k
 Rband1 band1_drive band1 1k
 Rband2 band2_drive band2 1k
 Rband3 band3_drive band3 1k
+Vfast fast_drive 0 0
+Rfast fast_drive fast 1k
 
 * CONTROL VOLTAGE
 * The loop filter holds vctrl, set through 1 MOhm like a pump output.
@@ -31,7 +34,7 @@ C1 filter 0 35p
 C2 vctrl 0 0.7p
 
 * OSCILLATOR AND DIVIDER
-XVCO vdd_vco vss vctrl band0 band1 band2 band3 ib_vco pd outp outn samdip_vco
+XVCO vdd_vco vss vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
 Xdiv vddd vss outp outn ib_divq pd ip in qp qn samdip_divq
