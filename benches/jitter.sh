@@ -67,7 +67,14 @@ tagged() {
 deck bands
 simulate bands
 tagged "$run/bands.log" BAND 2
-[ "$(wc -l < "$run/BAND.txt")" -eq 16 ] || fail "expected 16 bands, see $run/bands.log"
+count=$(wc -l < "$run/BAND.txt")
+[ "$count" -ge 4 ] && [ "$count" -le 6 ] || fail "expected 4 to 6 bands of the bisection, see $run/bands.log"
+sort -n -k1,1 "$run/BAND.txt" | awk '
+    NR > 1 && $2 >= last { exit 1 }
+    NR > 1 && $1 == band + 1 && last >= 3.2e9 && $2 < 3.2e9 { bracket = 1 }
+    { band = $1; last = $2; if (NR == 1) { lowest = $1; first = $2 } }
+    END { if (!bracket && !(last >= 3.2e9 && band == 15) && !(first < 3.2e9 && lowest == 0)) exit 1 }' \
+    || fail "the bands do not fall in frequency about 3.2 GHz, see $run/bands.log"
 band=$(awk 'NR == 1 || (($2 - 3.2e9)^2 < best) { best = ($2 - 3.2e9)^2; b = $1 } END { print b }' "$run/BAND.txt")
 
 # PUSHING BY THE TAIL REFERENCE
@@ -76,15 +83,17 @@ step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
 deck push -e "s|@STEP@|$step|g"
 simulate push
 tagged "$run/push.log" PUSH 4
-[ "$(wc -l < "$run/PUSH.txt")" -eq 3 ] || fail "expected 3 pushing runs, see $run/push.log"
-read -r f_low i_low < <(awk '$1 == -1e-6 { print $2, $3 }' "$run/PUSH.txt")
-read -r f_mid i_mid tail_mean < <(awk '$1 == 0 { print $2, $3, $4 }' "$run/PUSH.txt")
-read -r f_high i_high < <(awk '$1 == 1e-6 { print $2, $3 }' "$run/PUSH.txt")
+[ "$(wc -l < "$run/PUSH.txt")" -eq 2 ] || fail "expected 2 pushing runs, see $run/push.log"
+read -r f_low i_low tail_low < <(awk '$1 == -1e-6 { print $2, $3, $4 }' "$run/PUSH.txt")
+read -r f_high i_high tail_high < <(awk '$1 == 1e-6 { print $2, $3, $4 }' "$run/PUSH.txt")
+[[ ${f_low:-} =~ $number && ${f_high:-} =~ $number ]] || fail "a pushing run is missing, see $run/push.log"
 pushing=$(awk -v a="$f_low" -v b="$f_high" -v i="$i_low" -v j="$i_high" 'BEGIN { printf "%.6e", (b - a) / (j - i) }')
 
 # IMPULSE SENSITIVITY
-# Kicks fall 1/32 of a cycle later each time, the cycle taken from the unpushed run at 200 steps.
-period=$(awk -v f="$f_mid" 'BEGIN { printf "%.6e", 1 / f }')
+# Kicks fall 1/32 of a cycle later each time, the cycle taken midway between the pushed runs at
+# 200 steps, which lies within 0.01% of an unpushed run.
+period=$(awk -v a="$f_low" -v b="$f_high" 'BEGIN { printf "%.6e", 2 / (a + b) }')
+tail_mean=$(awk -v a="$tail_low" -v b="$tail_high" 'BEGIN { printf "%.6e", (a + b) / 2 }')
 step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
 awk -v t="$period" -v n="$kicks" -v q="$charge" -v w="$width" -v space="$spacing" -v out="$run/kicks.csv" \
     -v stopfile="$run/stop.txt" 'BEGIN {
@@ -108,6 +117,13 @@ tagged "$run/isf.log" SLEW 3
     --charge "$charge" --width "$width" --signal "v(outp)" --minus "v(outn)" --out "$run/isf.csv" \
     --points "$points" --points-out "$run/points.csv" --extra "v(xvco.tail)" > "$run/isf.txt" \
     || fail "samdip-measure isf failed on $run/isf_free.txt"
+# A drifting oscillator leaves part of the cycle without a kick
+awk -F, -v n="$kicks" 'NR > 1 { print $2 }' "$run/isf.csv" | sort -g | awk -v n="$kicks" '
+    NR == 1 { first = $1 } NR > 1 && $1 - last > gap { gap = $1 - last } { last = $1; count++ }
+    END { if (count != n || first + 6.283185 - last > gap) gap = first + 6.283185 - last
+          if (count != n || gap > 3 * 6.283185 / n) exit 1 }' \
+    || fail "the kicks do not cover the cycle evenly, see $run/isf.csv"
+
 figure() {
     local value
     value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$2")
@@ -156,9 +172,9 @@ tagged "$run/tail.log" TAIL 2
 deck reset
 simulate reset
 reset_up=$("$measure" pulse --file "$run/reset.txt" --signal "v(up)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
-    --from 25e-9 --to 56e-9 | awk '$1 == "pulse_s" { print $3 }')
+    --from 25e-9 --to 36e-9 | awk '$1 == "pulse_s" { print $3 }')
 reset_dn=$("$measure" pulse --file "$run/reset.txt" --signal "v(dn)" --threshold "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
-    --from 25e-9 --to 56e-9 | awk '$1 == "pulse_s" { print $3 }')
+    --from 25e-9 --to 36e-9 | awk '$1 == "pulse_s" { print $3 }')
 [[ $reset_up =~ $number && $reset_dn =~ $number ]] || fail "no reset pulse in $run/reset.txt"
 reset=$(awk -v a="$reset_up" -v b="$reset_dn" 'BEGIN { printf "%.6e", (a < b ? a : b) }')
 deck pump
@@ -221,3 +237,4 @@ awk '$1 + 0 == 1e6 { printf "tail_noise_1mhz_na = %.3f\n", sqrt($2) * 1e9 }' "$r
 awk -v r="$reset" 'BEGIN { printf "reset_ps = %.1f\n", r * 1e12 }'
 awk -F, '$2 == "pump" && $1 + 0 == 1e6 { printf "pump_noise_1mhz_pa = %.3f\n", sqrt($4) * 1e12 }' "$table"
 cat "$run"/*.cpu | awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }'
+echo "note: every figure is an estimate from .noise at frozen operating points and a measured ISF, since ngspice has no periodic noise analysis"

@@ -16,12 +16,31 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
+* Frequency falls with the band code, so a bisection finds the two bands either side of 3.2 GHz.
 * 50 steps per cycle, measured from 4.5 ns
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit0 = ($b % 2) * @VDD@
-  let bit1 = (floor($b / 2) % 2) * @VDD@
-  let bit2 = (floor($b / 4) % 2) * @VDD@
-  let bit3 = (floor($b / 8) % 2) * @VDD@
+let low = 0
+let high = 15
+let measured_low = 0
+let measured_high = 0
+let pass = 0
+while pass < 6
+  if high - low > 1
+    let b = floor((low + high) / 2)
+  else
+    if measured_low = 0
+      let b = low
+    else
+      if measured_high = 0
+        let b = high
+      else
+        break
+      end
+    end
+  end
+  let bit0 = (b % 2) * @VDD@
+  let bit1 = (floor(b / 2) % 2) * @VDD@
+  let bit2 = (floor(b / 4) % 2) * @VDD@
+  let bit3 = (floor(b / 8) % 2) * @VDD@
   alter vband0 dc = bit0
   alter vband1 dc = bit1
   alter vband2 dc = bit2
@@ -31,7 +50,27 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   meas tran first when vdiff=0 rise=1 td=4.5n
   meas tran last when vdiff=0 rise=7 td=4.5n
   let freq = 6 / (last - first)
-  echo "BAND $b $&freq"
+  echo "BAND $&b $&freq"
+  set found = "$&freq"
+  destroy all
+  setplot const
+  if high - low <= 1
+    if b = low
+      let measured_low = 1
+    else
+      let measured_high = 1
+    end
+  end
+  if high - low > 1
+    if $found > 3.2e9
+      let low = b
+      let measured_low = 1
+    else
+      let high = b
+      let measured_high = 1
+    end
+  end
+  let pass = pass + 1
 end
 .endc
 .end

@@ -26,12 +26,10 @@ Vfast fast_drive 0 0
 Rfast fast_drive fast 1k
 
 * CONTROL VOLTAGE
-* The loop filter holds vctrl, set through 1 MOhm like a pump output.
-Vvctrl vctrl_set 0 0.85
-Rset vctrl_set vctrl 1meg
-R1 vctrl filter 22k
-C1 filter 0 35p
-C2 vctrl 0 0.7p
+* Driven directly, as the vco bench drives it, since the loop holds vctrl in lock. Through a
+* 1 MOhm feed and the loop filter, the varactors' rectified charge lifted vctrl 60 mV at start-up,
+* and its slow return moved the frequency 0.2% over the impulse run, so the kicks missed half the cycle.
+Vvctrl vctrl 0 0.85
 
 * OSCILLATOR AND DIVIDER
 XVCO vdd_vco vss vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco

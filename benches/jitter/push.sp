@@ -16,7 +16,7 @@ set num_threads=1
 save v(outp) v(outn) v(xvco.tail) i(vvco)
 
 * 200 steps per cycle, measured over 5 to 9 ns
-foreach push -1e-6 0 1e-6
+foreach push -1e-6 1e-6
   alter ipush dc = $push
   tran @STEP@ 9n 4n @STEP@
   let vdiff = v(outp) - v(outn)

@@ -31,7 +31,7 @@ Vout vctrl 0 dc 0.85
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 56n 0 5p
+tran 2p 36n 0 5p
 wrdata @DIR@/reset.txt v(up) v(dn)
 .endc
 .end
