@@ -1,0 +1,46 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
+params=${1:?usage: benches/model/jitter.sh PARAMS}
+model=$root/build/bin/samdip-model
+bench=$run/jitter
+number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
+sources="core tail pump feedback_buffer divider output_buffer r1"
+
+fail() {
+    echo "jitter: $*" >&2
+    exit 1
+}
+
+[ -x "$model" ] || fail "$model is missing, build it with make"
+[ -s "$params" ] || fail "no parameter file $params"
+
+# SOURCES
+mkdir -p "$bench"
+echo "jitter: sources bench at $SIGNOFF_CORNER" >&2
+SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$bench/stderr.txt" \
+    || fail "the jitter sources bench failed, see $bench/stderr.txt"
+
+# LOOP
+"$model" jitter --params "$params" --sources "$bench/jitter_sources.csv" --out "$run/phase_noise.csv" \
+    > "$bench/model.txt" 2> "$bench/model.err" || fail "samdip-model jitter failed, see $bench/model.err"
+
+# FIGURES
+figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$2")
+    [[ $value =~ $number ]] || fail "no $1 in $2"
+    echo "$1 = $value"
+}
+figure jitter_ps "$bench/model.txt"
+for source in $sources; do
+    figure "jitter_${source}_ps" "$bench/model.txt"
+done
+figure pn_1mhz_dbc "$bench/model.txt"
+figure cpu_seconds "$bench/figures.txt" | sed 's/^cpu_seconds/jitter_cpu_s/'
+extra=$(grep -oE '^jitter_[a-z0-9_]+_ps' "$bench/model.txt" | grep -cvE "^jitter_($(echo "$sources" | tr ' ' '|'))_ps$" || true)
+[ "$extra" -eq 0 ] || fail "samdip-model jitter gave a source the bench does not make, see $bench/model.txt"
+grep "^note:" "$bench/model.txt" || fail "samdip-model jitter printed no note on the estimate"
