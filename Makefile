@@ -80,3 +80,18 @@ model-params: all
 
 clean:
 	rm -rf $(BUILD)
+
+# Phase noise of the locked output by source at tt, from the model bench's jitter estimate
+PHASE_NOISE_RUN := $(BUILD)/phase_noise
+
+.PHONY: phase-noise
+phase-noise: all
+	@$(PLOT_READY)
+	rm -rf $(PHASE_NOISE_RUN)
+	signoff sim signoff/samdip.toml model --corner tt --out $(PHASE_NOISE_RUN) \
+		|| test -s $(PHASE_NOISE_RUN)/spec/model/tt/phase_noise.csv \
+		|| { echo "the model bench wrote no phase noise, see $(PHASE_NOISE_RUN)/spec/model/tt/command.log" >&2; exit 1; }
+	$(PLOT_PYTHON) tools/plot_phase_noise.py $(PHASE_NOISE_RUN)/spec/model/tt/phase_noise.csv --output-phase \
+		--out $(PHASE_NOISE_RUN)/phase_noise_tt.png \
+		--title "Phase noise by source at tt, locked output (model estimate, make phase-noise)"
+	@echo "phase noise plot: $(PHASE_NOISE_RUN)/phase_noise_tt.png"

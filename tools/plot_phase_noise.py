@@ -9,6 +9,16 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
+def number(text, path, line):
+    try:
+        value = float(text)
+    except ValueError:
+        sys.exit(f"{path}:{line}: '{text}' is not a number")
+    if value < 0 or math.isnan(value):
+        sys.exit(f"{path}:{line}: density out of range")
+    return value
+
+
 def read_table(path, kind):
     curves = {}
     with open(path, newline="") as handle:
@@ -18,28 +28,48 @@ def read_table(path, kind):
         for line, row in enumerate(reader, start=2):
             if row["kind"] != kind:
                 continue
-            try:
-                offset = float(row["offset_hz"])
-                value = float(row["value"])
-            except ValueError:
-                sys.exit(f"{path}:{line}: not a number")
-            if offset <= 0 or value < 0 or math.isnan(value):
-                sys.exit(f"{path}:{line}: offset or density out of range")
-            curves.setdefault(row["source"], []).append((offset, value))
+            offset = number(row["offset_hz"], path, line)
+            if offset <= 0:
+                sys.exit(f"{path}:{line}: offset out of range")
+            curves.setdefault(row["source"], []).append((offset, number(row["value"], path, line)))
     if not curves:
         sys.exit(f"{path}: no rows of kind {kind}")
     return {source: sorted(points) for source, points in curves.items()}
+
+
+# The loop model's output phase: offset_hz, one column a source, then total
+def read_output(path):
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if not header or header[0] != "offset_hz" or header[-1] != "total" or len(header) < 3:
+            sys.exit(f"{path}: header is not offset_hz, the sources, total")
+        names = header[1:-1]
+        curves = {name: [] for name in names}
+        for line, row in enumerate(reader, start=2):
+            if len(row) != len(header):
+                sys.exit(f"{path}:{line}: expected {len(header)} fields")
+            offset = number(row[0], path, line)
+            if offset <= 0:
+                sys.exit(f"{path}:{line}: offset out of range")
+            for name, text in zip(names, row[1:-1]):
+                curves[name].append((offset, number(text, path, line)))
+    if not curves or not curves[names[0]]:
+        sys.exit(f"{path}: no rows")
+    return curves
 
 
 def main():
     parser = argparse.ArgumentParser(description="Phase noise by source, as L(f) in dBc/Hz")
     parser.add_argument("table")
     parser.add_argument("--kind", default="oscillator_phase", help="rows of this kind, in rad^2/Hz one-sided")
+    parser.add_argument("--output-phase", action="store_true",
+                        help="the table is samdip-model jitter's output phase by source")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title", default="")
     args = parser.parse_args()
 
-    curves = read_table(args.table, args.kind)
+    curves = read_output(args.table) if args.output_phase else read_table(args.table, args.kind)
 
     # TOTAL
     offsets = sorted({f for points in curves.values() for f, _ in points})
@@ -61,7 +91,7 @@ def main():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     if args.title:
-        axes.set_title(args.title)
+        axes.set_title(args.title, fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=120)
 
