@@ -29,18 +29,22 @@ SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$be
     > "$bench/model.txt" 2> "$bench/model.err" || fail "samdip-model jitter failed, see $bench/model.err"
 
 # FIGURES
+# Every figure is read before any is printed, so a failure prints none.
 figure() {
     local value
     value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$2")
     [[ $value =~ $number ]] || fail "no $1 in $2"
-    echo "$1 = $value"
+    echo "${3:-$1} = $value" >> "$bench/printed.txt"
 }
+rm -f "$bench/printed.txt"
 figure jitter_ps "$bench/model.txt"
 for source in $sources; do
     figure "jitter_${source}_ps" "$bench/model.txt"
 done
 figure pn_1mhz_dbc "$bench/model.txt"
-figure cpu_seconds "$bench/figures.txt" | sed 's/^cpu_seconds/jitter_cpu_s/'
+figure cpu_seconds "$bench/figures.txt" jitter_cpu_s
 extra=$(grep -oE '^jitter_[a-z0-9_]+_ps' "$bench/model.txt" | grep -cvE "^jitter_($(echo "$sources" | tr ' ' '|'))_ps$" || true)
 [ "$extra" -eq 0 ] || fail "samdip-model jitter gave a source the bench does not make, see $bench/model.txt"
-grep "^note:" "$bench/model.txt" || fail "samdip-model jitter printed no note on the estimate"
+grep -q "^note:" "$bench/model.txt" || fail "samdip-model jitter printed no note on the estimate"
+cat "$bench/printed.txt"
+grep "^note:" "$bench/model.txt"
