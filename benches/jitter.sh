@@ -69,11 +69,7 @@ simulate bands
 tagged "$run/bands.log" BAND 2
 count=$(wc -l < "$run/BAND.txt")
 [ "$count" -ge 4 ] && [ "$count" -le 6 ] || fail "expected 4 to 6 bands of the bisection, see $run/bands.log"
-sort -n -k1,1 "$run/BAND.txt" | awk '
-    NR > 1 && $2 >= last { exit 1 }
-    NR > 1 && $1 == band + 1 && last >= 3.2e9 && $2 < 3.2e9 { bracket = 1 }
-    { band = $1; last = $2; if (NR == 1) { lowest = $1; first = $2 } }
-    END { if (!bracket && !(last >= 3.2e9 && band == 15) && !(first < 3.2e9 && lowest == 0)) exit 1 }' \
+sort -n -k1,1 "$run/BAND.txt" | awk -f benches/jitter/bracket.awk \
     || fail "the bands do not fall in frequency about 3.2 GHz, see $run/bands.log"
 band=$(awk 'NR == 1 || (($2 - 3.2e9)^2 < best) { best = ($2 - 3.2e9)^2; b = $1 } END { print b }' "$run/BAND.txt")
 
@@ -118,10 +114,7 @@ tagged "$run/isf.log" SLEW 3
     --points "$points" --points-out "$run/points.csv" --extra "v(xvco.tail)" > "$run/isf.txt" \
     || fail "samdip-measure isf failed on $run/isf_free.txt"
 # A drifting oscillator leaves part of the cycle without a kick
-awk -F, -v n="$kicks" 'NR > 1 { print $2 }' "$run/isf.csv" | sort -g | awk -v n="$kicks" '
-    NR == 1 { first = $1 } NR > 1 && $1 - last > gap { gap = $1 - last } { last = $1; count++ }
-    END { if (count != n || first + 6.283185 - last > gap) gap = first + 6.283185 - last
-          if (count != n || gap > 3 * 6.283185 / n) exit 1 }' \
+awk -F, 'NR > 1 { print $2 }' "$run/isf.csv" | sort -g | awk -v n="$kicks" -f benches/jitter/coverage.awk \
     || fail "the kicks do not cover the cycle evenly, see $run/isf.csv"
 
 figure() {
