@@ -10,7 +10,7 @@ cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sk
 table=$run/jitter_sources.csv
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 
-kicks=32
+kicks=24
 charge=20e-15          # about 1% of the tank's charge swing
 width=4e-12            # base of the trapezoid, 1 ps edges, so 3 ps of full current
 spacing=2.5e-9         # the amplitude settles within about 1.5 ns
@@ -86,7 +86,7 @@ read -r f_high i_high tail_high < <(awk '$1 == 1e-6 { print $2, $3, $4 }' "$run/
 pushing=$(awk -v a="$f_low" -v b="$f_high" -v i="$i_low" -v j="$i_high" 'BEGIN { printf "%.6e", (b - a) / (j - i) }')
 
 # IMPULSE SENSITIVITY
-# Kicks fall 1/32 of a cycle later each time, the cycle taken midway between the pushed runs at
+# Kicks fall 1/24 of a cycle later each time, the cycle taken midway between the pushed runs at
 # 200 steps, which lies within 0.01% of an unpushed run.
 period=$(awk -v a="$f_low" -v b="$f_high" 'BEGIN { printf "%.6e", 2 / (a + b) }')
 tail_mean=$(awk -v a="$tail_low" -v b="$tail_high" 'BEGIN { printf "%.6e", (a + b) / 2 }')
