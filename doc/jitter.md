@@ -18,9 +18,24 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 | `feedback_timing` | s²/Hz | timing of the divided feedback edge at the detector, from the fbclk buffer and the divide-by-16 |
 | `output_timing` | s²/Hz | timing of the clk_i edge, added after the loop |
 
+## In the model bench
+
+`benches/model/jitter.sh` runs the bench into the `jitter` folder of the model bench's run and passes its table to `samdip-model jitter` with the corner's parameter file, given as its one argument. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
+
+| Figure | Meaning |
+|---|---|
+| `jitter_ps` | rms jitter of the locked output, 10 kHz to 50 MHz, the jitter rows' figure |
+| `jitter_<source>_ps` | one source's share, for the six sources above and `r1` |
+| `pn_1mhz_dbc` | phase noise of the locked output at 1 MHz, all sources |
+| `jitter_cpu_s` | ngspice CPU time of the sources bench |
+
+The model writes the locked output's phase noise by source to `phase_noise.csv` in the model bench's folder, and `make phase-noise` draws it at tt with `tools/plot_phase_noise.py`.
+
 ## Oscillator core
 
-We measure the impulse sensitivity function (ISF) of `samdip_vco` in the band nearest 3.2 GHz at vctrl 0.85 V, with the quadrature divider, its four buffers and their loads on the tank. Two transients at 200 steps a cycle run from the same start. The second carries 32 differential charge kicks of 20 fC (4 ps trapezoids with 1 ps edges, about 1% of the tank's charge swing), 2.5 ns apart and each 1/32 of a cycle later in the cycle than the one before. `samdip-measure isf` pairs the zero crossings of the two runs and takes each kick's phase shift as the change in mean lead between the settled windows (1 ns) before it and before the next kick. A kicked run ahead of the free run is a positive shift. The voltage step across each kick, read against the free run moved by the lead already gained, gives the tank's differential capacitance, and with the differential peak it gives q_max, which normalises the ISF.
+We measure the impulse sensitivity function (ISF) of `samdip_vco` with vctrl at 0.85 V, `fast` low, and the quadrature divider, its four buffers and their loads on the tank. The band is the one nearest 3.2 GHz, found by bisection over the band code at 50 steps a cycle, since the frequency falls as the code rises. vctrl is driven directly, as the vco bench drives it. Through a 1 MΩ feed and the loop filter, the varactors' rectified charge lifted vctrl by 60 mV at start-up and its slow return moved the frequency by 0.2% over the run, which left half the cycle without a kick. The bench now fails when the kicks leave a gap of more than three kick steps in the cycle.
+
+Two transients at 200 steps a cycle run from the same start. The second carries 24 differential charge kicks of 20 fC (4 ps trapezoids with 1 ps edges, about 1% of the tank's charge swing), 2.5 ns apart and each 1/24 of a cycle later in the cycle than the one before. `samdip-measure isf` pairs the zero crossings of the two runs and takes each kick's phase shift as the change in mean lead between the settled windows (1 ns) before it and before the next kick. A kicked run ahead of the free run is a positive shift. The voltage step across each kick, read against the free run moved by the lead already gained, gives the tank's differential capacitance, and with the differential peak it gives q_max, which normalises the ISF.
 
 The device noise comes from `.noise` at 16 points of one cycle of the free run, with outp, outn and the tail node held at that instant's voltages. Three short-circuit currents are read at each point.
 
@@ -35,15 +50,15 @@ A current into one side alone is half differential, hence h/2. Each side's flick
 
 ## Tail and bias
 
-This section describes `samdip_vco` as it stands, with no filter on the tail mirror gate. It will be rerun once the filter is in. We hold outp and outn at 0 V, so the pairs are off and the whole tail current flows into a source that holds the tail node at its mean from the oscillating run. `.noise` of that current covers the bias generator, the mirror diode and the tail device. The frequency pushing comes from three transients with −1, 0 and +1 µA added to `ib_vco`, against the change in the oscillator's supply current. The tail's phase noise is then
+The tail mirror's gate sits behind its 1 MΩ, 20 pF filter with `fast` low, as in tracking. We hold outp and outn at 0 V, so the pairs are off and the whole tail current flows into a source that holds the tail node at its mean from the oscillating runs. `.noise` of that current covers the bias generator, the mirror diode, the filter and the tail device, with the filter's roll-off in place. The frequency pushing comes from two transients with −1 and +1 µA added to `ib_vco`, against the change in the oscillator's supply current. The tail's phase noise is then
 
 S_phi(f) = (Δf/ΔI)² · S_itail(f) / f².
 
-The pushing is taken at DC and applied up to 50 MHz. Tail noise near twice the carrier, which enters through the pairs, is in neither the core nor this source.
+The pushing is taken at DC and applied up to 50 MHz. Tail noise near twice the carrier, which enters through the pairs, is in neither the core nor this source. The period for the kicks is taken midway between the two pushed runs, within 0.01% of an unpushed run.
 
 ## Pump and detector
 
-The reset pulse comes from a short run of `samdip_pfd` in tracking (`dual` low) with reference and feedback edges together, loaded by the pump. The overlap is the shorter of the mean UP and DN pulse widths, read by `samdip-measure pulse`. `.noise` of the pump's short-circuit output current at vctrl 0.85 V and trim 8 is taken with UP and DN both on and with both idle. `pump_current` is the on-time fraction, the overlap over 10 ns, times the first, plus the rest of the cycle times the second.
+The reset pulse comes from a short run of `samdip_pfd` in tracking (`dual` low) with reference and feedback edges together, loaded by the pump. The overlap is the shorter of the mean UP and DN pulse widths of the pulse at 32 ns, read by `samdip-measure pulse`. The later pulses of a longer run agree with it to 1 fs. `.noise` of the pump's short-circuit output current at vctrl 0.85 V and trim 8 is taken with UP and DN both on and with both idle. `pump_current` is the on-time fraction, the overlap over 10 ns, times the first, plus the rest of the cycle times the second.
 
 ## Dividers and buffers
 
@@ -56,34 +71,58 @@ Below half the edge rate (edges at 100 MHz for the divided feedback and at 1.6 G
 
 ## Results
 
-Schematic, all blocks, from `bash benches/jitter.sh` run from the project root with sign-off's own header for the corner and the eight leaf cells as the netlist (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`, `SIGNOFF_CORNER` set as sign-off sets them). Estimates, before the tail mirror's filter.
+Schematic, all blocks. Each corner was run as the model bench will run it, `bash benches/model/jitter.sh tests/cases/model/C.params` from the project root with `SIGNOFF_DIR`, `SIGNOFF_VDD` and `SIGNOFF_CORNER` set as sign-off sets them. `SIGNOFF_HEADER` is the header from the run folder of `signoff sim signoff/samdip.toml vco --corner C`, and `SIGNOFF_NETLIST` is that folder's cells (`samdip_vco`, `samdip_divq`, `samdip_bias`) followed by `samdip_c2c`, `samdip_div16`, `samdip_pfd` and `samdip_cp`. The parameter files are the model bench's own for the corner. Every figure is an estimate.
 
-| Figure | tt | ss_hot |
+| Figure, sources bench | tt | ss_hot |
 |---|---|---|
-| band nearest 3.2 GHz at vctrl 0.85 V, frequency at 200 steps a cycle | 6, 3.2083 GHz | 4, 3.1927 GHz |
-| kicks | 32 | 32 |
-| `isf_rms`, `isf_dc` | 0.836, −0.039 | 0.839, −0.028 |
-| tank differential capacitance, q_max | 1.55 pF, 2.07 pC | 1.57 pF, 2.16 pC |
+| band nearest 3.2 GHz at vctrl 0.85 V, frequency at 200 steps a cycle | 6, 3.2077 GHz | 4, 3.1921 GHz |
+| `isf_rms`, `isf_dc` (24 kicks) | 0.802, −0.027 | 0.820, −0.025 |
+| tank differential capacitance, q_max | 1.53 pF, 1.97 pC | 1.57 pF, 2.09 pC |
 | `pn_1mhz_dbc_core` | −119.7 dBc/Hz | −119.3 dBc/Hz |
-| pushing by tail current | −33.3 kHz/µA | −35.0 kHz/µA |
-| tail current noise at 1 MHz | 3.84 nA/√Hz | 4.10 nA/√Hz |
-| `pn_1mhz_dbc_tail` | −80.9 dBc/Hz | −79.9 dBc/Hz |
+| pushing by tail current | −36.2 kHz/µA | −37.0 kHz/µA |
+| tail current noise at 1 MHz, filter in | 0.050 nA/√Hz | 0.052 nA/√Hz |
+| `pn_1mhz_dbc_tail` | −117.9 dBc/Hz | −117.4 dBc/Hz |
 | `reset_ps` (tracking, zero offset, into the pump) | 241.1 | 312.9 |
-| pump current noise at 1 MHz, cycle average | 2.57 pA/√Hz | 2.96 pA/√Hz |
-| feedback buffer, divider, output buffer at 1 MHz | 8.5, 1.5, 2.7 × 10⁻³⁵ s²/Hz | 30, 2.3, 10 × 10⁻³⁵ s²/Hz |
-| output buffer timing, 10 kHz to 50 MHz, unshaped | 35 fs rms | 57 fs rms |
-| CPU time of the bench | 523 s | 536 s |
+| pump current noise at 1 MHz, cycle average | 2.44 pA/√Hz | 2.79 pA/√Hz |
+| feedback buffer, divider, output buffer at 1 MHz | 8.4, 1.1, 2.7 × 10⁻³⁵ s²/Hz | 30, 2.2, 10 × 10⁻³⁵ s²/Hz |
+| CPU time of the sources bench | 503 s | 500 s |
 
-The ISF at tt is close to a cosine of the tank phase with its peak about 0.7 rad before the rising zero crossing. Its rms lies above the 0.71 of an ideal sinusoidal tank, which we have not traced further. The kicks' voltage steps vary by about ±9% over the cycle with the varactors, and q_max uses their mean. The capacitance the steps give is within 6% of the 1.64 pF that resonates the 1.5 nH coil at 3.21 GHz.
+| Figure, loop model | tt | ss_hot |
+|---|---|---|
+| `jitter_ps` | 0.504 | 0.443 |
+| `jitter_core_ps` | 0.082 | 0.113 |
+| `jitter_tail_ps` | 0.146 | 0.249 |
+| `jitter_pump_ps` | 0.451 | 0.330 |
+| `jitter_feedback_buffer_ps` | 0.018 | 0.026 |
+| `jitter_divider_ps` | 0.007 | 0.009 |
+| `jitter_output_buffer_ps` | 0.035 | 0.057 |
+| `jitter_r1_ps` | 0.146 | 0.094 |
+| `pn_1mhz_dbc` | −107.8 dBc/Hz | −109.3 dBc/Hz |
 
-The tail is the largest source by far. Its −81 dBc/Hz at 1 MHz lies 39 dB above the core, and the pushing agrees with the design review's 31 kHz/µA. This is the fault of the unfiltered mirror gate, and the bench will show the filter's effect once it is in.
+Both corners meet the jitter row of 1.5 ps and its 1.2 ps stretch, with about three times margin. The pump sets the jitter at both corners, through its noise in the loop band, and the tail comes next. The tail's phase noise at 1 MHz lies 37 dB below the −80.9 dBc/Hz it had at tt before the mirror's filter, and its current noise there fell from 3.84 to 0.050 nA/√Hz, most of what is left being the tail device's own. The tail stays the larger of the two oscillator sources up to a few MHz, since the bias and diode noise still passes the filter's skirt at low offsets.
+
+The ISF's rms lies above the 0.71 of an ideal sinusoidal tank, which we have not traced further. The capacitance the kicks' steps give is within 7% of the 1.64 pF that resonates the 1.5 nH coil at 3.21 GHz.
 
 The buffers' timing noise is larger at ss_hot because the divider's common mode sits 0.17 V lower there and the buffer's gain at the clock falls from 5.9 to 3.5.
+
+### Run time
+
+The bench runs inside the model bench, which faults rerun at every corner, so each step was cut to what its figures need. We checked each cut against a run without it at both corners.
+
+| Step | Change | Effect on the figures |
+|---|---|---|
+| band search | bisection, 4 to 6 transients in place of 16 | the same band, about 75 s saved |
+| pushing | the unpushed run dropped, the kick period taken midway between the pushed runs | period within 0.003%, tail bias within 0.04%, about 25 s saved |
+| reset pulse | 36 ns in place of 56 ns, the pulse at 32 ns alone | `reset_ps` within 1 fs, about 5 s saved |
+| ISF | 24 kicks in place of 32 | `jitter_core_ps` 0.7% lower at tt and 0.6% at ss_hot, every other figure within 0.05%, 70 to 90 s saved |
+
+Sixteen kicks would save another 110 s but moved `jitter_core_ps` by 1.0% at tt and 1.2% at ss_hot. The two ISF transients, about 44,000 time points each, still take about 80% of the CPU time. The CPU times above were taken with other simulations sharing the machine, and the bench took 523 s at tt before the merge on a quieter one.
 
 ## Limits of the estimate
 
 - The core's flicker treatment lumps each side's devices, as noted above.
-- The kicks are not quite small. A copy of the tt ISF deck with 10 fC kicks, run by hand with ngspice, gave `isf_rms` 0.837 and `isf_dc` −0.022, against 0.836 and −0.039 at 20 fC, and the shifts differ smoothly over the cycle by up to 4% of the peak, a second-order effect of the kick. The core's phase noise moved by at most 0.2 dB between the two (10 kHz to 10 MHz), since the flicker term follows the ISF weighted by each bias point's noise rather than its mean alone. `isf_dc` itself is known only to within about 0.03.
+- The kicks are not quite small. Before the merge, a copy of the tt ISF deck with 10 fC kicks gave `isf_rms` 0.837 and `isf_dc` −0.022, against 0.836 and −0.039 at 20 fC, and moved the core's phase noise by at most 0.2 dB from 10 kHz to 10 MHz. `isf_dc` itself is known only to within about 0.03.
 - The pushing figure is a DC sensitivity, and the tail noise is taken at the tail's mean drain voltage.
+- The ISF is measured with vctrl held, so it leaves out what the loop filter and the pump would do with a kick's charge on vctrl.
 - The buffers' and divider's timing noise is a small-signal figure at a frozen switching point, and the TSPC stages of the divide-by-16 and the quadrature divider are left out.
-- The bench's CPU time is set by the two ISF transients, about 55,000 time points each.
+- The loop model sees the tracking loop as continuous in time and takes each source as uncorrelated with the others.
