@@ -18,6 +18,7 @@ test: test-measure test-model test-logic test-benches
 test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/loop/test_cvar.sh
+	bash benches/jitter/test_checks.sh
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

@@ -109,3 +109,12 @@ awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.
 echo "model: loop model at $SIGNOFF_CORNER" >&2
 "$model" linear --params "$params" || fail "samdip-model linear failed on $params"
 "$model" lock --params "$params" || fail "samdip-model lock failed on $params"
+
+# JITTER
+# The jitter rows hold at tt and ss_hot, so its sources, the longest part, run there only.
+case $SIGNOFF_CORNER in
+    tt|ss_hot)
+        echo "model: jitter sources at $SIGNOFF_CORNER" >&2
+        bash "$root/benches/model/jitter.sh" "$params" || fail "the jitter step failed, see $run/jitter"
+        ;;
+esac
