@@ -19,7 +19,7 @@ const char* const usage =
     "  lock      --params F\n"
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
-    "            [--step-at S] [--step-ratio R] [--end S]\n"
+    "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
     "  jitter    --params F --sources CSV --out CSV\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
@@ -204,10 +204,36 @@ StepPlan step_plan(const Options& options, const Parameters& p, const Calibratio
     return plan;
 }
 
+// A code given on the command line, checked against its range
+int code_option(const Options& options, const std::string& key, int count)
+{
+    const double value = options.number(key);
+    if (value != std::floor(value) || value < 0 || value >= count)
+        throw ModelError("--" + key + " must be a whole number from 0 to " + std::to_string(count - 1));
+    return static_cast<int>(value);
+}
+
+// The run's own band, trim, tuning curve and varactor capacitance, where given, in
+// place of the parameter file's and the calibration's
+Calibration step_calibration(const Options& options, Parameters& p)
+{
+    const Calibration picked = calibrate(p);
+    const int band = options.has("band") ? code_option(options, "band", band_count) : picked.band;
+    const int trim = options.has("trim") ? code_option(options, "trim", trim_count) : picked.trim;
+    if (options.has("tuning"))
+        replace_band_curve(p, band, read_tuning_table(options.text("tuning")));
+    if (options.has("cvar")) {
+        p.cvar = options.number("cvar");
+        if (!(p.cvar >= 0 && p.cvar < 1e-9))
+            throw ModelError("--cvar must be a capacitance in farads, from 0 to 1 nF");
+    }
+    return calibrate(p, band, trim);
+}
+
 Report command_step(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
-    const Calibration cal = calibrate(p);
+    Parameters p = read_parameters(options.text("params"));
+    const Calibration cal = step_calibration(options, p);
     const StepPlan plan = step_plan(options, p, cal);
     const StepResult result = run_step(p, cal, plan);
 
@@ -222,6 +248,10 @@ Report command_step(const Options& options)
     close_output(file, path);
 
     return {{
+                {"band", static_cast<double>(cal.band), true},
+                {"trim", static_cast<double>(cal.trim), true},
+                {"kvco_mhz_per_v", 1e-6 * cal.kvco},
+                {"c_vctrl_pf", 1e12 * p.c_vctrl()},
                 {"start_vctrl_v", plan.vctrl},
                 {"start_error_ps", 1e12 * result.start_error},
                 {"mean_ps", 1e12 * result.mean_before},
@@ -324,7 +354,10 @@ const std::map<std::string, Command> commands = {
     {"linear", {{"params"}, command_linear}},
     {"lock", {{"params"}, command_lock}},
     {"startup", {{"params", "out"}, command_startup}},
-    {"step", {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end"}, command_step}},
+    {"step",
+     {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",
+       "cvar"},
+      command_step}},
     {"jitter", {{"params", "sources", "out"}, command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},
     {"reference", {{}, command_reference}},

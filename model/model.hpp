@@ -20,6 +20,18 @@ constexpr int band_count = 16;
 constexpr int trim_count = 16;
 constexpr int tuning_points = 3;
 
+// TUNING CURVE
+// Piecewise linear in vctrl, extended along the end segments.
+
+struct TuningCurve {
+    std::vector<double> v;
+    std::vector<double> f;
+
+    double at(double vctrl) const;
+    double slope(double vctrl) const;
+    double solve(double freq) const;    // vctrl where the curve reaches freq
+};
+
 // PARAMETERS
 
 struct Parameters {
@@ -40,6 +52,8 @@ struct Parameters {
     std::array<double, 3> preset{}; // low, mid, high
     std::array<double, tuning_points> vco_v{};
     std::array<std::array<double, tuning_points>, band_count> band_f{};
+    int measured_band = -1;         // band whose curve is measured_curve, none if negative
+    TuningCurve measured_curve;
 
     double c_vctrl() const { return c2 + cvar; }
 };
@@ -49,19 +63,12 @@ Parameters parse_parameters(std::istream& in, const std::string& source);
 
 enum class Preset { low = 0, mid = 1, high = 2 };
 
-// TUNING CURVE
-// Piecewise linear in vctrl, extended along the end segments.
-
-struct TuningCurve {
-    std::vector<double> v;
-    std::vector<double> f;
-
-    double at(double vctrl) const;
-    double slope(double vctrl) const;
-    double solve(double freq) const;    // vctrl where the curve reaches freq
-};
-
 TuningCurve band_curve(const Parameters& p, int band);
+
+// A measured curve of one band, vctrl_v,freq_hz columns, in place of its three points
+TuningCurve read_tuning_table(const std::string& path);
+TuningCurve parse_tuning_table(std::istream& in, const std::string& source);
+void replace_band_curve(Parameters& p, int band, const TuningCurve& curve);
 
 // CALIBRATION AND LOOP GAIN
 
@@ -83,6 +90,7 @@ constexpr double band_target_hz = 3.2e9;
 int pick_band(const Parameters& p);
 int pick_trim(double count_difference);
 Calibration calibrate(const Parameters& p);
+Calibration calibrate(const Parameters& p, int band, int trim);    // given codes, as a run that sets them
 
 // LINEAR LOOP
 

@@ -212,10 +212,80 @@ TuningCurve band_curve(const Parameters& p, int band)
 {
     if (band < 0 || band >= band_count)
         throw ModelError("band " + std::to_string(band) + " out of range");
+    if (band == p.measured_band)
+        return p.measured_curve;
     TuningCurve curve;
     curve.v.assign(p.vco_v.begin(), p.vco_v.end());
     curve.f.assign(p.band_f[band].begin(), p.band_f[band].end());
     return curve;
+}
+
+// MEASURED TUNING CURVE
+// Columns are found by name, so a table with more columns (a level, say) also reads.
+
+TuningCurve parse_tuning_table(std::istream& in, const std::string& source)
+{
+    auto split = [](const std::string& line) {
+        std::vector<std::string> cells;
+        std::istringstream fields(line);
+        std::string cell;
+        while (std::getline(fields, cell, ','))
+            cells.push_back(trim_blanks(cell));
+        return cells;
+    };
+
+    std::string line;
+    if (!std::getline(in, line))
+        throw ModelError(source + ": empty tuning table");
+    const std::vector<std::string> header = split(line);
+    const auto column = [&](const std::string& name) {
+        const auto found = std::find(header.begin(), header.end(), name);
+        if (found == header.end())
+            throw ModelError(source + ": no " + name + " column in the header '" + trim_blanks(line) + "'");
+        return static_cast<std::size_t>(found - header.begin());
+    };
+    const std::size_t v_column = column("vctrl_v");
+    const std::size_t f_column = column("freq_hz");
+
+    TuningCurve curve;
+    int number = 1;
+    while (std::getline(in, line)) {
+        ++number;
+        const std::string where = source + ":" + std::to_string(number);
+        if (trim_blanks(line).empty())
+            continue;
+        const std::vector<std::string> cells = split(line);
+        double v, f;
+        if (cells.size() != header.size() || !parse_double(cells[v_column], v) || !parse_double(cells[f_column], f))
+            throw ModelError(where + ": not a tuning point: '" + trim_blanks(line) + "'");
+        if (!(f > 0))
+            throw ModelError(where + ": frequency must be positive");
+        if (!curve.v.empty() && !(v > curve.v.back() && f > curve.f.back()))
+            throw ModelError(where + ": vctrl and frequency must both rise from row to row");
+        curve.v.push_back(v);
+        curve.f.push_back(f);
+    }
+    if (in.bad())
+        throw ModelError(source + ": read error");
+    if (curve.v.size() < 2)
+        throw ModelError(source + ": fewer than two tuning points");
+    return curve;
+}
+
+TuningCurve read_tuning_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot open");
+    return parse_tuning_table(file, path);
+}
+
+void replace_band_curve(Parameters& p, int band, const TuningCurve& curve)
+{
+    if (band < 0 || band >= band_count)
+        throw ModelError("band " + std::to_string(band) + " out of range");
+    p.measured_band = band;
+    p.measured_curve = curve;
 }
 
 // CALIBRATION
@@ -245,11 +315,20 @@ int pick_trim(double count_difference)
 
 Calibration calibrate(const Parameters& p)
 {
+    const int band = pick_band(p);
+    const TuningCurve curve = band_curve(p, band);
+    return calibrate(p, band, pick_trim(kcal_cycles * (curve.at(p.preset[2]) - curve.at(p.preset[0])) / band_target_hz));
+}
+
+Calibration calibrate(const Parameters& p, int band, int trim)
+{
+    if (trim < 0 || trim >= trim_count)
+        throw ModelError("trim " + std::to_string(trim) + " out of range");
     Calibration cal{};
-    cal.band = pick_band(p);
+    cal.band = band;
     const TuningCurve curve = band_curve(p, cal.band);
     cal.count_difference = kcal_cycles * (curve.at(p.preset[2]) - curve.at(p.preset[0])) / band_target_hz;
-    cal.trim = pick_trim(cal.count_difference);
+    cal.trim = trim;
     cal.ip = p.ip_trim[cal.trim];
     cal.vctrl_lock = curve.solve(p.ratio * p.fref);
     cal.kvco = curve.slope(cal.vctrl_lock);

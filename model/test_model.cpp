@@ -160,6 +160,51 @@ void test_calibration()
 
 // LINEAR LOOP
 
+// A measured curve of band 5, 3.19 and 3.21 GHz at the low and mid presets
+void test_measured_tuning()
+{
+    const TuningCurve curve = read_tuning_table(cases_dir + "/tuning.csv");
+    check(curve.v.size() == 5 && curve.v[1] == 0.702 && curve.f[2] == 3.21e9, "tuning table read by column name");
+
+    Parameters p = parse_text(typical_text());
+    const double band4 = band_curve(p, 4).at(0.846);
+    replace_band_curve(p, 5, curve);
+    check_near(band_curve(p, 5).at(0.846), 3.21e9, 1, "band 5 follows the table");
+    check_near(band_curve(p, 4).at(0.846), band4, 1e-3, "band 4 keeps its points");
+
+    const Calibration cal = calibrate(p, 5, 3);
+    check(cal.band == 5 && cal.trim == 3 && cal.ip == p.ip_trim[3], "given band and trim");
+    check_near(cal.vctrl_lock, 0.774, 1e-9, "lock point on the table's curve");
+    check_near(cal.kvco, 0.02e9 / 0.144, 1, "Kvco from the table's segment");
+    check_fails([&p] { calibrate(p, 5, 16); }, "trim 16", "trim out of range");
+    check_fails([&p] { calibrate(p, -1, 8); }, "band -1", "band out of range");
+
+    // Free run at 3.21 GHz: fbclk edges at 0.15 ns + k 9.96885 ns, the first after
+    // 211 ns is k = 22, and the compared reference edge comes 1 ns before it.
+    StepPlan plan;
+    plan.vctrl = 0.846;
+    check_near(run_step(p, cal, plan).compared, 218.4646417e-9, 1e-15, "step timed on the table's curve");
+
+    const std::vector<std::pair<std::string, std::string>> bad = {
+        {"", "empty tuning table"},
+        {"vctrl_v,frequency\n0.5,3e9\n0.9,3.1e9\n", "no freq_hz column"},
+        {"vctrl_v,freq_hz\n0.5,3e9\n", "fewer than two"},
+        {"vctrl_v,freq_hz\n0.5,3e9\n0.9,2.9e9\n", "must both rise"},
+        {"vctrl_v,freq_hz\n0.5,3e9\n0.5,3.1e9\n", "must both rise"},
+        {"vctrl_v,freq_hz\n0.5,3e9\n0.9\n", "case:3"},
+        {"vctrl_v,freq_hz\n0.5,3e9\n0.9,-3e9\n", "positive"},
+    };
+    for (const auto& [text, naming] : bad)
+        check_fails(
+            [&text] {
+                std::istringstream in(text);
+                parse_tuning_table(in, "case");
+            },
+            naming, "tuning table '" + text + "'");
+    check_fails([] { read_tuning_table(cases_dir + "/tuning_garbled.csv"); }, "tuning_garbled.csv:3", "garbled tuning table");
+    check_fails([] { read_tuning_table(cases_dir + "/no_such.csv"); }, "cannot open", "missing tuning table");
+}
+
 void test_linear()
 {
     // With no capacitance on vctrl the loop is the second-order loop with its zero.
@@ -839,6 +884,16 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check(step.status == 0 && header == "time_s,error_s,vctrl_v" && rows > 300, "cli step table");
     check_near(figure(step.out, "start_error_ps"), 1000, 5, "cli step starts 1 ns early");
 
+    // The loop bench's band, trim, curve and varactors
+    const std::string matched = "/tmp/samdip_model_matched_" + std::to_string(getpid()) + ".csv";
+    const Run settled = run(tool + "step" + params + " --out " + matched + " --band 5 --trim 3 --preset mid --tuning "
+                            + cases + "/tuning.csv --cvar 1.5e-12");
+    std::remove(matched.c_str());
+    check(settled.status == 0 && figure(settled.out, "band") == 5 && figure(settled.out, "trim") == 3, "cli step codes");
+    check_near(figure(settled.out, "kvco_mhz_per_v"), 138.889, 0.001, "cli step Kvco from the table");
+    check_near(figure(settled.out, "c_vctrl_pf"), 2.2, 1e-9, "cli step C2 with the given varactors");
+    check_near(figure(settled.out, "start_vctrl_v"), 0.846, 1e-9, "cli step starts at the mid preset");
+
     const std::string spectrum = "/tmp/samdip_model_jitter_" + std::to_string(getpid()) + ".csv";
     const Run jitter = run(tool + "jitter" + params + " --sources " + cases + "/sources.csv --out " + spectrum);
     std::remove(spectrum.c_str());
@@ -873,6 +928,11 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params, "step without --out"},
         {"step" + params + " --out /tmp/x.csv --preset middle", "bad preset"},
         {"step" + params + " --out /tmp/x.csv --step-at 4e-6", "step after the end"},
+        {"step" + params + " --out /tmp/x.csv --tuning " + cases + "/no_such.csv", "missing tuning table"},
+        {"step" + params + " --out /tmp/x.csv --tuning " + cases + "/tuning_garbled.csv", "garbled tuning table"},
+        {"step" + params + " --out /tmp/x.csv --band 16", "band out of range"},
+        {"step" + params + " --out /tmp/x.csv --trim 2.5", "trim not whole"},
+        {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
         {"transmogrify" + params, "unknown subcommand"},
         {"startup --params " + cases + "/garbled.params", "startup on garbled parameters"},
@@ -897,6 +957,7 @@ int main(int argc, char** argv)
     const std::vector<std::pair<std::string, std::function<void()>>> groups = {
         {"parameters", test_parameters},
         {"calibration", test_calibration},
+        {"measured tuning", test_measured_tuning},
         {"linear", test_linear},
         {"reference clock", test_reference},
         {"oscillator", test_engine_oscillator},

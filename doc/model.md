@@ -72,6 +72,8 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 
 `samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
 
+For the model agreement, the loop bench gives the step the settling run's own band, trim and preset level, its tuning table of that band and the varactor capacitance it measured. The table (`vctrl_v` and `freq_hz` columns, found by name, both rising, at least two rows) replaces the band's three points, so the model's oscillator is the fitted one, and the capacitance replaces `cvar_f`, so the model carries the same C on vctrl. The step prints the band, trim, Kvco at the lock point and C2' it ran with. A missing or garbled table, or a code out of range, stops the command.
+
 ## Sampled-loop engine and the reference's cases
 
 Between two comparisons, T = π/ωi apart in dual mode and 2π/ωi with one detector, the pump runs for tp = |θe|/ωi at ±Ip into R in series with C. Following the reference's section "Analytical Studies",
@@ -112,7 +114,7 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 - The oscillator follows its tuning curve at once, with no amplitude or start-up dynamics, and the engine stops when the curve would need a negative frequency.
 - The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g stands for everything that makes the real pump's charge differ from Ip times the pulse width.
 - The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
-- The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five.
+- The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five. Only `step --tuning` takes a measured curve in.
 - vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
 
 ## Results on the test parameters
@@ -148,7 +150,7 @@ On `slow.params` the automatic mode is slower than the single-edge one, and over
 | `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
 | `lock --params F` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases` |
 | `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
-| `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S]` | `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
+| `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]` | `band`, `trim`, `kvco_mhz_per_v`, `c_vctrl_pf`, `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
 | `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
