@@ -5,7 +5,7 @@ root=$(pwd)
 run=${SIGNOFF_DIR:?}
 model=$root/build/bin/samdip-model
 params=$run/params.txt
-: "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
+: "${SIGNOFF_CORNER:?}"
 
 fail() {
     echo "model: $*" >&2
@@ -13,97 +13,10 @@ fail() {
 }
 
 [ -x "$model" ] || fail "$model is missing, build it with make"
-number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 
 # CHARACTERISATION
-# The oscillator, detector-pump and divider benches at this corner, each in its own folder
-characterise() {
-    local bench=$1
-    mkdir -p "$run/$bench"
-    echo "model: $bench bench at $SIGNOFF_CORNER" >&2
-    SIGNOFF_DIR=$run/$bench bash "$root/benches/$bench.sh" > "$run/$bench/figures.txt" 2> "$run/$bench/stderr.txt" \
-        || fail "the $bench bench failed, see $run/$bench/stderr.txt"
-}
-characterise vco &
-vco_job=$!
-characterise pump &
-pump_job=$!
-characterise div16
-
-# FAR THRESHOLD
-# The feedback falls 250 ps behind and 20 ps more each cycle; the threshold is the
-# offset halfway between the last cycle with far low and the first with far high.
-cycles=32
-fb=$(awk -v n="$cycles" 'BEGIN {
-    printf "0 0"
-    for (k = 0; k < n; k++) {
-        offset = 250e-12 + 20e-12 * k
-        printf " %.5e 0 %.5e {vdd} %.5e {vdd} %.5e 0", 2e-9 + 1e-8 * k + offset, 2.05e-9 + 1e-8 * k + offset, \
-            7e-9 + 1e-8 * k + offset, 7.05e-9 + 1e-8 * k + offset
-    } }')
-mkdir -p "$run/far"
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@VDD@|$SIGNOFF_VDD|g" \
-    -e "s|@FB@|$fb|; s|@CYCLES@|$cycles|; s|@STOP@|$((cycles * 10 + 2))n|" "$root/benches/model/far.sp" > "$run/far/far.sp"
-printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/far/.spiceinit"
-(cd "$run/far" && SPICE_USERINIT_DIR=$run/far ngspice -b far.sp > far.log 2>&1) || fail "ngspice failed on $run/far/far.sp"
-far_window=$(awk -v vdd="$SIGNOFF_VDD" '$1 == "FAR" {
-        high = ($3 > vdd / 2); offset = 250e-12 + 20e-12 * $2
-        if (n == 0 && high) exit 1
-        if (high && !seen) { seen = 1; threshold = offset - 10e-12 }
-        if (seen && !high) exit 1
-        n++ }
-    END { if (!seen || n != '"$((cycles - 2))"') exit 1; printf "%.1f\n", threshold * 1e12 }' "$run/far/far.log") \
-    || fail "far did not rise once and stay high as the feedback fell behind, see $run/far/far.log"
-echo "far_window_ps = $far_window"
-
-wait "$vco_job" || fail "the vco bench failed"
-wait "$pump_job" || fail "the pump bench failed"
-
-# param KEY BENCH FIGURE SCALE: a printed figure, which must be a number, into the file
-param() {
-    local value
-    value=$(awk -v name="$3" '$1 == name && $2 == "=" { print $3; exit }' "$run/$2/figures.txt")
-    [[ $value =~ $number ]] || fail "the $2 bench printed no number for $3"
-    awk -v key="$1" -v value="$value" -v scale="$4" 'BEGIN { printf "%s = %.9g\n", key, value * scale }' >> "$params"
-}
-
-# PARAMETERS
-{
-    echo "# $SIGNOFF_CORNER, from the vco, pump and div16 benches in this folder"
-    echo "corner = $SIGNOFF_CORNER"
-    echo "vdd_v = $SIGNOFF_VDD"
-    echo "temp_c = $SIGNOFF_TEMP"
-    echo "fref_hz = 100e6"
-    echo "ratio = 32"
-    echo "vco_v0_v = 0.5"
-    echo "vco_v1_v = 0.85"
-    echo "vco_v2_v = 1.2"
-} > "$params"
-param r1_ohm pump r1_kohm 1e3
-param c1_f pump c1_pf 1e-12
-param c2_f pump c2_pf 1e-12
-param cvar_f vco cvar_pf 1e-12
-for trim in $(seq 0 15); do
-    param "ip_trim${trim}_a" pump "ip_ua_trim$trim" 1e-6
-done
-param pump_gain_g pump pump_gain_g 1
-param pump_mismatch pump mismatch_pct 0.01
-param reset_pulse_s pump reset_ps 1e-12
-param leakage_a pump leak_na 1e-9
-param static_offset_s pump static_offset_ps 1e-12
-echo "far_window_s = ${far_window}e-12" >> "$params"
-param preset_low_v pump preset_low_v 1
-param preset_mid_v pump preset_mid_v 1
-param preset_high_v pump preset_high_v 1
-param divider_delay_s div16 delay_ps 1e-12
-param fb_fall_offset_s div16 fall_offset_signed_ps 1e-12
-
-# Tuning points of every band, from the vco bench's table
-awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.2) ? 2 : -1
-                  if (k < 0 || $3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = 1; exit }
-                  printf "band%d_f%d_hz = %s\n", $1, k, $3; count++ }
-         END { exit bad || count != 48 }' "$run/vco/bands.csv" >> "$params" \
-    || fail "$run/vco/bands.csv does not hold 16 bands at 0.5, 0.85 and 1.2 V"
+bash "$root/benches/model/characterise.sh" || fail "the characterisation at $SIGNOFF_CORNER failed"
+[ -s "$params" ] || fail "the characterisation wrote no $params"
 
 # MODEL
 echo "model: loop model at $SIGNOFF_CORNER" >&2
