@@ -4,6 +4,7 @@ set -euo pipefail
 dir=$SIGNOFF_DIR
 root=$PWD
 measure=$root/build/bin/samdip-measure
+model=$root/build/bin/samdip-model
 vdd=$SIGNOFF_VDD
 trim=8
 pdk=${PDK_ROOT:-/opt/pdk}/sky130A
@@ -37,6 +38,7 @@ stage() {
 }
 
 [ -x "$measure" ] || fail "$measure is missing, build it with make measure"
+[ -x "$model" ] || fail "$model is missing, build it with make model"
 # a copy, so an edit during the run cannot split a pre-run from its loop run
 if ! [ "$top" -ef "$dir/top.spice" ]; then
     cp "$top" "$dir/top.spice" || fail "$top is missing"
@@ -198,6 +200,25 @@ plot_data() {
         "$dir/$1.dat" > "$dir/lock_vctrl.csv"
 }
 
+# CHARACTERISATION
+# The model's parameters come from the vco, pump and div16 benches at this corner.
+# They run one at a time beside the oscillator runs below, in a process group of
+# their own, so a failed bench takes their simulations down with it.
+characterisation=$dir/characterisation
+characterisation_job=""
+stop_characterisation() {
+    if [ -n "$characterisation_job" ] && kill -0 "$characterisation_job" 2> /dev/null; then
+        kill -- -"$characterisation_job" 2> /dev/null || true
+    fi
+}
+if [ "$mode" = substitute ]; then
+    mkdir -p "$characterisation"
+    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" serial \
+        > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
+    characterisation_job=$!
+    trap stop_characterisation EXIT
+fi
+
 # BAND SEARCH
 # Every band at the mid preset, oscillator and divider alone
 if [ -z "$band" ]; then
@@ -311,6 +332,31 @@ judge_settling settling settling_
 plot_data settling
 cpu_time settling-prerun settling_prerun
 cpu_time settling settling
+
+# MODEL AGREEMENT
+# model_error_pct is the worse of two figures, each the largest difference between
+# the model's and the settling run's phase error, both taken about their own mean
+# over 1.8 to 2.0 us, over the settling run's largest deviation from that mean: the
+# phase step from the first compared reference edge to 1.5 us, and the frequency
+# step from 2.0 to 3.5 us.
+stage "waiting for the characterisation"
+wait "$characterisation_job" || fail "the characterisation failed, see $characterisation/stderr.txt"
+characterisation_job=""
+[ -s "$characterisation/params.txt" ] || fail "the characterisation wrote no $characterisation/params.txt"
+compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/settling-plan.txt")
+release=$(awk '$1 == "release_s" { print $2 }' "$dir/settling-plan.txt")
+[ -n "$compared" ] && [ -n "$release" ] || fail "no release or compared edge in $dir/settling-plan.txt"
+start_vctrl=$(mean_vctrl settling 0.1e-6 "$release") || fail "no vctrl before the release in the settling run"
+echo "settling_start_vctrl_v = $start_vctrl"
+"$model" step --params "$characterisation/params.txt" --out "$dir/model-step.csv" --band "$band" --trim "$trim" \
+    --preset "$preset_level" --tuning "$dir/tuning.csv" --cvar "${cvar}e-12" > "$dir/model-step.txt" \
+    || fail "samdip-model step failed on $characterisation/params.txt"
+sed 's/^/agreement_model_/' "$dir/model-step.txt"
+from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
+"$measure" compare --model "$dir/model-step.csv" --transistor "$dir/settling-phase.csv" --settled 1.8e-6:2.0e-6 \
+    --phase "$from:1.5e-6" --frequency 2.0e-6:3.5e-6 > "$dir/agreement.txt" \
+    || fail "the model and settling records could not be compared"
+awk '{ print ($1 == "model_error_pct" ? "" : "agreement_") $0 }' "$dir/agreement.txt"
 
 # TEN CYCLES ON TRANSISTORS
 # The whole deck from the settled control voltage, in tracking, with the reference
