@@ -83,7 +83,7 @@ std::vector<Reference::Edge> Reference::edges(double end) const
 
 namespace {
 
-enum class EventKind { fb_pin, detector_ref, detector_fb, reset_rise, reset_fall };
+enum class EventKind { fb_pin, detector_ref, detector_fb, reset_rise, reset_fall, gain_end };
 
 struct Event {
     double time;
@@ -146,6 +146,7 @@ struct Engine::State {
     bool reset_rise_pending = false, reset_fall_pending = false;
     bool xor_high = false;
     double xor_since = 0;
+    bool gain_held = false;                 // within the pump gain width of the present pulse
     double up_time = 0, dn_time = 0;
     double last_error = std::numeric_limits<double>::quiet_NaN();
 
@@ -170,13 +171,15 @@ struct Engine::State {
     bool up() const { return up_rise || up_fall; }
     bool dn() const { return dn_rise || dn_fall; }
 
-    // The pump gain g scales both switch currents, so every pulse carries g times its
-    // ideal charge and the mismatch stays a fraction of the UP current.
+    // The pump gain g scales both switch currents over the first pump_gain_width of
+    // each UP XOR DN interval and while both are on, so the mismatch stays a fraction
+    // of the UP current. Beyond the width a pulse carries Ip alone.
     double current() const
     {
         if (pump_open)
             return p.leakage;
-        const double ip = p.pump_gain * p.ip_trim[in.trim];
+        const double gain = (up() != dn() && !gain_held) ? 1.0 : p.pump_gain;
+        const double ip = gain * p.ip_trim[in.trim];
         return p.leakage + ip * ((up() ? 1.0 : 0.0) - (dn() ? 1.0 + p.pump_mismatch : 0.0));
     }
 
@@ -339,8 +342,12 @@ struct Engine::State {
     void detectors_changed()
     {
         const bool now = up() != dn();
-        if (now && !xor_high)
+        if (now && !xor_high) {
             xor_since = t;
+            gain_held = true;
+            if (std::isfinite(p.pump_gain_width))
+                schedule(t + p.pump_gain_width, EventKind::gain_end);
+        }
         const double interval = (!now && xor_high) ? t - xor_since : 0.0;
         xor_high = now;
 
@@ -439,6 +446,11 @@ struct Engine::State {
             reset_rise_pending = false;
             up_rise = dn_rise = false;
             detectors_changed();
+            break;
+        case EventKind::gain_end:
+            // an end left over from an interval that has closed since
+            if (xor_high && event.time == xor_since + p.pump_gain_width)
+                gain_held = false;
             break;
         case EventKind::reset_fall:
             reset_fall_pending = false;

@@ -42,6 +42,7 @@ struct Parameters {
     double r1 = 0, c1 = 0, c2 = 0, cvar = 0;
     std::array<double, trim_count> ip_trim{};
     double pump_gain = 0;           // g, net pulse charge per unit of phase over Ip T
+    double pump_gain_width = std::numeric_limits<double>::infinity();  // g holds this long into each pulse, then 1
     double pump_mismatch = 0;       // (I_dn - I_up) / I_up
     double reset_pulse = 0;
     double leakage = 0;             // into vctrl

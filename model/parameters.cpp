@@ -47,6 +47,7 @@ std::map<std::string, Setter> numeric_keys()
         {"c2_f", [](Parameters& p, double x) { p.c2 = x; }},
         {"cvar_f", [](Parameters& p, double x) { p.cvar = x; }},
         {"pump_gain_g", [](Parameters& p, double x) { p.pump_gain = x; }},
+        {"pump_gain_width_s", [](Parameters& p, double x) { p.pump_gain_width = x; }},
         {"pump_mismatch", [](Parameters& p, double x) { p.pump_mismatch = x; }},
         {"reset_pulse_s", [](Parameters& p, double x) { p.reset_pulse = x; }},
         {"leakage_a", [](Parameters& p, double x) { p.leakage = x; }},
@@ -86,6 +87,7 @@ void check_parameters(const Parameters& p, const std::string& source)
     require(p.c1 > 0, source, "c1_f must be positive");
     require(p.c2 >= 0 && p.cvar >= 0, source, "c2_f and cvar_f must not be negative");
     require(p.pump_gain > 0, source, "pump_gain_g must be positive");
+    require(p.pump_gain_width >= 0, source, "pump_gain_width_s must not be negative");
     require(p.pump_mismatch > -1, source, "pump_mismatch must be above -1");
     require(p.reset_pulse >= 0, source, "reset_pulse_s must not be negative");
     require(p.divider_delay >= 0, source, "divider_delay_s must not be negative");
@@ -153,12 +155,12 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
     if (in.bad())
         throw ModelError(source + ": read error");
 
-    // Missing keys, all named
+    // Missing keys, all named. Without a width, g lasts the whole pulse.
     std::string missing;
     if (!seen.count("corner"))
         missing += " corner";
     for (const auto& [name, setter] : keys)
-        if (!seen.count(name))
+        if (!seen.count(name) && name != "pump_gain_width_s")
             missing += " " + name;
     if (!missing.empty())
         throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")

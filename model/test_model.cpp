@@ -336,6 +336,48 @@ void test_engine_oscillator()
     check(worst < 0.05e-12, "fbclk edges within 0.05 ps of the trapezoid integration");
 }
 
+// Net charge of one rising comparison with the reference a fixed time ahead of fbclk.
+// With C1 this large and R1 this small, the oscillator barely moves.
+double pulse_charge(Parameters p, double lead)
+{
+    p.static_offset = 0;
+    p.leakage = 0;
+    p.pump_mismatch = 0;
+    p.c2 = p.cvar = 0;
+    p.c1 = 1e-6;
+    p.r1 = 1;
+    const Calibration cal = calibrate(p);
+    ControlOutputs out;
+    out.band = cal.band;
+    out.trim = cal.trim;
+    out.pump_en = true;
+    HoldController hold(out);
+    EngineStart start;
+    start.vctrl = start.vzero = band_curve(p, cal.band).solve(3.2e9);
+    Engine engine(p, hold, Reference(p.divider_delay + 100e-9 - lead, 10e-9), start);
+    const EngineResult run = engine.run(200e-9);
+    const std::size_t k = run.phase.size() - 4;
+    return p.c1 * (run.phase[k + 1].vctrl - run.phase[k].vctrl);
+}
+
+void test_pump_gain_width()
+{
+    Parameters p = parse_text(typical_text());
+    const double ip = p.ip_trim[calibrate(p).trim];
+    check(std::isinf(p.pump_gain_width), "without a width g lasts the whole pulse");
+    check_near(pulse_charge(p, 200e-12), 1.19 * ip * 200e-12, 1e-18, "charge of a 200 ps pulse at g");
+
+    p.pump_gain_width = 65e-12;
+    check_near(pulse_charge(p, 200e-12), ip * (1.19 * 65e-12 + 135e-12), 1e-18, "UP pulse past the width");
+    check_near(pulse_charge(p, -200e-12), -ip * (1.19 * 65e-12 + 135e-12), 1e-18, "DN pulse past the width");
+    check_near(pulse_charge(p, 40e-12), 1.19 * ip * 40e-12, 1e-18, "pulse within the width");
+
+    const Parameters given = parse_text(typical_text() + "pump_gain_width_s = 65e-12\n");
+    check(given.pump_gain_width == 65e-12, "width read");
+    check_fails([] { parse_text(typical_text() + "pump_gain_width_s = -1e-12\n"); }, "pump_gain_width_s",
+                "negative width");
+}
+
 struct Settled {
     double error;
     bool tracking;
@@ -962,6 +1004,7 @@ int main(int argc, char** argv)
         {"reference clock", test_reference},
         {"oscillator", test_engine_oscillator},
         {"lock", test_engine_lock},
+        {"pump gain width", test_pump_gain_width},
         {"false lock", test_false_lock},
         {"lock time", test_lock_time},
         {"reference cases", test_reference_cases},

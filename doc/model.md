@@ -4,7 +4,7 @@ The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command
 
 ## Parameters
 
-A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
+A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, except `pump_gain_width_s`, which may be left out. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -15,6 +15,7 @@ A parameter file holds one corner as `name = value` lines, with `#` starting a c
 | `cvar_f` | F | varactor capacitance on vctrl, added to C2 |
 | `ip_trim0_a` .. `ip_trim15_a` | A | pump current at each trim code |
 | `pump_gain_g` | | detector-pump gain g near lock, net charge per unit of phase over Ip·T |
+| `pump_gain_width_s` | s | how long into each UP XOR DN interval g holds, after which the pulse carries Ip; without it g holds throughout |
 | `pump_mismatch` | | (I_DN − I_UP)/I_UP, signed |
 | `reset_pulse_s` | s | detector reset pulse, the UP/DN overlap in lock |
 | `leakage_a` | A | leakage into vctrl, signed |
@@ -47,7 +48,7 @@ The engine advances from event to event. Between events the pump current is cons
 - Detectors. The rising-edge and falling-edge tristate PFDs are separate state machines. A flop sets on its edge unless it is already set or held. When UP and DN of the rising PFD are both high, both clear one reset pulse later. The falling PFD clears one reset pulse after (UP_rise OR UP_fall) AND (DN_rise OR DN_fall) goes high, which includes the cross-reset of a falling PFD that disagrees with the rising one. The pump sees UP_rise OR UP_fall and DN_rise OR DN_fall.
 - Release timing. `pump_en` is sampled on the reference falling edge and holds or releases the rising PFD. `dual AND enable` is sampled on the reference rising edge and holds or releases the falling PFD, so a change of `dual` takes effect at the next rising edge. `pd` holds both detectors and has no other effect in the model, and `fast` has none.
 - Far flag. When the rising PFD's two outputs meet, `far` is set if the UP XOR DN interval that just ended exceeds `far_window_s`, and the controller is told.
-- Pump. The current into vctrl is g·Ip(trim)·(UP − (1 + mismatch)·DN) + leakage. The gain g scales both switch currents, so every pulse carries g times its ideal charge, the detector-pump gain near lock is g·Ip, and the mismatch stays a fraction of the UP current. The reset overlap therefore leaves a static error of mismatch × reset pulse, and leakage one of −leakage·T/(g·Ip).
+- Pump. The current into vctrl is g·Ip(trim)·(UP − (1 + mismatch)·DN) + leakage. The gain g scales both switch currents, so the detector-pump gain near lock is g·Ip and the mismatch stays a fraction of the UP current. g holds while UP and DN are both on and over the first `pump_gain_width_s` of each interval with one of them alone, and Ip alone flows for the rest of that interval. A pulse Δ longer than the width thus carries Ip·(Δ + (g − 1)·width), as the transistors do (see below). The reset overlap therefore leaves a static error of mismatch × reset pulse, and leakage one of −leakage·T/(g·Ip).
 - Filter. With a constant current i, the total charge C2'·v + C1·v1 rises linearly, and the voltage across R1, u = v − v1, relaxes as u(t) = u∞ + (u0 − u∞)·exp(−t/τ2), with u∞ = i·R1·C1/(C1 + C2') and τ2 = R1·C1·C2'/(C1 + C2'). So vctrl is a + b·t + c·exp(−t/τ2) over each interval. With C2' = 0, vctrl steps by i·R1 at each switching instant.
 - Preset. While the preset switch is closed, vctrl sits at the ladder level and C1 relaxes toward it through R1.
 - Oscillator. The phase is the integral of f(vctrl(t)) over the band's curve. Each interval is split where vctrl crosses a knot of the curve (found by bisection on each monotone piece of the trajectory), and each piece integrates in closed form. The time of the next divider toggle is found by a Newton iteration inside a bisection bracket, to within 1e-13 of a cycle.
@@ -112,7 +113,11 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 ## Limits
 
 - The oscillator follows its tuning curve at once, with no amplitude or start-up dynamics, and the engine stops when the curve would need a negative frequency.
-- The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g stands for everything that makes the real pump's charge differ from Ip times the pulse width.
+- The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g with its width stands for everything that makes the real pump's charge differ from Ip times the pulse width.
+
+## Pump charge per pulse
+
+The pump bench takes g from the slope of the net charge per cycle at the zero-charge offset, and that slope holds only near lock. The model bench's characterisation runs the detector, pump and filter at the pump bench's band and trim with the feedback 200 ps early and then 200 ps late, at 0.85 V. Half the difference of the two charges, less Ip·200 ps, is the extra charge that g carries, and the width is that charge over (g − 1)·Ip. At tt (`signoff sim signoff/samdip.toml loop --corner tt`, schematic) the extra charge is 0.99 fC and the width 64.9 ps. A finer sweep at tt gave a slope of 1.13 to 1.33·Ip within 60 ps of the zero and 0.96 to 1.01·Ip beyond 150 ps.
 - The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
 - The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five. Only `step --tuning` takes a measured curve in.
 - vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
