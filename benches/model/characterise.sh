@@ -72,6 +72,49 @@ if [ -z "$serial" ]; then
     wait "$pump_job" || fail "the pump bench failed"
 fi
 
+# PUMP CHARGE PER PULSE
+# Near lock the detector and pump give g Ip per unit of phase, but a long pulse
+# adds only Ip for each further second. With the feedback 200 ps early and late,
+# at the pump bench's band and trim, the charge beyond Ip a per pulse is the extra
+# that g carries, and g then lasts for width = extra / ((g - 1) Ip) of each pulse.
+pump_figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$run/pump/figures.txt")
+    [[ $value =~ $number ]] || fail "the pump bench printed no number for $1"
+    echo "$value"
+}
+bit() {
+    echo $(( ($1 >> $2) & 1 )) | sed "s/1/{vdd}/"
+}
+pump_band=$(pump_figure band_used)
+pump_trim=$(pump_figure trim_used)
+fb=$(awk 'BEGIN {
+    printf "0 0"
+    for (k = 0; k < 8; k++) {
+        o = k < 4 ? "-a" : "+a"
+        printf " {%gn%s} 0 {%gn%s} {vdd} {%gn%s} {vdd} {%gn%s} 0", \
+            1002.5 + 10 * k, o, 1002.53 + 10 * k, o, 1007.5 + 10 * k, o, 1007.53 + 10 * k, o
+    } }')
+mkdir -p "$run/charge"
+codes=""
+for k in 0 1 2 3; do
+    codes="$codes s|@TRIM$k@|$(bit "$pump_trim" "$k")|; s|@BAND$k@|$(bit "$pump_band" "$k")|;"
+done
+sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@FB@|$fb|; $codes" \
+    "$root/benches/model/charge.sp" > "$run/charge/charge.sp"
+cp "$run/far/.spiceinit" "$run/charge/.spiceinit"
+(cd "$run/charge" && SPICE_USERINIT_DIR=$run/charge ngspice -b charge.sp > charge.log 2>&1) \
+    || fail "ngspice failed on $run/charge/charge.sp"
+gain_width=$(awk -v g="$(pump_figure pump_gain_g)" -v ip="$(pump_figure "ip_ua_trim$pump_trim")e-6" -v a=200e-12 \
+    '$1 == "CHARGE" && NF == 3 { early = $2; late = $3; found = 1 }
+    END {
+        if (!found || !(late > 0 && early < 0) || !(g > 1)) exit 1
+        extra = (late - early) / 2 - ip * a
+        width = extra / ((g - 1) * ip)
+        printf "pump_extra_charge_fc = %.4f\npump_gain_width_ps = %.2f\n", 1e15 * extra, 1e12 * width > "/dev/stderr"
+        print (width < 0 ? 0 : width > a ? a : width) }' "$run/charge/charge.log" 2> "$run/charge/figures.txt") \
+    || fail "no charge at 200 ps early and late, or g not above 1, see $run/charge/charge.log"
+
 # param KEY BENCH FIGURE SCALE: a printed figure, which must be a number, into the file
 param() {
     local value
@@ -106,6 +149,7 @@ param reset_pulse_s pump reset_ps 1e-12
 param leakage_a pump leak_na 1e-9
 param static_offset_s pump static_offset_ps 1e-12
 echo "far_window_s = ${far_window}e-12" >> "$params.new"
+echo "pump_gain_width_s = $gain_width" >> "$params.new"
 param preset_low_v pump preset_low_v 1
 param preset_mid_v pump preset_mid_v 1
 param preset_high_v pump preset_high_v 1
