@@ -22,3 +22,7 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 g now holds over the first `pump_gain_width_s` of each UP XOR DN interval and while both are on, and Ip alone flows for the rest. The model bench's characterisation measures the width with the feedback 200 ps early and late. At tt the extra charge is 0.99 fC and the width 64.9 ps. The near-lock gain, and with it the bandwidth rows, are unchanged (2.48 MHz at tt either way).
 
 On the same tt settling record, the model with that width gives `model_error_pct` = 1.51 (phase step 0.96%, frequency step 1.51%), and the settled mean is −22.6 ps. On the parameters of that run's characterisation, the model's lock figures move little: `lock_time_us` from 3.235 to 3.215, `lock_time_single_us` from 3.605 to 3.555 and `dual_speedup_pct` from 10.3 to 9.6, with `bw_mhz` 2.48 and `peaking_db` 0.89 as before.
+
+At ss_hot (`signoff sim signoff/samdip.toml loop --corner ss_hot`, schematic, band 4, trim 12, high preset) the characterisation gives g = 1.268, an extra charge of 1.84 fC and a width of 78.8 ps, and the bench prints `model_error_pct` = 4.89 (phase step 4.89%, frequency step 2.76%). With g over the whole pulse, the same records give 18.97 (15.4% and 19.0%), just inside the limit.
+
+What is left at ss_hot is on the phase step, where the model runs up to 49 ps ahead around 0.38 µs. vctrl then reaches 1.28 V at 1.71 V, and the UP current, which the model holds at its value near 0.85 V, loses headroom there. The settled means also differ, −31.6 ps in the model against −22.7 ps, which the comparison takes out.
