@@ -20,35 +20,6 @@ constexpr int band_count = 16;
 constexpr int trim_count = 16;
 constexpr int tuning_points = 3;
 
-// PARAMETERS
-
-struct Parameters {
-    std::string corner;
-    double vdd = 0, temp_c = 0;
-    double fref = 0;
-    int ratio = 0;
-    double r1 = 0, c1 = 0, c2 = 0, cvar = 0;
-    std::array<double, trim_count> ip_trim{};
-    double pump_gain = 0;           // g, net pulse charge per unit of phase over Ip T
-    double pump_mismatch = 0;       // (I_dn - I_up) / I_up
-    double reset_pulse = 0;
-    double leakage = 0;             // into vctrl
-    double static_offset = 0;       // reference path slower than feedback path
-    double divider_delay = 0;
-    double fb_fall_offset = 0;
-    double far_window = 0;
-    std::array<double, 3> preset{}; // low, mid, high
-    std::array<double, tuning_points> vco_v{};
-    std::array<std::array<double, tuning_points>, band_count> band_f{};
-
-    double c_vctrl() const { return c2 + cvar; }
-};
-
-Parameters read_parameters(const std::string& path);
-Parameters parse_parameters(std::istream& in, const std::string& source);
-
-enum class Preset { low = 0, mid = 1, high = 2 };
-
 // TUNING CURVE
 // Piecewise linear in vctrl, extended along the end segments.
 
@@ -61,7 +32,44 @@ struct TuningCurve {
     double solve(double freq) const;    // vctrl where the curve reaches freq
 };
 
+// PARAMETERS
+
+struct Parameters {
+    std::string corner;
+    double vdd = 0, temp_c = 0;
+    double fref = 0;
+    int ratio = 0;
+    double r1 = 0, c1 = 0, c2 = 0, cvar = 0;
+    std::array<double, trim_count> ip_trim{};
+    double pump_gain = 0;           // g, net pulse charge per unit of phase over Ip T
+    double pump_gain_width = std::numeric_limits<double>::infinity();  // g holds this long into each pulse, then 1
+    double pump_mismatch = 0;       // (I_dn - I_up) / I_up
+    double reset_pulse = 0;
+    double leakage = 0;             // into vctrl
+    double static_offset = 0;       // reference path slower than feedback path
+    double divider_delay = 0;
+    double fb_fall_offset = 0;
+    double far_window = 0;
+    std::array<double, 3> preset{}; // low, mid, high
+    std::array<double, tuning_points> vco_v{};
+    std::array<std::array<double, tuning_points>, band_count> band_f{};
+    int measured_band = -1;         // band whose curve is measured_curve, none if negative
+    TuningCurve measured_curve;
+
+    double c_vctrl() const { return c2 + cvar; }
+};
+
+Parameters read_parameters(const std::string& path);
+Parameters parse_parameters(std::istream& in, const std::string& source);
+
+enum class Preset { low = 0, mid = 1, high = 2 };
+
 TuningCurve band_curve(const Parameters& p, int band);
+
+// A measured curve of one band, vctrl_v,freq_hz columns, in place of its three points
+TuningCurve read_tuning_table(const std::string& path);
+TuningCurve parse_tuning_table(std::istream& in, const std::string& source);
+void replace_band_curve(Parameters& p, int band, const TuningCurve& curve);
 
 // CALIBRATION AND LOOP GAIN
 
@@ -83,6 +91,7 @@ constexpr double band_target_hz = 3.2e9;
 int pick_band(const Parameters& p);
 int pick_trim(double count_difference);
 Calibration calibrate(const Parameters& p);
+Calibration calibrate(const Parameters& p, int band, int trim);    // given codes, as a run that sets them
 
 // LINEAR LOOP
 
