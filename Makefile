@@ -63,6 +63,8 @@ plots: measure
 	bash benches/loop/sim.sh $(PLOTS_RUN)/loop_tt tt
 	$(PLOT_PYTHON) tools/plot_lock.py $(PLOTS_RUN)/loop_tt/spec/loop/tt --out doc/img/lock_tt.png \
 		--title "Lock transient, $(LOOP_TITLE), make plots"
+	$(MAKE) phase-noise
+	cp $(PHASE_NOISE_RUN)/phase_noise_tt.png doc/img/phase_noise_tt.png
 
 # Model parameters of each corner for the logic bench, from the model bench's characterisation.
 # The files under tests/cases/model are generated here and committed.
