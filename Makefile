@@ -32,7 +32,7 @@ PLOT_READY := $(PLOT_PYTHON) -c "import matplotlib" 2>/dev/null \
 LOOP_RUN := $(BUILD)/loop_tt
 LOOP_TITLE := loop bench settling run, tt, schematic (oscillator and dividers fitted)
 
-loop: measure
+loop: all
 	@$(PLOT_READY)
 	bash benches/loop/sim.sh $(LOOP_RUN) tt
 	$(PLOT_PYTHON) tools/plot_lock.py $(LOOP_RUN)/spec/loop/tt --out $(LOOP_RUN)/lock_tt.png \
@@ -42,7 +42,7 @@ loop: measure
 # Whole transistor deck at tt, 3.5 us (over 30 minutes on one thread)
 WHOLE_RUN := $(BUILD)/loop_tt_whole
 
-loop-whole: measure
+loop-whole: all
 	@$(PLOT_READY)
 	LOOP_MODE=whole bash benches/loop/sim.sh $(WHOLE_RUN) tt
 	$(PLOT_PYTHON) tools/plot_lock.py $(WHOLE_RUN)/spec/loop/tt --out $(WHOLE_RUN)/lock_tt_whole.png \
@@ -52,7 +52,7 @@ loop-whole: measure
 # Committed figures, redrawn from fresh runs at tt
 PLOTS_RUN := $(BUILD)/plots
 
-plots: measure
+plots: all
 	@$(PLOT_READY)
 	rm -rf $(PLOTS_RUN)/vco_tt
 	signoff sim signoff/samdip.toml vco --corner tt --out $(PLOTS_RUN)/vco_tt \
@@ -82,7 +82,7 @@ model-params: all
 	done
 
 # Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off
-crossings: measure
+crossings: all
 	bash tools/crossings.sh $(BUILD)/crossings
 
 clean:
