@@ -115,8 +115,10 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - The pump bench prints ``pump_gain_g`` at each corner. The pump current at trim 8 falls to 83 uA, so the
        trim target holds for the nominal g. The model uses each corner's g and varactor capacitance, and the
        settling run's fitted oscillator carries ``cvar_pf`` from its own tuning runs.
-     - ``tracking_bw`` and ``peaking`` from the model bench at every corner, and ``model_agreement``. The
-       bandwidth at ss_hot is still missed (1.32 MHz), see the pending list.
+     - ``tracking_bw`` and ``peaking`` from the model bench at every corner, and ``model_agreement`` (loop bench,
+       model step against the settling run with the bench's own varactor capacitance and the measured g with the
+       width over which it holds: 1.51, 4.89 and 1.44% at tt, ss_hot and ff_cold). The bandwidth at ss_hot is
+       still missed (1.32 MHz), see the pending list.
    * - DR14
      - The spur row used a fixed 150 MHz/V.
      - medium

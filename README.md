@@ -17,56 +17,78 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). Each comes from a `signoff` bench at the named corner in a clean-clone run of `.ci/run`, unless the text below the table says otherwise, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only.
+All figures are from the schematic (no block is drawn yet) or from the loop model run on parameters that the model bench measures on the schematic at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit d416a72 on an 8-core AMD EPYC host, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from earlier `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.891 | 2.798 | 2.994 | vco bench |
-| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.486 | 3.386 | 3.570 | vco bench |
-| Least band overlap (band_overlap) | ≥ 30% of a step | 189 | 81 | 258 | vco bench |
-| Static phase error (static_phase) | ≤ 50 ps | 6.6 | 13.0 | 4.5 | pump bench |
-| Static phase error, worst of 20 samples | ≤ 50 ps | 27.9 | | | pump bench, mismatch run |
-| Reference spur (spur) | ≤ −40 dBc | −79.3 | −82.3 | −77.5 | pump bench, Kvco 150 MHz/V |
-| Quadrature error, worst of 20 samples | ≤ 5 ps | 3.98 | | | divq bench, mismatch run |
-| Quadrature error, nominal | | 0.23 | 0.16 | 0.22 | divq bench |
-| Falling edge of `fbclk` off centre | ≤ 15 ps | 1.9 | 1.2 | 5.3 | div16 bench |
+| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.894 | 2.799 | 3.001 | vco bench |
+| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.475 | 3.367 | 3.561 | vco bench |
+| Least band overlap (band_overlap) | ≥ 30% of a step | 201 | 82 | 260 | vco bench |
+| Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.112 | 0.087 | 0.119 | vco bench |
+| Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 24.1 | 30.2 | 13.4 | pump bench |
+| Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 46.9 | | | pump bench, mismatch run |
+| Reference spur (spur) | ≤ −40 dBc | −84.2 | −93.9 | −82.8 | pump bench, with Kvco 166.7 / 115.9 / 167.6 MHz/V measured there |
+| Detector-pump gain g | | 1.196 | 1.268 | 1.183 | pump bench |
+| Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 4.37 | | | divq bench, mismatch run |
+| Quadrature error, nominal | | 0.22 | 0.16 | 0.21 | divq bench, `signoff sim` |
+| Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.65 | 3.84 | 5.15 | div16 bench, loaded by the detector |
+| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.48 | **1.32** | 2.44 | model bench |
+| Peaking (peaking) | ≤ 1.5 dB | 0.89 | 1.10 | 1.12 | model bench |
+| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.76 | 2.71 | 4.79 | model bench |
+| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.22 | 4.64 | 2.77 | model bench, through the Verilated logic |
+| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | 9.6 | −2.4 | −1.1 | model bench |
+| Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.50 | 0.44 | | model bench, estimate |
+| Phase noise of the locked output at 1 MHz | | −107.8 | −109.3 | | model bench, estimate, dBc/Hz |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, settling run and ten-cycle run |
-| Locked phase error, mean | ≤ 100 ps | 2.7 | 1.6 | 4.2 | loop bench, settling run, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 0.8 | 0.8 | 0.5 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, mean | ≤ 100 ps | −22.4 | −22.7 | −9.2 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 4.0 | 1.3 | 2.8 | loop bench, settling run, 1.8 to 2.0 µs |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop bench, ten-cycle run |
-| Error pulled by the loop in ten cycles, from 200 ps | ≥ 40 ps | 68 | 104 | 65 | loop bench, ten-cycle run |
-| Power (power) | ≤ 36 mW | 23.5 | | | loop bench, ten-cycle run |
+| Error pulled by the loop in ten cycles, from 200 ps | | 116 | 70 | 115 | loop bench, ten-cycle run, drift −1.7 / −2.3 / −0.8 ps a cycle |
+| Model against transistors (model_agreement) | ≤ 20% | 1.51 | 4.89 | 1.44 | loop bench, worse of phase and frequency step |
+| Power (power) | ≤ 36 mW | 23.6 | | | loop bench, ten-cycle run |
+| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 19 | | | logic bench |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 
-The loop figures come from the loop bench at each corner (schematic), in `signoff sim` runs and again in a clean-clone run of `.ci/run`, and are described with their CPU times in `doc/loop_cpu.md`. The whole transistor deck takes over 30 minutes a corner (29.5 to 33 minutes on one host and some hours on a slower one), so sign-off judges lock on the two runs that the specification allows in its place. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts near lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. Before each run the bench sets the pump trim from the oscillator's gain between the low and high presets, and starts ACQ from the preset level nearest 3.2 GHz, as the start-up sequence will.
+The tracking bandwidth at ss_hot is missed and stands on the pending list. The lock point sits where the ss_hot tuning curve flattens, and KCAL's secant across the ladder overstates the gain there (`doc/notes/loop-bandwidth-ss-hot.md`). The stretch row for a faster dual-edge lock is not met, as the plan expected.
 
-The model, the logic and the drawn divider come later, and the rows that wait for them are listed in `signoff/pending`, each with its reason. Jitter and phase noise will be estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
+
+The eight crossings of process, supply and temperature are recorded in `doc/crossings.md`, the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The drawn divider and the integration release come later, and the rows that wait for them are listed in `signoff/pending` with their reasons.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt, settling run of the loop bench](doc/img/lock_tt.png)
 
+![Phase noise of the locked output by source at tt, model estimate](doc/img/phase_noise_tt.png)
+
 ## Use
 
-The project needs the machine's sign-off command, `signoff`, together with ngspice, g++ and make, the SKY130 kit under `$PDK_ROOT`, and Debian's `python3-matplotlib` for the plots. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, the SKY130 kit under `$PDK_ROOT`, and Debian's `python3-matplotlib` for the plots. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds the measurement tool, runs the loop bench at tt as sign-off runs it and shows the bench's log as it goes (about 28 minutes on one thread of an AMD EPYC host), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
-| `make test` | builds and runs the tests of the measurement code and of the loop bench's own measurements; `.ci/run` calls it before `signoff run` |
-| `make plots` | reruns the vco bench and the loop bench at tt under `build/plots/` and redraws `doc/img/tuning_tt.png` and `doc/img/lock_tt.png` from them |
+| `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 35 minutes on an 8-core AMD EPYC host), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
+| `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
+| `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
+| `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them |
+| `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
+| `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
+| `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
 | `make loop-whole` | runs the whole transistor deck at tt for 3.5 µs (over 30 minutes) and draws its lock plot under `build/loop_tt_whole/` |
 
-`make loop` exits 0 whenever the bench ran to its end, even though `signoff sim` then reports `model_agreement` as not measured until the loop model exists. It fails when the bench stopped or printed no lock figure, and when matplotlib is missing. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+`make loop` exits 0 whenever the bench ran to its end, even where a row of the bench is missed. It fails when the bench stopped or printed no lock figure, and when matplotlib is missing. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block, and `samdip_top` |
-| `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `loop`) and their decks |
+| `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `model`, `loop`, `logic`), the jitter sources and their decks |
 | `bench/` | the behavioural loop, with stand-ins on the blocks' port lists, not product |
 | `measure/` | C++17 measurement code behind `samdip-measure`, with its tests |
+| `model/` | the C++17 loop model behind `samdip-model`, around the Verilated logic, with its tests |
+| `rtl/` | the control logic `samdip_ctrl` in SystemVerilog |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | gm/ID sweeps (`make gmid`) and plot generators |
+| `tools/` | gm/ID sweeps (`make gmid`), the crossing runs and plot generators |
 | `doc/` | design review, design notes, recorded runs and plots |
 | `tests/` | test inputs we wrote (`cases/`) and planted faults (`faults/`) |
