@@ -76,7 +76,13 @@ The runs below are of the first version of the two-run bench, whose fit ran slow
 
 A clean-clone run of `.ci/run` at commit 55b26d8 on the second host (HOME empty) gave the same loop figures at every corner, including the pulled figures, and ended SIGNOFF OPEN with lock and faults passed. It took 76 minutes in all, of which the spec check took 73.
 
-The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. `doc/img/lock_tt.png` is drawn by `make plots` from its own run of the loop bench at tt, and `make loop` draws the same plot under `build/loop_tt/`.
+The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. `make plots` redraws `doc/img/lock_tt.png` from its own run of the loop bench at tt, and `make loop` draws the same plot under `build/loop_tt/`. The committed figure is the one `make loop` drew in a fresh clone at commit 8b42888.
+
+## With the model comparison
+
+The loop bench now also characterises the blocks for the loop model, beside its own oscillator runs, and compares the model's step with the settling run. A clean-clone run of `.ci/run` at commit d416a72 on an 8-core AMD EPYC host (HOME empty) took 67 minutes in all, 310 minutes of CPU, with `make loop` running in a second clone for its first 35 minutes. The spec check took 51 minutes and the three faults 15. In that run the settling run took 451 / 438 / 467 s and the ten-cycle run 428 / 477 / 479 s of CPU at tt / ss_hot / ff_cold. `make loop` alone in a fresh clone took 35 minutes.
+
+This is over the 30 minutes that CI aims at. The loop bench is the longest path, and the model bench with its jitter sources and the fault that reruns it at every corner come next.
 
 ## Whole deck on demand
 
