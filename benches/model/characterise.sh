@@ -77,17 +77,20 @@ fi
 # adds only Ip for each further second. With the feedback 200 ps early and late,
 # at the pump bench's band and trim, the charge beyond Ip a per pulse is the extra
 # that g carries, and g then lasts for width = extra / ((g - 1) Ip) of each pulse.
-pump_figure() {
+# figure BENCH NAME: a printed figure of one of the benches above, which must be a number
+figure() {
     local value
-    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3; exit }' "$run/pump/figures.txt")
-    [[ $value =~ $number ]] || fail "the pump bench printed no number for $1"
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3; exit }' "$run/$1/figures.txt")
+    [[ $value =~ $number ]] || fail "the $1 bench printed no number for $2"
     echo "$value"
 }
 bit() {
     echo $(( ($1 >> $2) & 1 )) | sed "s/1/{vdd}/"
 }
-pump_band=$(pump_figure band_used)
-pump_trim=$(pump_figure trim_used)
+pump_band=$(figure pump band_used)
+pump_trim=$(figure pump trim_used)
+pump_gain=$(figure pump pump_gain_g)
+pump_ip=$(figure pump "ip_ua_trim$pump_trim")
 fb=$(awk 'BEGIN {
     printf "0 0"
     for (k = 0; k < 8; k++) {
@@ -105,7 +108,7 @@ sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@FB@|$fb|;
 cp "$run/far/.spiceinit" "$run/charge/.spiceinit"
 (cd "$run/charge" && SPICE_USERINIT_DIR=$run/charge ngspice -b charge.sp > charge.log 2>&1) \
     || fail "ngspice failed on $run/charge/charge.sp"
-gain_width=$(awk -v g="$(pump_figure pump_gain_g)" -v ip="$(pump_figure "ip_ua_trim$pump_trim")e-6" -v a=200e-12 \
+gain_width=$(awk -v g="$pump_gain" -v ip="${pump_ip}e-6" -v a=200e-12 \
     '$1 == "CHARGE" && NF == 3 { early = $2; late = $3; found = 1 }
     END {
         if (!found || !(late > 0 && early < 0) || !(g > 1)) exit 1
@@ -118,8 +121,7 @@ gain_width=$(awk -v g="$(pump_figure pump_gain_g)" -v ip="$(pump_figure "ip_ua_t
 # param KEY BENCH FIGURE SCALE: a printed figure, which must be a number, into the file
 param() {
     local value
-    value=$(awk -v name="$3" '$1 == name && $2 == "=" { print $3; exit }' "$run/$2/figures.txt")
-    [[ $value =~ $number ]] || fail "the $2 bench printed no number for $3"
+    value=$(figure "$2" "$3")
     awk -v key="$1" -v value="$value" -v scale="$4" 'BEGIN { printf "%s = %.9g\n", key, value * scale }' >> "$params.new"
 }
 
