@@ -229,13 +229,16 @@ if [ -z "$band" ]; then
         freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9)
         echo "$b,$freq" >> "$dir/bands.csv"
     done
-    band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; if (d < 0) d = -d
-                             if (best == "" || d < best) { best = d; b = $1 } }
-                    END { print b }' "$dir/bands.csv")
+    # As BAND picks it: of the bands at or above 3.2 GHz, the nearest, so the loop locks
+    # between the low and the mid preset; the nearest of all only where none reaches it
+    band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; a = d < 0 ? -d : d
+                             if (best == "" || a < best) { best = a; b = $1 }
+                             if (d >= 0 && (above == "" || d < above)) { above = d; ba = $1 } }
+                    END { print (above == "" ? b : ba) }' "$dir/bands.csv")
     awk -F, -v b="$band" '$1 == b { printf "band_freq_ghz = %.4f\n", $2 / 1e9 }' "$dir/bands.csv"
 
     # TUNING AND TRIM
-    # The chosen band at five control levels. The low and the high preset give Kvco
+    # The chosen band at five control levels. The low and the mid preset give Kvco
     # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
     # After start-up the frequency still rises by about 0.14% with a time constant
@@ -249,9 +252,9 @@ if [ -z "$band" ]; then
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done
-    trim=$(awk -F, -v vdd="$vdd" '$1 == "0.39" { low = $3 } $1 == "0.56" { high = $3 }
+    trim=$(awk -F, -v vdd="$vdd" '$1 == "0.39" { low = $3 } $1 == "0.47" { mid = $3 }
         END {
-            kvco = (high - low) / ((0.56 - 0.39) * vdd)
+            kvco = (mid - low) / ((0.47 - 0.39) * vdd)
             if (!(kvco > 0)) exit 1
             code = int(8 + log(150e6 * 1.8 / (kvco * vdd)) / log(1.065) + 0.5)
             print (code < 0 ? 0 : code > 15 ? 15 : code)
@@ -260,14 +263,14 @@ if [ -z "$band" ]; then
     cat "$dir/kcal.txt"
 
     # ACQ PRESET
-    # Of the three ladder levels, ACQ starts from the one whose frequency is nearest
-    # 3.2 GHz, since the filter's zero (R1 C1, 0.77 us) sets a slow tail that grows
-    # with the starting frequency error.
-    preset_level=$(awk -F, '$1 == "0.39" || $1 == "0.47" || $1 == "0.56" {
+    # Of the two levels KCAL counts at, ACQ starts from the one whose frequency is
+    # nearest 3.2 GHz, since the filter's zero (R1 C1, 0.77 us) sets a slow tail that
+    # grows with the starting frequency error.
+    preset_level=$(awk -F, '$1 == "0.39" || $1 == "0.47" {
             d = $3 - 3.2e9; if (d < 0) d = -d
             if (best == "" || d < best) { best = d; level = $1 } }
         END { if (level == "") exit 1
-              print (level == "0.39" ? "low" : level == "0.56" ? "high" : "mid") }' "$dir/tuning.csv") \
+              print (level == "0.39" ? "low" : "mid") }' "$dir/tuning.csv") \
         || fail "no preset level in the tuning runs"
 
     # VARACTOR CAPACITANCE

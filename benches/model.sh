@@ -19,15 +19,20 @@ bash "$root/benches/model/characterise.sh" || fail "the characterisation at $SIG
 [ -s "$params" ] || fail "the characterisation wrote no $params"
 
 # MODEL
+# The operating band's curve is the pump bench's finer table of it
+band=$(cat "$run/tuning_band.txt" 2> /dev/null) || fail "the characterisation named no operating band"
+[[ $band =~ ^[0-9]+$ ]] || fail "the operating band '$band' is not a code"
+tuning=(--tuning "$run/tuning.csv" --band "$band")
+
 echo "model: loop model at $SIGNOFF_CORNER" >&2
-"$model" linear --params "$params" || fail "samdip-model linear failed on $params"
-"$model" lock --params "$params" || fail "samdip-model lock failed on $params"
+"$model" linear --params "$params" "${tuning[@]}" || fail "samdip-model linear failed on $params"
+"$model" lock --params "$params" "${tuning[@]}" || fail "samdip-model lock failed on $params"
 
 # JITTER
 # The jitter rows hold at tt and ss_hot, so its sources, the longest part, run there only.
 case $SIGNOFF_CORNER in
     tt|ss_hot)
         echo "model: jitter sources at $SIGNOFF_CORNER" >&2
-        bash "$root/benches/model/jitter.sh" "$params" || fail "the jitter step failed, see $run/jitter"
+        bash "$root/benches/model/jitter.sh" "$params" "$run/tuning.csv" "$band" || fail "the jitter step failed, see $run/jitter"
         ;;
 esac

@@ -76,10 +76,11 @@ volts() {
 }
 
 # BAND
-# The band the calibration picks: its frequency at the mid preset is nearest 3.2 GHz.
-# The frequency falls with the code and 1/f^2 is nearly straight in it, so two bands
-# predict the crossing, and the pair either side of it is then measured and
-# confirmed, moving one band at a time where the prediction missed.
+# The band the calibration picks: of the bands at or above 3.2 GHz at the mid preset,
+# the nearest, so the loop locks between the low and the mid preset. The frequency
+# falls with the code and 1/f^2 is nearly straight in it, so two bands predict the
+# crossing, and the pair either side of it is then measured and confirmed, moving one
+# band at a time where the prediction missed.
 mid=$(volts "0.47 * $vdd")
 : > "$run/bands.csv"
 measure_bands() {
@@ -108,7 +109,7 @@ for step in $(seq 16); do
         'BEGIN {
             if (high < f) print (b == 0 ? "band 0" : "down")
             else if (low >= f) print (b == 14 ? "band 15" : "up")
-            else print "band", (high - f <= f - low ? b : b + 1) }')
+            else print "band", b }')
     case "$verdict" in
         down) lower=$((lower - 1)) ;;
         up) lower=$((lower + 1)) ;;
@@ -121,13 +122,15 @@ echo "band_freq_ghz = $(awk -v f="$(band_freq "$band")" 'BEGIN { printf "%.4f", 
 echo "band_runs = $(wc -l < "$run/bands.csv")"
 
 # TRIM
-# Kvco as KCAL counts it, from the low and the high preset, and the trim that brings
+# Kvco as KCAL counts it, from the low and the mid preset, and the trim that brings
 # the loop gain back to its value at 150 MHz/V and 1.8 V, as the loop bench takes it.
+# The mid preset's run is the band search's; the high preset is run for the band's
+# tuning table.
 preset_low=$(volts "0.39 * $vdd")
 preset_high=$(volts "0.56 * $vdd")
 oscillator presets "$band" "$preset_low $preset_high"
-kcal=$(awk -v low="$(osc_freq "$band" "$preset_low")" -v high="$(osc_freq "$band" "$preset_high")" \
-    -v vl="$preset_low" -v vh="$preset_high" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+kcal=$(awk -v low="$(osc_freq "$band" "$preset_low")" -v high="$(osc_freq "$band" "$mid")" \
+    -v vl="$preset_low" -v vh="$mid" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
 trim=$(awk -v k="$kcal" -v vdd="$vdd" 'BEGIN {
     if (!(k > 0)) exit 1
     code = int(8 + log(150e6 * 1.8 / (k * vdd)) / log(1.065) + 0.5)
@@ -225,6 +228,25 @@ awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "Kvco at $search V is not pos
     --from 1.04e-6 --to 1.09e-6 > "$run/spur.txt" || fail "samdip-measure spur failed on $run/ripple-0v85.txt"
 grep -E "^(ripple_mv|spur_dbc) = " "$run/spur.txt"
 echo "kvco_used = $(awk -v k="$kvco" 'BEGIN { printf "%.2f", k / 1e6 }')"
+
+# TUNING TABLE
+# The operating band's curve for the model, finer than the oscillator bench's three
+# points where the loop works: the presets, the search's pair, and a pair 30 mV either
+# side of the 3.2 GHz point that the low and mid presets predict. Points within 10 mV
+# of one already kept are dropped.
+lock=$(awk -v fl="$(osc_freq "$band" "$preset_low")" -v fm="$(osc_freq "$band" "$mid")" -v vl="$preset_low" \
+    -v vm="$mid" -v f="$target" 'BEGIN { v = vl + (f - fl) * (vm - vl) / (fm - fl)
+        if (v < vl - 0.15) v = vl - 0.15; if (v > vm + 0.15) v = vm + 0.15; printf "%.4f", v }')
+oscillator lock "$band" "$(volts "$lock - 0.03") $(volts "$lock + 0.03")"
+for level in "low $preset_low" "mid $mid" "high $preset_high" "search_below $below" "search_above $above" \
+    "lock_below $(volts "$lock - 0.03")" "lock_above $(volts "$lock + 0.03")"; do
+    set -- $level
+    echo "$1 $2 $(osc_freq "$band" "$2")"
+done | sort -g -k2 | awk 'BEGIN { print "level,vctrl_v,freq_hz" }
+    NR == 1 || $2 - v >= 0.01 { if (NR > 1 && !($3 > f)) exit 1; print $1 "," $2 "," $3; v = $2; f = $3 }' \
+    > "$run/tuning.csv" || fail "the band's tuning table does not rise, see $run/osc-lock.log"
+echo "tuning_lock_v = $lock"
+echo "tuning_points = $(($(wc -l < "$run/tuning.csv") - 1))"
 
 # NOISE
 # Pump output current at lock, both sides on (the reset overlap) and idle

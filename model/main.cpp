@@ -15,12 +15,12 @@ namespace {
 
 const char* const usage =
     "usage: samdip-model COMMAND [options]\n"
-    "  linear    --params F\n"
-    "  lock      --params F\n"
+    "  linear    --params F [--tuning CSV --band B]\n"
+    "  lock      --params F [--tuning CSV --band B]\n"
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
-    "  jitter    --params F --sources CSV --out CSV\n"
+    "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B]\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
 
@@ -103,11 +103,25 @@ std::vector<Figure> calibration_figures(const Calibration& cal)
     };
 }
 
+int code_option(const Options& options, const std::string& key, int count);
+
+// The corner's parameters, with the calibrated band's curve from a bench's finer table
+// where one is given: --tuning CSV --band B, both or neither
+Parameters corner_parameters(const Options& options)
+{
+    Parameters p = read_parameters(options.text("params"));
+    if (options.has("tuning") != options.has("band"))
+        throw ModelError("give --tuning and --band together, the table's band with its table");
+    if (options.has("tuning"))
+        replace_band_curve(p, code_option(options, "band", band_count), read_tuning_table(options.text("tuning")));
+    return p;
+}
+
 // SUBCOMMANDS
 
 Report command_linear(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
+    const Parameters p = corner_parameters(options);
     const Calibration cal = calibrate(p);
     const Response track = closed_loop_response(linear_loop(p, cal, 1));
     const Response acquire = closed_loop_response(linear_loop(p, cal, 2));
@@ -121,7 +135,7 @@ Report command_linear(const Options& options)
 
 Report command_lock(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
+    const Parameters p = corner_parameters(options);
     const LockSummary summary = run_logic_lock(p);
     return {{
                 {"lock_time_us", 1e6 * summary.worst_dual},
@@ -188,10 +202,11 @@ StepPlan step_plan(const Options& options, const Parameters& p, const Calibratio
         return plan;
     }
 
-    // By default the ladder level nearest 3.2 GHz in the chosen band
+    // By default the level nearest 3.2 GHz in the chosen band of the two KCAL counts at,
+    // low and mid, as ACQ's preset
     const TuningCurve curve = band_curve(p, cal.band);
     int level = 0;
-    for (int k = 1; k < 3; ++k)
+    for (int k = 1; k < 2; ++k)
         if (std::fabs(curve.at(p.preset[k]) - band_target_hz) < std::fabs(curve.at(p.preset[level]) - band_target_hz))
             level = k;
     if (options.has("preset")) {
@@ -263,7 +278,7 @@ Report command_step(const Options& options)
 
 Report command_jitter(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
+    const Parameters p = corner_parameters(options);
     const Calibration cal = calibrate(p);
     const std::vector<NoiseSource> sources = read_noise_sources(options.text("sources"));
     const JitterResult result = integrate_jitter(p, cal, sources);
@@ -352,14 +367,14 @@ struct Command {
 };
 
 const std::map<std::string, Command> commands = {
-    {"linear", {{"params"}, command_linear}},
-    {"lock", {{"params"}, command_lock}},
+    {"linear", {{"params", "tuning", "band"}, command_linear}},
+    {"lock", {{"params", "tuning", "band"}, command_lock}},
     {"startup", {{"params", "out"}, command_startup}},
     {"step",
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",
        "cvar"},
       command_step}},
-    {"jitter", {{"params", "sources", "out"}, command_jitter}},
+    {"jitter", {{"params", "sources", "out", "tuning", "band"}, command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},
     {"reference", {{}, command_reference}},
 };

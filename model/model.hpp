@@ -76,15 +76,15 @@ void replace_band_curve(Parameters& p, int band, const TuningCurve& curve);
 struct Calibration {
     int band;
     int trim;
-    double count_difference;        // D, fbclk counts over 4096 reference cycles, high less low preset
+    double count_difference;        // D, fbclk counts over 8192 reference cycles, mid less low preset
     double ip;
     double vctrl_lock;
     double kvco;                    // Hz/V at the lock point
     double loop_gain;               // K = g Ip R1 Kvco / N, 1/s
 };
 
-constexpr double kcal_cycles = 4096;
-constexpr double kcal_target = 58.75;
+constexpr double kcal_cycles = 8192;
+constexpr double kcal_target = 55.296;    // D at Kvco 150 MHz/V and 1.8 V: 8192 x 150 MHz/V x 0.08 x 1.8 V / 3.2 GHz
 constexpr double trim_step = 1.065;
 constexpr double band_target_hz = 3.2e9;
 

@@ -291,20 +291,26 @@ void replace_band_curve(Parameters& p, int band, const TuningCurve& curve)
 }
 
 // CALIBRATION
-// Ties go to the lower code, the first met.
+// The band nearest 3.2 GHz among those at or above it at the mid preset, so the loop
+// locks between the low and the mid preset, where KCAL counts; the nearest of all only
+// when no band reaches 3.2 GHz. Ties go to the lower code, the first met.
 
 int pick_band(const Parameters& p)
 {
-    int best = 0;
-    double best_miss = std::numeric_limits<double>::infinity();
+    int best = 0, best_above = -1;
+    double best_miss = std::numeric_limits<double>::infinity(), best_above_miss = best_miss;
     for (int b = 0; b < band_count; ++b) {
-        const double miss = std::fabs(band_curve(p, b).at(p.preset[1]) - band_target_hz);
-        if (miss < best_miss) {
-            best_miss = miss;
+        const double offset = band_curve(p, b).at(p.preset[1]) - band_target_hz;
+        if (std::fabs(offset) < best_miss) {
+            best_miss = std::fabs(offset);
             best = b;
         }
+        if (offset >= 0 && offset < best_above_miss) {
+            best_above_miss = offset;
+            best_above = b;
+        }
     }
-    return best;
+    return best_above >= 0 ? best_above : best;
 }
 
 int pick_trim(double count_difference)
@@ -315,11 +321,13 @@ int pick_trim(double count_difference)
     return static_cast<int>(std::clamp(code, 0.0, trim_count - 1.0));
 }
 
+// A band measured on its own, with a finer curve, is the band a bench's calibration
+// picked on transistors, and is taken as it is.
 Calibration calibrate(const Parameters& p)
 {
-    const int band = pick_band(p);
+    const int band = p.measured_band >= 0 ? p.measured_band : pick_band(p);
     const TuningCurve curve = band_curve(p, band);
-    return calibrate(p, band, pick_trim(kcal_cycles * (curve.at(p.preset[2]) - curve.at(p.preset[0])) / band_target_hz));
+    return calibrate(p, band, pick_trim(kcal_cycles * (curve.at(p.preset[1]) - curve.at(p.preset[0])) / band_target_hz));
 }
 
 Calibration calibrate(const Parameters& p, int band, int trim)
@@ -329,7 +337,7 @@ Calibration calibrate(const Parameters& p, int band, int trim)
     Calibration cal{};
     cal.band = band;
     const TuningCurve curve = band_curve(p, cal.band);
-    cal.count_difference = kcal_cycles * (curve.at(p.preset[2]) - curve.at(p.preset[0])) / band_target_hz;
+    cal.count_difference = kcal_cycles * (curve.at(p.preset[1]) - curve.at(p.preset[0])) / band_target_hz;
     cal.trim = trim;
     cal.ip = p.ip_trim[cal.trim];
     cal.vctrl_lock = curve.solve(p.ratio * p.fref);

@@ -129,7 +129,9 @@ void test_calibration()
     check_near(curve.slope(0.7), 140e6, 1e-3, "slope below the middle");
     check_near(curve.solve(3.2e9), 0.85 - 0.012e9 / 140e6, 1e-12, "solve on the lower segment");
 
-    // Band: nearest 3.2 GHz at the mid preset, misses of 10 and 11 MHz in both orders
+    // Band: nearest 3.2 GHz among those at or above it at the mid preset. One band 10 MHz
+    // above and one 9 MHz below, in both orders of code: the one above is kept although the
+    // one below is nearer. With every band below, the nearest is kept.
     for (int flip = 0; flip < 2; ++flip) {
         Parameters q = p;
         for (int b = 0; b < band_count; ++b)
@@ -137,11 +139,14 @@ void test_calibration()
         const int above = flip ? 5 : 11, below = flip ? 11 : 5;
         const double slope = 0.1e9 / 0.35;
         q.band_f[above] = {3.210e9 - slope * 0.35, 3.210e9, 3.210e9 + slope * 0.35};
-        q.band_f[below] = {3.189e9 - slope * 0.35, 3.189e9, 3.189e9 + slope * 0.35};
+        q.band_f[below] = {3.191e9 - slope * 0.35, 3.191e9, 3.191e9 + slope * 0.35};
         for (auto& band : q.band_f)
             for (double& f : band)
                 f += slope * (0.85 - q.preset[1]);
-        check(pick_band(q) == above, "band nearest 3.2 GHz, order " + std::to_string(flip));
+        check(pick_band(q) == above, "band at or above 3.2 GHz kept over a nearer one below, order " + std::to_string(flip));
+        for (double& f : q.band_f[above])
+            f -= 20e6;
+        check(pick_band(q) == below, "nearest band when none reaches 3.2 GHz, order " + std::to_string(flip));
     }
 
     check(pick_trim(kcal_target) == 8, "trim 8 at the target count");
@@ -151,11 +156,12 @@ void test_calibration()
     check_fails([] { pick_trim(0.0); }, "not positive", "zero count difference");
 
     const Calibration cal = calibrate(p);
-    const double low = 3.212e9 - 0.148 * 140e6, high = 3.212e9 + 0.158 * 120e6;
-    check_near(cal.count_difference, 4096 * (high - low) / 3.2e9, 1e-9, "count difference from the presets");
-    check(cal.band == 8 && cal.trim == 10, "typical band 8, trim 10");
+    // D = 8192 x 20.16 MHz / 3.2 GHz = 51.61 against 55.296: one step up from trim 8
+    const double low = 3.212e9 - 0.148 * 140e6, mid = 3.212e9 - 0.004 * 140e6;
+    check_near(cal.count_difference, 8192 * (mid - low) / 3.2e9, 1e-9, "count difference, mid less low preset");
+    check(cal.band == 8 && cal.trim == 9, "typical band 8, trim 9");
     check_near(cal.kvco, 140e6, 1e-3, "Kvco at the lock point");
-    check_near(cal.loop_gain, 1.19 * p.ip_trim[10] * 22e3 * 140e6 / 32, 1e-3, "K = g Ip R1 Kvco / N");
+    check_near(cal.loop_gain, 1.19 * p.ip_trim[9] * 22e3 * 140e6 / 32, 1e-3, "K = g Ip R1 Kvco / N");
 }
 
 // LINEAR LOOP
@@ -679,9 +685,9 @@ void test_logic()
     const StartupResult cold = run_startup(p);
     check_near(cold.time_in(state_bias), 2e-6, 1e-12, "BIAS 200 cycles");
     check_near(cold.time_in(state_band), 15.3e-6, 1e-12, "BAND 1530 cycles");
-    check_near(cold.time_in(state_kcal), 87.04e-6, 1e-12, "KCAL 8704 cycles");
+    check_near(cold.time_in(state_kcal), 168.96e-6, 1e-12, "KCAL 16896 cycles");
     check(cold.time_in(state_acq) >= 5.76e-6 && cold.time_in(state_acq) < 20e-6, "ACQ from 576 cycles to the timeout");
-    check_near(cold.locked - cold.enabled, 10e-9 + 2e-6 + 15.3e-6 + 87.04e-6 + cold.time_in(state_acq), 1e-12,
+    check_near(cold.locked - cold.enabled, 10e-9 + 2e-6 + 15.3e-6 + 168.96e-6 + cold.time_in(state_acq), 1e-12,
                "time to lock is the sum of the states");
     check(cold.band == cal.band && cold.trim == cal.trim, "cold start picks the model's band and trim");
     check(!cold.record.empty() && cold.record.front().state == state_bias && cold.record.back().state == state_track,
@@ -921,9 +927,17 @@ void test_command_line(const std::string& binary, const std::string& cases)
     const std::string params = " --params " + cases + "/typical.params";
 
     const Run linear = run(tool + "linear" + params);
-    check(linear.status == 0 && figure(linear.out, "band") == 8 && figure(linear.out, "trim") == 10, "cli linear");
+    check(linear.status == 0 && figure(linear.out, "band") == 8 && figure(linear.out, "trim") == 9, "cli linear");
     check(figure(linear.out, "bw_mhz") > 1 && figure(linear.out, "acq_bw_mhz") > figure(linear.out, "bw_mhz"),
           "cli bandwidths");
+
+    // A bench's table for band 5: 3.19 and 3.21 GHz at the low and mid presets, 138.9 MHz/V,
+    // so D = 8192 x 20 MHz / 3.2 GHz = 51.2 (trim 9) and 3.2 GHz at 0.774 V
+    const Run table_linear = run(tool + "linear" + params + " --tuning " + cases + "/tuning.csv --band 5");
+    check(table_linear.status == 0 && figure(table_linear.out, "band") == 5 && figure(table_linear.out, "trim") == 9,
+          "cli linear on a bench's table keeps its band");
+    check_near(figure(table_linear.out, "kvco_mhz_per_v"), 20.0 / 0.144, 1e-6, "cli Kvco from the table");
+    check_near(figure(table_linear.out, "vctrl_lock_v"), 0.774, 1e-6, "cli lock point from the table");
 
     const std::string table = "/tmp/samdip_model_step_" + std::to_string(getpid()) + ".csv";
     const Run step = run(tool + "step" + params + " --out " + table);
@@ -970,8 +984,8 @@ void test_command_line(const std::string& binary, const std::string& cases)
         track_rows += line.find(",TRACK,") != std::string::npos;
     std::remove(record.c_str());
     check(startup.status == 0 && first == "time_s,state,vctrl_v,error_s" && track_rows > 100, "cli startup record");
-    check(figure(startup.out, "band") == 8 && figure(startup.out, "trim") == 10
-              && figure(startup.out, "time_to_locked_us") > 110 && figure(startup.out, "time_to_locked_us") < 125,
+    check(figure(startup.out, "band") == 8 && figure(startup.out, "trim") == 9
+              && figure(startup.out, "time_to_locked_us") > 190 && figure(startup.out, "time_to_locked_us") < 205,
           "cli startup figures");
 
     const std::vector<std::pair<std::string, std::string>> failures = {
@@ -985,6 +999,9 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params + " --out /tmp/x.csv --tuning " + cases + "/no_such.csv", "missing tuning table"},
         {"step" + params + " --out /tmp/x.csv --tuning " + cases + "/tuning_garbled.csv", "garbled tuning table"},
         {"step" + params + " --out /tmp/x.csv --band 16", "band out of range"},
+        {"linear" + params + " --tuning " + cases + "/tuning.csv", "table without its band"},
+        {"lock" + params + " --band 5", "band without its table"},
+        {"linear" + params + " --tuning " + cases + "/tuning_garbled.csv --band 5", "garbled table"},
         {"step" + params + " --out /tmp/x.csv --trim 2.5", "trim not whole"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},

@@ -38,9 +38,9 @@ module samdip_ctrl_seq (
   localparam logic [2:0] FAIL  = 3'd6;
 
   // LADDER LEVELS AND MODES
+  // The high level (2) of the ladder is not used by the sequence.
   localparam logic [1:0] MID  = 2'd0;
   localparam logic [1:0] LOW  = 2'd1;
-  localparam logic [1:0] HIGH = 2'd2;
 
   localparam logic [1:0] MODE_DUAL   = 2'd1;
   localparam logic [1:0] MODE_SINGLE = 2'd2;
@@ -50,27 +50,28 @@ module samdip_ctrl_seq (
   localparam logic [12:0] BAND_SETTLE_END  = 13'd49;
   localparam logic [12:0] BAND_WINDOW_END  = 13'd255;
   localparam logic [12:0] KCAL_SETTLE_END  = 13'd255;
-  localparam logic [12:0] KCAL_WINDOW_END  = 13'd4095;
+  localparam logic [12:0] KCAL_WINDOW_END  = 13'd8191;
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
   localparam logic [12:0] TRACK_WINDOW_END = 13'd255;
 
   // TARGETS IN FEEDBACK HALF CYCLES
   // Both edges are counted, which halves the quantisation of every window.
-  localparam logic [14:0] BAND_TARGET = 15'd512;
-  localparam logic [14:0] KCAL_TARGET = 15'd8192;
+  localparam logic [15:0] BAND_TARGET = 16'd512;
+  localparam logic [15:0] KCAL_TARGET = 16'd16384;
   localparam logic [7:0]  BAND_MISS   = 8'd5;    // one band step is about 4.8
-  localparam logic [14:0] LOL_MISS    = 15'd4;   // two feedback cycles
-  localparam logic [7:0]  KCAL_MIN    = 8'd72;
-  localparam logic [7:0]  KCAL_MAX    = 8'd206;
+  localparam logic [15:0] LOL_MISS    = 16'd4;   // two feedback cycles
+  localparam logic [7:0]  KCAL_MIN    = 8'd67;
+  localparam logic [7:0]  KCAL_MAX    = 8'd194;
 
   // TRIM TABLE
-  // trim = 8 + round(ln(D0/D) / ln(1.065)) with D0 = 117.5 half cycles (58.75 cycles),
-  // the difference at Kvco 150 MHz/V and 1.8 V. Each threshold is
-  // floor(117.5 * 1.065^(7.5 - k)), and the trim is the lowest k whose threshold D exceeds, or 15.
+  // trim = 8 + round(ln(D0/D) / ln(1.065)) with D0 = 110.592 half cycles (55.296 cycles),
+  // the mid less the low count over 8192 cycles at Kvco 150 MHz/V and 1.8 V. Each threshold
+  // is floor(110.592 * 1.065^(7.5 - k)), and the trim is the lowest k whose threshold D
+  // exceeds, or 15.
   localparam logic [119:0] THRESHOLDS = {
-    8'd78,  8'd83,  8'd88,  8'd94,  8'd100, 8'd106, 8'd113, 8'd121,
-    8'd129, 8'd137, 8'd146, 8'd155, 8'd166, 8'd176, 8'd188
+    8'd73,  8'd78,  8'd83,  8'd88,  8'd94,  8'd100, 8'd107, 8'd114,
+    8'd121, 8'd129, 8'd137, 8'd146, 8'd156, 8'd166, 8'd177
   };
 
   function automatic logic [3:0] trim_for(input logic [7:0] measured);
@@ -85,12 +86,15 @@ module samdip_ctrl_seq (
   logic        settling, settling_n;
   logic [2:0]  state_n;
   logic [12:0] timer, timer_n;
-  logic [13:0] count, count_n;
+  logic [14:0] count, count_n;
   logic [2:0]  step, step_n;
   logic [3:0]  band_cal, band_cal_n, best_band, best_band_n;
   logic [7:0]  best_error, best_error_n;
+  logic        above_found, above_found_n;
+  logic [3:0]  above_band, above_band_n;
+  logic [7:0]  above_error, above_error_n;
   logic [3:0]  trim_cal, trim_cal_n;
-  logic [13:0] count_low, count_low_n;
+  logic [14:0] count_low, count_low_n;
   logic [7:0]  kcal_n;
   logic [1:0]  near_level, near_level_n;
   logic [1:0]  far_run, far_run_n;
@@ -98,10 +102,10 @@ module samdip_ctrl_seq (
   // WINDOW ARITHMETIC
   logic [12:0] timer_end;
   logic        timer_done;
-  logic [14:0] count_wide, offset, error_wide, difference;
-  logic [13:0] count_sum;
+  logic [15:0] count_wide, offset, error_wide, difference;
+  logic [14:0] count_sum;
   logic [7:0]  band_error, kcal_error, error_now;
-  logic        better;
+  logic        better, at_or_above, above_better;
   logic [7:0]  kcal_sat;
   logic        too_fast;
 
@@ -116,25 +120,29 @@ module samdip_ctrl_seq (
     endcase
     timer_done = (timer == timer_end);
 
-    count_wide = {1'b0, count} + ((state == ACQ) ? 15'd1 : {11'd0, edges});
-    count_sum  = count_wide[14] ? 14'h3fff : count_wide[13:0];
+    count_wide = {1'b0, count} + ((state == ACQ) ? 16'd1 : {12'd0, edges});
+    count_sum  = count_wide[15] ? 15'h7fff : count_wide[14:0];
 
     offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET : BAND_TARGET);
-    error_wide = offset[14] ? -offset : offset;
-    too_fast   = !offset[14] && (offset != 15'd0);
-    band_error = (error_wide > 15'd255) ? 8'hff : error_wide[7:0];
-    kcal_error = (error_wide[14:4] > 11'd255) ? 8'hff : error_wide[11:4];
+    error_wide = offset[15] ? -offset : offset;
+    too_fast   = !offset[15] && (offset != 16'd0);
+    at_or_above = !offset[15];
+    band_error = (error_wide > 16'd255) ? 8'hff : error_wide[7:0];
+    // KCAL's window is 32 times BAND's, so its error in units of 32 half cycles is on
+    // BAND's scale, and the ladder levels compare with the mid count from BAND.
+    kcal_error = (error_wide[15:5] > 11'd255) ? 8'hff : error_wide[12:5];
     error_now  = (state == KCAL) ? kcal_error : band_error;
     better     = (error_now < best_error);
+    above_better = at_or_above && (!above_found || band_error < above_error);
 
     difference = {1'b0, count_sum} - {1'b0, count_low};
-    kcal_sat   = difference[14] ? 8'd0 : (difference > 15'd255) ? 8'd255 : difference[7:0];
+    kcal_sat   = difference[15] ? 8'd0 : (difference > 16'd255) ? 8'd255 : difference[7:0];
   end
 
   // NEXT STATE
   logic enter, calibrate, from_track;
-  logic [3:0] final_band;
-  logic [7:0] final_error;
+  logic [3:0] final_band, chosen_band;
+  logic [7:0] final_error, chosen_error;
 
   always_comb begin
     state_n       = state;
@@ -145,6 +153,9 @@ module samdip_ctrl_seq (
     band_cal_n    = band_cal;
     best_band_n   = best_band;
     best_error_n  = best_error;
+    above_found_n = above_found;
+    above_band_n  = above_band;
+    above_error_n = above_error;
     trim_cal_n    = trim_cal;
     count_low_n   = count_low;
     kcal_n        = kcal;
@@ -159,17 +170,26 @@ module samdip_ctrl_seq (
     final_band  = better ? band_cal : best_band;
     final_error = better ? band_error : best_error;
 
+    // The band kept is the one nearest 3.2 GHz among those at or above it at the mid
+    // preset, so the loop locks between the low and the mid preset, where KCAL measures
+    // Kvco. Only when no band reaches 3.2 GHz is the nearest kept.
+    chosen_band  = above_better ? band_cal : above_found ? above_band : final_band;
+    chosen_error = above_better ? band_error : above_found ? above_error : final_error;
+
     if (restart || !enable) begin
       state_n      = enable ? BIAS : OFF;
       settling_n   = 1'b0;
       timer_n      = 13'd0;
-      count_n      = 14'd0;
+      count_n      = 15'd0;
       step_n       = 3'd0;
       band_cal_n   = 4'd8;
       best_band_n  = 4'd8;
       best_error_n = 8'hff;
+      above_found_n = 1'b0;
+      above_band_n  = 4'd8;
+      above_error_n = 8'hff;
       trim_cal_n   = 4'd8;
-      count_low_n  = 14'd0;
+      count_low_n  = 15'd0;
       kcal_n       = 8'd0;
       near_level_n = MID;
       far_run_n    = 2'd0;
@@ -187,18 +207,23 @@ module samdip_ctrl_seq (
         end
 
         // Successive approximation from the top bit, then the untried neighbour of
-        // the last trial, and the nearest count of all.
+        // the last trial. The trials then hold the two bands about 3.2 GHz.
         BAND: if (settling) begin
           if (timer_done) begin
             settling_n = 1'b0;
             timer_n    = 13'd0;
-            count_n    = 14'd0;
+            count_n    = 15'd0;
           end
         end else begin
           count_n = count_sum;
           if (timer_done) begin
             best_band_n  = final_band;
             best_error_n = final_error;
+            if (above_better) begin
+              above_found_n = 1'b1;
+              above_band_n  = band_cal;
+              above_error_n = band_error;
+            end
             settling_n   = 1'b1;
             timer_n      = 13'd0;
             step_n       = step + 3'd1;
@@ -210,7 +235,8 @@ module samdip_ctrl_seq (
               default: ;
             endcase
             if (step == 3'd4 || (step == 3'd3 && too_fast && band_cal == 4'd15)) begin
-              band_cal_n   = final_band;
+              band_cal_n   = chosen_band;
+              best_error_n = chosen_error;
               near_level_n = MID;
               enter        = 1'b1;
               state_n      = (final_error > BAND_MISS) ? FAIL : trim_override ? ACQ : KCAL;
@@ -218,18 +244,18 @@ module samdip_ctrl_seq (
           end
         end
 
-        // Low ladder level first, then high
+        // Low ladder level first, then mid
         KCAL: if (settling) begin
           if (timer_done) begin
             settling_n = 1'b0;
             timer_n    = 13'd0;
-            count_n    = 14'd0;
+            count_n    = 15'd0;
           end
         end else begin
           count_n = count_sum;
           if (timer_done) begin
             if (better) begin
-              near_level_n = step[0] ? HIGH : LOW;
+              near_level_n = step[0] ? MID : LOW;
               best_error_n = kcal_error;
             end
             if (step == 3'd0) begin
@@ -252,9 +278,9 @@ module samdip_ctrl_seq (
           if (settling) begin
             if (timer == ACQ_PRESET_END) settling_n = 1'b0;
           end else begin
-            count_n = far_sync ? 14'd0 : count_sum;
+            count_n = far_sync ? 15'd0 : count_sum;
           end
-          if (!settling && !far_sync && count_sum == {4'd0, lockcfg, 2'b00}) begin
+          if (!settling && !far_sync && count_sum == {5'd0, lockcfg, 2'b00}) begin
             state_n = TRACK;
             enter   = 1'b1;
           end else if (timer_done) begin
@@ -270,7 +296,7 @@ module samdip_ctrl_seq (
           far_run_n = far_sync ? ((far_run == 2'd3) ? 2'd3 : far_run + 2'd1) : 2'd0;
           if (timer_done) begin
             timer_n = 13'd0;
-            count_n = 14'd0;
+            count_n = 15'd0;
           end
           if ((far_sync && far_run == 2'd3) || (timer_done && error_wide >= LOL_MISS)) begin
             lol_event  = 1'b1;
@@ -291,13 +317,16 @@ module samdip_ctrl_seq (
       // STATE ENTRY
       if (enter) begin
         timer_n    = 13'd0;
-        count_n    = 14'd0;
+        count_n    = 15'd0;
         step_n     = 3'd0;
         far_run_n  = 2'd0;
         settling_n = (state_n == ACQ) ? !from_track : 1'b1;
         if (state_n == BAND) begin
-          band_cal_n  = 4'd8;
-          best_band_n = 4'd8;
+          band_cal_n    = 4'd8;
+          best_band_n   = 4'd8;
+          above_found_n = 1'b0;
+          above_band_n  = 4'd8;
+          above_error_n = 8'hff;
         end
         if (calibrate) begin
           near_level_n = MID;
@@ -319,7 +348,7 @@ module samdip_ctrl_seq (
     preset_n  = !pump_en_n;
     dual_n    = pump_en_n && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ));
     case (state_n)
-      KCAL:    plev_n = step_n[0] ? HIGH : LOW;
+      KCAL:    plev_n = step_n[0] ? MID : LOW;
       ACQ:     plev_n = near_level_n;
       default: plev_n = MID;
     endcase
@@ -331,13 +360,16 @@ module samdip_ctrl_seq (
       state      <= OFF;
       settling   <= 1'b0;
       timer      <= 13'd0;
-      count      <= 14'd0;
+      count      <= 15'd0;
       step       <= 3'd0;
       band_cal   <= 4'd8;
       best_band  <= 4'd8;
       best_error <= 8'hff;
+      above_found <= 1'b0;
+      above_band  <= 4'd8;
+      above_error <= 8'hff;
       trim_cal   <= 4'd8;
-      count_low  <= 14'd0;
+      count_low  <= 15'd0;
       kcal       <= 8'd0;
       near_level <= MID;
       far_run    <= 2'd0;
@@ -360,6 +392,9 @@ module samdip_ctrl_seq (
       band_cal   <= band_cal_n;
       best_band  <= best_band_n;
       best_error <= best_error_n;
+      above_found <= above_found_n;
+      above_band  <= above_band_n;
+      above_error <= above_error_n;
       trim_cal   <= trim_cal_n;
       count_low  <= count_low_n;
       kcal       <= kcal_n;

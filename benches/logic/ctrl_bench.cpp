@@ -32,7 +32,7 @@ std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0
 // CONSTANTS OF THE SEQUENCE, IN REFERENCE CYCLES
 constexpr long bias_cycles = 200;
 constexpr long band_cycles = 5 * (50 + 256);
-constexpr long kcal_cycles = 2 * (256 + 4096);
+constexpr long kcal_cycles = 2 * (256 + 8192);
 constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
@@ -86,8 +86,8 @@ void cold_start(const Parameters& p)
     harness.reset();
     harness.write(CTRL, 0x01);
 
-    const bool reached = harness.run_until(TRACK, 20000);
-    check(reached, "reaches TRACK within 200 us on " + p.corner);
+    const bool reached = harness.run_until(TRACK, 25000);
+    check(reached, "reaches TRACK within 250 us on " + p.corner);
     if (!reached)
         return;
     const double worst = track_phase_error(harness, 2000);
@@ -104,10 +104,10 @@ void cold_start(const Parameters& p)
     const std::string on = " on " + p.corner;
     check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles" + on);
     check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles" + on);
-    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 8704 cycles" + on);
+    check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 16896 cycles" + on);
     check(harness.time_in(ACQ) >= acq_preset + quiet_default && harness.time_in(ACQ) < acq_limit,
           "ACQ lasts from 576 to 1999 cycles" + on);
-    check(std::fabs(steps) <= 0.6, "band within 0.6 of a step of 3.2 GHz at mid" + on);
+    check(steps >= 0.0 && steps <= 1.0, "band at or above 3.2 GHz at mid, within a step" + on);
     check(std::fabs(ratio - 1.0) <= 0.06, "K within 6% of its target" + on);
     check(worst < 0.1e-9, "phase error in TRACK under 100 ps" + on);
     check(harness.locked() && !harness.lol() && !harness.cal_fail(), "locked, no lol, no cal_fail" + on);
@@ -144,7 +144,7 @@ void kcal_sweep(const Parameters& base, bool dense)
             ++index;
             harness.reset();
             harness.write(CTRL, 0x01);
-            const bool reached = harness.run_until(ACQ, 12000);
+            const bool reached = harness.run_until(ACQ, 20000);
             const int band = harness.controls().band;
             const int trim = harness.controls().trim;
             const double ratio = gain_ratio(p, band, trim);
@@ -180,7 +180,7 @@ void cal_fail_gain(const Parameters& base)
     Harness harness(shifted(scaled(base, 60e6, 1.80), 10e6));
     harness.reset();
     harness.write(CTRL, 0x01);
-    check(harness.run_until(FAIL, 12000), "KCAL ends in FAIL");
+    check(harness.run_until(FAIL, 20000), "KCAL ends in FAIL");
     check(harness.time_in(KCAL) == kcal_cycles, "after the whole of KCAL");
     std::printf("  KCAL %d half cycles, trim %d\n", harness.read(KCAL_REG), harness.controls().trim);
     safe_state(harness);
@@ -207,7 +207,7 @@ void lol_jump(const Parameters& p)
     Harness harness(p);
     harness.reset();
     harness.write(CTRL, 0x01);
-    if (!harness.run_until(TRACK, 20000)) {
+    if (!harness.run_until(TRACK, 25000)) {
         check(false, "reaches TRACK before the jump");
         return;
     }
@@ -238,7 +238,7 @@ void lol_count(const Parameters& p)
     Harness harness(p);
     harness.reset();
     harness.write(CTRL, 0x01);
-    if (!harness.run_until(TRACK, 20000)) {
+    if (!harness.run_until(TRACK, 25000)) {
         check(false, "reaches TRACK before the jump");
         return;
     }
@@ -264,7 +264,7 @@ void acq_timeout(const Parameters& p)
     harness.break_pump();
     harness.reset();
     harness.write(CTRL, 0x01);
-    if (!harness.run_until(ACQ, 12000)) {
+    if (!harness.run_until(ACQ, 20000)) {
         check(false, "reaches ACQ");
         return;
     }
@@ -394,7 +394,7 @@ void registers(const Parameters& p)
         check(harness.cycle_count() - restart >= bias_cycles && harness.cycle_count() - restart <= bias_cycles + 4,
               format("BIAS runs its full 200 cycles after the restart in state %.0f", target));
     }
-    check(harness.run_until(TRACK, 20000), "locks after the last restart");
+    check(harness.run_until(TRACK, 25000), "locks after the last restart");
 
     // Disable
     harness.write(CTRL, 0x00);

@@ -99,9 +99,9 @@ void Harness::check_outputs(int now)
     const ControlOutputs& c = controls_;
     const bool band_override = (read(CTRL) & 0x10) != 0;
     bool good = c.pd == (now == OFF) && c.fast == (now == BIAS) && locked() == (now == TRACK)
-             && cal_fail() == (now == FAIL) && c.preset == !c.pump_en && c.plev != 3;
+             && cal_fail() == (now == FAIL) && c.preset == !c.pump_en && c.plev <= 1;
     good = good && (!c.pump_en || now == ACQ || now == TRACK) && (!c.dual || c.pump_en);
-    good = good && (now == KCAL ? c.plev != 0 : (now == ACQ || c.plev == 0));
+    good = good && (now == KCAL || now == ACQ || c.plev == 0);
     good = good && (now != BIAS || band_override || c.band == 8);
     if (!good)
         ++violations;

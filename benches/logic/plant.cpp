@@ -7,10 +7,11 @@
 
 using namespace samdip;
 
+// Kvco as KCAL counts it, between the low and the mid preset
 double ladder_kvco(const Parameters& p, int band)
 {
     const TuningCurve curve = band_curve(p, band);
-    return (curve.at(p.preset[2]) - curve.at(p.preset[0])) / (p.preset[2] - p.preset[0]);
+    return (curve.at(p.preset[1]) - curve.at(p.preset[0])) / (p.preset[1] - p.preset[0]);
 }
 
 double gain_ratio(const Parameters& p, int band, int trim)

@@ -20,7 +20,7 @@ fail() {
 }
 
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
-rm -f "$params"
+rm -f "$params" "$run/tuning.csv" "$run/tuning_band.txt"
 
 # BLOCK BENCHES
 # The oscillator, detector-pump and divider benches at this corner, each in its own folder
@@ -164,6 +164,11 @@ awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.
                   printf "band%d_f%d_hz = %s\n", $1, k, $3; count++ }
          END { exit bad || count != 48 }' "$run/vco/bands.csv" >> "$params.new" \
     || fail "$run/vco/bands.csv does not hold 16 bands at 0.5, 0.85 and 1.2 V"
+
+# The operating band's finer tuning table, from the pump bench's runs of that band
+[ -s "$run/pump/tuning.csv" ] || fail "the pump bench wrote no tuning table for band $pump_band"
+cp "$run/pump/tuning.csv" "$run/tuning.csv"
+echo "$pump_band" > "$run/tuning_band.txt"
 mv "$params.new" "$params"
 
 echo "far_window_ps = $far_window"

@@ -4,7 +4,9 @@ set -euo pipefail
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
-params=${1:?usage: benches/model/jitter.sh PARAMS}
+params=${1:?usage: benches/model/jitter.sh PARAMS [TUNING BAND]}
+tuning=()
+[ $# -lt 2 ] || tuning=(--tuning "${2:?}" --band "${3:?usage: benches/model/jitter.sh PARAMS [TUNING BAND]}")
 model=$root/build/bin/samdip-model
 bench=$run/jitter
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
@@ -25,7 +27,7 @@ SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$be
     || fail "the jitter sources bench failed, see $bench/stderr.txt"
 
 # LOOP
-"$model" jitter --params "$params" --sources "$bench/jitter_sources.csv" --out "$run/phase_noise.csv" \
+"$model" jitter --params "$params" "${tuning[@]}" --sources "$bench/jitter_sources.csv" --out "$run/phase_noise.csv" \
     > "$bench/model.txt" 2> "$bench/model.err" || fail "samdip-model jitter failed, see $bench/model.err"
 
 # FIGURES

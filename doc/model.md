@@ -31,7 +31,7 @@ Each band's tuning curve is linear between its three points and extended along i
 
 ## Calibration and loop gain
 
-The band is the one whose frequency at the mid preset is nearest 3.2 GHz, the lower code on a tie. KCAL's count difference is D = 4096·(f(high preset) − f(low preset))/3.2 GHz, and the trim is 8 + round(ln(D0/D)/ln 1.065), clamped to 0..15, with D0 = 58.75 (150 MHz/V at 1.8 V). The lock point is where the band's curve reaches N·fref, and Kvco is the slope of the curve there. The loop gain is K = g·Ip·R1·Kvco/N.
+The band is the one nearest 3.2 GHz among those at or above 3.2 GHz at the mid preset, as the logic's BAND keeps it, the lower code on a tie; only when no band reaches 3.2 GHz is the nearest of all taken. KCAL's count difference is D = 8192·(f(mid preset) − f(low preset))/3.2 GHz, and the trim is 8 + round(ln(D0/D)/ln 1.065), clamped to 0..15, with D0 = 55.296 (150 MHz/V at 1.8 V). `linear`, `lock` and `jitter` take `--tuning CSV --band B`, a bench's finer table of the band its own calibration picked on transistors (the model bench passes the pump bench's); that band is then taken as it is, its curve is the table, linear between its points, and the trim comes from the table's presets. The lock point is where the band's curve reaches N·fref, and Kvco is the slope of the curve there. The loop gain is K = g·Ip·R1·Kvco/N.
 
 ## Linear analysis
 
@@ -69,7 +69,7 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 
 `samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
 
-`samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 10.31e6/s (100 µA, 22 kΩ, 150 MHz/V, N = 32). The ratio uses the Kvco at the lock point, while KCAL sees the secant over the ladder, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
+`samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
 `samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
 
@@ -137,15 +137,15 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 
 | Command | Figures |
 |---|---|
-| `samdip-model linear` | band 8, trim 10, K = 12.99e6/s, `bw_mhz` 2.94, `peaking_db` 0.80, `acq_bw_mhz` 5.43 |
-| `samdip-model lock` | `lock_time_us` 3.13, `lock_time_single_us` 3.54, `dual_speedup_pct` 11.6 |
-| `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 87.04 µs, ACQ 6.0 µs, `time_to_locked_us` 110.35, band 8, trim 10, `gain_ratio` 1.059 |
-| `samdip-model step` | start error 999 ps, mean 14.9 ps and wander 1.7 ps over 1.8 to 2.0 µs |
+| `samdip-model linear` | band 8, trim 9, K = 12.20e6/s, `bw_mhz` 2.76, `peaking_db` 0.83, `acq_bw_mhz` 5.17 |
+| `samdip-model lock` | `lock_time_us` 3.17, `lock_time_single_us` 3.56, `dual_speedup_pct` 11.0 |
+| `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 168.96 µs, ACQ 6.0 µs, `time_to_locked_us` 192.27, band 8, trim 9, `gain_ratio` 1.203 (the file's pump currents are round values, 100 µA at trim 8) |
+| `samdip-model step` | start error 999 ps, mean 15.8 ps and wander 1.8 ps over 1.8 to 2.0 µs |
 | `make model-bench` | about 0.2 to 0.4 ms of CPU a simulated microsecond, about 1000 events a microsecond |
 
 ## Logic bench
 
-The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%. A first case checks the bench's own arithmetic, the scaling, the shift and the K ratio, against answers worked from the nominal file.
+The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco between the low and the mid preset, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%. A first case checks the bench's own arithmetic, the scaling, the shift and the K ratio, against answers worked from the nominal file.
 
 Until the model bench writes `tt.params`, `ss_hot.params` and `ff_cold.params`, the bench runs on `typical.params` and two more made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script.
 

@@ -33,18 +33,18 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 | OFF | `pd` 1, `preset` 1 at mid, band 8, trim 8 | enable 1 | |
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | 200 |
 | BAND | `preset` 1 at mid, band under trial | five measurements | 1530 |
-| KCAL | `preset` 1 at low, then at high | two measurements | 8704 |
+| KCAL | `preset` 1 at low, then at mid | two measurements | 16896 |
 | ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 | LOCKCFG quiet cycles, or a timeout 2000 cycles after entry | 576 and up |
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
 | FAIL | `preset` 1 at mid, `pump_en` 0, `dual` 0, `cal_fail` 1 | restart, enable 0 or reset | |
 
-Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 256 and counts for 4096.
+Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 256 and counts for 8192.
 
-BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, and the band with the count nearest 512 is kept. When that count misses 512 by more than 5 half cycles (about one band step), the sequence goes to FAIL.
+BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, so the trials hold the two bands either side of 3.2 GHz. Of the bands tried whose count is at or above 512, the one nearest 512 is kept, so the loop locks below the mid preset, between it and about one band step lower, where KCAL measures; only when no band reaches 512 is the nearest kept. When the nearest count of all misses 512 by more than 5 half cycles (about one band step), the sequence goes to FAIL.
 
-KCAL takes D as the high count less the low count. The trim is 8 + round(ln(D0/D)/ln(1.065)), with D0 = 117.5 half cycles, the difference at Kvco 150 MHz/V and 1.8 V. The logic implements the rounding as a table of thresholds. D at or below 78 gives trim 15, and D above 188 gives trim 0. D below 72 or above 206 cannot be brought within ±6% by any trim, so the sequence goes to FAIL.
+KCAL takes D as the mid count less the low count, so Kvco is measured over the 0.08 VDD next to the lock point rather than across the whole ladder, which a bent tuning curve would misstate. The trim is 8 + round(ln(D0/D)/ln(1.065)), with D0 = 110.592 half cycles, the difference over 8192 cycles at Kvco 150 MHz/V and 1.8 V. The logic implements the rounding as a table of thresholds. D at or below 73 gives trim 15, and D above 177 gives trim 0. D below 67 or above 194 cannot be brought within ±6% by any trim, so the sequence goes to FAIL.
 
-ACQ presets the ladder level (mid from BAND, low or high from KCAL) whose count was nearest the target, scaled to one 256-cycle window. When overrides skip both searches, the level is mid. ACQ entered from TRACK keeps the pump running and skips the preset, since the loop is close to lock there. A timeout sets STATUS.timeout and returns to BAND, or to KCAL or ACQ when overrides skip the searches.
+ACQ presets the ladder level (mid from BAND, low or mid from KCAL) whose count was nearest the target, scaled to one 256-cycle window; the high level of the ladder is not used by the sequence. When overrides skip both searches, the level is mid. ACQ entered from TRACK keeps the pump running and skips the preset, since the loop is close to lock there. A timeout sets STATUS.timeout and returns to BAND, or to KCAL or ACQ when overrides skip the searches.
 
 In TRACK, a count over 256 cycles that misses 512 by 4 half cycles or more, or `far` high for 4 cycles in a row, sets `lol` and returns to ACQ. `far` and both Gray counts pass through two-flop synchronisers.
 
