@@ -14,7 +14,29 @@ fail() {
 
 [ -x "$model" ] || fail "$model is missing, build it with make"
 
-# CHARACTERISATION
+# JITTER SOURCES AND CHARACTERISATION
+# The jitter rows hold at tt and ss_hot, so their sources, the longest part, run there
+# only, beside the characterisation.
+sources_job=""
+# A failure ends the sources' ngspice as well as their script.
+kill_tree() {
+    local child
+    for child in $(pgrep -P "$1"); do
+        kill_tree "$child"
+    done
+    kill "$1" 2> /dev/null || true
+}
+stop_sources() {
+    [ -z "$sources_job" ] || kill_tree "$sources_job"
+}
+trap stop_sources EXIT
+case $SIGNOFF_CORNER in
+    tt|ss_hot)
+        bash "$root/benches/model/jitter.sh" sources &
+        sources_job=$!
+        ;;
+esac
+
 bash "$root/benches/model/characterise.sh" || fail "the characterisation at $SIGNOFF_CORNER failed"
 [ -s "$params" ] || fail "the characterisation wrote no $params"
 
@@ -29,10 +51,9 @@ echo "model: loop model at $SIGNOFF_CORNER" >&2
 "$model" lock --params "$params" "${tuning[@]}" || fail "samdip-model lock failed on $params"
 
 # JITTER
-# The jitter rows hold at tt and ss_hot, so its sources, the longest part, run there only.
-case $SIGNOFF_CORNER in
-    tt|ss_hot)
-        echo "model: jitter sources at $SIGNOFF_CORNER" >&2
-        bash "$root/benches/model/jitter.sh" "$params" "$run/tuning.csv" "$band" || fail "the jitter step failed, see $run/jitter"
-        ;;
-esac
+if [ -n "$sources_job" ]; then
+    wait "$sources_job" || { sources_job=""; fail "the jitter sources failed, see $run/jitter"; }
+    sources_job=""
+    echo "model: jitter at $SIGNOFF_CORNER" >&2
+    bash "$root/benches/model/jitter.sh" loop "$params" "$run/tuning.csv" "$band" || fail "the jitter step failed, see $run/jitter"
+fi

@@ -4,9 +4,8 @@ set -euo pipefail
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
-params=${1:?usage: benches/model/jitter.sh PARAMS [TUNING BAND]}
-tuning=()
-[ $# -lt 2 ] || tuning=(--tuning "${2:?}" --band "${3:?usage: benches/model/jitter.sh PARAMS [TUNING BAND]}")
+usage="usage: benches/model/jitter.sh sources | loop PARAMS [TUNING BAND]"
+step=${1:?$usage}
 model=$root/build/bin/samdip-model
 bench=$run/jitter
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
@@ -17,16 +16,25 @@ fail() {
     exit 1
 }
 
-[ -x "$model" ] || fail "$model is missing, build it with make"
-[ -s "$params" ] || fail "no parameter file $params"
-
 # SOURCES
-mkdir -p "$bench"
-echo "jitter: sources bench at $SIGNOFF_CORNER" >&2
-SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$bench/stderr.txt" \
-    || fail "the jitter sources bench failed, see $bench/stderr.txt"
+# They need no loop parameters, so the model bench starts them beside the characterisation.
+if [ "$step" = sources ]; then
+    [ $# -eq 1 ] || fail "$usage"
+    mkdir -p "$bench"
+    echo "jitter: sources bench at $SIGNOFF_CORNER" >&2
+    SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$bench/stderr.txt" \
+        || fail "the jitter sources bench failed, see $bench/stderr.txt"
+    exit 0
+fi
 
 # LOOP
+[ "$step" = loop ] || fail "$usage"
+params=${2:?$usage}
+tuning=()
+[ $# -lt 3 ] || tuning=(--tuning "${3:?}" --band "${4:?$usage}")
+[ -x "$model" ] || fail "$model is missing, build it with make"
+[ -s "$params" ] || fail "no parameter file $params"
+[ -s "$bench/jitter_sources.csv" ] || fail "no sources in $bench, run the sources step first"
 "$model" jitter --params "$params" "${tuning[@]}" --sources "$bench/jitter_sources.csv" --out "$run/phase_noise.csv" \
     > "$bench/model.txt" 2> "$bench/model.err" || fail "samdip-model jitter failed, see $bench/model.err"
 
