@@ -148,11 +148,15 @@ them has had the independent review that the plan had, and that review is on the
   gain of DR13). Its top is 1.55 times trim 8, short of the 1.58 that DR5 asks for at the slow corner. The logic
   bench's calibration sweeps hold K within 3.8% at 100 MHz/V and 1.71 V with trim 15.
 - The oscillator's Kvco at ss_hot falls to about 64 MHz/V above 0.85 V, below the 100 MHz/V that DR5 assumed for
-  the calibration range. KCAL's secant across the ladder then overstates the gain at a lock point above 0.85 V,
-  and the tracking bandwidth at ss_hot is 1.32 MHz. This is open (pending list).
-- ``samdip_ctrl`` counts both edges of ``fbclk`` (targets 512 and 8192 half cycles), and KCAL settles 256 cycles at
-  each level, so KCAL takes 87 us against the plan's 84 us.
+  the calibration range, and at ff_cold it rises from about 155 to 176 MHz/V across the ladder. KCAL's secant
+  across the whole ladder missed the gain at the lock point, and the tracking bandwidth at ss_hot was 1.32 MHz.
+  BAND now keeps the nearest band at or above 3.2 GHz at the mid preset, so the loop locks below the mid level,
+  and KCAL counts at the low and the mid preset (not the low and the high). The model bench gives 2.27, 2.69 and
+  2.34 MHz at tt, ss_hot and ff_cold.
+- ``samdip_ctrl`` counts both edges of ``fbclk`` (targets 512 half cycles for BAND, 16384 for KCAL). KCAL counts
+  8192 cycles at each level, twice the plan's window, to keep its resolution over the halved voltage step, and
+  settles 256 cycles at each, so it takes 169 us against the plan's 84 us.
 - The varactor wells sit behind 1.23 kOhm from vctrl, which keeps the tank's second harmonic off the pump.
-- ACQ starts from the ladder level (low, mid or high) whose frequency, counted in BAND and KCAL, is nearest
+- ACQ starts from the ladder level (low or mid) whose frequency, counted in BAND and KCAL, is nearest
   3.2 GHz, and not always from the mid level. From the mid level the loop at ss_hot started 0.54% off and had
   not settled 1.8 us later. The loop bench makes the same choice, and ``samdip_ctrl`` must.
