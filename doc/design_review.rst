@@ -53,7 +53,7 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - medium
      - K is the calibrated quantity, held within 6%, by a 4-bit geometric trim of about 6.5% steps.
      - Pump bench prints Ip at every trim. Logic bench cases ``kcal_sweep_*`` (Kvco 100 to 220 MHz/V, VDD 1.71 to
-       1.89 V, on each corner's parameters, worst K error 3.8%), ``cal_fail_gain`` and ``cal_fail_band``.
+       1.89 V, on each corner's parameters, worst K error 4.1%), ``cal_fail_gain`` and ``cal_fail_band``.
    * - DR6
      - The reference's equation (9) is the single-detector bound, so comparing the dual-edge Ktau of 5.658 with it
        counts the doubling twice.
@@ -117,8 +117,9 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        settling run's fitted oscillator carries ``cvar_pf`` from its own tuning runs.
      - ``tracking_bw`` and ``peaking`` from the model bench at every corner, and ``model_agreement`` (loop bench,
        model step against the settling run with the bench's own varactor capacitance and the measured g with the
-       width over which it holds: 1.51, 4.89 and 1.44% at tt, ss_hot and ff_cold). The bandwidth at ss_hot is
-       still missed (1.32 MHz), see the pending list.
+       width over which it holds: 1.64, 4.32 and 1.67% at tt, ss_hot and ff_cold, ``signoff sim`` of the loop
+       bench). With KCAL's counts at the low and mid presets the model bench gives 2.27, 2.69 and 2.34 MHz and
+       0.94, 0.70 and 1.15 dB (``signoff sim`` of the model bench at each corner).
    * - DR14
      - The spur row used a fixed 150 MHz/V.
      - medium

@@ -63,12 +63,13 @@ The trim follows 1.065^(code - 8), so trim 15 gives 1.55 times trim 8 rather tha
 
 `benches/pump.sh` measures detector, pump and filter where the loop runs: in the band and at the trim that calibration picks at the corner, over the control window, with the oscillator's own gain and load.
 
-- Oscillator runs (samdip_vco loaded by samdip_divq, vctrl through 1 kOhm with the filter on it) find the band whose frequency at the mid preset is nearest 3.2 GHz. The frequency falls with the code and 1/f² is nearly straight in it, so two bands predict the crossing and the pair around it is then measured, three or four runs in all. The low and high presets give Kvco as KCAL counts it, and the trim is 8 + round(ln(150 MHz/V · 1.8 V / (Kvco · VDD)) / ln 1.065), clamped to 0..15, as in the loop bench.
+- Oscillator runs (samdip_vco loaded by samdip_divq, vctrl through 1 kOhm with the filter on it) find the band that BAND keeps, the nearest 3.2 GHz among those at or above it at the mid preset. The frequency falls with the code and 1/f² is nearly straight in it, so two bands predict the crossing and the pair around it is then measured, three or four runs in all. The low and mid presets give Kvco as KCAL counts it, and the trim is 8 + round(ln(150 MHz/V · 1.8 V / (Kvco · VDD)) / ln 1.065), clamped to 0..15, as in the loop bench.
 - `currents.sp` holds vctrl and reads UP alone at all 16 codes at 0.85 V, then UP and UP less DN at the operating code at 0.5, 0.85 and 1.2 V, then the pump idle. DN is UP less the difference, since opening the UP side would move the shared PMOS gate.
 - `filter.sp` takes an operating point and two AC points of samdip_lf alone, for R1, C1, C2, the ladder levels and the filter's leakage.
 - `pump.sp` runs detector, pump, filter, bias and the oscillator's varactors from a power-up transient, once for each control voltage, fits a line to the net charge per cycle at three offsets, and checks the zero on a second run. The charge is read through a 0 V source at the pump's output (see the note on counting the charge).
 - The oscillator's tank is tied into one node in `pump.sp`, so it holds its common mode and cannot start, and the varactors load vctrl from their bias in the tank. A running tank would need about 60 times the time points. The tank's 6.4 GHz ripple is therefore left out, and was checked once on its own (below).
 - Two more oscillator runs, 50 mV either side of the search's starting vctrl, give the Kvco that the spur uses.
+- The band's presets, those two runs and two more 30 mV either side of the 3.2 GHz point that the low and mid presets predict make `tuning.csv`, the band's curve that the model bench gives the loop model in place of the oscillator bench's three points. Points within 10 mV of one already kept are dropped, and the bench stops when the table does not rise.
 - `noise.sp` takes `.noise` of the pump's output current into a held vctrl at lock, with both sides on (the reset overlap) and idle, and writes `pump_noise.csv`.
 
 The decks start from power-up transients (`uic`) rather than operating points, for the reason in the note on false operating points. The noise deck needs an operating point, and fails unless the reference taps sit between 0.2 and 1.0 V.
@@ -76,8 +77,9 @@ The decks start from power-up transients (`uic`) rather than operating points, f
 | Figure | Meaning |
 |---|---|
 | `band_used`, `trim_used` | the calibration's band and trim at the corner |
-| `kcal_kvco_mhz_per_v` | Kvco from the low and high presets, as KCAL counts it |
+| `kcal_kvco_mhz_per_v` | Kvco from the low and mid presets, as KCAL counts it |
 | `kvco_used` | Kvco over ±50 mV around `search_vctrl_v`, used for the spur (MHz/V) |
+| `tuning_lock_v`, `tuning_points` | the predicted 3.2 GHz point of the band, and the points in `tuning.csv` |
 | `ip_ua_trim0` .. `ip_ua_trim15` | UP current at 0.85 V |
 | `mismatch_pct` | (DN − UP) / UP at the operating trim and 0.85 V; `mismatch_0v5_pct` and `mismatch_1v2_pct` at the window's ends |
 | `static_phase_ps` | worst magnitude of the zero-charge offset at 0.5, 0.85 and 1.2 V (`static_offset_ps*`, signed, feedback late positive) |
