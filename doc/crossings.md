@@ -7,15 +7,17 @@ Every row of those benches was met at every crossing (7 rows each: osc_low, osc_
 | Crossing | f_low GHz | f_high GHz | overlap % | static phase ps | spur dBc | fbclk fall ps | oxide margin V | quadrature ps | bias µA | bias start ns |
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss, 1.71 V, −40 °C | 2.865 | 3.534 | 198 | 27.7 | −81.5 | 2.95 | 0.060 | 0.79 | 14.0 | 927 |
-| ss, 1.71 V, 105 °C | 2.799 | 3.367 | 82 | 30.2 | −93.9 | 3.84 | 0.087 | 0.10 | 23.0 | 1007 |
-| ss, 1.89 V, −40 °C | 2.853 | 3.495 | 173 | 18.4 | −82.9 | 1.01 | 0.080 | 0.48 | 14.3 | 848 |
-| ss, 1.89 V, 105 °C | 2.775 | 3.352 | 122 | 24.8 | −85.4 | 3.94 | 0.119 | 0.23 | 23.7 | 949 |
-| ff, 1.71 V, −40 °C | 3.020 | 3.603 | 281 | 24.2 | −83.6 | 5.49 | 0.106 | 0.14 | 17.8 | 926 |
-| ff, 1.71 V, 105 °C | 2.945 | 3.427 | 103 | 25.2 | −96.2 | 1.52 | 0.090 | 0.05 | 31.1 | 969 |
-| ff, 1.89 V, −40 °C | 3.001 | 3.561 | 260 | 13.4 | −82.8 | 5.15 | 0.119 | 0.16 | 18.3 | 853 |
-| ff, 1.89 V, 105 °C | 2.917 | 3.404 | 147 | 19.6 | −88.4 | 1.85 | 0.095 | 0.03 | 32.4 | 917 |
+| ss, 1.71 V, 105 °C | 2.799 | 3.367 | 82 | 31.0 | −91.9 | 3.84 | 0.087 | 0.10 | 23.0 | 1007 |
+| ss, 1.89 V, −40 °C | 2.853 | 3.495 | 173 | 17.3 | −82.7 | 1.01 | 0.080 | 0.48 | 14.3 | 848 |
+| ss, 1.89 V, 105 °C | 2.775 | 3.352 | 122 | 25.3 | −85.1 | 3.94 | 0.119 | 0.23 | 23.7 | 949 |
+| ff, 1.71 V, −40 °C | 3.020 | 3.603 | 281 | 24.2 | −83.4 | 5.49 | 0.106 | 0.14 | 17.8 | 926 |
+| ff, 1.71 V, 105 °C | 2.945 | 3.427 | 103 | 26.4 | −93.6 | 1.52 | 0.090 | 0.05 | 31.1 | 969 |
+| ff, 1.89 V, −40 °C | 3.001 | 3.561 | 260 | 14.6 | −83.1 | 5.15 | 0.119 | 0.16 | 18.3 | 853 |
+| ff, 1.89 V, 105 °C | 2.917 | 3.404 | 147 | 20.2 | −87.7 | 1.85 | 0.095 | 0.03 | 32.4 | 917 |
 
 The bias start column is the time for the oscillator's reference to reach 90% of its final value after a 1 µs supply ramp.
+
+The static phase and spur columns come from a later run of the pump bench alone at the eight crossings (`signoff sim -j 1 --samples 0 signoff/samdip.toml pump --corner C --at vdd=V --at temp=T`, schematic), made after the calibration moved to the nearest band at or above 3.2 GHz and to KCAL's counts at the low and mid presets. Its bands and trims run from band 3, trim 10 at ss, 1.71 V, 105 °C to band 9, trim 6 at ff, −40 °C, and both rows were met at every crossing. The other columns are from the first run; the change does not touch the oscillator, divider or bias benches.
 
 Two findings stay open:
 
