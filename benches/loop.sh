@@ -49,12 +49,31 @@ awk '/^\.subckt sky130_fd_sc_hd__clkinv_4 /,/^\.ends/' \
     "$pdk/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$dir/phy_buffer.spice"
 [ -s "$dir/phy_buffer.spice" ] || fail "sky130_fd_sc_hd__clkinv_4 not found under $pdk"
 
-# Runs one deck and checks that its record reaches the stop time.
-simulate() {
-    local name=$1 stop=$2
-    if ! SPICE_USERINIT_DIR=$dir ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1; then
-        fail "ngspice stopped on $name, see $dir/$name.log"
-    fi
+# RUNS
+# Every deck runs in the background and stays listed in running until it has been
+# waited on, so that a failure stops the decks still going beside it.
+declare -A running=()
+
+stop_runs() {
+    local name
+    for name in "${!running[@]}"; do
+        kill "${running[$name]}" 2> /dev/null || true
+    done
+    running=()
+}
+
+launch() {
+    local name=$1
+    SPICE_USERINIT_DIR=$dir ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 &
+    running[$name]=$!
+}
+
+# Waits for one deck and checks that its record reaches the stop time.
+finish() {
+    local name=$1 stop=$2 status=0
+    wait "${running[$name]}" || status=$?
+    unset "running[$name]"
+    [ "$status" -eq 0 ] || fail "ngspice stopped on $name, see $dir/$name.log"
     if [ -n "$stop" ]; then
         [ -s "$dir/$name.dat" ] || fail "$name wrote no record, see $dir/$name.log"
         tail -n 1 "$dir/$name.dat" | awk -v stop="$stop" '{ exit !($1 >= 0.999 * stop) }' \
@@ -62,19 +81,24 @@ simulate() {
     fi
 }
 
-# Oscillator, dividers and buffers alone, at the given bands and control levels
-# (fractions of VDD). Optional: stop time, and a step of the control voltage (V)
-# with its time.
+simulate() {
+    launch "$1"
+    finish "$1" "$2"
+}
+
+# Starts the oscillator, dividers and buffers alone, at the given bands and control
+# levels (fractions of VDD), with records in the given folder. Optional: stop time,
+# and a step of the control voltage (V) with its time. finish waits for it.
 oscillator() {
-    local name=$1 bands=$2 levels=$3 stop=${4:-16e-9} step=${5:-0} step_at=${6:-14e-9}
+    local name=$1 folder=$2 bands=$3 levels=$4 stop=${5:-16e-9} step=${6:-0} step_at=${7:-14e-9}
     local step_end
     step_end=$(awk -v t="$step_at" 'BEGIN { printf "%.6e", t + 50e-12 }')
-    mkdir -p "$dir/$name"
+    mkdir -p "$dir/$folder"
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@PHY@|$dir/phy_buffer.spice|" \
-        -e "s|@DIR@|$dir/$name|g; s|@VDD@|$vdd|g; s|@BANDS@|$bands|; s|@LEVELS@|$levels|" \
+        -e "s|@DIR@|$dir/$folder|g; s|@VDD@|$vdd|g; s|@BANDS@|$bands|; s|@LEVELS@|$levels|" \
         -e "s|@STOP@|$stop|; s|@STEP@|$step|; s|@STEP_AT@|$step_at|; s|@STEP_END@|$step_end|" \
         "$root/benches/loop/bands.sp" > "$dir/$name.sp"
-    simulate "$name" ""
+    launch "$name"
 }
 
 # Frequency of the oscillator in one record, over a window after its start-up
@@ -211,19 +235,24 @@ stop_characterisation() {
         kill -- -"$characterisation_job" 2> /dev/null || true
     fi
 }
+trap 'stop_runs; stop_characterisation' EXIT
 if [ "$mode" = substitute ]; then
     mkdir -p "$characterisation"
     SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" serial \
         > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
     characterisation_job=$!
-    trap stop_characterisation EXIT
 fi
 
 # BAND SEARCH
-# Every band at the mid preset, oscillator and divider alone
+# Every band at the mid preset, oscillator and divider alone, four bands a deck
 if [ -z "$band" ]; then
     stage "band search, 16 bands at 0.47 VDD"
-    oscillator bands "$(seq -s ' ' 0 15)" 0.47
+    for group in 0 1 2 3; do
+        oscillator "bands-$group" bands "$(seq -s ' ' $((4 * group)) $((4 * group + 3)))" 0.47
+    done
+    for group in 0 1 2 3; do
+        finish "bands-$group" ""
+    done
     echo "band,freq_hz" > "$dir/bands.csv"
     for b in $(seq 0 15); do
         freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9)
@@ -245,7 +274,12 @@ if [ -z "$band" ]; then
     # near 16 ns (tt), so these runs, which the settling run's fit comes from, are
     # measured over 60 to 70 ns. The band search keeps 10 to 16 ns.
     stage "tuning runs, band $band at $levels of VDD"
-    oscillator tuning "$band" "$levels" 70e-9
+    for level in $levels; do
+        oscillator "tuning-$level" tuning "$band" "$level" 70e-9
+    done
+    for level in $levels; do
+        finish "tuning-$level" ""
+    done
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
         freq=$(band_frequency "$dir/tuning/band-$band-$level.dat" 60e-9 70e-9)
@@ -287,8 +321,10 @@ if [ -z "$band" ]; then
             printf "%.4f\n", (level < 0.25 ? 0.25 : (level > 0.70 ? 0.70 : level)) }' "$dir/tuning.csv") \
         || fail "no control voltage for 3.2 GHz in the tuning runs"
     stage "varactor run, band $band at $lock_level of VDD"
-    oscillator varactor "$band" "$lock_level" 26e-9 0.02 14e-9
-    oscillator varactor-held "$band" "$lock_level" 26e-9 0 14e-9
+    oscillator varactor varactor "$band" "$lock_level" 26e-9 0.02 14e-9
+    oscillator varactor-held varactor-held "$band" "$lock_level" 26e-9 0 14e-9
+    finish varactor ""
+    finish varactor-held ""
     cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
         "$dir/varactor/band-$band-$lock_level.dat" "$dir/varactor-held/band-$band-$lock_level.dat" \
         | sed -n 's/^cvar_pf = //p') || cvar=""
@@ -314,12 +350,39 @@ if [ "$mode" = whole ]; then
     exit 0
 fi
 
+[ -s "$dir/tuning.csv" ] && [ -n "${cvar:-}" ] || fail "the settling run needs the tuning and varactor runs, not a fixed band"
+
+# TEN CYCLES ON TRANSISTORS
+# The whole deck in tracking, with the reference 200 ps early. It must count 32
+# oscillator cycles in every feedback cycle and, within ten reference cycles, pull
+# the error toward zero by a fifth of it or more.
+# It starts from the control voltage where the tuning curve gives 3.2 GHz rather than
+# from the settling run's, so that the two runs go side by side. The settling run's
+# oscillator is that same curve, and both voltages are printed.
+check_start=$(awk -v level="$lock_level" -v vdd="$vdd" 'BEGIN { printf "%.6f", level * vdd }')
+echo "check_start_vctrl_v = $check_start"
+printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start" > "$dir/initial-check.spice"
+# When the tank starts, the varactors lift vctrl by about 50 mV, which drains into C1
+# with about 35 ns (tt). The pre-run's edge fit starts at 100 ns, when some 3 mV are
+# left, and the tenth compared edge falls before 296 ns.
+# The run goes in a subshell with a list of decks of its own, which it stops when the
+# bench stops it.
+(
+    characterisation_job=""
+    running=()
+    trap stop_runs EXIT
+    trap 'exit 143' TERM
+    closed_loop check "$top" 6.25p 160e-9 300e-9 \
+        "meas tran supply_current avg i(vdd) from=185e-9 to=300e-9" "v(xtop.outp) v(xtop.outn)" \
+        start=track early=200e-12 release=175e-9 first_ref=161e-9 fit_from=100e-9
+) > "$dir/check-job.txt" &
+running[check-job]=$!
+
 # SETTLING RUN
 # Detector, pump, filter and bias on transistors, the oscillator and both dividers
 # one phase integrator fitted to the tuning runs above, so the step can be 20 ps.
 # At 100 ps a step could take a whole 50 ps feedback edge at once, and Newton then
 # found a false solution with a detector reset node at -2 V (ff_cold).
-[ -s "$dir/tuning.csv" ] && [ -n "${cvar:-}" ] || fail "the settling run needs the tuning and varactor runs, not a fixed band"
 awk -f "$root/benches/loop/settling_top.awk" "$top" > "$dir/settling_top.spice"
 grep -q samdip_vcofb_fit "$dir/settling_top.spice" || fail "no oscillator to replace in $top"
 grep -q 'samdip_\(vco\|divq\|c2c\|div16\)$' "$dir/settling_top.spice" && fail "settling top still holds transistors"
@@ -361,19 +424,15 @@ from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
     || fail "the model and settling records could not be compared"
 awk '{ print ($1 == "model_error_pct" ? "" : "agreement_") $0 }' "$dir/agreement.txt"
 
-# TEN CYCLES ON TRANSISTORS
-# The whole deck from the settled control voltage, in tracking, with the reference
-# 200 ps early. It must count 32 oscillator cycles in every feedback cycle and, within
-# ten reference cycles, pull the error toward zero by a fifth of it or more.
+# TEN-CYCLE FIGURES
 settled=$(mean_vctrl settling 1.8e-6 2.0e-6) || fail "no vctrl in the settling run's window"
 echo "settled_vctrl_v = $settled"
-printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$settled" "$settled" > "$dir/initial-check.spice"
-# When the tank starts, the varactors lift vctrl by about 50 mV, which drains into C1
-# with about 35 ns (tt). The pre-run's edge fit starts at 100 ns, when some 3 mV are
-# left, and the tenth compared edge falls before 296 ns.
-closed_loop check "$top" 6.25p 160e-9 300e-9 \
-    "meas tran supply_current avg i(vdd) from=185e-9 to=300e-9" "v(xtop.outp) v(xtop.outn)" \
-    start=track early=200e-12 release=175e-9 first_ref=161e-9 fit_from=100e-9
+stage "waiting for the ten-cycle run"
+status=0
+wait "${running[check-job]}" || status=$?
+unset "running[check-job]"
+[ "$status" -eq 0 ] || fail "the ten-cycle run stopped, see its messages above and $dir/check-prerun.log, $dir/check.log"
+cat "$dir/check-job.txt"
 compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/check-plan.txt")
 from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
 # What is left of the lift, and any difference between the fitted curve and the
