@@ -25,7 +25,7 @@ As the specification allows for a deck over 30 minutes, the loop bench (`benches
 
 1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.56 runs give Kvco and the trim, as KCAL will (see the trim note), and ACQ starts from the ladder level nearest 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
-3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the settling run's mean vctrl over 1.8 to 2.0 us, in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
+3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`), in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
 `locked` is 1 only when the settling run locks and the ten-cycle run shows both the count and the correction. Every run on the transistor pump also records the pump's tap0 and stops the bench unless it starts within 0.2 to 1.0 V (see the note on the pump operating point in the loop decks).
 
@@ -83,6 +83,26 @@ The `signoff sim` runs measured the ten-cycle correction without the drift. It w
 The loop bench now also characterises the blocks for the loop model, beside its own oscillator runs, and compares the model's step with the settling run. A clean-clone run of `.ci/run` at commit d416a72 on an 8-core AMD EPYC host (HOME empty) took 67 minutes in all, 310 minutes of CPU, with `make loop` running in a second clone for its first 35 minutes. The spec check took 51 minutes and the three faults 15. In that run the settling run took 451 / 438 / 467 s and the ten-cycle run 428 / 477 / 479 s of CPU at tt / ss_hot / ff_cold. `make loop` alone in a fresh clone took 35 minutes.
 
 This is over the 30 minutes that CI aims at. The loop bench is the longest path, and the model bench with its jitter sources and the fault that reruns it at every corner come next.
+
+## Runs side by side
+
+The bench now runs the decks that do not depend on each other side by side. The band search runs as four decks of four bands, the tuning runs as five decks of one level and the varactor runs as two decks. The ten-cycle run starts beside the settling run, from the control voltage where the tuning curve gives 3.2 GHz, so it no longer waits for the settling run's mean vctrl. The decks are the same as before, and at every corner the oscillator runs, the settling run and the model comparison gave the same figures as the bench before the change.
+
+At its peak, during the tuning runs, the bench runs six ngspice processes at a corner, its five tuning decks and one of the characterisation. With three corners side by side that makes 18. From the settling run on it runs two a corner, and a third while the characterisation lasts.
+
+Schematic, `signoff sim signoff/samdip.toml loop --corner C`, on an AMD EPYC host with 8 cores. The side-by-side runs of both versions shared the host with other work.
+
+| Figure | tt alone | tt / ss_hot / ff_cold side by side | before the change, side by side |
+|---|---|---|---|
+| band search (min) | 1.1 | 6.6 / 6.2 / 8.2 | 4.5 / 4.3 / 5.4 |
+| tuning runs (min) | 1.2 | 5.8 / 6.0 / 4.7 | 5.5 / 5.6 / 5.5 |
+| varactor runs (min) | 0.4 | 0.7 / 0.8 / 0.5 | 0.7 / 0.7 / 0.8 |
+| settling and ten-cycle runs (min) | 11.3 | 14.6 / 14.2 / 15.7 | 8.1 + 12.1 / 7.6 + 13.0 / 8.4 + 12.8 |
+| settling run, CPU (s) | 497 | 587 / 577 / 601 | 468 / 439 / 481 |
+| ten-cycle run, CPU (s), pre-run and run | 289 + 385 | 358 + 516 / 363 + 483 / 411 + 529 | 293 + 429 / 349 + 428 / 330 + 432 |
+| bench in all (min) | 13.9 | 27.8 / 27.2 / 29.2 | 30.9 / 31.2 / 32.7 |
+
+Alone at tt the bench took 13.9 minutes against 27.9 before, and 39 minutes of CPU with the characterisation. With three corners side by side the oscillator decks of all three, 15 to 18 processes, outnumber the cores, and the band search then took longer than the single deck had. There the saving of about 3.5 minutes a corner comes from the ten-cycle run going beside the settling run. A CI run of `.ci/run` has not been made with this bench.
 
 ## Whole deck on demand
 
