@@ -23,7 +23,7 @@ A CI run of `.ci/run` on the second host failed. The loop bench at tt had not fi
 
 As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
 
-1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.56 runs give Kvco and the trim, as KCAL will (see the trim note), and ACQ starts from the ladder level nearest 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
+1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
 3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`), in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
@@ -32,6 +32,8 @@ As the specification allows for a deck over 30 minutes, the loop bench (`benches
 The first version of the bench fitted its oscillator to tuning runs measured over 10 to 16 ns, and the whole deck then ran 0.10 to 0.24% faster than the fit, a drift of 10 to 24 ps a cycle in the ten-cycle run. With the runs measured after the frequency has settled and the pre-run fitted after the lift, the drift at tt is -1.5 ps a cycle and the run starts 199.9 ps early against the planned 200 ps.
 
 ## Recorded runs of the two-run bench
+
+The tables below predate the calibration at the low and mid presets (tt now runs band 6 at trim 6, ss_hot band 3 at trim 10 and ff_cold band 9 at trim 6) and the runs side by side.
 
 Schematic, `make loop` at tt and `bash benches/loop/sim.sh build/sim/loop_C C` at the other corners (both `signoff sim` of the loop bench), on an AMD EPYC host with 8 cores, at most two runs side by side:
 
