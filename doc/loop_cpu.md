@@ -104,7 +104,7 @@ Schematic, `signoff sim signoff/samdip.toml loop --corner C`, on an AMD EPYC hos
 | ten-cycle run, CPU (s), pre-run and run | 289 + 385 | 358 + 516 / 363 + 483 / 411 + 529 | 293 + 429 / 349 + 428 / 330 + 432 |
 | bench in all (min) | 13.9 | 27.8 / 27.2 / 29.2 | 30.9 / 31.2 / 32.7 |
 
-Alone at tt the bench took 13.9 minutes against 27.9 before, and 39 minutes of CPU with the characterisation. With three corners side by side the oscillator decks of all three, 15 to 18 processes, outnumber the cores, and the band search then took longer than the single deck had. There the saving of about 3.5 minutes a corner comes from the ten-cycle run going beside the settling run. A CI run of `.ci/run` has not been made with this bench.
+Alone at tt the bench took 13.9 minutes against 27.9 before, and 39 minutes of CPU with the characterisation. With three corners side by side the oscillator decks of all three, 15 to 18 processes, outnumber the cores, and the band search then took longer than the single deck had. There the saving of about 3.5 minutes a corner comes from the ten-cycle run going beside the settling run. A clean-clone run of `.ci/run` at commit 9c3d4d5 on the same host (HOME empty, nothing else running) took 57 minutes in all, against 67 at d416a72. The spec check took 42 minutes and the three faults 14. The model bench in that run also starts the jitter sources beside the characterisation at tt and ss_hot, and a `signoff sim` of the model bench at tt so built took 8.3 minutes of wall time with other runs on the host, with the same figures as the bench before the change. The bench before it was not timed alone.
 
 ## Whole deck on demand
 
