@@ -39,5 +39,14 @@ test-model: $(MODEL_TEST) $(MODEL_CLI)
 	$(MODEL_TEST) $(MODEL_CLI) tests/cases/model
 
 # CPU time of the step scenario, printed and not judged
+# The model's CPU a simulated microsecond beside the settling run's of make loop, on
+# the parameters that run characterised, as one ratio
 model-bench: $(MODEL_CLI)
-	$(MODEL_CLI) bench --params tests/cases/model/typical.params --runs 20
+	@log=$(LOOP_RUN)/spec/loop/tt/command.log; params=$(LOOP_RUN)/spec/loop/tt/characterisation/params.txt; \
+	test -s $$log && test -s $$params || { echo "no settling run in $(LOOP_RUN), run make loop first" >&2; exit 1; }; \
+	$(MODEL_CLI) bench --params $$params --runs 20 > $(BUILD)/model-bench.txt || exit 1; \
+	cat $(BUILD)/model-bench.txt; \
+	awk '$$1 == "cpu_ms_per_us" { model = $$3 } $$1 == "settling_cpu_s" { settling = $$3 } \
+		END { if (!(model > 0) || !(settling > 0)) { print "model-bench: a CPU figure is missing" > "/dev/stderr"; exit 1 } \
+		      printf "settling_cpu_ms_per_us = %.1f\nsettling_over_model = %.3g\n", 1e3 * settling / 3.5, 1e3 * settling / 3.5 / model }' \
+		$(BUILD)/model-bench.txt $$log

@@ -68,13 +68,14 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 
 | Command | What it does |
 |---|---|
-| `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 35 minutes on an 8-core AMD EPYC host), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
+| `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 16 minutes on an 8-core AMD EPYC host, in a fresh clone at commit 9c3d4d5), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
 | `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
 | `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
 | `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
+| `make model-bench` | after `make loop`, the loop model's CPU time a simulated microsecond beside the settling run's, on that run's parameters |
 | `make loop-whole` | runs the whole transistor deck at tt for 3.5 µs (over 30 minutes) and draws its lock plot under `build/loop_tt_whole/` |
 
 `make loop` exits 0 whenever the bench ran to its end, even where a row of the bench is missed. It fails when the bench stopped or printed no lock figure, and when matplotlib is missing. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.

@@ -78,7 +78,7 @@ The runs below are of the first version of the two-run bench, whose fit ran slow
 
 A clean-clone run of `.ci/run` at commit 55b26d8 on the second host (HOME empty) gave the same loop figures at every corner, including the pulled figures, and ended SIGNOFF OPEN with lock and faults passed. It took 76 minutes in all, of which the spec check took 73.
 
-The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. `make plots` redraws `doc/img/lock_tt.png` from its own run of the loop bench at tt, and `make loop` draws the same plot under `build/loop_tt/`. The committed figure is the one `make loop` drew in a fresh clone at commit 8b42888.
+The `signoff sim` runs measured the ten-cycle correction without the drift. It was measured again from the same records with `samdip-measure correct --drift`, as the bench now does, which gave the pulled figures above. `make plots` redraws `doc/img/lock_tt.png` from its own run of the loop bench at tt, and `make loop` draws the same plot under `build/loop_tt/`. The committed figure is the one `make plots` drew with the benches of commit 9c3d4d5 (trim 6, with the calibration at the low and mid presets).
 
 ## With the model comparison
 

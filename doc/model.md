@@ -141,7 +141,7 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 | `samdip-model lock` | `lock_time_us` 3.17, `lock_time_single_us` 3.56, `dual_speedup_pct` 11.0 |
 | `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 168.96 µs, ACQ 6.0 µs, `time_to_locked_us` 192.27, band 8, trim 9, `gain_ratio` 1.203 (the file's pump currents are round values, 100 µA at trim 8) |
 | `samdip-model step` | start error 999 ps, mean 15.8 ps and wander 1.8 ps over 1.8 to 2.0 µs |
-| `make model-bench` | about 0.2 to 0.4 ms of CPU a simulated microsecond, about 1000 events a microsecond |
+| `make model-bench` | 0.52 ms of CPU a simulated microsecond and 1135 events a microsecond on the parameters of a `make loop` run at tt, beside 144.9 s a microsecond for that run's settling run (507 s for 3.5 µs), a ratio of 2.8e5; one run on an 8-core AMD EPYC host with `make plots` running beside it |
 
 ## Logic bench
 
@@ -169,4 +169,4 @@ On `slow.params` the automatic mode is slower than the single-edge one, and over
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
 
-A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark.
+A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
