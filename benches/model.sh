@@ -17,22 +17,17 @@ fail() {
 # JITTER SOURCES AND CHARACTERISATION
 # The jitter rows hold at tt and ss_hot, so their sources, the longest part, run there
 # only, beside the characterisation.
+# They run in their own process group, so a failure ends their ngspice with them.
 sources_job=""
-# A failure ends the sources' ngspice as well as their script.
-kill_tree() {
-    local child
-    for child in $(pgrep -P "$1"); do
-        kill_tree "$child"
-    done
-    kill "$1" 2> /dev/null || true
-}
 stop_sources() {
-    [ -z "$sources_job" ] || kill_tree "$sources_job"
+    if [ -n "$sources_job" ] && kill -0 "$sources_job" 2> /dev/null; then
+        kill -- -"$sources_job" 2> /dev/null || true
+    fi
 }
 trap stop_sources EXIT
 case $SIGNOFF_CORNER in
     tt|ss_hot)
-        bash "$root/benches/model/jitter.sh" sources &
+        setsid bash "$root/benches/model/jitter.sh" sources &
         sources_job=$!
         ;;
 esac

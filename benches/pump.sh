@@ -129,8 +129,10 @@ echo "band_runs = $(wc -l < "$run/bands.csv")"
 preset_low=$(volts "0.39 * $vdd")
 preset_high=$(volts "0.56 * $vdd")
 oscillator presets "$band" "$preset_low $preset_high"
-kcal=$(awk -v low="$(osc_freq "$band" "$preset_low")" -v high="$(osc_freq "$band" "$mid")" \
-    -v vl="$preset_low" -v vh="$mid" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+freq_low=$(osc_freq "$band" "$preset_low")
+freq_mid=$(osc_freq "$band" "$mid")
+kcal=$(awk -v low="$freq_low" -v high="$freq_mid" -v vl="$preset_low" -v vh="$mid" \
+    'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
 trim=$(awk -v k="$kcal" -v vdd="$vdd" 'BEGIN {
     if (!(k > 0)) exit 1
     code = int(8 + log(150e6 * 1.8 / (k * vdd)) / log(1.065) + 0.5)
@@ -234,8 +236,7 @@ echo "kvco_used = $(awk -v k="$kvco" 'BEGIN { printf "%.2f", k / 1e6 }')"
 # points where the loop works: the presets, the search's pair, and a pair 30 mV either
 # side of the 3.2 GHz point that the low and mid presets predict. Points within 10 mV
 # of one already kept are dropped.
-lock=$(awk -v fl="$(osc_freq "$band" "$preset_low")" -v fm="$(osc_freq "$band" "$mid")" -v vl="$preset_low" \
-    -v vm="$mid" -v f="$target" 'BEGIN { v = vl + (f - fl) * (vm - vl) / (fm - fl)
+lock=$(awk -v fl="$freq_low" -v fm="$freq_mid" -v vl="$preset_low" -v vm="$mid" -v f="$target" 'BEGIN { v = vl + (f - fl) * (vm - vl) / (fm - fl)
         if (v < vl - 0.15) v = vl - 0.15; if (v > vm + 0.15) v = vm + 0.15; printf "%.4f", v }')
 oscillator lock "$band" "$(volts "$lock - 0.03") $(volts "$lock + 0.03")"
 for level in "low $preset_low" "mid $mid" "high $preset_high" "search_below $below" "search_above $above" \
