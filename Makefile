@@ -5,12 +5,13 @@ CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
 .PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean
 
-all: measure model
+all: measure model gds
 
 include measure/measure.mk
 include rtl/rtl.mk
 include model/model.mk
 include tools/gmid/gmid.mk
+include layout/layout.mk
 
 test: test-measure test-model test-logic test-benches
 
@@ -65,6 +66,7 @@ plots: all
 		--title "Lock transient, $(LOOP_TITLE), make plots"
 	$(MAKE) phase-noise
 	cp $(PHASE_NOISE_RUN)/phase_noise_tt.png doc/img/phase_noise_tt.png
+	$(LAYOUT_PYTHON) layout/plot_samdip_divq.py $(DIVQ_GDS) doc/img/layout_samdip_divq.png
 
 # Model parameters of each corner for the logic bench, from the model bench's characterisation.
 # The files under tests/cases/model are generated here and committed.
@@ -85,8 +87,9 @@ model-params: all
 crossings: all
 	bash tools/crossings.sh $(BUILD)/crossings
 
+# The virtual environment stays, so the layout needs no second install
 clean:
-	rm -rf $(BUILD)
+	find $(BUILD) -mindepth 1 -maxdepth 1 ! -name venv -exec rm -rf {} + 2>/dev/null || true
 
 # Phase noise of the locked output by source at tt, from the model bench's jitter estimate
 PHASE_NOISE_RUN := $(BUILD)/phase_noise
