@@ -50,13 +50,4 @@ XMls2 qp qn tsh vss sky130_fd_pr__nfet_01v8 L=0.15 W=8 nf=2 ad=1.16 as=2.32 pd=8
 XRsp vdd qp vss sky130_fd_pr__res_high_po w=2 l=2.2 $ 560 ohm, 0.6 V swing
 XRsn vdd qn vss sky130_fd_pr__res_high_po w=2 l=2.2 $ 560 ohm, 0.6 V swing
 
-* WIRE LOADS
-Cwckp ckpg vss 6f $ wire estimate
-Cwckn ckng vss 6f $ wire estimate
-Cwip ip vss 4f $ wire estimate
-Cwin in vss 4f $ wire estimate
-Cwqp qp vss 4f $ wire estimate
-Cwqn qn vss 4f $ wire estimate
-Cwtm tm vss 2f $ wire estimate
-Cwts ts vss 2f $ wire estimate
 .ends samdip_divq
