@@ -456,7 +456,11 @@ CLOCK_BUS = {"ckng": grid(CLOCK_MIDDLE - 0.25), "ckpg": grid(CLOCK_MIDDLE + 0.25
 X_TAIL = 4.2
 X_CLOCK = 6.6
 X_PAIR = (6.6, 11.15)
-X_LOAD = (14.0, 16.6)
+X_LOADS = [(-6.5, None), (-3.9, "ip"), (-1.3, "qn"), (1.3, "qp"), (3.9, "in"), (6.5, None)]
+X_LADDER = -19.135
+X_HEADER = 9.0
+X_SWITCH = 11.6
+X_BUS = 12.0
 
 # riser columns of one half
 X_TS = 4.6
@@ -527,16 +531,6 @@ def latch(cell, nets):
     link(cell, X_TST, [tst_p, tst_y])
     link(cell, X_TSH, [tsh_p, tsh_y])
 
-    # loads
-    polys = []
-    for x, net in zip(X_LOAD, ("qp", "qn")):
-        load = high_po(cell, x, Y_LOAD)
-        polys.append(load["poly"])
-        pad = load["b"]["rect"]
-        rectangle(cell, "met1", x - 0.2, BUS[n(net)] - 0.2, x + 0.2, pad[1] + 0.2)
-        via1(cell, x, BUS[n(net)])
-    resistor_implants(cell, bounding(polys), "rpm")
-
 
 def tail_capacitor(cell, riser):
     """A 10 x 10 MIM over the tail, its plate on vss, its top plate taken to a centre riser."""
@@ -605,7 +599,7 @@ def build():
     for name, y in CLOCK_BUS.items():
         track(cell, y, -(X_CLOCK_TOP + 0.5), X_CLOCK_TOP + 0.5)
     for y in BUS.values():
-        track(cell, y, -(X_LOAD[1] + 0.4), X_LOAD[1] + 0.4)
+        track(cell, y, -X_BUS, X_BUS)
 
     clock_coupling(cell)
     clock_coupling(mirror)
@@ -613,40 +607,61 @@ def build():
     link(cell, X_CKPG, [13.5, CLOCK_BUS["ckpg"]])
     link(cell, X_CKNG, [13.5, CLOCK_BUS["ckng"]])
 
-    # CLOCK BIAS LADDER, HEADER, MIRROR SWITCH
-    ladder = xhigh_ladder(cell, -4.98, Y_LOAD)
+    # LOADS, COMMON CENTROID BETWEEN DUMMIES
+    polys = []
+    for x, net in X_LOADS:
+        load = high_po(cell, x, Y_LOAD)
+        polys.append(load["poly"])
+        bottom, top = load["b"]["rect"], load["a"]["rect"]
+        if net is None:
+            rectangle(cell, "met1", bottom[0], bottom[1], top[2], top[3])
+            continue
+        rectangle(cell, "met1", x - 0.2, BUS[net] - 0.2, x + 0.2, bottom[1] + 0.2)
+        via1(cell, x, BUS[net])
+    resistor_implants(cell, bounding(polys), "rpm")
+
+    # CLOCK BIAS LADDER
+    ladder = xhigh_ladder(cell, X_LADDER, Y_LOAD)
     nodes = ladder["nodes"]
     vss_end = nodes[0]["rect"]
     rectangle(cell, "met1", ladder["dummies"][0][0], tap_met1_top(4) - 0.1, vss_end[2], vss_end[1] + 0.3)
     right_dummy = ladder["dummies"][1]
     rectangle(cell, "met1", right_dummy[0], tap_met1_top(4) - 0.1, right_dummy[2], right_dummy[1] + 0.3)
-    vclk_node = nodes[7]["rect"]
-    stack12(cell, X_VCLK, 53.6)
+    vclk_x = (nodes[7]["rect"][0] + nodes[7]["rect"][2]) / 2
+    rectangle(cell, "met1", vclk_x - 0.16, 53.4, vclk_x + 0.16, 53.8)
+    via1(cell, vclk_x, 53.6)
+    track(cell, 53.6, vclk_x - 0.2, X_VCLK + 0.2)
     link(cell, X_VCLK, [3.25, 53.6])
 
-    header = strip(cell, 7.0, Y_TOP, 4.0, L_FAST, ["vdd", "vtop"], ["pd"], {"pd": "bottom"},
+    # HEADER
+    header = strip(cell, X_HEADER, Y_TOP, 4.0, L_FAST, ["vdd", "vtop"], ["pd"], {"pd": "bottom"},
                    tracks={"vtop": [51.6]}, reach={"vdd": Y_VDD[0] + 0.3})[0]
-    rectangle(cell, "psdm", *grow((7.0, Y_TOP, 7.73, Y_TOP + 4.0), 0.125))
-    ntap = tap_box(cell, 8.3, Y_TOP, 8.71, Y_TOP + 4.0, implant="nsdm")
+    header_diff = (X_HEADER, Y_TOP, X_HEADER + 2 * SD + L_FAST, Y_TOP + 4.0)
+    rectangle(cell, "psdm", *grow(header_diff, 0.125))
+    ntap_x = X_HEADER + 1.3
+    ntap = tap_box(cell, ntap_x, Y_TOP, ntap_x + 0.41, Y_TOP + 4.0, implant="nsdm")
     rectangle(cell, "met1", ntap[0], ntap[3] - 0.1, ntap[2], Y_VDD[0] + 0.3)
-    rectangle(cell, "nwell", 7.0 - 0.18, Y_TOP - 0.18, 8.71 + 0.18, Y_TOP + 4.18)
+    rectangle(cell, "nwell", X_HEADER - 0.18, Y_TOP - 0.18, ntap_x + 0.41 + 0.18, Y_TOP + 4.18)
     vtop_node = nodes[12]["rect"]
-    rectangle(cell, "met1", vtop_node[0] - 0.03, 51.4, vtop_node[2] + 0.03, 51.8)
-    via1(cell, (vtop_node[0] + vtop_node[2]) / 2, 51.6)
-    track(cell, 51.6, (vtop_node[0] + vtop_node[2]) / 2 - 0.2, 7.75)
+    vtop_x = (vtop_node[0] + vtop_node[2]) / 2
+    rectangle(cell, "met1", vtop_x - 0.16, 51.4, vtop_x + 0.16, 51.8)
+    via1(cell, vtop_x, 51.6)
+    track(cell, 51.6, vtop_x - 0.2, header_diff[2] - SD / 2 + 0.16)
 
-    switch = strip(cell, 9.6, Y_TOP, 1.0, L_FAST, ["ib", "vss"], ["pd"], {"pd": "bottom"},
+    # MIRROR SWITCH
+    switch = strip(cell, X_SWITCH, Y_TOP, 1.0, L_FAST, ["ib", "vss"], ["pd"], {"pd": "bottom"},
                    tracks={"ib": [Y_TOP + 0.5]}, reach={"vss": 51.7})[0]
-    rectangle(cell, "nsdm", *grow((9.6, Y_TOP, 10.33, Y_TOP + 1.0), 0.125))
-    switch_tap = tap_box(cell, 9.6, 51.6, 10.95, 52.01)
-    rectangle(cell, "met1", 10.65, tap_met1_top(4) - 0.1, 10.95, switch_tap[3])
+    switch_diff = (X_SWITCH, Y_TOP, X_SWITCH + 2 * SD + L_FAST, Y_TOP + 1.0)
+    rectangle(cell, "nsdm", *grow(switch_diff, 0.125))
+    switch_tap = tap_box(cell, X_SWITCH, 51.6, X_SWITCH + 1.35, 52.01)
+    rectangle(cell, "met1", X_SWITCH + 1.05, tap_met1_top(4) - 0.1, X_SWITCH + 1.35, switch_tap[3])
     pd_y = header["pd"][2]
     track(cell, pd_y, header["pd"][0] - 0.1, switch["pd"][1] + 0.1)
-    track(cell, Y_TOP + 0.5, X_IB - 0.2, 9.745 + 0.2)
+    track(cell, Y_TOP + 0.5, X_IB - 0.2, X_SWITCH + SD / 2 + 0.2)
     link(cell, X_IB, [ib_row1, ib_row2, Y_TOP + 0.5])
 
     # SUPPLY RAIL
-    rectangle(cell, "met1", -(X_LOAD[1] + 1.2), Y_VDD[0], X_LOAD[1] + 1.2, Y_VDD[1])
+    rectangle(cell, "met1", X_LOADS[0][0] - 1.2, Y_VDD[0], ntap[2] + 0.2, Y_VDD[1])
 
     # PORTS
     middle_vdd = (Y_VDD[0] + Y_VDD[1]) / 2
@@ -655,9 +670,9 @@ def build():
     label(cell, "ckp", "met4", -10.6, Y_MIM_A + 7.0)
     label(cell, "ckn", "met4", 10.6, Y_MIM_A + 7.0)
     label(cell, "ib", "met2", -1.4, ib_row1)
-    label(cell, "pd", "met2", 8.6, pd_y)
+    label(cell, "pd", "met2", X_HEADER + 1.6, pd_y)
     for net, y in BUS.items():
-        label(cell, net, "met2", -(X_LOAD[1] + 0.1), y)
+        label(cell, net, "met2", -(X_BUS - 0.3), y)
     return library
 
 
