@@ -15,10 +15,18 @@ fail() {
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
 [ -f "$cells" ] || fail "$cells is missing"
 
+# BLOCKS
+# The drawn divider's own configuration lists it alone, so the blocks around it come from their schematics
+grep -qi "^\.subckt samdip_divq " "$SIGNOFF_NETLIST" || fail "no samdip_divq in $SIGNOFF_NETLIST"
+echo ".include \"$SIGNOFF_NETLIST\"" > "$run/blocks.spi"
+for block in samdip_vco samdip_c2c samdip_bias samdip_div16; do
+    grep -qi "^\.subckt $block " "$SIGNOFF_NETLIST" || echo ".include \"$root/analog/$block.spice\"" >> "$run/blocks.spi"
+done
+
 # DECKS
 deck() {
     sed -e "s|@HEADER@|$SIGNOFF_HEADER|" \
-        -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
+        -e "s|@NETLIST@|$run/blocks.spi|" \
         -e "s|@CELLS@|$cells|" \
         -e "s|@BENCH@|$root/benches/divq|" \
         -e "s|@V20@|$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')|g" \
