@@ -269,12 +269,26 @@ def dummy(cell, x0, y0, w, l, tie):
     return x1
 
 
-def row(cell, x0, y0, w, l, sds, gates, side, tracks=None, reach=None, tie=None, lvt=False):
-    """A strip between two dummies, with its implant and, for the clock switches, the lvtn marker."""
+def row(cell, x0, y0, w, l, sds, gates, side, tracks=None, reach=None, tie=None, lvt=False, split=False):
+    """A strip between two dummies, with its implant and, for the clock switches, the lvtn marker.
+
+    split draws the strip as two diffusions, the second the mirror of the first, with a dummy between
+    them, so that both devices of an ABBA pair get the same drain area and the same neighbours.
+    """
     dummy_width = 2 * SD + l
     left = x0 - DUMMY_GAP - dummy_width
     dummy(cell, left, y0, w, l, tie)
-    bars, (_, x1) = strip(cell, x0, y0, w, l, sds, gates, side, tracks, reach)
+    if split:
+        half = len(gates) // 2
+        bars, (_, x1) = strip(cell, x0, y0, w, l, sds[:half + 1], gates[:half], side, tracks, reach)
+        x1 = dummy(cell, x1 + DUMMY_GAP, y0, w, l, tie)
+        more, (_, x1) = strip(cell, x1 + DUMMY_GAP, y0, w, l, sds[:half + 1][::-1], gates[:half][::-1], side,
+                              tracks, reach)
+        for net, (bx0, bx1, ty) in more.items():
+            first = bars.get(net, (bx0, bx1, ty))
+            bars[net] = (min(first[0], bx0), max(first[1], bx1), ty)
+    else:
+        bars, (_, x1) = strip(cell, x0, y0, w, l, sds, gates, side, tracks, reach)
     right = dummy(cell, x1 + DUMMY_GAP, y0, w, l, tie)
     box = (left, y0, right, y0 + w)
     rectangle(cell, "nsdm", *grow(box, 0.125))
@@ -443,29 +457,34 @@ Y_TAP = [16.2, 23.57, 30.94, 39.31, 45.68]
 Y_TAIL = [17.59, 24.96]
 Y_CLOCK = 32.33
 Y_PAIR = 40.70
-BUS = {"ip": 46.65, "in": 47.15, "qp": 47.65, "qn": 48.15}
-Y_LOAD = 52.18
-Y_TOP = 50.3
-Y_VDD = (55.0, 55.9)
+BUS = {"ip": 47.0, "qp": 48.0, "in": 49.0, "qn": 50.0}
+SHIELDS = [46.5, 47.5, 48.5, 49.5, 50.5]
+BUS_TOP, BUS_BOTTOM = max(BUS.values()), min(BUS.values())
+Y_LOAD = 54.18
+Y_TOP = Y_LOAD - 1.88
+Y_VDD = (Y_LOAD + 2.82, Y_LOAD + 3.72)
 
 W_TAIL, L_TAIL, NF_TAIL = 5.0, 0.35, 23
 W_CLOCK, W_PAIR, L_FAST = 6.0, 4.0, 0.15
 CLOCK_MIDDLE = Y_CLOCK + W_CLOCK / 2
-CLOCK_BUS = {"ckng": grid(CLOCK_MIDDLE - 0.25), "ckpg": grid(CLOCK_MIDDLE + 0.25)}
+CLOCK_LOW, CLOCK_HIGH = grid(CLOCK_MIDDLE - 0.25), grid(CLOCK_MIDDLE + 0.25)
+# the clock buses cross at the centre, so each latch has its track clock on the lower one
+CLOCK_BUS = {"right": {"ckng": CLOCK_LOW, "ckpg": CLOCK_HIGH}, "left": {"ckpg": CLOCK_LOW, "ckng": CLOCK_HIGH}}
 
 X_TAIL = 4.2
 X_CLOCK = 6.6
-X_PAIR = (6.6, 11.15)
+X_PAIR = (6.6, 12.75)
 X_LOADS = [(-6.5, None), (-3.9, "ip"), (-1.3, "qn"), (1.3, "qp"), (3.9, "in"), (6.5, None)]
 X_LADDER = -19.135
 X_HEADER = 9.0
 X_SWITCH = 11.6
-X_BUS = 12.0
+X_BUS = 13.6
+X_SHIELD = 14.6
 
 # riser columns of one half
 X_TS = 4.6
 X_IP, X_IN, X_TST = 6.0, 7.0, 8.0
-X_QN, X_QP, X_TSH = 10.6, 11.6, 12.6
+X_QN, X_QP, X_TSH = 12.2, 13.2, 14.2
 X_CLOCK_TOP, X_CLOCK_BOTTOM = 9.0, 7.0
 # centre risers
 X_CKPG, X_VCLK, X_CKNG, X_IB = -0.75, 0.0, 0.75, -2.25
@@ -475,7 +494,7 @@ def tap_met1_top(index):
     return Y_TAP[index] + TAP_HEIGHT / 2 + 0.16
 
 
-def latch(cell, nets):
+def latch(cell, nets, clock_bus):
     """One latch in slave coordinates; nets renames the slave's nets for the master."""
     def n(name):
         return nets.get(name, name)
@@ -503,8 +522,8 @@ def latch(cell, nets):
     top_bar, bottom_bar = bars["ckng"], bars["ckpg"]
     track(cell, top_bar[2], top_bar[0] - 0.1, top_bar[1] + 0.1)
     track(cell, bottom_bar[2], X_CLOCK_BOTTOM - 0.2, bottom_bar[1] + 0.1)
-    link(cell, X_CLOCK_TOP, [top_bar[2], CLOCK_BUS[n("ckng")]])
-    link(cell, X_CLOCK_BOTTOM, [bottom_bar[2], CLOCK_BUS[n("ckpg")]])
+    link(cell, X_CLOCK_TOP, [top_bar[2], clock_bus[n("ckng")]])
+    link(cell, X_CLOCK_BOTTOM, [bottom_bar[2], clock_bus[n("ckpg")]])
     link(cell, X_TS, [ts_y] + tail_tracks)
 
     # input and latch pairs, ABBA each
@@ -512,11 +531,13 @@ def latch(cell, nets):
     tracks = {"tst": [tst_p], "tsh": [tsh_p], "qn": [qn_p], "qp": [qp_p]}
     pair_tie = tap_met1_top(3) - 0.05
     ds, ds_box = row(cell, X_PAIR[0], Y_PAIR, W_PAIR, L_FAST, ["qn", "tst", "qp", "tst", "qn"],
-                     ["ip", "in", "in", "ip"], {"ip": "top", "in": "bottom"}, tracks=tracks, tie=pair_tie)
+                     ["ip", "in", "in", "ip"], {"ip": "top", "in": "bottom"}, tracks=tracks, tie=pair_tie,
+                     split=True)
     ls, ls_box = row(cell, X_PAIR[1], Y_PAIR, W_PAIR, L_FAST, ["qn", "tsh", "qp", "tsh", "qn"],
-                     ["qp", "qn", "qn", "qp"], {"qp": "top", "qn": "bottom"}, tracks=tracks, tie=pair_tie)
+                     ["qp", "qn", "qn", "qp"], {"qp": "top", "qn": "bottom"}, tracks=tracks, tie=pair_tie,
+                     split=True)
     rectangle(cell, "nsdm", ds_box[2], ds_box[1] - 0.125, ls_box[0], ds_box[3] + 0.125)
-    track(cell, tst_p, X_PAIR[0] - 0.1, X_TST + 0.9)
+    track(cell, tst_p, X_PAIR[0] - 0.1, ds_box[2] - 0.9)
     track(cell, tsh_p, X_PAIR[1] - 0.1, ls_box[2] - 0.9)
     track(cell, qn_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
     track(cell, qp_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
@@ -524,10 +545,11 @@ def latch(cell, nets):
     track(cell, ds["in"][2], X_IN - 0.2, ds["in"][1] + 0.1)
     track(cell, ls["qp"][2], ls["qp"][0] - 0.1, ls["qp"][1] + 0.1)
     track(cell, ls["qn"][2], X_QN - 0.2, ls["qn"][1] + 0.1)
-    link(cell, X_IP, [ds["ip"][2], BUS[n("ip")]])
-    link(cell, X_IN, [ds["in"][2], BUS[n("in")]])
-    link(cell, X_QN, [ls["qn"][2], qn_p, BUS[n("qn")]])
-    link(cell, X_QP, [qp_p, ls["qp"][2], BUS[n("qp")]])
+    # every riser runs to the top data track, whichever track it lands on
+    link(cell, X_IP, [ds["ip"][2], BUS[n("ip")]], high=BUS_TOP)
+    link(cell, X_IN, [ds["in"][2], BUS[n("in")]], high=BUS_TOP)
+    link(cell, X_QN, [ls["qn"][2], qn_p, BUS[n("qn")]], high=BUS_TOP)
+    link(cell, X_QP, [qp_p, ls["qp"][2], BUS[n("qp")]], high=BUS_TOP)
     link(cell, X_TST, [tst_p, tst_y])
     link(cell, X_TSH, [tsh_p, tsh_y])
 
@@ -576,8 +598,8 @@ def build():
     mirror = Mirrored(cell)
 
     # LATCHES
-    latch(cell, {})
-    latch(mirror, MASTER)
+    latch(cell, {}, CLOCK_BUS["right"])
+    latch(mirror, MASTER, CLOCK_BUS["left"])
     tail_capacitor(cell, X_VCLK)
     tail_capacitor(mirror, -X_IB)
 
@@ -596,16 +618,37 @@ def build():
     rectangle(cell, "met1", -0.175, ib_row1 - 0.16, 0.45, ib_row1 + 0.16)
     for y in (ib_row1, ib_row2):
         track(cell, y, -(X_TAIL + 15.2), X_TAIL + 15.2)
-    for name, y in CLOCK_BUS.items():
-        track(cell, y, -(X_CLOCK_TOP + 0.5), X_CLOCK_TOP + 0.5)
+
+    # CLOCK BUSES, CROSSING AT THE CENTRE
+    # ckpg jogs on met2 and ckng on met1, as mirror images
+    end = X_CLOCK_TOP + 0.5
+    track(cell, CLOCK_LOW, -end, 0.15)
+    rectangle(cell, "met2", -0.15, CLOCK_LOW, 0.15, CLOCK_HIGH)
+    track(cell, CLOCK_HIGH, -0.15, end)
+    track(cell, CLOCK_LOW, 0.33, end)
+    track(cell, CLOCK_HIGH, -end, -0.33)
+    rectangle(cell, "met1", -0.15, CLOCK_LOW - 0.15, 0.66, CLOCK_LOW + 0.15)
+    rectangle(cell, "met1", -0.15, CLOCK_LOW - 0.15, 0.15, CLOCK_HIGH + 0.15)
+    rectangle(cell, "met1", -0.66, CLOCK_HIGH - 0.15, 0.15, CLOCK_HIGH + 0.15)
+    via1(cell, 0.5, CLOCK_LOW)
+    via1(cell, -0.5, CLOCK_HIGH)
+
+    # DATA BUS BETWEEN VSS SHIELDS
     for y in BUS.values():
         track(cell, y, -X_BUS, X_BUS)
+    for y in SHIELDS:
+        track(cell, y, -X_SHIELD - 0.2, X_SHIELD + 0.2)
+    for side in (-1, 1):
+        rectangle(cell, "met1", side * (X_SHIELD - 0.15), tap_met1_top(4) - 0.1, side * (X_SHIELD + 0.15),
+                  SHIELDS[-1] + 0.2)
+        for y in SHIELDS:
+            via1(cell, side * X_SHIELD, y)
 
     clock_coupling(cell)
     clock_coupling(mirror)
     stack12(cell, X_VCLK, 3.25)
-    link(cell, X_CKPG, [13.5, CLOCK_BUS["ckpg"]])
-    link(cell, X_CKNG, [13.5, CLOCK_BUS["ckng"]])
+    link(cell, X_CKPG, [13.5, CLOCK_LOW])
+    link(cell, X_CKNG, [13.5, CLOCK_LOW])
 
     # LOADS, COMMON CENTROID BETWEEN DUMMIES
     polys = []
@@ -616,7 +659,7 @@ def build():
         if net is None:
             rectangle(cell, "met1", bottom[0], bottom[1], top[2], top[3])
             continue
-        rectangle(cell, "met1", x - 0.2, BUS[net] - 0.2, x + 0.2, bottom[1] + 0.2)
+        rectangle(cell, "met1", x - 0.2, BUS_BOTTOM - 0.2, x + 0.2, bottom[1] + 0.2)
         via1(cell, x, BUS[net])
     resistor_implants(cell, bounding(polys), "rpm")
 
@@ -628,14 +671,16 @@ def build():
     right_dummy = ladder["dummies"][1]
     rectangle(cell, "met1", right_dummy[0], tap_met1_top(4) - 0.1, right_dummy[2], right_dummy[1] + 0.3)
     vclk_x = (nodes[7]["rect"][0] + nodes[7]["rect"][2]) / 2
-    rectangle(cell, "met1", vclk_x - 0.16, 53.4, vclk_x + 0.16, 53.8)
-    via1(cell, vclk_x, 53.6)
-    track(cell, 53.6, vclk_x - 0.2, X_VCLK + 0.2)
-    link(cell, X_VCLK, [3.25, 53.6])
+    vclk_y = Y_LOAD + 1.42
+    rectangle(cell, "met1", vclk_x - 0.16, vclk_y - 0.2, vclk_x + 0.16, vclk_y + 0.2)
+    via1(cell, vclk_x, vclk_y)
+    track(cell, vclk_y, vclk_x - 0.2, X_VCLK + 0.2)
+    link(cell, X_VCLK, [3.25, vclk_y])
 
     # HEADER
+    vtop_y = Y_LOAD - 0.58
     header = strip(cell, X_HEADER, Y_TOP, 4.0, L_FAST, ["vdd", "vtop"], ["pd"], {"pd": "bottom"},
-                   tracks={"vtop": [51.6]}, reach={"vdd": Y_VDD[0] + 0.3})[0]
+                   tracks={"vtop": [vtop_y]}, reach={"vdd": Y_VDD[0] + 0.3})[0]
     header_diff = (X_HEADER, Y_TOP, X_HEADER + 2 * SD + L_FAST, Y_TOP + 4.0)
     rectangle(cell, "psdm", *grow(header_diff, 0.125))
     ntap_x = X_HEADER + 1.3
@@ -644,21 +689,23 @@ def build():
     rectangle(cell, "nwell", X_HEADER - 0.18, Y_TOP - 0.18, ntap_x + 0.41 + 0.18, Y_TOP + 4.18)
     vtop_node = nodes[12]["rect"]
     vtop_x = (vtop_node[0] + vtop_node[2]) / 2
-    rectangle(cell, "met1", vtop_x - 0.16, 51.4, vtop_x + 0.16, 51.8)
-    via1(cell, vtop_x, 51.6)
-    track(cell, 51.6, vtop_x - 0.2, header_diff[2] - SD / 2 + 0.16)
+    rectangle(cell, "met1", vtop_x - 0.16, vtop_y - 0.2, vtop_x + 0.16, vtop_y + 0.2)
+    via1(cell, vtop_x, vtop_y)
+    track(cell, vtop_y, vtop_x - 0.2, header_diff[2] - SD / 2 + 0.16)
 
     # MIRROR SWITCH
     switch = strip(cell, X_SWITCH, Y_TOP, 1.0, L_FAST, ["ib", "vss"], ["pd"], {"pd": "bottom"},
-                   tracks={"ib": [Y_TOP + 0.5]}, reach={"vss": 51.7})[0]
+                   tracks={"ib": [Y_TOP + 0.5]}, reach={"vss": Y_TOP + 1.4})[0]
     switch_diff = (X_SWITCH, Y_TOP, X_SWITCH + 2 * SD + L_FAST, Y_TOP + 1.0)
     rectangle(cell, "nsdm", *grow(switch_diff, 0.125))
-    switch_tap = tap_box(cell, X_SWITCH, 51.6, X_SWITCH + 1.35, 52.01)
+    switch_tap = tap_box(cell, X_SWITCH, Y_TOP + 1.3, X_SWITCH + 1.35, Y_TOP + 1.3 + TAP_HEIGHT)
     rectangle(cell, "met1", X_SWITCH + 1.05, tap_met1_top(4) - 0.1, X_SWITCH + 1.35, switch_tap[3])
     pd_y = header["pd"][2]
     track(cell, pd_y, header["pd"][0] - 0.1, switch["pd"][1] + 0.1)
-    track(cell, Y_TOP + 0.5, X_IB - 0.2, X_SWITCH + SD / 2 + 0.2)
-    link(cell, X_IB, [ib_row1, ib_row2, Y_TOP + 0.5])
+    # ib rises on both sides of the centre and passes under all four loads alike
+    track(cell, Y_TOP + 0.5, X_LOADS[1][0] - 1.2, X_SWITCH + SD / 2 + 0.2)
+    for x in (X_IB, -X_IB):
+        link(cell, x, [ib_row1, ib_row2, Y_TOP + 0.5])
 
     # SUPPLY RAIL
     rectangle(cell, "met1", X_LOADS[0][0] - 1.2, Y_VDD[0], ntap[2] + 0.2, Y_VDD[1])
