@@ -478,13 +478,13 @@ X_LOADS = [(-6.5, None), (-3.9, "ip"), (-1.3, "qn"), (1.3, "qp"), (3.9, "in"), (
 X_LADDER = -19.135
 X_HEADER = 9.0
 X_SWITCH = 11.6
-X_BUS = 13.6
-X_SHIELD = 14.6
+X_BUS = 14.6
+X_SHIELD = 15.6
 
 # riser columns of one half
 X_TS = 4.6
-X_IP, X_IN, X_TST = 6.0, 7.0, 8.0
-X_QN, X_QP, X_TSH = 12.2, 13.2, 14.2
+X_IP, X_TST, X_IN = 7.0, 8.0, 9.0
+X_QN, X_TSH, X_QP = 12.2, 13.2, 14.2
 X_CLOCK_TOP, X_CLOCK_BOTTOM = 9.0, 7.0
 # centre risers
 X_CKPG, X_VCLK, X_CKNG, X_IB = -0.75, 0.0, 0.75, -2.25
@@ -527,7 +527,9 @@ def latch(cell, nets, clock_bus):
     link(cell, X_TS, [ts_y] + tail_tracks)
 
     # input and latch pairs, ABBA each
-    tst_p, qn_p, qp_p, tsh_p = local_tracks(Y_PAIR, W_PAIR, 4)
+    # the tail tracks share the middle height, so qn and qp each have one of them beside it
+    qn_p, tail_p, qp_p = local_tracks(Y_PAIR, W_PAIR, 3)
+    tst_p = tsh_p = tail_p
     tracks = {"tst": [tst_p], "tsh": [tsh_p], "qn": [qn_p], "qp": [qp_p]}
     pair_tie = tap_met1_top(3) - 0.05
     ds, ds_box = row(cell, X_PAIR[0], Y_PAIR, W_PAIR, L_FAST, ["qn", "tst", "qp", "tst", "qn"],
@@ -541,17 +543,18 @@ def latch(cell, nets, clock_bus):
     track(cell, tsh_p, X_PAIR[1] - 0.1, ls_box[2] - 0.9)
     track(cell, qn_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
     track(cell, qp_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
-    track(cell, ds["ip"][2], X_IP - 0.2, ds["ip"][1] + 0.1)
-    track(cell, ds["in"][2], X_IN - 0.2, ds["in"][1] + 0.1)
-    track(cell, ls["qp"][2], ls["qp"][0] - 0.1, ls["qp"][1] + 0.1)
-    track(cell, ls["qn"][2], X_QN - 0.2, ls["qn"][1] + 0.1)
-    # every riser runs to the top data track, whichever track it lands on
-    link(cell, X_IP, [ds["ip"][2], BUS[n("ip")]], high=BUS_TOP)
-    link(cell, X_IN, [ds["in"][2], BUS[n("in")]], high=BUS_TOP)
-    link(cell, X_QN, [ls["qn"][2], qn_p, BUS[n("qn")]], high=BUS_TOP)
-    link(cell, X_QP, [qp_p, ls["qp"][2], BUS[n("qp")]], high=BUS_TOP)
-    link(cell, X_TST, [tst_p, tst_y])
-    link(cell, X_TSH, [tsh_p, tsh_y])
+    for bar, x in ((ds["ip"], X_IP), (ds["in"], X_IN), (ls["qp"], X_QP), (ls["qn"], X_QN)):
+        track(cell, bar[2], min(bar[0] - 0.1, x - 0.2), max(bar[1] + 0.1, x + 0.2))
+    # RISERS
+    # Every riser spans from the lower gate bar to the top data track, and a tail riser to the upper
+    # gate bar, so that p and n cross the same tracks.
+    low, high = ds["in"][2], ds["ip"][2]
+    link(cell, X_IP, [high, BUS[n("ip")]], low=low, high=BUS_TOP)
+    link(cell, X_IN, [low, BUS[n("in")]], high=BUS_TOP)
+    link(cell, X_QN, [low, qn_p, BUS[n("qn")]], high=BUS_TOP)
+    link(cell, X_QP, [qp_p, high, BUS[n("qp")]], low=low, high=BUS_TOP)
+    link(cell, X_TST, [tst_p, tst_y], high=high)
+    link(cell, X_TSH, [tsh_p, tsh_y], high=high)
 
 
 def tail_capacitor(cell, riser):
@@ -657,11 +660,16 @@ def build():
         polys.append(load["poly"])
         bottom, top = load["b"]["rect"], load["a"]["rect"]
         if net is None:
-            rectangle(cell, "met1", bottom[0], bottom[1], top[2], top[3])
+            # a dummy is shorted at its outer edge, so its inner side looks like a load's
+            outer = bottom[0] if x < 0 else bottom[2] - 0.3
+            rectangle(cell, "met1", outer, bottom[1], outer + 0.3, top[3])
             continue
         rectangle(cell, "met1", x - 0.2, BUS_BOTTOM - 0.2, x + 0.2, bottom[1] + 0.2)
         via1(cell, x, BUS[net])
     resistor_implants(cell, bounding(polys), "rpm")
+    for index in range(len(X_LOADS) - 1):
+        x = (X_LOADS[index][0] + X_LOADS[index + 1][0]) / 2
+        rectangle(cell, "met1", x - 0.15, Y_LOAD - 3.3, x + 0.15, Y_VDD[0] + 0.1)
 
     # CLOCK BIAS LADDER
     ladder = xhigh_ladder(cell, X_LADDER, Y_LOAD)
