@@ -529,8 +529,7 @@ def latch(cell, nets, clock_bus):
     # input and latch pairs, ABBA each
     # the tail tracks share the middle height, so qn and qp each have one of them beside it
     qn_p, tail_p, qp_p = local_tracks(Y_PAIR, W_PAIR, 3)
-    tst_p = tsh_p = tail_p
-    tracks = {"tst": [tst_p], "tsh": [tsh_p], "qn": [qn_p], "qp": [qp_p]}
+    tracks = {"tst": [tail_p], "tsh": [tail_p], "qn": [qn_p], "qp": [qp_p]}
     pair_tie = tap_met1_top(3) - 0.05
     ds, ds_box = row(cell, X_PAIR[0], Y_PAIR, W_PAIR, L_FAST, ["qn", "tst", "qp", "tst", "qn"],
                      ["ip", "in", "in", "ip"], {"ip": "top", "in": "bottom"}, tracks=tracks, tie=pair_tie,
@@ -539,22 +538,23 @@ def latch(cell, nets, clock_bus):
                      ["qp", "qn", "qn", "qp"], {"qp": "top", "qn": "bottom"}, tracks=tracks, tie=pair_tie,
                      split=True)
     rectangle(cell, "nsdm", ds_box[2], ds_box[1] - 0.125, ls_box[0], ds_box[3] + 0.125)
-    track(cell, tst_p, X_PAIR[0] - 0.1, ds_box[2] - 0.9)
-    track(cell, tsh_p, X_PAIR[1] - 0.1, ls_box[2] - 0.9)
+    track(cell, tail_p, X_PAIR[0] - 0.1, ds_box[2] - 0.9)
+    track(cell, tail_p, X_PAIR[1] - 0.1, ls_box[2] - 0.9)
     track(cell, qn_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
     track(cell, qp_p, X_PAIR[0] - 0.1, ls_box[2] - 0.9)
     for bar, x in ((ds["ip"], X_IP), (ds["in"], X_IN), (ls["qp"], X_QP), (ls["qn"], X_QN)):
         track(cell, bar[2], min(bar[0] - 0.1, x - 0.2), max(bar[1] + 0.1, x + 0.2))
-    # RISERS
-    # Every riser spans from the lower gate bar to the top data track, and a tail riser to the upper
-    # gate bar, so that p and n cross the same tracks.
+
+    # risers
+    # A data riser spans from the lower gate bar to the top data track and a tail riser up to the upper
+    # gate bar, whatever they land on, so that p and n cross the same tracks.
     low, high = ds["in"][2], ds["ip"][2]
     link(cell, X_IP, [high, BUS[n("ip")]], low=low, high=BUS_TOP)
     link(cell, X_IN, [low, BUS[n("in")]], high=BUS_TOP)
     link(cell, X_QN, [low, qn_p, BUS[n("qn")]], high=BUS_TOP)
     link(cell, X_QP, [qp_p, high, BUS[n("qp")]], low=low, high=BUS_TOP)
-    link(cell, X_TST, [tst_p, tst_y], high=high)
-    link(cell, X_TSH, [tsh_p, tsh_y], high=high)
+    link(cell, X_TST, [tail_p, tst_y], high=high)
+    link(cell, X_TSH, [tail_p, tsh_y], high=high)
 
 
 def tail_capacitor(cell, riser):
@@ -667,9 +667,14 @@ def build():
         rectangle(cell, "met1", x - 0.2, BUS_BOTTOM - 0.2, x + 0.2, bottom[1] + 0.2)
         via1(cell, x, BUS[net])
     resistor_implants(cell, bounding(polys), "rpm")
+
+    # vdd between every two loads, on li1 and met1, so that no load couples to its neighbour
     for index in range(len(X_LOADS) - 1):
         x = (X_LOADS[index][0] + X_LOADS[index + 1][0]) / 2
         rectangle(cell, "met1", x - 0.15, Y_LOAD - 3.3, x + 0.15, Y_VDD[0] + 0.1)
+        rectangle(cell, "li1", x - 0.13, Y_LOAD - 3.3, x + 0.13, Y_LOAD + 3.3)
+        for y in spread(Y_LOAD - 3.3, Y_LOAD + 3.3, MCON, 0.72):
+            rectangle(cell, "mcon", x - 0.085, y, x + 0.085, y + MCON)
 
     # CLOCK BIAS LADDER
     ladder = xhigh_ladder(cell, X_LADDER, Y_LOAD)
