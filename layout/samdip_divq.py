@@ -458,7 +458,7 @@ Y_TAIL = [17.59, 24.96]
 Y_CLOCK = 32.33
 Y_PAIR = 40.70
 BUS = {"ip": 47.0, "qp": 48.0, "in": 49.0, "qn": 50.0}
-SHIELDS = [46.5, 47.5, 48.5, 49.5, 50.5]
+SHIELDS = [46.5, 47.5, 48.5, 49.5, 50.5]  # vss, between and outside the data tracks
 BUS_TOP, BUS_BOTTOM = max(BUS.values()), min(BUS.values())
 Y_LOAD = 54.18
 Y_TOP = Y_LOAD - 1.88
@@ -481,7 +481,7 @@ X_SWITCH = 11.6
 X_BUS = 14.6
 X_SHIELD = 15.6
 
-# riser columns of one half
+# riser columns of one half; X_IP and X_IN stand above the clock risers of the same columns
 X_TS = 4.6
 X_IP, X_TST, X_IN = 7.0, 8.0, 9.0
 X_QN, X_TSH, X_QP = 12.2, 13.2, 14.2

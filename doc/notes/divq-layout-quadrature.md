@@ -2,11 +2,11 @@
 
 ## What we saw
 
-The first drawn divider put a systematic error between I and Q that the schematic does not have. All figures below are from the divq bench on the extracted layout, `signoff sim signoff/samdip_divq.toml divq --corner CORNER --out build/sim/NAME`, nominal devices.
+The first drawn divider put a systematic error between I and Q that the schematic does not have. All figures below are from the divq bench, `signoff sim signoff/samdip_divq.toml divq --corner CORNER --out build/sim/NAME`, nominal devices, on the extracted layout or with `--schematic`.
 
 | Run | quad_error_ps | rise, fall | quad_divq_ps | swing_i, swing_q |
 |---|---|---|---|---|
-| Schematic, tt (`--schematic`) | 0.15 | | 0.04 | 649, 649 mV |
+| Schematic, tt | 0.15 | 0.08, -0.02 | 0.04 | 651.0, 651.0 mV |
 | First layout, tt | 2.05 | 1.20, 1.99 | 1.29 | 634.1, 645.7 mV |
 | First layout, ss_hot | 2.97 | 2.14, 2.91 | 1.69 | 735.9, 749.1 mV |
 
@@ -32,5 +32,5 @@ The pair rows grew by 1.6 um and the block by 2 um in height, to 2405 um2.
 
 | Run | quad_error_ps | rise, fall | quad_divq_ps | swing_i, swing_q |
 |---|---|---|---|---|
-| Final layout, tt | 0.39 | 0.30, 0.32 | 0.27 | 636.1, 638.0 mV |
-| Final layout, ss_hot | 0.37 | 0.32, 0.32 | 0.25 | 739.8, 741.6 mV |
+| Final layout, tt | 0.30 | 0.24, 0.23 | 0.22 | 636.4, 637.7 mV |
+| Final layout, ss_hot | 0.28 | 0.24, 0.23 | 0.19 | 740.1, 741.2 mV |

@@ -44,8 +44,10 @@ From the divq bench on the extraction, `signoff sim signoff/samdip_divq.toml div
 
 | Corner | quad_error_ps | rise, fall | quad_divq_ps | swing_i, swing_q | divq_ma |
 |---|---|---|---|---|---|
-| tt | 0.39 | 0.30, 0.32 | 0.27 | 636.1, 638.0 mV | 2.338 |
-| ss_hot | 0.37 | 0.32, 0.32 | 0.25 | 739.8, 741.6 mV | 2.469 |
+| tt | 0.30 | 0.24, 0.23 | 0.22 | 636.4, 637.7 mV | 2.338 |
+| ss_hot | 0.28 | 0.24, 0.23 | 0.19 | 740.1, 741.2 mV | 2.469 |
+
+The schematic gives 0.15 ps, 0.04 ps and 651.0 mV on both outputs at tt, with `--schematic` on the same command.
 
 ## What moved the error
 
@@ -56,13 +58,14 @@ Each step was run at tt on the extraction with the command above.
 | First layout | 2.05 | 1.29 | 634.1, 645.7 mV |
 | Shielded data bus, clock crossover, pair drains at the diffusion ends | 0.98 | 0.52 | 637.3, 640.0 mV |
 | Dummy between the two diffusions of each pair | 0.79 | 0.66 | 636.6, 639.2 mV |
-| Shared tail track, riser order and span, vdd between the loads | 0.39 | 0.27 | 636.1, 638.0 mV |
+| Shared tail track, riser order and span, vdd on met1 between the loads | 0.39 | 0.27 | 636.1, 638.0 mV |
+| vdd on li1 as well between the loads | 0.30 | 0.22 | 636.4, 637.7 mV |
 
-The shields and the clock crossover removed most of the offset. The last step took out the difference between p and n inside each latch, which the cycle turns into a difference between I and Q.
+The shields and the clock crossover removed most of the offset. The third step took out the difference between p and n inside each latch, which the cycle turns into a difference between I and Q. We also tried the data tracks in the reverse order. It halved the spread of their ground capacitance but gave 0.33 ps at tt, so we kept the order ip, qp, in, qn from the bottom.
 
 ## What is left
 
-The largest remaining differences in the extracted pairs are 0.4 fF in the ground capacitance of the data nets (qn lowest) and 0.4 fF among the neighbour couplings of the cycle. About 0.15 fF of the latter comes from the poly bodies of neighbouring loads, which the vdd strips do not screen. The master's tail sees the ib MIM and the slave's the vclk MIM, so tm and ts differ in what they couple to but not in their total, and both plates are held by 0.2 pF.
+The largest remaining differences in the extracted pairs are 0.4 fF in the ground capacitance of the data nets (qn lowest, qp highest), 0.4 fF among the neighbour couplings of the cycle (ip-qn highest, ip-qp lowest) and 0.2 fF in their coupling to ib (ip and qp higher). About 0.15 fF of the neighbour coupling comes from the poly bodies of neighbouring loads, which the vdd strips do not screen. The master's tail sees the ib MIM and the slave's the vclk MIM, so tm and ts differ in what they couple to but not in their total, and both plates are held by 0.2 pF.
 
 ## Rules met on the way
 
