@@ -16,15 +16,18 @@ fail() {
 [ -f "$cells" ] || fail "$cells is missing"
 
 # DECKS
+# More sed expressions after the name fill a deck's own fields
 deck() {
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|" \
+    local name=$1
+    shift
+    sed "$@" -e "s|@HEADER@|$SIGNOFF_HEADER|" \
         -e "s|@NETLIST@|$SIGNOFF_NETLIST|" \
         -e "s|@CELLS@|$cells|" \
         -e "s|@BENCH@|$root/benches/divq|" \
         -e "s|@V20@|$(awk -v v="$vdd" 'BEGIN { print 0.2 * v }')|g" \
         -e "s|@V50@|$(awk -v v="$vdd" 'BEGIN { print 0.5 * v }')|g" \
         -e "s|@V80@|$(awk -v v="$vdd" 'BEGIN { print 0.8 * v }')|g" \
-        "benches/divq/$1.sp" > "$run/$1.sp"
+        "benches/divq/$name.sp" > "$run/$name.sp"
 }
 
 # sign-off's own start-up options, one thread
@@ -92,21 +95,55 @@ awk -v r="$(result clk_rise quad)" -v f="$(result clk_fall quad)" -v d="$(result
 
 # INPUT RANGE
 # A stuck or wrong-ratio divider gives too few edges or the wrong frequency, and counts as not dividing
-divides() {
-    local file=$run/range_$1.dat freq
+divides_at() {
+    local file=$1 fin=$2 pp=$3 freq
     [ -s "$file" ] || fail "$file is missing"
-    if freq=$("$measure" freq --file "$file" --signal di --from 8e-9 --to 16e-9 2> "$run/range_$1.err"); then
-        awk -v line="$freq" -v fin="$2" -v pp="$3" -v name="divides_$1" 'BEGIN {
+    if freq=$("$measure" freq --file "$file" --signal di --from 8e-9 --to 16e-9 2> "${file%.dat}.err"); then
+        awk -v line="$freq" -v fin="$fin" -v pp="$pp" 'BEGIN {
             split(line, part, " = ")
             ratio = part[2] / (fin / 2)
-            ok = (ratio > 0.998 && ratio < 1.002 && pp > 0.4)
-            printf "%s = %d\n", name, ok
+            print (ratio > 0.998 && ratio < 1.002 && pp > 0.4) ? 1 : 0
         }'
     else
-        echo "divides_$1 = 0"
+        echo 0
     fi
+}
+divides() {
+    local verdict
+    verdict=$(divides_at "$run/range_$1.dat" "$2" "$3") || exit 1
+    echo "divides_$1 = $verdict"
 }
 divides 2p8 2.8e9 "$(result swing_low range)"
 divides 3p6 3.6e9 "$(result swing_high range)"
+
+# HIGHEST INPUT FREQUENCY
+# Only on request, as the sweep takes several times the rest of the bench
+fmax_probe() {
+    local name=fmax_$1 step pp verdict
+    step=$(awk -v f="$1" 'BEGIN { printf "%.4gp", 1e6 / (50 * f) }')
+    sed -e "s|@FCK@|$1e6|" -e "s|@STEP@|$step|g" -e "s|@NAME@|$name|" "$run/fmax.sp" > "$run/$name.sp" \
+        || fail "can't write $run/$name.sp"
+    simulate "$name"
+    pp=$(result swing "$name") || exit 1
+    verdict=$(divides_at "$run/$name.dat" "$1e6" "$pp") || exit 1
+    echo "$1,$verdict,$pp" >> "$run/fmax.csv"
+    echo "$verdict"
+}
+
+case ${DIVQ_FMAX:-0} in
+    0) ;;
+    1)
+        source benches/divq/fmax.sh
+        echo "input_mhz,divides,swing_pp_v" > "$run/fmax.csv"
+        deck fmax -e "s|@CM@|$(result cm_ck quad)|" \
+            -e "s|@AMP@|$(awk -v pc="$(result swing_ck quad)" 'BEGIN { printf "%.4f", pc / 4 }')|"
+        fmax=$(fmax_search fmax_probe) || fail "the input frequency sweep stopped"
+        awk -v f="$fmax" 'BEGIN { printf "fmax_ghz = %.3f\n", f / 1000 }'
+        cat "$run"/fmax_*.cpu | awk '{ total += $1; count++ } END {
+            printf "fmax_points = %d\nfmax_cpu_s = %.1f\n", count, total
+        }'
+        ;;
+    *) fail "DIVQ_FMAX is '$DIVQ_FMAX', give 1 to sweep the input frequency or 0" ;;
+esac
 
 awk -v a="$(cat "$run/quad.cpu")" -v b="$(cat "$run/range.cpu")" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'
