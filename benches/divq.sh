@@ -14,6 +14,10 @@ fail() {
 
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
 [ -f "$cells" ] || fail "$cells is missing"
+case ${DIVQ_FMAX:=0} in
+    0 | 1) ;;
+    *) fail "DIVQ_FMAX is '$DIVQ_FMAX', give 1 to sweep the input frequency or 0" ;;
+esac
 
 # DECKS
 # More sed expressions after the name fill a deck's own fields
@@ -130,20 +134,16 @@ fmax_probe() {
     echo "$verdict"
 }
 
-case ${DIVQ_FMAX:-0} in
-    0) ;;
-    1)
-        source benches/divq/fmax.sh
-        echo "input_mhz,divides,swing_pp_v" > "$run/fmax.csv"
-        deck fmax -e "s|@CM@|$(result cm_ck quad)|" \
-            -e "s|@AMP@|$(awk -v pc="$(result swing_ck quad)" 'BEGIN { printf "%.4f", pc / 4 }')|"
-        fmax=$(fmax_search fmax_probe) || fail "the input frequency sweep stopped"
-        awk -v f="$fmax" 'BEGIN { printf "fmax_ghz = %.3f\n", f / 1000 }'
-        cat "$run"/fmax_*.cpu | awk '{ total += $1; count++ } END {
-            printf "fmax_points = %d\nfmax_cpu_s = %.1f\n", count, total
-        }'
-        ;;
-    *) fail "DIVQ_FMAX is '$DIVQ_FMAX', give 1 to sweep the input frequency or 0" ;;
-esac
+if [ "$DIVQ_FMAX" -eq 1 ]; then
+    source benches/divq/fmax.sh
+    echo "input_mhz,divides,swing_pp_v" > "$run/fmax.csv"
+    deck fmax -e "s|@CM@|$(result cm_ck quad)|" \
+        -e "s|@AMP@|$(awk -v pc="$(result swing_ck quad)" 'BEGIN { printf "%.4f", pc / 4 }')|"
+    fmax=$(fmax_search fmax_probe) || fail "the input frequency sweep stopped"
+    awk -v f="$fmax" 'BEGIN { printf "fmax_ghz = %.3f\n", f / 1000 }'
+    cat "$run"/fmax_*.cpu | awk '{ total += $1; count++ } END {
+        printf "fmax_points = %d\nfmax_cpu_s = %.1f\n", count, total
+    }'
+fi
 
 awk -v a="$(cat "$run/quad.cpu")" -v b="$(cat "$run/range.cpu")" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'

@@ -1,13 +1,12 @@
-# Sourced by benches/divq.sh and its test
-# The search asks a probe command, called with a frequency in MHz, to print 1 where the divider
-# divides and 0 where it does not. Anything else, or a probe that exits non-zero, stops the search.
-
+# SCAN, IN MHZ
 FMAX_START_MHZ=2800
 FMAX_STEP_MHZ=800
 FMAX_TOP_MHZ=20400
 FMAX_BOTTOM_MHZ=1200
 FMAX_HALVINGS=5
 
+# The probe prints 1 where the divider divides and 0 where it does not, and anything else
+# or a non-zero exit stops the search
 fmax_verdict() {
     local answer
     answer=$("$1" "$2") || { echo "fmax: the probe failed at $2 MHz" >&2; return 1; }
