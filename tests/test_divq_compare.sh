@@ -25,28 +25,28 @@ same_as_known() {
     table "$@" && diff -q "$scratch/table.md" "$cases/known.md"
 }
 with_extracted() {
-    table --run schematic tt "$cases/schematic_tt.log" --run extracted tt "$cases/$1" \
-        --run schematic ss_hot "$cases/schematic_tt.log"
+    table --run schematic tt "$cases/schematic_tt.txt" --run extracted tt "$cases/$1" \
+        --run schematic ss_hot "$cases/schematic_tt.txt"
 }
 marked_missing() {
-    with_extracted missing_fmax.log
+    with_extracted missing_fmax.txt
     grep -q '^| fmax_ghz | 5.425 | missing |' "$scratch/table.md"
 }
 
-expect 0 "known answer" same_as_known --run schematic tt "$cases/schematic_tt.log" \
-    --run extracted tt "$cases/extracted_tt.log" --run schematic ss_hot "$cases/schematic_tt.log"
-expect 0 "known answer, extracted first" same_as_known --run extracted tt "$cases/extracted_tt.log" \
-    --run schematic tt "$cases/schematic_tt.log" --run schematic ss_hot "$cases/schematic_tt.log"
-expect 1 "views swapped" same_as_known --run extracted tt "$cases/schematic_tt.log" \
-    --run schematic tt "$cases/extracted_tt.log" --run schematic ss_hot "$cases/schematic_tt.log"
-expect 1 "missing figure" with_extracted missing_fmax.log
+expect 0 "known answer" same_as_known --run schematic tt "$cases/schematic_tt.txt" \
+    --run extracted tt "$cases/extracted_tt.txt" --run schematic ss_hot "$cases/schematic_tt.txt"
+expect 0 "known answer, extracted first" same_as_known --run extracted tt "$cases/extracted_tt.txt" \
+    --run schematic tt "$cases/schematic_tt.txt" --run schematic ss_hot "$cases/schematic_tt.txt"
+expect 1 "views swapped" same_as_known --run extracted tt "$cases/schematic_tt.txt" \
+    --run schematic tt "$cases/extracted_tt.txt" --run schematic ss_hot "$cases/schematic_tt.txt"
+expect 1 "missing figure" with_extracted missing_fmax.txt
 expect 0 "missing figure still tabled" marked_missing
-expect 1 "garbled number" with_extracted garbled_divq.log
-expect 1 "line without its equals sign" with_extracted garbled_equals.log
-expect 1 "nan" with_extracted nan_quad.log
-expect 1 "figure printed twice" with_extracted twice_fmax.log
-expect 1 "missing log" with_extracted no_such.log
-expect 1 "unknown view" table --run layout tt "$cases/extracted_tt.log"
+expect 1 "garbled number" with_extracted garbled_divq.txt
+expect 1 "line without its equals sign" with_extracted garbled_equals.txt
+expect 1 "nan" with_extracted nan_quad.txt
+expect 1 "figure printed twice" with_extracted twice_fmax.txt
+expect 1 "missing log" with_extracted no_such.txt
+expect 1 "unknown view" table --run layout tt "$cases/extracted_tt.txt"
 
 # FMAX SEARCH
 source benches/divq/fmax.sh
