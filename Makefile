@@ -12,6 +12,7 @@ include rtl/rtl.mk
 include model/model.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
+include benches/divq/compare.mk
 
 test: test-measure test-model test-logic test-benches
 
@@ -20,6 +21,7 @@ test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/loop/test_cvar.sh
 	bash benches/jitter/test_checks.sh
+	bash tests/test_divq_compare.sh
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be
