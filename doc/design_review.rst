@@ -46,7 +46,9 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - high
      - A fourth buffer on Q with a matched dummy load, matched routes, and the row measured at ``clk_i`` and
        ``clk_q`` on rising and falling edges with the buffers in the mismatch run.
-     - ``divq`` bench and the ``quad_spacing`` row.
+     - ``divq`` bench and the ``quad_spacing`` row, both on the extracted divider, whose wiring is drawn to be
+       unchanged by the renaming that mirrors the slave into the master, and ``quad_spacing_corners`` at every
+       corner in the drawn divider's own configuration.
    * - DR5
      - The count difference of the calibration scales with the loop gain K, not with Ip times Kvco, and a 3-bit
        linear trim cannot span the 1.58 ratio needed.

@@ -35,7 +35,7 @@ def main(gds_path, png_path):
     width = box[1][0] - box[0][0]
     height = box[1][1] - box[0][1]
 
-    figure, axes = plt.subplots(figsize=(10, 10 * height / width + 0.6), dpi=200)
+    figure, axes = plt.subplots(figsize=(10, 10 * height / width + 0.6), dpi=110)
     handles = []
     for (layer, datatype), name, colour, alpha in STYLE:
         shapes = [p.points for p in polygons if p.layer == layer and p.datatype == datatype]
