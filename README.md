@@ -64,18 +64,21 @@ The eight crossings of process, supply and temperature are recorded in `doc/cros
 
 ## Use
 
-The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, the SKY130 kit under `$PDK_ROOT`, and Debian's `python3-matplotlib` for the plots. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, Magic and Netgen (which `signoff` runs on the drawn divider), the SKY130 kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the plots and `python3-venv`, and gdstk 1.0.2 for the layout script. Run `bash tools/venv.sh` once in a new clone: it installs gdstk from the Python registry into `build/venv`, which every make target that draws the layout uses. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
+| `bash tools/venv.sh` | once in a new clone, makes `build/venv` with gdstk 1.0.2 (`make clean` keeps it) |
 | `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 16 minutes on an 8-core AMD EPYC host, in a fresh clone at commit 9c3d4d5), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
 | `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
 | `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
-| `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them |
+| `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them, and the layout plot from the script |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
 | `make model-bench` | after `make loop`, the loop model's CPU time a simulated microsecond beside the settling run's, on that run's parameters |
+| `make gds` | draws the divider's layout, `build/gds/samdip_divq.gds`; `make layout-plot` draws it to `build/layout/samdip_divq.png` |
+| `make divq-compare` | runs the divq bench with the input frequency sweep on the schematic and the extracted divider at each corner, table in `build/divq_compare/table.md` (about 20 minutes) |
 | `make loop-whole` | runs the whole transistor deck at tt for 3.5 µs (over 30 minutes) and draws its lock plot under `build/loop_tt_whole/` |
 
 `make loop` exits 0 whenever the bench ran to its end, even where a row of the bench is missed. It fails when the bench stopped or printed no lock figure, and when matplotlib is missing. `.ci/run` installs what it needs, builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
@@ -85,12 +88,13 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block, and `samdip_top` |
+| `layout/` | the divider's layout script and its plot generator |
 | `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `model`, `loop`, `logic`), the jitter sources and their decks |
 | `bench/` | the behavioural loop, with stand-ins on the blocks' port lists, not product |
 | `measure/` | C++17 measurement code behind `samdip-measure`, with its tests |
 | `model/` | the C++17 loop model behind `samdip-model`, around the Verilated logic, with its tests |
 | `rtl/` | the control logic `samdip_ctrl` in SystemVerilog |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the two configurations (the loop, and the drawn divider), the locked limits and the pending list |
 | `tools/` | gm/ID sweeps (`make gmid`), the crossing runs and plot generators |
 | `doc/` | design review, design notes, recorded runs and plots |
 | `tests/` | test inputs we wrote (`cases/`) and planted faults (`faults/`) |
