@@ -17,50 +17,64 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet) or from the loop model run on parameters that the model bench measures on the schematic at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit 9c3d4d5 on an 8-core AMD EPYC host, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from earlier `signoff sim` runs of the divq bench, because sign-off runs that row on the mismatch samples only. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit 71c7bcc on an 8-core AMD EPYC host, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.894 | 2.799 | 3.001 | vco bench |
-| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.475 | 3.367 | 3.561 | vco bench |
-| Least band overlap (band_overlap) | ≥ 30% of a step | 201 | 82 | 260 | vco bench |
-| Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.112 | 0.087 | 0.119 | vco bench |
+| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.889 | 2.794 | 2.995 | vco bench |
+| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.466 | 3.359 | 3.550 | vco bench |
+| Least band overlap (band_overlap) | ≥ 30% of a step | 201 | 82 | 259 | vco bench |
+| Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.112 | 0.087 | 0.120 | vco bench |
 | Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 24.2 | 31.0 | 14.6 | pump bench |
 | Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 46.9 | | | pump bench, mismatch run |
-| Reference spur (spur) | ≤ −40 dBc | −84.1 | −91.9 | −83.1 | pump bench, with Kvco 166.7 / 116.0 / 167.5 MHz/V measured there |
+| Reference spur (spur) | ≤ −40 dBc | −84.0 | −91.9 | −82.9 | pump bench, with Kvco 168.5 / 115.6 / 171.3 MHz/V measured there |
 | Detector-pump gain g | | 1.198 | 1.258 | 1.187 | pump bench |
-| Band and trim the calibration picks | | 6, 6 | 3, 10 | 9, 6 | pump and loop benches, as BAND and KCAL pick them |
-| Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 4.37 | | | divq bench, mismatch run |
-| Quadrature error, nominal | | 0.22 | 0.16 | 0.21 | divq bench, `signoff sim` |
+| Band and trim the calibration picks | | 5, 6 | 3, 10 | 8, 6 | pump and loop benches, as BAND and KCAL pick them |
+| Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 3.50 | | | divq bench, mismatch run, extracted divider |
+| Quadrature error, nominal (quad_spacing_corners) | ≤ 5 ps | 0.30 | 0.28 | 0.28 | divq bench of the drawn divider's configuration, extracted divider |
 | Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.65 | 3.84 | 5.15 | div16 bench, loaded by the detector |
-| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.27 | 2.69 | 2.34 | model bench |
-| Peaking (peaking) | ≤ 1.5 dB | 0.94 | 0.70 | 1.15 | model bench |
-| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.43 | 4.89 | 4.62 | model bench |
-| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.22 | 4.42 | 2.63 | model bench, through the Verilated logic |
-| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | 8.5 | 6.0 | −1.5 | model bench |
-| Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.55 | 0.58 | | model bench, estimate |
-| Phase noise of the locked output at 1 MHz | | −106.8 | −106.6 | | model bench, estimate, dBc/Hz |
+| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.25 | 2.51 | 2.15 | model bench |
+| Peaking (peaking) | ≤ 1.5 dB | 0.94 | 0.73 | 1.22 | model bench |
+| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.40 | 4.64 | 4.29 | model bench |
+| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.30 | 4.50 | 2.64 | model bench, through the Verilated logic |
+| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | 7.1 | 5.5 | −3.5 | model bench |
+| Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.55 | 0.57 | | model bench, estimate |
+| Phase noise of the locked output at 1 MHz | | −106.9 | −106.6 | | model bench, estimate, dBc/Hz |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, settling run and ten-cycle run |
-| Locked phase error, mean | ≤ 100 ps | −24.5 | −21.4 | −7.9 | loop bench, settling run, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 3.8 | 2.6 | 2.6 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, mean | ≤ 100 ps | −34.8 | 27.8 | −7.4 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 4.7 | 2.3 | 1.7 | loop bench, settling run, 1.8 to 2.0 µs |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop bench, ten-cycle run |
-| Error pulled by the loop in ten cycles, from 200 ps | | 108 | 117 | 121 | loop bench, ten-cycle run, drift −2.2 / −2.0 / −1.1 ps a cycle |
-| Model against transistors (model_agreement) | ≤ 20% | 1.64 | 4.32 | 1.67 | loop bench, worse of phase and frequency step |
+| Error pulled by the loop in ten cycles, from 200 ps | | 113 | 111 | 114 | loop bench, ten-cycle run, drift −0.4 / −1.7 / −0.6 ps a cycle |
+| Model against transistors (model_agreement) | ≤ 20% | 1.60 | 9.77 | 1.29 | loop bench, worse of phase and frequency step |
 | Power (power) | ≤ 36 mW | 23.6 | | | loop bench, ten-cycle run |
 | Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 19 | | | logic bench |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 
-Every row built so far is met. The tracking bandwidth at ss_hot was 1.32 MHz while KCAL measured Kvco across the whole ladder, because the ss_hot tuning curve flattens above 0.85 V. BAND now keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met, as the plan expected.
+Every row built so far is met. BAND keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met, as the plan expected.
 
-The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
+The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors, with the extracted divider. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
 
-The eight crossings of process, supply and temperature are recorded in `doc/crossings.md`, the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The drawn divider and the integration release come later, and the rows that wait for them are listed in `signoff/pending` with their reasons.
+The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the schematic divider), the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The integration release comes later, and the rows that wait for it are listed in `signoff/pending` with their reasons.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 
 ![Lock transient at tt, settling run of the loop bench](doc/img/lock_tt.png)
 
 ![Phase noise of the locked output by source at tt, model estimate](doc/img/phase_noise_tt.png)
+
+## Drawn divider
+
+The CML quadrature divider `samdip_divq` is drawn by `layout/samdip_divq.py`, one gdstk script with hand-chosen coordinates. The slave latch is the master mirrored about the centre line with its nets renamed, and the wiring that crosses the centre (a shielded data bus and a clock crossover) is drawn so that I and Q see the same capacitance. Pairs are interdigitated with dummies at the row ends, and the four loads form one common-centroid row. The drawn divider's configuration, `signoff/samdip_divq.toml`, gives SIGNOFF PASS in the clean-clone run at commit 71c7bcc: zero DRC errors in the kit's KLayout deck and in Magic's full rules, a netgen LVS match, capacitance-only extraction, and `quad_spacing_corners` met at every corner.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 2405 µm² (41.45 × 58.03 µm) | `samdip_divq.area_um2`, `signoff run signoff/samdip_divq.toml`, commit 71c7bcc |
+| Extracted wiring capacitance | 374 fF | `samdip_divq.wiring_fF`, same run, extracted layout |
+| Highest input frequency divided, tt / ss_hot / ff_cold | 8.85 / 7.85 / 10.15 GHz | `make divq-compare` at commit 433bb66, extracted layout |
+
+`doc/divq-extraction.md` compares the extracted divider with its schematic at every corner, and `doc/notes/divq-layout.md` describes the floorplan.
+
+![Layout of samdip_divq, drawn by layout/samdip_divq.py (make plots)](doc/img/layout_samdip_divq.png)
 
 ## Use
 

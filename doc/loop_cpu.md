@@ -106,6 +106,10 @@ Schematic, `signoff sim signoff/samdip.toml loop --corner C`, on an AMD EPYC hos
 
 Alone at tt the bench took 13.9 minutes against 27.9 before, and 39 minutes of CPU with the characterisation. With three corners side by side the oscillator decks of all three, 15 to 18 processes, outnumber the cores, and the band search then took longer than the single deck had. There the saving of about 3.5 minutes a corner comes from the ten-cycle run going beside the settling run. A clean-clone run of `.ci/run` at commit 9c3d4d5 on the same host (HOME empty, nothing else running) took 57 minutes in all, against 67 at d416a72. The spec check took 42 minutes and the three faults 14. The model bench in that run also starts the jitter sources beside the characterisation at tt and ss_hot, and a `signoff sim` of the model bench at tt so built took 8.3 minutes of wall time with other runs on the host, with the same figures as the bench before the change. The bench before it was not timed alone.
 
+## With the extracted divider
+
+Once the divider was drawn, every bench that holds it simulates its extracted netlist, and CI also runs the drawn divider's own configuration. A clean-clone run of `.ci/run` at commit 71c7bcc on the same host (HOME empty, nothing else running) took 76 minutes in all and 454 minutes of CPU. The spec check took 54 minutes, the three faults 19 and the drawn divider's configuration 2. The settling run took 529 / 523 / 494 s and the ten-cycle pre-run and run 410 + 564 / 393 + 528 / 409 + 608 s of CPU at tt / ss_hot / ff_cold. The extracted divider has 179 devices (each finger and dummy apart) and 155 capacitors, where the schematic had 39 devices and 8 estimated loads, and the ten-cycle pre-run took 393 to 410 s against 358 to 411 s before. The run was not repeated, so we have not split how much of the 12 extra minutes of the spec check comes from the extraction and how much from the host. CI stays well over the 30 minutes that it aims at.
+
 ## Whole deck on demand
 
 `make loop-whole` runs the whole deck at tt (`LOOP_MODE=whole`) and draws its lock plot under `build/`. Its last recorded result is the one in the trim note (locked, mean -25.5 ps, wander 3.3 ps at trim 6, schematic), from the first host, before the band search carried the filter and before ACQ chose its preset level. It was not rerun after those changes, nor on the second host. The behavioural loop under `bench/` runs through the same code path of the bench, and it locked at tt (mean -13.8 ps, wander 0.9 ps, `bench/loop_behavioural.sh all`).
