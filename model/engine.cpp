@@ -29,6 +29,13 @@ void Reference::step_phase(double at, double cycles)
     jump_cycles_ = cycles;
 }
 
+void Reference::stop(double from, double to)
+{
+    if (!(from >= 0) || !(to > from))
+        throw ModelError("reference stop needs 0 <= from < to");
+    stops_.emplace_back(from, to);
+}
+
 // After a phase jump the waveform is the plain one advanced by the jump. Plain
 // edges that the jump passes over are lost (early) or repeated (late), and an
 // edge sits at the jump itself when the level there changes.
@@ -76,7 +83,26 @@ std::vector<Reference::Edge> Reference::edges(double end) const
     }
     while (!result.empty() && result.back().time > end)
         result.pop_back();
-    return result;
+    if (stops_.empty())
+        return result;
+
+    // STOPS
+    // The pin starts low. An edge left after a stop that repeats the held level is
+    // dropped, so the pin waits for the running clock's next edge the other way.
+    auto stopped = [this](double time) {
+        for (const auto& [from, to] : stops_)
+            if (time >= from && time < to)
+                return true;
+        return false;
+    };
+    std::vector<Edge> kept;
+    bool high = false;
+    for (const Edge& edge : result)
+        if (!stopped(edge.time) && edge.rising != high) {
+            kept.push_back(edge);
+            high = edge.rising;
+        }
+    return kept;
 }
 
 // ENGINE STATE
@@ -128,6 +154,7 @@ struct Engine::State {
     bool stop_on_overload;
     bool retime_dual;
     bool pump_open = false;
+    bool feedback_stopped = false;
 
     double t = 0;
 
@@ -139,6 +166,7 @@ struct Engine::State {
     double osc_total;                       // cycles since t = 0
     double osc_to_toggle;                   // cycles left to the divider's next toggle
     bool fb_high;
+    bool fb_pin_high;
 
     // Detectors
     bool up_rise = false, dn_rise = false, up_fall = false, dn_fall = false;
@@ -337,6 +365,19 @@ struct Engine::State {
             v = preset_level();
             u = v - vzero;
         }
+        if (!in.pump_en)
+            hold_reset();
+    }
+
+    // Pump enable low resets both detectors at once, with no clock. Its release
+    // still waits for the reference falling edge.
+    void hold_reset()
+    {
+        enable_rise = enable_fall = false;
+        if (!(up() || dn()))
+            return;
+        up_rise = dn_rise = up_fall = dn_fall = false;
+        detectors_changed();
     }
 
     void detectors_changed()
@@ -356,6 +397,7 @@ struct Engine::State {
             last_error = dn_time - up_time;
             schedule(t + p.reset_pulse, EventKind::reset_rise);
             controller.set_far(interval > p.far_window);
+            apply_outputs();
         }
         const bool fall_reset = cross_reset ? up() && dn() : up_fall && dn_fall;
         if (fall_reset && !reset_fall_pending) {
@@ -420,6 +462,9 @@ struct Engine::State {
 
     void fb_pin(bool rising)
     {
+        if (feedback_stopped || rising == fb_pin_high)
+            return;
+        fb_pin_high = rising;
         if (rising)
             result.fb_rise.push_back(t);
         if (fb_delay > 0)
@@ -577,6 +622,7 @@ Engine::Engine(const Parameters& p, Controller& controller, const Reference& ref
     s.osc_total = start.osc_cycles;
     s.fb_high = into < half;
     s.osc_to_toggle = s.fb_high ? half - into : p.ratio - into;
+    s.fb_pin_high = s.fb_high;
 
     s.apply_outputs();
     if (start.enabled) {
@@ -618,5 +664,10 @@ void Engine::shift_frequency(double hertz)
 }
 
 void Engine::open_pump(bool open) { state_->pump_open = open; }
+void Engine::stop_feedback(bool stopped) { state_->feedback_stopped = stopped; }
+
+double Engine::vctrl() const { return state_->v; }
+bool Engine::up() const { return state_->up(); }
+bool Engine::dn() const { return state_->dn(); }
 
 }  // namespace samdip

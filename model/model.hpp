@@ -7,6 +7,7 @@
 #include <map>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace samdip {
@@ -115,7 +116,8 @@ Response closed_loop_response(const LinearLoop& loop);
 
 // REFERENCE CLOCK
 // A rising edge at each whole cycle of the reference's phase and a falling edge
-// at each whole cycle plus the duty.
+// at each whole cycle plus the duty. A stop removes the edges within it, and the
+// first edge after it that would not change the level goes too.
 
 class Reference {
 public:
@@ -123,6 +125,7 @@ public:
 
     void step_period(double at, double new_period);     // from the first rising edge at or after the time
     void step_phase(double at, double cycles);          // positive is early
+    void stop(double from, double to);                  // level held and no edge in [from, to)
 
     struct Edge {
         double time;
@@ -139,6 +142,7 @@ private:
     double step_period_ = 0;
     double jump_at_ = std::numeric_limits<double>::infinity();
     double jump_cycles_ = 0;
+    std::vector<std::pair<double, double>> stops_;
 };
 
 // CONTROLLER
@@ -253,6 +257,11 @@ public:
     // Faults for the logic bench
     void shift_frequency(double hertz); // every band
     void open_pump(bool open);          // no pump current, leakage alone
+    void stop_feedback(bool stopped);   // fbclk held, the oscillator runs on
+
+    double vctrl() const;
+    bool up() const;                    // either detector's UP
+    bool dn() const;
 
 private:
     struct State;

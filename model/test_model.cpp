@@ -5,6 +5,7 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <memory>
 #include <iostream>
 #include <sstream>
 #include <sys/wait.h>
@@ -280,6 +281,60 @@ void test_reference()
     check_near(delayed[5].time, 18e-9, 1e-18, "fall at 15 ns moves to 18 ns");
 }
 
+bool alternating(const std::vector<Reference::Edge>& edges)
+{
+    for (std::size_t k = 0; k < edges.size(); ++k)
+        if (edges[k].rising != (k % 2 == 0))
+            return false;
+    return !edges.empty();
+}
+
+// Plain edges every 5 ns from a rise at 0, 13 of them up to 60 ns
+void test_reference_stop()
+{
+    // Stopped while high at 21 ns: the fall at 45 ns comes first after 43 ns
+    Reference high(0.0, 10e-9);
+    high.stop(21e-9, 43e-9);
+    const auto held_high = high.edges(60e-9);
+    check(held_high.size() == 9 && alternating(held_high), "stop while high removes four edges");
+    check(std::fabs(held_high[4].time - 20e-9) < 1e-18 && held_high[4].rising, "last edge before the stop while high");
+    check(std::fabs(held_high[5].time - 45e-9) < 1e-18 && !held_high[5].rising, "first edge after the stop while high");
+    check_near(held_high[5].phase, 4.5, 0, "phase of the first edge after the stop while high");
+
+    // Stopped while low at 26 ns: the running clock is high at 41 ns, so its fall at
+    // 45 ns would not change the pin and the rise at 50 ns comes first
+    Reference low(0.0, 10e-9);
+    low.stop(26e-9, 41e-9);
+    const auto held_low = low.edges(60e-9);
+    check(held_low.size() == 9 && alternating(held_low), "stop while low removes four edges");
+    check(std::fabs(held_low[5].time - 25e-9) < 1e-18 && !held_low[5].rising, "last edge before the stop while low");
+    check(std::fabs(held_low[6].time - 50e-9) < 1e-18 && held_low[6].rising, "first edge after the stop while low");
+    check_near(held_low[6].phase, 5.0, 0, "phase of the first edge after the stop while low");
+
+    // An edge at the start is stopped, one at the end is not
+    Reference bounds(0.0, 10e-9);
+    bounds.stop(20e-9, 30e-9);
+    const auto bounded = bounds.edges(40e-9);
+    check(bounded.size() == 7 && std::fabs(bounded[3].time - 15e-9) < 1e-18 && std::fabs(bounded[4].time - 30e-9) < 1e-18
+              && bounded[4].rising,
+          "stop holds the edge at its start and passes the one at its end");
+
+    Reference twice(0.0, 10e-9);
+    twice.stop(1e-9, 11e-9);
+    twice.stop(31e-9, 52e-9);
+    const auto stopped_twice = twice.edges(58e-9);
+    const std::vector<double> expected{0.0, 15e-9, 20e-9, 25e-9, 30e-9, 55e-9};
+    bool same = stopped_twice.size() == expected.size() && alternating(stopped_twice);
+    for (std::size_t k = 0; same && k < expected.size(); ++k)
+        same = std::fabs(stopped_twice[k].time - expected[k]) < 1e-18;
+    check(same, "two stops");
+
+    Reference plain(0.0, 10e-9);
+    check_fails([&] { plain.stop(20e-9, 20e-9); }, "reference stop", "empty stop");
+    check_fails([&] { plain.stop(20e-9, 10e-9); }, "reference stop", "stop ending before its start");
+    check_fails([&] { plain.stop(-1e-9, 10e-9); }, "reference stop", "stop at a negative time");
+}
+
 // EXACT ENGINE
 
 ControlOutputs running(bool dual)
@@ -340,6 +395,132 @@ void test_engine_oscillator()
     }
     check(vctrl(1.9e-6) > 0.85 && edge > 150, "leakage ramp crosses the knot");
     check(worst < 0.05e-12, "fbclk edges within 0.05 ps of the trapezoid integration");
+}
+
+// STOPPED FEEDBACK AND PUMP ENABLE
+
+// Given outputs, the feedback edges it was clocked with, and pump_en dropped on the
+// first fbclk fall after a time
+class ScriptController : public Controller {
+public:
+    ScriptController(const ControlOutputs& out, double drop_after) : out_(out), drop_after_(drop_after) {}
+
+    void clock_ref(bool, double) override {}
+    void clock_fb(bool level, double time) override
+    {
+        fb_times.push_back(time);
+        if (!level && time > drop_after_ && std::isnan(dropped_at)) {
+            out_.pump_en = false;
+            dropped_at = time;
+        }
+    }
+    void set_far(bool) override {}
+    ControlOutputs outputs() const override { return out_; }
+
+    std::vector<double> fb_times;
+    double dropped_at = std::nan("");
+
+private:
+    ControlOutputs out_;
+    double drop_after_;
+};
+
+void test_stop_feedback()
+{
+    const Parameters p = parse_text(typical_text());
+    const double never = std::numeric_limits<double>::infinity();
+
+    // Preset held: the oscillator's phase runs on through the stop, so every rise
+    // after it is one of the free run's, and at most the first of them is lost
+    ControlOutputs held = running(false);
+    held.pump_en = false;
+    held.preset = true;
+    held.plev = 1;
+    auto preset_run = [&](bool stop, std::vector<double>& fb_times) {
+        ScriptController script(held, never);
+        EngineStart start;
+        start.vctrl = start.vzero = p.preset[1];
+        Engine engine(p, script, Reference(5e-9, 10e-9), start);
+        engine.advance(0.3e-6);
+        engine.stop_feedback(stop);
+        engine.advance(0.6e-6);
+        engine.stop_feedback(false);
+        const EngineResult run = engine.run(1e-6);
+        fb_times = script.fb_times;
+        return run.fb_rise;
+    };
+    std::vector<double> free_calls, stopped_calls;
+    const std::vector<double> free = preset_run(false, free_calls);
+    const std::vector<double> stopped = preset_run(true, stopped_calls);
+    std::vector<double> outside;
+    for (double t : free)
+        if (t < 0.3e-6 || t >= 0.6e-6)
+            outside.push_back(t);
+    bool kept = stopped.size() + 1 >= outside.size() && stopped.size() <= outside.size() && stopped.size() > 50;
+    for (std::size_t k = 0, j = 0; kept && k < stopped.size(); ++k, ++j) {
+        if (stopped[k] != outside[j] && stopped[k] >= 0.6e-6)
+            ++j;
+        kept = j < outside.size() && stopped[k] == outside[j];
+    }
+    check(kept, "fbclk rises after a feedback stop are the free-running oscillator's");
+    check(std::none_of(stopped_calls.begin(), stopped_calls.end(), [](double t) { return t >= 0.3e-6 && t < 0.6e-6; })
+              && std::any_of(stopped_calls.begin(), stopped_calls.end(), [](double t) { return t >= 0.6e-6; }),
+          "controller sees no feedback edge during the stop, and sees them after");
+
+    // In lock with the pump on, the reference's next rise sets UP and nothing resets it
+    ScriptController script(running(false), never);
+    EngineStart start;
+    start.enabled = true;
+    start.vctrl = start.vzero = p.preset[1];
+    start.osc_cycles = aligned_start(p, band_curve(p, 8).at(p.preset[1]), 5e-9, 0.0);
+    Engine engine(p, script, Reference(5e-9, 10e-9), start);
+    engine.advance(0.1e-6);
+    const double before = engine.vctrl();
+    engine.stop_feedback(true);
+    engine.advance(0.12e-6);
+    check(engine.up() && !engine.dn(), "UP held without feedback");
+    check(engine.vctrl() > before + 0.1, "UP alone raises vctrl");
+}
+
+// The reference stops after its rise at 15 ns, fbclk 0.2 cycle late sets DN near 27 ns
+// and no reference edge resets it. pump_en drops on the fbclk fall near 32 ns.
+void test_pump_enable_reset()
+{
+    const Parameters p = parse_text(typical_text());
+    Reference reference(5e-9, 10e-9);
+    reference.stop(20e-9, 2e-6);
+    const double f = band_curve(p, 8).at(p.preset[1]);
+    auto start_engine = [&](ScriptController& script) {
+        EngineStart start;
+        start.enabled = true;
+        start.vctrl = start.vzero = p.preset[1];
+        start.osc_cycles = aligned_start(p, f, 5e-9, 0.2);
+        return std::make_unique<Engine>(p, script, reference, start);
+    };
+
+    ScriptController script(running(false), 28e-9);
+    auto engine = start_engine(script);
+    engine->advance(30e-9);
+    check(engine->dn() && !engine->up() && std::isnan(script.dropped_at), "DN high with the reference stopped");
+    engine->advance(40e-9);
+    const double dropped = script.dropped_at;
+    check(dropped > 30e-9 && dropped < 35e-9 && !engine->dn() && !engine->up(), "pump_en low clears DN");
+
+    ScriptController again(running(false), 28e-9);
+    auto replay = start_engine(again);
+    replay->advance(dropped - 1e-15);
+    check(replay->dn(), "DN still high just before pump_en drops");
+    replay->advance(dropped + 1e-15);
+    check(!replay->dn() && std::fabs(again.dropped_at - dropped) < 1e-18, "DN clear at the time pump_en drops");
+
+    // C1 has long taken up the charge of R1, so the leakage alone ramps vctrl
+    engine->advance(1.0e-6);
+    const double at_1us = engine->vctrl();
+    engine->advance(1.5e-6);
+    const double slope = (engine->vctrl() - at_1us) / 0.5e-6;
+    check_near(slope, p.leakage / (p.c1 + p.c_vctrl()), 0.01 * p.leakage / (p.c1 + p.c_vctrl()),
+               "vctrl ramps on the leakage alone after pump_en drops");
+    check(!engine->dn() && !engine->up(), "detectors stay in reset while pump_en is low");
 }
 
 // Net charge of one rising comparison with the reference a fixed time ahead of fbclk.
@@ -1031,6 +1212,9 @@ int main(int argc, char** argv)
         {"measured tuning", test_measured_tuning},
         {"linear", test_linear},
         {"reference clock", test_reference},
+        {"reference stop", test_reference_stop},
+        {"feedback stop", test_stop_feedback},
+        {"pump enable reset", test_pump_enable_reset},
         {"oscillator", test_engine_oscillator},
         {"lock", test_engine_lock},
         {"pump gain width", test_pump_gain_width},
