@@ -79,10 +79,10 @@ constexpr double gain_target = 100e-6 * 22e3 * 150e6 / 32 / nominal_pump_gain;
 // reference rise the given fraction of a period behind it, with vctrl held until then
 double aligned_start(const Parameters& p, double frequency, double ref_rise, double offset_cycles);
 
-double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode);
+double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode, double duty = 0.5);
 LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index,
-                             DetectorMode mode, double release);
-LockSummary run_logic_lock(const Parameters& p);
+                             DetectorMode mode, double release, double duty = 0.5);
+LockSummary run_logic_lock(const Parameters& p, double duty = 0.5);
 
 struct StartupRecord {
     double time;

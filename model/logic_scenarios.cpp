@@ -40,14 +40,14 @@ double aligned_start(const Parameters& p, double frequency, double ref_rise, dou
 // LOCK THROUGH THE LOGIC
 // The overrides skip BAND and KCAL, so the release time depends on the logic alone.
 
-double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode)
+double logic_release(const Parameters& p, const Calibration& cal, DetectorMode mode, double duty)
 {
     const Parameters held = held_at(p, cal.vctrl_lock);
     LogicController logic;
     logic.start(override_writes(cal, mode));
     EngineStart start;
     start.vctrl = start.vzero = cal.vctrl_lock;
-    Engine engine(held, logic, Reference(first_rise, 1 / p.fref), start);
+    Engine engine(held, logic, Reference(first_rise, 1 / p.fref, duty), start);
     engine.advance(8e-6);
     const double release = engine.release_time();
     if (std::isnan(release))
@@ -56,7 +56,7 @@ double logic_release(const Parameters& p, const Calibration& cal, DetectorMode m
 }
 
 LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index,
-                             DetectorMode mode, double release)
+                             DetectorMode mode, double release, double duty)
 {
     const double period = 1 / p.fref;
     const double vctrl = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
@@ -67,7 +67,7 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
     EngineStart start;
     start.vctrl = start.vzero = vctrl;
     start.osc_cycles = aligned_start(p, band_curve(p, cal.band).at(vctrl), release + 0.5 * period, phase_index / 8.0);
-    Engine engine(held, logic, Reference(first_rise, period), start);
+    Engine engine(held, logic, Reference(first_rise, period, duty), start);
     const EngineResult result = engine.run(release + lock_run);
 
     const std::string name = "lock case " + std::to_string(error * 100) + "%, phase " + std::to_string(phase_index)
@@ -87,15 +87,15 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
     return lock;
 }
 
-LockSummary run_logic_lock(const Parameters& p)
+LockSummary run_logic_lock(const Parameters& p, double duty)
 {
     const Calibration cal = calibrate(p);
     std::vector<LockCase> cases;
     for (DetectorMode mode : {DetectorMode::automatic, DetectorMode::single}) {
-        const double release = logic_release(p, cal, mode);
+        const double release = logic_release(p, cal, mode, duty);
         for (double error : {0.01, -0.01})
             for (int phase = 0; phase < 8; ++phase)
-                cases.push_back(run_logic_lock_case(p, cal, error, phase, mode, release));
+                cases.push_back(run_logic_lock_case(p, cal, error, phase, mode, release, duty));
     }
     return summarize_lock(cases);
 }

@@ -64,8 +64,27 @@ module samdip_ctrl (
     .q     (far_sync)
   );
 
+  // REFERENCE WATCHDOG
+  logic ref_lost, ref_lost_sync, ref_hold;
+
+  samdip_ref_watch ref_watch (
+    .clk      (clk),
+    .fbclk    (fbclk),
+    .rst_n    (reset_n),
+    .ref_hold (ref_hold),
+    .ref_lost (ref_lost)
+  );
+
+  samdip_sync #(.WIDTH(1)) ref_lost_synchroniser (
+    .clk   (clk),
+    .rst_n (reset_n),
+    .d     (ref_lost),
+    .q     (ref_lost_sync)
+  );
+
   // REGISTERS AND SEQUENCER
   logic       enable, restart, band_override, trim_override, lol_event, timeout_event;
+  logic       fb_stop_event, single_fallback, pump_run, track;
   logic [1:0] mode;
   logic [2:0] state;
   logic [3:0] band_code, trim_code;
@@ -83,6 +102,10 @@ module samdip_ctrl (
     .cal_fail      (cal_fail),
     .lol_event     (lol_event),
     .timeout_event (timeout_event),
+    .ref_lost      (ref_lost),
+    .ref_lost_sync (ref_lost_sync),
+    .fb_stop_event (fb_stop_event),
+    .single_fallback (single_fallback),
     .band          (band),
     .trim          (trim),
     .kcal          (kcal),
@@ -110,20 +133,32 @@ module samdip_ctrl (
     .lockcfg       (lockcfg),
     .edges         (edges),
     .far_sync      (far_sync),
+    .ref_lost_sync (ref_lost_sync),
     .state         (state),
     .pd            (pd),
     .fast          (fast),
     .band          (band),
     .trim          (trim),
     .dual          (dual),
-    .pump_en       (pump_en),
+    .pump_en       (pump_run),
     .preset        (preset),
     .plev          (plev),
-    .locked        (locked),
+    .locked        (track),
     .cal_fail      (cal_fail),
     .kcal          (kcal),
     .lol_event     (lol_event),
-    .timeout_event (timeout_event)
+    .timeout_event (timeout_event),
+    .fb_stop_event (fb_stop_event),
+    .single_fallback (single_fallback),
+    .ref_hold      (ref_hold)
   );
+
+  // STOP GATING
+  // pump_en and locked are the only outputs that are not flops. A stopped reference leaves
+  // every flop of the sequencer frozen, so the watchdog's flop clears both at once and holds
+  // both detectors in reset with no reference edge. The AND of two flops cannot glitch high
+  // while the watchdog's flop is low.
+  assign pump_en = pump_run & ~ref_lost;
+  assign locked  = track & ~ref_lost;
 
 endmodule

@@ -11,6 +11,10 @@ module samdip_ctrl_regs (
   input  logic       cal_fail,
   input  logic       lol_event,
   input  logic       timeout_event,
+  input  logic       ref_lost,
+  input  logic       ref_lost_sync,
+  input  logic       fb_stop_event,
+  input  logic       single_fallback,
   input  logic [3:0] band,
   input  logic [3:0] trim,
   input  logic [7:0] kcal,
@@ -32,12 +36,13 @@ module samdip_ctrl_regs (
   localparam logic [3:0] STATUS  = 4'h3;
   localparam logic [3:0] KCAL    = 4'h4;
   localparam logic [3:0] LOCKCFG = 4'h5;
+  localparam logic [3:0] CLOCKS  = 4'h6;
 
   localparam logic [1:0] MODE_RESERVED = 2'd3;
   localparam logic [7:0] LOCKCFG_RESET = 8'd112;  // 448 quiet cycles
 
   // WRITE DECODE
-  logic write_ctrl, write_band, write_trim, write_status, write_lockcfg;
+  logic write_ctrl, write_band, write_trim, write_status, write_lockcfg, write_clocks;
   logic refuse;
 
   always_comb begin
@@ -46,6 +51,7 @@ module samdip_ctrl_regs (
     write_trim    = 1'b0;
     write_status  = 1'b0;
     write_lockcfg = 1'b0;
+    write_clocks  = 1'b0;
     refuse        = 1'b0;
     if (reg_we) begin
       case (reg_addr)
@@ -54,6 +60,7 @@ module samdip_ctrl_regs (
         TRIM:    if (reg_wdata[7:4] != 4'd0) refuse = 1'b1; else write_trim = 1'b1;
         STATUS:  write_status = 1'b1;
         LOCKCFG: if (reg_wdata == 8'd0) refuse = 1'b1; else write_lockcfg = 1'b1;
+        CLOCKS:  write_clocks = 1'b1;
         default: ;
       endcase
     end
@@ -86,21 +93,27 @@ module samdip_ctrl_regs (
 
   // STICKY STATUS
   // An event in the same cycle as its write-one-to-clear wins, so no event is lost.
-  logic timeout, refused;
+  logic timeout, refused, ref_stop, fb_stop;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lol     <= 1'b0;
       timeout <= 1'b0;
       refused <= 1'b0;
+      ref_stop <= 1'b0;
+      fb_stop <= 1'b0;
     end else if (restart) begin
       lol     <= 1'b0;
       timeout <= 1'b0;
       refused <= refuse;
+      ref_stop <= ref_lost_sync;
+      fb_stop <= 1'b0;
     end else begin
       lol     <= lol_event     | (lol     & ~(write_status & reg_wdata[1]));
       timeout <= timeout_event | (timeout & ~(write_status & reg_wdata[3]));
       refused <= refuse        | (refused & ~(write_status & reg_wdata[4]));
+      ref_stop <= ref_lost_sync | (ref_stop & ~(write_clocks & reg_wdata[0]));
+      fb_stop <= fb_stop_event | (fb_stop & ~(write_clocks & reg_wdata[1]));
     end
   end
 
@@ -113,6 +126,9 @@ module samdip_ctrl_regs (
       STATUS:  reg_rdata = {state, refused, timeout, cal_fail, lol, locked};
       KCAL:    reg_rdata = kcal;
       LOCKCFG: reg_rdata = lockcfg;
+      // The watchdog's own flop is read as well, since the sticky flop cannot be set
+      // until the reference returns
+      CLOCKS:  reg_rdata = {4'd0, single_fallback, ref_lost, fb_stop, ref_stop | ref_lost};
       default: reg_rdata = 8'd0;
     endcase
   end

@@ -12,6 +12,7 @@ module samdip_ctrl_seq (
   input  logic [7:0] lockcfg,
   input  logic [3:0] edges,        // feedback edges, both polarities, this cycle
   input  logic       far_sync,
+  input  logic       ref_lost_sync,
   output logic [2:0] state,
   output logic       pd,
   output logic       fast,
@@ -25,7 +26,10 @@ module samdip_ctrl_seq (
   output logic       cal_fail,
   output logic [7:0] kcal,
   output logic       lol_event,
-  output logic       timeout_event
+  output logic       timeout_event,
+  output logic       fb_stop_event,
+  output logic       single_fallback,
+  output logic       ref_hold
 );
 
   // STATES
@@ -54,6 +58,7 @@ module samdip_ctrl_seq (
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
   localparam logic [12:0] TRACK_WINDOW_END = 13'd255;
+  localparam logic [7:0]  OFFSET_RUN_END   = 8'd255;
 
   // TARGETS IN FEEDBACK HALF CYCLES
   // Both edges are counted, which halves the quantisation of every window.
@@ -61,6 +66,8 @@ module samdip_ctrl_seq (
   localparam logic [15:0] KCAL_TARGET = 16'd16384;
   localparam logic [7:0]  BAND_MISS   = 8'd5;    // one band step is about 4.8
   localparam logic [15:0] LOL_MISS    = 16'd4;   // two feedback cycles
+  localparam logic [9:0]  OFFSET_HELD = 10'd512;
+  localparam logic [2:0]  FB_QUIET_LIMIT = 3'd4;
   localparam logic [7:0]  KCAL_MIN    = 8'd67;
   localparam logic [7:0]  KCAL_MAX    = 8'd194;
 
@@ -98,6 +105,10 @@ module samdip_ctrl_seq (
   logic [7:0]  kcal_n;
   logic [1:0]  near_level, near_level_n;
   logic [1:0]  far_run, far_run_n;
+  logic [7:0]  offset_run, offset_run_n;
+  logic [9:0]  offset_count, offset_count_n;
+  logic        single_fallback_n;
+  logic [2:0]  fb_quiet, fb_quiet_n;
 
   // WINDOW ARITHMETIC
   logic [12:0] timer_end;
@@ -108,6 +119,8 @@ module samdip_ctrl_seq (
   logic        better, at_or_above, above_better;
   logic [7:0]  kcal_sat;
   logic        too_fast;
+  logic [9:0]  offset_sum;
+  logic        offset_held;
 
   always_comb begin
     case (state)
@@ -136,11 +149,14 @@ module samdip_ctrl_seq (
     above_better = at_or_above && (!above_found || band_error < above_error);
 
     difference = {1'b0, count_sum} - {1'b0, count_low};
+
+    offset_sum  = offset_count + {6'd0, edges};
+    offset_held = (offset_sum >= OFFSET_HELD - 10'd1) && (offset_sum <= OFFSET_HELD + 10'd1);
     kcal_sat   = difference[15] ? 8'd0 : (difference > 16'd255) ? 8'd255 : difference[7:0];
   end
 
   // NEXT STATE
-  logic enter, calibrate, from_track;
+  logic enter, calibrate, resume;
   logic [3:0] final_band, chosen_band;
   logic [7:0] final_error, chosen_error;
 
@@ -161,11 +177,16 @@ module samdip_ctrl_seq (
     kcal_n        = kcal;
     near_level_n  = near_level;
     far_run_n     = far_run;
+    offset_run_n  = 8'd0;
+    offset_count_n = 10'd0;
+    single_fallback_n = single_fallback;
+    fb_quiet_n    = 3'd0;
     lol_event     = 1'b0;
     timeout_event = 1'b0;
+    fb_stop_event = 1'b0;
     enter         = 1'b0;
     calibrate     = 1'b0;
-    from_track    = 1'b0;
+    resume        = 1'b0;
 
     final_band  = better ? band_cal : best_band;
     final_error = better ? band_error : best_error;
@@ -193,8 +214,29 @@ module samdip_ctrl_seq (
       kcal_n       = 8'd0;
       near_level_n = MID;
       far_run_n    = 2'd0;
+      single_fallback_n = 1'b0;
     end else begin
-      case (state)
+      if (state == BAND || state == KCAL || state == ACQ || state == TRACK)
+        fb_quiet_n = (edges != 4'd0) ? 3'd0 : (fb_quiet == FB_QUIET_LIMIT) ? fb_quiet : fb_quiet + 3'd1;
+
+      // STOPPED CLOCKS
+      // A stopped reference leaves no count to trust, so BAND and KCAL start again. ACQ and
+      // TRACK wait in ACQ with the pump held and vctrl on C1, and resume without the preset
+      // unless the preset was still running.
+      if (ref_lost_sync && (state == BAND || state == KCAL)) begin
+        calibrate = 1'b1;
+        enter     = 1'b1;
+        state_n   = band_override ? (trim_override ? ACQ : KCAL) : BAND;
+      end else if (ref_lost_sync && (state == ACQ || state == TRACK)) begin
+        lol_event = (state == TRACK);
+        resume    = (state == TRACK) || !settling;
+        enter     = 1'b1;
+        state_n   = ACQ;
+      end else if (fb_quiet == FB_QUIET_LIMIT) begin
+        fb_stop_event = 1'b1;
+        enter         = 1'b1;
+        state_n       = FAIL;
+      end else case (state)
         OFF: begin
           state_n = BIAS;
           enter   = 1'b1;
@@ -280,6 +322,20 @@ module samdip_ctrl_seq (
           end else begin
             count_n = far_sync ? 15'd0 : count_sum;
           end
+
+          // A reference duty away from 50% holds the dual-mode lock point off zero by half
+          // the falling edge's offset, and far can stay high at a held frequency. A run of
+          // 256 cycles with far high and the feedback count within one half cycle of its
+          // target is such an offset, not a slip, and the rising edge alone finishes ACQ.
+          if (!settling && dual && far_sync) begin
+            offset_run_n   = offset_run + 8'd1;
+            offset_count_n = offset_sum;
+            if (offset_run == OFFSET_RUN_END) begin
+              offset_run_n   = 8'd0;
+              offset_count_n = 10'd0;
+              if (offset_held) single_fallback_n = 1'b1;
+            end
+          end
           if (!settling && !far_sync && count_sum == {5'd0, lockcfg, 2'b00}) begin
             state_n = TRACK;
             enter   = 1'b1;
@@ -300,7 +356,7 @@ module samdip_ctrl_seq (
           end
           if ((far_sync && far_run == 2'd3) || (timer_done && error_wide >= LOL_MISS)) begin
             lol_event  = 1'b1;
-            from_track = 1'b1;
+            resume     = 1'b1;
             enter      = 1'b1;
             state_n    = ACQ;
           end
@@ -320,7 +376,7 @@ module samdip_ctrl_seq (
         count_n    = 15'd0;
         step_n     = 3'd0;
         far_run_n  = 2'd0;
-        settling_n = (state_n == ACQ) ? !from_track : 1'b1;
+        settling_n = (state_n == ACQ) ? !resume : 1'b1;
         if (state_n == BAND) begin
           band_cal_n    = 4'd8;
           best_band_n   = 4'd8;
@@ -331,22 +387,26 @@ module samdip_ctrl_seq (
         if (calibrate) begin
           near_level_n = MID;
           best_error_n = 8'hff;
+          single_fallback_n = 1'b0;
         end
       end
     end
   end
 
   // OUTPUTS
-  // Every output is a flop, so the analog blocks see no decode glitch.
-  logic pd_n, fast_n, dual_n, pump_en_n, preset_n;
+  // Every output is a flop, so the analog blocks see no decode glitch. While the reference
+  // is lost the pump is held and the preset stays off, so vctrl holds on C1.
+  logic pd_n, fast_n, dual_n, pump_en_n, preset_n, pump_wanted;
   logic [1:0] plev_n;
 
   always_comb begin
-    pd_n      = (state_n == OFF);
-    fast_n    = (state_n == BIAS);
-    pump_en_n = (state_n == TRACK) || (state_n == ACQ && !settling_n);
-    preset_n  = !pump_en_n;
-    dual_n    = pump_en_n && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ));
+    pd_n        = (state_n == OFF);
+    fast_n      = (state_n == BIAS);
+    pump_wanted = (state_n == TRACK) || (state_n == ACQ && !settling_n);
+    pump_en_n   = pump_wanted && !ref_lost_sync;
+    preset_n    = !pump_wanted;
+    dual_n      = pump_en_n && !single_fallback_n
+               && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ));
     case (state_n)
       KCAL:    plev_n = step_n[0] ? MID : LOW;
       ACQ:     plev_n = near_level_n;
@@ -373,6 +433,11 @@ module samdip_ctrl_seq (
       kcal       <= 8'd0;
       near_level <= MID;
       far_run    <= 2'd0;
+      offset_run <= 8'd0;
+      offset_count <= 10'd0;
+      single_fallback <= 1'b0;
+      fb_quiet   <= 3'd0;
+      ref_hold   <= 1'b0;
       pd         <= 1'b1;
       fast       <= 1'b0;
       band       <= 4'd8;
@@ -400,6 +465,11 @@ module samdip_ctrl_seq (
       kcal       <= kcal_n;
       near_level <= near_level_n;
       far_run    <= far_run_n;
+      offset_run <= offset_run_n;
+      offset_count <= offset_count_n;
+      single_fallback <= single_fallback_n;
+      fb_quiet   <= fb_quiet_n;
+      ref_hold   <= ref_lost_sync;
       pd         <= pd_n;
       fast       <= fast_n;
       band       <= band_override ? band_code : band_cal_n;

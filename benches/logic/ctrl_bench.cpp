@@ -1,4 +1,5 @@
 #include <cmath>
+#include <cstdlib>
 #include <cstdio>
 #include <functional>
 #include <string>
@@ -522,6 +523,181 @@ void dual_reentry(const Parameters& p)
     }
 }
 
+// REFERENCE DUTY
+// A duty away from 50% holds the dual-mode lock point off zero, and ACQ must still end.
+void duty_start(const Parameters& p, double duty)
+{
+    ++cases;
+    std::printf("case duty_%s_%.0f: cold start with a %.0f/%.0f reference\n", p.corner.c_str(), duty * 100,
+                duty * 100, 100 - duty * 100);
+    ReferencePlan plan;
+    plan.duty = duty;
+    Harness harness(p, 0.0, plan);
+    harness.reset();
+    harness.write(CTRL, 0x01);
+    const long enabled = harness.cycle_count();
+    const bool reached = harness.run_until(TRACK, 25000);
+    const std::string on = format(" at %.0f%% duty on ", duty * 100) + p.corner;
+    check(reached, "reaches TRACK" + on);
+    if (!reached)
+        return;
+    const long acq = harness.time_in(ACQ);
+    const long total = harness.cycle_count() - enabled;
+    const double entry = std::fabs(harness.phase_error());
+    harness.cycles(1500);
+    const double worst = track_phase_error(harness, 500);
+    std::printf("  phase error %.1f ps at TRACK entry\n", entry * 1e12);
+    std::printf("  lock time %.2f us from enable, ACQ %ld cycles (%.2f us after the preset), single-edge fallback %s, "
+                "worst phase error 15 to 20 us into TRACK %.1f ps\n",
+                total * 1e6 / p.fref, acq, (acq - acq_preset) * 1e6 / p.fref,
+                (harness.read(CLOCKS) & SINGLE_FALLBACK) ? "yes" : "no", worst * 1e12);
+    check(harness.entered(BAND, 1) < 0 && (harness.read(STATUS) & 0x08) == 0, "no timeout" + on);
+    check(worst < 0.1e-9, "phase error under 100 ps 15 us into TRACK" + on);
+    check(harness.state() == TRACK && !harness.lol(), "stays in TRACK" + on);
+}
+
+// A loss of lock at 40% duty must not time out either
+void duty_lol(const Parameters& p)
+{
+    ++cases;
+    std::printf("case duty_lol: +1%% frequency jump in TRACK at 40%% duty, automatic and dual modes\n");
+    for (int ctrl : {0x01, 0x05}) {
+        ReferencePlan plan;
+        plan.duty = 0.40;
+        Harness harness(p, 0.0, plan);
+        harness.reset();
+        harness.write(CTRL, ctrl);
+        if (!harness.run_until(TRACK, 25000)) {
+            check(false, format("reaches TRACK before the jump, CTRL 0x%02.0f", ctrl));
+            continue;
+        }
+        harness.cycles(1000);
+        const long jump = harness.cycle_count();
+        harness.shift(0.01 * samdip::band_target_hz);
+        const bool lost = harness.run_until(ACQ, 300);
+        const bool relocked = harness.run_until(TRACK, 2000);
+        std::printf("  CTRL 0x%02x: TRACK again after %ld cycles\n", ctrl, harness.cycle_count() - jump);
+        check(lost && harness.lol() && relocked && (harness.read(STATUS) & 0x08) == 0,
+              format("loses lock and locks again without a timeout, CTRL 0x%02.0f", ctrl));
+        harness.cycles(1000);
+        check(harness.state() == TRACK && track_phase_error(harness, 500) < 0.1e-9,
+              format("settled again, CTRL 0x%02.0f", ctrl));
+    }
+}
+
+// Lock time of the model through the logic against duty, for the datasheet
+void duty_table(const std::vector<Parameters>& corners)
+{
+    ++cases;
+    std::printf("case duty_table: lock_time_us, worst of 8 phases and +-1%%, automatic mode, LOCKCFG 448\n");
+    std::printf("  %-8s", "corner");
+    const double duties[] = {0.40, 0.44, 0.50, 0.56, 0.60};
+    for (double duty : duties)
+        std::printf(" %7.0f%%", duty * 100);
+    std::printf("\n");
+    for (const Parameters& p : corners) {
+        std::printf("  %-8s", p.corner.c_str());
+        for (double duty : duties) {
+            try {
+                const samdip::LockSummary summary = samdip::run_logic_lock(p, duty);
+                std::printf(" %8.3f", summary.worst_dual * 1e6);
+            } catch (const std::exception& error) {
+                std::printf(" %8s", "none");
+                check(false, format("lock at %.0f%% duty on ", duty * 100) + p.corner + ": " + error.what());
+            }
+        }
+        std::printf("\n");
+    }
+}
+
+// STOPPED REFERENCE
+// The reference holds its level for 2 us in TRACK while the oscillator runs on.
+void ref_stop(const Parameters& p)
+{
+    ++cases;
+    std::printf("case ref_stop: reference held for 2 us in TRACK\n");
+    const double period = 1 / p.fref;
+    // The stop starts just before a rising edge, so the last rising edge is a period earlier
+    const long stop_cycle = 22000;
+    ReferencePlan plan;
+    plan.stop_from = (stop_cycle + 0.25) * period - 1e-12;
+    plan.stop_to = plan.stop_from + 2e-6;
+    Harness harness(p, 0.0, plan);
+    harness.reset();
+    harness.write(CTRL, 0x01);
+    if (!harness.run_until(TRACK, 21500)) {
+        check(false, "reaches TRACK before the stop");
+        return;
+    }
+    while (harness.time() < plan.stop_from - period)
+        harness.cycle();
+
+    // The DN pulse that runs until the watchdog trips moves C1, and nothing else may
+    const double vctrl_before = harness.vctrl();
+    const double total_c = p.c1 + p.c_vctrl();
+    const double allowed = (p.ip_trim[harness.controls().trim] * 60e-9 + std::fabs(p.leakage) * 2e-6) / total_c;
+    double fell = -1.0, released = -1.0, vctrl_end = 0.0;
+    bool flagged = false;
+    while (harness.time() < plan.stop_to - period) {
+        harness.cycle();
+        if (std::getenv("REF_STOP_TRACE"))
+            std::printf("  trace %.1f ns state %d locked %d pump_en %d preset %d vctrl %.4f CLOCKS 0x%02x\n",
+                        harness.time() * 1e9, harness.state(), harness.locked(), harness.pump_en(),
+                        harness.controls().preset, harness.vctrl(), harness.read(CLOCKS));
+        if (fell < 0 && !harness.locked() && !harness.pump_en())
+            fell = harness.time();
+        flagged = flagged || (fell > 0 && (harness.read(CLOCKS) & REF_STOP));
+        vctrl_end = harness.vctrl();
+    }
+    // The harness samples once a period, so this is the first sample after the fall
+    const double latency = fell - plan.stop_from;
+    std::printf("  locked and pump_en low by %.0f ns after the first missing rising edge, vctrl %.1f mV from "
+                "before the stop at its end (bound %.1f mV)\n",
+                latency * 1e9, (vctrl_end - vctrl_before) * 1e3, allowed * 1e3);
+    check(fell > 0 && latency <= 50e-9, "locked and pump_en low within 50 ns");
+    check(flagged, "ref_stop reads 1 during the stop");
+    check(std::fabs(vctrl_end - vctrl_before) < allowed, "vctrl held on C1");
+
+    const bool left = harness.run_until(ACQ, 20);
+    const bool relocked = left && harness.run_until(TRACK, 3000);
+    released = harness.time() - plan.stop_to;
+    std::printf("  TRACK again %.2f us after the reference returns\n", released * 1e6);
+    check(relocked, "locks again after the reference returns");
+    check((harness.read(CLOCKS) & REF_STOP) && harness.lol(), "ref_stop and lol sticky");
+    check((harness.read(STATUS) & 0x08) == 0 && harness.entered(BAND, 1) < 0, "no timeout and no new calibration");
+    harness.cycles(1000);
+    check(harness.state() == TRACK && track_phase_error(harness, 500) < 0.1e-9, "settled again");
+    harness.write(CLOCKS, REF_STOP);
+    check((harness.read(CLOCKS) & REF_STOP) == 0, "ref_stop cleared by writing one");
+}
+
+// STOPPED FEEDBACK CLOCK
+void fb_stop(const Parameters& p)
+{
+    ++cases;
+    std::printf("case fb_stop: fbclk held in TRACK and in KCAL\n");
+    for (int where : {TRACK, KCAL}) {
+        Harness harness(p);
+        harness.reset();
+        harness.write(CTRL, 0x01);
+        if (!harness.run_until(where, 25000)) {
+            check(false, "reaches the state before the stop");
+            continue;
+        }
+        harness.cycles(where == TRACK ? 500 : 300);
+        harness.stop_feedback(true);
+        const long stop = harness.cycle_count();
+        const bool parked = harness.run_until(FAIL, 20);
+        std::printf("  from %s: FAIL after %ld cycles, CLOCKS 0x%02x\n", where == TRACK ? "TRACK" : "KCAL",
+                    harness.cycle_count() - stop, harness.read(CLOCKS));
+        check(parked && harness.cycle_count() - stop <= 10, "FAIL within 10 reference cycles");
+        check((harness.read(CLOCKS) & FB_STOP) != 0, "fb_stop set");
+        safe_state(harness);
+        harness.write(CLOCKS, FB_STOP);
+        check((harness.read(CLOCKS) & FB_STOP) == 0, "fb_stop cleared by writing one");
+    }
+}
+
 }  // namespace
 
 // The first parameter file is the nominal corner, which the cases that need one corner use.
@@ -568,6 +744,13 @@ int main(int argc, char** argv)
     registers(nominal);
     start_phases(nominal);
     dual_reentry(nominal);
+    for (const Parameters& p : corners)
+        for (double duty : {0.40, 0.44, 0.56, 0.60})
+            duty_start(p, duty);
+    duty_lol(nominal);
+    ref_stop(nominal);
+    fb_stop(nominal);
+    duty_table(corners);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);

@@ -18,14 +18,17 @@ struct Harness::Bench : Controller {
     ControlOutputs outputs() const override { return logic.outputs(); }
 };
 
-Harness::Harness(const Parameters& parameters, double start_cycles)
+Harness::Harness(const Parameters& parameters, double start_cycles, const ReferencePlan& plan)
     : parameters_(parameters), bench_(std::make_unique<Bench>()), period_(1 / parameters.fref)
 {
+    Reference reference(0.25 * period_, period_, plan.duty);
+    if (plan.stop_from >= 0)
+        reference.stop(plan.stop_from, plan.stop_to);
     EngineStart start;
     start.vctrl = start.vzero = parameters_.preset[1];
     start.osc_cycles = start_cycles;
     start.stop_on_overload = false;
-    bench_->engine = std::make_unique<Engine>(parameters_, *bench_, Reference(0.25 * period_, period_), start);
+    bench_->engine = std::make_unique<Engine>(parameters_, *bench_, reference, start);
     controls_ = bench_->logic.outputs();
 }
 
@@ -87,6 +90,9 @@ double Harness::phase_error() const { return bench_->engine->last_error(); }
 double Harness::release_time() const { return bench_->engine->release_time(); }
 void Harness::shift(double hertz) { bench_->engine->shift_frequency(hertz); }
 void Harness::break_pump() { bench_->engine->open_pump(true); }
+void Harness::stop_feedback(bool stopped) { bench_->engine->stop_feedback(stopped); }
+double Harness::vctrl() const { return bench_->engine->vctrl(); }
+bool Harness::pump_en() const { return bench_->logic.outputs().pump_en; }
 
 void Harness::hold_far_low()
 {
@@ -98,8 +104,13 @@ void Harness::check_outputs(int now)
 {
     const ControlOutputs& c = controls_;
     const bool band_override = (read(CTRL) & 0x10) != 0;
-    bool good = c.pd == (now == OFF) && c.fast == (now == BIAS) && locked() == (now == TRACK)
-             && cal_fail() == (now == FAIL) && c.preset == !c.pump_en && c.plev <= 1;
+    // The watchdog clears locked and pump_en before the sequencer sees the stop, and the
+    // sequencer then holds the pump with the preset off until the reference is back.
+    const bool lost = (read(CLOCKS) & REF_LOST) != 0;
+    const bool held = !c.pump_en && !c.preset && (now == ACQ || lost);
+    bool good = c.pd == (now == OFF) && c.fast == (now == BIAS)
+             && (locked() == (now == TRACK) || (lost && !locked()))
+             && cal_fail() == (now == FAIL) && (c.preset == !c.pump_en || held) && c.plev <= 1;
     good = good && (!c.pump_en || now == ACQ || now == TRACK) && (!c.dual || c.pump_en);
     good = good && (now == KCAL || now == ACQ || c.plev == 0);
     good = good && (now != BIAS || band_override || c.band == 8);

@@ -9,7 +9,10 @@
 enum State { OFF = 0, BIAS = 1, BAND = 2, KCAL = 3, ACQ = 4, TRACK = 5, FAIL = 6 };
 
 // REGISTER ADDRESSES
-enum Address { CTRL = 0, BAND_REG = 1, TRIM_REG = 2, STATUS = 3, KCAL_REG = 4, LOCKCFG = 5 };
+enum Address { CTRL = 0, BAND_REG = 1, TRIM_REG = 2, STATUS = 3, KCAL_REG = 4, LOCKCFG = 5, CLOCKS = 6 };
+
+// CLOCKS BITS
+enum ClockBit { REF_STOP = 0x01, FB_STOP = 0x02, REF_LOST = 0x04, SINGLE_FALLBACK = 0x08 };
 
 struct Transition {
     long cycle;
@@ -17,12 +20,20 @@ struct Transition {
     int to;
 };
 
+// Reference of the harness, with its duty and an optional stop
+struct ReferencePlan {
+    double duty = 0.5;
+    double stop_from = -1.0;                     // s, none when negative
+    double stop_to = -1.0;
+};
+
 // The model's engine runs the loop around the Verilated samdip_ctrl, one reference
-// period at a time. The reference rises a quarter period into each cycle, and between
-// calls the clock is low.
+// period at a time. The reference rises a quarter period into each cycle, and at 50%
+// duty the clock is low between calls.
 class Harness {
 public:
-    explicit Harness(const samdip::Parameters& parameters, double start_cycles = 0.0);
+    explicit Harness(const samdip::Parameters& parameters, double start_cycles = 0.0,
+                     const ReferencePlan& plan = ReferencePlan());
     ~Harness();
 
     void reset();
@@ -47,6 +58,9 @@ public:
     double time() const { return time_; }
     void shift(double hertz);                    // every band
     void break_pump();
+    void stop_feedback(bool stopped);
+    double vctrl() const;
+    bool pump_en() const;                        // the pin now, not at the last sample
     void hold_far_low();
 
     static long violations;   // cycles whose outputs disagree with the state, over every harness
