@@ -169,6 +169,27 @@ module reset_tb;
       visit(FAIL,  6.0, r[0], "FAIL");
     end
 
+    // One clock stopped while the other runs, then reset with it stopped
+    for (int r = 0; r < 2; r++) begin
+      fb_half = 5.0;
+      pulse_reset("one clock stopped, clean start");
+      write_reg(4'h0, 8'h01);
+      wait_state(TRACK, "one clock stopped");
+      @(negedge clk);
+      if (r == 0) clk_run = 1'b0;
+      else        fb_run  = 1'b0;
+      #300 check_all(r == 0 ? "reference stopped" : "fbclk stopped");
+      if (r == 0) begin
+        #2 rst_n = 1'b0;
+        #2 check_all("reference stopped, in reset");
+        #20 rst_n = 1'b1;
+        #2 check_all("reference stopped, released");
+      end
+      clk_run = 1'b1;
+      fb_run  = 1'b1;
+      check_cycles(r == 0 ? "reference back" : "fbclk back", 20);
+    end
+
     $display("reset_checks = %0d", checks);
     $display("reset_unknowns = %0d", unknowns);
     $finish;

@@ -1,6 +1,6 @@
 # samdip_ctrl registers
 
-The control logic runs on the 100 MHz reference. A write is taken on the rising edge of `clk` while `reg_we` is high, and `reg_rdata` follows `reg_addr` without a clock. Every register is 8 bits wide. Reserved bits read 0, and unmapped addresses (6 to 15) read 0.
+The control logic runs on the 100 MHz reference. A write is taken on the rising edge of `clk` while `reg_we` is high, and `reg_rdata` follows `reg_addr` without a clock. Every register is 8 bits wide. Reserved bits read 0, and unmapped addresses (7 to 15) read 0.
 
 ## Register map
 
@@ -22,9 +22,14 @@ The control logic runs on the 100 MHz reference. A write is taken on the rising 
 | 3 | STATUS | state | 7:5 | 0 | RO | 0 OFF, 1 BIAS, 2 BAND, 3 KCAL, 4 ACQ, 5 TRACK, 6 FAIL | ignored |
 | 4 | KCAL | difference | 7:0 | 0 | RO | count difference D of the last KCAL, in feedback half cycles, held within 0 to 255 | ignored, not flagged |
 | 5 | LOCKCFG | quiet | 7:0 | 112 | RW | ACQ leaves after 4 × quiet consecutive cycles with `far` low (448 at reset) | 0 is refused and flagged |
-| 6 to 15 | | | | 0 | | | ignored, not flagged |
+| 6 | CLOCKS | ref_stop | 0 | 0 | W1C | set when the watchdog finds the reference stopped, and read as 1 for as long as it stays stopped | |
+| 6 | CLOCKS | fb_stop | 1 | 0 | W1C | set when `fbclk` stops outside OFF, BIAS and FAIL, which parks the loop in FAIL | |
+| 6 | CLOCKS | ref_lost | 2 | 0 | RO | the watchdog's flop, 1 while the reference is missing | ignored |
+| 6 | CLOCKS | single fallback | 3 | 0 | RO | ACQ has left dual mode for a duty offset, cleared by restart, enable 0 or a new calibration | ignored |
+| 6 | CLOCKS | reserved | 7:4 | 0 | RO | | ignored |
+| 7 to 15 | | | | 0 | | | ignored, not flagged |
 
-A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout and refused, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
+A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout, refused, ref_stop and fb_stop, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
 
 ## Sequence
 
@@ -38,6 +43,8 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
 | FAIL | `preset` 1 at mid, `pump_en` 0, `dual` 0, `cal_fail` 1 | restart, enable 0 or reset | |
 
+FAIL is entered for a calibration that cannot succeed and for a stopped `fbclk`. CLOCKS.fb_stop tells the two apart.
+
 Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 256 and counts for 8192.
 
 BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, so the trials hold the two bands either side of 3.2 GHz. Of the bands tried whose count is at or above 512, the one nearest 512 is kept, so the loop locks below the mid preset, between it and about one band step lower, where KCAL measures; only when no band reaches 512 is the nearest kept. When the nearest count of all misses 512 by more than 5 half cycles (about one band step), the sequence goes to FAIL.
@@ -50,9 +57,46 @@ In TRACK, a count over 256 cycles that misses 512 by 4 half cycles or more, or `
 
 FAIL parks the loop with the oscillator running in the band found, its control voltage tied to the mid preset and the detector held in reset. The clock stays near its target frequency, and `locked` stays 0.
 
+STATUS has no free bit, so the clock flags go in a register of their own. Moving an existing STATUS bit would change the meaning of a bit that software already reads. The ref_stop bit reads the watchdog's flop as well as the sticky flop, since the sticky flop runs on the reference and cannot be set until the reference returns, while `reg_rdata` is read without a clock.
+
+## Reference duty
+
+In dual mode the rising-edge detector settles half the reference's duty offset away from its own zero, so a 40/60 reference leaves 0.5 ns on each detector. That is above `far`'s threshold at tt (0.43 ns) and ff_cold (0.33 ns), so `far` is high in every cycle and the quiet count of ACQ never completes. Without a fix, ACQ times out and reruns BAND, KCAL and ACQ for ever.
+
+ACQ therefore watches for a run of 256 cycles in dual mode with `far` high in every one of them and a feedback count within one half cycle of 512. A held count means the frequency is held, so `far` comes from a static offset and not from a slip. The logic then drops the falling-edge detector (the single fallback in CLOCKS), keeps the pump running without a preset, and finishes ACQ on the rising edge alone. At 50% duty no run of 256 such cycles occurs, so the lock time at 50% is unchanged at every corner. The fallback stays until a restart, enable 0 or a new calibration, so a loss of lock in TRACK goes back to ACQ in single-edge mode and does not wait for a second run. It also applies when CTRL.mode forces dual mode.
+
+A duty offset below `far`'s threshold (44/56 at every corner, or 40/60 at ss_hot where the threshold is 0.6 ns) leaves ACQ in dual mode as before. TRACK then starts up to 0.3 ns (0.5 ns at ss_hot) from zero and removes it on the rising edge.
+
+The duty range is 40 to 60%. The lock time below is from the loop model through the Verilated logic (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params`, case duty_table), the worst of 8 start phases at +1% and -1% frequency error in automatic mode with LOCKCFG at 448, measured from the pump's release to the last entry into a 10 ps band.
+
+| Corner | 40% | 44% | 50% | 56% | 60% |
+|---|---|---|---|---|---|
+| tt | 6.20 µs | 7.23 µs | 3.26 µs | 7.14 µs | 6.34 µs |
+| ss_hot | 8.66 µs | 7.09 µs | 4.65 µs | 6.73 µs | 8.32 µs |
+| ff_cold | 4.93 µs | 7.90 µs | 2.69 µs | 6.42 µs | 4.62 µs |
+| slow | 8.85 µs | 7.27 µs | 5.29 µs | 7.39 µs | 7.75 µs |
+| fast | 4.85 µs | 6.63 µs | 2.37 µs | 6.53 µs | 4.94 µs |
+
+At 44 and 56% the lock time is longer than at 40 and 60% because the 0.3 ns offset stays below `far`'s threshold, so TRACK is entered in dual mode's lock point and the last 0.3 ns is removed by the rising edge in TRACK. The model is the only source of these figures; they have not been run on the schematic.
+
+## Stopped clocks
+
+A watchdog on `fbclk` sees a toggle flop of the reference through a two-flop synchroniser clocked on the falling edge of `fbclk`. In lock the rising edge of `fbclk` sits on the reference's rising edge, where the toggle changes, so the falling edge samples half a period away from it. Three samples in a row without a change set the watchdog's flop, `ref_lost`. A running reference changes the toggle once a period, so with `fbclk` up to twice the reference rate at most two samples see one value, and a sample that resolves late adds one more. Two in a row is the most a running reference can leave, which covers the 20% fast `fbclk` of BAND at the top of a band with margin.
+
+`ref_lost` clears `locked` and `pump_en` at once through an AND with the sequencer's flops, and `pump_en` 0 resets both detectors without a reference edge. These two outputs are the only ones that are not flops. The latency is 55 ns from the last reference rising edge in lock, or 45 ns from the first rising edge that fails to come. The DN pulse that runs until then moves C1, after which vctrl holds on C1.
+
+When the reference returns, `ref_lost` passes through a synchroniser into the reference domain. The sequencer then leaves TRACK for ACQ with the pump held, the preset off and `lol` set, or starts the calibration again from BAND or KCAL, since a count taken across a stop cannot be trusted. It answers with a hold flop, set on the same edge that clears its own `pump_en` and `locked` flops. The watchdog releases `ref_lost` only once it sees that hold through its own synchroniser and sees the toggle running, so the sequencer has always seen the stop before the detectors can leave reset. The pump runs again two cycles after the release, and ACQ continues without the preset.
+
+When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Four reference cycles in a row without one set fb_stop and park the loop in FAIL, with the preset at mid and the pump off. `fbclk` is at least 80 MHz in those states, so every reference cycle has at least one of its edges, and the synchroniser can move one into the next cycle, which leaves at most one empty cycle. FAIL is reached 8 cycles after the stop, counting the synchroniser. OFF and BIAS are left out since the oscillator may not run there.
+
+| Case (logic bench, tt, model) | Result |
+|---|---|
+| ref_stop, 2 µs in TRACK | `locked` and `pump_en` low by 48 ns after the first missing rising edge (sampled once a period), vctrl 99.7 mV lower at the end of the stop, TRACK again 4.72 µs after the reference returns |
+| fb_stop in TRACK and in KCAL | FAIL with fb_stop 8 cycles after the stop |
+
 ## Reset
 
-`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The state after reset is OFF with the reset values above.
+`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
 
 ## Verilated model
 
