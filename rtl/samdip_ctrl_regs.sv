@@ -99,21 +99,21 @@ module samdip_ctrl_regs (
     if (!rst_n) begin
       lol     <= 1'b0;
       timeout <= 1'b0;
-      refused <= 1'b0;
+      refused  <= 1'b0;
       ref_stop <= 1'b0;
-      fb_stop <= 1'b0;
+      fb_stop  <= 1'b0;
     end else if (restart) begin
       lol     <= 1'b0;
       timeout <= 1'b0;
-      refused <= refuse;
+      refused  <= refuse;
       ref_stop <= ref_lost_sync;
-      fb_stop <= 1'b0;
+      fb_stop  <= 1'b0;
     end else begin
       lol     <= lol_event     | (lol     & ~(write_status & reg_wdata[1]));
       timeout <= timeout_event | (timeout & ~(write_status & reg_wdata[3]));
       refused <= refuse        | (refused & ~(write_status & reg_wdata[4]));
       ref_stop <= ref_lost_sync | (ref_stop & ~(write_clocks & reg_wdata[0]));
-      fb_stop <= fb_stop_event | (fb_stop & ~(write_clocks & reg_wdata[1]));
+      fb_stop  <= fb_stop_event | (fb_stop  & ~(write_clocks & reg_wdata[1]));
     end
   end
 

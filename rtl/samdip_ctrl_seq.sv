@@ -58,7 +58,7 @@ module samdip_ctrl_seq (
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
   localparam logic [12:0] TRACK_WINDOW_END = 13'd255;
-  localparam logic [7:0]  OFFSET_RUN_END   = 8'd255;
+  localparam logic [7:0]  OFFSET_RUN_END   = 8'd255;   // 256 cycles with far high
 
   // TARGETS IN FEEDBACK HALF CYCLES
   // Both edges are counted, which halves the quantisation of every window.
@@ -216,6 +216,7 @@ module samdip_ctrl_seq (
       far_run_n    = 2'd0;
       single_fallback_n = 1'b0;
     end else begin
+      // FEEDBACK WATCH
       if (state == BAND || state == KCAL || state == ACQ || state == TRACK)
         fb_quiet_n = (edges != 4'd0) ? 3'd0 : (fb_quiet == FB_QUIET_LIMIT) ? fb_quiet : fb_quiet + 3'd1;
 
