@@ -16,7 +16,7 @@ namespace {
 const char* const usage =
     "usage: samdip-model COMMAND [options]\n"
     "  linear    --params F [--tuning CSV --band B]\n"
-    "  lock      --params F [--tuning CSV --band B]\n"
+    "  lock      --params F [--tuning CSV --band B] [--duty PCT]\n"
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
@@ -133,15 +133,33 @@ Report command_linear(const Options& options)
     return report;
 }
 
+// Reference high time over its period, in percent
+double duty_option(const Options& options)
+{
+    if (!options.has("duty"))
+        return 50;
+    const double duty = options.number("duty");
+    if (!(duty >= 30 && duty <= 70))
+        throw ModelError("--duty must be a percentage from 30 to 70, not " + options.text("duty"));
+    return duty;
+}
+
 Report command_lock(const Options& options)
 {
+    const double duty = duty_option(options);
     const Parameters p = corner_parameters(options);
+
+    // The lock cases through the logic build their reference at 50% duty, so another
+    // duty is refused rather than printed beside figures that did not use it.
+    if (duty != 50)
+        throw ModelError("the lock cases through the logic run at 50% reference duty only");
     const LockSummary summary = run_logic_lock(p);
     return {{
                 {"lock_time_us", 1e6 * summary.worst_dual},
                 {"lock_time_single_us", 1e6 * summary.worst_single},
                 {"dual_speedup_pct", summary.speedup_pct},
                 {"lock_cases", static_cast<double>(summary.cases.size()), true},
+                {"ref_duty_pct", duty},
             },
             {}};
 }
@@ -368,7 +386,7 @@ struct Command {
 
 const std::map<std::string, Command> commands = {
     {"linear", {{"params", "tuning", "band"}, command_linear}},
-    {"lock", {{"params", "tuning", "band"}, command_lock}},
+    {"lock", {{"params", "tuning", "band", "duty"}, command_lock}},
     {"startup", {{"params", "out"}, command_startup}},
     {"step",
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",

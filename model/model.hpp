@@ -302,9 +302,10 @@ struct LockSummary {
 
 constexpr double lock_band = 10e-12;
 double lock_time(const std::vector<PhaseRecord>& phase, double release, double band, double& settled);
-LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode);
+LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode,
+                       double duty = 0.5);
 LockSummary summarize_lock(const std::vector<LockCase>& cases);
-LockSummary run_lock(const Parameters& p);
+LockSummary run_lock(const Parameters& p, double duty = 0.5);
 
 struct StepPlan {
     double vctrl;

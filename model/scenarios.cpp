@@ -41,7 +41,8 @@ double lock_time(const std::vector<PhaseRecord>& phase, double release, double b
     return locked_from - release;
 }
 
-LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode)
+LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error, int phase_index, DetectorMode mode,
+                       double duty)
 {
     constexpr double run_end = 15e-6;
     constexpr double settled_max = 100e-12;
@@ -57,7 +58,7 @@ LockCase run_lock_case(const Parameters& p, const Calibration& cal, double error
     EngineStart start;
     start.vctrl = band_curve(p, cal.band).solve(p.ratio * p.fref * (1 + error));
     start.vzero = start.vctrl;
-    const Reference reference(20e-9 + phase_index * period / 8, period);
+    const Reference reference(20e-9 + phase_index * period / 8, period, duty);
 
     Engine engine(p, sequencer, reference, start);
     const EngineResult result = engine.run(run_end);
@@ -84,14 +85,14 @@ LockSummary summarize_lock(const std::vector<LockCase>& cases)
     return summary;
 }
 
-LockSummary run_lock(const Parameters& p)
+LockSummary run_lock(const Parameters& p, double duty)
 {
     const Calibration cal = calibrate(p);
     std::vector<LockCase> cases;
     for (DetectorMode mode : {DetectorMode::automatic, DetectorMode::single})
         for (double error : {0.01, -0.01})
             for (int phase = 0; phase < 8; ++phase)
-                cases.push_back(run_lock_case(p, cal, error, phase, mode));
+                cases.push_back(run_lock_case(p, cal, error, phase, mode, duty));
     return summarize_lock(cases);
 }
 

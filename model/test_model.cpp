@@ -36,6 +36,21 @@ void check_near(double got, double want, double tolerance, const std::string& wh
     check(ok, what);
 }
 
+// A known design failure, named by its review finding. It must go on failing, and
+// one that passes fails the run so that the list is brought up to date.
+int missed = 0;
+
+void check_miss(bool ok, const std::string& what, const std::string& finding)
+{
+    if (ok) {
+        ++failed;
+        std::cout << "FAIL " << what << " now passes, take it off the misses of " << finding << "\n";
+    } else {
+        ++missed;
+        std::cout << "MISS " << what << " (" << finding << ")\n";
+    }
+}
+
 // The message must name the culprit
 void check_fails(const std::function<void()>& action, const std::string& naming, const std::string& what)
 {
@@ -752,6 +767,62 @@ void test_lock_time()
     check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
 }
 
+// REFERENCE DUTY
+
+void test_reference_duty()
+{
+    const Parameters p = parse_text(typical_text());
+    const Calibration cal = calibrate(p);
+    for (double duty : {0.4, 0.6}) {
+        const std::string name = std::to_string(static_cast<int>(100 * duty)) + "% duty";
+        const auto edges = Reference(5e-9, 10e-9, duty).edges(30e-9);
+        check_near(edges[1].time, 5e-9 + duty * 10e-9, 1e-18, "falling edge at " + name);
+        check_near(edges[3].time - edges[2].time, duty * 10e-9, 1e-18, "high time at " + name);
+
+        // The pump leaves reset on the first reference fall
+        HoldController hold(running(true));
+        EngineStart start;
+        start.vctrl = start.vzero = p.preset[1];
+        Engine engine(p, hold, Reference(5e-9, 10e-9, duty), start);
+        engine.advance(20e-9);
+        check_near(engine.release_time(), 5e-9 + duty * 10e-9, 1e-18, "release on the fall at " + name);
+
+        const LockCase single = run_lock_case(p, cal, 0.01, 3, DetectorMode::single, duty);
+        check(single.lock_time > 1e-6 && single.lock_time < 6e-6 && std::fabs(single.settled) < 50e-12,
+              "single-edge lock at zero phase at " + name);
+
+        // Both detectors held on: the rising detector settles half the falling
+        // detector's offset of (duty - 1/2) T from its own zero
+        ControlOutputs dual = running(true);
+        dual.band = cal.band;
+        dual.trim = cal.trim;
+        HoldController both(dual);
+        EngineStart locked;
+        locked.enabled = true;
+        locked.vctrl = locked.vzero = cal.vctrl_lock;
+        locked.osc_cycles = aligned_start(p, band_curve(p, cal.band).at(cal.vctrl_lock), 5e-9, 0.0);
+        Engine engine_dual(p, both, Reference(5e-9, 10e-9, duty), locked);
+        const EngineResult run = engine_dual.run(6e-6);
+        double sum = 0.0;
+        int count = 0;
+        for (const PhaseRecord& r : run.phase)
+            if (r.time > 5e-6) {
+                sum += r.error;
+                ++count;
+            }
+        check_near(count ? sum / count : 0.0, (duty - 0.5) * 10e-9 / 2, 30e-12, "dual-mode lock point at " + name);
+
+        // The design review's DR17: the offset keeps far high, so the sequencer never leaves ACQ
+        bool tracked = false;
+        try {
+            const LockCase automatic = run_lock_case(p, cal, 0.01, 3, DetectorMode::automatic, duty);
+            tracked = std::fabs(automatic.settled) < 50e-12;
+        } catch (const ModelError&) {
+        }
+        check_miss(tracked, "automatic lock reaches tracking at " + name, "DR17");
+    }
+}
+
 // ENGINE IN STEPS
 
 void test_engine_steps()
@@ -1154,6 +1225,9 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check(lock.status == 0 && figure(lock.out, "lock_cases") == 32
               && figure(lock.out, "lock_time_us") < figure(lock.out, "lock_time_single_us"),
           "cli lock through the logic");
+    check(figure(lock.out, "ref_duty_pct") == 50, "cli lock at 50% duty by default");
+    const Run half = run(tool + "lock" + params + " --duty 50");
+    check(half.status == 0 && half.out == lock.out, "cli lock --duty 50 prints the default figures");
 
     const std::string record = "/tmp/samdip_model_startup_" + std::to_string(getpid()) + ".csv";
     const Run startup = run(tool + "startup" + params + " --out " + record);
@@ -1182,6 +1256,11 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params + " --out /tmp/x.csv --band 16", "band out of range"},
         {"linear" + params + " --tuning " + cases + "/tuning.csv", "table without its band"},
         {"lock" + params + " --band 5", "band without its table"},
+        {"lock" + params + " --duty 29.9", "duty below 30%"},
+        {"lock" + params + " --duty 75", "duty above 70%"},
+        {"lock" + params + " --duty 0.5", "duty as a fraction"},
+        {"lock" + params + " --duty half", "duty not a number"},
+        {"lock" + params + " --duty 40", "duty the lock cases through the logic cannot take"},
         {"linear" + params + " --tuning " + cases + "/tuning_garbled.csv --band 5", "garbled table"},
         {"step" + params + " --out /tmp/x.csv --trim 2.5", "trim not whole"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
@@ -1220,6 +1299,7 @@ int main(int argc, char** argv)
         {"pump gain width", test_pump_gain_width},
         {"false lock", test_false_lock},
         {"lock time", test_lock_time},
+        {"reference duty", test_reference_duty},
         {"reference cases", test_reference_cases},
         {"jitter", test_jitter},
         {"engine steps", test_engine_steps},
@@ -1236,6 +1316,6 @@ int main(int argc, char** argv)
     }
     test_command_line(argv[1], argv[2]);
 
-    std::cout << passed << " passed, " << failed << " failed\n";
+    std::cout << passed << " passed, " << failed << " failed, " << missed << " listed misses\n";
     return failed == 0 ? 0 : 1;
 }
