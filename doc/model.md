@@ -46,7 +46,8 @@ with Kvco in Hz/V. The closed loop is H = G/(1 + G). `bw_mhz` is the first frequ
 The engine advances from event to event. Between events the pump current is constant, so every quantity has a closed form and nothing is stepped.
 
 - Detectors. The rising-edge and falling-edge tristate PFDs are separate state machines. A flop sets on its edge unless it is already set or held. When UP and DN of the rising PFD are both high, both clear one reset pulse later. The falling PFD clears one reset pulse after (UP_rise OR UP_fall) AND (DN_rise OR DN_fall) goes high, which includes the cross-reset of a falling PFD that disagrees with the rising one. The pump sees UP_rise OR UP_fall and DN_rise OR DN_fall.
-- Release timing. `pump_en` is sampled on the reference falling edge and holds or releases the rising PFD. `dual AND enable` is sampled on the reference rising edge and holds or releases the falling PFD, so a change of `dual` takes effect at the next rising edge. `pd` holds both detectors and has no other effect in the model, and `fast` has none.
+- Release timing. `pump_en` is sampled on the reference falling edge and releases the rising PFD. `dual AND enable` is sampled on the reference rising edge and holds or releases the falling PFD, so a change of `dual` takes effect at the next rising edge. `pd` holds both detectors and has no other effect in the model, and `fast` has none.
+- Pump enable. As the detector is built, `pump_en` low resets both PFDs without a clock. Whenever the engine reads a `pump_en` of 0 from the controller, all four flops clear at that instant and stay held, even with the reference stopped. Only the release waits for the reference edges above.
 - Far flag. When the rising PFD's two outputs meet, `far` is set if the UP XOR DN interval that just ended exceeds `far_window_s`, and the controller is told.
 - Pump. The current into vctrl is g·Ip(trim)·(UP − (1 + mismatch)·DN) + leakage. The gain g scales both switch currents, so the detector-pump gain near lock is g·Ip and the mismatch stays a fraction of the UP current. g holds while UP and DN are both on and over the first `pump_gain_width_s` of each interval with one of them alone, and Ip alone flows for the rest of that interval. A pulse Δ longer than the width thus carries Ip·(Δ + (g − 1)·width), as the transistors do (see below). The reset overlap therefore leaves a static error of mismatch × reset pulse, and leakage one of −leakage·T/(g·Ip).
 - Filter. With a constant current i, the total charge C2'·v + C1·v1 rises linearly, and the voltage across R1, u = v − v1, relaxes as u(t) = u∞ + (u0 − u∞)·exp(−t/τ2), with u∞ = i·R1·C1/(C1 + C2') and τ2 = R1·C1·C2'/(C1 + C2'). So vctrl is a + b·t + c·exp(−t/τ2) over each interval. With C2' = 0, vctrl steps by i·R1 at each switching instant.
@@ -59,7 +60,16 @@ The engine advances from event to event. Between events the pump current is cons
 
 `LogicController` (`model/logic.hpp`) drives the Verilated `samdip_ctrl`. The reference's edges drive `clk`, the `fbclk` pin's edges drive `fbclk`, and `far` follows the engine's flag, each evaluated at once. Its outputs are read after every call, and `locked`, `lol`, `cal_fail` and the register port are read through the controller. Before the engine runs, `start` holds `rst_n` low for one cycle of the controller's own clock, waits out the two-edge release, and makes the given register writes one cycle each. While the engine runs, a posted write is taken on the next reference rising edge. The controller records each change of STATUS.state with the time of the edge that showed it.
 
-The engine can also run in steps, advancing to one time after another and giving its result at the end, with the same edges as a single run. Between steps a program can read the rising detector's last comparison, move every band by a frequency or open the pump, which the logic bench uses for its loss-of-lock and timeout cases.
+The engine can also run in steps, advancing to one time after another and giving its result at the end, with the same edges as a single run. Between steps a program can read the rising detector's last comparison, vctrl and the pump's UP and DN, move every band by a frequency or open the pump, which the logic bench uses for its loss-of-lock and timeout cases.
+
+## Stopped clocks
+
+We model the two ways a clock can go missing in the loop.
+
+- Reference stop. `Reference::stop(from, to)` holds the pin at its level at `from` and removes every edge in [from, to). The reference's phase runs on through the stop, so the edges after it are those of the running clock. When the running clock's first edge after `to` would repeat the held level, it is dropped too, and the pin waits for the next edge the other way. A reference stopped while high therefore falls at the running clock's first falling edge from `to` on, and one stopped while low rises at its first rising edge from `to` on. Several stops may be given, and one that ends before it starts or starts before 0 is refused.
+- Feedback stop. `Engine::stop_feedback(true)`, beside `open_pump`, holds `fbclk` at its level. The oscillator and the divider keep running, but neither the detectors nor the controller see a feedback edge until `stop_feedback(false)`, and the first edge after it is dropped when it would repeat the held level.
+
+With the reference stopped, the next `fbclk` rising edge sets DN and nothing resets it, which is the failure of the design review's DR18. A controller that then drops `pump_en` clears DN at that instant, and vctrl moves on the leakage alone, at leakage/(C1 + C2'). The tests check both, with `pump_en` dropped on an `fbclk` edge.
 
 The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then stays in dual mode (ACQ) until `far` has been low at LOCKCFG = 448 reference rising edges in a row, and drops `dual` (TRACK). It can also hold dual mode until a set time, or run single-edge throughout.
 
@@ -68,6 +78,10 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 ## Scenarios
 
 `samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
+
+The reference runs at 50% duty in every scenario unless a duty is given. The lock cases through the built-in sequencer take one, as a fraction of the period. `samdip-model lock --duty PCT` takes it in percent, from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before. The cases through the logic build their reference at 50%, so the command refuses any other duty rather than print it beside figures that did not use it.
+
+Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so the sequencer never leaves ACQ. This is DR17, and the tests list the automatic lock at 40% and 60% as misses until the logic ends acquisition at any duty from 40 to 60%.
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
@@ -162,11 +176,11 @@ On `slow.params` the automatic mode is slower than the single-edge one, and over
 | Command | Prints |
 |---|---|
 | `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
-| `lock --params F` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases` |
+| `lock --params F [--duty PCT]` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases`, `ref_duty_pct` |
 | `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
 | `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]` | `band`, `trim`, `kvco_mhz_per_v`, `c_vctrl_pf`, `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
 | `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
 
-A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
+A failure prints no figure and exits with status 2. `make test-model` runs the tests and prints the listed misses, known design failures that must go on failing, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
