@@ -104,8 +104,18 @@ XM70 enable_s mode_clock vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0
 XM71 hold_rise enable_2 vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM72 hold_rise mode_clock enable_t vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM73 enable_t enable_2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-XM74 enable_rise hold_rise vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static output, drives three gates
-XM75 enable_rise hold_rise vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+
+* ASYNCHRONOUS HOLD
+* pump_en low holds both detectors at once, with no reference edge, so a
+* stopped reference cannot leave DN set. The release still waits for the flops.
+* It stays retimed only if the flop has seen a reference falling edge with
+* pump_en low, so pump_en must not rise while the reference is stopped.
+XM108 pump_en_b pump_en vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static path, minimum
+XM109 pump_en_b pump_en vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XM74 enable_rise hold_rise vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static output, drives four gates
+XM110 enable_rise pump_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ the hold itself, 30 ps is ample
+XM111 enable_rise_p pump_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked, the release has a half cycle to spare
+XM75 enable_rise hold_rise enable_rise_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ next to the output, it switches on the release
 
 * DUAL FLOP
 * Negative-edge single-phase flop on mode_clock, so it samples on the
@@ -123,7 +133,9 @@ XM84 dual_q mode_clock vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2
 XM85 hold_fall dual_2 dual_q vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pfets, twice minimum
 XM86 hold_fall dual_2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 XM87 enable_fall hold_fall vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static output, drives two gates
-XM88 enable_fall hold_fall vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
+XM112 enable_fall pump_en_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ copy of XM110
+XM113 enable_fall_p pump_en_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM111
+XM88 enable_fall hold_fall enable_fall_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM75
 
 * PHASE WINDOW FLAG
 * UP XOR DN charges window through XR3 onto XC1. The flop samples it on the

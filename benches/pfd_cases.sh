@@ -71,7 +71,24 @@ deck halfcycle_reentry halfcycle \
     -e "s|@DUAL@|Vdual dual_source 0 pwl(0 0 44n 0 44.05n {vdd})|" \
     -e "s|@STOP@|95n|"
 
-decks="lock_late lock_early window_late window_early release halfcycle_release halfcycle_reentry"
+# Reference held high after its rising edge at 42 ns, and low after its falling
+# edge at 47 ns, each returning on the same grid
+hold_reference() {
+    awk -v stop="$1" -v back="$2" 'BEGIN {
+        printf "0 0"
+        for (t = 2; t < 150; t += 5) {
+            rising = (t - 2) % 10 == 0
+            if (t > stop && t < back) continue
+            printf " %gn %s %gn %s", t, (rising ? 0 : "{vdd}"), t + 0.05, (rising ? "{vdd}" : 0)
+        }
+    }'
+}
+deck hold_high hold -e "s|@LEVEL@|high|" -e "s|@STOP_EDGE@|42 ns|" -e "s|@RETURN_EDGE@|107 ns|" \
+    -e "s|@REF@|$(hold_reference 42 107)|"
+deck hold_low hold -e "s|@LEVEL@|low|" -e "s|@STOP_EDGE@|47 ns|" -e "s|@RETURN_EDGE@|102 ns|" \
+    -e "s|@REF@|$(hold_reference 47 102)|"
+
+decks="lock_late lock_early window_late window_early release halfcycle_release halfcycle_reentry hold_high hold_low"
 for name in $decks; do
     simulate "$name"
 done
@@ -79,6 +96,9 @@ done
 # A case that did not set itself up is a failed check, not a pass
 awk -v late="$(result windows lock_late)" -v early="$(result windows lock_early)" \
     'BEGIN { exit !(late >= 29 && early >= 4) }' || fail "lock decks checked too few edges"
+for name in hold_high hold_low; do
+    [ "$(result setup "$name")" = 1 ] || fail "DN was not set before pump_en fell in $name"
+done
 for name in halfcycle_release halfcycle_reentry; do
     awk -v rising="$(result rising_ns "$name")" 'BEGIN { exit !(rising > 10 || rising < -10) }' \
         || fail "the rising-edge detector did not pump in $name"
@@ -106,4 +126,37 @@ awk -v late="$(result skew_ps window_late)" -v early="$(result skew_ps window_ea
 awk -v release="$(result pull_sign halfcycle_release)" -v reentry="$(result pull_sign halfcycle_reentry)" \
     'BEGIN { printf "pull_180_sign = %d\n", (release < reentry ? release : reentry) }'
 
+awk -v high="$(result hold_updn_low hold_high)" -v low="$(result hold_updn_low hold_low)" \
+    'BEGIN { printf "hold_updn_low = %d\n", (high < low ? high : low) }'
+awk -v high="$(result hold_delay_ps hold_high)" -v low="$(result hold_delay_ps hold_low)" \
+    'BEGIN { printf "hold_delay_ps = %.1f\n", (high > low ? high : low) }'
+awk -v high="$(result hold_release_ok hold_high)" -v low="$(result hold_release_ok hold_low)" \
+    'BEGIN { printf "hold_release_ok = %d\n", (high < low ? high : low) }'
+
+# DUTY OFFSET
+# A 44/56 reference in dual mode settles where the rising and falling pulses
+# cancel, near 0.3 ns of feedback lead. The zero of the net pump time over
+# three feedback offsets gives that point, and far is read on a fourth run there.
+offsets="-450 -300 -150"
+for offset in $offsets; do
+    deck "duty44_${offset#-}" duty -e "s|@HIGH@|4.4|g" -e "s|@OFFSET@|${offset}p|g"
+    simulate "duty44_${offset#-}"
+done
+settled=$(for offset in $offsets; do echo "$offset $(result net_ps "duty44_${offset#-}")"; done | awk '
+    { x[NR] = $1; y[NR] = $2 }
+    END {
+        for (k = 1; k < NR; k++)
+            if (y[k] * y[k + 1] <= 0 && y[k] != y[k + 1]) {
+                printf "%.1f\n", x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+                exit
+            }
+        exit 1
+    }') || fail "the net pump time does not change sign between $offsets ps of a 44/56 reference"
+deck duty44_settled duty -e "s|@HIGH@|4.4|g" -e "s|@OFFSET@|${settled}p|g"
+simulate duty44_settled
+echo "duty44_offset_ps = $settled"
+echo "duty44_residual_ps = $(result net_ps duty44_settled)"
+echo "far_duty44 = $(result far_high duty44_settled)"
+
+decks="$decks $(for offset in $offsets; do echo "duty44_${offset#-}"; done) duty44_settled"
 cat $(for name in $decks; do echo "$run/$name.cpu"; done) | awk '{ total += $1 } END { printf "pfd_cpu_s = %.1f\n", total }'

@@ -74,15 +74,17 @@ while k lt 2
   let k = k + 1
 end
 
-* HOLD TAKES EFFECT ON THE NEXT FALLING EDGE
-meas tran enable_off when v(x1.enable_rise)=$&half fall=1 td=50.5n
-let off_phase = enable_off - fall_edge - period * floor((enable_off - fall_edge) / period)
-meas tran up_quiet max v(up) from=59.5n to=71.5n
-meas tran dn_quiet max v(dn) from=59.5n to=71.5n
-let checks[5] = (off_phase lt 1n) and (up_quiet lt half) and (dn_quiet lt half)
-meas tran fall_off when v(x1.enable_fall)=$&half fall=1 td=$&enable_off
-let fall_off_phase = fall_off - rise_edge - period * floor((fall_off - rise_edge) / period)
-let checks[10] = (fall_off_phase lt 1n) and (fall_off - enable_off lt 6n)
+* HOLD TAKES EFFECT AT ONCE
+* pump_en falls 6.5 ns before a reference falling edge, so a hold that waited
+* for the flop would fail both checks.
+meas tran pump_off when v(pump_en)=$&half fall=1 td=50n
+meas tran enable_off when v(x1.enable_rise)=$&half fall=1 td=50n
+meas tran fall_off when v(x1.enable_fall)=$&half fall=1 td=50n
+let quiet_from = pump_off + 1n
+meas tran up_quiet max v(up) from=$&quiet_from to=71.5n
+meas tran dn_quiet max v(dn) from=$&quiet_from to=71.5n
+let checks[5] = (enable_off - pump_off lt 0.5n) and (up_quiet lt half) and (dn_quiet lt half)
+let checks[10] = (fall_off - pump_off lt 0.5n)
 
 let k = 0
 while k lt 11
