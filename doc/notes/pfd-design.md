@@ -1,6 +1,6 @@
 # Phase detector
 
-`samdip_pfd` holds a rising-edge and a falling-edge tristate PFD, the OR that combines them into `up`/`upb` and `dn`/`dnb` for the current-steering pump, the two mode flops and the `far` window flag. It is 107 MOSFETs, three `res_xhigh_po` resistors and one MIM capacitor, with no kit standard cell inside.
+`samdip_pfd` holds a rising-edge and a falling-edge tristate PFD, the OR that combines them into `up`/`upb` and `dn`/`dnb` for the current-steering pump, the two mode flops and the `far` window flag. It is 113 MOSFETs, three `res_xhigh_po` resistors and one MIM capacitor, with no kit standard cell inside.
 
 ## Design
 
@@ -9,7 +9,7 @@
 - `reset_rise` is UP_rise AND DN_rise, held high while `enable_rise` is low. `reset_fall` is (UP_rise OR UP_fall) AND (DN_rise OR DN_fall), held high while `enable_fall` is low. Besides the falling detector's own overlap it contains the cross terms UP_rise.DN_fall and UP_fall.DN_rise, which reset a falling-edge detector that disagrees with the rising one (the 180 degree state of the design review, DR2). Its remaining term UP_rise.DN_rise fires half a cycle away from any falling-edge event in lock, where the falling detector is idle.
 - Each reset gate drives the flops through a 5 kOhm `res_xhigh_po`. That RC part of the reset time hardly moves over the corners, and it narrowed the spread of the reset pulse (see the reset note).
 - `up` is the NAND of the two active-low UP outputs, passed through an always-on transmission gate, and `upb` is the same node through one inverter. `dn`/`dnb` are built the same way.
-- The pump-enable flop is a single-phase flop on the reference falling edge. Its inverted output `enable_rise` holds the rising detector. The dual flop is a negative-edge single-phase flop on the same clock, so it samples on the reference rising edge, and it takes `dual AND enable_rise`. The falling-edge detector is therefore released on a rising edge, half a cycle before its first event, both after `pump_en` and after `dual`.
+- The pump-enable flop is a single-phase flop on the reference falling edge. `enable_rise` is the NOR of its inverted output and of `pump_en` inverted, so it holds the rising detector at once when `pump_en` falls and releases it only after the flop has sampled `pump_en` high. `enable_fall` is gated by `pump_en` the same way. The dual flop is a negative-edge single-phase flop on the same clock, so it samples on the reference rising edge, and it takes `dual AND enable_rise`. The falling-edge detector is therefore released on a rising edge, half a cycle before its first event, both after `pump_en` and after `dual`.
 - `far` comes from UP XOR DN, an AOI22 on the four outputs, charging a 12 kOhm, 20 fF RC. A single-phase flop samples that node on the rise of `reset_rise`. That edge comes one gate after the second detector output fires, before the XOR has seen it, so the node holds the whole error interval of the cycle. `far` is buffered by an inverter, so the output is static.
 
 ## Timing of the mode inputs
@@ -17,7 +17,7 @@
 | Input | Takes effect | Note |
 |---|---|---|
 | `pump_en` rising | rising detector on the next reference falling edge, falling detector on the rising edge after it | the first compared edges are half a cycle away |
-| `pump_en` falling | rising detector on the next reference falling edge, falling detector on the rising edge after it | the falling detector can give one more pulse |
+| `pump_en` falling | both detectors within 0.6 ns, with no reference edge | a stopped reference cannot leave DN set |
 | `dual` | next reference rising edge | no pulse is cut or created in lock |
 | `far` | updated 0.2 to 0.3 ns after the second input edge of each rising-edge comparison | frozen while `pump_en` holds the detectors |
 
@@ -25,7 +25,7 @@ In dual mode `far` follows the rising-edge comparison only. The falling-edge int
 
 ## Results
 
-From `benches/pfd_cases.sh` (schematic, sign-off model headers). The reference and feedback are 100 MHz CMOS square waves through 100 Ohm with 50 ps edges, each output carries 10 fF, and the supply ramps from 0 V in 1 ns.
+From `benches/pfd_cases.sh` (schematic, sign-off model headers). The held-reference and duty rows come from the pump bench run at tt and ff_cold after the asynchronous hold was added, and the other rows did not change there. The reference and feedback are 100 MHz CMOS square waves through 100 Ohm with 50 ps edges, each output carries 10 fF, and the supply ramps from 0 V in 1 ns.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -38,7 +38,10 @@ From `benches/pfd_cases.sh` (schematic, sign-off model headers). The reference a
 | `path_mismatch_fall_ps` | -1.56 | -2.77 | -0.83 |
 | `complement_skew_ps` (worst up/upb or dn/dnb at mid-rail) | 7.1 | 8.3 | 8.8 |
 | `pull_180_sign` | 1 | 1 | 1 |
-| `pfd_cpu_s` | 32.3 | 31.5 | 33.0 |
+| `hold_updn_low`, `hold_release_ok` | 1, 1 | not run | 1, 1 |
+| `duty44_offset_ps` | -299.0 | not run | -299.3 |
+| `far_duty44` | 0 | not run | 0 |
+| `pfd_cpu_s` | 166.5 | not run | 170.2 |
 
 - With the edges coincident (lock deck at zero offset, tt, ss_hot, ff_cold) the overlap is 215, 284 and 170 ps, so the pulse stays within 150 to 300 ps at both offsets.
 - A scratch sweep of the phase in 50 ps steps put the `far` threshold near 0.43 ns at tt, 0.6 ns at ss_hot and 0.33 ns at ff_cold, the same for both signs.
