@@ -1,6 +1,6 @@
 # Detector bench checks
 
-`benches/pfd_cases.sh` runs seven short decks and derives its figures inside ngspice with `meas` and vector counts. Three of its checks were wrong at first.
+`benches/pfd_cases.sh` runs thirteen short decks and derives its figures inside ngspice with `meas` and vector counts. Three of its checks were wrong at first.
 
 ## Dual switching glitch
 
@@ -16,4 +16,4 @@ With the supply at its full value from the start, the operating point at ff_cold
 
 ## Guards
 
-A case that fails to set itself up would read as a pass, so the script also fails when the lock decks checked fewer than 29 and 4 edge windows, or when the rising detector pumped less than 10 ns in a 180 degree case.
+A case that fails to set itself up would read as a pass, so the script also fails when the lock decks checked fewer than 29 and 4 edge windows, or when the rising detector pumped less than 10 ns in a 180 degree case. It also fails when DN was not set before `pump_en` fell in a held-reference deck, and when the net pump time of the duty decks does not change sign.
