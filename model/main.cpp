@@ -149,11 +149,7 @@ Report command_lock(const Options& options)
     const double duty = duty_option(options);
     const Parameters p = corner_parameters(options);
 
-    // The lock cases through the logic build their reference at 50% duty, so another
-    // duty is refused rather than printed beside figures that did not use it.
-    if (duty != 50)
-        throw ModelError("the lock cases through the logic run at 50% reference duty only");
-    const LockSummary summary = run_logic_lock(p);
+    const LockSummary summary = run_logic_lock(p, duty / 100);
     return {{
                 {"lock_time_us", 1e6 * summary.worst_dual},
                 {"lock_time_single_us", 1e6 * summary.worst_single},

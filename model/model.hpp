@@ -189,7 +189,7 @@ public:
     explicit Sequencer(const SequencerPlan& plan);
 
     void clock_ref(bool level, double time) override;
-    void clock_fb(bool, double) override {}
+    void clock_fb(bool level, double time) override;
     void set_far(bool far) override { far_ = far; }
     ControlOutputs outputs() const override { return out_; }
 
@@ -203,6 +203,10 @@ private:
     bool released_ = false;
     bool tracking_ = false;
     int quiet_ = 0;
+    static constexpr int offset_run_cycles = 256;
+    int offset_run_ = 0;                // reference cycles in a row with far high in dual mode
+    int offset_edges_ = 0;              // feedback edges of both polarities over that run
+    int cycle_edges_ = 0;               // since the last reference rise
     double track_time_ = std::numeric_limits<double>::quiet_NaN();
 };
 

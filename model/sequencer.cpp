@@ -15,6 +15,10 @@ Sequencer::Sequencer(const SequencerPlan& plan) : plan_(plan)
 
 void Sequencer::clock_ref(bool level, double time)
 {
+    const int edges = cycle_edges_;
+    if (level)
+        cycle_edges_ = 0;
+
     // ACQ
     if (!released_) {
         if (level && time >= plan_.release_at) {
@@ -36,6 +40,22 @@ void Sequencer::clock_ref(bool level, double time)
     } else if (plan_.mode == DetectorMode::automatic && level) {
         quiet_ = far_ ? 0 : quiet_ + 1;
         leave = quiet_ >= plan_.lockcfg;
+
+        // Duty offset: far high for 256 cycles at a held frequency, as samdip_ctrl judges it
+        if (far_ && out_.dual) {
+            offset_edges_ += edges;
+            if (++offset_run_ == offset_run_cycles) {
+                if (std::abs(offset_edges_ - 2 * offset_run_cycles) <= 1) {
+                    out_.dual = false;
+                    quiet_ = 0;
+                }
+                offset_run_ = 0;
+                offset_edges_ = 0;
+            }
+        } else {
+            offset_run_ = 0;
+            offset_edges_ = 0;
+        }
     }
 
     // TRACK
@@ -44,6 +64,11 @@ void Sequencer::clock_ref(bool level, double time)
         track_time_ = time;
         out_.dual = false;
     }
+}
+
+void Sequencer::clock_fb(bool, double)
+{
+    ++cycle_edges_;
 }
 
 }  // namespace samdip

@@ -36,21 +36,6 @@ void check_near(double got, double want, double tolerance, const std::string& wh
     check(ok, what);
 }
 
-// A known design failure, named by its review finding. It must go on failing, and
-// one that passes fails the run so that the list is brought up to date.
-int missed = 0;
-
-void check_miss(bool ok, const std::string& what, const std::string& finding)
-{
-    if (ok) {
-        ++failed;
-        std::cout << "FAIL " << what << " now passes, take it off the misses of " << finding << "\n";
-    } else {
-        ++missed;
-        std::cout << "MISS " << what << " (" << finding << ")\n";
-    }
-}
-
 // The message must name the culprit
 void check_fails(const std::function<void()>& action, const std::string& naming, const std::string& what)
 {
@@ -812,14 +797,14 @@ void test_reference_duty()
             }
         check_near(count ? sum / count : 0.0, (duty - 0.5) * 10e-9 / 2, 30e-12, "dual-mode lock point at " + name);
 
-        // The design review's DR17: the offset keeps far high, so the sequencer never leaves ACQ
+        // The offset keeps far high in dual mode, so the sequencer must finish ACQ on the rising edge
         bool tracked = false;
         try {
             const LockCase automatic = run_lock_case(p, cal, 0.01, 3, DetectorMode::automatic, duty);
             tracked = std::fabs(automatic.settled) < 50e-12;
         } catch (const ModelError&) {
         }
-        check_miss(tracked, "automatic lock reaches tracking at " + name, "DR17");
+        check(tracked, "automatic lock reaches tracking at " + name);
     }
 }
 
@@ -1228,6 +1213,10 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check(figure(lock.out, "ref_duty_pct") == 50, "cli lock at 50% duty by default");
     const Run half = run(tool + "lock" + params + " --duty 50");
     check(half.status == 0 && half.out == lock.out, "cli lock --duty 50 prints the default figures");
+    const Run forty = run(tool + "lock" + params + " --duty 40");
+    check(forty.status == 0 && figure(forty.out, "ref_duty_pct") == 40 && figure(forty.out, "lock_cases") == 32
+              && figure(forty.out, "lock_time_us") != figure(lock.out, "lock_time_us"),
+          "cli lock through the logic at 40% duty");
 
     const std::string record = "/tmp/samdip_model_startup_" + std::to_string(getpid()) + ".csv";
     const Run startup = run(tool + "startup" + params + " --out " + record);
@@ -1260,7 +1249,6 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"lock" + params + " --duty 75", "duty above 70%"},
         {"lock" + params + " --duty 0.5", "duty as a fraction"},
         {"lock" + params + " --duty half", "duty not a number"},
-        {"lock" + params + " --duty 40", "duty the lock cases through the logic cannot take"},
         {"linear" + params + " --tuning " + cases + "/tuning_garbled.csv --band 5", "garbled table"},
         {"step" + params + " --out /tmp/x.csv --trim 2.5", "trim not whole"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
@@ -1316,6 +1304,6 @@ int main(int argc, char** argv)
     }
     test_command_line(argv[1], argv[2]);
 
-    std::cout << passed << " passed, " << failed << " failed, " << missed << " listed misses\n";
+    std::cout << passed << " passed, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
