@@ -8,6 +8,8 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 measure=$root/build/bin/samdip-measure
 cells=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 table=$run/jitter_sources.csv
+band_used=${1:?usage: benches/jitter.sh BAND TUNING}
+tuning=${2:?usage: benches/jitter.sh BAND TUNING}
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 
 kicks=24
@@ -24,11 +26,11 @@ fail() {
 
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
 [ -f "$cells" ] || fail "$cells is missing"
+[ -s "$tuning" ] || fail "no tuning table $tuning"
 rm -f "$table"
 
 # DECKS
 printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
-band=0
 deck() {
     local name=$1
     shift
@@ -63,18 +65,16 @@ tagged() {
     }' "$run/$tag.txt" >&2 || fail "unparsed $tag line in $log"
 }
 
-# BAND NEAREST 3.2 GHZ
-deck bands
-simulate bands
-tagged "$run/bands.log" BAND 2
-count=$(wc -l < "$run/BAND.txt")
-[ "$count" -ge 4 ] && [ "$count" -le 6 ] || fail "expected 4 to 6 bands of the bisection, see $run/bands.log"
-sort -n -k1,1 "$run/BAND.txt" | awk -f benches/jitter/bracket.awk \
-    || fail "the bands do not fall in frequency about 3.2 GHz, see $run/bands.log"
-band=$(awk 'NR == 1 || (($2 - 3.2e9)^2 < best) { best = ($2 - 3.2e9)^2; b = $1 } END { print b }' "$run/BAND.txt")
+# OPERATING BAND
+# The band and its tuning table come from the pump bench, whose band the calibration keeps
+# and the loop locks on. The table's frequency at 0.85 V sets only the pushing runs' step.
+[[ $band_used =~ ^[0-9]+$ ]] && [ "$band_used" -le 15 ] || fail "the band '$band_used' is not a code from 0 to 15"
+band=$band_used
+estimate=$(awk -F, -v v=0.85 -f benches/jitter/interpolate.awk "$tuning") \
+    || fail "the tuning table $tuning does not rise in vctrl and frequency"
 
 # PUSHING BY THE TAIL REFERENCE
-period=$(awk -v b="$band" '$1 == b { printf "%.6e", 1 / $2 }' "$run/BAND.txt")
+period=$(awk -v f="$estimate" 'BEGIN { printf "%.6e", 1 / f }')
 step=$(awk -v t="$period" 'BEGIN { printf "%.6e", t / 200 }')
 deck push -e "s|@STEP@|$step|g"
 simulate push

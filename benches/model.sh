@@ -14,25 +14,14 @@ fail() {
 
 [ -x "$model" ] || fail "$model is missing, build it with make"
 
-# JITTER SOURCES AND CHARACTERISATION
+# CHARACTERISATION AND JITTER SOURCES
 # The jitter rows hold at tt and ss_hot, so their sources, the longest part, run there
-# only, beside the characterisation.
-# They run in their own process group, so a failure ends their ngspice with them.
-sources_job=""
-stop_sources() {
-    if [ -n "$sources_job" ] && kill -0 "$sources_job" 2> /dev/null; then
-        kill -- -"$sources_job" 2> /dev/null || true
-    fi
-}
-trap stop_sources EXIT
+# only, on the pump bench's band.
+sources=""
 case $SIGNOFF_CORNER in
-    tt|ss_hot)
-        setsid bash "$root/benches/model/jitter.sh" sources &
-        sources_job=$!
-        ;;
+    tt|ss_hot) sources=jitter ;;
 esac
-
-bash "$root/benches/model/characterise.sh" || fail "the characterisation at $SIGNOFF_CORNER failed"
+bash "$root/benches/model/characterise.sh" $sources || fail "the characterisation at $SIGNOFF_CORNER failed"
 [ -s "$params" ] || fail "the characterisation wrote no $params"
 
 # MODEL
@@ -46,9 +35,7 @@ echo "model: loop model at $SIGNOFF_CORNER" >&2
 "$model" lock --params "$params" "${tuning[@]}" || fail "samdip-model lock failed on $params"
 
 # JITTER
-if [ -n "$sources_job" ]; then
-    wait "$sources_job" || { sources_job=""; fail "the jitter sources failed, see $run/jitter"; }
-    sources_job=""
+if [ -n "$sources" ]; then
     echo "model: jitter at $SIGNOFF_CORNER" >&2
     bash "$root/benches/model/jitter.sh" loop "$params" "$run/tuning.csv" "$band" || fail "the jitter step failed, see $run/jitter"
 fi

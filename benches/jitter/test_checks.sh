@@ -13,18 +13,21 @@ expect() {
         failures=$((failures + 1))
     fi
 }
-bracket() { printf "$1" | sort -n -k1,1 | awk -f bracket.awk; }
+interpolate() { printf "level,vctrl_v,freq_hz\n$1" | awk -F, -v v="$2" -f interpolate.awk; }
+answer() { [ "$(interpolate "$1" "$2")" = "$3" ]; }
 coverage() { printf "$2" | sort -g | awk -v n="$1" -f coverage.awk; }
 
-# BISECTION BANDS
-expect 0 "bracket about 3.2 GHz" bracket '7 3.1e9\n3 3.25e9\n5 3.21e9\n6 3.18e9\n'
-expect 0 "bracket in the other order" bracket '6 3.18e9\n5 3.21e9\n3 3.25e9\n7 3.1e9\n'
-expect 0 "every band above, band 15 nearest" bracket '7 3.3e9\n11 3.25e9\n13 3.21e9\n14 3.205e9\n15 3.201e9\n'
-expect 0 "every band below, band 0 nearest" bracket '7 3.1e9\n3 3.15e9\n1 3.19e9\n0 3.199e9\n'
-expect 1 "no neighbour below 3.2 GHz" bracket '7 3.1e9\n3 3.25e9\n5 3.21e9\n'
-expect 1 "frequency rising with the code" bracket '7 3.1e9\n3 3.25e9\n5 3.21e9\n6 3.22e9\n'
-expect 1 "garbled frequency" bracket '7 3.1e9\n3 3.25e9\n5 3.21e9\n6 nan\n'
-expect 1 "empty" bracket ''
+# FREQUENCY FROM THE TUNING TABLE
+table='low,0.70,3.10e9\nmid,0.80,3.15e9\nhigh,0.90,3.25e9\n'
+expect 0 "between the middle and high points" answer "$table" 0.85 3.200000e+09
+expect 0 "between the low and middle points" answer "$table" 0.75 3.125000e+09
+expect 0 "below the table, from the low pair" answer "$table" 0.60 3.050000e+09
+expect 0 "above the table, from the high pair" answer "$table" 1.00 3.350000e+09
+expect 1 "frequency falling with vctrl" interpolate 'low,0.70,3.25e9\nmid,0.80,3.15e9\nhigh,0.90,3.10e9\n' 0.85
+expect 1 "vctrl out of order" interpolate 'mid,0.80,3.15e9\nlow,0.70,3.10e9\nhigh,0.90,3.25e9\n' 0.85
+expect 1 "garbled frequency" interpolate 'low,0.70,3.10e9\nmid,0.80,nan\nhigh,0.90,3.25e9\n' 0.85
+expect 1 "one point" interpolate 'low,0.70,3.10e9\n' 0.85
+expect 1 "empty" interpolate '' 0.85
 
 # KICK COVERAGE
 even=$(awk 'BEGIN { for (k = 0; k < 32; k++) printf "%.5f\\n", (4.7 + k * 6.2831853 / 32) % 6.2831853 }')

@@ -7,11 +7,15 @@ params=$run/params.txt
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
 
 # With "serial" the three benches run one after another, for a caller that has
-# its own simulations going beside them.
-serial=${1:-}
-case "$serial" in
-    ""|serial) ;;
-    *) echo "characterise: the one argument is serial, not $serial" >&2; exit 1 ;;
+# its own simulations going beside them. With "jitter" the jitter sources follow the
+# pump bench on its band, while the oscillator bench and the rest go on beside them.
+serial=""
+jitter=""
+case "${1:-}" in
+    "") ;;
+    serial) serial=1 ;;
+    jitter) jitter=1 ;;
+    *) echo "characterise: the one argument is serial or jitter, not $1" >&2; exit 1 ;;
 esac
 
 fail() {
@@ -22,6 +26,14 @@ fail() {
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
 rm -f "$params" "$run/tuning.csv" "$run/tuning_band.txt"
 
+# figure BENCH NAME: a printed figure of one of the benches above, which must be a number
+figure() {
+    local value
+    value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3; exit }' "$run/$1/figures.txt")
+    [[ $value =~ $number ]] || fail "the $1 bench printed no number for $2"
+    echo "$value"
+}
+
 # BLOCK BENCHES
 # The oscillator, detector-pump and divider benches at this corner, each in its own folder
 characterise() {
@@ -31,14 +43,26 @@ characterise() {
     SIGNOFF_DIR=$run/$bench bash "$root/benches/$bench.sh" > "$run/$bench/figures.txt" 2> "$run/$bench/stderr.txt" \
         || fail "the $bench bench failed, see $run/$bench/stderr.txt"
 }
+# The sources run in their own process group, so a failure ends their ngspice with them.
+sources_job=""
+stop_sources() {
+    if [ -n "$sources_job" ] && kill -0 "$sources_job" 2> /dev/null; then
+        kill -- -"$sources_job" 2> /dev/null || true
+    fi
+}
+trap stop_sources EXIT
 if [ -n "$serial" ]; then
     characterise vco
     characterise pump
 else
     characterise vco &
     vco_job=$!
-    characterise pump &
-    pump_job=$!
+    characterise pump
+    if [ -n "$jitter" ]; then
+        band_used=$(figure pump band_used)
+        setsid bash "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
+        sources_job=$!
+    fi
 fi
 characterise div16
 
@@ -69,7 +93,6 @@ far_window=$(awk -v vdd="$SIGNOFF_VDD" '$1 == "FAR" {
 
 if [ -z "$serial" ]; then
     wait "$vco_job" || fail "the vco bench failed"
-    wait "$pump_job" || fail "the pump bench failed"
 fi
 
 # PUMP CHARGE PER PULSE
@@ -77,13 +100,6 @@ fi
 # adds only Ip for each further second. With the feedback 200 ps early and late,
 # at the pump bench's band and trim, the charge beyond Ip a per pulse is the extra
 # that g carries, and g then lasts for width = extra / ((g - 1) Ip) of each pulse.
-# figure BENCH NAME: a printed figure of one of the benches above, which must be a number
-figure() {
-    local value
-    value=$(awk -v name="$2" '$1 == name && $2 == "=" { print $3; exit }' "$run/$1/figures.txt")
-    [[ $value =~ $number ]] || fail "the $1 bench printed no number for $2"
-    echo "$value"
-}
 bit() {
     echo $(( ($1 >> $2) & 1 )) | sed "s/1/{vdd}/"
 }
@@ -170,5 +186,10 @@ awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.
 cp "$run/pump/tuning.csv" "$run/tuning.csv"
 echo "$pump_band" > "$run/tuning_band.txt"
 mv "$params.new" "$params"
+
+if [ -n "$sources_job" ]; then
+    wait "$sources_job" || { sources_job=""; fail "the jitter sources failed, see $run/jitter"; }
+    sources_job=""
+fi
 
 echo "far_window_ps = $far_window"

@@ -4,7 +4,7 @@ set -euo pipefail
 root=$(pwd)
 run=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_CORNER:?}"
-usage="usage: benches/model/jitter.sh sources | loop PARAMS [TUNING BAND]"
+usage="usage: benches/model/jitter.sh sources BAND TUNING | loop PARAMS [TUNING BAND]"
 step=${1:?$usage}
 model=$root/build/bin/samdip-model
 bench=$run/jitter
@@ -17,12 +17,12 @@ fail() {
 }
 
 # SOURCES
-# They need no loop parameters, so the model bench starts them beside the characterisation.
+# They run on the pump bench's band as soon as that bench ends, beside the rest of the characterisation.
 if [ "$step" = sources ]; then
-    [ $# -eq 1 ] || fail "$usage"
+    [ $# -eq 3 ] || fail "$usage"
     mkdir -p "$bench"
-    echo "jitter: sources bench at $SIGNOFF_CORNER" >&2
-    SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" > "$bench/figures.txt" 2> "$bench/stderr.txt" \
+    echo "jitter: sources bench at $SIGNOFF_CORNER on band $2" >&2
+    SIGNOFF_DIR=$bench bash "$root/benches/jitter.sh" "$2" "$3" > "$bench/figures.txt" 2> "$bench/stderr.txt" \
         || fail "the jitter sources bench failed, see $bench/stderr.txt"
     exit 0
 fi
