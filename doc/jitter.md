@@ -20,7 +20,7 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 
 ## In the model bench
 
-`benches/model/jitter.sh` runs the bench into the `jitter` folder of the model bench's run and passes its table to `samdip-model jitter` with the corner's parameter file, given as its one argument. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
+`benches/model/characterise.sh` starts the bench through `benches/model/jitter.sh` as soon as the pump bench has ended, on that bench's `band_used` and with its tuning table, and the oscillator bench, the divider bench and the far and charge decks go on beside it. The bench writes into the `jitter` folder of the model bench's run. After the characterisation, `benches/model/jitter.sh` passes the sources table to `samdip-model jitter` with the corner's parameter file. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
 
 | Figure | Meaning |
 |---|---|
@@ -33,7 +33,7 @@ The model writes the locked output's phase noise by source to `phase_noise.csv` 
 
 ## Oscillator core
 
-We measure the impulse sensitivity function (ISF) of `samdip_vco` with vctrl at 0.85 V, `fast` low, and the quadrature divider, its four buffers and their loads on the tank. The band is the one nearest 3.2 GHz, found by bisection over the band code at 50 steps a cycle, since the frequency falls as the code rises. vctrl is driven directly, as the vco bench drives it. Through a 1 MΩ feed and the loop filter, the varactors' rectified charge lifted vctrl by 60 mV at start-up and its slow return moved the frequency by 0.2% over the run, which left half the cycle without a kick. The bench now fails when the kicks leave a gap of more than three kick steps in the cycle.
+We measure the impulse sensitivity function (ISF) of `samdip_vco` with vctrl at 0.85 V, `fast` low, and the quadrature divider, its four buffers and their loads on the tank. The band is the pump bench's `band_used`, the band that the calibration keeps and the loop locks on, and the pump bench's tuning table of that band, read at 0.85 V, sets the step of the pushing runs. vctrl is driven directly, as the vco bench drives it. Through a 1 MΩ feed and the loop filter, the varactors' rectified charge lifted vctrl by 60 mV at start-up and its slow return moved the frequency by 0.2% over the run, which left half the cycle without a kick. The bench now fails when the kicks leave a gap of more than three kick steps in the cycle.
 
 Two transients at 200 steps a cycle run from the same start. The second carries 24 differential charge kicks of 20 fC (4 ps trapezoids with 1 ps edges, about 1% of the tank's charge swing), 2.5 ns apart and each 1/24 of a cycle later in the cycle than the one before. `samdip-measure isf` pairs the zero crossings of the two runs and takes each kick's phase shift as the change in mean lead between the settled windows (1 ns) before it and before the next kick. A kicked run ahead of the free run is a positive shift. The voltage step across each kick, read against the free run moved by the lead already gained, gives the tank's differential capacitance, and with the differential peak it gives q_max, which normalises the ISF.
 
@@ -111,7 +111,7 @@ The bench runs inside the model bench, which faults rerun at every corner, so ea
 
 | Step | Change | Effect on the figures |
 |---|---|---|
-| band search | bisection, 4 to 6 transients in place of 16 | the same band, about 75 s saved |
+| band search | none, the pump bench's band in place of a bisection of 4 to 6 transients (which had replaced 16) | see below, about 32 s saved at tt |
 | pushing | the unpushed run dropped, the kick period taken midway between the pushed runs | period within 0.003%, tail bias within 0.04%, about 25 s saved |
 | reset pulse | 36 ns in place of 56 ns, the pulse at 32 ns alone | `reset_ps` within 1 fs, about 5 s saved |
 | ISF | 24 kicks in place of 32 | `jitter_core_ps` 0.7% lower at tt and 0.6% at ss_hot, every other figure within 0.05%, 70 to 90 s saved |
@@ -126,3 +126,7 @@ Sixteen kicks would save another 110 s but moved `jitter_core_ps` by 1.0% at tt 
 - The ISF is measured with vctrl held, so it leaves out what the loop filter and the pump would do with a kick's charge on vctrl.
 - The buffers' and divider's timing noise is a small-signal figure at a frozen switching point, and the TSPC stages of the divide-by-16 and the quadrature divider are left out.
 - The loop model sees the tracking loop as continuous in time and takes each source as uncorrelated with the others.
+
+### Band of the sources
+
+The sources used to run on their own band, the one nearest 3.2 GHz at vctrl 0.85 V. The calibration keeps the nearest band at or above 3.2 GHz at the mid preset, 0.47 VDD, and the loop locks on that band, which is lower in vctrl. The two picks differ. The model bench at a1c524d (`signoff sim signoff/samdip.toml model --corner tt`, schematic with the extracted divider) had the pump bench on band 5 and the sources' bisection on band 6 at tt, and the results above show band 4 for the sources at ss_hot, where the loop runs band 3. The sources now run on the pump bench's band at every corner, so the oscillator's ISF, device noise and pushing are those of the band the loop uses. vctrl stays at 0.85 V, where the band runs some 30 MHz above 3.2 GHz at tt. The figures in the tables above were taken on the old bands. The note on the model bench's CPU time gives the runs on the new ones.

@@ -1,0 +1,68 @@
+# CPU time of the model bench
+
+The model bench characterises the blocks at its corner and then runs the loop model. `benches/model/characterise.sh` runs the oscillator, detector-pump and divide-by-16 benches, the far deck and the charge deck. At tt and ss_hot the jitter sources (`benches/jitter.sh`) run as well, since the jitter rows hold there. The fault on C1 of the loop filter reruns the whole bench at all three corners, so its cost is the bench's own.
+
+## What changed
+
+- The jitter sources no longer search for a band. They run on the pump bench's `band_used` and take the step of their pushing runs from the pump bench's tuning table at 0.85 V, so the bisection's 4 to 6 oscillator transients are gone.
+- The sources now start when the pump bench ends, in the pump bench's lane, while the oscillator bench, the divide-by-16 bench and the far deck go on beside them. The bench runs at most three ngspice at once, as before.
+- The standalone oscillator and pump benches are unchanged and print the same figures.
+
+The oscillator still runs in three places in the bench, but no run repeats another. The oscillator bench runs every band at 0.5, 0.85 and 1.2 V without the divider's load, the pump bench runs its band search and tuning table at the presets with the divider's load, and the sources run the pushing and ISF transients at 200 steps a cycle with the divider and its buffers. Taking the pump bench's band search from the oscillator bench's table would save one 16 s deck a corner but make the pump bench wait for the oscillator bench, about 5 minutes of wall time.
+
+## CPU by deck
+
+ngspice user CPU seconds from each deck's `.cpu` file. Schematic, with the extracted divider. Runs of `taskset -c 6,7 signoff sim signoff/samdip.toml model --corner C --out build/model_{before,after}_C` on an AMD EPYC host with 8 cores, of which the runs had cores 6 and 7, shared with other engineers' runs on the other cores. "Before" is the branch at a1c524d, "after" this change.
+
+| Deck | tt before | tt after | ss_hot after | ff_cold before |
+|---|---|---|---|---|
+| oscillator bench, 16 bands at three levels | 279.5 | 249.9 | 285.8 | 247.9 |
+| oscillator bench, pushing and control capacitance | 43.0 | 53.2 | n/a | 40.6 |
+| oscillator bench, tail noise | 0.7 | 0.8 | n/a | 0.8 |
+| pump bench, band search, first pair | 16.5 | 14.5 | 20.3 | 15.8 |
+| pump bench, band search, pair about 3.2 GHz | 16.3 | 14.6 | 10.4 | 15.8 |
+| pump bench, presets | 17.0 | 14.4 | 19.1 | 16.0 |
+| pump bench, Kvco at the search point | 16.6 | 14.9 | 16.0 | 15.7 |
+| pump bench, tuning table about lock | 17.9 | 14.9 | 16.8 | 15.5 |
+| pump bench, currents | 4.1 | 3.6 | 4.7 | 3.8 |
+| pump bench, filter | 0.2 | 0.2 | 0.2 | 0.2 |
+| pump bench, static phase at 0.5 V | 23.0 | 18.2 | 22.8 | 19.0 |
+| pump bench, static phase at 0.85 V | 21.5 | 18.1 | 20.0 | 18.6 |
+| pump bench, static phase at 1.2 V | 20.4 | 18.8 | 21.4 | 19.5 |
+| pump bench, noise | 0.8 | 0.7 | 0.4 | 0.8 |
+| pump bench, seven detector cases | 83.1 | 78.4 | 80.6 | 80.8 |
+| divide-by-16 bench at 1.6 GHz | 13.9 | 14.2 | 14.0 | 13.5 |
+| divide-by-16 bench at 2 GHz | 5.7 | 6.2 | 5.4 | 5.5 |
+| jitter sources, band bisection | 31.8 | n/a | n/a | n/a |
+| jitter sources, pushing | 63.2 | 58.7 | 59.2 | n/a |
+| jitter sources, ISF | 454.5 | 460.0 | n/a | n/a |
+| jitter sources, core noise | n/a | 11.5 | n/a | n/a |
+| jitter sources, tail noise | n/a | 1.0 | n/a | n/a |
+| jitter sources, reset pulse | n/a | 12.2 | n/a | n/a |
+| jitter sources, pump noise | n/a | 0.7 | n/a | n/a |
+| jitter sources, buffers | n/a | 0.3 | n/a | n/a |
+| jitter sources, divider | n/a | 7.5 | n/a | n/a |
+| whole bench, user CPU and wall (`/usr/bin/time -v`) | 1187 s, 10:14.13 | 1149 s, 13:03.98 | n/a | 587 s, 5:11.99 |
+
+The pump bench's second band-search deck is `osc-band5-6` at tt, `osc-band4` at ss_hot and `osc-band8-9` at ff_cold. The far and charge decks print no CPU figure and are included only in the whole bench's time. The before run at tt lost its last six source decks (core to divider) to a script edited while it ran, so its whole-bench time lacks about 33 s, their time in the after run. The ss_hot run shared the two cores with the tt after run for most of its time, and the per-deck seconds vary by about 5% between runs of the same deck.
+
+## Result
+
+The bench saves the bisection, 32 s at tt, and nothing else, which is about 3% of the bench at tt and under 2% of the fault's rerun at three corners. The ISF's two transients (455 s at tt) and the oscillator bench's band sweep (280 to 300 s) are most of the bench, and both are untouched, since shortening either moves figures. The sources now wait for the pump bench (about 4 minutes), so the bench's wall time at tt and ss_hot grows by about that much when it has cores to spare, as in CI on 8 cores. On a host of 2 cores the CPU time decides, and that fell.
+
+## Figures
+
+The characterisation and loop-model figures at tt are the same before and after to the printed digit: band 5, trim 6, far window 440 ps, `bw_mhz` 2.2529, `peaking_db` 0.9417, `acq_bw_mhz` 4.4007, `lock_time_us` 3.295, `dual_speedup_pct` 7.05 (its stretch row missed, as before), and the pump bench's band 5 at tt. The jitter sources moved to band 5, the band the loop locks on, from band 6, which their own search picked. The before run lost its jitter figures, so the band-6 column is the recorded run in the document on the jitter sources.
+
+| Figure, model bench at tt (estimates) | band 6, recorded run | band 5, after |
+|---|---|---|
+| source frequency at 0.85 V (GHz) | 3.2077 | 3.2334 |
+| `isf_rms` | 0.802 | 0.806 |
+| `pn_1mhz_dbc_core`, `pn_1mhz_dbc_tail` | −119.7, −117.9 | −119.7, −117.7 |
+| pushing (kHz/µA) | −36.2 | −37.0 |
+| `jitter_ps` | 0.504 | 0.549 |
+| `jitter_pump_ps`, `jitter_tail_ps`, `jitter_core_ps` | 0.451, 0.146, 0.082 | 0.491, 0.161, 0.086 |
+| `jitter_r1_ps` | 0.146 | 0.157 |
+| `pn_1mhz_dbc` | −107.8 | −106.8 |
+
+The jitter at tt rose by 0.045 ps, mostly in the pump's and R1's shares, which the loop model shapes with the corner's parameters. The recorded run predates the extracted divider, so not all of the change is the band. The row of 1.5 ps and its stretch of 1.2 ps still hold with a wide margin.
