@@ -17,8 +17,8 @@ ngspice user CPU seconds from each deck's `.cpu` file. Schematic, with the extra
 | Deck | tt before | tt after | ss_hot after | ff_cold before |
 |---|---|---|---|---|
 | oscillator bench, 16 bands at three levels | 279.5 | 249.9 | 285.8 | 247.9 |
-| oscillator bench, pushing and control capacitance | 43.0 | 53.2 | n/a | 40.6 |
-| oscillator bench, tail noise | 0.7 | 0.8 | n/a | 0.8 |
+| oscillator bench, pushing and control capacitance | 43.0 | 53.2 | 60.5 | 40.6 |
+| oscillator bench, tail noise | 0.7 | 0.8 | 0.8 | 0.8 |
 | pump bench, band search, first pair | 16.5 | 14.5 | 20.3 | 15.8 |
 | pump bench, band search, pair about 3.2 GHz | 16.3 | 14.6 | 10.4 | 15.8 |
 | pump bench, presets | 17.0 | 14.4 | 19.1 | 16.0 |
@@ -35,14 +35,14 @@ ngspice user CPU seconds from each deck's `.cpu` file. Schematic, with the extra
 | divide-by-16 bench at 2 GHz | 5.7 | 6.2 | 5.4 | 5.5 |
 | jitter sources, band bisection | 31.8 | n/a | n/a | n/a |
 | jitter sources, pushing | 63.2 | 58.7 | 59.2 | n/a |
-| jitter sources, ISF | 454.5 | 460.0 | n/a | n/a |
-| jitter sources, core noise | n/a | 11.5 | n/a | n/a |
-| jitter sources, tail noise | n/a | 1.0 | n/a | n/a |
-| jitter sources, reset pulse | n/a | 12.2 | n/a | n/a |
-| jitter sources, pump noise | n/a | 0.7 | n/a | n/a |
-| jitter sources, buffers | n/a | 0.3 | n/a | n/a |
-| jitter sources, divider | n/a | 7.5 | n/a | n/a |
-| whole bench, user CPU and wall (`/usr/bin/time -v`) | 1187 s, 10:14.13 | 1149 s, 13:03.98 | n/a | 587 s, 5:11.99 |
+| jitter sources, ISF | 454.5 | 460.0 | 480.7 | n/a |
+| jitter sources, core noise | n/a | 11.5 | 9.2 | n/a |
+| jitter sources, tail noise | n/a | 1.0 | 1.0 | n/a |
+| jitter sources, reset pulse | n/a | 12.2 | 12.6 | n/a |
+| jitter sources, pump noise | n/a | 0.7 | 0.5 | n/a |
+| jitter sources, buffers | n/a | 0.3 | 0.3 | n/a |
+| jitter sources, divider | n/a | 7.5 | 7.2 | n/a |
+| whole bench, user CPU and wall (`/usr/bin/time -v`) | 1187 s, 10:14.13 | 1149 s, 13:03.98 | 1233 s, 19:26.53 | 587 s, 5:11.99 |
 
 The pump bench's second band-search deck is `osc-band5-6` at tt, `osc-band4` at ss_hot and `osc-band8-9` at ff_cold. The far and charge decks print no CPU figure and are included only in the whole bench's time. The before run at tt lost its last six source decks (core to divider) to a script edited while it ran, so its whole-bench time lacks about 33 s, their time in the after run. The ss_hot run shared the two cores with the tt after run for most of its time, and the per-deck seconds vary by about 5% between runs of the same deck.
 
@@ -52,7 +52,7 @@ The bench saves the bisection, 32 s at tt, and nothing else, which is about 3% o
 
 ## Figures
 
-The characterisation and loop-model figures at tt are the same before and after to the printed digit: band 5, trim 6, far window 440 ps, `bw_mhz` 2.2529, `peaking_db` 0.9417, `acq_bw_mhz` 4.4007, `lock_time_us` 3.295, `dual_speedup_pct` 7.05 (its stretch row missed, as before), and the pump bench's band 5 at tt. The jitter sources moved to band 5, the band the loop locks on, from band 6, which their own search picked. The before run lost its jitter figures, so the band-6 column is the recorded run in the document on the jitter sources.
+The characterisation and loop-model figures at tt are the same before and after to the printed digit: band 5, trim 6, far window 440 ps, `bw_mhz` 2.2529, `peaking_db` 0.9417, `acq_bw_mhz` 4.4007, `lock_time_us` 3.295, `dual_speedup_pct` 7.05 (its stretch row missed, as before). The jitter sources moved to band 5, the band the loop locks on, from band 6, which their own search picked. The before run lost its jitter figures, so the band-6 column is the recorded run in the document on the jitter sources.
 
 | Figure, model bench at tt (estimates) | band 6, recorded run | band 5, after |
 |---|---|---|
@@ -65,4 +65,6 @@ The characterisation and loop-model figures at tt are the same before and after 
 | `jitter_r1_ps` | 0.146 | 0.157 |
 | `pn_1mhz_dbc` | −107.8 | −106.8 |
 
-The jitter at tt rose by 0.045 ps, mostly in the pump's and R1's shares, which the loop model shapes with the corner's parameters. The recorded run predates the extracted divider, so not all of the change is the band. The row of 1.5 ps and its stretch of 1.2 ps still hold with a wide margin.
+The jitter at tt rose by 0.045 ps, mostly in the pump's and R1's shares, which the loop model shapes with the corner's parameters. The recorded run was made at an earlier commit with that time's parameter files, so not all of the change need be the band. The row of 1.5 ps and its stretch of 1.2 ps still hold with a wide margin.
+
+At ss_hot (after run only, no before run was made) the sources run on band 3, the loop's band, against band 4 in the recorded run. `jitter_ps` is 0.572 ps against 0.443 ps recorded, with the pump's share 0.513 against 0.330 ps, core and tail −119.2 and −117.1 dBc/Hz at 1 MHz, pushing −38.1 kHz/µA and `isf_rms` 0.830. The loop-model rows at ss_hot hold (`bw_mhz` 2.513, `peaking_db` 0.729, `acq_bw_mhz` 4.643, `lock_time_us` 4.495). The model bench at ff_cold was not rerun after the change, since it runs no sources and only the order of its benches changed.
