@@ -68,3 +68,7 @@ The characterisation and loop-model figures at tt are the same before and after 
 The jitter at tt rose by 0.045 ps, mostly in the pump's and R1's shares, which the loop model shapes with the corner's parameters. The recorded run was made at an earlier commit with that time's parameter files, so not all of the change need be the band. The row of 1.5 ps and its stretch of 1.2 ps still hold with a wide margin.
 
 At ss_hot (after run only, no before run was made) the sources run on band 3, the loop's band, against band 4 in the recorded run. `jitter_ps` is 0.572 ps against 0.443 ps recorded, with the pump's share 0.513 against 0.330 ps, core and tail −119.2 and −117.1 dBc/Hz at 1 MHz, pushing −38.1 kHz/µA and `isf_rms` 0.830. The loop-model rows at ss_hot hold (`bw_mhz` 2.513, `peaking_db` 0.729, `acq_bw_mhz` 4.643, `lock_time_us` 4.495). The model bench at ff_cold was not rerun after the change, since it runs no sources and only the order of its benches changed.
+
+## The fault on C1
+
+The fault halves C1 and must fail the peaking row, whose figure only the model bench prints, so it stays aimed at that row and reruns the model bench at three corners. No shorter bench prints a figure that a row of the model judges. The pump bench prints `c1_pf`, but no row holds it, and the spur and static phase rows do not move with C1. The patch applied to a copy of this branch, `signoff sim signoff/samdip.toml model --corner ff_cold`, gave `c1_pf` 15.6 pF, `peaking_db` 2.295 against 1.219 clean, and the peaking row missed (schematic, loop model). Its cost is the bench's own, about 590 s at ff_cold and 1,150 to 1,230 s at tt and ss_hot, some 50 CPU-minutes in all.
