@@ -136,12 +136,61 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        PMOS is wider, the ``vco`` bench loads the tank with ``samdip_divq``, and the ``divq`` bench loads the
        feedback and dummy buffers as the top does.
      - ``fb_fall_offset`` at every corner, and the ``divq`` and ``vco`` benches with their real next stages.
+   * - DR16
+     - Calibrated at one end of the temperature or supply range and run at the other, the band held misses
+       3.2 GHz inside the control window at every process (band 6 at ss, 1.71 V kept at -40 C reaches only
+       3.141 GHz at 105 C).
+     - high
+     - *Not built yet.* The drift is to be split into its parts by runs, then reduced or each band's reach widened,
+       with a window flag in STATUS.
+     - *Not built yet* (``drift_hold`` on the pending list).
+   * - DR17
+     - A reference of 41/59 duty at tt (43/57 at ff_cold) holds the dual-mode lock point off zero by half the
+       falling edge's offset, so ``far`` stays high, ACQ times out and BAND, KCAL and ACQ run again without end.
+     - medium
+     - In ACQ, 256 cycles in a row with ``far`` high while the feedback count is within one half cycle of 512 mean
+       a held frequency with a duty offset, and the logic finishes ACQ on the rising edge alone, until the next
+       restart or calibration. The model's own sequencer makes the same switch.
+     - Logic bench cases at 40/60, 44/56, 56/44 and 60/40 on each corner's parameters, all reaching TRACK, and
+       ``duty_table`` (lock time against duty at each corner); ``samdip-model lock --duty``; model tests of the
+       dual-mode lock point at 40 and 60% and of the automatic lock there; detector case ``far_duty44`` with
+       ``duty44_offset_ps`` in the pump bench (about -299 ps and ``far`` low at tt and ff_cold, schematic).
+   * - DR18
+     - The reference stops in TRACK. Every flop of the logic and the detector's enable flop run on it, so a
+       feedback edge sets DN, nothing resets it, and ``locked`` stays 1 while vctrl runs to the bottom.
+     - medium
+     - A watchdog on ``fbclk`` samples a reference toggle on the feedback falling edge and trips after three samples
+       without a change. It clears ``locked`` and ``pump_en`` at once, sets ``ref_stop`` in CLOCKS, and releases
+       only after the reference domain has seen it. The detector now resets both PFDs as soon as ``pump_en``
+       falls, with no reference edge; the release is still retimed. A feedback clock missing for 4 reference
+       cycles sets ``fb_stop`` and parks the loop in FAIL.
+     - Logic bench cases ``ref_stop`` (reference held 2 us in TRACK, ``locked`` low within 50 ns of the first
+       missing edge, flag set, lock again) and ``fb_stop``; the Icarus reset test with each clock stopped; model
+       tests of the stopped clocks and the asynchronous reset; detector cases ``hold_updn_low`` and
+       ``hold_release_ok`` in the pump bench at every corner.
+   * - DR19
+     - ``static_phase_mismatch`` is 46.9 of 50 ps and ``quad_spacing`` 3.50 of 5 ps at tt, and the systematic
+       static phase and the buffers' gain are worse at ss_hot, where no mismatch run is made.
+     - medium
+     - *Not built yet.* Lower the systematic static phase, its slope with vctrl and the random part, and keep the
+       quadrature margin at the slow corner.
+     - *Not built yet* (``mismatch_margin_corners`` on the pending list).
+   * - DR20
+     - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.
+     - high
+     - *Partly built.* The jitter sources run on the calibration's band with no band search of their own (32 CPU-s
+       a corner). The rest of the cut to about 240 CPU-minutes is not built yet. The CPU by deck shows where it
+       must come from: the ISF transients (about 460 s a corner), the oscillator bench's band sweep (250 to 290 s
+       in each characterisation) and the loop bench's own oscillator, settling and ten-cycle runs (1800 s at tt).
+     - CPU by deck of the model bench (its CPU note) and of the loop bench at tt (the loop CPU note). The clean-clone
+       run pinned to two cores is *not made yet* (``ci_two_cores`` on the pending list).
 
 Changes to the plan
 -------------------
 
-The transistor versions of the blocks, the logic and the benches departed from the plan in the places below. None of
-them has had the independent review that the plan had, and that review is on the pending list.
+The transistor versions of the blocks, the logic and the benches departed from the plan in the places below. They
+were reviewed with the logic, the model and the drawn divider. The review found each within its rows, except the
+band rule, whose drift over temperature and supply is DR16.
 
 - The last stage of ``samdip_div16`` is a static master-slave flip-flop in place of a TSPC stage. Its two output
   edges pass the same number of gates, which holds the falling edge of ``fbclk`` within 15 ps of centre (DR10).

@@ -113,3 +113,19 @@ Once the divider was drawn, every bench that holds it simulates its extracted ne
 ## Whole deck on demand
 
 `make loop-whole` runs the whole deck at tt (`LOOP_MODE=whole`) and draws its lock plot under `build/`. Its last recorded result is the one in the trim note (locked, mean -25.5 ps, wander 3.3 ps at trim 6, schematic), from the first host, before the band search carried the filter and before ACQ chose its preset level. It was not rerun after those changes, nor on the second host. The behavioural loop under `bench/` runs through the same code path of the bench, and it locked at tt (mean -13.8 ps, wander 0.9 ps, `bench/loop_behavioural.sh all`).
+
+## CPU by deck at tt
+
+The loop bench at tt with the extracted divider, before any cut (`taskset -c 3,4,5 signoff sim signoff/samdip.toml loop --corner tt`, at a1c524d, on three cores of the 8-core AMD EPYC host shared with other runs), took 17.9 minutes of wall time and 2406 s of user CPU.
+
+| Part | Simulated | CPU (s) |
+|---|---|---|
+| band search, 4 decks of 4 bands | 16 x 16 ns | 254 |
+| tuning runs, 5 decks | 5 x 70 ns | 354 |
+| varactor runs, stepped and held | 2 x 26 ns | 53 |
+| settling pre-run and run | 150 ns and 3.5 us | 16 + 423 |
+| ten-cycle pre-run and run | 160 ns and 300 ns | 267 + 434 |
+| characterisation: vco, pump and div16 benches | | 305 / 143 / 19 |
+| characterisation: far and charge decks, measurements and model | | about 140 |
+
+Its figures were those of the clean-clone run at 71c7bcc (locked, power 23.58 mW, model error 1.60%, band 5, trim 6). A held start for the ten-cycle run, with vctrl tied at its start voltage through 100 ohm until 45 ns so that a 100 ns pre-run could be fitted from 50 ns, made the pre-run slower after the hold let go (over 427 s against 267 s), so it was not kept. The bench is otherwise unchanged.
