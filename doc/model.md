@@ -79,9 +79,9 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 
 `samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
 
-The reference runs at 50% duty in every scenario unless a duty is given. The lock cases through the built-in sequencer take one, as a fraction of the period. `samdip-model lock --duty PCT` takes it in percent, from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before. The cases through the logic build their reference at 50%, so the command refuses any other duty rather than print it beside figures that did not use it.
+The reference runs at 50% duty in every scenario unless a duty is given. The lock cases, through the built-in sequencer or through the logic, take one as a fraction of the period. `samdip-model lock --duty PCT` runs the cases through the logic at that duty, in percent from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before.
 
-Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so the sequencer never leaves ACQ. This is DR17, and the tests list the automatic lock at 40% and 60% as misses until the logic ends acquisition at any duty from 40 to 60%.
+Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so a sequencer that waits for quiet cycles never leaves ACQ (DR17). The built-in sequencer therefore makes the logic's switch: 256 reference cycles in a row with `far` high in dual mode and 512 ± 1 feedback edges over them end dual mode, and ACQ finishes on the rising edge. The tests check that the automatic lock reaches tracking at 40% and 60%.
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
@@ -183,4 +183,4 @@ On `slow.params` the automatic mode is slower than the single-edge one, and over
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
 
-A failure prints no figure and exits with status 2. `make test-model` runs the tests and prints the listed misses, known design failures that must go on failing, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
+A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
