@@ -129,3 +129,5 @@ The loop bench at tt with the extracted divider, before any cut (`taskset -c 3,4
 | characterisation: far and charge decks, measurements and model | | about 140 |
 
 Its figures were those of the clean-clone run at 71c7bcc (locked, power 23.58 mW, model error 1.60%, band 5, trim 6). A held start for the ten-cycle run, with vctrl tied at its start voltage through 100 ohm until 45 ns so that a 100 ns pre-run could be fitted from 50 ns, made the pre-run slower after the hold let go (over 427 s against 267 s), so it was not kept. The bench is otherwise unchanged.
+
+A clean-clone run of `.ci/run` at commit 365110a on the same 8-core host (HOME empty, nothing else running) took 75.7 minutes and 465 minutes of CPU (`/usr/bin/time`), against 76 and 454 at 71c7bcc. The spec check took 52 minutes and the three faults 21. The detector's new cases add about 85 s of CPU to each run of the pump bench, and the jitter sources on the calibration's band save about 32 s at tt and ss_hot. It ended SIGNOFF OPEN for `samdip` (the three flow rows pending) and SIGNOFF PASS for `samdip_divq`. No run pinned to two cores has been made.
