@@ -415,7 +415,7 @@ release=$(awk '$1 == "release_s" { print $2 }' "$dir/settling-plan.txt")
 start_vctrl=$(mean_vctrl settling 0.1e-6 "$release") || fail "no vctrl before the release in the settling run"
 echo "settling_start_vctrl_v = $start_vctrl"
 "$model" step --params "$characterisation/params.txt" --out "$dir/model-step.csv" --band "$band" --trim "$trim" \
-    --preset "$preset_level" --tuning "$dir/tuning.csv" --cvar "${cvar}e-12" > "$dir/model-step.txt" \
+    --preset "$preset_level" --tuning "$dir/tuning.csv" --cvar "${cvar}e-12" --compared "$compared" > "$dir/model-step.txt" \
     || fail "samdip-model step failed on $characterisation/params.txt"
 sed 's/^/agreement_model_/' "$dir/model-step.txt"
 from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')

@@ -62,11 +62,16 @@ double window_mean(const std::vector<PhaseSample>& samples, const Window& window
 }  // namespace
 
 // Each record is taken about its own settled mean, so a difference in static error alone
-// does not count. The transistor cycles set the times, and each is paired with the model
-// cycle nearest to it.
+// does not count. Both records must start on the same reference edge. The transistor
+// cycles set the times, and each is paired with the model cycle nearest to it.
 ResponseError response_error(const std::vector<PhaseSample>& model, const std::vector<PhaseSample>& transistor,
                              const Window& settled, const Window& response, double pairing)
 {
+    if (std::fabs(model.front().time - transistor.front().time) > pairing)
+        throw MeasureError("the records start on different reference edges, the model at "
+                           + std::to_string(model.front().time * 1e9) + " ns and the transistors at "
+                           + std::to_string(transistor.front().time * 1e9) + " ns, so their cycles would pair out of step");
+
     const double model_mean = window_mean(model, settled, "model");
     const double transistor_mean = window_mean(transistor, settled, "transistor");
 

@@ -284,15 +284,16 @@ Figures measure_bands(const Options& options)
     return figures;
 }
 
-// Model and transistor phase records are paired cycle by cycle, within half a reference period.
+// Model and transistor phase records are paired cycle by cycle, within 1 ns, so that a
+// model run a cycle out fails rather than pairs each cycle with its neighbour.
 // The figure is the worse of the phase-step and the frequency-step response.
 Figures measure_compare(const Options& options)
 {
     const std::vector<PhaseSample> model = read_phase_table(options.text("model"));
     const std::vector<PhaseSample> transistor = read_phase_table(options.text("transistor"));
     const Window settled = span(options, "settled");
-    const ResponseError phase = response_error(model, transistor, settled, span(options, "phase"), 5e-9);
-    const ResponseError frequency = response_error(model, transistor, settled, span(options, "frequency"), 5e-9);
+    const ResponseError phase = response_error(model, transistor, settled, span(options, "phase"), 1e-9);
+    const ResponseError frequency = response_error(model, transistor, settled, span(options, "frequency"), 1e-9);
     return {
         {"phase_step_error_pct", phase.error_pct},
         {"phase_step_peak_ps", 1e12 * phase.peak},

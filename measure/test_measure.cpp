@@ -676,6 +676,14 @@ void test_compare()
                    "compare: one stray cycle at " + std::to_string(stray));
     }
 
+    // A model run 9.34 ns early would pair each cycle with its neighbour
+    check_fails([&] { response_error(step_response(1.0, 0.0, -9.34e-9), transistor, settled, response, 1e-9); },
+                "compare: a model record a cycle out");
+    check_fails([&] { response_error(step_response(1.0, 0.0, 9.34e-9), transistor, settled, response, 1e-9); },
+                "compare: a model record a cycle late");
+    check_near(response_error(step_response(1.0, 0.0, 0.4e-9), transistor, settled, response, 1e-9).error_pct, 0.18, 0.01,
+               "compare: a model record 0.4 ns off");
+
     // Records that cannot be paired or judged
     auto short_model = step_response(1.0, 0.0);
     short_model.resize(100);

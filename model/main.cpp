@@ -20,6 +20,7 @@ const char* const usage =
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
+    "            [--compared S]\n"
     "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B]\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
@@ -205,6 +206,9 @@ StepPlan step_plan(const Options& options, const Parameters& p, const Calibratio
     setting("step-at", plan.step_at);
     setting("step-ratio", plan.step_ratio);
     setting("end", plan.end);
+    setting("compared", plan.compared);
+    if (options.has("compared") && !(plan.compared > 0))
+        throw ModelError("--compared must be a time after the start, in seconds");
     if (!(plan.early >= 0 && plan.early < 0.5 / p.fref) || !(plan.step_ratio > 0)
         || !(plan.end > plan.step_at && plan.step_at > 2.0e-6 - 1e-15 && plan.single_from > plan.release))
         throw ModelError("step settings out of order: early under half a period, release < single-from, "
@@ -386,7 +390,7 @@ const std::map<std::string, Command> commands = {
     {"startup", {{"params", "out"}, command_startup}},
     {"step",
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",
-       "cvar"},
+       "cvar", "compared"},
       command_step}},
     {"jitter", {{"params", "sources", "out", "tuning", "band"}, command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},

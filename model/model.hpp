@@ -321,6 +321,7 @@ struct StepPlan {
     double step_at = 2.0e-6;
     double step_ratio = 1.002;
     double end = 3.5e-6;
+    double compared = 0;                // first compared reference rise to match, 0 for the model's own
 };
 
 struct StepResult {

@@ -110,10 +110,25 @@ StepResult run_step(const Parameters& p, const Calibration& cal, const StepPlan&
     const double fb_period = p.ratio / free_run;
 
     // First compared edge
-    double fb_edge = p.divider_delay + fb_period;
-    while (fb_edge < plan.release + plan.early + period)
-        fb_edge += fb_period;
-    const double compared = fb_edge - plan.early;
+    // Given the transistor run's own, the oscillator starts at the phase that puts a
+    // feedback edge early after it, so both runs share every reference edge.
+    double compared;
+    double osc_cycles = 0.0;
+    if (plan.compared > 0) {
+        if (plan.compared < plan.release || plan.compared > plan.single_from - 20 * period)
+            throw ModelError("the compared edge must fall after the release at " + std::to_string(plan.release * 1e6)
+                             + " us and 20 cycles before single mode");
+        compared = plan.compared;
+        const double into = std::fmod(compared + plan.early - p.divider_delay, fb_period);
+        osc_cycles = p.ratio - into * free_run;
+        if (osc_cycles >= p.ratio)
+            osc_cycles -= p.ratio;
+    } else {
+        double fb_edge = p.divider_delay + fb_period;
+        while (fb_edge < plan.release + plan.early + period)
+            fb_edge += fb_period;
+        compared = fb_edge - plan.early;
+    }
     double first = compared;
     while (first - period >= plan.first_ref)
         first -= period;
@@ -138,6 +153,7 @@ StepResult run_step(const Parameters& p, const Calibration& cal, const StepPlan&
     EngineStart start;
     start.vctrl = plan.vctrl;
     start.vzero = plan.vctrl;
+    start.osc_cycles = osc_cycles;
     Engine engine(held, sequencer, reference, start);
     EngineResult run = engine.run(plan.end);
     if (run.reason == StopReason::overload)

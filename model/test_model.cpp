@@ -192,6 +192,19 @@ void test_measured_tuning()
     plan.vctrl = 0.846;
     check_near(run_step(p, cal, plan).compared, 218.4646417e-9, 1e-15, "step timed on the table's curve");
 
+    // A transistor run's compared edge 3.3 ns later: every record moves with it
+    plan.compared = 221.7646417e-9;
+    const StepResult moved = run_step(p, cal, plan);
+    check_near(moved.compared, 221.7646417e-9, 1e-15, "step on the given compared edge");
+    check_near(moved.start_error, 1e-9, 2e-12, "step 1 ns early on the given edge");
+    check(!moved.phase.empty() && std::fabs(std::remainder(moved.phase.front().time - 221.7646417e-9, 10e-9)) < 1e-15,
+          "step references on the given edge's grid");
+    plan.compared = 150e-9;
+    check_fails([&] { run_step(p, cal, plan); }, "after the release", "compared edge before the release");
+    plan.compared = 1.49e-6;
+    check_fails([&] { run_step(p, cal, plan); }, "before single mode", "compared edge at the end of dual mode");
+    plan.compared = 0;
+
     const std::vector<std::pair<std::string, std::string>> bad = {
         {"", "empty tuning table"},
         {"vctrl_v,frequency\n0.5,3e9\n0.9,3.1e9\n", "no freq_hz column"},
@@ -1187,6 +1200,10 @@ void test_command_line(const std::string& binary, const std::string& cases)
     std::remove(table.c_str());
     check(step.status == 0 && header == "time_s,error_s,vctrl_v" && rows > 300, "cli step table");
     check_near(figure(step.out, "start_error_ps"), 1000, 5, "cli step starts 1 ns early");
+    const Run given = run(tool + "step" + params + " --out " + table + " --compared 221.7646417e-9");
+    std::remove(table.c_str());
+    check(given.status == 0, "cli step on a given compared edge");
+    check_near(figure(given.out, "start_error_ps"), 1000, 5, "cli step 1 ns early on the given edge");
 
     // The loop bench's band, trim, curve and varactors
     const std::string matched = "/tmp/samdip_model_matched_" + std::to_string(getpid()) + ".csv";
@@ -1251,6 +1268,9 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"lock" + params + " --duty half", "duty not a number"},
         {"linear" + params + " --tuning " + cases + "/tuning_garbled.csv --band 5", "garbled table"},
         {"step" + params + " --out /tmp/x.csv --trim 2.5", "trim not whole"},
+        {"step" + params + " --out /tmp/x.csv --compared -2e-7", "compared edge not after the start"},
+        {"step" + params + " --out /tmp/x.csv --compared 2e-6", "compared edge after single mode"},
+        {"step" + params + " --out /tmp/x.csv --compared abc", "garbled compared edge"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
         {"transmogrify" + params, "unknown subcommand"},

@@ -85,18 +85,19 @@ Away from 50%, the falling detector compares edges that are (duty − 1/2)·T ap
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
-`samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does.
+`samdip-model step` repeats the loop bench's settling run. The oscillator runs free at the start vctrl (by default the ladder level nearest 3.2 GHz) with the preset held. The first compared reference edge comes 1 ns before the predicted `fbclk` edge after 0.2 µs, `pump_en` rises one cycle before it, dual mode ends at 1.5 µs, the reference period grows by 0.2% from the first rising edge after 2.0 µs, and the run ends at 3.5 µs. It writes `time_s,error_s,vctrl_v` for each reference cycle and prints the start error, the mean and wander over 1.8 to 2.0 µs, and the step residual at the end, as the loop bench does. With `--compared` it takes the transistor run's first compared edge in place of its own, and starts the oscillator at the phase that puts a feedback edge 1 ns after it, so that both runs share every reference edge. The loop bench passes it.
 
 For the model agreement, the loop bench gives the step the settling run's own band, trim and preset level, its tuning table of that band and the varactor capacitance it measured. The table (`vctrl_v` and `freq_hz` columns, found by name, both rising, at least two rows) replaces the band's three points, so the model's oscillator is the fitted one, and the capacitance replaces `cvar_f`, so the model carries the same C on vctrl. The step prints the band, trim, Kvco at the lock point and C2' it ran with. A missing or garbled table, or a code out of range, stops the command.
 
-The loop bench's `model_error_pct` (schematic, the model with the pump gain width below) is the worse of the phase-step and frequency-step figures.
+The loop bench's `model_error_pct` is the worse of the phase-step and frequency-step figures. `samdip-measure compare` pairs the two records cycle by cycle and fails when they do not start on the same reference edge. The figures below are the records of the clean-clone CI run at 365110a (schematic, extracted divider), compared again with the model run on the settling run's compared edge.
 
-| Corner | Phase step | Frequency step | `model_error_pct` |
-|---|---|---|---|
-| tt | 0.96% | 1.51% | 1.51 |
-| ss_hot | 4.89% | 2.76% | 4.89 |
+| Corner | Phase step | Frequency step | `model_error_pct` | As printed at 365110a |
+|---|---|---|---|---|
+| tt | 1.36% | 1.62% | 1.62 | 1.62 |
+| ss_hot | 1.49% | 4.51% | 4.51 | 9.76 |
+| ff_cold | 1.29% | 0.88% | 1.29 | 1.29 |
 
-The ss_hot figures come from `signoff sim signoff/samdip.toml loop --corner ss_hot`. The tt figures come from the records of `signoff sim signoff/samdip.toml loop --corner tt`, whose bench still ran the model with g over the whole pulse and printed 14.4, with the width then measured at tt by the characterisation's charge run.
+At ss_hot the model's run was 9.34 ns ahead of the transistors' and each of its cycles was paired with the transistors' next one (see the note on the model agreement at ss_hot).
 
 ## Sampled-loop engine and the reference's cases
 
