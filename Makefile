@@ -22,6 +22,7 @@ test-benches:
 	bash benches/loop/test_cvar.sh
 	bash benches/jitter/test_checks.sh
 	bash tests/test_divq_compare.sh
+	bash benches/test_run_cpu.sh
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

@@ -4,6 +4,7 @@ set -euo pipefail
 root=$(pwd)
 measure=$root/build/bin/samdip-measure
 run_dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+source "$root/benches/run_cpu.sh"
 vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 : "${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}" "${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}"
 [ -x "$measure" ] || { echo "samdip-measure is missing, run make measure" >&2; exit 1; }
@@ -176,3 +177,6 @@ awk -v clock="$clock_hz" -v out="$out_hz" -v duty="$duty" -v high="$high_max" -v
   split(cpu, seconds)
   printf "cpu_s = %.1f\n", seconds[1] + seconds[2]
 }'
+
+# CPU
+run_cpu "$run_dir/times.txt"

@@ -3,6 +3,7 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
+source "$root/benches/run_cpu.sh"
 measure=$root/build/bin/samdip-measure
 cells=${PDK_ROOT:?}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 vdd=${SIGNOFF_VDD:?}
@@ -155,3 +156,6 @@ if [ "$DIVQ_FMAX" -eq 1 ]; then
 fi
 
 awk -v a="$(cat "$run/quad.cpu")" -v b="$(cat "$run/range.cpu")" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'
+
+# CPU
+run_cpu "$run/times.txt"

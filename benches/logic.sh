@@ -2,6 +2,7 @@
 set -u
 
 out="${SIGNOFF_DIR:-build/logic}"
+source benches/run_cpu.sh
 mkdir -p "$out"
 
 fail() {
@@ -41,3 +42,6 @@ grep '  FAIL' "$out/bench.log" >&2
 echo "failures = $failures"
 echo "cases = $cases"
 echo "reset_unknowns = $unknowns"
+
+# CPU
+run_cpu "$out/times.txt"

@@ -3,6 +3,7 @@ set -euo pipefail
 
 dir=$SIGNOFF_DIR
 root=$PWD
+source "$root/benches/run_cpu.sh"
 measure=$root/build/bin/samdip-measure
 model=$root/build/bin/samdip-model
 vdd=$SIGNOFF_VDD
@@ -464,3 +465,6 @@ cat "$dir/settling-lock.txt" "$dir/check-count.txt" "$dir/check-correct.txt" | a
         if (settled == "" || least == "" || most == "" || correcting == "") exit 1
         printf "locked = %d\n", (settled == 1 && least == 32 && most == 32 && correcting == 1) }' \
     || fail "a lock figure is missing"
+
+# CPU
+run_cpu "$dir/times.txt"

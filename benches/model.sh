@@ -3,6 +3,7 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
+source "$root/benches/run_cpu.sh"
 model=$root/build/bin/samdip-model
 params=$run/params.txt
 : "${SIGNOFF_CORNER:?}"
@@ -39,3 +40,6 @@ if [ -n "$sources" ]; then
     echo "model: jitter at $SIGNOFF_CORNER" >&2
     bash "$root/benches/model/jitter.sh" loop "$params" "$run/tuning.csv" "$band" || fail "the jitter step failed, see $run/jitter"
 fi
+
+# CPU
+run_cpu "$run/times.txt"
