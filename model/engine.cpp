@@ -190,8 +190,16 @@ struct Engine::State {
 
     State(const Parameters& params, Controller& ctrl, const Reference& ref) : p(params), controller(ctrl), reference(ref)
     {
+        // A file without the oscillator's bands has the measured band's curve alone
         for (int b = 0; b < band_count; ++b)
-            curves.push_back(band_curve(p, b));
+            curves.push_back(p.oscillator || b == p.measured_band ? band_curve(p, b) : TuningCurve{});
+    }
+
+    const TuningCurve& curve_of(int band) const
+    {
+        if (curves[band].v.empty())
+            throw ModelError("the run reached band " + std::to_string(band) + ", which has no tuning curve");
+        return curves[band];
     }
 
     // CURRENT AND TRAJECTORY
@@ -249,7 +257,7 @@ struct Engine::State {
 
     std::vector<Stretch> stretches(const Trajectory& path, double span) const
     {
-        const TuningCurve& curve = curves[in.band];
+        const TuningCurve& curve = curve_of(in.band);
         std::vector<double> cuts{0.0, span};
 
         // Monotone pieces of a + b s + c exp(-s/tau)
@@ -312,7 +320,7 @@ struct Engine::State {
         return total;
     }
 
-    double frequency(const Trajectory& path, double s) const { return curves[in.band].at(path.at(s)); }
+    double frequency(const Trajectory& path, double s) const { return curve_of(in.band).at(path.at(s)); }
     double running_frequency(const Trajectory& path, double s) const { return std::max(frequency(path, s), 0.0); }
 
     // The lowest frequency over the interval sits at an end or at the turn of vctrl.

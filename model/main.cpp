@@ -250,7 +250,10 @@ int code_option(const Options& options, const std::string& key, int count)
 // place of the parameter file's and the calibration's
 Calibration step_calibration(const Options& options, Parameters& p)
 {
-    const Calibration picked = calibrate(p);
+    const bool given = options.has("band") && options.has("trim");
+    if (!p.oscillator && !(given && options.has("tuning") && options.has("cvar")))
+        throw ModelError("a parameter file without the oscillator's bands needs --band, --trim, --tuning and --cvar");
+    const Calibration picked = given ? Calibration{} : calibrate(p);
     const int band = options.has("band") ? code_option(options, "band", band_count) : picked.band;
     const int trim = options.has("trim") ? code_option(options, "trim", trim_count) : picked.trim;
     if (options.has("tuning"))

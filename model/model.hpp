@@ -54,6 +54,7 @@ struct Parameters {
     std::array<double, 3> preset{}; // low, mid, high
     std::array<double, tuning_points> vco_v{};
     std::array<std::array<double, tuning_points>, band_count> band_f{};
+    bool oscillator = true;         // false where the file leaves out the bands' points and cvar_f
     int measured_band = -1;         // band whose curve is measured_curve, none if negative
     TuningCurve measured_curve;
 

@@ -114,6 +114,20 @@ void test_parameters()
     check_fails([&] { parse_text(replace_line(text, "ratio", "ratio = 32.5")); }, "ratio", "fractional ratio");
     check_fails([&] { parse_text(replace_line(text, "band3_f1_hz", "band3_f1_hz = 1e9")); }, "band3_f1_hz",
                 "falling tuning curve");
+    // Without the oscillator's part: no band point, no tuning point and no cvar_f
+    std::string bare;
+    {
+        std::istringstream lines(text);
+        for (std::string line; std::getline(lines, line);)
+            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0 && line.rfind("cvar_f", 0) != 0)
+                bare += line + "\n";
+    }
+    const Parameters no_oscillator = parse_text(bare);
+    check(!no_oscillator.oscillator && p.oscillator, "a file without the oscillator's part reads");
+    check_fails([&] { band_curve(no_oscillator, 8); }, "leaves out the oscillator's bands", "band curve without bands");
+    check_fails([&] { calibrate(no_oscillator); }, "leaves out the oscillator's bands", "calibration without bands");
+    check_fails([&] { parse_text(bare + "band3_f1_hz = 3.2e9\n"); }, "cvar_f", "one band point without the rest");
+    check_fails([&] { parse_text(bare + "cvar_f = 0.8e-12\n"); }, "band0_f0_hz", "cvar_f without the bands");
     check_fails([&] { read_parameters(cases_dir + "/no_such.params"); }, "no_such.params", "missing file");
     check_fails([&] { read_parameters(cases_dir + "/garbled.params"); }, "garbled.params", "garbled file");
 }
@@ -1214,6 +1228,30 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check_near(figure(settled.out, "kvco_mhz_per_v"), 138.889, 0.001, "cli step Kvco from the table");
     check_near(figure(settled.out, "c_vctrl_pf"), 2.2, 1e-9, "cli step C2 with the given varactors");
     check_near(figure(settled.out, "start_vctrl_v"), 0.846, 1e-9, "cli step starts at the mid preset");
+
+    // The same step from a file without the oscillator's part, which it does not use
+    const std::string bare = "/tmp/samdip_model_bare_" + std::to_string(getpid()) + ".params";
+    {
+        std::ifstream full(cases + "/typical.params");
+        std::ofstream out(bare);
+        for (std::string line; std::getline(full, line);)
+            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0 && line.rfind("cvar_f", 0) != 0)
+                out << line << "\n";
+    }
+    const std::string matched_options = " --out " + matched + " --band 5 --trim 3 --preset mid --tuning " + cases
+                                        + "/tuning.csv --cvar 1.5e-12";
+    const Run bare_step = run(tool + "step --params " + bare + matched_options);
+    std::remove(matched.c_str());
+    check(bare_step.status == 0 && bare_step.out == settled.out, "cli step without the oscillator's part, same figures");
+    const Run bare_lock = run("((" + tool + "lock --params " + bare + ") 2>&1)");
+    check(bare_lock.status != 0 && bare_lock.out.find("oscillator's bands") != std::string::npos,
+          "cli lock refuses a file without the oscillator's part");
+    const Run bare_no_cvar = run("((" + tool + "step --params " + bare + " --out " + matched + " --band 5 --trim 3 --tuning "
+                                 + cases + "/tuning.csv) 2>&1)");
+    std::remove(matched.c_str());
+    check(bare_no_cvar.status != 0 && bare_no_cvar.out.find("--cvar") != std::string::npos,
+          "cli step without the oscillator's part needs --cvar");
+    std::remove(bare.c_str());
 
     const std::string spectrum = "/tmp/samdip_model_jitter_" + std::to_string(getpid()) + ".csv";
     const Run jitter = run(tool + "jitter" + params + " --sources " + cases + "/sources.csv --out " + spectrum);
