@@ -11,6 +11,15 @@ fail() {
     exit 1
 }
 
+# With "lock" only the two lock decks run, for a caller that reads the reset pulse
+# and nothing else.
+lock_only=""
+case "${1:-}" in
+    "") ;;
+    lock) lock_only=1 ;;
+    *) fail "the one argument is lock, not $1" ;;
+esac
+
 command -v ngspice > /dev/null || fail "ngspice is not installed"
 [ -f "$SIGNOFF_HEADER" ] || fail "$SIGNOFF_HEADER is missing"
 [ -f "$SIGNOFF_NETLIST" ] || fail "$SIGNOFF_NETLIST is missing"
@@ -89,6 +98,7 @@ deck hold_low hold -e "s|@LEVEL@|low|" -e "s|@STOP_EDGE@|47 ns|" -e "s|@RETURN_E
     -e "s|@REF@|$(hold_reference 47 102)|"
 
 decks="lock_late lock_early window_late window_early release halfcycle_release halfcycle_reentry hold_high hold_low"
+[ -n "$lock_only" ] && decks="lock_late lock_early"
 for name in $decks; do
     simulate "$name"
 done
@@ -96,6 +106,23 @@ done
 # A case that did not set itself up is a failed check, not a pass
 awk -v late="$(result windows lock_late)" -v early="$(result windows lock_early)" \
     'BEGIN { exit !(late >= 29 && early >= 4) }' || fail "lock decks checked too few edges"
+
+# LOCK FIGURES
+awk -v late="$(result reset_ps lock_late)" -v early="$(result reset_ps lock_early)" \
+    'BEGIN { printf "reset_ps = %.1f\n", (late < early ? late : early) }'
+awk -v late="$(result far_lock lock_late)" -v early="$(result far_lock lock_early)" \
+    'BEGIN { printf "far_lock = %d\n", (late > early ? late : early) }'
+awk -v late="$(result dual_switch_glitch lock_late)" -v early="$(result dual_switch_glitch lock_early)" \
+    'BEGIN { printf "dual_switch_glitch = %d\n", late + early }'
+
+cpu() {
+    cat $(for name in $decks; do echo "$run/$name.cpu"; done) | awk '{ total += $1 } END { printf "pfd_cpu_s = %.1f\n", total }'
+}
+if [ -n "$lock_only" ]; then
+    cpu
+    exit 0
+fi
+
 for name in hold_high hold_low; do
     [ "$(result setup "$name")" = 1 ] || fail "DN was not set before pump_en fell in $name"
 done
@@ -105,14 +132,8 @@ for name in halfcycle_release halfcycle_reentry; do
 done
 
 # FIGURES
-awk -v late="$(result reset_ps lock_late)" -v early="$(result reset_ps lock_early)" \
-    'BEGIN { printf "reset_ps = %.1f\n", (late < early ? late : early) }'
-awk -v late="$(result far_lock lock_late)" -v early="$(result far_lock lock_early)" \
-    'BEGIN { printf "far_lock = %d\n", (late > early ? late : early) }'
 echo "far_plus1ns = $(result far_window window_late)"
 echo "far_minus1ns = $(result far_window window_early)"
-awk -v late="$(result dual_switch_glitch lock_late)" -v early="$(result dual_switch_glitch lock_early)" \
-    'BEGIN { printf "dual_switch_glitch = %d\n", late + early }'
 echo "pumpen_release_ok = $(result pumpen_release_ok release)"
 
 # ref path less fb path, each from its pin to the output it starts
@@ -159,4 +180,4 @@ echo "duty44_residual_ps = $(result net_ps duty44_settled)"
 echo "far_duty44 = $(result far_high duty44_settled)"
 
 decks="$decks $(for offset in $offsets; do echo "duty44_${offset#-}"; done) duty44_settled"
-cat $(for name in $decks; do echo "$run/$name.cpu"; done) | awk '{ total += $1 } END { printf "pfd_cpu_s = %.1f\n", total }'
+cpu

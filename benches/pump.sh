@@ -18,6 +18,30 @@ grep -qi "^\.subckt samdip_vco vdd vss vctrl band0 band1 band2 band3 ib pd fast 
     || fail "samdip_vco with its fast port is not in $SIGNOFF_NETLIST"
 printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
 
+# RUN KIND
+# A mismatch sample is judged on its static phase alone, and the model's
+# characterisation reads the band's tuning table and the reset pulse but no noise,
+# so each leaves out the decks that none of its figures need.
+sample=$(sed -nE 's/^\.param[[:space:]]+MC_MM_SWITCH[[:space:]]*=[[:space:]]*([^[:space:]]*)[[:space:]]*$/\1/p' "$SIGNOFF_HEADER")
+case "$sample" in
+    0|1) ;;
+    *) fail "$SIGNOFF_HEADER sets MC_MM_SWITCH to neither 0 nor 1" ;;
+esac
+if [ -z "${PUMP_FOR+set}" ]; then
+    model=0
+elif [ "$PUMP_FOR" = model ]; then
+    model=1
+else
+    fail "PUMP_FOR is model or unset, not '$PUMP_FOR'"
+fi
+tuning=$(( model || !sample ))
+if [ "$model" = 1 ]; then
+    echo "pump: for the model, without the noise deck and with the detector's lock decks only" >&2
+elif [ "$sample" = 1 ]; then
+    echo "pump: mismatch sample, without the spur, tuning, noise and detector decks" >&2
+fi
+echo "mismatch_sample = $sample"
+
 # SIMULATION
 # ngspice may exit 0 after a failed analysis, so its log is read as well
 simulate() {
@@ -220,55 +244,68 @@ echo "search_vctrl_v = $search"
 
 # SPUR
 # Kvco of the operating band over 0.1 V around the search's own control voltage
-below=$(volts "$search - 0.05")
-above=$(volts "$search + 0.05")
-oscillator kvco "$band" "$below $above"
-kvco=$(awk -v low="$(osc_freq "$band" "$below")" -v high="$(osc_freq "$band" "$above")" \
-    -v vl="$below" -v vh="$above" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
-awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "Kvco at $search V is not positive ($kvco Hz/V)"
-"$measure" spur --file "$run/ripple-0v85.txt" --signal "v(vctrl)" --fref 100e6 --kvco "$kvco" \
-    --from 1.04e-6 --to 1.09e-6 > "$run/spur.txt" || fail "samdip-measure spur failed on $run/ripple-0v85.txt"
-grep -E "^(ripple_mv|spur_dbc) = " "$run/spur.txt"
-echo "kvco_used = $(awk -v k="$kvco" 'BEGIN { printf "%.2f", k / 1e6 }')"
+if [ "$tuning" = 1 ]; then
+    below=$(volts "$search - 0.05")
+    above=$(volts "$search + 0.05")
+    oscillator kvco "$band" "$below $above"
+    kvco=$(awk -v low="$(osc_freq "$band" "$below")" -v high="$(osc_freq "$band" "$above")" \
+        -v vl="$below" -v vh="$above" 'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+    awk -v k="$kvco" 'BEGIN { exit !(k > 0) }' || fail "Kvco at $search V is not positive ($kvco Hz/V)"
+    "$measure" spur --file "$run/ripple-0v85.txt" --signal "v(vctrl)" --fref 100e6 --kvco "$kvco" \
+        --from 1.04e-6 --to 1.09e-6 > "$run/spur.txt" || fail "samdip-measure spur failed on $run/ripple-0v85.txt"
+    grep -E "^(ripple_mv|spur_dbc) = " "$run/spur.txt"
+    echo "kvco_used = $(awk -v k="$kvco" 'BEGIN { printf "%.2f", k / 1e6 }')"
+fi
 
 # TUNING TABLE
 # The operating band's curve for the model, finer than the oscillator bench's three
 # points where the loop works: the presets, the search's pair, and a pair 30 mV either
 # side of the 3.2 GHz point that the low and mid presets predict. Points within 10 mV
 # of one already kept are dropped.
-lock=$(awk -v fl="$freq_low" -v fm="$freq_mid" -v vl="$preset_low" -v vm="$mid" -v f="$target" 'BEGIN { v = vl + (f - fl) * (vm - vl) / (fm - fl)
-        if (v < vl - 0.15) v = vl - 0.15; if (v > vm + 0.15) v = vm + 0.15; printf "%.4f", v }')
-oscillator lock "$band" "$(volts "$lock - 0.03") $(volts "$lock + 0.03")"
-for level in "low $preset_low" "mid $mid" "high $preset_high" "search_below $below" "search_above $above" \
-    "lock_below $(volts "$lock - 0.03")" "lock_above $(volts "$lock + 0.03")"; do
-    set -- $level
-    echo "$1 $2 $(osc_freq "$band" "$2")"
-done | sort -g -k2 | awk 'BEGIN { print "level,vctrl_v,freq_hz" }
-    NR == 1 || $2 - v >= 0.01 { if (NR > 1 && !($3 > f)) exit 1; print $1 "," $2 "," $3; v = $2; f = $3 }' \
-    > "$run/tuning.csv" || fail "the band's tuning table does not rise, see $run/osc-lock.log"
-echo "tuning_lock_v = $lock"
-echo "tuning_points = $(($(wc -l < "$run/tuning.csv") - 1))"
+if [ "$tuning" = 1 ]; then
+    lock=$(awk -v fl="$freq_low" -v fm="$freq_mid" -v vl="$preset_low" -v vm="$mid" -v f="$target" 'BEGIN { v = vl + (f - fl) * (vm - vl) / (fm - fl)
+            if (v < vl - 0.15) v = vl - 0.15; if (v > vm + 0.15) v = vm + 0.15; printf "%.4f", v }')
+    oscillator lock "$band" "$(volts "$lock - 0.03") $(volts "$lock + 0.03")"
+    for level in "low $preset_low" "mid $mid" "high $preset_high" "search_below $below" "search_above $above" \
+        "lock_below $(volts "$lock - 0.03")" "lock_above $(volts "$lock + 0.03")"; do
+        set -- $level
+        echo "$1 $2 $(osc_freq "$band" "$2")"
+    done | sort -g -k2 | awk 'BEGIN { print "level,vctrl_v,freq_hz" }
+        NR == 1 || $2 - v >= 0.01 { if (NR > 1 && !($3 > f)) exit 1; print $1 "," $2 "," $3; v = $2; f = $3 }' \
+        > "$run/tuning.csv" || fail "the band's tuning table does not rise, see $run/osc-lock.log"
+    echo "tuning_lock_v = $lock"
+    echo "tuning_points = $(($(wc -l < "$run/tuning.csv") - 1))"
+fi
 
 # NOISE
 # Pump output current at lock, both sides on (the reset overlap) and idle
-deck noise noise -e "s|@VCTRL@|$search|" "${trims[@]}"
-simulate noise
-for state in on idle; do
-    awk -v state="$state" '$1 == "STATE" && $2 == state { found = 1; exit !($3 > 0.2 && $3 < 1.0) }
-        END { if (!found) exit 1 }' "$run/noise.log" \
-        || fail "the pump's reference taps are off their operating point in the noise deck ($state), see $run/noise.log"
-    [ "$(wc -l < "$run/noise_$state.txt")" -eq 41 ] || fail "noise record $state is not 41 points, see $run/noise.log"
-done
-paste "$run/noise_on.txt" "$run/noise_idle.txt" | awk 'BEGIN { print "offset_hz,on_a2_per_hz,idle_a2_per_hz" }
-    { if ($1 != $3 || !($2 > 0) || !($4 > 0)) exit 1; printf "%.6e,%.6e,%.6e\n", $1, $2, $4 }' \
-    > "$run/pump_noise.csv" || fail "the noise records do not line up, see $run/noise.log"
+if [ "$model" = 0 ] && [ "$sample" = 0 ]; then
+    deck noise noise -e "s|@VCTRL@|$search|" "${trims[@]}"
+    simulate noise
+    for state in on idle; do
+        awk -v state="$state" '$1 == "STATE" && $2 == state { found = 1; exit !($3 > 0.2 && $3 < 1.0) }
+            END { if (!found) exit 1 }' "$run/noise.log" \
+            || fail "the pump's reference taps are off their operating point in the noise deck ($state), see $run/noise.log"
+        [ "$(wc -l < "$run/noise_$state.txt")" -eq 41 ] || fail "noise record $state is not 41 points, see $run/noise.log"
+    done
+    paste "$run/noise_on.txt" "$run/noise_idle.txt" | awk 'BEGIN { print "offset_hz,on_a2_per_hz,idle_a2_per_hz" }
+        { if ($1 != $3 || !($2 > 0) || !($4 > 0)) exit 1; printf "%.6e,%.6e,%.6e\n", $1, $2, $4 }' \
+        > "$run/pump_noise.csv" || fail "the noise records do not line up, see $run/noise.log"
+fi
 
 # DETECTOR CASES
-bash benches/pfd_cases.sh > "$run/pfd.txt" || fail "benches/pfd_cases.sh failed"
-cat "$run/pfd.txt"
-reset=$(awk '$1 == "reset_ps" { print $3 }' "$run/pfd.txt")
-[[ $reset =~ $number ]] || fail "no reset pulse from benches/pfd_cases.sh"
-echo "pump_on_fraction = $(awk -v r="$reset" 'BEGIN { printf "%.5f", r * 1e-12 / 10e-9 }')"
+# The model reads the reset pulse alone, which the two lock decks give.
+cases=()
+[ "$model" = 1 ] && cases=(lock)
+if [ "$model" = 1 ] || [ "$sample" = 0 ]; then
+    bash benches/pfd_cases.sh "${cases[@]}" > "$run/pfd.txt" || fail "benches/pfd_cases.sh failed"
+    cat "$run/pfd.txt"
+    reset=$(awk '$1 == "reset_ps" { print $3 }' "$run/pfd.txt")
+    [[ $reset =~ $number ]] || fail "no reset pulse from benches/pfd_cases.sh"
+    echo "pump_on_fraction = $(awk -v r="$reset" 'BEGIN { printf "%.5f", r * 1e-12 / 10e-9 }')"
+fi
 
 awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }' "$run"/*.cpu
-cat "$run"/*.cpu "$run"/pfd/*.cpu | awk '{ total += $1 } END { printf "bench_cpu_s = %.1f\n", total }'
+cpus=("$run"/*.cpu)
+[ -d "$run/pfd" ] && cpus+=("$run"/pfd/*.cpu)
+cat "${cpus[@]}" | awk '{ total += $1 } END { printf "bench_cpu_s = %.1f\n", total }'

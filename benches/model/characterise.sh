@@ -35,13 +35,15 @@ figure() {
 }
 
 # BLOCK BENCHES
-# The oscillator, detector-pump and divider benches at this corner, each in its own folder
+# The oscillator, detector-pump and divider benches at this corner, each in its own folder.
+# The pump bench runs for the model, without the decks that no parameter reads.
 characterise() {
-    local bench=$1
+    local bench=$1 purpose=()
+    [ "$bench" = pump ] && purpose=(PUMP_FOR=model)
     mkdir -p "$run/$bench"
     echo "characterise: $bench bench at $SIGNOFF_CORNER" >&2
-    SIGNOFF_DIR=$run/$bench bash "$root/benches/$bench.sh" > "$run/$bench/figures.txt" 2> "$run/$bench/stderr.txt" \
-        || fail "the $bench bench failed, see $run/$bench/stderr.txt"
+    env SIGNOFF_DIR="$run/$bench" "${purpose[@]}" bash "$root/benches/$bench.sh" > "$run/$bench/figures.txt" \
+        2> "$run/$bench/stderr.txt" || fail "the $bench bench failed, see $run/$bench/stderr.txt"
 }
 # The sources run in their own process group, so a failure ends their ngspice with them.
 sources_job=""
