@@ -1,0 +1,31 @@
+# CPU time of the pump bench
+
+The pump bench runs 23 times in sign-off, at tt, ss_hot and ff_cold and in 20 mismatch samples at tt, and once more inside every characterisation of the model and loop benches. Each run searched the band, set the presets and the trim, measured the currents, the filter and the static phase, and then ran the Kvco deck for the spur, the tuning table, the noise deck and all fourteen detector cases. The detector cases alone were about half of the bench.
+
+## What changed
+
+- A mismatch sample runs what the static phase needs and nothing after it. The sample rows judge only `static_phase_ps`, so the Kvco deck, the tuning table, the noise deck and the detector cases are left out. The bench reads `MC_MM_SWITCH` from the simulation header and stops with an error if the header sets it to neither 0 nor 1. It prints `mismatch_sample = 1` in a sample and 0 at a corner, and says on stderr what it left out.
+- With `PUMP_FOR=model` the bench runs for the model's characterisation. It keeps the Kvco deck and the tuning table, which give the band's finer curve, and it runs only the two lock decks of the detector cases, which give `reset_ps`. The noise deck and the other twelve cases are left out. Any other value of `PUMP_FOR` is refused. The characterisation sets it for the pump bench alone.
+- The detector cases take the argument `lock` for the two lock decks alone, with `reset_ps`, `far_lock` and `dual_switch_glitch`.
+- The standalone bench at a corner runs every deck as before. Its figures are the same to the printed digit, and `dual_switch_glitch` now prints beside the other lock figures.
+
+## CPU by run
+
+ngspice user CPU seconds as the bench prints them in `bench_cpu_s` and `pfd_cpu_s`. Schematic netlists. The runs were `taskset -c 0,1 signoff sim signoff/samdip.toml pump --corner tt --out build/p_tt` on an AMD EPYC host with 8 cores, with the runs on cores 0 and 1 and other runs on the other cores. "Before" is main at 45a9f08 run from a copy of its tree, and "after" is this change with `--samples 2`.
+
+| Run | Before, bench | Before, detector cases | After, bench | After, detector cases |
+|---|---|---|---|---|
+| pump at tt | 444.8 | 255.5 | 347.6 | 186.8 |
+| pump at tt, sample 1 | 454.7 | 258.8 | 133.3 | none |
+| pump at tt, sample 2 | not run | not run | 120.2 | none |
+| pump bench in the model bench at ff_cold | 387.6 | 183.5 | 226.9 | 39.7 |
+
+The tt run does the same work before and after, so its drop from 445 s to 348 s is the load on the host and not the change. The same deck varies by up to 30% between these runs. The model bench's before column is the clean-clone CI run at 365110a, whose scripts are those of 45a9f08.
+
+## Expected saving in CI
+
+We take the decks that each run now leaves out from the per-deck times of the clean-clone CI run at tt, where the whole bench took 321 s. A sample leaves out 204 s of it and the characterisation 139 s. Over 20 samples and 9 characterisations this is about 68 and 21 CPU-minutes, about 89 CPU-minutes of the 465 in all. This is an estimate from one corner's deck times and not a CI measurement.
+
+## Figures
+
+The tt run prints the same figures before and after, band 5, trim 6 and `static_phase_ps` 24.46, and they match the clean-clone CI run. Sample 1 gives `static_phase_ps` 28.55 before and after, the value of sample 1 in the clean-clone CI run, and the rows `spur`, `static_phase` and `static_phase_mismatch` are met. The model bench at ff_cold prints the same parameters and loop-model figures as the clean-clone CI run in `params.txt`, the tuning table and the charge deck: band 8, trim 6, far window 300 ps, `bw_mhz` 2.15379425, `peaking_db` 1.21900077, `lock_time_us` 2.635 and `dual_speedup_pct` -3.13111546, its row missed as before. The jitter rows are not measured at ff_cold, where the bench runs no jitter sources, as before. The whole model bench at ff_cold took 707 s of user CPU after the change (`/usr/bin/time -v`, 6:40 wall), with the oscillator bench at 382 s of it.
