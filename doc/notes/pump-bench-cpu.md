@@ -11,16 +11,16 @@ The pump bench runs 23 times in sign-off, at tt, ss_hot and ff_cold and in 20 mi
 
 ## CPU by run
 
-ngspice user CPU seconds as the bench prints them in `bench_cpu_s` and `pfd_cpu_s`. Schematic netlists. The runs were `taskset -c 0,1 signoff sim signoff/samdip.toml pump --corner tt --out build/p_tt` on an AMD EPYC host with 8 cores, with the runs on cores 0 and 1 and other runs on the other cores. "Before" is main at 45a9f08 run from a copy of its tree, and "after" is this change with `--samples 2`.
+ngspice user CPU seconds as the bench prints them in `bench_cpu_s` and `pfd_cpu_s`. Schematic netlists. The runs were `taskset -c 0,1 signoff sim signoff/samdip.toml pump --corner tt --out build/p_tt` on an AMD EPYC host with 8 cores, with the runs on cores 0 and 1 and other runs on the other cores. "Before" is main at 45a9f08, run from a copy of its tree without `--samples`, which starts all 20 samples, and stopped once tt and sample 1 had ended. "After" is this change with `--samples 2`, the smallest count. Each run had two benches going at once on its two cores.
 
 | Run | Before, bench | Before, detector cases | After, bench | After, detector cases |
 |---|---|---|---|---|
 | pump at tt | 444.8 | 255.5 | 347.6 | 186.8 |
 | pump at tt, sample 1 | 454.7 | 258.8 | 133.3 | none |
 | pump at tt, sample 2 | not run | not run | 120.2 | none |
-| pump bench in the model bench at ff_cold | 387.6 | 183.5 | 226.9 | 39.7 |
+| pump bench in the model bench at ff_cold | 363.3 | 195.5 | 226.9 | 39.7 |
 
-The tt run does the same work before and after, so its drop from 445 s to 348 s is the load on the host and not the change. The same deck varies by up to 30% between these runs. The model bench's before column is the clean-clone CI run at 365110a, whose scripts are those of 45a9f08.
+The tt run does the same work before and after, so its drop from 445 s to 348 s is the load on the host and not the change. The same deck varies by up to 30% between these runs. The model bench ran as `taskset -c 0,1 signoff sim signoff/samdip.toml model --corner ff_cold --out build/m_ff`, before and after on the same host. The whole model bench took 818 s of user CPU before and 707 s after (`/usr/bin/time -v`, 7:41 and 6:40 wall), with the oscillator bench at 362 s and 382 s of it.
 
 ## Expected saving in CI
 
@@ -28,4 +28,4 @@ We take the decks that each run now leaves out from the per-deck times of the cl
 
 ## Figures
 
-The tt run prints the same figures before and after, band 5, trim 6 and `static_phase_ps` 24.46, and they match the clean-clone CI run. Sample 1 gives `static_phase_ps` 28.55 before and after, the value of sample 1 in the clean-clone CI run, and the rows `spur`, `static_phase` and `static_phase_mismatch` are met. The model bench at ff_cold prints the same parameters and loop-model figures as the clean-clone CI run in `params.txt`, the tuning table and the charge deck: band 8, trim 6, far window 300 ps, `bw_mhz` 2.15379425, `peaking_db` 1.21900077, `lock_time_us` 2.635 and `dual_speedup_pct` -3.13111546, its row missed as before. The jitter rows are not measured at ff_cold, where the bench runs no jitter sources, as before. The whole model bench at ff_cold took 707 s of user CPU after the change (`/usr/bin/time -v`, 6:40 wall), with the oscillator bench at 382 s of it.
+The tt run prints the same figures before and after, band 5, trim 6 and `static_phase_ps` 24.46, and they match the clean-clone CI run. Sample 1 gives `static_phase_ps` 28.55 before and after, the value of sample 1 in the clean-clone CI run, and the rows `spur`, `static_phase` and `static_phase_mismatch` are met. The model bench at ff_cold prints the same parameters and loop-model figures before and after, and the same as the clean-clone CI run, in `params.txt`, the tuning table and the charge deck: band 8, trim 6, far window 300 ps, `bw_mhz` 2.15379425, `peaking_db` 1.21900077, `lock_time_us` 2.635 and `dual_speedup_pct` -3.13111546, its row missed as before. The jitter rows are not measured at ff_cold, where the bench runs no jitter sources, as before.
