@@ -111,14 +111,20 @@ band_frequency() {
     echo "$freq"
 }
 
-# Writes a loop deck: name, stop time, largest step, top, measure line, probes
+# Writes a loop deck: name, stop time, largest step, top, measure line, probes, and
+# for a paused run the pause time
 deck() {
-    local keep_extra="s|@EXTRA@|$extra|" kick="" probes=$6
+    local keep_extra="s|@EXTRA@|$extra|" kick="" probes=$6 pause=${7:-}
+    local stimulus=$dir/stimulus-$1.spice keep_pause="/^@PAUSE@ /d"
     [ -n "$extra" ] || keep_extra="/@EXTRA@/d"
     grep -q 'samdip_vco$' "$4" || kick="/^Ikick/d"
     has_pump "$4" && probes="$probes $tap_probe"
-    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; $keep_extra; $kick" \
-        -e "s|@TOP@|$4|; s|@DIR@|$dir|g; s|@NAME@|$1|g; s|@STOP@|$2|; s|@TMAX@|$3|" \
+    if [ -n "$pause" ]; then
+        stimulus=$dir/stimulus-$1-prerun.spice
+        keep_pause="s|^@PAUSE@ ||; s|@PAUSE_AT@|$pause|"
+    fi
+    sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; $keep_extra; $kick; $keep_pause" \
+        -e "s|@TOP@|$4|; s|@STIMULUS@|$stimulus|; s|@DIR@|$dir|g; s|@NAME@|$1|g; s|@STOP@|$2|; s|@TMAX@|$3|" \
         -e "s|@MEASURE@|$5|; s|@PROBES@|$probes|g" \
         "$template" > "$dir/$1.sp"
 }
@@ -177,6 +183,56 @@ closed_loop() {
     check_taps "$name" "$deck_top"
 }
 
+# The same as closed_loop in one ngspice run, which pauses at the pre-run's stop.
+# There it writes the pre-run record and runs the resume script below, which fits
+# the edges and writes the loop stimulus as alter commands. The run then sources
+# them and resumes. Until the script has written them, the file it sources holds
+# a quit, so a failed fit ends the run rather than letting it go on without a
+# reference.
+paused_loop() {
+    local name=$1 deck_top=$2 tmax=$3 prerun_stop=$4 stop=$5 measure_line=$6 probes=$7
+    shift 7
+    local settings=(-v vdd="$vdd" -v band="$band" -v trim="$trim")
+    for setting in "$@"; do
+        settings+=(-v "$setting")
+    done
+
+    awk -v mode=prerun "${settings[@]}" -f "$root/benches/loop/stimulus.awk" \
+        /dev/null > "$dir/stimulus-$name-prerun.spice"
+    cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name-prerun.spice"
+    rm -f "$dir/$name-prerun.dat" "$dir/$name-prerun_edges.csv" "$dir/$name-plan.txt" "$dir/stimulus-$name.spice"
+    printf '*ng_script\n.control\necho no loop stimulus, see the resume script above\nquit 1\n.endc\n' \
+        > "$dir/$name-resume.cir"
+
+    # RESUME SCRIPT
+    local stimulus=(awk -v mode=loop "${settings[@]}" -v stop="$stop" -f "$root/benches/loop/stimulus.awk")
+    {
+        echo 'set -euo pipefail'
+        printf '%q ' tail -n 1 "$dir/$name-prerun.dat"
+        printf '| awk -v stop=%q %q\n' "$prerun_stop" '{ exit !($1 >= 0.999 * stop) }'
+        printf '%q ' "$measure" phase --file "$dir/$name-prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' \
+            --out "$dir/$name-prerun_edges.csv"
+        echo
+        printf '%q ' awk -F, 'NR > 1 { print $1 }' "$dir/$name-prerun_edges.csv"
+        printf '| '
+        printf '%q ' "${stimulus[@]}" -v out_plan="$dir/$name-plan.txt"
+        printf '> %q\n' "$dir/stimulus-$name.spice"
+        printf 'cat %q >> %q\n' "$dir/initial-$name.spice" "$dir/stimulus-$name.spice"
+        printf '%q ' awk -F, 'NR > 1 { print $1 }' "$dir/$name-prerun_edges.csv"
+        printf '| '
+        printf '%q ' "${stimulus[@]}" -v form=alter -v pause="$prerun_stop"
+        printf '> %q\n' "$dir/$name-resume.next"
+        printf 'mv %q %q\n' "$dir/$name-resume.next" "$dir/$name-resume.cir"
+    } > "$dir/$name-resume.sh"
+
+    deck "$name" "$stop" "$tmax" "$deck_top" "$measure_line" "$probes" "$prerun_stop"
+    stage "$name run to $stop s, paused at $prerun_stop s"
+    simulate "$name" "$stop"
+    grep -q '^loop stimulus loaded' "$dir/$name.log" || fail "$name did not load its loop stimulus, see $dir/$name.log"
+    [ -s "$dir/$name-plan.txt" ] || fail "$name wrote no plan, see $dir/$name.log"
+    check_taps "$name" "$deck_top"
+}
+
 # Lock on the 20 cycles before the period step, and what is left of the step at the end
 judge_settling() {
     local name=$1 prefix=$2
@@ -198,11 +254,23 @@ judge_settling() {
         "$dir/$name-phase.csv"
 }
 
-# ngspice's own count of one run
+# ngspice's own count of one run. A paused run prints it at the pause too, and
+# the last count is the whole run's.
 cpu_time() {
-    awk -v name="$2" '/^Total analysis time/ { printf "%s_cpu_s = %.1f\n", name, $NF; found = 1 }
-        /^Transient timepoints/ { printf "%s_time_points = %d\n", name, $NF }
-        END { exit !found }' "$dir/$1.log" || fail "no analysis time in $dir/$1.log"
+    awk -v name="$2" '/^Total analysis time/ { cpu = $NF; found = 1 }
+        /^Transient timepoints/ { points = $NF }
+        END { if (!found) exit 1
+              printf "%s_cpu_s = %.1f\n%s_time_points = %d\n", name, cpu, name, points }' "$dir/$1.log" \
+        || fail "no analysis time in $dir/$1.log"
+}
+
+# The same count at the pause of a paused run
+pause_cpu_time() {
+    awk -v name="$2" '/^Total analysis time/ && !found { cpu = $NF; found = 1 }
+        /^Transient timepoints/ && !counted { points = $NF; counted = 1 }
+        END { if (!found) exit 1
+              printf "%s_cpu_s = %.1f\n%s_time_points = %d\n", name, cpu, name, points }' "$dir/$1.log" \
+        || fail "no analysis time at the pause in $dir/$1.log"
 }
 
 # Mean of vctrl over a window of a loop record, weighted by time
@@ -364,7 +432,8 @@ echo "check_start_vctrl_v = $check_start"
 printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start" > "$dir/initial-check.spice"
 # When the tank starts, the varactors lift vctrl by about 50 mV, which drains into C1
 # with about 35 ns (tt). The pre-run's edge fit starts at 100 ns, when some 3 mV are
-# left, and the tenth compared edge falls before 296 ns.
+# left, and the tenth compared edge falls before 296 ns. The pre-run is the first
+# 160 ns of the run itself, which pauses there for the fit.
 # The run goes in a subshell with a list of decks of its own, which it stops when the
 # bench stops it.
 (
@@ -372,7 +441,7 @@ printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start
     running=()
     trap stop_runs EXIT
     trap 'exit 143' TERM
-    closed_loop check "$top" 6.25p 160e-9 300e-9 \
+    paused_loop check "$top" 6.25p 160e-9 300e-9 \
         "meas tran supply_current avg i(vdd) from=185e-9 to=300e-9" "v(xtop.outp) v(xtop.outn)" \
         start=track early=200e-12 release=175e-9 first_ref=161e-9 fit_from=100e-9
 ) > "$dir/check-job.txt" &
@@ -431,7 +500,7 @@ stage "waiting for the ten-cycle run"
 status=0
 wait "${running[check-job]}" || status=$?
 unset "running[check-job]"
-[ "$status" -eq 0 ] || fail "the ten-cycle run stopped, see its messages above and $dir/check-prerun.log, $dir/check.log"
+[ "$status" -eq 0 ] || fail "the ten-cycle run stopped, see its messages above and $dir/check.log"
 cat "$dir/check-job.txt"
 compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/check-plan.txt")
 from=$(awk -v t="$compared" 'BEGIN { printf "%.6e", t - 1e-9 }')
@@ -450,7 +519,7 @@ awk -F, -v t="$compared" 'NR > 1 && $1 > t - 1e-9 { printf "check_start_error_ps
     | sed 's/^/check_/' | tee "$dir/check-correct.txt"
 awk -v vdd="$vdd" '$1 == "supply_current" { printf "power_mw = %.3f\n", -1e3 * vdd * $3; found = 1 }
                    END { exit !found }' "$dir/check.log" || fail "no supply current in $dir/check.log"
-cpu_time check-prerun check_prerun
+pause_cpu_time check check_pause
 cpu_time check check
 
 # LOCK

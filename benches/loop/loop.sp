@@ -4,7 +4,7 @@ Samdip closed loop
 .include "@EXTRA@"
 .include "@TOP@"
 .include "@DIR@/phy_buffer.spice"
-.include "@DIR@/stimulus-@NAME@.spice"
+.include "@STIMULUS@"
 .options method=trap
 
 * SUPPLY
@@ -43,11 +43,21 @@ Cwphyq clk_q 0 20f $ wire estimate
 * The tank starts from a balanced operating point, so a 100 fC kick sets it going at once.
 Ikick 0 xtop.outp PWL(0 0 20p 1m 120p 1m 140p 0)
 
+* RUN
+* A paused run stops at the end of its pre-run stretch, writes that record, has the
+* stimulus made from it and loaded as alter commands, and resumes.
 .control
 set wr_singlescale
 set wr_vecnames
 save v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual) @PROBES@
+@PAUSE@ stop when time = @PAUSE_AT@
 tran 1p @STOP@ 0 @TMAX@
+@PAUSE@ wrdata @DIR@/@NAME@-prerun.dat v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual) @PROBES@
+@PAUSE@ rusage time
+@PAUSE@ rusage tranpoints
+@PAUSE@ shell bash @DIR@/@NAME@-resume.sh
+@PAUSE@ source @DIR@/@NAME@-resume.cir
+@PAUSE@ resume
 wrdata @DIR@/@NAME@.dat v(ref) v(fbclk) v(xtop.vctrl) i(vdd) v(dual) @PROBES@
 @MEASURE@
 rusage time

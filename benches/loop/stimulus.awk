@@ -1,9 +1,29 @@
 function ramp(t, from, to) {
     # edge centred on t
-    printf "+ %.6e %.4f %.6e %.4f\n", t - edge / 2, from, t + edge / 2, to > out
+    if (form == "alter") {
+        if (t - edge / 2 <= pause) {
+            printf "stimulus: an edge at %.6e s falls before the pause at %s s\n", t, pause > "/dev/stderr"
+            exit 2
+        }
+        printf " %.6e %.4f %.6e %.4f", t - edge / 2, from, t + edge / 2, to > out
+    } else {
+        printf "+ %.6e %.4f %.6e %.4f\n", t - edge / 2, from, t + edge / 2, to > out
+    }
+}
+
+function pwl_begin(name, start) {
+    if (form == "alter")
+        printf "alter @v%s[pwl] = [ 0 %s", name, start > out
+    else
+        printf "V%s %s_source 0 PWL(0 %s\n", name, name, start > out
+}
+
+function pwl_end() {
+    printf (form == "alter" ? " ]\n" : "+ )\n") > out
 }
 
 function level(name, value) {
+    if (form == "alter") return
     printf "V%s %s_source 0 %.4f\n", name, name, value > out
 }
 
@@ -19,6 +39,9 @@ function bits(prefix, code,    i) {
 # that begin in lock, keeps the detector in tracking, the preset switch open and
 # the reference steady; early, release, first_ref, fit_from, stop and the preset
 # level (low, mid or high) can be given.
+# With form=alter the loop stimulus comes as ngspice alter commands for a run paused
+# at pause (s). They change the PWL sources alone, since the static levels are those
+# of the pre-run, and every edge must fall after the pause.
 BEGIN {
     period = 10e-9
     step_ratio = 1.002
@@ -39,6 +62,11 @@ BEGIN {
     if (preset_level == "") preset_level = "mid"
     if (preset_level != "low" && preset_level != "mid" && preset_level != "high") {
         print "stimulus: preset_level must be low, mid or high" > "/dev/stderr"
+        bad = 1
+        exit 2
+    }
+    if (form != "" && form != "alter" || form == "alter" && (mode != "loop" || pause == "")) {
+        print "stimulus: form=alter needs mode=loop and a pause time" > "/dev/stderr"
         bad = 1
         exit 2
     }
@@ -97,33 +125,36 @@ END {
     compared = feedback_first - early
     control_at = compared - period + logic_delay
 
+    if (form == "alter") printf "*ng_script\n.control\n" > out
+
     # REFERENCE
     rise = compared
     while (rise - period >= first_ref) rise -= period
-    printf "Vref ref_source 0 PWL(0 0\n" > out
+    pwl_begin("ref", "0")
     while (rise < stop) {
         p = (rise >= step_at) ? period * step_ratio : period
         ramp(rise, 0, vdd)
         ramp(rise + p / 2, vdd, 0)
         rise += p
     }
-    printf "+ )\n" > out
+    pwl_end()
 
     # MODE CONTROLS
-    printf "Vpump_en pump_en_source 0 PWL(0 0\n" > out
+    pwl_begin("pump_en", "0")
     ramp(control_at, 0, vdd)
-    printf "+ )\n" > out
+    pwl_end()
     if (tracking) {
         level("preset", 0)
         level("dual", 0)
     } else {
-        printf "Vpreset preset_source 0 PWL(0 %.4f\n", vdd > out
+        pwl_begin("preset", sprintf("%.4f", vdd))
         ramp(control_at, vdd, 0)
-        printf "+ )\n" > out
-        printf "Vdual dual_source 0 PWL(0 %.4f\n", vdd > out
+        pwl_end()
+        pwl_begin("dual", sprintf("%.4f", vdd))
         ramp(dual_low, vdd, 0)
-        printf "+ )\n" > out
+        pwl_end()
     }
+    if (form == "alter") printf "echo loop stimulus loaded\n.endc\n" > out
 
     if (out_plan != "") {
         printf "release_s %.6e\ncompared_s %.6e\nfeedback_predicted_s %.6e\nfeedback_period_s %.6e\n", \
