@@ -200,8 +200,9 @@ paused_loop() {
     awk -v mode=prerun "${settings[@]}" -f "$root/benches/loop/stimulus.awk" \
         /dev/null > "$dir/stimulus-$name-prerun.spice"
     cat "$dir/initial-$name.spice" >> "$dir/stimulus-$name-prerun.spice"
-    rm -f "$dir/$name-prerun.dat" "$dir/$name-prerun_edges.csv" "$dir/$name-plan.txt" "$dir/stimulus-$name.spice"
-    printf '*ng_script\n.control\necho no loop stimulus, see the resume script above\nquit 1\n.endc\n' \
+    rm -f "$dir/$name.dat" "$dir/$name-prerun.dat" "$dir/$name-prerun_edges.csv" "$dir/$name-plan.txt" \
+        "$dir/stimulus-$name.spice"
+    printf '*ng_script\n.control\necho no loop stimulus from the resume script\nquit 1\n.endc\n' \
         > "$dir/$name-resume.cir"
 
     # RESUME SCRIPT
