@@ -131,3 +131,34 @@ The loop bench at tt with the extracted divider, before any cut (`taskset -c 3,4
 Its figures were those of the clean-clone run at 71c7bcc (locked, power 23.58 mW, model error 1.60%, band 5, trim 6). A held start for the ten-cycle run, with vctrl tied at its start voltage through 100 ohm until 45 ns so that a 100 ns pre-run could be fitted from 50 ns, made the pre-run slower after the hold let go (over 427 s against 267 s), so it was not kept. The bench is otherwise unchanged.
 
 A clean-clone run of `.ci/run` at commit 365110a on the same 8-core host (HOME empty, nothing else running) took 75.7 minutes and 465 minutes of CPU (`/usr/bin/time`), against 76 and 454 at 71c7bcc. The spec check took 52 minutes and the three faults 21. The detector's new cases add about 85 s of CPU to each run of the pump bench, and the jitter sources on the calibration's band save about 32 s at tt and ss_hot. It ended SIGNOFF OPEN for `samdip` (the three flow rows pending) and SIGNOFF PASS for `samdip_divq`. No run pinned to two cores has been made.
+
+## One run for the ten-cycle check
+
+The ten-cycle run used to simulate its first 160 ns twice, once as the pre-run that the edge fit reads and once more at the start of the loop run, since the reference and the release only move after that stretch. The bench now runs it as one ngspice run (`paused_loop` in `benches/loop.sh`). The run stops at 160 ns with `stop when time = 160e-9`, writes the pre-run record and calls a resume script that the bench has written into the run folder. The script fits the feedback edges with `samdip-measure phase` and `stimulus.awk` as before, and `stimulus.awk` with `form=alter` writes the loop stimulus a second time as `alter @vref[pwl]` and `alter @vpump_en[pwl]` commands. The run sources them and resumes to 300 ns.
+
+The static levels and the initial conditions are those of the pre-run, so only the two PWL sources change. `stimulus.awk` refuses a PWL corner at or before the pause, since ngspice cannot place a breakpoint in the past. Until the script has written its commands, the file the run sources holds a quit, so a failed fit ends the run with an error rather than letting it go on without a reference. The bench also requires the run's "loop stimulus loaded" line and the plan. With one run the pre-run and the loop run read one netlist, so they can no longer start from different operating points (see the note on the pre-run and loop run starting apart).
+
+We checked the mechanism before the full deck.
+
+- In ngspice-45, `alter` of a `pwl` vector replaces the source's coefficients and makes it a PWL source, and a source that was DC holds no pending breakpoint, so the next accepted step sets one at the next corner. On a small RC deck the stop landed at 16 ns exactly and the altered corners were hit as breakpoints.
+- With the bench's own functions and a behavioural stand-in for the top, the paused run and the two runs gave the same plan, phase errors equal to 0.01 fs apart from two edges at 1.4 fs, and the same supply current.
+- A fit with no edges after `fit_from` and a reference edge before the pause both ended the run with "ngspice stopped on check".
+
+Schematic, `taskset -c 2,3,4 signoff sim signoff/samdip.toml loop --corner tt --out build/l_tt` at commit aa5fdc8, on the 8-core AMD EPYC host shared with other runs (load average near 11), against the clean-clone CI run at 365110a:
+
+| Figure | two runs (CI, 365110a) | one paused run |
+|---|---|---|
+| record to 160 ns | 25620 points | the same, bit for bit |
+| plan: compared edge, feedback period | 187.0315 ns, 9.999694 ns | the same |
+| start error, planned 200 (ps) | 199.8 | 199.7 |
+| oscillator cycles per feedback cycle | 32 to 32 over 11 periods | 32 to 32 over 11 periods |
+| first, last, free, pulled (ps) | 199.763, 82.742, 196.703, -113.961 | 199.747, 82.710, 196.687, -113.977 |
+| power (mW) | 23.589 | 23.589 |
+| time points | 25620 + 48188 | 48191, of which 25620 to the pause |
+| CPU (s) | 428.9 + 481.8 = 910.7 | 686.2, of which 341.2 to the pause |
+| wall time (min) | 7.2 + 8.1 | 11.5, of which 5.7 to the pause |
+| locked | 1 | 1 |
+
+The pre-run record, the fitted edges, the plan and the loop stimulus are identical to those of the CI run. The small differences after 160 ns come from the pause itself. ngspice ends a step exactly at the stop time and restarts from there with a short step, as at any breakpoint, while the two-run loop run went through 160 ns without one. That adds 3 time points and moves every later phase error by 0.014 to 0.033 ps. Every other figure of the bench, the settling run and the model comparison included, equals the CI run's.
+
+The CPU cost of a time point depends on how busy the host is. To the pause it was 13.3 ms here against 16.7 ms in the CI pre-run, and after it 15.3 ms against 10.0 ms in the CI loop run. Counted in time points, the paused run drops the 25620 points of the pre-run, about 35% of the pair, which at the CI run's own rate is the 429 s of its pre-run at each corner, about 21 CPU-minutes for the three. The bench in all took 29.8 minutes and 3927 s of user CPU (`/usr/bin/time`) on the busy host, against 17.9 minutes and 2406 s for the run by deck above, so this single run says nothing about the bench's total. We ran tt only. ss_hot and ff_cold, `make loop-whole` and CI were not run. The settling run and the whole deck keep their separate pre-runs, since the settling pre-run costs 16 to 30 s.
