@@ -141,7 +141,7 @@ The static levels and the initial conditions are those of the pre-run, so only t
 We checked the mechanism before the full deck.
 
 - In ngspice-45, `alter` of a `pwl` vector replaces the source's coefficients and makes it a PWL source, and a source that was DC holds no pending breakpoint, so the next accepted step sets one at the next corner. On a small RC deck the stop landed at 16 ns exactly and the altered corners were hit as breakpoints.
-- With the bench's own functions and a behavioural stand-in for the top, the paused run and the two runs gave the same plan, phase errors equal to 0.01 fs apart from two edges at 1.4 fs, and the same supply current.
+- With the bench's own functions and a behavioural stand-in for the top, the paused run and the two runs gave the same plan, the same 14 phase errors to the 0.1 fs they are printed to, and the same supply current.
 - A fit with no edges after `fit_from` and a reference edge before the pause both ended the run with "ngspice stopped on check".
 
 Schematic, `taskset -c 2,3,4 signoff sim signoff/samdip.toml loop --corner tt --out build/l_tt` at commit aa5fdc8, on the 8-core AMD EPYC host shared with other runs (load average near 11), against the clean-clone CI run at 365110a:
