@@ -84,7 +84,7 @@ write_deck() {
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "option method=trap"
+    echo "option method=trap klu"
     if [ "$drive" = cmos ]; then
       echo "tran 1p ${stop}n 0 10p uic"
     else

@@ -5,7 +5,7 @@ Samdip closed loop
 .include "@TOP@"
 .include "@DIR@/phy_buffer.spice"
 .include "@DIR@/stimulus-@NAME@.spice"
-.options method=trap
+.options method=trap klu
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -43,7 +43,7 @@ Cwibcp ib_cp 0 15f $ wire estimate
 * HOLD
 Vhold vctrl 0 pwl(@HOLD@)
 
-.options method=gear
+.options method=gear klu
 
 .control
 tran 1n @STOP@ uic
