@@ -14,13 +14,13 @@ Every run below is at tt on the schematic (the divider from its extracted layout
 
 | Run | Decks | CPU before (s) | CPU after (s) |
 |---|---|---|---|
-| `signoff sim -j 1 signoff/samdip.toml div16 --corner tt` | 1.6 GHz and 2 GHz | 16.9 + 6.7 | 14.4 + 5.9 |
+| `signoff sim signoff/samdip.toml div16 --corner tt` | 1.6 GHz and 2 GHz | 16.9 + 6.7 | 14.4 + 5.9 |
 | `signoff sim -j 1 --samples 0 signoff/samdip.toml pump --corner tt` | pump decks (`cpu_seconds`) | 190.5 | 182.9 |
 | same run | 13 detector cases (`pfd_cpu_s`) | 261.8 | 258.2 |
+| pump bench's static phase deck at 0.85 V by hand, twice, cores swapped | static phase | 24.8, 26.8 | 23.9, 24.3 |
 | `signoff sim -j 1 --samples 2 signoff/samdip.toml divq --corner tt` | sample 1, quadrature and range | 92.2 + 25.9 | 47.7 + 23.1 |
 | same run | sample 2, quadrature and range | 54.2 + 28.8 | 82.7 + 23.5 |
-| static phase deck at 0.85 V by hand, twice, cores swapped | static phase | 24.8, 26.8 | 23.9, 24.3 |
-| sample 1 quadrature deck by hand, twice, cores swapped | quadrature | 90.1, 74.6 | 68.1, 69.8 |
+| divider sample 1 quadrature deck by hand, twice, cores swapped | quadrature | 90.1, 74.6 | 68.1, 69.8 |
 | clean-clone loop folder at 365110a, by hand | band search, bands 4 to 7 | 85.0 | 79.7 |
 | same folder | tuning, chosen band at 0.47 VDD | 108.8 | 98.5 |
 | clean-clone model folder at 365110a, by hand | far deck | 62.2 | 56.3 |
