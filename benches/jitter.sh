@@ -105,10 +105,23 @@ awk -v t="$period" -v n="$kicks" -v q="$charge" -v w="$width" -v space="$spacing
     }
     printf "%.6e\n", 8e-9 + n * spacing > stopfile
 }' > "$run/kicks.pwl"
-deck isf -e "s|@KICKS@|$(cat "$run/kicks.pwl")|" -e "s|@STEP@|$step|g" -e "s|@STOP@|$(cat "$run/stop.txt")|g" \
-    -e "s|@SAVE@|7e-9|g"
-simulate isf
-tagged "$run/isf.log" SLEW 3
+# The free and the kicked run are two decks side by side, each from the same template.
+isf_jobs=()
+for scale in 0 1; do
+    kind=free
+    [ "$scale" -eq 0 ] || kind=kicked
+    deck isf -e "s|@KICKS@|$(cat "$run/kicks.pwl")|" -e "s|@STEP@|$step|g" -e "s|@STOP@|$(cat "$run/stop.txt")|g" \
+        -e "s|@SAVE@|7e-9|g" -e "s|@SCALE@|$scale|g"
+    mv "$run/isf.sp" "$run/isf_$kind.sp"
+    simulate "isf_$kind" &
+    isf_jobs+=($!)
+done
+failed=0
+for job in "${isf_jobs[@]}"; do
+    wait "$job" || failed=1
+done
+[ "$failed" -eq 0 ] || fail "an impulse sensitivity deck failed"
+tagged "$run/isf_free.log" SLEW 3
 "$measure" isf --file "$run/isf_free.txt" --kicked "$run/isf_kicked.txt" --kicks "$run/kicks.csv" \
     --charge "$charge" --width "$width" --signal "v(outp)" --minus "v(outn)" --out "$run/isf.csv" \
     --points "$points" --points-out "$run/points.csv" --extra "v(xvco.tail)" > "$run/isf.txt" \
@@ -175,7 +188,7 @@ simulate pump
 tagged "$run/pump.log" PUMP 3
 
 # BUFFER AND DIVIDER TIMING NOISE
-tagged "$run/isf.log" INPUT 3
+tagged "$run/isf_free.log" INPUT 3
 read -r cm input_rise input_fall < "$run/INPUT.txt"
 deck buffers -e "s|@CM@|$cm|" -e "s|@FCLK@|$(awk -v f="$f0" 'BEGIN { printf "%.6e", f / 2 }')|"
 simulate buffers
