@@ -18,7 +18,7 @@ Vscale scale 0 dc @SCALE@
 Bkickp 0 outp i = v(shape) * v(scale)
 Bkickn outn 0 i = v(shape) * v(scale)
 
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale
