@@ -105,7 +105,7 @@ awk -v t="$period" -v n="$kicks" -v q="$charge" -v w="$width" -v space="$spacing
     }
     printf "%.6e\n", 8e-9 + n * spacing > stopfile
 }' > "$run/kicks.pwl"
-# The free and the kicked run are two decks side by side, each from the same template.
+# free and kicked decks side by side
 isf_jobs=()
 for scale in 0 1; do
     kind=free

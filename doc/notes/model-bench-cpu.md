@@ -72,3 +72,32 @@ At ss_hot (after run only, no before run was made) the sources run on band 3, th
 ## The fault on C1
 
 The fault halves C1 and must fail the peaking row, whose figure only the model bench prints, so it stays aimed at that row and reruns the model bench at three corners. No shorter bench prints a figure that a row of the model judges. The pump bench prints `c1_pf`, but no row holds it, and the spur and static phase rows do not move with C1. The patch applied to a copy of this branch, `signoff sim signoff/samdip.toml model --corner ff_cold`, gave `c1_pf` 15.6 pF, `peaking_db` 2.295 against 1.219 clean, and the peaking row missed (schematic, loop model). Its cost is the bench's own, about 590 s at ff_cold and 1,150 to 1,230 s at tt and ss_hot, some 50 CPU-minutes in all.
+
+## Oscillator sweep and ISF split into parallel decks
+
+The oscillator bench's band sweep and the jitter sources' ISF were each one long ngspice process, and the fault reruns that wait on them made them the tail of CI. We split both so their parts run side by side.
+
+- The band sweep runs as three decks from the one template, one for each control level (0.5, 0.85 and 1.2 V), each with its 16 bands and their off-switch checks. The four loop-gain runs stay in the 1.2 V deck, behind the same last transient as in the single deck. The bench reads the three logs in the order of the levels, so its tables come out in the old order.
+- The ISF runs as a free and a kicked deck from the one template. Both carry the same kick source and so the same breakpoints, and the kicked deck sets the kick scale to 1 in its netlist in place of an `alter`. Only the free deck writes the supply, divider-input and slew records.
+- KLU is on in the oscillator bench's band sweep and pushing decks and in the jitter sources' pushing and reset decks. It stays off in every deck that runs `.noise`, and off in the two ISF decks as well (see below).
+
+### Runs
+
+All runs were on an AMD EPYC host with 8 cores, with every process of ours on core 7 (`taskset -c 7`) while other engineers' runs held the other cores. All figures are from the schematic with the extracted divider. On one core the decks that should run side by side share it, and their user CPU seconds rise against a deck running alone, by about 15% with the three band decks and by up to 1.8 times with four or five decks at once in the model bench. The wall times below therefore show no gain, and the gain on a host with free cores is an estimate from the single deck's timing.
+
+| Run | Deck CPU seconds | Bench user CPU, wall |
+|---|---|---|
+| oscillator bench before, `signoff sim signoff/samdip.toml vco --corner tt --out build/v_tt_main` at 45a9f08 | band sweep 331.5, pushing 61.4, tail noise 1.0 | 397 s, 6:40.70 |
+| oscillator bench after, `signoff sim signoff/samdip.toml vco --corner tt --out build/v_tt` | band sweep 129.3, 125.7 and 125.6, pushing 46.4, tail noise 0.8 | 431 s, 8:48.93 |
+| model bench after at 4f2c702 (KLU in the ISF decks), `signoff sim signoff/samdip.toml model --corner tt --out build/m_tt` | band sweep 210.7, 211.5 and 214.9, ISF free 401.0 and kicked 399.9 | 2253 s, 40:10.96 |
+| clean-clone CI model bench at tt, before | band sweep 348.1, ISF 465.5 | not recorded here |
+
+In the single deck before, the three levels took about 97, 108 and 129 s of wall (0.5, 0.85 and 1.2 V with the loop-gain runs), read from the times of its waveform files. On three free cores the sweep should therefore take about 130 s of wall against 330 s, and the ISF about 235 s against 465 s on two. These are estimates, since no run here had the cores.
+
+A short check of the solver on the first three bands at 0.5 V, both decks at once on core 7 beside the model bench, took 28.3 s with KLU and 29.5 s with the default solver, with the same records to the last digit. The rise in CPU seconds of the split decks is therefore the shared core and not KLU, and KLU took the pushing deck from 61.4 to 46.4 s.
+
+### Figures
+
+The oscillator bench's records (`RUN`, `OFF` and `GAIN` lines) and its band table in the model bench at tt are the same as in the clean-clone CI run to the last digit, and so is every figure it prints except its CPU seconds. The oscillator bench on its own at tt printed the same figures before and after, every one but `ngspice_cpu_s`, and its records, band table, pushing, capacitance and tail-noise tables are the same files byte for byte. Its longer wall time on one core is the three band decks sharing it, and the two ISF decks of the check below, which ran beside it at the lowest priority, took under 5 s of CPU in that time.
+
+With KLU in the ISF decks, the free run's waveform differed from the clean-clone run from its first saved point, by about 1e-8 in relative terms. `isf_rms` came out 0.805555208 against 0.805545158, `jitter_ps` 0.549436682 against 0.549436517, `jitter_core_ps` 0.0855829714 against 0.0855819099 and `pn_1mhz_dbc` -106.844701 against -106.844704. The jitter rows still hold, but the figures are not the same to the printed digit, so the ISF decks stay on the default solver. With KLU the pushing records were the same to the last digit, and the reset pulse and the other source figures the same to the printed digit. @ISF_CHECK@
