@@ -85,7 +85,7 @@ write_deck() {
     echo "set num_threads=1"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "option method=trap klu"
+    echo "option method=trap"
     if [ "$drive" = cmos ]; then
       echo "tran 1p ${stop}n 0 10p uic"
     else
@@ -115,10 +115,13 @@ write_deck() {
   } > "$run_dir/$name.cir"
 }
 
+# Same start-up options as the sign-off decks, whoever calls this script
+printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run_dir/.spiceinit"
+
 run_deck() {
   local name=$1
   local TIMEFORMAT=%3U
-  if ! { time ngspice -b "$run_dir/$name.cir" > "$run_dir/$name.log" 2>&1; } 2> "$run_dir/$name.cpu" \
+  if ! { time SPICE_USERINIT_DIR=$run_dir ngspice -b "$run_dir/$name.cir" > "$run_dir/$name.log" 2>&1; } 2> "$run_dir/$name.cpu" \
       || [ ! -s "$run_dir/$name.txt" ]; then
     echo "ngspice failed on $name, see $run_dir/$name.log" >&2
     exit 1

@@ -295,9 +295,11 @@ plot_data() {
 }
 
 # CHARACTERISATION
-# The model's parameters come from the vco, pump and div16 benches at this corner.
-# They run one at a time beside the oscillator runs below, in a process group of
-# their own, so a failed bench takes their simulations down with it.
+# The model's parameters come from the pump and div16 benches at this corner. The
+# step takes the band, tuning table and varactors of this bench's own oscillator runs,
+# so the oscillator bench does not run here. The benches run one at a time beside the
+# oscillator runs below, in a process group of their own, so a failed bench takes
+# their simulations down with it.
 characterisation=$dir/characterisation
 characterisation_job=""
 stop_characterisation() {
@@ -308,7 +310,7 @@ stop_characterisation() {
 trap 'stop_runs; stop_characterisation' EXIT
 if [ "$mode" = substitute ]; then
     mkdir -p "$characterisation"
-    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" serial \
+    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" step \
         > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
     characterisation_job=$!
 fi

@@ -6,16 +6,18 @@ run=${SIGNOFF_DIR:?}
 params=$run/params.txt
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
 
-# With "serial" the three benches run one after another, for a caller that has
-# its own simulations going beside them. With "jitter" the jitter sources follow the
-# pump bench on its band, while the oscillator bench and the rest go on beside them.
-serial=""
+# With "step" the parameters serve the loop bench's settling step, which brings its
+# own band, tuning table and varactors. The oscillator bench, the band table and cvar_f
+# are left out, and the benches run one after another beside the caller's simulations.
+# With "jitter" the jitter sources follow the pump bench on its band, while the
+# oscillator bench and the rest go on beside them.
+step=""
 jitter=""
 case "${1:-}" in
     "") ;;
-    serial) serial=1 ;;
+    step) step=1 ;;
     jitter) jitter=1 ;;
-    *) echo "characterise: the one argument is serial or jitter, not $1" >&2; exit 1 ;;
+    *) echo "characterise: the one argument is step or jitter, not $1" >&2; exit 1 ;;
 esac
 
 fail() {
@@ -53,8 +55,7 @@ stop_sources() {
     fi
 }
 trap stop_sources EXIT
-if [ -n "$serial" ]; then
-    characterise vco
+if [ -n "$step" ]; then
     characterise pump
 else
     characterise vco &
@@ -93,7 +94,7 @@ far_window=$(awk -v vdd="$SIGNOFF_VDD" '$1 == "FAR" {
     END { if (!seen || n != '"$((cycles - 2))"') exit 1; printf "%.1f\n", threshold * 1e12 }' "$run/far/far.log") \
     || fail "far did not rise once and stay high as the feedback fell behind, see $run/far/far.log"
 
-if [ -z "$serial" ]; then
+if [ -z "$step" ]; then
     wait "$vco_job" || fail "the vco bench failed"
 fi
 
@@ -146,20 +147,16 @@ param() {
 # PARAMETERS
 # Written under another name and moved at the end, so a failure leaves no file behind
 {
-    echo "# $SIGNOFF_CORNER, from the vco, pump and div16 benches in this folder"
+    echo "# $SIGNOFF_CORNER, from the $([ -n "$step" ] && echo "pump and div16" || echo "vco, pump and div16") benches in this folder"
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd_v = $SIGNOFF_VDD"
     echo "temp_c = $SIGNOFF_TEMP"
     echo "fref_hz = 100e6"
     echo "ratio = 32"
-    echo "vco_v0_v = 0.5"
-    echo "vco_v1_v = 0.85"
-    echo "vco_v2_v = 1.2"
 } > "$params.new"
 param r1_ohm pump r1_kohm 1e3
 param c1_f pump c1_pf 1e-12
 param c2_f pump c2_pf 1e-12
-param cvar_f vco cvar_pf 1e-12
 for trim in $(seq 0 15); do
     param "ip_trim${trim}_a" pump "ip_ua_trim$trim" 1e-6
 done
@@ -177,11 +174,15 @@ param divider_delay_s div16 delay_ps 1e-12
 param fb_fall_offset_s div16 fall_offset_signed_ps 1e-12
 
 # Tuning points of every band, from the vco bench's table
-awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.2) ? 2 : -1
+if [ -z "$step" ]; then
+    printf 'vco_v0_v = 0.5\nvco_v1_v = 0.85\nvco_v2_v = 1.2\n' >> "$params.new"
+    param cvar_f vco cvar_pf 1e-12
+    awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.2) ? 2 : -1
                   if (k < 0 || $3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = 1; exit }
                   printf "band%d_f%d_hz = %s\n", $1, k, $3; count++ }
          END { exit bad || count != 48 }' "$run/vco/bands.csv" >> "$params.new" \
-    || fail "$run/vco/bands.csv does not hold 16 bands at 0.5, 0.85 and 1.2 V"
+        || fail "$run/vco/bands.csv does not hold 16 bands at 0.5, 0.85 and 1.2 V"
+fi
 
 # The operating band's finer tuning table, from the pump bench's runs of that band
 [ -s "$run/pump/tuning.csv" ] || fail "the pump bench wrote no tuning table for band $pump_band"

@@ -162,3 +162,7 @@ Schematic, `taskset -c 2,3,4 signoff sim signoff/samdip.toml loop --corner tt --
 The pre-run record, the fitted edges, the plan and the loop stimulus are identical to those of the CI run. The small differences after 160 ns come from the pause itself. ngspice ends a step exactly at the stop time and restarts from there with a short step, as at any breakpoint, while the two-run loop run went through 160 ns without one. That adds 3 time points and moves every later phase error by 0.014 to 0.033 ps. Every other figure of the bench, the settling run and the model comparison included, equals the CI run's.
 
 The CPU cost of a time point depends on how busy the host is. To the pause it was 13.3 ms here against 16.7 ms in the CI pre-run, and after it 15.3 ms against 10.0 ms in the CI loop run. Counted in time points, the paused run drops the 25620 points of the pre-run, about 35% of the pair, which at the CI run's own rate is the 429 s of its pre-run at each corner, about 21 CPU-minutes for the three. The bench in all took 29.8 minutes and 3927 s of user CPU (`/usr/bin/time`) on the busy host, against 17.9 minutes and 2406 s for the run by deck above, so this single run says nothing about the bench's total. We ran tt only. ss_hot and ff_cold, `make loop-whole` and CI were not run. The settling run and the whole deck keep their separate pre-runs, since the settling pre-run costs 16 to 30 s.
+
+## Characterisation for the step alone
+
+The loop bench's model step takes its band, trim, tuning table and varactor capacitance from the bench's own oscillator runs, so the band table and `cvar_f` of the characterisation went unused, and the oscillator bench's 48 transients repeated oscillator runs the bench had already made. The characterisation now runs in its `step` mode without the oscillator bench, and `samdip-model step` reads a parameter file without the oscillator's part when it is given all four. On the clean-clone records at 365110a (tt, `benches/model/characterise.sh step` on that run's header and netlist, `taskset -c 0,1`), it took 263 s of CPU against about 650 s, wrote the same parameters but the oscillator's, and the step compared with the settling run gave the same `model_error_pct`, 1.62. The pump bench inside it also leaves out the noise deck and all detector cases but the two that give the reset pulse (see the note on the pump bench's CPU).

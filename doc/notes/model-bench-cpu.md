@@ -12,7 +12,7 @@ The oscillator still runs in three places in the bench, but no run repeats anoth
 
 ## CPU by deck
 
-ngspice user CPU seconds from each deck's `.cpu` file. Schematic, with the extracted divider. Runs of `taskset -c 6,7 signoff sim signoff/samdip.toml model --corner C --out build/model_{before,after}_C` on an AMD EPYC host with 8 cores, of which the runs had cores 6 and 7, shared with other engineers' runs on the other cores. "Before" is the branch at a1c524d, "after" this change.
+ngspice user CPU seconds from each deck's `.cpu` file. Schematic, with the extracted divider. Runs of `taskset -c 6,7 signoff sim signoff/samdip.toml model --corner C --out build/model_{before,after}_C` on an AMD EPYC host with 8 cores, of which the runs had cores 6 and 7, shared with other runs on the other cores. "Before" is the branch at a1c524d, "after" this change.
 
 | Deck | tt before | tt after | ss_hot after | ff_cold before |
 |---|---|---|---|---|
@@ -83,7 +83,7 @@ The oscillator bench's band sweep and the jitter sources' ISF were each one long
 
 ### Runs
 
-All runs were on an AMD EPYC host with 8 cores, with every process of ours on core 7 (`taskset -c 7`) while other engineers' runs held the other cores. All figures are from the schematic with the extracted divider. On one core the decks that should run side by side share it, and their user CPU seconds rise against a deck running alone, by about 15% with the three band decks and by up to 1.8 times with four or five decks at once in the model bench. The wall times below therefore show no gain, and the gain on a host with free cores is an estimate from the single deck's timing.
+All runs were on an AMD EPYC host with 8 cores, with every process of ours on core 7 (`taskset -c 7`) while other runs held the other cores. All figures are from the schematic with the extracted divider. On one core the decks that should run side by side share it, and their user CPU seconds rise against a deck running alone, by about 15% with the three band decks and by up to 1.8 times with four or five decks at once in the model bench. The wall times below therefore show no gain, and the gain on a host with free cores is an estimate from the single deck's timing.
 
 | Run | Deck CPU seconds | Bench user CPU, wall |
 |---|---|---|

@@ -1,16 +1,17 @@
 # KLU solver in the transient decks
 
-ngspice-45 on this machine builds with KLU, but a deck without a solver option runs on SPARSE 1.3. We now set `klu` on the `.options` line of every transient deck of the divider, divide-by-16, pump, detector, loop and model benches, and in the control block of the divide-by-16 and bias start-up decks. The cut in CPU serves the CI budget of the design review, DR20.
+ngspice-45 on this machine builds with KLU, but a deck without a solver option runs on SPARSE 1.3. We now set `klu` on the `.options` line of every transient deck of the divider, divide-by-16, pump, detector, loop and model benches, and in the control block of the bias start-up deck. The cut in CPU serves the CI budget of the design review, DR20.
 
 The decks that stay on SPARSE are these.
 
 - The pump noise deck runs `.noise`, which KLU breaks (tool notes, ngspice).
 - The filter deck of the pump bench runs only operating points and an AC sweep, so it was left as it was.
 - The oscillator and jitter benches are changed separately.
+- The divide-by-16 decks. With KLU, its 1.6 GHz deck stopped on an expression out of range (`3.84893e+283, 2 out of range for ^`) when run on the whole netlist of the loop bench's characterisation at tt, so it went back to SPARSE. Its CPU is about 24 s a run.
 
 ## Solver
 
-Every run below is at tt on the schematic (the divider from its extracted layout, as sign-off takes it), on an AMD EPYC host with 8 cores (`nproc`, `lscpu`). "Before" is the branch point 45a9f08 in a clean worktree, "after" is this change. Each pair ran side by side, one on core 5 and one on core 6, while other engineers' runs filled the remaining cores. The figures are ngspice user CPU seconds from each deck's `.cpu` file, or from `/usr/bin/time` for the runs by hand.
+Every run below is at tt on the schematic (the divider from its extracted layout, as sign-off takes it), on an AMD EPYC host with 8 cores (`nproc`, `lscpu`). "Before" is the branch point 45a9f08 in a clean worktree, "after" is this change. Each pair ran side by side, one on core 5 and one on core 6, while other runs filled the remaining cores. The figures are ngspice user CPU seconds from each deck's `.cpu` file, or from `/usr/bin/time` for the runs by hand.
 
 | Run | Decks | CPU before (s) | CPU after (s) |
 |---|---|---|---|
