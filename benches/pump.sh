@@ -3,6 +3,7 @@ set -euo pipefail
 
 root=$(pwd)
 run=${SIGNOFF_DIR:?}
+source "$root/benches/run_cpu.sh"
 vdd=${SIGNOFF_VDD:?}
 measure=$root/build/bin/samdip-measure
 target=3.2e9
@@ -309,3 +310,4 @@ awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }' "$run"/*.cpu
 cpus=("$run"/*.cpu)
 [ -d "$run/pfd" ] && cpus+=("$run"/pfd/*.cpu)
 cat "${cpus[@]}" | awk '{ total += $1 } END { printf "bench_cpu_s = %.1f\n", total }'
+run_cpu "$run/times.txt"

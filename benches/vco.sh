@@ -2,6 +2,7 @@
 set -euo pipefail
 
 dir=$SIGNOFF_DIR
+source benches/run_cpu.sh
 measure=build/bin/samdip-measure
 table=$dir/bands.csv
 vdd=$SIGNOFF_VDD
@@ -145,3 +146,4 @@ awk -v csv="$dir/tail_noise_bypass.csv" -v name=tail_noise_bypass_na -f benches/
 
 # CPU
 cat "$dir"/bands_{lo,mid,hi}.cpu "$dir/push.cpu" "$dir/noise.cpu" | awk '{ total += $1 } END { printf "ngspice_cpu_s = %.1f\n", total }'
+run_cpu "$dir/times.txt"
