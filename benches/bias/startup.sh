@@ -42,7 +42,7 @@ for header in "$@"; do
       echo "set num_threads=1"
       echo "set wr_singlescale"
       echo "set wr_vecnames"
-      echo "option method=trap klu"
+      echo "option method=trap"
       echo "tran 2n 10u"
       vectors="v(vdd) v(ib_vco) i(vdd)"
       for name in $outputs; do vectors="$vectors i(v.xl_$name.vsense)"; done

@@ -32,7 +32,7 @@ Xdiv vddd vss ckp ckn ib_divq pd ip in qp qn samdip_divq
 * START-UP KICK
 Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 
-.options method=trap klu
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames

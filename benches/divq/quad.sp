@@ -39,7 +39,7 @@ Xdiv vddd vss outp outn ib_divq pd ip in qp qn samdip_divq
 Ikickvco 0 outp pwl(0 0 20p 1m 120p 1m 140p 0)
 Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 
-.options method=trap klu
+.options method=trap
 .control
 set wr_singlescale
 set wr_vecnames

@@ -10,7 +10,7 @@
 Ikickvco 0 outp pwl(0 0 20p 1m 120p 1m 140p 0)
 Ikickdiv 0 ip pwl(0 0 20p 200u 120p 200u 140p 0)
 
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 save v(outp) v(outn) v(xvco.tail) i(vvco)

@@ -26,7 +26,7 @@ Vtrim3 trim3 0 {vdd}
 XCP vdd 0 up upb dn dnb trim0 trim1 trim2 trim3 ib_cp pd vctrl samdip_cp
 Vout vctrl 0 dc 0.85
 
-.options method=trap klu
+.options method=trap
 .control
 set num_threads=1
 set wr_singlescale

@@ -2,7 +2,7 @@ Samdip loop band search
 .include "@HEADER@"
 .include "@NETLIST@"
 .include "@PHY@"
-.options method=trap klu
+.options method=trap
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

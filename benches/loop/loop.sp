@@ -5,7 +5,7 @@ Samdip closed loop
 .include "@TOP@"
 .include "@DIR@/phy_buffer.spice"
 .include "@STIMULUS@"
-.options method=trap klu
+.options method=trap
 
 * SUPPLY
 Vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 
 * Four cycles at each offset, the first of each a transition
 .param a=200p
-.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7 klu
+.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7
 
 * SUPPLY AND CONTROLS
 * The supply steps up in 1 ns and the blocks reach their bias by a power-up transient,

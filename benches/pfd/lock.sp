@@ -24,7 +24,7 @@ Cdn dn 0 10f
 Cdnb dnb 0 10f
 Cfar far 0 5f
 
-.options method=trap klu
+.options method=trap
 .tran 2p @STOP@ 0 5p
 
 .control

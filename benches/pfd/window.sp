@@ -21,7 +21,7 @@ Cdn dn 0 10f
 Cdnb dnb 0 10f
 Cfar far 0 5f
 
-.options method=trap klu
+.options method=trap
 .tran 2p 60n 0 5p
 
 .control

@@ -43,7 +43,7 @@ Cwibcp ib_cp 0 15f $ wire estimate
 * HOLD
 Vhold vctrl 0 pwl(@HOLD@)
 
-.options method=gear klu
+.options method=gear
 
 .control
 tran 1n @STOP@ uic

@@ -1,7 +1,7 @@
 * oscillator with its divider load at held control voltages
 .include "@HEADER@"
 .include "@NETLIST@"
-.options method=trap klu
+.options method=trap
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}

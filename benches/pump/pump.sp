@@ -5,7 +5,7 @@
 * Three offsets of four cycles each, the first two cycles of the run settling
 .param o0=-20p o1=-20p o2=-20p o3=-20p o4=-20p o5=-20p o6=0 o7=0 o8=0 o9=0 o10=20p o11=20p
 + o12=20p o13=20p
-.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7 klu
+.options method=trap reltol=1e-4 abstol=1e-14 vntol=1e-7
 
 * SUPPLY AND CONTROLS
 * The blocks reach their bias by a power-up transient, because the kit's res_xhigh_po

@@ -70,7 +70,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-option klu
 
 * BAND SWEEP
 * 50 steps per 3.2 GHz cycle, saved from 6 ns, measured from 8 ns

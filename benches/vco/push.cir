@@ -67,7 +67,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
-option klu
 save all @m.xvco.xmtail.msky130_fd_pr__nfet_01v8_lvt[id]
 
 * PUSHING

@@ -1,13 +1,13 @@
 # KLU solver in the transient decks
 
-ngspice-45 on this machine builds with KLU, but a deck without a solver option runs on SPARSE 1.3. We now set `klu` on the `.options` line of every transient deck of the divider, divide-by-16, pump, detector, loop and model benches, and in the control block of the bias start-up deck. The cut in CPU serves the CI budget of the design review, DR20.
+ngspice-45 on this machine builds with KLU, but a deck without a solver option runs on SPARSE 1.3. We set `klu` on every transient deck but the noise decks to cut CPU for the CI budget of the design review, DR20, and then took it out of every deck again. The decks run on SPARSE as before.
 
-The decks that stay on SPARSE are these.
+## Failures
 
-- The pump noise deck runs `.noise`, which KLU breaks (tool notes, ngspice).
-- The filter deck of the pump bench runs only operating points and an AC sweep, so it was left as it was.
-- The oscillator and jitter benches are changed separately.
-- The divide-by-16 decks. With KLU, its 1.6 GHz deck stopped on an expression out of range (`3.84893e+283, 2 out of range for ^`) when run on the whole netlist of the loop bench's characterisation at tt, so it went back to SPARSE. Its CPU is about 24 s a run.
+- The divide-by-16 bench's 1.6 GHz deck stopped with `Error: 3.84893e+283, 2 out of range for ^` when it ran on the whole netlist of the loop bench's characterisation at tt, where the same deck on SPARSE gives the figures of the clean-clone run.
+- In a clean-clone run of `.ci/run` at f61ec9a, the divider bench stopped the same way in 2 of its 20 mismatch samples: sample 17 in its quadrature deck (`6.44033e+181, 2 out of range for ^`) and sample 18 in its range deck (`1.3562e+215`). Both happened again in a second clean clone run beside it, so the failure repeats, and `quad_spacing` had no value for those samples. On SPARSE these samples ran in every earlier CI run.
+
+A solver under which a kit model's power function overflows on some decks and not on others would turn a later change into a failed run for no reason in the design, for a saving of about 10% on the longer decks. We keep SPARSE. The figures below are from the runs that measured the saving.
 
 ## Solver
 
