@@ -43,38 +43,20 @@ frequency() {
 }
 
 # BAND SWEEP
-# One deck for each control level, run side by side. The loop-gain runs stay behind the last
-# transient at 1.2 V, where they were in the single deck.
-sweeps=(lo mid hi)
-deck -e "s|@LEVEL@|0.5|" -e "s|@GAIN@|0|" benches/vco/bands.cir > "$dir/bands_lo.cir"
-deck -e "s|@LEVEL@|0.85|" -e "s|@GAIN@|0|" benches/vco/bands.cir > "$dir/bands_mid.cir"
-deck -e "s|@LEVEL@|1.2|" -e "s|@GAIN@|1|" benches/vco/bands.cir > "$dir/bands_hi.cir"
-sweep_jobs=()
-for sweep in "${sweeps[@]}"; do
-    simulate "bands_$sweep" &
-    sweep_jobs+=($!)
-done
-failed=0
-for job in "${sweep_jobs[@]}"; do
-    wait "$job" || failed=1
-done
-[ "$failed" -eq 0 ] || fail "a band sweep deck failed"
-logs=()
-for sweep in "${sweeps[@]}"; do
-    logs+=("$dir/bands_$sweep.log")
-done
-grep -h '^RUN ' "${logs[@]}" > "$dir/runs.txt" || true
-grep -h '^GAIN ' "${logs[@]}" > "$dir/gain.txt" || true
-grep -h '^OFF ' "${logs[@]}" > "$dir/off.txt" || true
+deck benches/vco/bands.cir > "$dir/bands.cir"
+simulate bands
+grep '^RUN ' "$dir/bands.log" > "$dir/runs.txt" || true
+grep '^GAIN ' "$dir/bands.log" > "$dir/gain.txt" || true
+grep '^OFF ' "$dir/bands.log" > "$dir/off.txt" || true
 
 # A run whose measurement failed prints a name in place of a number.
 if [ "$(wc -l < "$dir/runs.txt")" -ne 48 ] || [ "$(wc -l < "$dir/gain.txt")" -ne 4 ] \
    || [ "$(wc -l < "$dir/off.txt")" -ne 96 ]; then
-    fail "expected 48 transient, 96 off-switch and 4 loop-gain results, see $dir/bands_*.log"
+    fail "expected 48 transient, 96 off-switch and 4 loop-gain results, see $dir/bands.log"
 fi
 while read -r tag b vc rest; do
     for value in $rest; do
-        [[ $value =~ $number ]] || fail "band $b at vctrl $vc has no $tag result, see $dir/bands_*.log"
+        [[ $value =~ $number ]] || fail "band $b at vctrl $vc has no $tag result, see $dir/bands.log"
     done
 done < <(cat "$dir/runs.txt" "$dir/gain.txt" "$dir/off.txt")
 
@@ -145,5 +127,5 @@ awk -v csv="$dir/tail_noise.csv" -v name=tail_noise_na -f benches/vco/tail_noise
 awk -v csv="$dir/tail_noise_bypass.csv" -v name=tail_noise_bypass_na -f benches/vco/tail_noise.awk "$dir/noise-bypass.raw"
 
 # CPU
-cat "$dir"/bands_{lo,mid,hi}.cpu "$dir/push.cpu" "$dir/noise.cpu" | awk '{ total += $1 } END { printf "ngspice_cpu_s = %.1f\n", total }'
+cat "$dir/bands.cpu" "$dir/push.cpu" "$dir/noise.cpu" | awk '{ total += $1 } END { printf "ngspice_cpu_s = %.1f\n", total }'
 run_cpu "$dir/times.txt"

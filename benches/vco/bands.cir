@@ -73,7 +73,7 @@ option method=trap
 
 * BAND SWEEP
 * 50 steps per 3.2 GHz cycle, saved from 6 ns, measured from 8 ns
-foreach vc @LEVEL@
+foreach vc 0.5 0.85 1.2
   alter vvctrl dc = $vc
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let bit0 = ($b % 2) * @VDD@
@@ -126,29 +126,25 @@ end
 * The cross-coupled pairs give -(gmn + gmp)/2 across the tank at the balanced operating point.
 * The AC runs give the net conductance where the susceptance crosses zero, and the loop gain is
 * the pairs' share over the tank's own.
-* Only the 1.2 V deck runs them, so they follow the same transient as in one deck.
-let gain_runs = @GAIN@
-if gain_runs = 1
-  foreach vc 0.5 1.2
-    alter vvctrl dc = $vc
-    foreach b 0 15
-      let bit = ($b gt 0) * @VDD@
-      alter vband0 dc = bit
-      alter vband1 dc = bit
-      alter vband2 dc = bit
-      alter vband3 dc = bit
-      op
-      let gm_pairs = (@m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]) / 2
-      set gm_value = "$&gm_pairs"
-      ac lin 3001 2e9 5e9
-      let admittance = 0.5 / (v(outp) - v(outn))
-      let susceptance = imag(admittance)
-      let conductance = real(admittance)
-      meas ac resonance when susceptance=0
-      meas ac net find conductance at=resonance
-      let gain = $gm_value / ($gm_value + net)
-      echo "GAIN $b $vc $&gain $&resonance"
-    end
+foreach vc 0.5 1.2
+  alter vvctrl dc = $vc
+  foreach b 0 15
+    let bit = ($b gt 0) * @VDD@
+    alter vband0 dc = bit
+    alter vband1 dc = bit
+    alter vband2 dc = bit
+    alter vband3 dc = bit
+    op
+    let gm_pairs = (@m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xvco.xmp1.msky130_fd_pr__pfet_01v8_lvt[gm]) / 2
+    set gm_value = "$&gm_pairs"
+    ac lin 3001 2e9 5e9
+    let admittance = 0.5 / (v(outp) - v(outn))
+    let susceptance = imag(admittance)
+    let conductance = real(admittance)
+    meas ac resonance when susceptance=0
+    meas ac net find conductance at=resonance
+    let gain = $gm_value / ($gm_value + net)
+    echo "GAIN $b $vc $&gain $&resonance"
   end
 end
 .endc

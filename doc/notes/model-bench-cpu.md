@@ -79,7 +79,7 @@ The oscillator bench's band sweep and the jitter sources' ISF were each one long
 
 - The band sweep runs as three decks from the one template, one for each control level (0.5, 0.85 and 1.2 V), each with its 16 bands and their off-switch checks. The four loop-gain runs stay in the 1.2 V deck, behind the same last transient as in the single deck. The bench reads the three logs in the order of the levels, so its tables come out in the old order.
 - The ISF runs as a free and a kicked deck from the one template. Both carry the same kick source and so the same breakpoints, and the kicked deck sets the kick scale to 1 in its netlist in place of an `alter`. Only the free deck writes the supply, divider-input and slew records.
-- KLU is on in the oscillator bench's band sweep and pushing decks and in the jitter sources' pushing and reset decks. It stays off in every deck that runs `.noise`, and off in the two ISF decks as well (see below).
+- KLU was on in the oscillator bench's band sweep and pushing decks and in the jitter sources' pushing and reset decks for these runs, and is now off in every deck (see the KLU note).
 
 ### Runs
 
@@ -101,3 +101,7 @@ A short check of the solver on the first three bands at 0.5 V, both decks at onc
 The oscillator bench's records (`RUN`, `OFF` and `GAIN` lines) and its band table in the model bench at tt are the same as in the clean-clone CI run to the last digit, and so is every figure it prints except its CPU seconds. The oscillator bench on its own at tt printed the same figures before and after, every one but `ngspice_cpu_s`, and its records, band table, pushing, capacitance and tail-noise tables are the same files byte for byte. Its longer wall time on one core is the three band decks sharing it, and the two ISF decks of the check below, which ran beside it at the lowest priority for its last five minutes, took at most about 25 s of CPU each in that time.
 
 With KLU in the ISF decks, the free run's waveform differed from the clean-clone run from its first saved point, by about 1e-8 in relative terms. `isf_rms` came out 0.805555208 against 0.805545158, `jitter_ps` 0.549436682 against 0.549436517, `jitter_core_ps` 0.0855829714 against 0.0855819099 and `pn_1mhz_dbc` -106.844701 against -106.844704. The jitter rows still hold, but the figures are not the same to the printed digit, so the ISF decks stay on the default solver. With KLU the pushing records were the same to the last digit, and the reset pulse and the other source figures the same to the printed digit. We then ran the two decks of that model bench at tt again without KLU, side by side on core 7 (ngspice at the lowest priority, 419.9 and 421.4 s of CPU, 18:51 of wall, shared at first with the oscillator bench after run). Their free and kicked waveform files are the same byte for byte as the clean-clone run's single deck, and so are the supply, divider-input and slew records and the output of `samdip-measure isf` on them (`isf_rms` 0.805545158). The rest of the model bench was not rerun with this final version of the ISF decks.
+
+### Band sweep back in one deck
+
+In the clean-clone run of `.ci/run` at 13609d7 on the 8-core host, the three band decks took 450 s of CPU in each run of the oscillator bench (1349 s over three corners) and 457 to 474 s in each model bench's characterisation, against 267 to 310 s for the single deck in the clean-clone run at 365110a. With the bench and its fault, the model bench and its fault, that is about 12 runs and some 30 CPU-minutes more, where the CI budget of DR20 is CPU. The band sweep is therefore one deck again, as before the split, and KLU is out of every deck (see the KLU note). The ISF keeps its two decks, which add one netlist read to each run.

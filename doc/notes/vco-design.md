@@ -40,7 +40,7 @@ The gates of the varactor cells sit on the tank, and their sources, drains and n
 
 `benches/vco.sh` runs three ngspice decks at the corner.
 
-- `bands.cir` has 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V, written as three decks of one level each that run side by side. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage, supply current, the ripple on vctrl and the band-switch voltages come from ngspice measurements. Four AC runs at the balanced point, in the 1.2 V deck, (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain, the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
+- `bands.cir` has 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage, supply current, the ripple on vctrl and the band-switch voltages come from ngspice measurements. Four AC runs at the balanced point (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain, the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
 - `push.cir`, at the band nearest 3.2 GHz at 0.85 V, runs the reference 1 uA low and high for the pushing, and then steps vctrl from 0.84 to 0.86 V for the port capacitance and a local Kvco.
 - `noise.cir` gives the tail's noise current from `.noise` at the same band, with the filter in and bypassed, and writes `tail_noise.csv`.
 
