@@ -178,12 +178,12 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
    * - DR20
      - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.
      - high
-     - *Partly built.* The jitter sources run on the calibration's band with no band search of their own (32 CPU-s
-       a corner). The rest of the cut to about 240 CPU-minutes is not built yet. The CPU by deck shows where it
-       must come from: the ISF transients (about 460 s a corner), the oscillator bench's band sweep (250 to 290 s
-       in each characterisation) and the loop bench's own oscillator, settling and ten-cycle runs (1800 s at tt).
-     - CPU by deck of the model bench (its CPU note) and of the loop bench at tt (the loop CPU note). The clean-clone
-       run pinned to two cores is *not made yet* (``ci_two_cores`` on the pending list).
+     - *Partly built.* Pump mismatch samples run only what their row reads, the characterisations leave out
+       what no parameter reads (the loop bench's without the oscillator bench), and the ten-cycle run is one
+       paused run. A clean clone passed in 63.6 minutes and 403 CPU-minutes on 8 cores, against 75.7 and 465.
+       KLU and a split band sweep were tried and taken back. Two cores still need at least 202 minutes.
+     - CPU by bench, corner and fault (the CPU of CI note). The clean-clone run pinned to two cores was stopped
+       after 64 minutes and is *not made yet* (``ci_two_cores`` on the pending list).
 
 Changes to the plan
 -------------------
