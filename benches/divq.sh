@@ -20,6 +20,20 @@ case ${DIVQ_FMAX:=0} in
     *) fail "DIVQ_FMAX is '$DIVQ_FMAX', give 1 to sweep the input frequency or 0" ;;
 esac
 
+# RUN KIND
+# A mismatch sample is judged on its quadrature spacing alone, so it leaves out the range deck
+sample=$(sed -nE 's/^\.param[[:space:]]+MC_MM_SWITCH[[:space:]]*=[[:space:]]*([^[:space:]]*)[[:space:]]*$/\1/p' "$SIGNOFF_HEADER")
+case "$sample" in
+    0 | 1) ;;
+    *) fail "$SIGNOFF_HEADER sets MC_MM_SWITCH to neither 0 nor 1" ;;
+esac
+decks=(quad range)
+if [ "$sample" = 1 ]; then
+    decks=(quad)
+    echo "divq: mismatch sample, without the range deck" >&2
+fi
+echo "mismatch_sample = $sample"
+
 # BLOCKS
 # The drawn divider's own configuration lists it alone, so the blocks around it come from their schematics
 grep -qi "^\.subckt samdip_divq " "$SIGNOFF_NETLIST" || fail "no samdip_divq in $SIGNOFF_NETLIST"
@@ -64,10 +78,12 @@ result() {
     echo "$value"
 }
 
-deck quad
-deck range
-simulate quad
-simulate range
+for name in "${decks[@]}"; do
+    deck "$name"
+done
+for name in "${decks[@]}"; do
+    simulate "$name"
+done
 
 # QUADRATURE AND DUTY AT CLK_I, CLK_Q
 "$measure" quad --file "$run/quad.dat" --i "v(clk_i)" --q "v(clk_q)" --from 16e-9 --to 28e-9 > "$run/quad.txt" \
@@ -126,8 +142,10 @@ divides() {
     verdict=$(divides_at "$run/range_$1.dat" "$2" "$3") || exit 1
     echo "divides_$1 = $verdict"
 }
-divides 2p8 2.8e9 "$(result swing_low range)"
-divides 3p6 3.6e9 "$(result swing_high range)"
+if [ "$sample" = 0 ]; then
+    divides 2p8 2.8e9 "$(result swing_low range)"
+    divides 3p6 3.6e9 "$(result swing_high range)"
+fi
 
 # HIGHEST INPUT FREQUENCY
 # Only on request, as the sweep takes several times the rest of the bench
@@ -155,7 +173,9 @@ if [ "$DIVQ_FMAX" -eq 1 ]; then
     }'
 fi
 
-awk -v a="$(cat "$run/quad.cpu")" -v b="$(cat "$run/range.cpu")" 'BEGIN { printf "cpu_s = %.1f\n", a + b }'
+for name in "${decks[@]}"; do
+    cat "$run/$name.cpu"
+done | awk '{ total += $1 } END { printf "cpu_s = %.1f\n", total }'
 
 # CPU
 run_cpu "$run/times.txt"

@@ -168,43 +168,54 @@ trims=(-e "s|@TRIM0@|$(bit "$trim" 0)|; s|@TRIM1@|$(bit "$trim" 1)|; s|@TRIM2@|$
 
 # CURRENTS
 # UP at every trim code and 0.85 V, then at the operating code UP and UP less DN over
-# the control window, and the pump idle
-awk -v trim="$trim" -v out_measures="$run/currents_measures.txt" -f benches/pump/currents.awk \
+# the control window, and the pump idle. A mismatch sample measures UP at the operating
+# code alone, for the detector-pump gain, and runs no filter deck.
+short=$(( sample && !model ))
+states=23
+if [ "$short" = 1 ]; then
+    states=3
+    echo "pump: mismatch sample, UP at the operating trim alone and no filter deck" >&2
+fi
+awk -v trim="$trim" -v sample="$short" -v out_measures="$run/currents_measures.txt" -f benches/pump/currents.awk \
     > "$run/currents.sed" || fail "no schedule for the current deck"
 deck currents currents -f "$run/currents.sed" -e "/@MEASURES@/{r $run/currents_measures.txt" -e "d}"
 simulate currents
 
-for code in $(seq 0 15); do
-    echo "ip_ua_trim$code = $(awk -v i="$(field currents.log UP "$code" 0.85 4)" 'BEGIN { printf "%.2f", i * 1e6 }')"
-done
-# DN less UP over UP, with DN from UP less the difference
-for control in 0.5 0.85 1.2; do
-    up=$(field currents.log UP "$trim" "$control" 4)
-    net=$(field currents.log NET "$trim" "$control" 4)
-    awk -v u="$up" -v n="$net" -v c="$control" 'BEGIN {
-        name = (c == 0.85 ? "mismatch_pct" : "mismatch_" c "_pct"); sub(/\./, "v", name)
-        printf "%s = %.3f\n", name, -100 * n / u }'
-done
-awk '$1 == "UP" || $1 == "NET" || $1 == "IDLE" {
+if [ "$short" = 0 ]; then
+    for code in $(seq 0 15); do
+        echo "ip_ua_trim$code = $(awk -v i="$(field currents.log UP "$code" 0.85 4)" 'BEGIN { printf "%.2f", i * 1e6 }')"
+    done
+    # DN less UP over UP, with DN from UP less the difference
+    for control in 0.5 0.85 1.2; do
+        up=$(field currents.log UP "$trim" "$control" 4)
+        net=$(field currents.log NET "$trim" "$control" 4)
+        awk -v u="$up" -v n="$net" -v c="$control" 'BEGIN {
+            name = (c == 0.85 ? "mismatch_pct" : "mismatch_" c "_pct"); sub(/\./, "v", name)
+            printf "%s = %.3f\n", name, -100 * n / u }'
+    done
+fi
+awk -v states="$states" '$1 == "UP" || $1 == "NET" || $1 == "IDLE" {
         if (NF != 5 || $4 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/ || $5 !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$/) exit 1
         if ($1 == "UP") { d = ($4 - $5) / $4; if (d < 0) d = -d; if (d > worst) worst = d }
         n++ }
-    END { if (n != 23) exit 1; printf "current_settle_pct = %.3f\n", 100 * worst
+    END { if (n != states) exit 1; printf "current_settle_pct = %.3f\n", 100 * worst
           if (worst > 0.01) exit 2 }' "$run/currents.log" \
     || fail "the current deck did not settle or gave too few results, see $run/currents.log"
-pump_leak=$(field currents.log IDLE "$trim" 0.85 4)
 
 # FILTER
-deck filter filter
-simulate filter
-awk -v pump="$pump_leak" -v filter="$(field filter.log LEAK 2)" \
-    'BEGIN { printf "leak_na = %.3g\n", (pump + filter) * 1e9 }'
-echo "r1_kohm = $(awk -v r="$(field filter.log FILTER 2)" 'BEGIN { printf "%.3f", r / 1e3 }')"
-echo "c1_pf = $(awk -v c="$(field filter.log FILTER 3)" 'BEGIN { printf "%.3f", c * 1e12 }')"
-echo "c2_pf = $(awk -v c="$(field filter.log FILTER 4)" 'BEGIN { printf "%.4f", c * 1e12 }')"
-for level in low mid high; do
-    echo "preset_${level}_v = $(volts "$(field filter.log LEVEL "$level" 3)")"
-done
+if [ "$short" = 0 ]; then
+    pump_leak=$(field currents.log IDLE "$trim" 0.85 4)
+    deck filter filter
+    simulate filter
+    awk -v pump="$pump_leak" -v filter="$(field filter.log LEAK 2)" \
+        'BEGIN { printf "leak_na = %.3g\n", (pump + filter) * 1e9 }'
+    echo "r1_kohm = $(awk -v r="$(field filter.log FILTER 2)" 'BEGIN { printf "%.3f", r / 1e3 }')"
+    echo "c1_pf = $(awk -v c="$(field filter.log FILTER 3)" 'BEGIN { printf "%.3f", c * 1e12 }')"
+    echo "c2_pf = $(awk -v c="$(field filter.log FILTER 4)" 'BEGIN { printf "%.4f", c * 1e12 }')"
+    for level in low mid high; do
+        echo "preset_${level}_v = $(volts "$(field filter.log LEVEL "$level" 3)")"
+    done
+fi
 
 # STATIC PHASE
 # The loop's operating points: the operating trim at the ends and middle of the

@@ -34,12 +34,7 @@ function waveform(signal,    k, text, now, next_level) {
     return text
 }
 
-BEGIN {
-    if (trim !~ /^[0-9]+$/ || trim > 15 || out_measures == "") {
-        print "currents.awk: set trim (0 to 15) and out_measures" > "/dev/stderr"
-        exit 1
-    }
-
+function every_state(    code, j) {
     # UP at every code and 0.85 V
     state(600, 0, 0.85, "up", "UP 0 0.85")
     for (code = 1; code < 16; code++)
@@ -47,7 +42,6 @@ BEGIN {
 
     # the operating code over the control window, the first state longer for the code change
     end = 3600
-    split("0.5 0.85 1.2", controls, " ")
     for (j = 1; j <= 3; j++) {
         end += (j == 1 ? 400 : 300)
         state(end, trim, controls[j], "net", "NET " trim " " controls[j])
@@ -58,6 +52,27 @@ BEGIN {
     # pump idle
     end += 300
     state(end, trim, 0.85, "idle", "IDLE " trim " 0.85")
+}
+
+# A mismatch sample takes UP at the operating code alone, which the detector-pump gain reads
+function sample_states(    j) {
+    for (j = 1; j <= 3; j++) {
+        end = 300 + 300 * j
+        state(end, trim, controls[j], "up", "UP " trim " " controls[j])
+    }
+}
+
+BEGIN {
+    if (trim !~ /^[0-9]+$/ || trim > 15 || sample !~ /^[01]$/ || out_measures == "") {
+        print "currents.awk: set trim (0 to 15), sample (0 or 1) and out_measures" > "/dev/stderr"
+        exit 1
+    }
+
+    split("0.5 0.85 1.2", controls, " ")
+    if (sample == 1)
+        sample_states()
+    else
+        every_state()
 
     split("up upb dn dnb trim0 trim1 trim2 trim3 hold", signals, " ")
     for (s = 1; s <= 9; s++)
