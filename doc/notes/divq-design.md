@@ -46,6 +46,8 @@ The reasons for each size are beside the devices. The notes on buffer duty and b
 - The quadrature deck drives the divider from `samdip_vco` at band 8, with vctrl held at 0.85 V through 10 kOhm. `samdip_bias` feeds the oscillator, the divider and the four buffers. Four buffers load the divider: I to `clk_i`, Q to `clk_q`, I to the feedback clock and Q to its dummy. `clk_i` and `clk_q` each drive a sky130_fd_sc_hd__clkinv_4 and 20 fF. As in `samdip_top`, the feedback clock drives the clock input of a `samdip_div16` and 15 fF of wire, and the dummy drives a copy of that input's gates and 15 fF. Each divider output carries 20 fF of wire. The run lasts 28 ns, and figures come from 16 to 28 ns.
 - The range deck drives the divider with a sine at 2.8 GHz and then 3.6 GHz, 0.8 V differential peak at a 0.9 V common mode, through 150 ohm a side. This is weaker than the tank. The buffers carry the same loads as in the quadrature deck, and the step is 50 points a cycle of the input.
 
+A mismatch sample runs the quadrature deck alone. The bench reads `MC_MM_SWITCH` from the simulation header, stops with an error if it is neither 0 nor 1, and prints it as `mismatch_sample`. The sample row judges `quad_error_ps` and nothing else, and the drawn divider's own configuration judges the same figure with nominal devices, so no row needs `divides_2p8` or `divides_3p6` from a sample.
+
 | Figure | Meaning |
 |---|---|
 | quad_error_ps | worst of rising and falling Q-after-I spacing error at `clk_i`, `clk_q` against a quarter period |
@@ -82,6 +84,17 @@ Schematic, divq bench, `signoff sim signoff/samdip.toml divq --corner C --sample
 The CPU times are user seconds of both decks on an 8-core AMD EPYC host shared with other runs. Run back to back at tt, the decks took 54.8 s against 56.7 s for the earlier bench with its light feedback and dummy loads, which ran the quadrature deck to 30 ns and the range deck at a 4 and 3 ps step.
 
 The mismatch run at tt (`signoff sim signoff/samdip.toml divq --corner tt --samples 20 -j 1`) gave quad_error_ps from 0.43 to 3.63, worst at sample 18, against the row's 5 ps. The mean rising-edge error of a sample has a sigma of 1.29 ps and the falling-edge error 1.57 ps. At the divider outputs the worst was 1.85 ps. Duty stayed within 49.5 to 51.2%, the divider swing was at least 482 mV, and divq_delay_ps ran from 208 to 231. Each sample took 49 to 67 s of CPU. With the light feedback and dummy loads the worst had been 3.98 ps. The feedback divider's devices take mismatch draws of their own, so the samples are not the same draws as before, and the two worsts are not a like-for-like comparison.
+
+Without the range deck a sample costs about a third fewer time points. We ran samples 1 and 2 at tt with the extracted divider, before (a1f1906) and after (8bd20cc) the change, as `taskset -c 7 signoff sim signoff/samdip.toml divq --corner tt --samples 2 -j 1`. Each sample gave the same quadrature record and the same figures before and after.
+
+| Sample at tt | 1, before | 1, after | 2, before | 2, after |
+|---|---|---|---|---|
+| quad_error_ps | 1.0405 | 1.0405 | 0.9899 | 0.9899 |
+| quadrature deck, CPU s | 72.3 | 52.0 | 53.9 | 57.6 |
+| range deck, CPU s | 30.4 | not run | 26.6 | not run |
+| cpu_s | 102.8 | 52.0 | 80.6 | 57.6 |
+
+The quadrature deck has 9351 time points and the range deck 2303 + 2927, so a sample drops from 14,581 to 9351 (counted with `rusage tranpoints` in a rerun of sample 1's decks). The same deck took 52 to 108 s of CPU in these runs, on the 8-core host at a load average of 9 to 16, so the time points are the firmer measure. The nominal run of the drawn divider's own configuration at tt (`taskset -c 7 signoff sim signoff/samdip_divq.toml divq --corner tt -j 1`) printed the same figures and records before and after, `quad_error_ps` 0.3045 and `divides_2p8`, `divides_3p6` both 1.
 
 With the sine drive at ss_hot the divider also divided at 1.0, 4.2, 4.8 and 5.4 GHz (one run each, outside the bench).
 

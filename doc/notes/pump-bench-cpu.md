@@ -5,6 +5,7 @@ The pump bench runs 23 times in sign-off, at tt, ss_hot and ff_cold and in 20 mi
 ## What changed
 
 - A mismatch sample runs what the static phase needs and nothing after it. The sample rows judge only `static_phase_ps`, so the Kvco deck, the tuning table, the noise deck and the detector cases are left out. The bench reads `MC_MM_SWITCH` from the simulation header and stops with an error if the header sets it to neither 0 nor 1. It prints `mismatch_sample = 1` in a sample and 0 at a corner, and says on stderr what it left out.
+- A sample's current deck holds UP at the operating trim at 0.5, 0.85 and 1.2 V and nothing else, 1.2 us of transient against 5.2 us, since `pump_gain_g` reads those three currents and no sample row reads the trim sweep, the UP less DN figures, the leakage or the filter. The filter deck is left out, and `current_settle_pct` then covers the three states.
 - With `PUMP_FOR=model` the bench runs for the model's characterisation. It keeps the Kvco deck and the tuning table, which give the band's finer curve, and it runs only the two lock decks of the detector cases, which give `reset_ps`. The noise deck and the other twelve cases are left out. Any other value of `PUMP_FOR` is refused. The characterisation sets it for the pump bench alone.
 - The detector cases take the argument `lock` for the two lock decks alone, with `reset_ps`, `far_lock` and `dual_switch_glitch`.
 - The standalone bench at a corner runs every deck as before. Its figures are the same to the printed digit, and `dual_switch_glitch` now prints beside the other lock figures.
@@ -21,6 +22,20 @@ ngspice user CPU seconds as the bench prints them in `bench_cpu_s` and `pfd_cpu_
 | pump bench in the model bench at ff_cold | 363.3 | 195.5 | 226.9 | 39.7 |
 
 The tt run does the same work before and after, so its drop from 445 s to 348 s is the load on the host and not the change. The same deck varies by up to 30% between these runs. The model bench ran as `taskset -c 0,1 signoff sim signoff/samdip.toml model --corner ff_cold --out build/m_ff`, before and after on the same host. The whole model bench took 818 s of user CPU before and 707 s after (`/usr/bin/time -v`, 7:41 and 6:40 wall), with the oscillator bench at 362 s and 382 s of it.
+
+## Current deck in a sample
+
+The smaller current deck saves about 3 s of a sample's 130 to 142 s. We ran samples 1 and 2 at tt before (a1f1906) and after (8bd20cc) as `taskset -c 7 signoff sim signoff/samdip.toml pump --corner tt --samples 2 -j 1`, schematic netlists, on the 8-core host at a load average of 9 to 16.
+
+| Sample at tt | 1, before | 1, after | 2, before | 2, after |
+|---|---|---|---|---|
+| static_phase_ps | 28.55 | 28.55 | 19.50 | 19.50 |
+| pump_gain_g | 1.1920 | 1.1922 | 1.2016 | 1.2017 |
+| current deck, CPU s | 4.16 | 1.14 | 4.28 | 1.53 |
+| filter deck, CPU s | 0.23 | not run | 0.21 | not run |
+| bench_cpu_s | 138.3 | 129.9 | 142.2 | 140.0 |
+
+Sample 1's current deck has 5507 time points before and 1250 after (`rusage tranpoints` in a rerun of both decks). The static-phase decks and their records are the same before and after. `pump_gain_g` moves in its fourth decimal, and `pump_gain_g_0v5` of sample 2 from 1.1295 to 1.1294, because UP now follows another history in the deck. `current_settle_pct` falls from 0.067 and 0.074 to 0.002 and 0.006. No row reads these in a sample. The tt run in the same command printed the same figures before and after. Before the change, sample 1 spent 57 s (41%) in the band search and preset oscillator runs, 77 s (56%) in the three static-phase decks and 4.4 s in the current and filter decks, so the oscillator runs and the static-phase decks are where any further cut must come from.
 
 ## Expected saving in CI
 
