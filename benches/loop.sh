@@ -296,10 +296,11 @@ plot_data() {
 
 # CHARACTERISATION
 # The model's parameters come from the pump and div16 benches at this corner. The
-# step takes the band, tuning table and varactors of this bench's own oscillator runs,
-# so the oscillator bench does not run here. The benches run one at a time beside the
-# oscillator runs below, in a process group of their own, so a failed bench takes
-# their simulations down with it.
+# step takes the band, trim, tuning table and varactors of this bench's own oscillator
+# runs, so the oscillator bench does not run here, and the pump bench runs on this
+# bench's band and trim without an oscillator deck. It starts once the trim is known,
+# and the benches run one at a time beside the settling and ten-cycle runs, in a
+# process group of their own, so a failed bench takes their simulations down with it.
 characterisation=$dir/characterisation
 characterisation_job=""
 stop_characterisation() {
@@ -308,34 +309,37 @@ stop_characterisation() {
     fi
 }
 trap 'stop_runs; stop_characterisation' EXIT
-if [ "$mode" = substitute ]; then
+start_characterisation() {
+    stage "characterisation, pump bench on band $band and trim $trim"
     mkdir -p "$characterisation"
-    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" step \
+    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" step "$band" "$trim" \
         > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
     characterisation_job=$!
-fi
+}
 
 # BAND SEARCH
-# Every band at the mid preset, oscillator and divider alone, four bands a deck
-if [ -z "$band" ]; then
-    stage "band search, 16 bands at 0.47 VDD"
-    for group in 0 1 2 3; do
-        oscillator "bands-$group" bands "$(seq -s ' ' $((4 * group)) $((4 * group + 3)))" 0.47
+# Bracketing at the mid preset as in benches/bracket.sh, oscillator and divider
+# alone, one deck a band, the decks of each step side by side
+source "$root/benches/bracket.sh"
+search_bands() {
+    local b freq
+    for b in "$@"; do
+        oscillator "bands-$b" bands "$b" 0.47
     done
-    for group in 0 1 2 3; do
-        finish "bands-$group" ""
+    for b in "$@"; do
+        finish "bands-$b" ""
     done
-    echo "band,freq_hz" > "$dir/bands.csv"
-    for b in $(seq 0 15); do
-        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9)
+    for b in "$@"; do
+        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9) || exit 1
         echo "$b,$freq" >> "$dir/bands.csv"
     done
-    # As BAND picks it: of the bands at or above 3.2 GHz, the nearest, so the loop locks
-    # between the low and the mid preset; the nearest of all only where none reaches it
-    band=$(awk -F, 'NR > 1 { d = $2 - 3.2e9; a = d < 0 ? -d : d
-                             if (best == "" || a < best) { best = a; b = $1 }
-                             if (d >= 0 && (above == "" || d < above)) { above = d; ba = $1 } }
-                    END { print (above == "" ? b : ba) }' "$dir/bands.csv")
+}
+
+if [ -z "$band" ]; then
+    stage "band search by bracketing at 0.47 VDD"
+    echo "band,freq_hz" > "$dir/bands.csv"
+    bracket_band "$dir/bands.csv" 3.2e9 search_bands
+    echo "band_runs = $(bracket_runs "$dir/bands.csv")"
     awk -F, -v b="$band" '$1 == b { printf "band_freq_ghz = %.4f\n", $2 / 1e9 }' "$dir/bands.csv"
 
     # TUNING AND TRIM
@@ -423,6 +427,7 @@ if [ "$mode" = whole ]; then
 fi
 
 [ -s "$dir/tuning.csv" ] && [ -n "${cvar:-}" ] || fail "the settling run needs the tuning and varactor runs, not a fixed band"
+start_characterisation
 
 # TEN CYCLES ON TRANSISTORS
 # The whole deck in tracking, with the reference 200 ps early. It must count 32

@@ -102,68 +102,60 @@ volts() {
 
 # BAND
 # The band the calibration picks: of the bands at or above 3.2 GHz at the mid preset,
-# the nearest, so the loop locks between the low and the mid preset. The frequency
-# falls with the code and 1/f^2 is nearly straight in it, so two bands predict the
-# crossing, and the pair either side of it is then measured and confirmed, moving one
-# band at a time where the prediction missed.
+# the nearest, so the loop locks between the low and the mid preset (see the bracketing
+# in benches/bracket.sh).
+# The loop bench's characterisation gives its own band and trim (PUMP_BAND, PUMP_TRIM),
+# and then no oscillator deck runs here, nor the spur and tuning-table decks that only
+# the band's own runs feed.
 mid=$(volts "0.47 * $vdd")
-: > "$run/bands.csv"
-measure_bands() {
-    local todo="" b
-    for b in "$@"; do
-        grep -q "^$b," "$run/bands.csv" || todo="$todo $b"
+if [ -n "${PUMP_BAND+set}${PUMP_TRIM+set}" ]; then
+    [ "${PUMP_FOR:-}" = model ] || fail "PUMP_BAND and PUMP_TRIM are for PUMP_FOR=model alone"
+    for code in "${PUMP_BAND-}" "${PUMP_TRIM-}"; do
+        [[ $code =~ ^(0|[1-9][0-9]?)$ ]] && [ "$code" -le 15 ] \
+            || fail "PUMP_BAND and PUMP_TRIM must both be codes 0 to 15, not '${PUMP_BAND-}' and '${PUMP_TRIM-}'"
     done
-    [ -n "$todo" ] || return 0
-    oscillator "band$(echo $todo | tr ' ' '-')" "$todo" "$mid"
-    for b in $todo; do
-        echo "$b,$(osc_freq "$b" "$mid")" >> "$run/bands.csv"
-    done
-}
-band_freq() {
-    awk -F, -v b="$1" '$1 == b { print $2 }' "$run/bands.csv"
-}
+    band=$PUMP_BAND
+    trim=$PUMP_TRIM
+    tuning=0
+    echo "pump: band $band and trim $trim given, without oscillator decks" >&2
+    echo "band_used = $band"
+    echo "band_runs = 0"
+    echo "trim_used = $trim"
+else
+    source "$root/benches/bracket.sh"
+    measure_bands() {
+        local b
+        oscillator "band$(echo "$@" | tr ' ' '-')" " $*" "$mid"
+        for b in "$@"; do
+            echo "$b,$(osc_freq "$b" "$mid")" >> "$run/bands.csv"
+        done
+    }
 
-measure_bands 3 12
-lower=$(awk -v a="$(band_freq 3)" -v b="$(band_freq 12)" -v f="$target" 'BEGIN {
-    x = 3 + 9 * (1 / f^2 - 1 / a^2) / (1 / b^2 - 1 / a^2)
-    x = int(x >= 0 ? x : -1)
-    print (x < 0 ? 0 : x > 14 ? 14 : x) }')
-for step in $(seq 16); do
-    measure_bands "$lower" $((lower + 1))
-    verdict=$(awk -v high="$(band_freq "$lower")" -v low="$(band_freq $((lower + 1)))" -v f="$target" -v b="$lower" \
-        'BEGIN {
-            if (high < f) print (b == 0 ? "band 0" : "down")
-            else if (low >= f) print (b == 14 ? "band 15" : "up")
-            else print "band", b }')
-    case "$verdict" in
-        down) lower=$((lower - 1)) ;;
-        up) lower=$((lower + 1)) ;;
-        band*) band=${verdict#band }; break ;;
-    esac
-done
-[ -n "${band:-}" ] || fail "no band brackets 3.2 GHz, see $run/bands.csv"
-echo "band_used = $band"
-echo "band_freq_ghz = $(awk -v f="$(band_freq "$band")" 'BEGIN { printf "%.4f", f / 1e9 }')"
-echo "band_runs = $(wc -l < "$run/bands.csv")"
+    : > "$run/bands.csv"
+    bracket_band "$run/bands.csv" "$target" measure_bands
+    echo "band_used = $band"
+    echo "band_freq_ghz = $(awk -v f="$(bracket_freq "$run/bands.csv" "$band")" 'BEGIN { printf "%.4f", f / 1e9 }')"
+    echo "band_runs = $(bracket_runs "$run/bands.csv")"
 
-# TRIM
-# Kvco as KCAL counts it, from the low and the mid preset, and the trim that brings
-# the loop gain back to its value at 150 MHz/V and 1.8 V, as the loop bench takes it.
-# The mid preset's run is the band search's; the high preset is run for the band's
-# tuning table.
-preset_low=$(volts "0.39 * $vdd")
-preset_high=$(volts "0.56 * $vdd")
-oscillator presets "$band" "$preset_low $preset_high"
-freq_low=$(osc_freq "$band" "$preset_low")
-freq_mid=$(osc_freq "$band" "$mid")
-kcal=$(awk -v low="$freq_low" -v high="$freq_mid" -v vl="$preset_low" -v vh="$mid" \
-    'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
-trim=$(awk -v k="$kcal" -v vdd="$vdd" 'BEGIN {
-    if (!(k > 0)) exit 1
-    code = int(8 + log(150e6 * 1.8 / (k * vdd)) / log(1.065) + 0.5)
-    print (code < 0 ? 0 : code > 15 ? 15 : code) }') || fail "Kvco from the presets is not positive ($kcal Hz/V)"
-echo "kcal_kvco_mhz_per_v = $(awk -v k="$kcal" 'BEGIN { printf "%.2f", k / 1e6 }')"
-echo "trim_used = $trim"
+    # TRIM
+    # Kvco as KCAL counts it, from the low and the mid preset, and the trim that brings
+    # the loop gain back to its value at 150 MHz/V and 1.8 V, as the loop bench takes it.
+    # The mid preset's run is the band search's; the high preset is run for the band's
+    # tuning table.
+    preset_low=$(volts "0.39 * $vdd")
+    preset_high=$(volts "0.56 * $vdd")
+    oscillator presets "$band" "$preset_low $preset_high"
+    freq_low=$(osc_freq "$band" "$preset_low")
+    freq_mid=$(osc_freq "$band" "$mid")
+    kcal=$(awk -v low="$freq_low" -v high="$freq_mid" -v vl="$preset_low" -v vh="$mid" \
+        'BEGIN { printf "%.6e", (high - low) / (vh - vl) }')
+    trim=$(awk -v k="$kcal" -v vdd="$vdd" 'BEGIN {
+        if (!(k > 0)) exit 1
+        code = int(8 + log(150e6 * 1.8 / (k * vdd)) / log(1.065) + 0.5)
+        print (code < 0 ? 0 : code > 15 ? 15 : code) }') || fail "Kvco from the presets is not positive ($kcal Hz/V)"
+    echo "kcal_kvco_mhz_per_v = $(awk -v k="$kcal" 'BEGIN { printf "%.2f", k / 1e6 }')"
+    echo "trim_used = $trim"
+fi
 trims=(-e "s|@TRIM0@|$(bit "$trim" 0)|; s|@TRIM1@|$(bit "$trim" 1)|; s|@TRIM2@|$(bit "$trim" 2)|; s|@TRIM3@|$(bit "$trim" 3)|")
 
 # CURRENTS

@@ -6,18 +6,24 @@ run=${SIGNOFF_DIR:?}
 params=$run/params.txt
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
 
-# With "step" the parameters serve the loop bench's settling step, which brings its
-# own band, tuning table and varactors. The oscillator bench, the band table and cvar_f
-# are left out, and the benches run one after another beside the caller's simulations.
-# With "jitter" the jitter sources follow the pump bench on its band, while the
-# oscillator bench and the rest go on beside them.
+# With "step BAND TRIM" the parameters serve the loop bench's settling step, which brings
+# its own band, trim, tuning table and varactors. The oscillator bench, the band table,
+# cvar_f and the tuning table are left out, the pump bench runs on that band and trim
+# without an oscillator deck, and the benches run one after another beside the caller's
+# simulations. With "jitter" the jitter sources follow the pump bench on its band, while
+# the oscillator bench and the rest go on beside them.
 step=""
 jitter=""
 case "${1:-}" in
-    "") ;;
-    step) step=1 ;;
-    jitter) jitter=1 ;;
-    *) echo "characterise: the one argument is step or jitter, not $1" >&2; exit 1 ;;
+    "") [ $# -le 1 ] || { echo "characterise: no arguments, step BAND TRIM or jitter" >&2; exit 1; } ;;
+    step)
+        step=1
+        [ $# -eq 3 ] || { echo "characterise: step takes a band and a trim" >&2; exit 1; }
+        step_band=$2
+        step_trim=$3
+        ;;
+    jitter) [ $# -eq 1 ] || { echo "characterise: jitter takes no more arguments" >&2; exit 1; }; jitter=1 ;;
+    *) echo "characterise: the first argument is step or jitter, not $1" >&2; exit 1 ;;
 esac
 
 fail() {
@@ -42,6 +48,7 @@ figure() {
 characterise() {
     local bench=$1 purpose=()
     [ "$bench" = pump ] && purpose=(PUMP_FOR=model)
+    [ "$bench" = pump ] && [ -n "$step" ] && purpose+=(PUMP_BAND="$step_band" PUMP_TRIM="$step_trim")
     mkdir -p "$run/$bench"
     echo "characterise: $bench bench at $SIGNOFF_CORNER" >&2
     env SIGNOFF_DIR="$run/$bench" "${purpose[@]}" bash "$root/benches/$bench.sh" > "$run/$bench/figures.txt" \
@@ -185,9 +192,14 @@ if [ -z "$step" ]; then
 fi
 
 # The operating band's finer tuning table, from the pump bench's runs of that band
-[ -s "$run/pump/tuning.csv" ] || fail "the pump bench wrote no tuning table for band $pump_band"
-cp "$run/pump/tuning.csv" "$run/tuning.csv"
-echo "$pump_band" > "$run/tuning_band.txt"
+if [ -z "$step" ]; then
+    [ -s "$run/pump/tuning.csv" ] || fail "the pump bench wrote no tuning table for band $pump_band"
+    cp "$run/pump/tuning.csv" "$run/tuning.csv"
+    echo "$pump_band" > "$run/tuning_band.txt"
+else
+    [ "$pump_band" = "$step_band" ] && [ "$pump_trim" = "$step_trim" ] \
+        || fail "the pump bench ran band $pump_band and trim $pump_trim, not the given $step_band and $step_trim"
+fi
 mv "$params.new" "$params"
 
 if [ -n "$sources_job" ]; then
