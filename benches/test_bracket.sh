@@ -67,6 +67,20 @@ f0=6.0e9
 bracket_band "$table" 3.2e9 fake_measure
 check "all above 3.2 GHz, band 15" "$band" 15
 
+# The measure sees the caller's variables, whatever their names
+sentinel_measure() {
+    [ "$measure" = caller ] && [ "$target" = caller ] && [ "$lower" = caller ] && [ "$code" = caller ] || return 1
+    fake_measure "$@"
+}
+f0=4.0e9 slope=0.05 bend=0
+measure=caller target=caller lower=caller code=caller
+: > "$table"
+if bracket_band "$table" 3.2e9 sentinel_measure 2> /dev/null; then
+    check "caller's variables seen" "$band" 11
+else
+    check "caller's variables seen" failed passed
+fi
+
 # A curve that rises, a garbled or missing frequency, and a measure that fails
 expect_fail() {
     local name=$1 measure=$2
