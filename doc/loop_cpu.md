@@ -23,7 +23,7 @@ A CI run of `.ci/run` on the second host failed. The loop bench at tt had not fi
 
 As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
 
-1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
+1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs bands at 0.47 VDD for 16 ns, bracketing 3.2 GHz as the pump bench does, and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
 3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`), in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
@@ -166,3 +166,30 @@ The CPU cost of a time point depends on how busy the host is. To the pause it wa
 ## Characterisation for the step alone
 
 The loop bench's model step takes its band, trim, tuning table and varactor capacitance from the bench's own oscillator runs, so the band table and `cvar_f` of the characterisation went unused, and the oscillator bench's 48 transients repeated oscillator runs the bench had already made. The characterisation now runs in its `step` mode without the oscillator bench, and `samdip-model step` reads a parameter file without the oscillator's part when it is given all four. On the clean-clone records at 365110a (tt, `benches/model/characterise.sh step` on that run's header and netlist, `taskset -c 0,1`), it took 263 s of CPU against about 650 s, wrote the same parameters but the oscillator's, and the step compared with the settling run gave the same `model_error_pct`, 1.62. The pump bench inside it also leaves out the noise deck and all detector cases but the two that give the reset pulse (see the note on the pump bench's CPU).
+
+## Band search by bracketing, and no oscillator deck in the characterisation
+
+The band search ran all 16 bands at 0.47 VDD, although it keeps only the band either side of 3.2 GHz. It now brackets, as the pump bench does, from the function both benches source (`benches/bracket.sh`). Bands 3 and 12 predict the crossing, and the pair either side of it is measured and confirmed, moving one band at a time where the prediction missed. Each band is one 16 ns deck on the bench's own oscillator deck, and the decks of each step run side by side. The rule is that of BAND, and the frequency falls with the code, so the pick is the one the full search gives. The function fails when two measured bands break that order. The bench prints `band_runs`.
+
+The pump bench inside the characterisation made its own band search, preset runs, Kvco pair and tuning-table pair, which fed only its own band and trim for the pump and charge decks. The loop bench now hands its band and trim to the characterisation (`characterise.sh step BAND TRIM`), which gives them to the pump bench as `PUMP_BAND` and `PUMP_TRIM`. The pump bench checks that both are codes 0 to 15 and that it runs for the model, and then runs no oscillator deck. The characterisation no longer copies a tuning table in its `step` mode. It checks that the pump bench ran the band and trim it was given, and it starts once the bench knows its trim, after the varactor runs, beside the settling and ten-cycle runs. The pump bench under sign-off and the model bench set neither variable, and run as before.
+
+Schematic with the extracted divider, `taskset -c 2,3 signoff sim signoff/samdip.toml loop --corner tt --out /tmp/loopband/run1` at commit 7478bc6, on the 8-core AMD EPYC host shared with other runs (load average 11 to 15), against the clean-clone CI run at 13609d7 (`model_error_pct` and the bench's CPU) and the paused run above (the ten-cycle figures and power), with the CPU of the band search and the pump bench from the runs described below the table:
+
+| Figure | before | after |
+|---|---|---|
+| band search: bands run, time points | 16, 20,592 | 4 (3, 12, 5, 6), 5,148 |
+| band search: CPU (s) | 508.6 | 116.9 |
+| band_used, band_freq_ghz | 5, 3.2286 | 5, 3.2286 |
+| trim_used | 6 | 6 |
+| pump bench in the characterisation: oscillator decks, time points | 10 transients, 12,810 | none |
+| pump bench in the characterisation: CPU (s) | 274.5, of which 114.8 in its oscillator decks | 116.9 |
+| model_error_pct (phase step, frequency step) | 1.62 | 1.62 (1.36, 1.62) |
+| ten-cycle run: first, last, free, pulled (ps) | 199.747, 82.710, 196.687, -113.977 | the same |
+| ten-cycle run: cycles per feedback cycle | 32 to 32 over 11 periods | the same |
+| power_mw | 23.589 | 23.589 |
+| locked | 1 | 1 |
+| bench in all, user CPU (s) | 2621 (CI, 8 cores busy) | 2846 (33.2 minutes) |
+
+The band search's before and after were run on the same two cores in turn while the bench ran beside them, from the decks the bench wrote: the four decks of four bands of the old search and the four single-band decks of the new one. Every band takes 1287 time points in either form, and the old search gave the same frequencies for the four bands both measured and picked band 5 as well. The pump bench's before is the bench of a1f1906 with `PUMP_FOR=model` on the same header and netlist, run on the same cores while the loop bench ran. It picked band 5 and trim 6 itself, and its current, filter and static-phase decks are identical to those the characterisation ran with the given band and trim, and so are their figures. Its CPU outside the oscillator decks (160 s against 115 s) differs with the load alone. The pump bench's own path, run the same way with the change, wrote the same decks and figures as at a1f1906.
+
+Counted in time points, the cut is 15,444 of the loop's oscillator points and the pump's 12,810 at each corner. At the load of these runs that was 392 s of CPU for the band search and 115 s for the pump's oscillator decks. At the rate of the run by deck at a1c524d above (254 s for 16 bands), the band search alone saves about 190 s a corner. The bench's total moves with the load by more than that, so this one run does not show the saving in the total. We ran tt only. ss_hot, ff_cold, the model bench, `make loop-whole`, the behavioural runs under `bench/` and CI were not run. Where the pump bench's own search would pick another band or trim than the loop bench, the characterisation's pump and charge decks now run on the loop's, and its parameters can move at that corner. The recorded runs at ff_cold show band 8 in the pump bench and band 9 in the loop bench, from different commits, so ff_cold is the corner to check first.
