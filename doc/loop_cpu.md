@@ -192,4 +192,4 @@ Schematic with the extracted divider, `taskset -c 2,3 signoff sim signoff/samdip
 
 The band search's before and after were run on the same two cores in turn while the bench ran beside them, from the decks the bench wrote: the four decks of four bands of the old search and the four single-band decks of the new one. Every band takes 1287 time points in either form, and the old search gave the same frequencies for the four bands both measured and picked band 5 as well. The pump bench's before is the bench of a1f1906 with `PUMP_FOR=model` on the same header and netlist, run on the same cores while the loop bench ran. It picked band 5 and trim 6 itself, and its current, filter and static-phase decks are identical to those the characterisation ran with the given band and trim, and so are their figures. Its CPU outside the oscillator decks (160 s against 115 s) differs with the load alone. The pump bench's own path, run the same way with the change, wrote the same decks and figures as at a1f1906.
 
-Counted in time points, the cut is 15,444 of the loop's oscillator points and the pump's 12,810 at each corner. At the load of these runs that was 392 s of CPU for the band search and 115 s for the pump's oscillator decks. At the rate of the run by deck at a1c524d above (254 s for 16 bands), the band search alone saves about 190 s a corner. The bench's total moves with the load by more than that, so this one run does not show the saving in the total. We ran tt only. ss_hot, ff_cold, the model bench, `make loop-whole`, the behavioural runs under `bench/` and CI were not run. Where the pump bench's own search would pick another band or trim than the loop bench, the characterisation's pump and charge decks now run on the loop's, and its parameters can move at that corner. The recorded runs at ff_cold show band 8 in the pump bench and band 9 in the loop bench, from different commits, so ff_cold is the corner to check first.
+Counted in time points, the cut is 15,444 of the loop's oscillator points and the pump's 12,810 at each corner. At the load of these runs that was 392 s of CPU for the band search and 115 s for the pump's oscillator decks. At the rate of the run by deck at a1c524d above (254 s for 16 bands), the band search alone saves about 190 s a corner. The bench's total moves with the load by more than that, so this one run does not show the saving in the total. The model bench at tt with the change (`taskset -c 2,3 signoff sim signoff/samdip.toml model --corner tt` at b67654b, same host, 13.4 minutes and 1531 s of user CPU) gave band 5, trim 6, far window 440 ps, `bw_mhz` 2.2531, `peaking_db` 0.9416, `acq_bw_mhz` 4.4010, `lock_time_us` 3.295, `dual_speedup_pct` 7.05 (its row missed, as before) and `jitter_ps` 0.549 (an estimate), and its pump bench printed the same figures and tuning table as the pump bench of a1f1906. We ran tt only. ss_hot, ff_cold, `make loop-whole`, the behavioural runs under `bench/` and CI were not run. Where the pump bench's own search would pick another band or trim than the loop bench, the characterisation's pump and charge decks now run on the loop's, and its parameters can move at that corner. The recorded runs at ff_cold show band 8 in the pump bench and band 9 in the loop bench, from different commits, so ff_cold is the corner to check first.
