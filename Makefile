@@ -20,6 +20,7 @@ test: test-measure test-model test-logic test-benches
 test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/loop/test_cvar.sh
+	bash benches/loop/test_lift.sh
 	bash benches/jitter/test_checks.sh
 	bash tests/test_divq_compare.sh
 	bash benches/test_run_cpu.sh

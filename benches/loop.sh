@@ -256,23 +256,15 @@ judge_settling() {
         "$dir/$name-phase.csv"
 }
 
-# ngspice's own count of one run. A paused run prints it at the pause too, and
-# the last count is the whole run's.
+# ngspice's own count of one run. A paused run prints it at the pause too, which
+# "pause" as a third argument takes, and the last count is the whole run's.
 cpu_time() {
-    awk -v name="$2" '/^Total analysis time/ { cpu = $NF; found = 1 }
-        /^Transient timepoints/ { points = $NF }
-        END { if (!found) exit 1
+    local at=${3:-end}
+    awk -v name="$2" -v at="$at" '/^Total analysis time/ && !(at == "pause" && found) { cpu = $NF; found = 1 }
+        /^Transient timepoints/ && !(at == "pause" && counted) { points = $NF; counted = 1 }
+        END { if (!found || !counted) exit 1
               printf "%s_cpu_s = %.1f\n%s_time_points = %d\n", name, cpu, name, points }' "$dir/$1.log" \
-        || fail "no analysis time in $dir/$1.log"
-}
-
-# The same count at the pause of a paused run
-pause_cpu_time() {
-    awk -v name="$2" '/^Total analysis time/ && !found { cpu = $NF; found = 1 }
-        /^Transient timepoints/ && !counted { points = $NF; counted = 1 }
-        END { if (!found) exit 1
-              printf "%s_cpu_s = %.1f\n%s_time_points = %d\n", name, cpu, name, points }' "$dir/$1.log" \
-        || fail "no analysis time at the pause in $dir/$1.log"
+        || fail "no analysis time ($at) in $dir/$1.log"
 }
 
 # Mean of vctrl over a window of a loop record, weighted by time
@@ -433,21 +425,44 @@ fi
 # oscillator is that same curve, and both voltages are printed.
 check_start=$(awk -v level="$lock_level" -v vdd="$vdd" 'BEGIN { printf "%.6f", level * vdd }')
 echo "check_start_vctrl_v = $check_start"
-printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start" > "$dir/initial-check.spice"
-# When the tank starts, the varactors lift vctrl by about 50 mV, which drains into C1
-# with about 35 ns (tt). The pre-run's edge fit starts at 100 ns, when some 3 mV are
-# left, and the tenth compared edge falls before 296 ns. The pre-run is the first
-# 160 ns of the run itself, which pauses there for the fit.
-# The run goes in a subshell with a list of decks of its own, which it stops when the
-# bench stops it.
+
+# LIFT RUN
+# When the tank starts, the varactors lift vctrl by about 43 mV, and the lift drains
+# into C1 with about 38 ns (tt). A 10 ns run of the whole deck from the control
+# voltage, pump off, gives the lift, and the ten-cycle run then starts vctrl that
+# much below C1's zero node, so that the lift leaves the two together and little is
+# left to drain while the edges are fitted.
+lift_run() {
+    awk -v mode=prerun -v vdd="$vdd" -v band="$band" -v trim="$trim" -v start=track \
+        -f "$root/benches/loop/stimulus.awk" /dev/null > "$dir/stimulus-check-lift.spice"
+    printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start" \
+        >> "$dir/stimulus-check-lift.spice"
+    deck check-lift 10e-9 6.25p "$top" "" "v(xtop.xlf.zero)"
+    stage "check lift run to 10e-9 s"
+    simulate check-lift 10e-9
+    check_taps check-lift "$top"
+    awk -v start="$check_start" -v from=4e-9 -v to=9.5e-9 -f "$root/benches/loop/lift.awk" \
+        "$dir/check-lift.dat" > "$dir/check-lift.txt" || fail "no lift in $dir/check-lift.dat"
+    sed 's/^/check_/' "$dir/check-lift.txt"
+    awk -v start="$check_start" '$1 == "lift_mv" { printf ".ic v(xtop.vctrl)=%.6f v(xtop.xlf.zero)=%s\n", start - $3 / 1e3, start }' \
+        "$dir/check-lift.txt" > "$dir/initial-check.spice"
+    grep -q '^\.ic' "$dir/initial-check.spice" || fail "no lift in $dir/check-lift.txt"
+}
+
+# The pre-run is the first 70 ns of the run itself, which pauses there for the
+# edge fit from 30 ns. The release, the reference and the end follow it, and the
+# tenth compared edge falls before 206 ns.
+# The lift run and the ten-cycle run go in a subshell with a list of decks of its
+# own, which it stops when the bench stops it.
 (
     characterisation_job=""
     running=()
     trap stop_runs EXIT
     trap 'exit 143' TERM
-    paused_loop check "$top" 6.25p 160e-9 300e-9 \
-        "meas tran supply_current avg i(vdd) from=185e-9 to=300e-9" "v(xtop.outp) v(xtop.outn)" \
-        start=track early=200e-12 release=175e-9 first_ref=161e-9 fit_from=100e-9
+    lift_run
+    paused_loop check "$top" 6.25p 70e-9 210e-9 \
+        "meas tran supply_current avg i(vdd) from=95e-9 to=210e-9" "v(xtop.outp) v(xtop.outn)" \
+        start=track early=200e-12 release=85e-9 first_ref=71e-9 fit_from=30e-9
 ) > "$dir/check-job.txt" &
 running[check-job]=$!
 
@@ -523,7 +538,8 @@ awk -F, -v t="$compared" 'NR > 1 && $1 > t - 1e-9 { printf "check_start_error_ps
     | sed 's/^/check_/' | tee "$dir/check-correct.txt"
 awk -v vdd="$vdd" '$1 == "supply_current" { printf "power_mw = %.3f\n", -1e3 * vdd * $3; found = 1 }
                    END { exit !found }' "$dir/check.log" || fail "no supply current in $dir/check.log"
-pause_cpu_time check check_pause
+cpu_time check-lift check_lift
+cpu_time check check_pause pause
 cpu_time check check
 
 # LOCK

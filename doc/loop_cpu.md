@@ -25,7 +25,7 @@ As the specification allows for a deck over 30 minutes, the loop bench (`benches
 
 1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
-3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`), in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
+3. Ten cycles on transistors (`check_*`). The whole transistor deck in tracking, with C1 started at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`) and vctrl lower by the varactors' start-up lift, which a 10 ns run of the deck measures (`check_lift_mv`). The reference is placed 200 ps before the feedback edge predicted by a 70 ns pre-run, whose edges are fitted from 30 ns (see the note on the shorter pre-run). `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
 `locked` is 1 only when the settling run locks and the ten-cycle run shows both the count and the correction. Every run on the transistor pump also records the pump's tap0 and stops the bench unless it starts within 0.2 to 1.0 V (see the note on the pump operating point in the loop decks).
 
@@ -162,6 +162,27 @@ Schematic, `taskset -c 2,3,4 signoff sim signoff/samdip.toml loop --corner tt --
 The pre-run record, the fitted edges, the plan and the loop stimulus are identical to those of the CI run. The small differences after 160 ns come from the pause itself. ngspice ends a step exactly at the stop time and restarts from there with a short step, as at any breakpoint, while the two-run loop run went through 160 ns without one. That adds 3 time points and moves every later phase error by 0.014 to 0.033 ps. Every other figure of the bench, the settling run and the model comparison included, equals the CI run's.
 
 The CPU cost of a time point depends on how busy the host is. To the pause it was 13.3 ms here against 16.7 ms in the CI pre-run, and after it 15.3 ms against 10.0 ms in the CI loop run. Counted in time points, the paused run drops the 25620 points of the pre-run, about 35% of the pair, which at the CI run's own rate is the 429 s of its pre-run at each corner, about 21 CPU-minutes for the three. The bench in all took 29.8 minutes and 3927 s of user CPU (`/usr/bin/time`) on the busy host, against 17.9 minutes and 2406 s for the run by deck above, so this single run says nothing about the bench's total. We ran tt only. ss_hot and ff_cold, `make loop-whole` and CI were not run. The settling run and the whole deck keep their separate pre-runs, since the settling pre-run costs 16 to 30 s.
+
+### Shorter pre-run
+
+The pre-run lasted 160 ns because vctrl and C1 started together and the varactors' lift on vctrl, about 43 mV at tt, drained into C1 with about 38 ns. The bench now runs the whole deck for 10 ns first (`check-lift`), fits the lift from it, and starts vctrl that much below C1's zero node, so that the lift leaves the two together. The run then pauses at 70 ns and fits the edges from 30 ns, and the release, the reference, the end and the power window move 90 ns earlier (see the note on the shorter pre-run).
+
+Schematic at tt, band 5, trim 6. Before is the paused run at a1f1906 rerun alone from its bench folder, pinned to one core of the shared 8-core host (load average 12 to 17). After is `taskset -c 4,5 signoff sim signoff/samdip.toml loop --corner tt` with the change on the same host, where the two runs shared the two cores with the settling run and the characterisation. The CI run at 13609d7 gave the same 48,191 time points, 25,620 of them to the pause, and 701 s at tt.
+
+| Figure | Before | After |
+|---|---|---|
+| lift run: time points, CPU (s) | | 1620, 23.1 |
+| check_pause_time_points, check_pause_cpu_s | 25620, 371.5 | 11220, 201.5 |
+| check_time_points, check_cpu_s | 48191, 731.9 | 33791, 532.8 |
+| both runs: time points, CPU (s) | 48191, 731.9 | 35411, 555.9 |
+| check_drift_ps | -0.31 | 1.79 |
+| check_start_error_ps (planned 200) | 199.7 | 197.8 |
+| oscillator cycles per feedback cycle | 32 to 32 over 11 periods | 32 to 32 over 11 periods |
+| first, last, free, pulled (ps) | 199.75, 82.71, 196.69, -113.98 | 197.79, 91.56, 215.69, -124.12 |
+| power (mW) | 23.589 | 23.587 |
+| locked | 1 | 1 |
+
+The ten-cycle check takes 27% fewer time points. In the bench the lift run and the ten-cycle run took 9.3 minutes of wall time and the settling run with its pre-run 8.5, both started at the same moment, so the check still ends last, by under a minute. The oscillator runs gave the same band, trim, Kvco and `cvar_pf` as the bench at a1f1906 on the same host, which was stopped once its ten-cycle deck had been written. The settling run and the model comparison are untouched by the change and gave `model_error_pct` 1.62. The bench took 3084 s of CPU (`run_cpu_s`) on the loaded cores. ss_hot, ff_cold and CI were not run.
 
 ## Characterisation for the step alone
 
