@@ -190,9 +190,11 @@ struct Engine::State {
 
     State(const Parameters& params, Controller& ctrl, const Reference& ref) : p(params), controller(ctrl), reference(ref)
     {
-        // A file without the oscillator's bands has the measured band's curve alone
+        if (!p.varactors)
+            throw ModelError("the parameter file gives no cvar_f, the varactors on vctrl");
+        // A file without the band table has the measured band's curve alone
         for (int b = 0; b < band_count; ++b)
-            curves.push_back(p.oscillator || b == p.measured_band ? band_curve(p, b) : TuningCurve{});
+            curves.push_back(p.band_table || b == p.measured_band ? band_curve(p, b) : TuningCurve{});
     }
 
     const TuningCurve& curve_of(int band) const

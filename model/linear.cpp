@@ -29,6 +29,8 @@ Complex LinearLoop::closed_loop(double freq) const
 
 LinearLoop linear_loop(const Parameters& p, const Calibration& cal, int detectors)
 {
+    if (!p.varactors)
+        throw ModelError("the parameter file gives no cvar_f, the varactors on vctrl");
     return {detectors * p.pump_gain * cal.ip * cal.kvco / p.ratio, p.r1, p.c1, p.c_vctrl()};
 }
 

@@ -26,6 +26,34 @@ Parameters held_at(const Parameters& p, double vctrl)
     return held;
 }
 
+// The band register shows its reset code until the first reference edge takes the
+// written override. The oscillator runs on the written band from the start, so the
+// start phase is the one aligned_start gives and the run needs no other band's curve.
+class WrittenBand : public Controller {
+public:
+    WrittenBand(LogicController& logic, int band) : logic_(logic), band_(band) {}
+
+    void clock_ref(bool level, double time) override
+    {
+        logic_.clock_ref(level, time);
+        clocked_ = clocked_ || level;
+    }
+    void clock_fb(bool level, double time) override { logic_.clock_fb(level, time); }
+    void set_far(bool far) override { logic_.set_far(far); }
+    ControlOutputs outputs() const override
+    {
+        ControlOutputs out = logic_.outputs();
+        if (!clocked_)
+            out.band = band_;
+        return out;
+    }
+
+private:
+    LogicController& logic_;
+    int band_;
+    bool clocked_ = false;
+};
+
 }  // namespace
 
 double aligned_start(const Parameters& p, double frequency, double ref_rise, double offset_cycles)
@@ -45,9 +73,10 @@ double logic_release(const Parameters& p, const Calibration& cal, DetectorMode m
     const Parameters held = held_at(p, cal.vctrl_lock);
     LogicController logic;
     logic.start(override_writes(cal, mode));
+    WrittenBand controller(logic, cal.band);
     EngineStart start;
     start.vctrl = start.vzero = cal.vctrl_lock;
-    Engine engine(held, logic, Reference(first_rise, 1 / p.fref, duty), start);
+    Engine engine(held, controller, Reference(first_rise, 1 / p.fref, duty), start);
     engine.advance(8e-6);
     const double release = engine.release_time();
     if (std::isnan(release))
@@ -64,10 +93,11 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
 
     LogicController logic;
     logic.start(override_writes(cal, mode));
+    WrittenBand controller(logic, cal.band);
     EngineStart start;
     start.vctrl = start.vzero = vctrl;
     start.osc_cycles = aligned_start(p, band_curve(p, cal.band).at(vctrl), release + 0.5 * period, phase_index / 8.0);
-    Engine engine(held, logic, Reference(first_rise, period, duty), start);
+    Engine engine(held, controller, Reference(first_rise, period, duty), start);
     const EngineResult result = engine.run(release + lock_run);
 
     const std::string name = "lock case " + std::to_string(error * 100) + "%, phase " + std::to_string(phase_index)
@@ -79,6 +109,9 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
     if (logic.state() != state_track || logic.lol() || (mode != DetectorMode::dual && logic.outputs().dual))
         throw ModelError(name + "logic ended in " + state_name(logic.state()) + (logic.lol() ? " with lol" : "")
                          + ", not in TRACK on the expected detector");
+    if (logic.outputs().band != cal.band)
+        throw ModelError(name + "logic ended on band " + std::to_string(logic.outputs().band) + ", not the written "
+                         + std::to_string(cal.band));
 
     LockCase lock{error, phase_index, mode, 0.0, 0.0};
     lock.lock_time = lock_time(result.phase, result.release_time, lock_band, lock.settled);

@@ -113,6 +113,8 @@ Parameters corner_parameters(const Options& options)
     Parameters p = read_parameters(options.text("params"));
     if (options.has("tuning") != options.has("band"))
         throw ModelError("give --tuning and --band together, the table's band with its table");
+    if (!p.band_table && !options.has("tuning"))
+        throw ModelError("the parameter file has no band table, so give the operating band's --tuning and --band");
     if (options.has("tuning"))
         replace_band_curve(p, code_option(options, "band", band_count), read_tuning_table(options.text("tuning")));
     return p;
@@ -161,9 +163,18 @@ Report command_lock(const Options& options)
             {}};
 }
 
+// The cold start's BAND and the benchmark's calibration search every band
+Parameters full_parameters(const Options& options, const std::string& command)
+{
+    Parameters p = read_parameters(options.text("params"));
+    if (!p.band_table)
+        throw ModelError(command + " runs the band search and needs the parameter file's band table");
+    return p;
+}
+
 Report command_startup(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
+    const Parameters p = full_parameters(options, "startup");
     const StartupResult result = run_startup(p);
 
     if (options.has("out")) {
@@ -251,8 +262,10 @@ int code_option(const Options& options, const std::string& key, int count)
 Calibration step_calibration(const Options& options, Parameters& p)
 {
     const bool given = options.has("band") && options.has("trim");
-    if (!p.oscillator && !(given && options.has("tuning") && options.has("cvar")))
-        throw ModelError("a parameter file without the oscillator's bands needs --band, --trim, --tuning and --cvar");
+    if (!p.band_table && !(given && options.has("tuning")))
+        throw ModelError("a parameter file without the band table needs --band, --trim and --tuning");
+    if (!p.varactors && !options.has("cvar"))
+        throw ModelError("a parameter file without cvar_f needs --cvar");
     const Calibration picked = given ? Calibration{} : calibrate(p);
     const int band = options.has("band") ? code_option(options, "band", band_count) : picked.band;
     const int trim = options.has("trim") ? code_option(options, "trim", trim_count) : picked.trim;
@@ -262,6 +275,7 @@ Calibration step_calibration(const Options& options, Parameters& p)
         p.cvar = options.number("cvar");
         if (!(p.cvar >= 0 && p.cvar < 1e-9))
             throw ModelError("--cvar must be a capacitance in farads, from 0 to 1 nF");
+        p.varactors = true;
     }
     return calibrate(p, band, trim);
 }
@@ -336,7 +350,7 @@ Report command_jitter(const Options& options)
 
 Report command_bench(const Options& options)
 {
-    const Parameters p = read_parameters(options.text("params"));
+    const Parameters p = full_parameters(options, "bench");
     const Calibration cal = calibrate(p);
     int runs = 20;
     if (options.has("runs")) {

@@ -54,7 +54,8 @@ struct Parameters {
     std::array<double, 3> preset{}; // low, mid, high
     std::array<double, tuning_points> vco_v{};
     std::array<std::array<double, tuning_points>, band_count> band_f{};
-    bool oscillator = true;         // false where the file leaves out the bands' points and cvar_f
+    bool band_table = true;         // false where the file leaves out vco_v*_v and every band point
+    bool varactors = true;          // false where the file leaves out cvar_f
     int measured_band = -1;         // band whose curve is measured_curve, none if negative
     TuningCurve measured_curve;
 

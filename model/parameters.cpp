@@ -97,7 +97,7 @@ void check_parameters(const Parameters& p, const std::string& source)
         require(p.ip_trim[t] > 0, source, "ip_trim" + std::to_string(t) + "_a must be positive");
     require(p.preset[0] < p.preset[1] && p.preset[1] < p.preset[2], source,
             "preset levels must rise from low to mid to high");
-    if (!p.oscillator)
+    if (!p.band_table)
         return;
     for (int k = 1; k < tuning_points; ++k)
         require(p.vco_v[k] > p.vco_v[k - 1], source, "tuning points vco_v*_v must rise");
@@ -158,19 +158,18 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
         throw ModelError(source + ": read error");
 
     // Missing keys, all named. Without a width, g lasts the whole pulse. A file may leave
-    // out the oscillator's part, every tuning point and cvar_f, for a run given its own.
-    auto oscillator_key = [](const std::string& name) {
-        return name == "cvar_f" || name.rfind("vco_v", 0) == 0 || (name.rfind("band", 0) == 0 && name.find("_f") != std::string::npos);
+    // out the band table (every tuning point and band point) for a run given a measured
+    // curve, and cvar_f for a step given its own, but not part of the table.
+    auto band_key = [](const std::string& name) {
+        return name.rfind("vco_v", 0) == 0 || (name.rfind("band", 0) == 0 && name.find("_f") != std::string::npos);
     };
-    p.oscillator = false;
-    for (const std::string& name : seen)
-        if (oscillator_key(name))
-            p.oscillator = true;
+    p.band_table = std::any_of(seen.begin(), seen.end(), band_key);
+    p.varactors = seen.count("cvar_f") != 0;
     std::string missing;
     if (!seen.count("corner"))
         missing += " corner";
     for (const auto& [name, setter] : keys)
-        if (!seen.count(name) && name != "pump_gain_width_s" && (p.oscillator || !oscillator_key(name)))
+        if (!seen.count(name) && name != "pump_gain_width_s" && name != "cvar_f" && (p.band_table || !band_key(name)))
             missing += " " + name;
     if (!missing.empty())
         throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")
@@ -226,9 +225,9 @@ TuningCurve band_curve(const Parameters& p, int band)
         throw ModelError("band " + std::to_string(band) + " out of range");
     if (band == p.measured_band)
         return p.measured_curve;
-    if (!p.oscillator)
-        throw ModelError("the parameter file leaves out the oscillator's bands, and band " + std::to_string(band)
-                         + " has no tuning table");
+    if (!p.band_table)
+        throw ModelError("the parameter file has no band table, and band " + std::to_string(band)
+                         + " has no measured tuning curve");
     TuningCurve curve;
     curve.v.assign(p.vco_v.begin(), p.vco_v.end());
     curve.f.assign(p.band_f[band].begin(), p.band_f[band].end());

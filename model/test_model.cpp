@@ -114,20 +114,44 @@ void test_parameters()
     check_fails([&] { parse_text(replace_line(text, "ratio", "ratio = 32.5")); }, "ratio", "fractional ratio");
     check_fails([&] { parse_text(replace_line(text, "band3_f1_hz", "band3_f1_hz = 1e9")); }, "band3_f1_hz",
                 "falling tuning curve");
-    // Without the oscillator's part: no band point, no tuning point and no cvar_f
-    std::string bare;
+    // Without the band table, and without cvar_f as well
+    std::string no_table;
     {
         std::istringstream lines(text);
         for (std::string line; std::getline(lines, line);)
-            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0 && line.rfind("cvar_f", 0) != 0)
-                bare += line + "\n";
+            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0)
+                no_table += line + "\n";
     }
+    const std::string bare = replace_line(no_table, "cvar_f", "");
+    const Parameters varactors_only = parse_text(no_table);
+    check(!varactors_only.band_table && varactors_only.varactors && p.band_table && p.varactors,
+          "a file with cvar_f and no band table reads");
+    check_near(varactors_only.c_vctrl(), p.c_vctrl(), 0, "cvar_f read without the band table");
     const Parameters no_oscillator = parse_text(bare);
-    check(!no_oscillator.oscillator && p.oscillator, "a file without the oscillator's part reads");
-    check_fails([&] { band_curve(no_oscillator, 8); }, "leaves out the oscillator's bands", "band curve without bands");
-    check_fails([&] { calibrate(no_oscillator); }, "leaves out the oscillator's bands", "calibration without bands");
-    check_fails([&] { parse_text(bare + "band3_f1_hz = 3.2e9\n"); }, "cvar_f", "one band point without the rest");
-    check_fails([&] { parse_text(bare + "cvar_f = 0.8e-12\n"); }, "band0_f0_hz", "cvar_f without the bands");
+    check(!no_oscillator.band_table && !no_oscillator.varactors, "a file without the band table and cvar_f reads");
+    check_fails([&] { band_curve(varactors_only, 8); }, "no band table", "band curve without the table");
+    check_fails([&] { calibrate(varactors_only); }, "no band table", "calibration without the table");
+    check_fails([&] { parse_text(no_table + "band3_f1_hz = 3.2e9\n"); }, "band0_f0_hz", "one band point without the rest");
+    check_fails([&] { parse_text(replace_line(text, "vco_v1_v", "")); }, "vco_v1_v", "band table without a tuning point");
+    check_fails([&] { parse_text(replace_line(text, "band7_f0_hz", "")); }, "band7_f0_hz", "band table short of a point");
+
+    // A measured band stands in for the table, but the varactors must be given
+    Parameters measured = varactors_only;
+    replace_band_curve(measured, 8, band_curve(p, 8));
+    const Calibration with_table = calibrate(p);
+    const Calibration without_table = calibrate(measured);
+    check(without_table.band == 8 && without_table.trim == with_table.trim
+              && without_table.kvco == with_table.kvco,
+          "measured band without the table calibrates as the table's");
+    check(closed_loop_response(linear_loop(measured, without_table, 1)).peaking_db
+              == closed_loop_response(linear_loop(p, with_table, 1)).peaking_db,
+          "linear loop without the table");
+    Parameters measured_bare = no_oscillator;
+    replace_band_curve(measured_bare, 8, band_curve(p, 8));
+    check_fails([&] { linear_loop(measured_bare, calibrate(measured_bare), 1); }, "cvar_f", "linear loop without cvar_f");
+    HoldController hold(ControlOutputs{});
+    check_fails([&] { Engine(measured_bare, hold, Reference(5e-9, 10e-9), EngineStart{}); }, "cvar_f",
+                "engine without cvar_f");
     check_fails([&] { read_parameters(cases_dir + "/no_such.params"); }, "no_such.params", "missing file");
     check_fails([&] { read_parameters(cases_dir + "/garbled.params"); }, "garbled.params", "garbled file");
 }
@@ -1229,14 +1253,18 @@ void test_command_line(const std::string& binary, const std::string& cases)
     check_near(figure(settled.out, "c_vctrl_pf"), 2.2, 1e-9, "cli step C2 with the given varactors");
     check_near(figure(settled.out, "start_vctrl_v"), 0.846, 1e-9, "cli step starts at the mid preset");
 
-    // The same step from a file without the oscillator's part, which it does not use
+    // The same step from a file without the band table and cvar_f, which it does not use
     const std::string bare = "/tmp/samdip_model_bare_" + std::to_string(getpid()) + ".params";
+    const std::string no_table = "/tmp/samdip_model_no_table_" + std::to_string(getpid()) + ".params";
     {
         std::ifstream full(cases + "/typical.params");
-        std::ofstream out(bare);
+        std::ofstream out(bare), varactors(no_table);
         for (std::string line; std::getline(full, line);)
-            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0 && line.rfind("cvar_f", 0) != 0)
-                out << line << "\n";
+            if (line.rfind("band", 0) != 0 && line.rfind("vco_v", 0) != 0) {
+                varactors << line << "\n";
+                if (line.rfind("cvar_f", 0) != 0)
+                    out << line << "\n";
+            }
     }
     const std::string matched_options = " --out " + matched + " --band 5 --trim 3 --preset mid --tuning " + cases
                                         + "/tuning.csv --cvar 1.5e-12";
@@ -1244,14 +1272,42 @@ void test_command_line(const std::string& binary, const std::string& cases)
     std::remove(matched.c_str());
     check(bare_step.status == 0 && bare_step.out == settled.out, "cli step without the oscillator's part, same figures");
     const Run bare_lock = run("((" + tool + "lock --params " + bare + ") 2>&1)");
-    check(bare_lock.status != 0 && bare_lock.out.find("oscillator's bands") != std::string::npos,
-          "cli lock refuses a file without the oscillator's part");
+    check(bare_lock.status != 0 && bare_lock.out.find("no band table") != std::string::npos,
+          "cli lock refuses a file without the band table");
     const Run bare_no_cvar = run("((" + tool + "step --params " + bare + " --out " + matched + " --band 5 --trim 3 --tuning "
                                  + cases + "/tuning.csv) 2>&1)");
     std::remove(matched.c_str());
     check(bare_no_cvar.status != 0 && bare_no_cvar.out.find("--cvar") != std::string::npos,
           "cli step without the oscillator's part needs --cvar");
+    const Run bare_linear = run("((" + tool + "linear --params " + bare + " --tuning " + cases + "/tuning.csv --band 5) 2>&1)");
+    check(bare_linear.status != 0 && bare_linear.out.find("cvar_f") != std::string::npos,
+          "cli linear on a bench's table still needs cvar_f");
     std::remove(bare.c_str());
+
+    // cvar_f without the band table, as the model bench writes it: the commands on a bench's
+    // table print what they print on the whole file, and those that need the table refuse
+    const std::string table_options = " --tuning " + cases + "/tuning.csv --band 5";
+    const Run no_table_linear = run(tool + "linear --params " + no_table + table_options);
+    check(no_table_linear.status == 0 && no_table_linear.out == table_linear.out,
+          "cli linear without the band table, same figures");
+    const std::string spectra = "/tmp/samdip_model_no_table_" + std::to_string(getpid()) + ".csv";
+    const Run table_jitter = run(tool + "jitter" + params + table_options + " --sources " + cases + "/sources.csv --out "
+                                 + spectra);
+    const Run no_table_jitter = run(tool + "jitter --params " + no_table + table_options + " --sources " + cases
+                                    + "/sources.csv --out " + spectra);
+    std::remove(spectra.c_str());
+    check(table_jitter.status == 0 && no_table_jitter.out == table_jitter.out,
+          "cli jitter without the band table, same figures");
+    const Run table_lock = run(tool + "lock" + params + table_options);
+    const Run no_table_lock = run(tool + "lock --params " + no_table + table_options);
+    check(table_lock.status == 0 && figure(table_lock.out, "lock_cases") == 32 && no_table_lock.out == table_lock.out,
+          "cli lock without the band table, same figures");
+    for (const std::string& command : {"linear", "lock", "startup"}) {
+        const Run refused = run("((" + tool + command + " --params " + no_table + ") 2>&1)");
+        check(refused.status == 2 && refused.out.find("band table") != std::string::npos,
+              "cli " + command + " without the band table or a bench's table refuses");
+    }
+    std::remove(no_table.c_str());
 
     const std::string spectrum = "/tmp/samdip_model_jitter_" + std::to_string(getpid()) + ".csv";
     const Run jitter = run(tool + "jitter" + params + " --sources " + cases + "/sources.csv --out " + spectrum);
