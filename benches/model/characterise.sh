@@ -6,11 +6,14 @@ run=${SIGNOFF_DIR:?}
 params=$run/params.txt
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
 
+# The loop model takes the operating band's tuning table from the pump bench, so the
+# oscillator bench does not run and the parameters carry no band table. The varactors
+# are measured on that band where it reaches 3.2 GHz.
 # With "step" the parameters serve the loop bench's settling step, which brings its
-# own band, tuning table and varactors. The oscillator bench, the band table and cvar_f
-# are left out, and the benches run one after another beside the caller's simulations.
+# own varactors, so cvar_f is left out too. The benches run one after another beside
+# the caller's simulations.
 # With "jitter" the jitter sources follow the pump bench on its band, while the
-# oscillator bench and the rest go on beside them.
+# rest goes on beside them.
 step=""
 jitter=""
 case "${1:-}" in
@@ -37,7 +40,7 @@ figure() {
 }
 
 # BLOCK BENCHES
-# The oscillator, detector-pump and divider benches at this corner, each in its own folder.
+# The detector-pump and divider benches at this corner, each in its own folder.
 # The pump bench runs for the model, without the decks that no parameter reads.
 characterise() {
     local bench=$1 purpose=()
@@ -55,18 +58,56 @@ stop_sources() {
     fi
 }
 trap stop_sources EXIT
-if [ -n "$step" ]; then
-    characterise pump
-else
-    characterise vco &
-    vco_job=$!
-    characterise pump
-    if [ -n "$jitter" ]; then
-        band_used=$(figure pump band_used)
-        setsid bash "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
-        sources_job=$!
-    fi
+characterise pump
+if [ -n "$jitter" ]; then
+    band_used=$(figure pump band_used)
+    setsid bash "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
+    sources_job=$!
 fi
+
+# VARACTOR CAPACITANCE
+# The varactors hang on vctrl beside C2. The pump bench's band runs at that bench's
+# 3.2 GHz control voltage in the loop bench's oscillator deck, once held and once with
+# a 20 mV step at 14 ns, and the charge the step draws gives their capacitance as the
+# loop sees it.
+if [ -z "$step" ]; then
+    varactor_band=$(figure pump band_used)
+    varactor_vctrl=$(figure pump tuning_lock_v)
+    [[ $varactor_band =~ ^[0-9]+$ ]] && [ "$varactor_band" -le 15 ] || fail "the pump bench's band '$varactor_band' is not a code"
+    level=$(awk -v v="$varactor_vctrl" -v vdd="$SIGNOFF_VDD" 'BEGIN { printf "%.5f", v / vdd }')
+    varactor=$run/varactor
+    mkdir -p "$varactor/stepped" "$varactor/held"
+    printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$varactor/.spiceinit"
+    awk '/^\.subckt sky130_fd_sc_hd__clkinv_4 /,/^\.ends/' \
+        "${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > "$varactor/phy_buffer.spice"
+    [ -s "$varactor/phy_buffer.spice" ] || fail "sky130_fd_sc_hd__clkinv_4 not found in the PDK"
+    echo "characterise: varactor runs, band $varactor_band at $varactor_vctrl V" >&2
+    TIMEFORMAT=%3U
+    for kind in stepped held; do
+        size=0.02
+        [ "$kind" = held ] && size=0
+        sed -e "s|@HEADER@|$SIGNOFF_HEADER|; s|@NETLIST@|$SIGNOFF_NETLIST|; s|@PHY@|$varactor/phy_buffer.spice|" \
+            -e "s|@DIR@|$varactor/$kind|g; s|@VDD@|$SIGNOFF_VDD|g; s|@BANDS@|$varactor_band|; s|@LEVELS@|$level|" \
+            -e "s|@STOP@|26e-9|; s|@STEP@|$size|; s|@STEP_AT@|14e-9|; s|@STEP_END@|14.05e-9|" \
+            -e 's|^\( *\)tran .*|&\n\1rusage tranpoints|' "$root/benches/loop/bands.sp" > "$varactor/$kind.sp"
+        { time (cd "$varactor" && SPICE_USERINIT_DIR=$varactor ngspice -b "$kind.sp" > "$kind.log" 2>&1); } \
+            2> "$varactor/$kind.cpu" || fail "ngspice failed on $varactor/$kind.sp"
+        tail -n 1 "$varactor/$kind/band-$varactor_band-$level.dat" 2> /dev/null | awk '{ exit !($1 >= 0.999 * 26e-9) }' \
+            || fail "the $kind varactor run ended early, see $varactor/$kind.log"
+    done
+    cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
+        "$varactor/stepped/band-$varactor_band-$level.dat" "$varactor/held/band-$varactor_band-$level.dat" \
+        | sed -n 's/^cvar_pf = //p') || cvar=""
+    [[ $cvar =~ $number ]] || fail "no varactor capacitance in $varactor"
+    awk '/^Transient timepoints/ { points += $NF; runs++ }
+        END { if (runs != 2) exit 1; printf "varactor_time_points = %d\n", points }' \
+        "$varactor/stepped.log" "$varactor/held.log" > "$varactor/figures.txt" \
+        || fail "no time points in the varactor runs' logs"
+    awk '$1 !~ /^[0-9.]+$/ { exit 1 } { cpu += $1; runs++ } END { if (runs != 2) exit 1; printf "varactor_cpu_s = %.1f\n", cpu }' \
+        "$varactor/stepped.cpu" "$varactor/held.cpu" >> "$varactor/figures.txt" \
+        || fail "no CPU time for the varactor runs"
+fi
+
 characterise div16
 
 # FAR THRESHOLD
@@ -93,10 +134,6 @@ far_window=$(awk -v vdd="$SIGNOFF_VDD" '$1 == "FAR" {
         n++ }
     END { if (!seen || n != '"$((cycles - 2))"') exit 1; printf "%.1f\n", threshold * 1e12 }' "$run/far/far.log") \
     || fail "far did not rise once and stay high as the feedback fell behind, see $run/far/far.log"
-
-if [ -z "$step" ]; then
-    wait "$vco_job" || fail "the vco bench failed"
-fi
 
 # PUMP CHARGE PER PULSE
 # Near lock the detector and pump give g Ip per unit of phase, but a long pulse
@@ -147,7 +184,7 @@ param() {
 # PARAMETERS
 # Written under another name and moved at the end, so a failure leaves no file behind
 {
-    echo "# $SIGNOFF_CORNER, from the $([ -n "$step" ] && echo "pump and div16" || echo "vco, pump and div16") benches in this folder"
+    echo "# $SIGNOFF_CORNER, from the pump and div16 benches$([ -z "$step" ] && echo " and the varactor runs") in this folder"
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd_v = $SIGNOFF_VDD"
     echo "temp_c = $SIGNOFF_TEMP"
@@ -173,15 +210,8 @@ param preset_high_v pump preset_high_v 1
 param divider_delay_s div16 delay_ps 1e-12
 param fb_fall_offset_s div16 fall_offset_signed_ps 1e-12
 
-# Tuning points of every band, from the vco bench's table
 if [ -z "$step" ]; then
-    printf 'vco_v0_v = 0.5\nvco_v1_v = 0.85\nvco_v2_v = 1.2\n' >> "$params.new"
-    param cvar_f vco cvar_pf 1e-12
-    awk -F, 'NR > 1 { k = ($2 + 0 == 0.5) ? 0 : ($2 + 0 == 0.85) ? 1 : ($2 + 0 == 1.2) ? 2 : -1
-                  if (k < 0 || $3 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$/) { bad = 1; exit }
-                  printf "band%d_f%d_hz = %s\n", $1, k, $3; count++ }
-         END { exit bad || count != 48 }' "$run/vco/bands.csv" >> "$params.new" \
-        || fail "$run/vco/bands.csv does not hold 16 bands at 0.5, 0.85 and 1.2 V"
+    echo "cvar_f = ${cvar}e-12" >> "$params.new"
 fi
 
 # The operating band's finer tuning table, from the pump bench's runs of that band
@@ -196,3 +226,8 @@ if [ -n "$sources_job" ]; then
 fi
 
 echo "far_window_ps = $far_window"
+if [ -z "$step" ]; then
+    echo "cvar_pf = $cvar"
+    echo "cvar_vctrl_v = $varactor_vctrl"
+    cat "$varactor/figures.txt"
+fi
