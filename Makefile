@@ -23,6 +23,7 @@ test-benches:
 	bash benches/jitter/test_checks.sh
 	bash tests/test_divq_compare.sh
 	bash benches/test_run_cpu.sh
+	bash tools/test_band_table.sh
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

@@ -20,7 +20,7 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 
 ## In the model bench
 
-`benches/model/characterise.sh` starts the bench through `benches/model/jitter.sh` as soon as the pump bench has ended, on that bench's `band_used` and with its tuning table, and the oscillator bench, the divider bench and the far and charge decks go on beside it. The bench writes into the `jitter` folder of the model bench's run. After the characterisation, `benches/model/jitter.sh` passes the sources table to `samdip-model jitter` with the corner's parameter file. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
+`benches/model/characterise.sh` starts the bench through `benches/model/jitter.sh` as soon as the pump bench has ended, on that bench's `band_used` and with its tuning table, and the varactor runs, the divider bench and the far and charge decks go on beside it. The bench writes into the `jitter` folder of the model bench's run. After the characterisation, `benches/model/jitter.sh` passes the sources table to `samdip-model jitter` with the corner's parameter file. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
 
 | Figure | Meaning |
 |---|---|

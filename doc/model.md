@@ -4,7 +4,7 @@ The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command
 
 ## Parameters
 
-A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, except `pump_gain_width_s`, which may be left out. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
+A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, with three exceptions. `pump_gain_width_s` may be left out. The band table (`vco_v0_v` to `vco_v2_v` and every `band<b>_f<k>_hz`) may be left out as a whole but not in part. `linear`, `lock` and `jitter` then need the operating band's measured table (`--tuning` and `--band`), `step` needs `--band`, `--trim` and `--tuning`, and `startup` and `bench`, which search every band, refuse the file. `cvar_f` may be left out for a `step` given `--cvar`, and every other command refuses a file without it. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -28,6 +28,21 @@ A parameter file holds one corner as `name = value` lines, with `#` starting a c
 | `band<b>_f<k>_hz` | Hz | oscillator frequency of band b (0 to 15) at tuning point k (0 to 2) |
 
 Each band's tuning curve is linear between its three points and extended along its end segments.
+
+## Characterisation
+
+The model bench (`benches/model.sh`) writes the parameter file of its corner from block runs at that corner (`benches/model/characterise.sh`). It then runs `linear` and `lock` on it, and `jitter` at tt and ss_hot, each with the pump bench's tuning table of its band (`--tuning` and `--band`).
+
+| Run | Gives |
+|---|---|
+| pump bench, for the model (band search, presets, Kvco, tuning table about lock, currents, filter, static phase, the detector's two lock decks) | `r1_ohm`, `c1_f`, `c2_f`, `ip_trim<t>_a`, `pump_gain_g`, `pump_mismatch`, `reset_pulse_s`, `leakage_a`, `static_offset_s`, the presets, the operating band and its tuning table |
+| varactor runs, the pump bench's band at its `tuning_lock_v`, held and with a 20 mV step | `cvar_f` |
+| divide-by-16 bench | `divider_delay_s`, `fb_fall_offset_s` |
+| far deck | `far_window_s` |
+| charge deck, at the pump bench's band and trim | `pump_gain_width_s` |
+| jitter sources, at tt and ss_hot, on the pump bench's band | the sources of `jitter` |
+
+The varactor runs are the loop bench's: its oscillator deck (`benches/loop/bands.sp`, the oscillator with the quadrature divider, its four buffers, the divide-by-16 and the filter on vctrl) run for 26 ns, and `benches/loop/cvar.awk` on the two records (see the note on the varactor capacitance). The bench prints `cvar_pf`, `cvar_vctrl_v`, `varactor_cpu_s` and `varactor_time_points`. The oscillator bench does not run, so the file carries no band table. `make model-params` runs the oscillator bench beside the model bench and adds its table, since the logic bench's cold starts search every band. The loop bench's characterisation (`characterise.sh step`) leaves out the varactor runs and `cvar_f` as well, since its step is given the bench's own.
 
 ## Calibration and loop gain
 
@@ -77,7 +92,7 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 
 ## Scenarios
 
-`samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
+`samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. The band register shows its reset code (8) until the first reference edge takes the override, and the oscillator runs on the written band from the start, so that it needs no other band's curve. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK on the written band without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
 
 The reference runs at 50% duty in every scenario unless a duty is given. The lock cases, through the built-in sequencer or through the logic, take one as a fraction of the period. `samdip-model lock --duty PCT` runs the cases through the logic at that duty, in percent from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before.
 
@@ -143,7 +158,7 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 
 The pump bench takes g from the slope of the net charge per cycle at the zero-charge offset, and that slope holds only near lock. The model bench's characterisation runs the detector, pump and filter at the pump bench's band and trim with the feedback 200 ps early and then 200 ps late, at 0.85 V. Half the difference of the two charges, less Ip·200 ps, is the extra charge that g carries, and the width is that charge over (g − 1)·Ip. At tt (`signoff sim signoff/samdip.toml loop --corner tt`, schematic) the extra charge is 0.99 fC and the width 64.9 ps. A finer sweep at tt gave a slope of 1.13 to 1.33·Ip within 60 ps of the zero and 0.96 to 1.01·Ip beyond 150 ps. At ss_hot (`--corner ss_hot`) the extra charge is 1.84 fC and the width 78.8 ps.
 - The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
-- The parameters hold three tuning points a band, while the loop bench's fitted oscillator uses five. Only `step --tuning` takes a measured curve in.
+- The band table holds three tuning points a band. Only the operating band's curve comes from a measured table (`--tuning`), and the lock cases and the linear analysis never leave that band.
 - vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
 
 ## Results on the test parameters

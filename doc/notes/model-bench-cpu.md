@@ -105,3 +105,56 @@ With KLU in the ISF decks, the free run's waveform differed from the clean-clone
 ### Band sweep back in one deck
 
 In the clean-clone run of `.ci/run` at 13609d7 on the 8-core host, the three band decks took 450 s of CPU in each run of the oscillator bench (1349 s over three corners) and 457 to 474 s in each model bench's characterisation, against 267 to 310 s for the single deck in the clean-clone run at 365110a. With the bench and its fault, the model bench and its fault, that is about 12 runs and some 30 CPU-minutes more, where the CI budget of DR20 is CPU. The band sweep is therefore one deck again, as before the split, and KLU is out of every deck (see the KLU note). The ISF keeps its two decks, which add one netlist read to each run.
+
+## Without the oscillator bench
+
+The loop model in the model bench runs on the pump bench's band with that bench's tuning table of it (`--tuning` and `--band` to `linear`, `lock` and `jitter`), and none of the three leaves that band, so the oscillator bench's 16-band table went unused there. Of that bench only `cvar_f` was still read, from its pushing deck on another band at 0.85 V. The characterisation no longer runs the oscillator bench. In its place the pump bench's lane runs the loop bench's held and stepped varactor decks on the pump bench's band at its `tuning_lock_v` (see the note on the varactors of the operating band), and the parameter file carries `cvar_f` without the band table. `make model-params` runs the oscillator bench beside the model bench and adds the table, which the logic bench's cold starts need. The lock cases needed band 8's curve for their first 5 ns, which the model no longer takes (see the note on the lock cases and the band register's reset code).
+
+### Runs
+
+`taskset -c 0,1 signoff sim signoff/samdip.toml model --corner C --out /tmp/model_cut/{before,after}_C`, before at a1f1906 in a throw-away worktree and after on this branch. Schematic characterisation with the extracted divider, loop model. The host is the 8-core AMD EPYC, shared with other runs (load average 8 to 16), and the runs had cores 0 and 1. The after runs at ff_cold and tt overlapped each other for about 4 minutes, and the tt run shared the two cores with the fault run below for most of its jitter sources, so their CPU per time point is higher than alone. CPU is ngspice user seconds from each deck's `.cpu` file, and `run_cpu_s` for a whole bench.
+
+| Deck or bench | ff_cold before | ff_cold after | tt before | tt after |
+|---|---|---|---|---|
+| oscillator bench, 16 bands at three levels | 322.9 | n/a | 326.9 | n/a |
+| oscillator bench, pushing and control capacitance | 55.3 | n/a | 52.9 | n/a |
+| oscillator bench, tail noise | 0.9 | n/a | 0.9 | n/a |
+| varactor runs, stepped and held | n/a | 53.2 + 45.4 | n/a | 89.1 in all |
+| pump bench, `run_cpu_s` | 212.0 | 240.9 | 202.9 | 242.7 |
+| divide-by-16 bench, `run_cpu_s` | 22.5 | 26.9 | 28.0 | 31.0 |
+| jitter sources, ISF free and kicked | n/a | n/a | 305.5 + 301.9 | 437.4 + 443.2 |
+| jitter sources, `jitter_cpu_s` | n/a | n/a | 735.0 | 1045.3 |
+| whole bench, `run_cpu_s` | 692.2 | 441.3 | 1434.1 | 1499.2 |
+| whole bench, wall | 6:39 | 7:22 | 12:27 | 19:08 |
+
+The varactor pair runs 8,373 transient time points at ff_cold and 8,372 at tt, both runs together. The oscillator bench's decks print no time points, and their records hold 58,364 rows (band sweep) and 11,569 rows (pushing) from 6 ns on at ff_cold, about half of each run. Every other deck is the same before and after. The pump, divide-by-16 and jitter-source records have the same row counts, and the sources table is the same file, so the ISF's 880 s against 607 s at tt is the load and not the change.
+
+### Result
+
+The bench drops 379 to 381 s of oscillator bench for 89 to 99 s of varactor runs, about 290 s a run, or some 29 CPU-minutes over the six runs in CI (three corners, clean and under the fault on C1). At ff_cold, which runs no sources, that took the bench from 692 to 441 s. At tt the saving was hidden by the shared cores in the ISF decks. The varactor runs wait for the pump bench, so the bench at ff_cold now runs one deck at a time and no longer gains from a second free core. Its wall time was 7:22 against 6:39, with the tt run on the same cores for part of it. At tt and ss_hot the jitter sources set the wall time.
+
+### Figures
+
+Loop model on the schematic characterisation (extracted divider), from the runs above. Jitter and phase noise are estimates.
+
+| Figure | ff_cold before | ff_cold after | tt before | tt after |
+|---|---|---|---|---|
+| `cvar_pf` (band, vctrl) | 0.9272 (9, 0.85 V) | 0.9515 (8, 0.7462 V) | 0.7967 (6, 0.85 V) | 0.8630 (5, 0.6784 V) |
+| `bw_mhz` | 2.1538 | 2.1567 | 2.2531 | 2.2603 |
+| `peaking_db` | 1.2190 | 1.2239 | 0.9417 | 0.9536 |
+| `acq_bw_mhz` | 4.2934 | 4.2872 | 4.4010 | 4.3706 |
+| `acq_peaking_db` | 0.8316 | 0.8426 | 0.7919 | 0.8598 |
+| `lock_time_us` | 2.635 | 2.635 | 3.295 | 3.225 |
+| `lock_time_single_us` | 2.555 | 2.555 | 3.545 | 3.485 |
+| `dual_speedup_pct` | −3.13 | −3.13 | 7.05 | 7.46 |
+| `jitter_ps` | n/a | n/a | 0.5494 | 0.5498 |
+| `jitter_pump_ps`, `jitter_tail_ps`, `jitter_core_ps` | n/a | n/a | 0.4915, 0.1607, 0.0856 | 0.4915, 0.1613, 0.0861 |
+| `jitter_r1_ps`, `jitter_output_buffer_ps` | n/a | n/a | 0.1573, 0.0441 | 0.1573, 0.0441 |
+| `jitter_feedback_buffer_ps`, `jitter_divider_ps` | n/a | n/a | 0.02164, 0.00706 | 0.02163, 0.00706 |
+| `pn_1mhz_dbc` | n/a | n/a | −106.84 | −106.80 |
+
+The far window, band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v` and `loop_gain_per_us` are the same to the printed digit, and so is every parameter but `cvar_f`. The operating band's varactors are larger than the centre band's at 0.85 V, by 3% at ff_cold and 8% at tt, so C2' grows and the peaking rises by 0.005 dB at ff_cold and 0.012 dB at tt, with 0.28 and 0.55 dB left to the row's 1.5 dB. `jitter_ps` at tt rises by 0.0003 ps. The lock figures at tt move with the lock cases' start on the written band alone: the new model on the before run's parameters gives 3.225, 3.485 and 7.46, the same as after, and the old model gives the before figures on them. The before run's `params.txt` with the after run's `cvar_f` gives the after run's linear figures to the printed digit at both corners, and its lock and jitter figures at tt.
+
+### The fault on C1
+
+`tests/faults/lf_half_c1.patch` applied to a copy of this branch, `taskset -c 0,1 signoff sim signoff/samdip.toml model --corner ff_cold` there, gave `c1_pf` 15.57 pF, `cvar_pf` 0.9515, `peaking_db` 2.308 and a missed peaking row (schematic, loop model). The same parameters with the old `cvar_f` of 0.9272 pF give 2.296 dB. The run took 457 s of CPU.
