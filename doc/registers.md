@@ -71,11 +71,11 @@ The duty range is 40 to 60%. The lock time below is from the loop model through 
 
 | Corner | 40% | 44% | 50% | 56% | 60% |
 |---|---|---|---|---|---|
-| tt | 6.20 µs | 7.23 µs | 3.26 µs | 7.14 µs | 6.34 µs |
-| ss_hot | 8.66 µs | 7.09 µs | 4.65 µs | 6.73 µs | 8.32 µs |
-| ff_cold | 4.93 µs | 7.90 µs | 2.69 µs | 6.42 µs | 4.62 µs |
+| tt | 6.21 µs | 7.22 µs | 3.25 µs | 7.15 µs | 6.33 µs |
+| ss_hot | 8.63 µs | 7.05 µs | 4.62 µs | 6.66 µs | 8.25 µs |
+| ff_cold | 4.93 µs | 7.92 µs | 2.69 µs | 6.42 µs | 4.62 µs |
 | slow | 8.85 µs | 7.27 µs | 5.29 µs | 7.39 µs | 7.75 µs |
-| fast | 4.85 µs | 6.63 µs | 2.37 µs | 6.53 µs | 4.94 µs |
+| fast | 4.85 µs | 6.62 µs | 2.37 µs | 6.53 µs | 4.94 µs |
 
 At 44 and 56% the lock time is longer than at 40 and 60% because the 0.3 ns offset stays below `far`'s threshold, so TRACK is entered in dual mode's lock point and the last 0.3 ns is removed by the rising edge in TRACK. The model is the only source of these figures; they have not been run on the schematic.
 

@@ -21,3 +21,14 @@ The figures move only at corners whose band is not 8, since only the sampled sta
 | `dual_speedup_pct` | 7.05 | 7.46 |
 
 On the committed `tests/cases/model` files, `lock_time_us` went from 3.255 to 3.245 µs at tt (band 6) and from 4.645 to 4.615 µs at ss_hot (band 3), and stayed at 2.685 µs at ff_cold (band 9), where the shift is too small to move a lock time. On the ff_cold before run (band 8) nothing changed.
+
+The logic bench's duty table (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params`, case duty_table, worst `lock_time_us` in µs) moved by up to 0.07 µs, in both directions, and its 43 cases still pass. The table in the register document now gives the new values.
+
+| File | 40% | 44% | 50% | 56% | 60% |
+|---|---|---|---|---|---|
+| `tt.params`, before and after | 6.196, 6.206 | 7.226, 7.216 | 3.255, 3.245 | 7.144, 7.154 | 6.344, 6.334 |
+| `ss_hot.params` | 8.656, 8.626 | 7.086, 7.046 | 4.645, 4.615 | 6.734, 6.664 | 8.324, 8.254 |
+| `ff_cold.params` | 4.926, 4.926 | 7.896, 7.916 | 2.685, 2.685 | 6.424, 6.424 | 4.624, 4.624 |
+| `fast.params` | 4.846, 4.846 | 6.626, 6.616 | 2.365, 2.365 | 6.534, 6.534 | 4.944, 4.944 |
+
+`slow.params` (band 8) is unchanged.
