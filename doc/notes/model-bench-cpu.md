@@ -155,7 +155,7 @@ Loop model on the schematic characterisation (extracted divider), from the runs 
 
 The far window, band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v` and `loop_gain_per_us` are the same to the printed digit, and so is every parameter but `cvar_f`. The operating band's varactors are larger than the centre band's at 0.85 V, by 3% at ff_cold and 8% at tt, so C2' grows and the peaking rises by 0.005 dB at ff_cold and 0.012 dB at tt, with 0.28 and 0.55 dB left to the row's 1.5 dB. `jitter_ps` at tt rises by 0.0003 ps. The lock figures at tt move with the lock cases' start on the written band alone: the new model on the before run's parameters gives 3.225, 3.485 and 7.46, the same as after, and the old model gives the before figures on them. The before run's `params.txt` with the after run's `cvar_f` gives the after run's linear figures to the printed digit at both corners, and its lock and jitter figures at tt.
 
-At ss_hot only the after run was made (`--corner ss_hot`, 997 s of CPU in all, 59.0 s for the varactor pair with 8,372 time points, 11:15 of wall on cores that other runs shared less). The oscillator bench at a1f1906 was run alone there (`signoff sim signoff/samdip.toml vco --corner ss_hot`, 422 s of CPU) for its band table and `cvar_f`, and the old model on the after run's parameters with those gives the before figures below. The centre band is the operating band at ss_hot (band 3), so only the voltage differs.
+At ss_hot only the after run was made (`--corner ss_hot`, 997 s of CPU in all, 59.0 s for the varactor pair with 8,372 time points, 11:15 of wall, with two logic bench runs beside it for its last two minutes). The oscillator bench at a1f1906 was run alone there (`signoff sim signoff/samdip.toml vco --corner ss_hot`, 422 s of CPU) for its band table and `cvar_f`, and the old model on the after run's parameters with those gives the before figures below. The centre band is the operating band at ss_hot (band 3), so only the voltage differs.
 
 | Figure at ss_hot | Before, centre band at 0.85 V | After, band 3 at 0.7188 V |
 |---|---|---|
