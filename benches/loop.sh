@@ -342,19 +342,24 @@ if [ -z "$band" ]; then
     # The chosen band at five control levels. The low and the mid preset give Kvco
     # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
-    # After start-up the frequency still rises by about 0.14% with a time constant
-    # near 16 ns (tt), so these runs, which the settling run's fit comes from, are
-    # measured over 60 to 70 ns. The band search keeps 10 to 16 ns.
+    # Each run lasts 24 ns and is measured over 14 to 24 ns. The divider's clock bias
+    # and the band bank's references still creep after that, but only by about 20 ppm
+    # of frequency up to 70 ns (see the note on the tuning runs' length).
+    tuning_stop=24e-9
     stage "tuning runs, band $band at $levels of VDD"
     for level in $levels; do
-        oscillator "tuning-$level" tuning "$band" "$level" 70e-9
+        oscillator "tuning-$level" tuning "$band" "$level" "$tuning_stop"
     done
     for level in $levels; do
         finish "tuning-$level" ""
     done
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
-        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat" 60e-9 70e-9)
+        record=$dir/tuning/band-$band-$level.dat
+        [ -s "$record" ] || fail "$record is missing, see $dir/tuning-$level.log"
+        tail -n 1 "$record" | awk -v stop="$tuning_stop" '{ exit !($1 >= 0.999 * stop) }' \
+            || fail "tuning-$level ended early, see $dir/tuning-$level.log"
+        freq=$(band_frequency "$record" 14e-9 "$tuning_stop")
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done
