@@ -344,8 +344,14 @@ if [ -z "$band" ]; then
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
     # Each run lasts 24 ns and is measured over 14 to 24 ns. The divider's clock bias
     # and the band bank's references still creep after that, but only by about 20 ppm
-    # of frequency up to 70 ns (see the note on the tuning runs' length).
+    # of frequency up to 70 ns (see the note on the length of the tuning runs).
     tuning_stop=24e-9
+    # Each record must reach its stop time
+    record_complete() {
+        [ -s "$1" ] || fail "$1 is missing, see $dir/$2.log"
+        tail -n 1 "$1" | awk -v stop="$3" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
+            || fail "$2 ended early, see $dir/$2.log"
+    }
     stage "tuning runs, band $band at $levels of VDD"
     for level in $levels; do
         oscillator "tuning-$level" tuning "$band" "$level" "$tuning_stop"
@@ -356,9 +362,7 @@ if [ -z "$band" ]; then
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
         record=$dir/tuning/band-$band-$level.dat
-        [ -s "$record" ] || fail "$record is missing, see $dir/tuning-$level.log"
-        tail -n 1 "$record" | awk -v stop="$tuning_stop" '{ exit !($1 >= 0.999 * stop) }' \
-            || fail "tuning-$level ended early, see $dir/tuning-$level.log"
+        record_complete "$record" "tuning-$level" "$tuning_stop"
         freq=$(band_frequency "$record" 14e-9 "$tuning_stop")
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
@@ -402,6 +406,8 @@ if [ -z "$band" ]; then
     oscillator varactor-held varactor-held "$band" "$lock_level" 26e-9 0 14e-9
     finish varactor ""
     finish varactor-held ""
+    record_complete "$dir/varactor/band-$band-$lock_level.dat" varactor 26e-9
+    record_complete "$dir/varactor-held/band-$band-$lock_level.dat" varactor-held 26e-9
     cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
         "$dir/varactor/band-$band-$lock_level.dat" "$dir/varactor-held/band-$band-$lock_level.dat" \
         | sed -n 's/^cvar_pf = //p') || cvar=""

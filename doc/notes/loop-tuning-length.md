@@ -1,0 +1,35 @@
+# Length of the tuning runs
+
+## What we saw
+
+The loop bench ran the chosen band at its five control levels for 70 ns each and measured them over 60 to 70 ns, because the note on the fitted oscillator had seen the frequency rise by 0.14% with a time constant near 16 ns after start-up. That rise is no longer there. We ran the bench's own oscillator deck (`benches/loop/bands.sp` as the loop bench writes it at commit a1f1906, schematic with the extracted divider) for 70 ns, one ngspice pinned to one core, with the records written from 0 and more nodes probed. At tt (band 5, the band the bench picks there) the frequency over 8 to 10 ns is 100 ppm above its value over 60 to 70 ns, 13 ppm above it over 10 to 16 ns, and within 8 ppm of it from 14 ns on.
+
+| Level (VDD) | 60 to 70 ns (GHz) | 14 to 24 ns (GHz) | Change (ppm) |
+|---|---|---|---|
+| 0.25 | 3.16470964 | 3.16469206 | -5.6 |
+| 0.39 | 3.20412809 | 3.20411515 | -4.0 |
+| 0.47 | 3.22858816 | 3.22857394 | -4.4 |
+| 0.56 | 3.25505824 | 3.25507156 | +4.1 |
+| 0.70 | 3.28548350 | 3.28545987 | -7.2 |
+
+At 0.47 VDD the same deck gave -10.7 ppm at ss_hot (band 3) and -20.1 ppm at ff_cold (band 9), using the bands of the earlier recorded runs. The band search itself was not run at those two corners.
+
+## Cause
+
+What settles in the first 14 ns is the start-up itself. The varactors lift vctrl as the tank starts, by some 30 mV at the peak near 2 ns, and the lift drains through the bench's 1 kOhm with a time constant near 3 ns (0.2 mV left at 14 ns at tt). The tail node and the tail gate stay within 0.5 mV from 6 ns on, and the off cells' nodes of the band bank wander by a few millivolts with no trend.
+
+What remains after 14 ns is a slow creep of a few ppm every 10 ns. The divider's clock bias (`vclk` and the gates behind its coupling capacitors) moves by 1 to 7 mV over 60 ns, and so do the band bank's references (`midref`, and the on cells' nodes near `lowref`). It raises the frequency in all but one of the runs (0.56 VDD at tt) and is still going at 70 ns, so the 60 to 70 ns window is not a final value either.
+
+We did not rerun the older design, so we cannot say which change removed the 0.14% rise.
+
+## Options
+
+- One run that waits out the start-up at one level and then steps vctrl through the others. A step does not restart the start-up, but it has to charge C1 (35 pF) through R1 and the bench's 1 kOhm. vctrl is then 1/23 of the step short of the source, and that error decays over 0.8 us. For the 0.14 to 0.16 VDD steps between levels that is 6 to 11 mV, 0.03 to 0.07% of frequency. It would also save only about a third against five short runs (about 80 ns against 120 ns). This was worked out by hand and not simulated.
+- An initial condition on the slow nodes. The start-up is over by 14 ns, and the creep after it is too small to be worth a corner-dependent initial state.
+- Five shorter runs of the same deck. This is what we kept.
+
+## Fix
+
+- The tuning runs last 24 ns and are measured over 14 to 24 ns. The band search and the varactor runs are unchanged.
+- The bench now checks that each tuning record reaches 24 ns and each varactor record 26 ns, since a run that ended early would otherwise still give a frequency or a capacitance over what it has.
+- A 24 ns run takes 3866 time points against 11226, so the five runs take 19,330 against 56,130 at each corner. Up to 24 ns the two lengths step through the same time points, and the loop bench at tt wrote the 14 to 24 ns column above into its tuning table to every digit.
