@@ -169,7 +169,7 @@ The loop bench's model step takes its band, trim, tuning table and varactor capa
 
 ## Shorter tuning runs
 
-The tuning runs now last 24 ns and are measured over 14 to 24 ns, against 70 ns and 60 to 70 ns before. The oscillator has settled from its start-up by 14 ns, and what creeps on after that moved the frequency by 4 to 7 ppm at tt, 11 ppm at ss_hot and 20 ppm at ff_cold (see the note on the length of the tuning runs). A step of vctrl within one run was not taken, since C1 would hold vctrl 6 to 11 mV off each new level for about a microsecond.
+The tuning runs now last 24 ns and are measured over 14 to 24 ns, against 70 ns and 60 to 70 ns before. The oscillator has settled from its start-up by 14 ns, and what creeps on after that moved the frequency by 4 to 7 ppm at tt, 11 ppm at ss_hot and 20 ppm at ff_cold (see the note on the length of the tuning runs). A step of vctrl within one run was not taken, since C1 would hold vctrl 6 to 11 mV off each new level for about a microsecond, and the run would be no shorter.
 
 | Tuning runs at tt | Before | After |
 |---|---|---|

@@ -24,7 +24,7 @@ We did not rerun the older design, so we cannot say which change removed the 0.1
 
 ## Options
 
-- One run that waits out the start-up at one level and then steps vctrl through the others. A step does not restart the start-up, but it has to charge C1 (35 pF) through R1 and the bench's 1 kOhm. vctrl is then 1/23 of the step short of the source, and that error decays over 0.8 us. For the 0.14 to 0.16 VDD steps between levels that is 6 to 11 mV, 0.03 to 0.07% of frequency. It would also save only about a third against five short runs (about 80 ns against 120 ns). This was worked out by hand and not simulated.
+- One run that waits out the start-up at one level and then steps vctrl through the others. A step does not restart the start-up, but it has to charge C1 (35 pF) through R1 and the bench's 1 kOhm. vctrl is then 1/23 of the step short of the source, and that error decays over 0.8 us. For the steps between levels (0.14 to 0.25 V) that is 6 to 11 mV, 0.03 to 0.05% of frequency. The step itself also drains through the 1 kOhm with about 3 ns, so a 0.25 V step needs some 20 ns to come within 0.1 mV. With a 10 ns window at each level the run would last about 144 ns against 120 ns for five short runs. This was worked out by hand and not simulated.
 - An initial condition on the slow nodes. The start-up is over by 14 ns, and the creep after it is too small to be worth a corner-dependent initial state.
 - Five shorter runs of the same deck. This is what we kept.
 
