@@ -178,3 +178,19 @@ The tuning runs now last 24 ns and are measured over 14 to 24 ns, against 70 ns 
 | CPU, one deck at a time on one core, load average 10 to 14 (s) | 475 (87 to 106 a deck) | not run alone |
 
 The time points are counted by ngspice, and up to 24 ns both lengths step through the same ones. At the same cost per point the five runs take about 122 s of the 354 s in the table by deck above, which saves about 230 s at each corner and 700 s in CI's three.
+
+The loop bench at tt with the shorter runs (`taskset -c 6 signoff sim signoff/samdip.toml loop --corner tt` at commit 826dfe6, schematic with the extracted divider, every deck of the bench on one core of the shared 8-core host) gave the figures below. The before column takes the trim, the preset and the start voltage from the 70 ns table of the note by the bench's own arithmetic, and `cvar_pf` from the bench's two varactor decks run by hand at that start voltage. Its other figures are the last recorded ones at tt, from the paused ten-cycle run at aa5fdc8 and the model comparison at 365110a, since the bench at the parent commit was not run.
+
+| Figure | Before | After |
+|---|---|---|
+| band, trim, ACQ preset | 5, 6, low | 5, 6, low |
+| `kcal_kvco_mhz_per_v` | 169.86 | 169.85 |
+| varactor level (VDD), `check_start_vctrl_v` | 0.3753, 0.675540 | 0.3754, 0.675720 |
+| `cvar_pf` | 0.8645 | 0.8661 |
+| `locked` | 1 | 1 |
+| `power_mw` | 23.589 | 23.590 |
+| `model_error_pct` | 1.62 | 1.68 |
+| ten-cycle run: first, last, pulled (ps) | 199.75, 82.71, -113.98 | 200.08, 82.59, -114.09 |
+| bench, `run_cpu_s`, wall time | | 3230 s, 55 min |
+
+On one core every deck of the bench shares the core with the others, and a time point cost about twice what it costs alone (the settling run took 1346 s for 205,377 points, against 423 to 529 s in the runs above). The band search took 18 minutes of the 55 and the tuning runs 5.5.
