@@ -342,10 +342,10 @@ if [ -z "$band" ]; then
     # The chosen band at five control levels. The low and the mid preset give Kvco
     # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
-    # Each run lasts 24 ns and is measured over 14 to 24 ns. The divider's clock bias
-    # and the band bank's references still creep after that, but only by about 20 ppm
-    # of frequency up to 70 ns (see the note on the length of the tuning runs).
-    tuning_stop=24e-9
+    # These runs, which the settling run's fit comes from, are measured over 60 to
+    # 70 ns (see the note on the length of the tuning runs). The band search keeps
+    # 10 to 16 ns.
+    tuning_stop=70e-9
     # Each record must reach its stop time
     record_complete() {
         [ -s "$1" ] || fail "$1 is missing, see $dir/$2.log"
@@ -363,7 +363,7 @@ if [ -z "$band" ]; then
     for level in $levels; do
         record=$dir/tuning/band-$band-$level.dat
         record_complete "$record" "tuning-$level" "$tuning_stop"
-        freq=$(band_frequency "$record" 14e-9 "$tuning_stop")
+        freq=$(band_frequency "$record" 60e-9 "$tuning_stop")
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done

@@ -23,7 +23,7 @@ A CI run of `.ci/run` on the second host failed. The loop bench at tt had not fi
 
 As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
 
-1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 24 ns, measured over 14 to 24 ns, after the start-up has settled (see the note on the length of the tuning runs). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
+1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs 16 bands at 0.47 VDD for 16 ns and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns (see the note on the length of the tuning runs). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
 3. Ten cycles on transistors (`check_*`). The whole transistor deck, started with vctrl and C1 at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`), in tracking, with the reference placed 200 ps before the feedback edge predicted by a 160 ns pre-run, whose edges are fitted from 100 ns, after the varactors' start-up lift on vctrl has drained. `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
@@ -167,9 +167,9 @@ The CPU cost of a time point depends on how busy the host is. To the pause it wa
 
 The loop bench's model step takes its band, trim, tuning table and varactor capacitance from the bench's own oscillator runs, so the band table and `cvar_f` of the characterisation went unused, and the oscillator bench's 48 transients repeated oscillator runs the bench had already made. The characterisation now runs in its `step` mode without the oscillator bench, and `samdip-model step` reads a parameter file without the oscillator's part when it is given all four. On the clean-clone records at 365110a (tt, `benches/model/characterise.sh step` on that run's header and netlist, `taskset -c 0,1`), it took 263 s of CPU against about 650 s, wrote the same parameters but the oscillator's, and the step compared with the settling run gave the same `model_error_pct`, 1.62. The pump bench inside it also leaves out the noise deck and all detector cases but the two that give the reset pulse (see the note on the pump bench's CPU).
 
-## Shorter tuning runs
+## Shorter tuning runs, taken back
 
-The tuning runs now last 24 ns and are measured over 14 to 24 ns, against 70 ns and 60 to 70 ns before. The oscillator has settled from its start-up by 14 ns, and what creeps on after that moved the frequency by 4 to 7 ppm at tt, 11 ppm at ss_hot and 20 ppm at ff_cold (see the note on the length of the tuning runs). A step of vctrl within one run was not taken, since C1 would hold vctrl 6 to 11 mV off each new level for about a microsecond, and the run would be no shorter.
+We tried tuning runs of 24 ns, measured over 14 to 24 ns, against 70 ns and 60 to 70 ns. They moved `model_error_pct` at tt from 1.62 to 1.68, so the bench keeps 70 ns. The oscillator has settled from its start-up by 14 ns, and what creeps on after that moved the frequency by 4 to 7 ppm at tt, 11 ppm at ss_hot and 20 ppm at ff_cold (see the note on the length of the tuning runs). A step of vctrl within one run was not taken, since C1 would hold vctrl 6 to 11 mV off each new level for about a microsecond, and the run would be no shorter.
 
 | Tuning runs at tt | Before | After |
 |---|---|---|
@@ -189,8 +189,10 @@ The loop bench at tt with the shorter runs (`taskset -c 6 signoff sim signoff/sa
 | `cvar_pf` | 0.8645 | 0.8661 |
 | `locked` | 1 | 1 |
 | `power_mw` | 23.589 | 23.590 |
-| `model_error_pct` | 1.62 | 1.68 |
+| `model_error_pct` | 1.62 (1.6215 by hand) | 1.68 (1.6793) |
 | ten-cycle run: first, last, pulled (ps) | 199.75, 82.71, -113.98 | 200.08, 82.59, -114.09 |
 | bench, `run_cpu_s`, wall time | | 3230 s, 55 min |
 
 On one core every deck of the bench shares the core with the others, and a time point cost about twice what it costs alone (the settling run took 1346 s for 205,377 points, against 423 to 529 s in the runs above). The band search took 18 minutes of the 55 and the tuning runs 5.5.
+
+The by-hand figure repeats the settling run and the model step with the 70 ns table and its `cvar_pf` on this run's characterisation (205,531 time points, 518 s alone on the core). It gave `model_error_pct` 1.6215 (phase step 1.361%, frequency step 1.622%), the same as at 365110a, against 1.6793 (1.374% and 1.679%) with the 24 ns table. The settling run's mean and wander moved from -34.40 and 4.80 ps to -34.48 and 4.63 ps. The shorter runs were therefore taken back.

@@ -14,7 +14,6 @@ We first suspected the divider's load, since the tuning runs left the buffers of
 ## Fix
 
 - The tuning runs last 70 ns and are measured over 60 to 70 ns. The band search keeps 10 to 16 ns, which costs less and moves every band alike.
-  Once the rise had gone from the oscillator, the tuning runs were cut to 24 ns and measured over 14 to 24 ns (see the note on the length of the tuning runs).
 - The tuning runs carry the divider's real load, as above.
 - The ten-cycle run's pre-run lasts 160 ns and its edge fit starts at 100 ns, when about 3 mV of the lift is left. The release, the reference and the end move by 60 ns with it.
 

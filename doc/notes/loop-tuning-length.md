@@ -28,8 +28,11 @@ We did not rerun the older design, so we cannot say which change removed the 0.1
 - An initial condition on the slow nodes. The start-up is over by 14 ns, and the creep after it is too small to be worth a corner-dependent initial state.
 - Five shorter runs of the same deck. This is what we kept.
 
-## Fix
+## Attempt, taken back
 
-- The tuning runs last 24 ns and are measured over 14 to 24 ns. The band search and the varactor runs are unchanged.
-- The bench now checks that each tuning record reaches 24 ns and each varactor record 26 ns, since a run that ended early would otherwise still give a frequency or a capacitance over what it has.
-- A 24 ns run takes 3866 time points against 11226, so the five runs take 19,330 against 56,130 at each corner. Up to 24 ns the two lengths step through the same time points, and the loop bench at tt wrote the 14 to 24 ns column above into its tuning table to every digit.
+- Tuning runs of 24 ns, measured over 14 to 24 ns, with the band search and the varactor runs unchanged. The loop bench at tt then gave the same band, trim and preset, `locked` 1 and `power_mw` 23.590, but `model_error_pct` 1.68 against 1.62 (1.6215 with the 70 ns table, settling run and model step run by hand on the same characterisation). The 5 ppm moves of the table carry the varactor runs' level from 0.3753 to 0.3754 VDD and `cvar_pf` from 0.8645 to 0.8661, and the comparison is that sensitive. Since `model_error_pct` is judged, the bench is back at 70 ns and 60 to 70 ns.
+- A 24 ns run takes 3866 time points against 11226, so the five runs took 19,330 against 56,130 at each corner. Up to 24 ns the two lengths step through the same time points, and the bench wrote the 14 to 24 ns column above into its tuning table to every digit.
+
+## Kept
+
+- The bench now checks that each tuning and varactor record reaches its stop time, since a run that ended early would otherwise still give a frequency or a capacitance over what it has.
