@@ -338,19 +338,28 @@ if [ -z "$band" ]; then
     # The chosen band at five control levels. The low and the mid preset give Kvco
     # as KCAL counts it; it scales with VDD, and the trim steps by 1.065 to bring
     # the loop gain back to its value at 150 MHz/V and 1.8 V.
-    # After start-up the frequency still rises by about 0.14% with a time constant
-    # near 16 ns (tt), so these runs, which the settling run's fit comes from, are
-    # measured over 60 to 70 ns. The band search keeps 10 to 16 ns.
+    # These runs, which the settling run's fit comes from, are measured over 60 to
+    # 70 ns (see the note on the length of the tuning runs). The band search keeps
+    # 10 to 16 ns.
+    tuning_stop=70e-9
+    # Each record must reach its stop time
+    record_complete() {
+        [ -s "$1" ] || fail "$1 is missing, see $dir/$2.log"
+        tail -n 1 "$1" | awk -v stop="$3" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
+            || fail "$2 ended early, see $dir/$2.log"
+    }
     stage "tuning runs, band $band at $levels of VDD"
     for level in $levels; do
-        oscillator "tuning-$level" tuning "$band" "$level" 70e-9
+        oscillator "tuning-$level" tuning "$band" "$level" "$tuning_stop"
     done
     for level in $levels; do
         finish "tuning-$level" ""
     done
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
-        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat" 60e-9 70e-9)
+        record=$dir/tuning/band-$band-$level.dat
+        record_complete "$record" "tuning-$level" "$tuning_stop"
+        freq=$(band_frequency "$record" 60e-9 "$tuning_stop")
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done
@@ -393,6 +402,8 @@ if [ -z "$band" ]; then
     oscillator varactor-held varactor-held "$band" "$lock_level" 26e-9 0 14e-9
     finish varactor ""
     finish varactor-held ""
+    record_complete "$dir/varactor/band-$band-$lock_level.dat" varactor 26e-9
+    record_complete "$dir/varactor-held/band-$band-$lock_level.dat" varactor-held 26e-9
     cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
         "$dir/varactor/band-$band-$lock_level.dat" "$dir/varactor-held/band-$band-$lock_level.dat" \
         | sed -n 's/^cvar_pf = //p') || cvar=""

@@ -23,7 +23,7 @@ A CI run of `.ci/run` on the second host failed. The loop bench at tt had not fi
 
 As the specification allows for a deck over 30 minutes, the loop bench (`benches/loop.sh`) now runs two shorter runs at each corner in place of the whole deck, and each figure it prints names its run. The bench keeps `minutes = 90`, because on the second host it took about 40 minutes with three corners side by side.
 
-1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs bands at 0.47 VDD for 16 ns, bracketing 3.2 GHz as the pump bench does, and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, since the frequency settles for some tens of nanoseconds after start-up (see the note on the fitted oscillator). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
+1. Oscillator runs. The oscillator, the quadrature divider, its four buffers, the divide-by-16 and the PHY buffers on transistors, with the loads of `samdip_top` and the loop filter on vctrl. The band search runs bands at 0.47 VDD for 16 ns, bracketing 3.2 GHz as the pump bench does, and keeps the nearest band at or above 3.2 GHz, as BAND does. The chosen band then runs at five control levels (0.25, 0.39, 0.47, 0.56 and 0.70 VDD) for 70 ns, measured over 60 to 70 ns, (see the note on the length of the tuning runs). The 0.39 and 0.47 runs give Kvco and the trim, as KCAL will (see the trim note and the note on the bandwidth at ss_hot), and ACQ starts from whichever of those two levels is nearer 3.2 GHz (see the note on the starting frequency error). Two more runs at the control voltage of 3.2 GHz, one with a 20 mV step, give the varactors' capacitance on vctrl, `cvar_pf` (see the note on it).
 2. Settling run (`settling_*`). Detector, pump, filter and bias on transistors. The oscillator, the quadrature divider, the buffers and the divide-by-16 are one phase integrator (`benches/loop/vcofb.spice`) whose tuning curve is the five measured points, linear between them, with `cvar_pf` on its vctrl port. The run keeps the loop deck's timing (reference 1 ns early, dual mode to 1.5 us, a 0.2% period step at 2.0 us, end at 3.5 us). Its largest step is 20 ps, because no 3.2 GHz waveform is left (see the note on the false solution at 100 ps). `samdip-measure lock` judges it on 1.8 to 2.0 us.
 3. Ten cycles on transistors (`check_*`). The whole transistor deck in tracking, with C1 started at the control voltage where the tuning curve gives 3.2 GHz (`check_start_vctrl_v`) and vctrl lower by the varactors' start-up lift, which a 10 ns run of the deck measures (`check_lift_mv`). The reference is placed 200 ps before the feedback edge predicted by a 70 ns pre-run, whose edges are fitted from 30 ns (see the note on the shorter pre-run). `samdip-measure count` must find 32 oscillator cycles in every feedback cycle. The pre-run's feedback period gives the drift of the error with the loop open, and `samdip-measure correct` must see the loop pull the error, against that drift, toward zero by at least a fifth of its first value within ten reference cycles. `power_mw` is the mean supply power over this run.
 
@@ -214,3 +214,33 @@ Schematic with the extracted divider, `taskset -c 2,3 signoff sim signoff/samdip
 The band search's before and after were run on the same two cores in turn while the bench ran beside them, from the decks the bench wrote: the four decks of four bands of the old search and the four single-band decks of the new one. Every band takes 1287 time points in either form, and the old search gave the same frequencies for the four bands both measured and picked band 5 as well. The pump bench's before is the bench of a1f1906 with `PUMP_FOR=model` on the same header and netlist, run on the same cores while the loop bench ran. It picked band 5 and trim 6 itself, and its current, filter and static-phase decks are identical to those the characterisation ran with the given band and trim, and so are their figures. Its CPU outside the oscillator decks (160 s against 115 s) differs with the load alone. The pump bench's own path, run the same way with the change, wrote the same decks and figures as at a1f1906.
 
 Counted in time points, the cut is 15,444 of the loop's oscillator points and the pump's 12,810 at each corner. At the load of these runs that was 392 s of CPU for the band search and 115 s for the pump's oscillator decks. At the rate of the run by deck at a1c524d above (254 s for 16 bands), the band search alone saves about 190 s a corner. The bench's total moves with the load by more than that, so this one run does not show the saving in the total. The model bench at tt with the change (`taskset -c 2,3 signoff sim signoff/samdip.toml model --corner tt` at b67654b, same host, 13.4 minutes and 1531 s of user CPU) gave band 5, trim 6, far window 440 ps, `bw_mhz` 2.2531, `peaking_db` 0.9416, `acq_bw_mhz` 4.4010, `lock_time_us` 3.295, `dual_speedup_pct` 7.05 (its row missed, as before) and `jitter_ps` 0.549 (an estimate), and its pump bench printed the same figures and tuning table as the pump bench of a1f1906. We ran tt only. ss_hot, ff_cold, `make loop-whole`, the behavioural runs under `bench/` and CI were not run. Where the pump bench's own search would pick another band or trim than the loop bench, the characterisation's pump and charge decks now run on the loop's, and its parameters can move at that corner. The recorded runs at ff_cold show band 8 in the pump bench and band 9 in the loop bench, from different commits, so ff_cold is the corner to check first.
+
+## Shorter tuning runs, taken back
+
+We tried tuning runs of 24 ns, measured over 14 to 24 ns, against 70 ns and 60 to 70 ns. They moved `model_error_pct` at tt from 1.62 to 1.68, so the bench keeps 70 ns. The oscillator has settled from its start-up by 14 ns, and what creeps on after that moved the frequency by 4 to 7 ppm at tt, 11 ppm at ss_hot and 20 ppm at ff_cold (see the note on the length of the tuning runs). A step of vctrl within one run was not taken, since C1 would hold vctrl 6 to 11 mV off each new level for about a microsecond, and the run would be no shorter.
+
+| Tuning runs at tt | Before | After |
+|---|---|---|
+| simulated | 5 x 70 ns | 5 x 24 ns |
+| time points | 56,130 (11,226 a deck) | 19,330 (3,866 a deck) |
+| CPU, one deck at a time on one core, load average 10 to 14 (s) | 475 (87 to 106 a deck) | not run alone |
+
+The time points are counted by ngspice, and up to 24 ns both lengths step through the same ones. At the same cost per point the five runs take about 122 s of the 354 s in the table by deck above, which saves about 230 s at each corner and 700 s in CI's three.
+
+The loop bench at tt with the shorter runs (`taskset -c 6 signoff sim signoff/samdip.toml loop --corner tt` at commit 826dfe6, schematic with the extracted divider, every deck of the bench on one core of the shared 8-core host) gave the figures below. The before column takes the trim, the preset and the start voltage from the 70 ns table of the note by the bench's own arithmetic, and `cvar_pf` from the bench's two varactor decks run by hand at that start voltage. Its other figures are the last recorded ones at tt, from the paused ten-cycle run at aa5fdc8 and the model comparison at 365110a, since the bench at the parent commit was not run.
+
+| Figure | Before | After |
+|---|---|---|
+| band, trim, ACQ preset | 5, 6, low | 5, 6, low |
+| `kcal_kvco_mhz_per_v` | 169.86 | 169.85 |
+| varactor level (VDD), `check_start_vctrl_v` | 0.3753, 0.675540 | 0.3754, 0.675720 |
+| `cvar_pf` | 0.8645 | 0.8661 |
+| `locked` | 1 | 1 |
+| `power_mw` | 23.589 | 23.590 |
+| `model_error_pct` | 1.62 (1.6215 by hand) | 1.68 (1.6793) |
+| ten-cycle run: first, last, pulled (ps) | 199.75, 82.71, -113.98 | 200.08, 82.59, -114.09 |
+| bench, `run_cpu_s`, wall time | | 3230 s, 55 min |
+
+On one core every deck of the bench shares the core with the others, and a time point cost about twice what it costs alone (the settling run took 1346 s for 205,377 points, against 423 to 529 s in the runs above). The band search took 18 minutes of the 55 and the tuning runs 5.5.
+
+The by-hand figure repeats the settling run and the model step with the 70 ns table and its `cvar_pf` on this run's characterisation (205,531 time points, 518 s alone on the core). It gave `model_error_pct` 1.6215 (phase step 1.361%, frequency step 1.622%), the same as at 365110a, against 1.6793 (1.374% and 1.679%) with the 24 ns table. The settling run's mean and wander moved from -34.40 and 4.80 ps to -34.48 and 4.63 ps. The shorter runs were therefore taken back.
