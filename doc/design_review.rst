@@ -178,12 +178,14 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
    * - DR20
      - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.
      - high
-     - *Partly built.* Pump mismatch samples run only what their row reads, the characterisations leave out
-       what no parameter reads (the loop bench's without the oscillator bench), and the ten-cycle run is one
-       paused run. A clean clone passed in 63.6 minutes and 403 CPU-minutes on 8 cores, against 75.7 and 465.
-       KLU and a split band sweep were tried and taken back. Two cores still need at least 202 minutes.
+     - *Partly built.* Pump and divider mismatch samples run only what their rows read, the characterisations
+       leave out what no parameter reads (the model bench's without the oscillator bench, the loop bench's pump
+       bench without oscillator decks), the loop bench brackets its band, and the ten-cycle run is one paused run
+       with a 70 ns pre-run. A clean clone at c1f7fb1 passed in 52.6 min and 317 CPU-minutes on 8 cores, against 63.6 and 403 at
+       13609d7. KLU, a split band sweep and shorter tuning runs were tried and taken back.
      - CPU by bench, corner and fault (the CPU of CI note). The clean-clone run pinned to two cores was stopped
-       after 64 minutes and is *not made yet* (``ci_two_cores`` on the pending list).
+       after 66 minutes with the oscillator, pump and divider benches done, and two cores need about 164 minutes,
+       so it is *not met yet* (``ci_two_cores`` on the pending list).
 
 Changes to the plan
 -------------------

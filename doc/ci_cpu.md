@@ -4,26 +4,28 @@ CI runs `.ci/run` on a fresh clone: the build, `make test`, and `signoff run` on
 
 ## CPU by bench, corner and fault
 
-Each bench run now prints `run_cpu_s`, the user and system CPU of every process it waited for, from bash's own count. The table gives it for the clean-clone run of `.ci/run` at 13609d7 on the 8-core AMD EPYC host (empty HOME, nothing else running, `/usr/bin/time -v` on the whole run). The column before the cuts is the clean-clone run at 365110a, which printed no such figure: for the pump, divider and oscillator benches it is the sum of the decks' `.cpu` files, for the model bench the same sum, which leaves out the loop model itself, and the loop bench is what is left of the whole run's CPU, so it is an estimate.
+Each bench run now prints `run_cpu_s`, the user and system CPU of every process it waited for, from bash's own count. The table gives it for the clean-clone runs of `.ci/run` on the 8-core AMD EPYC host, each with an empty HOME and `/usr/bin/time -v` on the whole run: at 13609d7 with nothing else running, at c1f7fb1 once pinned to six cores (`taskset -c 2-7`) while for its first 36 minutes a second clean clone ran on the other two, and once on all eight cores with nothing else running. The column before the cuts is the clean-clone run at 365110a, which printed no such figure: for the pump, divider and oscillator benches it is the sum of the decks' `.cpu` files, for the model bench the same sum, which leaves out the loop model itself, and the loop bench is what is left of the whole run's CPU, so it is an estimate.
 
-| Bench or fault | Runs | CPU at 365110a (s) | CPU at 13609d7 (s) |
-|---|---|---|---|
-| pump, tt / ss_hot / ff_cold | 3 | 321 / 302 / 325 | 399 / 380 / 412 |
-| pump, 20 mismatch samples at tt | 20 | 6320 | 2601 (119 to 166 each) |
-| pump, all runs | 23 | 7270 | 3792 |
-| divq, 20 mismatch samples at tt | 20 | 1700 | 1868 |
-| vco, tt / ss_hot / ff_cold | 3 | 310 / 298 / 315 | 1349 in all, split band sweep |
-| div16 | 3 | 76 | 81 |
-| loop, tt / ss_hot / ff_cold | 3 | about 10,100 in all | 2621 / 2499 / 2791 |
-| model, tt / ss_hot / ff_cold | 3 | 1374 / 1309 / 805 | 1498 / 1463 / 839 |
-| logic | 1 | | 52 |
-| fault vco_band_weight, vco at three corners | 3 | 930 | 432 / 428 / 410 |
-| fault lf_half_c1, model at three corners | 3 | 3014 | 1509 / 1515 / 745 |
-| fault ctrl_trim_rounding, logic | 1 | | 61 |
-| whole run (`/usr/bin/time`, user) | | 27,653 s, 465 min | 24,206 s, 403 min |
-| wall time | | 75.7 min | 63.6 min |
+| Bench or fault | Runs | CPU at 365110a (s) | CPU at 13609d7 (s) | CPU at c1f7fb1, 6 cores shared (s) | CPU at c1f7fb1, 8 cores (s) |
+|---|---|---|---|---|---|
+| pump, tt / ss_hot / ff_cold | 3 | 321 / 302 / 325 | 399 / 380 / 412 | 387 / 389 / 420 | 443 / 405 / 460 |
+| pump, 20 mismatch samples at tt | 20 | 6320 | 2601 (119 to 166 each) | 2957 | 2995 |
+| pump, all runs | 23 | 7270 | 3792 | 4153 | 4303 |
+| divq, 20 mismatch samples at tt | 20 | 1700 | 1868 | 1263 | 1702 |
+| vco, tt / ss_hot / ff_cold | 3 | 310 / 298 / 315 | 1349 in all, split band sweep | 402 / 429 / 433 | 408 / 414 / 458 |
+| div16 | 3 | 76 | 81 | 83 | 84 |
+| loop, tt / ss_hot / ff_cold | 3 | about 10,100 in all | 2621 / 2499 / 2791 | 2734 / 2599 / 2848 | 1933 / 1814 / 2007 |
+| model, tt / ss_hot / ff_cold | 3 | 1374 / 1309 / 805 | 1498 / 1463 / 839 | 1554 / 1535 / 607 | 1029 / 1006 / 431 |
+| logic | 1 | | 52 | 49 | 56 |
+| fault vco_band_weight, vco at three corners | 3 | 930 | 432 / 428 / 410 | 395 / 400 / 402 | 305 / 300 / 328 |
+| fault lf_half_c1, model at three corners | 3 | 3014 | 1509 / 1515 / 745 | 1166 / 1123 / 408 | 883 / 880 / 341 |
+| fault ctrl_trim_rounding, logic | 1 | | 61 | 53 | 45 |
+| whole run (`/usr/bin/time`, user) | | 27,653 s, 465 min | 24,206 s, 403 min | 22,914 s, 382 min | 19,033 s, 317 min |
+| wall time | | 75.7 min | 63.6 min | 74.0 min | 52.6 min |
 
 At 13609d7 the run passed (exit 0, SIGNOFF OPEN for `samdip` with the three flow rows pending and the faults 3 of 3, SIGNOFF PASS for `samdip_divq`). The spec check took 2547 s (42.5 minutes) against 52 minutes at 365110a, and the faults 1091 s against 1252 s.
+
+At c1f7fb1 the run on six cores passed as well (exit 0, the same verdicts). Its spec check took 3191 s and the faults 1056 s, and its CPU per time point was raised by the two-core run beside it, with a load average of up to 23 on the 8 cores. On all 8 cores with nothing else running it took 52.6 minutes and 317 CPU-minutes, of which the spec check took 2106 s (35.1 minutes) and the faults 852 s. The whole run is still 7.6 minutes over the 45 that DR20 asks of 8 cores.
 
 ## What was cut
 
@@ -35,15 +37,35 @@ At 13609d7 the run passed (exit 0, SIGNOFF OPEN for `samdip` with the three flow
 
 The run at 13609d7 still had the split band sweep, about 140 s more in each of its 12 oscillator sweeps. It is one deck again at 760e775, whose oscillator bench at tt gave the same figures as at 365110a with 366 s of CPU on a loaded host, not rerun in CI.
 
+## Second round of cuts
+
+Each cut below was run at one corner before it was merged, and each is counted in ngspice time points, which do not move with the host's load.
+
+| Cut | Time points before | Time points after | Figures |
+|---|---|---|---|
+| Model bench: no oscillator bench, the varactors measured on the operating band | sweep, pushing and noise decks, about 330 to 380 s a run | one stepped and one held run, 8,373 points, 59 to 99 s | see below |
+| Loop bench: band search by bracketing, on the bench's own deck | 16 bands, 20,592 | 4 bands, 5,148 | same band, trim and frequencies at tt |
+| Loop bench: the characterisation's pump bench on the loop's band and trim | 10 oscillator transients, 12,810 | none | same pump decks and figures at tt |
+| Loop bench: ten-cycle pre-run of 70 ns, vctrl started below C1 by the varactors' lift | 48,191 | 33,791 and a 10 ns lift run of 1,620 | count 32 to 32, loop pulls the error by 124 ps against 114 ps |
+| Divider mismatch sample: quadrature deck alone | 14,581 | 9,351 | `quad_error_ps` identical in samples 1 and 2 |
+| Pump mismatch sample: current deck at the operating trim alone, no filter deck | 5,507 | 1,250 | `static_phase_ps` identical in samples 1 and 2 |
+
+The model bench's `cvar_f` now comes from the band the loop locks on, at its 3.2 GHz control voltage, in place of the oscillator bench's centre band at 0.85 V. That capacitance is the one the loop sees, and it is larger (0.863 against 0.797 pF at tt, 0.760 against 0.733 at ss_hot, 0.952 against 0.927 at ff_cold). It moved `peaking_db` up by 0.012 dB at tt and 0.005 dB at the other corners, `bw_mhz` up by 0.001 to 0.007 MHz and `jitter_ps` up by 0.0003 ps at tt, every row keeping its margin (peaking at most 1.224 dB against 1.5). The lock cases now run on the written band from the start, where before the model's oscillator ran for the first 5 ns on the reset band's curve, so `lock_time_us` at tt moved from 3.295 to 3.225 us (see the notes on the varactors of the model bench and on the reset band). The fault `lf_half_c1` still fails `peaking`, at 2.31 dB at ff_cold.
+
+Tuning runs of 24 ns in place of 70 ns would have saved about 230 s a corner. They moved `model_error_pct` at tt from 1.62 to 1.68, so they were taken back (see the note on the length of the tuning runs).
+
+Several ngspice decks sharing one core cost 2 to 4 times the CPU per time point of the same deck alone (the settling run took 1,346 s against 518 s alone). On a host with few cores the benches that start decks side by side therefore pay for it in CPU as well as wall time.
+
 ## Two cores
 
-A clean clone of f61ec9a ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME) beside a second clean clone on the other six cores. In its first 64 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and 17 of the divider's 20 samples, 6925 s of CPU, two cores busy throughout. Both runs were stopped there: the divider stopped on KLU in samples 17 and 18 in both, so neither could pass. The two-core run was not repeated.
+A clean clone of c1f7fb1 ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME). For its first 30 minutes a loop bench at ff_cold ran on the other six cores, and from then on a second clean clone. In 59 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and the divider's 20 samples, 6830 s of CPU (oscillator 1318 s, pump 1184 s, pump samples 2808 s, divider samples 1518 s), with both cores busy. It was stopped at 66 minutes in its loop bench, because the rest would have run for about two hours more. The two-core run at f61ec9a had finished the same benches but three divider samples (115 CPU-minutes) in 64 minutes.
 
-With the whole CPU of the run at 13609d7, 403 minutes, two cores need at least 202 minutes, well over the 110 that DR20 allows, and 8 cores took 63.6 minutes against 45. Each bench's `minutes` therefore stays as it was, and `ci_two_cores` stays on the pending list.
+At the rate of that run, 1.93 cores busy, the whole CPU of CI on 8 cores at c1f7fb1 (317 CPU-minutes) needs about 164 minutes on two cores, against the 110 that DR20 allows. A two-core run also pays more for each time point where the loop and model benches start several decks side by side, and its faults run four benches on the two cores at once. No clean-clone run on two cores has finished, so each bench's `minutes` stays as it was and `ci_two_cores` stays on the pending list.
 
 ## Where the rest must come from
 
-- The loop bench is still the largest part, 2500 to 2800 s a corner: its own oscillator runs, the settling run (521 to 607 s) and the ten-cycle run (643 to 701 s).
-- The jitter sources (about 670 s at tt and ss_hot) run twice in CI, in the model bench and under the fault on C1, since the jitter row's figure is the model bench's own.
-- The oscillator bench's band sweep runs in 15 bench runs of CI (the bench, its fault, the model bench and its fault).
-- CPU per time point rises by 30 to 60% when all 8 cores are busy against a run with cores to spare, so the per-deck figures of the CPU notes, taken on quieter cores, add up to less than CI.
+- The loop bench is still the largest part, about 2600 to 2850 s a corner under load. The settling run (about 600 s) and the ten-cycle run (about 700 s, 33,791 time points) are the two runs that judge lock and model agreement. The tuning runs (5 x 70 ns) could be cut to 24 ns only by moving `model_error_pct`.
+- The jitter sources (about 670 s at tt and ss_hot, two ISF transients of about 44,000 time points each) run twice in CI, in the model bench and under the fault on C1, since the jitter row's figure is the model bench's own and the fault on `peaking` runs that bench whole.
+- The oscillator bench's band sweep now runs in 6 bench runs of CI (the bench and its fault), about 400 s each.
+- The pump bench's mismatch samples spend about 56% in the three static-phase decks and 41% in the band search and preset runs.
+- CPU per time point rises by 30 to 60% when all cores are busy, and by 2 to 4 times for decks sharing one core, so the cuts counted in time points show less in a loaded run's CPU.

@@ -28,3 +28,7 @@ Loop bench at tt, schematic, before and after (the tuning runs also carried the 
 | check_pulled_ps | -67.9 | -127.0 |
 
 At ss_hot the drift went from -10.3 to -1.16 ps a cycle and at ff_cold from -24.4 to -0.99 ps, with start errors of 200.3 and 199.2 ps. The before column of check_start_error_ps is the first compared error that `samdip-measure correct` printed, since the bench did not print the start error then.
+
+## Later
+
+The ten-cycle run now pauses at 70 ns and fits from 30 ns, with vctrl started below C1 by the varactors' lift, so little of it drains during the fit (see the note on the shorter pre-run for the ten-cycle run). With the present oscillator the 0.14% rise after start-up is no longer seen, and the tuning runs settle within about 8 ppm by 14 ns (see the note on the length of the tuning runs). They keep 70 ns, since shorter runs moved the model agreement.
