@@ -69,15 +69,16 @@ launch() {
     running[$name]=$!
 }
 
-# Waits for one deck and checks that its record reaches the stop time.
+# Waits for one deck and checks that its record reaches the stop time. The record
+# is the deck's own unless a third argument names another.
 finish() {
-    local name=$1 stop=$2 status=0
+    local name=$1 stop=$2 record=${3:-$dir/$1.dat} status=0
     wait "${running[$name]}" || status=$?
     unset "running[$name]"
     [ "$status" -eq 0 ] || fail "ngspice stopped on $name, see $dir/$name.log"
     if [ -n "$stop" ]; then
-        [ -s "$dir/$name.dat" ] || fail "$name wrote no record, see $dir/$name.log"
-        tail -n 1 "$dir/$name.dat" | awk -v stop="$stop" '{ exit !($1 >= 0.999 * stop) }' \
+        [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
+        tail -n 1 "$record" | awk -v stop="$stop" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
             || fail "$name ended early, see $dir/$name.log"
     fi
 }
@@ -342,24 +343,16 @@ if [ -z "$band" ]; then
     # 70 ns (see the note on the length of the tuning runs). The band search keeps
     # 10 to 16 ns.
     tuning_stop=70e-9
-    # Each record must reach its stop time
-    record_complete() {
-        [ -s "$1" ] || fail "$1 is missing, see $dir/$2.log"
-        tail -n 1 "$1" | awk -v stop="$3" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
-            || fail "$2 ended early, see $dir/$2.log"
-    }
     stage "tuning runs, band $band at $levels of VDD"
     for level in $levels; do
         oscillator "tuning-$level" tuning "$band" "$level" "$tuning_stop"
     done
     for level in $levels; do
-        finish "tuning-$level" ""
+        finish "tuning-$level" "$tuning_stop" "$dir/tuning/band-$band-$level.dat"
     done
     echo "level,vctrl_v,freq_hz" > "$dir/tuning.csv"
     for level in $levels; do
-        record=$dir/tuning/band-$band-$level.dat
-        record_complete "$record" "tuning-$level" "$tuning_stop"
-        freq=$(band_frequency "$record" 60e-9 "$tuning_stop")
+        freq=$(band_frequency "$dir/tuning/band-$band-$level.dat" 60e-9 "$tuning_stop")
         awk -v l="$level" -v vdd="$vdd" -v f="$freq" 'BEGIN { printf "%s,%.6f,%s\n", l, l * vdd, f }' \
             >> "$dir/tuning.csv"
     done
@@ -400,10 +393,8 @@ if [ -z "$band" ]; then
     stage "varactor run, band $band at $lock_level of VDD"
     oscillator varactor varactor "$band" "$lock_level" 26e-9 0.02 14e-9
     oscillator varactor-held varactor-held "$band" "$lock_level" 26e-9 0 14e-9
-    finish varactor ""
-    finish varactor-held ""
-    record_complete "$dir/varactor/band-$band-$lock_level.dat" varactor 26e-9
-    record_complete "$dir/varactor-held/band-$band-$lock_level.dat" varactor-held 26e-9
+    finish varactor 26e-9 "$dir/varactor/band-$band-$lock_level.dat"
+    finish varactor-held 26e-9 "$dir/varactor-held/band-$band-$lock_level.dat"
     cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
         "$dir/varactor/band-$band-$lock_level.dat" "$dir/varactor-held/band-$band-$lock_level.dat" \
         | sed -n 's/^cvar_pf = //p') || cvar=""
