@@ -84,6 +84,25 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
                              DetectorMode mode, double release, double duty = 0.5);
 LockSummary run_logic_lock(const Parameters& p, double duty = 0.5);
 
+// REFERENCE DUTY SWEEP
+
+struct DutyLock {
+    double duty_pct;
+    double worst_dual;                          // automatic mode, s
+    double worst_single;                        // CTRL mode forced to single, s
+};
+
+struct DutySweep {
+    std::vector<DutyLock> points;
+    std::size_t worst;                          // worst automatic lock, the lowest duty on a tie
+    double worst_single;
+};
+
+// Duties from..to in percent, counted in whole steps; a bad range throws
+std::vector<double> duty_points(double from, double to, double step);
+DutySweep summarize_duty(const std::vector<DutyLock>& points);
+DutySweep run_duty_sweep(const Parameters& p, const std::vector<double>& duties);
+
 struct StartupRecord {
     double time;
     int state;

@@ -1,6 +1,7 @@
 #include "logic.hpp"
 
 #include <cmath>
+#include <cstdio>
 
 namespace samdip {
 
@@ -131,6 +132,85 @@ LockSummary run_logic_lock(const Parameters& p, double duty)
                 cases.push_back(run_logic_lock_case(p, cal, error, phase, mode, release, duty));
     }
     return summarize_lock(cases);
+}
+
+// REFERENCE DUTY SWEEP
+
+namespace {
+
+std::string percent(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g%%", value);
+    return text;
+}
+
+}  // namespace
+
+std::vector<double> duty_points(double from, double to, double step)
+{
+    constexpr double lowest = 30, highest = 70;
+    constexpr int most = 401;
+    if (!std::isfinite(from) || !std::isfinite(to) || !std::isfinite(step))
+        throw ModelError("duty sweep settings must be numbers");
+    if (from < lowest || to > highest)
+        throw ModelError("duty sweep must lie within 30 to 70%");
+    if (from > to)
+        throw ModelError("duty sweep runs from a lower to a higher duty, not from " + percent(from) + " to "
+                         + percent(to));
+    if (!(step > 0))
+        throw ModelError("duty step must be above 0%");
+
+    // The span must be a whole number of steps to within rounding, so that the
+    // last point is the given upper duty
+    const double span = to - from;
+    const double steps = std::round(span / step);
+    if (std::fabs(steps * step - span) > 1e-9)
+        throw ModelError("duty step " + percent(step) + " does not divide " + percent(from) + " to " + percent(to)
+                         + " into whole steps");
+    if (steps + 1 > most)
+        throw ModelError("duty sweep of " + std::to_string(static_cast<long>(steps + 1)) + " points, at most "
+                         + std::to_string(most));
+
+    const int count = static_cast<int>(steps);
+    std::vector<double> duties;
+    for (int k = 0; k <= count; ++k)
+        duties.push_back(k == count ? to : from + k * step);
+    return duties;
+}
+
+DutySweep summarize_duty(const std::vector<DutyLock>& points)
+{
+    if (points.empty())
+        throw ModelError("duty sweep has no points");
+    DutySweep sweep{points, 0, 0.0};
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const DutyLock& point = points[k];
+        if (!(point.worst_dual > 0 && point.worst_single > 0 && std::isfinite(point.worst_dual)
+              && std::isfinite(point.worst_single)))
+            throw ModelError("duty sweep has no lock time at " + percent(point.duty_pct));
+        const DutyLock& worst = points[sweep.worst];
+        if (point.worst_dual > worst.worst_dual
+            || (point.worst_dual == worst.worst_dual && point.duty_pct < worst.duty_pct))
+            sweep.worst = k;
+        sweep.worst_single = std::max(sweep.worst_single, point.worst_single);
+    }
+    return sweep;
+}
+
+DutySweep run_duty_sweep(const Parameters& p, const std::vector<double>& duties)
+{
+    std::vector<DutyLock> points;
+    for (double duty : duties) {
+        LockSummary summary;
+        try {
+            summary = run_logic_lock(p, duty / 100);
+        } catch (const ModelError& error) {
+            throw ModelError("at " + percent(duty) + " duty, " + error.what());
+        }
+        points.push_back({duty, summary.worst_dual, summary.worst_single});
+    }
+    return summarize_duty(points);
 }
 
 // COLD START

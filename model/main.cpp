@@ -17,6 +17,7 @@ const char* const usage =
     "usage: samdip-model COMMAND [options]\n"
     "  linear    --params F [--tuning CSV --band B]\n"
     "  lock      --params F [--tuning CSV --band B] [--duty PCT]\n"
+    "  lock-duty --params F [--tuning CSV --band B] [--from PCT --to PCT --step PCT] [--out CSV]\n"
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
@@ -159,6 +160,43 @@ Report command_lock(const Options& options)
                 {"dual_speedup_pct", summary.speedup_pct},
                 {"lock_cases", static_cast<double>(summary.cases.size()), true},
                 {"ref_duty_pct", duty},
+            },
+            {}};
+}
+
+// The lock cases at every duty of the sweep, 40 to 60% in 0.5% steps by default
+Report command_lock_duty(const Options& options)
+{
+    auto setting = [&options](const std::string& key, double value) {
+        return options.has(key) ? options.number(key) : value;
+    };
+    const std::vector<double> duties = duty_points(setting("from", 40), setting("to", 60), setting("step", 0.5));
+    const Parameters p = corner_parameters(options);
+
+    // Opened first, so that a bad path fails before the sweep runs
+    std::ofstream file;
+    if (options.has("out"))
+        file = open_output(options.text("out"));
+
+    const DutySweep sweep = run_duty_sweep(p, duties);
+
+    if (options.has("out")) {
+        file << "duty_pct,lock_time_us,lock_time_single_us\n";
+        char line[96];
+        for (const DutyLock& point : sweep.points) {
+            std::snprintf(line, sizeof line, "%.6g,%.6f,%.6f\n", point.duty_pct, 1e6 * point.worst_dual,
+                          1e6 * point.worst_single);
+            file << line;
+        }
+        close_output(file, options.text("out"));
+    }
+
+    const DutyLock& worst = sweep.points[sweep.worst];
+    return {{
+                {"lock_time_duty_us", 1e6 * worst.worst_dual},
+                {"lock_time_duty_worst_pct", worst.duty_pct},
+                {"lock_time_duty_single_us", 1e6 * sweep.worst_single},
+                {"duty_points", static_cast<double>(sweep.points.size()), true},
             },
             {}};
 }
@@ -404,6 +442,7 @@ struct Command {
 const std::map<std::string, Command> commands = {
     {"linear", {{"params", "tuning", "band"}, command_linear}},
     {"lock", {{"params", "tuning", "band", "duty"}, command_lock}},
+    {"lock-duty", {{"params", "tuning", "band", "from", "to", "step", "out"}, command_lock_duty}},
     {"startup", {{"params", "out"}, command_startup}},
     {"step",
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",

@@ -859,6 +859,46 @@ void test_reference_duty()
     }
 }
 
+// DUTY SWEEP
+
+void test_duty_sweep()
+{
+    const std::vector<double> duties = duty_points(40, 60, 0.5);
+    check(duties.size() == 41 && duties.front() == 40 && duties[1] == 40.5 && duties[21] == 50.5 && duties.back() == 60,
+          "40 to 60% in 41 whole steps");
+    check(duty_points(47, 47, 0.5) == std::vector<double>{47}, "a sweep of one duty");
+    const std::vector<double> tenths = duty_points(40, 41, 0.1);
+    check(tenths.size() == 11 && tenths.back() == 41, "tenths end on the upper duty");
+
+    check_fails([] { duty_points(60, 40, 0.5); }, "lower to a higher", "sweep from above its end");
+    check_fails([] { duty_points(40, 60, 0); }, "above 0", "zero step");
+    check_fails([] { duty_points(40, 60, -0.5); }, "above 0", "negative step");
+    check_fails([] { duty_points(29.5, 60, 0.5); }, "30 to 70", "sweep below 30%");
+    check_fails([] { duty_points(40, 70.5, 0.5); }, "30 to 70", "sweep above 70%");
+    check_fails([] { duty_points(40, 60, 0.3); }, "whole steps", "step that does not divide the span");
+    check_fails([] { duty_points(40, 60, std::nan("")); }, "numbers", "step not a number");
+    check_fails([] { duty_points(30, 70, 0.05); }, "at most 401", "too many duties");
+
+    // Worst automatic lock and worst single-edge lock, unequal values in both orders
+    for (int flip = 0; flip < 2; ++flip) {
+        std::vector<DutyLock> points = {{45, 3e-6, 3.5e-6}, {50, 5e-6, 3.4e-6}, {55, 4e-6, 3.6e-6}};
+        std::vector<DutyLock> tied = {{45, 5e-6, 3e-6}, {50, 3e-6, 3e-6}, {55, 5e-6, 3e-6}};
+        if (flip) {
+            std::reverse(points.begin(), points.end());
+            std::reverse(tied.begin(), tied.end());
+        }
+        const DutySweep sweep = summarize_duty(points);
+        check(sweep.points[sweep.worst].duty_pct == 50 && sweep.points[sweep.worst].worst_dual == 5e-6
+                  && sweep.worst_single == 3.6e-6,
+              "worst duty and single-edge lock, order " + std::to_string(flip));
+        const DutySweep tie = summarize_duty(tied);
+        check(tie.points[tie.worst].duty_pct == 45, "lowest duty taken on a tie, order " + std::to_string(flip));
+    }
+    check_fails([] { summarize_duty({}); }, "no points", "empty sweep");
+    check_fails([] { summarize_duty({{45, 3e-6, 3e-6}, {50, 0.0, 3e-6}}); }, "no lock time at 50%", "sweep without a lock");
+    check_fails([] { summarize_duty({{45, 3e-6, std::nan("")}}); }, "no lock time at 45%", "sweep with a lost value");
+}
+
 // ENGINE IN STEPS
 
 void test_engine_steps()
@@ -1209,6 +1249,17 @@ double figure(const std::string& out, const std::string& name)
     return std::nan("");
 }
 
+// A figure's value as printed
+std::string printed(const std::string& out, const std::string& name)
+{
+    std::istringstream lines(out);
+    std::string line;
+    while (std::getline(lines, line))
+        if (line.rfind(name + " = ", 0) == 0)
+            return line.substr(name.size() + 3);
+    return "";
+}
+
 void test_command_line(const std::string& binary, const std::string& cases)
 {
     const std::string tool = binary + " ";
@@ -1329,6 +1380,46 @@ void test_command_line(const std::string& binary, const std::string& cases)
               && figure(forty.out, "lock_time_us") != figure(lock.out, "lock_time_us"),
           "cli lock through the logic at 40% duty");
 
+    // A sweep of one duty prints the lock command's figure, and the CSV of two holds
+    // its worst and both lines of the lock command
+    const Run one_duty = run(tool + "lock-duty" + params + " --from 50 --to 50 --step 0.5");
+    check(one_duty.status == 0 && !printed(lock.out, "lock_time_us").empty()
+              && printed(one_duty.out, "lock_time_duty_us") == printed(lock.out, "lock_time_us")
+              && figure(one_duty.out, "lock_time_duty_worst_pct") == 50 && figure(one_duty.out, "duty_points") == 1,
+          "cli lock-duty at 50% alone gives the lock time of lock");
+
+    const std::string swept = "/tmp/samdip_model_duty_" + std::to_string(getpid()) + ".csv";
+    const Run two_duties = run(tool + "lock-duty" + params + " --from 49.5 --to 50 --step 0.5 --out " + swept);
+    std::ifstream duty_table(swept);
+    std::string duty_header;
+    std::getline(duty_table, duty_header);
+    std::vector<std::vector<double>> duty_rows;
+    for (std::string line; std::getline(duty_table, line);) {
+        std::vector<double> row;
+        std::istringstream cells(line);
+        for (std::string cell; std::getline(cells, cell, ',');)
+            row.push_back(std::stod(cell));
+        duty_rows.push_back(row);
+    }
+    std::remove(swept.c_str());
+    const bool two_rows = duty_rows.size() == 2 && duty_rows[0].size() == 3 && duty_rows[1].size() == 3;
+    check(two_duties.status == 0 && duty_header == "duty_pct,lock_time_us,lock_time_single_us" && two_rows
+              && figure(two_duties.out, "duty_points") == 2,
+          "cli lock-duty table of two duties");
+    if (two_rows) {
+        check(duty_rows[0][0] == 49.5 && duty_rows[1][0] == 50, "cli lock-duty rows in duty order");
+        check_near(duty_rows[1][1], figure(lock.out, "lock_time_us"), 1e-6, "cli lock-duty row at 50% as lock");
+        check_near(duty_rows[1][2], figure(lock.out, "lock_time_single_us"), 1e-6, "cli lock-duty single at 50% as lock");
+        const int worse = duty_rows[1][1] > duty_rows[0][1] ? 1 : 0;
+        check_near(figure(two_duties.out, "lock_time_duty_us"), duty_rows[worse][1], 1e-6, "cli lock-duty worst of its rows");
+        check(figure(two_duties.out, "lock_time_duty_worst_pct") == duty_rows[worse][0], "cli lock-duty duty of the worst row");
+        check_near(figure(two_duties.out, "lock_time_duty_single_us"), std::max(duty_rows[0][2], duty_rows[1][2]), 1e-6,
+                   "cli lock-duty worst single-edge row");
+    }
+    const Run uneven = run("((" + tool + "lock-duty" + params + " --step 0.3) 2>&1)");
+    check(uneven.status == 2 && uneven.out.find("whole steps") != std::string::npos,
+          "cli lock-duty names a step that does not divide the span");
+
     const std::string record = "/tmp/samdip_model_startup_" + std::to_string(getpid()) + ".csv";
     const Run startup = run(tool + "startup" + params + " --out " + record);
     std::ifstream started(record);
@@ -1367,6 +1458,16 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params + " --out /tmp/x.csv --compared abc", "garbled compared edge"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
+        {"lock-duty" + params + " --from 60 --to 40", "duty sweep downwards"},
+        {"lock-duty" + params + " --step 0", "zero duty step"},
+        {"lock-duty" + params + " --step -0.5", "negative duty step"},
+        {"lock-duty" + params + " --from 25", "duty sweep below 30%"},
+        {"lock-duty" + params + " --to 75", "duty sweep above 70%"},
+        {"lock-duty" + params + " --step 0.3", "duty step not dividing the span"},
+        {"lock-duty" + params + " --from forty", "duty sweep start not a number"},
+        {"lock-duty" + params + " --duty 50", "lock-duty with --duty"},
+        {"lock-duty --params " + cases + "/garbled.params", "duty sweep on garbled parameters"},
+        {"lock-duty" + params + " --out /no/such/folder/x.csv", "duty table unwritable"},
         {"transmogrify" + params, "unknown subcommand"},
         {"startup --params " + cases + "/garbled.params", "startup on garbled parameters"},
         {"startup" + params + " --out /no/such/folder/x.csv", "startup record unwritable"},
@@ -1402,6 +1503,7 @@ int main(int argc, char** argv)
         {"false lock", test_false_lock},
         {"lock time", test_lock_time},
         {"reference duty", test_reference_duty},
+        {"duty sweep", test_duty_sweep},
         {"reference cases", test_reference_cases},
         {"jitter", test_jitter},
         {"engine steps", test_engine_steps},
