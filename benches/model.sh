@@ -35,6 +35,11 @@ echo "model: loop model at $SIGNOFF_CORNER" >&2
 "$model" linear --params "$params" "${tuning[@]}" || fail "samdip-model linear failed on $params"
 "$model" lock --params "$params" "${tuning[@]}" || fail "samdip-model lock failed on $params"
 
+# DUTY SWEEP
+# The lock cases again at every reference duty from 40 to 60%, about 9 s of CPU
+"$model" lock-duty --params "$params" "${tuning[@]}" --out "$run/lock_duty.csv" \
+    || fail "samdip-model lock-duty failed on $params"
+
 # JITTER
 if [ -n "$sources" ]; then
     echo "model: jitter at $SIGNOFF_CORNER" >&2
