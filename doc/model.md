@@ -4,7 +4,7 @@ The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command
 
 ## Parameters
 
-A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, with three exceptions. `pump_gain_width_s` may be left out. The band table (`vco_v0_v` to `vco_v2_v` and every `band<b>_f<k>_hz`) may be left out as a whole but not in part. `linear`, `lock` and `jitter` then need the operating band's measured table (`--tuning` and `--band`), `step` needs `--band`, `--trim` and `--tuning`, and `startup` and `bench`, which search every band, refuse the file. `cvar_f` may be left out for a `step` given `--cvar`, and every other command refuses a file without it. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
+A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, with three exceptions. `pump_gain_width_s` may be left out. The band table (`vco_v0_v` to `vco_v2_v` and every `band<b>_f<k>_hz`) may be left out as a whole but not in part. `linear`, `lock`, `lock-duty` and `jitter` then need the operating band's measured table (`--tuning` and `--band`), `step` needs `--band`, `--trim` and `--tuning`, and `startup` and `bench`, which search every band, refuse the file. `cvar_f` may be left out for a `step` given `--cvar`, and every other command refuses a file without it. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -31,7 +31,7 @@ Each band's tuning curve is linear between its three points and extended along i
 
 ## Characterisation
 
-The model bench (`benches/model.sh`) writes the parameter file of its corner from block runs at that corner (`benches/model/characterise.sh`). It then runs `linear` and `lock` on it, and `jitter` at tt and ss_hot, each with the pump bench's tuning table of its band (`--tuning` and `--band`).
+The model bench (`benches/model.sh`) writes the parameter file of its corner from block runs at that corner (`benches/model/characterise.sh`). It then runs `linear`, `lock` and `lock-duty` on it, and `jitter` at tt and ss_hot, each with the pump bench's tuning table of its band (`--tuning` and `--band`).
 
 | Run | Gives |
 |---|---|
@@ -97,6 +97,10 @@ The phase error of a cycle is the nearest `fbclk` rising edge less the reference
 The reference runs at 50% duty in every scenario unless a duty is given. The lock cases, through the built-in sequencer or through the logic, take one as a fraction of the period. `samdip-model lock --duty PCT` runs the cases through the logic at that duty, in percent from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before.
 
 Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so a sequencer that waits for quiet cycles never leaves ACQ (DR17). The built-in sequencer therefore makes the logic's switch: 256 reference cycles in a row with `far` high in dual mode and 512 ± 1 feedback edges over them end dual mode, and ACQ finishes on the rising edge. The tests check that the automatic lock reaches tracking at 40% and 60%.
+
+`samdip-model lock-duty` runs the 32 cases of `lock` at every duty from 40 to 60% in 0.5% steps, 41 duties counted as whole steps from the lower end. It prints `lock_time_duty_us`, the worst automatic lock over all duties, and `lock_time_duty_worst_pct`, the duty where it falls (the lowest duty on a tie), with `lock_time_duty_single_us`, the worst single-edge lock, and `duty_points`. `--from`, `--to` and `--step` give another range within 30 to 70%. A falling range, a step not above zero or not dividing the span into whole steps, and a sweep of more than 401 duties are refused before anything runs. With `--out` the command writes `duty_pct,lock_time_us,lock_time_single_us`, one line per duty. We sweep in small steps because the lock time can jump between neighbouring duties, as at 50%, and a coarse table hides both the jump and the worst cases between its points (the design review, DR21).
+
+The model bench runs the sweep at its corner after `lock`, on the same parameters and tuning table, and keeps `lock_duty.csv` in its run folder. The `lock_time_duty` row holds `lock_time_duty_us` to 5 µs. `make duty-table` runs the sweep on `tt.params`, `ss_hot.params` and `ff_cold.params` and writes `doc/duty_table.md`, the datasheet's table of every duty at the three corners with the worst of each, through `tools/duty_table.py`.
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
@@ -193,6 +197,7 @@ On `slow.params` the automatic mode is slower than the single-edge one, and over
 |---|---|
 | `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
 | `lock --params F [--duty PCT]` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases`, `ref_duty_pct` |
+| `lock-duty --params F [--from PCT --to PCT --step PCT] [--out CSV]` | `lock_time_duty_us`, `lock_time_duty_worst_pct`, `lock_time_duty_single_us`, `duty_points` |
 | `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
 | `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]` | `band`, `trim`, `kvco_mhz_per_v`, `c_vctrl_pf`, `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
 | `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
