@@ -21,11 +21,12 @@ LOGIC_BENCH := $(BUILD)/bin/logic-bench
 LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
 LOGIC_PARAMS ?= $(addprefix tests/cases/model/,tt.params ss_hot.params ff_cold.params slow.params fast.params)
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
+WATCH_TB := $(BUILD)/obj/logic/ref_watch_tb.vvp
 
 # Icarus names every always_comb with a constant part select; the notes are harmless
 ICARUS_NOISE := sorry: constant selects in always_\* processes
 
-.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-test logic-sweep test-logic
+.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-watch logic-test logic-sweep test-logic
 
 ctrl-lib: $(CTRL_LIB)
 
@@ -61,6 +62,18 @@ logic-reset: $(RESET_TB)
 	$(VVP) -n $(RESET_TB) | tee $(BUILD)/obj/logic/reset.log
 	grep -q "^reset_unknowns = 0$$" $(BUILD)/obj/logic/reset.log
 
+# The reference watchdog alone, with the sequencer's hold modelled in the bench
+$(WATCH_TB): benches/logic/ref_watch_tb.sv rtl/samdip_ref_watch.sv rtl/samdip_sync.sv
+	@mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $@ -s ref_watch_tb $^ 2> $(WATCH_TB).log \
+		|| { cat $(WATCH_TB).log; exit 1; }
+	@cat $(WATCH_TB).log
+
+logic-watch: $(WATCH_TB)
+	$(VVP) -n $(WATCH_TB) > $(BUILD)/obj/logic/ref_watch.log 2>&1; status=$$?; \
+		cat $(BUILD)/obj/logic/ref_watch.log; \
+		[ $$status -eq 0 ] && grep -q "^failures = 0$$" $(BUILD)/obj/logic/ref_watch.log
+
 $(BUILD)/obj/logic/%.o: benches/logic/%.cpp benches/logic/harness.hpp benches/logic/plant.hpp model/model.hpp model/logic.hpp
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) -Imodel -c $< -o $@
@@ -76,4 +89,4 @@ logic-test: $(LOGIC_BENCH)
 logic-sweep: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) --dense $(LOGIC_PARAMS)
 
-test-logic: logic-lint logic-synth logic-reset logic-test
+test-logic: logic-lint logic-synth logic-reset logic-watch logic-test
