@@ -81,7 +81,7 @@ At 44 and 56% the lock time is longer than at 40 and 60% because the 0.3 ns offs
 
 ## Stopped clocks
 
-A watchdog on `fbclk` sees a toggle flop of the reference through a two-flop synchroniser clocked on the falling edge of `fbclk`. In lock the rising edge of `fbclk` sits on the reference's rising edge, where the toggle changes, so the falling edge samples half a period away from it. Three samples in a row without a change set the watchdog's flop, `ref_lost`. A running reference changes the toggle once a period, so with `fbclk` up to twice the reference rate at most two samples see one value, and a sample that resolves late adds one more. Two in a row is the most a running reference can leave, which covers the 20% fast `fbclk` of BAND at the top of a band with margin.
+A watchdog on `fbclk` sees a toggle flop of the reference through two two-flop synchronisers, one clocked on each edge of `fbclk`. A feedback cycle is quiet when neither synchroniser saw the toggle change, and three quiet cycles in a row set the watchdog's flop, `ref_lost`. Away from lock, a BAND trial or the ACQ preset can leave `fbclk` within about 5·10⁻⁵ of the reference rate, and one of its edges then dwells on the toggle's edge for many cycles. Its samples resolve early or late at random, and an early sample followed by a late one, or the reverse, shows no change, which tripped the watchdog with the reference running when it sampled on the falling edge alone (the design review, DR23). The other edge is half a feedback period away and sees every change. With `fbclk` up to twice the reference rate it sees each toggle value at most twice, so a running reference leaves at most one quiet cycle in a row. This covers the 20% fast `fbclk` of BAND at the top of a band with margin. The count runs on the falling edge, and the falling synchroniser always reports the last change, so the rising one does not add to the latency below. `make logic-watch`, which `make test` runs, checks the watchdog alone in Icarus with each `fbclk` edge held on the toggle's edge.
 
 `ref_lost` clears `locked` and `pump_en` at once through an AND with the sequencer's flops, and `pump_en` 0 resets both detectors without a reference edge. These two outputs are the only ones that are not flops. The latency is 55 ns from the last reference rising edge in lock, or 45 ns from the first rising edge that fails to come. The DN pulse that runs until then moves C1, after which vctrl holds on C1.
 
