@@ -21,6 +21,7 @@ test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/loop/test_cvar.sh
 	bash benches/loop/test_lift.sh
+	bash benches/loop/test_record_end.sh
 	bash benches/jitter/test_checks.sh
 	bash tests/test_divq_compare.sh
 	bash benches/test_run_cpu.sh
