@@ -26,6 +26,7 @@ top=${LOOP_TOP:-$root/analog/samdip_top.spice}
 extra=${LOOP_EXTRA:-}
 band=${LOOP_BAND:-}
 template=$root/benches/loop/loop.sp
+record_end=$root/benches/loop/record_end.awk
 levels="0.25 0.39 0.47 0.56 0.70"
 
 fail() {
@@ -76,11 +77,8 @@ finish() {
     wait "${running[$name]}" || status=$?
     unset "running[$name]"
     [ "$status" -eq 0 ] || fail "ngspice stopped on $name, see $dir/$name.log"
-    if [ -n "$stop" ]; then
-        [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
-        tail -n 1 "$record" | awk -v stop="$stop" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
-            || fail "$name ended early, see $dir/$name.log"
-    fi
+    [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
+    awk -v stop="$stop" -f "$record_end" "$record" || fail "$name ended early, see $dir/$name.log"
 }
 
 simulate() {
@@ -211,8 +209,8 @@ paused_loop() {
     local stimulus=(awk -v mode=loop "${settings[@]}" -v stop="$stop" -f "$root/benches/loop/stimulus.awk")
     {
         echo 'set -euo pipefail'
-        printf '%q ' tail -n 1 "$dir/$name-prerun.dat"
-        printf '| awk -v stop=%q %q\n' "$prerun_stop" '{ exit !($1 >= 0.999 * stop) }'
+        printf '%q ' awk -v stop="$prerun_stop" -f "$record_end" "$dir/$name-prerun.dat"
+        echo
         printf '%q ' "$measure" phase --file "$dir/$name-prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' \
             --out "$dir/$name-prerun_edges.csv"
         echo
@@ -315,15 +313,15 @@ start_characterisation() {
 # alone, one deck a band, the decks of each step side by side
 source "$root/benches/bracket.sh"
 search_bands() {
-    local b freq
+    local b freq stop=16e-9
     for b in "$@"; do
-        oscillator "bands-$b" bands "$b" 0.47
+        oscillator "bands-$b" bands "$b" 0.47 "$stop"
     done
     for b in "$@"; do
-        finish "bands-$b" ""
+        finish "bands-$b" "$stop" "$dir/bands/band-$b-0.47.dat"
     done
     for b in "$@"; do
-        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9) || exit 1
+        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 "$stop") || exit 1
         echo "$b,$freq" >> "$dir/bands.csv"
     done
 }

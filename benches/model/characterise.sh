@@ -99,7 +99,7 @@ if [ -z "$step" ]; then
             -e 's|^\( *\)tran .*|&\n\1rusage tranpoints|' "$root/benches/loop/bands.sp" > "$varactor/$kind.sp"
         { time (cd "$varactor" && SPICE_USERINIT_DIR=$varactor ngspice -b "$kind.sp" > "$kind.log" 2>&1); } \
             2> "$varactor/$kind.cpu" || fail "ngspice failed on $varactor/$kind.sp"
-        tail -n 1 "$varactor/$kind/band-$varactor_band-$level.dat" 2> /dev/null | awk '{ exit !($1 >= 0.999 * 26e-9) }' \
+        awk -v stop=26e-9 -f "$root/benches/loop/record_end.awk" "$varactor/$kind/band-$varactor_band-$level.dat" \
             || fail "the $kind varactor run ended early, see $varactor/$kind.log"
     done
     cvar=$(awk -v step_at=14e-9 -v settle=20e-9 -v from=9e-9 -f "$root/benches/loop/cvar.awk" \
