@@ -424,19 +424,21 @@ start_characterisation
 # TEN CYCLES ON TRANSISTORS
 # The whole deck in tracking, with the reference 200 ps early. It must count 32
 # oscillator cycles in every feedback cycle and, within ten reference cycles, pull
-# the error toward zero by a fifth of it or more.
-# It starts from the control voltage where the tuning curve gives 3.2 GHz rather than
-# from the settling run's, so that the two runs go side by side. The settling run's
-# oscillator is that same curve, and both voltages are printed.
+# the error toward zero, against the open-loop drift, by a fifth of it or more.
+# C1's zero node starts at the control voltage where the tuning curve gives 3.2 GHz
+# (check_start_vctrl_v), and vctrl a lift below it, from the lift run below. That
+# voltage is known before the settling run ends, so the two runs go side by side.
+# The settling run's oscillator is the same curve, and its settled vctrl is printed
+# beside it (settled_vctrl_v).
 check_start=$(awk -v level="$lock_level" -v vdd="$vdd" 'BEGIN { printf "%.6f", level * vdd }')
 echo "check_start_vctrl_v = $check_start"
 
 # LIFT RUN
 # When the tank starts, the varactors lift vctrl by about 43 mV, and the lift drains
-# into C1 with about 38 ns (tt). A 10 ns run of the whole deck from the control
-# voltage, pump off, gives the lift, and the ten-cycle run then starts vctrl that
-# much below C1's zero node, so that the lift leaves the two together and little is
-# left to drain while the edges are fitted.
+# into C1 with about 38 ns (tt). A 10 ns run of the whole deck with vctrl and C1's
+# zero node both at check_start, pump off, gives the lift. The ten-cycle run then
+# starts vctrl that much below the zero node, so that the lift brings the two
+# together and little is left to drain while the edges are fitted.
 lift_run() {
     awk -v mode=prerun -v vdd="$vdd" -v band="$band" -v trim="$trim" -v start=track \
         -f "$root/benches/loop/stimulus.awk" /dev/null > "$dir/stimulus-check-lift.spice"
@@ -455,8 +457,9 @@ lift_run() {
 }
 
 # The pre-run is the first 70 ns of the run itself, which pauses there for the
-# edge fit from 30 ns. The release, the reference and the end follow it, and the
-# tenth compared edge falls before 206 ns.
+# edge fit from 30 ns. The reference, the release and the end follow it. The first
+# compared edge falls between 95 and 105 ns, so the tenth reference cycle after it
+# ends before 206 ns, inside the 210 ns run.
 # The lift run and the ten-cycle run go in a subshell with a list of decks of its
 # own, which it stops when the bench stops it.
 (
