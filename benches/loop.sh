@@ -427,7 +427,8 @@ start_characterisation
 # the error toward zero, against the open-loop drift, by a fifth of it or more.
 # C1's zero node starts at the control voltage where the tuning curve gives 3.2 GHz
 # (check_start_vctrl_v), and vctrl a lift below it, from the lift run below. That
-# voltage is known before the settling run ends, so the two runs go side by side.
+# voltage comes from the tuning runs, so the run does not wait for the settling
+# run and the two go side by side.
 # The settling run's oscillator is the same curve, and its settled vctrl is printed
 # beside it (settled_vctrl_v).
 check_start=$(awk -v level="$lock_level" -v vdd="$vdd" 'BEGIN { printf "%.6f", level * vdd }')

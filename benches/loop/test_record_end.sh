@@ -5,12 +5,12 @@ work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
 failures=0
 
-# Records like the oscillator decks': a header, then time from 8 ns to the end (s)
+# Records in the form ngspice writes: a header, then time up to the end (s)
 record() {
     awk -v end="$1" 'BEGIN {
         print "time v(outp) v(outn)"
         for (k = 0; k <= 400; k++) {
-            t = 8e-9 + k * (end - 8e-9) / 400
+            t = k * end / 400
             printf " %.9e  %.6f  %.6f\n", t, 0.6 * sin(k), -0.6 * sin(k)
         }
     }'
