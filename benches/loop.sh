@@ -26,6 +26,7 @@ top=${LOOP_TOP:-$root/analog/samdip_top.spice}
 extra=${LOOP_EXTRA:-}
 band=${LOOP_BAND:-}
 template=$root/benches/loop/loop.sp
+record_end=$root/benches/loop/record_end.awk
 levels="0.25 0.39 0.47 0.56 0.70"
 
 fail() {
@@ -76,11 +77,8 @@ finish() {
     wait "${running[$name]}" || status=$?
     unset "running[$name]"
     [ "$status" -eq 0 ] || fail "ngspice stopped on $name, see $dir/$name.log"
-    if [ -n "$stop" ]; then
-        [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
-        tail -n 1 "$record" | awk -v stop="$stop" '{ exit !($1 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ && $1 + 0 >= 0.999 * stop) }' \
-            || fail "$name ended early, see $dir/$name.log"
-    fi
+    [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
+    awk -v stop="$stop" -f "$record_end" "$record" || fail "$name ended early, see $dir/$name.log"
 }
 
 simulate() {
@@ -211,8 +209,8 @@ paused_loop() {
     local stimulus=(awk -v mode=loop "${settings[@]}" -v stop="$stop" -f "$root/benches/loop/stimulus.awk")
     {
         echo 'set -euo pipefail'
-        printf '%q ' tail -n 1 "$dir/$name-prerun.dat"
-        printf '| awk -v stop=%q %q\n' "$prerun_stop" '{ exit !($1 >= 0.999 * stop) }'
+        printf '%q ' awk -v stop="$prerun_stop" -f "$record_end" "$dir/$name-prerun.dat"
+        echo
         printf '%q ' "$measure" phase --file "$dir/$name-prerun.dat" --ref 'v(fbclk)' --fb 'v(fbclk)' \
             --out "$dir/$name-prerun_edges.csv"
         echo
@@ -315,15 +313,15 @@ start_characterisation() {
 # alone, one deck a band, the decks of each step side by side
 source "$root/benches/bracket.sh"
 search_bands() {
-    local b freq
+    local b freq stop=16e-9
     for b in "$@"; do
-        oscillator "bands-$b" bands "$b" 0.47
+        oscillator "bands-$b" bands "$b" 0.47 "$stop"
     done
     for b in "$@"; do
-        finish "bands-$b" ""
+        finish "bands-$b" "$stop" "$dir/bands/band-$b-0.47.dat"
     done
     for b in "$@"; do
-        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 16e-9) || exit 1
+        freq=$(band_frequency "$dir/bands/band-$b-0.47.dat" 10e-9 "$stop") || exit 1
         echo "$b,$freq" >> "$dir/bands.csv"
     done
 }
@@ -426,19 +424,22 @@ start_characterisation
 # TEN CYCLES ON TRANSISTORS
 # The whole deck in tracking, with the reference 200 ps early. It must count 32
 # oscillator cycles in every feedback cycle and, within ten reference cycles, pull
-# the error toward zero by a fifth of it or more.
-# It starts from the control voltage where the tuning curve gives 3.2 GHz rather than
-# from the settling run's, so that the two runs go side by side. The settling run's
-# oscillator is that same curve, and both voltages are printed.
+# the error toward zero, against the open-loop drift, by a fifth of it or more.
+# C1's zero node starts at the control voltage where the tuning curve gives 3.2 GHz
+# (check_start_vctrl_v), and vctrl a lift below it, from the lift run below. That
+# voltage comes from the tuning runs, so the run does not wait for the settling
+# run and the two go side by side.
+# The settling run's oscillator is the same curve, and its settled vctrl is printed
+# beside it (settled_vctrl_v).
 check_start=$(awk -v level="$lock_level" -v vdd="$vdd" 'BEGIN { printf "%.6f", level * vdd }')
 echo "check_start_vctrl_v = $check_start"
 
 # LIFT RUN
 # When the tank starts, the varactors lift vctrl by about 43 mV, and the lift drains
-# into C1 with about 38 ns (tt). A 10 ns run of the whole deck from the control
-# voltage, pump off, gives the lift, and the ten-cycle run then starts vctrl that
-# much below C1's zero node, so that the lift leaves the two together and little is
-# left to drain while the edges are fitted.
+# into C1 with about 38 ns (tt). A 10 ns run of the whole deck with vctrl and C1's
+# zero node both at check_start, pump off, gives the lift. The ten-cycle run then
+# starts vctrl that much below the zero node, so that the lift brings the two
+# together and little is left to drain while the edges are fitted.
 lift_run() {
     awk -v mode=prerun -v vdd="$vdd" -v band="$band" -v trim="$trim" -v start=track \
         -f "$root/benches/loop/stimulus.awk" /dev/null > "$dir/stimulus-check-lift.spice"
@@ -457,8 +458,9 @@ lift_run() {
 }
 
 # The pre-run is the first 70 ns of the run itself, which pauses there for the
-# edge fit from 30 ns. The release, the reference and the end follow it, and the
-# tenth compared edge falls before 206 ns.
+# edge fit from 30 ns. The reference, the release and the end follow it. The first
+# compared edge falls between 95 and 105 ns, so the tenth reference cycle after it
+# ends before 206 ns, inside the 210 ns run.
 # The lift run and the ten-cycle run go in a subshell with a list of decks of its
 # own, which it stops when the bench stops it.
 (
