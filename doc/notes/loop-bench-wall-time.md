@@ -11,7 +11,7 @@ The bench ran its simulations one after another, although most of them do not de
 ## Fix
 
 - The band search runs as four decks of four bands, the tuning runs as five decks of one level, and the varactor runs as two decks, all side by side. Each deck is the same as before, so the measured frequencies and `cvar_pf` are unchanged.
-- The ten-cycle run (pre-run and run) starts beside the settling run. vctrl and C1 start at the control voltage where the tuning curve gives 3.2 GHz, which the varactor runs already use. The settling run's fitted oscillator is that same curve, so its settled vctrl comes within a millivolt of it. The bench prints both, `check_start_vctrl_v` and `settled_vctrl_v`.
+- The ten-cycle run (pre-run and run) starts beside the settling run. C1's zero node starts at the control voltage where the tuning curve gives 3.2 GHz, which the varactor runs already use, and vctrl starts lower by the varactors' lift from the lift run (see the note on the lift). The settling run's fitted oscillator is that same curve, so its settled vctrl comes within a millivolt of it. The bench prints both, `check_start_vctrl_v` and `settled_vctrl_v`.
 - Every deck runs in the background and is waited on by its process id. A failed deck stops the bench, and the bench stops every deck still running, including those of the ten-cycle run, which goes in a subshell of its own.
 
 At its peak, during the tuning runs, the bench runs six ngspice processes a corner, its five tuning decks and one of the characterisation.

@@ -35,4 +35,4 @@ We did not rerun the older design, so we cannot say which change removed the 0.1
 
 ## Kept
 
-- The bench now checks that each tuning and varactor record reaches its stop time, since a run that ended early would otherwise still give a frequency or a capacitance over what it has.
+- The bench now checks that each band-search, tuning and varactor record reaches its stop time, since a run that ended early would otherwise still give a frequency or a capacitance over what it has.
