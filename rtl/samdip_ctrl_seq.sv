@@ -89,6 +89,16 @@ module samdip_ctrl_seq (
     return result;
   endfunction
 
+  // BAND RECOUNT
+  // A count of 256 cycles is the true count rounded either way, so a count of exactly 512
+  // can come from a band up to one half cycle (0.2 step) either side of 3.2 GHz, and a miss
+  // of exactly BAND_MISS can lie either side of the FAIL threshold. Such a band is counted
+  // again over 2048 cycles, where a half cycle is 0.78 MHz.
+  localparam logic [2:0]  RECOUNT_STEP       = 3'd5;
+  localparam logic [12:0] RECOUNT_WINDOW_END = 13'd2047;
+  localparam logic [15:0] RECOUNT_TARGET     = 16'd4096;
+  localparam logic [15:0] RECOUNT_MISS       = 16'd40;   // BAND_MISS on the recount's scale
+
   // STATE REGISTERS
   logic        settling, settling_n;
   logic [2:0]  state_n;
@@ -125,7 +135,8 @@ module samdip_ctrl_seq (
   always_comb begin
     case (state)
       BIAS:    timer_end = BIAS_END;
-      BAND:    timer_end = settling ? BAND_SETTLE_END : BAND_WINDOW_END;
+      BAND:    timer_end = settling ? BAND_SETTLE_END
+                         : (step == RECOUNT_STEP) ? RECOUNT_WINDOW_END : BAND_WINDOW_END;
       KCAL:    timer_end = settling ? KCAL_SETTLE_END : KCAL_WINDOW_END;
       ACQ:     timer_end = ACQ_TIMEOUT_END;
       TRACK:   timer_end = TRACK_WINDOW_END;
@@ -136,7 +147,8 @@ module samdip_ctrl_seq (
     count_wide = {1'b0, count} + ((state == ACQ) ? 16'd1 : {12'd0, edges});
     count_sum  = count_wide[15] ? 15'h7fff : count_wide[14:0];
 
-    offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET : BAND_TARGET);
+    offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET
+                                       : (state == BAND && step == RECOUNT_STEP) ? RECOUNT_TARGET : BAND_TARGET);
     error_wide = offset[15] ? -offset : offset;
     too_fast   = !offset[15] && (offset != 16'd0);
     at_or_above = !offset[15];
@@ -259,7 +271,17 @@ module samdip_ctrl_seq (
           end
         end else begin
           count_n = count_sum;
-          if (timer_done) begin
+          if (timer_done && step == RECOUNT_STEP) begin
+            // A band recounted for its 512 that falls below 3.2 GHz gives way to the next
+            // faster band. That band's count was not kept, so KCAL's counts choose the ACQ
+            // preset level. A band recounted for its miss fails beyond RECOUNT_MISS.
+            if (best_error == 8'd0 && !at_or_above && band_cal != 4'd0) begin
+              band_cal_n   = band_cal - 4'd1;
+              best_error_n = 8'hff;
+            end
+            enter   = 1'b1;
+            state_n = (best_error != 8'd0 && error_wide > RECOUNT_MISS) ? FAIL : trim_override ? ACQ : KCAL;
+          end else if (timer_done) begin
             best_band_n  = final_band;
             best_error_n = final_error;
             if (above_better) begin
@@ -281,8 +303,15 @@ module samdip_ctrl_seq (
               band_cal_n   = chosen_band;
               best_error_n = chosen_error;
               near_level_n = MID;
-              enter        = 1'b1;
-              state_n      = (final_error > BAND_MISS) ? FAIL : trim_override ? ACQ : KCAL;
+              // Only band 0 or 15 can be the nearest and miss by BAND_MISS, since a band step
+              // (under 7 half cycles) is less than twice BAND_MISS, so the band recounted for
+              // its miss is the nearest.
+              if (chosen_error == 8'd0 || final_error == BAND_MISS) begin
+                step_n = RECOUNT_STEP;
+              end else begin
+                enter   = 1'b1;
+                state_n = (final_error > BAND_MISS) ? FAIL : trim_override ? ACQ : KCAL;
+              end
             end
           end
         end

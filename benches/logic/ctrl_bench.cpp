@@ -1,7 +1,9 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdlib>
 #include <cstdio>
 #include <functional>
+#include <limits>
 #include <string>
 #include <vector>
 
@@ -33,6 +35,7 @@ std::string format(const char* pattern, double a, double b = 0.0, double c = 0.0
 // CONSTANTS OF THE SEQUENCE, IN REFERENCE CYCLES
 constexpr long bias_cycles = 200;
 constexpr long band_cycles = 5 * (50 + 256);
+constexpr long band_recount = 50 + 2048;
 constexpr long kcal_cycles = 2 * (256 + 8192);
 constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
@@ -104,7 +107,8 @@ void cold_start(const Parameters& p)
 
     const std::string on = " on " + p.corner;
     check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles" + on);
-    check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles" + on);
+    check(harness.time_in(BAND) == band_cycles || harness.time_in(BAND) == band_cycles + band_recount,
+          "BAND lasts 1530 cycles, or 3628 with the recount" + on);
     check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 16896 cycles" + on);
     check(harness.time_in(ACQ) >= acq_preset + quiet_default && harness.time_in(ACQ) < acq_limit,
           "ACQ lasts from 576 to 1999 cycles" + on);
@@ -145,7 +149,7 @@ void kcal_sweep(const Parameters& base, bool dense)
             ++index;
             harness.reset();
             harness.write(CTRL, 0x01);
-            const bool reached = harness.run_until(ACQ, 20000);
+            const bool reached = harness.run_until(ACQ, 21000);
             const int band = harness.controls().band;
             const int trim = harness.controls().trim;
             const double ratio = gain_ratio(p, band, trim);
@@ -181,7 +185,7 @@ void cal_fail_gain(const Parameters& base)
     Harness harness(shifted(scaled(base, 60e6, 1.80), 10e6));
     harness.reset();
     harness.write(CTRL, 0x01);
-    check(harness.run_until(FAIL, 20000), "KCAL ends in FAIL");
+    check(harness.run_until(FAIL, 21000), "KCAL ends in FAIL");
     check(harness.time_in(KCAL) == kcal_cycles, "after the whole of KCAL");
     std::printf("  KCAL %d half cycles, trim %d\n", harness.read(KCAL_REG), harness.controls().trim);
     safe_state(harness);
@@ -198,6 +202,117 @@ void cal_fail_band(const Parameters& base)
     check(harness.entered(KCAL) < 0, "KCAL never runs");
     check(harness.controls().band == 15, "band 15, the slowest, kept");
     safe_state(harness);
+}
+
+// NO BAND WITHIN THE CONTROL WINDOW
+// The shift is taken from the file's band table. Band 15 at its lowest point in the window
+// (0.5 to 1.2 V) is moved 20 MHz above 3.2 GHz, so every band is too fast at every control
+// voltage. The other way, band 0 at its highest point is moved 20 MHz below. Either way the
+// nearest band misses 3.2 GHz at the mid preset by far more than a step.
+void cal_fail_window(const Parameters& base)
+{
+    for (const bool fast : {true, false}) {
+        ++cases;
+        const int edge = fast ? samdip::band_count - 1 : 0;
+        const samdip::TuningCurve curve = samdip::band_curve(base, edge);
+        const double lowest = std::min({curve.at(0.5), curve.at(base.vco_v[1]), curve.at(1.2)});
+        const double highest = std::max({curve.at(0.5), curve.at(base.vco_v[1]), curve.at(1.2)});
+        const double shift = fast ? samdip::band_target_hz + 20e6 - lowest : samdip::band_target_hz - 20e6 - highest;
+        std::printf("case cal_fail_all_%s: every band %+.1f MHz, band %d at %.4f to %.4f GHz in the window\n",
+                    fast ? "fast" : "slow", shift / 1e6, edge, (lowest + shift) / 1e9, (highest + shift) / 1e9);
+        Harness harness(shifted(base, shift));
+        harness.reset();
+        harness.write(CTRL, 0x01);
+        check(harness.run_until(FAIL, 4000), "BAND ends in FAIL");
+        check(harness.entered(KCAL) < 0, "KCAL never runs");
+        check(harness.controls().band == edge, format("band %.0f kept", edge));
+        std::printf("  band %d kept after %ld cycles of BAND\n", harness.controls().band, harness.time_in(BAND));
+        safe_state(harness);
+    }
+}
+
+// FAIL THRESHOLD
+// Band 15 moved to miss 3.2 GHz at the mid preset by 28 to 35 MHz, then band 0 by -28 to
+// -35 MHz, about the 5 half cycles (31.25 MHz) at which BAND gives up. Between 31.25 MHz
+// and one recount half cycle more either outcome is right.
+void fail_threshold(const Parameters& base)
+{
+    constexpr double threshold = samdip::band_target_hz * 5 / 512;
+    constexpr double margin = samdip::band_target_hz / 4096;
+    for (const bool fast : {true, false}) {
+        ++cases;
+        const int edge = fast ? samdip::band_count - 1 : 0;
+        const double here = samdip::band_curve(base, edge).at(base.preset[1]) - samdip::band_target_hz;
+        std::printf("case fail_threshold_%s: band %d misses 3.2 GHz at mid by 28 to 35 MHz\n", fast ? "fast" : "slow",
+                    edge);
+        int failed = 0, points = 0;
+        for (double miss = 28e6; miss <= 35.01e6; miss += 0.5e6, ++points) {
+            const double target = fast ? miss : -miss;
+            Harness harness(shifted(base, target - here), 0.137 * points);
+            harness.reset();
+            harness.write(CTRL, 0x01);
+            for (long i = 0; i < 4000 && harness.state() <= BAND; ++i)
+                harness.cycle();
+            const bool fail = harness.state() == FAIL;
+            const bool left = fail || harness.state() == KCAL;
+            failed += fail;
+            const bool good = left && harness.controls().band == edge
+                              && (miss > threshold + margin ? fail : miss > threshold || !fail);
+            if (!good)
+                std::printf("  miss %+.2f MHz: state %d, band %d, BAND %ld cycles  <-\n", target / 1e6,
+                            harness.state(), harness.controls().band, harness.time_in(BAND));
+            check(good, format("FAIL only beyond 31.25 MHz, always beyond 32.03 MHz, miss %+.2f MHz", target / 1e6)
+                            + " on " + base.corner);
+        }
+        std::printf("  %d of %d points in FAIL\n", failed, points);
+    }
+}
+
+// BAND CHOICE NEAR A BAND EDGE
+// Every band is moved across one band step in fine steps, with a new start phase at each
+// point, so each band edge passes 3.2 GHz at the mid preset. A band may be kept in place of
+// the next faster one only when it lies less than the recount's half cycle below 3.2 GHz.
+void band_edge(const Parameters& base)
+{
+    ++cases;
+    constexpr int points = 48;
+    constexpr double margin = samdip::band_target_hz / 4096;
+    const int home = samdip::pick_band(base);
+    const int neighbour = home == samdip::band_count - 1 ? home - 1 : home + 1;
+    const double step = std::fabs(samdip::band_curve(base, home).at(base.preset[1])
+                                  - samdip::band_curve(base, neighbour).at(base.preset[1]));
+    std::printf("case band_edge_%s: %d shifts across a step of %.1f MHz about band %d\n", base.corner.c_str(),
+                points, step / 1e6, home);
+
+    int slower = 0, recounts = 0;
+    double worst = std::numeric_limits<double>::infinity(), worst_hz = worst;
+    for (int k = 0; k < points; ++k) {
+        const double shift = step * (k - points / 2) / points;
+        const Parameters p = shifted(base, shift);
+        Harness harness(p, 0.137 * k);
+        harness.reset();
+        harness.write(CTRL, 0x01);
+        const bool left = harness.run_until(KCAL, bias_cycles + band_cycles + band_recount + 10);
+        const int band = harness.controls().band;
+        const int ideal = samdip::pick_band(p);
+        const double miss = samdip::band_curve(p, band).at(p.preset[1]) - samdip::band_target_hz;
+        const long time = harness.time_in(BAND);
+        recounts += time == band_cycles + band_recount;
+        slower += band == ideal + 1;
+        worst = std::min(worst, band_error(p, band));
+        worst_hz = std::min(worst_hz, miss);
+        const bool good = left && (band == ideal || (band == ideal + 1 && miss >= -margin));
+        const bool timed = time == band_cycles || time == band_cycles + band_recount;
+        if (!good || !timed)
+            std::printf("  shift %+.2f MHz: band %d (ideal %d), %+.3f MHz at mid, BAND %ld cycles  <-\n",
+                        shift / 1e6, band, ideal, miss / 1e6, time);
+        check(good, format("nearest band at or above 3.2 GHz at mid, or within %.2f MHz below, shift %+.2f MHz",
+                           margin / 1e6, shift / 1e6) + " on " + base.corner);
+        check(timed, format("BAND lasts %.0f or %.0f cycles", band_cycles, band_cycles + band_recount) + " on "
+                         + base.corner);
+    }
+    std::printf("  %d recounts, %d kept one band slower than ideal, lowest kept band %+.3f steps (%+.3f MHz)"
+                " at mid\n", recounts, slower, worst, worst_hz / 1e6);
 }
 
 // LOSS OF LOCK AND RE-ACQUISITION
@@ -265,7 +380,7 @@ void acq_timeout(const Parameters& p)
     harness.break_pump();
     harness.reset();
     harness.write(CTRL, 0x01);
-    if (!harness.run_until(ACQ, 20000)) {
+    if (!harness.run_until(ACQ, 21000)) {
         check(false, "reaches ACQ");
         return;
     }
@@ -376,7 +491,7 @@ void registers(const Parameters& p)
     const int states[] = {BIAS, BAND, KCAL, ACQ, TRACK};
     for (int target : states) {
         harness.write(CTRL, 0x03);
-        if (!harness.run_until(target, 20000)) {
+        if (!harness.run_until(target, 25000)) {
             check(false, format("reaches state %.0f before the restart", target));
             continue;
         }
@@ -618,14 +733,14 @@ void ref_stop(const Parameters& p)
     std::printf("case ref_stop: reference held for 2 us in TRACK\n");
     const double period = 1 / p.fref;
     // The stop starts just before a rising edge, so the last rising edge is a period earlier
-    const long stop_cycle = 22000;
+    const long stop_cycle = 24000;
     ReferencePlan plan;
     plan.stop_from = (stop_cycle + 0.25) * period - 1e-12;
     plan.stop_to = plan.stop_from + 2e-6;
     Harness harness(p, 0.0, plan);
     harness.reset();
     harness.write(CTRL, 0x01);
-    if (!harness.run_until(TRACK, 21500)) {
+    if (!harness.run_until(TRACK, 23500)) {
         check(false, "reaches TRACK before the stop");
         return;
     }
@@ -735,9 +850,13 @@ int main(int argc, char** argv)
     for (const Parameters& p : corners)
         cold_start(p);
     for (const Parameters& p : corners)
+        band_edge(p);
+    for (const Parameters& p : corners)
         kcal_sweep(p, false);
     cal_fail_gain(nominal);
     cal_fail_band(nominal);
+    cal_fail_window(nominal);
+    fail_threshold(nominal);
     lol_jump(nominal);
     lol_count(nominal);
     acq_timeout(nominal);

@@ -92,7 +92,7 @@ module reset_tb;
       reg_addr = 4'h3;
       #0.01;
       cycles = cycles + 1;
-      if (cycles > 20000) begin
+      if (cycles > 25000) begin
         $display("could not reach state %0d (%s), state reads %b", target, label, reg_rdata[7:5]);
         $fatal(1, "reset test could not run");
       end
