@@ -37,7 +37,7 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 |---|---|---|---|
 | OFF | `pd` 1, `preset` 1 at mid, band 8, trim 8 | enable 1 | |
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | 200 |
-| BAND | `preset` 1 at mid, band under trial | five measurements | 1530 |
+| BAND | `preset` 1 at mid, band under trial | five measurements, and a recount when a count is ambiguous | 1530, or 3628 with the recount |
 | KCAL | `preset` 1 at low, then at mid | two measurements | 16896 |
 | ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 | LOCKCFG quiet cycles, or a timeout 2000 cycles after entry | 576 and up |
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
@@ -45,9 +45,36 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 
 FAIL is entered for a calibration that cannot succeed and for a stopped `fbclk`. CLOCKS.fb_stop tells the two apart.
 
-Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256, and KCAL settles for 256 and counts for 8192.
+Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256 (2048 for its recount), and KCAL settles for 256 and counts for 8192.
 
-BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, so the trials hold the two bands either side of 3.2 GHz. Of the bands tried whose count is at or above 512, the one nearest 512 is kept, so the loop locks below the mid preset, between it and about one band step lower, where KCAL measures; only when no band reaches 512 is the nearest kept. When the nearest count of all misses 512 by more than 5 half cycles (about one band step), the sequence goes to FAIL.
+BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, so the trials hold the two bands either side of 3.2 GHz. When band 15 is still too fast at the fourth step, the search stops there. Of the bands tried whose count is at or above 512, the one nearest 512 is kept, so the loop locks below the mid preset, between it and about one band step lower, where KCAL measures. Only when no band reaches 512 is the nearest kept. When the nearest count of all misses 512 by more than 5 half cycles (31.25 MHz, about one band step), the sequence goes to FAIL.
+
+A count over 256 cycles is the true number of half cycles rounded up or down. A count of exactly 512 can therefore come from a band up to one half cycle (6.25 MHz, about 0.2 of a band step) below 3.2 GHz, and a miss of exactly 5 can lie either side of the FAIL threshold. Every other count is on the side it reads. In these two cases BAND settles again on the band it would keep and recounts it for 2048 cycles against a target of 4096, where one half cycle is 0.78 MHz.
+
+- After a count of 512, the band is kept when the recount is at or above 4096. Otherwise the next faster band (one code lower), which the search measured above 512, is kept, and KCAL's two counts choose the ACQ preset level.
+- After a miss of 5, the sequence goes to FAIL when the recount misses 4096 by more than 40.
+
+With the recount BAND lasts 3628 cycles (36.3 µs) instead of 1530 (15.3 µs), or 3322 instead of 1224 when the search stopped at band 15.
+
+Provided the oscillator settles within the 50 cycles before each count, BAND guarantees the following at the mid preset:
+
+- The kept band is the nearest one that reaches 3.2 GHz, except that the next slower band can be kept in its place when that band lies less than 0.78 MHz below 3.2 GHz. This margin is under 0.032 of a band step in the five parameter files, whose smallest step is 24.8 MHz (ff_cold).
+- When no band reaches 3.2 GHz, band 0 is kept.
+- The sequence never goes to FAIL while the nearest band misses 3.2 GHz by 31.25 MHz or less, and always does when it misses by 32.03 MHz or more.
+
+The model's band choice (`pick_band`) is the nearest band at or above 3.2 GHz, which is the same choice outside the 0.78 MHz margin.
+
+The logic bench checks this on each parameter file with every band moved across one band step in 48 shifts, each with its own start phase (case band_edge). It also moves band 15 and band 0 to miss 3.2 GHz by 28 to 35 MHz in steps of 0.5 MHz (case fail_threshold), and moves every band so that band 15 stays above, or band 0 below, 3.2 GHz by 20 MHz across the whole control window (cases cal_fail_all_fast and cal_fail_all_slow, which must end in FAIL without KCAL). The figures below come from the model through the Verilated logic (`make test-logic` at 5ce94ca, parameter files from the schematic with the extracted divider).
+
+| Parameter file | Step at mid | Recounts in 48 shifts | Next slower band kept | Lowest kept band at mid |
+|---|---|---|---|---|
+| tt | 33.3 MHz (band 5) | 11 | 1 | −0.52 MHz (−0.016 step) |
+| ss_hot | 37.0 MHz (band 3) | 8 | 0 | +0.21 MHz (+0.006 step) |
+| ff_cold | 28.9 MHz (band 8) | 11 | 2 | −0.64 MHz (−0.023 step) |
+| slow | 28.0 MHz (band 8) | 14 | 1 | −0.42 MHz (−0.015 step) |
+| fast | 36.0 MHz (band 7) | 12 | 1 | −0.25 MHz (−0.007 step) |
+
+On tt, 7 of the 15 misses from 28 to 35 MHz end in FAIL in each direction. The cold start at tt recounts band 6 and keeps band 5, 0.86 of a step above 3.2 GHz.
 
 KCAL takes D as the mid count less the low count, so Kvco is measured over the 0.08 VDD next to the lock point rather than across the whole ladder, which a bent tuning curve would misstate. The trim is 8 + round(ln(D0/D)/ln(1.065)), with D0 = 110.592 half cycles, the difference over 8192 cycles at Kvco 150 MHz/V and 1.8 V. The logic implements the rounding as a table of thresholds. D at or below 73 gives trim 15, and D above 177 gives trim 0. D below 67 or above 194 cannot be brought within ±6% by any trim, so the sequence goes to FAIL.
 
