@@ -178,14 +178,15 @@ struct SequencerPlan {
     int trim = 8;
     double release_at = 45e-9;          // pump_en and the preset switch change on the first reference rise after
     DetectorMode mode = DetectorMode::automatic;
-    int lockcfg = 448;                  // quiet reference cycles of far before TRACK
+    int lockcfg = 448;                  // quiet reference cycles of far on the rising edge before TRACK
     double single_from = std::numeric_limits<double>::infinity();  // dual mode forced until here
     double period = 10e-9;              // reference period, for the timed mode change
     bool preset_first = false;          // hold the preset until the release
     int plev = 0;
 };
 
-// ACQ in dual mode until LOCKCFG quiet cycles, then TRACK on rising edges alone
+// ACQ pulls in on both edges until far is quiet for a short run or the feedback count
+// holds over a window, then counts LOCKCFG quiet cycles on the rising edge alone (TRACK)
 class Sequencer : public Controller {
 public:
     explicit Sequencer(const SequencerPlan& plan);
@@ -198,6 +199,9 @@ public:
     bool tracking() const { return tracking_; }
     double track_time() const { return track_time_; }
 
+    static constexpr int pullin_quiet = 8;       // as samdip_ctrl's PULLIN_QUIET
+    static constexpr int window_cycles = 128;   // held-count window
+
 private:
     SequencerPlan plan_;
     ControlOutputs out_;
@@ -205,9 +209,8 @@ private:
     bool released_ = false;
     bool tracking_ = false;
     int quiet_ = 0;
-    static constexpr int offset_run_cycles = 256;
-    int offset_run_ = 0;                // reference cycles in a row with far high in dual mode
-    int offset_edges_ = 0;              // feedback edges of both polarities over that run
+    int window_cycles_ = 0;             // reference cycles into the window in dual mode
+    int window_edges_ = 0;              // feedback edges of both polarities over the window
     int cycle_edges_ = 0;               // since the last reference rise
     double track_time_ = std::numeric_limits<double>::quiet_NaN();
 };

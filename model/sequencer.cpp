@@ -39,22 +39,22 @@ void Sequencer::clock_ref(bool level, double time)
         leave = next_rise >= plan_.single_from;
     } else if (plan_.mode == DetectorMode::automatic && level) {
         quiet_ = far_ ? 0 : quiet_ + 1;
-        leave = quiet_ >= plan_.lockcfg;
 
-        // Duty offset: far high for 256 cycles at a held frequency, as samdip_ctrl judges it
-        if (far_ && out_.dual) {
-            offset_edges_ += edges;
-            if (++offset_run_ == offset_run_cycles) {
-                if (std::abs(offset_edges_ - 2 * offset_run_cycles) <= 1) {
-                    out_.dual = false;
-                    quiet_ = 0;
-                }
-                offset_run_ = 0;
-                offset_edges_ = 0;
+        // Pull-in on both edges, then the quiet count on the rising edge alone
+        if (out_.dual) {
+            window_edges_ += edges;
+            bool pulled_in = quiet_ >= pullin_quiet;
+            if (++window_cycles_ == window_cycles) {
+                pulled_in = pulled_in || std::abs(window_edges_ - 2 * window_cycles) <= 1;
+                window_cycles_ = 0;
+                window_edges_ = 0;
+            }
+            if (pulled_in) {
+                out_.dual = false;
+                quiet_ = 0;
             }
         } else {
-            offset_run_ = 0;
-            offset_edges_ = 0;
+            leave = quiet_ >= plan_.lockcfg;
         }
     }
 

@@ -800,7 +800,9 @@ void test_lock_time()
 
     const LockSummary summary = run_lock(parse_text(typical_text()));
     check(summary.cases.size() == 32, "lock runs 32 cases");
-    check(summary.worst_dual < summary.worst_single && summary.worst_dual > 1e-6, "dual lock faster than single");
+    // Dual mode serves the pull-in only, so the automatic lock is about the single-edge one
+    check(summary.worst_dual < 1.05 * summary.worst_single && summary.worst_dual > 1e-6 && summary.worst_dual < 5e-6,
+          "automatic lock within 5% of single-edge and under 5 us");
 }
 
 // REFERENCE DUTY
@@ -856,6 +858,103 @@ void test_reference_duty()
         } catch (const ModelError&) {
         }
         check(tracked, "automatic lock reaches tracking at " + name);
+    }
+}
+
+// SEQUENCER SWITCH POINTS
+// The sequencer driven by hand: each reference cycle sets far, rises, gives the feedback
+// edges and falls. The first cycle releases the pump.
+class HandDriven {
+public:
+    explicit HandDriven(int lockcfg) : sequencer_(plan(lockcfg)) { cycle(false); }
+
+    void cycle(bool far, int edges = 2)
+    {
+        sequencer_.set_far(far);
+        sequencer_.clock_ref(true, time_);
+        for (int k = 0; k < edges; ++k)
+            sequencer_.clock_fb(k % 2 == 0, time_ + (k + 1) * 1e-9);
+        sequencer_.clock_ref(false, time_ + 5e-9);
+        time_ += 10e-9;
+    }
+    void cycles(int count, bool far)
+    {
+        for (int k = 0; k < count; ++k)
+            cycle(far);
+    }
+    bool dual() const { return sequencer_.outputs().dual; }
+    bool tracking() const { return sequencer_.tracking(); }
+
+private:
+    static SequencerPlan plan(int lockcfg)
+    {
+        SequencerPlan p;
+        p.lockcfg = lockcfg;
+        p.release_at = 0;
+        return p;
+    }
+    Sequencer sequencer_;
+    double time_ = 0;
+};
+
+void test_sequencer_switch()
+{
+    // Quiet run: 8 cycles with far low end the pull-in, then LOCKCFG more on the rising edge
+    HandDriven quiet(20);
+    quiet.cycles(20, true);
+    quiet.cycles(7, false);
+    check(quiet.dual(), "dual after 7 quiet cycles");
+    quiet.cycle(false);
+    check(!quiet.dual() && !quiet.tracking(), "rising edge alone after 8 quiet cycles");
+    quiet.cycles(19, false);
+    check(!quiet.tracking(), "no TRACK after 19 of 20 quiet cycles on the rising edge");
+    quiet.cycle(true);
+    quiet.cycles(19, false);
+    check(!quiet.tracking(), "far high restarts the quiet count");
+    quiet.cycle(false);
+    check(quiet.tracking() && !quiet.dual(), "TRACK after 20 quiet cycles on the rising edge");
+
+    // Held window: far high throughout, 256 feedback edges over 128 cycles
+    HandDriven held(20);
+    held.cycles(127, true);
+    check(held.dual(), "dual through 127 cycles of far high");
+    held.cycle(true);
+    check(!held.dual() && !held.tracking(), "rising edge alone after a held window with far high");
+
+    // One edge over the target is held, two are not
+    for (int extra : {1, 2}) {
+        HandDriven window(20);
+        for (int k = 0; k < 128; ++k)
+            window.cycle(true, k < extra ? 3 : 2);
+        check(window.dual() == (extra == 2),
+              "window with " + std::to_string(256 + extra) + " edges " + (extra == 2 ? "not held" : "held"));
+        window.cycles(128, true);
+        check(!window.dual(), "next held window ends dual after " + std::to_string(256 + extra) + " edges");
+    }
+
+    // Through the engine: once tracking starts, the phase stays within 10 ps at every duty
+    const Parameters p = parse_text(typical_text());
+    const Calibration cal = calibrate(p);
+    for (double duty : {0.4, 0.45, 0.5, 0.6}) {
+        SequencerPlan plan;
+        plan.band = cal.band;
+        plan.trim = cal.trim;
+        Sequencer sequencer(plan);
+        EngineStart start;
+        start.vctrl = start.vzero = band_curve(p, cal.band).solve(p.ratio * p.fref * 1.01);
+        Engine engine(p, sequencer, Reference(20e-9, 10e-9, duty), start);
+        const EngineResult run = engine.run(14e-6);
+        double first = std::nan(""), moved = 0.0;
+        for (const PhaseRecord& r : run.phase) {
+            if (!(r.time >= sequencer.track_time()))
+                continue;
+            if (std::isnan(first))
+                first = r.error;
+            moved = std::max(moved, std::fabs(r.error - first));
+        }
+        const std::string name = std::to_string(static_cast<int>(100 * duty)) + "% duty";
+        check(sequencer.tracking() && sequencer.track_time() < 10e-6, "tracking within 10 us at " + name);
+        check(!std::isnan(first) && moved < 10e-12, "phase moves under 10 ps in tracking at " + name);
     }
 }
 
@@ -1319,7 +1418,8 @@ void test_command_line(const std::string& binary, const std::string& cases)
 
     const Run lock = run(tool + "lock" + params);
     check(lock.status == 0 && figure(lock.out, "lock_cases") == 32
-              && figure(lock.out, "lock_time_us") < figure(lock.out, "lock_time_single_us"),
+              && figure(lock.out, "lock_time_us") < 5
+              && figure(lock.out, "lock_time_us") < 1.05 * figure(lock.out, "lock_time_single_us"),
           "cli lock through the logic");
     check(figure(lock.out, "ref_duty_pct") == 50, "cli lock at 50% duty by default");
     const Run half = run(tool + "lock" + params + " --duty 50");
@@ -1402,6 +1502,7 @@ int main(int argc, char** argv)
         {"false lock", test_false_lock},
         {"lock time", test_lock_time},
         {"reference duty", test_reference_duty},
+        {"sequencer switch", test_sequencer_switch},
         {"reference cases", test_reference_cases},
         {"jitter", test_jitter},
         {"engine steps", test_engine_steps},

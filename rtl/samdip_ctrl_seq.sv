@@ -58,7 +58,6 @@ module samdip_ctrl_seq (
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
   localparam logic [12:0] TRACK_WINDOW_END = 13'd255;
-  localparam logic [7:0]  OFFSET_RUN_END   = 8'd255;   // 256 cycles with far high
 
   // TARGETS IN FEEDBACK HALF CYCLES
   // Both edges are counted, which halves the quantisation of every window.
@@ -66,7 +65,6 @@ module samdip_ctrl_seq (
   localparam logic [15:0] KCAL_TARGET = 16'd16384;
   localparam logic [7:0]  BAND_MISS   = 8'd5;    // one band step is about 4.8
   localparam logic [15:0] LOL_MISS    = 16'd4;   // two feedback cycles
-  localparam logic [9:0]  OFFSET_HELD = 10'd512;
   localparam logic [2:0]  FB_QUIET_LIMIT = 3'd4;
   localparam logic [7:0]  KCAL_MIN    = 8'd67;
   localparam logic [7:0]  KCAL_MAX    = 8'd194;
@@ -89,6 +87,14 @@ module samdip_ctrl_seq (
     return result;
   endfunction
 
+  // ACQ SWITCH POINTS
+  // Dual mode pulls the frequency in and the rising edge alone settles the phase, since a
+  // duty error holds the dual-mode lock point off zero by half the falling edge's offset.
+  localparam logic [14:0] PULLIN_QUIET   = 15'd8;     // far low in a row that ends the pull-in
+  localparam logic [7:0]  WINDOW_END     = 8'd127;    // held-count window, 128 cycles
+  localparam logic [9:0]  WINDOW_HELD    = 10'd256;   // feedback half cycles over the window
+  localparam logic [7:0]  OFFSET_FAR_MIN = 8'd96;     // far high in three quarters of a held window
+
   // STATE REGISTERS
   logic        settling, settling_n;
   logic [2:0]  state_n;
@@ -105,8 +111,11 @@ module samdip_ctrl_seq (
   logic [7:0]  kcal_n;
   logic [1:0]  near_level, near_level_n;
   logic [1:0]  far_run, far_run_n;
-  logic [7:0]  offset_run, offset_run_n;
-  logic [9:0]  offset_count, offset_count_n;
+  logic        pulled_in, pulled_in_n;
+  logic [7:0]  window_cycles, window_cycles_n;
+  logic [9:0]  window_edges, window_edges_n;
+  logic [7:0]  window_far, window_far_n;
+  logic        window_held, window_held_n;
   logic        single_fallback_n;
   logic [2:0]  fb_quiet, fb_quiet_n;
 
@@ -119,8 +128,9 @@ module samdip_ctrl_seq (
   logic        better, at_or_above, above_better;
   logic [7:0]  kcal_sat;
   logic        too_fast;
-  logic [9:0]  offset_sum;
-  logic        offset_held;
+  logic [9:0]  window_sum;
+  logic [7:0]  window_far_sum;
+  logic        held_now;
 
   always_comb begin
     case (state)
@@ -150,13 +160,15 @@ module samdip_ctrl_seq (
 
     difference = {1'b0, count_sum} - {1'b0, count_low};
 
-    offset_sum  = offset_count + {6'd0, edges};
-    offset_held = (offset_sum >= OFFSET_HELD - 10'd1) && (offset_sum <= OFFSET_HELD + 10'd1);
+    window_sum = window_edges + {6'd0, edges};
+    window_far_sum = window_far + {7'd0, far_sync};
+    held_now   = (window_sum >= WINDOW_HELD - 10'd1) && (window_sum <= WINDOW_HELD + 10'd1);
     kcal_sat   = difference[15] ? 8'd0 : (difference > 16'd255) ? 8'd255 : difference[7:0];
   end
 
   // NEXT STATE
   logic enter, calibrate, resume;
+  logic pulling_in, offset_only, window_done, quiet_done;
   logic [3:0] final_band, chosen_band;
   logic [7:0] final_error, chosen_error;
 
@@ -177,8 +189,11 @@ module samdip_ctrl_seq (
     kcal_n        = kcal;
     near_level_n  = near_level;
     far_run_n     = far_run;
-    offset_run_n  = 8'd0;
-    offset_count_n = 10'd0;
+    pulled_in_n   = pulled_in;
+    window_cycles_n = 8'd0;
+    window_edges_n  = 10'd0;
+    window_far_n    = 8'd0;
+    window_held_n   = window_held;
     single_fallback_n = single_fallback;
     fb_quiet_n    = 3'd0;
     lol_event     = 1'b0;
@@ -187,6 +202,13 @@ module samdip_ctrl_seq (
     enter         = 1'b0;
     calibrate     = 1'b0;
     resume        = 1'b0;
+
+    // Automatic mode pulls in on both edges until the switch point. Forced dual mode leaves
+    // dual only for a duty offset, and single mode never enters it.
+    pulling_in  = (mode != MODE_DUAL) && (mode != MODE_SINGLE) && !pulled_in && !single_fallback;
+    offset_only = (mode == MODE_DUAL) && !single_fallback;
+    window_done = (window_cycles == WINDOW_END);
+    quiet_done  = !far_sync && (count_sum >= {5'd0, lockcfg, 2'b00});
 
     final_band  = better ? band_cal : best_band;
     final_error = better ? band_error : best_error;
@@ -214,6 +236,8 @@ module samdip_ctrl_seq (
       kcal_n       = 8'd0;
       near_level_n = MID;
       far_run_n    = 2'd0;
+      pulled_in_n  = 1'b0;
+      window_held_n = 1'b0;
       single_fallback_n = 1'b0;
     end else begin
       // FEEDBACK WATCH
@@ -315,31 +339,51 @@ module samdip_ctrl_seq (
           end
         end
 
-        // Preset phase, then the pump runs until far stays low for the quiet count, which
-        // is kept in the window counter
+        // Preset, pull-in, then the quiet count on the rising edge, kept in count
         ACQ: begin
           if (settling) begin
             if (timer == ACQ_PRESET_END) settling_n = 1'b0;
           end else begin
-            count_n = far_sync ? 15'd0 : count_sum;
+            count_n         = far_sync ? 15'd0 : count_sum;
+            window_cycles_n = window_cycles + 8'd1;
+            window_edges_n  = window_sum;
+            window_far_n    = window_far_sum;
           end
 
-          // A reference duty away from 50% holds the dual-mode lock point off zero by half
-          // the falling edge's offset, and far can stay high at a held frequency. A run of
-          // 256 cycles with far high and the feedback count within one half cycle of its
-          // target is such an offset, not a slip, and the rising edge alone finishes ACQ.
-          if (!settling && dual && far_sync) begin
-            offset_run_n   = offset_run + 8'd1;
-            offset_count_n = offset_sum;
-            if (offset_run == OFFSET_RUN_END) begin
-              offset_run_n   = 8'd0;
-              offset_count_n = 10'd0;
-              if (offset_held) single_fallback_n = 1'b1;
+          // PULL-IN EXITS
+          // A held count means the frequency is in, whatever far does. In forced dual mode a
+          // second held window with far high in most cycles is a duty offset, and the pull-in
+          // transient cannot fill it.
+          if (!settling && window_done) begin
+            window_cycles_n = 8'd0;
+            window_edges_n  = 10'd0;
+            window_far_n    = 8'd0;
+            window_held_n   = held_now;
+            if (held_now && pulling_in) begin
+              pulled_in_n = 1'b1;
+              count_n     = 15'd0;
+            end
+            if (held_now && window_held && offset_only && window_far_sum >= OFFSET_FAR_MIN) begin
+              single_fallback_n = 1'b1;
+              count_n           = 15'd0;
             end
           end
-          if (!settling && !far_sync && count_sum == {5'd0, lockcfg, 2'b00}) begin
+          if (!settling && pulling_in && !far_sync && count_sum >= PULLIN_QUIET) begin
+            pulled_in_n = 1'b1;
+            count_n     = 15'd0;
+          end
+
+          // ACQ END
+          // On a timeout in dual mode at a held frequency the rising edge gets its own
+          // full timeout before the sequence recalibrates.
+          if (!settling && !pulling_in && quiet_done) begin
             state_n = TRACK;
             enter   = 1'b1;
+          end else if (timer_done && dual && window_held && !single_fallback) begin
+            single_fallback_n = 1'b1;
+            pulled_in_n       = 1'b1;
+            count_n           = 15'd0;
+            timer_n           = 13'd0;
           end else if (timer_done) begin
             timeout_event = 1'b1;
             calibrate     = 1'b1;
@@ -377,6 +421,8 @@ module samdip_ctrl_seq (
         count_n    = 15'd0;
         step_n     = 3'd0;
         far_run_n  = 2'd0;
+        pulled_in_n   = 1'b0;
+        window_held_n = 1'b0;
         settling_n = (state_n == ACQ) ? !resume : 1'b1;
         if (state_n == BAND) begin
           band_cal_n    = 4'd8;
@@ -407,7 +453,7 @@ module samdip_ctrl_seq (
     pump_en_n   = pump_wanted && !ref_lost_sync;
     preset_n    = !pump_wanted;
     dual_n      = pump_en_n && !single_fallback_n
-               && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ));
+               && (mode == MODE_DUAL || (mode != MODE_SINGLE && state_n == ACQ && !pulled_in_n));
     case (state_n)
       KCAL:    plev_n = step_n[0] ? MID : LOW;
       ACQ:     plev_n = near_level_n;
@@ -434,8 +480,11 @@ module samdip_ctrl_seq (
       kcal       <= 8'd0;
       near_level <= MID;
       far_run    <= 2'd0;
-      offset_run <= 8'd0;
-      offset_count <= 10'd0;
+      pulled_in  <= 1'b0;
+      window_cycles <= 8'd0;
+      window_edges <= 10'd0;
+      window_far <= 8'd0;
+      window_held <= 1'b0;
       single_fallback <= 1'b0;
       fb_quiet   <= 3'd0;
       ref_hold   <= 1'b0;
@@ -466,8 +515,11 @@ module samdip_ctrl_seq (
       kcal       <= kcal_n;
       near_level <= near_level_n;
       far_run    <= far_run_n;
-      offset_run <= offset_run_n;
-      offset_count <= offset_count_n;
+      pulled_in  <= pulled_in_n;
+      window_cycles <= window_cycles_n;
+      window_edges <= window_edges_n;
+      window_far <= window_far_n;
+      window_held <= window_held_n;
       single_fallback <= single_fallback_n;
       fb_quiet   <= fb_quiet_n;
       ref_hold   <= ref_lost_sync;
