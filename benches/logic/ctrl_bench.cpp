@@ -37,6 +37,7 @@ constexpr long kcal_cycles = 2 * (256 + 8192);
 constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
+constexpr long pullin_quiet = 8;
 
 // Phase error over the next cycles of a run in TRACK, worst magnitude
 double track_phase_error(Harness& harness, long count)
@@ -106,8 +107,8 @@ void cold_start(const Parameters& p)
     check(harness.time_in(BIAS) == bias_cycles, "BIAS lasts 200 cycles" + on);
     check(harness.time_in(BAND) == band_cycles, "BAND lasts 1530 cycles" + on);
     check(harness.time_in(KCAL) == kcal_cycles, "KCAL lasts 16896 cycles" + on);
-    check(harness.time_in(ACQ) >= acq_preset + quiet_default && harness.time_in(ACQ) < acq_limit,
-          "ACQ lasts from 576 to 1999 cycles" + on);
+    check(harness.time_in(ACQ) >= acq_preset + pullin_quiet + quiet_default && harness.time_in(ACQ) < acq_limit,
+          "ACQ lasts from 584 to 1999 cycles" + on);
     check(steps >= 0.0 && steps <= 1.0, "band at or above 3.2 GHz at mid, within a step" + on);
     check(std::fabs(ratio - 1.0) <= 0.06, "K within 6% of its target" + on);
     check(worst < 0.1e-9, "phase error in TRACK under 100 ps" + on);
@@ -359,7 +360,7 @@ void registers(const Parameters& p)
     check(harness.read(BAND_REG) == 5 && harness.read(TRIM_REG) == 11, "BAND and TRIM read the codes in use");
     check(harness.run_until(TRACK, 2000), "locks on the overrides");
     std::printf("  ACQ with LOCKCFG 50 lasted %ld cycles\n", harness.time_in(ACQ));
-    check(harness.time_in(ACQ) >= acq_preset + 200 && harness.time_in(ACQ) < acq_preset + 448,
+    check(harness.time_in(ACQ) >= acq_preset + pullin_quiet + 200 && harness.time_in(ACQ) < acq_preset + 448,
           "LOCKCFG 50 shortens the quiet count to 200 cycles");
 
     // Modes
@@ -698,6 +699,151 @@ void fb_stop(const Parameters& p)
     }
 }
 
+
+// OVERRIDE START AT A DUTY
+// As override_start, with the first compared edge after the release at the given duty
+OverrideStart duty_override_start(const Parameters& p, double error, double duty)
+{
+    OverrideStart start{p, samdip::calibrate(p), 0.0, 0.0};
+    const samdip::TuningCurve curve = samdip::band_curve(p, start.cal.band);
+    const double vctrl = curve.solve(samdip::band_target_hz * (1 + error));
+    start.held = held(p, vctrl);
+    start.frequency = curve.at(vctrl);
+
+    ReferencePlan plan;
+    plan.duty = duty;
+    Harness dry(start.held, 0.0, plan);
+    start_overrides(dry, start);
+    for (int i = 0; i < 1000 && std::isnan(dry.release_time()); ++i)
+        dry.cycle();
+    start.release = dry.release_time();
+    return start;
+}
+
+double duty_start_cycles(const OverrideStart& start, double duty, double offset)
+{
+    return samdip::aligned_start(start.held, start.frequency, start.release + (1 - duty) / start.held.fref, offset);
+}
+
+// PHASE AFTER LOCKED
+// locked may rise only where the phase stays, so the phase must not move by 10 ps or more
+// in the 15 us after TRACK is entered.
+void locked_phase(const Parameters& p)
+{
+    ++cases;
+    std::printf("case locked_phase_%s: phase after locked rises at 50%% and 45%% duty, +-1%%\n", p.corner.c_str());
+    for (double duty : {0.50, 0.45}) {
+        for (double error : {0.01, -0.01}) {
+            const std::string at = format(" at %.0f%% duty and %+.0f%% on ", duty * 100, error * 100) + p.corner;
+            const OverrideStart start = duty_override_start(p, error, duty);
+            ReferencePlan plan;
+            plan.duty = duty;
+            Harness harness(start.held, duty_start_cycles(start, duty, 0.0), plan);
+            start_overrides(harness, start);
+            const bool locked = harness.run_until(TRACK, 3000) && harness.locked();
+            check(locked, "reaches TRACK" + at);
+            if (!locked)
+                continue;
+
+            const double entry = harness.phase_error();
+            const double after = harness.time() - start.release;
+            double moved = 0.0;
+            for (int i = 0; i < 1500; ++i) {
+                harness.cycle();
+                moved = std::max(moved, std::fabs(harness.phase_error() - entry));
+            }
+            const bool fallback = (harness.read(CLOCKS) & SINGLE_FALLBACK) != 0;
+            std::printf("  %.0f%% duty, %+.0f%%: locked %.2f us after the release at %.1f ps, moves %.2f ps in "
+                        "15 us, single fallback %s\n",
+                        duty * 100, error * 100, after * 1e6, entry * 1e12, moved * 1e12, fallback ? "yes" : "no");
+            check(moved < 10e-12, "phase moves under 10 ps after locked rises" + at);
+            check(harness.state() == TRACK && !harness.lol(), "stays in TRACK" + at);
+            if (duty == 0.50)
+                check(!fallback, "no single fallback" + at);
+        }
+    }
+}
+
+// FLICKERING FAR
+// A duty whose dual-mode offset lies on far's threshold, with far random in every cycle
+// of dual mode. Forced dual mode can leave only through the timeout fallback at p = 0.1.
+void far_flicker(const Parameters& p)
+{
+    ++cases;
+    const double duty = 0.5 - 2 * p.far_window * p.fref;
+    std::printf("case far_flicker: far random in dual mode at %.1f%% duty on %s\n", duty * 100, p.corner.c_str());
+    const OverrideStart start = duty_override_start(p, 0.01, duty);
+    ReferencePlan plan;
+    plan.duty = duty;
+    struct Run {
+        int ctrl;
+        double probability;
+    };
+    const Run runs[] = {{0x31, 0.1}, {0x31, 0.5}, {0x31, 0.9}, {0x35, 0.1}};
+    unsigned seed = 21;
+    for (const Run& run : runs) {
+        const std::string at = format(" with far at %.1f, CTRL 0x%02.0f", run.probability, run.ctrl);
+        Harness harness(start.held, duty_start_cycles(start, duty, 0.0), plan);
+        harness.flicker_far(run.probability, seed++);
+        start_overrides(harness, start);
+        harness.write(CTRL, run.ctrl);
+        bool reached = harness.run_until(ACQ, 400);
+        const long entry = harness.cycle_count();
+        long dual_left = -1;
+        for (long i = 0; reached && i < 4500 && harness.state() == ACQ; ++i) {
+            const bool dual = harness.controls().dual;
+            harness.cycle();
+            if (dual && !harness.controls().dual && dual_left < 0)
+                dual_left = harness.cycle_count() - entry;
+        }
+        reached = reached && harness.state() == TRACK;
+        const bool timeout = (harness.read(STATUS) & 0x08) != 0;
+        const bool fallback = (harness.read(CLOCKS) & SINGLE_FALLBACK) != 0;
+        std::printf("  CTRL 0x%02x, far at %.1f: dual left %ld cycles into ACQ, %s after %ld, single fallback %s, "
+                    "timeout %s\n",
+                    run.ctrl, run.probability, dual_left, reached ? "TRACK" : "no TRACK",
+                    harness.cycle_count() - entry, fallback ? "yes" : "no", timeout ? "yes" : "no");
+        check(reached && !timeout, "reaches TRACK with no timeout" + at);
+        if (!reached)
+            continue;
+        harness.cycles(1000);
+        check(harness.state() == TRACK && track_phase_error(harness, 500) < 0.1e-9, "settled in TRACK" + at);
+    }
+}
+
+// LOCKCFG LOWERED IN ACQ
+// 300 quiet cycles counted on the rising edge, then LOCKCFG from 112 (448 cycles) to 50
+// (200 cycles). ACQ must end at once rather than time out.
+void lockcfg_lower(const Parameters& p)
+{
+    ++cases;
+    std::printf("case lockcfg_lower: LOCKCFG 112 to 50 after 300 quiet cycles in ACQ\n");
+    const OverrideStart start = override_start(p, 0.01);
+    Harness harness(start.held, start_cycles(start, 0.0));
+    start_overrides(harness, start);
+    long limit = 2000;
+    bool counting = harness.run_until(ACQ, 400);
+    while (counting && limit-- > 0 && !(harness.pump_en() && !harness.controls().dual))
+        harness.cycle();
+    long quiet = 0;
+    while (counting && limit-- > 0 && quiet < 300 && harness.state() == ACQ) {
+        harness.cycle();
+        quiet = harness.far() ? 0 : quiet + 1;
+    }
+    counting = counting && quiet == 300 && harness.state() == ACQ;
+    check(counting, "300 quiet cycles on the rising edge in ACQ");
+    if (!counting)
+        return;
+
+    const long entry = harness.entered(ACQ);
+    const long written = harness.cycle_count();
+    harness.write(LOCKCFG, 50);
+    const bool reached = harness.run_until(TRACK, 10);
+    std::printf("  LOCKCFG written %ld cycles into ACQ, TRACK %ld cycles after the write\n", written - entry,
+                harness.cycle_count() - written);
+    check(reached && (harness.read(STATUS) & 0x08) == 0, "TRACK within 10 cycles of the write, no timeout");
+}
+
 }  // namespace
 
 // The first parameter file is the nominal corner, which the cases that need one corner use.
@@ -751,6 +897,10 @@ int main(int argc, char** argv)
     ref_stop(nominal);
     fb_stop(nominal);
     duty_table(corners);
+    for (const Parameters& p : corners)
+        locked_phase(p);
+    far_flicker(nominal);
+    lockcfg_lower(nominal);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);

@@ -1,20 +1,31 @@
 #include "harness.hpp"
 
 #include <cmath>
+#include <random>
 
 using namespace samdip;
 
 long Harness::violations = 0;
 
-// The logic, with far held low on request, and the engine that runs it
+// The logic, with far held low or made random on request, and the engine that runs it
 struct Harness::Bench : Controller {
     LogicController logic;
     bool far_low = false;
+    bool far_seen = false;
+    double flicker = -1.0;
+    std::mt19937 random;
     std::unique_ptr<Engine> engine;
 
     void clock_ref(bool level, double time) override { logic.clock_ref(level, time); }
     void clock_fb(bool level, double time) override { logic.clock_fb(level, time); }
-    void set_far(bool far) override { logic.set_far(far && !far_low); }
+    void set_far(bool far) override
+    {
+        // The flicker stands for a dual-mode offset on far's threshold, so it stops with dual
+        if (flicker >= 0 && logic.outputs().dual)
+            far = std::bernoulli_distribution(flicker)(random);
+        far_seen = far && !far_low;
+        logic.set_far(far_seen);
+    }
     ControlOutputs outputs() const override { return logic.outputs(); }
 };
 
@@ -99,6 +110,14 @@ void Harness::hold_far_low()
     bench_->far_low = true;
     bench_->logic.set_far(false);
 }
+
+void Harness::flicker_far(double probability, unsigned seed)
+{
+    bench_->flicker = probability;
+    bench_->random.seed(seed);
+}
+
+bool Harness::far() const { return bench_->far_seen; }
 
 void Harness::check_outputs(int now)
 {

@@ -62,6 +62,8 @@ public:
     double vctrl() const;
     bool pump_en() const;                        // the pin now, not at the last sample
     void hold_far_low();
+    void flicker_far(double probability, unsigned seed);   // random far while dual is high
+    bool far() const;                            // as the logic saw it at the last comparison
 
     static long violations;   // cycles whose outputs disagree with the state, over every harness
 
