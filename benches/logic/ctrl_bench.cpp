@@ -782,7 +782,8 @@ void far_flicker(const Parameters& p)
     const Run runs[] = {{0x31, 0.1}, {0x31, 0.5}, {0x31, 0.9}, {0x35, 0.1}};
     unsigned seed = 21;
     for (const Run& run : runs) {
-        const std::string at = format(" with far at %.1f, CTRL 0x%02.0f", run.probability, run.ctrl);
+        char at[64];
+        std::snprintf(at, sizeof at, " with far at %.1f, CTRL 0x%02x", run.probability, run.ctrl);
         Harness harness(start.held, duty_start_cycles(start, duty, 0.0), plan);
         harness.flicker_far(run.probability, seed++);
         start_overrides(harness, start);
@@ -803,11 +804,12 @@ void far_flicker(const Parameters& p)
                     "timeout %s\n",
                     run.ctrl, run.probability, dual_left, reached ? "TRACK" : "no TRACK",
                     harness.cycle_count() - entry, fallback ? "yes" : "no", timeout ? "yes" : "no");
-        check(reached && !timeout, "reaches TRACK with no timeout" + at);
+        check(reached && !timeout, std::string("reaches TRACK with no timeout") + at);
         if (!reached)
             continue;
         harness.cycles(1000);
-        check(harness.state() == TRACK && track_phase_error(harness, 500) < 0.1e-9, "settled in TRACK" + at);
+        check(harness.state() == TRACK && track_phase_error(harness, 500) < 0.1e-9,
+              std::string("settled in TRACK") + at);
     }
 }
 
