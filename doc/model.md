@@ -86,17 +86,27 @@ We model the two ways a clock can go missing in the loop.
 
 With the reference stopped, the next `fbclk` rising edge sets DN and nothing resets it, which is the failure of the design review's DR18. A controller that then drops `pump_en` clears DN at that instant, and vctrl moves on the leakage alone, at leakage/(C1 + C2'). The tests check both, with `pump_en` dropped on an `fbclk` edge.
 
-The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then stays in dual mode (ACQ) until `far` has been low at LOCKCFG = 448 reference rising edges in a row, and drops `dual` (TRACK). It can also hold dual mode until a set time, or run single-edge throughout.
+The built-in sequencer raises `pump_en` and opens the preset switch on the first reference rising edge after its release time. It then pulls in with both detectors until `far` has been low at 8 reference rising edges in a row, or until 128 rising edges in dual mode have brought 256 ± 1 feedback edges, and drops `dual`. It enters tracking once `far` has then been low at LOCKCFG = 448 rising edges in a row, as the logic does (samdip_ctrl registers, section Acquisition). It can also hold dual mode until a set time, or run single-edge throughout.
 
 The phase error of a cycle is the nearest `fbclk` rising edge less the reference rising edge, positive when `fbclk` is late, as `samdip-measure` takes it.
 
 ## Scenarios
 
-`samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge and runs in dual mode until `far` has been quiet for LOCKCFG (448) cycles, then drops to the rising edges alone. The band register shows its reset code (8) until the first reference edge takes the override, and the oscillator runs on the written band from the start, so that it needs no other band's curve. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK on the written band without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
+`samdip-model lock` runs every case through the logic. BAND, TRIM and CTRL are written with the band and trim the calibration picks as overrides, so BIAS (200 cycles) leads straight into ACQ. Every ladder level is set to the vctrl at which the oscillator runs 1% fast or slow, so ACQ's 128-cycle preset holds it there, and C1 starts at the same voltage. The logic then releases `pump_en` on a reference falling edge, pulls in on both edges and counts LOCKCFG (448) quiet cycles on the rising edge alone. The band register shows its reset code (8) until the first reference edge takes the override, and the oscillator runs on the written band from the start, so that it needs no other band's curve. With the overrides the release depends on the logic alone, so a first run finds it, and the oscillator's start phase puts the first `fbclk` rising edge after it 0 to 7 eighths of a period behind the reference, 180° among them. The falling edges carry the parameter file's `fb_fall_offset_s`. Each run lasts 15 µs after the release and must end in TRACK on the written band without `lol`. The settled value is the mean error over the run's last microsecond, which must stay within ±10 ps of it and within 100 ps of zero, or the command fails. Lock time runs from the rising detector's release to the first cycle after the last one outside ±10 ps of the settled value. `lock_time_us` is the worst of the 16 runs in the automatic mode, `lock_time_single_us` the worst of the same 16 cases with CTRL's mode forced to single, and `dual_speedup_pct` is 100·(single − dual)/single.
 
 The reference runs at 50% duty in every scenario unless a duty is given. The lock cases, through the built-in sequencer or through the logic, take one as a fraction of the period. `samdip-model lock --duty PCT` runs the cases through the logic at that duty, in percent from 30 to 70, and prints it as `ref_duty_pct`. Without the option the command runs at 50% and prints the same figures as before.
 
-Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so a sequencer that waits for quiet cycles never leaves ACQ (DR17). The built-in sequencer therefore makes the logic's switch: 256 reference cycles in a row with `far` high in dual mode and 512 ± 1 feedback edges over them end dual mode, and ACQ finishes on the rising edge. The tests check that the automatic lock reaches tracking at 40% and 60%.
+Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so a sequencer that waits for quiet cycles never leaves ACQ (DR17). Counting the quiet cycles in dual mode also let tracking start up to 0.5 ns from where the rising edge later held the phase (DR21). Dual mode therefore serves the pull-in only, in the logic and in the built-in sequencer, and the rising edge settles the phase. The tests drive the built-in sequencer by hand through both exits of the pull-in and the quiet count after them, check that the automatic lock reaches tracking at 40% and 60%, and run the sequencer through the engine at 40, 45, 50 and 60% duty, where the phase moves by less than 10 ps once tracking starts.
+
+The switch removes what dual mode gave the lock time. The phase now settles on one detector, so the automatic lock takes about as long as the single-edge one and `dual_speedup_pct`, the stretch row on the single-edge lock time over the automatic one at 50%, turns slightly negative. The figures below are from `samdip-model lock --params tests/cases/model/C.params` (model through the logic, 50% duty) at 225839a, and before the switch at 8470ad0.
+
+| Corner | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | `dual_speedup_pct` before |
+|---|---|---|---|---|
+| tt | 3.615 | 3.555 | −1.7 | 8.7 |
+| ss_hot | 4.895 | 4.825 | −1.5 | 4.4 |
+| ff_cold | 2.795 | 2.735 | −2.2 | 1.8 |
+
+The stretch row asks for 30%, which neither sequence met. In exchange, the worst automatic lock over 40 to 60% duty falls from 8.44 to 3.65 µs at tt.
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 

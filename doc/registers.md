@@ -21,11 +21,11 @@ The control logic runs on the 100 MHz reference. A write is taken on the rising 
 | 3 | STATUS | refused | 4 | 0 | W1C | set by a refused write | |
 | 3 | STATUS | state | 7:5 | 0 | RO | 0 OFF, 1 BIAS, 2 BAND, 3 KCAL, 4 ACQ, 5 TRACK, 6 FAIL | ignored |
 | 4 | KCAL | difference | 7:0 | 0 | RO | count difference D of the last KCAL, in feedback half cycles, held within 0 to 255 | ignored, not flagged |
-| 5 | LOCKCFG | quiet | 7:0 | 112 | RW | ACQ leaves after 4 × quiet consecutive cycles with `far` low (448 at reset) | 0 is refused and flagged |
+| 5 | LOCKCFG | quiet | 7:0 | 112 | RW | ACQ ends once `far` has been low for 4 × quiet consecutive cycles on the rising edge (448 at reset), and a value written below the count so far ends it at the next cycle | 0 is refused and flagged |
 | 6 | CLOCKS | ref_stop | 0 | 0 | W1C | set when the watchdog finds the reference stopped, and read as 1 for as long as it stays stopped | |
 | 6 | CLOCKS | fb_stop | 1 | 0 | W1C | set when `fbclk` stops outside OFF, BIAS and FAIL, which parks the loop in FAIL | |
 | 6 | CLOCKS | ref_lost | 2 | 0 | RO | the watchdog's flop, 1 while the reference is missing | ignored |
-| 6 | CLOCKS | single fallback | 3 | 0 | RO | ACQ has left dual mode for a duty offset, cleared by restart, enable 0 or a new calibration | ignored |
+| 6 | CLOCKS | single fallback | 3 | 0 | RO | ACQ has left forced dual mode for a duty offset, or has continued on the rising edge after a dual-mode timeout; cleared by restart, enable 0 or a new calibration | ignored |
 | 6 | CLOCKS | reserved | 7:4 | 0 | RO | | ignored |
 | 7 to 15 | | | | 0 | | | ignored, not flagged |
 
@@ -39,7 +39,7 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | 200 |
 | BAND | `preset` 1 at mid, band under trial | five measurements | 1530 |
 | KCAL | `preset` 1 at low, then at mid | two measurements | 16896 |
-| ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 | LOCKCFG quiet cycles, or a timeout 2000 cycles after entry | 576 and up |
+| ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 for the pull-in, then `dual` 0 | LOCKCFG quiet cycles on the rising edge, or a timeout 2000 cycles after entry | 584 and up |
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
 | FAIL | `preset` 1 at mid, `pump_en` 0, `dual` 0, `cal_fail` 1 | restart, enable 0 or reset | |
 
@@ -51,7 +51,7 @@ BAND is a successive approximation from band 8. A bit is kept when the count is 
 
 KCAL takes D as the mid count less the low count, so Kvco is measured over the 0.08 VDD next to the lock point rather than across the whole ladder, which a bent tuning curve would misstate. The trim is 8 + round(ln(D0/D)/ln(1.065)), with D0 = 110.592 half cycles, the difference over 8192 cycles at Kvco 150 MHz/V and 1.8 V. The logic implements the rounding as a table of thresholds. D at or below 73 gives trim 15, and D above 177 gives trim 0. D below 67 or above 194 cannot be brought within ±6% by any trim, so the sequence goes to FAIL.
 
-ACQ presets the ladder level (mid from BAND, low or mid from KCAL) whose count was nearest the target, scaled to one 256-cycle window; the high level of the ladder is not used by the sequence. When overrides skip both searches, the level is mid. ACQ entered from TRACK keeps the pump running and skips the preset, since the loop is close to lock there. A timeout sets STATUS.timeout and returns to BAND, or to KCAL or ACQ when overrides skip the searches.
+ACQ presets the ladder level (mid from BAND, low or mid from KCAL) whose count was nearest the target, scaled to one 256-cycle window; the high level of the ladder is not used by the sequence. When overrides skip both searches, the level is mid. ACQ entered from TRACK keeps the pump running and skips the preset, since the loop is close to lock there. The pull-in, the quiet count and the timeout are described under Acquisition.
 
 In TRACK, a count over 256 cycles that misses 512 by 4 half cycles or more, or `far` high for 4 cycles in a row, sets `lol` and returns to ACQ. `far` and both Gray counts pass through two-flop synchronisers.
 
@@ -59,25 +59,70 @@ FAIL parks the loop with the oscillator running in the band found, its control v
 
 STATUS has no free bit, so the clock flags go in a register of their own. Moving an existing STATUS bit would change the meaning of a bit that software already reads. The ref_stop bit reads the watchdog's flop as well as the sticky flop, since the sticky flop runs on the reference and cannot be set until the reference returns, while `reg_rdata` is read without a clock.
 
+## Acquisition
+
+After its preset, ACQ releases the pump on a reference falling edge and runs in two steps.
+
+- Pull-in. Both detectors run (`dual` 1) until `far` has been low for 8 cycles in a row, or until a 128-cycle window ends with a feedback count of 256 ± 1 half cycles, whichever comes first. The windows run back to back from the end of the preset. A held count shows that the frequency is in whatever `far` does, so a `far` that flickers on its threshold cannot keep the loop in dual mode.
+- Settling. `dual` falls and the quiet count starts again from 0, so the rising edge alone brings the phase to its own zero. ACQ ends in TRACK once `far` has been low for LOCKCFG × 4 cycles in a row. The count ends on reaching that value, not on equalling it, so a lower LOCKCFG written during ACQ ends ACQ at the next cycle instead of forcing a timeout.
+
+The dual detector serves the pull-in only, because a reference duty away from 50% moves the dual-mode lock point by half the falling edge's offset (0.5 ns at 40/60). With the quiet cycles counted in dual mode, `locked` rose up to 0.5 ns from where the rising edge later held the phase. Note that `far`'s threshold, 0.3 to 0.6 ns across the corners, is far wider than the 10 ps lock band. It is the 448 cycles on the rising edge that let the phase settle before `locked` rises.
+
+CTRL.mode changes the two steps as follows.
+
+| Mode | Pull-in | Quiet count |
+|---|---|---|
+| 0, auto | dual, until 8 quiet cycles or a held window | rising edge |
+| 1, dual only | dual through ACQ and TRACK | dual, or the rising edge after a single fallback |
+| 2, single only | none | rising edge, from the end of the preset |
+
+In dual-only mode the loop leaves dual mode through the single fallback alone. A duty offset sets it when two windows in a row hold their count and `far` was high in at least 96 of the second window's 128 cycles. The cycles with `far` high are counted rather than required in an unbroken run, so a `far` that drops now and then still shows the offset. The judgment waits for a second held window to keep the pull-in transient out of it. The fallback stays until a restart, enable 0 or a new calibration, so a loss of lock in TRACK returns to ACQ in single-edge mode.
+
+ACQ times out 2000 cycles after entry. When `dual` is still 1 at the timeout and the last window held its count, only the phase has failed to settle. The sequence then sets the single fallback, restarts the quiet count and the timeout, and continues on the rising edge without setting STATUS.timeout. Every other timeout, including a second one after such a fallback, sets STATUS.timeout and returns to BAND, or to KCAL or ACQ when overrides skip the searches. In automatic mode a held window already ends the pull-in, so the fallback on a timeout is reached in dual-only mode. Neither fallback is set with a 50% reference.
+
+The logic bench checks these cases on the loop model (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params` at 225839a).
+
+| Case | Result |
+|---|---|
+| locked_phase, 50% and 45% duty, ±1% start error, every corner | phase moves at most 4.3 ps after `locked` rises (slow), 2.8 ps at ss_hot and 0.4 ps at tt; no single fallback at 50% |
+| far_flicker, 41.2% duty at tt, `far` random in dual mode with probability 0.1, 0.5 and 0.9 | dual left 142, 136 and 256 cycles into ACQ, TRACK after 689, 689 and 717 cycles, no timeout |
+| far_flicker, same duty, dual only, probability 0.1 | fallback at the timeout after 2000 cycles, TRACK after 2452 cycles, no STATUS.timeout |
+| lockcfg_lower, tt | LOCKCFG 112 written to 50 after 300 quiet cycles (544 cycles into ACQ), TRACK 2 cycles later |
+
+The bench forces `far` only while `dual` is 1, since the flicker comes from the dual-mode offset and ends with it.
+
 ## Reference duty
 
-In dual mode the rising-edge detector settles half the reference's duty offset away from its own zero, so a 40/60 reference leaves 0.5 ns on each detector. That is above `far`'s threshold at tt (0.43 ns) and ff_cold (0.33 ns), so `far` is high in every cycle and the quiet count of ACQ never completes. Without a fix, ACQ times out and reruns BAND, KCAL and ACQ for ever.
+The duty range is 40 to 60%. In dual mode a 40/60 reference leaves 0.5 ns on each detector, above `far`'s threshold at tt (0.44 ns in the model's file) and ff_cold (0.30 ns), so `far` can stay high in dual mode and the held window then ends the pull-in. A smaller offset leaves `far` low, and the quiet run can end the pull-in sooner. Either way the rising edge removes the offset before the quiet count completes. In the cold starts of the logic bench at 40% and 60% duty, ACQ lasted 596 to 712 cycles at every corner (at 225839a).
 
-ACQ therefore watches for a run of 256 cycles in dual mode with `far` high in every one of them and a feedback count within one half cycle of 512. A held count means the frequency is held, so `far` comes from a static offset and not from a slip. The logic then drops the falling-edge detector (the single fallback in CLOCKS), keeps the pump running without a preset, and finishes ACQ on the rising edge alone. At 50% duty no run of 256 such cycles occurs, so the lock time at 50% is unchanged at every corner. The fallback stays until a restart, enable 0 or a new calibration, so a loss of lock in TRACK goes back to ACQ in single-edge mode and does not wait for a second run. It also applies when CTRL.mode forces dual mode.
+We chose the switch point by sweeping the pull-in exit through the logic. For each candidate, PULLIN_QUIET, WINDOW_END and WINDOW_HELD in `samdip_ctrl_seq` were set, the model was rebuilt from 5fafd59, and the lock command ran at every model corner over duty 40 to 60% in 0.5% steps:
 
-A duty offset below `far`'s threshold (44/56 at every corner, or 40/60 at ss_hot where the threshold is 0.6 ns) leaves ACQ in dual mode as before. TRACK then starts up to 0.3 ns (0.5 ns at ss_hot) from zero and removes it on the rising edge.
+```
+for c in tt ss_hot ff_cold slow fast; do
+  for d in $(seq 40 0.5 60); do
+    build/bin/samdip-model lock --params tests/cases/model/$c.params --duty $d
+  done
+done
+```
 
-The duty range is 40 to 60%. The lock time below is from the loop model through the Verilated logic (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params`, case duty_table), the worst of 8 start phases at +1% and -1% frequency error in automatic mode with LOCKCFG at 448, measured from the pump's release to the last entry into a 10 ps band.
+Each entry is the worst `lock_time_us` of the sweep (the worst of 8 start phases at +1% and −1% frequency error, automatic mode, LOCKCFG at 448) and the duty where it occurs. slow and fast are made-up test corners.
 
-| Corner | 40% | 44% | 50% | 56% | 60% |
+| Pull-in exit | tt | ss_hot | ff_cold | slow | fast |
 |---|---|---|---|---|---|
-| tt | 6.21 µs | 7.22 µs | 3.25 µs | 7.15 µs | 6.33 µs |
-| ss_hot | 8.63 µs | 7.05 µs | 4.62 µs | 6.66 µs | 8.25 µs |
-| ff_cold | 4.93 µs | 7.92 µs | 2.69 µs | 6.42 µs | 4.62 µs |
-| slow | 8.85 µs | 7.27 µs | 5.29 µs | 7.39 µs | 7.75 µs |
-| fast | 4.85 µs | 6.62 µs | 2.37 µs | 6.53 µs | 4.94 µs |
+| before: no switch, 448 quiet cycles in dual (8470ad0) | 8.44 µs, 41.5% | 8.63 µs, 40% | 7.92 µs, 44% | 9.02 µs, 40.5% | 8.20 µs, 58% |
+| 8 quiet cycles or a 256-cycle window | 4.08 µs, 60% | 4.92 µs, 59.5% | 3.87 µs, 40% | 5.15 µs, 60% | 3.77 µs, 40% |
+| 32 quiet cycles or a 256-cycle window | 4.13 µs, 60% | 4.97 µs, 59% | 3.87 µs, 40% | 5.17 µs, 59.5% | 3.77 µs, 40% |
+| 128 quiet cycles or a 256-cycle window | 4.25 µs, 60% | 5.13 µs, 60% | 3.93 µs, 40% | 5.32 µs, 60% | 3.79 µs, 40% |
+| 16 quiet cycles or a 128-cycle window | 3.66 µs, 59% | 4.95 µs, 59% | 2.84 µs, 40% | 5.16 µs, 60% | 2.55 µs, 60% |
+| 8 quiet cycles or a 128-cycle window (chosen) | 3.65 µs, 60% | 4.92 µs, 59.5% | 2.83 µs, 40% | 5.15 µs, 60% | 2.54 µs, 40% |
+| 8 quiet cycles or a 64-cycle window | 3.65 µs, 60% | 4.92 µs, 59.5% | 2.83 µs, 40% | 5.15 µs, 60% | 2.44 µs, 57.5% |
+| single edge only, any candidate | 3.62 µs | 4.93 µs | 2.79 µs | 5.13 µs | 2.42 µs |
 
-At 44 and 56% the lock time is longer than at 40 and 60% because the 0.3 ns offset stays below `far`'s threshold, so TRACK is entered in dual mode's lock point and the last 0.3 ns is removed by the rising edge in TRACK. The model is the only source of these figures; they have not been run on the schematic.
+- A longer quiet run keeps dual mode longer and only delays the switch, since the phase settles on the rising edge in any case.
+- The window sets the lock time at duties whose offset keeps `far` high, where it is the only exit. A 64-cycle window gains only at the fast corner, and it holds its count to ±1 half cycle at frequency errors up to 0.8%, so it says little about the frequency. We kept 128 cycles.
+- With the chosen exit the lock time at 50% is 3.62 µs at tt, 4.90 µs at ss_hot, 2.80 µs at ff_cold, 5.09 µs at slow and 2.42 µs at fast. Only the made-up slow corner is above 5 µs, and it was 5.29 µs before.
+
+The lock time against duty from 40 to 60% in 0.5% steps is in the generated "Lock time against reference duty" table (`doc/duty_table.md`, made by `make duty-table`). These figures come from the model alone and have not been run on the schematic.
 
 ## Stopped clocks
 
