@@ -6,7 +6,7 @@ ACQ stayed in dual mode until `far` had been low for LOCKCFG × 4 (448) cycles, 
 
 ## Fix
 
-Dual mode now serves the pull-in only. It ends after 8 cycles in a row with `far` low or at the end of a 128-cycle window whose feedback count is 256 ± 1 half cycles. The quiet count then starts again on the rising edge alone, so `locked` rises only after the phase has settled where it will stay. Forced dual mode recognises a duty offset by counting the cycles with `far` high in a second held window (at least 96 of 128), and a dual-mode timeout at a held count continues on the rising edge before the sequence recalibrates. The quiet count ends on `>=`.
+Dual mode now serves the pull-in only. It ends after 8 cycles in a row with `far` low or at the end of a 128-cycle window whose feedback count is 256 ± 1 half cycles. The quiet count then starts again on the rising edge alone, so `locked` rises only after the phase has settled where it will stay. Forced dual mode recognises a duty offset by counting the cycles with `far` high in a second held window (at least 96 of 128), and a dual-mode timeout at a held count continues on the rising edge before the sequence recalibrates. The quiet count ends on `>=`. This replaces the run of 256 cycles with `far` high from the note on ACQ never ending away from 50% duty.
 
 We chose the switch point by sweeping candidates through the logic at every model corner, duty 40 to 60% in 0.5% steps. A longer quiet run in dual mode only delays the switch. The window length sets the lock time at duties whose offset keeps `far` high, where the window is the only exit. The registers document, in its section on reference duty, has the candidates and the commands.
 
