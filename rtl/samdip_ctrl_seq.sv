@@ -352,8 +352,8 @@ module samdip_ctrl_seq (
 
           // PULL-IN EXITS
           // A held count means the frequency is in, whatever far does. In forced dual mode a
-          // second held window with far high in most cycles is a duty offset, and the pull-in
-          // transient cannot fill it.
+          // held window with far high in most cycles is a duty offset, judged only after a
+          // first held window so that the pull-in transient does not count.
           if (!settling && window_done) begin
             window_cycles_n = 8'd0;
             window_edges_n  = 10'd0;
