@@ -899,6 +899,7 @@ void test_duty_sweep()
     check_fails([] { summarize_duty({}); }, "no points", "empty sweep");
     check_fails([] { summarize_duty({{45, 3e-6, 3e-6}, {50, 0.0, 3e-6}}); }, "no lock time at 50%", "sweep without a lock");
     check_fails([] { summarize_duty({{45, 3e-6, std::nan("")}}); }, "no lock time at 45%", "sweep with a lost value");
+}
 
 // SEQUENCER SWITCH POINTS
 // The sequencer driven by hand: each reference cycle sets far, rises, gives the feedback
