@@ -101,12 +101,18 @@ model-params-%: all
 	@echo "tests/cases/model/$*.params"
 
 # LOCK TIME OVER REFERENCE DUTY
-# The datasheet's duty table, from the model's duty sweep on the committed parameter
-# file of each corner, one corner after another
+# The datasheet's duty table. By default the model's duty sweep runs on the committed
+# parameter file of each corner, one corner after another. With DUTY_FROM set to the
+# output folder of a signoff run (build/signoff/samdip, say), the table is taken from
+# the model bench's own sweeps there, which run on the operating band's finer tuning
+# table and give the lock_time_duty row, and DUTY_COMMIT names the commit that run was made at.
 DUTY_RUN := $(BUILD)/duty
 DUTY_CORNERS := tt ss_hot ff_cold
+DUTY_FROM ?=
+DUTY_COMMIT ?=
 
 .PHONY: duty-table
+ifeq ($(DUTY_FROM),)
 duty-table: $(MODEL_CLI)
 	@mkdir -p $(DUTY_RUN)
 	@for corner in $(DUTY_CORNERS); do \
@@ -122,6 +128,16 @@ duty-table: $(MODEL_CLI)
 		> $(DUTY_RUN)/duty_table.md
 	mv $(DUTY_RUN)/duty_table.md doc/duty_table.md
 	@echo "doc/duty_table.md"
+else
+duty-table:
+	@test -n "$(DUTY_COMMIT)" || { echo "duty-table: set DUTY_COMMIT to the commit of the run in $(DUTY_FROM)" >&2; exit 1; }
+	@mkdir -p $(DUTY_RUN)
+	$(PLOT_PYTHON) tools/duty_table.py --commit "$(DUTY_COMMIT), model bench of the signoff run in $(DUTY_FROM)" \
+		$(foreach corner,$(DUTY_CORNERS),$(corner) $(DUTY_FROM)/spec/model/$(corner)/params.txt $(DUTY_FROM)/spec/model/$(corner)/lock_duty.csv) \
+		> $(DUTY_RUN)/duty_table.md
+	mv $(DUTY_RUN)/duty_table.md doc/duty_table.md
+	@echo "doc/duty_table.md"
+endif
 
 # Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off
 crossings: all
