@@ -68,7 +68,9 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - Leaving dual mode after 64 quiet cycles with 0.2 to 0.4 ns still to settle costs 0.6 us, which breaks the
        5 us limit at the slow extreme. Measured from zero, 10 ps is never reached with a static error.
      - medium
-     - ACQ stays in dual mode for 448 quiet cycles, and lock time is taken to within 10 ps of the settled value.
+     - Lock time is taken to within 10 ps of the settled value. ACQ first stayed in dual mode for 448 quiet
+       cycles; since DR21 the dual detector serves the pull-in only and the 448 quiet cycles are counted on the
+       rising edge, so the lock time is the single-edge loop's (4.77 us at ss_hot in the model bench).
      - ``lock_time`` row (model bench through the Verilated logic with LOCKCFG 448, both signs of 1%, 8 phases)
        and the logic bench's cold-start cases.
    * - DR8
@@ -148,9 +150,9 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - A reference of 41/59 duty at tt (43/57 at ff_cold) holds the dual-mode lock point off zero by half the
        falling edge's offset, so ``far`` stays high, ACQ times out and BAND, KCAL and ACQ run again without end.
      - medium
-     - In ACQ, 256 cycles in a row with ``far`` high while the feedback count is within one half cycle of 512 mean
-       a held frequency with a duty offset, and the logic finishes ACQ on the rising edge alone, until the next
-       restart or calibration. The model's own sequencer makes the same switch.
+     - First, 256 cycles in a row with ``far`` high at a held feedback count dropped the falling-edge detector.
+       Since DR21 and DR22 the pull-in ends on 8 quiet cycles or a 128-cycle window with a held count, whatever
+       ``far`` does, and the phase settles on the rising edge. The model's own sequencer makes the same switch.
      - Logic bench cases at 40/60, 44/56, 56/44 and 60/40 on each corner's parameters, all reaching TRACK, and
        ``duty_table`` (lock time against duty at each corner); ``samdip-model lock --duty``; model tests of the
        dual-mode lock point at 40 and 60% and of the automatic lock there; detector case ``far_duty44`` with
@@ -159,8 +161,8 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - The reference stops in TRACK. Every flop of the logic and the detector's enable flop run on it, so a
        feedback edge sets DN, nothing resets it, and ``locked`` stays 1 while vctrl runs to the bottom.
      - medium
-     - A watchdog on ``fbclk`` samples a reference toggle on the feedback falling edge and trips after three samples
-       without a change. It clears ``locked`` and ``pump_en`` at once, sets ``ref_stop`` in CLOCKS, and releases
+     - A watchdog on ``fbclk`` samples a reference toggle (on both feedback edges since DR23) and trips after
+       three feedback cycles without a change. It clears ``locked`` and ``pump_en`` at once, sets ``ref_stop`` in CLOCKS, and releases
        only after the reference domain has seen it. The detector now resets both PFDs as soon as ``pump_en``
        falls, with no reference edge; the release is still retimed. A feedback clock missing for 4 reference
        cycles sets ``fb_stop`` and parks the loop in FAIL.
@@ -186,6 +188,55 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - CPU by bench, corner and fault (the CPU of CI note). The clean-clone run pinned to two cores was stopped
        after 66 minutes with the oscillator, pump and divider benches done, and two cores need about 164 minutes,
        so it is *not met yet* (``ci_two_cores`` on the pending list).
+   * - DR21
+     - At a reference duty of 49.8% the automatic lock took 5.24 us at tt, and 8.71 us at 58.8%, because ACQ
+       counted its 448 quiet cycles in dual mode, whose lock point sits half the falling edge's offset from the
+       rising edge's zero, and the phase still moved after ``locked`` rose.
+     - high
+     - The dual detector serves the pull-in only: it ends after 8 cycles with ``far`` low or a 128-cycle window
+       whose feedback count is held, and the LOCKCFG quiet cycles are counted on the rising edge. The switch
+       point was chosen by sweeping the lock time over duty at every model corner (the register document,
+       section Reference duty).
+     - Own row ``lock_time_duty`` (model bench, ``samdip-model lock-duty``, worst of the ``lock_time`` cases over
+       40 to 60% in 0.5% steps, with the duty where it is worst); the table of lock time over reference duty
+       (``make duty-table``); logic-bench case ``locked_phase`` at 50% and 45% on every parameter file (phase
+       moves under 10 ps after ``locked`` rises); model tests of the sequencer's exits and of the phase after
+       tracking starts at 40, 45, 50 and 60%.
+   * - DR22
+     - A duty whose dual-mode offset lies on ``far``'s threshold leaves ``far`` flickering, so neither an unbroken
+       256-cycle run nor 448 quiet cycles complete, and ACQ times out and recalibrates without end.
+     - medium
+     - The held-count window ends the pull-in whatever ``far`` does, and in dual-only mode the fallback judges a
+       held window by how many of its cycles had ``far`` high (96 of 128). A dual-mode timeout at a held
+       frequency continues on the rising edge with a fresh count before any recalibration.
+     - Logic-bench case ``far_flicker``: ``far`` random in dual mode with probability 0.1, 0.5 and 0.9 at 41.2%
+       duty on tt, and dual-only mode at 0.1, each reaching TRACK with no timeout; model tests of the held
+       window one and two half cycles off its target.
+   * - DR23
+     - With ``fbclk`` within about 5e-5 of the reference, the falling edge dwells on the toggle's edge, early-late
+       and late-early samples read as no change, and the watchdog tripped with the reference running.
+     - low
+     - The toggle is sampled on both ``fbclk`` edges and a cycle is quiet only when neither sampler saw a change.
+       The stop latency is unchanged.
+     - ``make logic-watch`` in ``make test``: an Icarus bench of the watchdog alone, 7 running cases of 1e5
+       cycles with either edge held on the toggle's edge and +-1 ps of random edge jitter (no trip; 4986 trips
+       with the old watchdog), and 2 us stops tripping 41 to 48 ns after the first missing edge; logic-bench
+       case ``ref_stop``.
+   * - DR24
+     - LOCKCFG written from 448 to 50 cycles after 300 quiet cycles in ACQ forced a timeout, since ACQ ended on
+       equality.
+     - low
+     - ACQ ends when the quiet count reaches LOCKCFG x 4.
+     - Logic-bench case ``lockcfg_lower`` (TRACK two cycles after the write, no timeout). The loop bench's
+       band-search records are now checked to reach their stop, and every record-end check refuses a garbled
+       last line (``benches/loop/test_record_end.sh`` in ``make test``).
+   * - DR25
+     - A 10 mV supply tone at 10 MHz moves the oscillator by about 2.2 MHz peak (-220 MHz/V at the operating
+       band), about 11 ps peak on the clocks, and no figure states what supply noise the jitter row assumes.
+     - high
+     - *Not built yet.* The ``vco`` bench prints the pushing at the operating band, the model takes supply noise
+       through it, and the datasheet states the density that adds at most 0.1 ps.
+     - *Not built yet* (``supply_noise`` on the pending list).
 
 Changes to the plan
 -------------------
@@ -214,3 +265,7 @@ band rule, whose drift over temperature and supply is DR16.
 - ACQ starts from the ladder level (low or mid) whose frequency, counted in BAND and KCAL, is nearest
   3.2 GHz, and not always from the mid level. From the mid level the loop at ss_hot started 0.54% off and had
   not settled 1.8 us later. The loop bench makes the same choice, and ``samdip_ctrl`` must.
+- BAND recounts a band whose 256-cycle count reads exactly 512, or misses by exactly 5 half cycles, over 2048
+  cycles, so that a band 0.14 of a step below 3.2 GHz is not kept (the extracted divider's parameters at tt).
+  BAND then takes 36.3 us in place of 15.3 us. The kept band is the nearest at or above 3.2 GHz at the mid preset,
+  or one less than 0.78 MHz below it.

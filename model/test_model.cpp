@@ -1452,7 +1452,7 @@ void test_command_line(const std::string& binary, const std::string& cases)
     const Run no_table_lock = run(tool + "lock --params " + no_table + table_options);
     check(table_lock.status == 0 && figure(table_lock.out, "lock_cases") == 32 && no_table_lock.out == table_lock.out,
           "cli lock without the band table, same figures");
-    for (const std::string& command : {"linear", "lock", "startup"}) {
+    for (const std::string command : {"linear", "lock", "startup"}) {
         const Run refused = run("((" + tool + command + " --params " + no_table + ") 2>&1)");
         check(refused.status == 2 && refused.out.find("band table") != std::string::npos,
               "cli " + command + " without the band table or a bench's table refuses");

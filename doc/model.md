@@ -98,15 +98,17 @@ The reference runs at 50% duty in every scenario unless a duty is given. The loc
 
 Away from 50%, the falling detector compares edges that are (duty − 1/2)·T apart at zero phase, and dual mode settles where the rising detector's error offsets half of that. On `typical.params` (model, both detectors held on for 6 µs, mean error over the last microsecond) the lock point is −495.2 ps at 40% duty, 4.4 ps at 50% and +509.0 ps at 60%, and single-edge lock stays at zero phase. The rising detector's UP XOR DN interval of about 0.5 ns then exceeds the file's `far_window_s` of 0.43 ns every cycle, so a sequencer that waits for quiet cycles never leaves ACQ (DR17). Counting the quiet cycles in dual mode also let tracking start up to 0.5 ns from where the rising edge later held the phase (DR21). Dual mode therefore serves the pull-in only, in the logic and in the built-in sequencer, and the rising edge settles the phase. The tests drive the built-in sequencer by hand through both exits of the pull-in and the quiet count after them, check that the automatic lock reaches tracking at 40% and 60%, and run the sequencer through the engine at 40, 45, 50 and 60% duty, where the phase moves by less than 10 ps once tracking starts.
 
-The switch removes what dual mode gave the lock time. The phase now settles on one detector, so the automatic lock takes about as long as the single-edge one and `dual_speedup_pct`, the stretch row on the single-edge lock time over the automatic one at 50%, turns slightly negative. The figures below are from `samdip-model lock --params tests/cases/model/C.params` (model through the logic, 50% duty) at 225839a, and before the switch at 8470ad0.
+The switch removes what dual mode gave the lock time. The phase now settles on one detector, so the automatic lock takes about as long as the single-edge one and `dual_speedup_pct`, the stretch row on the single-edge lock time over the automatic one at 50%, turns slightly negative. The figures below are from `samdip-model lock --params tests/cases/model/C.params` (model through the logic, 50% duty, the parameter files of the extracted divider) at bd13785, and before the switch from the same files with the sequencer of 8470ad0. The last column is the model bench's own run at ss_hot (`signoff sim signoff/samdip.toml model --corner ss_hot` at 01c7db3, schematic with the extracted divider), whose lock cases run on the operating band's finer tuning table.
 
-| Corner | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | `dual_speedup_pct` before |
-|---|---|---|---|---|
-| tt | 3.615 | 3.555 | −1.7 | 8.7 |
-| ss_hot | 4.895 | 4.825 | −1.5 | 4.4 |
-| ff_cold | 2.795 | 2.735 | −2.2 | 1.8 |
+| Corner | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | `lock_time_us` before | Model bench |
+|---|---|---|---|---|---|
+| tt | 3.555 | 3.505 | −1.4 | 3.205 | |
+| ss_hot | 5.055 | 5.005 | −1.0 | 4.775 | 4.765, single 4.725, worst over duty 4.814 at 58.5% |
+| ff_cold | 2.645 | 2.485 | −6.4 | 2.625 | |
 
-The stretch row asks for 30%, which neither sequence met. In exchange, the worst automatic lock over 40 to 60% duty falls from 8.44 to 3.65 µs at tt.
+The stretch row asks for 30%, which neither sequence met. In exchange, the worst automatic lock over 40 to 60% duty falls from 8.44 to 3.59 µs at tt.
+
+With the phase settling on the rising edge, the lock time is set by the single-edge loop. After the pull-in, C1 still holds most of the charge that the 1% step needs, and the phase error that drives it there decays with about R1·C1 (0.77 µs at tt, 0.99 µs at ss_hot from the files' `r1_ohm` and `c1_f`), whichever detector did the pull-in. A dual-mode pull-in halves that phase error only while dual mode lasts, and it doubles again at the switch, so no switch point gives the automatic lock much over the single-edge one. The lock time at ss_hot therefore has about 0.2 µs of margin in the model bench. On the files without the finer table the same cases give 5.055 µs, over the limit, so the rows are judged on the bench's figures and the files serve the logic bench. A shorter R1·C1 would buy margin at the cost of peaking (C1 at 0.9 of its value gives 4.56 µs at ss_hot and 1.41 dB of peaking at ff_cold on the files), and was not taken.
 
 `samdip-model lock-duty` runs the 32 cases of `lock` at every duty from 40 to 60% in 0.5% steps, 41 duties counted as whole steps from the lower end. It prints `lock_time_duty_us`, the worst automatic lock over all duties, and `lock_time_duty_worst_pct`, the duty where it falls (the lowest duty on a tie), with `lock_time_duty_single_us`, the worst single-edge lock, and `duty_points`. `--from`, `--to` and `--step` give another range within 30 to 70%. A falling range, a step not above zero or not dividing the span into whole steps, and a sweep of more than 401 duties are refused before anything runs. With `--out` the command writes `duty_pct,lock_time_us,lock_time_single_us`, one line per duty. We sweep in small steps because the lock time can jump between neighbouring duties, as at 50%, and a coarse table hides both the jump and the worst cases between its points (the design review, DR21).
 
@@ -167,13 +169,13 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 
 - The oscillator follows its tuning curve at once, with no amplitude or start-up dynamics, and the engine stops when the curve would need a negative frequency.
 - The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g with its width stands for everything that makes the real pump's charge differ from Ip times the pulse width.
+- The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
+- The band table holds three tuning points a band. Only the operating band's curve comes from a measured table (`--tuning`), and the lock cases and the linear analysis never leave that band.
+- vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
 
 ## Pump charge per pulse
 
 The pump bench takes g from the slope of the net charge per cycle at the zero-charge offset, and that slope holds only near lock. The model bench's characterisation runs the detector, pump and filter at the pump bench's band and trim with the feedback 200 ps early and then 200 ps late, at 0.85 V. Half the difference of the two charges, less Ip·200 ps, is the extra charge that g carries, and the width is that charge over (g − 1)·Ip. At tt (`signoff sim signoff/samdip.toml loop --corner tt`, schematic) the extra charge is 0.99 fC and the width 64.9 ps. A finer sweep at tt gave a slope of 1.13 to 1.33·Ip within 60 ps of the zero and 0.96 to 1.01·Ip beyond 150 ps. At ss_hot (`--corner ss_hot`) the extra charge is 1.84 fC and the width 78.8 ps.
-- The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
-- The band table holds three tuning points a band. Only the operating band's curve comes from a measured table (`--tuning`), and the lock cases and the linear analysis never leave that band.
-- vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
 
 ## Results on the test parameters
 
@@ -182,8 +184,8 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 | Command | Figures |
 |---|---|
 | `samdip-model linear` | band 8, trim 9, K = 12.20e6/s, `bw_mhz` 2.76, `peaking_db` 0.83, `acq_bw_mhz` 5.17 |
-| `samdip-model lock` | `lock_time_us` 3.17, `lock_time_single_us` 3.56, `dual_speedup_pct` 11.0 |
-| `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 168.96 µs, ACQ 6.0 µs, `time_to_locked_us` 192.27, band 8, trim 9, `gain_ratio` 1.203 (the file's pump currents are round values, 100 µA at trim 8) |
+| `samdip-model lock` | `lock_time_us` 3.575, `lock_time_single_us` 3.555, `dual_speedup_pct` −0.6 (at bd13785) |
+| `samdip-model startup` | BIAS 2 µs, BAND 15.3 µs, KCAL 168.96 µs, ACQ 6.08 µs, `time_to_locked_us` 192.35, band 8, trim 9, `gain_ratio` 1.203 (the file's pump currents are round values, 100 µA at trim 8) |
 | `samdip-model step` | start error 999 ps, mean 15.8 ps and wander 1.8 ps over 1.8 to 2.0 µs |
 | `make model-bench` | 0.52 ms of CPU a simulated microsecond and 1135 events a microsecond on the parameters of a `make loop` run at tt, beside 144.9 s a microsecond for that run's settling run (507 s for 3.5 µs), a ratio of 2.8e5; one run on an 8-core AMD EPYC host with `make plots` running beside it |
 
@@ -191,15 +193,15 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 
 The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco between the low and the mid preset, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%. A first case checks the bench's own arithmetic, the scaling, the shift and the K ratio, against answers worked from the nominal file.
 
-Until the model bench writes `tt.params`, `ss_hot.params` and `ff_cold.params`, the bench runs on `typical.params` and two more made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script.
+The bench runs on `tt.params`, `ss_hot.params` and `ff_cold.params`, which `make model-params` writes from the model bench (with the extracted divider), and on two made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script.
 
 | File | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | Cold start band, trim, ladder K ratio |
 |---|---|---|---|---|
-| `typical.params` | 3.13 | 3.54 | 11.6 | 8, 10, 0.981 |
-| `slow.params` | 5.14 | 4.90 | −4.9 | 8, 15, 1.000 |
-| `fast.params` | 2.30 | 2.34 | 1.7 | 8, 1, 0.975 |
+| `typical.params` | 3.575 | 3.555 | −0.6 | 8, 10, 0.981 |
+| `slow.params` | 5.085 | 5.065 | −0.4 | 8, 15, 1.000 |
+| `fast.params` | 2.415 | 2.375 | −1.7 | 8, 1, 0.975 |
 
-On `slow.params` the automatic mode is slower than the single-edge one, and over 5 µs. The logic leaves dual mode 4.6 to 4.8 µs after the release, when the mean error over the last 0.3 µs still lies up to 9 ps from the settled value of 12.3 ps, and the worst cases enter the ±10 ps band only after the switch. The dense sweep (`make logic-sweep`, 175 points a file) keeps K within 4.2% of its target on all three files.
+The lock times above are from `samdip-model lock` at bd13785. On `slow.params`, a made-up file with R1 and C1 high, both modes take over 5 µs, since the single-edge loop sets the lock time (see the scenarios above); the file is no sign-off corner. The dense sweep (`make logic-sweep`, 175 points a file) keeps K within 4.2% of its target on all three files.
 
 ## Commands
 

@@ -107,7 +107,7 @@ In dual-only mode the loop leaves dual mode through the single fallback alone. A
 
 ACQ times out 2000 cycles after entry. When `dual` is still 1 at the timeout and the last window held its count, only the phase has failed to settle. The sequence then sets the single fallback, restarts the quiet count and the timeout, and continues on the rising edge without setting STATUS.timeout. Every other timeout, including a second one after such a fallback, sets STATUS.timeout and returns to BAND, or to KCAL or ACQ when overrides skip the searches. In automatic mode a held window already ends the pull-in, so the fallback on a timeout is reached in dual-only mode. Neither fallback is set with a 50% reference.
 
-The logic bench checks these cases on the loop model (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params` at 225839a).
+The logic bench checks these cases on the loop model (`build/bin/logic-bench tests/cases/model/{tt,ss_hot,ff_cold,slow,fast}.params` at 225839a, with the schematic divider's parameter files of that commit; the bench gives 0 failures in 59 cases on the extracted divider's files at bd13785).
 
 | Case | Result |
 |---|---|
@@ -122,7 +122,7 @@ The bench forces `far` only while `dual` is 1, since the flicker comes from the 
 
 The duty range is 40 to 60%. In dual mode a 40/60 reference leaves 0.5 ns on each detector, above `far`'s threshold at tt (0.44 ns in the model's file) and ff_cold (0.30 ns), so `far` can stay high in dual mode and the held window then ends the pull-in. A smaller offset leaves `far` low, and the quiet run can end the pull-in sooner. Either way the rising edge removes the offset before the quiet count completes. In the cold starts of the logic bench at 40% and 60% duty, ACQ lasted 596 to 712 cycles at every corner (at 225839a).
 
-We chose the switch point by sweeping the pull-in exit through the logic. For each candidate, PULLIN_QUIET, WINDOW_END and WINDOW_HELD in `samdip_ctrl_seq` were set, the model was rebuilt from 5fafd59, and the lock command ran at every model corner over duty 40 to 60% in 0.5% steps:
+We chose the switch point by sweeping the pull-in exit through the logic. For each candidate, PULLIN_QUIET, WINDOW_END and WINDOW_HELD in `samdip_ctrl_seq` were set, the model was rebuilt from 5fafd59, and the lock command ran at every model corner over duty 40 to 60% in 0.5% steps, on the schematic divider's parameter files of that commit:
 
 ```
 for c in tt ss_hot ff_cold slow fast; do

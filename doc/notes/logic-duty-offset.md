@@ -1,5 +1,7 @@
 # ACQ never ended with a reference away from 50% duty
 
+The fallback described here was replaced when the dual detector was limited to the pull-in (see the note on the dual-mode settling).
+
 ## Cause
 
 In dual mode the rising-edge and falling-edge detectors share the loop, and the loop settles where their charges cancel. With a 40/60 reference the falling edges are 1 ns apart, so each detector settles 0.5 ns from its zero. `far` compares UP XOR DN with a threshold of 0.33 ns at ff_cold and 0.43 ns at tt, so it was high in every cycle. ACQ's quiet count never completed, ACQ timed out after 2000 cycles and the sequence ran BAND, KCAL and ACQ again without end.
