@@ -25,6 +25,7 @@ test-benches:
 	bash benches/jitter/test_checks.sh
 	bash tests/test_divq_compare.sh
 	bash benches/test_run_cpu.sh
+	bash benches/test_job_status.sh
 	bash benches/test_mismatch_sample.sh
 	bash benches/test_bracket.sh
 	bash tools/test_band_table.sh

@@ -4,6 +4,7 @@ set -euo pipefail
 dir=$SIGNOFF_DIR
 root=$PWD
 source "$root/benches/run_cpu.sh"
+source "$root/benches/job_status.sh"
 measure=$root/build/bin/samdip-measure
 model=$root/build/bin/samdip-model
 vdd=$SIGNOFF_VDD
@@ -56,17 +57,21 @@ awk '/^\.subckt sky130_fd_sc_hd__clkinv_4 /,/^\.ends/' \
 # waited on, so that a failure stops the decks still going beside it.
 declare -A running=()
 
+# Each deck runs in a process group of its own with its exit status in a file (see
+# job_status), and the ten-cycle subshell is stopped by its own pid.
 stop_runs() {
     local name
     for name in "${!running[@]}"; do
-        kill "${running[$name]}" 2> /dev/null || true
+        kill -- -"${running[$name]}" 2> /dev/null || kill "${running[$name]}" 2> /dev/null || true
     done
     running=()
 }
 
 launch() {
     local name=$1
-    SPICE_USERINIT_DIR=$dir ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 &
+    rm -f "$dir/$name.status"
+    SPICE_USERINIT_DIR=$dir setsid bash -c 'ngspice -b "$1" > "$2" 2>&1; echo "$?" > "$3"' deck \
+        "$dir/$name.sp" "$dir/$name.log" "$dir/$name.status" &
     running[$name]=$!
 }
 
@@ -74,7 +79,7 @@ launch() {
 # is the deck's own unless a third argument names another.
 finish() {
     local name=$1 stop=$2 record=${3:-$dir/$1.dat} status=0
-    wait "${running[$name]}" || status=$?
+    job_status "${running[$name]}" "$dir/$name.status" || status=$?
     unset "running[$name]"
     [ "$status" -eq 0 ] || fail "ngspice stopped on $name, see $dir/$name.log"
     [ -s "$record" ] || fail "$name wrote no record $record, see $dir/$name.log"
@@ -303,7 +308,9 @@ trap 'stop_runs; stop_characterisation' EXIT
 start_characterisation() {
     stage "characterisation, pump bench on band $band and trim $trim"
     mkdir -p "$characterisation"
-    SIGNOFF_DIR=$characterisation setsid bash "$root/benches/model/characterise.sh" step "$band" "$trim" \
+    rm -f "$characterisation/exit_status"
+    SIGNOFF_DIR=$characterisation setsid bash -c 'bash "$@"; echo "$?" > "$SIGNOFF_DIR/exit_status"' characterise \
+        "$root/benches/model/characterise.sh" step "$band" "$trim" \
         > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
     characterisation_job=$!
 }
@@ -463,10 +470,11 @@ lift_run() {
 # ends before 206 ns, inside the 210 ns run.
 # The lift run and the ten-cycle run go in a subshell with a list of decks of its
 # own, which it stops when the bench stops it.
+rm -f "$dir/check-job.status"
 (
     characterisation_job=""
     running=()
-    trap stop_runs EXIT
+    trap 'status=$?; stop_runs; echo "$status" > "$dir/check-job.status"' EXIT
     trap 'exit 143' TERM
     lift_run
     paused_loop check "$top" 6.25p 70e-9 210e-9 \
@@ -503,7 +511,8 @@ cpu_time settling settling
 # phase step from the first compared reference edge to 1.5 us, and the frequency
 # step from 2.0 to 3.5 us.
 stage "waiting for the characterisation"
-wait "$characterisation_job" || fail "the characterisation failed, see $characterisation/stderr.txt"
+job_status "$characterisation_job" "$characterisation/exit_status" \
+    || fail "the characterisation failed, see $characterisation/stderr.txt"
 characterisation_job=""
 [ -s "$characterisation/params.txt" ] || fail "the characterisation wrote no $characterisation/params.txt"
 compared=$(awk '$1 == "compared_s" { print $2 }' "$dir/settling-plan.txt")
@@ -526,7 +535,7 @@ settled=$(mean_vctrl settling 1.8e-6 2.0e-6) || fail "no vctrl in the settling r
 echo "settled_vctrl_v = $settled"
 stage "waiting for the ten-cycle run"
 status=0
-wait "${running[check-job]}" || status=$?
+job_status "${running[check-job]}" "$dir/check-job.status" || status=$?
 unset "running[check-job]"
 [ "$status" -eq 0 ] || fail "the ten-cycle run stopped, see its messages above and $dir/check.log"
 cat "$dir/check-job.txt"

@@ -2,6 +2,7 @@
 set -euo pipefail
 
 root=$(pwd)
+source "$root/benches/job_status.sh"
 run=${SIGNOFF_DIR:?}
 params=$run/params.txt
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}" "${SIGNOFF_VDD:?}" "${SIGNOFF_TEMP:?}" "${SIGNOFF_CORNER:?}"
@@ -68,7 +69,9 @@ trap stop_sources EXIT
 characterise pump
 if [ -n "$jitter" ]; then
     band_used=$(figure pump band_used)
-    setsid bash "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
+    rm -f "$run/jitter_status"
+    setsid bash -c 'bash "$@"; echo "$?" > "$0"' "$run/jitter_status" \
+        "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
     sources_job=$!
 fi
 
@@ -233,7 +236,7 @@ fi
 mv "$params.new" "$params"
 
 if [ -n "$sources_job" ]; then
-    wait "$sources_job" || { sources_job=""; fail "the jitter sources failed, see $run/jitter"; }
+    job_status "$sources_job" "$run/jitter_status" || { sources_job=""; fail "the jitter sources failed, see $run/jitter"; }
     sources_job=""
 fi
 
