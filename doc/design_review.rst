@@ -184,7 +184,8 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        leave out what no parameter reads (the model bench's without the oscillator bench, the loop bench's pump
        bench without oscillator decks), the loop bench brackets its band, and the ten-cycle run is one paused run
        with a 70 ns pre-run. A clean clone at c1f7fb1 passed in 52.6 min and 317 CPU-minutes on 8 cores, against 63.6 and 403 at
-       13609d7. KLU, a split band sweep and shorter tuning runs were tried and taken back.
+       13609d7, and one at fd9651a in 41.5 min and 256 CPU-minutes. KLU, a split band sweep and shorter tuning runs
+       were tried and taken back.
      - CPU by bench, corner and fault (the CPU of CI note). The clean-clone run pinned to two cores was stopped
        after 66 minutes with the oscillator, pump and divider benches done, and two cores need about 164 minutes,
        so it is *not met yet* (``ci_two_cores`` on the pending list).

@@ -17,7 +17,7 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit 71c7bcc on an 8-core AMD EPYC host, and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit fd9651a on an 8-core AMD EPYC host (41.5 minutes, 256 CPU-minutes, empty HOME), and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -25,32 +25,33 @@ The quadrature divider is drawn, and every bench that holds it simulates its ext
 | Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.466 | 3.359 | 3.550 | vco bench |
 | Least band overlap (band_overlap) | ≥ 30% of a step | 201 | 82 | 259 | vco bench |
 | Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.112 | 0.087 | 0.120 | vco bench |
-| Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 24.2 | 31.0 | 14.6 | pump bench |
-| Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 46.9 | | | pump bench, mismatch run |
-| Reference spur (spur) | ≤ −40 dBc | −84.0 | −91.9 | −82.9 | pump bench, with Kvco 168.5 / 115.6 / 171.3 MHz/V measured there |
+| Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 24.5 | 31.5 | 14.6 | pump bench |
+| Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 46.6 | | | pump bench, mismatch run |
+| Reference spur (spur) | ≤ −40 dBc | −84.1 | −91.8 | −82.6 | pump bench |
 | Detector-pump gain g | | 1.198 | 1.258 | 1.187 | pump bench |
 | Band and trim the calibration picks | | 5, 6 | 3, 10 | 8, 6 | pump and loop benches, as BAND and KCAL pick them |
 | Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 3.50 | | | divq bench, mismatch run, extracted divider |
 | Quadrature error, nominal (quad_spacing_corners) | ≤ 5 ps | 0.30 | 0.28 | 0.28 | divq bench of the drawn divider's configuration, extracted divider |
 | Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.65 | 3.84 | 5.15 | div16 bench, loaded by the detector |
-| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.25 | 2.51 | 2.15 | model bench |
-| Peaking (peaking) | ≤ 1.5 dB | 0.94 | 0.73 | 1.22 | model bench |
-| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.40 | 4.64 | 4.29 | model bench |
-| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.30 | 4.50 | 2.64 | model bench, through the Verilated logic |
-| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | 7.1 | 5.5 | −3.5 | model bench |
+| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.26 | 2.52 | 2.16 | model bench |
+| Peaking (peaking) | ≤ 1.5 dB | 0.95 | 0.73 | 1.22 | model bench |
+| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.37 | 4.63 | 4.29 | model bench |
+| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.54 | 4.77 | 2.68 | model bench, through the Verilated logic |
+| Lock time, worst over reference duty 40 to 60% in 0.5% steps (lock_time_duty) | ≤ 5 µs | 3.58 at 40% | 4.81 at 58.5% | 2.80 at 40% | model bench, through the Verilated logic (`doc/duty_table.md`) |
+| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | −1.4 | −0.8 | −4.7 | model bench |
 | Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.55 | 0.57 | | model bench, estimate |
-| Phase noise of the locked output at 1 MHz | | −106.9 | −106.6 | | model bench, estimate, dBc/Hz |
+| Phase noise of the locked output at 1 MHz | | −106.8 | −106.6 | | model bench, estimate, dBc/Hz |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, settling run and ten-cycle run |
-| Locked phase error, mean | ≤ 100 ps | −34.8 | 27.8 | −7.4 | loop bench, settling run, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 4.7 | 2.3 | 1.7 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, mean | ≤ 100 ps | −34.4 | 27.9 | −7.6 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 4.8 | 2.3 | 1.6 | loop bench, settling run, 1.8 to 2.0 µs |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop bench, ten-cycle run |
-| Error pulled by the loop in ten cycles, from 200 ps | | 113 | 111 | 114 | loop bench, ten-cycle run, drift −0.4 / −1.7 / −0.6 ps a cycle |
-| Model against transistors (model_agreement) | ≤ 20% | 1.60 | 9.77 | 1.29 | loop bench, worse of phase and frequency step |
+| Error pulled by the loop in ten cycles, from 200 ps | | 124 | 113 | 119 | loop bench, ten-cycle run, drift 1.8 / −0.9 / 0.7 ps a cycle |
+| Model against transistors (model_agreement) | ≤ 20% | 1.62 | 4.51 | 1.29 | loop bench, worse of phase and frequency step |
 | Power (power) | ≤ 36 mW | 23.6 | | | loop bench, ten-cycle run |
-| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 19 | | | logic bench |
+| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 59 | | | logic bench |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 
-Every row built so far is met. BAND keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met, as the plan expected.
+Every row built so far is met, and the rows not built yet are on the pending list. The lock time has little margin at ss_hot, since the phase now settles on the rising edge at any reference duty and the single-edge loop's R1·C1 sets the lock time (`doc/model.md`, Scenarios). BAND keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met.
 
 The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors, with the extracted divider. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
 
@@ -64,11 +65,11 @@ The eight crossings of process, supply and temperature are recorded in `doc/cros
 
 ## Drawn divider
 
-The CML quadrature divider `samdip_divq` is drawn by `layout/samdip_divq.py`, one gdstk script with hand-chosen coordinates. The slave latch is the master mirrored about the centre line with its nets renamed, and the wiring that crosses the centre (a shielded data bus and a clock crossover) is drawn so that I and Q see the same capacitance. Pairs are interdigitated with dummies at the row ends, and the four loads form one common-centroid row. The drawn divider's configuration, `signoff/samdip_divq.toml`, gives SIGNOFF PASS in the clean-clone run at commit 71c7bcc: zero DRC errors in the kit's KLayout deck and in Magic's full rules, a netgen LVS match, capacitance-only extraction, and `quad_spacing_corners` met at every corner.
+The CML quadrature divider `samdip_divq` is drawn by `layout/samdip_divq.py`, one gdstk script with hand-chosen coordinates. The slave latch is the master mirrored about the centre line with its nets renamed, and the wiring that crosses the centre (a shielded data bus and a clock crossover) is drawn so that I and Q see the same capacitance. Pairs are interdigitated with dummies at the row ends, and the four loads form one common-centroid row. The drawn divider's configuration, `signoff/samdip_divq.toml`, gives SIGNOFF PASS in the clean-clone run at commit fd9651a: zero DRC errors in the kit's KLayout deck and in Magic's full rules, a netgen LVS match, capacitance-only extraction, and `quad_spacing_corners` met at every corner.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 2405 µm² (41.45 × 58.03 µm) | `samdip_divq.area_um2`, `signoff run signoff/samdip_divq.toml`, commit 71c7bcc |
+| Area | 2405 µm² (41.45 × 58.03 µm) | `samdip_divq.area_um2`, `signoff run signoff/samdip_divq.toml`, commit fd9651a |
 | Extracted wiring capacitance | 374 fF | `samdip_divq.wiring_fF`, same run, extracted layout |
 | Highest input frequency divided, tt / ss_hot / ff_cold | 8.85 / 7.85 / 10.15 GHz | `make divq-compare` at commit 433bb66, extracted layout |
 
@@ -84,11 +85,12 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 |---|---|
 | `bash tools/venv.sh` | once in a new clone, makes `build/venv` with gdstk 1.0.2 (`make clean` keeps it) |
 | `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 20 minutes on an 8-core AMD EPYC host with `bash tools/venv.sh` first, in a fresh clone at commit 71c7bcc), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
-| `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
+| `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, the reference watchdog's Icarus bench, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
 | `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
 | `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them, and the layout plot from the script |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
+| `make duty-table` | writes `doc/duty_table.md`, the lock time over reference duty from 40 to 60% at each corner, from the model's sweep on the committed parameter files, or with `DUTY_FROM=DIR DUTY_COMMIT=REV` from the model bench's own sweeps in a signoff run's folder (the committed table comes from the clean-clone run at fd9651a) |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
 | `make model-bench` | after `make loop`, the loop model's CPU time a simulated microsecond beside the settling run's, on that run's parameters |
 | `make gds` | draws the divider's layout, `build/gds/samdip_divq.gds`; `make layout-plot` draws it to `build/layout/samdip_divq.png` |

@@ -56,11 +56,34 @@ Tuning runs of 24 ns in place of 70 ns would have saved about 230 s a corner. Th
 
 Several ngspice decks sharing one core cost 2 to 4 times the CPU per time point of the same deck alone (the settling run took 1,346 s against 518 s alone). On a host with few cores the benches that start decks side by side therefore pay for it in CPU as well as wall time.
 
+## Runs at 02374a1 and fd9651a
+
+Both runs are clean clones of main running `.ci/run` with an empty HOME under `/usr/bin/time -v`, on the 8-core AMD EPYC host with nothing else running but, in the first run's last 8 minutes, one loop bench at tt pinned to three cores.
+
+- At 02374a1 the run took 52.1 minutes and 17,524 s of user CPU (292 CPU-minutes). It ended in SIGNOFF FAIL because the loop bench at tt lost its characterisation's exit status when a later child of its shell took the same pid (see the note on the bench job status). Every other bench and the three faults passed.
+- At fd9651a, with that fixed, the run took 41.5 minutes and 15,211 s of user and 152 s of system CPU (256 CPU-minutes), exit 0: SIGNOFF OPEN for `samdip`, with only the three flow rows failing and on the pending list, the faults 3 of 3, and SIGNOFF PASS for `samdip_divq`. The spec check took 1670 s and the faults 656 s.
+
+| Bench or fault | CPU at fd9651a (s) |
+|---|---|
+| vco, tt / ss_hot / ff_cold | 273 / 265 / 275 |
+| pump, tt / ss_hot / ff_cold | 272 / 267 / 281 |
+| pump, 20 mismatch samples at tt | 1957 |
+| divq, 20 mismatch samples at tt | 1699 |
+| div16, tt / ss_hot / ff_cold | 20 / 17 / 23 |
+| loop, tt / ss_hot / ff_cold | 1873 / 1776 / 1869 |
+| model, tt / ss_hot / ff_cold | 724 / 692 / 313 |
+| logic | 46 |
+| fault vco_band_weight, vco at three corners | 207 / 204 / 211 |
+| fault lf_half_c1, model at three corners | 711 / 727 / 239 |
+| fault ctrl_trim_rounding, logic | 48 |
+
+What this round added is small: the model bench's duty sweep (41 lock runs, about 9 s a corner, and again under the fault on C1), 16 new logic-bench cases (the bench's CPU is unchanged within the host's spread), and in `make test` the watchdog's Icarus bench (about 10 s) and the record-end and job-status tests. The benches' CPU is lower than at c1f7fb1 in nearly every row with no cut to explain it (the oscillator bench 265 to 275 s against 408 to 458 s), so most of the difference between the runs is the host, and the figures compare only within one run.
+
 ## Two cores
 
 A clean clone of c1f7fb1 ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME). For its first 30 minutes a loop bench at ff_cold ran on the other six cores, and from then on a second clean clone. In 59 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and the divider's 20 samples, 6830 s of CPU (oscillator 1318 s, pump 1184 s, pump samples 2808 s, divider samples 1518 s), with both cores busy. It was stopped at 66 minutes in its loop bench, because the rest would have run for about two hours more. The two-core run at f61ec9a had finished the same benches but three divider samples (115 CPU-minutes) in 64 minutes.
 
-At the rate of that run, 1.93 cores busy, the whole CPU of CI on 8 cores at c1f7fb1 (317 CPU-minutes) needs about 164 minutes on two cores, against the 110 that DR20 allows. A two-core run also pays more for each time point where the loop and model benches start several decks side by side, and its faults run four benches on the two cores at once. No clean-clone run on two cores has finished, so each bench's `minutes` stays as it was and `ci_two_cores` stays on the pending list.
+At the rate of that run, 1.93 cores busy, the whole CPU of CI on 8 cores at c1f7fb1 (317 CPU-minutes) needs about 164 minutes on two cores, against the 110 that DR20 allows. At fd9651a (256 CPU-minutes) the same rate gives about 133 minutes. No two-core run was made in this round. A two-core run also pays more for each time point where the loop and model benches start several decks side by side, and its faults run four benches on the two cores at once. No clean-clone run on two cores has finished, so each bench's `minutes` stays as it was and `ci_two_cores` stays on the pending list.
 
 ## Where the rest must come from
 

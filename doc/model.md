@@ -112,7 +112,7 @@ With the phase settling on the rising edge, the lock time is set by the single-e
 
 `samdip-model lock-duty` runs the 32 cases of `lock` at every duty from 40 to 60% in 0.5% steps, 41 duties counted as whole steps from the lower end. It prints `lock_time_duty_us`, the worst automatic lock over all duties, and `lock_time_duty_worst_pct`, the duty where it falls (the lowest duty on a tie), with `lock_time_duty_single_us`, the worst single-edge lock, and `duty_points`. `--from`, `--to` and `--step` give another range within 30 to 70%. A falling range, a step not above zero or not dividing the span into whole steps, and a sweep of more than 401 duties are refused before anything runs. With `--out` the command writes `duty_pct,lock_time_us,lock_time_single_us`, one line per duty. We sweep in small steps because the lock time can jump between neighbouring duties, as at 50%, and a coarse table hides both the jump and the worst cases between its points (the design review, DR21).
 
-The model bench runs the sweep at its corner after `lock`, on the same parameters and tuning table, and keeps `lock_duty.csv` in its run folder. The `lock_time_duty` row holds `lock_time_duty_us` to 5 µs. `make duty-table` runs the sweep on `tt.params`, `ss_hot.params` and `ff_cold.params` and writes `doc/duty_table.md`, the datasheet's table of every duty at the three corners with the worst of each, through `tools/duty_table.py`.
+The model bench runs the sweep at its corner after `lock`, on the same parameters and tuning table, and keeps `lock_duty.csv` in its run folder. The `lock_time_duty` row holds `lock_time_duty_us` to 5 µs. `make duty-table` runs the sweep on `tt.params`, `ss_hot.params` and `ff_cold.params` and writes `doc/duty_table.md`, the datasheet's table of every duty at the three corners with the worst of each, through `tools/duty_table.py`. With `DUTY_FROM` set to a signoff run's folder and `DUTY_COMMIT` to its commit, it takes the model bench's own sweeps from that run instead, which use the operating band's finer tuning table and give the row. The committed table comes that way from the clean-clone run of `.ci/run` at fd9651a, where the worst is 3.58 µs at 40% (tt), 4.81 µs at 58.5% (ss_hot) and 2.80 µs at 40% (ff_cold).
 
 `samdip-model startup` is a cold start from OFF with no overrides. Enable is written, vctrl sits at the mid preset and C1 starts at 0 V. The engine runs BIAS, BAND, KCAL and ACQ under the logic until TRACK, and 2 µs beyond, and fails when the logic reaches FAIL or has not locked within 400 µs. It prints the time spent in each state, `time_to_locked_us` from the clock edge that took the enable write to the edge that showed TRACK, the band, trim and KCAL difference chosen, Kvco at the chosen band's lock point, and `gain_ratio`, which is Ip·R1·Kvco/N over its target of 8.52e6/s (100 µA, 22 kΩ, 150 MHz/V and N = 32, over the nominal detector-pump gain of 1.21, which the logic cannot measure). The ratio uses the Kvco at the lock point, while KCAL sees the secant between the low and the mid preset, so a bent tuning curve moves the two apart. With `--out` it writes `time_s,state,vctrl_v,error_s` at each reference rising edge for a plot.
 
