@@ -69,9 +69,7 @@ stop_runs() {
 
 launch() {
     local name=$1
-    rm -f "$dir/$name.status"
-    SPICE_USERINIT_DIR=$dir setsid bash -c 'ngspice -b "$1" > "$2" 2>&1; echo "$?" > "$3"' deck \
-        "$dir/$name.sp" "$dir/$name.log" "$dir/$name.status" &
+    job_start "$dir/$name.status" env SPICE_USERINIT_DIR="$dir" ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1
     running[$name]=$!
 }
 
@@ -308,10 +306,9 @@ trap 'stop_runs; stop_characterisation' EXIT
 start_characterisation() {
     stage "characterisation, pump bench on band $band and trim $trim"
     mkdir -p "$characterisation"
-    rm -f "$characterisation/exit_status"
-    SIGNOFF_DIR=$characterisation setsid bash -c 'bash "$@"; echo "$?" > "$SIGNOFF_DIR/exit_status"' characterise \
-        "$root/benches/model/characterise.sh" step "$band" "$trim" \
-        > "$characterisation/far.txt" 2> "$characterisation/stderr.txt" &
+    job_start "$characterisation/exit_status" env SIGNOFF_DIR="$characterisation" \
+        bash "$root/benches/model/characterise.sh" step "$band" "$trim" \
+        > "$characterisation/far.txt" 2> "$characterisation/stderr.txt"
     characterisation_job=$!
 }
 

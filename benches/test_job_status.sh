@@ -65,5 +65,24 @@ wait "$pid"
 job_status "$pid" "$work/empty"
 expect "an empty status file fails" 127 $?
 
+# STARTED BY job_start
+job_start "$work/started" env GREETING=hello bash -c 'echo "$GREETING"; exit 4' > "$work/started.out"
+job_status $! "$work/started"
+expect "a started job's own exit status" 4 $?
+if [ "$(cat "$work/started.out")" = "hello" ]; then
+    echo "ok: a started job keeps its environment and output"
+else
+    echo "FAIL: a started job lost its environment or output"
+    failures=$((failures + 1))
+fi
+
+echo stale > "$work/stopped"
+job_start "$work/stopped" sleep 30
+pid=$!
+sleep 0.2
+kill -- -"$pid"
+job_status "$pid" "$work/stopped"
+expect "a job stopped as a group leaves no status, not an old one" 127 $?
+
 [ "$failures" -eq 0 ] || { echo "job status checks: $failures failed"; exit 1; }
 echo "job status checks: all passed"

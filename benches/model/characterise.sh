@@ -69,9 +69,7 @@ trap stop_sources EXIT
 characterise pump
 if [ -n "$jitter" ]; then
     band_used=$(figure pump band_used)
-    rm -f "$run/jitter_status"
-    setsid bash -c 'bash "$@"; echo "$?" > "$0"' "$run/jitter_status" \
-        "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv" &
+    job_start "$run/jitter_status" bash "$root/benches/model/jitter.sh" sources "$band_used" "$run/pump/tuning.csv"
     sources_job=$!
 fi
 

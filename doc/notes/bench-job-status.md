@@ -10,4 +10,4 @@ The bench starts the characterisation in the background, does about ten minutes 
 
 ## Fix
 
-Each long background job now writes its exit status to a file as its last step, and `job_status` (in `benches/job_status.sh`) waits for the pid and then reads the file, so a pid that bash has forgotten still gives the job's own status. A job killed before it writes the file, a missing file and a garbled one give a failure. The decks run through a small `bash -c` wrapper in a process group of their own, so the bench still stops them as a group on a failure. `benches/test_job_status.sh`, in `make test-benches`, checks a waited job, a forgotten pid with its status file, a killed job, and a missing, empty or garbled file.
+Each long background job is now started by `job_start` (in `benches/job_status.sh`), which writes the job's exit status to a file as its last step, and `job_status` waits for the pid and then reads the file, so a pid that bash has forgotten still gives the job's own status. A job killed before it writes the file, a missing file and a garbled one give a failure. `job_start` runs the job in a process group of its own, so the bench still stops a deck, the characterisation or the jitter sources as a group on a failure. `benches/test_job_status.sh`, in `make test-benches`, checks a waited job, a forgotten pid with its status file, a killed job, a missing, empty or garbled file, a started job's status, environment and output, and a group stopped before it wrote its status.
