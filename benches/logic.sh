@@ -30,8 +30,11 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != ""
 # The loop model runs at each corner's parameters, the nominal corner first. The bench
 # exits 1 when a check fails; only a missing count means it did not run.
 params=${LOGIC_PARAMS:-tests/cases/model/tt.params tests/cases/model/ss_hot.params tests/cases/model/ff_cold.params tests/cases/model/slow.params tests/cases/model/fast.params}
+# Temperature ramps on made-up end files until the circuits give each corner's ends: a pair
+# the slow path holds, and one beyond its reach whose lol the bench expects
+drift=${LOGIC_DRIFT:---drift tests/cases/model/drift_cold.params tests/cases/model/drift_hot_held.params --drift-beyond tests/cases/model/drift_cold.params tests/cases/model/drift_hot_beyond.params}
 # shellcheck disable=SC2086
-"$build/bin/logic-bench" $params > "$out/bench.log" 2>&1
+"$build/bin/logic-bench" $params $drift > "$out/bench.log" 2>&1
 status=$?
 failures=$(awk '/^failures = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")
 cases=$(awk '/^cases = [0-9]+$/ { value = $3 } END { if (value != "") print value }' "$out/bench.log")

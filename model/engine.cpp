@@ -109,7 +109,7 @@ std::vector<Reference::Edge> Reference::edges(double end) const
 
 namespace {
 
-enum class EventKind { fb_pin, detector_ref, detector_fb, reset_rise, reset_fall, gain_end };
+enum class EventKind { fb_pin, detector_ref, detector_fb, reset_rise, reset_fall, gain_end, slow_update };
 
 struct Event {
     double time;
@@ -140,7 +140,7 @@ struct Trajectory {
 }  // namespace
 
 struct Engine::State {
-    const Parameters& p;
+    Parameters p;
     Controller& controller;
     Reference reference;
     std::vector<TuningCurve> curves;
@@ -155,12 +155,19 @@ struct Engine::State {
     bool retime_dual;
     bool pump_open = false;
     bool feedback_stopped = false;
+    double fault_shift = 0;                 // every band, from shift_frequency
 
     double t = 0;
 
     // Filter, vctrl and vctrl less C1's voltage
     double v;
     double u;
+
+    // Slow path, updated once a reference period from the exact area of vctrl over it
+    double vslow = std::numeric_limits<double>::quiet_NaN();
+    double slow_area = 0;                   // integral of vctrl less the reference since the update, V s
+    double slow_offset = 0;                 // Ks (vslow - slow_mid_v), Hz
+    long slow_updates = 0;
 
     // Oscillator and divider
     double osc_total;                       // cycles since t = 0
@@ -175,6 +182,7 @@ struct Engine::State {
     bool xor_high = false;
     double xor_since = 0;
     bool gain_held = false;                 // within the pump gain width of the present pulse
+    double gain_end_at = 0;
     double up_time = 0, dn_time = 0;
     double last_error = std::numeric_limits<double>::quiet_NaN();
 
@@ -192,9 +200,41 @@ struct Engine::State {
     {
         if (!p.varactors)
             throw ModelError("the parameter file gives no cvar_f, the varactors on vctrl");
-        // A file without the band table has the measured band's curve alone
+        load_curves();
+    }
+
+    // A file without the band table has the measured band's curve alone
+    void load_curves()
+    {
+        curves.clear();
         for (int b = 0; b < band_count; ++b)
             curves.push_back(p.band_table || b == p.measured_band ? band_curve(p, b) : TuningCurve{});
+        if (fault_shift != 0)
+            for (TuningCurve& curve : curves)
+                for (double& f : curve.f)
+                    f += fault_shift;
+        if (p.tuning_range)
+            for (TuningCurve& curve : curves)
+                if (!curve.v.empty())
+                    curve = held_ends(curve);
+    }
+
+    // Flat beyond the tuning range, from a knot at each end and one more a volt outside
+    TuningCurve held_ends(const TuningCurve& curve) const
+    {
+        TuningCurve held;
+        auto add = [&held, &curve](double at, double from) {
+            held.v.push_back(at);
+            held.f.push_back(curve.at(from));
+        };
+        add(p.tuning_min - 1, p.tuning_min);
+        add(p.tuning_min, p.tuning_min);
+        for (double knot : curve.v)
+            if (knot > p.tuning_min && knot < p.tuning_max)
+                add(knot, knot);
+        add(p.tuning_max, p.tuning_max);
+        add(p.tuning_max + 1, p.tuning_max);
+        return held;
     }
 
     const TuningCurve& curve_of(int band) const
@@ -235,6 +275,8 @@ struct Engine::State {
 
     void advance_filter(double s)
     {
+        if (p.slow.present && !in.preset)
+            slow_area += trajectory().integral(0.0, s) - p.slow.reference * s;
         if (in.preset) {
             u *= std::exp(-s / (p.r1 * p.c1));
             v = preset_level();
@@ -271,9 +313,11 @@ struct Engine::State {
         }
         pieces.push_back(span);
 
-        // Knots of the curve, and where the frequency would reach zero
+        // Knots of the curve, and where the frequency would reach zero, which a curve held
+        // flat below its range never does
         std::vector<double> knots(curve.v.begin() + 1, curve.v.end() - 1);
-        knots.push_back(curve.solve(0.0));
+        if (curve.f[1] > curve.f[0])
+            knots.push_back(curve.solve(-slow_offset));
 
         for (std::size_t k = 0; k + 1 < pieces.size(); ++k)
             for (const double knot : knots) {
@@ -302,8 +346,8 @@ struct Engine::State {
             while (j + 2 < curve.v.size() && middle >= curve.v[j + 1])
                 ++j;
             const double slope = (curve.f[j + 1] - curve.f[j]) / (curve.v[j + 1] - curve.v[j]);
-            if (curve.at(middle) > 0)
-                result.push_back({cuts[k], cuts[k + 1], curve.f[j], slope, curve.v[j]});
+            if (curve.at(middle) + slow_offset > 0)
+                result.push_back({cuts[k], cuts[k + 1], curve.f[j] + slow_offset, slope, curve.v[j]});
             else
                 result.push_back({cuts[k], cuts[k + 1], 0.0, 0.0, 0.0});
         }
@@ -322,7 +366,10 @@ struct Engine::State {
         return total;
     }
 
-    double frequency(const Trajectory& path, double s) const { return curve_of(in.band).at(path.at(s)); }
+    double frequency(const Trajectory& path, double s) const
+    {
+        return curve_of(in.band).at(path.at(s)) + slow_offset;
+    }
     double running_frequency(const Trajectory& path, double s) const { return std::max(frequency(path, s), 0.0); }
 
     // The lowest frequency over the interval sits at an end or at the turn of vctrl.
@@ -359,6 +406,27 @@ struct Engine::State {
         return s;
     }
 
+    // SLOW PATH
+    // vslow moves by the area of vctrl less the reference over the period just ended, which
+    // the trajectories give exactly. Only its effect on the frequency waits for the update.
+
+    void hold_slow()
+    {
+        vslow = p.slow.mid;
+        slow_area = 0;
+        slow_offset = 0;
+    }
+
+    void update_slow()
+    {
+        if (!in.preset) {
+            vslow = std::clamp(vslow + slow_area / p.slow.time, p.slow.min, p.slow.max);
+            slow_offset = p.slow.gain * (vslow - p.slow.mid);
+        }
+        slow_area = 0;
+        schedule(++slow_updates / p.fref, EventKind::slow_update);
+    }
+
     // EVENTS
 
     void schedule(double time, EventKind kind, bool rising = true) { queue.push({time, order++, kind, rising}); }
@@ -374,6 +442,8 @@ struct Engine::State {
         if (in.preset) {
             v = preset_level();
             u = v - vzero;
+            if (p.slow.present)
+                hold_slow();
         }
         if (!in.pump_en)
             hold_reset();
@@ -396,8 +466,10 @@ struct Engine::State {
         if (now && !xor_high) {
             xor_since = t;
             gain_held = true;
-            if (std::isfinite(p.pump_gain_width))
-                schedule(t + p.pump_gain_width, EventKind::gain_end);
+            if (std::isfinite(p.pump_gain_width)) {
+                gain_end_at = t + p.pump_gain_width;
+                schedule(gain_end_at, EventKind::gain_end);
+            }
         }
         const double interval = (!now && xor_high) ? t - xor_since : 0.0;
         xor_high = now;
@@ -504,13 +576,16 @@ struct Engine::State {
             break;
         case EventKind::gain_end:
             // an end left over from an interval that has closed since
-            if (xor_high && event.time == xor_since + p.pump_gain_width)
+            if (xor_high && event.time == gain_end_at)
                 gain_held = false;
             break;
         case EventKind::reset_fall:
             reset_fall_pending = false;
             up_fall = dn_fall = false;
             detectors_changed();
+            break;
+        case EventKind::slow_update:
+            update_slow();
             break;
         }
     }
@@ -634,6 +709,10 @@ Engine::Engine(const Parameters& p, Controller& controller, const Reference& ref
     s.osc_to_toggle = s.fb_high ? half - into : p.ratio - into;
     s.fb_pin_high = s.fb_high;
 
+    if (p.slow.present) {
+        s.hold_slow();
+        s.schedule(++s.slow_updates / p.fref, EventKind::slow_update);
+    }
     s.apply_outputs();
     if (start.enabled) {
         s.enable_rise = s.in.pump_en && !s.in.pd;
@@ -668,15 +747,39 @@ double Engine::release_time() const { return state_->result.release_time; }
 
 void Engine::shift_frequency(double hertz)
 {
+    state_->fault_shift += hertz;
     for (TuningCurve& curve : state_->curves)
         for (double& f : curve.f)
             f += hertz;
+}
+
+// The filter keeps its voltages, vslow its level and the oscillator its phase. A held
+// preset follows its new level at once.
+void Engine::retune(const Parameters& p)
+{
+    State& s = *state_;
+    if (p.slow.present != s.p.slow.present || p.band_table != s.p.band_table || p.measured_band != s.p.measured_band
+        || p.tuning_range != s.p.tuning_range || p.ratio != s.p.ratio || p.fref != s.p.fref || !p.varactors)
+        throw ModelError("a retune must keep the ratio, fref, the tuning tables given, cvar_f and the slow path");
+    s.p = p;
+    s.load_curves();
+    s.tau2 = p.c_vctrl() > 0 ? p.r1 * p.c1 * p.c_vctrl() / (p.c1 + p.c_vctrl()) : 0.0;
+    s.ref_delay = std::max(p.static_offset, 0.0);
+    s.fb_delay = std::max(-p.static_offset, 0.0);
+    if (p.slow.present && !s.in.preset)
+        s.slow_offset = p.slow.gain * (s.vslow - p.slow.mid);
+    if (s.in.preset) {
+        const double vzero = s.v - s.u;
+        s.v = s.preset_level();
+        s.u = s.v - vzero;
+    }
 }
 
 void Engine::open_pump(bool open) { state_->pump_open = open; }
 void Engine::stop_feedback(bool stopped) { state_->feedback_stopped = stopped; }
 
 double Engine::vctrl() const { return state_->v; }
+double Engine::vslow() const { return state_->vslow; }
 bool Engine::up() const { return state_->up(); }
 bool Engine::dn() const { return state_->dn(); }
 

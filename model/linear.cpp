@@ -14,11 +14,12 @@ Complex LinearLoop::impedance(double freq) const
     return branch / (1.0 + s * c2 * branch);
 }
 
-// G(s) = g Ip/(2 pi) Z(s) 2 pi Kvco/(N s)
+// G(s) = g Ip/(2 pi) Z(s) 2 pi Kvco/(N s), times 1 + ws/s with the slow path
 Complex LinearLoop::open_loop(double freq) const
 {
     const Complex s(0.0, 2 * pi * freq);
-    return gain * impedance(freq) / s;
+    const Complex g = gain * impedance(freq) / s;
+    return slow_rate > 0 ? g * (1.0 + slow_rate / s) : g;
 }
 
 Complex LinearLoop::closed_loop(double freq) const
@@ -31,7 +32,10 @@ LinearLoop linear_loop(const Parameters& p, const Calibration& cal, int detector
 {
     if (!p.varactors)
         throw ModelError("the parameter file gives no cvar_f, the varactors on vctrl");
-    return {detectors * p.pump_gain * cal.ip * cal.kvco / p.ratio, p.r1, p.c1, p.c_vctrl()};
+    LinearLoop loop{detectors * p.pump_gain * cal.ip * cal.kvco / p.ratio, p.r1, p.c1, p.c_vctrl()};
+    if (p.slow.present && cal.slow_rail == 0)
+        loop.slow_rate = p.slow.gain / (cal.kvco * p.slow.time);
+    return loop;
 }
 
 // The -3 dB point is the first frequency above the peak where |H| falls below 1/sqrt(2).

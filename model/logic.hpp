@@ -1,5 +1,6 @@
 #pragma once
 
+#include <functional>
 #include <memory>
 #include <vector>
 
@@ -125,5 +126,40 @@ struct StartupResult {
 };
 
 StartupResult run_startup(const Parameters& p);
+
+// TEMPERATURE AND SUPPLY RAMP
+// A cold start through the logic at one end of a file pair, a settling time in TRACK, then
+// the drift state from 0 to 1 and back in straight ramps with band and trim held. The
+// drift state moves once a reference period.
+
+struct DriftRampPlan {
+    double settle = 40e-6;                      // in TRACK before the ramp, s
+    double ramp = 1e-3;                         // each way, s
+};
+
+struct DriftSample {
+    double time;
+    double drift;
+    double vctrl;
+    double vslow;                               // NaN without the slow path
+};
+
+struct DriftRamp {
+    int band;
+    int trim;
+    double locked;                              // edge that showed TRACK, s
+    double ramp_from;                           // s
+    double lol_time;                            // first cycle with lol, NaN when it never rose
+    double vctrl_low, vctrl_high;               // over the ramps
+    double vslow_low, vslow_high;
+    double vctrl_before;                        // at the start of the ramp
+    double vslow_before;
+};
+
+// Called once a reference period over the ramps, with the logic as it stands
+using DriftWatch = std::function<void(const LogicController&, const DriftSample&)>;
+
+DriftRamp run_drift_ramp(const Parameters& start_end, const Parameters& other_end, const DriftRampPlan& plan,
+                         const DriftWatch& watch = nullptr);
 
 }  // namespace samdip

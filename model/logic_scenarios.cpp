@@ -277,4 +277,70 @@ StartupResult run_startup(const Parameters& p)
     return result;
 }
 
+// TEMPERATURE AND SUPPLY RAMP
+
+DriftRamp run_drift_ramp(const Parameters& start_end, const Parameters& other_end, const DriftRampPlan& plan,
+                         const DriftWatch& watch)
+{
+    check_drift_pair(start_end, other_end, "drift ramp");
+    if (!(plan.settle >= 0 && plan.ramp > 0))
+        throw ModelError("drift ramp needs a settling time of at least 0 and a ramp above 0");
+
+    // Cold start at the first end
+    const double period = 1 / start_end.fref;
+    LogicController logic;
+    logic.start({{reg_ctrl, ctrl_enable}});
+    EngineStart start;
+    start.vctrl = start_end.preset[1];
+    start.vzero = 0.0;
+    start.stop_on_overload = false;
+    Engine engine(start_end, logic, Reference(first_rise, period), start);
+
+    double locked = std::numeric_limits<double>::quiet_NaN();
+    for (double end = 1e-6; end <= startup_limit && std::isnan(locked); end += 1e-6) {
+        engine.advance(end);
+        if (logic.locked())
+            locked = logic.transitions().back().time;
+        if (logic.state() == state_fail)
+            throw ModelError("drift ramp: the cold start ended in FAIL with cal_fail");
+    }
+    if (std::isnan(locked))
+        throw ModelError(std::string("drift ramp: no lock within 400 us, state ") + state_name(logic.state()));
+
+    DriftRamp ramp{};
+    ramp.band = logic.outputs().band;
+    ramp.trim = logic.outputs().trim;
+    ramp.locked = locked;
+    ramp.lol_time = std::numeric_limits<double>::quiet_NaN();
+
+    // Settling in TRACK, on a whole number of periods from the first reference edge
+    const long from_cycle = static_cast<long>(std::ceil((engine.time() + plan.settle - first_rise) / period));
+    ramp.ramp_from = first_rise + from_cycle * period;
+    engine.advance(ramp.ramp_from);
+    if (logic.lol())
+        throw ModelError("drift ramp: lol rose before the ramp");
+    ramp.vctrl_before = ramp.vctrl_low = ramp.vctrl_high = engine.vctrl();
+    ramp.vslow_before = ramp.vslow_low = ramp.vslow_high = engine.vslow();
+
+    // Ramps out and back, the state set at the start of each period
+    const long steps = static_cast<long>(std::llround(plan.ramp / period));
+    for (long k = 1; k <= 2 * steps; ++k) {
+        const double x = static_cast<double>(k <= steps ? k : 2 * steps - k) / steps;
+        engine.retune(drifted(start_end, other_end, x));
+        const double time = ramp.ramp_from + k * period;
+        engine.advance(time);
+
+        const DriftSample sample{time, x, engine.vctrl(), engine.vslow()};
+        ramp.vctrl_low = std::min(ramp.vctrl_low, sample.vctrl);
+        ramp.vctrl_high = std::max(ramp.vctrl_high, sample.vctrl);
+        ramp.vslow_low = std::min(ramp.vslow_low, sample.vslow);
+        ramp.vslow_high = std::max(ramp.vslow_high, sample.vslow);
+        if (logic.lol() && std::isnan(ramp.lol_time))
+            ramp.lol_time = time;
+        if (watch)
+            watch(logic, sample);
+    }
+    return ramp;
+}
+
 }  // namespace samdip

@@ -15,14 +15,15 @@ namespace {
 
 const char* const usage =
     "usage: samdip-model COMMAND [options]\n"
-    "  linear    --params F [--tuning CSV --band B]\n"
-    "  lock      --params F [--tuning CSV --band B] [--duty PCT]\n"
+    "  linear    --params F [--tuning CSV --band B | --params-end F --drift X]\n"
+    "  lock      --params F [--tuning CSV --band B | --params-end F --drift X] [--duty PCT]\n"
     "  lock-duty --params F [--tuning CSV --band B] [--from PCT --to PCT --step PCT] [--out CSV]\n"
     "  startup   --params F [--out CSV]\n"
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
     "            [--compared S]\n"
     "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B]\n"
+    "  drift     --params F --params-end F\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
 
@@ -107,11 +108,31 @@ std::vector<Figure> calibration_figures(const Calibration& cal)
 
 int code_option(const Options& options, const std::string& key, int count);
 
+// The other end of a temperature and supply pair, checked against the first
+Parameters end_parameters(const Options& options, const Parameters& p)
+{
+    const std::string path = options.text("params-end");
+    Parameters end = read_parameters(path);
+    check_drift_pair(p, end, path);
+    return end;
+}
+
 // The corner's parameters, with the calibrated band's curve from a bench's finer table
-// where one is given: --tuning CSV --band B, both or neither
+// where one is given: --tuning CSV --band B, both or neither. With the other end of a
+// pair, --params-end F --drift X, every key lies x of the way to it.
 Parameters corner_parameters(const Options& options)
 {
     Parameters p = read_parameters(options.text("params"));
+    if (options.has("params-end") != options.has("drift"))
+        throw ModelError("give --params-end and --drift together");
+    if (options.has("params-end")) {
+        if (options.has("tuning"))
+            throw ModelError("a bench's tuning table holds at one end, so give it without --params-end");
+        const double x = options.number("drift");
+        if (!(x >= 0 && x <= 1))
+            throw ModelError("--drift must be a state from 0 to 1, not " + options.text("drift"));
+        return drifted(p, end_parameters(options, p), x);
+    }
     if (options.has("tuning") != options.has("band"))
         throw ModelError("give --tuning and --band together, the table's band with its table");
     if (!p.band_table && !options.has("tuning"))
@@ -240,6 +261,78 @@ Report command_startup(const Options& options)
     report.figures.push_back({"kcal", static_cast<double>(result.kcal), true});
     report.figures.push_back({"kvco_mhz_per_v", 1e-6 * result.kvco});
     report.figures.push_back({"gain_ratio", result.gain_ratio});
+    return report;
+}
+
+// DRIFT AFTER CALIBRATION
+// Band and trim as BAND and KCAL pick them at one end, then the settled loop at the other
+
+struct DriftPoint {
+    Calibration home;
+    Calibration there;
+    Response response;
+};
+
+DriftPoint drift_point(const Parameters& from, const Parameters& to)
+{
+    DriftPoint point;
+    point.home = calibrate(from);
+    point.there = calibrate(to, point.home.band, point.home.trim);
+    point.response = closed_loop_response(linear_loop(to, point.there, 1));
+    return point;
+}
+
+Report command_drift(const Options& options)
+{
+    const Parameters a = full_parameters(options, "drift");
+    const Parameters b = end_parameters(options, a);
+    struct Run {
+        std::string name;
+        std::string ends;
+        const Parameters& to;
+        DriftPoint point;
+    };
+    const std::vector<Run> runs = {{"a", "a_to_b_", b, drift_point(a, b)}, {"b", "b_to_a_", a, drift_point(b, a)}};
+
+    Report report;
+    auto add = [&report](const std::string& name, double value, bool integer = false) {
+        report.figures.push_back({name, value, integer});
+    };
+    for (const Run& run : runs) {
+        const Calibration& home = run.point.home;
+        const Calibration& there = run.point.there;
+        const std::string file = run.name == "a" ? "--params" : "--params-end";
+        add(run.name + "_band", home.band, true);
+        add(run.name + "_trim", home.trim, true);
+        add(run.name + "_vctrl_v", home.vctrl_lock);
+        if (a.slow.present)
+            add(run.name + "_vslow_v", home.vslow_lock);
+        add(run.ends + "vctrl_v", there.vctrl_lock);
+        if (a.slow.present) {
+            add(run.ends + "vslow_v", there.vslow_lock);
+            add(run.ends + "slow_rail", there.slow_rail, true);
+            if (there.slow_rail != 0)
+                report.notes.push_back("calibrated at " + file + ", vslow rests at "
+                                       + (there.slow_rail > 0 ? "slow_max_v" : "slow_min_v") + " at the other end");
+        }
+        if (a.tuning_range) {
+            const bool reach = there.vctrl_lock >= run.to.tuning_min && there.vctrl_lock <= run.to.tuning_max;
+            add(run.ends + "in_range", reach, true);
+            if (!reach)
+                report.notes.push_back("calibrated at " + file
+                                       + ", the lock point lies beyond the tuning range at the other end");
+        }
+        add(run.ends + "kvco_mhz_per_v", 1e-6 * there.kvco);
+        add(run.ends + "bw_mhz", 1e-6 * run.point.response.bandwidth);
+        add(run.ends + "peaking_db", run.point.response.peaking_db);
+    }
+    const Response& forward = runs[0].point.response;
+    const Response& back = runs[1].point.response;
+    add("drift_bw_mhz_min", 1e-6 * std::min(forward.bandwidth, back.bandwidth));
+    add("drift_bw_mhz_max", 1e-6 * std::max(forward.bandwidth, back.bandwidth));
+    add("drift_peaking_db", std::max(forward.peaking_db, back.peaking_db));
+    if (a.slow.present)
+        add("drift_rails", (runs[0].point.there.slow_rail != 0) + (runs[1].point.there.slow_rail != 0), true);
     return report;
 }
 
@@ -440,8 +533,9 @@ struct Command {
 };
 
 const std::map<std::string, Command> commands = {
-    {"linear", {{"params", "tuning", "band"}, command_linear}},
-    {"lock", {{"params", "tuning", "band", "duty"}, command_lock}},
+    {"linear", {{"params", "tuning", "band", "params-end", "drift"}, command_linear}},
+    {"lock", {{"params", "tuning", "band", "duty", "params-end", "drift"}, command_lock}},
+    {"drift", {{"params", "params-end"}, command_drift}},
     {"lock-duty", {{"params", "tuning", "band", "from", "to", "step", "out"}, command_lock_duty}},
     {"startup", {{"params", "out"}, command_startup}},
     {"step",

@@ -35,6 +35,16 @@ struct TuningCurve {
 
 // PARAMETERS
 
+// Second varactor group on vslow, driven by a slow integrator of vctrl less the
+// integrator's reference and held at its own mid level while the preset is on
+struct SlowPath {
+    bool present = false;
+    double gain = 0;                // Ks, Hz/V
+    double time = 0;                // dvslow/dt = (vctrl - reference) / time
+    double mid = 0, min = 0, max = 0;
+    double reference = 0;           // the file's mid preset, kept when a scenario moves the ladder
+};
+
 struct Parameters {
     std::string corner;
     double vdd = 0, temp_c = 0;
@@ -58,6 +68,9 @@ struct Parameters {
     bool varactors = true;          // false where the file leaves out cvar_f
     int measured_band = -1;         // band whose curve is measured_curve, none if negative
     TuningCurve measured_curve;
+    SlowPath slow;
+    bool tuning_range = false;      // the exact engine holds the frequency beyond these ends
+    double tuning_min = 0, tuning_max = 0;
 
     double c_vctrl() const { return c2 + cvar; }
 };
@@ -74,6 +87,13 @@ TuningCurve read_tuning_table(const std::string& path);
 TuningCurve parse_tuning_table(std::istream& in, const std::string& source);
 void replace_band_curve(Parameters& p, int band, const TuningCurve& curve);
 
+// TEMPERATURE AND SUPPLY DRIFT
+// Every numeric key and tuning table linear between the two ends of a file pair, (1 - x) a + x b,
+// so x = 0 gives a and x = 1 gives b exactly. The pair must share fref, N, the tuning points
+// and which optional keys it gives.
+void check_drift_pair(const Parameters& a, const Parameters& b, const std::string& source);
+Parameters drifted(const Parameters& a, const Parameters& b, double x);
+
 // CALIBRATION AND LOOP GAIN
 
 struct Calibration {
@@ -82,6 +102,8 @@ struct Calibration {
     double count_difference;        // D, fbclk counts over 8192 reference cycles, mid less low preset
     double ip;
     double vctrl_lock;
+    double vslow_lock;              // NaN without the slow path
+    int slow_rail;                  // vslow clipped at slow_max_v (1) or slow_min_v (-1), else 0
     double kvco;                    // Hz/V at the lock point
     double loop_gain;               // K = g Ip R1 Kvco / N, 1/s
 };
@@ -96,11 +118,21 @@ int pick_trim(double count_difference);
 Calibration calibrate(const Parameters& p);
 Calibration calibrate(const Parameters& p, int band, int trim);    // given codes, as a run that sets them
 
+// Settled lock point of a band. With the slow path, vslow takes the offset and vctrl sits at
+// the integrator's reference unless vslow is at a rail.
+struct LockPoint {
+    double vctrl;
+    double vslow;                   // NaN without the slow path
+    int rail;
+};
+LockPoint lock_point(const Parameters& p, const TuningCurve& curve);
+
 // LINEAR LOOP
 
 struct LinearLoop {
     double gain;                    // g Ip Kvco / N, detector gain times 2 pi in Hz/V units
     double r1, c1, c2;              // c2 includes the varactors
+    double slow_rate = 0;           // Ks / (Kvco Ts), rad/s, 0 without the slow path or at its rail
 
     std::complex<double> impedance(double freq) const;
     std::complex<double> open_loop(double freq) const;
@@ -268,7 +300,11 @@ public:
     void open_pump(bool open);          // no pump current, leakage alone
     void stop_feedback(bool stopped);   // fbclk held, the oscillator runs on
 
+    // New plant parameters from here on, with the loop's state kept, for a drift
+    void retune(const Parameters& p);
+
     double vctrl() const;
+    double vslow() const;               // NaN without the slow path
     bool up() const;                    // either detector's UP
     bool dn() const;
 

@@ -58,6 +58,13 @@ std::map<std::string, Setter> numeric_keys()
         {"preset_low_v", [](Parameters& p, double x) { p.preset[0] = x; }},
         {"preset_mid_v", [](Parameters& p, double x) { p.preset[1] = x; }},
         {"preset_high_v", [](Parameters& p, double x) { p.preset[2] = x; }},
+        {"slow_gain_hz_per_v", [](Parameters& p, double x) { p.slow.gain = x; }},
+        {"slow_time_s", [](Parameters& p, double x) { p.slow.time = x; }},
+        {"slow_mid_v", [](Parameters& p, double x) { p.slow.mid = x; }},
+        {"slow_min_v", [](Parameters& p, double x) { p.slow.min = x; }},
+        {"slow_max_v", [](Parameters& p, double x) { p.slow.max = x; }},
+        {"tuning_min_v", [](Parameters& p, double x) { p.tuning_min = x; }},
+        {"tuning_max_v", [](Parameters& p, double x) { p.tuning_max = x; }},
     };
     for (int t = 0; t < trim_count; ++t)
         keys["ip_trim" + std::to_string(t) + "_a"] = [t](Parameters& p, double x) { p.ip_trim[t] = x; };
@@ -97,6 +104,14 @@ void check_parameters(const Parameters& p, const std::string& source)
         require(p.ip_trim[t] > 0, source, "ip_trim" + std::to_string(t) + "_a must be positive");
     require(p.preset[0] < p.preset[1] && p.preset[1] < p.preset[2], source,
             "preset levels must rise from low to mid to high");
+    if (p.slow.present) {
+        require(p.slow.gain > 0, source, "slow_gain_hz_per_v must be positive");
+        require(p.slow.time > 0, source, "slow_time_s must be positive");
+        require(p.slow.min < p.slow.mid && p.slow.mid < p.slow.max, source,
+                "slow_min_v, slow_mid_v and slow_max_v must rise in that order");
+    }
+    if (p.tuning_range)
+        require(p.tuning_min < p.tuning_max, source, "tuning_min_v must lie below tuning_max_v");
     if (!p.band_table)
         return;
     for (int k = 1; k < tuning_points; ++k)
@@ -159,17 +174,24 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
 
     // Missing keys, all named. Without a width, g lasts the whole pulse. A file may leave
     // out the band table (every tuning point and band point) for a run given a measured
-    // curve, and cvar_f for a step given its own, but not part of the table.
+    // curve, and cvar_f for a step given its own, but not part of the table. The slow
+    // path's keys come all together or not at all, and so do the tuning range's.
     auto band_key = [](const std::string& name) {
         return name.rfind("vco_v", 0) == 0 || (name.rfind("band", 0) == 0 && name.find("_f") != std::string::npos);
     };
     p.band_table = std::any_of(seen.begin(), seen.end(), band_key);
     p.varactors = seen.count("cvar_f") != 0;
+    const auto slow_key = [](const std::string& name) { return name.rfind("slow_", 0) == 0; };
+    p.slow.present = std::any_of(seen.begin(), seen.end(), slow_key);
+    p.slow.reference = p.preset[1];
+    const auto range_key = [](const std::string& name) { return name.rfind("tuning_", 0) == 0; };
+    p.tuning_range = std::any_of(seen.begin(), seen.end(), range_key);
     std::string missing;
     if (!seen.count("corner"))
         missing += " corner";
     for (const auto& [name, setter] : keys)
-        if (!seen.count(name) && name != "pump_gain_width_s" && name != "cvar_f" && (p.band_table || !band_key(name)))
+        if (!seen.count(name) && name != "pump_gain_width_s" && name != "cvar_f" && (p.band_table || !band_key(name))
+            && (p.slow.present || !slow_key(name)) && (p.tuning_range || !range_key(name)))
             missing += " " + name;
     if (!missing.empty())
         throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")
@@ -352,10 +374,99 @@ Calibration calibrate(const Parameters& p, int band, int trim)
     cal.count_difference = kcal_cycles * (curve.at(p.preset[1]) - curve.at(p.preset[0])) / band_target_hz;
     cal.trim = trim;
     cal.ip = p.ip_trim[cal.trim];
-    cal.vctrl_lock = curve.solve(p.ratio * p.fref);
+    const LockPoint lock = lock_point(p, curve);
+    cal.vctrl_lock = lock.vctrl;
+    cal.vslow_lock = lock.vslow;
+    cal.slow_rail = lock.rail;
     cal.kvco = curve.slope(cal.vctrl_lock);
     cal.loop_gain = p.pump_gain * cal.ip * p.r1 * cal.kvco / p.ratio;
     return cal;
+}
+
+// The integrator holds the mean of vctrl at its reference, so vslow makes up the rest of
+// N fref unless that needs more than its range.
+LockPoint lock_point(const Parameters& p, const TuningCurve& curve)
+{
+    const double target = p.ratio * p.fref;
+    if (!p.slow.present)
+        return {curve.solve(target), std::numeric_limits<double>::quiet_NaN(), 0};
+
+    const SlowPath& slow = p.slow;
+    const double vslow = slow.mid + (target - curve.at(slow.reference)) / slow.gain;
+    if (vslow > slow.max)
+        return {curve.solve(target - slow.gain * (slow.max - slow.mid)), slow.max, 1};
+    if (vslow < slow.min)
+        return {curve.solve(target - slow.gain * (slow.min - slow.mid)), slow.min, -1};
+    return {slow.reference, vslow, 0};
+}
+
+// DRIFT BETWEEN TWO FILES
+
+void check_drift_pair(const Parameters& a, const Parameters& b, const std::string& source)
+{
+    require(a.fref == b.fref, source, "fref_hz differs from the other end's");
+    require(a.ratio == b.ratio, source, "ratio differs from the other end's");
+    require(a.band_table == b.band_table, source, "one end gives the band table and the other does not");
+    require(!a.band_table || a.vco_v == b.vco_v, source, "tuning points vco_v*_v differ from the other end's");
+    require(a.varactors == b.varactors, source, "one end gives cvar_f and the other does not");
+    require(std::isfinite(a.pump_gain_width) == std::isfinite(b.pump_gain_width), source,
+            "one end gives pump_gain_width_s and the other does not");
+    require(a.slow.present == b.slow.present, source, "one end gives the slow path and the other does not");
+    require(a.measured_band == b.measured_band, source, "the ends' measured tuning tables are of different bands");
+    require(a.tuning_range == b.tuning_range, source, "one end gives the tuning range and the other does not");
+}
+
+namespace {
+
+double between(double a, double b, double x) { return (1 - x) * a + x * b; }
+
+// Both curves on the union of their knots, where each is still linear, so the blend is exact
+TuningCurve between(const TuningCurve& a, const TuningCurve& b, double x)
+{
+    std::vector<double> knots(a.v);
+    knots.insert(knots.end(), b.v.begin(), b.v.end());
+    std::sort(knots.begin(), knots.end());
+    knots.erase(std::unique(knots.begin(), knots.end()), knots.end());
+    TuningCurve curve;
+    for (double v : knots) {
+        curve.v.push_back(v);
+        curve.f.push_back(between(a.at(v), b.at(v), x));
+    }
+    return curve;
+}
+
+}  // namespace
+
+Parameters drifted(const Parameters& a, const Parameters& b, double x)
+{
+    if (!(x >= 0 && x <= 1))
+        throw ModelError("drift state must lie within 0 to 1");
+    check_drift_pair(a, b, "drift");
+    Parameters p = a;
+    if (x == 1)
+        p.corner = b.corner;
+    for (double Parameters::*key : {&Parameters::vdd, &Parameters::temp_c, &Parameters::r1, &Parameters::c1,
+                                    &Parameters::c2, &Parameters::cvar, &Parameters::pump_gain,
+                                    &Parameters::pump_mismatch, &Parameters::reset_pulse, &Parameters::leakage,
+                                    &Parameters::static_offset, &Parameters::divider_delay,
+                                    &Parameters::fb_fall_offset, &Parameters::far_window, &Parameters::tuning_min,
+                                    &Parameters::tuning_max})
+        p.*key = between(a.*key, b.*key, x);
+    if (std::isfinite(a.pump_gain_width))
+        p.pump_gain_width = between(a.pump_gain_width, b.pump_gain_width, x);
+    for (int t = 0; t < trim_count; ++t)
+        p.ip_trim[t] = between(a.ip_trim[t], b.ip_trim[t], x);
+    for (int k = 0; k < 3; ++k)
+        p.preset[k] = between(a.preset[k], b.preset[k], x);
+    for (int band = 0; band < band_count; ++band)
+        for (int k = 0; k < tuning_points; ++k)
+            p.band_f[band][k] = between(a.band_f[band][k], b.band_f[band][k], x);
+    if (a.measured_band >= 0)
+        p.measured_curve = between(a.measured_curve, b.measured_curve, x);
+    for (double SlowPath::*key : {&SlowPath::gain, &SlowPath::time, &SlowPath::mid, &SlowPath::min, &SlowPath::max,
+                                  &SlowPath::reference})
+        p.slow.*key = between(a.slow.*key, b.slow.*key, x);
+    return p;
 }
 
 }  // namespace samdip

@@ -998,6 +998,155 @@ void test_sequencer_switch()
     }
 }
 
+// SLOW PATH AND DRIFT
+
+std::string case_text(const std::string& name)
+{
+    std::ifstream file(cases_dir + "/" + name);
+    std::stringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void test_slow_parameters()
+{
+    const std::string text = case_text("drift_cold.params");
+    const Parameters p = parse_text(text);
+    check(p.slow.present && p.tuning_range, "slow path and tuning range read");
+    check_near(p.slow.gain, 150e6, 0, "slow_gain_hz_per_v");
+    check_near(p.slow.reference, p.preset[1], 0, "the integrator's reference is the mid preset");
+    check(!parse_text(typical_text()).slow.present, "a file without the slow keys has no slow path");
+
+    check_fails([&] { parse_text(replace_line(text, "slow_time_s", "")); }, "slow_time_s", "slow path short of a key");
+    check_fails([&] { parse_text(replace_line(text, "tuning_max_v", "")); }, "tuning_max_v", "tuning range short of an end");
+    check_fails([&] { parse_text(replace_line(text, "slow_min_v", "slow_min_v = 0.95")); }, "slow_min_v",
+                "slow minimum above its mid level");
+    check_fails([&] { parse_text(replace_line(text, "slow_gain_hz_per_v", "slow_gain_hz_per_v = -150e6")); },
+                "slow_gain_hz_per_v", "slow gain of the wrong sign");
+    check_fails([&] { parse_text(replace_line(text, "tuning_min_v", "tuning_min_v = 1.4")); }, "tuning_min_v",
+                "tuning range upside down");
+}
+
+void test_drift_pair()
+{
+    const Parameters cold = parse_text(case_text("drift_cold.params"));
+    const Parameters hot = parse_text(case_text("drift_hot_held.params"));
+    const Parameters at_cold = drifted(cold, hot, 0), at_hot = drifted(cold, hot, 1), half = drifted(cold, hot, 0.5);
+    check(at_cold.band_f == cold.band_f && at_cold.ip_trim == cold.ip_trim && at_cold.r1 == cold.r1
+              && at_cold.temp_c == cold.temp_c && at_cold.slow.gain == cold.slow.gain,
+          "drift state 0 is the first file exactly");
+    check(at_hot.band_f == hot.band_f && at_hot.ip_trim == hot.ip_trim && at_hot.r1 == hot.r1
+              && at_hot.temp_c == hot.temp_c && at_hot.corner == hot.corner,
+          "drift state 1 is the other file exactly");
+    check_near(half.band_f[8][2], 0.5 * (cold.band_f[8][2] + hot.band_f[8][2]), 1e-3, "band point half way");
+    check_near(half.r1, 0.5 * (cold.r1 + hot.r1), 1e-9, "R1 half way");
+    check_near(half.ip_trim[9], 0.5 * (cold.ip_trim[9] + hot.ip_trim[9]), 1e-18, "pump current half way");
+    check_near(half.temp_c, 32.5, 1e-12, "temperature half way");
+
+    // Measured curves with different knots blend on the union of the knots
+    Parameters a = cold, b = hot;
+    replace_band_curve(a, 8, TuningCurve{{0.5, 1.2}, {3.1e9, 3.3e9}});
+    replace_band_curve(b, 8, TuningCurve{{0.5, 0.85, 1.2}, {3.0e9, 3.1e9, 3.15e9}});
+    const TuningCurve blend = band_curve(drifted(a, b, 0.25), 8);
+    check(blend.v.size() == 3, "blended curve on the union of the knots");
+    check_near(blend.at(0.85), 0.75 * (3.1e9 + 0.5 * 0.2e9) + 0.25 * 3.1e9, 1, "blended curve at an inner knot");
+
+    check_fails([&] { drifted(cold, hot, 1.5); }, "drift state", "drift state beyond 1");
+    check_fails([&] { check_drift_pair(parse_text(typical_text()), cold, "pair"); }, "slow path", "a pair with one slow path");
+    Parameters other = hot;
+    other.fref = 50e6;
+    check_fails([&] { check_drift_pair(cold, other, "pair"); }, "fref_hz", "a pair of two reference frequencies");
+    other = hot;
+    other.vco_v[1] = 0.9;
+    check_fails([&] { check_drift_pair(cold, other, "pair"); }, "vco_v", "a pair of two tuning point sets");
+}
+
+// Lock point with the slow path: vctrl at the reference and vslow taking the offset, or vslow
+// at a rail and vctrl taking the rest. Both directions, since the rails differ.
+void test_slow_lock_point()
+{
+    const Parameters cold = parse_text(case_text("drift_cold.params"));
+    const Parameters lower = parse_text(case_text("drift_cold_offset.params"));
+    const Parameters far = parse_text(case_text("drift_hot_beyond.params"));
+    const Calibration home = calibrate(cold);
+    const Calibration there = calibrate(lower, home.band, home.trim);
+    check_near(home.vctrl_lock, cold.preset[1], 0, "vctrl at the mid preset with the slow path");
+    const double vslow = 0.9 + (3.2e9 - band_curve(cold, home.band).at(cold.preset[1])) / 150e6;
+    check_near(home.vslow_lock, vslow, 1e-12, "vslow takes the band's offset over Ks");
+    check_near(there.vslow_lock - home.vslow_lock, 20e6 / 150e6, 1e-12, "20 MHz lower moves vslow up by 20 MHz over Ks");
+    check(home.slow_rail == 0 && there.slow_rail == 0, "no rail on a 20 MHz offset");
+
+    const Calibration hot = calibrate(far, home.band, home.trim);
+    check(hot.slow_rail == 1 && hot.vslow_lock == 1.5, "160 MHz lower rests at slow_max_v");
+    check_near(band_curve(far, home.band).at(hot.vctrl_lock) + 150e6 * (1.5 - 0.9), 3.2e9, 1e-3,
+               "vctrl takes the rest at the rail");
+    const Calibration back = calibrate(cold, calibrate(far).band, calibrate(far).trim);
+    check(back.slow_rail == -1 && back.vslow_lock == 0.3, "the way back rests at slow_min_v");
+
+    // The slow path adds ws/s to the open loop, ws = Ks / (Kvco Ts)
+    const LinearLoop with = linear_loop(cold, home, 1);
+    Parameters bare = cold;
+    bare.slow.present = false;
+    LinearLoop without = linear_loop(bare, home, 1);
+    const double rate = 150e6 / (home.kvco * 5e-6);
+    check_near(with.slow_rate, rate, 1e-9 * rate, "slow rate Ks / (Kvco Ts)");
+    const std::complex<double> s(0, 2 * pi * 1e5);
+    check_near(std::abs(with.open_loop(1e5) - without.open_loop(1e5) * (1.0 + rate / s)), 0,
+               1e-12 * std::abs(with.open_loop(1e5)), "open loop times 1 + ws/s");
+    check(closed_loop_response(with).peaking_db > closed_loop_response(without).peaking_db,
+          "the slow path raises the peaking");
+    check(linear_loop(far, hot, 1).slow_rate == 0, "no slow path in the loop at its rail");
+}
+
+// With the pump off and no leakage vctrl holds, so vslow ramps at (vctrl - reference) / Ts,
+// once a reference period, and the divider period follows Ks vslow.
+void test_slow_engine()
+{
+    Parameters p = parse_text(case_text("drift_cold.params"));
+    p.leakage = 0;
+    ControlOutputs out = running(false);
+    out.pump_en = false;
+    for (double step : {0.05, -0.03}) {
+        HoldController hold(out);
+        EngineStart start;
+        start.vctrl = start.vzero = p.preset[1] + step;
+        Engine engine(p, hold, Reference(5e-9, 10e-9), start);
+        check_near(engine.vslow(), 0.9, 0, "vslow starts at slow_mid_v");
+        engine.advance(1.0005e-6);
+        const double want = 0.9 + 100 * 10e-9 * step / 5e-6;
+        check_near(engine.vslow(), want, 1e-12, "vslow after 100 updates, vctrl " + std::to_string(step) + " V off");
+        const EngineResult run = engine.run(1.2e-6);
+        const std::size_t last = run.fb_rise.size() - 1;
+        const double f = band_curve(p, 8).at(p.preset[1] + step) + 150e6 * (engine.vslow() - 0.9);
+        // vslow moves by 1e-4 V or less over the period, 5e-14 s of it
+        check_near(run.fb_rise[last] - run.fb_rise[last - 1], 32 / f, 1e-13, "divider period with Ks vslow");
+        engine.advance(150e-6);
+        check_near(engine.vslow(), step > 0 ? 1.5 : 0.3, 0, "vslow clipped at its rail");
+    }
+
+    // The preset holds vslow at its mid level
+    out.preset = true;
+    HoldController preset(out);
+    EngineStart start;
+    start.vctrl = start.vzero = 1.2;
+    Engine held(p, preset, Reference(5e-9, 10e-9), start);
+    held.advance(1e-6);
+    check_near(held.vslow(), 0.9, 0, "vslow held while the preset is on");
+
+    // Beyond the tuning range the oscillator holds the end's frequency
+    out.preset = false;
+    HoldController beyond(out);
+    start.vctrl = start.vzero = 1.6;
+    Parameters still = p;
+    still.slow.present = false;
+    Engine engine(still, beyond, Reference(5e-9, 10e-9), start);
+    const EngineResult run = engine.run(0.5e-6);
+    const std::size_t last = run.fb_rise.size() - 1;
+    check_near(run.fb_rise[last] - run.fb_rise[last - 1], 32 / band_curve(p, 8).at(1.35), 1e-18,
+               "frequency held at tuning_max_v beyond it");
+    check_fails([&] { engine.retune(p); }, "slow path", "retune that adds the slow path");
+}
+
 // ENGINE IN STEPS
 
 void test_engine_steps()
@@ -1534,6 +1683,38 @@ void test_command_line(const std::string& binary, const std::string& cases)
               && figure(startup.out, "time_to_locked_us") > 190 && figure(startup.out, "time_to_locked_us") < 205,
           "cli startup figures");
 
+    // Drift after calibration: a pure 20 MHz offset moves vslow by 20 MHz over Ks, and a pair
+    // beyond the slow path's reach rests at the upper rail one way and the lower the other
+    const std::string cold = " --params " + cases + "/drift_cold.params";
+    const Run offset = run(tool + "drift" + cold + " --params-end " + cases + "/drift_cold_offset.params");
+    check(offset.status == 0 && figure(offset.out, "a_to_b_slow_rail") == 0, "cli drift on an offset pair");
+    check_near(figure(offset.out, "a_to_b_vslow_v") - figure(offset.out, "a_vslow_v"), 20e6 / 150e6, 1e-8,
+               "cli drift moves vslow by the offset over Ks");
+    check_near(figure(offset.out, "a_to_b_vctrl_v"), 0.846, 1e-9, "cli drift keeps vctrl at the mid preset");
+    const Run beyond = run(tool + "drift" + cold + " --params-end " + cases + "/drift_hot_beyond.params");
+    check(beyond.status == 0 && figure(beyond.out, "a_to_b_slow_rail") == 1 && figure(beyond.out, "b_to_a_slow_rail") == -1
+              && figure(beyond.out, "a_to_b_vslow_v") == 1.5 && figure(beyond.out, "drift_rails") == 2
+              && figure(beyond.out, "a_to_b_in_range") == 0,
+          "cli drift reports the rails");
+    const Run held = run(tool + "drift" + cold + " --params-end " + cases + "/drift_hot_held.params");
+    const Run hot_linear = run(tool + "linear --params " + cases + "/drift_hot_held.params");
+    check(held.status == 0 && figure(held.out, "drift_rails") == 0 && figure(held.out, "b_band") == figure(hot_linear.out, "band")
+              && printed(held.out, "b_vslow_v") != "",
+          "cli drift calibrates at the other end as linear does there");
+    check(figure(held.out, "drift_bw_mhz_min") == std::min(figure(held.out, "a_to_b_bw_mhz"), figure(held.out, "b_to_a_bw_mhz"))
+              && figure(held.out, "drift_bw_mhz_max")
+                     == std::max(figure(held.out, "a_to_b_bw_mhz"), figure(held.out, "b_to_a_bw_mhz"))
+              && figure(held.out, "drift_bw_mhz_min") < figure(held.out, "drift_bw_mhz_max"),
+          "cli drift bandwidth range over both directions");
+    const Run cold_linear = run(tool + "linear" + cold);
+    const std::string pair = cold + " --params-end " + cases + "/drift_hot_held.params";
+    check(cold_linear.status == 0 && run(tool + "linear" + pair + " --drift 0").out == cold_linear.out
+              && run(tool + "linear" + pair + " --drift 1").out == hot_linear.out,
+          "cli linear at drift states 0 and 1 prints each end's figures");
+    const Run half_way = run(tool + "linear" + pair + " --drift 0.5");
+    check(half_way.status == 0 && figure(half_way.out, "ip_ua") != figure(cold_linear.out, "ip_ua"),
+          "cli linear half way");
+
     const std::vector<std::pair<std::string, std::string>> failures = {
         {"linear --params " + cases + "/garbled.params", "garbled parameters"},
         {"linear --params " + cases + "/no_such.params", "missing parameters"},
@@ -1569,6 +1750,18 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"lock-duty --params " + cases + "/garbled.params", "duty sweep on garbled parameters"},
         {"lock-duty" + params + " --out /no/such/folder/x.csv", "duty table unwritable"},
         {"transmogrify" + params, "unknown subcommand"},
+        {"drift --params " + cases + "/drift_cold.params", "drift without the other end"},
+        {"drift --params " + cases + "/drift_cold.params --params-end " + cases + "/no_such.params", "drift to a missing file"},
+        {"drift --params " + cases + "/drift_cold.params --params-end " + cases + "/garbled.params", "drift to a garbled file"},
+        {"drift --params " + cases + "/typical.params --params-end " + cases + "/drift_cold.params",
+         "drift between a file with the slow path and one without"},
+        {"linear --params " + cases + "/drift_cold.params --params-end " + cases + "/drift_hot_held.params",
+         "other end without a drift state"},
+        {"linear --params " + cases + "/drift_cold.params --params-end " + cases + "/drift_hot_held.params --drift 1.2",
+         "drift state beyond 1"},
+        {"linear --params " + cases + "/drift_cold.params --params-end " + cases + "/drift_hot_held.params --drift 0.5"
+             + " --tuning " + cases + "/tuning.csv --band 5",
+         "drift with a bench's tuning table"},
         {"startup --params " + cases + "/garbled.params", "startup on garbled parameters"},
         {"startup" + params + " --out /no/such/folder/x.csv", "startup record unwritable"},
     };
@@ -1610,6 +1803,10 @@ int main(int argc, char** argv)
         {"jitter", test_jitter},
         {"engine steps", test_engine_steps},
         {"logic", test_logic},
+        {"slow parameters", test_slow_parameters},
+        {"drift pair", test_drift_pair},
+        {"slow lock point", test_slow_lock_point},
+        {"slow engine", test_slow_engine},
     };
 
     // An escaped exception ends its group as one failure

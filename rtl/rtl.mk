@@ -20,6 +20,9 @@ LOGIC_BENCH := $(BUILD)/bin/logic-bench
 # The bench closes its loops around the model, whose library model/model.mk builds
 LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
 LOGIC_PARAMS ?= $(addprefix tests/cases/model/,tt.params ss_hot.params ff_cold.params slow.params fast.params)
+# Temperature ramps on made-up end files: a pair the slow path holds, and one beyond its reach
+LOGIC_DRIFT ?= --drift $(addprefix tests/cases/model/,drift_cold.params drift_hot_held.params) \
+	--drift-beyond $(addprefix tests/cases/model/,drift_cold.params drift_hot_beyond.params)
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 WATCH_TB := $(BUILD)/obj/logic/ref_watch_tb.vvp
 
@@ -83,7 +86,7 @@ $(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o
 	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
 
 logic-test: $(LOGIC_BENCH)
-	$(LOGIC_BENCH) $(LOGIC_PARAMS)
+	$(LOGIC_BENCH) $(LOGIC_PARAMS) $(LOGIC_DRIFT)
 
 # Calibration over 25 values of Kvco and 7 of VDD on each parameter file
 logic-sweep: $(LOGIC_BENCH)

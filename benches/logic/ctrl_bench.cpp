@@ -961,26 +961,89 @@ void lockcfg_lower(const Parameters& p)
     check(reached && (harness.read(STATUS) & 0x08) == 0, "TRACK within 10 cycles of the write, no timeout");
 }
 
+// TEMPERATURE AND SUPPLY RAMP
+// A cold start at the first file of a pair, then the drift state from 0 to 1 and back over
+// 1 ms each way with band and trim held; lol must never rise. A pair beyond the slow path's
+// reach runs the same case and must raise lol, which shows that the case can fail.
+struct DriftPair {
+    std::string from_name, to_name;
+    Parameters from, to;
+    bool beyond;
+};
+
+std::string file_name(const std::string& path)
+{
+    const std::string name = path.substr(path.find_last_of('/') + 1);
+    return name.substr(0, name.rfind(".params"));
+}
+
+void drift_ramp(const DriftPair& pair)
+{
+    ++cases;
+    std::printf("case drift_ramp_%s: lock at %s, drift to %s and back over 1 ms each way%s\n", pair.to_name.c_str(),
+                pair.from_name.c_str(), pair.to_name.c_str(), pair.beyond ? ", expected to raise lol" : "");
+    const std::string on = " from " + pair.from_name + " to " + pair.to_name;
+
+    // Checks in every cycle of the ramps
+    long outside_track = 0;
+    auto watch = [&outside_track](const samdip::LogicController& logic, const samdip::DriftSample&) {
+        if (logic.state() != TRACK)
+            ++outside_track;
+    };
+
+    samdip::DriftRamp ramp{};
+    try {
+        ramp = samdip::run_drift_ramp(pair.from, pair.to, samdip::DriftRampPlan(), watch);
+    } catch (const std::exception& error) {
+        check(false, std::string("drift ramp runs: ") + error.what());
+        return;
+    }
+    const bool lol = !std::isnan(ramp.lol_time);
+    std::printf("  band %d, trim %d, TRACK at %.2f us, ramp from %.2f us; vctrl %.4f to %.4f V, vslow %.4f to %.4f V "
+                "(%.4f at the start); lol %s%s; %ld cycles outside TRACK\n",
+                ramp.band, ramp.trim, ramp.locked * 1e6, ramp.ramp_from * 1e6, ramp.vctrl_low, ramp.vctrl_high,
+                ramp.vslow_low, ramp.vslow_high, ramp.vslow_before, lol ? "at " : "never",
+                lol ? format("%.2f us", ramp.lol_time * 1e6).c_str() : "", outside_track);
+    if (pair.beyond) {
+        check(lol, "lol rises" + on + ", beyond the slow path's reach (expected failure of the ramp)");
+        return;
+    }
+    check(!lol, "lol never rises" + on);
+    check(outside_track == 0, "TRACK throughout the ramps" + on);
+}
+
 }  // namespace
 
 // The first parameter file is the nominal corner, which the cases that need one corner use.
+// --drift A B and --drift-beyond A B give the ramp's file pairs.
 int main(int argc, char** argv)
 {
     bool dense = false;
     std::vector<Parameters> corners;
+    std::vector<DriftPair> pairs;
     try {
         for (int k = 1; k < argc; ++k) {
-            if (std::string(argv[k]) == "--dense")
+            const std::string argument = argv[k];
+            if (argument == "--dense") {
                 dense = true;
-            else
-                corners.push_back(samdip::read_parameters(argv[k]));
+            } else if (argument == "--drift" || argument == "--drift-beyond") {
+                if (k + 2 >= argc)
+                    throw samdip::ModelError(argument + " needs two parameter files");
+                const std::string from = argv[k + 1], to = argv[k + 2];
+                pairs.push_back({file_name(from), file_name(to), samdip::read_parameters(from),
+                                 samdip::read_parameters(to), argument == "--drift-beyond"});
+                samdip::check_drift_pair(pairs.back().from, pairs.back().to, to);
+                k += 2;
+            } else {
+                corners.push_back(samdip::read_parameters(argument));
+            }
         }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic-bench: %s\n", error.what());
         return 2;
     }
     if (corners.empty()) {
-        std::fprintf(stderr, "usage: logic-bench [--dense] PARAMS...\n");
+        std::fprintf(stderr, "usage: logic-bench [--dense] PARAMS... [--drift A B] [--drift-beyond A B]\n");
         return 2;
     }
 
@@ -1022,6 +1085,8 @@ int main(int argc, char** argv)
         locked_phase(p);
     far_flicker(nominal);
     lockcfg_lower(nominal);
+    for (const DriftPair& pair : pairs)
+        drift_ramp(pair);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);
