@@ -26,8 +26,12 @@ A parameter file holds one corner as `name = value` lines, with `#` starting a c
 | `preset_low_v`, `preset_mid_v`, `preset_high_v` | V | preset ladder levels |
 | `vco_v0_v` .. `vco_v2_v` | V | tuning points, 0.5, 0.85 and 1.2 V |
 | `band<b>_f<k>_hz` | Hz | oscillator frequency of band b (0 to 15) at tuning point k (0 to 2) |
+| `slow_gain_hz_per_v` | Hz/V | Ks, the slow path's varactors (optional, with the other `slow_` keys) |
+| `slow_time_s` | s | the slow integrator's time constant Ts |
+| `slow_mid_v`, `slow_min_v`, `slow_max_v` | V | vslow's level under the preset and its two rails |
+| `tuning_min_v`, `tuning_max_v` | V | vctrl range over which the exact engine tunes the oscillator (optional, both or neither) |
 
-Each band's tuning curve is linear between its three points and extended along its end segments.
+Each band's tuning curve is linear between its three points and extended along its end segments. With a tuning range, the exact engine holds the frequency at each end's value beyond it, for the pump's output range and the varactors' end; the calibration and the linear analysis keep the extended curve.
 
 ## Characterisation
 
@@ -171,7 +175,43 @@ R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C
 - The detector is ideal apart from its reset pulse, static offset and `far` window. Pulses have no rise time, and g with its width stands for everything that makes the real pump's charge differ from Ip times the pulse width.
 - The linear analysis and the jitter estimate see the tracking loop as continuous in time, which is fair while the bandwidth stays far below fref.
 - The band table holds three tuning points a band. Only the operating band's curve comes from a measured table (`--tuning`), and the lock cases and the linear analysis never leave that band.
-- vctrl is not held within the rails. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
+- vctrl is not held within the rails, and without a tuning range the oscillator follows the extended curve at any vctrl. A large phase error at the release drives it well outside them in the first cycles of ACQ, where the real pump would leave saturation. The cold start on `typical.params` reaches −0.93 V there, since the release happens with the feedback half a period from the reference.
+
+## Slow path and drift
+
+BAND and KCAL run once at power-up, and the die then moves over −40 to 105 °C and 1.71 to 1.89 V with the band and trim held (the design review, DR16). A second varactor group on the node vslow takes the drift, so that vctrl stays in the middle of its window. vslow is driven by a slow integrator of vctrl and held at its own mid level while `preset` is 1. The oscillator then runs at
+
+    f = f_band(vctrl) + Ks·(vslow − V_smid),    dvslow/dt = (vctrl − V_pmid)/Ts,    V_smin ≤ vslow ≤ V_smax
+
+with V_pmid the file's `preset_mid_v`, V_smid `slow_mid_v` and Ts `slow_time_s`. A file without the `slow_` keys has no slow path, and every figure it gives is the same as before, bit for bit (`linear`, `lock`, `lock-duty`, `startup`, `step` and the logic bench on the committed files, compared before and after the change).
+
+The engine updates vslow once a reference period, on a fixed grid from t = 0, by the area of vctrl − V_pmid over the period just ended, divided by Ts, and clips it to its rails. The area comes from each interval's closed form, so the integral itself is exact, and only its effect on the frequency waits for the next update. Between updates Ks·(vslow − V_smid) is a constant offset on the band's curve, so each interval still integrates in closed form. With Ts = 500 reference periods, one update moves vslow by at most |vctrl − V_pmid|/500. The slow loop closes at about ωs = Ks/(Kvco·Ts), 32 kHz for Ks = Kvco and Ts = 5 µs, where the half-period hold adds a phase lag of ωs·T/2, about 0.001 rad. A closed form of vslow with its rails would have split every interval at the rail crossings for no visible gain.
+
+The integrator sets the mean of vctrl to V_pmid, so the settled lock point of a band is
+
+    vslow = V_smid + (N·fref − f_band(V_pmid))/Ks,    vctrl = V_pmid
+
+unless that vslow lies beyond a rail. vslow then rests on the rail and vctrl moves to where f_band(vctrl) = N·fref − Ks·(rail − V_smid). The integrator references the file's mid preset even when a scenario moves the ladder (the lock cases set every level to their start vctrl). In the linear analysis the slow path multiplies the open loop by 1 + ωs/s, and it adds nothing when vslow rests on a rail. Note that it costs more peaking than its distance from the bandwidth suggests. On `drift_cold.params` (ωs/2π = 34 kHz against 2.76 MHz) the peaking rises from 0.83 to 0.99 dB and the bandwidth by 1%, from `samdip-model linear` with and without the slow path at ec6e55a (model), so Ks/Ts must be chosen with the peaking row in view.
+
+### Two ends
+
+A second parameter file gives the other temperature and supply end, and a drift state x from 0 to 1 places the loop between them. Every numeric key and every tuning table is taken as (1 − x)·a + x·b, so x = 0 gives the first file exactly and x = 1 the second. This includes the pump currents, R1, the capacitors, the presets and the slow path's own keys. Measured tuning tables blend on the union of their knots, where both are still linear, so the blend is exact. The two files must share `fref_hz`, `ratio` and the tuning points, and give the same optional keys, or the command stops and names the difference. `linear` and `lock` take the pair as `--params A --params-end B --drift X`.
+
+`samdip-model drift --params A --params-end B` calibrates at A as BAND and KCAL pick (the model's own rule, the one the logic's sequence is tested against), holds the band and the trim, and gives the settled lock point at B: vctrl, vslow, whether vslow rests on a rail, whether vctrl lies within the tuning range, Kvco, the bandwidth and the peaking. It then does the same from B to A. `drift_bw_mhz_min`, `drift_bw_mhz_max` and `drift_peaking_db` are taken over the two drifted lock points, and `drift_rails` counts those on a rail.
+
+On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` from `typical.params`, with Ks = 150 MHz/V, Ts = 5 µs and vslow from 0.3 to 1.5 V about 0.9 V), from `samdip-model drift` at ec6e55a (model):
+
+| Pair | Calibrated at A, run at B: vctrl, vslow, bandwidth, peaking | Calibrated at B, run at A |
+|---|---|---|
+| `drift_cold`, `drift_cold_offset` (every band 20 MHz lower) | 0.846 V, 0.957 V (0.824 V at A), 2.78 MHz, 0.99 dB | band 7: 0.846 V, 0.624 V, 2.78 MHz, 0.99 dB |
+| `drift_cold`, `drift_hot_held` (48 MHz lower, 0.8 of the span, Ip +5%, R1 +7.6%) | 0.846 V, 1.143 V, 2.52 MHz, 1.07 dB | band 6, trim 13: 0.846 V, 0.424 V, 3.55 MHz, 0.86 dB |
+| `drift_cold`, `drift_hot_beyond` (160 MHz lower) | 1.454 V, rail at 1.5 V, beyond the tuning range | band 3: 0.336 V, rail at 0.3 V, beyond the tuning range |
+
+### Temperature ramp
+
+`run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps of 1 ms each, with the band and trim held. The engine takes the blended parameters once a reference period and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A watch function sees the logic and the loop once a period, and the logic bench's case checks there that the state stays TRACK. The case passes when `lol` never rises.
+
+With the drift files' slow loop (τ = Ts·Kvco/Ks, about 5 µs) a ramp of 1 ms holds vctrl within Ts·ΔV_slow/T_ramp of the mid preset, 1.6 mV here, so the ramp is slow against the slow path by a factor of 200. It takes about 2 s of CPU a pair. In the logic bench the held pair keeps vctrl within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V, and `lol` never rises. The pair beyond the slow path's reach is kept as an expected failure, which shows that the case can fail: vslow reaches its rail, vctrl leaves the tuning range, and `lol` rises at 1179.9 µs, near x = 0.95 on the way out. Both pairs are made up and stand for no corner. The circuits' temperature ends will replace them.
 
 ## Pump charge per pulse
 
@@ -193,7 +233,7 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 
 The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco between the low and the mid preset, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%. A first case checks the bench's own arithmetic, the scaling, the shift and the K ratio, against answers worked from the nominal file.
 
-The bench runs on `tt.params`, `ss_hot.params` and `ff_cold.params`, which `make model-params` writes from the model bench (with the extracted divider), and on two made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script.
+The bench runs on `tt.params`, `ss_hot.params` and `ff_cold.params`, which `make model-params` writes from the model bench (with the extracted divider), and on two made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script. The temperature ramp above runs on the made-up pairs that `LOGIC_DRIFT` names in the same two places, `--drift A B` for a pair the slow path must hold and `--drift-beyond A B` for one whose `lol` the bench expects.
 
 | File | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | Cold start band, trim, ladder K ratio |
 |---|---|---|---|---|
@@ -207,12 +247,13 @@ The lock times above are from `samdip-model lock` at bd13785. On `slow.params`, 
 
 | Command | Prints |
 |---|---|
-| `linear --params F` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
-| `lock --params F [--duty PCT]` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases`, `ref_duty_pct` |
+| `linear --params F [--params-end F --drift X]` | band, trim, `ip_ua`, `vctrl_lock_v`, `kvco_mhz_per_v`, `loop_gain_per_us`, `bw_mhz`, `peaking_db`, `acq_bw_mhz`, `acq_peaking_db` |
+| `lock --params F [--params-end F --drift X] [--duty PCT]` | `lock_time_us`, `lock_time_single_us`, `dual_speedup_pct`, `lock_cases`, `ref_duty_pct` |
 | `lock-duty --params F [--from PCT --to PCT --step PCT] [--out CSV]` | `lock_time_duty_us`, `lock_time_duty_worst_pct`, `lock_time_duty_single_us`, `duty_points` |
 | `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
 | `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]` | `band`, `trim`, `kvco_mhz_per_v`, `c_vctrl_pf`, `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
 | `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
+| `drift --params F --params-end F` | for `a` and `b`: `_band`, `_trim`, `_vctrl_v`, `_vslow_v`; for `a_to_b_` and `b_to_a_`: `vctrl_v`, `vslow_v`, `slow_rail`, `in_range`, `kvco_mhz_per_v`, `bw_mhz`, `peaking_db`; `drift_bw_mhz_min`, `drift_bw_mhz_max`, `drift_peaking_db`, `drift_rails` (the vslow, rail and range figures only with those keys) |
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
 
