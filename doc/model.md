@@ -199,6 +199,8 @@ A second parameter file gives the other temperature and supply end, and a drift 
 
 `samdip-model drift --params A --params-end B` calibrates at A as BAND and KCAL pick (the model's own rule, the one the logic's sequence is tested against), holds the band and the trim, and gives the settled lock point at B: vctrl, vslow, whether vslow rests on a rail, whether vctrl lies within the tuning range, Kvco, the bandwidth and the peaking. It then does the same from B to A. `drift_bw_mhz_min`, `drift_bw_mhz_max` and `drift_peaking_db` are taken over the two drifted lock points, and `drift_rails` counts those on a rail.
 
+The model bench does not print the drift figures yet. It holds one temperature of its corner (the parameter file and the operating band's tuning table), and the figures need a second file at the corner's other temperature end, at the same process and supply: the band table from the oscillator bench, and the pump current at every trim and R1 from the pump bench, run there. Those two benches take 400 to 460 s of CPU each a corner in CI (the CPU of CI, clean-clone run at c1f7fb1), far over the 60 s we allow the bench for this, and the slow path's Ks, Ts and rails must come from the circuit once it has one. With both files, `samdip-model drift --params END --params-end OTHER_END` prints `drift_bw_mhz_min`, `drift_bw_mhz_max` and `drift_peaking_db`.
+
 On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` from `typical.params`, with Ks = 150 MHz/V, Ts = 5 µs and vslow from 0.3 to 1.5 V about 0.9 V), from `samdip-model drift` at ec6e55a (model):
 
 | Pair | Calibrated at A, run at B: vctrl, vslow, bandwidth, peaking | Calibrated at B, run at A |
