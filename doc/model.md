@@ -191,7 +191,7 @@ The integrator sets the mean of vctrl to V_pmid, so the settled lock point of a 
 
     vslow = V_smid + (N·fref − f_band(V_pmid))/Ks,    vctrl = V_pmid
 
-unless that vslow lies beyond a rail. vslow then rests on the rail and vctrl moves to where f_band(vctrl) = N·fref − Ks·(rail − V_smid). The integrator references the file's mid preset even when a scenario moves the ladder (the lock cases set every level to their start vctrl). In the linear analysis the slow path multiplies the open loop by 1 + ωs/s, and it adds nothing when vslow rests on a rail. Note that it costs more peaking than its distance from the bandwidth suggests. On `drift_cold.params` (ωs/2π = 34 kHz against 2.76 MHz) the peaking rises from 0.83 to 0.99 dB and the bandwidth by 1%, from `samdip-model linear` with and without the slow path at ec6e55a (model), so Ks/Ts must be chosen with the peaking row in view.
+unless that vslow lies beyond a rail. vslow then rests on the rail and vctrl moves to where f_band(vctrl) = N·fref − Ks·(rail − V_smid). The integrator references the file's mid preset even when a scenario moves the ladder (the lock cases set every level to their start vctrl). In the linear analysis the slow path multiplies the open loop by 1 + ωs/s, and it adds nothing when vslow rests on a rail. Note that it costs more peaking than its distance from the bandwidth suggests. On `drift_cold.params` (ωs/2π = 34 kHz against 2.76 MHz) the peaking rises from 0.83 to 0.99 dB and the bandwidth by 1%, from `samdip-model linear` with and without the slow path at ec6e55a (model), so Ks/Ts must be chosen with the peaking row in view. The slow path also pulls the phase while it settles after lock, by (df/dt)/(f·ωn²), and with Ts = 5 µs that keeps the lock cases on `drift_cold.params` outside the 10 ps band until 9.1 µs (see the note on the lock time with a fast slow path).
 
 ### Two ends
 
