@@ -10,6 +10,6 @@ Each band's curve is linear between its three points and extended along its end 
 
 ## Fix
 
-Two optional keys, `tuning_min_v` and `tuning_max_v`, give the vctrl range over which the exact engine tunes the oscillator. Beyond it the frequency holds the end's value, so a drift beyond the slow path's rail and this range makes the phase slip and `lol` rise. The calibration and the linear analysis keep the extended curve, and `samdip-model drift` reports whether each drifted lock point lies within the range (`in_range`). Files without the keys run as before, bit for bit.
+Two optional keys, `tuning_min_v` and `tuning_max_v`, give the vctrl range over which the exact engine tunes the oscillator. Beyond it the frequency holds the end's value, so a drift beyond the slow path's rail and this range makes the phase slip and `lol` rise. The calibration and the linear analysis keep the extended curve, and `samdip-model drift` reports whether each drifted lock point lies within the range (`in_range`). Files without the keys run as before, bit for bit. The range also acts in the pull-in, which drives vctrl beyond it in its first cycles: the lock cases on `drift_cold.params` without the slow path's keys take 3.985 µs (3.715 µs on the rising edge alone), and 3.575 µs (3.555 µs) with the range's keys taken out as well, the figures of `typical.params` (`samdip-model lock`, model, at ec6e55a).
 
 The made-up drift files take 0.35 to 1.35 V, and the pair beyond reach moves every band by 160 MHz. In the logic bench (`build/bin/logic-bench` with `--drift-beyond tests/cases/model/drift_cold.params tests/cases/model/drift_hot_beyond.params`, model, at ec6e55a) vslow reaches 1.5 V, vctrl leaves the range, and `lol` rises at 1179.9 µs, at a drift state of about 0.95 on the way out. On the held pair vctrl stays within 0.8444 to 0.8476 V and `lol` never rises.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-With the slow path of the made-up drift files (Ks = 150 MHz/V, Ts = 5 µs, 500 reference periods), the lock cases on `drift_cold.params` take 9.125 µs in the automatic mode and 8.405 µs on the rising edge alone, against 3.575 and 3.555 µs on `typical.params`, which is the same file without the slow path (`samdip-model lock`, model, at 76a26fd). The row allows 5 µs.
+With the slow path of the made-up drift files (Ks = 150 MHz/V, Ts = 5 µs, 500 reference periods), the lock cases on `drift_cold.params` take 9.125 µs in the automatic mode and 8.405 µs on the rising edge alone, against 3.985 and 3.715 µs with the slow path's keys taken out (`samdip-model lock`, model, at ec6e55a). The row allows 5 µs.
 
 ## Cause
 
