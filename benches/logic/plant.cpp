@@ -43,6 +43,7 @@ Parameters scaled(const Parameters& p, double kvco, double vdd)
     result.vdd = vdd;
     for (double& level : result.preset)
         level *= ratio;
+    result.slow.reference *= ratio;
     for (double& current : result.ip_trim)
         current *= ratio;
     for (int b = 0; b < band_count; ++b) {

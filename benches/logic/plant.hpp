@@ -17,8 +17,8 @@ double band_error(const samdip::Parameters& p, int band);
 // Every band moved by the same frequency
 samdip::Parameters shifted(const samdip::Parameters& p, double hertz);
 
-// The supply with the ladder and the pump current, then each band's curve scaled about
-// its middle tuning point to the given ladder Kvco
+// The supply with the ladder, the slow integrator's reference and the pump current, then
+// each band's curve scaled about its middle tuning point to the given ladder Kvco
 samdip::Parameters scaled(const samdip::Parameters& p, double kvco, double vdd);
 
 // Every ladder level at one vctrl, so a preset holds the oscillator there
