@@ -1147,6 +1147,36 @@ void test_slow_engine()
     check_fails([&] { engine.retune(p); }, "slow path", "retune that adds the slow path");
 }
 
+// A short ramp on the held pair. At the hot end the loop is locked, so the band there with
+// Ks vslow gives N fref, and vctrl leads the mid preset by Ts dvslow/dt, Ts dV/T_ramp.
+void test_drift_ramp()
+{
+    const Parameters cold = parse_text(case_text("drift_cold.params"));
+    const Parameters hot = parse_text(case_text("drift_hot_held.params"));
+    const Calibration home = calibrate(cold);
+    const double vslow_hot = calibrate(hot, home.band, home.trim).vslow_lock;
+    DriftRampPlan plan;
+    plan.ramp = 100e-6;
+    long periods = 0;
+    DriftSample at_hot{};
+    const DriftRamp ramp = run_drift_ramp(cold, hot, plan, [&](const LogicController&, const DriftSample& sample) {
+        ++periods;
+        if (sample.drift == 1)
+            at_hot = sample;
+    });
+    check(ramp.band == home.band && ramp.trim == home.trim, "ramp locks on the band and trim the calibration picks");
+    check(std::isnan(ramp.lol_time), "no lol on the held pair");
+    check(periods == 20000 && at_hot.drift == 1, "the watch sees every period of both ramps");
+    check_near(ramp.vslow_before, home.vslow_lock, 1e-3, "vslow settled at the cold lock point before the ramp");
+    check_near(band_curve(hot, home.band).at(at_hot.vctrl) + 150e6 * (at_hot.vslow - 0.9), 3.2e9, 0.5e6,
+               "locked at the hot end with Ks vslow");
+    const double lead = 5e-6 * (vslow_hot - home.vslow_lock) / plan.ramp;
+    check_near(at_hot.vctrl - hot.preset[1], lead, 0.3 * lead, "vctrl leads the mid preset by Ts dV/T_ramp");
+    check(ramp.vctrl_low > cold.preset[1] - 1.5 * lead && ramp.vctrl_high < cold.preset[1] + 1.5 * lead,
+          "vctrl within that lead of the mid preset throughout");
+    check_fails([&] { run_drift_ramp(parse_text(typical_text()), hot, plan); }, "slow path", "ramp on a mismatched pair");
+}
+
 // ENGINE IN STEPS
 
 void test_engine_steps()
@@ -1807,6 +1837,7 @@ int main(int argc, char** argv)
         {"drift pair", test_drift_pair},
         {"slow lock point", test_slow_lock_point},
         {"slow engine", test_slow_engine},
+        {"drift ramp", test_drift_ramp},
     };
 
     // An escaped exception ends its group as one failure
