@@ -213,7 +213,7 @@ On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` 
 
 `run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps of 1 ms each, with the band and trim held. The engine takes the blended parameters once a reference period and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A watch function sees the logic and the loop once a period, and the logic bench's case checks there that the state stays TRACK. The case passes when `lol` never rises.
 
-With the drift files' slow loop (τ = Ts·Kvco/Ks, about 5 µs) a ramp of 1 ms holds vctrl within Ts·ΔV_slow/T_ramp of the mid preset, 1.6 mV here, so the ramp is slow against the slow path by a factor of 200. It takes about 2 s of CPU a pair. In the logic bench the held pair keeps vctrl within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V, and `lol` never rises. The pair beyond the slow path's reach is kept as an expected failure, which shows that the case can fail: vslow reaches its rail, vctrl leaves the tuning range, and `lol` rises at 1179.9 µs, near x = 0.95 on the way out. Both pairs are made up and stand for no corner. The circuits' temperature ends will replace them.
+With the drift files' slow loop (τ = Ts·Kvco/Ks, about 5 µs) a ramp of 1 ms holds vctrl within Ts·ΔV_slow/T_ramp of the mid preset, 1.6 mV here, so the ramp is slow against the slow path by a factor of 200. It takes about 2 s of CPU a pair. In the logic bench the held pair keeps vctrl within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V, and `lol` never rises. The pair beyond the slow path's reach is kept as an expected failure, which shows that the case can fail: vslow reaches its rail, vctrl leaves the tuning range, and `lol` rises at 1179.9 µs from the start, 945.9 µs into the ramp, near x = 0.95 on the way out. Both pairs are made up and stand for no corner. The circuits' temperature ends will replace them.
 
 ## Pump charge per pulse
 
