@@ -1,5 +1,5 @@
 .subckt samdip_top vdd vss ref clk_i clk_q fbclk far band0 band1 band2 band3 trim0 trim1 trim2 trim3 dual
-+ pump_en preset plev0 plev1 pd fast
++ pump_en preset plev0 plev1 pd fast vctrl_low vctrl_high
 
 * BIAS
 xbias vdd vss pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdip_bias
@@ -59,7 +59,7 @@ Cwfar far vss 5f $ wire estimate
 
 * PUMP AND FILTER
 xcp vdd vss up upb dn dnb trim0 trim1 trim2 trim3 ib_cp pd vctrl samdip_cp
-xlf vdd vss vctrl preset plev0 plev1 pd samdip_lf
+xlf vdd vss vctrl preset plev0 plev1 pd vctrl_low vctrl_high samdip_lf
 Cwvctrl vctrl vss 20f $ wire estimate
 Cwtrim0 trim0 vss 5f $ wire estimate
 Cwtrim1 trim1 vss 5f $ wire estimate
@@ -69,4 +69,6 @@ Cwpreset preset vss 5f $ wire estimate
 Cwplev0 plev0 vss 5f $ wire estimate
 Cwplev1 plev1 vss 5f $ wire estimate
 Cwpd pd vss 30f $ wire estimate
+Cwvctrllow vctrl_low vss 10f $ wire estimate
+Cwvctrlhigh vctrl_high vss 10f $ wire estimate
 .ends samdip_top

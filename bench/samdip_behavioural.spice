@@ -171,7 +171,7 @@ Bbudget vdd vss I = 0.5m*v(on)
 .ends samdip_cp_beh
 
 * LOOP FILTER
-.subckt samdip_lf_beh vdd vss vctrl preset plev0 plev1 pd
+.subckt samdip_lf_beh vdd vss vctrl preset plev0 plev1 pd vlow vhigh
 R1 vctrl zero 22k
 C1 zero vss 35p
 C2 vctrl vss 0.7p
@@ -179,4 +179,6 @@ Bladder ladder 0 V = v(vss) + v(vdd,vss)*(v(plev0,vss) > 0.5*v(vdd,vss) ? 0.39
 + : (v(plev1,vss) > 0.5*v(vdd,vss) ? 0.56 : 0.47))
 Bpreset 0 vctrl I = 1m*(v(ladder) - v(vctrl))*0.5*(1 + tanh((v(preset,vss) - 0.5*v(vdd,vss))/0.05))
 Bbudget vdd vss I = 0.05m
+Bvlow vlow vss V = v(pd,vss) < 0.5*v(vdd,vss) && v(vctrl,vss) < 0.333*v(vdd,vss) ? v(vdd,vss) : 0
+Bvhigh vhigh vss V = v(pd,vss) < 0.5*v(vdd,vss) && v(vctrl,vss) > 0.611*v(vdd,vss) ? v(vdd,vss) : 0
 .ends samdip_lf_beh

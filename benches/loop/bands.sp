@@ -26,7 +26,7 @@ Cwibcp ib_cp 0 15f $ wire estimate
 Vvctrl vctrl_source 0 {0.47*vdd}
 Vstep vctrl_step vctrl_source PWL(0 0 @STEP_AT@ 0 @STEP_END@ @STEP@)
 Rvctrl vctrl_step vctrl_filter 1k
-xlf vdd 0 vctrl_filter 0 0 0 pd samdip_lf
+xlf vdd 0 vctrl_filter 0 0 0 pd vlow vhigh samdip_lf
 Cwvctrl vctrl_filter 0 20f $ wire estimate
 Vprobe vctrl_filter vctrl 0
 Vband0 band0_source 0 0

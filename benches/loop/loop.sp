@@ -31,7 +31,7 @@ Rtrim3 trim3_source trim3 100
 
 * SYNTHESIZER
 xtop vdd 0 ref clk_i clk_q fbclk far band0 band1 band2 band3 trim0 trim1 trim2 trim3 dual
-+ pump_en preset plev0 plev1 pd fast samdip_top
++ pump_en preset plev0 plev1 pd fast vctrl_low vctrl_high samdip_top
 
 * PHY CLOCK BUFFERS
 xphyi clk_i 0 0 vdd vdd phy_i sky130_fd_sc_hd__clkinv_4

@@ -14,7 +14,7 @@ Vplev1 plev1s 0 0
 Rplev1 plev1s plev1 1k
 
 * FILTER
-xlf vdd 0 vctrl preset plev0 plev1 pd samdip_lf
+xlf vdd 0 vctrl preset plev0 plev1 pd vlow vhigh samdip_lf
 Vhold vctrl 0 dc 0.85 ac 1
 
 .control

@@ -18,7 +18,7 @@ XMcp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=5 nf=1 ad=1.45 as=1.45 
 * there, which moves the frequency by about 0.2%.
 Vvctrl vctrl_source 0 0.85
 Rvctrl vctrl_source vctrl 1k
-xlf vdd 0 vctrl 0 0 0 pd samdip_lf
+xlf vdd 0 vctrl 0 0 0 pd vlow vhigh samdip_lf
 Vband0 band0_source 0 0
 Vband1 band1_source 0 0
 Vband2 band2_source 0 0

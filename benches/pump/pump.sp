@@ -58,7 +58,7 @@ Rfb fbs fb 100
 xcp vdd 0 up upb dn dnb trim0 trim1 trim2 trim3 ib_cp pd pump_out samdip_cp
 xbias vdd 0 pd ib_vco ib_divq ib_c2c0 ib_c2c1 ib_c2c2 ib_c2c3 ib_cp samdip_bias
 xpfd vdd 0 ref fb dual pump_en up upb dn dnb far samdip_pfd
-xlf vdd 0 vctrl preset plev0 plev1 pd samdip_lf
+xlf vdd 0 vctrl preset plev0 plev1 pd vlow vhigh samdip_lf
 * The oscillator's tank is tied into one node, so it holds its common mode and
 * cannot start. The varactors then load vctrl at their bias in the tank without a
 * 3.2 GHz run, which would take about 60 times the time points.
