@@ -466,6 +466,8 @@ struct Engine::State {
             schedule(t + ref_delay, EventKind::detector_ref, edge.rising);
         else
             detector_ref(edge.rising);
+        if (edge.rising)
+            controller.sense_vctrl(v);
         controller.clock_ref(edge.rising, t);
         apply_outputs();
     }

@@ -34,6 +34,8 @@ LogicController::LogicController() : top_(std::make_unique<Top>())
     t.clk = 0;
     t.fbclk = 0;
     t.__SYM__far = 0;
+    t.vctrl_low = 0;
+    t.vctrl_high = 0;
     t.reg_we = 0;
     t.reg_addr = 0;
     t.reg_wdata = 0;
@@ -64,6 +66,30 @@ void LogicController::start(const std::vector<RegisterWrite>& writes)
     }
     cycles_ = 0;
     transitions_.clear();
+}
+
+void LogicController::use_window(const Parameters& p)
+{
+    window_low_ = p.window_low_v;
+    window_high_ = p.window_high_v;
+}
+
+void LogicController::require_window() const
+{
+    if (std::isnan(window_low_) || std::isnan(window_high_))
+        throw ModelError("the window flag needs window_low_v and window_high_v, which the parameters do not give");
+}
+
+bool LogicController::window() const
+{
+    require_window();
+    return top_->logic.window;
+}
+
+int LogicController::window_register() const
+{
+    require_window();
+    return read(reg_window);
 }
 
 void LogicController::hold_reset(bool held)
@@ -132,6 +158,17 @@ void LogicController::set_far(bool far)
 {
     top_->logic.__SYM__far = far;
     top_->logic.eval();
+}
+
+// Each comparator is a bare threshold, since the model takes vctrl once a reference cycle
+// and the hysteresis only matters for a vctrl that sits on a threshold.
+void LogicController::sense_vctrl(double vctrl)
+{
+    Vsamdip_ctrl& t = top_->logic;
+    const bool known = !std::isnan(window_low_) && !std::isnan(window_high_);
+    t.vctrl_low = known && vctrl < window_low_;
+    t.vctrl_high = known && vctrl > window_high_;
+    t.eval();
 }
 
 ControlOutputs LogicController::outputs() const

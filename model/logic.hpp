@@ -9,7 +9,10 @@ namespace samdip {
 
 // REGISTERS AND STATES OF samdip_ctrl
 
-enum LogicRegister { reg_ctrl = 0, reg_band = 1, reg_trim = 2, reg_status = 3, reg_kcal = 4, reg_lockcfg = 5 };
+enum LogicRegister {
+    reg_ctrl = 0, reg_band = 1, reg_trim = 2, reg_status = 3, reg_kcal = 4, reg_lockcfg = 5, reg_clocks = 6,
+    reg_window = 7
+};
 enum LogicState { state_off = 0, state_bias, state_band, state_kcal, state_acq, state_track, state_fail };
 
 constexpr int ctrl_enable = 0x01;
@@ -43,6 +46,12 @@ public:
     // Reset and register writes on a clock of the controller's own, before the loop runs
     void start(const std::vector<RegisterWrite>& writes);
 
+    // The comparators' thresholds from the parameters. Without them both inputs stay low,
+    // and window() and window_register() throw.
+    void use_window(const Parameters& p);
+    bool window() const;                        // the sticky pin
+    int window_register() const;                // WINDOW: live low, live high, sticky edge
+
     void hold_reset(bool held);
     void post(int address, int data);           // taken on the next reference rising edge
     int read(int address) const;
@@ -56,9 +65,12 @@ public:
     void clock_ref(bool level, double time) override;
     void clock_fb(bool level, double time) override;
     void set_far(bool far) override;
+    void sense_vctrl(double vctrl) override;
     ControlOutputs outputs() const override;
 
 private:
+    void require_window() const;
+
     struct Top;
     std::unique_ptr<Top> top_;
     bool posted_ = false;
@@ -66,6 +78,8 @@ private:
     long cycles_ = 0;
     int state_ = state_off;
     std::vector<LogicTransition> transitions_;
+    double window_low_ = std::numeric_limits<double>::quiet_NaN();
+    double window_high_ = std::numeric_limits<double>::quiet_NaN();
 };
 
 // SCENARIOS THROUGH THE LOGIC

@@ -41,6 +41,7 @@ public:
     }
     void clock_fb(bool level, double time) override { logic_.clock_fb(level, time); }
     void set_far(bool far) override { logic_.set_far(far); }
+    void sense_vctrl(double vctrl) override { logic_.sense_vctrl(vctrl); }
     ControlOutputs outputs() const override
     {
         ControlOutputs out = logic_.outputs();
@@ -73,6 +74,7 @@ double logic_release(const Parameters& p, const Calibration& cal, DetectorMode m
 {
     const Parameters held = held_at(p, cal.vctrl_lock);
     LogicController logic;
+    logic.use_window(p);
     logic.start(override_writes(cal, mode));
     WrittenBand controller(logic, cal.band);
     EngineStart start;
@@ -93,6 +95,7 @@ LockCase run_logic_lock_case(const Parameters& p, const Calibration& cal, double
     const Parameters held = held_at(p, vctrl);
 
     LogicController logic;
+    logic.use_window(p);
     logic.start(override_writes(cal, mode));
     WrittenBand controller(logic, cal.band);
     EngineStart start;
@@ -232,6 +235,7 @@ StartupResult run_startup(const Parameters& p)
 {
     const double period = 1 / p.fref;
     LogicController logic;
+    logic.use_window(p);
     logic.start({{reg_ctrl, ctrl_enable}});
     EngineStart start;
     start.vctrl = p.preset[1];

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <complex>
 #include <istream>
 #include <limits>
@@ -52,6 +53,8 @@ struct Parameters {
     double fb_fall_offset = 0;
     double far_window = 0;
     std::array<double, 3> preset{}; // low, mid, high
+    double window_low_v = std::numeric_limits<double>::quiet_NaN();   // vlow rises below, NaN when not given
+    double window_high_v = std::numeric_limits<double>::quiet_NaN();  // vhigh rises above, NaN when not given
     std::array<double, tuning_points> vco_v{};
     std::array<std::array<double, tuning_points>, band_count> band_f{};
     bool band_table = true;         // false where the file leaves out vco_v*_v and every band point
@@ -60,6 +63,7 @@ struct Parameters {
     TuningCurve measured_curve;
 
     double c_vctrl() const { return c2 + cvar; }
+    bool window_known() const { return !std::isnan(window_low_v) && !std::isnan(window_high_v); }
 };
 
 Parameters read_parameters(const std::string& path);
@@ -168,6 +172,7 @@ public:
     virtual void clock_ref(bool level, double time) = 0;
     virtual void clock_fb(bool level, double time) = 0;
     virtual void set_far(bool far) = 0;
+    virtual void sense_vctrl(double) {}    // at each reference rising edge, for the window comparators
     virtual ControlOutputs outputs() const = 0;
 };
 

@@ -58,6 +58,8 @@ std::map<std::string, Setter> numeric_keys()
         {"preset_low_v", [](Parameters& p, double x) { p.preset[0] = x; }},
         {"preset_mid_v", [](Parameters& p, double x) { p.preset[1] = x; }},
         {"preset_high_v", [](Parameters& p, double x) { p.preset[2] = x; }},
+        {"window_low_v", [](Parameters& p, double x) { p.window_low_v = x; }},
+        {"window_high_v", [](Parameters& p, double x) { p.window_high_v = x; }},
     };
     for (int t = 0; t < trim_count; ++t)
         keys["ip_trim" + std::to_string(t) + "_a"] = [t](Parameters& p, double x) { p.ip_trim[t] = x; };
@@ -97,6 +99,10 @@ void check_parameters(const Parameters& p, const std::string& source)
         require(p.ip_trim[t] > 0, source, "ip_trim" + std::to_string(t) + "_a must be positive");
     require(p.preset[0] < p.preset[1] && p.preset[1] < p.preset[2], source,
             "preset levels must rise from low to mid to high");
+    require(std::isnan(p.window_low_v) == std::isnan(p.window_high_v), source,
+            "window_low_v and window_high_v must be given together");
+    require(!p.window_known() || (p.window_low_v > 0 && p.window_low_v < p.window_high_v && p.window_high_v < p.vdd),
+            source, "window_low_v and window_high_v must lie in order between 0 and vdd_v");
     if (!p.band_table)
         return;
     for (int k = 1; k < tuning_points; ++k)
@@ -159,7 +165,8 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
 
     // Missing keys, all named. Without a width, g lasts the whole pulse. A file may leave
     // out the band table (every tuning point and band point) for a run given a measured
-    // curve, and cvar_f for a step given its own, but not part of the table.
+    // curve, and cvar_f for a step given its own, but not part of the table. The window
+    // thresholds may be left out too, and whatever reads the window flag then fails.
     auto band_key = [](const std::string& name) {
         return name.rfind("vco_v", 0) == 0 || (name.rfind("band", 0) == 0 && name.find("_f") != std::string::npos);
     };
@@ -169,7 +176,8 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
     if (!seen.count("corner"))
         missing += " corner";
     for (const auto& [name, setter] : keys)
-        if (!seen.count(name) && name != "pump_gain_width_s" && name != "cvar_f" && (p.band_table || !band_key(name)))
+        if (!seen.count(name) && name != "pump_gain_width_s" && name != "cvar_f" && name != "window_low_v"
+            && name != "window_high_v" && (p.band_table || !band_key(name)))
             missing += " " + name;
     if (!missing.empty())
         throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")

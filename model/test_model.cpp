@@ -152,6 +152,16 @@ void test_parameters()
     HoldController hold(ControlOutputs{});
     check_fails([&] { Engine(measured_bare, hold, Reference(5e-9, 10e-9), EngineStart{}); }, "cvar_f",
                 "engine without cvar_f");
+    // Window thresholds, optional but only as a pair in order
+    check(!p.window_known(), "no window thresholds in the typical file");
+    const Parameters windowed = parse_text(text + "window_low_v = 0.6\nwindow_high_v = 1.1\n");
+    check(windowed.window_known() && windowed.window_low_v == 0.6 && windowed.window_high_v == 1.1,
+          "window thresholds read");
+    check_fails([&] { parse_text(text + "window_low_v = 0.6\n"); }, "given together", "window_low_v alone");
+    check_fails([&] { parse_text(text + "window_low_v = 1.1\nwindow_high_v = 0.6\n"); }, "in order",
+                "window thresholds swapped");
+    check_fails([&] { parse_text(text + "window_low_v = 0.6\nwindow_high_v = 2.5\n"); }, "in order",
+                "window_high_v above vdd");
     check_fails([&] { read_parameters(cases_dir + "/no_such.params"); }, "no_such.params", "missing file");
     check_fails([&] { read_parameters(cases_dir + "/garbled.params"); }, "garbled.params", "garbled file");
 }
@@ -1069,6 +1079,25 @@ void test_logic()
     check(logic.read(reg_band) == 8 && logic.read(reg_lockcfg) == 112 && logic.state() == state_off,
           "logic reset values");
     check(logic.outputs().pd && logic.outputs().preset && !logic.outputs().pump_en, "logic outputs in OFF");
+    check_fails([&] { logic.window(); }, "window_low_v", "window flag without thresholds");
+    check_fails([&] { logic.window_register(); }, "window_low_v", "WINDOW register without thresholds");
+
+    // The comparators' levels reach WINDOW through two flops, each against its own threshold
+    LogicController windowed;
+    windowed.use_window(parse_text(typical_text() + "window_low_v = 0.6\nwindow_high_v = 1.1\n"));
+    windowed.start({});
+    auto levels_at = [&windowed](double vctrl, int edges) {
+        for (int k = 0; k < edges; ++k) {
+            windowed.sense_vctrl(vctrl);
+            windowed.clock_ref(true, 0.0);
+            windowed.clock_ref(false, 0.0);
+        }
+        return windowed.window_register();
+    };
+    check(levels_at(0.59, 1) == 0 && levels_at(0.59, 1) == 1, "low level after two edges");
+    check(levels_at(0.61, 2) == 0 && levels_at(1.11, 2) == 2 && levels_at(1.09, 2) == 0,
+          "high level, and neither inside");
+    check(!windowed.window(), "no flag outside TRACK");
     LogicController overridden;
     overridden.start({{reg_band, 3}, {reg_trim, 12}, {reg_ctrl, 0x31}});
     overridden.clock_ref(true, 1e-9);

@@ -6,6 +6,8 @@ module samdip_ctrl (
   /* verilator lint_off SYMRSVDWORD */
   input  logic       far,
   /* verilator lint_on SYMRSVDWORD */
+  input  logic       vctrl_low,
+  input  logic       vctrl_high,
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_we,
@@ -20,7 +22,8 @@ module samdip_ctrl (
   output logic [1:0] plev,
   output logic       locked,
   output logic       lol,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic       window
 );
 
   // RESET
@@ -85,6 +88,7 @@ module samdip_ctrl (
   // REGISTERS AND SEQUENCER
   logic       enable, restart, band_override, trim_override, lol_event, timeout_event;
   logic       fb_stop_event, single_fallback, pump_run, track;
+  logic       low_sync, high_sync, window_event;
   logic [1:0] mode;
   logic [2:0] state;
   logic [3:0] band_code, trim_code;
@@ -106,6 +110,9 @@ module samdip_ctrl (
     .ref_lost_sync (ref_lost_sync),
     .fb_stop_event (fb_stop_event),
     .single_fallback (single_fallback),
+    .low_sync      (low_sync),
+    .high_sync     (high_sync),
+    .window_event  (window_event),
     .band          (band),
     .trim          (trim),
     .kcal          (kcal),
@@ -117,7 +124,8 @@ module samdip_ctrl (
     .band_code     (band_code),
     .trim_code     (trim_code),
     .lockcfg       (lockcfg),
-    .lol           (lol)
+    .lol           (lol),
+    .window        (window)
   );
 
   samdip_ctrl_seq seq (
@@ -151,6 +159,18 @@ module samdip_ctrl (
     .fb_stop_event (fb_stop_event),
     .single_fallback (single_fallback),
     .ref_hold      (ref_hold)
+  );
+
+  // CONTROL WINDOW
+  samdip_window window_watch (
+    .clk          (clk),
+    .rst_n        (reset_n),
+    .vctrl_low    (vctrl_low),
+    .vctrl_high   (vctrl_high),
+    .track        (track),
+    .low_sync     (low_sync),
+    .high_sync    (high_sync),
+    .window_event (window_event)
   );
 
   // STOP GATING

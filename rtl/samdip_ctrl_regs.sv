@@ -15,6 +15,9 @@ module samdip_ctrl_regs (
   input  logic       ref_lost_sync,
   input  logic       fb_stop_event,
   input  logic       single_fallback,
+  input  logic       low_sync,
+  input  logic       high_sync,
+  input  logic       window_event,
   input  logic [3:0] band,
   input  logic [3:0] trim,
   input  logic [7:0] kcal,
@@ -26,7 +29,8 @@ module samdip_ctrl_regs (
   output logic [3:0] band_code,
   output logic [3:0] trim_code,
   output logic [7:0] lockcfg,
-  output logic       lol
+  output logic       lol,
+  output logic       window
 );
 
   // ADDRESSES
@@ -37,12 +41,13 @@ module samdip_ctrl_regs (
   localparam logic [3:0] KCAL    = 4'h4;
   localparam logic [3:0] LOCKCFG = 4'h5;
   localparam logic [3:0] CLOCKS  = 4'h6;
+  localparam logic [3:0] WINDOW  = 4'h7;
 
   localparam logic [1:0] MODE_RESERVED = 2'd3;
   localparam logic [7:0] LOCKCFG_RESET = 8'd112;  // 448 quiet cycles
 
   // WRITE DECODE
-  logic write_ctrl, write_band, write_trim, write_status, write_lockcfg, write_clocks;
+  logic write_ctrl, write_band, write_trim, write_status, write_lockcfg, write_clocks, write_window;
   logic refuse;
 
   always_comb begin
@@ -52,6 +57,7 @@ module samdip_ctrl_regs (
     write_status  = 1'b0;
     write_lockcfg = 1'b0;
     write_clocks  = 1'b0;
+    write_window  = 1'b0;
     refuse        = 1'b0;
     if (reg_we) begin
       case (reg_addr)
@@ -61,6 +67,7 @@ module samdip_ctrl_regs (
         STATUS:  write_status = 1'b1;
         LOCKCFG: if (reg_wdata == 8'd0) refuse = 1'b1; else write_lockcfg = 1'b1;
         CLOCKS:  write_clocks = 1'b1;
+        WINDOW:  write_window = 1'b1;
         default: ;
       endcase
     end
@@ -102,18 +109,21 @@ module samdip_ctrl_regs (
       refused  <= 1'b0;
       ref_stop <= 1'b0;
       fb_stop  <= 1'b0;
+      window   <= 1'b0;
     end else if (restart) begin
       lol     <= 1'b0;
       timeout <= 1'b0;
       refused  <= refuse;
       ref_stop <= ref_lost_sync;
       fb_stop  <= 1'b0;
+      window   <= 1'b0;
     end else begin
       lol     <= lol_event     | (lol     & ~(write_status & reg_wdata[1]));
       timeout <= timeout_event | (timeout & ~(write_status & reg_wdata[3]));
       refused <= refuse        | (refused & ~(write_status & reg_wdata[4]));
       ref_stop <= ref_lost_sync | (ref_stop & ~(write_clocks & reg_wdata[0]));
       fb_stop  <= fb_stop_event | (fb_stop  & ~(write_clocks & reg_wdata[1]));
+      window   <= window_event  | (window   & ~(write_window & reg_wdata[2]));
     end
   end
 
@@ -129,6 +139,7 @@ module samdip_ctrl_regs (
       // The watchdog's own flop is read as well, since the sticky flop cannot be set
       // until the reference returns
       CLOCKS:  reg_rdata = {4'd0, single_fallback, ref_lost, fb_stop, ref_stop | ref_lost};
+      WINDOW:  reg_rdata = {5'd0, window, high_sync, low_sync};
       default: reg_rdata = 8'd0;
     endcase
   end

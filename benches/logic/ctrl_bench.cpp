@@ -961,6 +961,118 @@ void lockcfg_lower(const Parameters& p)
     check(reached && (harness.read(STATUS) & 0x08) == 0, "TRACK within 10 cycles of the write, no timeout");
 }
 
+
+// CONTROL WINDOW
+// The band override puts the lock point beyond a threshold of the window, or leaves it on the
+// calibrated band inside. The flag may rise in TRACK alone, 16 cycles after the level, and
+// holds until written or restarted. A file without the thresholds must make the flag an
+// error; the case then takes the ladder's ratios of vdd.
+struct WindowRun {
+    bool tracked;
+    long acq_flagged;                            // ACQ cycles with the flag up
+    long rise;                                   // TRACK cycles until the flag, -1 for none
+};
+
+WindowRun window_run(Harness& harness, int band, int trim, long watch)
+{
+    harness.reset();
+    harness.write(BAND_REG, band);
+    harness.write(TRIM_REG, trim);
+    harness.write(CTRL, 0x31);
+    WindowRun run{false, 0, -1};
+    for (long i = 0; i < 3000 && harness.state() != TRACK; ++i) {
+        harness.cycle();
+        if (harness.state() == ACQ && harness.window())
+            ++run.acq_flagged;
+    }
+    run.tracked = harness.state() == TRACK;
+    for (long i = 1; run.tracked && i <= watch && run.rise < 0; ++i) {
+        harness.cycle();
+        if (harness.window())
+            run.rise = i;
+    }
+    return run;
+}
+
+void window_flag(const Parameters& base)
+{
+    ++cases;
+    std::printf("case window_flag: lock beyond each end of the window and inside it\n");
+    Parameters p = base;
+    if (!p.window_known()) {
+        Harness bare(base);
+        bool refused = false;
+        try {
+            bare.window();
+        } catch (const samdip::ModelError&) {
+            refused = true;
+        }
+        check(refused, "reading the window flag without thresholds is an error");
+        p.window_low_v = 0.333 * p.vdd;
+        p.window_high_v = 0.611 * p.vdd;
+        std::printf("  no window thresholds in the file, the case sets 0.333 and 0.611 of vdd\n");
+    }
+    const samdip::Calibration cal = samdip::calibrate(p);
+    auto lock_v = [&p](int band) { return samdip::band_curve(p, band).solve(samdip::band_target_hz); };
+    constexpr double margin = 0.03;
+    int low_band = -1, high_band = -1;
+    for (int b = 0; b < samdip::band_count; ++b) {
+        if (lock_v(b) < p.window_low_v - margin)
+            low_band = b;
+        if (high_band < 0 && lock_v(b) > p.window_high_v + margin)
+            high_band = b;
+    }
+    std::printf("  thresholds %.3f and %.3f V, calibrated band %d at %.3f V, band %d at %.3f V, band %d at %.3f V\n",
+                p.window_low_v, p.window_high_v, cal.band, cal.vctrl_lock, low_band,
+                low_band < 0 ? 0.0 : lock_v(low_band), high_band, high_band < 0 ? 0.0 : lock_v(high_band));
+    check(low_band >= 0 && high_band >= 0, "a band locks beyond each threshold");
+    if (low_band < 0 || high_band < 0)
+        return;
+
+    // Inside the window
+    Harness inside(held(p, cal.vctrl_lock));
+    const WindowRun normal = window_run(inside, cal.band, cal.trim, 500);
+    check(normal.tracked && normal.rise < 0 && inside.window_register() == 0,
+          "calibrated band: TRACK, and WINDOW reads 0 for 500 cycles");
+
+    // Below the low threshold, then drifting back inside
+    Harness low(held(p, lock_v(low_band)));
+    const WindowRun below = window_run(low, low_band, cal.trim, 40);
+    std::printf("  low end: flag %ld cycles into TRACK, %ld ACQ cycles with it\n", below.rise, below.acq_flagged);
+    check(below.tracked && below.acq_flagged == 0, "low end: TRACK, and no flag in ACQ");
+    check(below.rise >= 16 && below.rise <= 18, "low end: flag 16 to 18 cycles into TRACK");
+    check(low.window_register() == (WINDOW_LOW | WINDOW_EDGE), "low end: WINDOW reads low and edge");
+    low.write(WINDOW, WINDOW_EDGE);
+    low.cycle();
+    check(low.window(), "low end: a clear while the level lasts leaves the flag set");
+    long drift = 0;
+    while (drift < 3000 && low.vctrl() < p.window_low_v + 0.1) {
+        low.shift(-50e3);
+        low.cycle();
+        ++drift;
+    }
+    low.cycles(20);
+    check(low.state() == TRACK && !low.lol() && low.window_register() == WINDOW_EDGE,
+          "low end: after a drift inside, still TRACK without lol, flag held, live bits 0");
+    std::printf("  drift of %.1f MHz over %ld cycles to %.3f V\n", 50e3 * drift / 1e6, drift, low.vctrl());
+    low.write(WINDOW, 0x03);
+    check(low.window(), "low end: writing the live bits leaves the flag");
+    low.write(WINDOW, WINDOW_EDGE);
+    low.cycles(100);
+    check(!low.window() && low.window_register() == 0, "low end: flag cleared by writing one");
+
+    // Above the high threshold, then a restart
+    Harness high(held(p, lock_v(high_band)));
+    const WindowRun above = window_run(high, high_band, cal.trim, 40);
+    std::printf("  high end: flag %ld cycles into TRACK, %ld ACQ cycles with it\n", above.rise, above.acq_flagged);
+    check(above.tracked && above.acq_flagged == 0 && above.rise >= 16 && above.rise <= 18,
+          "high end: TRACK, and the flag 16 to 18 cycles into it");
+    check(high.window_register() == (WINDOW_HIGH | WINDOW_EDGE), "high end: WINDOW reads high and edge");
+    high.write(CTRL, 0x33);
+    high.cycle();
+    check(!high.window() && high.state() != TRACK, "high end: restart clears the flag");
+}
+
 }  // namespace
 
 // The first parameter file is the nominal corner, which the cases that need one corner use.
@@ -1022,6 +1134,7 @@ int main(int argc, char** argv)
         locked_phase(p);
     far_flicker(nominal);
     lockcfg_lower(nominal);
+    window_flag(nominal);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");
     if (Harness::violations != 0)
         std::printf("  %ld cycles with outputs that disagree with the state\n", Harness::violations);

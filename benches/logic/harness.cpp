@@ -18,6 +18,7 @@ struct Harness::Bench : Controller {
 
     void clock_ref(bool level, double time) override { logic.clock_ref(level, time); }
     void clock_fb(bool level, double time) override { logic.clock_fb(level, time); }
+    void sense_vctrl(double vctrl) override { logic.sense_vctrl(vctrl); }
     void set_far(bool far) override
     {
         // The flicker stands for a dual-mode offset on far's threshold, so it stops with dual
@@ -39,6 +40,7 @@ Harness::Harness(const Parameters& parameters, double start_cycles, const Refere
     start.vctrl = start.vzero = parameters_.preset[1];
     start.osc_cycles = start_cycles;
     start.stop_on_overload = false;
+    bench_->logic.use_window(parameters_);
     bench_->engine = std::make_unique<Engine>(parameters_, *bench_, reference, start);
     controls_ = bench_->logic.outputs();
 }

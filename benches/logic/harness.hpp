@@ -9,7 +9,10 @@
 enum State { OFF = 0, BIAS = 1, BAND = 2, KCAL = 3, ACQ = 4, TRACK = 5, FAIL = 6 };
 
 // REGISTER ADDRESSES
-enum Address { CTRL = 0, BAND_REG = 1, TRIM_REG = 2, STATUS = 3, KCAL_REG = 4, LOCKCFG = 5, CLOCKS = 6 };
+enum Address { CTRL = 0, BAND_REG = 1, TRIM_REG = 2, STATUS = 3, KCAL_REG = 4, LOCKCFG = 5, CLOCKS = 6, WINDOW = 7 };
+
+// WINDOW BITS
+enum WindowBit { WINDOW_LOW = 0x01, WINDOW_HIGH = 0x02, WINDOW_EDGE = 0x04 };
 
 // CLOCKS BITS
 enum ClockBit { REF_STOP = 0x01, FB_STOP = 0x02, REF_LOST = 0x04, SINGLE_FALLBACK = 0x08 };
@@ -51,6 +54,8 @@ public:
     bool locked() const { return logic().locked(); }
     bool lol() const { return logic().lol(); }
     bool cal_fail() const { return logic().cal_fail(); }
+    bool window() const { return logic().window(); }               // throws without the thresholds
+    int window_register() const { return logic().window_register(); }
 
     // The loop
     double phase_error() const;                  // fb less ref at the last rising comparison

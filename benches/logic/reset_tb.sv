@@ -4,6 +4,7 @@ module reset_tb;
 
   // STIMULUS
   logic       clk = 1'b0, fbclk = 1'b0, far = 1'b0, rst_n = 1'b1;
+  logic       vctrl_low = 1'b0, vctrl_high = 1'b1;   // high, so the window flag is set in TRACK
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
@@ -12,15 +13,17 @@ module reset_tb;
   real        fb_slope = 0.036;              // ns of half period per ladder step
 
   wire [7:0] reg_rdata;
-  wire       pd, fast, dual, pump_en, preset, locked, lol, cal_fail;
+  wire       pd, fast, dual, pump_en, preset, locked, lol, cal_fail, window;
   wire [3:0] band, trim;
   wire [1:0] plev;
 
   samdip_ctrl dut (
     .clk (clk), .rst_n (rst_n), .fbclk (fbclk), .far (far),
+    .vctrl_low (vctrl_low), .vctrl_high (vctrl_high),
     .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_we (reg_we), .reg_rdata (reg_rdata),
     .pd (pd), .fast (fast), .band (band), .trim (trim), .dual (dual), .pump_en (pump_en),
-    .preset (preset), .plev (plev), .locked (locked), .lol (lol), .cal_fail (cal_fail)
+    .preset (preset), .plev (plev), .locked (locked), .lol (lol), .cal_fail (cal_fail),
+    .window (window)
   );
 
   // CLOCKS
@@ -50,10 +53,10 @@ module reset_tb;
     logic [3:0] saved;
     saved = reg_addr;
     checks = checks + 1;
-    if ($isunknown({pd, fast, band, trim, dual, pump_en, preset, plev, locked, lol, cal_fail})) begin
+    if ($isunknown({pd, fast, band, trim, dual, pump_en, preset, plev, locked, lol, cal_fail, window})) begin
       unknowns = unknowns + 1;
-      $display("unknown output at %0t ns (%s): pd %b fast %b band %b trim %b dual %b pump_en %b preset %b plev %b locked %b lol %b cal_fail %b",
-               $time, label, pd, fast, band, trim, dual, pump_en, preset, plev, locked, lol, cal_fail);
+      $display("unknown output at %0t ns (%s): pd %b fast %b band %b trim %b dual %b pump_en %b preset %b plev %b locked %b lol %b cal_fail %b window %b",
+               $time, label, pd, fast, band, trim, dual, pump_en, preset, plev, locked, lol, cal_fail, window);
     end
     for (int a = 0; a < 16; a++) begin
       reg_addr = 4'(a);
@@ -175,6 +178,7 @@ module reset_tb;
       pulse_reset("one clock stopped, clean start");
       write_reg(4'h0, 8'h01);
       wait_state(TRACK, "one clock stopped");
+      check_cycles("TRACK with vctrl high", 20);
       @(negedge clk);
       if (r == 0) clk_run = 1'b0;
       else        fb_run  = 1'b0;
