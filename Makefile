@@ -3,7 +3,7 @@ BUILD := build
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
-.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean
+.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean window-corners
 
 all: measure model gds
 
@@ -28,8 +28,13 @@ test-benches:
 	bash benches/test_job_status.sh
 	bash benches/test_mismatch_sample.sh
 	bash benches/test_bracket.sh
+	bash benches/model/test_window.sh
 	bash tools/test_band_table.sh
 	bash tools/test_duty_table.sh
+
+# Window comparators of the filter at the three sign-off corners, on the schematic
+window-corners:
+	bash tools/window_corners.sh $(BUILD)/window
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

@@ -118,6 +118,11 @@ fi
 
 characterise div16
 
+# WINDOW THRESHOLDS
+mkdir -p "$run/window"
+bash "$root/benches/model/window.sh" "$SIGNOFF_HEADER" "$SIGNOFF_NETLIST" "$SIGNOFF_VDD" "$run/window" \
+    > "$run/window/figures.txt" 2> "$run/window/stderr.txt" || fail "the window run failed, see $run/window/stderr.txt"
+
 # FAR THRESHOLD
 # The feedback falls 250 ps behind and 20 ps more each cycle; the threshold is the
 # offset halfway between the last cycle with far low and the first with far high.
@@ -192,7 +197,7 @@ param() {
 # PARAMETERS
 # Written under another name and moved at the end, so a failure leaves no file behind
 {
-    echo "# $SIGNOFF_CORNER, from the pump and div16 benches$([ -z "$step" ] && echo " and the varactor runs") in this folder"
+    echo "# $SIGNOFF_CORNER, from the pump and div16 benches, the window run$([ -z "$step" ] && echo " and the varactor runs") in this folder"
     echo "corner = $SIGNOFF_CORNER"
     echo "vdd_v = $SIGNOFF_VDD"
     echo "temp_c = $SIGNOFF_TEMP"
@@ -217,6 +222,8 @@ param preset_mid_v pump preset_mid_v 1
 param preset_high_v pump preset_high_v 1
 param divider_delay_s div16 delay_ps 1e-12
 param fb_fall_offset_s div16 fall_offset_signed_ps 1e-12
+param window_low_v window window_low_v 1
+param window_high_v window window_high_v 1
 
 if [ -z "$step" ]; then
     echo "cvar_f = ${cvar}e-12" >> "$params.new"
