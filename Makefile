@@ -34,7 +34,7 @@ test-benches:
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
-	bash tools/window_corners.sh $(BUILD)/window
+	bash tools/window/corners.sh $(BUILD)/window
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

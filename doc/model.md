@@ -24,6 +24,7 @@ A parameter file holds one corner as `name = value` lines, with `#` starting a c
 | `fb_fall_offset_s` | s | extra delay of the `fbclk` falling edge, signed |
 | `far_window_s` | s | UP XOR DN interval above which `far` is set |
 | `preset_low_v`, `preset_mid_v`, `preset_high_v` | V | preset ladder levels |
+| `window_low_v`, `window_high_v` | V | vctrl below which `vctrl_low` and above which `vctrl_high` rise; optional as a pair, and reading the window flag without them is an error |
 | `vco_v0_v` .. `vco_v2_v` | V | tuning points, 0.5, 0.85 and 1.2 V |
 | `band<b>_f<k>_hz` | Hz | oscillator frequency of band b (0 to 15) at tuning point k (0 to 2) |
 
@@ -40,6 +41,7 @@ The model bench (`benches/model.sh`) writes the parameter file of its corner fro
 | divide-by-16 bench | `divider_delay_s`, `fb_fall_offset_s` |
 | far deck | `far_window_s` |
 | charge deck, at the pump bench's band and trim | `pump_gain_width_s` |
+| window deck, vctrl swept down and up past both comparators (`benches/model/window.sh`) | `window_low_v`, `window_high_v` |
 | jitter sources, at tt and ss_hot, on the pump bench's band | the sources of `jitter` |
 
 The varactor runs are the loop bench's: its oscillator deck (`benches/loop/bands.sp`, the oscillator with the quadrature divider, its four buffers, the divide-by-16 and the filter on vctrl) run for 26 ns, and `benches/loop/cvar.awk` on the two records (see the note on the varactor capacitance). The bench prints `cvar_pf`, `cvar_vctrl_v`, `varactor_cpu_s` and `varactor_time_points`. The oscillator bench does not run, so the file carries no band table. `make model-params` runs the oscillator bench beside the model bench and adds its table, since the logic bench's cold starts search every band. The loop bench's characterisation (`characterise.sh step`) leaves out the varactor runs and `cvar_f` as well, since its step is given the bench's own.

@@ -1,6 +1,6 @@
 # samdip_ctrl registers
 
-The control logic runs on the 100 MHz reference. A write is taken on the rising edge of `clk` while `reg_we` is high, and `reg_rdata` follows `reg_addr` without a clock. Every register is 8 bits wide. Reserved bits read 0, and unmapped addresses (7 to 15) read 0.
+The control logic runs on the 100 MHz reference. A write is taken on the rising edge of `clk` while `reg_we` is high, and `reg_rdata` follows `reg_addr` without a clock. Every register is 8 bits wide. Reserved bits read 0, and unmapped addresses (8 to 15) read 0.
 
 ## Register map
 
@@ -27,9 +27,13 @@ The control logic runs on the 100 MHz reference. A write is taken on the rising 
 | 6 | CLOCKS | ref_lost | 2 | 0 | RO | the watchdog's flop, 1 while the reference is missing | ignored |
 | 6 | CLOCKS | single fallback | 3 | 0 | RO | ACQ has left forced dual mode for a duty offset, or has continued on the rising edge after a dual-mode timeout; cleared by restart, enable 0 or a new calibration | ignored |
 | 6 | CLOCKS | reserved | 7:4 | 0 | RO | | ignored |
-| 7 to 15 | | | | 0 | | | ignored, not flagged |
+| 7 | WINDOW | low | 0 | 0 | RO | `vctrl_low` through its synchroniser, live | ignored |
+| 7 | WINDOW | high | 1 | 0 | RO | `vctrl_high` through its synchroniser, live | ignored |
+| 7 | WINDOW | edge | 2 | 0 | W1C | set in TRACK once low or high has been 1 for 16 cycles in a row, sticky, drives `window` | |
+| 7 | WINDOW | reserved | 7:3 | 0 | RO | | ignored |
+| 8 to 15 | | | | 0 | | | ignored, not flagged |
 
-A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout, refused, ref_stop and fb_stop, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
+A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout, refused, ref_stop, fb_stop and the window edge, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
 
 ## Sequence
 
@@ -166,9 +170,28 @@ When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Fou
 | ref_stop, 2 µs in TRACK | `locked` and `pump_en` low by 48 ns after the first missing rising edge (sampled once a period), vctrl 99.7 mV lower at the end of the stop, TRACK again 4.72 µs after the reference returns |
 | fb_stop in TRACK and in KCAL | FAIL with fb_stop 8 cycles after the stop |
 
+## Control window
+
+The loop filter holds two comparators on vctrl, whose outputs reach the logic as `vctrl_low` and `vctrl_high`. `vctrl_low` is 1 while vctrl lies below about 0.333 of VDD (0.60 V at 1.8 V) and `vctrl_high` while it lies above about 0.611 of VDD (1.10 V). Both levels sit inside the oscillator's control window of 0.5 to 1.2 V, so they are seen before the loop reaches a rail. The logic is clocked by the reference, so each input passes through a two-flop synchroniser, and WINDOW.low and WINDOW.high read the synchronised levels at any time.
+
+In TRACK, each level keeps its own count of consecutive cycles. When either has been 1 for 16 cycles in a row, WINDOW.edge is set and the output pin `window` follows it. The count is held at 0 in every other state, since vctrl passes the thresholds during the preset, BAND and KCAL, and during the pull-in. Within those 16 cycles a level must not drop, so a vctrl that sits on a threshold and toggles the comparator (its hysteresis is about 20 mV) does not set the flag until it stays beyond it.
+
+WINDOW.edge is cleared by writing 1 to bit 2, by a restart or by reset. A level that still lasts sets the flag again on the next cycle, so a clear only holds once vctrl has moved back inside the window. TRACK is not left and `locked` stays 1 while the flag is set, because the loop still locks.
+
+When `window` rises, the loop is still locked, but vctrl has drifted to within about 0.1 V of an end of its window since the calibration (DR16 describes the drift with temperature and supply). The system should start a new calibration at its next quiet time, by writing CTRL.restart with enable 1, which takes about 190 µs without `locked` (BIAS, BAND, KCAL and ACQ). The loop keeps its lock until vctrl reaches the end of the window, so the time left depends on how fast the temperature and supply still move. The flag rises only where the slow tuning path, which keeps vctrl near the middle in TRACK, has used up its own range.
+
+The logic bench checks this on the loop model (case window_flag, `build/bin/logic-bench tests/cases/model/tt.params` at 348002e). The model compares vctrl at each reference rising edge with `window_low_v` and `window_high_v` from the parameter file, without hysteresis. Band 4 locks at 0.471 V and band 8 at 1.332 V on the tt file, and the calibrated band 5 at 0.672 V. The committed parameter files do not yet give the thresholds, so the case sets them at 0.333 and 0.611 of VDD and says so.
+
+| Case (logic bench, tt, model) | Result |
+|---|---|
+| calibrated band, 500 cycles in TRACK | WINDOW reads 0 |
+| band 4, below the low threshold | no flag in ACQ, `window` 16 cycles into TRACK, WINDOW reads 0x05, a clear while the level lasts leaves it set |
+| band 4, bands drifted down 38.6 MHz over 773 cycles to 0.703 V | still TRACK without `lol`, WINDOW reads 0x04, cleared by writing 0x04 |
+| band 8, above the high threshold | `window` 16 cycles into TRACK, WINDOW reads 0x06, cleared by a restart |
+
 ## Reset
 
-`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
+`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The Icarus reset test holds `vctrl_high` at 1, so that `window` is set in TRACK and checked for unknown values as well. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
 
 ## Verilated model
 
