@@ -32,5 +32,6 @@ end
 alter vpd dc = {vdd}
 op
 echo SUPPLY pd $&i(vdd) $&i(vctrl)
+@PD_OUTPUTS@
 .endc
 .end

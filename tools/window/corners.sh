@@ -33,11 +33,14 @@ for corner in tt ss_hot ff_cold; do
     printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$out_dir/$corner/.spiceinit"
     outputs=""
     grep -q "^\.subckt samdip_lf .* vlow vhigh" "$filter" && outputs="vlow vhigh"
-    sed -e "s|@HEADER@|$out_dir/$corner.spice|; s|@NETLIST@|$filter|; s|@OUTPUTS@|$outputs|" \
+    pd_outputs=""
+    [ -n "$outputs" ] && pd_outputs='echo PD_OUTPUTS $\&v(vlow) $\&v(vhigh)'
+    sed -e "s|@HEADER@|$out_dir/$corner.spice|; s|@NETLIST@|$filter|; s|@OUTPUTS@|$outputs|; s|@PD_OUTPUTS@|$pd_outputs|" \
         "$root/tools/window/checks.sp" > "$out_dir/$corner/checks.sp"
     (cd "$out_dir/$corner" && SPICE_USERINIT_DIR=$out_dir/$corner ngspice -b checks.sp > checks.log 2>&1) || { echo "ngspice failed on checks.sp" >&2; exit 1; }
     awk '$1 == "LEVEL" { printf "preset_%s_v = %.5f\n", $2, $3; n++ }
         $1 == "SUPPLY" { printf "supply_ua_%s = %.3f\nvctrl_pa_%s = %.2f\n", $2, -$3 * 1e6, $2, $4 * 1e12; n++ }
+        $1 == "PD_OUTPUTS" { printf "pd_vlow_uv = %.2f\npd_vhigh_uv = %.2f\n", $2 * 1e6, $3 * 1e6 }
         END { if (n != 7) exit 1 }' "$out_dir/$corner/checks.log" || { echo "no levels or currents in checks.log" >&2; exit 1; }
     [ -n "$outputs" ] || continue
     bash "$root/benches/model/window.sh" "$out_dir/$corner.spice" "$filter" "$vdd" "$out_dir/$corner"
