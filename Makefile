@@ -3,7 +3,7 @@ BUILD := build
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
-.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean window-corners
+.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean window-corners window-mismatch
 
 all: measure model gds
 
@@ -35,6 +35,10 @@ test-benches:
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
 	bash tools/window/corners.sh $(BUILD)/window
+
+# The same trip points at tt with mismatch, 20 samples
+window-mismatch:
+	bash tools/window/mismatch.sh $(BUILD)/window_mismatch 20
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be

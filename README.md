@@ -93,6 +93,7 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `make duty-table` | writes `doc/duty_table.md`, the lock time over reference duty from 40 to 60% at each corner, from the model's sweep on the committed parameter files, or with `DUTY_FROM=DIR DUTY_COMMIT=REV` from the model bench's own sweeps in a signoff run's folder (the committed table comes from the clean-clone run at fd9651a) |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
 | `make window-corners` | runs the loop filter alone at tt, ss_hot and ff_cold and prints its preset levels, supply and vctrl currents and the window comparators' trip points, under `build/window/` (about 10 s) |
+| `make window-mismatch` | the window comparators' trip points in 20 mismatch samples at tt, with their spread (about 80 s) |
 | `make model-bench` | after `make loop`, the loop model's CPU time a simulated microsecond beside the settling run's, on that run's parameters |
 | `make gds` | draws the divider's layout, `build/gds/samdip_divq.gds`; `make layout-plot` draws it to `build/layout/samdip_divq.png` |
 | `make divq-compare` | runs the divq bench with the input frequency sweep on the schematic and the extracted divider at each corner, table in `build/divq_compare/table.md` (about 20 minutes) |

@@ -9,12 +9,12 @@ The loop filter now holds two comparators that tell the logic when vctrl has dri
 - Both comparators are the same circuit: a low-Vt NMOS pair (W/L = 2/1) with a PMOS mirror load, a PMOS gain stage on a current sink and an inverter, so the output swings rail to rail. Low-Vt devices keep the tail in saturation with 0.57 V on the gates (ss_hot). `vlow` puts `low_ref` on the mirror's diode side and vctrl on the output side. `vhigh` puts them the other way round.
 - The bias is a long PMOS (W/L = 0.42/20) with its gate on `pd`, feeding an NMOS diode that sets the tails (about 1 µA) and the gain stages' sinks (half that). Its accuracy does not matter.
 - Hysteresis comes from a small mirror branch (W/L = 0.42/4, a fifth of the mirror) that is switched onto the output side while the output is high. It holds the output with a fifth more current, which gives about 20 mV.
-- vctrl sees two gates and nothing else. The vctrl current is the same as before the comparators to within 0.01 pA at 0.4, 0.85 and 1.3 V at every corner.
+- vctrl sees two gates and nothing else. The vctrl current is the same as before the comparators to within 0.01 pA at 0.4, 0.85 and 1.3 V at every corner. The gates add 17 fF: the pump bench's filter deck (`benches/pump/filter.sp` at tt, run alone on the header of `tools/window/corners.sh`) gives C2 as 0.733 pF against 0.716 pF before, with R1 and C1 unchanged.
 - With `pd` high the bias PMOS is off, the diode is pulled to ground, and each first-stage output is pulled low, so the gain stages pull high and both outputs are 0.
 
 ## Thresholds and currents
 
-From `make window-corners` at the commit of this note, on the schematic, with headers written by `tools/window/corners.sh` (process, resistor and capacitor corner, temperature and supply of each sign-off corner). vctrl falls from 0.85 to 0.4 V in 10 µs and rises to 1.3 V in 20 µs, and each trip point is vctrl where the output crosses VDD/2.
+From `make window-corners` at 15a19d1 (the filter of 7b71e5f), on the schematic, with headers written by `tools/window/corners.sh` (process, resistor and capacitor corner, temperature and supply of each sign-off corner). vctrl falls from 0.85 to 0.4 V in 10 µs and rises to 1.3 V in 20 µs, and each trip point is vctrl where the output crosses VDD/2.
 
 | Corner | low_ref | vlow sets | vlow clears | high_ref | vhigh sets | vhigh clears |
 |---|---|---|---|---|---|---|
@@ -22,7 +22,9 @@ From `make window-corners` at the commit of this note, on the schematic, with he
 | ss_hot, 1.71 V | 0.571 V | 0.565 V | 0.589 V | 1.044 V | 1.049 V | 1.028 V |
 | ff_cold, 1.89 V | 0.630 V | 0.626 V | 0.647 V | 1.156 V | 1.160 V | 1.140 V |
 
-The hysteresis is 19 to 24 mV, and each comparator trips 3.6 to 6.2 mV beyond its tap, on the outer side. No mismatch was simulated. The input pair's area (2 µm²) suggests an offset of a few mV at one sigma. The model's characterisation writes the set points as `window_low_v` and `window_high_v`.
+The hysteresis is 19 to 24 mV, and each comparator trips 3.6 to 6.2 mV beyond its tap, on the outer side. The model's characterisation writes the set points as `window_low_v` and `window_high_v`.
+
+With mismatch at tt (`make window-mismatch`, 20 samples with seeds 1 to 20, kit mismatch models), vlow sets at 0.5948 V on average with a sigma of 5.1 mV (0.585 to 0.603 V), and vhigh at 1.1013 V with a sigma of 6.4 mV (1.091 to 1.112 V). The hysteresis holds in every sample. Mismatch was not run at ss_hot or ff_cold.
 
 The supply below is the filter's current less the ladder's, for both comparators and the bias together, at three held control voltages.
 
