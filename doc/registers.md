@@ -174,7 +174,7 @@ When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Fou
 
 The loop filter holds two comparators on vctrl, whose outputs reach the logic as `vctrl_low` and `vctrl_high`. `vctrl_low` is 1 while vctrl lies below about 0.333 of VDD (0.60 V at 1.8 V) and `vctrl_high` while it lies above about 0.611 of VDD (1.10 V). Both levels sit inside the oscillator's control window of 0.5 to 1.2 V, so they are seen before the loop reaches a rail. The logic is clocked by the reference, so each input passes through a two-flop synchroniser, and WINDOW.low and WINDOW.high read the synchronised levels at any time.
 
-In TRACK, each level keeps its own count of consecutive cycles. When either has been 1 for 16 cycles in a row, WINDOW.edge is set and the output pin `window` follows it. The count is held at 0 in every other state, since vctrl passes the thresholds during the preset, BAND and KCAL, and during the pull-in. Within those 16 cycles a level must not drop, so a vctrl that sits on a threshold and toggles the comparator (its hysteresis is about 20 mV) does not set the flag until it stays beyond it.
+In TRACK, each level keeps its own count of consecutive cycles. When either has been 1 for 16 cycles in a row, WINDOW.edge is set and the output pin `window` follows it. The count is held at 0 in every other state, since vctrl starts from 0 V at power-up and can cross the window during the pull-in. Within those 16 cycles a level must not drop, so a vctrl that sits on a threshold and toggles the comparator (its hysteresis is about 20 mV) does not set the flag until it stays beyond it.
 
 WINDOW.edge is cleared by writing 1 to bit 2, by a restart or by reset. A level that still lasts sets the flag again on the next cycle, so a clear only holds once vctrl has moved back inside the window. TRACK is not left and `locked` stays 1 while the flag is set, because the loop still locks.
 

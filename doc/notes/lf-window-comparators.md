@@ -24,7 +24,7 @@ From `make window-corners` at 15a19d1 (the filter of 7b71e5f), on the schematic,
 
 The hysteresis is 19 to 24 mV, and each comparator trips 3.6 to 6.2 mV beyond its tap, on the outer side. The model's characterisation writes the set points as `window_low_v` and `window_high_v`.
 
-With mismatch at tt (`make window-mismatch`, 20 samples with seeds 1 to 20, kit mismatch models), vlow sets at 0.5948 V on average with a sigma of 5.1 mV (0.585 to 0.603 V), and vhigh at 1.1013 V with a sigma of 6.4 mV (1.091 to 1.112 V). The hysteresis holds in every sample. Mismatch was not run at ss_hot or ff_cold.
+With mismatch at tt (`make window-mismatch` at d83f9ad, 20 samples with seeds 1 to 20, kit mismatch models), vlow sets at 0.5948 V on average with a sigma of 5.1 mV (0.585 to 0.603 V), and vhigh at 1.1013 V with a sigma of 6.4 mV (1.091 to 1.112 V). The hysteresis holds in every sample. Mismatch was not run at ss_hot or ff_cold.
 
 The supply below is the filter's current less the ladder's, for both comparators and the bias together, at three held control voltages.
 
