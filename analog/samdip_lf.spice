@@ -10,8 +10,8 @@ XC2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56 $ 0.70 pF
 
 * PRESET LADDER
 * Taps at 0.39, 0.47 and 0.56 of VDD, 50 uA at 1.8 V. The top segment is short by
-* the switch's 200 Ohm. The window references split the top and bottom segments, each
-* piece shorter by one contact pair (386 Ohm), so the preset taps stay where they were.
+* the switch's 200 Ohm. The window references split the top and bottom segments. Each
+* new piece is shortened by one pair of contacts (about 386 Ohm), so the preset taps stay.
 XMlad ladder_top pd vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 200 Ohm, 0.6% of the ladder
 XRh ladder_top high_ref vss sky130_fd_pr__res_high_po w=1 l=41.26 $ 13.77k
 XRhw high_ref high vss sky130_fd_pr__res_high_po w=1 l=4.451 $ 1.83k, high_ref at 0.611 of VDD
@@ -45,16 +45,16 @@ XMzn level preset zero vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.
 XMzp level presetb zero vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of XMmp
 
 * WINDOW BIAS
-* A long PMOS, on while pd is low, sets about 1 uA into the diode. Accuracy does not
+* A long PMOS, on while pd is low, sets 0.4 to 0.8 uA into the diode. Accuracy does not
 * matter here, only that each comparator stays within a few uA.
-XMwr nbias pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-setting, about 1 uA
+XMwr nbias pd vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ current-setting, 0.54 uA at tt
 XMwd nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ diode, long for matching
 XMwo nbias pd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, holds the bias off
 
 * WINDOW COMPARATORS
 * Each has an NMOS pair on a mirror load, a PMOS gain stage and an inverter, so its
-* output is high while the pair's left gate is above its right. vlow compares low_ref
-* with vctrl and vhigh compares vctrl with high_ref. vctrl sees gates only.
+* output is high while the gate on the diode side (XMl1, XMh1) is above the other one.
+* vlow has low_ref there and vctrl opposite, vhigh the other way round. vctrl sees gates only.
 * While the output is high, a small mirror branch adds a fifth to the current that holds
 * it, which gives about 20 mV of hysteresis.
 * With pd high the first stage output is pulled low, so both outputs are 0.

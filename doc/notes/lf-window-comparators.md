@@ -7,7 +7,7 @@ The loop filter now holds two comparators that tell the logic when vctrl has dri
 - The references are two new taps on the preset ladder, `low_ref` at 0.333 of VDD in the bottom segment and `high_ref` at 0.611 of VDD in the top one. The thresholds therefore follow the supply as the preset levels do, and the ladder's 50 µA costs nothing more.
 - Each tap splits one resistor into two, and each piece has its own contacts. A `res_high_po` of width 1 has about 386 Ω of contacts beside 324 Ω a square, so each new piece is shortened by that amount. The preset levels then stay within 0.2 mV of the ladder before the split at all three corners (table below).
 - Both comparators are the same circuit: a low-Vt NMOS pair (W/L = 2/1) with a PMOS mirror load, a PMOS gain stage on a current sink and an inverter, so the output swings rail to rail. Low-Vt devices keep the tail in saturation with 0.57 V on the gates (ss_hot). `vlow` puts `low_ref` on the mirror's diode side and vctrl on the output side. `vhigh` puts them the other way round.
-- The bias is a long PMOS (W/L = 0.42/20) with its gate on `pd`, feeding an NMOS diode that sets the tails (about 1 µA) and the gain stages' sinks (half that). Its accuracy does not matter.
+- The bias is a long PMOS (W/L = 0.42/20) with its gate on `pd`, feeding an NMOS diode whose current the tails copy and the gain stages' sinks halve. The diode takes 0.54 µA at tt, 0.37 µA at ss_hot and 0.79 µA at ff_cold (vctrl at 0.85 V, a 0 V source in series with the diode in a copy of the filter). Its accuracy does not matter.
 - Hysteresis comes from a small mirror branch (W/L = 0.42/4, a fifth of the mirror) that is switched onto the output side while the output is high. It holds the output with a fifth more current, which gives about 20 mV.
 - vctrl sees two gates and nothing else. The vctrl current is the same as before the comparators to within 0.01 pA at 0.4, 0.85 and 1.3 V at every corner. The gates add 17 fF: the pump bench's filter deck (`benches/pump/filter.sp` at tt, run alone on the header of `tools/window/corners.sh`) gives C2 as 0.733 pF against 0.716 pF before, with R1 and C1 unchanged.
 - With `pd` high the bias PMOS is off, the diode is pulled to ground, and each first-stage output is pulled low, so the gain stages pull high and both outputs are 0.
