@@ -3,7 +3,7 @@ BUILD := build
 CXX ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra -pedantic
 
-.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings clean
+.PHONY: all measure test test-benches test-measure gmid loop loop-whole plots model-params crossings mismatch-corners clean
 
 all: measure model gds
 
@@ -30,6 +30,7 @@ test-benches:
 	bash benches/test_bracket.sh
 	bash tools/test_band_table.sh
 	bash tools/test_duty_table.sh
+	bash tools/test_mismatch_corners.sh
 
 # PLOTS
 # Plots are drawn by Debian's python3-matplotlib. The python3 first on PATH can be
@@ -139,6 +140,38 @@ duty-table:
 	mv $(DUTY_RUN)/duty_table.md doc/duty_table.md
 	@echo "doc/duty_table.md"
 endif
+
+# MISMATCH AT EVERY CORNER
+# The pump and divq benches' 20-sample mismatch runs at the corners that the rows leave
+# out, one run after another on MISMATCH_CORES cores. Each run's samples replace that
+# commit's earlier run in doc/mismatch_runs.csv, and doc/mismatch_corners.md tables every
+# recorded run. signoff sim exits 1 when a sample misses a row, so its status is left to
+# the record step, which fails on a run or sample without its figure.
+MISMATCH_RUN := $(BUILD)/mismatch
+MISMATCH_BENCHES := pump divq
+MISMATCH_CORNERS := ss_hot ff_cold
+MISMATCH_SAMPLES := 20
+MISMATCH_CORES := 2
+
+mismatch-corners: all
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- . ':!doc/mismatch_runs.csv' ':!doc/mismatch_corners.md' || commit="$$commit+changes"; \
+	host="$$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1), $(MISMATCH_CORES) of $$(nproc) cores"; \
+	mkdir -p $(MISMATCH_RUN); \
+	status=0; \
+	for bench in $(MISMATCH_BENCHES); do \
+		for corner in $(MISMATCH_CORNERS); do \
+			out=$(MISMATCH_RUN)/$$bench-$$corner; \
+			echo "$$bench at $$corner, $(MISMATCH_SAMPLES) samples, $$out"; \
+			signoff sim signoff/samdip.toml $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) \
+				-j $(MISMATCH_CORES) --out $$out > $$out.log 2>&1 || true; \
+			$(PLOT_PYTHON) tools/mismatch_corners.py record --record doc/mismatch_runs.csv --commit "$$commit" \
+				--host "$$host" --bench $$bench --corner $$corner --samples $(MISMATCH_SAMPLES) $$out || status=1; \
+		done; \
+	done; \
+	$(PLOT_PYTHON) tools/mismatch_corners.py table --record doc/mismatch_runs.csv > $(MISMATCH_RUN)/mismatch_corners.md \
+		&& mv $(MISMATCH_RUN)/mismatch_corners.md doc/mismatch_corners.md && echo "doc/mismatch_corners.md" || status=1; \
+	exit $$status
 
 # Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off
 crossings: all
