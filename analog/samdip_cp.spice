@@ -112,17 +112,19 @@ XMsdi idle dn_idle_gate dn_node vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1
 
 * IDLE BUFFER
 * Two five-transistor followers share the output, the NMOS pair for vctrl above
-* about 0.7 V and the PMOS pair below about 0.9 V.
+* about 0.7 V and the PMOS pair below about 0.9 V. Each mV between idle and vctrl
+* moves the static phase by about 1 ps, so the pairs and loads are long for gain
+* and matching: 5 mV of systematic offset at the window's ends and 1.7 mV sigma.
 XMbnt buffer_ntail ib vss vss sky130_fd_pr__nfet_01v8 W=16 L=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 40 uA, twice XMib
-XMbn1 buffer_nload vctrl buffer_ntail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt for range, 25 fF on vctrl
-XMbn2 idle idle buffer_ntail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of XMbn1
-XMbn3 buffer_nload buffer_nload vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low Vt keeps the pair in saturation at 1.25 V
-XMbn4 idle buffer_nload vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of XMbn3
+XMbn1 buffer_nload vctrl buffer_ntail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low Vt for range, long against the drain swing of its twin, 70 fF on vctrl with the PMOS pair
+XMbn2 idle idle buffer_ntail vss sky130_fd_pr__nfet_01v8_lvt W=24 L=1.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twin of XMbn1
+XMbn3 buffer_nload buffer_nload vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ low Vt keeps the pair in saturation at 1.25 V, L = 2 for output resistance
+XMbn4 idle buffer_nload vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twin of XMbn3
 XMbpt buffer_ptail pbias vdd vdd sky130_fd_pr__pfet_01v8 W=64 L=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 40 uA, four times XMpb
-XMbp1 buffer_pload vctrl buffer_ptail buffer_ptail sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ own well, low Vt for range
-XMbp2 idle idle buffer_ptail buffer_ptail sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twin of XMbp1
-XMbp3 buffer_pload buffer_pload vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 uA at Vov 0.2
-XMbp4 idle buffer_pload vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twin of XMbp3
+XMbp1 buffer_pload vctrl buffer_ptail buffer_ptail sky130_fd_pr__pfet_01v8_lvt W=48 L=1.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ own well, low Vt for range, long as XMbn1
+XMbp2 idle idle buffer_ptail buffer_ptail sky130_fd_pr__pfet_01v8_lvt W=48 L=1.5 nf=2 ad=6.96 as=13.92 pd=48.58 ps=97.16 $ twin of XMbp1
+XMbp3 buffer_pload buffer_pload vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA at Vov 0.2, L = 2 for output resistance
+XMbp4 idle buffer_pload vss vss sky130_fd_pr__nfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twin of XMbp3
 XCidle idle vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF, idle moves under 0.1 V in a 4 ns pulse
 
 * POWER-DOWN
