@@ -127,7 +127,8 @@ run_deck() {
     exit 1
   fi
   # ngspice exits 0 after a failed meas or alter, so its log is read as well
-  if grep -qiE "error|fatal|too small|aborted|meas.* failed" "$run_dir/$name.log"; then
+  # the junction diodes of the bias resistors (res_generic_nd, res_iso_pw) report a disabled IKR at load
+  if grep -qiE "error|fatal|too small|aborted|meas.* failed" <(grep -vF "IKR too small - model effect disabled" "$run_dir/$name.log"); then
     echo "ngspice reported a fault in $name, see $run_dir/$name.log" >&2
     exit 1
   fi

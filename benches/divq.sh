@@ -65,7 +65,8 @@ simulate() {
     local TIMEFORMAT=%3U
     { time (cd "$run" && SPICE_USERINIT_DIR="$run" ngspice -b "$1.sp" > "$1.log" 2>&1); } 2> "$run/$1.cpu" \
         || fail "ngspice failed on $1.sp, see $run/$1.log"
-    if grep -qiE "error|fatal|too small|aborted" "$run/$1.log"; then
+    # the junction diodes of the bias resistors (res_generic_nd, res_iso_pw) report a disabled IKR at load
+    if grep -qiE "error|fatal|too small|aborted" <(grep -vF "IKR too small - model effect disabled" "$run/$1.log"); then
         fail "ngspice reported a fault in $1.sp, see $run/$1.log"
     fi
 }

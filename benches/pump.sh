@@ -49,7 +49,8 @@ simulate() {
     local TIMEFORMAT=%3U
     { time (SPICE_USERINIT_DIR=$run ngspice -b "$run/$1.sp" > "$run/$1.log" 2>&1); } 2> "$run/$1.cpu" \
         || fail "ngspice stopped on $1.sp, see $run/$1.log"
-    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such command|ignored|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|not available or has zero length" "$run/$1.log"; then
+    # the kit's n-diffusion resistor card carries a tref that ngspice ignores (its tnom serves)
+    if grep -qE "^\s*(Error|ERROR|Fatal|FATAL)\b|error:|aborted|interrupted|[Tt]imestep too small|no such command|ignored|Undefined parameter|Unable to open|[Tt]oo (few|many) parameters|not available or has zero length" <(grep -vF "unrecognized parameter (tref) - ignored" "$run/$1.log"); then
         fail "ngspice reported a fault in $1.sp, see $run/$1.log"
     fi
 }

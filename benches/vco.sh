@@ -28,7 +28,8 @@ simulate() {
     local TIMEFORMAT=%3U
     { time SPICE_USERINIT_DIR=$dir ngspice -b "$dir/$1.cir" > "$dir/$1.log" 2>&1; } 2> "$dir/$1.cpu" \
         || fail "ngspice stopped on $1.cir, see $dir/$1.log"
-    if grep -qiE "error|fatal|too small|aborted" "$dir/$1.log"; then
+    # the junction diodes of the bias resistors (res_generic_nd, res_iso_pw) report a disabled IKR at load
+    if grep -qiE "error|fatal|too small|aborted" <(grep -vF "IKR too small - model effect disabled" "$dir/$1.log"); then
         fail "ngspice reported a fault in $1.cir, see $dir/$1.log"
     fi
 }
