@@ -6,7 +6,7 @@
 * out most of the mobility drift.
 XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.25 for Vov near 0.4 at 5 uA
 XM2 vp vn ns vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ K = 4 against M1
-XR1 ns vss vss sky130_fd_pr__res_generic_nd w=1 l=307 $ 37k, 5 uA a branch at tt
+XR1 ns vss vss sky130_fd_pr__res_generic_nd w=1 l=307 $ 36k, 5 uA a branch at tt
 XM3 vp vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ unit PMOS, 5 uA
 XM4 vn vp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ twin of XM3
 
