@@ -19,7 +19,7 @@ The output noise is the same as before within 3%. From `.noise` at tt into the o
 
 ## Spread
 
-`benches/bias/spread.sh HEADER...` runs the operating point of the generator at 1.71, 1.8 and 1.89 V and at −40, 27 and 105 °C for each header's process and passives. `ib_vco` drives a diode like the oscillator's (`nfet_01v8_lvt`, W/L = 5/0.5) and the other outputs drive the start-up bench's diodes. The headers are the sign-off headers of tt, ss_hot and ff_cold, from the folder of `signoff sim signoff/samdip.toml vco --corner C`. The table is from commit 3cc3d40, schematic, nominal devices. The last column is the same deck on the first version (commit 96e7053).
+`benches/bias/spread.sh HEADER...` runs the operating point of the generator at 1.71, 1.8 and 1.89 V and at −40, 27 and 105 °C for each header's process and passives. `ib_vco` drives a diode like the oscillator's (`nfet_01v8_lvt`, W/L = 5/0.5) and the other outputs drive the start-up bench's diodes. The headers are the sign-off headers of tt, ss_hot and ff_cold, as `signoff sim signoff/samdip.toml BENCH --corner C` writes them into its run folder. The table is from commit 3cc3d40, schematic, nominal devices. The last column is the same deck on the first version (commit 96e7053).
 
 | Process and passives | Supply | −40 °C | 27 °C | 105 °C | First version, −40 to 105 °C |
 |---|---|---|---|---|---|
