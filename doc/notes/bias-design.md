@@ -35,6 +35,18 @@ The output noise is the same as before within 3%. From `.noise` at tt into the o
 
 Over the eight crossings and the ends of tt, the current spans 17.0 to 23.2 µA, which is −15% and +16% about 20 µA, inside the ±30% of the plan. The first version spanned 14.0 to 32.5 µA in the same deck. At each process and supply the current still rises by 26 to 29% from −40 to 105 °C, against 64 to 78% before. The oscillator's diode sits at 0.57 to 0.67 V. The generator draws 0.128 to 0.176 mA in these runs, including the seven output currents.
 
+## Drift at the oscillator
+
+`signoff sim signoff/samdip.toml vco --corner tt --at temp=-40,105` (schematic oscillator and bias, extracted divider as the load) at commit 3cc3d40 and at 96e7053 shows what the flatter current does to the oscillator.
+
+| Figure at tt, −40 → 105 °C | First version | n-diffusion R1 |
+|---|---|---|
+| Oscillator supply current | 3.26 → 5.22 mA | 3.60 → 4.47 mA |
+| Band 6 at vctrl 0.5 V | 3.196 → 3.101 GHz (−2.96%) | 3.180 → 3.117 GHz (−1.97%) |
+| Band 6 at vctrl 0.85 V | 3.248 → 3.152 GHz (−2.96%) | 3.233 → 3.174 GHz (−1.83%) |
+| Band 6 at vctrl 1.2 V | 3.312 → 3.180 GHz (−4.00%) | 3.294 → 3.212 GHz (−2.48%) |
+| Kvco of band 6 | 166 → 112 MHz/V | 162 → 135 MHz/V |
+
 ## Start-up
 
 From `benches/bias/startup.sh` on the schematic at commit 3cc3d40, seven outputs each into an `nfet_01v8` diode (W/L = 8/1), 100 ns supply ramp, `pd` pulsed high from 4 to 6 µs.
