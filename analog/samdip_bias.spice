@@ -3,7 +3,7 @@
 * BETA MULTIPLIER CORE
 * M1 and M2 run in strong inversion, so the current follows 1/(mu R^2). R1 is n-diffusion, the
 * kit's steepest resistor that keeps a narrow corner spread (+1420 ppm/K), so its rise takes
-* out most of the mobility drift.
+* out over half of the mobility drift.
 XM1 vn vn vss vss sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W/L 0.25 for Vov near 0.4 at 5 uA
 XM2 vp vn ns vss sky130_fd_pr__nfet_01v8 L=4 W=4 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74 $ K = 4 against M1
 XR1 ns vss vss sky130_fd_pr__res_generic_nd w=1 l=307 $ 36k, 5 uA a branch at tt
