@@ -12,7 +12,7 @@ Cwibc2c3 ib_c2c3 vss 15f $ wire estimate
 Cwibcp ib_cp vss 15f $ wire estimate
 
 * OSCILLATOR
-xvco vdd vss vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
+xvco vdd vss vctrl vslow band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
 Cwband0 band0 vss 5f $ wire estimate
@@ -69,4 +69,8 @@ Cwpreset preset vss 5f $ wire estimate
 Cwplev0 plev0 vss 5f $ wire estimate
 Cwplev1 plev1 vss 5f $ wire estimate
 Cwpd pd vss 30f $ wire estimate
+
+* SLOW PATH
+xslow vdd vss vctrl preset pd vslow samdip_slow
+Cwvslow vslow vss 20f $ wire estimate
 .ends samdip_top

@@ -1,4 +1,4 @@
-.subckt samdip_vco vdd vss vctrl band0 band1 band2 band3 ib pd fast outp outn
+.subckt samdip_vco vdd vss vctrl vslow band0 band1 band2 band3 ib pd fast outp outn
 
 * TAIL MIRROR
 * The gate of the tail sits behind a 1 MOhm, 20 pF low-pass near 7 kHz, so the noise of the bias
@@ -57,10 +57,37 @@ XRtune vctrl tune vss sky130_fd_pr__res_high_po w=0.69 l=1.5 $ 1.23 kOhm, pole n
 Cwvctrl vctrl vss 10f $ wire estimate
 Cwtune tune vss 10f $ wire estimate
 
+* SLOW VARACTOR
+* Same cell as the tuning varactor, with the wells on vslow, which the slow integrator moves to
+* take the drift after calibration. The wells sit straight on vslow with no series resistor,
+* because the integrator's 20 pF takes the pumped charge and a resistor's noise would reach the
+* tank through a gain about twice Kvco.
+XMslowp0 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ ten cells a side span about 9% over 0.3 to 1.3 V at tt, twice the drift and a band step
+XMslowp1 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp2 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp3 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp4 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp5 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp6 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp7 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp8 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslowp9 vslow outp vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown0 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown1 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown2 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown3 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown4 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown5 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown6 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown7 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown8 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+XMslown9 vslow outn vslow vslow sky130_fd_pr__pfet_01v8 L=0.5 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+Cwvslow vslow vss 10f $ wire estimate
+
 * FIXED CAPACITANCE
 * Two halves with opposite plates, so each side carries one bottom plate.
-XCfix0 outp outn sky130_fd_pr__cap_mim_m3_1 w=11.38 l=11.38 $ centres the 16 bands on 3.2 GHz at tt
-XCfix1 outn outp sky130_fd_pr__cap_mim_m3_1 w=11.38 l=11.38 $ other half
+XCfix0 outp outn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ centres the 16 bands on 3.2 GHz at tt
+XCfix1 outn outp sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ other half
 
 * BAND BANK
 * Unit cell: a 6.45 um MIM on each side and a floating switch between them. A set bit switches its

@@ -14,13 +14,14 @@ Bbudget vdd vss I = 0.15m*v(on)
 * OSCILLATOR
 * The phase is kept as the drift from 3.2 GHz in cycles, so the integrator holds
 * hundreds of cycles rather than thousands and the sine keeps its resolution.
-.subckt samdip_vco_beh vdd vss vctrl band0 band1 band2 band3 ib pd fast outp outn
-.param fcenter=3.2e9 bandstep=30e6 kvco=150e6 vcenter=0.85 amplitude=0.5 common=0.85
+.subckt samdip_vco_beh vdd vss vctrl vslow band0 band1 band2 band3 ib pd fast outp outn
+.param fcenter=3.2e9 bandstep=30e6 kvco=150e6 vcenter=0.85 kslow=300e6 slowcenter=0.9 amplitude=0.5 common=0.85
 Rib ib vss 30k $ diode stand-in
 Bon on 0 V = 0.5*(1 - tanh((v(pd,vss) - 0.5*v(vdd,vss))/0.05))
 Bcode code 0 V = (v(band0,vss) > 0.5*v(vdd,vss) ? 1 : 0) + (v(band1,vss) > 0.5*v(vdd,vss) ? 2 : 0)
 + + (v(band2,vss) > 0.5*v(vdd,vss) ? 4 : 0) + (v(band3,vss) > 0.5*v(vdd,vss) ? 8 : 0)
-Boffset offset 0 V = 1e-6*({bandstep}*(8 - v(code)) + {kvco}*(v(vctrl,vss) - {vcenter}))
+Boffset offset 0 V = 1e-6*({bandstep}*(8 - v(code)) + {kvco}*(v(vctrl,vss) - {vcenter})
++ + {kslow}*(v(vslow,vss) - {slowcenter}))
 Adrift offset drift driftmodel
 .model driftmodel int(gain=1e6 out_ic=0 out_lower_limit=-1e7 out_upper_limit=1e7 limit_range=1e-3)
 Bsine sine 0 V = {amplitude}*v(on)*sin(6.283185307179586*({fcenter}*time + v(drift)))

@@ -15,7 +15,7 @@ fail() {
 }
 
 [ -x "$measure" ] || fail "$measure is missing, run make measure"
-grep -qi "^\.subckt samdip_vco vdd vss vctrl band0 band1 band2 band3 ib pd fast outp outn" "$SIGNOFF_NETLIST" \
+grep -qi "^\.subckt samdip_vco vdd vss vctrl vslow band0 band1 band2 band3 ib pd fast outp outn" "$SIGNOFF_NETLIST" \
     || fail "samdip_vco with its fast port is not in $SIGNOFF_NETLIST"
 printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n' > "$run/.spiceinit"
 

@@ -26,9 +26,15 @@ Rband3 band3_drive band3 1k
 Vvctrl vctrl_set 0 0.85
 Rvctrl vctrl_set vctrl 10k
 Cvctrl vctrl 0 35p
-Xvco vddo vss vctrl band0 band1 band2 band3 ib_vco pd vss outp outn samdip_vco
+Xvco vddo vss vctrl vslow band0 band1 band2 band3 ib_vco pd vss outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
+
+* SLOW PATH
+* held at its mid level through the hold switch and divider, about 15k, on the integrator's 20 pF
+Vslow vslow_set vss {0.5*vdd}
+Rslow vslow_set vslow 15k
+Cslow vslow vss 20p
 
 * DIVIDER
 Xdiv vddd vss outp outn ib_divq pd ip in qp qn samdip_divq

@@ -32,7 +32,14 @@ Rfast fast_drive fast 1k
 Vvctrl vctrl 0 0.85
 
 * OSCILLATOR AND DIVIDER
-XVCO vdd_vco vss vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
+XVCO vdd_vco vss vctrl vslow band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
 Cwoutp outp vss 10f $ wire estimate
 Cwoutn outn vss 10f $ wire estimate
+
+* SLOW PATH
+* held at its mid level through the hold switch and divider, about 15k, on the integrator's 20 pF
+Vslow vslow_set vss {0.5*vdd}
+Rslow vslow_set vslow 15k
+Cslow vslow vss 20p
+
 Xdiv vddd vss outp outn ib_divq pd ip in qp qn samdip_divq

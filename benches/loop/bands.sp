@@ -43,9 +43,15 @@ Cwband2 band2 0 5f $ wire estimate
 Cwband3 band3 0 5f $ wire estimate
 
 * OSCILLATOR WITH ITS DIVIDER LOAD
-xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco pd 0 outp outn samdip_vco
+xvco vdd 0 vctrl vslow band0 band1 band2 band3 ib_vco pd 0 outp outn samdip_vco
 Cwoutp outp 0 10f $ wire estimate
 Cwoutn outn 0 10f $ wire estimate
+
+* SLOW PATH
+* held at its mid level through the hold switch and divider, about 15k, on the integrator's 20 pF
+Vslow vslow_set 0 {0.5*vdd}
+Rslow vslow_set vslow 15k
+Cslow vslow 0 20p
 xdivq vdd 0 outp outn ib_divq pd ip in qp qn samdip_divq
 Cwip ip 0 20f $ wire estimate
 Cwin in 0 20f $ wire estimate

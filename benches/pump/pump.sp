@@ -62,7 +62,13 @@ xlf vdd 0 vctrl preset plev0 plev1 pd samdip_lf
 * The oscillator's tank is tied into one node, so it holds its common mode and
 * cannot start. The varactors then load vctrl at their bias in the tank without a
 * 3.2 GHz run, which would take about 60 times the time points.
-xvco vdd 0 vctrl band0 band1 band2 band3 ib_vco pd fast tank tank samdip_vco
+xvco vdd 0 vctrl vslow band0 band1 band2 band3 ib_vco pd fast tank tank samdip_vco
+
+* SLOW PATH
+* held at its mid level through the hold switch and divider, about 15k, on the integrator's 20 pF
+Vslow vslow_set 0 {0.5*vdd}
+Rslow vslow_set vslow 15k
+Cslow vslow 0 20p
 
 * PUMP CURRENT
 * A 0 V source reads the pump's charge directly, whatever the capacitance of the

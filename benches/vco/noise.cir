@@ -35,9 +35,15 @@ Rfast fast_drive fast 1k
 Vctl vctrl 0 0.85
 
 * OSCILLATOR
-XVCO vdd_vco 0 vctrl band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
+XVCO vdd_vco 0 vctrl vslow band0 band1 band2 band3 ib_vco pd fast outp outn samdip_vco
 Cwoutp outp 0 10f $ top's wire estimate
 Cwoutn outn 0 10f $ top's wire estimate
+
+* SLOW PATH
+* held at its mid level through the hold switch and divider, about 15k, on the integrator's 20 pF
+Vslow vslow_set 0 {0.5*vdd}
+Rslow vslow_set vslow 15k
+Cslow vslow 0 20p
 
 * QUADRATURE DIVIDER
 XDIV vdd_div 0 outp outn ib_divq pd ip in qp qn samdip_divq
