@@ -120,6 +120,15 @@ awk -v low="$low" -v high="$high" '
           printf "pushing_khz_per_ua = %.3f\n", (high - low) / (1e6 * (ihigh - ilow)) / 1e3 }' "$dir/push.txt"
 awk -v f084="$f084" -v f086="$f086" '{ printf "cvar_pf = %.4f\nkvco_local_mhz_per_v = %.1f\n", 1e12 * $2, (f086 - f084) / 0.02 / 1e6 }' "$dir/cvar.txt"
 
+# SLOW PATH
+# drift hold at the temperature and supply ends, slow varactor gain at the band above, and the
+# integrator's time constant, offset and hold
+deck -e "s|@BAND@|$band|g" benches/vco/drift.cir > "$dir/drift.cir"
+simulate drift
+deck -e "s|@TEMP@|$SIGNOFF_TEMP|g" benches/vco/slow.cir > "$dir/slow.cir"
+simulate slow
+awk -f benches/vco/slow_figures.awk "$dir/drift.log" "$dir/slow.log"
+
 # TAIL-CURRENT NOISE
 deck "${bits[@]}" benches/vco/noise.cir > "$dir/noise.cir"
 simulate noise
@@ -127,5 +136,5 @@ awk -v csv="$dir/tail_noise.csv" -v name=tail_noise_na -f benches/vco/tail_noise
 awk -v csv="$dir/tail_noise_bypass.csv" -v name=tail_noise_bypass_na -f benches/vco/tail_noise.awk "$dir/noise-bypass.raw"
 
 # CPU
-cat "$dir/bands.cpu" "$dir/push.cpu" "$dir/noise.cpu" | awk '{ total += $1 } END { printf "ngspice_cpu_s = %.1f\n", total }'
+cat "$dir/bands.cpu" "$dir/push.cpu" "$dir/drift.cpu" "$dir/slow.cpu" "$dir/noise.cpu" | awk '{ total += $1 } END { printf "ngspice_cpu_s = %.1f\n", total }'
 run_cpu "$dir/times.txt"
