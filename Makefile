@@ -19,6 +19,7 @@ test: test-measure test-model test-logic test-benches
 # Parsers inside the bench scripts
 test-benches:
 	bash benches/vco/test_tail_noise.sh
+	bash benches/vco/test_slow_figures.sh
 	bash benches/loop/test_cvar.sh
 	bash benches/loop/test_lift.sh
 	bash benches/loop/test_record_end.sh
