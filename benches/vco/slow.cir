@@ -28,7 +28,8 @@ set num_threads=1
 let mid = 0.47 * @VDD@
 
 * HOLD AND TIME CONSTANT
-* vctrl 40 mV either side of mid, slope of vslow from 10 to 60 us
+* vctrl 40 mV either side of mid, slope of vslow from 10 to 60 us, and the slew at one band
+* step, 0.3 V
 foreach step 0.04 -0.04
   let level = mid + $step
   alter vctl dc = level
@@ -37,6 +38,15 @@ foreach step 0.04 -0.04
   meas tran late find v(vslow) at=60u
   let rate = (late - early) / 50u
   echo "RATE $step $&rate"
+end
+foreach step 0.3 -0.3
+  let level = mid + $step
+  alter vctl dc = level
+  tran 100n 60u
+  meas tran early find v(vslow) at=10u
+  meas tran late find v(vslow) at=60u
+  let rate = (late - early) / 50u
+  echo "SLEW $step $&rate"
 end
 meas tran pdcurrent avg i(vddhold) from=0.5u to=0.99u
 meas tran held find v(vslowhold) at=3u

@@ -20,7 +20,7 @@ figure() { sed -n "s/^$1 = //p" <<< "$2"; }
 
 # KNOWN ANSWER
 # 30 MHz over 0.1 V, the lesser of 100 and 80 mV, 10% and 5% spans, 0.08 V over 20 V/s,
-# offsets up to 11 mV and 3 mV apart at 1.3 V
+# offsets up to 11 mV and 3 mV apart at 1.3 V, the larger of 60 and 70 V/s
 out=$(awk -f "$script" "$cases/slow_drift_known.log" "$cases/slow_integrator_known.log" 2>&1)
 check "slow gain" "$(figure slow_gain_mhz_per_v "$out")" "300.0"
 check "drift margin" "$(figure drift_margin_mv "$out")" "80.0"
@@ -28,6 +28,7 @@ check "kept bands" "$(figure drift_band_cold "$out") $(figure drift_band_hot "$o
 check "spans" "$(figure slow_span_cold_pct "$out") $(figure slow_span_hot_pct "$out")" "10.00 5.00"
 check "time constant" "$(figure slow_time_us "$out")" "4000"
 check "offset" "$(figure slow_offset_mv "$out") $(figure slow_offset_temp_shift_mv "$out")" "11.00 3.00"
+check "slew" "$(figure slow_slew_v_per_s "$out")" "70.0"
 
 # ORDER
 # the same lines reversed give the same figures
