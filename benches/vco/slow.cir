@@ -23,6 +23,13 @@ Vpre preset 0 pwl(0 {vdd} 3u {vdd} 3.01u 0)
 Vddhold vddhold 0 {vdd}
 Xhold vddhold 0 vctrlhold preset pd vslowhold samdip_slow
 
+* NOISE
+* A third copy at mid, vslow held through a 1 MH choke, which is open from 10 kHz up.
+Vctlnoise vctrlnoise 0 dc {0.47*vdd} ac 1
+Vholdnoise holdnoise 0 {0.5*vdd}
+Lholdnoise holdnoise vslownoise 1e6
+Xnoise vdd 0 vctrlnoise off off vslownoise samdip_slow
+
 .control
 set num_threads=1
 let mid = 0.47 * @VDD@
@@ -54,6 +61,16 @@ meas tran tap find v(xhold.slowmid) at=3u
 let settle = 1e3 * (held - tap)
 let pdcurrent = -1e9 * pdcurrent
 echo "HOLD $&tap $&settle $&pdcurrent"
+
+* NOISE
+* output density of vslow at 10 kHz and 1 MHz, from the integrator, its references and its bias
+noise v(vslownoise) vctlnoise dec 10 10k 1meg
+* the spectrum is the plot before the integrated one
+setplot previous
+let low = onoise_spectrum[0]
+let high = onoise_spectrum[20]
+echo "NOISE $&low $&high"
+setplot const
 
 * OFFSET
 * vctrl where the output current is zero, vslow held at 0.3 V, mid and 1.3 V, at the corner's

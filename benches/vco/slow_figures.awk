@@ -22,6 +22,7 @@ $1 == "SLEW" {
     value = $3 < 0 ? -$3 : $3
     if (nslew++ == 0 || value > slew) slew = value
 }
+$1 == "NOISE" { if (!number($2) || !number($3)) bad("garbled " $0); noise10k = $2; noise1m = $3; nnoise++ }
 $1 == "HOLD" && NF == 4 {
     for (k = 2; k <= 4; k++) if (!number($k)) bad("garbled " $0)
     tap = $2; settle = $3; pdcurrent = $4; nsettle++
@@ -33,8 +34,8 @@ $1 == "OFFSET" {
 
 END {
     if (failed) exit 1
-    if (ngain != 2 || nhold != 2 || nspan != 4 || nkept != 2 || nrate != 2 || nslew != 2 || nsettle != 1 || noffset != 6)
-        bad("expected 2 gain, 2 hold, 4 span, 2 band, 2 rate, 2 slew, 1 settling and 6 offset results")
+    if (ngain != 2 || nhold != 2 || nspan != 4 || nkept != 2 || nrate != 2 || nslew != 2 || nnoise != 1 || nsettle != 1 || noffset != 6)
+        bad("expected 2 gain, 2 hold, 4 span, 2 band, 2 rate, 2 slew, 1 noise, 1 settling and 6 offset results")
     if (gain[1] <= gain[0]) bad("the frequency did not rise with vslow")
     if (rate[1] <= rate[0]) bad("vslow did not rise faster with vctrl above mid")
     printf "slow_gain_mhz_per_v = %.1f\n", (gain[1] - gain[0]) / 0.1 / 1e6
@@ -44,6 +45,7 @@ END {
     printf "slow_span_cold_pct = %.2f\nslow_span_hot_pct = %.2f\n", 100 * (high[0] / low[0] - 1), 100 * (high[1] / low[1] - 1)
     printf "slow_time_us = %.0f\n", 0.08 / (rate[1] - rate[0]) * 1e6
     printf "slow_slew_v_per_s = %.1f\n", slew
+    printf "slow_noise_10k_nv = %.2f\nslow_noise_1m_nv = %.4f\n", 1e9 * noise10k, 1e9 * noise1m
     printf "slow_mid_v = %.4f\nslow_min_v = 0.3\nslow_max_v = 1.3\n", tap
     printf "slow_settle_mv = %.2f\nslow_pd_current_na = %.2f\n", settle, pdcurrent
     n = 0

@@ -29,6 +29,7 @@ check "spans" "$(figure slow_span_cold_pct "$out") $(figure slow_span_hot_pct "$
 check "time constant" "$(figure slow_time_us "$out")" "4000"
 check "offset" "$(figure slow_offset_mv "$out") $(figure slow_offset_temp_shift_mv "$out")" "11.00 3.00"
 check "slew" "$(figure slow_slew_v_per_s "$out")" "70.0"
+check "noise" "$(figure slow_noise_10k_nv "$out") $(figure slow_noise_1m_nv "$out")" "20.00 0.2000"
 
 # ORDER
 # the same lines reversed give the same figures
