@@ -86,7 +86,7 @@ Cwvslow vslow vss 10f $ wire estimate
 
 * FIXED CAPACITANCE
 * Two halves with opposite plates, so each side carries one bottom plate.
-XCfix0 outp outn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ centres the 16 bands on 3.2 GHz at tt
+XCfix0 outp outn sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ from 11.38 um, gives back the slow varactor's capacitance at its mid level so the bands stay centred at tt
 XCfix1 outn outp sky130_fd_pr__cap_mim_m3_1 w=6.8 l=6.8 $ other half
 
 * BAND BANK
