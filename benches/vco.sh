@@ -125,7 +125,7 @@ awk -v f084="$f084" -v f086="$f086" '{ printf "cvar_pf = %.4f\nkvco_local_mhz_pe
 # integrator's time constant, offset and hold
 deck -e "s|@BAND@|$band|g" benches/vco/drift.cir > "$dir/drift.cir"
 simulate drift
-deck -e "s|@TEMP@|$SIGNOFF_TEMP|g" benches/vco/slow.cir > "$dir/slow.cir"
+deck benches/vco/slow.cir > "$dir/slow.cir"
 simulate slow
 awk -f benches/vco/slow_figures.awk "$dir/drift.log" "$dir/slow.log"
 

@@ -73,9 +73,9 @@ echo "NOISE $&low $&high"
 setplot const
 
 * OFFSET
-* vctrl where the output current is zero, vslow held at 0.3 V, mid and 1.3 V, at the corner's
-* temperature and at 105 C
-foreach temperature @TEMP@ 105
+* vctrl where the output current is zero, vslow held at 0.3 V, mid and 1.3 V, at -40, 27 and
+* 105 C. Leakage adds to the change from 27 to 105 C.
+foreach temperature -40 27 105
   option temp = $temperature
   foreach held 0.3 0.5 1.3
     let slowlevel = $held

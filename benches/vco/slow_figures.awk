@@ -29,13 +29,13 @@ $1 == "HOLD" && NF == 4 {
 }
 $1 == "OFFSET" {
     for (k = 2; k <= 4; k++) if (!number($k)) bad("garbled " $0)
-    offset[$2, $3] = $4; temperatures[$2] = 1; levels[$3] = 1; noffset++
+    offset[$2 + 0, $3] = $4; levels[$3] = 1; noffset++
 }
 
 END {
     if (failed) exit 1
-    if (ngain != 2 || nhold != 2 || nspan != 4 || nkept != 2 || nrate != 2 || nslew != 2 || nnoise != 1 || nsettle != 1 || noffset != 6)
-        bad("expected 2 gain, 2 hold, 4 span, 2 band, 2 rate, 2 slew, 1 noise, 1 settling and 6 offset results")
+    if (ngain != 2 || nhold != 2 || nspan != 4 || nkept != 2 || nrate != 2 || nslew != 2 || nnoise != 1 || nsettle != 1 || noffset != 9)
+        bad("expected 2 gain, 2 hold, 4 span, 2 band, 2 rate, 2 slew, 1 noise, 1 settling and 9 offset results")
     if (gain[1] <= gain[0]) bad("the frequency did not rise with vslow")
     if (rate[1] <= rate[0]) bad("vslow did not rise faster with vctrl above mid")
     printf "slow_gain_mhz_per_v = %.1f\n", (gain[1] - gain[0]) / 0.1 / 1e6
@@ -55,12 +55,11 @@ END {
         if (n++ == 0 || value > worst) worst = value
     }
     shift = 0
-    for (t in temperatures) for (u in temperatures) for (v in levels) {
-        if (((t, v) in offset) && ((u, v) in offset)) {
-            d = offset[t, v] - offset[u, v]
-            if (d < 0) d = -d
-            if (d > shift) shift = d
-        }
+    for (v in levels) {
+        if (!((27, v) in offset) || !((105, v) in offset)) bad("no offset at 27 and 105 C for vslow " v)
+        d = offset[105, v] - offset[27, v]
+        if (d < 0) d = -d
+        if (d > shift) shift = d
     }
     printf "slow_offset_mv = %.2f\nslow_offset_temp_shift_mv = %.2f\n", worst, shift
 }
