@@ -143,9 +143,13 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        3.2 GHz inside the control window at every process (band 6 at ss, 1.71 V kept at -40 C reaches only
        3.141 GHz at 105 C).
      - high
-     - *Not built yet.* The drift is to be split into its parts by runs, then reduced or each band's reach widened,
-       with a window flag in STATUS.
-     - *Not built yet* (``drift_hold`` on the pending list).
+     - *Partly built.* A slow second path: ``samdip_slow`` integrates vctrl against the mid preset over about
+       3.5 ms and drives a ten-cell slow varactor on ``vslow``, so vctrl returns to mid and ``vslow`` takes the
+       drift (the note on drift after calibration). The window flag in STATUS and the loop model's slow path
+       are still to come.
+     - Own row ``drift_hold`` (vco bench, hold margin of ``vslow`` between -40 C at 1.71 V and 105 C at
+       1.89 V, at least 50 mV, schematic). The model's bandwidth and peaking at the drifted lock points and
+       the ramp case are *not built yet* (``drift_ramp`` on the pending list).
    * - DR17
      - A reference of 41/59 duty at tt (43/57 at ff_cold) holds the dual-mode lock point off zero by half the
        falling edge's offset, so ``far`` stays high, ACQ times out and BAND, KCAL and ACQ run again without end.

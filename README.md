@@ -13,6 +13,8 @@ Samdip is a 3.2 GHz LC clock synthesizer for the PHY of a DRAM interface, on SKY
   └──────────────────────────────── samdip_div16 (÷16, 50% duty) ◄─────────────────────────────────────────────┘
 ```
 
+A slow integrator, `samdip_slow`, drives a second varactor group in the tank over milliseconds and so holds vctrl near the middle of its window while the die drifts after calibration.
+
 Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's devices with the reason for each size beside the device. `analog/samdip_top.spice` wires them together with estimated wire loads. The benches load `clk_i` and `clk_q` each with a `sky130_fd_sc_hd__clkinv_4` and 20 fF, which stand for the PHY's first clock buffer.
 
 ## Results

@@ -1,6 +1,6 @@
 # Oscillator design
 
-The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pair sits on a tail source of about 4 mA, and a low-Vt PMOS pair runs from vdd. The tail mirrors the 20 uA that `samdip_bias` sources into `ib` with a ratio of 200, through an RC on the mirror gate with its corner near 7 kHz. The tank is the coil, a six-cell varactor on each side, a fixed MIM capacitor and a 4-bit binary band bank of MIM unit cells with NMOS switches. The varactor wells sit on `tune`, behind a 1.23 kOhm resistor from `vctrl`. Setting `pd` grounds the mirror gate on both sides of the filter, so the tail and the pairs carry no current. Setting `fast` shorts the filter resistor, and the logic holds it high while BIAS runs.
+The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pair sits on a tail source of about 4 mA, and a low-Vt PMOS pair runs from vdd. The tail mirrors the 20 uA that `samdip_bias` sources into `ib` with a ratio of 200, through an RC on the mirror gate with its corner near 7 kHz. The tank is the coil, a six-cell varactor on each side, a ten-cell slow varactor on each side, a fixed MIM capacitor and a 4-bit binary band bank of MIM unit cells with NMOS switches. The varactor wells sit on `tune`, behind a 1.23 kOhm resistor from `vctrl`, and the slow varactor's wells sit on `vslow`, which `samdip_slow` drives (see the note on drift after calibration). Setting `pd` grounds the mirror gate on both sides of the filter, so the tail and the pairs carry no current. Setting `fast` shorts the filter resistor, and the logic holds it high while BIAS runs.
 
 ## Ports
 
@@ -8,6 +8,7 @@ The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pai
 |---|---|
 | vdd, vss | supply |
 | vctrl | control voltage, 0.80 pF at 0.85 V at tt while oscillating |
+| vslow | slow tuning voltage, 0.3 to 1.3 V, held at 0.5 of vdd through calibration |
 | band0 to band3 | band code, binary, a set bit adds capacitance |
 | ib | 20 uA reference from `samdip_bias` |
 | pd | 1 stops the tail |
@@ -25,11 +26,12 @@ The oscillator is a complementary cross-coupled LC oscillator. A low-Vt NMOS pai
 | NMOS pair | nfet_01v8_lvt, L = 0.15, W = 160 | Vgs about 0.73 V at ss_hot, start-up gain |
 | PMOS pair | pfet_01v8_lvt, L = 0.35, W = 200 | Vsg about 0.67 V at ss_hot, tank common mode near 1.0 V |
 | Varactor | 6 cells of pfet_01v8, L = 0.5, W = 24, per side | about 150 MHz/V at 0.85 V at tt |
+| Slow varactor | 10 cells of the same, per side, wells on `vslow` | about 270 MHz/V at mid, spans the drift after calibration and a band step |
 | Ripple resistor | res_high_po 1.23 kOhm from `vctrl` to `tune` | pole near 165 MHz with the varactors, above the loop's ripple pole |
 | Band unit | 6.45 um MIM per side, nfet_01v8 switch W = 30 | a step of about 33 MHz near 3.2 GHz |
 | Bank references | res_xhigh_po ladder, 155, 214 and 19 kOhm | `midref` 0.6 and `lowref` 0.05 of vdd, 4.6 uA |
 | Switch gate divider | res_xhigh_po 87 kOhm and 1 MOhm | on gate at 0.92 of the band bit |
-| Fixed capacitor | two 11.38 um MIMs across the tank | centres the bands on 3.2 GHz at tt |
+| Fixed capacitor | two 6.8 um MIMs across the tank | with the slow varactor at mid, centres the bands on 3.2 GHz at tt |
 | Coil | 1.5 nH with 3.016 ohm in series, 50 fF to vss at each end | Q = 10 at 3.2 GHz |
 
 We sized the devices from our own gm/ID sweeps at tt, ss_hot and ff_cold. At tt they agree with the project's gm/ID tables (nfet_01v8_lvt at L = 0.15 and 20 uA/um gives Vgs 0.72 V and gm/ID 12.3 in both). The bank is binary by repeated unit cells (1, 2, 4 and 8), so the MIM edge term does not disturb the weights. The nodes inside each cell are tied through 73 kOhm res_xhigh_po to an inverter that runs from `midref` to `lowref`. An off cell's nodes swing around `midref`, so the off switch stays off with Vgs of -0.3 V or less and no oxide sees more than vdd. The gate of an on switch is divided to 0.92 of its bit, because the tank's common mode reaches it through the channel.
@@ -42,6 +44,7 @@ The gates of the varactor cells sit on the tank, and their sources, drains and n
 
 - `bands.cir` has 48 transients, one for each band at vctrl 0.5, 0.85 and 1.2 V. Each run starts at the balanced operating point, gets a 1 mA, 100 ps kick into `outp`, and runs 12 ns with trap integration at 6.25 ps (50 steps per 3.2 GHz cycle). `samdip-measure freq` takes the frequency from 8 to 12 ns, and `samdip-measure bands` gives the range, overlap and Kvco from the table. Swing, tank common mode, tail voltage, supply current, the ripple on vctrl and the band-switch voltages come from ngspice measurements. Four AC runs at the balanced point (bands 0 and 15, vctrl 0.5 and 1.2 V) give the small-signal loop gain, the pairs' negative conductance, (gmn + gmp)/2, over the tank's own conductance at the zero crossing of the susceptance.
 - `push.cir`, at the band nearest 3.2 GHz at 0.85 V, runs the reference 1 uA low and high for the pushing, and then steps vctrl from 0.84 to 0.86 V for the port capacitance and a local Kvco.
+- `drift.cir` holds the hold margin of the slow path between the cold, low-supply end and the hot, high-supply end, and the slow varactor's gain at the band above. `slow.cir` runs `samdip_slow` alone for its time constant, slew, offset, hold and noise. The note on drift after calibration describes both.
 - `noise.cir` gives the tail's noise current from `.noise` at the same band, with the filter in and bypassed, and writes `tail_noise.csv`.
 
 The load is the real next stage.
@@ -50,6 +53,7 @@ The load is the real next stage.
 - The tank drives a `samdip_divq` instance on its own supply, with the top's 10 fF on each tank node and 20 fF on each divider output. The four output buffers are left out. With them, band 6 at 0.85 V at tt moved by 0.2 MHz and the run took twice the CPU time.
 - vctrl sits on the loop filter (R1 with C1, and C2) and is set through 1 kOhm. With a pump-like 1 MOhm the node drifted by 48 mV as the tank started (see the note on the tail filter, band-switch bias and control ripple). The bench prints the largest drift as `vctrl_shift_mv`.
 - The band bits and `fast` come through 1 kOhm, `fast` low.
+- `vslow` is set to 0.5 of vdd through 15k with 20 pF, the hold path and the integrating capacitor of `samdip_slow`.
 
 ## Results
 
