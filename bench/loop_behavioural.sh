@@ -29,7 +29,7 @@ combined="$pdk/libs.tech/combined"
 
 # NETLISTS
 # copies, so an edit to a block during the run cannot split the pre-run from the loop run
-for cell in bias vco divq c2c div16 pfd cp lf; do
+for cell in bias vco divq c2c div16 pfd cp lf slow; do
     cat "$root/analog/samdip_$cell.spice"
 done > "$run/cells_real.spice"
 "$root/bench/make_top.sh" "$@" > "$run/top.spice"
