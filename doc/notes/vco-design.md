@@ -57,25 +57,27 @@ The load is the real next stage.
 
 ## Results
 
-Schematic, vco bench, `signoff sim` at each corner with `samdip_divq` in the bench's cells. CPU time is ngspice's user time for the three decks on one thread of an AMD EPYC host (8 cores, shared).
+Schematic, vco bench, `signoff sim` at each corner at b7814f4, with the slow varactor and `vslow` held at its mid level. CPU time is ngspice's user time for the five decks on one thread of a shared 8-core host.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| f_low_ghz (row at most 3.12) | 2.894 | 2.799 | 3.001 |
-| f_high_ghz (row at least 3.28) | 3.475 | 3.367 | 3.561 |
-| overlap_pct (row at least 30) | 200.6 | 81.9 | 259.9 |
-| swing_v, least differential peak | 1.138 | 1.119 | 1.132 |
-| tank common mode (V) | 1.083 to 1.133 | 0.954 to 1.006 | 1.221 to 1.262 |
-| tail_vds_v | 0.457 | 0.303 | 0.624 |
-| current_ma, oscillator supply | 4.17 | 4.56 | 3.81 |
-| loop_gain, least of four | 3.22 | 2.84 | 3.51 |
-| kvco, band 0 to band 15 (MHz/V) | 170 to 131 | 107 to 94 | 190 to 129 |
-| centre band, kvco_local_mhz_per_v at 0.85 V | 6, 167 | 4, 116 | 9, 167 |
-| oxide_max_v | 1.688 | 1.623 | 1.771 |
-| vctrl_ripple_mv | 7.40 | 6.84 | 5.62 |
-| cvar_pf | 0.800 | 0.729 | 0.921 |
-| pushing_khz_per_ua | -35.9 | -36.6 | -40.0 |
-| ngspice_cpu_s | 207 | 201 | 220 |
+| f_low_ghz (row at most 3.12) | 2.905 | 2.880 | 2.939 |
+| f_high_ghz (row at least 3.28) | 3.509 | 3.495 | 3.484 |
+| overlap_pct (row at least 30) | 200.7 | 69.9 | 271.3 |
+| swing_v, least differential peak | 1.145 | 1.155 | 1.102 |
+| tank common mode (V) | 1.082 to 1.135 | 0.945 to 1.003 | 1.231 to 1.270 |
+| tail_vds_v | 0.447 | 0.280 | 0.637 |
+| current_ma, oscillator supply | 4.18 | 4.55 | 3.84 |
+| loop_gain, least of four | 3.16 | 2.94 | 3.23 |
+| kvco, band 0 to band 15 (MHz/V) | 179 to 135 | 110 to 98 | 189 to 127 |
+| centre band, kvco_local_mhz_per_v at 0.85 V | 7, 166 | 7, 115 | 6, 172 |
+| oxide_max_v | 1.697 | 1.621 | 1.771 |
+| vctrl_ripple_mv | 4.88 | 4.71 | 3.37 |
+| cvar_pf | 0.809 | 0.736 | 0.930 |
+| pushing_khz_per_ua | -16.5 | -30.0 | -12.2 |
+| ngspice_cpu_s | 376 | 363 | 360 |
+
+Before the slow path (the same bench at an earlier commit) the pushing was -35.9, -36.6 and -40.0 kHz/uA and the range 2.894 to 3.475, 2.799 to 3.367 and 3.001 to 3.561 GHz. At ss_hot, where the tank's common mode is lowest, the slow varactor sits further toward depletion at its mid level, which raises the top of the range there. Why the pushing fell by about half at tt and ff_cold has not been looked into. The slow path's own figures are in the note on drift after calibration.
 
 Kvco here is the mean slope over 0.5 to 1.2 V, as `samdip-measure bands` gives it, and the local slope comes from the 0.84 to 0.86 V step. At ss_hot the lower tank common mode leaves the upper half of the window in depletion, so the slope there is lower. The `f_band<b>_<lo|mid|hi>_ghz` figures and `bands.csv` give every band at each vctrl for the model.
 
