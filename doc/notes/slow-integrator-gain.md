@@ -12,7 +12,7 @@ The first version copied each load 40:1 with a W = 0.42 PMOS against a W = 16.8 
 ## Time constant
 
 - Cause: a slow loop of 50 to 200 us makes vctrl ramp fast enough that the pump needs a mean current, which is a phase error of 12 to 46 ps for a band step of 0.3 V at tt (te = Ctot x (Kslow / Kvco) x dvslow/dt x Tref / Icp).
-- Fix: about 3.5 ms at tt with 20 pF, and a slew of about 70 V/s, which hold the error to 0.38 to 0.75 ps over the corners.
+- Fix: about 3.5 ms at tt with 20 pF, and a slew of about 70 V/s, which hold the error to 0.53 to 0.63 ps over the corners.
 
 ## Varactor turn-over
 

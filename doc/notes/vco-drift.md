@@ -88,7 +88,15 @@ The main loop holds its phase while `vslow` moves only by ramping vctrl the othe
 
 te = Ctot x (Kslow / Kvco) x (dvslow/dt) x Tref / Icp,
 
-with Ctot = C1 + C2 = 35.7 pF and Tref = 10 ns. A time constant of 50 to 200 us would give 46 to 12 ps for a band step of 0.3 V at tt, so the slow path runs at about 3.5 ms instead. After a lock 0.3 V from mid the integrator slews at its full output current. With the slew and Kslow above, and Icp x Kvco from the pump bench at tt (trim 6, 72.97 uA, 173.8 MHz/V; `signoff sim signoff/samdip.toml pump --corner tt --samples 0` at 530911a, with the same oscillator), te is 0.53 ps at tt, 0.38 ps at ss_hot and 0.75 ps at ff_cold. At ss_hot and ff_cold we took the same Icp x Kvco, since KCAL trims the pump to hold it.
+with Ctot = C1 + C2 = 35.7 pF and Tref = 10 ns. A time constant of 50 to 200 us would give 46 to 12 ps for a band step of 0.3 V at tt, so the slow path runs at about 3.5 ms instead. After a lock 0.3 V from mid the integrator slews at its full output current. With the slew and Kslow above, and Icp and Kvco at the trim and band that the pump bench calibrates (`signoff sim signoff/samdip.toml pump --corner C --samples 0`, tt at 89c776b, ss_hot and ff_cold at e7f6786, all with this oscillator), te is:
+
+| Corner | Trim, Icp | Kvco at lock | te |
+|---|---|---|---|
+| tt | 6, 72.97 uA | 173.8 MHz/V | 0.53 ps |
+| ss_hot | 10, 77.46 uA | 117.8 MHz/V | 0.53 ps |
+| ff_cold | 5, 84.43 uA | 179.4 MHz/V | 0.63 ps |
+
+Those pump runs met their rows (static phase 24.6, 31.3 and 15.2 ps, spur -84.5, -91.9 and -83.2 dBc).
 
 The effective time constant of the slow loop is the integrator's times Kvco over Kslow, 2.1 ms at tt. The slow loop therefore sits far below the main loop's 2.3 MHz bandwidth and is still far quicker than the die's temperature.
 
