@@ -444,10 +444,16 @@ echo "check_start_vctrl_v = $check_start"
 # zero node both at check_start, pump off, gives the lift. The ten-cycle run then
 # starts vctrl that much below the zero node, so that the lift brings the two
 # together and little is left to drain while the edges are fitted.
+#
+# The slow integrator runs freely once preset is low, and at the operating point its
+# DC gain would put vslow on a rail, so both runs start it at its hold level (half
+# of vdd), where calibration leaves it.
+slow_hold=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd / 2 }')
+
 lift_run() {
     awk -v mode=prerun -v vdd="$vdd" -v band="$band" -v trim="$trim" -v start=track \
         -f "$root/benches/loop/stimulus.awk" /dev/null > "$dir/stimulus-check-lift.spice"
-    printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s\n' "$check_start" "$check_start" \
+    printf '.ic v(xtop.vctrl)=%s v(xtop.xlf.zero)=%s v(xtop.vslow)=%s\n' "$check_start" "$check_start" "$slow_hold" \
         >> "$dir/stimulus-check-lift.spice"
     deck check-lift 10e-9 6.25p "$top" "" "v(xtop.xlf.zero)"
     stage "check lift run to 10e-9 s"
@@ -456,7 +462,8 @@ lift_run() {
     awk -v start="$check_start" -v from=4e-9 -v to=9.5e-9 -f "$root/benches/loop/lift.awk" \
         "$dir/check-lift.dat" > "$dir/check-lift.txt" || fail "no lift in $dir/check-lift.dat"
     sed 's/^/check_/' "$dir/check-lift.txt"
-    awk -v start="$check_start" '$1 == "lift_mv" { printf ".ic v(xtop.vctrl)=%.6f v(xtop.xlf.zero)=%s\n", start - $3 / 1e3, start }' \
+    awk -v start="$check_start" -v slow="$slow_hold" \
+        '$1 == "lift_mv" { printf ".ic v(xtop.vctrl)=%.6f v(xtop.xlf.zero)=%s v(xtop.vslow)=%s\n", start - $3 / 1e3, start, slow }' \
         "$dir/check-lift.txt" > "$dir/initial-check.spice"
     grep -q '^\.ic' "$dir/initial-check.spice" || fail "no lift in $dir/check-lift.txt"
 }

@@ -143,13 +143,17 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        3.2 GHz inside the control window at every process (band 6 at ss, 1.71 V kept at -40 C reaches only
        3.141 GHz at 105 C).
      - high
-     - *Partly built.* A slow second path: ``samdip_slow`` integrates vctrl against the mid preset over about
-       3.5 ms and drives a ten-cell slow varactor on ``vslow``, so vctrl returns to mid and ``vslow`` takes the
-       drift (the note on drift after calibration). The window flag in STATUS and the loop model's slow path
-       are still to come.
+     - *Partly built.* The drift was split by runs (the note on drift after calibration): most of it was the
+       reference current's rise with temperature, so ``samdip_bias`` now takes an n-diffusion resistor and holds
+       17.0 to 23.2 uA over every crossing (the note on the bias design). A slow second path takes the rest:
+       ``samdip_slow`` integrates vctrl against the mid preset over about 3.5 ms and drives a ten-cell slow varactor
+       on ``vslow``, so vctrl returns to mid and ``vslow`` takes the drift. Comparators on vctrl at about 0.60 and
+       1.10 V set the WINDOW register's flag in TRACK (STATUS has no free bit), and the loop model has the slow path
+       and a blend between two parameter files.
      - Own row ``drift_hold`` (vco bench, hold margin of ``vslow`` between -40 C at 1.71 V and 105 C at
-       1.89 V, at least 50 mV, schematic). The model's bandwidth and peaking at the drifted lock points and
-       the ramp case are *not built yet* (``drift_ramp`` on the pending list).
+       1.89 V, at least 50 mV, schematic). Logic-bench cases ``window_flag`` and ``drift_ramp`` (the ramp on
+       made-up file pairs). The model's bandwidth and peaking at the drifted lock points and the ramp on measured
+       tables are *not built yet* (``drift_ramp`` on the pending list).
    * - DR17
      - A reference of 41/59 duty at tt (43/57 at ff_cold) holds the dual-mode lock point off zero by half the
        falling edge's offset, so ``far`` stays high, ACQ times out and BAND, KCAL and ACQ run again without end.

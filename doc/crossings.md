@@ -19,9 +19,9 @@ The bias start column is the time for the oscillator's reference to reach 90% of
 
 The static phase and spur columns come from a later run of the pump bench alone at the eight crossings (`signoff sim -j 1 --samples 0 signoff/samdip.toml pump --corner C --at vdd=V --at temp=T`, schematic), made after the calibration moved to the nearest band at or above 3.2 GHz and to KCAL's counts at the low and mid presets. Its bands and trims run from band 3, trim 10 at ss, 1.71 V, 105 °C to band 9, trim 6 at ff, −40 °C, and both rows were met at every crossing. The other columns are from the first run; the change does not touch the oscillator, divider or bias benches.
 
-Two findings stay open:
+Two findings were left open:
 
-- The bias current spans 14.0 to 32.4 µA over the crossings, outside the plan's ±30% about 20 µA. Every block still met its rows with it.
+- The bias current spans 14.0 to 32.4 µA over the crossings, outside the plan's ±30% about 20 µA. Every block still met its rows with it. This was closed later by the n-diffusion resistor of `samdip_bias`, which holds 17.0 to 23.2 µA over the same crossings in its own spread deck (the note on the bias design); the crossings themselves have not been rerun since.
 - The detector's up/upb complement skew is 23.6 ps at ss, 1.71 V, −40 °C, against 8.3 to 15.6 ps at the other crossings. The static phase there is 27.7 ps, within its row.
 
 The model and loop benches were not run at the crossings.
