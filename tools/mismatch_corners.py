@@ -16,6 +16,7 @@ BENCHES = {
         "aim": 40.0,
         "extra": ["static_offset_ps_0v5", "static_offset_ps", "static_offset_ps_1v2", "band_used", "trim_used"],
         "cpu": "bench_cpu_s",
+        "nominal": True,
     },
     "divq": {
         "figure": "quad_error_ps",
@@ -24,6 +25,7 @@ BENCHES = {
         "aim": 4.0,
         "extra": [],
         "cpu": "cpu_s",
+        "nominal": False,
     },
 }
 COLUMNS = ["commit", "host", "bench", "corner", "sample", "status", "figure", "cpu_s", "extra"]
@@ -54,12 +56,13 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-# One row for the nominal run (sample 0) and one for each sample. A run without its
-# log or its judged figure is kept as a failure, never dropped.
+# One row for each sample, and for the nominal run (sample 0) where the configuration
+# has a nominal row on the bench. A run without its log or its judged figure is kept
+# as a failure, never dropped.
 def collect(bench, corner, samples, folder):
     spec = BENCHES[bench]
     rows = []
-    for sample in range(samples + 1):
+    for sample in range(0 if spec["nominal"] else 1, samples + 1):
         name = corner if sample == 0 else f"{corner}_sample_{sample}"
         log = Path(folder) / "spec" / bench / name / "command.log"
         if not log.is_file():
@@ -132,7 +135,10 @@ def summary(rows):
     failed = [f"{row[4]} ({row[5]})" for row in samples if row[5] != "measured"]
     cpu = sum(float(row[7]) for row in rows if number(row[7]) is not None)
     cells = [rows[0][0], rows[0][3]]
-    cells.append(ps(float(nominal[0][6])) if nominal and nominal[0][5] == "measured" else "no figure")
+    if not spec["nominal"]:
+        cells.append("not run")
+    else:
+        cells.append(ps(float(nominal[0][6])) if nominal and nominal[0][5] == "measured" else "no figure")
     if measured:
         values = [value for _, value in measured]
         worst = worst_sample(measured)
@@ -173,12 +179,13 @@ def table(arguments):
     out.write("# Mismatch runs at every corner\n\n")
     out.write(
         "Each run is `signoff sim signoff/samdip.toml BENCH --corner CORNER --samples 20` on the schematic with the "
-        "extracted divider, at the commit given. It runs the bench once with nominal devices and then 20 mismatch "
-        "samples with signoff's fixed seeds. The rows `static_phase_mismatch` and `quad_spacing` hold the worst "
+        "extracted divider, at the commit given. It runs 20 mismatch samples with signoff's fixed seeds, and "
+        "the pump bench once more with nominal devices for the rows `static_phase` and `spur`. The divq bench has "
+        "no nominal row in that configuration (the drawn divider's own configuration holds its nominal quadrature), "
+        "so none runs. The rows `static_phase_mismatch` and `quad_spacing` hold the worst "
         "sample to their limit at tt. At the other corners we hold it to the same limit, and aim for 40 ps and 4 ps "
         "at every corner. A sample without its figure counts as failed. The spread is the population standard "
-        "deviation of the samples. CPU is the sum of the benches' own CPU figures over the nominal run and the "
-        "samples.\n\n"
+        "deviation of the samples. CPU is the sum of the benches' own CPU figures over the runs.\n\n"
     )
     hosts = sorted({(row[0], row[1]) for row in rows})
     out.write("| Commit | Host CPU |\n|---|---|\n")
