@@ -14,7 +14,7 @@ UP and DN differ by the PMOS pair `XMup`/`XMn` and the NMOS pair `XMnr`/`XMdn`. 
 
 The switches (8 um each, PMOS and NMOS, equal overlap so the gate kicks cancel) are driven through one local inverter per detector output. The detector then sees about 6 fF a pin and the switches see sharp edges.
 
-The idle buffer is two five-transistor followers sharing the output, an NMOS pair for vctrl above about 0.7 V and a PMOS pair below about 0.9 V, each with a 40 uA tail. A 2 pF MIM capacitor on `idle` carries the single-sided pulses of acquisition. In lock both sides switch together and the buffer supplies almost nothing.
+The idle buffer is two five-transistor followers sharing the output, an NMOS pair for vctrl above about 0.7 V and a PMOS pair below about 0.9 V, each with a 40 uA tail. Its pairs (L = 1.5) and loads (L = 2) are long, so `idle` stays within about 6 mV of vctrl over the window at every corner (see the note on the idle buffer's offset). A 2 pF MIM capacitor on `idle` carries the single-sided pulses of acquisition. In lock both sides switch together and the buffer supplies almost nothing.
 
 | Port | Use |
 |---|---|
@@ -119,4 +119,23 @@ The mismatch run, `signoff sim -j 2 signoff/samdip.toml pump --corner tt --sampl
 
 The tank's 6.4 GHz ripple, with the series resistor between vctrl and the varactors, was checked by `bash benches/pump/harmonic.sh RUN_DIR` on the tt run of this bench (schematic, 0.85 V). It couples a tone through 100 fF onto vctrl, 5.05 mV peak to peak there, and reruns the zero-charge search with the step held to 6.5 ps, with and without the tone. The offset moved from 6.89 to 6.44 ps, by −0.45 ps.
 
-The margin left at 1.2 V is small. With the idle buffer replaced by an ideal follower in a scratch copy (tt, nominal), the offset at 0.5 and 1.2 V moved from −4.9 and 23.5 ps to 1.8 and 20.1 ps, so the buffer's own offset, 17 mV above vctrl at 0.5 V and 10 mV below it at 1.2 V, gives about a third of the slope over the window. The rest comes with the switching itself.
+The margin left at 1.2 V was small. With the idle buffer replaced by an ideal follower in a scratch copy (tt, nominal), the offset at 0.5 and 1.2 V moved from −4.9 and 23.5 ps to 1.8 and 20.1 ps, so the buffer's own offset, 17 mV above vctrl at 0.5 V and 10 mV below it at 1.2 V, gave about a third of the slope over the window. The rest comes with the switching itself.
+
+### Longer idle buffer
+
+The table above predates the longer pairs and loads of the idle buffer. The nominal runs of `make mismatch-corners` at 94843a1 (schematic with the extracted divider) give the figures below. The figures before the change come from the clean-clone run at fd9651a, whose pump, detector and filter are those of 96e7053, and at ss_hot also from the nominal run of 96e7053, which gave the same static phase and spur.
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Band, trim | 5, 6 | 3, 10 | 8, 6 |
+| Static offset at 0.5 / 0.85 / 1.2 V | 0.41 / 5.48 / 21.46 ps | −1.98 / 13.94 / 26.08 ps | −0.60 / 4.13 / 12.76 ps |
+| Static phase, before / after | 24.5 / 21.5 ps | 31.5 / 26.1 ps | 14.6 / 12.8 ps |
+| Spur, before / after | −84.1 / −86.5 dBc | −91.8 / −96.5 dBc | −82.6 / −84.6 dBc |
+| Ripple | 0.056 mV | 0.026 mV | 0.068 mV |
+| Pump noise at 1 MHz, on / idle | 2.30e-22 / 1.14e-26 A²/Hz | 2.69e-22 / 1.48e-26 A²/Hz | 2.27e-22 / 8.17e-27 A²/Hz |
+
+At ss_hot the nominal run of 96e7053 gave 2.69e-22 and 2.09e-28 A²/Hz for the pump noise, and mismatch, g and Kvco within 0.01%, 0.003 and 0.5 MHz/V of the run after the change.
+
+At ss_hot the ripple fell from 0.045 to 0.026 mV and the spur by 4.7 dB. We did not separate the share of the smaller offset from that of the larger load on vctrl. The noise with the pump idle rose about 70 times at ss_hot, most likely because the larger pairs couple their own noise into vctrl through their gates, which we did not check. It stays four orders below the noise with both sides on, and the jitter estimate weights the idle noise by the off fraction (0.973) and the on noise by the on fraction (0.027), so the idle share of the pump's noise power rises from under 0.01% to about 0.2% at 1 MHz (ss_hot, from the two runs). The jitter bench, which runs its own pump noise deck for the model, was not rerun.
+
+The 20-sample mismatch runs at every corner, before and after the change, are in the table of mismatch runs at every corner. The worst sample at ss_hot fell from 61.1 to 56.0 ps, still over the 50 ps that `static_phase_mismatch` holds at tt. At tt, the row's own corner, the worst sample fell from 46.6 ps (fd9651a) to 44.1 ps, and at ff_cold it is 29.8 ps. The spread is left at ss_hot because the detector's random path mismatch is most of the spread (see the note on static phase mismatch at ss_hot).
