@@ -182,9 +182,14 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - ``static_phase_mismatch`` is 46.9 of 50 ps and ``quad_spacing`` 3.50 of 5 ps at tt, and the systematic
        static phase and the buffers' gain are worse at ss_hot, where no mismatch run is made.
      - medium
-     - *Not built yet.* Lower the systematic static phase, its slope with vctrl and the random part, and keep the
-       quadrature margin at the slow corner.
-     - *Not built yet* (``mismatch_margin_corners`` on the pending list).
+     - *Partly built.* The idle buffer's pairs and loads are longer, which cuts its offset from vctrl at ss_hot
+       from +19 and -12 mV to +6 and -6 mV at the window's ends, and the nominal static phase at ss_hot from 31.5
+       to 26.1 ps (the note on the idle buffer's offset). The random part is mostly the detector's path devices,
+       and the quadrature error at ss_hot follows the buffers' duty mismatch; neither is mended yet (attempt 1
+       of the aim).
+     - ``make mismatch-corners`` (20 samples of ``pump`` and ``divq`` at ss_hot and ff_cold, recorded in the
+       mismatch table with failures): worst 56.0 ps (ss_hot) and 29.8 ps (ff_cold) for the static phase, 5.89 and
+       3.02 ps for the quadrature, so the aim of 40 and 4 ps is *not met* (``mismatch_margin_corners``).
    * - DR20
      - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.
      - high
