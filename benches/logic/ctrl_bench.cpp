@@ -4,6 +4,7 @@
 #include <cstdio>
 #include <functional>
 #include <limits>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -373,24 +374,41 @@ void lol_count(const Parameters& p)
 
 // ACQ TIMEOUT
 // With no pump current the oscillator stays at the ACQ preset, far from 3.2 GHz.
-void acq_timeout(const Parameters& p)
+// A calibration that lands within a few hundred kHz of lock at the ACQ preset lets the
+// phase stay inside the far window for a whole quiet count even with a dead pump. The
+// case therefore moves every band up in 1 MHz steps from 0 until the preset misses lock
+// by more than 2 MHz, and says which offset it took.
+void acq_timeout(const Parameters& base)
 {
     ++cases;
     std::printf("case acq_timeout: pump with no current\n");
-    Harness harness(p);
-    harness.break_pump();
-    harness.reset();
-    harness.write(CTRL, 0x01);
-    if (!harness.run_until(ACQ, 21000)) {
-        check(false, "reaches ACQ");
-        return;
+    Parameters p = base;
+    samdip::ControlOutputs preset{};
+    double miss = 0, offset = 0;
+    std::unique_ptr<Harness> run;
+    for (int step = 0; step <= 10; ++step) {
+        offset = 1e6 * step;
+        p = shifted(base, offset);
+        run = std::make_unique<Harness>(p);
+        run->break_pump();
+        run->reset();
+        run->write(CTRL, 0x01);
+        if (!run->run_until(ACQ, 21000)) {
+            check(false, "reaches ACQ");
+            return;
+        }
+        preset = run->controls();
+        const double level = p.preset[preset.plev == 1 ? 0 : preset.plev == 2 ? 2 : 1];
+        miss = samdip::band_curve(p, preset.band).at(level) - samdip::band_target_hz;
+        std::printf("  bands %+.0f MHz: band %d at the ACQ preset is %+.1f MHz from 3.2 GHz\n", offset / 1e6,
+                    preset.band, miss / 1e6);
+        if (std::fabs(miss) > 2e6)
+            break;
     }
-    const samdip::ControlOutputs preset = harness.controls();
-    const double level = p.preset[preset.plev == 1 ? 0 : preset.plev == 2 ? 2 : 1];
-    const double miss = samdip::band_curve(p, preset.band).at(level) - samdip::band_target_hz;
+    Harness& harness = *run;
     const bool back = harness.run_until(BAND, 2100);
-    std::printf("  band %d at the ACQ preset is %+.1f MHz from 3.2 GHz, ACQ lasted %ld cycles\n", preset.band,
-                miss / 1e6, harness.time_in(ACQ));
+    std::printf("  bands %+.0f MHz, band %d at the ACQ preset %+.1f MHz from 3.2 GHz, ACQ lasted %ld cycles\n",
+                offset / 1e6, preset.band, miss / 1e6, harness.time_in(ACQ));
     check(std::fabs(miss) > 2e6, "oscillator at least 2 MHz from lock at the ACQ preset");
     check(back, "returns to BAND");
     check(harness.time_in(ACQ) == acq_limit, "after exactly 2000 cycles");
