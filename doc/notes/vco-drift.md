@@ -82,6 +82,21 @@ The spans are the frequency at 1.3 V over that at 0.3 V, less one, at the band k
 
 The bench runs the two ends where temperature and supply push the frequency the same way, since heating and a higher supply both lower it. A scratch copy of the drift deck with all four ends and all twelve pairs, at ff_cold (the least margin) with the bench's ngspice settings, gave the same 121.3 mV for that pair and at least 216.8 mV for every other pair.
 
+## With the n-diffusion bias
+
+The figures above were taken with the first bias generator. With `samdip_bias` on its n-diffusion resistor (17.0 to 23.2 uA over every crossing, the note on the bias design), the vco benches that `make model-params` ran for the parameter files at be71d81 give:
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| drift_margin_mv (row at least 50) | 283.2 | 300.2 | 291.1 |
+| Band kept at the cold, low-supply end and at the hot, high-supply end | 7, 6 | 6, 5 | 8, 7 |
+| `vslow` for 3.2 GHz at the hot end and at the cold end (V) | 1.017, 0.693 | 1.000, 0.632 | 1.009, 0.742 |
+| slow_span_cold_pct, slow_span_hot_pct | 7.78, 7.44 | 7.80, 7.22 | 7.77, 7.66 |
+| slow_gain_mhz_per_v | 276.1 | 241.4 | 288.0 |
+| kvco_local_mhz_per_v | 168.1 | 128.7 | 171.4 |
+
+The held current takes the least margin from 121 to 283 mV, since `vslow` now travels 0.27 to 0.37 V between the ends instead of up to 0.55 V.
+
 ## Loop
 
 The main loop holds its phase while `vslow` moves only by ramping vctrl the other way, so the pump must deliver a mean current. In steady state the phase error in time is
@@ -108,7 +123,7 @@ The effective time constant of the slow loop is the integrator's times Kvco over
 
 ## Not done
 
-- The loop model's side (`slow_gain_hz_per_v`, `slow_time_s`, `slow_mid_v`, `slow_min_v`, `slow_max_v`) is added separately. The bench prints `slow_gain_mhz_per_v`, `slow_time_us`, `slow_mid_v`, `slow_min_v` and `slow_max_v` for it.
+- The loop model reads `slow_gain_hz_per_v`, `slow_time_s`, `slow_mid_v`, `slow_min_v` and `slow_max_v`, which `make model-params` takes from this bench's figures (`tools/slow_keys.sh`). The model bench characterises no slow path of its own, so its rows run without it; with a time constant of milliseconds its lock cases would not move.
 - The loop bench with the slow path in the top was run at tt only (`signoff sim signoff/samdip.toml loop --corner tt --samples 0` at fb58642, 2481 CPU-s): lock_typical and lock_corners met, power 23.59 mW, model_agreement 2.84%. Its runs last microseconds, so `vslow` stays at its mid level there, and no transient of the whole loop shows `vslow` taking a drift.
 - No mismatch run was made on `samdip_slow`. A random offset of the pair moves vctrl's resting point by the same amount.
 - The bandwidth and peaking at the drifted lock points, and a logic-bench ramp case, are still to come.
