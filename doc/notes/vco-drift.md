@@ -123,7 +123,7 @@ The effective time constant of the slow loop is the integrator's times Kvco over
 
 ## Not done
 
-- The loop model reads `slow_gain_hz_per_v`, `slow_time_s`, `slow_mid_v`, `slow_min_v` and `slow_max_v`, which `make model-params` takes from this bench's figures (`tools/slow_keys.sh`). The model bench characterises no slow path of its own, so its rows run without it; with a time constant of milliseconds its lock cases would not move.
+- The loop model reads `slow_gain_hz_per_v`, `slow_time_s`, `slow_mid_v`, `slow_min_v` and `slow_max_v`, which `make model-params` takes from this bench's figures (`tools/slow_keys.sh`). The model bench characterises no slow path of its own, so its rows run without it. On the parameter files, `samdip-model lock` gives the same lock times with and without the slow keys (3.555 and 4.725 µs at tt and ss_hot, at be71d81).
 - The loop bench with the slow path in the top was run at tt only (`signoff sim signoff/samdip.toml loop --corner tt --samples 0` at fb58642, 2481 CPU-s): lock_typical and lock_corners met, power 23.59 mW, model_agreement 2.84%. Its runs last microseconds, so `vslow` stays at its mid level there, and no transient of the whole loop shows `vslow` taking a drift.
 - No mismatch run was made on `samdip_slow`. A random offset of the pair moves vctrl's resting point by the same amount.
 - The bandwidth and peaking at the drifted lock points, and a logic-bench ramp case, are still to come.
