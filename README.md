@@ -19,38 +19,39 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit fd9651a on an 8-core AMD EPYC host (41.5 minutes, 256 CPU-minutes, empty HOME), and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit c2d9640 on an 8-core AMD EPYC host (52.4 minutes, 315 CPU-minutes, empty HOME), and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.889 | 2.794 | 2.995 | vco bench |
-| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.466 | 3.359 | 3.550 | vco bench |
-| Least band overlap (band_overlap) | ≥ 30% of a step | 201 | 82 | 259 | vco bench |
-| Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.112 | 0.087 | 0.120 | vco bench |
-| Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 24.5 | 31.5 | 14.6 | pump bench |
-| Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 46.6 | | | pump bench, mismatch run |
-| Reference spur (spur) | ≤ −40 dBc | −84.1 | −91.8 | −82.6 | pump bench |
-| Detector-pump gain g | | 1.198 | 1.258 | 1.187 | pump bench |
-| Band and trim the calibration picks | | 5, 6 | 3, 10 | 8, 6 | pump and loop benches, as BAND and KCAL pick them |
-| Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 3.50 | | | divq bench, mismatch run, extracted divider |
-| Quadrature error, nominal (quad_spacing_corners) | ≤ 5 ps | 0.30 | 0.28 | 0.28 | divq bench of the drawn divider's configuration, extracted divider |
-| Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.65 | 3.84 | 5.15 | div16 bench, loaded by the detector |
-| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.26 | 2.52 | 2.16 | model bench |
-| Peaking (peaking) | ≤ 1.5 dB | 0.95 | 0.73 | 1.22 | model bench |
-| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.37 | 4.63 | 4.29 | model bench |
-| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.54 | 4.77 | 2.68 | model bench, through the Verilated logic |
-| Lock time, worst over reference duty 40 to 60% in 0.5% steps (lock_time_duty) | ≤ 5 µs | 3.58 at 40% | 4.81 at 58.5% | 2.80 at 40% | model bench, through the Verilated logic (`doc/duty_table.md`) |
-| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | −1.4 | −0.8 | −4.7 | model bench |
-| Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.55 | 0.57 | | model bench, estimate |
-| Phase noise of the locked output at 1 MHz | | −106.8 | −106.6 | | model bench, estimate, dBc/Hz |
+| Lowest band frequency (osc_low) | ≤ 3.12 GHz | 2.906 | 2.883 | 2.941 | vco bench |
+| Highest band frequency (osc_high) | ≥ 3.28 GHz | 3.513 | 3.509 | 3.485 | vco bench |
+| Least band overlap (band_overlap) | ≥ 30% of a step | 206 | 85 | 271 | vco bench |
+| Supply less the largest band-switch oxide voltage (band_switch_oxide) | ≥ 0 V | 0.104 | 0.104 | 0.118 | vco bench |
+| Hold margin of the slow path between −40 °C at 1.71 V and 105 °C at 1.89 V (drift_hold) | ≥ 50 mV | 283 | 300 | 291 | vco bench, drift runs |
+| Static phase error, worst of vctrl 0.5, 0.85, 1.2 V at the calibrated trim (static_phase) | ≤ 50 ps | 22.0 | 26.6 | 12.1 | pump bench |
+| Static phase error, worst of 20 samples (static_phase_mismatch) | ≤ 50 ps | 37.5 | | | pump bench, mismatch run (ss_hot and ff_cold in `doc/mismatch_corners.md`) |
+| Reference spur (spur) | ≤ −40 dBc | −86.4 | −93.6 | −84.9 | pump bench |
+| Detector-pump gain g | | 1.198 | 1.250 | 1.189 | pump bench |
+| Band and trim the calibration picks | | 6, 5 | 6, 8 | 6, 5 | pump and loop benches, as BAND and KCAL pick them |
+| Quadrature error, worst of 20 samples (quad_spacing) | ≤ 5 ps | 3.93 | | | divq bench, mismatch run, extracted divider |
+| Quadrature error, nominal (quad_spacing_corners) | ≤ 5 ps | 0.34 | 0.42 | 0.28 | divq bench of the drawn divider's configuration, extracted divider |
+| Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.59 | 3.85 | 5.14 | div16 bench, loaded by the detector |
+| Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.21 | 2.49 | 2.13 | model bench |
+| Peaking (peaking) | ≤ 1.5 dB | 0.97 | 0.75 | 1.24 | model bench |
+| Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.29 | 4.56 | 4.23 | model bench |
+| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.55 | 4.66 | 2.65 | model bench, through the Verilated logic |
+| Lock time, worst over reference duty 40 to 60% in 0.5% steps (lock_time_duty) | ≤ 5 µs | 3.58 at 40% | 4.73 at 60% | 2.77 at 40% | model bench, through the Verilated logic (`doc/duty_table.md`) |
+| Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | −1.7 | −0.6 | −5.2 | model bench |
+| Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.56 | 0.64 | | model bench, estimate |
+| Phase noise of the locked output at 1 MHz | | −106.5 | −105.5 | | model bench, estimate, dBc/Hz |
 | Closed loop locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 | loop bench, settling run and ten-cycle run |
-| Locked phase error, mean | ≤ 100 ps | −34.4 | 27.9 | −7.6 | loop bench, settling run, 1.8 to 2.0 µs |
-| Locked phase error, wander about the mean | ≤ 10 ps | 4.8 | 2.3 | 1.6 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, mean | ≤ 100 ps | −13.1 | −36.4 | 1.8 | loop bench, settling run, 1.8 to 2.0 µs |
+| Locked phase error, wander about the mean | ≤ 10 ps | 2.2 | 4.4 | 0.02 | loop bench, settling run, 1.8 to 2.0 µs |
 | Oscillator cycles per feedback cycle | 32 | 32 | 32 | 32 | loop bench, ten-cycle run |
-| Error pulled by the loop in ten cycles, from 200 ps | | 124 | 113 | 119 | loop bench, ten-cycle run, drift 1.8 / −0.9 / 0.7 ps a cycle |
-| Model against transistors (model_agreement) | ≤ 20% | 1.62 | 4.51 | 1.29 | loop bench, worse of phase and frequency step |
-| Power (power) | ≤ 36 mW | 23.6 | | | loop bench, ten-cycle run |
-| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 59 | | | logic bench |
+| Error pulled by the loop in ten cycles, from 200 ps | | 106 | 111 | 113 | loop bench, ten-cycle run, drift −1.5 / 0.9 / −0.8 ps a cycle |
+| Model against transistors (model_agreement) | ≤ 20% | 2.01 | 2.60 | 2.09 | loop bench, worse of phase and frequency step |
+| Power (power) | ≤ 36 mW | 23.2 | | | loop bench, ten-cycle run |
+| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 62 | | | logic bench |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 
 Every row built so far is met, and the rows not built yet are on the pending list. The lock time has little margin at ss_hot, since the phase now settles on the rising edge at any reference duty and the single-edge loop's R1·C1 sets the lock time (`doc/model.md`, Scenarios). BAND keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met.

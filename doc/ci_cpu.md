@@ -79,6 +79,26 @@ Both runs are clean clones of main running `.ci/run` with an empty HOME under `/
 
 What this round added is small: the model bench's duty sweep (41 lock runs, about 9 s a corner, and again under the fault on C1), 16 new logic-bench cases (the bench's CPU is unchanged within the host's spread), and in `make test` the watchdog's Icarus bench (about 10 s) and the record-end and job-status tests. The benches' CPU is lower than at c1f7fb1 in nearly every row with no cut to explain it (the oscillator bench 265 to 275 s against 408 to 458 s), so most of the difference between the runs is the host, and the figures compare only within one run.
 
+## Run at c2d9640
+
+A clean clone of c2d9640 ran `.ci/run` with an empty HOME under `/usr/bin/time -v` on the 8-core AMD EPYC host. For its first 20 minutes a pump and a divider mismatch run at tt took four of the cores beside it. It took 52.4 minutes and 18,737 s of user and 183 s of system CPU (315 CPU-minutes), exit 0: SIGNOFF OPEN for `samdip` (23 of 26 spec items, only the three flow rows failing and on the pending list, the faults 3 of 3) and SIGNOFF PASS for `samdip_divq`. The spec check took 2137 s and the faults 829 s.
+
+| Bench or fault | CPU at c2d9640 (s) |
+|---|---|
+| vco, tt / ss_hot / ff_cold | 438 / 447 / 467 |
+| pump, tt / ss_hot / ff_cold | 320 / 311 / 325 |
+| pump, 20 mismatch samples at tt | 2503 |
+| divq, 20 mismatch samples at tt | 1327 |
+| div16, tt / ss_hot / ff_cold | 23 / 22 / 20 |
+| loop, tt / ss_hot / ff_cold | 2163 / 2089 / 2389 |
+| model, tt / ss_hot / ff_cold | 950 / 925 / 395 |
+| logic | 57 |
+| fault vco_band_weight, vco at three corners | 363 / 357 / 364 |
+| fault lf_half_c1, model at three corners | 994 / 923 / 300 |
+| fault ctrl_trim_rounding, logic | 54 |
+
+Against fd9651a the run took about 59 CPU-minutes more. The oscillator bench now runs the drift and slow-integrator decks (about 110 s of ngspice a corner), and it runs six times in CI with its fault, so that part is about 11 CPU-minutes. The loop bench holds 27 more MOSFETs in the filter's window comparators and the slow integrator. The rest moves with the host's load: the model bench at tt took 950 s here against 724 s at fd9651a with the same decks apart from the comparators, and the four cores taken by the runs beside it raise the CPU per time point (see above). No cut was made in this round, so `ci_two_cores` stays open and its estimate grows to about 163 minutes at this run's CPU.
+
 ## Two cores
 
 A clean clone of c1f7fb1 ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME). For its first 30 minutes a loop bench at ff_cold ran on the other six cores, and from then on a second clean clone. In 59 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and the divider's 20 samples, 6830 s of CPU (oscillator 1318 s, pump 1184 s, pump samples 2808 s, divider samples 1518 s), with both cores busy. It was stopped at 66 minutes in its loop bench, because the rest would have run for about two hours more. The two-core run at f61ec9a had finished the same benches but three divider samples (115 CPU-minutes) in 64 minutes.
