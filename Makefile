@@ -186,9 +186,12 @@ mismatch-corners: all
 		&& mv $(MISMATCH_RUN)/mismatch_corners.md doc/mismatch_corners.md && echo "doc/mismatch_corners.md" || status=1; \
 	exit $$status
 
-# Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off
+# Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off,
+# CROSSINGS_JOBS crossings at a time on two cores each
+CROSSINGS_JOBS ?= 1
+
 crossings: all
-	bash tools/crossings.sh $(BUILD)/crossings
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) bash tools/crossings.sh $(BUILD)/crossings
 
 # The virtual environment stays, so the layout needs no second install
 clean:
