@@ -115,6 +115,40 @@ model-params-%: all
 	  grep -v '^#' $(PARAMS_RUN)/$*/spec/model/$*/params.txt; cat $(PARAMS_RUN)/$*-bands.txt $(PARAMS_RUN)/$*-slow.txt; } > tests/cases/model/$*.params
 	@echo "tests/cases/model/$*.params"
 
+# PARAMETERS AT THE TEMPERATURE AND SUPPLY ENDS
+# The pair that drift_hold uses, cold (-40 C, 1.71 V) and hot (105 C, 1.89 V), at the
+# process of each sign-off corner, written as model-params writes a corner's file. The
+# files are named by process and end under tests/cases/model/drift, since ss_hot and
+# ff_cold already name the corners' own files. The jitter sources are left out (the
+# files don't use them), so those runs' jitter rows are unmeasured. make -j3 drift-params
+# runs three of the twelve benches side by side; the summary lists each end's lock and
+# bandwidth figures from its model bench.
+DRIFT_RUN := $(BUILD)/drift
+DRIFT_ENDS := tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot
+drift_process = $(firstword $(subst _, ,$(1)))
+drift_corner = $(patsubst ss,ss_hot,$(patsubst ff,ff_cold,$(call drift_process,$(1))))
+drift_at = $(if $(filter %_cold,$(1)),--at temp=-40 --at vdd=1.71,--at temp=105 --at vdd=1.89)
+
+.PHONY: drift-params $(DRIFT_ENDS:%=drift-params-%) $(DRIFT_ENDS:%=drift-run-model-%) $(DRIFT_ENDS:%=drift-run-vco-%)
+
+drift-params: $(DRIFT_ENDS:%=drift-params-%)
+	bash tools/drift_summary.sh $(DRIFT_RUN) $(DRIFT_ENDS) > $(DRIFT_RUN)/summary.md
+	@cat $(DRIFT_RUN)/summary.md
+
+# drift_sim BENCH END
+drift_sim = rm -rf $(DRIFT_RUN)/$(2)-$(1) && mkdir -p $(DRIFT_RUN) && \
+	MODEL_JITTER=skip signoff sim signoff/samdip.toml $(1) --corner $(call drift_corner,$(2)) $(call drift_at,$(2)) \
+		--out $(DRIFT_RUN)/$(2)-$(1) > $(DRIFT_RUN)/$(2)-$(1).log 2>&1 || true
+
+$(DRIFT_ENDS:%=drift-run-model-%): drift-run-model-%: all
+	$(call drift_sim,model,$*)
+
+$(DRIFT_ENDS:%=drift-run-vco-%): drift-run-vco-%: all
+	$(call drift_sim,vco,$*)
+
+$(DRIFT_ENDS:%=drift-params-%): drift-params-%: drift-run-model-% drift-run-vco-%
+	bash tools/drift_end.sh $(DRIFT_RUN) $* $(call drift_corner,$*) "$(call drift_at,$*)" tests/cases/model/drift/$*.params
+
 # LOCK TIME OVER REFERENCE DUTY
 # The datasheet's duty table. By default the model's duty sweep runs on the committed
 # parameter file of each corner, one corner after another. With DUTY_FROM set to the

@@ -17,10 +17,20 @@ fail() {
 
 # CHARACTERISATION AND JITTER SOURCES
 # The jitter rows hold at tt and ss_hot, so their sources, the longest part, run there
-# only, on the pump bench's band.
+# only, on the pump bench's band. MODEL_JITTER=skip leaves them out for runs that want
+# the parameters alone (make drift-params); such a run prints no jitter figures, so its
+# jitter rows are unmeasured.
 sources=""
 case $SIGNOFF_CORNER in
     tt|ss_hot) sources=jitter ;;
+esac
+case ${MODEL_JITTER:-} in
+    "") ;;
+    skip)
+        sources=""
+        echo "model: jitter step skipped, MODEL_JITTER=skip" >&2
+        ;;
+    *) fail "MODEL_JITTER is '$MODEL_JITTER', not skip or unset" ;;
 esac
 bash "$root/benches/model/characterise.sh" $sources || fail "the characterisation at $SIGNOFF_CORNER failed"
 [ -s "$params" ] || fail "the characterisation wrote no $params"
