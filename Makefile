@@ -30,6 +30,7 @@ test-benches:
 	bash benches/test_mismatch_sample.sh
 	bash benches/test_bracket.sh
 	bash benches/model/test_window.sh
+	bash benches/model/test_drift_worst.sh
 	bash tools/test_band_table.sh
 	bash tools/test_slow_keys.sh
 	bash tools/test_duty_table.sh

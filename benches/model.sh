@@ -50,6 +50,43 @@ echo "model: loop model at $SIGNOFF_CORNER" >&2
 "$model" lock-duty --params "$params" "${tuning[@]}" --out "$run/lock_duty.csv" \
     || fail "samdip-model lock-duty failed on $params"
 
+# DRIFT
+# Band and trim from a calibration at one end, the loop settled at the other: this corner
+# against the committed cold and hot files of its process (make drift-params), and those
+# two against each other. A blend needs the same kind of band table at both ends, and the
+# pump bench's finer table exists at this corner alone, so this corner's parameters take
+# the three-point band table and the slow-path keys of its committed file from make
+# model-params, which must be at this run's temperature and supply.
+process=${SIGNOFF_CORNER%%_*}
+cases=$root/tests/cases/model
+corner_file=$cases/$SIGNOFF_CORNER.params
+cold=$cases/drift/${process}_cold.params
+hot=$cases/drift/${process}_hot.params
+for file in "$corner_file" "$cold" "$hot"; do
+    [ -s "$file" ] || fail "no $file for the drift step"
+done
+awk -v temp="$SIGNOFF_TEMP" -v vdd="$SIGNOFF_VDD" '
+    $1 == "temp_c" { t = ($3 + 0 == temp + 0) } $1 == "vdd_v" { v = ($3 + 0 == vdd + 0) }
+    END { exit !(t && v) }' "$corner_file" \
+    || fail "$corner_file is not at this run's $SIGNOFF_TEMP C and $SIGNOFF_VDD V, so its band table does not fit"
+mkdir -p "$run/drift"
+{
+    cat "$params"
+    grep -E '^(vco_v[0-2]_v|band[0-9]+_f[0-2]_hz|slow_(gain_hz_per_v|time_s|mid_v|min_v|max_v)) = ' "$corner_file"
+} > "$run/drift/corner.params"
+[ "$(grep -cE '^(vco_v|band[0-9]+_f|slow_)' "$run/drift/corner.params")" -eq 56 ] \
+    || fail "$corner_file lacks its band table or slow-path keys"
+echo "model: drift at $SIGNOFF_CORNER against ${cold#"$root"/} and ${hot#"$root"/}" >&2
+"$model" drift --params "$run/drift/corner.params" --params-end "$cold" > "$run/drift/corner_cold.txt" \
+    || fail "samdip-model drift failed on this corner and $cold"
+"$model" drift --params "$run/drift/corner.params" --params-end "$hot" > "$run/drift/corner_hot.txt" \
+    || fail "samdip-model drift failed on this corner and $hot"
+"$model" drift --params "$cold" --params-end "$hot" > "$run/drift/cold_hot.txt" \
+    || fail "samdip-model drift failed on $cold and $hot"
+awk -v pairs=3 -f "$root/benches/model/drift_worst.awk" \
+    "$run/drift/corner_cold.txt" "$run/drift/corner_hot.txt" "$run/drift/cold_hot.txt" \
+    || fail "no drift figures, see $run/drift"
+
 # JITTER
 if [ -n "$sources" ]; then
     echo "model: jitter at $SIGNOFF_CORNER" >&2
