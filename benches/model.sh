@@ -62,30 +62,37 @@ cases=$root/tests/cases/model
 corner_file=$cases/$SIGNOFF_CORNER.params
 cold=$cases/drift/${process}_cold.params
 hot=$cases/drift/${process}_hot.params
-for file in "$corner_file" "$cold" "$hot"; do
-    [ -s "$file" ] || fail "no $file for the drift step"
-done
+[ -s "$corner_file" ] || fail "no $corner_file for the drift step"
+# A run moved off the corner's temperature or supply (--at) has no band table of its own,
+# so it prints no drift figures and its drift rows stay unmeasured.
+drift=1
 awk -v temp="$SIGNOFF_TEMP" -v vdd="$SIGNOFF_VDD" '
     $1 == "temp_c" { t = ($3 + 0 == temp + 0) } $1 == "vdd_v" { v = ($3 + 0 == vdd + 0) }
-    END { exit !(t && v) }' "$corner_file" \
-    || fail "$corner_file is not at this run's $SIGNOFF_TEMP C and $SIGNOFF_VDD V, so its band table does not fit"
-mkdir -p "$run/drift"
-{
-    cat "$params"
-    grep -E '^(vco_v[0-2]_v|band[0-9]+_f[0-2]_hz|slow_(gain_hz_per_v|time_s|mid_v|min_v|max_v)) = ' "$corner_file"
-} > "$run/drift/corner.params"
-[ "$(grep -cE '^(vco_v|band[0-9]+_f|slow_)' "$run/drift/corner.params")" -eq 56 ] \
-    || fail "$corner_file lacks its band table or slow-path keys"
-echo "model: drift at $SIGNOFF_CORNER against ${cold#"$root"/} and ${hot#"$root"/}" >&2
-"$model" drift --params "$run/drift/corner.params" --params-end "$cold" > "$run/drift/corner_cold.txt" \
-    || fail "samdip-model drift failed on this corner and $cold"
-"$model" drift --params "$run/drift/corner.params" --params-end "$hot" > "$run/drift/corner_hot.txt" \
-    || fail "samdip-model drift failed on this corner and $hot"
-"$model" drift --params "$cold" --params-end "$hot" > "$run/drift/cold_hot.txt" \
-    || fail "samdip-model drift failed on $cold and $hot"
-awk -v pairs=3 -f "$root/benches/model/drift_worst.awk" \
-    "$run/drift/corner_cold.txt" "$run/drift/corner_hot.txt" "$run/drift/cold_hot.txt" \
-    || fail "no drift figures, see $run/drift"
+    END { exit !(t && v) }' "$corner_file" || drift=""
+if [ -z "$drift" ]; then
+    echo "model: no drift figures, since $corner_file is not at this run's $SIGNOFF_TEMP C and $SIGNOFF_VDD V" >&2
+else
+    for file in "$cold" "$hot"; do
+        [ -s "$file" ] || fail "no $file for the drift step"
+    done
+    mkdir -p "$run/drift"
+    {
+        cat "$params"
+        grep -E '^(vco_v[0-2]_v|band[0-9]+_f[0-2]_hz|slow_(gain_hz_per_v|time_s|mid_v|min_v|max_v)) = ' "$corner_file"
+    } > "$run/drift/corner.params"
+    [ "$(grep -cE '^(vco_v|band[0-9]+_f|slow_)' "$run/drift/corner.params")" -eq 56 ] \
+        || fail "$corner_file lacks its band table or slow-path keys"
+    echo "model: drift at $SIGNOFF_CORNER against ${cold#"$root"/} and ${hot#"$root"/}" >&2
+    "$model" drift --params "$run/drift/corner.params" --params-end "$cold" > "$run/drift/corner_cold.txt" \
+        || fail "samdip-model drift failed on this corner and $cold"
+    "$model" drift --params "$run/drift/corner.params" --params-end "$hot" > "$run/drift/corner_hot.txt" \
+        || fail "samdip-model drift failed on this corner and $hot"
+    "$model" drift --params "$cold" --params-end "$hot" > "$run/drift/cold_hot.txt" \
+        || fail "samdip-model drift failed on $cold and $hot"
+    awk -v pairs=3 -f "$root/benches/model/drift_worst.awk" \
+        "$run/drift/corner_cold.txt" "$run/drift/corner_hot.txt" "$run/drift/cold_hot.txt" \
+        || fail "no drift figures, see $run/drift"
+fi
 
 # JITTER
 if [ -n "$sources" ]; then
