@@ -30,9 +30,21 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != ""
 # The loop model runs at each corner's parameters, the nominal corner first. The bench
 # exits 1 when a check fails; only a missing count means it did not run.
 params=${LOGIC_PARAMS:-tests/cases/model/tt.params tests/cases/model/ss_hot.params tests/cases/model/ff_cold.params tests/cases/model/slow.params tests/cases/model/fast.params}
-# Temperature ramps on made-up end files until the circuits give each corner's ends: a pair
-# the slow path holds, and one beyond its reach whose lol the bench expects
-drift=${LOGIC_DRIFT:---drift tests/cases/model/drift_cold.params tests/cases/model/drift_hot_held.params --drift-beyond tests/cases/model/drift_cold.params tests/cases/model/drift_hot_beyond.params}
+# Temperature and supply ramps between the measured ends of each process (make drift-params),
+# from either end, and on made-up pairs: one the slow path holds, and one beyond its reach
+# whose window pin and lol the bench expects
+if [ -z "${LOGIC_DRIFT+set}" ]; then
+    ends=tests/cases/model/drift
+    drift=""
+    for process in tt ss ff; do
+        drift="$drift --drift $ends/${process}_cold.params $ends/${process}_hot.params"
+        drift="$drift --drift $ends/${process}_hot.params $ends/${process}_cold.params"
+    done
+    drift="$drift --drift tests/cases/model/drift_cold.params tests/cases/model/drift_hot_held.params"
+    drift="$drift --drift-beyond tests/cases/model/drift_cold.params tests/cases/model/drift_hot_beyond.params"
+else
+    drift=$LOGIC_DRIFT
+fi
 # shellcheck disable=SC2086
 "$build/bin/logic-bench" $params $drift > "$out/bench.log" 2>&1
 status=$?

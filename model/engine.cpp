@@ -153,6 +153,7 @@ struct Engine::State {
     bool cross_reset;
     bool stop_on_overload;
     bool retime_dual;
+    bool record = true;
     bool pump_open = false;
     bool feedback_stopped = false;
     double fault_shift = 0;                 // every band, from shift_frequency
@@ -516,7 +517,7 @@ struct Engine::State {
             if (!enable_fall)
                 up_fall = dn_fall = false;
         }
-        if (edge.rising) {
+        if (edge.rising && record) {
             result.ref_rise.push_back(t);
             vctrl_at_ref.push_back(v);
             unwrapped_at_ref.push_back(edge.phase - osc_total / p.ratio);
@@ -549,7 +550,7 @@ struct Engine::State {
         if (feedback_stopped || rising == fb_pin_high)
             return;
         fb_pin_high = rising;
-        if (rising)
+        if (rising && record)
             result.fb_rise.push_back(t);
         if (fb_delay > 0)
             schedule(t + fb_delay, EventKind::detector_fb, rising);
@@ -701,6 +702,7 @@ Engine::Engine(const Parameters& p, Controller& controller, const Reference& ref
     s.cross_reset = start.cross_reset;
     s.stop_on_overload = start.stop_on_overload;
     s.retime_dual = start.retime_dual;
+    s.record = start.record;
     s.v = start.vctrl;
     s.u = start.vctrl - start.vzero;
 

@@ -144,7 +144,8 @@ StartupResult run_startup(const Parameters& p);
 // TEMPERATURE AND SUPPLY RAMP
 // A cold start through the logic at one end of a file pair, a settling time in TRACK, then
 // the drift state from 0 to 1 and back in straight ramps with band and trim held. The
-// drift state moves once a reference period.
+// drift state moves every 16 reference periods. With window thresholds in both files the
+// comparators follow the drift state too, so the logic's window pin can be watched.
 
 struct DriftRampPlan {
     double settle = 40e-6;                      // in TRACK before the ramp, s
@@ -156,6 +157,7 @@ struct DriftSample {
     double drift;
     double vctrl;
     double vslow;                               // NaN without the slow path
+    double slow_margin;                         // vslow to its nearer end, V; NaN without the slow path
 };
 
 struct DriftRamp {
@@ -168,6 +170,9 @@ struct DriftRamp {
     double vslow_low, vslow_high;
     double vctrl_before;                        // at the start of the ramp
     double vslow_before;
+    double slow_margin_low;                     // least slow_margin over the ramps, V
+    double window_time;                         // first cycle with the window pin, NaN when it never rose
+    double window_slow_margin;                  // slow_margin in that cycle, V
 };
 
 // Called once a reference period over the ramps, with the logic as it stands

@@ -293,11 +293,14 @@ DriftRamp run_drift_ramp(const Parameters& start_end, const Parameters& other_en
     // Cold start at the first end
     const double period = 1 / start_end.fref;
     LogicController logic;
+    if (start_end.window_known())
+        logic.use_window(start_end);
     logic.start({{reg_ctrl, ctrl_enable}});
     EngineStart start;
     start.vctrl = start_end.preset[1];
     start.vzero = 0.0;
     start.stop_on_overload = false;
+    start.record = false;
     Engine engine(start_end, logic, Reference(first_rise, period), start);
 
     double locked = std::numeric_limits<double>::quiet_NaN();
@@ -316,6 +319,8 @@ DriftRamp run_drift_ramp(const Parameters& start_end, const Parameters& other_en
     ramp.trim = logic.outputs().trim;
     ramp.locked = locked;
     ramp.lol_time = std::numeric_limits<double>::quiet_NaN();
+    ramp.window_time = std::numeric_limits<double>::quiet_NaN();
+    ramp.window_slow_margin = std::numeric_limits<double>::quiet_NaN();
 
     // Settling in TRACK, on a whole number of periods from the first reference edge
     const long from_cycle = static_cast<long>(std::ceil((engine.time() + plan.settle - first_rise) / period));
@@ -325,22 +330,43 @@ DriftRamp run_drift_ramp(const Parameters& start_end, const Parameters& other_en
         throw ModelError("drift ramp: lol rose before the ramp");
     ramp.vctrl_before = ramp.vctrl_low = ramp.vctrl_high = engine.vctrl();
     ramp.vslow_before = ramp.vslow_low = ramp.vslow_high = engine.vslow();
+    auto slow_margin = [&engine](const Parameters& p) {
+        if (!p.slow.present)
+            return std::numeric_limits<double>::quiet_NaN();
+        return std::min(engine.vslow() - p.slow.min, p.slow.max - engine.vslow());
+    };
+    ramp.slow_margin_low = slow_margin(start_end);
 
-    // Ramps out and back, the state set at the start of each period
+    // Ramps out and back. The state is set at the start of every 16th period and at each
+    // end, since a retune rebuilds every band's curve and a ramp of 5 slow-path time
+    // constants is millions of periods; a step of the state is then under 1e-5 of the way.
+    constexpr long retune_every = 16;
     const long steps = static_cast<long>(std::llround(plan.ramp / period));
+    Parameters now = start_end;
+    double state = 0;
     for (long k = 1; k <= 2 * steps; ++k) {
-        const double x = static_cast<double>(k <= steps ? k : 2 * steps - k) / steps;
-        engine.retune(drifted(start_end, other_end, x));
+        if (k % retune_every == 0 || k == steps || k == 2 * steps) {
+            state = static_cast<double>(k <= steps ? k : 2 * steps - k) / steps;
+            now = drifted(start_end, other_end, state);
+            engine.retune(now);
+            if (now.window_known())
+                logic.use_window(now);
+        }
         const double time = ramp.ramp_from + k * period;
         engine.advance(time);
 
-        const DriftSample sample{time, x, engine.vctrl(), engine.vslow()};
+        const DriftSample sample{time, state, engine.vctrl(), engine.vslow(), slow_margin(now)};
         ramp.vctrl_low = std::min(ramp.vctrl_low, sample.vctrl);
         ramp.vctrl_high = std::max(ramp.vctrl_high, sample.vctrl);
         ramp.vslow_low = std::min(ramp.vslow_low, sample.vslow);
         ramp.vslow_high = std::max(ramp.vslow_high, sample.vslow);
+        ramp.slow_margin_low = std::min(ramp.slow_margin_low, sample.slow_margin);
         if (logic.lol() && std::isnan(ramp.lol_time))
             ramp.lol_time = time;
+        if (now.window_known() && logic.window() && std::isnan(ramp.window_time)) {
+            ramp.window_time = time;
+            ramp.window_slow_margin = sample.slow_margin;
+        }
         if (watch)
             watch(logic, sample);
     }

@@ -262,6 +262,7 @@ struct EngineStart {
     bool cross_reset = true;
     bool retime_dual = true;            // else both detectors follow pump_en and dual on the falling edge
     bool stop_on_overload = true;       // else the oscillator stops while its frequency would be negative
+    bool record = true;                 // else the result holds no edges or phase, for runs of millions of cycles
 };
 
 struct PhaseRecord {

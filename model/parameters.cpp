@@ -422,6 +422,7 @@ void check_drift_pair(const Parameters& a, const Parameters& b, const std::strin
     require(a.slow.present == b.slow.present, source, "one end gives the slow path and the other does not");
     require(a.measured_band == b.measured_band, source, "the ends' measured tuning tables are of different bands");
     require(a.tuning_range == b.tuning_range, source, "one end gives the tuning range and the other does not");
+    require(a.window_known() == b.window_known(), source, "one end gives the window thresholds and the other does not");
 }
 
 namespace {
@@ -462,6 +463,10 @@ Parameters drifted(const Parameters& a, const Parameters& b, double x)
         p.*key = between(a.*key, b.*key, x);
     if (std::isfinite(a.pump_gain_width))
         p.pump_gain_width = between(a.pump_gain_width, b.pump_gain_width, x);
+    if (a.window_known()) {
+        p.window_low_v = between(a.window_low_v, b.window_low_v, x);
+        p.window_high_v = between(a.window_high_v, b.window_high_v, x);
+    }
     for (int t = 0; t < trim_count; ++t)
         p.ip_trim[t] = between(a.ip_trim[t], b.ip_trim[t], x);
     for (int k = 0; k < 3; ++k)

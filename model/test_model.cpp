@@ -1052,6 +1052,12 @@ void test_drift_pair()
     check_near(half.r1, 0.5 * (cold.r1 + hot.r1), 1e-9, "R1 half way");
     check_near(half.ip_trim[9], 0.5 * (cold.ip_trim[9] + hot.ip_trim[9]), 1e-18, "pump current half way");
     check_near(half.temp_c, 32.5, 1e-12, "temperature half way");
+    Parameters wide = hot;
+    wide.window_low_v = 0.5;
+    wide.window_high_v = 1.3;
+    const Parameters quarter = drifted(cold, wide, 0.25);
+    check_near(quarter.window_low_v, 0.575, 1e-12, "window low threshold a quarter of the way");
+    check_near(quarter.window_high_v, 1.15, 1e-12, "window high threshold a quarter of the way");
 
     // Measured curves with different knots blend on the union of the knots
     Parameters a = cold, b = hot;
@@ -1069,6 +1075,9 @@ void test_drift_pair()
     other = hot;
     other.vco_v[1] = 0.9;
     check_fails([&] { check_drift_pair(cold, other, "pair"); }, "vco_v", "a pair of two tuning point sets");
+    other = hot;
+    other.window_low_v = other.window_high_v = std::numeric_limits<double>::quiet_NaN();
+    check_fails([&] { check_drift_pair(cold, other, "pair"); }, "window", "a pair with one set of window thresholds");
 }
 
 // Lock point with the slow path: vctrl at the reference and vslow taking the offset, or vslow
@@ -1184,7 +1193,14 @@ void test_drift_ramp()
     check_near(at_hot.vctrl - hot.preset[1], lead, 0.3 * lead, "vctrl leads the mid preset by Ts dV/T_ramp");
     check(ramp.vctrl_low > cold.preset[1] - 1.5 * lead && ramp.vctrl_high < cold.preset[1] + 1.5 * lead,
           "vctrl within that lead of the mid preset throughout");
+    check(std::isnan(ramp.window_time) && ramp.slow_margin_low > 0.3, "no window pin on the held pair, vslow in range");
     check_fails([&] { run_drift_ramp(parse_text(typical_text()), hot, plan); }, "slow path", "ramp on a mismatched pair");
+
+    // Low threshold above the lock point: the pin rises in TRACK before the ramp, with vslow near mid
+    const DriftRamp narrow = run_drift_ramp(parse_text(case_text("drift_cold_narrow.params")),
+                                            parse_text(case_text("drift_hot_narrow.params")), plan);
+    check(std::fabs(narrow.window_time - narrow.ramp_from - 10e-9) < 1e-12 && narrow.window_slow_margin > 0.3,
+          "window pin in the first period of the ramp on the narrow pair, with vslow in range");
 }
 
 // ENGINE IN STEPS

@@ -20,8 +20,13 @@ LOGIC_BENCH := $(BUILD)/bin/logic-bench
 # The bench closes its loops around the model, whose library model/model.mk builds
 LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
 LOGIC_PARAMS ?= $(addprefix tests/cases/model/,tt.params ss_hot.params ff_cold.params slow.params fast.params)
-# Temperature ramps on made-up end files: a pair the slow path holds, and one beyond its reach
-LOGIC_DRIFT ?= --drift $(addprefix tests/cases/model/,drift_cold.params drift_hot_held.params) \
+# Temperature and supply ramps between the measured ends of each process, from either end,
+# and on made-up pairs: one the slow path holds, and one beyond its reach
+DRIFT_ENDS_DIR := tests/cases/model/drift
+LOGIC_DRIFT ?= $(foreach process,tt ss ff,\
+		--drift $(DRIFT_ENDS_DIR)/$(process)_cold.params $(DRIFT_ENDS_DIR)/$(process)_hot.params \
+		--drift $(DRIFT_ENDS_DIR)/$(process)_hot.params $(DRIFT_ENDS_DIR)/$(process)_cold.params) \
+	--drift $(addprefix tests/cases/model/,drift_cold.params drift_hot_held.params) \
 	--drift-beyond $(addprefix tests/cases/model/,drift_cold.params drift_hot_beyond.params)
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 WATCH_TB := $(BUILD)/obj/logic/ref_watch_tb.vvp
@@ -29,7 +34,7 @@ WATCH_TB := $(BUILD)/obj/logic/ref_watch_tb.vvp
 # Icarus names every always_comb with a constant part select; the notes are harmless
 ICARUS_NOISE := sorry: constant selects in always_\* processes
 
-.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-watch logic-test logic-sweep test-logic
+.PHONY: ctrl-lib logic-lint logic-synth logic-reset logic-watch logic-test logic-sweep test-logic logic-drift-planted
 
 ctrl-lib: $(CTRL_LIB)
 
@@ -92,4 +97,15 @@ logic-test: $(LOGIC_BENCH)
 logic-sweep: $(LOGIC_BENCH)
 	$(LOGIC_BENCH) --dense $(LOGIC_PARAMS)
 
-test-logic: logic-lint logic-synth logic-reset logic-watch logic-test
+# A made-up pair whose window's low threshold lies above the lock point: the ramp must fail
+# on the window pin that rises while the slow path still has range
+DRIFT_PLANTED := --drift $(addprefix tests/cases/model/,drift_cold_narrow.params drift_hot_narrow.params)
+
+logic-drift-planted: $(LOGIC_BENCH)
+	@$(LOGIC_BENCH) --drift-only $(DRIFT_PLANTED) > $(BUILD)/logic-drift-planted.log 2>&1; status=$$?; \
+	grep -q '^  FAIL window pin only once vslow has reached an end of its range' $(BUILD)/logic-drift-planted.log \
+		&& grep -qx 'failures = 1' $(BUILD)/logic-drift-planted.log && [ $$status -eq 1 ] \
+		|| { cat $(BUILD)/logic-drift-planted.log; echo "logic-drift-planted: the planted window pin was not caught" >&2; exit 1; }
+	@echo "logic-drift-planted: the window pin with the slow path's range left fails the ramp"
+
+test-logic: logic-lint logic-synth logic-reset logic-watch logic-test logic-drift-planted

@@ -980,14 +980,19 @@ void lockcfg_lower(const Parameters& p)
 }
 
 // TEMPERATURE AND SUPPLY RAMP
-// A cold start at the first file of a pair, then the drift state from 0 to 1 and back over
-// 1 ms each way with band and trim held; lol must never rise. A pair beyond the slow path's
-// reach runs the same case and must raise lol, which shows that the case can fail.
+// A cold start at the first file of a pair, then the drift state from 0 to 1 and back with
+// band and trim held; lol must never rise. Each way takes five of the slow path's time
+// constants (the longer of the two ends), at least 1 ms, so vslow follows the drift.
+// The window pin may rise only once vslow has reached an end of its range. A pair beyond
+// the slow path's reach runs the same case and must raise the window pin and then lol,
+// which shows that the case can fail and that the pin gives its warning first.
 struct DriftPair {
     std::string from_name, to_name;
     Parameters from, to;
     bool beyond;
 };
+
+constexpr double slow_margin_left = 1e-3;       // vslow this far from both ends still has range, V
 
 std::string file_name(const std::string& path)
 {
@@ -998,9 +1003,15 @@ std::string file_name(const std::string& path)
 void drift_ramp(const DriftPair& pair)
 {
     ++cases;
-    std::printf("case drift_ramp_%s: lock at %s, drift to %s and back over 1 ms each way%s\n", pair.to_name.c_str(),
-                pair.from_name.c_str(), pair.to_name.c_str(), pair.beyond ? ", expected to raise lol" : "");
+    samdip::DriftRampPlan plan;
+    if (pair.from.slow.present)
+        plan.ramp = std::max(plan.ramp, 5 * std::max(pair.from.slow.time, pair.to.slow.time));
+    std::printf("case drift_ramp_%s: lock at %s, drift to %s and back over %.2f ms each way%s\n", pair.to_name.c_str(),
+                pair.from_name.c_str(), pair.to_name.c_str(), plan.ramp * 1e3,
+                pair.beyond ? ", expected to raise lol" : "");
     const std::string on = " from " + pair.from_name + " to " + pair.to_name;
+    const bool windowed = pair.from.window_known();
+    check(windowed && pair.from.slow.present, "the pair gives window thresholds and the slow path" + on);
 
     // Checks in every cycle of the ramps
     long outside_track = 0;
@@ -1011,19 +1022,29 @@ void drift_ramp(const DriftPair& pair)
 
     samdip::DriftRamp ramp{};
     try {
-        ramp = samdip::run_drift_ramp(pair.from, pair.to, samdip::DriftRampPlan(), watch);
+        ramp = samdip::run_drift_ramp(pair.from, pair.to, plan, watch);
     } catch (const std::exception& error) {
         check(false, std::string("drift ramp runs: ") + error.what());
         return;
     }
     const bool lol = !std::isnan(ramp.lol_time);
+    const bool flagged = !std::isnan(ramp.window_time);
     std::printf("  band %d, trim %d, TRACK at %.2f us, ramp from %.2f us; vctrl %.4f to %.4f V, vslow %.4f to %.4f V "
-                "(%.4f at the start); lol %s%s; %ld cycles outside TRACK\n",
+                "(%.4f at the start), least slow-path margin %.1f mV; lol %s%s; window %s%s; %ld cycles outside TRACK\n",
                 ramp.band, ramp.trim, ramp.locked * 1e6, ramp.ramp_from * 1e6, ramp.vctrl_low, ramp.vctrl_high,
-                ramp.vslow_low, ramp.vslow_high, ramp.vslow_before, lol ? "at " : "never",
-                lol ? format("%.2f us", ramp.lol_time * 1e6).c_str() : "", outside_track);
+                ramp.vslow_low, ramp.vslow_high, ramp.vslow_before, ramp.slow_margin_low * 1e3, lol ? "at " : "never",
+                lol ? format("%.2f us", ramp.lol_time * 1e6).c_str() : "", flagged ? "at " : "never",
+                flagged ? format("%.2f us with %.1f mV of margin", ramp.window_time * 1e6,
+                                 ramp.window_slow_margin * 1e3).c_str()
+                        : "",
+                outside_track);
+    if (!windowed)
+        return;
+    check(!flagged || ramp.window_slow_margin <= slow_margin_left,
+          "window pin only once vslow has reached an end of its range" + on);
     if (pair.beyond) {
         check(lol, "lol rises" + on + ", beyond the slow path's reach (expected failure of the ramp)");
+        check(flagged && (!lol || ramp.window_time < ramp.lol_time), "window pin before lol" + on);
         return;
     }
     check(!lol, "lol never rises" + on);
@@ -1144,10 +1165,12 @@ void window_flag(const Parameters& base)
 }  // namespace
 
 // The first parameter file is the nominal corner, which the cases that need one corner use.
-// --drift A B and --drift-beyond A B give the ramp's file pairs.
+// --drift A B and --drift-beyond A B give the ramp's file pairs; --drift-only runs their
+// ramps alone, without corner files.
 int main(int argc, char** argv)
 {
     bool dense = false;
+    bool drift_only = false;
     std::vector<Parameters> corners;
     std::vector<DriftPair> pairs;
     try {
@@ -1155,6 +1178,8 @@ int main(int argc, char** argv)
             const std::string argument = argv[k];
             if (argument == "--dense") {
                 dense = true;
+            } else if (argument == "--drift-only") {
+                drift_only = true;
             } else if (argument == "--drift" || argument == "--drift-beyond") {
                 if (k + 2 >= argc)
                     throw samdip::ModelError(argument + " needs two parameter files");
@@ -1171,9 +1196,18 @@ int main(int argc, char** argv)
         std::fprintf(stderr, "logic-bench: %s\n", error.what());
         return 2;
     }
-    if (corners.empty()) {
-        std::fprintf(stderr, "usage: logic-bench [--dense] PARAMS... [--drift A B] [--drift-beyond A B]\n");
+    if (drift_only ? pairs.empty() || !corners.empty() || dense : corners.empty()) {
+        std::fprintf(stderr, "usage: logic-bench [--dense] PARAMS... [--drift A B] [--drift-beyond A B]\n"
+                             "       logic-bench --drift-only [--drift A B] [--drift-beyond A B]\n");
         return 2;
+    }
+
+    if (drift_only) {
+        for (const DriftPair& pair : pairs)
+            drift_ramp(pair);
+        std::printf("failures = %d\n", failures);
+        std::printf("cases = %d\n", cases);
+        return failures == 0 ? 0 : 1;
     }
 
     // The dense sweep alone, 175 points a file
