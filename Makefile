@@ -33,6 +33,7 @@ test-benches:
 	bash benches/model/test_drift_worst.sh
 	bash tools/test_band_table.sh
 	bash tools/test_slow_keys.sh
+	bash tools/test_drift_end.sh
 	bash tools/test_duty_table.sh
 	bash tools/test_mismatch_corners.sh
 

@@ -44,8 +44,13 @@ awk -v temp="$expect_temp" -v vdd="$expect_vdd" '
 bands=$(bash tools/band_table.sh "$vco/bands.csv") || fail "no band table in $vco, see $run/$end-vco.log"
 slow=$(bash tools/slow_keys.sh "$vco/command.log") || fail "no slow-path figures in $vco, see $run/$end-vco.log"
 
-commit=$(git rev-parse --short HEAD) || fail "no commit"
-git diff --quiet HEAD -- . ':!tests/cases/model/drift' || commit="$commit with uncommitted changes"
+# DRIFT_COMMIT names the runs' commit where they were made before this one
+if [ -n "${DRIFT_COMMIT:-}" ]; then
+    commit=$DRIFT_COMMIT
+else
+    commit=$(git rev-parse --short HEAD) || fail "no commit"
+    git diff --quiet HEAD -- . ':!tests/cases/model/drift' || commit="$commit with uncommitted changes"
+fi
 
 mkdir -p "$(dirname "$out")"
 {

@@ -23,8 +23,13 @@ value() {
     echo "$found"
 }
 
-commit=$(git rev-parse --short HEAD) || fail "no commit"
-git diff --quiet HEAD -- . ':!tests/cases/model/drift' || commit="$commit with uncommitted changes"
+# DRIFT_COMMIT names the runs' commit where they were made before this one
+if [ -n "${DRIFT_COMMIT:-}" ]; then
+    commit=$DRIFT_COMMIT
+else
+    commit=$(git rev-parse --short HEAD) || fail "no commit"
+    git diff --quiet HEAD -- . ':!tests/cases/model/drift' || commit="$commit with uncommitted changes"
+fi
 host="$(sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1), $(nproc) cores"
 
 echo "Model bench at the temperature and supply ends, \`make -j3 drift-params\` at $commit on $host (model, schematic characterisation with the extracted divider, jitter sources left out):"
@@ -38,9 +43,18 @@ for end in "$@"; do
     log=$dir/command.log
     [ -s "$log" ] || fail "no $log"
     [ -s "$dir/params.txt" ] || fail "no $dir/params.txt"
-    printf '| %s | %s | %s C | %s V | %s | %s | %s | %s | %s | %s | %s |\n' "$end" "$(sed -n 's/^corner = //p' "$dir/params.txt")" \
-        "$(value "$dir/params.txt" temp_c)" "$(value "$dir/params.txt" vdd_v)" \
-        "$(value "$log" band)" "$(value "$log" trim)" "$(value "$log" lock_time_us)" "$(value "$log" bw_mhz)" \
-        "$(value "$log" peaking_db)" "$(value "$dir/pump/figures.txt" static_phase_ps)" \
-        "$(value "$dir/pump/figures.txt" static_offset_ps)"
+    row=("$end" "$(sed -n 's/^corner = //p' "$dir/params.txt")")
+    for name in temp_c vdd_v; do
+        figure=$(value "$dir/params.txt" $name)
+        row+=("$figure")
+    done
+    for name in band trim lock_time_us bw_mhz peaking_db; do
+        figure=$(value "$log" $name)
+        row+=("$figure")
+    done
+    for name in static_phase_ps static_offset_ps; do
+        figure=$(value "$dir/pump/figures.txt" $name)
+        row+=("$figure")
+    done
+    printf '| %s | %s | %s C | %s V | %s | %s | %s | %s | %s | %s | %s |\n' "${row[@]}"
 done
