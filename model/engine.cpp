@@ -45,6 +45,8 @@ std::vector<Reference::Edge> Reference::edges(double end) const
     const double horizon = end + std::fabs(shift) + 2 * period_;
 
     std::vector<Edge> plain;
+    if (horizon > first_rise_)
+        plain.reserve(2 * static_cast<std::size_t>((horizon - first_rise_) / period_) + 4);
     double rise = first_rise_;
     double period = period_;
     for (long cycle = 0; rise < horizon; ++cycle) {
@@ -64,10 +66,15 @@ std::vector<Reference::Edge> Reference::edges(double end) const
         return last;
     };
 
+    // Without a jump the plain edges are the result, so a long run needs no second copy
     std::vector<Edge> result;
-    for (const Edge& edge : plain)
-        if (edge.time < jump_at_)
-            result.push_back(edge);
+    if (std::isfinite(jump_at_)) {
+        for (const Edge& edge : plain)
+            if (edge.time < jump_at_)
+                result.push_back(edge);
+    } else {
+        result = std::move(plain);
+    }
     if (std::isfinite(jump_at_)) {
         const Edge* before = last_edge(std::nextafter(jump_at_, 0.0));
         const Edge* after = last_edge(jump_at_ + shift);
