@@ -201,7 +201,29 @@ A second parameter file gives the other temperature and supply end, and a drift 
 
 `samdip-model drift --params A --params-end B` calibrates at A as BAND and KCAL pick (the model's own rule, the one the logic's sequence is tested against), holds the band and the trim, and gives the settled lock point at B: vctrl, vslow, whether vslow rests on a rail, whether vctrl lies within the tuning range, Kvco, the bandwidth and the peaking. It then does the same from B to A. `drift_bw_mhz_min`, `drift_bw_mhz_max` and `drift_peaking_db` are taken over the two drifted lock points, and `drift_rails` counts those on a rail.
 
-The model bench does not print the drift figures yet. It holds one temperature of its corner (the parameter file and the operating band's tuning table), and the figures need a second file at the corner's other temperature end, at the same process and supply: the band table from the oscillator bench, and the pump current at every trim and R1 from the pump bench, run there. Those two benches take 400 to 460 s of CPU each a corner in CI (the CPU of CI, clean-clone run at c1f7fb1), far over the 60 s we allow the bench for this, and the slow path's Ks, Ts and rails must come from the circuit once it has one. With both files, `samdip-model drift --params END --params-end OTHER_END` prints `drift_bw_mhz_min`, `drift_bw_mhz_max` and `drift_peaking_db`.
+The measured ends come from `make -j3 drift-params`, which runs the model and oscillator benches at −40 °C and 1.71 V and at 105 °C and 1.89 V for each process (the pair that `drift_hold` uses), with `--at temp=T --at vdd=V` on the process's sign-off corner, and writes `tests/cases/model/drift/{tt,ss,ff}_{cold,hot}.params` as `make model-params` writes a corner's file: the model bench's parameters, the oscillator bench's band table and the slow-path keys. The files sit in their own folder because `ss_hot.params` and `ff_cold.params` already name the corners' files. The runs leave out the jitter sources (`MODEL_JITTER=skip`), which no parameter reads. The twelve runs took 4588 s of CPU in all, three at a time.
+
+The model bench prints the drift figures at its corner. It runs `samdip-model drift` between its own parameters and each end file of its process, and between the two ends, each pair in both directions, and prints the lowest `drift_bw_mhz_min`, the highest `drift_bw_mhz_max` and `drift_peaking_db`, and `drift_rails` as the count of the six drifted lock points on a rail. The rows `drift_bw_low`, `drift_bw_high` and `drift_peaking` hold them to the limits of `tracking_bw` and `peaking`. The three calls take about 0.01 s of CPU.
+
+These calls run on three-point band tables, not on the pump bench's finer table of the operating band that the bench's `linear` and `lock` use. A blend needs the same kind of table at both ends, and the finer table exists only at the bench's own temperature and supply, while the end files carry the oscillator bench's table of every band at 0.5, 0.85 and 1.2 V. The bench's own parameters therefore take the band table and slow-path keys of its corner's committed file from `make model-params`, which must be at the run's temperature and supply. A run moved off them with `--at` prints no drift figures, and its drift rows stay unmeasured. The three-point table gives another Kvco at the lock point than the finer one, so the calibration can pick another trim (trim 7 at the tt cold end against 6 in that end's own model bench run) and the bandwidth differs by a few percent from `bw_mhz` at the same end.
+
+From the model bench at each corner (`MODEL_JITTER=skip signoff sim signoff/samdip.toml model --corner C` at 32b4a0c, end files from the runs at b91d13a and 2f48909, schematic characterisation, model):
+
+| Corner | `drift_bw_mhz_min` | `drift_bw_mhz_max` | `drift_peaking_db` | `drift_rails` |
+|---|---|---|---|---|
+| tt | 1.979 | 2.444 | 1.028 | 0 |
+| ss_hot | 1.862 | 2.466 | 0.898 | 0 |
+| ff_cold | 2.173 | 2.725 | 1.198 | 0 |
+
+Between the two ends alone (`samdip-model drift --params drift/P_cold.params --params-end drift/P_hot.params` at 32b4a0c):
+
+| Process | Calibrated cold, run hot: band, trim, vslow, bandwidth, peaking | Calibrated hot, run cold |
+|---|---|---|
+| tt | 7, 7: 0.816 to 1.023 V, 2.054 MHz, 1.003 dB | 6, 7: 0.895 to 0.695 V, 2.414 MHz, 0.922 dB |
+| ss | 6, 7: 0.774 to 1.000 V, 1.862 MHz, 0.898 dB | 5, 7: 0.844 to 0.632 V, 2.382 MHz, 0.782 dB |
+| ff | 8, 7: 0.848 to 1.019 V, 2.268 MHz, 1.150 dB | 7, 6: 0.915 to 0.748 V, 2.173 MHz, 1.198 dB |
+
+vctrl settles at the mid preset of the end it runs at (0.80 V at 1.71 V, 0.89 V at 1.89 V), and vslow stays 0.27 V or more from its rails of 0.3 and 1.3 V. The lowest bandwidth comes from a calibration at the cold end run hot, where the band's Kvco has fallen to 117 MHz/V at ss against 173 MHz/V the other way.
 
 On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` from `typical.params`, with Ks = 150 MHz/V, Ts = 5 µs and vslow from 0.3 to 1.5 V about 0.9 V), from `samdip-model drift` at ec6e55a (model):
 
@@ -213,9 +235,26 @@ On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` 
 
 ### Temperature ramp
 
-`run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps of 1 ms each, with the band and trim held. The engine takes the blended parameters once a reference period and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A watch function sees the logic and the loop once a period, and the logic bench's case checks there that the state stays TRACK. The case passes when `lol` never rises.
+`run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps, with the band and trim held. The engine takes the blended parameters every 16 reference periods and at each end of a ramp, and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A retune rebuilds every band's curve, which took half the CPU of a ramp when it ran every period, and a step of the state is then under 10⁻⁵ of the way. The window comparators' thresholds blend with the rest, so the logic's `window` pin sees the thresholds of the present state. The engine keeps no edge or phase record over a ramp, since a ramp is millions of periods. A watch function sees the logic and the loop once a period, and the ramp records when `lol` and `window` first rise and how far vslow then is from its nearer rail.
 
-With the drift files' slow loop (τ = Ts·Kvco/Ks, about 5 µs) a ramp of 1 ms holds vctrl within Ts·ΔV_slow/T_ramp of the mid preset, 1.6 mV here, so the ramp is slow against the slow path by a factor of 200. It takes about 2 s of CPU a pair. In the logic bench the held pair keeps vctrl within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V, and `lol` never rises. The pair beyond the slow path's reach is kept as an expected failure, which shows that the case can fail: vslow reaches its rail, vctrl leaves the tuning range, and `lol` rises at 1179.9 µs from the start, 945.9 µs into the ramp, near x = 0.95 on the way out. Both pairs are made up and stand for no corner. The circuits' temperature ends will replace them.
+The logic bench ramps each measured pair from either end, six cases, and takes 5·Ts each way, Ts the longer `slow_time_s` of the two files, with 1 ms as the least. The integrator's time constant is then short against the ramp, and vctrl lags the mid preset by about Ts·ΔV_slow/T_ramp. A case passes when `lol` never rises, the state stays TRACK, and `window` does not rise while vslow is more than 1 mV from both of its rails. The flag is meant to warn that the slow path has used up its range, so a flag with range left is a failure (the made-up pair `drift_cold_narrow`, `drift_hot_narrow`, whose low threshold lies above the lock point, fails this way in `make logic-drift-planted`).
+
+From `build/bin/logic-bench` on the committed files at 196b96a (model, end files from the schematic):
+
+| Calibrated at, ramped to | Each way | vctrl | vslow | Least vslow margin | `lol`, `window` |
+|---|---|---|---|---|---|
+| tt cold, tt hot | 18.58 ms | 0.734 to 0.928 V | 0.839 to 1.009 V | 291 mV | never, never |
+| tt hot, tt cold | 18.58 ms | 0.767 to 0.927 V | 0.711 to 0.948 V | 352 mV | never, never |
+| ss cold, ss hot | 24.46 ms | 0.674 to 0.931 V | 0.798 to 0.986 V | 314 mV | never, never |
+| ss hot, ss cold | 24.46 ms | 0.733 to 0.929 V | 0.648 to 0.940 V | 348 mV | never, never |
+| ff cold, ff hot | 13.85 ms | 0.771 to 0.922 V | 0.858 to 1.007 V | 293 mV | never, never |
+| ff hot, ff cold | 13.85 ms | 0.772 to 0.921 V | 0.761 to 0.952 V | 348 mV | never, never |
+
+The vctrl span is mostly the mid preset itself, which follows the supply from 0.80 to 0.89 V, with the lag on top. The lowest vctrl, 0.674 V at ss, is 74 mV above the low threshold of the window there.
+
+The made-up pairs stay. On the held pair (Ts = 5 µs, 1 ms each way) vctrl stays within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V. The pair beyond the slow path's reach is an expected failure, which shows that the case can fail: vslow reaches its rail, `window` rises at 1029.6 µs from the start with no range left, and `lol` follows at 1180.0 µs, so the flag gives 150 µs of warning there.
+
+The six measured cases cost CPU. `benches/logic.sh` at 196b96a printed `run_cpu_s` 153.4 with them and 58.6 with the made-up pairs alone (one run each, side by side with `make test` on an 8-core AMD EPYC host), so they add about 95 s against the 60 s we allow for them. A ramp needs about 0.4 s of CPU a simulated millisecond, nearly all of it the engine's own events, and 5·Ts each way is 55 to 98 ms a process for its two cases. Stepping the state every 16 periods in place of every period saved about 10%, and keeping one copy of the reference's edges halved the memory, to about 470 MB for a tt case.
 
 ## Pump charge per pulse
 
@@ -237,7 +276,7 @@ The pump bench takes g from the slope of the net charge per cycle at the zero-ch
 
 The logic bench (`make logic-test`, and `benches/logic.sh` in sign-off) closes its loops around the exact engine, which runs the Verilated `samdip_ctrl` through the controller above. It takes a list of parameter files, the nominal corner first, and runs the cold start at each. The calibration sweep scales each file to a ladder Kvco of 100 to 220 MHz/V and a VDD of 1.71 to 1.89 V. The supply scales the ladder and the pump currents with it, and each band's curve is scaled about its middle tuning point, then all bands are moved by −40 to +40 MHz so that the search picks different bands. K is judged as Ip·R1·Kvco/N over its target with the ladder Kvco between the low and the mid preset, the quantity that KCAL can see. The cases that need one corner (the failed calibrations, loss of lock, the ACQ timeout, the registers, the start phases and the dual re-entry) run on the nominal file. The start phases use the overrides and the aligned start of the lock scenario, at −1%, 0 and +1%. A first case checks the bench's own arithmetic, the scaling, the shift and the K ratio, against answers worked from the nominal file.
 
-The bench runs on `tt.params`, `ss_hot.params` and `ff_cold.params`, which `make model-params` writes from the model bench (with the extracted divider), and on two made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script. The temperature ramp above runs on the made-up pairs that `LOGIC_DRIFT` names in the same two places, `--drift A B` for a pair the slow path must hold and `--drift-beyond A B` for one whose `lol` the bench expects.
+The bench runs on `tt.params`, `ss_hot.params` and `ff_cold.params`, which `make model-params` writes from the model bench (with the extracted divider), and on two made-up files. `slow.params` has a ladder Kvco of 102 MHz/V at 1.71 V, with R1 and C1 high, and `fast.params` 216 MHz/V at 1.89 V, with R1 and C1 low. The list is set by `LOGIC_PARAMS` in both the make target and the script. The temperature ramp above runs on the pairs that `LOGIC_DRIFT` names in the same two places, the measured ends of each process from either end and the made-up pairs, `--drift A B` for a pair the slow path must hold and `--drift-beyond A B` for one whose `window` and `lol` the bench expects. `--drift-only` runs the ramps alone.
 
 | File | `lock_time_us` | `lock_time_single_us` | `dual_speedup_pct` | Cold start band, trim, ladder K ratio |
 |---|---|---|---|---|
