@@ -225,7 +225,7 @@ Between the two ends alone (`samdip-model drift --params drift/P_cold.params --p
 
 vctrl settles at the mid preset of the end it runs at (0.80 V at 1.71 V, 0.89 V at 1.89 V), and vslow stays 0.27 V or more from its rails of 0.3 and 1.3 V. The lowest bandwidth comes from a calibration at the cold end run hot, where the band's Kvco has fallen to 117 MHz/V at ss against 173 MHz/V the other way.
 
-On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` from `typical.params`, with Ks = 150 MHz/V, Ts = 5 µs and vslow from 0.3 to 1.5 V about 0.9 V), from `samdip-model drift` at ec6e55a (model):
+On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` from `typical.params`, with Ks = 150 MHz/V, Ts = 5 µs, vslow from 0.3 to 1.5 V about 0.9 V and window thresholds of 0.6 and 1.1 V), from `samdip-model drift` at ec6e55a (model):
 
 | Pair | Calibrated at A, run at B: vctrl, vslow, bandwidth, peaking | Calibrated at B, run at A |
 |---|---|---|

@@ -178,7 +178,7 @@ In TRACK, each level keeps its own count of consecutive cycles. When either has 
 
 WINDOW.edge is cleared by writing 1 to bit 2, by a restart or by reset. A level that still lasts sets the flag again on the next cycle, so a clear only holds once vctrl has moved back inside the window. TRACK is not left and `locked` stays 1 while the flag is set, because the loop still locks.
 
-When `window` rises, the loop is still locked, but vctrl has drifted to within about 0.1 V of an end of its window since the calibration (DR16 describes the drift with temperature and supply). The system should start a new calibration at its next quiet time, by writing CTRL.restart with enable 1, which takes about 190 µs without `locked` (BIAS, BAND, KCAL and ACQ). The loop keeps its lock until vctrl reaches the end of the window, so the time left depends on how fast the temperature and supply still move. The flag rises only where the slow tuning path, which keeps vctrl near the middle in TRACK, has used up its own range.
+When `window` rises, the loop is still locked, but vctrl has drifted to within about 0.1 V of an end of its window since the calibration (DR16 describes the drift with temperature and supply). The system should start a new calibration at its next quiet time, by writing CTRL.restart with enable 1, which takes about 190 µs without `locked` (BIAS, BAND, KCAL and ACQ). The loop keeps its lock until vctrl reaches the end of the window, so the time left depends on how fast the temperature and supply still move. The flag rises only where the slow tuning path, which keeps vctrl near the middle in TRACK, has used up its own range. The logic bench checks both on the loop model (cases drift_ramp, see the loop model document, Temperature ramp): on ramps between the measured temperature and supply ends of each process the flag never rises, and on a made-up pair beyond the slow path's reach it rises with vslow on its rail, 150 µs before `lol`.
 
 The logic bench checks this on the loop model (case window_flag, `build/bin/logic-bench tests/cases/model/tt.params` at 348002e). The model compares vctrl at each reference rising edge with `window_low_v` and `window_high_v` from the parameter file, without hysteresis. Band 4 locks at 0.471 V and band 8 at 1.332 V on the tt file, and the calibrated band 5 at 0.672 V. The committed parameter files do not yet give the thresholds, so the case sets them at 0.333 and 0.611 of VDD and says so.
 
