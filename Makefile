@@ -139,7 +139,7 @@ drift-params: $(DRIFT_ENDS:%=drift-params-%)
 
 # drift_sim BENCH END
 drift_sim = rm -rf $(DRIFT_RUN)/$(2)-$(1) && mkdir -p $(DRIFT_RUN) && \
-	MODEL_JITTER=skip signoff sim signoff/samdip.toml $(1) --corner $(call drift_corner,$(2)) $(call drift_at,$(2)) \
+	$(if $(filter model,$(1)),MODEL_JITTER=skip )signoff sim signoff/samdip.toml $(1) --corner $(call drift_corner,$(2)) $(call drift_at,$(2)) \
 		--out $(DRIFT_RUN)/$(2)-$(1) > $(DRIFT_RUN)/$(2)-$(1).log 2>&1 || true
 
 $(DRIFT_ENDS:%=drift-run-model-%): drift-run-model-%: all

@@ -93,6 +93,7 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them, and the layout plot from the script |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
+| `make -j3 drift-params` | runs the model and oscillator benches at −40 °C 1.71 V and 105 °C 1.89 V of each process and rewrites the end files of the drift rows and ramps, `tests/cases/model/drift/{tt,ss,ff}_{cold,hot}.params`, summary in `build/drift/summary.md` |
 | `make duty-table` | writes `doc/duty_table.md`, the lock time over reference duty from 40 to 60% at each corner, from the model's sweep on the committed parameter files, or with `DUTY_FROM=DIR DUTY_COMMIT=REV` from the model bench's own sweeps in a signoff run's folder (the committed table comes from the clean-clone run at fd9651a) |
 | `make mismatch-corners` | runs the 20-sample mismatch runs of the pump and divq benches at ss_hot and ff_cold (`MISMATCH_BENCHES`, `MISMATCH_CORNERS`), adds them to `doc/mismatch_runs.csv` and tables every recorded run in `doc/mismatch_corners.md` (about 18 minutes a pump corner and 10 minutes a divq corner on two cores) |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
