@@ -235,7 +235,7 @@ On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` 
 
 ### Temperature ramp
 
-`run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps, with the band and trim held. The engine takes the blended parameters every 16 reference periods and at each end of a ramp, and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A retune rebuilds every band's curve, which took half the CPU of a ramp when it ran every period, and a step of the state is then under 10⁻⁵ of the way. The window comparators' thresholds blend with the rest, so the logic's `window` pin sees the thresholds of the present state. The engine keeps no edge or phase record over a ramp, since a ramp is millions of periods. A watch function sees the logic and the loop once a period, and the ramp records when `lol` and `window` first rise and how far vslow then is from its nearer rail.
+`run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps, with the band and trim held. The engine takes the blended parameters every 16 reference periods and at each end of a ramp, and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A retune rebuilds every band's curve, which took about a quarter of a measured ramp's CPU when it ran every period, and a step of the state is then under 10⁻⁵ of the way. The window comparators' thresholds blend with the rest, so the logic's `window` pin sees the thresholds of the present state. The engine keeps no edge or phase record over a ramp, since a ramp is millions of periods. A watch function sees the logic and the loop once a period, and the ramp records when `lol` and `window` first rise and how far vslow then is from its nearer rail.
 
 The logic bench ramps each measured pair from either end, six cases, and takes 5·Ts each way, Ts the longer `slow_time_s` of the two files, with 1 ms as the least. The integrator's time constant is then short against the ramp, and vctrl lags the mid preset by about Ts·ΔV_slow/T_ramp. A case passes when `lol` never rises, the state stays TRACK, and `window` does not rise while vslow is more than 1 mV from both of its rails. The flag is meant to warn that the slow path has used up its range, so a flag with range left is a failure (the made-up pair `drift_cold_narrow`, `drift_hot_narrow`, whose low threshold lies above the lock point, fails this way in `make logic-drift-planted`).
 
@@ -250,7 +250,7 @@ From `build/bin/logic-bench` on the committed files at 196b96a (model, end files
 | ff cold, ff hot | 13.85 ms | 0.771 to 0.922 V | 0.858 to 1.007 V | 293 mV | never, never |
 | ff hot, ff cold | 13.85 ms | 0.772 to 0.921 V | 0.761 to 0.952 V | 348 mV | never, never |
 
-The vctrl span is mostly the mid preset itself, which follows the supply from 0.80 to 0.89 V, with the lag on top. The lowest vctrl, 0.674 V at ss, is 74 mV above the low threshold of the window there.
+The vctrl span is mostly the mid preset itself, which follows the supply from 0.80 to 0.89 V, with the lag on top. The lowest vctrl, 0.674 V at ss, stays 47 mV above the higher of the pair's two low thresholds (0.565 and 0.627 V).
 
 The made-up pairs stay. On the held pair (Ts = 5 µs, 1 ms each way) vctrl stays within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V. The pair beyond the slow path's reach is an expected failure, which shows that the case can fail: vslow reaches its rail, `window` rises at 1029.6 µs from the start with no range left, and `lol` follows at 1180.0 µs, so the flag gives 150 µs of warning there.
 
