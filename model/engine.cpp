@@ -45,6 +45,8 @@ std::vector<Reference::Edge> Reference::edges(double end) const
     const double horizon = end + std::fabs(shift) + 2 * period_;
 
     std::vector<Edge> plain;
+    if (horizon > first_rise_)
+        plain.reserve(2 * static_cast<std::size_t>((horizon - first_rise_) / period_) + 4);
     double rise = first_rise_;
     double period = period_;
     for (long cycle = 0; rise < horizon; ++cycle) {
@@ -64,10 +66,15 @@ std::vector<Reference::Edge> Reference::edges(double end) const
         return last;
     };
 
+    // Without a jump the plain edges are the result, so a long run needs no second copy
     std::vector<Edge> result;
-    for (const Edge& edge : plain)
-        if (edge.time < jump_at_)
-            result.push_back(edge);
+    if (std::isfinite(jump_at_)) {
+        for (const Edge& edge : plain)
+            if (edge.time < jump_at_)
+                result.push_back(edge);
+    } else {
+        result = std::move(plain);
+    }
     if (std::isfinite(jump_at_)) {
         const Edge* before = last_edge(std::nextafter(jump_at_, 0.0));
         const Edge* after = last_edge(jump_at_ + shift);
@@ -153,6 +160,7 @@ struct Engine::State {
     bool cross_reset;
     bool stop_on_overload;
     bool retime_dual;
+    bool record = true;
     bool pump_open = false;
     bool feedback_stopped = false;
     double fault_shift = 0;                 // every band, from shift_frequency
@@ -516,7 +524,7 @@ struct Engine::State {
             if (!enable_fall)
                 up_fall = dn_fall = false;
         }
-        if (edge.rising) {
+        if (edge.rising && record) {
             result.ref_rise.push_back(t);
             vctrl_at_ref.push_back(v);
             unwrapped_at_ref.push_back(edge.phase - osc_total / p.ratio);
@@ -549,7 +557,7 @@ struct Engine::State {
         if (feedback_stopped || rising == fb_pin_high)
             return;
         fb_pin_high = rising;
-        if (rising)
+        if (rising && record)
             result.fb_rise.push_back(t);
         if (fb_delay > 0)
             schedule(t + fb_delay, EventKind::detector_fb, rising);
@@ -701,6 +709,7 @@ Engine::Engine(const Parameters& p, Controller& controller, const Reference& ref
     s.cross_reset = start.cross_reset;
     s.stop_on_overload = start.stop_on_overload;
     s.retime_dual = start.retime_dual;
+    s.record = start.record;
     s.v = start.vctrl;
     s.u = start.vctrl - start.vzero;
 
