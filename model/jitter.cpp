@@ -44,6 +44,7 @@ bool parse_kind(const std::string& text, NoiseKind& kind)
         {"pump_current", NoiseKind::pump_current},
         {"feedback_timing", NoiseKind::feedback_timing},
         {"output_timing", NoiseKind::output_timing},
+        {"slow_voltage", NoiseKind::slow_voltage},
     };
     const auto found = kinds.find(text);
     if (found == kinds.end())
@@ -143,12 +144,18 @@ std::vector<NoiseSource> read_noise_sources(const std::string& path)
 // JITTER
 // Output phase at N fref in tracking, from each source through its own transfer:
 // oscillator phase 1/(1 + G), pump current 2 pi Kvco Z/(s (1 + G)), feedback
-// timing 2 pi N fref G/(1 + G), output timing 2 pi N fref. R1's 4kTR1 enters in
+// timing 2 pi N fref G/(1 + G), output timing 2 pi N fref, and a voltage on vslow
+// 2 pi Ks/(s (1 + G)), as a voltage on vctrl would be with Kvco. R1's 4kTR1 enters in
 // series with C1 and reaches vctrl as the current e/(R1 + 1/(s C1)).
 
-JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources)
+JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources,
+                              double slow_gain)
 {
     constexpr int per_decade = 200;
+    for (const NoiseSource& source : sources)
+        if (source.kind == NoiseKind::slow_voltage && !(slow_gain > 0 && std::isfinite(slow_gain)))
+            throw ModelError("noise source '" + source.name + "' is a voltage on vslow and needs a positive slow gain "
+                             "(slow_gain_hz_per_v or --slow-gain)");
     const LinearLoop loop = linear_loop(p, cal, 1);
     const double carrier = p.ratio * p.fref;
     const double kelvin = p.temp_c + 273.15;
@@ -166,6 +173,7 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
         const std::complex<double> g = loop.open_loop(f);
         const std::complex<double> error = 1.0 / (1.0 + g);
         const std::complex<double> per_amp = 2 * pi * cal.kvco * loop.impedance(f) / s * error;
+        const std::complex<double> per_slow_volt = 2 * pi * slow_gain / s * error;
         const double timing = std::norm(2 * pi * carrier);
 
         for (std::size_t n = 0; n < sources.size(); ++n) {
@@ -183,6 +191,9 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
                 break;
             case NoiseKind::output_timing:
                 out = value * timing;
+                break;
+            case NoiseKind::slow_voltage:
+                out = value * std::norm(per_slow_volt);
                 break;
             }
             result.spectrum[n][j] = out;

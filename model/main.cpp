@@ -22,7 +22,7 @@ const char* const usage =
     "  step      --params F --out CSV [--vctrl V | --preset low|mid|high] [--early S] [--single-from S]\n"
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
     "            [--compared S]\n"
-    "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B]\n"
+    "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B] [--slow-gain HZ_PER_V]\n"
     "  drift     --params F --params-end F\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
@@ -447,7 +447,15 @@ Report command_jitter(const Options& options)
     const Parameters p = corner_parameters(options);
     const Calibration cal = calibrate(p);
     const std::vector<NoiseSource> sources = read_noise_sources(options.text("sources"));
-    const JitterResult result = integrate_jitter(p, cal, sources);
+
+    // A bench's own slow gain goes before the parameter file's
+    double slow_gain = p.slow.present ? p.slow.gain : 0.0;
+    if (options.has("slow-gain")) {
+        slow_gain = options.number("slow-gain");
+        if (!(slow_gain > 0))
+            throw ModelError("--slow-gain must be positive, in Hz/V");
+    }
+    const JitterResult result = integrate_jitter(p, cal, sources, slow_gain);
 
     const std::string path = options.text("out");
     std::ofstream file = open_output(path);
@@ -542,7 +550,7 @@ const std::map<std::string, Command> commands = {
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",
        "cvar", "compared"},
       command_step}},
-    {"jitter", {{"params", "sources", "out", "tuning", "band"}, command_jitter}},
+    {"jitter", {{"params", "sources", "out", "tuning", "band", "slow-gain"}, command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},
     {"reference", {{}, command_reference}},
 };

@@ -416,7 +416,7 @@ ExactLimit exact_limit(const Parameters& p, int detectors);
 
 // JITTER
 
-enum class NoiseKind { oscillator_phase, pump_current, feedback_timing, output_timing };
+enum class NoiseKind { oscillator_phase, pump_current, feedback_timing, output_timing, slow_voltage };
 
 struct NoiseSource {
     std::string name;
@@ -439,7 +439,9 @@ struct JitterResult {
 
 constexpr double jitter_from_hz = 10e3;
 constexpr double jitter_to_hz = 50e6;
-JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources);
+// slow_gain is Ks in Hz/V, which a slow_voltage source needs
+JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources,
+                              double slow_gain = 0.0);
 double output_phase_noise(const JitterResult& result, double freq);  // all sources, rad^2/Hz
 
 }  // namespace samdip

@@ -1512,6 +1512,30 @@ void test_jitter()
           "output phase noise read at both ends");
     check_fails([&] { output_phase_noise(single, 60e6); }, "outside the integration", "phase noise beyond 50 MHz");
 
+    // Flat 4e-16 V^2/Hz on vslow with Ks = 270 MHz/V. Without loop gain the phase is Ks^2 S/f^2 and
+    // the jitter Ks sqrt(S (1/f1 - 1/f2))/(2 pi N fref), about 2.7 ps. In the loop it must match the
+    // oscillator phase it stands for, Ks^2 S = 29.16 Hz^2/Hz over f^2.
+    const auto slow = sources_from("offset_hz,source,kind,value\n1e3,slow,slow_voltage,4e-16\n1e9,slow,slow_voltage,4e-16\n");
+    const double ks = 270e6;
+    Calibration no_gain = cal;
+    no_gain.ip = 1e-18;
+    const double slow_closed = ks * std::sqrt(4e-16 * (1 / 10e3 - 1 / 50e6)) / (2 * pi * 3.2e9);
+    check_near(integrate_jitter(p, no_gain, slow, ks).by_source[0].second, slow_closed, 1e-3 * slow_closed,
+               "flat vslow noise without loop gain");
+    const JitterResult slow_loop = integrate_jitter(p, cal, slow, ks);
+    const JitterResult stand_in = integrate_jitter(p, cal, sources_from("offset_hz,source,kind,value\n"
+                                                                         "1e3,osc,oscillator_phase,2.916e-5\n"
+                                                                         "1e9,osc,oscillator_phase,2.916e-17\n"));
+    check_near(slow_loop.by_source[0].second, stand_in.by_source[0].second, 1e-6 * stand_in.by_source[0].second,
+               "vslow noise through the oscillator's transfer");
+    check(slow_loop.by_source[0].second < 0.5 * slow_closed, "the loop takes most of the vslow noise at 10 kHz away");
+    check_near(integrate_jitter(p, cal, slow, 2 * ks).by_source[0].second, 2 * slow_loop.by_source[0].second,
+               1e-9 * slow_loop.by_source[0].second, "vslow jitter in proportion to Ks");
+    check_fails([&] { integrate_jitter(p, cal, slow); }, "positive slow gain", "vslow noise without a slow gain");
+    check_fails([&] { integrate_jitter(p, cal, slow, -ks); }, "positive slow gain", "vslow noise with a negative gain");
+    check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,slow,slow_voltage,nan\n1e9,slow,slow_voltage,4e-16\n"); },
+                "value 'nan'", "garbled vslow density");
+
 check_fails([] { sources_from("offset_hz,source,kind,value\n2e4,x,output_timing,1e-30\n1e9,x,output_timing,1e-30\n"); },
                 "does not cover", "source starting above 10 kHz");
     check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,x,shot,1e-30\n1e9,x,shot,1e-30\n"); },
@@ -1675,6 +1699,20 @@ void test_command_line(const std::string& binary, const std::string& cases)
               && jitter.out.find("note: jitter is an estimate") != std::string::npos,
           "cli jitter with its note");
 
+    // The bench's slow gain, or the parameter file's, scales the vslow source
+    const std::string slow_sources = " --sources " + cases + "/sources_slow.csv --out " + spectrum;
+    const Run slow = run(tool + "jitter" + params + slow_sources + " --slow-gain 2.761e8");
+    const Run slow_double = run(tool + "jitter" + params + slow_sources + " --slow-gain 5.522e8");
+    const std::string tt = " --params " + cases + "/tt.params";
+    const Run slow_file = run(tool + "jitter" + tt + slow_sources);
+    const Run slow_given = run(tool + "jitter" + tt + slow_sources + " --slow-gain 2.761e8");
+    std::remove(spectrum.c_str());
+    check(slow.status == 0 && figure(slow.out, "jitter_slow_ps") > 0.1 && figure(slow.out, "jitter_slow_ps") < 1,
+          "cli jitter with a flat vslow density");
+    check_near(figure(slow_double.out, "jitter_slow_ps"), 2 * figure(slow.out, "jitter_slow_ps"),
+               1e-6 * figure(slow.out, "jitter_slow_ps"), "cli vslow jitter in proportion to --slow-gain");
+    check(slow_file.status == 0 && slow_given.out == slow_file.out, "cli slow gain from the parameter file");
+
     const Run lock = run(tool + "lock" + params);
     check(lock.status == 0 && figure(lock.out, "lock_cases") == 32
               && figure(lock.out, "lock_time_us") < 5
@@ -1798,6 +1836,11 @@ void test_command_line(const std::string& binary, const std::string& cases)
         {"step" + params + " --out /tmp/x.csv --compared abc", "garbled compared edge"},
         {"step" + params + " --out /tmp/x.csv --cvar -1e-12", "negative varactors"},
         {"jitter" + params + " --sources " + cases + "/typical.params --out /tmp/x.csv", "parameters as sources"},
+        {"jitter" + params + " --sources " + cases + "/sources_slow.csv --out /tmp/x.csv", "vslow source without a slow gain"},
+        {"jitter" + params + " --sources " + cases + "/sources_slow.csv --out /tmp/x.csv --slow-gain -2.7e8",
+         "negative slow gain"},
+        {"jitter" + params + " --sources " + cases + "/sources_slow.csv --out /tmp/x.csv --slow-gain fast",
+         "slow gain not a number"},
         {"lock-duty" + params + " --from 60 --to 40", "duty sweep downwards"},
         {"lock-duty" + params + " --step 0", "zero duty step"},
         {"lock-duty" + params + " --step -0.5", "negative duty step"},

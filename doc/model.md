@@ -168,8 +168,9 @@ The reference's normalised cases (ωi/K = 10, damping 0.5, frequency steps Δω/
 | `pump_current` | A²/Hz into vctrl, cycle-averaged | 2π·Kvco·Z/(s·(1 + G)) |
 | `feedback_timing` | s²/Hz at the `fbclk` edge | 2π·N·fref·G/(1 + G) |
 | `output_timing` | s²/Hz, added after the loop | 2π·N·fref |
+| `slow_voltage` | V²/Hz on vslow | 2π·Ks/(s·(1 + G)) |
 
-R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C1)) into vctrl and is printed as `jitter_r1_ps`. The spectra are integrated over 10 kHz to 50 MHz, and the rms phase over 2π·N·fref gives `jitter_ps` and one `jitter_<source>_ps` each. The command writes the output phase noise by source for a plot. The figure is an estimate, as good as its sources and the linear loop, and the command says so.
+A voltage on vslow moves the frequency by Ks per volt, as a voltage on vctrl does by Kvco, so it meets the same high-pass as the oscillator's own noise. Ks is `--slow-gain` (Hz/V) when given, else the file's `slow_gain_hz_per_v`, and the command refuses a `slow_voltage` source without either. R1's own noise, 4kT·R1 in series with C1, enters as the current e/(R1 + 1/(s·C1)) into vctrl and is printed as `jitter_r1_ps`. The spectra are integrated over 10 kHz to 50 MHz, and the rms phase over 2π·N·fref gives `jitter_ps` and one `jitter_<source>_ps` each. The command writes the output phase noise by source for a plot. The figure is an estimate, as good as its sources and the linear loop, and the command says so.
 
 ## Limits
 
@@ -256,7 +257,7 @@ The lock times above are from `samdip-model lock` at bd13785. On `slow.params`, 
 | `lock-duty --params F [--from PCT --to PCT --step PCT] [--out CSV]` | `lock_time_duty_us`, `lock_time_duty_worst_pct`, `lock_time_duty_single_us`, `duty_points` |
 | `startup --params F [--out CSV]` | `bias_us`, `band_us`, `kcal_us`, `acq_us`, `time_to_locked_us`, `band`, `trim`, `kcal`, `kvco_mhz_per_v`, `gain_ratio` |
 | `step --params F --out CSV [--vctrl V \| --preset low\|mid\|high] [--early S] [--single-from S] [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]` | `band`, `trim`, `kvco_mhz_per_v`, `c_vctrl_pf`, `start_vctrl_v`, `start_error_ps`, `mean_ps`, `wander_ps`, `step_residual_ps` |
-| `jitter --params F --sources CSV --out CSV` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
+| `jitter --params F --sources CSV --out CSV [--slow-gain K]` | `jitter_ps`, `jitter_<source>_ps`, `jitter_r1_ps` |
 | `drift --params F --params-end F` | for `a` and `b`: `_band`, `_trim`, `_vctrl_v`, `_vslow_v`; for `a_to_b_` and `b_to_a_`: `vctrl_v`, `vslow_v`, `slow_rail`, `in_range`, `kvco_mhz_per_v`, `bw_mhz`, `peaking_db`; `drift_bw_mhz_min`, `drift_bw_mhz_max`, `drift_peaking_db`, `drift_rails` (the vslow, rail and range figures only with those keys) |
 | `bench --params F [--runs N]` | `cpu_ms_per_us`, `events_per_us` |
 | `reference` | the 37 kHz loop's figures above |
