@@ -174,6 +174,32 @@ deck tail -e "s|@TAIL@|$tail_mean|"
 simulate tail
 tagged "$run/tail.log" TAIL 2
 
+# SLOW PATH NOISE
+# samdip_slow's noise on vslow, with the slow varactor cells as its load and the tank held at the
+# free run's mean. The slow cells are the tuning varactor's cell with the wells on vslow, so the
+# slow gain is the operating band's Kvco at vslow's mid level, 50 mV either side, scaled by the
+# ratio of the cell counts.
+grep -qi "^\.subckt samdip_slow " "$SIGNOFF_NETLIST" || fail "no samdip_slow in $SIGNOFF_NETLIST"
+read -r slow_cells tune_cells < <(awk -f benches/jitter/slow_cells.awk "$SIGNOFF_NETLIST") \
+    || fail "samdip_vco in $SIGNOFF_NETLIST has no slow and tuning varactor cells of one device"
+slow_mid=$(awk -v v="$vdd" 'BEGIN { printf "%.6f", 0.5 * v }')
+slow_below=$(awk -F, -v v="$(awk -v m="$slow_mid" 'BEGIN { print m - 0.05 }')" -f benches/jitter/interpolate.awk "$tuning") \
+    || fail "the tuning table $tuning does not rise in vctrl and frequency"
+slow_above=$(awk -F, -v v="$(awk -v m="$slow_mid" 'BEGIN { print m + 0.05 }')" -f benches/jitter/interpolate.awk "$tuning") \
+    || fail "the tuning table $tuning does not rise in vctrl and frequency"
+slow_gain=$(awk -v a="$slow_below" -v b="$slow_above" -v n="$slow_cells" -v m="$tune_cells" \
+    'BEGIN { printf "%.6e", n / m * (b - a) / 0.1 }')
+read -r tank_plus tank_minus < <(awk -F, 'NR > 1 { p += $2; n += $3; k++ }
+    END { if (k < 2) exit 1; printf "%.6f %.6f\n", p / k, n / k }' "$run/points.csv") \
+    || fail "no tank voltages in $run/points.csv"
+deck slow -e "s|@OUTP@|$tank_plus|" -e "s|@OUTN@|$tank_minus|"
+simulate slow
+tagged "$run/slow.log" SLOWOP 2
+tagged "$run/slow.log" SLOW 2
+awk '{ exit !($2 > 0) }' "$run/SLOWOP.txt" || fail "samdip_slow draws no supply current, see $run/slow.log"
+awk -f benches/jitter/slow_rows.awk "$run/SLOW.txt" > "$run/slow_rows.csv" \
+    || fail "the slow path's noise is not 38 rising offsets from 10 kHz with positive densities, see $run/slow.log"
+
 # DETECTOR RESET AND PUMP NOISE
 deck reset
 simulate reset
@@ -207,6 +233,7 @@ source_rows() {
     "$measure" source --out "$table" "$@" > /dev/null || fail "samdip-measure source failed on $*"
 }
 source_rows --spectrum "$run/TAIL.txt" --name tail --kind oscillator_phase --pushing "$pushing"
+cat "$run/slow_rows.csv" >> "$table"
 awk '$1 == "on" { print $2, $3 }' "$run/PUMP.txt" > "$run/pump_on.txt"
 awk '$1 == "idle" { print $2, $3 }' "$run/PUMP.txt" > "$run/pump_idle.txt"
 source_rows --spectrum "$run/pump_on.txt" --idle "$run/pump_idle.txt" --name pump --kind pump_current \
@@ -227,7 +254,7 @@ source_rows --spectrum "$run/output_buffer.txt" --name output_buffer --kind outp
     --slope "$(awk -v g="$gain_i" -v s="$input_slope" 'BEGIN { print g * s }')" --rate "$(awk -v f="$f0" 'BEGIN { print f / 2 }')"
 
 rows=$(($(wc -l < "$table") - 1))
-[ "$rows" -eq $((38 * 6)) ] || fail "$table has $rows rows, expected $((38 * 6))"
+[ "$rows" -eq $((38 * 7)) ] || fail "$table has $rows rows, expected $((38 * 7))"
 awk -F, -v pattern="$number" 'NR > 1 && ($1 !~ pattern || $4 !~ pattern || $4 < 0) { exit 1 }' "$table" \
     || fail "$table holds a value that is not a density"
 
@@ -242,5 +269,9 @@ awk -v k="$pushing" 'BEGIN { printf "pushing_khz_per_ua = %.2f\n", k * 1e-9 }'
 awk '$1 + 0 == 1e6 { printf "tail_noise_1mhz_na = %.3f\n", sqrt($2) * 1e9 }' "$run/TAIL.txt"
 awk -v r="$reset" 'BEGIN { printf "reset_ps = %.1f\n", r * 1e12 }'
 awk -F, '$2 == "pump" && $1 + 0 == 1e6 { printf "pump_noise_1mhz_pa = %.3f\n", sqrt($4) * 1e12 }' "$table"
+awk -v k="$slow_gain" -v n="$slow_cells" -v m="$tune_cells" \
+    'BEGIN { printf "slow_gain_mhz_per_v = %.1f\nslow_cells = %d\ntune_cells = %d\n", k * 1e-6, n, m }'
+awk -F, '$2 == "slow" && ($1 + 0 == 1e4 || $1 + 0 == 1e6) {
+    printf "slow_noise_%s_nv = %.3f\n", ($1 + 0 == 1e4 ? "10k" : "1m"), sqrt($4) * 1e9 }' "$table"
 cat "$run"/*.cpu | awk '{ total += $1 } END { printf "cpu_seconds = %.1f\n", total }'
 echo "note: every figure is an estimate from .noise at frozen operating points and a measured ISF, since ngspice has no periodic noise analysis"

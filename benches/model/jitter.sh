@@ -9,7 +9,7 @@ step=${1:?$usage}
 model=$root/build/bin/samdip-model
 bench=$run/jitter
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
-sources="core tail pump feedback_buffer divider output_buffer r1"
+sources="core tail slow pump feedback_buffer divider output_buffer r1"
 
 fail() {
     echo "jitter: $*" >&2
@@ -35,7 +35,11 @@ tuning=()
 [ -x "$model" ] || fail "$model is missing, build it with make"
 [ -s "$params" ] || fail "no parameter file $params"
 [ -s "$bench/jitter_sources.csv" ] || fail "no sources in $bench, run the sources step first"
+# The slow path's gain comes from the sources bench, since the parameter file has no slow path.
+slow_gain=$(awk '$1 == "slow_gain_mhz_per_v" && $2 == "=" { print $3; exit }' "$bench/figures.txt")
+[[ $slow_gain =~ $number ]] || fail "no slow_gain_mhz_per_v in $bench/figures.txt"
 "$model" jitter --params "$params" "${tuning[@]}" --sources "$bench/jitter_sources.csv" --out "$run/phase_noise.csv" \
+    --slow-gain "${slow_gain}e6" \
     > "$bench/model.txt" 2> "$bench/model.err" || fail "samdip-model jitter failed, see $bench/model.err"
 
 # FIGURES
