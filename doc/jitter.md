@@ -7,25 +7,26 @@ The bench writes `jitter_sources.csv` in its run folder, 38 offsets from 10 kHz 
 | Column | Meaning |
 |---|---|
 | `offset_hz` | offset from the carrier |
-| `source` | `core`, `tail`, `pump`, `feedback_buffer`, `divider`, `output_buffer` |
-| `kind` | `oscillator_phase`, `pump_current`, `feedback_timing` or `output_timing` |
+| `source` | `core`, `tail`, `slow`, `pump`, `feedback_buffer`, `divider`, `output_buffer` |
+| `kind` | `oscillator_phase`, `slow_voltage`, `pump_current`, `feedback_timing` or `output_timing` |
 | `value` | one-sided density, in the unit of its kind |
 
 | Kind | Unit | Where it enters |
 |---|---|---|
 | `oscillator_phase` | rad²/Hz | phase of the free-running 3.2 GHz oscillator |
+| `slow_voltage` | V²/Hz | voltage on vslow, which moves the oscillator by the slow gain Ks |
 | `pump_current` | A²/Hz | current into vctrl, averaged over the 10 ns reference cycle |
 | `feedback_timing` | s²/Hz | timing of the divided feedback edge at the detector, from the fbclk buffer and the divide-by-16 |
 | `output_timing` | s²/Hz | timing of the clk_i edge, added after the loop |
 
 ## In the model bench
 
-`benches/model/characterise.sh` starts the bench through `benches/model/jitter.sh` as soon as the pump bench has ended, on that bench's `band_used` and with its tuning table, and the varactor runs, the divider bench and the far and charge decks go on beside it. The bench writes into the `jitter` folder of the model bench's run. After the characterisation, `benches/model/jitter.sh` passes the sources table to `samdip-model jitter` with the corner's parameter file. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
+`benches/model/characterise.sh` starts the bench through `benches/model/jitter.sh` as soon as the pump bench has ended, on that bench's `band_used` and with its tuning table, and the varactor runs, the divider bench and the far and charge decks go on beside it. The bench writes into the `jitter` folder of the model bench's run. After the characterisation, `benches/model/jitter.sh` passes the sources table to `samdip-model jitter` with the corner's parameter file. The loop model shapes each source through its own transfer in tracking (the section "Jitter estimate" of the loop model's document) and adds R1's own noise. The sources bench's `slow_gain_mhz_per_v` goes to the model as `--slow-gain`, since the model bench's parameter file has no slow path. The script prints the figures below and fails when the bench, the model or any figure fails. The jitter rows hold at tt and ss_hot, so it runs at those two corners.
 
 | Figure | Meaning |
 |---|---|
 | `jitter_ps` | rms jitter of the locked output, 10 kHz to 50 MHz, the jitter rows' figure |
-| `jitter_<source>_ps` | one source's share, for the six sources above and `r1` |
+| `jitter_<source>_ps` | one source's share, for the seven sources above and `r1` |
 | `pn_1mhz_dbc` | phase noise of the locked output at 1 MHz, all sources |
 | `jitter_cpu_s` | ngspice CPU time of the sources bench |
 
@@ -56,7 +57,12 @@ S_phi(f) = (Δf/ΔI)² · S_itail(f) / f².
 
 The pushing is taken at DC and applied up to 50 MHz. Tail noise near twice the carrier, which enters through the pairs, is in neither the core nor this source. The period for the kicks is taken midway between the two pushed runs, within 0.01% of an unpushed run.
 
-## Pump and detector
+## Slow path
+
+`samdip_slow` drives vslow, and its own noise there (the reference taps, the degeneration resistor, the input pair and the output copies) moves the oscillator through the slow varactor cells. The loop sees it as it sees a voltage on vctrl, so it is high-passed like the oscillator's own noise. We take `.noise` of v(vslow) from 10 kHz to 50.1 MHz with vctrl held at the mid preset, 0.47 VDD, where the integrator rests in lock, and vslow held at its mid level, 0.5 VDD, through a 1 MH choke that sets the DC point and is open over the band. The load is `samdip_vco` itself with its tail off and its tank held at the free run's mean (the 16 points of the core's noise), so its slow varactor cells and their wire hang on vslow beside the 20 pF integrating capacitor, with the 20 fF top-level wire estimate. The deck takes under a second of CPU.
+
+The slow cells are the tuning varactor's cell with the wells on vslow in place of tune. The slow gain is therefore the operating band's Kvco at vslow's mid level, read from the pump bench's tuning table as the chord over 50 mV either side, times the ratio of the cell counts (20 to 12). The bench counts both groups in the netlist and fails unless both are present and every cell is the same device. A transient pair on vslow would cost about a minute of CPU a corner, as the pushing runs do.
+
 
 The reset pulse comes from a short run of `samdip_pfd` in tracking (`dual` low) with reference and feedback edges together, loaded by the pump. The overlap is the shorter of the mean UP and DN pulse widths of the pulse at 32 ns, read by `samdip-measure pulse`. The later pulses of a longer run agree with it to 1 fs. `.noise` of the pump's short-circuit output current at vctrl 0.85 V and trim 8 is taken with UP and DN both on and with both idle. `pump_current` is the on-time fraction, the overlap over 10 ns, times the first, plus the rest of the cycle times the second.
 
