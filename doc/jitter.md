@@ -61,7 +61,7 @@ The pushing is taken at DC and applied up to 50 MHz. Tail noise near twice the c
 
 `samdip_slow` drives vslow, and its own noise there (the reference taps, the degeneration resistor, the input pair and the output copies) moves the oscillator through the slow varactor cells. The loop sees it as it sees a voltage on vctrl, so it is high-passed like the oscillator's own noise. We take `.noise` of v(vslow) from 10 kHz to 50.1 MHz with vctrl held at the mid preset, 0.47 VDD, where the integrator rests in lock, and vslow held at its mid level, 0.5 VDD, through a 1 MH choke that sets the DC point and is open over the band. The load is `samdip_vco` itself with its tail off and its tank held at the free run's mean (the 16 points of the core's noise), so its slow varactor cells and their wire hang on vslow beside the 20 pF integrating capacitor, with the 20 fF top-level wire estimate. The deck takes under a second of CPU.
 
-The slow cells are the tuning varactor's cell with the wells on vslow in place of tune. The slow gain is therefore the operating band's Kvco at vslow's mid level, read from the pump bench's tuning table as the chord over 50 mV either side, times the ratio of the cell counts (20 to 12). The bench counts both groups in the netlist and fails unless both are present and every cell is the same device. A transient pair on vslow would cost about a minute of CPU a corner, as the pushing runs do.
+The slow cells are the tuning varactor's cell with the wells on vslow in place of tune. The slow gain is therefore the operating band's Kvco at vslow's mid level, read from the pump bench's tuning table as the chord over 50 mV either side, times the ratio of the cell counts (20 to 12). The bench counts both groups in the netlist and fails unless both are present and every cell is the same device. A transient pair on vslow would cost 80 to 120 s of CPU a corner, as the pushing runs do, so we checked the ratio once instead. At tt on band 6, a copy of the pushing deck at 100 steps a cycle with vctrl at 0.9 V and vslow 50 mV either side of 0.9 V gave 282.4 MHz/V, 3% under the 290.8 MHz/V that the ratio gives on the pump bench's table. vctrl's own pair in the same deck gave 174.8 MHz/V against the table's 174.5 MHz/V. We have not traced the difference, which leaves the source about 3% pessimistic at tt.
 
 
 The reset pulse comes from a short run of `samdip_pfd` in tracking (`dual` low) with reference and feedback edges together, loaded by the pump. The overlap is the shorter of the mean UP and DN pulse widths of the pulse at 32 ns, read by `samdip-measure pulse`. The later pulses of a longer run agree with it to 1 fs. `.noise` of the pump's short-circuit output current at vctrl 0.85 V and trim 8 is taken with UP and DN both on and with both idle. `pump_current` is the on-time fraction, the overlap over 10 ns, times the first, plus the rest of the cycle times the second.
@@ -111,7 +111,21 @@ The ISF's rms lies above the 0.71 of an ideal sinusoidal tank, which we have not
 
 The buffers' timing noise is larger at ss_hot because the divider's common mode sits 0.17 V lower there and the buffer's gain at the clock falls from 5.9 to 3.5.
 
-### Run time
+### Slow path
+
+The slow source was first run in the model bench at commit 8a93dd3, with `signoff sim signoff/samdip.toml model --corner tt --out build/run_tt` (schematic, with the extracted divider). Before it, the same bench at 2d7f3dc ran into `build/run_tt_before`. Both ran on band 6, and every other source is the same in the two runs to the last printed digit.
+
+| Figure, tt | 2d7f3dc | 8a93dd3 |
+|---|---|---|
+| `slow_gain_mhz_per_v` (20 slow cells, 12 tuning cells) | | 290.8 |
+| `slow_noise_10k_nv`, `slow_noise_1m_nv` (nV/√Hz on vslow) | | 17.86, 0.219 |
+| `jitter_slow_ps` | | 0.0052 |
+| `jitter_ps` | 0.55933 | 0.55936 |
+| `pn_1mhz_dbc` | −106.452 | −106.452 |
+| CPU time of the slow deck | | 0.3 s |
+
+The slow path adds 5.2 fs in quadrature, about 0.01% of the jitter's power. Its noise on vslow falls as 1/f, and the loop's high-pass rises as f², so its output phase noise is flat near −140 dBc/Hz from 10 kHz to about 200 kHz and falls above. The bench has not been run at ss_hot with the slow source yet.
+
 
 The bench runs inside the model bench, which faults rerun at every corner, so each step was cut to what its figures need. We checked each cut against a run without it at both corners.
 
@@ -131,6 +145,8 @@ Sixteen kicks would save another 110 s but moved `jitter_core_ps` by 1.0% at tt 
 - The pushing figure is a DC sensitivity, and the tail noise is taken at the tail's mean drain voltage.
 - The ISF is measured with vctrl held, so it leaves out what the loop filter and the pump would do with a kick's charge on vctrl.
 - The buffers' and divider's timing noise is a small-signal figure at a frozen switching point, and the TSPC stages of the divide-by-16 and the quadrature divider are left out.
+- The slow varactor cells load vslow at the tank's mean voltage (1.12 V at tt), not over the swing. In one-off runs of the slow deck at tt, the density at 10 kHz with the tank held at 0.6 V and at 1.3 V lay 6% above and 4% below, and 13% above without the oscillator on vslow.
+- The slow gain and the slow path's noise are taken with vslow at its mid level, 0.5 VDD, where the preset leaves it. In lock vslow sits where the corner's offset from 3.2 GHz puts it.
 - The loop model sees the tracking loop as continuous in time and takes each source as uncorrelated with the others.
 
 ### Band of the sources

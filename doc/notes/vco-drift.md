@@ -117,7 +117,7 @@ The effective time constant of the slow loop is the integrator's times Kvco over
 
 ## Noise and leakage
 
-- Noise: `.noise` of the integrator at tt gives 19 nV/sqrt(Hz) on `vslow` at 10 kHz, falling as 1/f (0.23 nV/sqrt(Hz) at 1 MHz). Through Kslow = 272 MHz/V and the main loop's high-pass (natural frequency about 3.4e6 rad/s and damping about 1.3, from Icp, Kvco, C1, C2 and R1 at tt), it adds about 5 fs rms from 10 kHz to 50 MHz. This is an estimate, integrated outside the bench from a scratch copy of its noise run (19 nV/sqrt(Hz) at 10 kHz, as the bench), not a bench figure.
+- Noise: `.noise` of the integrator at tt gives 19 nV/sqrt(Hz) on `vslow` at 10 kHz, falling as 1/f (0.23 nV/sqrt(Hz) at 1 MHz). Through Kslow = 272 MHz/V and the main loop's high-pass (natural frequency about 3.4e6 rad/s and damping about 1.3, from Icp, Kvco, C1, C2 and R1 at tt), it adds about 5 fs rms from 10 kHz to 50 MHz. This is an estimate, integrated outside the bench from a scratch copy of its noise run (19 nV/sqrt(Hz) at 10 kHz, as the bench), not a bench figure. The model bench now carries this noise as the jitter source `slow`, with the slow varactor cells as its load, and gives 17.9 nV/sqrt(Hz) at 10 kHz, 290.8 MHz/V and 5.2 fs at tt at commit 8a93dd3 (the jitter document, Slow path).
 - Leakage: the integrator's input offset moves by at most 0.77 mV from 27 to 105 C at any corner (`slow_offset_temp_shift_mv`), which bounds what leakage does to vctrl at ff and ss. The whole offset, systematic included, stays within 9.3 mV over 0.3 to 1.3 V and -40 to 105 C.
 - Hold: after pd and 2 us of preset, `vslow` is within 11.6 mV of its mid level (ss_hot, where the divider's res_high_po is high), 2.6 MHz at Kslow, under a tenth of a band step.
 
