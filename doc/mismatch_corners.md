@@ -6,6 +6,7 @@ Each run is `signoff sim signoff/samdip.toml BENCH --corner CORNER --samples 20`
 
 | Commit | Host CPU |
 |---|---|
+| 2d7f3dc | AMD EPYC, 2 of 8 cores |
 | 94843a1 | AMD EPYC, 2 of 8 cores |
 | 96e7053 | AMD EPYC, 1 of 8 cores, signoff sim -j 1 by hand and this record step |
 
@@ -19,6 +20,7 @@ Limit 50 ps (`static_phase_mismatch`), aim 40 ps.
 | 94843a1 | ff_cold | 12.76 | 29.83 (sample 20) | 7.50 to 29.83 | 14.84 | 5.58 | 20 of 20 | none | yes | yes | 1798 |
 | 96e7053 | ss_hot | 31.47 | 61.06 (sample 20) | 19.48 to 61.06 | 34.32 | 10.90 | 20 of 20 | none | no | no | 1765 |
 | 94843a1 | tt | 21.46 | 44.13 (sample 20) | 10.69 to 44.13 | 23.14 | 8.74 | 20 of 20 | none | yes | no | 2037 |
+| 2d7f3dc | ss_hot | 26.55 | 53.23 (sample 8) | 15.03 to 53.23 | 28.74 | 9.40 | 20 of 20 | none | no | no | 2301 |
 
 The signed offsets (feedback late positive) at the three control voltages, mean and spread over the samples, and the nominal run's:
 
@@ -28,6 +30,7 @@ The signed offsets (feedback late positive) at the three control voltages, mean 
 | 94843a1 | ff_cold | -0.60 / 4.13 / 12.76 | -0.71 ± 6.39 | 4.32 ± 6.15 | 14.29 ± 6.25 |
 | 96e7053 | ss_hot | -10.07 / 14.07 / 31.47 | -9.29 ± 11.09 | 14.59 ± 11.45 | 32.65 ± 12.65 |
 | 94843a1 | tt | 0.41 / 5.48 / 21.46 | 0.63 ± 8.32 | 6.99 ± 8.16 | 22.85 ± 9.11 |
+| 2d7f3dc | ss_hot | -3.06 / 11.64 / 26.55 | 0.71 ± 9.07 | 14.36 ± 9.89 | 28.20 ± 10.16 |
 
 ## divq bench, `quad_error_ps`
 
