@@ -32,13 +32,13 @@ XM20 dn_rise_s dn_rise_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad
 * FALLING-EDGE PFD
 XM21 up_fall_p ref_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM9
 XM22 up_fall_arm reset_fall_delayed up_fall_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM10
-XM23 up_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM11
+XM23 up_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the arm node early in the reset pulse, 0.84 since the falling detector pumps in acquisition alone
 XM24 up_fall_n up_fall_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM12
 XM25 up_fall_n ref_b up_fall_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM13
 XM26 up_fall_s up_fall_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM14
 XM27 dn_fall_p fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM9
 XM28 dn_fall_arm reset_fall_delayed dn_fall_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM10
-XM29 dn_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM11
+XM29 dn_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM23
 XM30 dn_fall_n dn_fall_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM12
 XM31 dn_fall_n fb_b dn_fall_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM13
 XM32 dn_fall_s dn_fall_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM14
