@@ -18,13 +18,13 @@ XM8 fb_dummy fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=
 * pulls *_n low on the next clock rise. The reset drops *_arm, which lifts *_n.
 XM9 up_rise_p ref vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ arms within a half cycle, light clock load
 XM10 up_rise_arm reset_rise_delayed up_rise_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ blocks the arm path while reset is held
-XM11 up_rise_arm reset_rise_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ ends the UP pulse, wide because at 0.84 its threshold led the static phase spread
+XM11 up_rise_arm reset_rise_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the arm node early in the reset pulse
 XM12 up_rise_n up_rise_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets the end of the pulse, part of the reset time
 XM13 up_rise_n ref up_rise_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 46 ps clock to output at tt, Y drives the OR and both reset gates
 XM14 up_rise_s up_rise_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same as XM13
 XM15 dn_rise_p fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM9
 XM16 dn_rise_arm reset_rise_delayed dn_rise_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM10
-XM17 dn_rise_arm reset_rise_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=4.2 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 $ copy of XM11
+XM17 dn_rise_arm reset_rise_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM11
 XM18 dn_rise_n dn_rise_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM12
 XM19 dn_rise_n fb dn_rise_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM13
 XM20 dn_rise_s dn_rise_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM14
@@ -32,13 +32,13 @@ XM20 dn_rise_s dn_rise_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad
 * FALLING-EDGE PFD
 XM21 up_fall_p ref_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM9
 XM22 up_fall_arm reset_fall_delayed up_fall_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM10
-XM23 up_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the arm node early in the reset pulse, 0.84 since the falling detector pumps in acquisition alone
+XM23 up_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM11
 XM24 up_fall_n up_fall_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM12
 XM25 up_fall_n ref_b up_fall_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM13
 XM26 up_fall_s up_fall_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM14
 XM27 dn_fall_p fb_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM9
 XM28 dn_fall_arm reset_fall_delayed dn_fall_p vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM10
-XM29 dn_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM23
+XM29 dn_fall_arm reset_fall_delayed vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ copy of XM11
 XM30 dn_fall_n dn_fall_arm vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM12
 XM31 dn_fall_n fb_b dn_fall_s vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM13
 XM32 dn_fall_s dn_fall_arm vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ copy of XM14
