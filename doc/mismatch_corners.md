@@ -7,6 +7,7 @@ Each run is `signoff sim signoff/samdip.toml BENCH --corner CORNER --samples 20`
 | Commit | Host CPU |
 |---|---|
 | 2d7f3dc | AMD EPYC, 2 of 8 cores |
+| 4717f84 | AMD EPYC, 2 of 8 cores |
 | 94843a1 | AMD EPYC, 2 of 8 cores |
 | 96e7053 | AMD EPYC, 1 of 8 cores, signoff sim -j 1 by hand and this record step |
 | e5dabc1 | AMD EPYC, 2 of 8 cores |
@@ -23,6 +24,7 @@ Limit 50 ps (`static_phase_mismatch`), aim 40 ps.
 | 94843a1 | tt | 21.46 | 44.13 (sample 20) | 10.69 to 44.13 | 23.14 | 8.74 | 20 of 20 | none | yes | no | 2037 |
 | 2d7f3dc | ss_hot | 26.55 | 53.23 (sample 8) | 15.03 to 53.23 | 28.74 | 9.40 | 20 of 20 | none | no | no | 2301 |
 | e5dabc1 | ss_hot | 23.55 | 46.26 (sample 8) | 14.47 to 46.26 | 25.52 | 7.96 | 20 of 20 | none | yes | no | 2383 |
+| 4717f84 | ff_cold | 12.11 | 29.39 (sample 8) | 8.11 to 29.39 | 14.94 | 5.50 | 20 of 20 | none | yes | yes | 2532 |
 
 The signed offsets (feedback late positive) at the three control voltages, mean and spread over the samples, and the nominal run's:
 
@@ -34,6 +36,7 @@ The signed offsets (feedback late positive) at the three control voltages, mean 
 | 94843a1 | tt | 0.41 / 5.48 / 21.46 | 0.63 ± 8.32 | 6.99 ± 8.16 | 22.85 ± 9.11 |
 | 2d7f3dc | ss_hot | -3.06 / 11.64 / 26.55 | 0.71 ± 9.07 | 14.36 ± 9.89 | 28.20 ± 10.16 |
 | e5dabc1 | ss_hot | -6.32 / 8.47 / 23.55 | -3.15 ± 7.64 | 10.99 ± 8.47 | 24.88 ± 8.81 |
+| 4717f84 | ff_cold | -1.18 / 3.89 / 12.11 | 0.16 ± 4.73 | 4.82 ± 5.15 | 14.81 ± 5.68 |
 
 ## divq bench, `quad_error_ps`
 
