@@ -6,7 +6,7 @@
 
 At 96e7053 the 20 samples at ss_hot gave 19.5 to 61.1 ps, worst in sample 20 at 1.2 V, over the row's 50 ps. The nominal run there gave 31.5 ps. With the idle buffer's offset cut (94843a1, see the note on the idle buffer's offset) the nominal fell to 26.1 ps and the worst sample to 56.0 ps, still in sample 20. The spread hardly moved (10.9 and 10.7 ps).
 
-With the n-diffusion bias and the slow path (2d7f3dc) the nominal is 26.6 ps and the worst sample 53.2 ps, now sample 8, with a spread of 9.4 ps (`make mismatch-corners MISMATCH_BENCHES=pump MISMATCH_CORNERS=ss_hot MISMATCH_CORES=2`, schematic with the extracted divider).
+With the n-diffusion bias and the slow path (2d7f3dc) the nominal is 26.6 ps and the worst sample 53.2 ps, now sample 8, with a spread of 9.4 ps (`make mismatch-corners MISMATCH_BENCHES=pump MISMATCH_CORNERS=ss_hot MISMATCH_CORES=2`, schematic with the extracted divider). At ff_cold the same circuit (4717f84) gives 12.1 ps nominal and 29.4 ps worst, within the aim.
 
 ## Cause
 
@@ -73,10 +73,10 @@ The pump bench with nominal devices met its rows at the three corners (`signoff 
 
 The 20 samples at ss_hot (e5dabc1, the same circuit) gave a worst sample of 46.3 ps, again sample 8, against 53.2 ps before, with the spread down from 9.4 to 8.0 ps and the mean from 28.7 to 25.5 ps (see the mismatch runs at every corner). That is within the row's 50 ps but not within the aim of 40 ps.
 
-The change also set `far_duty44` at ff_cold. With the 44/56 reference at its settled offset, `far` rose within the cycles read (at 62 ns). The same deck with the arm-clearing nfets at 0.84 µm kept `far` low (settled offset −299.3 ps), and at W = 2.52 it rose as well. The peak of `window` was 0.905 V in all three, so the wider pair most likely moves the flop's sampling on `reset_rise`, whose delayed copy now carries five times the gate area through XR1, rather than the window itself. We did not check this. The hold delay at ss_hot grew from 745.7 to 824.7 ps, most likely for the same reason, and stays inside the 1 ns that the hold decks allow. Because the aim was missed and a detector figure was lost, the nfets are back at 0.84 µm (4717f84), and the circuit is that of 2d7f3dc.
+The change also set `far_duty44` at ff_cold. With the 44/56 reference at its settled offset, `far` rose within the cycles read (at 62 ns). The same deck with the arm-clearing nfets at 0.84 µm kept `far` low (settled offset −299.3 ps), and at W = 2.52 it rose as well. The peak of `window` was 0.905 V in all three, so the wider pair moves the flop's sampling rather than the window itself. The delayed reset now carries five times the gate area through XR1, but a scratch run with XR1 at half its length (W = 4.2) still let `far` rise, so that load alone is not the cause, which we did not find. The hold delay at ss_hot grew from 745.7 to 824.7 ps, inside the 1 ns that the hold decks allow. Because the aim was missed and a detector figure was lost, the nfets are back at 0.84 µm (4717f84), and the circuit is that of 2d7f3dc.
 
 ## What is left
 
-- The arm-clearing pair is the largest lever on the spread. Widening it needs the load on `reset_rise_delayed` kept as it is (a lower XR1 for the same RC, say) and the margin of `far` at a 44/56 reference at ff_cold measured first, by a sweep of the settled offset, since it was small before.
+- The arm-clearing pair is the largest lever on the spread. Before it is widened again, the margin of `far` at a 44/56 reference at ff_cold must be measured (a sweep of the settled offset, with the pair at 0.84 and at 4.2 µm), and the path by which the pair moves the flop's sampling found.
 - The transmission-gate nfets are the second lever, but any change there moves the systematic offset by several ps and needs the complement skew rerun.
 - Even with the spread at 8 ps, a worst sample within 40 ps needs the nominal at 1.2 V below about 17 ps, so the slope with vctrl (see the note on the idle buffer's offset) must come down as well.
