@@ -58,7 +58,7 @@ Every row built so far is met, and the rows not built yet are on the pending lis
 
 The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors, with the extracted divider. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
 
-The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the schematic divider), the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The integration release comes later, and the rows that wait for it are listed in `signoff/pending` with their reasons.
+The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the extracted divider), the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The integration release comes later, and the rows that wait for it are listed in `signoff/pending` with their reasons.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 

@@ -1,28 +1,28 @@
 # Crossings of process, supply and temperature
 
-We ran the short benches (`vco`, `pump`, `div16`, `divq`) and the bias start-up once at each of the eight crossings of process with its passives (ss with res and cap high, ff with low), supply (1.71 and 1.89 V) and temperature (−40 and 105 °C), outside sign-off. The run is `make crossings` (`tools/crossings.sh`), schematic, nominal devices, on an 8-core AMD EPYC host, with the circuits as merged for the model and logic benches (the pump at 83 µA at trim 8). Its summary is `build/crossings/summary.txt`.
+We ran the short benches (`vco`, `pump`, `div16`, `divq`) and the bias start-up once at each of the eight crossings of process with its passives (ss with res and cap high, ff with low), supply (1.71 and 1.89 V) and temperature (−40 and 105 °C), outside sign-off. The run is `make crossings CROSSINGS_JOBS=2` (`tools/crossings.sh`) at f0a366d, on the schematic with the extracted divider, nominal devices, on an 8-core AMD EPYC host shared with other runs. It has the n-diffusion resistor in `samdip_bias`, the slow tuning path and the lower-offset idle buffer. The benches took 6630 CPU-s in all and 37 minutes with two crossings side by side. Its summary is `build/crossings/summary.txt`.
 
-Every row of those benches was met at every crossing (7 rows each: osc_low, osc_high, band_overlap, spur, static_phase, fb_fall_offset, band_switch_oxide). The quadrature error is the nominal one, since the mismatch row is not run at crossings.
+Every row of those benches was met at every crossing (osc_low, osc_high, band_overlap, spur, static_phase, fb_fall_offset, band_switch_oxide). The oscillator bench's `drift_hold` sets its own temperatures and supplies, so it does not follow the crossing and is left out here. The quadrature error is the nominal one, since the mismatch row is not run at crossings.
 
-| Crossing | f_low GHz | f_high GHz | overlap % | static phase ps | spur dBc | fbclk fall ps | oxide margin V | quadrature ps | bias µA | bias start ns |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss, 1.71 V, −40 °C | 2.865 | 3.534 | 198 | 27.7 | −81.5 | 2.95 | 0.060 | 0.79 | 14.0 | 927 |
-| ss, 1.71 V, 105 °C | 2.799 | 3.367 | 82 | 31.0 | −91.9 | 3.84 | 0.087 | 0.10 | 23.0 | 1007 |
-| ss, 1.89 V, −40 °C | 2.853 | 3.495 | 173 | 17.3 | −82.7 | 1.01 | 0.080 | 0.48 | 14.3 | 848 |
-| ss, 1.89 V, 105 °C | 2.775 | 3.352 | 122 | 25.3 | −85.1 | 3.94 | 0.119 | 0.23 | 23.7 | 949 |
-| ff, 1.71 V, −40 °C | 3.020 | 3.603 | 281 | 24.2 | −83.4 | 5.49 | 0.106 | 0.14 | 17.8 | 926 |
-| ff, 1.71 V, 105 °C | 2.945 | 3.427 | 103 | 26.4 | −93.6 | 1.52 | 0.090 | 0.05 | 31.1 | 969 |
-| ff, 1.89 V, −40 °C | 3.001 | 3.561 | 260 | 14.6 | −83.1 | 5.15 | 0.119 | 0.16 | 18.3 | 853 |
-| ff, 1.89 V, 105 °C | 2.917 | 3.404 | 147 | 20.2 | −87.7 | 1.85 | 0.095 | 0.03 | 32.4 | 917 |
+| Crossing | f_low GHz | f_high GHz | overlap % | band, trim | static phase ps | spur dBc | fbclk fall ps | oxide margin V | quadrature ps | up/upb skew ps | bias µA | bias start ns |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, −40 °C | 2.878 | 3.559 | 179 | 6, 6 | 31.2 | −84.6 | 2.45 | 0.043 | 0.37 | 23.6 | 17.0 | 934 |
+| ss, 1.71 V, 105 °C | 2.883 | 3.509 | 85 | 6, 8 | 26.6 | −93.6 | 3.85 | 0.104 | 0.42 | 8.3 | 21.4 | 1003 |
+| ss, 1.89 V, −40 °C | 2.844 | 3.500 | 174 | 5, 6 | 17.8 | −85.2 | 1.03 | 0.060 | 0.45 | 15.6 | 17.4 | 855 |
+| ss, 1.89 V, 105 °C | 2.841 | 3.473 | 127 | 5, 6 | 22.1 | −86.5 | 3.93 | 0.111 | 0.35 | 9.4 | 22.1 | 938 |
+| ff, 1.71 V, −40 °C | 2.975 | 3.552 | 299 | 8, 6 | 22.2 | −86.1 | 5.39 | 0.099 | 0.29 | 12.2 | 17.5 | 917 |
+| ff, 1.71 V, 105 °C | 2.988 | 3.525 | 189 | 8, 7 | 19.5 | −92.0 | 1.57 | 0.091 | 0.35 | 9.0 | 22.5 | 973 |
+| ff, 1.89 V, −40 °C | 2.941 | 3.485 | 271 | 6, 5 | 12.1 | −84.9 | 5.14 | 0.118 | 0.28 | 8.8 | 18.0 | 839 |
+| ff, 1.89 V, 105 °C | 2.942 | 3.484 | 244 | 7, 5 | 15.5 | −87.4 | 1.59 | 0.101 | 0.32 | 11.8 | 23.2 | 914 |
 
-The bias start column is the time for the oscillator's reference to reach 90% of its final value after a 1 µs supply ramp.
+The band and trim are the pump bench's calibration at the crossing. The bias column is the oscillator's reference current, and the bias start column is the time for it to reach 90% of its final value after a 1 µs supply ramp.
 
-The static phase and spur columns come from a later run of the pump bench alone at the eight crossings (`signoff sim -j 1 --samples 0 signoff/samdip.toml pump --corner C --at vdd=V --at temp=T`, schematic), made after the calibration moved to the nearest band at or above 3.2 GHz and to KCAL's counts at the low and mid presets. Its bands and trims run from band 3, trim 10 at ss, 1.71 V, 105 °C to band 9, trim 6 at ff, −40 °C, and both rows were met at every crossing. The other columns are from the first run; the change does not touch the oscillator, divider or bias benches.
+Against the first run of the crossings, with the p-poly bias resistor:
 
-Two findings were left open:
-
-- The bias current spans 14.0 to 32.4 µA over the crossings, outside the plan's ±30% about 20 µA. Every block still met its rows with it. This was closed later by the n-diffusion resistor of `samdip_bias`, which holds 17.0 to 23.2 µA over the same crossings in its own spread deck (the note on the bias design); the crossings themselves have not been rerun since.
-- The detector's up/upb complement skew is 23.6 ps at ss, 1.71 V, −40 °C, against 8.3 to 15.6 ps at the other crossings. The static phase there is 27.7 ps, within its row.
+- The bias current now spans 17.0 to 23.2 µA, inside the plan's ±30% about 20 µA, against 14.0 to 32.4 µA before.
+- At 105 °C the band overlap rose (85 to 244% against 82 to 147%) and so did the top of the range (3.473 to 3.525 GHz against 3.352 to 3.427 GHz), since the reference current no longer rises as steeply with temperature.
+- The oxide margin at ss, 1.71 V, −40 °C is 0.043 V, the least over the crossings (0.060 V before).
+- The detector's up/upb complement skew is still 23.6 ps at ss, 1.71 V, −40 °C, against 8.3 to 15.6 ps at the other crossings. The static phase there is 31.2 ps, within its row.
 
 The loop bench was not run at the crossings. The model bench was run at the two temperature and supply ends of each process, as below.
 

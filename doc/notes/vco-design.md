@@ -83,7 +83,7 @@ Kvco here is the mean slope over 0.5 to 1.2 V, as `samdip-measure bands` gives i
 
 ## Before the tail filter and the divider load
 
-The crossings below were run once outside sign-off with the earlier oscillator and the 55 fF load estimate, and have not been repeated.
+The crossings below were run once outside sign-off with the earlier oscillator and the 55 fF load estimate.
 
 | Crossing | f_low_ghz | f_high_ghz | overlap_pct | swing_v | tail_vds_v | current_ma | loop_gain |
 |---|---|---|---|---|---|---|---|
@@ -94,8 +94,22 @@ The crossings below were run once outside sign-off with the earlier oscillator a
 
 The range and overlap rows hold at every crossing. The oscillator current follows the bias current, which spreads with the res_high_po corner. Judged from the oscillator current and the mirror ratio, `ib` gets about 13 to 31 uA at these crossings. At the low end the swing is still 0.82 V but the loop gain drops to 2.47. At the high end the tail is left with 0.13 V. Both follow from the bias spread and not from the oscillator.
 
+## With the present oscillator
+
+`make crossings` at f0a366d ran the present oscillator, with the slow varactor, the n-diffusion bias and the extracted divider as its load, at all eight crossings (schematic, nominal devices). The range and overlap rows hold at each, and the bias spread no longer reaches the tail.
+
+| Crossing | swing_v | tail_vds_v | current_ma | loop_gain |
+|---|---|---|---|---|
+| ss, 1.71 V, −40 °C | 1.059 | 0.360 | 3.50 | 3.13 |
+| ss, 1.71 V, 105 °C | 1.102 | 0.312 | 4.28 | 2.84 |
+| ss, 1.89 V, −40 °C | 1.090 | 0.514 | 3.69 | 3.17 |
+| ss, 1.89 V, 105 °C | 1.138 | 0.450 | 4.52 | 2.89 |
+| ff, 1.71 V, −40 °C | 1.064 | 0.487 | 3.55 | 3.17 |
+| ff, 1.71 V, 105 °C | 1.098 | 0.433 | 4.45 | 2.91 |
+| ff, 1.89 V, −40 °C | 1.090 | 0.645 | 3.78 | 3.21 |
+| ff, 1.89 V, 105 °C | 1.125 | 0.580 | 4.70 | 2.90 |
+
 ## Not done
 
 - Phase noise and the impulse sensitivity function have not been simulated yet.
 - No mismatch run was made. The band rows have no mismatch sample in the specification.
-- The crossings were not rerun with the tail filter, the bank references and the divider load.
