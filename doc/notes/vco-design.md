@@ -96,7 +96,7 @@ The range and overlap rows hold at every crossing. The oscillator current follow
 
 ## With the present oscillator
 
-`make crossings` at f0a366d ran the present oscillator, with the slow varactor, the n-diffusion bias and the extracted divider as its load, at all eight crossings (schematic, nominal devices). The range and overlap rows hold at each, and the bias spread no longer reaches the tail.
+`make crossings` at f0a366d ran the present oscillator, with the slow varactor, the n-diffusion bias and the extracted divider as its load, at all eight crossings (schematic, nominal devices). The range and overlap rows hold at each, and the tail keeps at least 0.31 V (0.13 V before).
 
 | Crossing | swing_v | tail_vds_v | current_ma | loop_gain |
 |---|---|---|---|---|
