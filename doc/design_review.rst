@@ -143,17 +143,20 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        3.2 GHz inside the control window at every process (band 6 at ss, 1.71 V kept at -40 C reaches only
        3.141 GHz at 105 C).
      - high
-     - *Partly built.* The drift was split by runs (the note on drift after calibration): most of it was the
-       reference current's rise with temperature, so ``samdip_bias`` now takes an n-diffusion resistor and holds
-       17.0 to 23.2 uA over every crossing (the note on the bias design). A slow second path takes the rest:
+     - The drift was split by runs (the note on drift after calibration): most of it was the reference
+       current's rise with temperature, so ``samdip_bias`` now takes an n-diffusion resistor and holds 17.0 to
+       23.2 uA over every crossing (the note on the bias design). A slow second path takes the rest:
        ``samdip_slow`` integrates vctrl against the mid preset over about 3.5 ms and drives a ten-cell slow varactor
        on ``vslow``, so vctrl returns to mid and ``vslow`` takes the drift. Comparators on vctrl at about 0.60 and
-       1.10 V set the WINDOW register's flag in TRACK (STATUS has no free bit), and the loop model has the slow path
-       and a blend between two parameter files.
+       1.10 V set the WINDOW register's flag in TRACK (STATUS has no free bit), and the loop model has the slow path,
+       its noise among the jitter sources, and a blend between two parameter files.
      - Own row ``drift_hold`` (vco bench, hold margin of ``vslow`` between -40 C at 1.71 V and 105 C at
-       1.89 V, at least 50 mV, schematic). Logic-bench cases ``window_flag`` and ``drift_ramp`` (the ramp on
-       made-up file pairs). The model's bandwidth and peaking at the drifted lock points and the ramp on measured
-       tables are *not built yet* (``drift_ramp`` on the pending list).
+       1.89 V, at least 50 mV, schematic). Own rows ``drift_bw_low``, ``drift_bw_high`` and ``drift_peaking``
+       (model bench, bandwidth and peaking with the band and trim held from the other end, on the end files of
+       ``make drift-params``). Logic-bench cases ``window_flag`` and ``drift_ramp`` (each process's measured end
+       files ramped from either end over five slow-path time constants, no ``lol`` and no window flag while
+       ``vslow`` has range; a made-up pair beyond reach raises the flag before ``lol``). ``make crossings`` with
+       the extracted divider, and the model bench at both ends of each process (the crossings record).
    * - DR17
      - A reference of 41/59 duty at tt (43/57 at ff_cold) holds the dual-mode lock point off zero by half the
        falling edge's offset, so ``far`` stays high, ACQ times out and BAND, KCAL and ACQ run again without end.
@@ -184,12 +187,14 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - medium
      - *Partly built.* The idle buffer's pairs and loads are longer, which cuts its offset from vctrl at ss_hot
        from +19 and -12 mV to +6 and -6 mV at the window's ends, and the nominal static phase at ss_hot from 31.5
-       to 26.1 ps (the note on the idle buffer's offset). The random part is mostly the detector's path devices,
-       and the quadrature error at ss_hot follows the buffers' duty mismatch; neither is mended yet (attempt 1
-       of the aim).
+       to 26.1 ps (the note on the idle buffer's offset, attempt 1). In attempt 2, wider arm-clearing nfets in the
+       detector cut the worst static phase sample at ss_hot to 46.3 ps but raised ``far`` on a 44/56 reference at
+       ff_cold, and wider buffers cut the worst quadrature sample at ss_hot to 4.53 ps for 2.9 mA more; both were
+       taken back (the notes "Static phase mismatch at ss_hot" and "Quadrature mismatch at ss_hot").
      - ``make mismatch-corners`` (20 samples of ``pump`` and ``divq`` at ss_hot and ff_cold, recorded in the
-       mismatch table with failures): worst 56.0 ps (ss_hot) and 29.8 ps (ff_cold) for the static phase, 5.89 and
-       3.02 ps for the quadrature, so the aim of 40 and 4 ps is *not met* (``mismatch_margin_corners``).
+       mismatch table with failures): on the present circuit, worst 53.2 ps (ss_hot) and 29.4 ps (ff_cold) for
+       the static phase, 5.35 ps (ss_hot) and 3.02 ps (ff_cold, an earlier run) for the quadrature, so the aim of
+       40 and 4 ps is *not met* (``mismatch_margin_corners``).
    * - DR20
      - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.
      - high

@@ -255,7 +255,7 @@ The vctrl span is mostly the mid preset itself, which follows the supply from 0.
 
 The made-up pairs stay. On the held pair (Ts = 5 µs, 1 ms each way) vctrl stays within 0.8444 to 0.8476 V while vslow runs from 0.824 to 1.142 V. The pair beyond the slow path's reach is an expected failure, which shows that the case can fail: vslow reaches its rail, `window` rises at 1029.6 µs from the start with no range left, and `lol` follows at 1180.0 µs, so the flag gives 150 µs of warning there.
 
-The six measured cases cost CPU. `benches/logic.sh` at 196b96a printed `run_cpu_s` 153.4 with them and 58.6 with the made-up pairs alone (one run each, side by side with `make test` on an 8-core AMD EPYC host), so they add about 95 s against the 60 s we allow for them. A ramp needs about 0.4 s of CPU a simulated millisecond, nearly all of it the engine's own events, and 5·Ts each way is 55 to 98 ms a process for its two cases. Stepping the state every 16 periods in place of every period saved about 10%, and keeping one copy of the reference's edges halved the memory, to about 470 MB for a tt case.
+The six measured cases cost CPU. `benches/logic.sh` at 196b96a printed `run_cpu_s` 153.4 with them and 58.6 with the made-up pairs alone (one run each, side by side with `make test` on an 8-core AMD EPYC host), so they add about 95 s, about 0.5% of CI's CPU (the note on the CPU of CI). A ramp needs about 0.4 s of CPU a simulated millisecond, nearly all of it the engine's own events, and 5·Ts each way is 55 to 98 ms a process for its two cases. Stepping the state every 16 periods in place of every period saved about 10%, and keeping one copy of the reference's edges halved the memory, to about 470 MB for a tt case.
 
 ## Pump charge per pulse
 
