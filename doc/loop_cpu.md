@@ -15,6 +15,8 @@ On the first host a time point cost about 3.1 ms. The second host is a 2.0 GHz X
 
 The deck is larger than planned (452 MOSFETs against 250) because the detector (107), the pump (75) and the four buffers (96) came out larger than estimated. The time points are where the plan put them.
 
+The figures above are from the deck as it was then. Since then the window comparators, the slow path and the detector's later changes have brought `samdip_top` to 509 MOSFET instances, counted from the schematics at 987a40e (detector 113, pump 75, filter with comparators 46, slow path 20). No whole-deck run has been timed with them.
+
 ## Time-out in CI
 
 A CI run of `.ci/run` on the second host failed. The loop bench at tt had not finished after its 60 minutes, so `lock_typical`, `lock_corners` and `power` had no value. The same bench had finished in about 33 minutes on the first host. A time-out is a property of the host as much as of the deck, so sign-off no longer runs the whole deck.
