@@ -15,7 +15,7 @@ On the first host a time point cost about 3.1 ms. The second host is a 2.0 GHz X
 
 The deck is larger than planned (452 MOSFETs against 250) because the detector (107), the pump (75) and the four buffers (96) came out larger than estimated. The time points are where the plan put them.
 
-The figures above are from the deck as it was then. Since then the window comparators, the slow path and the detector's later changes have brought `samdip_top` to 509 MOSFET instances, counted from the schematics at 987a40e (detector 113, pump 75, filter with comparators 46, slow path 20). No whole-deck run has been timed with them.
+The figures above are from the deck as it was then. Since then the window comparators, the slow path and the detector's later changes have brought `samdip_top` to 509 MOSFET instances, counted from the schematics at 987a40e (detector 113, pump 75, filter with comparators 46, slow path 20). The timings above were not repeated with them.
 
 ## Time-out in CI
 
