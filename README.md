@@ -19,7 +19,7 @@ Every block is a hand-written SPICE subcircuit in `analog/`, sized on the kit's 
 
 ## Results
 
-The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit c2d9640 on an 8-core AMD EPYC host (52.4 minutes, 315 CPU-minutes, empty HOME), and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
+The quadrature divider is drawn, and every bench that holds it simulates its extracted layout (capacitance only). The other blocks are schematics. Figures marked model come from the loop model run on parameters that the model bench measures at the same corner. Each comes from the named bench at that corner in a clean-clone run of `.ci/run` at commit 987a40e on an 8-core AMD EPYC host (59.5 minutes, 359 CPU-minutes, empty HOME), and the mismatch figures from 20 fixed-seed samples at tt. The nominal quadrature figures come from the drawn divider's own configuration in the same run. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
@@ -38,6 +38,9 @@ The quadrature divider is drawn, and every bench that holds it simulates its ext
 | Falling edge of `fbclk` off centre (fb_fall_offset) | ≤ 15 ps | 0.59 | 3.85 | 5.14 | div16 bench, loaded by the detector |
 | Tracking bandwidth (tracking_bw) | 1.5 to 3 MHz | 2.21 | 2.49 | 2.13 | model bench |
 | Peaking (peaking) | ≤ 1.5 dB | 0.97 | 0.75 | 1.24 | model bench |
+| Lowest bandwidth with band and trim held from the other end (drift_bw_low) | ≥ 1.5 MHz | 1.98 | 1.86 | 2.17 | model bench, on the end files of `make drift-params` |
+| Highest bandwidth with band and trim held from the other end (drift_bw_high) | ≤ 3 MHz | 2.44 | 2.47 | 2.72 | model bench, as above |
+| Highest peaking with band and trim held from the other end (drift_peaking) | ≤ 1.5 dB | 1.03 | 0.90 | 1.20 | model bench, as above |
 | Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.29 | 4.56 | 4.23 | model bench |
 | Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.55 | 4.66 | 2.65 | model bench, through the Verilated logic |
 | Lock time, worst over reference duty 40 to 60% in 0.5% steps (lock_time_duty) | ≤ 5 µs | 3.58 at 40% | 4.73 at 60% | 2.77 at 40% | model bench, through the Verilated logic (`doc/duty_table.md`) |
@@ -51,7 +54,7 @@ The quadrature divider is drawn, and every bench that holds it simulates its ext
 | Error pulled by the loop in ten cycles, from 200 ps | | 106 | 111 | 113 | loop bench, ten-cycle run, drift −1.5 / 0.9 / −0.8 ps a cycle |
 | Model against transistors (model_agreement) | ≤ 20% | 2.01 | 2.60 | 2.09 | loop bench, worse of phase and frequency step |
 | Power (power) | ≤ 36 mW | 23.2 | | | loop bench, ten-cycle run |
-| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 62 | | | logic bench |
+| Logic bench failures / cases (logic_bench, logic_cases) | 0 / ≥ 4 | 0 / 68 | | | logic bench |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | | | logic bench, Icarus |
 
 Every row built so far is met, and the rows not built yet are on the pending list. The lock time has little margin at ss_hot, since the phase now settles on the rising edge at any reference duty and the single-edge loop's R1·C1 sets the lock time (`doc/model.md`, Scenarios). BAND keeps the nearest band at or above 3.2 GHz, so the loop locks below the mid preset, and KCAL counts at the low and the mid preset, next to the lock point (`doc/notes/loop-bandwidth-ss-hot.md`). The loop model takes the operating band's curve from the pump bench's runs of that band. The stretch row for a faster dual-edge lock is not met.

@@ -99,6 +99,26 @@ A clean clone of c2d9640 ran `.ci/run` with an empty HOME under `/usr/bin/time -
 
 Against fd9651a the run took about 59 CPU-minutes more. The oscillator bench now runs the drift and slow-integrator decks (about 110 s of ngspice a corner), and it runs six times in CI with its fault, so that part is about 11 CPU-minutes. The loop bench holds 27 more MOSFETs in the filter's window comparators and the slow integrator. The rest moves with the host's load: the model bench at tt took 950 s here against 724 s at fd9651a with the same decks apart from the comparators, and the four cores taken by the runs beside it raise the CPU per time point (see above). No cut was made in this round, so `ci_two_cores` stays open and its estimate grows to about 163 minutes at this run's CPU.
 
+## Run at 987a40e
+
+A clean clone of 987a40e ran `.ci/run` with an empty HOME under `/usr/bin/time -v` on the 8-core AMD EPYC host, with nothing else running. It took 59.5 minutes and 21,339 s of user and 216 s of system CPU (359 CPU-minutes), exit 0: SIGNOFF OPEN for `samdip` (26 of 29 spec items, only the three flow rows failing and on the pending list, the faults 3 of 3) and SIGNOFF PASS for `samdip_divq`. The spec check took 2318 s and the faults 1017 s.
+
+| Bench or fault | CPU at 987a40e (s) |
+|---|---|
+| vco, tt / ss_hot / ff_cold | 425 / 418 / 438 |
+| pump, tt / ss_hot / ff_cold | 310 / 300 / 297 |
+| pump, 20 mismatch samples at tt | 2521 |
+| divq, 20 mismatch samples at tt | 1651 |
+| div16, tt / ss_hot / ff_cold | 28 / 23 / 24 |
+| loop, tt / ss_hot / ff_cold | 2417 / 2354 / 2648 |
+| model, tt / ss_hot / ff_cold | 1300 / 1277 / 444 |
+| logic | 152 |
+| fault vco_band_weight, vco at three corners | 432 / 427 / 443 |
+| fault lf_half_c1, model at three corners | 1121 / 1160 / 354 |
+| fault ctrl_trim_rounding, logic | 157 |
+
+Against c2d9640 the run took about 44 CPU-minutes more. The logic bench's six ramps on the measured end files add about 95 s, and the bench runs twice (once under its fault), so about 3 CPU-minutes. The model bench's drift calls take about 0.01 s a corner and the slow path's noise deck 0.3 s. The rest follows the host's load: the loop bench, whose decks did not change, took 250 to 260 s more a corner, and the model bench at tt and ss_hot about 350 s more (its jitter sources took 821 s at tt, against about 670 s in earlier runs). At this run's CPU, `ci_two_cores` needs about 186 minutes on two cores.
+
 ## Two cores
 
 A clean clone of c1f7fb1 ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME). For its first 30 minutes a loop bench at ff_cold ran on the other six cores, and from then on a second clean clone. In 59 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and the divider's 20 samples, 6830 s of CPU (oscillator 1318 s, pump 1184 s, pump samples 2808 s, divider samples 1518 s), with both cores busy. It was stopped at 66 minutes in its loop bench, because the rest would have run for about two hours more. The two-core run at f61ec9a had finished the same benches but three divider samples (115 CPU-minutes) in 64 minutes.
