@@ -193,7 +193,7 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
        taken back (the notes "Static phase mismatch at ss_hot" and "Quadrature mismatch at ss_hot").
      - ``make mismatch-corners`` (20 samples of ``pump`` and ``divq`` at ss_hot and ff_cold, recorded in the
        mismatch table with failures): on the present circuit, worst 53.2 ps (ss_hot) and 29.4 ps (ff_cold) for
-       the static phase, 5.35 ps (ss_hot) and 3.02 ps (ff_cold, an earlier run) for the quadrature, so the aim of
+       the static phase, 5.35 ps (ss_hot) and 3.90 ps (ff_cold) for the quadrature, so the aim of
        40 and 4 ps is *not met* (``mismatch_margin_corners``).
    * - DR20
      - CI took 76 minutes and 454 CPU-minutes on 8 cores, so a 2-core host needs at least 227 minutes against 120.

@@ -11,6 +11,7 @@ Each run is `signoff sim signoff/samdip.toml BENCH --corner CORNER --samples 20`
 | 8a72de7 | AMD EPYC, 2 of 8 cores |
 | 94843a1 | AMD EPYC, 2 of 8 cores |
 | 96e7053 | AMD EPYC, 1 of 8 cores, signoff sim -j 1 by hand and this record step |
+| dfa43b1 | AMD EPYC, 4 of 8 cores |
 | e5dabc1 | AMD EPYC, 2 of 8 cores |
 
 ## pump bench, `static_phase_ps`
@@ -49,3 +50,4 @@ Limit 5 ps (`quad_spacing`), aim 4 ps.
 | 94843a1 | ff_cold | not run | 3.02 (sample 19) | 0.81 to 3.02 | 1.79 | 0.70 | 20 of 20 | none | yes | yes | 1198 |
 | 2d7f3dc | ss_hot | not run | 5.35 (sample 7) | 0.66 to 5.35 | 2.80 | 1.13 | 20 of 20 | none | no | no | 1143 |
 | 8a72de7 | ss_hot | not run | 4.53 (sample 4) | 0.56 to 4.53 | 2.44 | 1.17 | 20 of 20 | none | yes | no | 1247 |
+| dfa43b1 | ff_cold | not run | 3.90 (sample 20) | 0.67 to 3.90 | 2.22 | 0.96 | 20 of 20 | none | yes | yes | 1042 |

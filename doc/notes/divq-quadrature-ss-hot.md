@@ -4,7 +4,7 @@
 
 ## Failure
 
-At 94843a1 (divq bench, extracted divider, the other blocks as schematics) the 20 samples at ss_hot gave 0.60 to 5.89 ps, worst in sample 14, and samples 14 and 19 (5.55 ps) were over 5 ps. At ff_cold the worst was 3.02 ps. The pump change of that commit does not reach this bench, so the run stands for 96e7053 as well.
+At 94843a1 (divq bench, extracted divider, the other blocks as schematics) the 20 samples at ss_hot gave 0.60 to 5.89 ps, worst in sample 14, and samples 14 and 19 (5.55 ps) were over 5 ps. At ff_cold the worst was 3.02 ps. The pump change of that commit does not reach this bench, so the run stands for 96e7053 as well. Rerun at dfa43b1, with the n-diffusion bias and the slow path, ff_cold gave 3.90 ps (sample 20, 4 of 8 cores), inside the aim but with less room.
 
 ## Cause
 
