@@ -32,16 +32,10 @@ unknowns=$(awk '/^reset_unknowns = [0-9]+$/ { value = $3 } END { if (value != ""
 params=${LOGIC_PARAMS:-tests/cases/model/tt.params tests/cases/model/ss_hot.params tests/cases/model/ff_cold.params tests/cases/model/slow.params tests/cases/model/fast.params}
 # Temperature and supply ramps between the measured ends of each process (make drift-params),
 # from either end, and on made-up pairs: one the slow path holds, and one beyond its reach
-# whose window pin and lol the bench expects
+# whose window pin and lol the bench expects. make logic-test reads the same list.
 if [ -z "${LOGIC_DRIFT+set}" ]; then
-    ends=tests/cases/model/drift
-    drift=""
-    for process in tt ss ff; do
-        drift="$drift --drift $ends/${process}_cold.params $ends/${process}_hot.params"
-        drift="$drift --drift $ends/${process}_hot.params $ends/${process}_cold.params"
-    done
-    drift="$drift --drift tests/cases/model/drift_cold.params tests/cases/model/drift_hot_held.params"
-    drift="$drift --drift-beyond tests/cases/model/drift_cold.params tests/cases/model/drift_hot_beyond.params"
+    drift=$(cat benches/logic/drift_pairs.txt) || fail "no benches/logic/drift_pairs.txt"
+    [ -n "$drift" ] || fail "benches/logic/drift_pairs.txt is empty"
 else
     drift=$LOGIC_DRIFT
 fi

@@ -21,13 +21,10 @@ LOGIC_BENCH := $(BUILD)/bin/logic-bench
 LOGIC_MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
 LOGIC_PARAMS ?= $(addprefix tests/cases/model/,tt.params ss_hot.params ff_cold.params slow.params fast.params)
 # Temperature and supply ramps between the measured ends of each process, from either end,
-# and on made-up pairs: one the slow path holds, and one beyond its reach
-DRIFT_ENDS_DIR := tests/cases/model/drift
-LOGIC_DRIFT ?= $(foreach process,tt ss ff,\
-		--drift $(DRIFT_ENDS_DIR)/$(process)_cold.params $(DRIFT_ENDS_DIR)/$(process)_hot.params \
-		--drift $(DRIFT_ENDS_DIR)/$(process)_hot.params $(DRIFT_ENDS_DIR)/$(process)_cold.params) \
-	--drift $(addprefix tests/cases/model/,drift_cold.params drift_hot_held.params) \
-	--drift-beyond $(addprefix tests/cases/model/,drift_cold.params drift_hot_beyond.params)
+# and on made-up pairs: one the slow path holds, and one beyond its reach. The logic bench
+# reads the same list.
+LOGIC_DRIFT_PAIRS := benches/logic/drift_pairs.txt
+LOGIC_DRIFT ?= $(shell cat $(LOGIC_DRIFT_PAIRS))
 RESET_TB := $(BUILD)/obj/logic/reset_tb.vvp
 WATCH_TB := $(BUILD)/obj/logic/ref_watch_tb.vvp
 
@@ -90,7 +87,7 @@ $(LOGIC_BENCH): $(LOGIC_BENCH_SOURCES:benches/logic/%.cpp=$(BUILD)/obj/logic/%.o
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $^ -pthread -o $@
 
-logic-test: $(LOGIC_BENCH)
+logic-test: $(LOGIC_BENCH) $(LOGIC_DRIFT_PAIRS)
 	$(LOGIC_BENCH) $(LOGIC_PARAMS) $(LOGIC_DRIFT)
 
 # Calibration over 25 values of Kvco and 7 of VDD on each parameter file
