@@ -119,6 +119,8 @@ A clean clone of 987a40e ran `.ci/run` with an empty HOME under `/usr/bin/time -
 
 Against c2d9640 the run took about 44 CPU-minutes more. The logic bench's six ramps on the measured end files add about 95 s, and the bench runs twice (once under its fault), so about 3 CPU-minutes. The model bench's drift calls take about 0.01 s a corner and the slow path's noise deck 0.3 s. The rest follows the host's load: the loop bench, whose decks did not change, took 250 to 260 s more a corner, and the model bench at tt and ss_hot about 350 s more (its jitter sources took 821 s at tt, against about 670 s in earlier runs). At this run's CPU, `ci_two_cores` needs about 186 minutes on two cores.
 
+A second clean clone, of f18a545 (the same benches, with the logic bench's ramp pairs read from one list), took 63.0 minutes and 21,552 s of user and 227 s of system CPU (363 CPU-minutes), exit 0, with the same verdicts, and left the clone's `git status` clean.
+
 ## Two cores
 
 A clean clone of c1f7fb1 ran `.ci/run` pinned to two cores (`taskset -c 0,1`, empty HOME). For its first 30 minutes a loop bench at ff_cold ran on the other six cores, and from then on a second clean clone. In 59 minutes it finished the oscillator bench at three corners, the pump bench's 23 runs and the divider's 20 samples, 6830 s of CPU (oscillator 1318 s, pump 1184 s, pump samples 2808 s, divider samples 1518 s), with both cores busy. It was stopped at 66 minutes in its loop bench, because the rest would have run for about two hours more. The two-core run at f61ec9a had finished the same benches but three divider samples (115 CPU-minutes) in 64 minutes.
