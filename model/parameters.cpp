@@ -6,7 +6,6 @@
 #include <cstdlib>
 #include <fstream>
 #include <functional>
-#include <set>
 #include <sstream>
 
 namespace samdip {
@@ -80,6 +79,12 @@ std::map<std::string, Setter> numeric_keys()
 }
 
 // RANGE CHECKS
+// Each failure names the file and the line of the key it names first.
+
+constexpr double vdd_lowest = 1.62, vdd_highest = 1.98;     // 1.71 to 1.89 V with a margin of 0.09 V
+constexpr double temp_lowest = -55, temp_highest = 150;     // -40 to 105 C with a margin
+
+using Where = std::function<std::string(const std::string&)>;
 
 void require(bool ok, const std::string& source, const std::string& what)
 {
@@ -87,47 +92,68 @@ void require(bool ok, const std::string& source, const std::string& what)
         throw ModelError(source + ": " + what);
 }
 
-void check_parameters(const Parameters& p, const std::string& source)
+void check_parameters(const Parameters& p, const Where& at)
 {
-    require(p.vdd > 0, source, "vdd_v must be positive");
-    require(p.fref > 0, source, "fref_hz must be positive");
-    require(p.ratio >= 1, source, "ratio must be a whole number of at least 1");
-    require(p.r1 > 0, source, "r1_ohm must be positive");
-    require(p.c1 > 0, source, "c1_f must be positive");
-    require(p.c2 >= 0 && p.cvar >= 0, source, "c2_f and cvar_f must not be negative");
-    require(p.pump_gain > 0, source, "pump_gain_g must be positive");
-    require(p.pump_gain_width >= 0, source, "pump_gain_width_s must not be negative");
-    require(p.pump_mismatch > -1, source, "pump_mismatch must be above -1");
-    require(p.reset_pulse >= 0, source, "reset_pulse_s must not be negative");
-    require(p.divider_delay >= 0, source, "divider_delay_s must not be negative");
-    require(p.far_window > 0, source, "far_window_s must be positive");
-    require(std::fabs(p.fb_fall_offset) < 0.25 / p.fref, source, "fb_fall_offset_s must be under a quarter period");
-    for (int t = 0; t < trim_count; ++t)
-        require(p.ip_trim[t] > 0, source, "ip_trim" + std::to_string(t) + "_a must be positive");
-    require(p.preset[0] < p.preset[1] && p.preset[1] < p.preset[2], source,
-            "preset levels must rise from low to mid to high");
-    if (p.slow.present) {
-        require(p.slow.gain > 0, source, "slow_gain_hz_per_v must be positive");
-        require(p.slow.time > 0, source, "slow_time_s must be positive");
-        require(p.slow.min < p.slow.mid && p.slow.mid < p.slow.max, source,
-                "slow_min_v, slow_mid_v and slow_max_v must rise in that order");
+    require(p.vdd >= vdd_lowest && p.vdd <= vdd_highest, at("vdd_v"),
+            "vdd_v must lie within 1.62 to 1.98 V, the supply range of 1.71 to 1.89 V with a margin");
+    require(p.temp_c >= temp_lowest && p.temp_c <= temp_highest, at("temp_c"),
+            "temp_c must lie within -55 to 150 C, the range of -40 to 105 C with a margin");
+    require(p.fref > 0, at("fref_hz"), "fref_hz must be positive");
+    require(p.ratio >= 1, at("ratio"), "ratio must be a whole number of at least 1");
+    require(p.r1 > 0, at("r1_ohm"), "r1_ohm must be positive");
+    require(p.c1 > 0, at("c1_f"), "c1_f must be positive");
+    require(p.c2 >= 0, at("c2_f"), "c2_f and cvar_f must not be negative");
+    require(p.cvar >= 0, at("cvar_f"), "c2_f and cvar_f must not be negative");
+    require(p.pump_gain > 0, at("pump_gain_g"), "pump_gain_g must be positive");
+    require(p.pump_gain_width >= 0, at("pump_gain_width_s"), "pump_gain_width_s must not be negative");
+    require(p.pump_mismatch > -1, at("pump_mismatch"), "pump_mismatch must be above -1");
+    require(p.reset_pulse >= 0, at("reset_pulse_s"), "reset_pulse_s must not be negative");
+    require(p.divider_delay >= 0, at("divider_delay_s"), "divider_delay_s must not be negative");
+    require(p.far_window > 0, at("far_window_s"), "far_window_s must be positive");
+    require(std::fabs(p.fb_fall_offset) < 0.25 / p.fref, at("fb_fall_offset_s"),
+            "fb_fall_offset_s must be under a quarter period");
+    for (int t = 0; t < trim_count; ++t) {
+        const std::string name = "ip_trim" + std::to_string(t) + "_a";
+        require(p.ip_trim[t] > 0, at(name), name + " must be positive");
     }
-    if (p.tuning_range)
-        require(p.tuning_min < p.tuning_max, source, "tuning_min_v must lie below tuning_max_v");
-    require(std::isnan(p.window_low_v) == std::isnan(p.window_high_v), source,
+    const char* const preset_names[] = {"preset_low_v", "preset_mid_v", "preset_high_v"};
+    for (int k = 0; k < 3; ++k)
+        require(p.preset[k] > 0 && p.preset[k] < p.vdd, at(preset_names[k]),
+                std::string(preset_names[k]) + " must lie between 0 and vdd_v");
+    require(p.preset[0] < p.preset[1], at("preset_mid_v"), "preset levels must rise from low to mid to high");
+    require(p.preset[1] < p.preset[2], at("preset_high_v"), "preset levels must rise from low to mid to high");
+    if (p.slow.present) {
+        require(p.slow.gain > 0, at("slow_gain_hz_per_v"), "slow_gain_hz_per_v must be positive");
+        require(p.slow.time > 0, at("slow_time_s"), "slow_time_s must be positive");
+        require(p.slow.min < p.slow.mid && p.slow.mid < p.slow.max, at("slow_min_v"),
+                "slow_min_v, slow_mid_v and slow_max_v must rise in that order");
+        require(p.slow.min >= 0 && p.slow.max <= p.vdd, at(p.slow.min < 0 ? "slow_min_v" : "slow_max_v"),
+                "slow_min_v and slow_max_v must lie within 0 to vdd_v");
+    }
+    if (p.tuning_range) {
+        require(p.tuning_min < p.tuning_max, at("tuning_min_v"), "tuning_min_v must lie below tuning_max_v");
+        require(p.tuning_min >= 0 && p.tuning_max <= p.vdd, at(p.tuning_min < 0 ? "tuning_min_v" : "tuning_max_v"),
+                "tuning_min_v and tuning_max_v must lie within 0 to vdd_v");
+    }
+    require(std::isnan(p.window_low_v) == std::isnan(p.window_high_v),
+            at(std::isnan(p.window_low_v) ? "window_high_v" : "window_low_v"),
             "window_low_v and window_high_v must be given together");
     require(!p.window_known() || (p.window_low_v > 0 && p.window_low_v < p.window_high_v && p.window_high_v < p.vdd),
-            source, "window_low_v and window_high_v must lie in order between 0 and vdd_v");
+            at("window_low_v"), "window_low_v and window_high_v must lie in order between 0 and vdd_v");
     if (!p.band_table)
         return;
-    for (int k = 1; k < tuning_points; ++k)
-        require(p.vco_v[k] > p.vco_v[k - 1], source, "tuning points vco_v*_v must rise");
+    for (int k = 0; k < tuning_points; ++k) {
+        const std::string name = "vco_v" + std::to_string(k) + "_v";
+        require(p.vco_v[k] >= 0 && p.vco_v[k] <= p.vdd, at(name), name + " must lie within 0 to vdd_v");
+        if (k > 0)
+            require(p.vco_v[k] > p.vco_v[k - 1], at(name), "tuning points vco_v*_v must rise");
+    }
     for (int b = 0; b < band_count; ++b)
         for (int k = 0; k < tuning_points; ++k) {
             const std::string name = "band" + std::to_string(b) + "_f" + std::to_string(k) + "_hz";
-            require(p.band_f[b][k] > 0, source, name + " must be positive");
+            require(p.band_f[b][k] > 0, at(name), name + " must be positive");
             if (k > 0)
-                require(p.band_f[b][k] > p.band_f[b][k - 1], source, name + " must rise with vctrl");
+                require(p.band_f[b][k] > p.band_f[b][k - 1], at(name), name + " must rise with vctrl");
         }
 }
 
@@ -139,7 +165,7 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
 {
     const std::map<std::string, Setter> keys = numeric_keys();
     Parameters p;
-    std::set<std::string> seen;
+    std::map<std::string, int> seen;            // key and its line
     std::string line;
     int line_number = 0;
 
@@ -159,8 +185,9 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
             throw ModelError(where + ": expected 'name = value', got '" + text + "'");
         if (name != "corner" && !keys.count(name))
             throw ModelError(where + ": unknown parameter '" + name + "'");
-        if (!seen.insert(name).second)
-            throw ModelError(where + ": parameter '" + name + "' given twice");
+        if (!seen.emplace(name, line_number).second)
+            throw ModelError(where + ": parameter '" + name + "' given twice, first at line "
+                             + std::to_string(seen.at(name)));
 
         if (name == "corner") {
             if (value.find_first_of(" \t=") != std::string::npos)
@@ -171,8 +198,9 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
         double number;
         if (!parse_double(value, number))
             throw ModelError(where + ": parameter '" + name + "' is not a number: '" + value + "'");
-        if (name == "ratio" && number != std::floor(number))
-            throw ModelError(where + ": parameter 'ratio' must be a whole number");
+        // A ratio beyond an int would not survive the conversion
+        if (name == "ratio" && (number != std::floor(number) || number < 1 || number > 65536))
+            throw ModelError(where + ": parameter 'ratio' must be a whole number from 1 to 65536");
         keys.at(name)(p, number);
     }
     if (in.bad())
@@ -186,13 +214,16 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
     auto band_key = [](const std::string& name) {
         return name.rfind("vco_v", 0) == 0 || (name.rfind("band", 0) == 0 && name.find("_f") != std::string::npos);
     };
-    p.band_table = std::any_of(seen.begin(), seen.end(), band_key);
+    auto any_seen = [&seen](const std::function<bool(const std::string&)>& matches) {
+        return std::any_of(seen.begin(), seen.end(), [&matches](const auto& entry) { return matches(entry.first); });
+    };
+    p.band_table = any_seen(band_key);
     p.varactors = seen.count("cvar_f") != 0;
     const auto slow_key = [](const std::string& name) { return name.rfind("slow_", 0) == 0; };
-    p.slow.present = std::any_of(seen.begin(), seen.end(), slow_key);
+    p.slow.present = any_seen(slow_key);
     p.slow.reference = p.preset[1];
     const auto range_key = [](const std::string& name) { return name.rfind("tuning_", 0) == 0; };
-    p.tuning_range = std::any_of(seen.begin(), seen.end(), range_key);
+    p.tuning_range = any_seen(range_key);
     std::string missing;
     if (!seen.count("corner"))
         missing += " corner";
@@ -205,7 +236,10 @@ Parameters parse_parameters(std::istream& in, const std::string& source)
         throw ModelError(source + ": missing parameter" + (missing.find(' ', 1) == std::string::npos ? "" : "s")
                          + missing);
 
-    check_parameters(p, source);
+    check_parameters(p, [&](const std::string& name) {
+        const auto found = seen.find(name);
+        return found == seen.end() ? source : source + ":" + std::to_string(found->second);
+    });
     return p;
 }
 
