@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <queue>
 
 namespace samdip {
@@ -161,6 +162,10 @@ struct Engine::State {
     bool stop_on_overload;
     bool retime_dual;
     bool record = true;
+    bool given_edges = false;               // from add_reference_edge, not from the Reference
+    bool given_high = false;
+    double given_last = -std::numeric_limits<double>::infinity();
+    long given_rises = 0;
     bool pump_open = false;
     bool feedback_stopped = false;
     double fault_shift = 0;                 // every band, from shift_frequency
@@ -615,7 +620,7 @@ struct Engine::State {
     // The edge list grows by doubling, so a run in many short steps stays linear.
     void extend_edges(double end)
     {
-        if (end <= edges_until)
+        if (given_edges || end <= edges_until)
             return;
         edges_until = std::max(end, 2 * edges_until);
         ref_edges = reference.edges(edges_until);
@@ -732,6 +737,12 @@ Engine::Engine(const Parameters& p, Controller& controller, const Reference& ref
     }
 }
 
+Engine::Engine(const Parameters& p, Controller& controller, const EngineStart& start)
+    : Engine(p, controller, Reference(0.0, 1.0), start)
+{
+    state_->given_edges = true;
+}
+
 Engine::~Engine() { delete state_; }
 
 EngineResult Engine::run(double end)
@@ -753,8 +764,42 @@ EngineResult Engine::result()
 }
 
 double Engine::time() const { return state_->t; }
+double Engine::oscillator_cycles() const { return state_->osc_total; }
 double Engine::last_error() const { return state_->last_error; }
 double Engine::release_time() const { return state_->result.release_time; }
+
+// GIVEN REFERENCE EDGES
+// Edges already taken are dropped now and then, so a long run keeps a short list.
+
+void Engine::add_reference_edge(double time, bool rising)
+{
+    State& s = *state_;
+    auto at = [](double seconds) {
+        char text[40];
+        std::snprintf(text, sizeof text, "%.12g s", seconds);
+        return std::string(text);
+    };
+    if (!s.given_edges)
+        throw ModelError("this engine takes its reference edges from its Reference");
+    if (!std::isfinite(time))
+        throw ModelError("reference edge time must be a number");
+    if (time < s.t)
+        throw ModelError("reference edge at " + at(time) + " lies before the engine's time, " + at(s.t));
+    if (!(time > s.given_last))
+        throw ModelError("reference edge at " + at(time) + " does not come after the last one, at " + at(s.given_last));
+    if (rising == s.given_high)
+        throw ModelError(std::string("reference edge at ") + at(time) + " repeats the pin's level, "
+                         + (rising ? "high" : "low"));
+
+    if (s.next_ref >= 4096) {
+        s.ref_edges.erase(s.ref_edges.begin(), s.ref_edges.begin() + static_cast<long>(s.next_ref));
+        s.next_ref = 0;
+    }
+    const double phase = rising ? static_cast<double>(s.given_rises++) : s.given_rises - 0.5;
+    s.ref_edges.push_back({time, rising, phase});
+    s.given_high = rising;
+    s.given_last = time;
+}
 
 void Engine::shift_frequency(double hertz)
 {

@@ -288,6 +288,8 @@ struct EngineResult {
 class Engine {
 public:
     Engine(const Parameters& p, Controller& controller, const Reference& reference, const EngineStart& start);
+    // Reference edges from add_reference_edge alone, with the pin low until the first
+    Engine(const Parameters& p, Controller& controller, const EngineStart& start);
     ~Engine();
     Engine(const Engine&) = delete;
     Engine& operator=(const Engine&) = delete;
@@ -298,8 +300,13 @@ public:
     StopReason advance(double end);
     EngineResult result();
     double time() const;
+    double oscillator_cycles() const;   // since t = 0, from EngineStart::osc_cycles
     double last_error() const;          // fb less ref at the rising detector's last comparison, NaN before
     double release_time() const;        // NaN until the rising detector leaves reset
+
+    // The next reference pin edge, at or after time(), later than the last one given and of the
+    // other level. Only an engine built without a Reference takes them.
+    void add_reference_edge(double time, bool rising);
 
     // Faults for the logic bench
     void shift_frequency(double hertz); // every band
