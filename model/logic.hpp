@@ -17,9 +17,16 @@ enum LogicRegister {
 enum LogicState { state_off = 0, state_bias, state_band, state_kcal, state_acq, state_track, state_fail };
 
 constexpr int ctrl_enable = 0x01;
+constexpr int ctrl_restart = 0x02;
 constexpr int ctrl_band_override = 0x10;
 constexpr int ctrl_trim_override = 0x20;
 int ctrl_mode(DetectorMode mode);               // CTRL mode field, in place
+
+constexpr int status_locked = 0x01;
+constexpr int status_lol = 0x02;
+constexpr int status_cal_fail = 0x04;
+constexpr int status_timeout = 0x08;
+constexpr int status_refused = 0x10;
 
 const char* state_name(int state);
 

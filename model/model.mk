@@ -1,9 +1,10 @@
-MODEL_LIBRARY_SOURCES := $(addprefix model/,parameters.cpp linear.cpp engine.cpp sequencer.cpp scenarios.cpp reference.cpp jitter.cpp logic.cpp logic_scenarios.cpp)
+MODEL_LIBRARY_SOURCES := $(addprefix model/,parameters.cpp linear.cpp engine.cpp sequencer.cpp scenarios.cpp reference.cpp jitter.cpp logic.cpp logic_scenarios.cpp synthesizer.cpp)
 MODEL_LIBRARY_OBJECTS := $(MODEL_LIBRARY_SOURCES:model/%.cpp=$(BUILD)/obj/model/%.o)
 MODEL_LIBRARY := $(BUILD)/lib/libsamdip_model.a
-MODEL_HEADERS := model/model.hpp model/logic.hpp
+MODEL_HEADERS := model/model.hpp model/logic.hpp model/synthesizer.hpp
 MODEL_CLI := $(BUILD)/bin/samdip-model
 MODEL_TEST := $(BUILD)/bin/test-model
+SYNTHESIZER_TEST := $(BUILD)/bin/test-synthesizer
 
 # Users of the model link the Verilated logic after it
 MODEL_LINK := $(MODEL_LIBRARY) $(CTRL_LIB) -pthread
@@ -34,9 +35,14 @@ $(MODEL_TEST): $(BUILD)/obj/model/test_model.o $(MODEL_LIBRARY) $(CTRL_LIB)
 	@mkdir -p $(dir $@)
 	$(CXX) $(CXXFLAGS) $< $(MODEL_LINK) -o $@
 
+$(SYNTHESIZER_TEST): $(BUILD)/obj/model/test_synthesizer.o $(MODEL_LIBRARY) $(CTRL_LIB)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $< $(MODEL_LINK) -o $@
+
 # The test also runs the command line on the cases in tests/cases/model
-test-model: $(MODEL_TEST) $(MODEL_CLI)
+test-model: $(MODEL_TEST) $(MODEL_CLI) $(SYNTHESIZER_TEST)
 	$(MODEL_TEST) $(MODEL_CLI) tests/cases/model
+	$(SYNTHESIZER_TEST) tests/cases/model
 
 # CPU time of the step scenario, printed and not judged
 # The model's CPU a simulated microsecond beside the settling run's of make loop, on
