@@ -10,11 +10,12 @@ all: measure model gds
 include measure/measure.mk
 include rtl/rtl.mk
 include model/model.mk
+include model/install.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
 
-test: test-measure test-model test-logic test-benches
+test: test-measure test-model test-logic test-benches test-library
 
 # Parsers inside the bench scripts
 test-benches:

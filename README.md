@@ -92,6 +92,7 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `bash tools/venv.sh` | once in a new clone, makes `build/venv` with gdstk 1.0.2 (`make clean` keeps it) |
 | `make loop` | builds everything, runs the loop bench at tt as sign-off runs it and shows the bench's stages as it goes (about 20 minutes on an 8-core AMD EPYC host with `bash tools/venv.sh` first, in a fresh clone at commit 71c7bcc), prints the bench's rows and draws `build/loop_tt/lock_tt.png` from the settling run |
 | `make test` | builds and runs the tests of the measurement code, the loop model, the logic (lint, synthesis check, Icarus reset test, the reference watchdog's Icarus bench, logic bench) and the benches' own parsers; `.ci/run` calls it before `signoff run` |
+| `make install PREFIX=DIR` | installs the loop model for a testbench under DIR (`build/install` without PREFIX, and DESTDIR stages it): one static library, its headers and `samdip-model.pc` (Loop model, Linking the model) |
 | `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
 | `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them, and the layout plot from the script |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
