@@ -4,7 +4,14 @@ The loop model is a C++17 library, `build/lib/libsamdip_model.a`, with a command
 
 ## Parameters
 
-A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, with three exceptions. `pump_gain_width_s` may be left out. The band table (`vco_v0_v` to `vco_v2_v` and every `band<b>_f<k>_hz`) may be left out as a whole but not in part. `linear`, `lock`, `lock-duty` and `jitter` then need the operating band's measured table (`--tuning` and `--band`), `step` needs `--band`, `--trim` and `--tuning`, and `startup` and `bench`, which search every band, refuse the file. `cvar_f` may be left out for a `step` given `--cvar`, and every other command refuses a file without it. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance).
+A parameter file holds one corner as `name = value` lines, with `#` starting a comment. Every key below must appear exactly once, with three exceptions. `pump_gain_width_s` may be left out. The band table (`vco_v0_v` to `vco_v2_v` and every `band<b>_f<k>_hz`) may be left out as a whole but not in part. `linear`, `lock`, `lock-duty` and `jitter` then need the operating band's measured table (`--tuning` and `--band`), `step` needs `--band`, `--trim` and `--tuning`, and `startup` and `bench`, which search every band, refuse the file. `cvar_f` may be left out for a `step` given `--cvar`, and every other command refuses a file without it. A missing, repeated, unknown or unreadable entry stops the command with a message that names it, and so does a value out of range (a tuning curve that does not rise, presets out of order, a negative capacitance). The message gives the file and, for a key that is present, its line.
+
+The ranges are wider than the design's, so that a characterisation run a little beyond a corner still reads, but a wrong unit or a slipped digit does not.
+
+- `vdd_v` lies within 1.62 to 1.98 V, the supply range of 1.71 to 1.89 V with 0.09 V either side.
+- `temp_c` lies within −55 to 150 °C.
+- `ratio` is a whole number from 1 to 65536.
+- The presets, the tuning points, the slow path's rails and the ends of the tuning range lie between 0 and `vdd_v`.
 
 | Key | Unit | Meaning |
 |---|---|---|
@@ -302,3 +309,73 @@ The lock times above are from `samdip-model lock` at bd13785. On `slow.params`, 
 | `reference` | the 37 kHz loop's figures above |
 
 A failure prints no figure and exits with status 2. `make test-model` runs the tests, and `make model-bench` the CPU benchmark, which needs a `make loop` run for the settling run's CPU and its parameters.
+
+## Linking the model
+
+A chip team's testbench runs the model through `samdip::Synthesizer` (`model/synthesizer.hpp`). It holds the Verilated `samdip_ctrl` and the exact engine around it, as the logic bench does, and leaves the IP's inputs to the testbench: the reference pin, the register port and `rst_n`. It reads back the clocks, vctrl and the logic's pins and registers. `start` powers up at time 0 as `samdip-model startup` does, with the logic reset and released, CTRL at 0, vctrl at the mid preset and C1 at 0 V. The logic then waits in OFF until the testbench writes CTRL.enable.
+
+```
+make install PREFIX=/opt/samdip
+g++ -std=c++17 tb.cpp $(PKG_CONFIG_PATH=/opt/samdip/lib/pkgconfig pkg-config --cflags --libs samdip-model) -o tb
+```
+
+`make install` copies three things under PREFIX:
+
+- `lib/libsamdip_model.a`, one archive with the model, the Verilated logic and the Verilator runtime;
+- `include/samdip/` with `synthesizer.hpp`, `logic.hpp` and `model.hpp`, none of which includes a Verilator header;
+- `lib/pkgconfig/samdip-model.pc`, whose version is the commit that built it.
+
+PREFIX is taken from the make command line only, so a PREFIX left in the environment cannot send the files out of the tree, and without it they go to `build/install`. DESTDIR stages the files under another root, and the pc file still names PREFIX. Only the static archive is installed, so every link is a static one and `-pthread` stands in `Libs` rather than `Libs.private`. Note that the archive carries the runtime of the Verilator that built it (5.046 here). A testbench that Verilates its own RTL must build it with the same Verilator, or the two runtimes clash at link time.
+
+| Call | Does |
+|---|---|
+| `load(path)` | reads a corner's parameter file, which must give the band table and `cvar_f`, and ends a run in progress |
+| `start(reference)` | powers up with the edges of a `samdip::Reference` (period, duty, period step, phase step, stops) |
+| `start()` | powers up with no reference edge until the testbench gives one |
+| `reference_edge(time, rising)` | gives the next reference edge |
+| `advance(to)`, `time()` | runs the loop to an absolute time in s, and reads the time |
+| `write(address, data)` | queues a register write, taken on a reference rising edge of its own, in order |
+| `read(address)` | reads `reg_rdata` at once, without a clock |
+| `pending_writes()`, `last_write_time()` | writes still queued, and the edge that took the last one |
+| `hold_reset(held)` | holds `rst_n` low, released on the second `clk` edge after |
+| `phase_i()`, `phase_q()` | phase of `clk_i` and `clk_q`, in cycles since time 0 |
+| `vctrl()`, `vslow()`, `phase_error()` | control voltage, the slow path's voltage, and `fbclk` less the reference at the last rising comparison |
+| `state()`, `locked()`, `lol()`, `cal_fail()`, `window()` | STATUS.state and the logic's pins |
+| `outputs()` | the logic's other pins (`pd`, `fast`, band, trim, `dual`, `pump_en`, `preset`, `plev`) |
+| `transitions()` | every change of STATUS.state since the start, with the reference edge that showed it |
+
+`phase_i` is the oscillator's phase over 2 and `phase_q` lies a quarter cycle behind it. The model's quadrature is exact by construction, and the buffers' delays are not in it, so the quadrature error comes from the divq bench alone. A clock edge lies where the phase crosses a whole or half cycle, and the testbench can find it by advancing in short steps, since the frequency moves smoothly between the loop's events.
+
+The register port refuses an address outside 0 to 15 and data outside 0 to 255, the widths of `reg_addr` and `reg_wdata`. A value within them goes to the logic, which refuses a band or trim above 15, CTRL.mode 3 and LOCKCFG 0 on its own and sets STATUS.refused (samdip_ctrl registers, Register map). Because the port is clocked by the reference, a write waits in the queue while the reference is stopped.
+
+### Reference edges from the testbench
+
+The engine takes the reference's edges from a list in time order, so edges given one at a time fit it. With `start()` the pin starts low, and each edge must be of the other level, later than the one before and not before `time()`. The testbench must give an edge before it advances past its time. Over a span without edges the pin holds its level, which the logic sees as a stopped reference. Edges already passed are dropped from the list, so a long run keeps little memory. A generated reference keeps every edge from time 0, 48 bytes a reference period before the list's spare capacity, so a run of many milliseconds should give its edges. A 10 ms cold start at tt held 120 MB with the generated reference and 5 MB with given edges, and took about 4 s of CPU either way (a scratch program on the library as committed at 1f7c48c, not kept, one run each on an 8-core AMD EPYC host with other work beside it, model).
+
+### Refused calls
+
+A refused call throws `samdip::ModelError` and leaves the object as it was. The message names the call, or the file, line and key.
+
+- A missing or unreadable file, a line without `=`, an unknown or repeated key, a value that is not a number, a missing key, and a value out of the ranges under Parameters. A refused file leaves the loaded parameters and the run as they were.
+- A call before `load` or before `start`, an advance backwards or to a time that is not a number, an edge out of order, and an edge given to a run with a generated reference.
+- A register address or data outside the port's widths.
+
+### Example
+
+`examples/startup.cpp` is a plain program built against an install. It loads a parameter file, starts with a 100 MHz reference at 50% duty, writes CTRL.enable, runs the cold start to TRACK, runs 1 µs more, and prints the time to `locked`, the band, trim and KCAL, vctrl, the frequency of `clk_i` over that microsecond, and the I/Q spacing. `make test-library`, which `make test` runs, installs into `build/library/prefix`, builds the example there by pkg-config alone from a copy in the run folder, so that only the installed headers can be found, and runs it on `tt.params`. The band, trim and KCAL must equal those of `samdip-model startup` on the same file, and the time to `locked` must lie within 50 ns of it. Both take the enable on the reference edge before BIAS, and they agree to the cycle at tt. `clk_i` must run at 1600 MHz within 0.01 MHz, and the spacing must be 90°. The target also stages an install under DESTDIR and checks where its files land.
+
+From `make test-library` at 80f4233 (model, `tt.params`):
+
+```
+time_to_locked_us = 192.25
+band = 6
+trim = 6
+kcal = 124
+vctrl_v = 0.6950
+clk_i_mhz = 1600.0001
+iq_spacing_deg = 90.000
+iq_spacing_ps = 156.250
+locked = 1
+```
+
+`make test-model` also runs `build/bin/test-synthesizer`. It checks the phases against the free-running oscillator in OFF, the cold start against `run_startup`, the register queue, a reference stop in TRACK, a start-up on given edges at 45% duty against the generated reference, and each refused call and file above.
