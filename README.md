@@ -85,7 +85,7 @@ The CML quadrature divider `samdip_divq` is drawn by `layout/samdip_divq.py`, on
 
 ## Use
 
-The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, Magic and Netgen (which `signoff` runs on the drawn divider), the SKY130 kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the plots and `python3-venv`, and gdstk 1.0.2 for the layout script. Run `bash tools/venv.sh` once in a new clone: it installs gdstk from the Python registry into `build/venv`, which every make target that draws the layout uses. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, pkg-config, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, Magic and Netgen (which `signoff` runs on the drawn divider), the SKY130 kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the plots and `python3-venv`, and gdstk 1.0.2 for the layout script. Run `bash tools/venv.sh` once in a new clone: it installs gdstk from the Python registry into `build/venv`, which every make target that draws the layout uses. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
