@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import gdstk
 import matplotlib
@@ -7,6 +8,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 from matplotlib.patches import Patch
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+from plot_text import fitted  # noqa: E402
 
 # drawing order, bottom first
 STYLE = [
@@ -26,7 +30,7 @@ STYLE = [
 PIN_LAYERS = {68: "met1", 69: "met2", 70: "met3", 71: "met4"}
 
 
-def main(gds_path, png_path):
+def main(gds_path, png_path, title=""):
     library = gdstk.read_gds(gds_path)
     top = library.top_level()[0]
     polygons = top.get_polygons()
@@ -62,11 +66,14 @@ def main(gds_path, png_path):
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"{top.name}, {width:.1f} x {height:.1f} um")
+    heading = f"{top.name}, {width:.1f} x {height:.1f} um" + (f", {title}" if title else "")
+    figure.suptitle(fitted(figure, heading, 12), fontsize=12)
     axes.legend(handles=handles, loc="upper left", bbox_to_anchor=(1.01, 1.0), fontsize=7, frameon=False)
     figure.tight_layout()
     figure.savefig(png_path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: plot_samdip_divq.py GDS PNG [TITLE]")
+    main(*sys.argv[1:])

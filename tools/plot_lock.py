@@ -9,6 +9,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plot_text import fitted  # noqa: E402
 
 
 def read_columns(path, names):
@@ -60,7 +61,7 @@ def main():
     vctrl_axis.set_xlabel("time (us)")
     vctrl_axis.grid(True, linewidth=0.3)
 
-    figure.suptitle(args.title, fontsize=10)
+    figure.suptitle(fitted(figure, args.title, 10), fontsize=10)
     figure.tight_layout()
     args.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out, dpi=120)

@@ -7,6 +7,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plot_text import fitted  # noqa: E402
 
 
 def number(text, path, line):
@@ -91,7 +92,7 @@ def main():
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     if args.title:
-        axes.set_title(args.title, fontsize=10)
+        figure.suptitle(fitted(figure, args.title, 10), fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, dpi=120)
 

@@ -10,6 +10,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from plot_text import fitted  # noqa: E402
 
 BANDS = 16
 
@@ -64,7 +65,7 @@ def main():
     axes.axhspan(3.12, 3.28, color="0.85", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(args.title, fontsize=9)
+    figure.suptitle(fitted(figure, args.title, 9), fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(title="band", ncol=2, fontsize=6, title_fontsize=7, loc="center left",
                 bbox_to_anchor=(1.0, 0.5))
