@@ -13,8 +13,9 @@ include model/model.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
+include tools/views.mk
 
-test: test-measure test-model test-logic test-benches
+test: test-measure test-model test-logic test-benches test-views
 
 # Parsers inside the bench scripts
 test-benches:

@@ -1,0 +1,36 @@
+# INTEGRATION VIEWS
+# Start-up timing
+
+.PHONY: startup test-views
+
+# commit of the work tree, marked when files other than the given ones differ from it
+view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- . $(foreach file,$(1),':!$(file)') || commit="$$commit with uncommitted changes"
+
+test-views:
+	bash tools/test_startup_table.sh
+
+# START-UP TIMING
+# A cold start through the Verilated logic on each corner's parameter file and on the
+# end files of make drift-params, about 0.1 s each
+STARTUP_RUN := $(BUILD)/startup
+STARTUP_FILES := tt ss_hot ff_cold $(addprefix drift/,tt_cold tt_hot ss_cold ss_hot ff_cold ff_hot)
+STARTUP_OUTPUTS := doc/startup.md doc/img/startup_tt.png
+
+startup: $(MODEL_CLI)
+	@$(PLOT_READY)
+	@mkdir -p $(STARTUP_RUN)/drift
+	@for name in $(STARTUP_FILES); do \
+		$(MODEL_CLI) startup --params tests/cases/model/$$name.params --out $(STARTUP_RUN)/$$name.csv \
+			> $(STARTUP_RUN)/$$name.txt || { echo "startup: samdip-model failed on $$name" >&2; exit 1; }; \
+	done
+	@$(call view_commit,$(STARTUP_OUTPUTS)); \
+	$(PLOT_PYTHON) tools/startup_table.py --commit "$$commit" \
+		$(foreach name,$(STARTUP_FILES),$(name) tests/cases/model/$(name).params $(STARTUP_RUN)/$(name).txt) \
+		> $(STARTUP_RUN)/startup.md || exit 1; \
+	$(PLOT_PYTHON) tools/plot_startup.py $(STARTUP_RUN)/tt.csv --out $(STARTUP_RUN)/startup_tt.png \
+		--title "Cold start at tt, loop model through the Verilated logic (samdip-model startup on tests/cases/model/tt.params), commit $$commit, make startup" \
+		|| exit 1
+	mv $(STARTUP_RUN)/startup.md doc/startup.md
+	mv $(STARTUP_RUN)/startup_tt.png doc/img/startup_tt.png
+	@echo "doc/startup.md doc/img/startup_tt.png"
