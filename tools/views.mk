@@ -1,7 +1,7 @@
 # INTEGRATION VIEWS
-# Start-up timing
+# Start-up timing and power by block
 
-.PHONY: startup test-views
+.PHONY: startup power-blocks test-views
 
 # commit of the work tree, marked when files other than the given ones differ from it
 view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
@@ -9,6 +9,7 @@ view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
 
 test-views:
 	bash tools/test_startup_table.sh
+	bash tools/test_power_table.sh
 
 # START-UP TIMING
 # A cold start through the Verilated logic on each corner's parameter file and on the
@@ -34,3 +35,20 @@ startup: $(MODEL_CLI)
 	mv $(STARTUP_RUN)/startup.md doc/startup.md
 	mv $(STARTUP_RUN)/startup_tt.png doc/img/startup_tt.png
 	@echo "doc/startup.md doc/img/startup_tt.png"
+
+# POWER BY BLOCK
+# The whole deck at tt from the loop bench's start, with a 0 V source in each block's
+# vdd, 50 ns on one thread. POWER_FROM is the loop bench's folder at tt, which gives the
+# kit header, the cells with the extracted divider, and the band, trim and vctrl.
+POWER_FROM ?= $(LOOP_RUN)/spec/loop/tt
+POWER_RUN := $(BUILD)/power
+POWER_HOST ?= an $(shell sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1) with $(shell nproc) cores
+
+power-blocks: all
+	rm -rf $(POWER_RUN)
+	bash benches/power/run.sh $(POWER_FROM) $(POWER_RUN)
+	@$(call view_commit,doc/power_blocks.md); \
+	$(PLOT_PYTHON) tools/power_table.py $(POWER_RUN) --commit "$$commit" --host "$(POWER_HOST)" \
+		> $(POWER_RUN)/power_blocks.md || exit 1
+	mv $(POWER_RUN)/power_blocks.md doc/power_blocks.md
+	@cat doc/power_blocks.md
