@@ -1,7 +1,7 @@
 # INTEGRATION VIEWS
-# Start-up timing and power by block
+# Start-up timing, power by block and the datasheet
 
-.PHONY: startup power-blocks test-views
+.PHONY: startup power-blocks datasheet test-views
 
 # commit of the work tree, marked when files other than the given ones differ from it
 view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
@@ -10,6 +10,7 @@ view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
 test-views:
 	bash tools/test_startup_table.sh
 	bash tools/test_power_table.sh
+	bash tools/test_datasheet.sh
 
 # START-UP TIMING
 # A cold start through the Verilated logic on each corner's parameter file and on the
@@ -52,3 +53,23 @@ power-blocks: all
 		> $(POWER_RUN)/power_blocks.md || exit 1
 	mv $(POWER_RUN)/power_blocks.md doc/power_blocks.md
 	@cat doc/power_blocks.md
+
+# DATASHEET
+# The electrical table and the pending list of doc/datasheet.md, from the two
+# configurations' signoff runs. DATASHEET_COMMIT names the commit they were made at,
+# DATASHEET_HOST the host and its cores.
+DATASHEET_FROM ?= $(BUILD)/signoff
+DATASHEET_COMMIT ?=
+DATASHEET_HOST ?=
+DATASHEET_CONFIGS := samdip samdip_divq
+
+datasheet:
+	@test -n "$(DATASHEET_COMMIT)" || { echo "datasheet: set DATASHEET_COMMIT to the commit of the runs in $(DATASHEET_FROM)" >&2; exit 1; }
+	@test -n "$(DATASHEET_HOST)" || { echo "datasheet: set DATASHEET_HOST to the host of the runs and its cores" >&2; exit 1; }
+	@mkdir -p $(BUILD)/datasheet
+	$(PLOT_PYTHON) tools/datasheet.py --commit "$(DATASHEET_COMMIT)" --host "$(DATASHEET_HOST)" \
+		$(foreach config,$(DATASHEET_CONFIGS),--config signoff/$(config).toml) \
+		$(foreach config,$(DATASHEET_CONFIGS),--values $(config) $(DATASHEET_FROM)/$(config)/spec/values.csv "signoff run signoff/$(config).toml") \
+		--pending signoff/pending --datasheet doc/datasheet.md > $(BUILD)/datasheet/datasheet.md
+	mv $(BUILD)/datasheet/datasheet.md doc/datasheet.md
+	@echo "doc/datasheet.md"
