@@ -27,6 +27,11 @@ OTHER_BENCHES = {
     "logic": "model and logic",
     "flow": "logic, routed",
 }
+# Rows whose figure is not their bench's usual kind
+ROW_SOURCES = {
+    "model_agreement": "model against the loop bench's transistor run",
+    "logic_reset": "logic in Icarus",
+}
 
 
 class DatasheetError(Exception):
@@ -140,7 +145,7 @@ def read_config(path, root):
             raise DatasheetError(f"{part}: row {name} names no corner {', '.join(unknown)} of the configuration")
         if not row.corners:
             row.corners = [typical_corner(corners)] if row.samples else list(names)
-        row.source = source_of(bench, benches, layouts, kind, f"{part}: row {name}")
+        row.source = ROW_SOURCES.get(name) or source_of(bench, benches, layouts, kind, f"{part}: row {name}")
         rows[name] = row
     return Config(path_name(path), path, names, rows)
 
@@ -217,7 +222,7 @@ def read_values(path, config, run, figures):
         if netlist not in NETLISTS:
             raise DatasheetError(f"{path}:{line}: netlist '{netlist}' is none of {', '.join(sorted(NETLISTS))}")
         corner, sample = place(where, row, config, path, line)
-        found.setdefault((config.name, name, corner), []).append(Figure(value, text.strip(), where, sample, run))
+        found.setdefault((config.name, name, corner), []).append(Figure(value, shown(value), where, sample, run))
 
     for key, values in found.items():
         if key in figures:
@@ -232,6 +237,11 @@ def worst(row, values):
 
 
 # TABLE
+
+# Four significant digits, as the figure is shown and its margin is rounded
+def shown(value):
+    return f"{value:.4g}"
+
 
 def decimals(text):
     mantissa = text.lower().split("e")[0]

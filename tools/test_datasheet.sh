@@ -32,7 +32,8 @@ has() {
 # KNOWN FIGURES AND MARGINS
 # f_high is a min row (3.513 against 3.28 at tt, met by 0.233, and 3.25 at ss_hot,
 # missed by 0.03), spur a max row (-86.4 against -40, met by 46.4). The worst of three
-# samples is 37.5 ps, the second. bw at ss_hot and routed are in no run.
+# samples is 37.5 ps, the second. drift is shown to four digits, 2.4401234 as 2.44.
+# bw at ss_hot and routed are in no run.
 if datasheet $cases/values.csv > "$work/got.md"; then
     row_min='| f_high | Highest frequency of the band set (transistors) | tt | ≥ 3.28 GHz | 3.513 | 0.233 | met, pending: open: the slow corner misses by 30 MHz | schematic, extracted cell_b | test run |'
     row_missed='| f_high | Highest frequency of the band set (transistors) | ss_hot | ≥ 3.28 GHz | 3.25 | -0.03 | missed, pending: open: the slow corner misses by 30 MHz | schematic, extracted cell_b | test run |'
@@ -40,8 +41,9 @@ if datasheet $cases/values.csv > "$work/got.md"; then
     row_range='| bw | Tracking bandwidth (model) | tt | 1.5 to 3 MHz | 2.21 | 0.71 | met | model | test run |'
     row_samples='| phase_mismatch | Static phase error, mismatch run (transistors) | tt | ≤ 50 ps | 37.5, worst of 3 samples (sample 2) | 12.5 | met | schematic | test run |'
     row_stretch='| speedup (stretch) | Dual-edge lock time shorter than single-edge, stretch (model) | tt | ≥ 30 % | -1.7 | -31.7 | missed | model | test run |'
+    row_rounded='| drift | Highest bandwidth after drift (model) | tt | ≤ 3 MHz | 2.44 | 0.56 | met | model | test run |'
     row_drawn='| quad | Quadrature error, nominal (extracted divider) | ff_cold | ≤ 5 ps | 0.28 | 4.72 | met | extracted layout | drawn run |'
-    for line in "$row_min" "$row_missed" "$row_max" "$row_range" "$row_samples" "$row_stretch" "$row_drawn"; do
+    for line in "$row_min" "$row_missed" "$row_max" "$row_range" "$row_samples" "$row_stretch" "$row_rounded" "$row_drawn"; do
         has "$line" || { result fail "known row: $line"; continue; }
         result pass "known row: $(echo "$line" | cut -d"|" -f2,4 | tr -s " ")"
     done
