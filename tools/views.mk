@@ -1,7 +1,7 @@
 # INTEGRATION VIEWS
-# Start-up timing, power by block and the datasheet
+# Start-up timing, the committed plots from a signoff run, power by block and the datasheet
 
-.PHONY: startup power-blocks datasheet test-views
+.PHONY: startup plots-from power-blocks datasheet test-views
 
 # commit of the work tree, marked when files other than the given ones differ from it
 view_commit = commit=$$(git rev-parse --short HEAD) || exit 1; \
@@ -36,6 +36,31 @@ startup: $(MODEL_CLI)
 	mv $(STARTUP_RUN)/startup.md doc/startup.md
 	mv $(STARTUP_RUN)/startup_tt.png doc/img/startup_tt.png
 	@echo "doc/startup.md doc/img/startup_tt.png"
+
+# PLOTS FROM A SIGNOFF RUN
+# Redraws the committed figures from a run folder that holds the vco, loop and model
+# benches at tt (build/signoff/samdip after signoff run, say), without running them
+# again. PLOTS_COMMIT names the commit the run was made at, and PLOTS_NAME the run in
+# the titles. The layout plot is drawn from the work tree's own script.
+PLOTS_FROM ?=
+PLOTS_COMMIT ?=
+PLOTS_NAME ?= signoff run in $(PLOTS_FROM)
+
+plots-from: $(DIVQ_GDS)
+	@test -n "$(PLOTS_FROM)" || { echo "plots-from: set PLOTS_FROM to a signoff run folder" >&2; exit 1; }
+	@test -n "$(PLOTS_COMMIT)" || { echo "plots-from: set PLOTS_COMMIT to the commit of the run in $(PLOTS_FROM)" >&2; exit 1; }
+	@$(PLOT_READY)
+	$(PLOT_PYTHON) tools/plot_tuning.py $(PLOTS_FROM)/spec/vco/tt/bands.csv --output doc/img/tuning_tt.png \
+		--title "samdip_vco tuning, vco bench at tt, schematic loaded by the extracted divider, $(PLOTS_NAME) at $(PLOTS_COMMIT)"
+	$(PLOT_PYTHON) tools/plot_lock.py $(PLOTS_FROM)/spec/loop/tt --out doc/img/lock_tt.png \
+		--title "Lock transient, $(LOOP_TITLE), $(PLOTS_NAME) at $(PLOTS_COMMIT)"
+	$(PLOT_PYTHON) tools/plot_phase_noise.py $(PLOTS_FROM)/spec/model/tt/phase_noise.csv --output-phase \
+		--out doc/img/phase_noise_tt.png \
+		--title "Phase noise by source at tt, locked output, model estimate from the model bench, $(PLOTS_NAME) at $(PLOTS_COMMIT)"
+	@commit=$$(git rev-parse --short HEAD) || exit 1; \
+	git diff --quiet HEAD -- layout/samdip_divq.py || commit="$$commit with uncommitted changes"; \
+	$(LAYOUT_PYTHON) layout/plot_samdip_divq.py $(DIVQ_GDS) doc/img/layout_samdip_divq.png \
+		"drawn by layout/samdip_divq.py at $$commit"
 
 # POWER BY BLOCK
 # The whole deck at tt from the loop bench's start, with a 0 V source in each block's
