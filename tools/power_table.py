@@ -89,6 +89,11 @@ def read_log(path, names):
     return currents, supply, cpu, int(points)
 
 
+# Rounded first, so a current of a few pA prints as 0 rather than -0
+def fixed(value, places):
+    return f"{round(value, places) + 0.0:.{places}f}"
+
+
 def write_table(currents, supply, cpu, points, inputs, commit, host, out):
     vdd = finite(inputs["vdd_v"], "vdd_v")
     loop_power = finite(inputs["loop_power_mw"], "loop_power_mw")
@@ -111,7 +116,7 @@ def write_table(currents, supply, cpu, points, inputs, commit, host, out):
     out.write(
         f"These figures come from transistors: the whole deck of `samdip_top`, schematic with the extracted divider, "
         f"at tt ({vdd:g} V, 27 °C). It starts as the loop bench's ten-cycle run starts, on band {inputs['band']} "
-        f"and trim {inputs['trim']} with vctrl at {inputs['vctrl_v']} V, and the detector is held in reset "
+        f"and trim {inputs['trim']} with vctrl at {finite(inputs['vctrl_v'], 'vctrl_v'):.3f} V, and the detector is held in reset "
         f"(`pump_en` 0), so the pump steers its current into its idle branch. Each block's current is the average "
         f"through a 0 V source in its own vdd connection over {inputs['window_ns']} ns, {int(cycles)} reference cycles. "
         f"The PHY clock buffer stand-ins on `clk_i` and `clk_q` are loads of the bench, not part of the IP, and are "
@@ -120,15 +125,15 @@ def write_table(currents, supply, cpu, points, inputs, commit, host, out):
     out.write("| Instance | Cell | Function | Current (mA) | Power (mW) | Share of the IP |\n")
     out.write("|---|---|---|---|---|---|\n")
     for name, cell, function in BLOCKS:
-        share = f"{100 * currents[name] / inside:.1f}%" if name not in OUTSIDE else ""
-        out.write(f"| {name} | {cell} | {function} | {1e3 * currents[name]:.3f} | {power(currents[name]):.2f} | {share} |\n")
-    out.write(f"| | | IP, every block but the stand-ins | {1e3 * inside:.3f} | {power(inside):.2f} | 100% |\n")
-    out.write(f"| | | all, as the supply gives it in this run | {1e3 * drawn:.3f} | {power(drawn):.2f} | |\n\n")
+        share = fixed(100 * currents[name] / inside, 1) + "%" if name not in OUTSIDE else ""
+        out.write(f"| {name} | {cell} | {function} | {fixed(1e3 * currents[name], 3)} | {fixed(power(currents[name]), 2)} | {share} |\n")
+    out.write(f"| | | IP, every block but the stand-ins | {fixed(1e3 * inside, 3)} | {fixed(power(inside), 2)} | 100% |\n")
+    out.write(f"| | | all, as the supply gives it in this run | {fixed(1e3 * drawn, 3)} | {fixed(power(drawn), 2)} | |\n\n")
 
     difference = 100 * (power(drawn) - loop_power) / loop_power
     out.write(
         f"The loop bench's `power_mw` at tt, from its ten-cycle run in lock with the same loads, is "
-        f"{loop_power:g} mW in that run. The total here is {power(drawn):.2f} mW, {difference:+.1f}% from it.\n\n"
+        f"{loop_power:g} mW in that run. The total here is {fixed(power(drawn), 2)} mW, {difference:+.1f}% from it.\n\n"
     )
     out.write(
         f"The deck took {cpu:.1f} s of ngspice analysis time for {points} time points on one thread. The host was "
