@@ -68,7 +68,7 @@ plots-from: $(DIVQ_GDS)
 # kit header, the cells with the extracted divider, and the band, trim and vctrl.
 POWER_FROM ?= $(LOOP_RUN)/spec/loop/tt
 POWER_RUN := $(BUILD)/power
-POWER_HOST ?= an $(shell sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1) with $(shell nproc) cores
+POWER_HOST ?= an $(shell sed -n 's/^model name[[:space:]]*: //p' /proc/cpuinfo | head -1) with $(shell nproc --all) cores
 
 power-blocks: all
 	rm -rf $(POWER_RUN)

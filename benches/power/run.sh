@@ -15,6 +15,7 @@ fail() {
 # The kit header and the cells, the divider extracted, come from the loop bench's own
 # run, and so do the band, trim and control voltages its ten-cycle run starts from.
 [ -d "$from" ] || fail "no loop run folder $from"
+given=$from
 from=$(cd "$from" && pwd)
 for file in header.spice cells.spice phy_buffer.spice top.spice command.log; do
     [ -s "$from/$file" ] || fail "no $file in $from"
@@ -72,7 +73,7 @@ printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset
 
 # RUN
 {
-    echo "from = $from"
+    echo "from = $given"
     echo "band = $band"
     echo "trim = $trim"
     echo "vctrl_v = $vctrl"
