@@ -43,7 +43,7 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | 200 |
 | BAND | `preset` 1 at mid, band under trial | five measurements, and a recount when a count is ambiguous | 1530, or 3628 with the recount |
 | KCAL | `preset` 1 at low, then at mid | two measurements | 16896 |
-| ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 for the pull-in, then `dual` 0 | LOCKCFG quiet cycles on the rising edge, or a timeout 2000 cycles after entry | 584 and up |
+| ACQ | `preset` 1 at the nearest level for 128 cycles, then `preset` 0, `pump_en` 1, `dual` 1 for the pull-in, then `dual` 0 | 4 × LOCKCFG quiet cycles on the rising edge (448 at reset), or a timeout 2000 cycles after entry | 584 and up |
 | TRACK | `dual` 0, `pump_en` 1, `locked` 1 | loss of lock | |
 | FAIL | `preset` 1 at mid, `pump_en` 0, `dual` 0, `cal_fail` 1 | restart, enable 0 or reset | |
 
