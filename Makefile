@@ -14,8 +14,9 @@ include model/install.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
+include tools/views.mk
 
-test: test-measure test-model test-logic test-benches test-library
+test: test-measure test-model test-logic test-benches test-library test-views
 
 # Parsers inside the bench scripts
 test-benches:
