@@ -94,19 +94,32 @@ band=$(awk -F, '$2 == 0.85 { d = $3 - 3.2e9; if (d < 0) d = -d; if (best == "" |
 echo "centre_band = $band"
 awk -v b="$band" '$2 == b && $3 == 0.85 { printf "vctrl_ripple_mv = %.3f\n", 1e3 * $8 }' "$dir/runs.txt"
 
+# OPERATING BAND
+# the band BAND keeps at the mid preset, at its own 3.2 GHz control voltage
+awk -v vdd="$vdd" -f benches/vco/operating_point.awk "$table" > "$dir/operating.txt"
+cat "$dir/operating.txt"
+operating_band=$(sed -n 's/^supply_band = //p' "$dir/operating.txt")
+operating_vctrl=$(sed -n 's/^supply_vctrl_v = //p' "$dir/operating.txt")
+[[ $operating_band =~ ^[0-9]+$ ]] && [[ $operating_vctrl =~ $number ]] || fail "no operating band in $dir/operating.txt"
+
 # PUSHING AND CONTROL CAPACITANCE AT THAT BAND
+# with the supply pushing at the operating band in the same deck
 bits=()
 for k in 0 1 2 3; do
     level=0
     (( (band >> k) & 1 )) && level=$vdd
     bits+=(-e "s|@BIT$k@|$level|")
+    level=0
+    (( (operating_band >> k) & 1 )) && level=$vdd
+    bits+=(-e "s|@OPBIT$k@|$level|")
 done
-deck "${bits[@]}" benches/vco/push.cir > "$dir/push.cir"
+deck "${bits[@]}" -e "s|@OPVCTRL@|$operating_vctrl|" benches/vco/push.cir > "$dir/push.cir"
 simulate push
 grep '^PUSH ' "$dir/push.log" > "$dir/push.txt" || true
 grep '^CVAR ' "$dir/push.log" > "$dir/cvar.txt" || true
-[ "$(wc -l < "$dir/push.txt")" -eq 3 ] && [ "$(wc -l < "$dir/cvar.txt")" -eq 1 ] \
-    || fail "expected 3 pushing and 1 capacitance result, see $dir/push.log"
+grep '^SUPPLYRUN ' "$dir/push.log" > "$dir/supply_runs.txt" || true
+[ "$(wc -l < "$dir/push.txt")" -eq 3 ] && [ "$(wc -l < "$dir/cvar.txt")" -eq 1 ] && [ "$(wc -l < "$dir/supply_runs.txt")" -eq 2 ] \
+    || fail "expected 3 pushing, 1 capacitance and 2 supply results, see $dir/push.log"
 while read -r tag step value; do
     [[ $value =~ $number ]] || fail "no $tag result at step $step, see $dir/push.log"
 done < <(cat "$dir/push.txt" "$dir/cvar.txt" | sed 's/^CVAR /CVAR - /')
@@ -120,6 +133,12 @@ awk -v low="$low" -v high="$high" '
           printf "tail_current_ma = %.4f\n", 1e3 * inominal
           printf "pushing_khz_per_ua = %.3f\n", (high - low) / (1e6 * (ihigh - ilow)) / 1e3 }' "$dir/push.txt"
 awk -v f084="$f084" -v f086="$f086" '{ printf "cvar_pf = %.4f\nkvco_local_mhz_per_v = %.1f\n", 1e12 * $2, (f086 - f084) / 0.02 / 1e6 }' "$dir/cvar.txt"
+
+# SUPPLY PUSHING
+while read -r tag side supply rest; do
+    echo "SUPPLY $supply $(frequency "$dir/supply$side.txt" 8e-9 12e-9) $rest"
+done < "$dir/supply_runs.txt" > "$dir/supply.txt"
+awk -f benches/vco/supply_pushing.awk "$dir/supply.txt"
 
 # SLOW PATH
 # drift hold at the temperature and supply ends, slow varactor gain at the band above, and the

@@ -1,4 +1,4 @@
-samdip_vco pushing and control capacitance at one band
+samdip_vco pushing and control capacitance at one band, and supply pushing at the operating band
 .include "@HEADER@"
 .include "@NETLIST@"
 
@@ -107,5 +107,32 @@ meas tran qlow avg charge from=20n to=24n
 meas tran qhigh avg charge from=32n to=36n
 let cvar = (qhigh - qlow - $qsteady) / 0.02
 echo "CVAR $&cvar"
+
+* SUPPLY PUSHING
+* The operating band at its 3.2 GHz control voltage, with the oscillator, divider and bias
+* supplies 1% below and above the corner's own, as the top's single supply moves them
+alter @estep[gain] = 0
+alter vctl dc = @OPVCTRL@
+alter vband0 dc = @OPBIT0@
+alter vband1 dc = @OPBIT1@
+alter vband2 dc = @OPBIT2@
+alter vband3 dc = @OPBIT3@
+foreach side 0.99 1.01
+  let supply = @VDD@ * $side
+  set supply = "$&supply"
+  alter vvco dc = $supply
+  alter vdiv dc = $supply
+  alter vbias dc = $supply
+  tran 6.25p 12n 6n 6.25p
+  wrdata @DIR@/supply{$side}.txt v(outp) v(outn)
+  let vdiff = v(outp) - v(outn)
+  let vcommon = (v(outp) + v(outn)) / 2
+  meas tran diff_max max vdiff from=8n to=12n
+  meas tran diff_min min vdiff from=8n to=12n
+  meas tran common avg vcommon from=8n to=12n
+  meas tran tail avg v(xvco.tail) from=8n to=12n
+  let swing = (diff_max - diff_min) / 2
+  echo "SUPPLYRUN $side $supply $&tail $&common $&swing"
+end
 .endc
 .end
