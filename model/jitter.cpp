@@ -145,25 +145,31 @@ std::vector<NoiseSource> read_noise_sources(const std::string& path)
 // Output phase at N fref in tracking, from each source through its own transfer:
 // oscillator phase 1/(1 + G), pump current 2 pi Kvco Z/(s (1 + G)), feedback
 // timing 2 pi N fref G/(1 + G), output timing 2 pi N fref, and a voltage on vslow
-// 2 pi Ks/(s (1 + G)), as a voltage on vctrl would be with Kvco. R1's 4kTR1 enters in
-// series with C1 and reaches vctrl as the current e/(R1 + 1/(s C1)).
+// 2 pi Ks/(s (1 + G)), as a voltage on vctrl would be with Kvco. The supply enters as
+// vslow does, with the pushing in place of Ks. R1's 4kTR1 enters in series with C1 and
+// reaches vctrl as the current e/(R1 + 1/(s C1)).
 
 JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources,
-                              double slow_gain)
+                              double slow_gain, double pushing, double from, double to)
 {
     constexpr int per_decade = 200;
-    for (const NoiseSource& source : sources)
+    for (const NoiseSource& source : sources) {
         if (source.kind == NoiseKind::slow_voltage && !(slow_gain > 0 && std::isfinite(slow_gain)))
             throw ModelError("noise source '" + source.name + "' is a voltage on vslow and needs a positive slow gain "
                              "(slow_gain_hz_per_v or --slow-gain)");
+        if (source.kind == NoiseKind::supply_voltage)
+            check_pushing(pushing, p);
+    }
+    if (!(from > 0 && to > from && std::isfinite(to)))
+        throw ModelError("the integration band must rise from a positive offset");
     const LinearLoop loop = linear_loop(p, cal, 1);
     const double carrier = p.ratio * p.fref;
     const double kelvin = p.temp_c + 273.15;
 
     JitterResult result{};
-    const int points = static_cast<int>(std::ceil(std::log10(jitter_to_hz / jitter_from_hz) * per_decade));
+    const int points = static_cast<int>(std::ceil(std::log10(to / from) * per_decade));
     for (int k = 0; k <= points; ++k)
-        result.offset.push_back(jitter_from_hz * std::pow(jitter_to_hz / jitter_from_hz, static_cast<double>(k) / points));
+        result.offset.push_back(from * std::pow(to / from, static_cast<double>(k) / points));
 
     const std::size_t count = sources.size() + 1;
     result.spectrum.assign(count, std::vector<double>(result.offset.size(), 0.0));
@@ -174,6 +180,7 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
         const std::complex<double> error = 1.0 / (1.0 + g);
         const std::complex<double> per_amp = 2 * pi * cal.kvco * loop.impedance(f) / s * error;
         const std::complex<double> per_slow_volt = 2 * pi * slow_gain / s * error;
+        const std::complex<double> per_supply_volt = 2 * pi * pushing / s * error;
         const double timing = std::norm(2 * pi * carrier);
 
         for (std::size_t n = 0; n < sources.size(); ++n) {
@@ -194,6 +201,9 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
                 break;
             case NoiseKind::slow_voltage:
                 out = value * std::norm(per_slow_volt);
+                break;
+            case NoiseKind::supply_voltage:
+                out = value * std::norm(per_supply_volt);
                 break;
             }
             result.spectrum[n][j] = out;
@@ -217,6 +227,94 @@ JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const
     }
     result.total = std::sqrt(total) / (2 * pi * carrier);
     return result;
+}
+
+// SUPPLY NOISE
+
+namespace {
+
+void check_density(double density, const std::string& where)
+{
+    if (!(density > 0 && density < supply_density_max))
+        throw ModelError(where + ": supply density must be positive and below 1 mV/rtHz, in V/rtHz");
+}
+
+}  // namespace
+
+NoiseSource white_supply(double density)
+{
+    check_density(density, "white supply");
+    return {"supply", NoiseKind::supply_voltage, {jitter_from_hz, jitter_to_hz}, {density * density, density * density}};
+}
+
+NoiseSource parse_supply_table(std::istream& in, const std::string& source)
+{
+    std::string line;
+    int line_number = 0;
+    bool header = false;
+    NoiseSource supply{"supply", NoiseKind::supply_voltage, {}, {}};
+
+    while (std::getline(in, line)) {
+        ++line_number;
+        const std::string where = source + ":" + std::to_string(line_number);
+        if (line.find_first_not_of(" \t\r") == std::string::npos)
+            continue;
+        const std::vector<std::string> fields = split_commas(line);
+        if (!header) {
+            if (fields != std::vector<std::string>{"offset_hz", "density_v_per_rthz"})
+                throw ModelError(where + ": header must be offset_hz,density_v_per_rthz");
+            header = true;
+            continue;
+        }
+        if (fields.size() != 2)
+            throw ModelError(where + ": expected 2 fields, got " + std::to_string(fields.size()));
+        double offset, density;
+        if (!parse_positive(fields[0], offset))
+            throw ModelError(where + ": offset '" + fields[0] + "' is not a positive number");
+        if (!parse_positive(fields[1], density))
+            throw ModelError(where + ": density '" + fields[1] + "' is not a positive number");
+        check_density(density, where);
+        if (!supply.offset.empty() && offset <= supply.offset.back())
+            throw ModelError(where + ": offsets must rise");
+        supply.offset.push_back(offset);
+        supply.value.push_back(density * density);
+    }
+    if (!header)
+        throw ModelError(source + ": empty file");
+    if (supply.offset.empty())
+        throw ModelError(source + ": no densities");
+    if (supply.offset.front() > jitter_from_hz * (1 + 1e-9) || supply.offset.back() < jitter_to_hz * (1 - 1e-9))
+        throw ModelError(source + ": the supply table does not cover 10 kHz to 50 MHz");
+    return supply;
+}
+
+NoiseSource read_supply_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw ModelError(path + ": cannot open");
+    return parse_supply_table(file, path);
+}
+
+// A pushing of the carrier's own frequency per volt or more is taken as a unit error
+void check_pushing(double pushing, const Parameters& p)
+{
+    if (!(std::isfinite(pushing) && pushing != 0 && std::fabs(pushing) < p.ratio * p.fref))
+        throw ModelError("the supply needs a nonzero pushing in Hz/V, smaller than the carrier per volt (--pushing)");
+}
+
+// A tone of amplitude A at f moves the oscillator by pushing A, a phase of pushing A/f
+// peak, which the loop leaves as 1 - H there
+double supply_tone_peak(const Parameters& p, const Calibration& cal, double pushing, double amplitude, double freq)
+{
+    check_pushing(pushing, p);
+    if (!(amplitude > 0 && amplitude < 1))
+        throw ModelError("the supply tone's amplitude must be positive and below 1 V");
+    if (!(freq > 0 && std::isfinite(freq)))
+        throw ModelError("the supply tone's offset must be a positive frequency");
+    const LinearLoop loop = linear_loop(p, cal, 1);
+    const double phase = std::fabs(pushing) * amplitude / freq * std::abs(1.0 / (1.0 + loop.open_loop(freq)));
+    return phase / (2 * pi * p.ratio * p.fref);
 }
 
 // Log-log between the integration points either side

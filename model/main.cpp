@@ -23,6 +23,8 @@ const char* const usage =
     "            [--step-at S] [--step-ratio R] [--end S] [--band B] [--trim T] [--tuning CSV] [--cvar F]\n"
     "            [--compared S]\n"
     "  jitter    --params F --sources CSV --out CSV [--tuning CSV --band B] [--slow-gain HZ_PER_V]\n"
+    "            [--supply-density V_PER_RTHZ | --supply-table CSV] [--tone-amplitude V --tone-offset HZ]\n"
+    "            [--pushing HZ_PER_V], and without --sources and --out the supply's figures alone\n"
     "  drift     --params F --params-end F\n"
     "  bench     --params F [--runs N]\n"
     "  reference\n";
@@ -442,22 +444,43 @@ Report command_step(const Options& options)
             {}};
 }
 
-Report command_jitter(const Options& options)
+// The supply given on the command line, as a density or a table, with its tone and pushing
+struct SupplyOptions {
+    bool noise = false;
+    bool tone = false;
+    NoiseSource source;
+    double pushing = 0;
+    double amplitude = 0, offset = 0;
+};
+
+SupplyOptions supply_options(const Options& options, const Parameters& p)
 {
-    const Parameters p = corner_parameters(options);
-    const Calibration cal = calibrate(p);
-    const std::vector<NoiseSource> sources = read_noise_sources(options.text("sources"));
-
-    // A bench's own slow gain goes before the parameter file's
-    double slow_gain = p.slow.present ? p.slow.gain : 0.0;
-    if (options.has("slow-gain")) {
-        slow_gain = options.number("slow-gain");
-        if (!(slow_gain > 0))
-            throw ModelError("--slow-gain must be positive, in Hz/V");
+    SupplyOptions supply;
+    if (options.has("supply-density") && options.has("supply-table"))
+        throw ModelError("give --supply-density or --supply-table, not both");
+    if (options.has("tone-amplitude") != options.has("tone-offset"))
+        throw ModelError("give --tone-amplitude and --tone-offset together");
+    supply.noise = options.has("supply-density") || options.has("supply-table");
+    supply.tone = options.has("tone-amplitude");
+    if ((supply.noise || supply.tone) != options.has("pushing"))
+        throw ModelError(options.has("pushing") ? "--pushing needs a supply density, table or tone"
+                                                : "the supply needs its pushing, --pushing in Hz/V");
+    if (!options.has("pushing"))
+        return supply;
+    supply.pushing = options.number("pushing");
+    check_pushing(supply.pushing, p);
+    if (supply.noise)
+        supply.source = options.has("supply-density") ? white_supply(options.number("supply-density"))
+                                                      : read_supply_table(options.text("supply-table"));
+    if (supply.tone) {
+        supply.amplitude = options.number("tone-amplitude");
+        supply.offset = options.number("tone-offset");
     }
-    const JitterResult result = integrate_jitter(p, cal, sources, slow_gain);
+    return supply;
+}
 
-    const std::string path = options.text("out");
+void write_spectrum(const JitterResult& result, const std::string& path)
+{
     std::ofstream file = open_output(path);
     file << "offset_hz";
     for (const auto& [name, seconds] : result.by_source)
@@ -477,13 +500,74 @@ Report command_jitter(const Options& options)
         file << cell;
     }
     close_output(file, path);
+}
 
-    Report report{{{"jitter_ps", 1e12 * result.total}}, {}};
-    for (const auto& [name, seconds] : result.by_source)
-        report.figures.push_back({"jitter_" + name + "_ps", 1e12 * seconds});
-    report.figures.push_back({"pn_1mhz_dbc", 10 * std::log10(output_phase_noise(result, 1e6) / 2)});
-    report.notes.push_back("jitter is an estimate: the given noise sources through the linear tracking loop, "
-                           "10 kHz to 50 MHz, phase noise in rad^2/Hz at the oscillator");
+// The supply's share is printed apart, so the other figures stay those without it. Without
+// --sources the supply's figures are printed alone.
+Report command_jitter(const Options& options)
+{
+    const Parameters p = corner_parameters(options);
+    const Calibration cal = calibrate(p);
+    const SupplyOptions supply = supply_options(options, p);
+    const bool alone = !options.has("sources") && (supply.noise || supply.tone);
+    if (alone && options.has("out"))
+        throw ModelError("--out writes the spectrum of the sources, so give --sources with it");
+
+    Report report;
+    if (!alone) {
+        const std::vector<NoiseSource> sources = read_noise_sources(options.text("sources"));
+        const std::string path = options.text("out");
+
+        // A bench's own slow gain goes before the parameter file's
+        double slow_gain = p.slow.present ? p.slow.gain : 0.0;
+        if (options.has("slow-gain")) {
+            slow_gain = options.number("slow-gain");
+            if (!(slow_gain > 0))
+                throw ModelError("--slow-gain must be positive, in Hz/V");
+        }
+        std::vector<NoiseSource> supplied_sources = sources;
+        if (supply.noise) {
+            for (const NoiseSource& source : sources)
+                if (source.name == supply.source.name)
+                    throw ModelError("a source of --sources is named 'supply', the name of the supply noise");
+            supplied_sources.push_back(supply.source);
+        }
+
+        const JitterResult result = integrate_jitter(p, cal, sources, slow_gain);
+        const JitterResult supplied = supply.noise ? integrate_jitter(p, cal, supplied_sources, slow_gain, supply.pushing)
+                                                   : result;
+        write_spectrum(supplied, path);
+
+        report.figures.push_back({"jitter_ps", 1e12 * result.total});
+        for (const auto& [name, seconds] : result.by_source)
+            report.figures.push_back({"jitter_" + name + "_ps", 1e12 * seconds});
+        report.figures.push_back({"pn_1mhz_dbc", 10 * std::log10(output_phase_noise(result, 1e6) / 2)});
+        report.notes.push_back("jitter is an estimate: the given noise sources through the linear tracking loop, "
+                               "10 kHz to 50 MHz, phase noise in rad^2/Hz at the oscillator");
+        if (supply.noise) {
+            report.figures.push_back({"supply_jitter_ps", 1e12 * supplied.by_source[sources.size()].second});
+            report.figures.push_back({"supply_total_jitter_ps", 1e12 * supplied.total});
+        }
+    } else if (supply.noise) {
+        const JitterResult supplied = integrate_jitter(p, cal, {supply.source}, 0.0, supply.pushing);
+        report.figures.push_back({"supply_jitter_ps", 1e12 * supplied.by_source[0].second});
+    }
+
+    // Each decade alone, the last 10 to 50 MHz
+    if (supply.noise) {
+        const std::vector<std::pair<std::string, double>> decades = {{"10k", 1e4}, {"100k", 1e5}, {"1m", 1e6}, {"10m", 1e7}};
+        for (std::size_t k = 0; k < decades.size(); ++k) {
+            const double to = k + 1 < decades.size() ? decades[k + 1].second : jitter_to_hz;
+            const JitterResult band = integrate_jitter(p, cal, {supply.source}, 0.0, supply.pushing, decades[k].second, to);
+            report.figures.push_back({"supply_jitter_" + decades[k].first + "_ps", 1e12 * band.by_source[0].second});
+        }
+    }
+    if (supply.tone)
+        report.figures.push_back(
+            {"supply_tone_ps_peak", 1e12 * supply_tone_peak(p, cal, supply.pushing, supply.amplitude, supply.offset)});
+    if (supply.noise || supply.tone)
+        report.notes.push_back("the supply is an estimate: its noise through the given pushing and the tracking loop's "
+                               "1 - H, a share of its own beside the sources");
     return report;
 }
 
@@ -550,7 +634,10 @@ const std::map<std::string, Command> commands = {
      {{"params", "out", "vctrl", "preset", "early", "single-from", "step-at", "step-ratio", "end", "band", "trim", "tuning",
        "cvar", "compared"},
       command_step}},
-    {"jitter", {{"params", "sources", "out", "tuning", "band", "slow-gain"}, command_jitter}},
+    {"jitter",
+     {{"params", "sources", "out", "tuning", "band", "slow-gain", "supply-density", "supply-table", "tone-amplitude",
+       "tone-offset", "pushing"},
+      command_jitter}},
     {"bench", {{"params", "runs"}, command_bench}},
     {"reference", {{}, command_reference}},
 };

@@ -417,7 +417,9 @@ ExactLimit exact_limit(const Parameters& p, int detectors);
 
 // JITTER
 
-enum class NoiseKind { oscillator_phase, pump_current, feedback_timing, output_timing, slow_voltage };
+// supply_voltage is V^2/Hz on the oscillator's supply, which moves it by the pushing. It is
+// made by the supply functions below, never read from a sources table.
+enum class NoiseKind { oscillator_phase, pump_current, feedback_timing, output_timing, slow_voltage, supply_voltage };
 
 struct NoiseSource {
     std::string name;
@@ -440,9 +442,23 @@ struct JitterResult {
 
 constexpr double jitter_from_hz = 10e3;
 constexpr double jitter_to_hz = 50e6;
-// slow_gain is Ks in Hz/V, which a slow_voltage source needs
+// slow_gain is Ks in Hz/V, which a slow_voltage source needs, and pushing the supply's in Hz/V,
+// which a supply_voltage source needs. from and to narrow the integration, for one offset band.
 JitterResult integrate_jitter(const Parameters& p, const Calibration& cal, const std::vector<NoiseSource>& sources,
-                              double slow_gain = 0.0);
+                              double slow_gain = 0.0, double pushing = 0.0, double from = jitter_from_hz,
+                              double to = jitter_to_hz);
 double output_phase_noise(const JitterResult& result, double freq);  // all sources, rad^2/Hz
+
+// SUPPLY NOISE
+// A density in V/rtHz, white or against offset (offset_hz,density_v_per_rthz, log-log between
+// rows, covering 10 kHz to 50 MHz), as a supply_voltage source named "supply"
+constexpr double supply_density_max = 1e-3;     // V/rtHz, a larger density is taken as a unit error
+NoiseSource white_supply(double density);
+NoiseSource read_supply_table(const std::string& path);
+NoiseSource parse_supply_table(std::istream& in, const std::string& source);
+void check_pushing(double pushing, const Parameters& p);
+
+// Peak timing deviation of the locked output from a supply tone of the given amplitude, s
+double supply_tone_peak(const Parameters& p, const Calibration& cal, double pushing, double amplitude, double freq);
 
 }  // namespace samdip

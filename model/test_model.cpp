@@ -1563,6 +1563,75 @@ check_fails([] { sources_from("offset_hz,source,kind,value\n2e4,x,output_timing,
     check_fails([] { sources_from("offset_hz,source,kind,value\n1e3,r1,output_timing,1e-30\n"); }, "'r1'",
                 "source named r1");
     check_fails([] { sources_from(""); }, "empty", "empty file");
+
+    // Flat 40 nV/rtHz on the supply at -220 MHz/V. Without loop gain the phase is (Kp d)^2/f^2 and
+    // the jitter |Kp| d sqrt(1/f1 - 1/f2)/(2 pi N fref), about 4.38 ps. In the loop it must match
+    // vslow noise of the same density through a Ks of the same size, since both pass 1 - H.
+    const double density = 40e-9, pushing = -220e6;
+    const std::vector<NoiseSource> supply = {white_supply(density)};
+    const double supply_closed = 220e6 * density * std::sqrt(1 / 10e3 - 1 / 50e6) / (2 * pi * 3.2e9);
+    check_near(integrate_jitter(p, no_gain, supply, 0, pushing).by_source[0].second, supply_closed, 1e-3 * supply_closed,
+               "flat supply noise without loop gain");
+    const JitterResult supply_loop = integrate_jitter(p, cal, supply, 0, pushing);
+    const double supply_rms = supply_loop.by_source[0].second;
+    const JitterResult as_slow = integrate_jitter(p, cal, sources_from("offset_hz,source,kind,value\n"
+                                                                        "1e3,slow,slow_voltage,1.6e-15\n"
+                                                                        "1e9,slow,slow_voltage,1.6e-15\n"), 220e6);
+    check_near(supply_rms, as_slow.by_source[0].second, 1e-9 * supply_rms, "supply noise through 1 - H as vslow's");
+    check(supply_rms < 0.5 * supply_closed, "the loop takes most of the supply noise at 10 kHz away");
+    const double top = supply_loop.offset.back();
+    check(std::fabs(supply_loop.spectrum[0].back() / std::pow(220e6 * density / top, 2) - 1) < 0.1,
+          "supply noise passes at 50 MHz");
+
+    // Twice the density is twice the rms, the pushing's sign does not count, and a flat table
+    // is the white density
+    check_near(integrate_jitter(p, cal, {white_supply(2 * density)}, 0, pushing).by_source[0].second, 2 * supply_rms,
+               1e-9 * supply_rms, "supply jitter in proportion to its density");
+    check_near(integrate_jitter(p, cal, supply, 0, -pushing).by_source[0].second, supply_rms, 1e-12 * supply_rms,
+               "supply jitter the same for either sign of the pushing");
+    std::istringstream flat_table("offset_hz,density_v_per_rthz\n1e4,4e-8\n1e6,4e-8\n5e7,4e-8\n");
+    check_near(integrate_jitter(p, cal, {parse_supply_table(flat_table, "table")}, 0, pushing).by_source[0].second,
+               supply_rms, 1e-9 * supply_rms, "flat supply table as the white density");
+
+    // The decades alone add in power to the whole band
+    double decades = 0.0;
+    const std::vector<double> edges = {1e4, 1e5, 1e6, 1e7, 5e7};
+    for (std::size_t k = 0; k + 1 < edges.size(); ++k)
+        decades += std::pow(integrate_jitter(p, cal, supply, 0, pushing, edges[k], edges[k + 1]).by_source[0].second, 2);
+    check_near(std::sqrt(decades), supply_rms, 1e-3 * supply_rms, "supply decades add to the whole band");
+
+    // 10 mV at 10 MHz moves the oscillator by 2.2 MHz peak, 0.22 rad or 10.94 ps without loop
+    // gain, and the loop leaves |1 - H| of it
+    const double tone_open = 0.22 / (2 * pi * 3.2e9);
+    check_near(supply_tone_peak(p, no_gain, pushing, 0.01, 10e6), tone_open, 1e-6 * tone_open, "supply tone without loop gain");
+    const double left = std::abs(1.0 / (1.0 + linear_loop(p, cal, 1).open_loop(10e6)));
+    check_near(supply_tone_peak(p, cal, -pushing, 0.01, 10e6), tone_open * left, 1e-9 * tone_open, "supply tone in the loop");
+    check_near(supply_tone_peak(p, cal, pushing, 0.02, 10e6), 2 * tone_open * left, 1e-9 * tone_open,
+               "supply tone in proportion to its amplitude");
+
+    check_fails([] { white_supply(0); }, "supply density", "zero supply density");
+    check_fails([] { white_supply(-4e-8); }, "supply density", "negative supply density");
+    check_fails([] { white_supply(std::nan("")); }, "supply density", "supply density not a number");
+    check_fails([] { white_supply(40); }, "below 1 mV", "supply density in nV/rtHz");
+    check_fails([&] { integrate_jitter(p, cal, supply); }, "nonzero pushing", "supply noise without a pushing");
+    check_fails([&] { integrate_jitter(p, cal, supply, 0, HUGE_VAL); }, "nonzero pushing", "infinite pushing");
+    check_fails([&] { integrate_jitter(p, cal, supply, 0, 4e9); }, "carrier per volt", "pushing above the carrier per volt");
+    check_fails([&] { supply_tone_peak(p, cal, 0, 0.01, 10e6); }, "nonzero pushing", "supply tone without a pushing");
+    check_fails([&] { supply_tone_peak(p, cal, pushing, -0.01, 10e6); }, "amplitude", "negative supply tone");
+    auto table_of = [](const std::string& text) {
+        std::istringstream in(text);
+        return parse_supply_table(in, "table");
+    };
+    check_fails([&] { table_of("offset_hz,density_v_per_rthz\n1e4,4e-8\n1e6,forty\n5e7,4e-8\n"); }, "density 'forty'",
+                "garbled supply table");
+    check_fails([&] { table_of("offset_hz,density_v_per_rthz\n1e5,4e-8\n5e7,4e-8\n"); }, "does not cover",
+                "supply table starting above 10 kHz");
+    check_fails([&] { table_of("offset_hz,density_v_per_rthz\n1e4,4e-8\n1e4,4e-8\n5e7,4e-8\n"); }, "rise",
+                "supply table offsets not rising");
+    check_fails([&] { table_of("offset_hz,density\n1e4,4e-8\n5e7,4e-8\n"); }, "header", "supply table header");
+    check_fails([&] { table_of("offset_hz,density_v_per_rthz\n1e4,4e-8,1\n5e7,4e-8\n"); }, "2 fields",
+                "supply table row of three");
+    check_fails([&] { table_of(""); }, "empty", "empty supply table");
 }
 
 // COMMAND LINE
@@ -1729,6 +1798,45 @@ void test_command_line(const std::string& binary, const std::string& cases)
                1e-6 * figure(slow.out, "jitter_slow_ps"), "cli vslow jitter in proportion to --slow-gain");
     check(slow_file.status == 0 && slow_given.out == slow_file.out, "cli slow gain from the parameter file");
 
+    // The supply's figures come after the others, which stay as they are without it
+    const std::string sources = " --sources " + cases + "/sources.csv --out " + spectrum;
+    const Run quiet = run(tool + "jitter" + tt + sources);
+    const Run supplied = run(tool + "jitter" + tt + sources + " --supply-density 4e-8 --pushing -2.2e8");
+    const Run doubled = run(tool + "jitter" + tt + sources + " --supply-density 8e-8 --pushing -2.2e8");
+    const Run rising = run(tool + "jitter" + tt + sources + " --supply-density 4e-8 --pushing 2.2e8");
+    const Run toned = run(tool + "jitter" + tt + sources + " --tone-amplitude 0.01 --tone-offset 1e7 --pushing -2.2e8");
+    const Run tabled = run(tool + "jitter" + tt + sources + " --supply-table " + cases + "/supply_flat.csv --pushing -2.2e8");
+    std::ifstream supply_spectrum(spectrum);
+    std::string supply_header;
+    std::getline(supply_spectrum, supply_header);
+    std::remove(spectrum.c_str());
+    const std::string figures = quiet.out.substr(0, quiet.out.find("note:"));
+    check(quiet.status == 0 && supplied.status == 0 && !figures.empty() && supplied.out.rfind(figures, 0) == 0
+              && quiet.out.find("supply") == std::string::npos,
+          "cli jitter with a supply keeps the other figures");
+    const double supply_ps = figure(supplied.out, "supply_jitter_ps");
+    check(supply_ps > 0.1 && supply_ps < 2, "cli supply jitter of a sensible size");
+    check_near(figure(supplied.out, "supply_total_jitter_ps"), std::hypot(figure(quiet.out, "jitter_ps"), supply_ps),
+               1e-6 * supply_ps, "cli supply total in power");
+    double decade_power = 0.0;
+    for (const std::string decade : {"10k", "100k", "1m", "10m"})
+        decade_power += std::pow(figure(supplied.out, "supply_jitter_" + decade + "_ps"), 2);
+    check_near(std::sqrt(decade_power), supply_ps, 1e-3 * supply_ps, "cli supply decades");
+    check_near(figure(doubled.out, "supply_jitter_ps"), 2 * supply_ps, 1e-6 * supply_ps, "cli supply jitter doubles with density");
+    check(rising.status == 0 && printed(rising.out, "supply_jitter_ps") == printed(supplied.out, "supply_jitter_ps"),
+          "cli supply jitter the same for either sign of the pushing");
+    check(tabled.status == 0 && std::fabs(figure(tabled.out, "supply_jitter_ps") / supply_ps - 1) < 1e-6,
+          "cli flat supply table as the white density");
+    check(toned.status == 0 && figure(toned.out, "supply_tone_ps_peak") > 10 && figure(toned.out, "supply_tone_ps_peak") < 13
+              && printed(toned.out, "supply_jitter_ps").empty(),
+          "cli supply tone alone");
+    check(supply_header.find(",supply,") != std::string::npos, "cli supply column in the spectrum");
+    const Run alone = run(tool + "jitter" + tt + " --supply-density 4e-8 --pushing -2.2e8");
+    check(alone.status == 0 && printed(alone.out, "supply_jitter_ps") == printed(supplied.out, "supply_jitter_ps")
+              && printed(alone.out, "supply_jitter_1m_ps") == printed(supplied.out, "supply_jitter_1m_ps")
+              && printed(alone.out, "jitter_ps").empty() && printed(alone.out, "supply_total_jitter_ps").empty(),
+          "cli supply figures alone without --sources");
+
     const Run lock = run(tool + "lock" + params);
     check(lock.status == 0 && figure(lock.out, "lock_cases") == 32
               && figure(lock.out, "lock_time_us") < 5
@@ -1857,6 +1965,29 @@ void test_command_line(const std::string& binary, const std::string& cases)
          "negative slow gain"},
         {"jitter" + params + " --sources " + cases + "/sources_slow.csv --out /tmp/x.csv --slow-gain fast",
          "slow gain not a number"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 4e-8", "supply without pushing"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --pushing -2.2e8", "pushing without supply"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 0 --pushing -2.2e8",
+         "zero supply density"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 40nV --pushing -2.2e8",
+         "supply density with a unit"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 4e-8 --pushing 0",
+         "zero pushing"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 4e-8 --pushing fast",
+         "pushing not a number"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-density 4e-8 --supply-table "
+             + cases + "/supply_flat.csv --pushing -2.2e8",
+         "supply density and table"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-table " + cases
+             + "/supply_garbled.csv --pushing -2.2e8",
+         "garbled supply table"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --supply-table " + cases
+             + "/supply_short.csv --pushing -2.2e8",
+         "supply table short of 10 kHz"},
+        {"jitter" + params + " --sources " + cases + "/sources.csv --out /tmp/x.csv --tone-amplitude 0.01 --pushing -2.2e8",
+         "supply tone without its offset"},
+        {"jitter" + params + " --out /tmp/x.csv", "jitter without sources or supply"},
+        {"jitter" + params + " --supply-density 4e-8 --pushing -2.2e8 --out /tmp/x.csv", "supply alone with a spectrum"},
         {"lock-duty" + params + " --from 60 --to 40", "duty sweep downwards"},
         {"lock-duty" + params + " --step 0", "zero duty step"},
         {"lock-duty" + params + " --step -0.5", "negative duty step"},
