@@ -13,6 +13,7 @@ include model/model.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
+include tools/supply_noise.mk
 
 test: test-measure test-model test-logic test-benches
 
@@ -20,6 +21,7 @@ test: test-measure test-model test-logic test-benches
 test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/vco/test_slow_figures.sh
+	bash benches/vco/test_supply.sh
 	bash benches/loop/test_cvar.sh
 	bash benches/loop/test_lift.sh
 	bash benches/loop/test_record_end.sh
@@ -36,6 +38,7 @@ test-benches:
 	bash tools/test_drift_end.sh
 	bash tools/test_duty_table.sh
 	bash tools/test_mismatch_corners.sh
+	bash tools/test_supply_noise.sh
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
