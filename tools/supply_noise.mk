@@ -25,7 +25,7 @@ supply-noise: $(SUPPLY_CORNERS:%=supply-run-%) supply-run-regulated
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	git diff --quiet HEAD -- . ':!doc/supply_noise.md' || commit="$$commit with uncommitted changes"; \
 	$(PLOT_PYTHON) tools/supply_noise.py --commit "$$commit" --model $(MODEL_CLI) --limits signoff/samdip.limits.toml \
-		--work $(SUPPLY_RUN) --regulated $(SUPPLY_RUN)/regulated/spec/vco/ss_hot $(SUPPLY_REGULATED_V) \
+		--work $(SUPPLY_RUN) --regulated $(SUPPLY_RUN)/regulated/spec/vco/ss_hot_vdd_$(SUPPLY_REGULATED_V) $(SUPPLY_REGULATED_V) \
 		$(foreach corner,$(SUPPLY_CORNERS),$(corner) $(SUPPLY_RUN)/$(corner)/spec/vco/$(corner) tests/cases/model/$(corner).params) \
 		> $(SUPPLY_RUN)/supply_noise.md
 	mv $(SUPPLY_RUN)/supply_noise.md doc/supply_noise.md

@@ -247,6 +247,7 @@ def write_document(corners, regulated, limits, commit, out):
         out.write(f"| differential swing at the operating point | {bench['supply_swing_v']:.3f} V | |\n")
         out.write(f"| least tail voltage, every band and vctrl | {bench['tail_vds_v']:.3f} V | |\n")
         out.write(f"| least swing, every band and vctrl | {bench['swing_v']:.3f} V | |\n")
+        out.write(f"| Kvco of the operating band, 0.5 to 1.2 V | {bench['kvco']:.1f} MHz/V | |\n")
         out.write(f"| supply pushing | {bench['supply_pushing_mhz_per_v']:.1f} MHz/V | |\n")
         held = []
         for figure in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
@@ -283,7 +284,11 @@ def main():
             run, vdd = arguments.regulated
             if not NUMBER.match(vdd) or not float(vdd) > 0:
                 raise TableError(f"the regulated supply is not a voltage: '{vdd}'")
-            regulated = (run, float(vdd), bench_figures(run, BENCH_FIGURES + RANGE_FIGURES))
+            bench = bench_figures(run, BENCH_FIGURES + RANGE_FIGURES)
+            band = f"kvco_band{int(bench['supply_band'])}"
+            bench.update(bench_figures(run, [band]))
+            bench["kvco"] = bench[band]
+            regulated = (run, float(vdd), bench)
         write_document(corners, regulated, limits, arguments.commit, sys.stdout)
     except TableError as error:
         print(f"supply_noise: {error}", file=sys.stderr)
