@@ -72,8 +72,7 @@ def corner_supply(params, name):
     return numbers(found, ["vdd_v"], params)["vdd_v"]
 
 
-# The operating band's points from the bench's band table, as the model's --tuning table
-def write_tuning(run, band, path):
+def band_points(run, band):
     rows = []
     table = Path(run) / "bands.csv"
     lines = read_text(table).splitlines()
@@ -87,7 +86,12 @@ def write_tuning(run, band, path):
             rows.append((float(cells[1]), float(cells[2])))
     if len(rows) < 2:
         raise TableError(f"{table}: band {band} has fewer than two points")
-    rows.sort()
+    return sorted(rows)
+
+
+# The operating band's points from the bench's band table, as the model's --tuning table
+def write_tuning(run, band, path):
+    rows = band_points(run, band)
     Path(path).write_text("vctrl_v,freq_hz\n" + "".join(f"{v:.6g},{f:.9e}\n" for v, f in rows))
 
 
@@ -231,7 +235,7 @@ def write_document(corners, regulated, limits, commit, out):
         "must keep its own output noise below the white figure above.\n\n")
 
     if regulated:
-        path, supply, bench = regulated
+        path, supply, bench, points = regulated
         slow = [corner for corner in corners if corner.name == "ss_hot"]
         if not slow or not supply < slow[0].vdd:
             raise TableError("a regulated supply needs the ss_hot corner and a supply below its own")
@@ -247,7 +251,8 @@ def write_document(corners, regulated, limits, commit, out):
         out.write(f"| differential swing at the operating point | {bench['supply_swing_v']:.3f} V | |\n")
         out.write(f"| least tail voltage, every band and vctrl | {bench['tail_vds_v']:.3f} V | |\n")
         out.write(f"| least swing, every band and vctrl | {bench['swing_v']:.3f} V | |\n")
-        out.write(f"| Kvco of the operating band, 0.5 to 1.2 V | {bench['kvco']:.1f} MHz/V | |\n")
+        for (v0, f0), (v1, f1) in zip(points, points[1:]):
+            out.write(f"| Kvco of the operating band, {v0:g} to {v1:g} V | {(f1 - f0) / (v1 - v0) / 1e6:.1f} MHz/V | |\n")
         out.write(f"| supply pushing | {bench['supply_pushing_mhz_per_v']:.1f} MHz/V | |\n")
         held = []
         for figure in ("f_low_ghz", "f_high_ghz", "overlap_pct"):
@@ -285,10 +290,7 @@ def main():
             if not NUMBER.match(vdd) or not float(vdd) > 0:
                 raise TableError(f"the regulated supply is not a voltage: '{vdd}'")
             bench = bench_figures(run, BENCH_FIGURES + RANGE_FIGURES)
-            band = f"kvco_band{int(bench['supply_band'])}"
-            bench.update(bench_figures(run, [band]))
-            bench["kvco"] = bench[band]
-            regulated = (run, float(vdd), bench)
+            regulated = (run, float(vdd), bench, band_points(run, int(bench["supply_band"])))
         write_document(corners, regulated, limits, arguments.commit, sys.stdout)
     except TableError as error:
         print(f"supply_noise: {error}", file=sys.stderr)

@@ -77,13 +77,15 @@ diff <(grep -A8 '^## Allowed' "$work/known.md") <(grep -A8 '^## Allowed' "$work/
 # REGULATED SUPPLY
 # 3.10 GHz meets osc_low's 3.12 GHz, and 3.27 GHz misses osc_high's 3.28 GHz
 bench "$work/regulated" -500.0
-printf 'kvco_band4 = 90.0\nf_low_ghz = 3.1000\nf_high_ghz = 3.2700\noverlap_pct = 150.0\ntail_vds_v = 0.1500\nswing_v = 0.8000\n' >> "$work/regulated/command.log"
+printf 'f_low_ghz = 3.1000\nf_high_ghz = 3.2700\noverlap_pct = 150.0\ntail_vds_v = 0.1500\nswing_v = 0.8000\n' >> "$work/regulated/command.log"
 table --regulated "$work/regulated" 1.51 tt "$work/known" "$params" ss_hot "$work/known" "$cases/model/ss_hot.params" \
     > "$work/regulated.md" || result fail "regulated table"
 grep -q '^| f_low_ghz | 3.1 GHz | `osc_low`, at most 3.12 GHz: holds |$' "$work/regulated.md" \
     && grep -q '^| f_high_ghz | 3.27 GHz | `osc_high`, at least 3.28 GHz: missed |$' "$work/regulated.md" \
     && grep -q 'do not all hold' "$work/regulated.md" \
     && grep -q 'drops 0.20 V from the 1.71 V supply' "$work/regulated.md" \
+    && grep -q '^| Kvco of the operating band, 0.5 to 0.85 V | 150.0 MHz/V | |$' "$work/regulated.md" \
+    && grep -q '^| Kvco of the operating band, 0.85 to 1.2 V | 100.0 MHz/V | |$' "$work/regulated.md" \
     && result pass "range rows at the regulated supply" || result fail "range rows at the regulated supply"
 
 # BAD INPUTS
