@@ -138,11 +138,29 @@ The bench runs inside the model bench, which faults rerun at every corner, so ea
 
 Sixteen kicks would save another 110 s but moved `jitter_core_ps` by 1.0% at tt and 1.2% at ss_hot. The two ISF transients, about 44,000 time points each, still take about 80% of the CPU time. The CPU times above were taken with other simulations sharing the machine, and the bench took 523 s at tt before the merge on a quieter one.
 
+## Supply
+
+The sources bench holds every supply ideal, so the figures above assume a quiet supply. The oscillator, the divider and the bias share the IP's one supply, and the tank's common mode follows it, so supply noise moves the oscillator by its supply pushing. The `vco` bench measures that pushing at the band BAND keeps and at that band's 3.2 GHz control voltage, with the three supplies 1% below and above the corner's own and vctrl and vslow held, as the loop filter and the slow integrator's capacitor hold them at these offsets (`supply_pushing_mhz_per_v`). The loop treats a supply voltage as it treats a voltage on vslow, with the pushing Kp in place of Ks:
+
+S_phi(f) = Kp² · S_vdd(f) / f² · |1 − H(f)|²
+
+`samdip-model jitter` takes the supply as `--supply-density` (white, V/√Hz) or `--supply-table` (`offset_hz,density_v_per_rthz`, log-log between rows, covering 10 kHz to 50 MHz), with `--pushing` in Hz/V. It prints the supply's share as `supply_jitter_ps`, beside its share in each decade alone (`supply_jitter_10k_ps` to `supply_jitter_10m_ps`, the last from 10 to 50 MHz), and the total with it as `supply_total_jitter_ps`. `jitter_ps`, the row's figure, stays the figure without the supply. `--tone-amplitude` and `--tone-offset` give a supply tone's peak timing on the clocks as `supply_tone_ps_peak`.
+
+| Figure, tt and ss_hot | tt | ss_hot |
+|---|---|---|
+| operating band, vctrl | 6, 0.695 V | 6, 0.657 V |
+| `supply_pushing_mhz_per_v` | −439.8 | −409.0 |
+| white supply density for a 0.1 ps share | 3.9 nV/√Hz | 4.2 nV/√Hz |
+| 10 mV tone at 10 MHz | 23.3 ps peak | 21.6 ps peak |
+
+The pushing comes from the schematic `vco` bench with the extracted divider at d0e8ece (`signoff sim signoff/samdip.toml vco --corner C`), and the rest from the loop model on `tests/cases/model/C.params` with that band's tuning points from the same run (`make supply-noise`). The datasheet's supply noise section gives the density for each decade and the filtering it asks for. The jitter rows hold only for a supply whose own share is at most 0.1 ps, which for white noise means below 3.9 nV/√Hz at tt, far below a PHY's supply or a typical LDO's output. The note on the oscillator's supply pushing gives the cause.
+
 ## Limits of the estimate
 
 - The core's flicker treatment lumps each side's devices, as noted above.
 - The kicks are not quite small. Before the merge, a copy of the tt ISF deck with 10 fC kicks gave `isf_rms` 0.837 and `isf_dc` −0.022, against 0.836 and −0.039 at 20 fC, and moved the core's phase noise by at most 0.2 dB from 10 kHz to 10 MHz. `isf_dc` itself is known only to within about 0.03.
 - The pushing figure is a DC sensitivity, and the tail noise is taken at the tail's mean drain voltage.
+- The supply pushing is a static figure from two runs 2% apart. The bias share of it (about 2%) lies behind the mirror's filter and falls above 10 kHz, and the supply's paths through the pump, the dividers and the buffers are not included.
 - The ISF is measured with vctrl held, so it leaves out what the loop filter and the pump would do with a kick's charge on vctrl.
 - The buffers' and divider's timing noise is a small-signal figure at a frozen switching point, and the TSPC stages of the divide-by-16 and the quadrature divider are left out.
 - The slow varactor cells load vslow at the tank's mean voltage (1.12 V at tt), not over the swing. In one-off runs of the slow deck at tt, the density at 10 kHz with the tank held at 0.6 V and at 1.3 V lay 6% above and 4% below, and 13% above without the oscillator on vslow.
