@@ -1,14 +1,16 @@
 # SUPPLY NOISE
 # The datasheet's supply noise figures in doc/supply_noise.md, from the vco bench at tt and
 # ss_hot, the committed parameter files of those corners, and ss_hot again on a regulated
-# supply 0.2 V below its own. make -j2 supply-noise runs two benches side by side. signoff sim
-# exits 1 on any unmet row of the bench, so its status is left to the generator, which fails
-# on a missing figure.
+# supply 0.2 V below its own. make -j2 supply-noise runs two benches side by side and then
+# the table. make supply-noise-table SUPPLY_COMMIT=C writes the table again from the runs
+# already in SUPPLY_RUN, made at commit C. signoff sim exits 1 on any unmet row of the
+# bench, so its status is left to the generator, which fails on a missing figure.
 SUPPLY_RUN := $(BUILD)/supply_noise
 SUPPLY_CORNERS := tt ss_hot
 SUPPLY_REGULATED_V := 1.51
+SUPPLY_COMMIT ?=
 
-.PHONY: supply-noise supply-run-regulated $(SUPPLY_CORNERS:%=supply-run-%)
+.PHONY: supply-noise supply-noise-table supply-run-regulated $(SUPPLY_CORNERS:%=supply-run-%)
 
 $(SUPPLY_CORNERS:%=supply-run-%): supply-run-%: all
 	rm -rf $(SUPPLY_RUN)/$*
@@ -24,7 +26,11 @@ supply-run-regulated: all
 supply-noise: $(SUPPLY_CORNERS:%=supply-run-%) supply-run-regulated
 	@commit=$$(git rev-parse --short HEAD) || exit 1; \
 	git diff --quiet HEAD -- . ':!doc/supply_noise.md' || commit="$$commit with uncommitted changes"; \
-	$(PLOT_PYTHON) tools/supply_noise.py --commit "$$commit" --model $(MODEL_CLI) --limits signoff/samdip.limits.toml \
+	$(MAKE) --no-print-directory supply-noise-table SUPPLY_COMMIT="$$commit"
+
+supply-noise-table: $(MODEL_CLI)
+	@test -n "$(SUPPLY_COMMIT)" || { echo "supply-noise-table: set SUPPLY_COMMIT to the commit of the runs in $(SUPPLY_RUN)" >&2; exit 1; }
+	$(PLOT_PYTHON) tools/supply_noise.py --commit "$(SUPPLY_COMMIT)" --model $(MODEL_CLI) --limits signoff/samdip.limits.toml \
 		--work $(SUPPLY_RUN) --regulated $(SUPPLY_RUN)/regulated/spec/vco/ss_hot_vdd_$(SUPPLY_REGULATED_V) $(SUPPLY_REGULATED_V) \
 		$(foreach corner,$(SUPPLY_CORNERS),$(corner) $(SUPPLY_RUN)/$(corner)/spec/vco/$(corner) tests/cases/model/$(corner).params) \
 		> $(SUPPLY_RUN)/supply_noise.md

@@ -153,7 +153,7 @@ S_phi(f) = Kp² · S_vdd(f) / f² · |1 − H(f)|²
 | white supply density for a 0.1 ps share | 3.9 nV/√Hz | 4.2 nV/√Hz |
 | 10 mV tone at 10 MHz | 23.3 ps peak | 21.6 ps peak |
 
-The pushing comes from the schematic `vco` bench with the extracted divider at d0e8ece (`signoff sim signoff/samdip.toml vco --corner C`), and the rest from the loop model on `tests/cases/model/C.params` with that band's tuning points from the same run (`make supply-noise`). The datasheet's supply noise section gives the density for each decade and the filtering it asks for. The jitter rows hold only for a supply whose own share is at most 0.1 ps, which for white noise means below 3.9 nV/√Hz at tt, far below a PHY's supply or a typical LDO's output. The note on the oscillator's supply pushing gives the cause.
+The pushing comes from the schematic `vco` bench with the extracted divider, run by `make supply-noise` at e107490, and the rest from the loop model on `tests/cases/model/C.params` with that band's tuning points from the same run. The datasheet's supply noise section gives the density for each decade and the filtering it asks for. The jitter rows hold only for a supply whose own share is at most 0.1 ps, which for white noise means below 3.9 nV/√Hz at tt, far below a PHY's supply or a typical LDO's output. The note on the oscillator's supply pushing gives the cause.
 
 ## Limits of the estimate
 

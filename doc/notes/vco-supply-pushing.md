@@ -1,6 +1,6 @@
 # Supply pushing at the operating band
 
-The `vco` bench now measures the supply pushing where the loop runs: the band that BAND keeps at the mid preset, at that band's 3.2 GHz control voltage, with the oscillator, divider and bias supplies 1% below and above the corner's own. vctrl and vslow are held against ground, as C1, C2 and the slow integrator's 20 pF hold them above the slow path's corner. The figures are from the schematic with the extracted divider at d0e8ece (`signoff sim signoff/samdip.toml vco --corner C`).
+The `vco` bench now measures the supply pushing where the loop runs: the band that BAND keeps at the mid preset, at that band's 3.2 GHz control voltage, with the oscillator, divider and bias supplies 1% below and above the corner's own. vctrl and vslow are held against ground, as C1, C2 and the slow integrator's 20 pF hold them above the slow path's corner. The figures are from the schematic with the extracted divider, at tt and ss_hot from `make supply-noise` at e107490 and at ff_cold from `signoff sim signoff/samdip.toml vco --corner ff_cold` at d0e8ece, with the same bench.
 
 | Corner | Band | vctrl | Pushing | Tank common mode per volt of supply |
 |---|---|---|---|---|
@@ -14,7 +14,7 @@ This is about twice the −214 to −224 MHz/V of the design review's runs (DR25
 
 The PMOS cross-coupled pair sets the tank's common mode a Vsg below the supply, so the common mode follows the supply almost one for one. Both varactor groups have their gates on the tank and their wells on a voltage held against ground: the tuning cells on vctrl and the slow cells on vslow. A rise of the supply therefore acts as a fall of both control voltages, and the pushing is close to −(Kvco + Ks) times the common mode's slope. At tt that is −(169 + 276) × 0.95 ≈ −423 MHz/V against the −440 MHz/V measured. The slow group, with 20 cells against the tuning group's 12, gives the larger part.
 
-We checked this with one-off copies of the bench's supply runs at tt (band 6, vctrl 0.6945 V, ±1% steps, same deck and windows):
+We checked this with one-off copies of the bench's supply runs at tt, taken from the push deck of 3f195c2 with only the stepped sources changed (band 6, vctrl 0.6945 V, ±1% steps, same windows):
 
 | Stepped | Pushing |
 |---|---|
