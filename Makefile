@@ -15,6 +15,7 @@ include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
 include tools/views.mk
+include tools/supply_noise.mk
 
 test: test-measure test-model test-logic test-benches test-library test-views
 
@@ -22,6 +23,7 @@ test: test-measure test-model test-logic test-benches test-library test-views
 test-benches:
 	bash benches/vco/test_tail_noise.sh
 	bash benches/vco/test_slow_figures.sh
+	bash benches/vco/test_supply.sh
 	bash benches/loop/test_cvar.sh
 	bash benches/loop/test_lift.sh
 	bash benches/loop/test_record_end.sh
@@ -38,6 +40,7 @@ test-benches:
 	bash tools/test_drift_end.sh
 	bash tools/test_duty_table.sh
 	bash tools/test_mismatch_corners.sh
+	bash tools/test_supply_noise.sh
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
