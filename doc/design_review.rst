@@ -253,9 +253,40 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - A 10 mV supply tone at 10 MHz moves the oscillator by about 2.2 MHz peak (-220 MHz/V at the operating
        band), about 11 ps peak on the clocks, and no figure states what supply noise the jitter row assumes.
      - high
-     - *Not built yet.* The ``vco`` bench prints the pushing at the operating band, the model takes supply noise
-       through it, and the datasheet states the density that adds at most 0.1 ps.
-     - *Not built yet* (``supply_noise`` on the pending list).
+     - The ``vco`` bench prints ``supply_pushing_mhz_per_v`` at the operating band and its 3.2 GHz control
+       voltage, with the oscillator, divider and bias supplies stepped together. It is -440, -409 and -427 MHz/V
+       at tt, ss_hot and ff_cold, twice the review's figure, because the slow varactor group added since then
+       sees the tank's common mode follow the supply as well. The model takes the supply as a source through
+       that pushing and 1 - H. A 0.1 ps share needs white supply noise below 3.9 nV/rtHz, so the oscillator
+       needs a regulated or filtered supply of its own, which is not built.
+     - ``supply_pushing_mhz_per_v`` in the ``vco`` bench at every corner, the model's supply tests (``make
+       test-model``), and the supply noise table (``make supply-noise``). ``supply_noise`` and
+       ``supply_regulation`` stay on the pending list.
+   * - DR26
+     - With the passives crossed against the transistors (ss with res and cap low, ff with high) the bias
+       current spans 11.8 to 35.0 uA, and the oscillator misses its tail headroom and start-up gain there.
+     - high
+     - *Not built yet.*
+     - *Not built yet* (``crossings_passives_crossed`` on the pending list).
+   * - DR27
+     - At the first lock vctrl can sit below the low window threshold while vslow still has its whole range,
+       so the window flag rises within 2 us of TRACK and asks for a recalibration that picks the same band.
+     - medium
+     - *Not built yet.*
+     - *Not built yet* (``window_flag_first_lock`` on the pending list).
+   * - DR28
+     - Under mismatch at ss_hot the worst static phase sample is 53.2 ps and the worst quadrature sample
+       5.35 ps, against 50 and 5 ps.
+     - high
+     - *Not built yet.* Two attempts are recorded (the pump and divider mismatch notes).
+     - *Not built yet* (``mismatch_margin_corners`` on the pending list).
+   * - DR29
+     - With the phase settling on the rising edge, the dual detector no longer shortens lock, and the lock
+       time at ss_hot keeps 4% margin.
+     - medium
+     - Planned beyond the specification's build order: a fast-lock gear in ACQ or a duty corrector.
+     - The ``dual_speedup`` stretch row (``dual_speedup_stretch`` on the pending list) and ``lock_time`` at
+       ss_hot.
 
 Changes to the plan
 -------------------
