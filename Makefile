@@ -13,6 +13,7 @@ include model/model.mk
 include tools/gmid/gmid.mk
 include layout/layout.mk
 include benches/divq/compare.mk
+include flow/flow.mk
 
 test: test-measure test-model test-logic test-benches
 
@@ -36,6 +37,7 @@ test-benches:
 	bash tools/test_drift_end.sh
 	bash tools/test_duty_table.sh
 	bash tools/test_mismatch_corners.sh
+	bash benches/flow/test_figures.sh
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
