@@ -16,12 +16,13 @@ BEGIN {
 }
 
 # DETAILED ROUTE
+# The router runs again after antenna repair and writes the count again, so the last
+# one is the layout's.
 FILENAME == ARGV[1] && /"detailedroute__route__drc_errors"[[:space:]]*:/ {
     value = $0
     sub(/.*"detailedroute__route__drc_errors"[[:space:]]*:[[:space:]]*/, "", value)
     sub(/[[:space:]]*,?[[:space:]]*$/, "", value)
     if (value !~ /^[0-9]+$/) fail("unparsed route metric in " FILENAME ": " $0)
-    if (violations != "") fail("route metric given twice in " FILENAME)
     violations = value
 }
 

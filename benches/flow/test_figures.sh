@@ -33,6 +33,10 @@ check "fast corner worse in setup" "$(figures route_clean.json corners_fast_wors
     "route_violations = 0 setup_slack_ns = 0.7900 hold_slack_ns = 0.0480 "
 check "negative slacks" "$(figures route_three.json corners_negative.rpt)" \
     "route_violations = 3 setup_slack_ns = -0.5120 hold_slack_ns = -0.0203 "
+check "violations left by the antenna reroute" "$(figures route_repaired.json corners_known.rpt)" \
+    "route_violations = 2 setup_slack_ns = 1.2585 hold_slack_ns = 0.1132 "
+check "violations cleared by the antenna reroute" "$(figures route_repaired_clean.json corners_known.rpt)" \
+    "route_violations = 0 setup_slack_ns = 1.2585 hold_slack_ns = 0.1132 "
 
 # Garbled or missing input
 refused "garbled slack" route_clean.json corners_garbled.rpt
