@@ -85,7 +85,7 @@ The CML quadrature divider `samdip_divq` is drawn by `layout/samdip_divq.py`, on
 
 ## Use
 
-The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, Magic and Netgen (which `signoff` runs on the drawn divider), the SKY130 kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the plots and `python3-venv`, and gdstk 1.0.2 for the layout script. Run `bash tools/venv.sh` once in a new clone: it installs gdstk from the Python registry into `build/venv`, which every make target that draws the layout uses. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the machine's sign-off command, `signoff`, together with ngspice, g++, make, Verilator, Icarus Verilog and Yosys with its `read_slang` front end, Magic and Netgen (which `signoff` runs on the drawn divider), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and KLayout (for the logic's flow), the SKY130 kit under `$PDK_ROOT`, Debian's `python3-matplotlib` for the plots and `python3-venv`, and gdstk 1.0.2 for the layout script. Run `bash tools/venv.sh` once in a new clone: it installs gdstk from the Python registry into `build/venv`, which every make target that draws the layout uses. The plots are drawn by `/usr/bin/python3`, since the `python3` first on PATH may be another interpreter, and no target installs anything. `signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 | Command | What it does |
 |---|---|
@@ -100,6 +100,7 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `make duty-table` | writes `doc/duty_table.md`, the lock time over reference duty from 40 to 60% at each corner, from the model's sweep on the committed parameter files, or with `DUTY_FROM=DIR DUTY_COMMIT=REV` from the model bench's own sweeps in a signoff run's folder (the committed table comes from the clean-clone run at fd9651a) |
 | `make mismatch-corners` | runs the 20-sample mismatch runs of the pump and divq benches at ss_hot and ff_cold (`MISMATCH_BENCHES`, `MISMATCH_CORNERS`), adds them to `doc/mismatch_runs.csv` and tables every recorded run in `doc/mismatch_corners.md` (about 18 minutes a pump corner and 10 minutes a divq corner on two cores) |
 | `make logic-sweep` | the logic bench's calibration sweep on a dense grid |
+| `make flow` | runs the flow bench alone, the stock OpenROAD flow on `samdip_ctrl` at the slow and fast Liberty corners under `build/flow/`, and prints its route violations and worst setup and hold slack (about 14 CPU-minutes, 7 minutes on three cores) |
 | `make window-corners` | runs the loop filter alone at tt, ss_hot and ff_cold and prints its preset levels, supply and vctrl currents and the window comparators' trip points, under `build/window/` (about 10 s) |
 | `make window-mismatch` | the window comparators' trip points in 20 mismatch samples at tt, with their spread (about 80 s) |
 | `make model-bench` | after `make loop`, the loop model's CPU time a simulated microsecond beside the settling run's, on that run's parameters |

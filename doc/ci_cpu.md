@@ -134,3 +134,16 @@ At the rate of that run, 1.93 cores busy, the whole CPU of CI on 8 cores at c1f7
 - The oscillator bench's band sweep now runs in 6 bench runs of CI (the bench and its fault), about 400 s each.
 - The pump bench's mismatch samples spend about 56% in the three static-phase decks and 41% in the band search and preset runs.
 - CPU per time point rises by 30 to 60% when all cores are busy, and by 2 to 4 times for decks sharing one core, so the cuts counted in time points show less in a loaded run's CPU.
+
+## Flow bench
+
+The flow bench runs the stock OpenROAD flow on `samdip_ctrl` once, with no corner of its own and `NUM_CORES = 3`. At c59a0d6, `signoff sim signoff/samdip.toml flow --out build/signoff_flow` ran on the 8-core AMD EPYC host, shared with other work (a load average of 0.9 over the minute before it started). The bench printed `run_cpu_s = 852.1`, and `/usr/bin/time -v` over the whole command gave 768.5 s of user and 86.0 s of system CPU (14.2 CPU-minutes) in 7.1 minutes of wall time, so about two of its three cores were busy on average.
+
+| Stage, from the flow's own logs | CPU (s) |
+|---|---|
+| Detailed routing | 425 |
+| Global routing with its timing repair | 209 |
+| Clock tree and the repair after it | 128 |
+| Synthesis, floorplan, placement, GDS merge and the final report | 71 |
+
+The bench runs once in CI and no fault reruns it, so it adds about 14 CPU-minutes to a run of `.ci/run`, 4% of the 359 CPU-minutes at 987a40e. Before its repair was limited to the worst tenth of the failing endpoints and the core was spread out, the same flow took 19.2 CPU-minutes in 10.7 minutes. While setup is missed, repair works on the failing endpoints at every stage, so the figure will move once the logic meets timing.
