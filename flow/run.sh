@@ -1,5 +1,4 @@
 #!/bin/bash
-# flow/run.sh RUN_FOLDER
 set -u
 
 out=${1:?usage: flow/run.sh RUN_FOLDER}

@@ -1,4 +1,3 @@
-# awk -v corners="slow fast" -f benches/flow/figures.awk ROUTE_METRICS CORNER_REPORT
 function fail(message) {
     print "flow: " message > "/dev/stderr"
     failed = 1
