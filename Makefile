@@ -16,6 +16,7 @@ include layout/layout.mk
 include benches/divq/compare.mk
 include tools/views.mk
 include tools/supply_noise.mk
+include flow/flow.mk
 
 test: test-measure test-model test-logic test-benches test-library test-views
 
@@ -41,6 +42,7 @@ test-benches:
 	bash tools/test_duty_table.sh
 	bash tools/test_mismatch_corners.sh
 	bash tools/test_supply_noise.sh
+	bash benches/flow/test_figures.sh
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
