@@ -61,7 +61,7 @@ Every row built so far is met, and the rows not built yet are on the pending lis
 
 The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors, with the extracted divider. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
 
-The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the extracted divider), the logic's registers in `doc/registers.md`, the model in `doc/model.md` and the jitter estimate in `doc/jitter.md`. The integration release comes later, and the rows that wait for it are listed in `signoff/pending` with their reasons.
+The datasheet is `doc/datasheet.md`. The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the extracted divider), the logic's registers in `doc/registers.md`, the model and its linking in `doc/model.md`, the jitter estimate in `doc/jitter.md`, the supply noise budget in `doc/supply_noise.md`, the start-up timing in `doc/startup.md`, the power by block in `doc/power_blocks.md` and the logic's flow in `doc/notes/flow-ctrl.md`. What is not met is listed in `signoff/pending` with its reasons.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 
@@ -95,6 +95,11 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `make install PREFIX=DIR` | installs the loop model for a testbench under DIR (`build/install` without PREFIX, and DESTDIR stages it): one static library, its headers and `samdip-model.pc` (Loop model, Linking the model) |
 | `make phase-noise` | runs the model bench at tt and draws the locked output's phase noise by source under `build/phase_noise/` |
 | `make plots` | reruns the vco, loop and model benches at tt and redraws the three figures under `doc/img/` from them, and the layout plot from the script |
+| `make plots-from PLOTS_FROM=DIR PLOTS_COMMIT=REV` | redraws the tuning, lock and phase-noise figures under `doc/img/` from a signoff run folder (`build/signoff/samdip` after `signoff run`) without rerunning a bench, and the layout plot from the script |
+| `make startup` | cold starts of the loop model through the Verilated logic on each corner's and drift end's parameter file, table in `doc/startup.md` and plot in `doc/img/startup_tt.png` (about a second) |
+| `make power-blocks` | a 50 ns run of the whole transistor deck at tt that reads each block's supply current, table in `doc/power_blocks.md` (about 4 CPU-minutes, after a loop bench run at tt named by `POWER_FROM`) |
+| `make -j2 supply-noise` | runs the vco bench at tt, ss_hot and ss_hot with a regulated 1.51 V, and writes the supply noise budget `doc/supply_noise.md` from the model on those runs |
+| `make datasheet DATASHEET_COMMIT=REV DATASHEET_HOST=...` | rewrites the electrical table and the pending list of `doc/datasheet.md` from the `spec/values.csv` of both configurations' signoff runs under `build/signoff/` |
 | `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
 | `make -j3 drift-params` | runs the model and oscillator benches at −40 °C 1.71 V and 105 °C 1.89 V of each process and rewrites the end files of the drift rows and ramps, `tests/cases/model/drift/{tt,ss,ff}_{cold,hot}.params`, summary in `build/drift/summary.md` |
@@ -117,11 +122,13 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 |---|---|
 | `analog/` | one subcircuit a block, and `samdip_top` |
 | `layout/` | the divider's layout script and its plot generator |
-| `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `model`, `loop`, `logic`), the jitter sources and their decks |
+| `benches/` | the sign-off benches (`vco`, `pump`, `divq`, `div16`, `model`, `loop`, `logic`, `flow`), the jitter sources, the power-by-block deck and their decks |
 | `bench/` | the behavioural loop, with stand-ins on the blocks' port lists, not product |
 | `measure/` | C++17 measurement code behind `samdip-measure`, with its tests |
 | `model/` | the C++17 loop model behind `samdip-model`, around the Verilated logic, with its tests |
 | `rtl/` | the control logic `samdip_ctrl` in SystemVerilog |
+| `flow/` | the logic's stock OpenROAD flow: configuration, constraints and run script |
+| `examples/` | a start-up program built against the installed model |
 | `signoff/` | the two configurations (the loop, and the drawn divider), the locked limits and the pending list |
 | `tools/` | gm/ID sweeps (`make gmid`), the crossing runs and plot generators |
 | `doc/` | design review, design notes, recorded runs and plots |

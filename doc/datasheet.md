@@ -17,7 +17,7 @@ The IP ships as three parts:
 
 - the circuit, `samdip_top` and its nine blocks in hand-written SPICE, with the quadrature divider drawn and extracted;
 - the control logic `samdip_ctrl` in SystemVerilog, which runs the start-up sequence, the band and gain calibration, the detector mode and the lock watch, with its register block;
-- the loop model, a C++17 library around the Verilated logic (`libsamdip_model.a` and `libsamdip_ctrl.a`), which the chip team can link into its own simulations.
+- the loop model, a C++17 library around the Verilated logic, which `make install` installs as one archive with its headers and a pkg-config file, so a chip team can link it into its own testbench (the loop model document, Linking the model).
 
 Every figure below names the run that made it and says whether it comes from the loop model, from transistors on the schematic or from an extracted layout. Jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis.
 
@@ -80,7 +80,19 @@ Lock time holds its 5 µs limit at any reference duty from 40 to 60%. The table 
 
 ### Supply noise
 
-The oscillator moves by about −220 MHz/V of its supply at the operating band, so the jitter rows hold for a quiet supply only. The table of the supply noise density that adds at most 0.1 ps comes with the oscillator bench's supply-pushing figure, which is on the pending list (`supply_noise`).
+The oscillator, divider and bias run from the IP's one supply, and the oscillator moves by −440, −409 and −427 MHz/V of it at the operating band at tt, ss_hot and ff_cold (`supply_pushing_mhz_per_v`, `vco` bench, schematic with the extracted divider). The tank's common mode follows the supply while both varactor groups have their wells on voltages held against ground, so a supply step acts as a step of both control voltages. The loop removes what lies inside its tracking bandwidth and passes the rest.
+
+The jitter rows therefore hold for a quiet supply only. The table gives the supply noise density that, lying in one offset band alone, adds 0.1 ps rms to the jitter (the supply's own share, integrated from 10 kHz to 50 MHz through the pushing and the loop's 1 − H). These are model estimates on each corner's parameter file with the bench's pushing, from `make supply-noise` at e107490 (the supply noise document gives the whole table and the filtering it asks for).
+
+| Supply noise (nV/√Hz) | tt | ss_hot |
+|---|---|---|
+| 10 to 100 kHz | 84.0 | 76.2 |
+| 100 kHz to 1 MHz | 7.6 | 8.4 |
+| 1 to 10 MHz | 4.7 | 5.0 |
+| 10 to 50 MHz | 15.7 | 16.9 |
+| white, 10 kHz to 50 MHz | 3.9 | 4.2 |
+
+A 10 mV tone at 10 MHz gives 23 ps peak on both clocks at tt. These densities lie far below what a DRAM PHY's supply carries and below a typical LDO's output noise. The IP must not share the PHY's supply unfiltered: its oscillator, divider and bias need a low-noise supply of their own, or a filter of 25 to 50 dB over the offsets above (a single RC pole at or below 0.54 kHz against 10 mV rms of switching noise). A regulated oscillator supply is not part of this release, and a regulator with 0.2 V of dropout does not yet leave the oscillator its full range at ss_hot (`supply_regulation` on the pending list).
 
 ## Electrical characteristics
 
@@ -171,7 +183,7 @@ Each row is given at every corner it is held at, with its limit, its figure and 
 
 ## Power by block
 
-The IP draws 12.9 mA from its 1.8 V supply at tt, 23.2 mW against the 36 mW limit of the `power` row. The oscillator and the four CML-to-CMOS buffers take four fifths of it. These figures come from transistors, from `make power-blocks` at 8591586 (the power-by-block document), a 50 ns run of the whole `samdip_top` deck, schematic with the extracted divider. It starts as the loop bench's ten-cycle run does, on band 6, trim 5 and vctrl 0.661 V from the loop bench's run at tt at 9b5c33f, and each block's current is read through a 0 V source in its own vdd over three reference cycles. The detector is held in reset during the run, so the table leaves out what its flip-flops and the pump's pulses draw in lock.
+The IP draws 12.9 mA from its 1.8 V supply at tt, 23.2 mW against the 36 mW limit of the `power` row. The control logic runs from the digital supply and is not in the `power` row. The flow's power report gives it about 3.0 mW at the slow corner and 4.6 mW at the fast one, with OpenSTA's default switching activity, so this is an estimate (the logic flow note, `signoff sim signoff/samdip.toml flow` at c59a0d6). With the logic the total stays under 28 mW. The oscillator and the four CML-to-CMOS buffers take four fifths of it. These figures come from transistors, from `make power-blocks` at 8591586 (the power-by-block document), a 50 ns run of the whole `samdip_top` deck, schematic with the extracted divider. It starts as the loop bench's ten-cycle run does, on band 6, trim 5 and vctrl 0.661 V from the loop bench's run at tt at 9b5c33f, and each block's current is read through a 0 V source in its own vdd over three reference cycles. The detector is held in reset during the run, so the table leaves out what its flip-flops and the pump's pulses draw in lock.
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
