@@ -10,7 +10,7 @@ module samdip_ctrl_seq (
   input  logic [3:0] band_code,
   input  logic [3:0] trim_code,
   input  logic [7:0] lockcfg,
-  input  logic [3:0] edges,        // feedback edges, both polarities, this cycle
+  input  logic [3:0] edges,        // feedback edges, both polarities, of one cycle
   input  logic       far_sync,
   input  logic       ref_lost_sync,
   output logic [2:0] state,
@@ -51,9 +51,9 @@ module samdip_ctrl_seq (
 
   // TIMES IN REFERENCE CYCLES, LESS ONE
   localparam logic [12:0] BIAS_END         = 13'd199;
-  localparam logic [12:0] BAND_SETTLE_END  = 13'd49;
+  localparam logic [12:0] BAND_SETTLE_END  = 13'd47;
   localparam logic [12:0] BAND_WINDOW_END  = 13'd255;
-  localparam logic [12:0] KCAL_SETTLE_END  = 13'd255;
+  localparam logic [12:0] KCAL_SETTLE_END  = 13'd253;
   localparam logic [12:0] KCAL_WINDOW_END  = 13'd8191;
   localparam logic [12:0] ACQ_PRESET_END   = 13'd127;
   localparam logic [12:0] ACQ_TIMEOUT_END  = 13'd1999;
@@ -64,7 +64,7 @@ module samdip_ctrl_seq (
   localparam logic [15:0] BAND_TARGET = 16'd512;
   localparam logic [15:0] KCAL_TARGET = 16'd16384;
   localparam logic [7:0]  BAND_MISS   = 8'd5;    // one band step is about 4.8
-  localparam logic [15:0] LOL_MISS    = 16'd4;   // two feedback cycles
+  localparam logic [7:0]  LOL_MISS    = 8'd4;    // two feedback cycles
   localparam logic [2:0]  FB_QUIET_LIMIT = 3'd4;
   localparam logic [7:0]  KCAL_MIN    = 8'd67;
   localparam logic [7:0]  KCAL_MAX    = 8'd194;
@@ -95,7 +95,14 @@ module samdip_ctrl_seq (
   localparam logic [2:0]  RECOUNT_STEP       = 3'd5;
   localparam logic [12:0] RECOUNT_WINDOW_END = 13'd2047;
   localparam logic [15:0] RECOUNT_TARGET     = 16'd4096;
-  localparam logic [15:0] RECOUNT_MISS       = 16'd40;   // BAND_MISS on the recount's scale
+  localparam logic [7:0]  RECOUNT_MISS       = 8'd40;    // BAND_MISS on the recount's scale
+
+  // JUDGEMENT
+  // Each count is held for two cycles after its window, and the decision reads its error from
+  // registers at the end of the second, which keeps the count, its error and the decision in
+  // separate cycles at the slow corner. The settling times are two cycles short of 50 and 256,
+  // so BAND and KCAL keep their lengths, and a TRACK window starts every 258 cycles.
+  localparam logic [12:0] JUDGE_END = 13'd1;
 
   // ACQ SWITCH POINTS
   // Dual mode pulls the frequency in and the rising edge alone settles the phase, since a
@@ -107,6 +114,7 @@ module samdip_ctrl_seq (
 
   // STATE REGISTERS
   logic        settling, settling_n;
+  logic        judging, judging_n;
   logic [2:0]  state_n;
   logic [12:0] timer, timer_n;
   logic [14:0] count, count_n;
@@ -129,21 +137,26 @@ module samdip_ctrl_seq (
   logic        single_fallback_n;
   logic [2:0]  fb_quiet, fb_quiet_n;
 
+  // ERROR REGISTERS
+  logic [7:0]  band_error, band_error_n;      // distance of the held count from its target
+  logic [7:0]  kcal_error, kcal_error_n;      // the same in units of 32 half cycles
+  logic        at_or_above, at_or_above_n;
+  logic [7:0]  kcal_sat, kcal_sat_n;          // mid less low count, held within 0 to 255
+
   // WINDOW ARITHMETIC
   logic [12:0] timer_end;
   logic        timer_done;
   logic [15:0] count_wide, offset, error_wide, difference;
   logic [14:0] count_sum;
-  logic [7:0]  band_error, kcal_error, error_now;
-  logic        better, at_or_above, above_better;
-  logic [7:0]  kcal_sat;
-  logic        too_fast;
+  logic [7:0]  error_now;
+  logic        better, above_better, too_fast;
   logic [9:0]  window_sum;
   logic [7:0]  window_far_sum;
   logic        held_now;
 
   always_comb begin
-    case (state)
+    if (judging) timer_end = JUDGE_END;
+    else case (state)
       BIAS:    timer_end = BIAS_END;
       BAND:    timer_end = settling ? BAND_SETTLE_END
                          : (step == RECOUNT_STEP) ? RECOUNT_WINDOW_END : BAND_WINDOW_END;
@@ -157,25 +170,27 @@ module samdip_ctrl_seq (
     count_wide = {1'b0, count} + ((state == ACQ) ? 16'd1 : {12'd0, edges});
     count_sum  = count_wide[15] ? 15'h7fff : count_wide[14:0];
 
-    offset     = {1'b0, count_sum} - ((state == KCAL) ? KCAL_TARGET
-                                       : (state == BAND && step == RECOUNT_STEP) ? RECOUNT_TARGET : BAND_TARGET);
+    // ERROR OF THE HELD COUNT
+    offset     = {1'b0, count} - ((state == KCAL) ? KCAL_TARGET
+                                   : (state == BAND && step == RECOUNT_STEP) ? RECOUNT_TARGET : BAND_TARGET);
     error_wide = offset[15] ? -offset : offset;
-    too_fast   = !offset[15] && (offset != 16'd0);
-    at_or_above = !offset[15];
-    band_error = (error_wide > 16'd255) ? 8'hff : error_wide[7:0];
+    at_or_above_n = !offset[15];
+    band_error_n  = (error_wide > 16'd255) ? 8'hff : error_wide[7:0];
     // KCAL's window is 32 times BAND's, so its error in units of 32 half cycles is on
     // BAND's scale, and the ladder levels compare with the mid count from BAND.
-    kcal_error = (error_wide[15:5] > 11'd255) ? 8'hff : error_wide[12:5];
+    kcal_error_n  = (error_wide[15:5] > 11'd255) ? 8'hff : error_wide[12:5];
+    difference    = {1'b0, count} - {1'b0, count_low};
+    kcal_sat_n    = difference[15] ? 8'd0 : (difference > 16'd255) ? 8'd255 : difference[7:0];
+
+    // DECISION TERMS
+    too_fast   = at_or_above && (band_error != 8'd0);
     error_now  = (state == KCAL) ? kcal_error : band_error;
     better     = (error_now < best_error);
     above_better = at_or_above && (!above_found || band_error < above_error);
 
-    difference = {1'b0, count_sum} - {1'b0, count_low};
-
     window_sum = window_edges + {6'd0, edges};
     window_far_sum = window_far + {7'd0, far_sync};
     held_now   = (window_sum >= WINDOW_HELD - 10'd1) && (window_sum <= WINDOW_HELD + 10'd1);
-    kcal_sat   = difference[15] ? 8'd0 : (difference > 16'd255) ? 8'd255 : difference[7:0];
   end
 
   // NEXT STATE
@@ -187,6 +202,7 @@ module samdip_ctrl_seq (
   always_comb begin
     state_n       = state;
     settling_n    = settling;
+    judging_n     = judging && !timer_done;
     timer_n       = timer + 13'd1;
     count_n       = count;
     step_n        = step;
@@ -234,6 +250,7 @@ module samdip_ctrl_seq (
     if (restart || !enable) begin
       state_n      = enable ? BIAS : OFF;
       settling_n   = 1'b0;
+      judging_n    = 1'b0;
       timer_n      = 13'd0;
       count_n      = 15'd0;
       step_n       = 3'd0;
@@ -293,8 +310,13 @@ module samdip_ctrl_seq (
             timer_n    = 13'd0;
             count_n    = 15'd0;
           end
-        end else begin
+        end else if (!judging) begin
           count_n = count_sum;
+          if (timer_done) begin
+            judging_n = 1'b1;
+            timer_n   = 13'd0;
+          end
+        end else begin
           if (timer_done && step == RECOUNT_STEP) begin
             // A band recounted for its 512 that falls below 3.2 GHz gives way to the next
             // faster band. That band's count was not kept, so KCAL's counts choose the ACQ
@@ -304,7 +326,7 @@ module samdip_ctrl_seq (
               best_error_n = 8'hff;
             end
             enter   = 1'b1;
-            state_n = (best_error != 8'd0 && error_wide > RECOUNT_MISS) ? FAIL : trim_override ? ACQ : KCAL;
+            state_n = (best_error != 8'd0 && band_error > RECOUNT_MISS) ? FAIL : trim_override ? ACQ : KCAL;
           end else if (timer_done) begin
             best_band_n  = final_band;
             best_error_n = final_error;
@@ -347,15 +369,20 @@ module samdip_ctrl_seq (
             timer_n    = 13'd0;
             count_n    = 15'd0;
           end
-        end else begin
+        end else if (!judging) begin
           count_n = count_sum;
+          if (timer_done) begin
+            judging_n = 1'b1;
+            timer_n   = 13'd0;
+          end
+        end else begin
           if (timer_done) begin
             if (better) begin
               near_level_n = step[0] ? MID : LOW;
               best_error_n = kcal_error;
             end
             if (step == 3'd0) begin
-              count_low_n = count_sum;
+              count_low_n = count;
               step_n      = 3'd1;
               settling_n  = 1'b1;
               timer_n     = 13'd0;
@@ -422,13 +449,18 @@ module samdip_ctrl_seq (
         end
 
         TRACK: begin
-          count_n   = count_sum;
           far_run_n = far_sync ? ((far_run == 2'd3) ? 2'd3 : far_run + 2'd1) : 2'd0;
-          if (timer_done) begin
+          if (!judging) begin
+            count_n = count_sum;
+            if (timer_done) begin
+              judging_n = 1'b1;
+              timer_n   = 13'd0;
+            end
+          end else if (timer_done) begin
             timer_n = 13'd0;
             count_n = 15'd0;
           end
-          if ((far_sync && far_run == 2'd3) || (timer_done && error_wide >= LOL_MISS)) begin
+          if ((far_sync && far_run == 2'd3) || (judging && timer_done && band_error >= LOL_MISS)) begin
             lol_event  = 1'b1;
             resume     = 1'b1;
             enter      = 1'b1;
@@ -446,6 +478,7 @@ module samdip_ctrl_seq (
 
       // STATE ENTRY
       if (enter) begin
+        judging_n  = 1'b0;
         timer_n    = 13'd0;
         count_n    = 15'd0;
         step_n     = 3'd0;
@@ -495,6 +528,7 @@ module samdip_ctrl_seq (
     if (!rst_n) begin
       state      <= OFF;
       settling   <= 1'b0;
+      judging    <= 1'b0;
       timer      <= 13'd0;
       count      <= 15'd0;
       step       <= 3'd0;
@@ -516,6 +550,10 @@ module samdip_ctrl_seq (
       window_held <= 1'b0;
       single_fallback <= 1'b0;
       fb_quiet   <= 3'd0;
+      band_error <= 8'd0;
+      kcal_error <= 8'd0;
+      at_or_above <= 1'b0;
+      kcal_sat   <= 8'd0;
       ref_hold   <= 1'b0;
       pd         <= 1'b1;
       fast       <= 1'b0;
@@ -530,6 +568,7 @@ module samdip_ctrl_seq (
     end else begin
       state      <= state_n;
       settling   <= settling_n;
+      judging    <= judging_n;
       timer      <= timer_n;
       count      <= count_n;
       step       <= step_n;
@@ -551,6 +590,10 @@ module samdip_ctrl_seq (
       window_held <= window_held_n;
       single_fallback <= single_fallback_n;
       fb_quiet   <= fb_quiet_n;
+      band_error <= band_error_n;
+      kcal_error <= kcal_error_n;
+      at_or_above <= at_or_above_n;
+      kcal_sat   <= kcal_sat_n;
       ref_hold   <= ref_lost_sync;
       pd         <= pd_n;
       fast       <= fast_n;

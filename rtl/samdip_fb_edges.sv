@@ -26,20 +26,23 @@ module samdip_fb_edges (
   end
 
   // DIFFERENCE PER CYCLE
+  // The sum is registered, so the sequencer's counts start at a flop and every count
+  // takes its edges one cycle later.
   logic [2:0] rise_last, fall_last, rise_step, fall_step;
+
+  assign rise_step = rise_binary - rise_last;
+  assign fall_step = fall_binary - fall_last;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rise_last <= '0;
       fall_last <= '0;
+      edges     <= '0;
     end else begin
       rise_last <= rise_binary;
       fall_last <= fall_binary;
+      edges     <= {1'b0, rise_step} + {1'b0, fall_step};
     end
   end
-
-  assign rise_step = rise_binary - rise_last;
-  assign fall_step = fall_binary - fall_last;
-  assign edges     = {1'b0, rise_step} + {1'b0, fall_step};
 
 endmodule
