@@ -144,7 +144,6 @@ module samdip_ctrl_seq (
   logic [7:0]  kcal_sat, kcal_sat_n;          // mid less low count, held within 0 to 255
 
   // WINDOW ARITHMETIC
-  logic [12:0] timer_end;
   logic        timer_done;
   logic [15:0] count_wide, offset, error_wide, difference;
   logic [14:0] count_sum;
@@ -155,17 +154,16 @@ module samdip_ctrl_seq (
   logic        held_now;
 
   always_comb begin
-    if (judging) timer_end = JUDGE_END;
+    if (judging) timer_done = (timer == JUDGE_END);
     else case (state)
-      BIAS:    timer_end = BIAS_END;
-      BAND:    timer_end = settling ? BAND_SETTLE_END
-                         : (step == RECOUNT_STEP) ? RECOUNT_WINDOW_END : BAND_WINDOW_END;
-      KCAL:    timer_end = settling ? KCAL_SETTLE_END : KCAL_WINDOW_END;
-      ACQ:     timer_end = ACQ_TIMEOUT_END;
-      TRACK:   timer_end = TRACK_WINDOW_END;
-      default: timer_end = 13'd0;
+      BIAS:    timer_done = (timer == BIAS_END);
+      BAND:    timer_done = settling ? (timer == BAND_SETTLE_END)
+                          : (step == RECOUNT_STEP) ? (timer == RECOUNT_WINDOW_END) : (timer == BAND_WINDOW_END);
+      KCAL:    timer_done = settling ? (timer == KCAL_SETTLE_END) : (timer == KCAL_WINDOW_END);
+      ACQ:     timer_done = (timer == ACQ_TIMEOUT_END);
+      TRACK:   timer_done = (timer == TRACK_WINDOW_END);
+      default: timer_done = (timer == 13'd0);
     endcase
-    timer_done = (timer == timer_end);
 
     count_wide = {1'b0, count} + ((state == ACQ) ? 16'd1 : {12'd0, edges});
     count_sum  = count_wide[15] ? 15'h7fff : count_wide[14:0];
