@@ -49,7 +49,7 @@ A refused write changes nothing but STATUS.refused. An event and its write-one-t
 
 FAIL is entered for a calibration that cannot succeed and for a stopped `fbclk`. CLOCKS.fb_stop tells the two apart.
 
-Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. BAND settles for 50 cycles and counts for 256 (2048 for its recount), and KCAL settles for 256 and counts for 8192.
+Both edges of `fbclk` are counted, so a count over N reference cycles is 2N at lock and is quantised to half a feedback cycle. Each measurement settles for a fixed time and then counts. The count is then held for 2 cycles while its error is registered, and the decision is taken at the end of those 2 cycles, so that the arithmetic fits a reference cycle at the slow corner. BAND settles for 48 cycles and counts for 256 (2048 for its recount), and KCAL settles for 254 and counts for 8192. Each settling time gave up the 2 cycles of the decision (it was 50 and 256 cycles), so every measurement keeps its length and BAND and KCAL keep the cycle counts in the table. The band and the ladder level change on the cycle of the decision.
 
 BAND is a successive approximation from band 8. A bit is kept when the count is above 512 (too fast, so a slower band is needed). After the fourth step the untried neighbour of the last trial is measured, so the trials hold the two bands either side of 3.2 GHz. When band 15 is still too fast at the fourth step, the search stops there. Of the bands tried whose count is at or above 512, the one nearest 512 is kept, so the loop locks below the mid preset, between it and about one band step lower, where KCAL measures. Only when no band reaches 512 is the nearest kept. When the nearest count of all misses 512 by more than 5 half cycles (31.25 MHz, about one band step), the sequence goes to FAIL.
 
@@ -60,7 +60,7 @@ A count over 256 cycles is the true number of half cycles rounded up or down. A 
 
 With the recount BAND lasts 3628 cycles (36.3 µs) instead of 1530 (15.3 µs), or 3322 instead of 1224 when the search stopped at band 15.
 
-Provided the oscillator settles within the 50 cycles before each count, BAND guarantees the following at the mid preset:
+Provided the oscillator settles within the 48 cycles before each count, BAND guarantees the following at the mid preset:
 
 - The kept band is the nearest one that reaches 3.2 GHz, except that the next slower band can be kept in its place when that band lies less than 0.78 MHz below 3.2 GHz. This margin is under 0.032 of a band step in the five parameter files, whose smallest step is 24.8 MHz (ff_cold).
 - When no band reaches 3.2 GHz, band 0 is kept.
@@ -84,7 +84,7 @@ KCAL takes D as the mid count less the low count, so Kvco is measured over the 0
 
 ACQ presets the ladder level (mid from BAND, low or mid from KCAL) whose count was nearest the target, scaled to one 256-cycle window; the high level of the ladder is not used by the sequence. When overrides skip both searches, the level is mid. ACQ entered from TRACK keeps the pump running and skips the preset, since the loop is close to lock there. The pull-in, the quiet count and the timeout are described under Acquisition.
 
-In TRACK, a count over 256 cycles that misses 512 by 4 half cycles or more, or `far` high for 4 cycles in a row, sets `lol` and returns to ACQ. `far` and both Gray counts pass through two-flop synchronisers.
+In TRACK, a count over 256 cycles that misses 512 by 4 half cycles or more, or `far` high for 4 cycles in a row, sets `lol` and returns to ACQ. A TRACK count is judged 2 cycles after it ends, as in BAND, and the next one starts after the decision, so a count starts every 258 cycles. `far` and both Gray counts pass through two-flop synchronisers, and the edges of each reference cycle are registered once more before they are counted.
 
 FAIL parks the loop with the oscillator running in the band found, its control voltage tied to the mid preset and the detector held in reset. The clock stays near its target frequency, and `locked` stays 0.
 
@@ -163,12 +163,12 @@ A watchdog on `fbclk` sees a toggle flop of the reference through two two-flop s
 
 When the reference returns, `ref_lost` passes through a synchroniser into the reference domain. The sequencer then leaves TRACK for ACQ with the pump held, the preset off and `lol` set, or starts the calibration again from BAND or KCAL, since a count taken across a stop cannot be trusted. It answers with a hold flop, set on the same edge that clears its own `pump_en` and `locked` flops. The watchdog releases `ref_lost` only once it sees that hold through its own synchroniser and sees the toggle running, so the sequencer has always seen the stop before the detectors can leave reset. The pump runs again two cycles after the release, and ACQ continues without the preset.
 
-When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Four reference cycles in a row without one set fb_stop and park the loop in FAIL, with the preset at mid and the pump off. `fbclk` is at least 80 MHz in those states, so every reference cycle has at least one of its edges, and the synchroniser can move one into the next cycle, which leaves at most one empty cycle. FAIL is reached 8 cycles after the stop, counting the synchroniser. OFF and BIAS are left out since the oscillator may not run there.
+When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Four reference cycles in a row without one set fb_stop and park the loop in FAIL, with the preset at mid and the pump off. `fbclk` is at least 80 MHz in those states, so every reference cycle has at least one of its edges, and the synchroniser can move one into the next cycle, which leaves at most one empty cycle. FAIL is reached 9 cycles after the stop, counting the synchroniser and the edge register. OFF and BIAS are left out since the oscillator may not run there.
 
 | Case (logic bench, tt, model) | Result |
 |---|---|
 | ref_stop, 2 µs in TRACK | `locked` and `pump_en` low by 48 ns after the first missing rising edge (sampled once a period), vctrl 99.7 mV lower at the end of the stop, TRACK again 4.72 µs after the reference returns |
-| fb_stop in TRACK and in KCAL | FAIL with fb_stop 8 cycles after the stop |
+| fb_stop in TRACK and in KCAL | FAIL with fb_stop 9 cycles after the stop |
 
 ## Control window
 
