@@ -32,7 +32,7 @@ export OR_SEED = 1
 
 # TIMING REPAIR
 # The rows read the worst slack, so repair stops after the worst tenth of the failing
-# endpoints, which halves the CPU of the repairs while setup is missed.
+# endpoints, which halved the CPU of the repairs while setup was missed.
 export TNS_END_PERCENT = 10
 export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1

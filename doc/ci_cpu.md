@@ -137,13 +137,13 @@ At the rate of that run, 1.93 cores busy, the whole CPU of CI on 8 cores at c1f7
 
 ## Flow bench
 
-The flow bench runs the stock OpenROAD flow on `samdip_ctrl` once, with no corner of its own and `NUM_CORES = 3`. At c59a0d6, `signoff sim signoff/samdip.toml flow --out build/signoff_flow` ran on the 8-core AMD EPYC host, shared with other work (a load average of 0.9 over the minute before it started). The bench printed `run_cpu_s = 852.1`, and `/usr/bin/time -v` over the whole command gave 768.5 s of user and 86.0 s of system CPU (14.2 CPU-minutes) in 7.1 minutes of wall time, so about two of its three cores were busy on average.
+The flow bench runs the stock OpenROAD flow on `samdip_ctrl` once, with no corner of its own and `NUM_CORES = 3`. At 854c872, `signoff sim signoff/samdip.toml flow --out build/signoff_flow` ran on the 8-core AMD EPYC host, shared with other work (a load average of 0.6 over the minute before it started). The bench printed `run_cpu_s = 489.9`, and `/usr/bin/time -v` over the whole command gave 478.0 s of user and 13.7 s of system CPU (8.2 CPU-minutes) in 4.0 minutes of wall time, so about two of its three cores were busy on average.
 
 | Stage, from the flow's own logs | CPU (s) |
 |---|---|
-| Detailed routing | 425 |
-| Global routing with its timing repair | 209 |
-| Clock tree and the repair after it | 128 |
-| Synthesis, floorplan, placement, GDS merge and the final report | 71 |
+| Detailed routing | 333 |
+| Global routing with its timing repair | 88 |
+| Clock tree and the repair after it | 7 |
+| Synthesis, floorplan, placement, GDS merge and the final report | 44 |
 
-The bench runs once in CI and no fault reruns it, so it adds about 14 CPU-minutes to a run of `.ci/run`, 4% of the 359 CPU-minutes at 987a40e. Before its repair was limited to the worst tenth of the failing endpoints and the core was spread out, the same flow took 19.2 CPU-minutes in 10.7 minutes. While setup is missed, repair works on the failing endpoints at every stage, so the figure will move once the logic meets timing.
+The bench runs once in CI and no fault reruns it, so it adds about 8 CPU-minutes to a run of `.ci/run`, 2% of the 359 CPU-minutes at 987a40e. At c59a0d6, while the logic still missed setup by 5.22 ns, the same bench took 852.1 s (14.2 CPU-minutes in 7.1 minutes), 425 s of it in detailed routing and 128 s in the repair after the clock tree. With the logic meeting timing, repair has little left to do at every stage, and the layout has 2,723 standard cells to route instead of 3,216.
