@@ -183,7 +183,7 @@ Each row is given at every corner it is held at, with its limit, its figure and 
 
 ## Power by block
 
-The IP draws 12.9 mA from its 1.8 V supply at tt, 23.2 mW against the 36 mW limit of the `power` row. The control logic runs from the digital supply and is not in the `power` row. The flow's power report gives it about 3.0 mW at the slow corner and 4.6 mW at the fast one, with OpenSTA's default switching activity, so this is an estimate (the logic flow note, `signoff sim signoff/samdip.toml flow` at c59a0d6). With the logic the total stays under 28 mW. The oscillator and the four CML-to-CMOS buffers take four fifths of it. These figures come from transistors, from `make power-blocks` at 8591586 (the power-by-block document), a 50 ns run of the whole `samdip_top` deck, schematic with the extracted divider. It starts as the loop bench's ten-cycle run does, on band 6, trim 5 and vctrl 0.661 V from the loop bench's run at tt at 9b5c33f, and each block's current is read through a 0 V source in its own vdd over three reference cycles. The detector is held in reset during the run, so the table leaves out what its flip-flops and the pump's pulses draw in lock.
+The IP draws 12.9 mA from its 1.8 V supply at tt, 23.2 mW against the 36 mW limit of the `power` row. The control logic runs from the digital supply and is not in the `power` row. The flow's power report gives it about 3.2 mW at the slow corner and 4.6 mW at the fast one, with OpenSTA's default switching activity, so this is an estimate (the logic flow note, `signoff sim signoff/samdip.toml flow` at 854c872). With the logic the total stays under 28 mW. The oscillator and the four CML-to-CMOS buffers take four fifths of it. These figures come from transistors, from `make power-blocks` at 8591586 (the power-by-block document), a 50 ns run of the whole `samdip_top` deck, schematic with the extracted divider. It starts as the loop bench's ten-cycle run does, on band 6, trim 5 and vctrl 0.661 V from the loop bench's run at tt at 9b5c33f, and each block's current is read through a 0 V source in its own vdd over three reference cycles. The detector is held in reset during the run, so the table leaves out what its flip-flops and the pump's pulses draw in lock.
 
 | Block | Instances | Current (mA) | Power (mW) |
 |---|---|---|---|
@@ -242,8 +242,8 @@ After reset the logic is in OFF. Writing CTRL.enable starts the sequence below, 
 |---|---|---|---|---|---|
 | OFF | `pd` 1, `preset` 1 at mid, band 8, trim 8 | enable 1 | BIAS | | |
 | BIAS | `pd` 0, `fast` 1, `preset` 1 at mid, `pump_en` 0, band 8 | 200 cycles | BAND | 200 | 2.00 µs |
-| BAND | `preset` 1 at mid, the band under trial | five measurements of 50 cycles' settling and 256 cycles' count, with a recount of 2048 cycles when a count is ambiguous | KCAL, or FAIL when the nearest band misses 3.2 GHz by more than 5 half cycles | 1530, or 3628 with the recount | 15.30 µs |
-| KCAL | `preset` 1 at low, then at mid | two measurements of 256 cycles' settling and 8192 cycles' count | ACQ, or FAIL when D is below 67 or above 194 | 16896 | 168.96 µs |
+| BAND | `preset` 1 at mid, the band under trial | five measurements of 48 cycles' settling, 256 cycles' count and 2 cycles' judgement, with a recount of 2048 cycles when a count is ambiguous | KCAL, or FAIL when the nearest band misses 3.2 GHz by more than 5 half cycles | 1530, or 3628 with the recount | 15.30 µs |
+| KCAL | `preset` 1 at low, then at mid | two measurements of 254 cycles' settling, 8192 cycles' count and 2 cycles' judgement | ACQ, or FAIL when D is below 67 or above 194 | 16896 | 168.96 µs |
 | ACQ, preset | `preset` 1 at the level whose count was nearest the target | 128 cycles | pull-in | 128 | |
 | ACQ, pull-in | `preset` 0, `pump_en` 1 (released on a reference falling edge), `dual` 1 | `far` low for 8 cycles in a row, or a 128-cycle window whose feedback count holds 256 ± 1 half cycles | settling | | |
 | ACQ, settling | `dual` 0 | `far` low for 4 × LOCKCFG cycles in a row (448 at reset) | TRACK | 584 and up in all of ACQ | 5.98 µs in all of ACQ |
