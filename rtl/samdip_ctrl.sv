@@ -88,7 +88,7 @@ module samdip_ctrl (
   // REGISTERS AND SEQUENCER
   logic       enable, restart, band_override, trim_override, lol_event, timeout_event;
   logic       fb_stop_event, single_fallback, pump_run, track;
-  logic       low_sync, high_sync, window_event;
+  logic       low_sync, high_sync, armed, window_event;
   logic [1:0] mode;
   logic [2:0] state;
   logic [3:0] band_code, trim_code;
@@ -112,6 +112,7 @@ module samdip_ctrl (
     .single_fallback (single_fallback),
     .low_sync      (low_sync),
     .high_sync     (high_sync),
+    .armed         (armed),
     .window_event  (window_event),
     .band          (band),
     .trim          (trim),
@@ -168,8 +169,10 @@ module samdip_ctrl (
     .vctrl_low    (vctrl_low),
     .vctrl_high   (vctrl_high),
     .track        (track),
+    .preset       (preset),
     .low_sync     (low_sync),
     .high_sync    (high_sync),
+    .armed        (armed),
     .window_event (window_event)
   );
 

@@ -17,6 +17,7 @@ module samdip_ctrl_regs (
   input  logic       single_fallback,
   input  logic       low_sync,
   input  logic       high_sync,
+  input  logic       armed,
   input  logic       window_event,
   input  logic [3:0] band,
   input  logic [3:0] trim,
@@ -139,7 +140,7 @@ module samdip_ctrl_regs (
       // The watchdog's own flop is read as well, since the sticky flop cannot be set
       // until the reference returns
       CLOCKS:  reg_rdata = {4'd0, single_fallback, ref_lost, fb_stop, ref_stop | ref_lost};
-      WINDOW:  reg_rdata = {5'd0, window, high_sync, low_sync};
+      WINDOW:  reg_rdata = {4'd0, armed, window, high_sync, low_sync};
       default: reg_rdata = 8'd0;
     endcase
   end
