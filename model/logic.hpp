@@ -58,7 +58,7 @@ public:
     // and window() and window_register() throw.
     void use_window(const Parameters& p);
     bool window() const;                        // the sticky pin
-    int window_register() const;                // WINDOW: live low, live high, sticky edge
+    int window_register() const;                // WINDOW: live low, live high, sticky edge, armed
 
     void hold_reset(bool held);
     void post(int address, int data);           // taken on the next reference rising edge

@@ -42,6 +42,8 @@ constexpr long acq_preset = 128;
 constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
 constexpr long pullin_quiet = 8;
+constexpr long level_run = 16;                  // a level held this long sets the armed flag
+constexpr long settle_limit = 1L << 21;         // from the preset's release, arms the flag by time
 
 // Phase error over the next cycles of a run in TRACK, worst magnitude
 double track_phase_error(Harness& harness, long count)
@@ -274,7 +276,16 @@ void fail_threshold(const Parameters& base)
 // Every band is moved across one band step in fine steps, with a new start phase at each
 // point, so each band edge passes 3.2 GHz at the mid preset. A band may be kept in place of
 // the next faster one only when it lies less than the recount's half cycle below 3.2 GHz.
-void band_edge(const Parameters& base)
+// The shift whose kept band lies highest above 3.2 GHz, so whose first lock lies deepest
+// below mid, is returned for the window cases.
+struct EdgeShift {
+    double shift;
+    double start_cycles;
+    int band;
+    double steps;                               // kept band above 3.2 GHz at mid, in band steps
+};
+
+EdgeShift band_edge(const Parameters& base)
 {
     ++cases;
     constexpr int points = 48;
@@ -288,6 +299,7 @@ void band_edge(const Parameters& base)
 
     int slower = 0, recounts = 0;
     double worst = std::numeric_limits<double>::infinity(), worst_hz = worst;
+    EdgeShift deepest{0.0, 0.0, -1, -std::numeric_limits<double>::infinity()};
     for (int k = 0; k < points; ++k) {
         const double shift = step * (k - points / 2) / points;
         const Parameters p = shifted(base, shift);
@@ -303,6 +315,8 @@ void band_edge(const Parameters& base)
         slower += band == ideal + 1;
         worst = std::min(worst, band_error(p, band));
         worst_hz = std::min(worst_hz, miss);
+        if (left && band_error(p, band) > deepest.steps)
+            deepest = {shift, 0.137 * k, band, band_error(p, band)};
         const bool good = left && (band == ideal || (band == ideal + 1 && miss >= -margin));
         const bool timed = time == band_cycles || time == band_cycles + band_recount;
         if (!good || !timed)
@@ -315,6 +329,7 @@ void band_edge(const Parameters& base)
     }
     std::printf("  %d recounts, %d kept one band slower than ideal, lowest kept band %+.3f steps (%+.3f MHz)"
                 " at mid\n", recounts, slower, worst, worst_hz / 1e6);
+    return deepest;
 }
 
 // LOSS OF LOCK AND RE-ACQUISITION
@@ -983,9 +998,10 @@ void lockcfg_lower(const Parameters& p)
 // A cold start at the first file of a pair, then the drift state from 0 to 1 and back with
 // band and trim held; lol must never rise. Each way takes five of the slow path's time
 // constants (the longer of the two ends), at least 1 ms, so vslow follows the drift.
-// The window pin may rise only once vslow has reached an end of its range. A pair beyond
-// the slow path's reach runs the same case and must raise the window pin and then lol,
-// which shows that the case can fail and that the pin gives its warning first.
+// The window pin may rise only once vslow has reached an end of its range, and the flag
+// must be armed by the end. A pair beyond the slow path's reach runs the same case and must
+// raise the window pin and then lol, which shows that the case can fail and that the pin
+// gives its warning first.
 struct DriftPair {
     std::string from_name, to_name;
     Parameters from, to;
@@ -1013,11 +1029,21 @@ void drift_ramp(const DriftPair& pair)
     const bool windowed = pair.from.window_known();
     check(windowed && pair.from.slow.present, "the pair gives window thresholds and the slow path" + on);
 
+    // A pair whose integrator reference lies beyond a threshold holds vctrl beyond it, so the
+    // flag can be armed only by time, and the ramps start once that time has passed.
+    const bool reference_outside = windowed && (pair.from.slow.reference < pair.from.window_low_v
+                                                || pair.from.slow.reference > pair.from.window_high_v);
+    if (reference_outside)
+        plan.settle = std::max(plan.settle, settle_limit / pair.from.fref + 100e-6);
+
     // Checks in every cycle of the ramps
     long outside_track = 0;
-    auto watch = [&outside_track](const samdip::LogicController& logic, const samdip::DriftSample&) {
+    double armed_time = std::numeric_limits<double>::quiet_NaN();
+    auto watch = [&](const samdip::LogicController& logic, const samdip::DriftSample& sample) {
         if (logic.state() != TRACK)
             ++outside_track;
+        if (windowed && std::isnan(armed_time) && (logic.window_register() & WINDOW_ARMED))
+            armed_time = sample.time;
     };
 
     samdip::DriftRamp ramp{};
@@ -1029,11 +1055,16 @@ void drift_ramp(const DriftPair& pair)
     }
     const bool lol = !std::isnan(ramp.lol_time);
     const bool flagged = !std::isnan(ramp.window_time);
+    const bool armed = !std::isnan(armed_time);
+    const std::string armed_text = !armed ? "never"
+                                 : armed_time < ramp.ramp_from + 1.5 / pair.from.fref ? "before the ramp"
+                                 : format("at %.2f us", armed_time * 1e6);
     std::printf("  band %d, trim %d, TRACK at %.2f us, ramp from %.2f us; vctrl %.4f to %.4f V, vslow %.4f to %.4f V "
-                "(%.4f at the start), least slow-path margin %.1f mV; lol %s%s; window %s%s; %ld cycles outside TRACK\n",
+                "(%.4f at the start), least slow-path margin %.1f mV; lol %s%s; armed %s; window %s%s; "
+                "%ld cycles outside TRACK\n",
                 ramp.band, ramp.trim, ramp.locked * 1e6, ramp.ramp_from * 1e6, ramp.vctrl_low, ramp.vctrl_high,
                 ramp.vslow_low, ramp.vslow_high, ramp.vslow_before, ramp.slow_margin_low * 1e3, lol ? "at " : "never",
-                lol ? format("%.2f us", ramp.lol_time * 1e6).c_str() : "", flagged ? "at " : "never",
+                lol ? format("%.2f us", ramp.lol_time * 1e6).c_str() : "", armed_text.c_str(), flagged ? "at " : "never",
                 flagged ? format("%.2f us with %.1f mV of margin", ramp.window_time * 1e6,
                                  ramp.window_slow_margin * 1e3).c_str()
                         : "",
@@ -1042,6 +1073,7 @@ void drift_ramp(const DriftPair& pair)
         return;
     check(!flagged || ramp.window_slow_margin <= slow_margin_left,
           "window pin only once vslow has reached an end of its range" + on);
+    check(armed, "flag armed by the end of the ramps" + on);
     if (pair.beyond) {
         check(lol, "lol rises" + on + ", beyond the slow path's reach (expected failure of the ramp)");
         check(flagged && (!lol || ramp.window_time < ramp.lol_time), "window pin before lol" + on);
@@ -1052,14 +1084,29 @@ void drift_ramp(const DriftPair& pair)
 }
 
 // CONTROL WINDOW
-// The band override puts the lock point beyond a threshold of the window, or leaves it on the
-// calibrated band inside. The flag may rise in TRACK alone, 16 cycles after the level, and
-// holds until written or restarted. A file without the thresholds must make the flag an
-// error; the case then takes the ladder's ratios of vdd.
+// Thresholds of the file, or the ladder's ratios of vdd where it gives none
+Parameters windowed(const Parameters& base)
+{
+    Parameters p = base;
+    if (!p.window_known()) {
+        p.window_low_v = 0.333 * p.vdd;
+        p.window_high_v = 0.611 * p.vdd;
+    }
+    return p;
+}
+
+// The band override puts the first lock beyond a threshold of the window, or leaves it on
+// the calibrated band inside. The flag is armed only in TRACK once both levels have been 0
+// for 16 cycles, and a first lock beyond a threshold leaves it unarmed. Bands moved a little
+// each cycle then take vctrl inside, which arms the flag, and out again, which raises it 16
+// cycles after the level. It holds until written or restarted, and a restart also clears
+// the arming. A file without the thresholds must make the flag an error; the case then
+// takes the ladder's ratios of vdd.
 struct WindowRun {
     bool tracked;
-    long acq_flagged;                            // ACQ cycles with the flag up
+    long acq_marked;                             // ACQ cycles with the flag or the arming up
     long rise;                                   // TRACK cycles until the flag, -1 for none
+    long armed;                                  // TRACK cycles until armed, -1 for none
 };
 
 WindowRun window_run(Harness& harness, int band, int trim, long watch)
@@ -1068,27 +1115,58 @@ WindowRun window_run(Harness& harness, int band, int trim, long watch)
     harness.write(BAND_REG, band);
     harness.write(TRIM_REG, trim);
     harness.write(CTRL, 0x31);
-    WindowRun run{false, 0, -1};
+    WindowRun run{false, 0, -1, -1};
     for (long i = 0; i < 3000 && harness.state() != TRACK; ++i) {
         harness.cycle();
-        if (harness.state() == ACQ && harness.window())
-            ++run.acq_flagged;
+        if (harness.state() == ACQ && (harness.window() || (harness.window_register() & WINDOW_ARMED)))
+            ++run.acq_marked;
     }
     run.tracked = harness.state() == TRACK;
-    for (long i = 1; run.tracked && i <= watch && run.rise < 0; ++i) {
+    for (long i = 1; run.tracked && i <= watch; ++i) {
         harness.cycle();
-        if (harness.window())
+        if (run.rise < 0 && harness.window())
             run.rise = i;
+        if (run.armed < 0 && (harness.window_register() & WINDOW_ARMED))
+            run.armed = i;
     }
     return run;
+}
+
+// Every band moved by hertz each cycle until vctrl passes the target, then 20 cycles more.
+// The flag's delay is counted from the first cycle that reads the level.
+struct WindowDrift {
+    long cycles;
+    long level;                                  // first cycle with the level bit, -1 for none
+    long flag;                                   // first cycle with the flag, -1 for none
+};
+
+WindowDrift window_drift(Harness& harness, double hertz, double target, int level_bit)
+{
+    WindowDrift drift{0, -1, -1};
+    const bool rising = harness.vctrl() < target;
+    auto step = [&](bool moving) {
+        if (moving)
+            harness.shift(hertz);
+        harness.cycle();
+        ++drift.cycles;
+        const int bits = harness.window_register();
+        if (drift.level < 0 && (bits & level_bit))
+            drift.level = drift.cycles;
+        if (drift.flag < 0 && (bits & WINDOW_EDGE))
+            drift.flag = drift.cycles;
+    };
+    while (drift.cycles < 3000 && (rising ? harness.vctrl() < target : harness.vctrl() > target))
+        step(true);
+    for (int i = 0; i < 20; ++i)
+        step(false);
+    return drift;
 }
 
 void window_flag(const Parameters& base)
 {
     ++cases;
-    std::printf("case window_flag: lock beyond each end of the window and inside it\n");
-    Parameters p = base;
-    if (!p.window_known()) {
+    std::printf("case window_flag: first lock beyond each end of the window and inside it\n");
+    if (!base.window_known()) {
         Harness bare(base);
         bool refused = false;
         try {
@@ -1097,10 +1175,9 @@ void window_flag(const Parameters& base)
             refused = true;
         }
         check(refused, "reading the window flag without thresholds is an error");
-        p.window_low_v = 0.333 * p.vdd;
-        p.window_high_v = 0.611 * p.vdd;
         std::printf("  no window thresholds in the file, the case sets 0.333 and 0.611 of vdd\n");
     }
+    const Parameters p = windowed(base);
     const samdip::Calibration cal = samdip::calibrate(p);
     auto lock_v = [&p](int band) { return samdip::band_curve(p, band).solve(samdip::band_target_hz); };
     constexpr double margin = 0.03;
@@ -1118,48 +1195,222 @@ void window_flag(const Parameters& base)
     if (low_band < 0 || high_band < 0)
         return;
 
-    // Inside the window
+    // Inside the window, then a loss of lock
     Harness inside(held(p, cal.vctrl_lock));
     const WindowRun normal = window_run(inside, cal.band, cal.trim, 500);
-    check(normal.tracked && normal.rise < 0 && inside.window_register() == 0,
-          "calibrated band: TRACK, and WINDOW reads 0 for 500 cycles");
+    std::printf("  calibrated band: armed %ld cycles into TRACK\n", normal.armed);
+    check(normal.tracked && normal.acq_marked == 0 && normal.rise < 0 && inside.window_register() == WINDOW_ARMED,
+          "calibrated band: TRACK, no flag or arming in ACQ, and WINDOW reads armed alone for 500 cycles");
+    check(normal.armed >= level_run && normal.armed <= level_run + 2, "calibrated band: armed 16 to 18 cycles into TRACK");
+    // A +1% jump relocks below the low threshold, and the arming kept through ACQ raises the
+    // flag 16 to 18 cycles into the new TRACK
+    inside.shift(0.01 * samdip::band_target_hz);
+    bool kept = true;
+    long relocked = -1, rise = -1;
+    for (long i = 1; i <= 3000 && rise < 0; ++i) {
+        inside.cycle();
+        const int bits = inside.window_register();
+        kept = kept && (bits & WINDOW_ARMED);
+        if (relocked < 0 && inside.lol() && inside.state() == TRACK)
+            relocked = i;
+        if (bits & WINDOW_EDGE)
+            rise = i;
+    }
+    std::printf("  calibrated band: +1%% jump, TRACK again %ld cycles later at %.3f V, flag %ld cycles into it\n",
+                relocked, inside.vctrl(), rise - relocked);
+    check(inside.lol() && relocked > 0 && kept && inside.vctrl() < p.window_low_v
+              && rise - relocked >= level_run && rise - relocked <= level_run + 2,
+          "calibrated band: armed through a loss of lock, and the flag 16 to 18 cycles into TRACK below the low "
+          "threshold");
 
-    // Below the low threshold, then drifting back inside
+    // First lock below the low threshold, then inside, out again and back inside
     Harness low(held(p, lock_v(low_band)));
     const WindowRun below = window_run(low, low_band, cal.trim, 40);
-    std::printf("  low end: flag %ld cycles into TRACK, %ld ACQ cycles with it\n", below.rise, below.acq_flagged);
-    check(below.tracked && below.acq_flagged == 0, "low end: TRACK, and no flag in ACQ");
-    check(below.rise >= 16 && below.rise <= 18, "low end: flag 16 to 18 cycles into TRACK");
-    check(low.window_register() == (WINDOW_LOW | WINDOW_EDGE), "low end: WINDOW reads low and edge");
+    std::printf("  low end: flag %ld and armed %ld cycles into TRACK, %ld ACQ cycles with either\n", below.rise,
+                below.armed, below.acq_marked);
+    check(below.tracked && below.acq_marked == 0 && below.rise < 0 && below.armed < 0,
+          "low end: TRACK, and neither flag nor arming in ACQ or 40 cycles of TRACK");
+    check(low.window_register() == WINDOW_LOW, "low end: WINDOW reads low alone");
+    const WindowDrift in = window_drift(low, -50e3, p.window_low_v + 0.1, WINDOW_LOW);
+    std::printf("  low end: drift of %.1f MHz over %ld cycles to %.3f V\n", 50e3 * (in.cycles - 20) / 1e6,
+                in.cycles - 20, low.vctrl());
+    check(in.flag < 0 && low.window_register() == WINDOW_ARMED, "low end: a drift inside arms the flag");
+    const WindowDrift out = window_drift(low, 50e3, p.window_low_v - margin, WINDOW_LOW);
+    std::printf("  low end: back below after %ld cycles, flag %ld cycles after the level\n", out.level,
+                out.flag - out.level);
+    check(out.level > 0 && out.flag - out.level == level_run, "low end: flag 16 cycles after the level");
+    check(low.window_register() == (WINDOW_LOW | WINDOW_EDGE | WINDOW_ARMED),
+          "low end: WINDOW reads low, edge and armed");
     low.write(WINDOW, WINDOW_EDGE);
     low.cycle();
     check(low.window(), "low end: a clear while the level lasts leaves the flag set");
-    long drift = 0;
-    while (drift < 3000 && low.vctrl() < p.window_low_v + 0.1) {
-        low.shift(-50e3);
-        low.cycle();
-        ++drift;
-    }
-    low.cycles(20);
-    check(low.state() == TRACK && !low.lol() && low.window_register() == WINDOW_EDGE,
+    const WindowDrift back = window_drift(low, -50e3, p.window_low_v + 0.1, WINDOW_LOW);
+    check(low.state() == TRACK && !low.lol() && low.window_register() == (WINDOW_EDGE | WINDOW_ARMED),
           "low end: after a drift inside, still TRACK without lol, flag held, live bits 0");
-    std::printf("  drift of %.1f MHz over %ld cycles to %.3f V\n", 50e3 * drift / 1e6, drift, low.vctrl());
+    std::printf("  low end: drift of %.1f MHz over %ld cycles to %.3f V\n", 50e3 * (back.cycles - 20) / 1e6,
+                back.cycles - 20, low.vctrl());
     low.write(WINDOW, 0x03);
     check(low.window(), "low end: writing the live bits leaves the flag");
     low.write(WINDOW, WINDOW_EDGE);
     low.cycles(100);
-    check(!low.window() && low.window_register() == 0, "low end: flag cleared by writing one");
+    check(!low.window() && low.window_register() == WINDOW_ARMED, "low end: flag cleared by writing one, still armed");
 
-    // Above the high threshold, then a restart
+    // First lock above the high threshold, then inside, out again and a restart
     Harness high(held(p, lock_v(high_band)));
     const WindowRun above = window_run(high, high_band, cal.trim, 40);
-    std::printf("  high end: flag %ld cycles into TRACK, %ld ACQ cycles with it\n", above.rise, above.acq_flagged);
-    check(above.tracked && above.acq_flagged == 0 && above.rise >= 16 && above.rise <= 18,
-          "high end: TRACK, and the flag 16 to 18 cycles into it");
-    check(high.window_register() == (WINDOW_HIGH | WINDOW_EDGE), "high end: WINDOW reads high and edge");
+    std::printf("  high end: flag %ld and armed %ld cycles into TRACK, %ld ACQ cycles with either\n", above.rise,
+                above.armed, above.acq_marked);
+    check(above.tracked && above.acq_marked == 0 && above.rise < 0 && above.armed < 0,
+          "high end: TRACK, and neither flag nor arming in ACQ or 40 cycles of TRACK");
+    check(high.window_register() == WINDOW_HIGH, "high end: WINDOW reads high alone");
+    const WindowDrift down = window_drift(high, 50e3, p.window_high_v - 0.1, WINDOW_HIGH);
+    check(down.flag < 0 && high.window_register() == WINDOW_ARMED, "high end: a drift inside arms the flag");
+    const WindowDrift up = window_drift(high, -50e3, p.window_high_v + margin, WINDOW_HIGH);
+    std::printf("  high end: inside after %ld cycles, back above after %ld, flag %ld cycles after the level\n",
+                down.cycles - 20, up.level, up.flag - up.level);
+    check(up.level > 0 && up.flag - up.level == level_run, "high end: flag 16 cycles after the level");
+    check(high.window_register() == (WINDOW_HIGH | WINDOW_EDGE | WINDOW_ARMED),
+          "high end: WINDOW reads high, edge and armed");
     high.write(CTRL, 0x33);
     high.cycle();
     check(!high.window() && high.state() != TRACK, "high end: restart clears the flag");
+    high.cycles(2);
+    check((high.window_register() & WINDOW_ARMED) == 0 && high.controls().preset,
+          "high end: the preset after the restart clears the arming");
+}
+
+// FIRST LOCK THROUGH THE SLOW PATH'S SETTLING
+// A cold start, then TRACK until the slow path has brought vctrl back to a quarter of its
+// first lock's distance from the integrator's reference, within five of the slow path's time
+// constants (Kvco Ts / Ks at the first lock). WINDOW.edge and the pin must stay 0 in every
+// cycle, and the flag must be armed by the end. Without the slow path vctrl holds its first
+// lock, so 2000 cycles of TRACK are watched, and the flag is armed only if that lock lies
+// inside the window. A case that stands for a first lock below vlow says so, and checks it.
+constexpr long fixed_watch = 2000;
+
+void window_settle(const std::string& name, const Parameters& base, double shift, double start_cycles,
+                   bool below = false)
+{
+    ++cases;
+    const Parameters p = windowed(shifted(base, shift));
+    std::printf("case %s: cold start with every band %+.2f MHz on %s, TRACK through the slow path's settling%s\n",
+                name.c_str(), shift / 1e6, base.corner.c_str(),
+                base.window_known() ? "" : ", thresholds at 0.333 and 0.611 of vdd");
+    const std::string on = format(" with every band %+.2f MHz on ", shift / 1e6) + base.corner;
+    Harness harness(p, start_cycles, ReferencePlan(), false);
+    harness.reset();
+    harness.write(CTRL, 0x01);
+    const bool reached = harness.run_until(TRACK, 25000);
+    check(reached, "reaches TRACK" + on);
+    if (!reached)
+        return;
+
+    const int band = harness.controls().band;
+    const double locked = harness.time();
+    const double entry = harness.vctrl();
+    const double reference = p.slow.present ? p.slow.reference : std::numeric_limits<double>::quiet_NaN();
+    const double tau = p.slow.present ? samdip::band_curve(p, band).slope(entry) * p.slow.time / p.slow.gain : 0.0;
+    const long limit = p.slow.present ? std::lround(5 * tau * p.fref) : fixed_watch;
+    long armed = -1, flagged = -1, settled = -1, outside = 0, i = 0;
+    while (i < limit && settled < 0) {
+        harness.cycle();
+        ++i;
+        const int bits = harness.window_register();
+        if (armed < 0 && (bits & WINDOW_ARMED))
+            armed = i;
+        if (flagged < 0 && ((bits & WINDOW_EDGE) || harness.window()))
+            flagged = i;
+        if (harness.state() != TRACK || harness.lol())
+            ++outside;
+        if (p.slow.present && std::fabs(harness.vctrl() - reference) <= 0.25 * std::fabs(entry - reference))
+            settled = i;
+    }
+    const double period = 1 / p.fref;
+    const double slow_margin = p.slow.present ? std::min(harness.vslow() - p.slow.min, p.slow.max - harness.vslow())
+                                              : std::numeric_limits<double>::quiet_NaN();
+    std::printf("  band %d, %+.3f steps at mid, TRACK at %.2f us with vctrl %.4f V (thresholds %.4f and %.4f V)\n",
+                band, band_error(p, band), locked * 1e6, entry, p.window_low_v, p.window_high_v);
+    if (p.slow.present)
+        std::printf("  slow path time constant %.2f ms; %s after %.3f ms of TRACK, vctrl %.4f V, vslow %.4f V "
+                    "(%.0f mV from its nearer end); armed %s; flag %s\n",
+                    tau * 1e3, settled > 0 ? "settled" : "not settled", i * period * 1e3, harness.vctrl(),
+                    harness.vslow(), slow_margin * 1e3,
+                    armed > 0 ? format("%.2f us into TRACK", armed * period * 1e6).c_str() : "never",
+                    flagged > 0 ? format("%.2f us into TRACK", flagged * period * 1e6).c_str() : "never");
+    else
+        std::printf("  no slow path, %ld cycles of TRACK; armed %s; flag %s\n", i,
+                    armed > 0 ? format("%.0f cycles into TRACK", armed).c_str() : "never",
+                    flagged > 0 ? format("%.0f cycles into TRACK", flagged).c_str() : "never");
+
+    if (below)
+        check(entry < p.window_low_v, "first lock below the low threshold" + on);
+    check(flagged < 0, "WINDOW.edge and the pin stay 0 through TRACK" + on);
+    check(outside == 0, "TRACK throughout without lol" + on);
+    if (p.slow.present) {
+        check(settled > 0, "vctrl within a quarter of its first offset from mid within five time constants" + on);
+        check(armed > 0, "flag armed by the end" + on);
+    } else {
+        const bool inside = entry > p.window_low_v && entry < p.window_high_v;
+        check((armed > 0) == inside, "without the slow path, armed exactly when the first lock lies inside" + on);
+    }
+}
+
+// ARMING BY TIME
+// The logic alone, with fbclk at the reference rate, far low and vctrl held below the low
+// threshold from the start, so vctrl never comes inside. The flag must be armed exactly
+// 2^21 cycles after the preset lets go of vslow and rise on the next cycle, since the level
+// has lasted throughout, and a restart must clear both.
+void window_settle_limit(const Parameters& base)
+{
+    ++cases;
+    std::printf("case window_settle_limit: the logic alone in TRACK with vctrl held below the low threshold\n");
+    const Parameters p = windowed(base);
+    const double period = 1 / p.fref;
+    samdip::LogicController logic;
+    logic.use_window(p);
+    logic.start({{BAND_REG, 8}, {TRIM_REG, 8}, {CTRL, 0x31}});
+    logic.sense_vctrl(p.window_low_v - 0.05);
+    long cycle = 0;
+    auto tick = [&]() {
+        const double time = cycle * period;
+        logic.clock_ref(true, time);
+        logic.clock_fb(true, time + 0.2 * period);
+        logic.clock_ref(false, time + 0.5 * period);
+        logic.clock_fb(false, time + 0.7 * period);
+        ++cycle;
+    };
+
+    // Both flags are sticky, so a read every 1024 cycles sees an early one
+    long released = -1, tracked = -1, armed = -1, flagged = -1, left = -1;
+    while (cycle < settle_limit + 5000 && (armed < 0 || flagged < 0 || cycle < armed + 64)) {
+        tick();
+        if (released < 0 && !logic.outputs().preset)
+            released = cycle;
+        if (tracked < 0 && logic.state() == TRACK)
+            tracked = cycle;
+        if (tracked >= 0 && left < 0 && (logic.state() != TRACK || logic.lol()))
+            left = cycle;
+        if (cycle % 1024 == 0 || (released >= 0 && cycle >= released + settle_limit - 64)) {
+            const int bits = logic.read(WINDOW);
+            if (armed < 0 && (bits & WINDOW_ARMED))
+                armed = cycle;
+            if (flagged < 0 && (bits & WINDOW_EDGE))
+                flagged = cycle;
+        }
+    }
+    const int bits = logic.read(WINDOW);
+    std::printf("  preset released at cycle %ld, TRACK at %ld, armed %ld cycles after the release, flag %ld after the "
+                "arming, WINDOW 0x%02x\n",
+                released, tracked, armed - released, flagged - armed, bits);
+    check(tracked > 0 && left < 0, "TRACK without lol throughout");
+    check(released > 0 && armed - released == settle_limit, "armed exactly 2^21 cycles after the preset's release");
+    check(armed > 0 && flagged == armed + 1, "flag on the cycle after the arming");
+    check(bits == (WINDOW_LOW | WINDOW_EDGE | WINDOW_ARMED), "WINDOW reads low, edge and armed");
+
+    logic.post(CTRL, 0x33);
+    for (int k = 0; k < 10; ++k)
+        tick();
+    check(logic.state() == BIAS && logic.read(WINDOW) == WINDOW_LOW, "restart clears the flag and the arming");
 }
 
 }  // namespace
@@ -1223,8 +1474,9 @@ int main(int argc, char** argv)
     bench_arithmetic(nominal);
     for (const Parameters& p : corners)
         cold_start(p);
+    std::vector<EdgeShift> deepest;
     for (const Parameters& p : corners)
-        band_edge(p);
+        deepest.push_back(band_edge(p));
     for (const Parameters& p : corners)
         kcal_sweep(p, false);
     cal_fail_gain(nominal);
@@ -1249,6 +1501,18 @@ int main(int argc, char** argv)
     far_flicker(nominal);
     lockcfg_lower(nominal);
     window_flag(nominal);
+    window_settle_limit(nominal);
+    for (std::size_t k = 0; k < corners.size(); ++k)
+        window_settle("window_band_edge_" + corners[k].corner, corners[k], deepest[k].shift, deepest[k].start_cycles);
+    const auto slow_corner = std::find_if(corners.begin(), corners.end(),
+                                          [](const Parameters& p) { return p.corner == "ss_hot"; });
+    // Band 4 lies 0.97 of a step above 3.2 GHz at mid at -63 MHz and 0.98 at -62.5 MHz,
+    // where the first lock sits below vlow
+    if (slow_corner != corners.end()) {
+        window_settle("window_first_lock_ss_hot", *slow_corner, -63e6, 0.0);
+        window_settle("window_first_lock_ss_hot_deeper", *slow_corner, -62.5e6, 0.0, true);
+    } else
+        check(false, "window_first_lock_ss_hot needs the ss_hot parameter file");
     for (const DriftPair& pair : pairs)
         drift_ramp(pair);
     check(Harness::violations == 0, "outputs agree with the state in every cycle of every case");

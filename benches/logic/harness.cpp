@@ -30,7 +30,7 @@ struct Harness::Bench : Controller {
     ControlOutputs outputs() const override { return logic.outputs(); }
 };
 
-Harness::Harness(const Parameters& parameters, double start_cycles, const ReferencePlan& plan)
+Harness::Harness(const Parameters& parameters, double start_cycles, const ReferencePlan& plan, bool record)
     : parameters_(parameters), bench_(std::make_unique<Bench>()), period_(1 / parameters.fref)
 {
     Reference reference(0.25 * period_, period_, plan.duty);
@@ -40,6 +40,7 @@ Harness::Harness(const Parameters& parameters, double start_cycles, const Refere
     start.vctrl = start.vzero = parameters_.preset[1];
     start.osc_cycles = start_cycles;
     start.stop_on_overload = false;
+    start.record = record;
     bench_->logic.use_window(parameters_);
     bench_->engine = std::make_unique<Engine>(parameters_, *bench_, reference, start);
     controls_ = bench_->logic.outputs();
@@ -105,6 +106,7 @@ void Harness::shift(double hertz) { bench_->engine->shift_frequency(hertz); }
 void Harness::break_pump() { bench_->engine->open_pump(true); }
 void Harness::stop_feedback(bool stopped) { bench_->engine->stop_feedback(stopped); }
 double Harness::vctrl() const { return bench_->engine->vctrl(); }
+double Harness::vslow() const { return bench_->engine->vslow(); }
 bool Harness::pump_en() const { return bench_->logic.outputs().pump_en; }
 
 void Harness::hold_far_low()

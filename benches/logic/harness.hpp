@@ -12,7 +12,7 @@ enum State { OFF = 0, BIAS = 1, BAND = 2, KCAL = 3, ACQ = 4, TRACK = 5, FAIL = 6
 enum Address { CTRL = 0, BAND_REG = 1, TRIM_REG = 2, STATUS = 3, KCAL_REG = 4, LOCKCFG = 5, CLOCKS = 6, WINDOW = 7 };
 
 // WINDOW BITS
-enum WindowBit { WINDOW_LOW = 0x01, WINDOW_HIGH = 0x02, WINDOW_EDGE = 0x04 };
+enum WindowBit { WINDOW_LOW = 0x01, WINDOW_HIGH = 0x02, WINDOW_EDGE = 0x04, WINDOW_ARMED = 0x08 };
 
 // CLOCKS BITS
 enum ClockBit { REF_STOP = 0x01, FB_STOP = 0x02, REF_LOST = 0x04, SINGLE_FALLBACK = 0x08 };
@@ -32,11 +32,12 @@ struct ReferencePlan {
 
 // The model's engine runs the loop around the Verilated samdip_ctrl, one reference
 // period at a time. The reference rises a quarter period into each cycle, and at 50%
-// duty the clock is low between calls.
+// duty the clock is low between calls. A run of milliseconds can leave out the engine's
+// record of edges and phase.
 class Harness {
 public:
     explicit Harness(const samdip::Parameters& parameters, double start_cycles = 0.0,
-                     const ReferencePlan& plan = ReferencePlan());
+                     const ReferencePlan& plan = ReferencePlan(), bool record = true);
     ~Harness();
 
     void reset();
@@ -65,6 +66,7 @@ public:
     void break_pump();
     void stop_feedback(bool stopped);
     double vctrl() const;
+    double vslow() const;                        // NaN without the slow path
     bool pump_en() const;                        // the pin now, not at the last sample
     void hold_far_low();
     void flicker_far(double probability, unsigned seed);   // random far while dual is high
