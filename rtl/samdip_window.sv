@@ -13,7 +13,7 @@ module samdip_window (
 );
 
   localparam logic [3:0]  RUN_END    = 4'd15;
-  localparam logic [20:0] SETTLE_END = 21'h1fffff;   // 20.97 ms
+  localparam logic [21:0] SETTLE_END = 22'h3fffff;   // 41.94 ms
 
   // SYNCHRONISERS
   samdip_sync #(.WIDTH(2)) level_synchroniser (
@@ -49,17 +49,17 @@ module samdip_window (
   // inside the window in TRACK. A vctrl that never comes inside arms it after SETTLE_END
   // cycles, longer than vslow takes at the slowest corner to run from mid to either rail
   // with vctrl beyond a threshold, so vslow is then on its rail.
-  logic [20:0] settle_count;
+  logic [21:0] settle_count;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      settle_count <= 21'd0;
+      settle_count <= 22'd0;
       armed        <= 1'b0;
     end else if (preset) begin
-      settle_count <= 21'd0;
+      settle_count <= 22'd0;
       armed        <= 1'b0;
     end else begin
-      settle_count <= (settle_count == SETTLE_END) ? SETTLE_END : settle_count + 21'd1;
+      settle_count <= (settle_count == SETTLE_END) ? SETTLE_END : settle_count + 22'd1;
       armed        <= armed || (in_window && inside_run == RUN_END) || (settle_count == SETTLE_END);
     end
   end

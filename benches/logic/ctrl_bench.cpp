@@ -43,7 +43,7 @@ constexpr long acq_limit = 2000;
 constexpr long quiet_default = 448;
 constexpr long pullin_quiet = 8;
 constexpr long level_run = 16;                  // a level held this long sets the armed flag
-constexpr long settle_limit = 1L << 21;         // from the preset's release, arms the flag by time
+constexpr long settle_limit = 1L << 22;         // from the preset's release, arms the flag by time
 
 // Phase error over the next cycles of a run in TRACK, worst magnitude
 double track_phase_error(Harness& harness, long count)
@@ -1358,7 +1358,7 @@ void window_settle(const std::string& name, const Parameters& base, double shift
 // ARMING BY TIME
 // The logic alone, with fbclk at the reference rate, far low and vctrl held below the low
 // threshold from the start, so vctrl never comes inside. The flag must be armed exactly
-// 2^21 cycles after the preset lets go of vslow and rise on the next cycle, since the level
+// 2^22 cycles after the preset lets go of vslow and rise on the next cycle, since the level
 // has lasted throughout, and a restart must clear both.
 void window_settle_limit(const Parameters& base)
 {
@@ -1403,7 +1403,7 @@ void window_settle_limit(const Parameters& base)
                 "arming, WINDOW 0x%02x\n",
                 released, tracked, armed - released, flagged - armed, bits);
     check(tracked > 0 && left < 0, "TRACK without lol throughout");
-    check(released > 0 && armed - released == settle_limit, "armed exactly 2^21 cycles after the preset's release");
+    check(released > 0 && armed - released == settle_limit, "armed exactly 2^22 cycles after the preset's release");
     check(armed > 0 && flagged == armed + 1, "flag on the cycle after the arming");
     check(bits == (WINDOW_LOW | WINDOW_EDGE | WINDOW_ARMED), "WINDOW reads low, edge and armed");
 
