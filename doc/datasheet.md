@@ -56,7 +56,7 @@ The logic runs on the reference (`clk`). Every output is a flop except `locked` 
 | `locked` | out | 1 in TRACK |
 | `lol` | out | sticky loss of lock, STATUS.lol |
 | `cal_fail` | out | 1 in FAIL |
-| `window` | out | sticky WINDOW.edge, set when vctrl has stayed near an end of its window in TRACK |
+| `window` | out | sticky WINDOW.edge, set when the slow tuning path has run out of range, which the logic takes from vctrl staying near an end of its window in TRACK once the slow path has settled |
 
 ## Operating conditions
 
@@ -230,7 +230,8 @@ The register block is described in full in the control logic's register document
 | 6 | CLOCKS | 3 | single fallback | 0 | RO | ACQ left dual mode for a duty offset or after a dual-mode timeout |
 | 7 | WINDOW | 0 | low | 0 | RO | `vctrl_low`, synchronised, live |
 | 7 | WINDOW | 1 | high | 0 | RO | `vctrl_high`, synchronised, live |
-| 7 | WINDOW | 2 | edge | 0 | W1C | set in TRACK once low or high has been 1 for 16 cycles in a row, drives `window` |
+| 7 | WINDOW | 2 | edge | 0 | W1C | set in TRACK, once armed, when low or high has been 1 for 16 cycles in a row, drives `window` |
+| 7 | WINDOW | 3 | armed | 0 | RO | set in TRACK once low and high have both been 0 for 16 cycles in a row, or 2^22 cycles (41.9 ms) after the preset last held vslow at mid, and cleared while the preset is on |
 
 A refused write (a mode of 3, a BAND or TRIM above 15, a LOCKCFG of 0) changes nothing but STATUS.refused. A restart clears the sticky flags, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG.
 

@@ -29,11 +29,12 @@ The control logic runs on the 100 MHz reference. A write is taken on the rising 
 | 6 | CLOCKS | reserved | 7:4 | 0 | RO | | ignored |
 | 7 | WINDOW | low | 0 | 0 | RO | `vctrl_low` through its synchroniser, live | ignored |
 | 7 | WINDOW | high | 1 | 0 | RO | `vctrl_high` through its synchroniser, live | ignored |
-| 7 | WINDOW | edge | 2 | 0 | W1C | set in TRACK once low or high has been 1 for 16 cycles in a row, sticky, drives `window` | |
-| 7 | WINDOW | reserved | 7:3 | 0 | RO | | ignored |
+| 7 | WINDOW | edge | 2 | 0 | W1C | set in TRACK, once armed, when low or high has been 1 for 16 cycles in a row, sticky, drives `window` | |
+| 7 | WINDOW | armed | 3 | 0 | RO | set in TRACK once low and high have both been 0 for 16 cycles in a row, or 2^22 cycles after the preset last held vslow at mid, and cleared while the preset is on | ignored |
+| 7 | WINDOW | reserved | 7:4 | 0 | RO | | ignored |
 | 8 to 15 | | | | 0 | | | ignored, not flagged |
 
-A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout, refused, ref_stop, fb_stop and the window edge, the calibration results and KCAL, and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
+A refused write changes nothing but STATUS.refused. An event and its write-one-to-clear in the same cycle leave the flag set. A restart clears lol, timeout, refused, ref_stop, fb_stop and the window edge, the calibration results and KCAL (and the window's arming, through the preset that follows), and keeps CTRL, the override codes and LOCKCFG. An override or mode written while the sequence runs reaches the outputs at once, and the sequence reads the overrides when it leaves BIAS or BAND and when ACQ times out.
 
 ## Sequence
 
@@ -172,26 +173,52 @@ When `fbclk` stops in BAND, KCAL, ACQ or TRACK, no feedback edge is counted. Fou
 
 ## Control window
 
+The `window` pin tells the system that the slow tuning path has run out of range, so that it can start a new calibration at a quiet time instead of losing lock later. In TRACK the slow path moves vslow over milliseconds until vctrl sits at the mid preset, so a vctrl that stays near an end of its window once the slow path has settled means that vslow is on its rail. The flag is therefore armed first and set second.
+
 The loop filter holds two comparators on vctrl, whose outputs reach the logic as `vctrl_low` and `vctrl_high`. `vctrl_low` is 1 while vctrl lies below about 0.333 of VDD (0.60 V at 1.8 V) and `vctrl_high` while it lies above about 0.611 of VDD (1.10 V). Both levels sit inside the oscillator's control window of 0.5 to 1.2 V, so they are seen before the loop reaches a rail. The logic is clocked by the reference, so each input passes through a two-flop synchroniser, and WINDOW.low and WINDOW.high read the synchronised levels at any time.
 
-In TRACK, each level keeps its own count of consecutive cycles. When either has been 1 for 16 cycles in a row, WINDOW.edge is set and the output pin `window` follows it. The count is held at 0 in every other state, since vctrl starts from 0 V at power-up and can cross the window during the pull-in. Within those 16 cycles a level must not drop, so a vctrl that sits on a threshold and toggles the comparator (its hysteresis is about 20 mV) does not set the flag until it stays beyond it.
+### Arming
+
+WINDOW.armed is set in TRACK once both levels have been 0 for 16 cycles in a row, that is once vctrl has been inside the window. The first lock after a calibration does not arm the flag when it lies beyond a threshold. BAND keeps the nearest band at or above 3.2 GHz at the mid preset, so the first lock can lie up to one band step below mid, and at ss_hot that is below `vctrl_low`'s threshold, while vslow still rests at its mid level. The slow path then brings vctrl inside, and the flag is armed on the way.
+
+WINDOW.armed is also set 2^22 cycles (41.9 ms) after the preset last held vslow at mid, whatever vctrl does. A vctrl that never comes inside after a calibration can only be held beyond a threshold by a slow path on its rail, and this time is long enough for vslow to reach its rail from mid at every corner (the note on the window flag's arming gives the bound).
+
+The preset holds vslow at its mid level, so the arming and its time are cleared while the preset is on: in OFF, BIAS, BAND, KCAL, the preset of ACQ and FAIL. A restart therefore clears the arming. ACQ entered from TRACK after a loss of lock or a stopped reference runs without the preset and vslow keeps its level, so the arming is kept.
+
+### Setting and clearing
+
+In TRACK, each level keeps its own count of consecutive cycles. When the flag is armed and either level has been 1 for 16 cycles in a row, WINDOW.edge is set and the output pin `window` follows it. The counts are held at 0 in every other state, since vctrl starts from 0 V at power-up and can cross the window during the pull-in. They run in TRACK whether or not the flag is armed, so a level that has lasted when the time limit arms the flag sets it on the next cycle. Within those 16 cycles a level must not drop, so a vctrl that sits on a threshold and toggles the comparator (its hysteresis is about 20 mV) does not set the flag until it stays beyond it.
 
 WINDOW.edge is cleared by writing 1 to bit 2, by a restart or by reset. A level that still lasts sets the flag again on the next cycle, so a clear only holds once vctrl has moved back inside the window. TRACK is not left and `locked` stays 1 while the flag is set, because the loop still locks.
 
-When `window` rises, the loop is still locked, but vctrl has drifted to within about 0.1 V of an end of its window since the calibration (DR16 describes the drift with temperature and supply). The system should start a new calibration at its next quiet time, by writing CTRL.restart with enable 1, which takes about 190 µs without `locked` (BIAS, BAND, KCAL and ACQ). The loop keeps its lock until vctrl reaches the end of the window, so the time left depends on how fast the temperature and supply still move. The flag rises only where the slow tuning path, which keeps vctrl near the middle in TRACK, has used up its own range. The logic bench checks both on the loop model (cases drift_ramp, see the loop model document, Temperature ramp): on ramps between the measured temperature and supply ends of each process the flag never rises, and on a made-up pair beyond the slow path's reach it rises with vslow on its rail, 150 µs before `lol`.
+When `window` rises, the loop is still locked, but vslow is on its rail and vctrl has drifted to within about 0.1 V of an end of its window since the calibration (DR16 describes the drift with temperature and supply). The system should start a new calibration at its next quiet time, by writing CTRL.restart with enable 1, which takes about 190 µs without `locked` (BIAS, BAND, KCAL and ACQ). The loop keeps its lock until vctrl reaches the end of the window, so the time left depends on how fast the temperature and supply still move.
 
-The logic bench checks this on the loop model (case window_flag, `build/bin/logic-bench tests/cases/model/tt.params` at 348002e). The model compares vctrl at each reference rising edge with `window_low_v` and `window_high_v` from the parameter file, without hysteresis. Band 4 locks at 0.471 V and band 8 at 1.332 V on the tt file, and the calibrated band 5 at 0.672 V. The committed parameter files do not yet give the thresholds, so the case sets them at 0.333 and 0.611 of VDD and says so.
+A drift fast enough to take vctrl beyond a threshold before the slow path can follow would set an armed flag with vslow still in range. With the slow path's time constant of 1.2 to 2.7 ms that needs about a band step of drift within a few milliseconds, far faster than the die's temperature moves.
 
-| Case (logic bench, tt, model) | Result |
-|---|---|
-| calibrated band, 500 cycles in TRACK | WINDOW reads 0 |
-| band 4, below the low threshold | no flag in ACQ, `window` 16 cycles into TRACK, WINDOW reads 0x05, a clear while the level lasts leaves it set |
-| band 4, bands drifted down 38.6 MHz over 773 cycles to 0.703 V | still TRACK without `lol`, WINDOW reads 0x04, cleared by writing 0x04 |
-| band 8, above the high threshold | `window` 16 cycles into TRACK, WINDOW reads 0x06, cleared by a restart |
+### Checks
+
+The logic bench checks the flag on the loop model through the Verilated logic (`make logic-test` at c5594a8, the five corner files and the eight drift pairs, parameter files from the schematic with the extracted divider). The model compares vctrl at each reference rising edge with `window_low_v` and `window_high_v` from the parameter file, without hysteresis. Files that give no thresholds (slow, fast) take 0.333 and 0.611 of VDD. The settling runs watch TRACK until vctrl has come back to within a quarter of its first lock's distance from mid, at most five of the slow path's time constants (Kvco Ts / Ks at the first lock).
+
+| Case | What it runs | Result |
+|---|---|---|
+| window_flag, calibrated band | tt, band 6 by override, first lock at 0.846 V | armed 16 cycles into TRACK, WINDOW 0x08 for 500 cycles |
+| window_flag, relock | the same, then every band +1% in TRACK | TRACK again 542 cycles later at 0.507 V, below the low threshold, armed throughout, flag 16 cycles into the new TRACK |
+| window_flag, low end | band 5, first lock at 0.497 V, then every band moved 50 kHz a cycle | no flag or arming in ACQ or 40 cycles of TRACK (0x01), armed after 34.5 MHz of drift inside, flag 16 cycles after the level on the way back out (0x0d), held through a clear while the level lasts and a drift inside (0x0c), cleared by writing 0x04 with the arming kept (0x08) |
+| window_flag, high end | band 9, first lock at 1.338 V, moved the same way | no flag or arming for 40 cycles of TRACK (0x02), armed inside, flag 16 cycles after the level (0x0e), flag and arming cleared by a restart |
+| window_settle_limit | the logic alone in TRACK, fbclk at the reference rate, vctrl held below the low threshold | armed 4194304 cycles after the preset's release, flag on the next cycle (0x0d), both cleared by a restart |
+| window_band_edge, tt, ss_hot, ff_cold | each file's band-edge shift that keeps the band highest above 3.2 GHz (0.983, 0.991 and 0.976 of a step), cold start | first lock at 0.6489, 0.5679 and 0.6829 V, armed 16 cycles into TRACK, no flag over 2.96, 3.65 and 1.64 ms of TRACK, vslow 487, 434 and 416 mV from its nearer end at the end |
+| window_band_edge, slow, fast | the same, no slow path, 2000 cycles of TRACK | first lock at 0.5489 V, below 0.5694 V and never armed, and at 0.7335 V, armed after 16 cycles, no flag |
+| window_first_lock_ss_hot | ss_hot, every band −63 MHz (band 4 at 0.969 of a step), cold start | first lock at 0.5651 V, armed 16 cycles into TRACK, no flag over 3.77 ms |
+| window_first_lock_ss_hot_deeper | every band −62.5 MHz (band 4 at 0.981 of a step) | first lock at 0.5620 V, below vlow, armed 34.0 µs into TRACK, no flag over 3.77 ms, vslow 427 mV from its nearer end at the end |
+| drift_ramp, six measured pairs and the held pair | ramps over five slow time constants | armed before the ramps, no flag, no `lol` |
+| drift_ramp, beyond the slow path's reach | the made-up pair | flag at 1029.57 µs with vslow on its rail, `lol` at 1179.97 µs |
+| `make logic-drift-planted` | the made-up narrow pair, vlow's threshold above the settled vctrl | vctrl never inside, armed by the time limit before the ramps (which start 42.0 ms after TRACK), and the ramp case fails on the pin with vslow 524 mV from its rail, as planted |
+
+A drift pair whose integrator reference lies beyond a threshold, as in the narrow pair, can arm the flag only by the time limit, so its ramps start once that limit has passed.
 
 ## Reset
 
-`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The Icarus reset test holds `vctrl_high` at 1, so that `window` is set in TRACK and checked for unknown values as well. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
+`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The Icarus reset test holds `vctrl_high` at 1 throughout. vctrl then never reads inside the window, so the flag stays unarmed through the test's 1.4 ms and `window` is checked for unknown values at 0 only. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
 
 ## Verilated model
 

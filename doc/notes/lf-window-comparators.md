@@ -24,7 +24,18 @@ From `make window-corners` at 15a19d1 (the filter of 7b71e5f), on the schematic,
 
 The hysteresis is 19 to 24 mV, and each comparator trips 3.6 to 6.2 mV beyond its tap, on the outer side. The model's characterisation writes the set points as `window_low_v` and `window_high_v`.
 
-With mismatch at tt (`make window-mismatch` at d83f9ad, 20 samples with seeds 1 to 20, kit mismatch models), vlow sets at 0.5948 V on average with a sigma of 5.1 mV (0.585 to 0.603 V), and vhigh at 1.1013 V with a sigma of 6.4 mV (1.091 to 1.112 V). The hysteresis holds in every sample. Mismatch was not run at ss_hot or ff_cold.
+With mismatch at tt (`make window-mismatch` at d83f9ad, 20 samples with seeds 1 to 20, kit mismatch models), vlow sets at 0.5948 V on average with a sigma of 5.1 mV (0.585 to 0.603 V), and vhigh at 1.1013 V with a sigma of 6.4 mV (1.091 to 1.112 V). The hysteresis holds in every sample.
+
+The same run at ss_hot (`make window-mismatch WINDOW_CORNER=ss_hot` at 1a13957, the filter's circuit as at 7b71e5f, schematic) gives the spread below. It is not part of CI. The 20 samples took about 80 s on one core of the 8-core AMD EPYC host.
+
+| ss_hot, 20 samples | Mean | Sigma | Lowest | Highest | Nominal |
+|---|---|---|---|---|---|
+| vlow sets | 0.5639 V | 5.2 mV | 0.5540 V | 0.5722 V | 0.5650 V |
+| vlow clears | 0.5882 V | 4.7 mV | 0.5777 V | 0.5959 V | 0.5887 V |
+| vhigh sets | 1.0464 V | 6.5 mV | 1.0357 V | 1.0577 V | 1.0493 V |
+| vhigh clears | 1.0243 V | 6.4 mV | 1.0145 V | 1.0344 V | 1.0275 V |
+
+The hysteresis holds in every sample, 22.7 to 26.5 mV for vlow and 19.3 to 23.5 mV for vhigh. The sigma is about that at tt. Note that vlow's set point spreads over 0.554 to 0.572 V, across the 0.557 to 0.573 V at which the first lock can sit at ss_hot (design review DR27), so on a real part vlow can be set at the first lock on any of bands 4 to 8. The logic therefore arms the window flag only once vctrl has been inside the window, or after a time limit that the note on the window flag's arming derives with these spreads. Mismatch was not run at ff_cold.
 
 The supply below is the filter's current less the ladder's, for both comparators and the bias together, at three held control voltages.
 
