@@ -181,7 +181,7 @@ The loop filter holds two comparators on vctrl, whose outputs reach the logic as
 
 WINDOW.armed is set in TRACK once both levels have been 0 for 16 cycles in a row, that is once vctrl has been inside the window. The first lock after a calibration does not arm the flag when it lies beyond a threshold. BAND keeps the nearest band at or above 3.2 GHz at the mid preset, so the first lock can lie up to one band step below mid, and at ss_hot that is below `vctrl_low`'s threshold, while vslow still rests at its mid level. The slow path then brings vctrl inside, and the flag is armed on the way.
 
-WINDOW.armed is also set 2^22 cycles (41.9 ms) after the preset last held vslow at mid, whatever vctrl does. A vctrl that never comes inside after a calibration can only be held beyond a threshold by a slow path on its rail, and this time is long enough for vslow to reach its rail from mid at every corner (the note on the window flag's arming gives the bound).
+WINDOW.armed is also set 2^22 cycles (41.9 ms) after the preset last held vslow at mid, whatever vctrl does. A vctrl that never comes inside after a calibration can only be held beyond a threshold by a slow path on its rail, and this time is long enough for vslow to reach its rail from mid at every corner (the note The window flag rose at the first lock, section The time limit, gives the bound).
 
 The preset holds vslow at its mid level, so the arming and its time are cleared while the preset is on: in OFF, BIAS, BAND, KCAL, the preset of ACQ and FAIL. A restart therefore clears the arming. ACQ entered from TRACK after a loss of lock or a stopped reference runs without the preset and vslow keeps its level, so the arming is kept.
 

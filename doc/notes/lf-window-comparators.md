@@ -35,7 +35,7 @@ The same run at ss_hot (`make window-mismatch WINDOW_CORNER=ss_hot` at 1a13957, 
 | vhigh sets | 1.0464 V | 6.5 mV | 1.0357 V | 1.0577 V | 1.0493 V |
 | vhigh clears | 1.0243 V | 6.4 mV | 1.0145 V | 1.0344 V | 1.0275 V |
 
-The hysteresis holds in every sample, 22.7 to 26.5 mV for vlow and 19.3 to 23.5 mV for vhigh. The sigma is about that at tt. Note that vlow's set point spreads over 0.554 to 0.572 V, across the 0.557 to 0.573 V at which the first lock can sit at ss_hot (design review DR27), so on a real part vlow can be set at the first lock on any of bands 4 to 8. The logic therefore arms the window flag only once vctrl has been inside the window, or after a time limit that the note on the window flag's arming derives with these spreads. Mismatch was not run at ff_cold.
+The hysteresis holds in every sample, 22.7 to 26.5 mV for vlow and 19.3 to 23.5 mV for vhigh. The sigma is about that at tt. Note that vlow's set point spreads over 0.554 to 0.572 V, across the 0.557 to 0.573 V at which the first lock can sit at ss_hot (design review DR27), so on a real part vlow can be set at the first lock on any of bands 4 to 8. The logic therefore arms the window flag only once vctrl has been inside the window, or after a time limit that the note The window flag rose at the first lock derives with these spreads. Mismatch was not run at ff_cold.
 
 The supply below is the filter's current less the ladder's, for both comparators and the bias together, at three held control voltages.
 
