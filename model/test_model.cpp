@@ -1196,9 +1196,18 @@ void test_drift_ramp()
     check(std::isnan(ramp.window_time) && ramp.slow_margin_low > 0.3, "no window pin on the held pair, vslow in range");
     check_fails([&] { run_drift_ramp(parse_text(typical_text()), hot, plan); }, "slow path", "ramp on a mismatched pair");
 
-    // Low threshold above the lock point: the pin rises in TRACK before the ramp, with vslow near mid
+    // Low threshold above the lock point: the first lock's offset alone must not raise the pin
+    const DriftRamp early = run_drift_ramp(parse_text(case_text("drift_cold_narrow.params")),
+                                           parse_text(case_text("drift_hot_narrow.params")), plan);
+    check(std::isnan(early.window_time), "no window pin on the narrow pair before the flag is armed by time");
+
+    // Low threshold above the lock point: vctrl never comes inside, so the flag is armed by time
+    // alone, 2^22 cycles after the preset lets go of vslow, and the pin is up before the ramp
+    // with vslow near mid
+    DriftRampPlan armed = plan;
+    armed.settle = 42.1e-3;
     const DriftRamp narrow = run_drift_ramp(parse_text(case_text("drift_cold_narrow.params")),
-                                            parse_text(case_text("drift_hot_narrow.params")), plan);
+                                            parse_text(case_text("drift_hot_narrow.params")), armed);
     check(std::fabs(narrow.window_time - narrow.ramp_from - 10e-9) < 1e-12 && narrow.window_slow_margin > 0.3,
           "window pin in the first period of the ramp on the narrow pair, with vslow in range");
 }

@@ -4,7 +4,7 @@ module reset_tb;
 
   // STIMULUS
   logic       clk = 1'b0, fbclk = 1'b0, far = 1'b0, rst_n = 1'b1;
-  logic       vctrl_low = 1'b0, vctrl_high = 1'b1;   // high, so the window flag is set in TRACK
+  logic       vctrl_low = 1'b0, vctrl_high = 1'b0;   // raised in TRACK once the flag is armed
   logic [3:0] reg_addr = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_we = 1'b0;
@@ -178,7 +178,13 @@ module reset_tb;
       pulse_reset("one clock stopped, clean start");
       write_reg(4'h0, 8'h01);
       wait_state(TRACK, "one clock stopped");
-      check_cycles("TRACK with vctrl high", 20);
+      vctrl_high = 1'b0;
+      check_cycles("TRACK with vctrl inside the window", 20);
+
+      // The flag arms on 16 cycles inside the window, so vctrl_high rises only then
+      vctrl_high = 1'b1;
+      check_cycles("TRACK with vctrl high", 24);
+      if (window !== 1'b1) $fatal(1, "reset test could not run: the window flag did not rise in TRACK");
       @(negedge clk);
       if (r == 0) clk_run = 1'b0;
       else        fb_run  = 1'b0;
@@ -192,6 +198,7 @@ module reset_tb;
       clk_run = 1'b1;
       fb_run  = 1'b1;
       check_cycles(r == 0 ? "reference back" : "fbclk back", 20);
+      vctrl_high = 1'b0;
     end
 
     $display("reset_checks = %0d", checks);

@@ -218,7 +218,7 @@ A drift pair whose integrator reference lies beyond a threshold, as in the narro
 
 ## Reset
 
-`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. The Icarus reset test holds `vctrl_high` at 1 throughout. vctrl then never reads inside the window, so the flag stays unarmed through the test's 1.4 ms and `window` is checked for unknown values at 0 only. The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
+`rst_n` resets every flop at once, with or without a clock, and its release reaches the logic on the second rising edge of `clk`. In the Icarus reset test both comparator inputs are low until TRACK has lasted 20 cycles, which arms the flag, and `vctrl_high` then rises, so `window` is set in TRACK and checked for unknown values at 1 as well (the test stops if it does not rise). The watchdog starts watching at the first toggle it sees after the release. The state after reset is OFF with the reset values above.
 
 ## Verilated model
 
