@@ -272,8 +272,14 @@ now in the plan, and the test or run that covers it. A run marked *not built yet
      - At the first lock vctrl can sit below the low window threshold while vslow still has its whole range,
        so the window flag rises within 2 us of TRACK and asks for a recalibration that picks the same band.
      - medium
-     - *Not built yet.*
-     - *Not built yet* (``window_flag_first_lock`` on the pending list).
+     - The flag is armed only once vctrl has been inside the window for 16 cycles in TRACK since the preset last
+       held vslow at mid, or 2^22 cycles (41.9 ms) after that preset, which only a slow path on its rail can
+       need. Every calibration starts unarmed, and a relock after ``lol`` keeps the arming. WINDOW.armed reads it.
+     - Logic-bench cases ``window_band_edge`` (the deepest band-edge shift on every parameter file, through TRACK
+       and past the slow path's settling, no flag), the review's case on ``ss_hot.params`` with every band moved
+       by -62.5 MHz (no flag over 3.77 ms), ``window_settle_limit``, the adapted ``window_flag`` cases, and the
+       ``drift_ramp`` pair beyond reach (flag at 1029.6 us, ``lol`` at 1180.0 us). ``make window-mismatch
+       WINDOW_CORNER=ss_hot`` records the comparators' spread (the window comparator note).
    * - DR28
      - Under mismatch at ss_hot the worst static phase sample is 53.2 ps and the worst quadrature sample
        5.35 ps, against 50 and 5 ps.
