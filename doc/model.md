@@ -245,7 +245,7 @@ On the made-up pairs in `tests/cases/model` (written by `tools/drift_params.sh` 
 
 `run_drift_ramp` (`model/logic.hpp`) runs a cold start through the logic at the first file of a pair, with BAND and KCAL at that end, settles for 40 µs in TRACK, and then moves the drift state from 0 to 1 and back in two straight ramps, with the band and trim held. The engine takes the blended parameters every 16 reference periods and at each end of a ramp, and keeps vctrl, C1's voltage, vslow and the oscillator's phase across each change. A retune rebuilds every band's curve, which took about a quarter of a measured ramp's CPU when it ran every period, and a step of the state is then under 10⁻⁵ of the way. The window comparators' thresholds blend with the rest, so the logic's `window` pin sees the thresholds of the present state. The engine keeps no edge or phase record over a ramp, since a ramp is millions of periods. A watch function sees the logic and the loop once a period, and the ramp records when `lol` and `window` first rise and how far vslow then is from its nearer rail.
 
-The logic bench ramps each measured pair from either end, six cases, and takes 5·Ts each way, Ts the longer `slow_time_s` of the two files, with 1 ms as the least. The integrator's time constant is then short against the ramp, and vctrl lags the mid preset by about Ts·ΔV_slow/T_ramp. A case passes when `lol` never rises, the state stays TRACK, and `window` does not rise while vslow is more than 1 mV from both of its rails. The flag is meant to warn that the slow path has used up its range, so a flag with range left is a failure (the made-up pair `drift_cold_narrow`, `drift_hot_narrow`, whose low threshold lies above the lock point, fails this way in `make logic-drift-planted`).
+The logic bench ramps each measured pair from either end, six cases, and takes 5·Ts each way, Ts the longer `slow_time_s` of the two files, with 1 ms as the least. The integrator's time constant is then short against the ramp, and vctrl lags the mid preset by about Ts·ΔV_slow/T_ramp. A case passes when `lol` never rises, the state stays TRACK, and `window` does not rise while vslow is more than 1 mV from both of its rails. The flag is meant to warn that the slow path has used up its range, so a flag with range left is a failure (the made-up pair `drift_cold_narrow`, `drift_hot_narrow`, whose low threshold lies above the lock point, fails this way in `make logic-drift-planted`). Since the flag is armed only once vctrl has been inside the window, or 2^22 cycles after the preset, that pair's flag can arm by time alone, so the bench starts its ramps 42 ms into TRACK for a pair whose mid preset lies beyond a threshold.
 
 From `build/bin/logic-bench` on the committed files at 196b96a (model, end files from the schematic):
 
