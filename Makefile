@@ -43,6 +43,7 @@ test-benches:
 	bash tools/test_mismatch_corners.sh
 	bash tools/test_supply_noise.sh
 	bash benches/flow/test_figures.sh
+	bash tools/crossings/test_table.sh
 
 # Window comparators of the filter at the three sign-off corners, on the schematic
 window-corners:
@@ -229,12 +230,19 @@ mismatch-corners: all
 		&& mv $(MISMATCH_RUN)/mismatch_corners.md doc/mismatch_corners.md && echo "doc/mismatch_corners.md" || status=1; \
 	exit $$status
 
-# Short benches at the eight crossings of ss/ff, 1.71/1.89 V and -40/105 C, outside sign-off,
-# CROSSINGS_JOBS crossings at a time on two cores each
-CROSSINGS_JOBS ?= 1
+# CROSSINGS
+# The short benches, bias start-up and spread at the sixteen crossings of ss/ff with their
+# passives aligned and crossed, 1.71/1.89 V and -40/105 C, outside sign-off. CROSSINGS picks
+# some (aligned, crossed or names), CROSSINGS_JOBS crossings run side by side on
+# CROSSINGS_CORES cores each, and the tables of doc/crossings.md are written from the summary.
+CROSSINGS ?=
+CROSSINGS_JOBS ?= 3
+CROSSINGS_CORES ?= 1
 
 crossings: all
-	CROSSINGS_JOBS=$(CROSSINGS_JOBS) bash tools/crossings.sh $(BUILD)/crossings
+	CROSSINGS_JOBS=$(CROSSINGS_JOBS) CROSSINGS_CORES=$(CROSSINGS_CORES) bash tools/crossings.sh $(BUILD)/crossings $(CROSSINGS)
+	$(PLOT_PYTHON) tools/crossings/table.py $(BUILD)/crossings/summary.txt --doc doc/crossings.md
+	@echo "doc/crossings.md"
 
 # The virtual environment stays, so the layout needs no second install
 clean:

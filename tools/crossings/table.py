@@ -53,7 +53,7 @@ class SummaryError(Exception):
 
 def number(text, line):
     if not re.fullmatch(NUMBER, text) or not math.isfinite(float(text)):
-        raise SummaryError(f"not a number in '{line}'")
+        raise SummaryError(f"{line}: '{text}' is not a number")
     return float(text)
 
 
