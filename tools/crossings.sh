@@ -11,7 +11,7 @@ benches="vco pump div16"
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 commit=$(git rev-parse --short HEAD) || exit 1
-git diff --quiet HEAD -- analog benches signoff tools/crossings || commit="$commit+changes"
+git diff --quiet HEAD -- analog benches signoff tools/crossings tools/crossings.sh || commit="$commit+changes"
 
 # CROSSINGS
 # Passives aligned with the transistors use the sign-off corners. Crossed ones use the
@@ -102,8 +102,8 @@ crossing() {
         [ -n "$log" ] && figures divq "$log"
 
         # BIAS
-        # The start-up and spread decks take the vco bench's own header for this crossing
-        header=$(find "$dir/benches/spec/vco" -name header.spice 2> /dev/null | head -n 1)
+        # The start-up and spread decks take a bench's own header for this crossing
+        header=$(find "$dir/benches/spec" -name header.spice 2> /dev/null | head -n 1)
         if [ -n "$header" ]; then
             cp "$header" "$dir/$name.spice"
             if BIAS_RUN_DIR=$dir/bias bash benches/bias/startup.sh "$dir/$name.spice" \
@@ -121,7 +121,7 @@ crossing() {
                 echo "fault bias spread failed, see $dir/spread.log"
             fi
         else
-            echo "fault no vco header for the bias decks, see $dir/benches.log"
+            echo "fault no header for the bias decks, see $dir/benches.log"
         fi
         echo "time $SECONDS"
     } > "$out/$name.txt"
@@ -147,6 +147,8 @@ nominal() {
 }
 
 # RUN
+# A run of all sixteen starts the folder's record of run times afresh
+[ ${#selected[@]} -eq ${#all[@]} ] && rm -f "$out/timings.txt"
 source benches/run_cpu.sh
 SECONDS=0
 nominal &

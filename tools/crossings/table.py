@@ -74,7 +74,7 @@ def expected():
 # READING
 def read(path):
     known = {entry["name"]: entry for entry in expected()}
-    crossings, nominal, timings, current = {}, {}, [], None
+    crossings, nominal, timings, faults, current = {}, {}, [], [], None
     for count, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split()
         place = f"{path}:{count}"
@@ -84,8 +84,10 @@ def read(path):
             nominal[words[1]] = number(words[3], place)
         elif words[0] == "timing" and len(words) >= 8:
             timings.append({"crossings": int(number(words[1], place)), "wall": number(words[2], place),
-                            "cpu": number(words[3], place), "jobs": words[4], "cores": words[5],
-                            "commit": words[6], "host": " ".join(words[7:])})
+                            "cpu": None if words[3] == "none" else number(words[3], place), "jobs": words[4],
+                            "cores": words[5], "commit": words[6], "host": " ".join(words[7:])})
+        elif words[0] == "fault" and len(words) > 1 and current is None:
+            faults.append(line[len("fault "):])
         elif words[0] == "crossing" and len(words) == 6:
             entry = known.get(words[1])
             if entry is None or [entry["process"], entry["kind"], entry["vdd"], entry["temp"]] != words[2:]:
@@ -110,7 +112,7 @@ def read(path):
             read_row(line, place, current)
         else:
             raise SummaryError(f"{place}: cannot read '{line}'")
-    return crossings, nominal, timings
+    return crossings, nominal, timings, faults
 
 
 def read_row(line, place, current):
@@ -207,13 +209,13 @@ def aim_cells(entry, crossing, nominal):
     return cells, below
 
 
-def tables(crossings, nominal, timings):
+def tables(crossings, nominal, timings, run_faults):
     row_head = ["Crossing", *[heading for _, heading, _ in ROWS], "Rows missed"]
     aim_head = ["Crossing", *[heading for _, _, heading, _, _ in AIMS], "band, trim", "up/upb skew ps",
                 "bias µA (from tt)", "bias start ns", "restart peak/settled", "Below aim"]
     lines = [table_head(row_head)]
     aims = [table_head(aim_head)]
-    faults = []
+    faults = [f"- {text}." for text in run_faults]
     for entry in expected():
         crossing = crossings.get(entry["name"])
         if crossing is None:
@@ -236,7 +238,7 @@ def tables(crossings, nominal, timings):
         out.append("Faults in the run:\n\n" + "\n".join(faults))
     times = [table_head(["Crossings", "Wall min", "CPU s", "Jobs × cores", "Commit", "Host"])]
     for one in timings:
-        times.append(table_line([str(one["crossings"]), f"{one['wall'] / 60:.1f}", f"{one['cpu']:.0f}",
+        times.append(table_line([str(one["crossings"]), f"{one['wall'] / 60:.1f}", "missing" if one["cpu"] is None else f"{one['cpu']:.0f}",
                                  f"{one['jobs']} × {one['cores']}", one["commit"], one["host"]]))
     out.append("\n".join(times))
     return "\n\n".join(out) + "\n"
@@ -272,10 +274,10 @@ def main():
     parser.add_argument("--doc", help="replace the generated block and first line of this note")
     args = parser.parse_args()
     try:
-        crossings, nominal, timings = read(args.summary)
+        crossings, nominal, timings, faults = read(args.summary)
         if not crossings:
             raise SummaryError(f"{args.summary} holds no crossing")
-        text = tables(crossings, nominal, timings)
+        text = tables(crossings, nominal, timings, faults)
         if args.doc:
             into_document(args.doc, crossings, text, args.summary)
         else:

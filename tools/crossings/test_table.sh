@@ -64,6 +64,17 @@ check "missing and failed benches" \
     '- ff, high, 1.71 V, −40 °C: the pump bench failed (pump: no band brackets 3.2 GHz; see build/crossings/ff_high_1.71V_-40C/benches/spec/pump/command.log).' \
     '| ss, high, 1.71 V, −40 °C |  |  |  |  |  |  |  |  |  | not run |'
 
+# NO NOMINAL BIAS
+# Without the tt figure the spread can't be judged, so it is missing and never within 30%
+if table "$cases/no_nominal.txt" > "$work/no_nominal.md" \
+    && grep -qF '| missing | **no start** | 2.00 | loop_gain, swing_i_mv missing, swing_q_mv missing, divides_2p8 missing, divides_3p6 missing, tt bias missing, bias start-up |' "$work/no_nominal.md" \
+    && grep -qxF -- '- no nominal bias, see build/crossings/nominal.' "$work/no_nominal.md" \
+    && grep -qxF '| 1 | 10.0 | missing | 3 × 1 | abc1234 | Test CPU, 1 of 8 cores |' "$work/no_nominal.md"; then
+    result pass "no nominal bias and no CPU figure"
+else
+    result fail "no nominal bias and no CPU figure"
+fi
+
 # UNREADABLE SUMMARIES
 for name in garbled nan elsewhere orphan unknown_row empty; do
     if table "$cases/$name.txt" > "$work/$name.md" 2> "$work/$name.err" || [ -s "$work/$name.md" ]; then
