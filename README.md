@@ -61,7 +61,7 @@ Every row built so far is met, and the rows not built yet are on the pending lis
 
 The loop bench judges lock on the two runs that the specification allows in place of the whole transistor deck, which takes over 30 minutes a corner. In the settling run the detector, pump, filter and bias are transistors and the oscillator with both dividers is a phase integrator fitted to the oscillator's own runs at that corner, with the varactors' capacitance on vctrl. It starts with the reference 1 ns early, switches to tracking at 1.5 µs and takes a 0.2% period step at 2.0 µs. In the ten-cycle run every block is transistors, with the extracted divider. It starts in lock, with the reference 200 ps early, and must count 32 oscillator cycles in every feedback cycle and pull the error toward zero. `locked` needs both. The same bench runs the loop model's step with the settling run's band, trim, tuning and capacitance, and `model_error_pct` is the largest difference between the two phase records, each about its own settled mean, over the largest transistor deviation, the worse of the phase step (release to 1.5 µs) and the frequency step (2.0 to 3.5 µs).
 
-The datasheet is `doc/datasheet.md`. The eight crossings of process, supply and temperature are recorded in `doc/crossings.md` (with the extracted divider), the logic's registers in `doc/registers.md`, the model and its linking in `doc/model.md`, the jitter estimate in `doc/jitter.md`, the supply noise budget in `doc/supply_noise.md`, the start-up timing in `doc/startup.md`, the power by block in `doc/power_blocks.md` and the logic's flow in `doc/notes/flow-ctrl.md`. What is not met is listed in `signoff/pending` with its reasons.
+The datasheet is `doc/datasheet.md`. The sixteen crossings of process with its passives aligned and crossed, supply and temperature are recorded in `doc/crossings.md` (with the extracted divider), the logic's registers in `doc/registers.md`, the model and its linking in `doc/model.md`, the jitter estimate in `doc/jitter.md`, the supply noise budget in `doc/supply_noise.md`, the start-up timing in `doc/startup.md`, the power by block in `doc/power_blocks.md` and the logic's flow in `doc/notes/flow-ctrl.md`. What is not met is listed in `signoff/pending` with its reasons.
 
 ![Tuning curves of the 16 bands at tt](doc/img/tuning_tt.png)
 
@@ -100,7 +100,7 @@ The project needs the machine's sign-off command, `signoff`, together with ngspi
 | `make power-blocks` | a 50 ns run of the whole transistor deck at tt that reads each block's supply current, table in `doc/power_blocks.md` (about 4 CPU-minutes, after a loop bench run at tt named by `POWER_FROM`) |
 | `make -j2 supply-noise` | runs the vco bench at tt, ss_hot and ss_hot with a regulated 1.51 V, and writes the supply noise budget `doc/supply_noise.md` from the model on those runs |
 | `make datasheet DATASHEET_COMMIT=REV DATASHEET_HOST=...` | rewrites the electrical table and the pending list of `doc/datasheet.md` from the `spec/values.csv` of both configurations' signoff runs under `build/signoff/` |
-| `make crossings` | runs the short benches and the bias start-up at the eight crossings of ss/ff, 1.71/1.89 V and −40/105 °C, summary in `build/crossings/summary.txt` |
+| `make crossings` | runs the short benches, the bias start-up and the bias spread at the sixteen crossings of ss/ff with their passives aligned and crossed, 1.71/1.89 V and −40/105 °C (`CROSSINGS=crossed`, `aligned` or a crossing's name for some of them), and writes the tables of `doc/crossings.md` (about 12,000 CPU-s, 80 minutes on three cores) |
 | `make model-params` | runs the model bench at each corner and rewrites the parameter files of the logic bench, `tests/cases/model/{tt,ss_hot,ff_cold}.params` |
 | `make -j3 drift-params` | runs the model and oscillator benches at −40 °C 1.71 V and 105 °C 1.89 V of each process and rewrites the end files of the drift rows and ramps, `tests/cases/model/drift/{tt,ss,ff}_{cold,hot}.params`, summary in `build/drift/summary.md` |
 | `make duty-table` | writes `doc/duty_table.md`, the lock time over reference duty from 40 to 60% at each corner, from the model's sweep on the committed parameter files, or with `DUTY_FROM=DIR DUTY_COMMIT=REV` from the model bench's own sweeps in a signoff run's folder (the committed table comes from the clean-clone run at fd9651a) |
