@@ -42,7 +42,7 @@ The quadrature divider is drawn, and every bench that holds it simulates its ext
 | Highest bandwidth with band and trim held from the other end (drift_bw_high) | ≤ 3 MHz | 2.44 | 2.47 | 2.72 | model bench, as above |
 | Highest peaking with band and trim held from the other end (drift_peaking) | ≤ 1.5 dB | 1.03 | 0.90 | 1.20 | model bench, as above |
 | Acquisition bandwidth (acquisition_bw) | ≤ 10 MHz | 4.29 | 4.56 | 4.23 | model bench |
-| Lock time, worst of ±1% and 8 phases (lock_time) | ≤ 5 µs | 3.55 | 4.66 | 2.65 | model bench, through the Verilated logic |
+| Lock time on the band that BAND keeps, worst of ±1% starts and 8 phases (lock_time) | ≤ 5 µs | 3.55 | 4.66 | 2.65 | model bench, through the Verilated logic |
 | Lock time, worst over reference duty 40 to 60% in 0.5% steps (lock_time_duty) | ≤ 5 µs | 3.58 at 40% | 4.73 at 60% | 2.77 at 40% | model bench, through the Verilated logic (`doc/duty_table.md`) |
 | Dual-edge lock time shorter than single (dual_speedup, stretch) | ≥ 30% | −1.7 | −0.6 | −5.2 | model bench |
 | Integrated jitter, 10 kHz to 50 MHz (jitter; stretch 1.2 ps) | ≤ 1.5 ps | 0.56 | 0.64 | | model bench, estimate |

@@ -70,7 +70,7 @@ The logic runs on the reference (`clk`). Every output is a flop except `locked` 
 
 The sign-off corners are tt (1.80 V, 27 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold (ff, 1.89 V, −40 °C, resistors and capacitors low).
 
-Lock time holds its 5 µs limit at any reference duty from 40 to 60%. The table gives the worst of the lock-time cases (eight start phases at +1% and −1% frequency error) over that range in 0.5% steps. These are model figures through the Verilated logic, from the model bench's own sweeps in the clean-clone run of `.ci/run` at c2d9640 (the "Lock time over reference duty" document, made by `make duty-table`, which gives every duty).
+The `lock_time` and `lock_time_duty` cases run on the band that BAND keeps, with the trim that KCAL picks, both written through the overrides. Each case starts from the control voltage at which the oscillator runs 1% fast or 1% slow on that band's own curve, so the loop locks at the band's 3.2 GHz point, between the low and the mid preset. The limit holds for that start. A band written through the override whose frequency at the mid preset lies 1% below 3.2 GHz puts the lock point near the top of its tuning, where Kvco is a small part of its value at the calibrated lock point, and such a start fails the `lock_time` row at ss_hot. Lock time holds its 5 µs limit at any reference duty from 40 to 60%. The table gives the worst of the lock-time cases (eight start phases at +1% and −1% frequency error) over that range in 0.5% steps. These are model figures through the Verilated logic, from the model bench's own sweeps in the clean-clone run of `.ci/run` at c2d9640 (the "Lock time over reference duty" document, made by `make duty-table`, which gives every duty).
 
 | Corner | Worst lock (µs) | At duty (%) | Worst lock in single-only mode (µs) |
 |---|---|---|---|
